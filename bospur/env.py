@@ -1,0 +1,80 @@
+"""Project paths and the tool environment.
+
+The machine exports PDK=sky130A; every IHP run must see PDK=ihp-sg13g2 (the
+kit's .spiceinit and xschemrc build their paths from $PDK_ROOT/$PDK).  The
+Makefile forces it; `require_pdk()` refuses anything else with one clear line.
+"""
+from __future__ import annotations
+
+import os
+import shutil
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+BUILD = ROOT / "build"
+BLOCKS = ROOT / "blocks"
+SPEC_FILE = ROOT / "spec" / "spec.yaml"
+CORNERS_LIB = ROOT / "spice" / "corners.lib"
+PDK_NAME = "ihp-sg13g2"
+
+
+class FlowError(RuntimeError):
+    """A fault in the flow's input: reported as one line, exit status non-zero."""
+
+
+def pdk_root() -> Path:
+    return Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+
+
+def require_pdk() -> Path:
+    """Return the kit folder or raise FlowError naming what is wrong."""
+    pdk = os.environ.get("PDK", "")
+    if pdk != PDK_NAME:
+        raise FlowError(f"PDK is '{pdk or '(unset)'}': Bospur runs only on {PDK_NAME}; "
+                        f"run through make, or export PDK={PDK_NAME}")
+    kit = pdk_root() / PDK_NAME
+    if not (kit / "libs.tech" / "ngspice" / ".spiceinit").is_file():
+        raise FlowError(f"PDK_ROOT={pdk_root()} holds no {PDK_NAME} kit "
+                        f"(missing {kit}/libs.tech/ngspice/.spiceinit)")
+    return kit
+
+
+def kit_path(*parts: str) -> Path:
+    return require_pdk().joinpath(*parts)
+
+
+def tool(name: str) -> str:
+    path = shutil.which(name)
+    if not path:
+        raise FlowError(f"tool '{name}' is not on PATH")
+    return path
+
+
+def block_dir(block: str) -> Path:
+    d = BLOCKS / block
+    if not d.is_dir():
+        known = ", ".join(sorted(p.name for p in BLOCKS.iterdir() if p.is_dir()))
+        raise FlowError(f"no block '{block}' (blocks: {known})")
+    return d
+
+
+def build_dir(*parts: str) -> Path:
+    d = BUILD.joinpath(*parts)
+    d.mkdir(parents=True, exist_ok=True)
+    return d
+
+
+def klayout_python() -> str:
+    """Python that can import klayout.db (the project venv has it)."""
+    return sys.executable
+
+
+def run_main(fn) -> None:
+    """Run a CLI entry point: FlowError becomes one line on stderr and exit 2."""
+    try:
+        rc = fn()
+    except FlowError as exc:
+        print(f"error: {exc}", file=sys.stderr)
+        sys.exit(2)
+    sys.exit(rc or 0)

@@ -1,0 +1,239 @@
+# Bospur specification table: the single source of limits.
+#
+# Every bench, CACE datasheet and check reads its limits from here; nothing
+# restates a number.  Rows R01..R12 are the brief's twelve rows, in its order,
+# with the brief's own words in `brief`.  A limit differs from the brief's
+# figure only where `status: revised`, with the hand-analysis reason beside it
+# (analysis/derive_spec.py, report in analysis/REPORT.md).  Rows D01.. are
+# derived: the brief implies them but does not list them.
+#
+# Each row has one or more `checks`: a measured quantity, its unit, and a
+# `min` and/or `max`.  `brief_figure` is the brief's number for that check
+# (null for derived rows).  `owner` is the block whose benches measure it
+# ("top" = summed over all blocks at the top level).
+#
+# The table was fixed at the first milestone (issue 2); change it only for a
+# written engineering reason, never to pass.
+
+version: 1
+
+conditions:
+  # Supply points of every corner bench.  1.055 V is 1.08 V minus the 25 mV
+  # trough of the 50 mVpp ripple: the brief's worst-case point.
+  vdd: [1.055, 1.08, 1.2, 1.32]
+  vdd_nominal: 1.2
+  ripple_vpp: 0.050
+  corners: [tt, ss, ff]
+  monte_carlo:
+    corner: mc            # mismatch models, typical means
+    vdd: 1.055
+    seed: 12345           # sample k uses seed + k
+    samples_signoff: 40   # the brief's 40 fixed-seed samples
+    samples_ci: 10        # short form run by `make test`
+  temperature: 27
+  f_ref: 50.0e6
+  ripple_divisors: [3, 6, 12]
+
+rows:
+  - id: R01
+    name: dco_band
+    brief: "The DCO covers 4.5 to 5.1 GHz."
+    owner: dco
+    status: confirmed
+    conditions: "TT/SS/FF and 40 MC samples at 1.055 V; every coarse code"
+    reason: >-
+      4.5-5.1 GHz needs a tank capacitance ratio (5.1/4.5)^2 = 1.28; with the
+      stated spiral (0.9 nH, Q 10) and the core's parasitics the cmim bank
+      reaches 1.45 including 8 % corner margin at each edge.
+    checks:
+      - {quantity: f_low, unit: GHz, max: 4.5, brief_figure: 4.5}
+      - {quantity: f_high, unit: GHz, min: 5.1, brief_figure: 5.1}
+
+  - id: R02
+    name: dco_pushing
+    brief: "Pushing at the calibrated replication code is at most 2 MHz/V."
+    owner: dco
+    status: revised
+    conditions: "static supply steps around 1.08, 1.2, 1.32 V at the calibrated code; TT/SS/FF and MC"
+    reason: >-
+      Contradicts R03 as written: 2 MHz/V with 25 mV peak ripple gives
+      20log10(2e6*0.025/(2*5e6)) = -46.0 dBc at 5 MHz, and -44.4 dBc at
+      f_ref/12 = 4.17 MHz, a ripple frequency the brief names.  The spur
+      formula of R03 at the lowest named ripple frequency (4.17 MHz) allows
+      Kpush <= 2*4.17e6*10^(-50/20)/0.025 = 1.054 MHz/V; the limit is set to
+      1.0 MHz/V (-50.4 dBc at f_ref/12, -52.0 dBc at 5 MHz).  A 50 mVpp
+      sawtooth has a smaller fundamental (15.9 mV) than the sinusoid, so the
+      sinusoid sets the limit.
+    checks:
+      - {quantity: kpush, unit: MHz/V, max: 1.0, brief_figure: 2.0}
+
+  - id: R03
+    name: ripple_spur
+    brief: "The ripple spur, computed as 20*log10(Kpush*25 mV/(2*f_rip)) at 5 MHz, is at most -50 dBc."
+    owner: dco
+    status: confirmed
+    conditions: "computed from the measured Kpush of R02 at f_rip = 5 MHz"
+    reason: >-
+      Narrow-band FM: a ripple of peak A at f_rip gives sidebands of
+      Kpush*A/(2 f_rip) relative to the carrier.  Consistent with R02 as
+      revised (-52.0 dBc at 5 MHz for 1.0 MHz/V).
+    checks:
+      - {quantity: spur_5mhz, unit: dBc, max: -50.0, brief_figure: -50.0}
+
+  - id: R04
+    name: dco_core_current
+    brief: "The DCO core draws at most 4 mA."
+    owner: dco
+    status: confirmed
+    conditions: "TT/SS/FF, VDD 1.055-1.32 V, MC"
+    reason: >-
+      With Rp = Q*w*L = 271 ohm per side the core starts with a small-signal
+      loop gain gm*Rp > 10 from 2.25 mA and reaches the prescaler's swing
+      (D05) from about 1 mA; 4 mA leaves room for the 30:1 tail mirror
+      driven by the bias at its upper limit (D01).
+    checks:
+      - {quantity: i_core, unit: mA, max: 4.0, brief_figure: 4.0}
+
+  - id: R05
+    name: prescaler_toggle
+    brief: "The prescaler toggles at 5.5 GHz."
+    owner: prescaler
+    status: confirmed
+    conditions: "TT/SS/FF, VDD 1.055-1.32 V, input swing at the D05 minimum"
+    reason: "5.1 GHz band edge plus 8 % margin for the DCO's corner spread above the band."
+    checks:
+      - {quantity: f_toggle_max, unit: GHz, min: 5.5, brief_figure: 5.5}
+
+  - id: R06
+    name: phase_range
+    brief: "The phase range is at least 230 ps."
+    owner: slope_dac
+    status: confirmed
+    conditions: "TT/SS/FF, VDD 1.055-1.32 V"
+    reason: >-
+      Resampling on both DCO edges bounds the time error to one DCO period
+      (+-T/2); the longest period is 1/4.5 GHz = 222.2 ps, so 230 ps covers it
+      with 7.8 ps (3.5 %) for the t_d step and slope spread.
+    checks:
+      - {quantity: phase_range, unit: ps, min: 230.0, brief_figure: 230.0}
+
+  - id: R07
+    name: adc_linearity
+    brief: "DNL is at most 0.5 LSB and INL at most 1 LSB."
+    owner: sar_adc
+    status: confirmed
+    conditions: "extracted capacitor weights, TT/SS/FF, MC"
+    reason: "cmim unit-cap matching gives sigma(DNL) at the MSB transition well below 0.5/3 LSB for a unit of 25 um^2."
+    checks:
+      - {quantity: dnl, unit: LSB, max: 0.5, brief_figure: 0.5}
+      - {quantity: inl, unit: LSB, max: 1.0, brief_figure: 1.0}
+
+  - id: R08
+    name: comparator_offset
+    brief: "Comparator offset sigma is at most 0.25 LSB."
+    owner: sar_adc
+    status: confirmed
+    conditions: "40-sample MC at 1.055 V"
+    reason: "With a 2.4 mV LSB the input pair needs about 90 um^2 per device (A_VT 3.9 mV um); feasible."
+    checks:
+      - {quantity: offset_sigma, unit: LSB, max: 0.25, brief_figure: 0.25}
+
+  - id: R09
+    name: slope_supply_sensitivity
+    brief: "The slope changes by at most 1% over +-25 mV."
+    owner: slope_dac
+    status: confirmed
+    conditions: "static supply steps of +-25 mV around each VDD point"
+    reason: "A cascode current source with ro*gm > 100 keeps I_SG within 0.3 %; the rest is the sampling switch."
+    checks:
+      - {quantity: slope_change, unit: "%", max: 1.0, brief_figure: 1.0}
+
+  - id: R10
+    name: resample_margin
+    brief: "Resample margin is at least 40 ps."
+    owner: prescaler
+    status: confirmed
+    conditions: "at 5.5 GHz, TT/SS/FF, after the t_d sweep calibration"
+    reason: "T/2 at 5.5 GHz is 90.9 ps; with a 10 ps t_d step and a 20 ps flip-flop aperture 75.9 ps remain."
+    checks:
+      - {quantity: resample_margin, unit: ps, min: 40.0, brief_figure: 40.0}
+
+  - id: R11
+    name: non_dco_current
+    brief: "Non-DCO current is at most 1.5 mA."
+    owner: top
+    status: confirmed
+    conditions: "sum of all blocks except the DCO core, TT/SS/FF, 1.32 V"
+    reason: "Budget: bias 0.3, prescaler and resampler 0.6, slope generator and DAC 0.3, SAR ADC 0.3 mA."
+    checks:
+      - {quantity: i_non_dco, unit: mA, max: 1.5, brief_figure: 1.5}
+
+  - id: R12
+    name: tile_area
+    brief: "The tile area is at most 0.5 mm^2."
+    owner: top
+    status: confirmed
+    conditions: "finished tile bounding box"
+    reason: "Spiral about 0.06 mm^2, SAR DAC 0.02, the rest below 0.1; the reference design took 0.39 mm^2 in 40 nm."
+    checks:
+      - {quantity: area, unit: mm^2, max: 0.5, brief_figure: 0.5}
+
+  # ------------------------------------------------------------- derived rows
+  - id: D01
+    name: bias_iout_dco
+    brief: null
+    owner: bias
+    status: derived
+    conditions: "TT/SS/FF, VDD 1.055-1.32 V, output at 0.65 V; 40-sample MC at 1.055 V"
+    reason: >-
+      The DCO tail mirrors IOUT_DCO 30:1.  Upper: 4 mA core (R04) / 30 / 1.05
+      (mirror error) = 127 uA, so 125 uA.  Lower: 2.25 mA keeps the start-up
+      loop gain above 10 and the swing above D05 at the slow corner: 75 uA.
+    checks:
+      - {quantity: iout_dco, unit: uA, min: 75.0, max: 125.0, brief_figure: null}
+
+  - id: D02
+    name: bias_line_sensitivity
+    brief: null
+    owner: bias
+    status: derived
+    conditions: "+-25 mV around each VDD point, TT/SS/FF and MC"
+    reason: >-
+      The replication code nulls the whole tail's supply sensitivity; the bias
+      may use at most a quarter of the replication range (+-60 %/V of tail
+      current), so |dI/I/dVDD| <= 15 %/V.
+    checks:
+      - {quantity: line_sens, unit: "%/V", min: -15.0, max: 15.0, brief_figure: null}
+
+  - id: D03
+    name: bias_startup
+    brief: null
+    owner: bias
+    status: derived
+    conditions: "1 us supply ramp from 0 V, TT/SS/FF, 1.055 and 1.32 V"
+    reason: "The replication calibration (tens of us) starts after power-on; the bias must settle well before: 5 us."
+    checks:
+      - {quantity: t_start, unit: us, max: 5.0, brief_figure: null}
+
+  - id: D04
+    name: bias_supply_current
+    brief: null
+    owner: bias
+    status: derived
+    conditions: "TT/SS/FF, VDD 1.055-1.32 V"
+    reason: "The bias's share of the 1.5 mA non-DCO budget (R11), both outputs included."
+    checks:
+      - {quantity: idd_ua, unit: uA, max: 300.0, brief_figure: null}
+
+  - id: D05
+    name: dco_swing
+    brief: null
+    owner: dco
+    status: derived
+    conditions: "TT/SS/FF, VDD 1.055-1.32 V, every coarse code"
+    reason: >-
+      The HBT CML prescaler switches fully with 8 VT = 0.2 V differential at
+      its input; twice that for margin against the DCO's amplitude spread
+      gives 0.4 V peak-to-peak differential.
+    checks:
+      - {quantity: swing_diff, unit: Vpp, min: 0.4, brief_figure: null}
