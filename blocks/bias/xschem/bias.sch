@@ -15,85 +15,85 @@ C {iopin.sym} -200 40 0 0 {name=p_VSS lab=VSS}
 C {opin.sym} -200 80 0 0 {name=p_IOUT_DCO lab=IOUT_DCO}
 C {opin.sym} -200 120 0 0 {name=p_IOUT_AUX lab=IOUT_AUX}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=MN1 w=8u l=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 -30 0 0 {name=l_MN1_D sig_type=std_logic lab=vn}
-C {lab_pin.sym} 180 0 0 1 {name=l_MN1_G sig_type=std_logic lab=vn}
-C {lab_pin.sym} 220 30 0 0 {name=l_MN1_S sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 220 0 0 0 {name=l_MN1_B sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 220.0 -30.0 0 0 {name=l_MN1_D sig_type=std_logic lab=vn}
+C {lab_pin.sym} 180.0 0.0 0 1 {name=l_MN1_G sig_type=std_logic lab=vn}
+C {lab_pin.sym} 220.0 30.0 0 0 {name=l_MN1_S sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 220.0 0.0 0 0 {name=l_MN1_B sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 460 0 0 0 {name=MN2 w=32u l=4u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 480 -30 0 0 {name=l_MN2_D sig_type=std_logic lab=nc2}
-C {lab_pin.sym} 440 0 0 1 {name=l_MN2_G sig_type=std_logic lab=vn}
-C {lab_pin.sym} 480 30 0 0 {name=l_MN2_S sig_type=std_logic lab=vr}
-C {lab_pin.sym} 480 0 0 0 {name=l_MN2_B sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 480.0 -30.0 0 0 {name=l_MN2_D sig_type=std_logic lab=nc2}
+C {lab_pin.sym} 440.0 0.0 0 1 {name=l_MN2_G sig_type=std_logic lab=vn}
+C {lab_pin.sym} 480.0 30.0 0 0 {name=l_MN2_S sig_type=std_logic lab=vr}
+C {lab_pin.sym} 480.0 0.0 0 0 {name=l_MN2_B sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 720 0 0 0 {name=MN2C w=32u l=1u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 740 -30 0 0 {name=l_MN2C_D sig_type=std_logic lab=vp}
-C {lab_pin.sym} 700 0 0 1 {name=l_MN2C_G sig_type=std_logic lab=vc}
-C {lab_pin.sym} 740 30 0 0 {name=l_MN2C_S sig_type=std_logic lab=nc2}
-C {lab_pin.sym} 740 0 0 0 {name=l_MN2C_B sig_type=std_logic lab=VSS}
-C {sg13g2_pr/rppd.sym} 980 0 0 0 {name=RS w=1e-6 l=26e-6 model=rppd body=VSS value=6.79k spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 980 -30 0 0 {name=l_RS_P sig_type=std_logic lab=vr}
-C {lab_pin.sym} 980 30 0 0 {name=l_RS_M sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 740.0 -30.0 0 0 {name=l_MN2C_D sig_type=std_logic lab=vp}
+C {lab_pin.sym} 700.0 0.0 0 1 {name=l_MN2C_G sig_type=std_logic lab=vc}
+C {lab_pin.sym} 740.0 30.0 0 0 {name=l_MN2C_S sig_type=std_logic lab=nc2}
+C {lab_pin.sym} 740.0 0.0 0 0 {name=l_MN2C_B sig_type=std_logic lab=VSS}
+C {sg13g2_pr/rppd.sym} 980 0 0 0 {name=RS w=1e-6 l=25e-6 model=rppd body=VSS value=6.53k spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 980.0 -30.0 0 0 {name=l_RS_P sig_type=std_logic lab=vr}
+C {lab_pin.sym} 980.0 30.0 0 0 {name=l_RS_M sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1240 0 0 0 {name=MP3 w=24u l=3u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1260 30 0 0 {name=l_MP3_D sig_type=std_logic lab=pc3}
-C {lab_pin.sym} 1220 0 0 1 {name=l_MP3_G sig_type=std_logic lab=vp}
-C {lab_pin.sym} 1260 -30 0 0 {name=l_MP3_S sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1260 0 0 0 {name=l_MP3_B sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1260.0 30.0 0 0 {name=l_MP3_D sig_type=std_logic lab=pc3}
+C {lab_pin.sym} 1220.0 0.0 0 1 {name=l_MP3_G sig_type=std_logic lab=vp}
+C {lab_pin.sym} 1260.0 -30.0 0 0 {name=l_MP3_S sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1260.0 0.0 0 0 {name=l_MP3_B sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 0 0 0 {name=MP3C w=48u l=0.5u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1520 30 0 0 {name=l_MP3C_D sig_type=std_logic lab=vn}
-C {lab_pin.sym} 1480 0 0 1 {name=l_MP3C_G sig_type=std_logic lab=vp}
-C {lab_pin.sym} 1520 -30 0 0 {name=l_MP3C_S sig_type=std_logic lab=pc3}
-C {lab_pin.sym} 1520 0 0 0 {name=l_MP3C_B sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1520.0 30.0 0 0 {name=l_MP3C_D sig_type=std_logic lab=vn}
+C {lab_pin.sym} 1480.0 0.0 0 1 {name=l_MP3C_G sig_type=std_logic lab=vp}
+C {lab_pin.sym} 1520.0 -30.0 0 0 {name=l_MP3C_S sig_type=std_logic lab=pc3}
+C {lab_pin.sym} 1520.0 0.0 0 0 {name=l_MP3C_B sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 220 0 0 {name=MP4 w=24u l=3u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 250 0 0 {name=l_MP4_D sig_type=std_logic lab=vp}
-C {lab_pin.sym} 180 220 0 1 {name=l_MP4_G sig_type=std_logic lab=vp}
-C {lab_pin.sym} 220 190 0 0 {name=l_MP4_S sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 220 220 0 0 {name=l_MP4_B sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 220.0 250.0 0 0 {name=l_MP4_D sig_type=std_logic lab=vp}
+C {lab_pin.sym} 180.0 220.0 0 1 {name=l_MP4_G sig_type=std_logic lab=vp}
+C {lab_pin.sym} 220.0 190.0 0 0 {name=l_MP4_S sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 220.0 220.0 0 0 {name=l_MP4_B sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 460 220 0 0 {name=MP7 w=6u l=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 480 250 0 0 {name=l_MP7_D sig_type=std_logic lab=pc7}
-C {lab_pin.sym} 440 220 0 1 {name=l_MP7_G sig_type=std_logic lab=vp}
-C {lab_pin.sym} 480 190 0 0 {name=l_MP7_S sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 480 220 0 0 {name=l_MP7_B sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 480.0 250.0 0 0 {name=l_MP7_D sig_type=std_logic lab=pc7}
+C {lab_pin.sym} 440.0 220.0 0 1 {name=l_MP7_G sig_type=std_logic lab=vp}
+C {lab_pin.sym} 480.0 190.0 0 0 {name=l_MP7_S sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 480.0 220.0 0 0 {name=l_MP7_B sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 720 220 0 0 {name=MP7C w=12u l=0.5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 740 250 0 0 {name=l_MP7C_D sig_type=std_logic lab=vc}
-C {lab_pin.sym} 700 220 0 1 {name=l_MP7C_G sig_type=std_logic lab=vp}
-C {lab_pin.sym} 740 190 0 0 {name=l_MP7C_S sig_type=std_logic lab=pc7}
-C {lab_pin.sym} 740 220 0 0 {name=l_MP7C_B sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 740.0 250.0 0 0 {name=l_MP7C_D sig_type=std_logic lab=vc}
+C {lab_pin.sym} 700.0 220.0 0 1 {name=l_MP7C_G sig_type=std_logic lab=vp}
+C {lab_pin.sym} 740.0 190.0 0 0 {name=l_MP7C_S sig_type=std_logic lab=pc7}
+C {lab_pin.sym} 740.0 220.0 0 0 {name=l_MP7C_B sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 980 220 0 0 {name=MNB w=0.5u l=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1000 190 0 0 {name=l_MNB_D sig_type=std_logic lab=vc}
-C {lab_pin.sym} 960 220 0 1 {name=l_MNB_G sig_type=std_logic lab=vc}
-C {lab_pin.sym} 1000 250 0 0 {name=l_MNB_S sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1000 220 0 0 {name=l_MNB_B sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1000.0 190.0 0 0 {name=l_MNB_D sig_type=std_logic lab=vc}
+C {lab_pin.sym} 960.0 220.0 0 1 {name=l_MNB_G sig_type=std_logic lab=vc}
+C {lab_pin.sym} 1000.0 250.0 0 0 {name=l_MNB_S sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1000.0 220.0 0 0 {name=l_MNB_B sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1240 220 0 0 {name=MP5 w=240u l=3u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1260 250 0 0 {name=l_MP5_D sig_type=std_logic lab=pc5}
-C {lab_pin.sym} 1220 220 0 1 {name=l_MP5_G sig_type=std_logic lab=vp}
-C {lab_pin.sym} 1260 190 0 0 {name=l_MP5_S sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1260 220 0 0 {name=l_MP5_B sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1260.0 250.0 0 0 {name=l_MP5_D sig_type=std_logic lab=pc5}
+C {lab_pin.sym} 1220.0 220.0 0 1 {name=l_MP5_G sig_type=std_logic lab=vp}
+C {lab_pin.sym} 1260.0 190.0 0 0 {name=l_MP5_S sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1260.0 220.0 0 0 {name=l_MP5_B sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 220 0 0 {name=MP5C w=240u l=1u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1520 250 0 0 {name=l_MP5C_D sig_type=std_logic lab=IOUT_DCO}
-C {lab_pin.sym} 1480 220 0 1 {name=l_MP5C_G sig_type=std_logic lab=vp}
-C {lab_pin.sym} 1520 190 0 0 {name=l_MP5C_S sig_type=std_logic lab=pc5}
-C {lab_pin.sym} 1520 220 0 0 {name=l_MP5C_B sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1520.0 250.0 0 0 {name=l_MP5C_D sig_type=std_logic lab=IOUT_DCO}
+C {lab_pin.sym} 1480.0 220.0 0 1 {name=l_MP5C_G sig_type=std_logic lab=vp}
+C {lab_pin.sym} 1520.0 190.0 0 0 {name=l_MP5C_S sig_type=std_logic lab=pc5}
+C {lab_pin.sym} 1520.0 220.0 0 0 {name=l_MP5C_B sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 440 0 0 {name=MP6 w=120u l=3u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 470 0 0 {name=l_MP6_D sig_type=std_logic lab=pc6}
-C {lab_pin.sym} 180 440 0 1 {name=l_MP6_G sig_type=std_logic lab=vp}
-C {lab_pin.sym} 220 410 0 0 {name=l_MP6_S sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 220 440 0 0 {name=l_MP6_B sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 220.0 470.0 0 0 {name=l_MP6_D sig_type=std_logic lab=pc6}
+C {lab_pin.sym} 180.0 440.0 0 1 {name=l_MP6_G sig_type=std_logic lab=vp}
+C {lab_pin.sym} 220.0 410.0 0 0 {name=l_MP6_S sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 220.0 440.0 0 0 {name=l_MP6_B sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 460 440 0 0 {name=MP6C w=120u l=1u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 480 470 0 0 {name=l_MP6C_D sig_type=std_logic lab=IOUT_AUX}
-C {lab_pin.sym} 440 440 0 1 {name=l_MP6C_G sig_type=std_logic lab=vp}
-C {lab_pin.sym} 480 410 0 0 {name=l_MP6C_S sig_type=std_logic lab=pc6}
-C {lab_pin.sym} 480 440 0 0 {name=l_MP6C_B sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 720 440 0 0 {name=MSU1 w=0.5u l=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 740 470 0 0 {name=l_MSU1_D sig_type=std_logic lab=su}
-C {lab_pin.sym} 700 440 0 1 {name=l_MSU1_G sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 740 410 0 0 {name=l_MSU1_S sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 740 440 0 0 {name=l_MSU1_B sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 980 440 0 0 {name=MSU3 w=1u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1000 410 0 0 {name=l_MSU3_D sig_type=std_logic lab=su}
-C {lab_pin.sym} 960 440 0 1 {name=l_MSU3_G sig_type=std_logic lab=vn}
-C {lab_pin.sym} 1000 470 0 0 {name=l_MSU3_S sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1000 440 0 0 {name=l_MSU3_B sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 480.0 470.0 0 0 {name=l_MP6C_D sig_type=std_logic lab=IOUT_AUX}
+C {lab_pin.sym} 440.0 440.0 0 1 {name=l_MP6C_G sig_type=std_logic lab=vp}
+C {lab_pin.sym} 480.0 410.0 0 0 {name=l_MP6C_S sig_type=std_logic lab=pc6}
+C {lab_pin.sym} 480.0 440.0 0 0 {name=l_MP6C_B sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 440 0 0 {name=MSU1 w=0.15u l=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 740.0 470.0 0 0 {name=l_MSU1_D sig_type=std_logic lab=su}
+C {lab_pin.sym} 700.0 440.0 0 1 {name=l_MSU1_G sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 740.0 410.0 0 0 {name=l_MSU1_S sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 740.0 440.0 0 0 {name=l_MSU1_B sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 980 440 0 0 {name=MSU3 w=2u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1000.0 410.0 0 0 {name=l_MSU3_D sig_type=std_logic lab=su}
+C {lab_pin.sym} 960.0 440.0 0 1 {name=l_MSU3_G sig_type=std_logic lab=vn}
+C {lab_pin.sym} 1000.0 470.0 0 0 {name=l_MSU3_S sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1000.0 440.0 0 0 {name=l_MSU3_B sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1240 440 0 0 {name=MSU2 w=0.5u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1260 410 0 0 {name=l_MSU2_D sig_type=std_logic lab=vp}
-C {lab_pin.sym} 1220 440 0 1 {name=l_MSU2_G sig_type=std_logic lab=su}
-C {lab_pin.sym} 1260 470 0 0 {name=l_MSU2_S sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1260 440 0 0 {name=l_MSU2_B sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1260.0 410.0 0 0 {name=l_MSU2_D sig_type=std_logic lab=vp}
+C {lab_pin.sym} 1220.0 440.0 0 1 {name=l_MSU2_G sig_type=std_logic lab=su}
+C {lab_pin.sym} 1260.0 470.0 0 0 {name=l_MSU2_S sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1260.0 440.0 0 0 {name=l_MSU2_B sig_type=std_logic lab=VSS}

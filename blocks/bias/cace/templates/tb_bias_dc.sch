@@ -34,11 +34,11 @@ dc Vvdd CACE[CACE\{vdd\} - 0.025] CACE[CACE\{vdd\} + 0.025] 0.025
 let idco = i(Vodco)
 let iaux = i(Voaux)
 let idd = -i(Vvdd)
-* currents at the condition (middle point), in uA
-let iout_dco = idco[1] * 1e6
-let iout_aux = iaux[1] * 1e6
-let idd_ua = idd[1] * 1e6
-* line sensitivity of the DCO reference, %/V, over the ripple window
-let line_sens = 100 * (idco[2] - idco[0]) / 0.05 / idco[1]
+* values at the condition (middle point), SI units: CACE scales to the datasheet's
+let iout_dco = idco[1]
+let iout_aux = iaux[1]
+let idd_ua = idd[1]
+* line sensitivity of the DCO reference over the ripple window, 1/V
+let line_sens = (idco[2] - idco[0]) / 0.05 / idco[1]
 echo $&iout_dco $&iout_aux $&idd_ua $&line_sens > CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
 .endc"}

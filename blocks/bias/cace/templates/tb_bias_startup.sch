@@ -10,7 +10,7 @@ C {lab_pin.sym} 350.0 -30.0 0 0 {name=l_xdut_VDD sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 350.0 -10.0 0 0 {name=l_xdut_VSS sig_type=std_logic lab=0}
 C {lab_pin.sym} 350.0 10.0 0 0 {name=l_xdut_IOUT_DCO sig_type=std_logic lab=odco}
 C {lab_pin.sym} 350.0 30.0 0 0 {name=l_xdut_IOUT_AUX sig_type=std_logic lab=oaux}
-C {vsource.sym} 460 0 0 0 {name=Vvdd value="PWL(0 0 CACE\{tramp\}u CACE\{vdd\})"}
+C {vsource.sym} 460 0 0 0 {name=Vvdd value="PWL(0 0 CACE\{tramp\} CACE\{vdd\})"}
 C {lab_pin.sym} 460.0 -30.0 0 0 {name=l_Vvdd_p sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 460.0 30.0 0 0 {name=l_Vvdd_m sig_type=std_logic lab=0}
 C {vsource.sym} 720 0 0 0 {name=Vodco value=CACE\{vload\}}
@@ -29,13 +29,12 @@ setseed CACE[CACE\{seed=12345\} + CACE\{iterations=0\}]
 reset
 * Supply ramps from 0 V in CACE\{tramp\} us: every internal node starts at 0,
 * the zero-current state a beta multiplier can rest in without its start-up.
-tran 5n CACE[CACE\{tramp\} + 20]u
+tran 5n CACE[CACE\{tramp\} + 20e-6]
 let idco = i(Vodco)
 let ifinal = idco[length(idco) - 1]
 let nrm = idco / ifinal
 meas tran t90 WHEN nrm=0.9 RISE=LAST
-* start-up time counted from the end of the ramp, us
-let t_start = (t90 - CACE\{tramp\}e-6) * 1e6
-let if_ua = ifinal * 1e6
-echo $&t_start $&if_ua > CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
+* start-up time counted from the end of the ramp (SI units: CACE scales to the datasheet's)
+let t_start = t90 - CACE\{tramp\}
+echo $&t_start $&ifinal > CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
 .endc"}

@@ -1,0 +1,62 @@
+"""Running a block's CACE datasheet.
+
+The committed datasheet `blocks/<b>/cace/<b>.yaml` names spec rows instead of
+numbers (`spec: D01`).  `resolve()` writes a runnable copy to
+build/<b>/cace/<b>.yaml with each such entry replaced by the row's limits from
+spec/spec.yaml, so the table stays the single source of limits.
+"""
+from __future__ import annotations
+
+import copy
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import yaml
+
+from . import spec as specmod
+from .env import FlowError, block_dir, build_dir
+
+
+def resolve(block: str, *, sections: list[str] | None = None,
+            mc_samples: int | None = None) -> Path:
+    src = block_dir(block) / "cace" / f"{block}.yaml"
+    ds = yaml.safe_load(src.read_text())
+    spec = specmod.load()
+    out = copy.deepcopy(ds)
+    out["paths"]["root"] = str(block_dir(block))
+    for pname, param in list(out.get("parameters", {}).items()):
+        if sections is not None and pname not in sections:
+            del out["parameters"][pname]
+            continue
+        for qname, q in param.get("spec", {}).items():
+            if isinstance(q, dict) and "spec" in q:
+                c = spec.check(q.pop("spec"), qname)
+                q["minimum"] = {"value": c.min if c.min is not None else "any"}
+                q["typical"] = {"value": "any"}
+                q["maximum"] = {"value": c.max if c.max is not None else "any"}
+        it = param.get("conditions", {}).get("iterations")
+        if it is not None and mc_samples is not None:
+            it["maximum"] = mc_samples
+    dst = build_dir(block, "cace") / f"{block}.yaml"
+    dst.write_text(yaml.safe_dump(out, sort_keys=False, allow_unicode=True))
+    return dst
+
+
+def run(block: str, source: str = "schematic", sections: list[str] | None = None,
+        mc_samples: int | None = None, jobs: int | None = None) -> Path:
+    """Run CACE on the block; returns the run folder."""
+    ds = resolve(block, sections=sections, mc_samples=mc_samples)
+    runs = build_dir(block, "cace", "runs")
+    cmd = [sys.executable, "-m", "cace", str(ds), "--source", source, "--run-path", str(runs),
+           "--no-progress-bar", "--nofail", "--no-plot"]
+    if jobs:
+        cmd += ["-j", str(jobs)]
+    before = set(runs.iterdir())
+    res = subprocess.run(cmd, capture_output=True, text=True, env=dict(os.environ))
+    new = sorted(set(runs.iterdir()) - before)
+    if res.returncode != 0 or not new:
+        tail = (res.stdout + res.stderr).strip().splitlines()[-5:]
+        raise FlowError(f"CACE failed on {block}: {' | '.join(tail)}")
+    return new[-1]
