@@ -43,8 +43,11 @@ rows:
     conditions: "TT/SS/FF and 40 MC samples at 1.055 V; every coarse code"
     reason: >-
       4.5-5.1 GHz needs a tank capacitance ratio (5.1/4.5)^2 = 1.28; with the
-      stated spiral (0.9 nH, Q 10) and the core's parasitics the cmim bank
-      reaches 1.45 including 8 % corner margin at each edge.
+      stated spiral (0.9 nH differential, Q 10) the tank spans 1.082-1.390 pF,
+      and 8 % tank-C corner margin at each edge makes it 1.002-1.501 pF, a
+      ratio of 1.50.  A 0.60 pF coarse cmim bank (102 fF off-state residue,
+      MSB switch 245 um for Q 40) over 0.45 pF of parasitics covers it with
+      0.45 pF left for a fixed trim.
     checks:
       - {quantity: f_low, unit: GHz, max: 4.5, brief_figure: 4.5}
       - {quantity: f_high, unit: GHz, min: 5.1, brief_figure: 5.1}
@@ -61,7 +64,7 @@ rows:
       f_ref/12 = 4.17 MHz, a ripple frequency the brief names.  The spur
       formula of R03 at the lowest named ripple frequency (4.17 MHz) allows
       Kpush <= 2*4.17e6*10^(-50/20)/0.025 = 1.054 MHz/V; the limit is set to
-      1.0 MHz/V (-50.4 dBc at f_ref/12, -52.0 dBc at 5 MHz).  A 50 mVpp
+      1.0 MHz/V (-50.5 dBc at f_ref/12, -52.0 dBc at 5 MHz).  A 50 mVpp
       sawtooth has a smaller fundamental (15.9 mV) than the sinusoid, so the
       sinusoid sets the limit.
     checks:
@@ -87,10 +90,12 @@ rows:
     status: confirmed
     conditions: "TT/SS/FF, VDD 1.055-1.32 V, MC"
     reason: >-
-      With Rp = Q*w*L = 271 ohm per side the core starts with a small-signal
-      loop gain gm*Rp > 10 from 2.25 mA and reaches the prescaler's swing
-      (D05) from about 1 mA; 4 mA leaves room for the 30:1 tail mirror
-      driven by the bias at its upper limit (D01).
+      With the bank on, tank Q is 9.1 and Rp(diff) = Q*w*L = 231 ohm at
+      4.5 GHz.  The loop gain gm*Rp/2 reaches 3 at 1.34 mA and the swing
+      (2/pi)*I*Rp reaches D05 at 1.36 mA; x1.5 for the slow corner gives
+      2.04 mA.  At 1.055 V headroom caps the swing at 0.81 Vpp (reached at
+      2.75 mA).  4 mA holds the bias at its upper limit (D01) through the
+      30:1 mirror with 5 % error (3.94 mA).
     checks:
       - {quantity: i_core, unit: mA, max: 4.0, brief_figure: 4.0}
 
@@ -100,7 +105,11 @@ rows:
     owner: prescaler
     status: confirmed
     conditions: "TT/SS/FF, VDD 1.055-1.32 V, input swing at the D05 minimum"
-    reason: "5.1 GHz band edge plus 8 % margin for the DCO's corner spread above the band."
+    reason: >-
+      5.1 GHz band edge plus 8 % margin for the DCO's corner spread above the
+      band; the code giving 5.1 GHz at the slow tank corner gives 5.30 GHz at
+      the fast one.  Only the very top coarse code at the fast corner
+      (5.51 GHz) lies above, and the coarse search must not count there.
     checks:
       - {quantity: f_toggle_max, unit: GHz, min: 5.5, brief_figure: 5.5}
 
@@ -112,8 +121,11 @@ rows:
     conditions: "TT/SS/FF, VDD 1.055-1.32 V"
     reason: >-
       Resampling on both DCO edges bounds the time error to one DCO period
-      (+-T/2); the longest period is 1/4.5 GHz = 222.2 ps, so 230 ps covers it
-      with 7.8 ps (3.5 %) for the t_d step and slope spread.
+      (+-T/2) and the current DAC cancels the delta-sigma quantisation; the
+      longest period is 1/4.5 GHz = 222.2 ps.  Adding the DCO duty-cycle
+      error (3.3 ps), one current-DAC LSB (1.8 ps) and 3-sigma jitter
+      (1.3 ps) needs 228.7 ps, inside 230 ps.  The slope's corner spread is
+      measured in the range itself.
     checks:
       - {quantity: phase_range, unit: ps, min: 230.0, brief_figure: 230.0}
 
@@ -123,7 +135,11 @@ rows:
     owner: sar_adc
     status: confirmed
     conditions: "extracted capacitor weights, TT/SS/FF, MC"
-    reason: "cmim unit-cap matching gives sigma(DNL) at the MSB transition well below 0.5/3 LSB for a unit of 25 um^2."
+    reason: >-
+      Kit cmim mismatch is 1 %/sqrt(area in um^2).  A 2.5 x 2.5 um unit
+      (9.8 fF, sigma 0.40 %) gives a 3-sigma DNL of 0.135 LSB at the MSB
+      carry and a 3-sigma INL of 0.068 LSB; layout, not matching, sets
+      the real figure.
     checks:
       - {quantity: dnl, unit: LSB, max: 0.5, brief_figure: 0.5}
       - {quantity: inl, unit: LSB, max: 1.0, brief_figure: 1.0}
@@ -134,7 +150,10 @@ rows:
     owner: sar_adc
     status: confirmed
     conditions: "40-sample MC at 1.055 V"
-    reason: "With a 2.4 mV LSB the input pair needs about 90 um^2 per device (A_VT 3.9 mV um); feasible."
+    reason: >-
+      With a 0.3 V range the LSB is 2.34 mV, so sigma <= 0.586 mV; with
+      A_VT 3.9 mV um the NMOS input pair needs 89 um^2 per device, or 133 um^2
+      so that 40 MC samples pass with two standard errors of margin; feasible.
     checks:
       - {quantity: offset_sigma, unit: LSB, max: 0.25, brief_figure: 0.25}
 
@@ -144,7 +163,10 @@ rows:
     owner: slope_dac
     status: confirmed
     conditions: "static supply steps of +-25 mV around each VDD point"
-    reason: "A cascode current source with ro*gm > 100 keeps I_SG within 0.3 %; the rest is the sampling switch."
+    reason: >-
+      A cascode source (gm*ro = 100, V_A 10 V) moves I_SG by 0.005 % over
+      50 mV; the reference current at D02's limit (15 %/V) moves it by
+      0.75 %, total 0.76 %; C_SG has no supply dependence.
     checks:
       - {quantity: slope_change, unit: "%", max: 1.0, brief_figure: 1.0}
 
@@ -154,7 +176,9 @@ rows:
     owner: prescaler
     status: confirmed
     conditions: "at 5.5 GHz, TT/SS/FF, after the t_d sweep calibration"
-    reason: "T/2 at 5.5 GHz is 90.9 ps; with a 10 ps t_d step and a 20 ps flip-flop aperture 75.9 ps remain."
+    reason: >-
+      T/2 at 5.5 GHz is 90.9 ps; minus half a 10 ps t_d step, half a 20 ps
+      flip-flop aperture and 5 ps of t_d ripple wobble, 70.9 ps remain.
     checks:
       - {quantity: resample_margin, unit: ps, min: 40.0, brief_figure: 40.0}
 
@@ -164,7 +188,9 @@ rows:
     owner: top
     status: confirmed
     conditions: "sum of all blocks except the DCO core, TT/SS/FF, 1.32 V"
-    reason: "Budget: bias 0.3, prescaler and resampler 0.6, slope generator and DAC 0.3, SAR ADC 0.3 mA."
+    reason: >-
+      Budget (estimate): bias 0.3 (0.23), prescaler and resampler 0.6 (0.53),
+      slope generator and DAC 0.3 (0.19), SAR ADC 0.3 (0.11) mA.
     checks:
       - {quantity: i_non_dco, unit: mA, max: 1.5, brief_figure: 1.5}
 
@@ -174,7 +200,10 @@ rows:
     owner: top
     status: confirmed
     conditions: "finished tile bounding box"
-    reason: "Spiral about 0.06 mm^2, SAR DAC 0.02, the rest below 0.1; the reference design took 0.39 mm^2 in 40 nm."
+    reason: >-
+      Spiral with keep-out 0.06 mm^2, SAR ADC 0.02, the rest 0.035; x1.5 for
+      routing and decoupling gives 0.18 mm^2; the reference design took
+      0.39 mm^2 in 40 nm.
     checks:
       - {quantity: area, unit: mm^2, max: 0.5, brief_figure: 0.5}
 
@@ -187,8 +216,9 @@ rows:
     conditions: "TT/SS/FF, VDD 1.055-1.32 V, output at 0.65 V; 40-sample MC at 1.055 V"
     reason: >-
       The DCO tail mirrors IOUT_DCO 30:1.  Upper: 4 mA core (R04) / 30 / 1.05
-      (mirror error) = 127 uA, so 125 uA.  Lower: 2.25 mA keeps the start-up
-      loop gain above 10 and the swing above D05 at the slow corner: 75 uA.
+      (mirror error) = 127 uA, so 125 uA.  Lower: the core needs 2.04 mA at
+      the slow corner for a start-up loop gain of 3 and the D05 swing;
+      / 30 / 0.95 = 71.5 uA, so 75 uA (loop gain 5.0, 0.66 Vpp nominal).
     checks:
       - {quantity: iout_dco, unit: uA, min: 75.0, max: 125.0, brief_figure: null}
 
@@ -232,8 +262,9 @@ rows:
     status: derived
     conditions: "TT/SS/FF, VDD 1.055-1.32 V, every coarse code"
     reason: >-
-      The HBT CML prescaler switches fully with 8 VT = 0.2 V differential at
-      its input; twice that for margin against the DCO's amplitude spread
-      gives 0.4 V peak-to-peak differential.
+      The HBT CML prescaler switches fully with 8 VT = 0.207 Vpp differential
+      at its input (27 C); 0.4 Vpp gives 1.9x margin against the DCO's
+      amplitude spread.  The core gives 0.66 Vpp at D01's minimum and at most
+      0.81 Vpp (headroom at 1.055 V).
     checks:
       - {quantity: swing_diff, unit: Vpp, min: 0.4, brief_figure: null}
