@@ -19,13 +19,19 @@ from . import spec as specmod
 from .env import FlowError, block_dir, build_dir
 
 
-def resolve(block: str, *, sections: list[str] | None = None,
-            mc_samples: int | None = None) -> Path:
+def resolve(block: str, *, sections: list[str] | None = None, mc_samples: int | None = None,
+            netlist_dir: Path | None = None, layout_dir: Path | None = None,
+            schematic_dir: Path | None = None, tag: str = "schematic") -> Path:
     src = block_dir(block) / "cace" / f"{block}.yaml"
     ds = yaml.safe_load(src.read_text())
     spec = specmod.load()
     out = copy.deepcopy(ds)
     out["paths"]["root"] = str(block_dir(block))
+    # build products live under build/, never in the block's source folder
+    out["paths"]["netlist"] = str(netlist_dir or build_dir(block, "netlist"))
+    out["paths"]["layout"] = str(layout_dir or build_dir(block, "layout"))
+    if schematic_dir is not None:
+        out["paths"]["schematic"] = str(schematic_dir)
     for pname, param in list(out.get("parameters", {}).items()):
         if sections is not None and pname not in sections:
             del out["parameters"][pname]
@@ -36,19 +42,31 @@ def resolve(block: str, *, sections: list[str] | None = None,
                 q["minimum"] = {"value": c.min if c.min is not None else "any"}
                 q["typical"] = {"value": "any"}
                 q["maximum"] = {"value": c.max if c.max is not None else "any"}
-        it = param.get("conditions", {}).get("iterations")
-        if it is not None and mc_samples is not None:
-            it["maximum"] = mc_samples
-    dst = build_dir(block, "cace") / f"{block}.yaml"
+        conds = param.get("conditions", {})
+        # corner and supply lists come from the spec table when marked `spec`
+        for name, key in (("vdd", "vdd"), ("corner", "corners")):
+            if conds.get(name, {}).get("enumerate") == "spec":
+                conds[name]["enumerate"] = list(spec.conditions[key])
+        mcond = spec.conditions["monte_carlo"]
+        if conds.get("vdd", {}).get("enumerate") == "spec_extremes":
+            conds["vdd"]["enumerate"] = [min(spec.conditions["vdd"]), max(spec.conditions["vdd"])]
+        if conds.get("vdd", {}).get("enumerate") == "spec_mc":
+            conds["vdd"]["enumerate"] = [mcond["vdd"]]
+        it = conds.get("iterations")
+        if it is not None:
+            it["maximum"] = mc_samples or mcond["samples_signoff"]
+            conds["seed"] = {"typical": mcond["seed"]}
+    dst = build_dir(block, "cace", tag) / f"{block}.yaml"
     dst.write_text(yaml.safe_dump(out, sort_keys=False, allow_unicode=True))
     return dst
 
 
 def run(block: str, source: str = "schematic", sections: list[str] | None = None,
-        mc_samples: int | None = None, jobs: int | None = None) -> Path:
+        mc_samples: int | None = None, jobs: int | None = None, tag: str = "schematic",
+        **where) -> Path:
     """Run CACE on the block; returns the run folder."""
-    ds = resolve(block, sections=sections, mc_samples=mc_samples)
-    runs = build_dir(block, "cace", "runs")
+    ds = resolve(block, sections=sections, mc_samples=mc_samples, tag=tag, **where)
+    runs = build_dir(block, "cace", tag, "runs")
     cmd = [sys.executable, "-m", "cace", str(ds), "--source", source, "--run-path", str(runs),
            "--no-progress-bar", "--nofail", "--no-plot"]
     if jobs:

@@ -100,9 +100,9 @@ parameters:
         variables: [iout_dco, iout_aux, idd_ua, line_sens]
     conditions:
       corner:
-        enumerate: [tt, ss, ff]
+        enumerate: spec     # spec/spec.yaml conditions.corners
       vdd:
-        enumerate: [1.055, 1.08, 1.2, 1.32]
+        enumerate: spec     # spec/spec.yaml conditions.vdd
 
   bias_dc_mc:
     display: Bias DC Monte Carlo
@@ -135,8 +135,8 @@ parameters:
       corner:
         enumerate: [mc]
       vdd:
-        enumerate: [1.055]
-      iterations:
+        enumerate: spec_mc  # spec/spec.yaml conditions.monte_carlo.vdd
+      iterations:           # maximum set from the spec table (40, or the short form's)
         minimum: 1
         maximum: 40
         step: linear
@@ -163,6 +163,6 @@ parameters:
         variables: [t_start, if_ua]
     conditions:
       corner:
-        enumerate: [tt, ss, ff]
+        enumerate: spec
       vdd:
-        enumerate: [1.055, 1.32]
+        enumerate: spec_extremes  # lowest and highest of conditions.vdd

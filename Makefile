@@ -1,0 +1,60 @@
+# Bospur: ripple-tolerant 5 GHz DPLL analog front end on IHP SG13G2.
+# `make help` lists the targets.  Every target installs what it needs itself.
+
+# The machine exports PDK=sky130A; every run here is IHP.
+export PDK := ihp-sg13g2
+export PDK_ROOT ?= /opt/pdk
+export TMPDIR ?= /tmp
+
+PY312    ?= /root/.pyenv/versions/3.12.1/bin/python
+VENV     := .venv
+PYTHON   := $(VENV)/bin/python
+KPEX_VENV:= .venv-kpex
+BLOCKS   := $(patsubst blocks/%/block.yaml,%,$(wildcard blocks/*/block.yaml))
+BLOCK    ?= bias
+
+.PHONY: all help venv venv-kpex analysis test check signoff faults cace clean
+
+all: analysis ## main job: hand analysis, then every built block's views and benches (full MC)
+	@for b in $(BLOCKS); do $(MAKE) --no-print-directory signoff BLOCK=$$b || exit 1; done
+	$(PYTHON) -m bospur.check
+
+help: ## list the targets
+	@grep -E '^[a-zA-Z_-]+:.*## ' $(MAKEFILE_LIST) | sed 's/:.*## /\t/' | expand -t 14
+
+$(VENV)/.done: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q --upgrade pip
+	$(VENV)/bin/pip install -q -r requirements.txt
+	touch $@
+
+$(KPEX_VENV)/.done: requirements-kpex.txt
+	$(PY312) -m venv $(KPEX_VENV)
+	$(KPEX_VENV)/bin/pip install -q -r requirements-kpex.txt
+	touch $@
+
+venv: $(VENV)/.done ## project venv with the pinned Python deps
+venv-kpex: $(KPEX_VENV)/.done ## klayout-pex in its own Python 3.12 venv
+
+analysis: venv ## hand analysis: derive and cross-check the spec table, write analysis/REPORT.md
+	$(PYTHON) analysis/derive_spec.py
+
+signoff: venv venv-kpex ## rebuild every view and check of BLOCK (full MC, LEF, model)
+	$(PYTHON) -m bospur.flow signoff --block $(BLOCK)
+
+cace: venv ## run BLOCK's CACE datasheet on the schematic (full form)
+	$(PYTHON) -m bospur.flow sim --block $(BLOCK) --source schematic
+
+faults: venv venv-kpex ## plant BLOCK's faults; each must be caught
+	$(PYTHON) -m bospur.flow faults --block $(BLOCK)
+
+check: venv ## print the spec table against the latest results
+	$(PYTHON) -m bospur.check
+
+test: venv venv-kpex ## CI: short benches of every built block, spec check, sign-off, planted faults, unit tests
+	@for b in $(BLOCKS); do $(PYTHON) -m bospur.flow signoff --short --block $$b || exit 1; done
+	$(PYTHON) -m bospur.check
+	$(PYTHON) -m pytest -q tests
+
+clean: ## remove build products
+	rm -rf build runs

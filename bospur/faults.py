@@ -1,0 +1,64 @@
+"""Planted faults: each must fail the check that should catch it, for the right reason.
+
+A fault is declared in blocks/<b>/block.yaml:
+    kind: schematic  -- a device property changed in a copy of the schematic;
+                        the spec check must FAIL the rows in `expect`.
+    kind: layout     -- the layout script drawn with -rd fault=<name>;
+                        `catch: lvs` must report a mismatch, `catch: drc` must
+                        report a violation of one of the rules in `expect`.
+The clean design passing is checked separately (make test's spec check and
+sign-off); here only the faulty variants run, each in build/<b>/fault_<name>/.
+"""
+from __future__ import annotations
+
+import re
+import shutil
+
+from . import flow, results
+from . import spec as specmod
+from .env import FlowError, block_dir, build_dir
+
+
+def _missize(sch_text: str, instance: str, props: dict) -> str:
+    pat = re.compile(r"^(C \{[^}]*\} [^{]*\{name=" + re.escape(instance) + r"\b)([^}]*)(\})", re.M)
+    m = pat.search(sch_text)
+    if not m:
+        raise FlowError(f"fault: instance {instance} not found in the schematic")
+    body = m.group(2)
+    for k, v in props.items():
+        body, n = re.subn(r"\b" + re.escape(k) + r"=\S+", f"{k}={v}", body)
+        if n != 1:
+            raise FlowError(f"fault: {instance} has no property {k}")
+    return sch_text[:m.start()] + m.group(1) + body + m.group(3) + sch_text[m.end():]
+
+
+def plant_and_check(block: str, f: dict) -> tuple[bool, str]:
+    variant = f"fault_{f['name']}"
+    if f["kind"] == "schematic":
+        src = block_dir(block) / "xschem"
+        dst = build_dir(block, variant, "xschem")
+        for item in src.iterdir():
+            shutil.copy(item, dst / item.name)
+        sch = dst / f"{block}.sch"
+        sch.write_text(_missize(sch.read_text(), f["instance"], f["set"]))
+        out = flow.sim(block, "schematic", short=True, sch_dir=dst, variant=variant)
+        spec = specmod.load()
+        failed = set()
+        for m in results.load(out):
+            for row in spec.rows_of(block):
+                for chk in row.checks:
+                    if chk.quantity == m.quantity and (
+                            m.value is None or not chk.passes(results.to_unit(m.value, chk.unit))):
+                        failed.add(row.id)
+        want = set(f["expect"])
+        return bool(want & failed), f"spec rows failing: {sorted(failed) or 'none'}; expected {sorted(want)}"
+    if f["kind"] == "layout":
+        flow.netlists(block, variant=variant)
+        so = flow.signoff_layout(block, variant=variant, fault=f["name"], checks=(f["catch"],))
+        if f["catch"] == "lvs":
+            return so["lvs"] != "match", f"LVS: {so['lvs']}"
+        if f["catch"] == "drc":
+            fired = set(so["drc_rules"])
+            want = set(f["expect"])
+            return bool(fired & want), f"DRC rules fired: {sorted(fired) or 'none'}; expected one of {sorted(want)}"
+    raise FlowError(f"fault {f['name']}: unknown kind/catch {f['kind']}/{f['catch']}")

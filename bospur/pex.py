@@ -1,0 +1,56 @@
+"""Parasitic extraction with klayout-pex (kpex, 2.5D analytical engine).
+
+kpex lives in its own Python 3.12 venv (.venv-kpex).  Its netlist is renamed
+`<cell>_pex` and wrapped in a `.subckt <cell>` with the schematic's pin order,
+so every bench runs unchanged on the schematic or on the extracted view.
+"""
+from __future__ import annotations
+
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+from .env import ROOT, FlowError
+from .xschem import subckt_pins
+
+KPEX = Path(os.environ.get("BOSPUR_KPEX", ROOT / ".venv-kpex" / "bin" / "kpex"))
+
+
+def extract(gds: Path, cdl: Path, cell: str, run_dir: Path, schematic_spice: Path, out: Path,
+            mode: str = "CC") -> Path:
+    if not KPEX.is_file():
+        raise FlowError(f"kpex not installed at {KPEX} (run make venv-kpex)")
+    if run_dir.exists():
+        shutil.rmtree(run_dir)
+    run_dir.mkdir(parents=True)
+    cmd = [str(KPEX), "extract", "--pdk", "ihp-sg13g2", "--gds", str(gds), "--schematic", str(cdl),
+           "--cell", cell, "--2.5D", "--mode", mode, "--out-dir", str(run_dir),
+           "--tool-version-checks", "warn", "--threads", "2"]
+    res = subprocess.run(cmd, capture_output=True, text=True)
+    (run_dir / "kpex.stdout").write_text(res.stdout + res.stderr)
+    nets = sorted(run_dir.rglob("*.spice")) + sorted(run_dir.rglob("*.cir"))
+    nets = [n for n in nets if "pex" in n.name.lower() or "2.5d" in str(n).lower()]
+    if res.returncode != 0 or not nets:
+        raise FlowError(f"kpex failed on {cell} (exit {res.returncode}); see {run_dir}/kpex.stdout")
+    return wrap(nets[-1], cell, schematic_spice, out)
+
+
+def wrap(pex_netlist: Path, cell: str, schematic_spice: Path, out: Path) -> Path:
+    text = pex_netlist.read_text()
+    text = re.sub(r"(?im)^(\.subckt\s+)" + re.escape(cell) + r"(\s)", r"\g<1>" + cell + r"_pex\2", text)
+    text = re.sub(r"(?im)^(\.ends\s+)" + re.escape(cell) + r"\s*$", r"\g<1>" + cell + "_pex", text)
+    pex_pins = subckt_pins(text, cell + "_pex")
+    sch_pins = subckt_pins(schematic_spice.read_text(), cell)
+    missing = [p for p in sch_pins if p not in pex_pins]
+    if missing:
+        raise FlowError(f"extracted {cell} lacks pins {missing} (pins must be labelled in the layout)")
+    lines = [f"* {cell}: extracted view (kpex 2.5D) wrapped with the schematic's pin order",
+             text.strip(), "",
+             f".subckt {cell} {' '.join(sch_pins)}",
+             f"Xpex {' '.join(pex_pins)} {cell}_pex",
+             f".ends {cell}", ""]
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text("\n".join(lines))
+    return out

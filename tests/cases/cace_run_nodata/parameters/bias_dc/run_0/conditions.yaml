@@ -1,0 +1,4 @@
+corner: ss
+vdd: '1.055'
+iterations: '0'
+seed: '12345'

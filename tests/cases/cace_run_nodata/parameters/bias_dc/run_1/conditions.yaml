@@ -1,0 +1,4 @@
+corner: tt
+vdd: '1.2'
+iterations: '0'
+seed: '12345'
