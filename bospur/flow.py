@@ -162,9 +162,10 @@ def model(block: str) -> Path:
     res = subprocess.run([tool("openvaf"), str(va), "-o", str(out)], capture_output=True, text=True)
     if res.returncode != 0 or not out.is_file():
         raise FlowError(f"{block}: OpenVAF failed: {(res.stdout + res.stderr).strip()[-300:]}")
-    check = block_dir(block) / "model" / "check_model.py"
+    check = block_dir(block) / "model" / "fit_model.py"
     if check.is_file():
-        res = subprocess.run([sys.executable, str(check), str(out)], capture_output=True, text=True, cwd=ROOT)
+        res = subprocess.run([sys.executable, str(check), "--check", str(out)], capture_output=True,
+                             text=True, cwd=ROOT)
         print(res.stdout, end="")
         if res.returncode != 0:
             raise FlowError(f"{block}: the model does not reproduce the measured figures: {res.stdout.strip()[-300:]}{res.stderr.strip()[-300:]}")

@@ -47,7 +47,7 @@ def _where(cond: dict) -> str:
     if "vdd" in cond:
         parts.append(f"{float(cond['vdd']):g}V")
     if corner == "mc":
-        parts.append(f"seed {int(cond.get('seed', 0)) + int(cond.get('iterations', 0))}")
+        parts.append(f"seed {int(float(cond.get('seed', 0)) + float(cond.get('iterations', 0)))}")
     return " ".join(parts)
 
 
