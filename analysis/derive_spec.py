@@ -75,43 +75,18 @@ D05_MARGIN_MIN = 1.8     # D05 over the CML switching level: amplitude spread
 AREA_ROUTING = 1.5       # routing / fill / supply decoupling factor
 
 
-class SpecError(ValueError):
-    """Malformed spec table; the message names the row."""
+# The table is validated once, by the flow's own loader (bospur.spec); the
+# analysis then reads the raw rows.
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from bospur import spec as _specmod  # noqa: E402
+from bospur.env import FlowError as SpecError  # noqa: E402
 
 
 # ------------------------------------------------------------------ spec table
 def load_spec(path: Path = SPEC) -> dict:
-    """Load and validate the table; refuse any check without a limit."""
-    data = yaml.safe_load(Path(path).read_text())
-    if not isinstance(data, dict) or not isinstance(data.get("rows"), list):
-        raise SpecError(f"{path}: no 'rows' list")
-    seen: set[str] = set()
-    for i, row in enumerate(data["rows"]):
-        rid = row.get("id") if isinstance(row, dict) else None
-        if not rid:
-            raise SpecError(f"{path}: row #{i + 1} has no id")
-        if rid in seen:
-            raise SpecError(f"row {rid}: appears twice")
-        seen.add(rid)
-        if row.get("status") not in ("confirmed", "revised", "derived"):
-            raise SpecError(f"row {rid}: bad status {row.get('status')!r}")
-        checks = row.get("checks")
-        if not isinstance(checks, list) or not checks:
-            raise SpecError(f"row {rid}: no checks")
-        for c in checks:
-            if not isinstance(c, dict) or "quantity" not in c:
-                raise SpecError(f"row {rid}: a check has no quantity")
-            if c.get("min") is None and c.get("max") is None:
-                raise SpecError(f"row {rid}: check '{c['quantity']}' has neither min nor max")
-            for k in ("min", "max"):
-                v = c.get(k)
-                if v is not None and (isinstance(v, bool) or not isinstance(v, (int, float))):
-                    raise SpecError(f"row {rid}: check '{c['quantity']}' {k} is not a number")
-    missing = [f"R{i:02d}" for i in range(1, 13) if f"R{i:02d}" not in seen]
-    missing += [f"D{i:02d}" for i in range(1, 6) if f"D{i:02d}" not in seen]
-    if missing:
-        raise SpecError(f"rows missing from the table: {', '.join(missing)}")
-    return data
+    """Load the table after bospur.spec has validated it (names the faulty row)."""
+    _specmod.load(Path(path))
+    return yaml.safe_load(Path(path).read_text())
 
 
 def row(spec: dict, rid: str) -> dict:

@@ -60,6 +60,6 @@ def test_planted_faults_fail_their_rows(spec) -> None:
 
 
 def test_malformed_spec_names_the_row() -> None:
-    with pytest.raises(ds.SpecError, match=r"row R04: check 'i_core' has neither min nor max"):
+    with pytest.raises(ds.SpecError, match=r"spec row R04: check 'i_core' has neither min nor max"):
         ds.load_spec(CASES / "spec_check_without_limit.yaml")
     assert ds.main(["--spec", str(CASES / "spec_check_without_limit.yaml"), "--no-report"]) == 2

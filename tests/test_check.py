@@ -53,7 +53,7 @@ def test_malformed_spec_names_the_row(tmp_path: Path) -> None:
 
 def test_unparsable_spec_is_refused() -> None:
     r = _run(["bospur.check", "--spec", str(CASES / "spec_check_without_limit.yaml")])
-    assert r.returncode == 2 and "spec row R04" in r.stderr
+    assert r.returncode == 2 and "spec row R04: check 'i_core' has neither min nor max" in r.stderr
 
 
 def test_spec_refuses_a_dropped_brief_row(tmp_path: Path) -> None:

@@ -5,6 +5,8 @@ conditions: {vdd: [1.055, 1.2], ripple_vpp: 0.05, temperature: 27, f_ref: 50.0e6
 rows:
   - id: R04
     name: dco_core_current
+    brief: "The DCO core draws at most 4 mA."
+    owner: dco
     status: confirmed
     reason: "test case"
     checks:
