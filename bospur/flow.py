@@ -190,6 +190,8 @@ def signoff(block: str, short: bool) -> int:
     if not short:
         lef(block)
         model(block)
+        from . import datasheet
+        log(f"{block}: datasheet page {datasheet.update(block)}")
     log(f"{block}: sign-off views rebuilt in {time.time() - t0:.0f} s")
     return 0
 

@@ -1,0 +1,37 @@
+# bias: CMOS bias for the HBT DCO core
+
+**What it does.** A beta-multiplier current reference (MN1/MN2, K = 4, RS =
+rppd 1 x 25 um) with a PMOS mirror, made supply-insensitive with two
+low-voltage cascodes that hold the drain voltages of MN2 (MN2C, gate from
+MP7C/MNB) and of MP3 (self-cascode MP3C) constant as VDD moves; this is what
+keeps the line sensitivity under 10 %/V at the 1.055 V ripple trough, where
+there is no room for a full cascode stack.  Two cascoded PMOS outputs source
+the references: `IOUT_DCO` (10x the core current, about 96 uA; the DCO tail
+mirrors it 30:1) and `IOUT_AUX` (5x, for the prescaler and slope generator).
+A start-up branch (MSU1 weak always-on pull-up, MSU2 injector, MSU3 turn-off)
+removes the zero-current state.  Supply current about 0.17 mA with both outputs.
+
+| pin | direction | meaning |
+|---|---|---|
+| VDD | inout | supply, straight from the converter (1.055-1.32 V with ripple) |
+| VSS | inout | ground |
+| IOUT_DCO | out | reference current into the DCO tail mirror diode (output held near 0.65 V) |
+| IOUT_AUX | out | reference current for auxiliary mirrors |
+
+**Limits** come from `spec/spec.yaml` rows D01-D04 (derived in
+`analysis/REPORT.md` from the DCO core-current limit R04, the replication
+range and the R11 current budget).  Corners: tt/ss/ff of `spice/corners.lib`
+at VDD 1.055, 1.08, 1.2, 1.32 V; mismatch Monte Carlo at 1.055 V, seed 12345 + k.
+
+**Rerun.** `make signoff BLOCK=bias` (all views, 40 MC samples, LEF, model,
+this page); `make test` runs the short form.  Views: schematic
+`xschem/bias.sch`, benches `cace/templates/`, datasheet `cace/bias.yaml`,
+layout `layout/bias_layout.py`, model `model/bias.va` (OpenVAF; parameters
+fitted by `model/fit_model.py`), abstract `bias.lef`.
+
+**Not covered.** Temperature is 27 C only (the brief names no temperature
+range); the output is characterised into a fixed 0.65 V load, the level of
+the DCO's mirror diode.
+
+<!-- FIGURES BEGIN (make signoff) -->
+<!-- FIGURES END -->
