@@ -1,0 +1,231 @@
+"""Layout of block `bias` (beta-multiplier bias with cascodes), top cell `bias`.
+
+Run (from the repository root, PDK=ihp-sg13g2):
+
+    KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz \\
+        -r blocks/bias/layout/bias_layout.py -rd out=build/bias/layout/bias.gds
+
+or with a Python that has the klayout module (the project venv):
+
+    .venv/bin/python blocks/bias/layout/bias_layout.py --out build/bias/layout/bias.gds
+
+Planted faults for CI (`-rd fault=NAME` / `--fault NAME`):
+    short    a Metal5 bridge (via stacks on both tracks) shorts IOUT_DCO to
+             IOUT_AUX: LVS must fail;
+    spacing  the Metal2 drain bus of the leftmost MP5 segment is widened
+             towards the drain bus of its MP6 neighbour, leaving a gap below
+             the Metal2 minimum space: DRC must fail on M2.b.
+
+Floorplan (bottom to top), every device a kit SG13_dev PCell, all R0:
+    ptap ring: RS (rppd, horizontal) | MN2C MNB MSU3 MSU2 | MN2 MN1 MN2
+    ntap ring in one NWell: cascodes MP5C MP6C MP3C MP7C MP6C MP5C |
+    mirrors (gate vp) in two rows, MP3/MP4 cross-coupled, MP5/MP6 split
+    symmetric about the centre | start-up pmos MSU1.
+Nets are joined by one Metal4 track per net and Metal3 straps (bospur.layout.Router).
+"""
+from __future__ import annotations
+
+import argparse
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[3]))
+
+from bospur.layout import (Canvas, Mos, Pin, Router, box, db, guard_ring,  # noqa: E402
+                           join_gates, metal_rule, place_mos, snap)
+from bospur.env import FlowError, run_main  # noqa: E402
+
+TOP = "bias"
+FAULTS = ("short", "spacing")
+PINS = ("VDD", "VSS", "IOUT_DCO", "IOUT_AUX")
+
+SEG_GAP = 1.6      # active to active between PCells of one row (um)
+ROW_GAP = 1.2      # between the gate bar of a row and the next row's fingers
+RING_MARGIN = 1.0  # device bounding box to guard ring
+RING_W = 0.6
+NWELL_OVER_RING = 0.5
+CHANNEL = 2.0      # ptap ring to NWell
+
+
+@dataclass(frozen=True)
+class Seg:
+    """One PCell: part (or all) of a schematic device.  w is this PCell's
+    total width; the parts of one device add up to the schematic w."""
+
+    dev: str
+    kind: str
+    w: float
+    l: float
+    ng: int
+    s: str
+    g: str
+    d: str
+
+
+def n(dev, w, l, ng, s, g, d) -> Seg:
+    return Seg(dev, "nmos", w, l, ng, s, g, d)
+
+
+def p(dev, w, l, ng, s, g, d) -> Seg:
+    return Seg(dev, "pmos", w, l, ng, s, g, d)
+
+
+# rows bottom to top; fingers: nmos 4 um, pmos 6 um
+NMOS_ROWS: list[list[Seg]] = [
+    [n("MN2C", 32, 1, 8, "nc2", "vc", "vp"), n("MNB", 0.5, 4, 1, "VSS", "vc", "vc"),
+     n("MSU3", 2, 0.5, 1, "VSS", "vn", "su"), n("MSU2", 0.5, 0.5, 1, "VSS", "su", "vp")],
+    [n("MN2", 16, 4, 4, "vr", "vn", "nc2"), n("MN1", 8, 4, 2, "VSS", "vn", "vn"),
+     n("MN2", 16, 4, 4, "vr", "vn", "nc2")],
+]
+_MP5, _MP6 = p("MP5", 60, 3, 10, "VDD", "vp", "pc5"), p("MP6", 30, 3, 5, "VDD", "vp", "pc6")
+_MP3, _MP4 = p("MP3", 12, 3, 2, "VDD", "vp", "pc3"), p("MP4", 12, 3, 2, "VDD", "vp", "vp")
+_MP5C = p("MP5C", 120, 1, 20, "pc5", "vp", "IOUT_DCO")
+_MP6C = p("MP6C", 60, 1, 10, "pc6", "vp", "IOUT_AUX")
+PMOS_ROWS: list[list[Seg]] = [
+    [_MP5C, _MP6C, p("MP3C", 48, 0.5, 8, "pc3", "vp", "vn"),
+     p("MP7C", 12, 0.5, 2, "pc7", "vp", "vc"), _MP6C, _MP5C],
+    [_MP5, _MP6, _MP4, _MP3, _MP6, _MP5],
+    [_MP5, _MP6, _MP3, p("MP7", 6, 3, 1, "VDD", "vp", "pc7"), _MP4, _MP6, _MP5],
+    [p("MSU1", 0.15, 20, 1, "VDD", "VSS", "su")],
+]
+
+
+def _pcell_width(cv: Canvas, seg: Seg) -> float:
+    cell = cv.pcell_cell(seg.kind, {"w": f"{seg.w}u", "l": f"{seg.l}u", "ng": seg.ng})
+    li = cv.li("Activ")
+    return cell.dbbox_per_layer(li).width()
+
+
+def place_row(cv: Canvas, segs: list[Seg], y: float) -> list[Mos]:
+    """Segments left to right, centred on x = 0, active bottoms at y; gates of
+    same-net neighbours and same-net Metal2 buses of neighbours joined."""
+    widths = [_pcell_width(cv, s) for s in segs]
+    x = snap(-(sum(widths) + SEG_GAP * (len(segs) - 1)) / 2)
+    row: list[Mos] = []
+    for seg, wd in zip(segs, widths):
+        row.append(place_mos(cv, seg.dev, seg.kind, seg.w, seg.l, seg.ng, x, y, seg.s, seg.g, seg.d))
+        x = snap(x + wd + SEG_GAP)
+    for a, b in zip(row, row[1:]):
+        if a.pins[0].net == b.pins[0].net:
+            join_gates(cv, a, b)
+        for na, ba in list(a.metal2):
+            for nb, bb in list(b.metal2):
+                if na == nb and abs(ba.bottom - bb.bottom) < 1e-6 and abs(ba.top - bb.top) < 1e-6:
+                    bridge = cv.rect("Metal2", box(ba.right, ba.bottom, bb.left, ba.top))
+                    a.metal2.append((na, bridge))
+    return row
+
+
+def row_height(segs: list[Seg]) -> float:
+    # finger + poly end (Gat_c) + gate bar, then the gap
+    return max(s.w / s.ng for s in segs) + 0.18 + 0.52 + ROW_GAP
+
+
+def union(boxes: list[db.DBox]) -> db.DBox:
+    boxes = list(boxes)
+    out = boxes[0]
+    for b in boxes[1:]:
+        out = out + b
+    return out
+
+
+def build(fault: str | None) -> Canvas:
+    if fault not in (None, *FAULTS):
+        raise FlowError(f"unknown fault {fault!r} (known: {', '.join(FAULTS)})")
+    cv = Canvas(TOP)
+    router = Router(cv)
+
+    # --- NMOS block: resistor row, then the nmos rows -------------------------
+    res = cv.pcell("rppd", {"w": "1u", "l": "25u", "b": 0}, 0, 0, rot=90)
+    rb = res.dbbox()
+    res.transform(db.DTrans(snap(-rb.center().x), snap(-rb.bottom)))
+    rpins = cv.shapes(res, "Metal1", "pin")  # left end, right end
+    router.add([Pin("vr", "Metal1", rpins[0]), Pin("VSS", "Metal1", rpins[1])])
+    y = snap(res.dbbox().top + ROW_GAP + 0.5)
+    nrows: list[list[Mos]] = []
+    for segs in NMOS_ROWS:
+        nrows.append(place_row(cv, segs, y))
+        y = snap(y + row_height(segs))
+    nmos = [m for r in nrows for m in r]
+    inner = union([res.dbbox()] + [m.inst.dbbox() + m.gate_poly for m in nmos]).enlarged(RING_MARGIN, RING_MARGIN)
+    psides = guard_ring(cv, "ptap", box(inner.left, inner.bottom, inner.right, inner.top), RING_W)
+    router.add([Pin("VSS", "Metal1", psides[1])])
+
+    # --- PMOS block in one NWell ----------------------------------------------
+    y = snap(inner.top + RING_W + CHANNEL + NWELL_OVER_RING + RING_W + RING_MARGIN + 0.31)
+    prows: list[list[Mos]] = []
+    for segs in PMOS_ROWS:
+        prows.append(place_row(cv, segs, y))
+        y = snap(y + row_height(segs))
+    pmos = [m for r in prows for m in r]
+    pin_ = union([m.inst.dbbox() + m.gate_poly for m in pmos]).enlarged(RING_MARGIN, RING_MARGIN)
+    nsides = guard_ring(cv, "ntap", box(pin_.left, pin_.bottom, pin_.right, pin_.top), RING_W)
+    router.add([Pin("VDD", "Metal1", nsides[1])])
+    e = RING_W + NWELL_OVER_RING
+    cv.rect("NWell", box(pin_.left - e, pin_.bottom - e, pin_.right + e, pin_.top + e))
+
+    for m in nmos + pmos:
+        router.add(m.pins)
+        for net, b in m.metal2:
+            router.block("Metal2", net, b)
+
+    tracks = router.route(widths={"VDD": 1.2, "VSS": 1.2, "IOUT_DCO": 1.0, "IOUT_AUX": 1.0},
+                          order=("VDD", "VSS", "IOUT_DCO", "IOUT_AUX"))
+    for net in PINS:
+        t = tracks[net]
+        c = t.center().x
+        cv.pin(net, "Metal4", box(c - 1.0, t.bottom, c + 1.0, t.top))
+
+    if fault == "short":
+        plant_short(cv, tracks["IOUT_DCO"], tracks["IOUT_AUX"])
+    elif fault == "spacing":
+        plant_spacing(cv, prows[2])
+    return cv
+
+
+def plant_short(cv: Canvas, a, b) -> None:
+    """Metal5 bridge from the IOUT_DCO track to the IOUT_AUX track."""
+    xa, xb = a.left + 0.5, b.left + 0.5
+    ya, yb = a.center().y, b.center().y
+    for x, y in ((xa, ya), (xb, yb)):
+        cv.via_stack("Metal4", "Metal5", x, y)
+    cv.rect("Metal5", box(xa - 0.3, ya - 0.3, xa + 0.3, yb + 0.3))
+    cv.rect("Metal5", box(xa - 0.3, yb - 0.3, xb + 0.3, yb + 0.3))
+
+
+def plant_spacing(cv: Canvas, row: list[Mos]) -> None:
+    """Widen the leftmost MP5 drain bus (pc5) towards the MP6 drain bus (pc6)
+    until the gap is 0.06 um below the Metal2 minimum space."""
+    mp5, mp6 = row[0], row[1]
+    assert mp5.name == "MP5" and mp6.name == "MP6", (mp5.name, mp6.name)
+    d5 = next(b for net, b in mp5.metal2 if net == "pc5")
+    d6 = next(b for net, b in mp6.metal2 if net == "pc6")
+    gap = metal_rule("Metal2", "b") - 0.06
+    cv.rect("Metal2", box(d5.right, d5.bottom, d6.left - gap, d5.top))
+
+
+def main(argv: list[str] | None = None, out: str | None = None, fault: str | None = None) -> int:
+    if argv is not None:
+        ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+        ap.add_argument("--out", default="build/bias/layout/bias.gds")
+        ap.add_argument("--fault", choices=FAULTS)
+        a = ap.parse_args(argv)
+        out, fault = a.out, a.fault
+    cv = build(fault or None)
+    path = cv.write(out or "build/bias/layout/bias.gds")
+    bb = cv.top.dbbox()
+    print(f"bias layout{' with fault ' + fault if fault else ''}: {path} "
+          f"bbox ({bb.left:.3f}, {bb.bottom:.3f}; {bb.right:.3f}, {bb.top:.3f}) um, "
+          f"{bb.width():.2f} x {bb.height():.2f} um")
+    return 0
+
+
+def _in_klayout_app() -> bool:
+    return hasattr(db, "Application")  # the klayout binary, not the pip module
+
+
+if _in_klayout_app():  # klayout -zz -r ... [-rd out=...] [-rd fault=...]
+    run_main(lambda: main(None, globals().get("out"), globals().get("fault")))
+elif __name__ == "__main__":
+    run_main(lambda: main(sys.argv[1:]))
