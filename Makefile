@@ -54,7 +54,7 @@ check: venv ## print the spec table against the latest results
 test: venv venv-kpex ## CI: short benches of every built block, spec check, sign-off, planted faults, unit tests
 	@for b in $(BLOCKS); do $(PYTHON) -m bospur.flow signoff --short --block $$b || exit 1; done
 	$(PYTHON) -m bospur.check
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -rP tests
 
 clean: ## remove build products
 	rm -rf build runs

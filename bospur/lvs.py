@@ -40,7 +40,7 @@ def verdict(lvsdb: Path) -> str:
         return "no cross-reference (comparison did not run)"
     problems = []
     for cp in xref.each_circuit_pair():
-        name = (cp.first() or cp.second()).name()
+        name = (cp.first() or cp.second()).name
         if cp.status() != kdb.NetlistCrossReference.Match:
             problems.append(f"circuit {name}: {cp.status()}")
         for kind, pairs in (("net", xref.each_net_pair(cp)), ("device", xref.each_device_pair(cp)),
@@ -52,7 +52,12 @@ def verdict(lvsdb: Path) -> str:
                     b = p.second().expanded_name() if p.second() else "(none)"
                     problems.append(f"{kind} {a}<->{b}: {p.status()}")
     schematic = lvs.reference
-    if schematic is None or schematic.circuit_count() == 0:
+    circuits = list(schematic.each_circuit()) if schematic is not None else []
+    if not circuits:
         problems.append("no schematic netlist read")
+    for c in circuits:
+        # a circuit with neither devices nor subcircuits is a black box: nothing was compared
+        if not list(c.each_device()) and not list(c.each_subcircuit()):
+            problems.append(f"black box {c.name} in the schematic")
     return "match" if not problems else f"mismatch: {'; '.join(problems[:4])}" + (
         f" (+{len(problems) - 4} more)" if len(problems) > 4 else "")

@@ -1,0 +1,34 @@
+"""Planted faults (declared in each block's block.yaml) must be caught, for the right reason.
+
+Runs the real tools (CACE/ngspice, the kit's DRC and LVS) on the faulty variants.
+The clean design passing is the job of `make test`'s spec check and sign-off.
+"""
+from __future__ import annotations
+
+import os
+
+import pytest
+import yaml
+
+from bospur import faults
+from bospur.env import BLOCKS
+
+os.environ["PDK"] = "ihp-sg13g2"
+
+CASES = [(b.name, f) for b in sorted(BLOCKS.iterdir()) if (b / "block.yaml").is_file()
+         for f in yaml.safe_load((b / "block.yaml").read_text()).get("faults", [])]
+
+
+@pytest.mark.parametrize("block,fault", CASES, ids=[f"{b}-{f['name']}" for b, f in CASES])
+def test_planted_fault_is_caught(block: str, fault: dict) -> None:
+    caught, why = faults.plant_and_check(block, fault)
+    print(f"{block} {fault['name']}: {why}")
+    assert caught, why
+
+
+def test_every_block_plants_a_fault_for_each_check() -> None:
+    for b in sorted(BLOCKS.iterdir()):
+        if not (b / "block.yaml").is_file():
+            continue
+        kinds = {f["catch"] for f in yaml.safe_load((b / "block.yaml").read_text()).get("faults", [])}
+        assert {"spec", "lvs", "drc"} <= kinds, f"{b.name} plants faults only for {sorted(kinds)}"
