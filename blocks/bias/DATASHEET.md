@@ -34,4 +34,18 @@ range); the output is characterised into a fixed 0.65 V load, the level of
 the DCO's mirror diode.
 
 <!-- FIGURES BEGIN (make signoff) -->
+| row | netlist | quantity | brief | limit | worst | where | margin | verdict |
+|---|---|---|---|---|---|---|---|---|
+| D01 | schematic | iout_dco | (derived) | 75..125 uA | 81.89 | ss 1.055V (n=52) | +6.89 | PASS |
+| D01 | pex | iout_dco | (derived) | 75..125 uA | 81.89 | ss 1.055V (n=52) | +6.89 | PASS |
+| D02 | schematic | line_sens | (derived) | -15..15 %/V | 9.028 | ss 1.055V (n=52) | +5.97 | PASS |
+| D02 | pex | line_sens | (derived) | -15..15 %/V | 9.03 | ss 1.055V (n=52) | +5.97 | PASS |
+| D03 | schematic | t_start | (derived) | <= 5 us | 0.9288 | ss 1.055V (n=6) | +4.07 | PASS |
+| D03 | pex | t_start | (derived) | <= 5 us | 0.9698 | ss 1.055V (n=6) | +4.03 | PASS |
+| D04 | schematic | idd_ua | (derived) | <= 300 uA | 206.3 | ff 1.32V (n=52) | +93.7 | PASS |
+| D04 | pex | idd_ua | (derived) | <= 300 uA | 206.3 | ff 1.32V (n=52) | +93.7 | PASS |
+
+Layout: DRC 0 violations (kit deck, full, no density), LVS match, area 6503 um^2, extraction kpex 2.5D.
+
+![bias figures](datasheet.png)
 <!-- FIGURES END -->
