@@ -188,6 +188,7 @@ def signoff(block: str, short: bool) -> int:
         log(f"{block}: extraction skipped: LVS does not match")
     (p["build"] / "signoff.json").write_text(json.dumps(so, indent=1))
     if not short:
+        log(f"{block}: symbol {xschem.make_symbol(block_dir(block) / 'xschem' / (block + '.sch'))}")
         lef(block)
         model(block)
         from . import datasheet
