@@ -43,7 +43,11 @@ def plot(block: str) -> Path | None:
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     spec = specmod.load()
-    units = {c.quantity: c.unit for r in spec.rows for c in r.checks}
+    import yaml
+    ds = yaml.safe_load((block_dir(block) / "cace" / f"{block}.yaml").read_text())
+    units = {q: d["unit"] for p in ds["parameters"].values() for q, d in p.get("spec", {}).items()
+             if isinstance(d, dict) and "unit" in d}
+    units.update({c.quantity: c.unit for r in spec.rows for c in r.checks})
     series: dict = defaultdict(lambda: defaultdict(list))
     for source in check.SOURCES:
         path = BUILD / block / "results" / f"{source}.json"
@@ -58,8 +62,12 @@ def plot(block: str) -> Path | None:
             series[m.quantity][(source, parts[0])].append((float(parts[1][:-1]), v))
     if not series:
         return None
-    fig, axes = plt.subplots(1, len(series), figsize=(4 * len(series), 3.2), squeeze=False)
-    for ax, (q, curves) in zip(axes[0], sorted(series.items())):
+    ncol = min(3, len(series))
+    nrow = -(-len(series) // ncol)
+    fig, axes = plt.subplots(nrow, ncol, figsize=(4.2 * ncol, 3.2 * nrow), squeeze=False)
+    for ax in axes.flat[len(series):]:
+        ax.set_visible(False)
+    for ax, (q, curves) in zip(axes.flat, sorted(series.items())):
         for (source, corner), pts in sorted(curves.items()):
             pts.sort()
             ax.plot(*zip(*pts), marker="o", ls="-" if source == "schematic" else "--",
@@ -73,7 +81,7 @@ def plot(block: str) -> Path | None:
         ax.set_xlabel("VDD (V)")
         ax.set_ylabel(f"{q} ({units.get(q, 'SI')})")
         ax.grid(alpha=0.3)
-    axes[0][0].legend(fontsize=7)
+    axes.flat[0].legend(fontsize=7)
     fig.suptitle(f"{block}: bench quantities vs VDD (red: spec limits)")
     fig.tight_layout()
     out = block_dir(block) / "datasheet.png"
