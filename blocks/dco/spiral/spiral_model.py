@@ -47,13 +47,12 @@ import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
-import numpy as np
 
 HERE = Path(__file__).resolve().parent
 SPICE_OUT = HERE / "spiral_pi.spice"
 
 # ---- the drawn geometry (the layout script and the symbol use the same) -----
-GEOM = {"w": 12.0, "s": 2.1, "d": 104.0, "nr_r": 2}   # um, um, um, turns
+GEOM = {"w": 11.6, "s": 2.1, "d": 105.0, "nr_r": 2}   # um, um, um, turns
 PCELL = "inductor3"
 F0 = 4.8e9                       # model frequency (band centre)
 FREQS = (4.5e9, 4.8e9, 5.1e9)
@@ -148,6 +147,23 @@ def dout(g: dict) -> float:
     return g["d"] + 2 * g["nr_r"] * g["w"] + 2 * (g["nr_r"] - 1) * g["s"]
 
 
+def _gridfix(x: float, grid: float = 0.005) -> float:
+    """The PCell library's GridFix: truncate to the 5 nm grid."""
+    return math.floor(x / grid + 1e-9) * grid
+
+
+def d_min(g: dict) -> float:
+    """Smallest inner diameter the PCell draws (inductor_minD in the kit's
+    utility_functions.py, grid 0.01 as inductors_code.py calls it); a
+    smaller d is silently raised to this by the PCell."""
+    w, s, n, sq2 = g["w"], g["s"], g["nr_r"], math.sqrt(2)
+    if n == 1:
+        return _gridfix((s + w + w) * (1 + sq2) / 2 + 0.02) * 2
+    if n == 2:
+        return _gridfix((_gridfix(w / sq2 + s / 2) + _gridfix(s * 0.4143) + 0.02 + w) * 2 * (1 + sq2) + 0.01)
+    return _gridfix(((_gridfix(w / sq2 + s / 2) + _gridfix(s * 0.4143)) * 2 + 2 * s + 4 * w) * (1 + sq2))
+
+
 def n_vias(w: float) -> int:
     """TopVia2 cuts per row of the PCell's via arrays (inductors_code.py)."""
     return round((w + 0.06) / TV2_PITCH - 0.5)
@@ -199,9 +215,10 @@ def l_lead_pair(g: dict, st: Stack) -> float:
     return 2 * (ls - m)
 
 
-def _octagon(dc: float, seg: float) -> np.ndarray:
+def _octagon(dc: float, seg: float) -> "np.ndarray":
     """Points of a closed octagon (flat-to-flat dc), starting at the bottom
     middle and running counter-clockwise, sampled every <= seg um."""
+    import numpy as np
     a = dc / 2
     h = a * (math.sqrt(2) - 1)                  # half side
     corners = [(0, -a), (h, -a), (a, -h), (a, h), (h, a), (-h, a), (-a, h), (-a, -h), (-h, -a), (0, -a)]
@@ -221,6 +238,7 @@ def filament_check(g: dict, st: Stack, seg: float = 0.5, nfil: int = 4) -> tuple
     itself at distance GMD = 0.2235 (w/nfil + t).  The turn halves: half A =
     inner turn x<0 + outer turn x>0 (P to CT), half B the rest.
     Returns (L_total, L_half, M_AB) in henry."""
+    import numpy as np
     w, s, n = g["w"], g["s"], g["nr_r"]
     wf = w / nfil
     gmd = 0.2235 * (wf + st.tm2_t) * 1e-6
@@ -347,6 +365,9 @@ class Model:
 
 
 def build(g: dict, st: Stack) -> tuple[Model, dict]:
+    if g["d"] < d_min(g) - 1e-6:
+        raise SystemExit(f"error: d={g['d']} is below the PCell's minimum {d_min(g):.3f} um: "
+                         "the PCell would draw a larger spiral than the model assumes")
     l_cs = l_current_sheet(g)
     l_lead = l_lead_pair(g, st)
     l_fil, l_half_fil, m_fil = filament_check(g, st)
@@ -370,6 +391,7 @@ def build(g: dict, st: Stack) -> tuple[Model, dict]:
 
 def z_diff(m: Model, f: float, r_series: float | None = None, lossless_sub: bool = False) -> complex:
     """Impedance P-M of the subcircuit with CT and B grounded (nodal solve)."""
+    import numpy as np
     w = 2 * math.pi * f
     r = m.r if r_series is None else r_series
     # nodes: P, M, n1 (after L1), n2 (after L2); CT = B = ground
@@ -402,6 +424,8 @@ def figures(m: Model, f: float) -> dict:
 
 
 def srf(m: Model) -> float:
+    """First zero crossing of Im(Z_PM) from above: the self-resonance."""
+    import numpy as np
     fs = np.linspace(5e9, 80e9, 3000)
     im = np.array([z_diff(m, f).imag for f in fs])
     idx = np.where(np.diff(np.sign(im)) < 0)[0]
@@ -470,8 +494,8 @@ STACK: Stack
 
 def scan(st: Stack) -> None:
     """Q at F0 versus strip width, inner diameter re-solved for 0.9 nH."""
-    print(" w[um]  d[um]  dout  L[nH]  R[ohm]  Q_cond  Q_total  Cp[fF]")
-    for w in (6, 8, 10, 12, 14, 16, 20):
+    print(" w[um]  d[um]  d_min   dout  L[nH]  R[ohm]  Q_cond  Q_total  Cp[fF]")
+    for w in (6, 8, 9, 10, 11, 12, 14, 16, 20):
         lo, hi = 30.0, 400.0
         for _ in range(50):
             mid = (lo + hi) / 2
@@ -481,9 +505,11 @@ def scan(st: Stack) -> None:
             else:
                 hi = mid
         g = dict(GEOM, w=float(w), d=round(hi, 0))
+        dm = d_min(g)
+        g["d"] = max(g["d"], math.ceil(dm))
         m, info = build(g, st)
         f = figures_g(g, m, F0)
-        print(f" {w:5.1f} {g['d']:6.1f} {info['dout']:6.1f} {m.l_diff * 1e9:5.3f} {m.r:6.3f} "
+        print(f" {w:5.1f} {g['d']:6.1f} {dm:6.2f} {info['dout']:6.1f} {m.l_diff * 1e9:5.3f} {m.r:6.3f} "
               f"{f['Q_cond']:7.2f} {f['Q']:7.2f} {m.c_p * 1e15:7.2f}")
 
 
@@ -513,7 +539,8 @@ def main() -> int:
     g = GEOM
     m, info = build(g, st)
     ln = info["lengths"]
-    print(f"PCell {PCELL}: w={g['w']} s={g['s']} d={g['d']} nr_r={g['nr_r']} -> outer {info['dout']:.2f} um")
+    print(f"PCell {PCELL}: w={g['w']} s={g['s']} d={g['d']} (PCell minimum {d_min(g):.2f}) nr_r={g['nr_r']} "
+          f"-> outer {info['dout']:.2f} um")
     print(f"path: TM2 {ln.tm2:.1f} um, TM1 {ln.tm1:.1f} um (leads 2x{ln.lead:.1f}, crossover {ln.cross_tm1:.1f}), "
           f"{ln.n_arrays} TopVia2 arrays of {n_vias(g['w'])}x{n_vias(g['w'])}")
     print(f"L: current sheet {info['L_current_sheet'] * 1e9:.4f} nH, modified Wheeler {info['L_wheeler'] * 1e9:.4f} nH, "
