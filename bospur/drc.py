@@ -7,22 +7,17 @@ from the report database.
 """
 from __future__ import annotations
 
-import shutil
 import subprocess
 import sys
 from collections import Counter
 from pathlib import Path
 
-from .env import FlowError, kit_path
+from .env import FlowError, fresh_run_dir, kit_path
 
 
 def run(gds: Path, top: str, run_dir: Path, *, density: bool = False) -> Counter:
     """Return violations per rule name (empty Counter = clean)."""
-    if not gds.is_file():
-        raise FlowError(f"DRC: no layout {gds}")
-    if run_dir.exists():
-        shutil.rmtree(run_dir)
-    run_dir.mkdir(parents=True)
+    fresh_run_dir(gds, run_dir, "DRC")
     deck = kit_path("libs.tech", "klayout", "tech", "drc", "run_drc.py")
     cmd = [sys.executable, str(deck), f"--path={gds}", f"--topcell={top}", f"--run_dir={run_dir}",
            "--mp=2"]

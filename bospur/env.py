@@ -65,6 +65,15 @@ def build_dir(*parts: str) -> Path:
     return d
 
 
+def fresh_run_dir(layout: Path, run_dir: Path, what: str) -> None:
+    """Check the input layout exists and give a tool an empty run folder."""
+    if not layout.is_file():
+        raise FlowError(f"{what}: no layout {layout}")
+    if run_dir.exists():
+        shutil.rmtree(run_dir)
+    run_dir.mkdir(parents=True)
+
+
 def klayout_python() -> str:
     """Python that can import klayout.db (the project venv has it)."""
     return sys.executable

@@ -6,20 +6,15 @@ pair up.  Returns "match" or a one-line reason.
 """
 from __future__ import annotations
 
-import shutil
 import subprocess
 import sys
 from pathlib import Path
 
-from .env import FlowError, kit_path
+from .env import FlowError, fresh_run_dir, kit_path
 
 
 def run(gds: Path, cdl: Path, top: str, run_dir: Path) -> str:
-    if not gds.is_file():
-        raise FlowError(f"LVS: no layout {gds}")
-    if run_dir.exists():
-        shutil.rmtree(run_dir)
-    run_dir.mkdir(parents=True)
+    fresh_run_dir(gds, run_dir, "LVS")
     deck = kit_path("libs.tech", "klayout", "tech", "lvs", "run_lvs.py")
     cmd = [sys.executable, str(deck), f"--layout={gds}", f"--netlist={cdl}", f"--topcell={top}",
            f"--run_dir={run_dir}", "--run_mode=deep"]
