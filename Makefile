@@ -5,6 +5,9 @@
 export PDK := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 export TMPDIR ?= /tmp
+# ngspice is built with OpenMP: with several simulations per core its spinning
+# threads starve each other (seen: a 0.5 s bench took minutes on 2 cores).
+export OMP_NUM_THREADS := 1
 
 PY312    ?= /root/.pyenv/versions/3.12.1/bin/python
 VENV     := .venv
