@@ -52,6 +52,11 @@ def resolve(block: str, *, sections: list[str] | None = None, mc_samples: int | 
             conds["vdd"]["enumerate"] = [min(spec.conditions["vdd"]), max(spec.conditions["vdd"])]
         if conds.get("vdd", {}).get("enumerate") == "spec_mc":
             conds["vdd"]["enumerate"] = [mcond["vdd"]]
+        # spec_min: the ripple trough only; spec_static: the DC operating points (all but the trough)
+        if conds.get("vdd", {}).get("enumerate") == "spec_min":
+            conds["vdd"]["enumerate"] = [min(spec.conditions["vdd"])]
+        if conds.get("vdd", {}).get("enumerate") == "spec_static":
+            conds["vdd"]["enumerate"] = [v for v in spec.conditions["vdd"] if v != min(spec.conditions["vdd"])]
         it = conds.get("iterations")
         if it is not None:
             it["maximum"] = mc_samples or mcond["samples_signoff"]

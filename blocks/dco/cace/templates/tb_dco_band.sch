@@ -1,0 +1,128 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {tb_dco_band: band edges only (Monte Carlo):
+a staircase of bank words in one transient; frequency from interpolated zero crossings.} 0 -260 0 0 0.3 0.3 {}
+C {dco.sym} 200 0 0 0 {name=xdut }
+C {lab_pin.sym} 350.0 -160.0 0 0 {name=l_xdut_VDD sig_type=std_logic lab=vddc}
+C {lab_pin.sym} 350.0 -140.0 0 0 {name=l_xdut_VSS sig_type=std_logic lab=0}
+C {lab_pin.sym} 50.0 -160.0 0 1 {name=l_xdut_IREF sig_type=std_logic lab=iref}
+C {lab_pin.sym} 350.0 -120.0 0 0 {name=l_xdut_OUTP sig_type=std_logic lab=outp}
+C {lab_pin.sym} 350.0 -100.0 0 0 {name=l_xdut_OUTN sig_type=std_logic lab=outn}
+C {lab_pin.sym} 50.0 -140.0 0 1 {name=l_xdut_C0 sig_type=std_logic lab=vc0}
+C {lab_pin.sym} 50.0 -120.0 0 1 {name=l_xdut_C1 sig_type=std_logic lab=vc1}
+C {lab_pin.sym} 50.0 -100.0 0 1 {name=l_xdut_C2 sig_type=std_logic lab=vc2}
+C {lab_pin.sym} 50.0 -80.0 0 1 {name=l_xdut_C3 sig_type=std_logic lab=vc3}
+C {lab_pin.sym} 50.0 -60.0 0 1 {name=l_xdut_F0 sig_type=std_logic lab=vf0}
+C {lab_pin.sym} 50.0 -40.0 0 1 {name=l_xdut_F1 sig_type=std_logic lab=vf1}
+C {lab_pin.sym} 50.0 -20.0 0 1 {name=l_xdut_F2 sig_type=std_logic lab=vf2}
+C {lab_pin.sym} 50.0 0.0 0 1 {name=l_xdut_F3 sig_type=std_logic lab=vf3}
+C {lab_pin.sym} 50.0 20.0 0 1 {name=l_xdut_F4 sig_type=std_logic lab=vf4}
+C {lab_pin.sym} 50.0 40.0 0 1 {name=l_xdut_R0 sig_type=std_logic lab=vr0}
+C {lab_pin.sym} 50.0 60.0 0 1 {name=l_xdut_R1 sig_type=std_logic lab=vr1}
+C {lab_pin.sym} 50.0 80.0 0 1 {name=l_xdut_R2 sig_type=std_logic lab=vr2}
+C {lab_pin.sym} 50.0 100.0 0 1 {name=l_xdut_R3 sig_type=std_logic lab=vr3}
+C {lab_pin.sym} 50.0 120.0 0 1 {name=l_xdut_R4 sig_type=std_logic lab=vr4}
+C {lab_pin.sym} 50.0 140.0 0 1 {name=l_xdut_R5 sig_type=std_logic lab=vr5}
+C {lab_pin.sym} 50.0 160.0 0 1 {name=l_xdut_R6 sig_type=std_logic lab=vr6}
+C {vsource.sym} 460 0 0 0 {name=Vvdd value=CACE\{vdd\}}
+C {lab_pin.sym} 460.0 -30.0 0 0 {name=l_Vvdd_p sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 460.0 30.0 0 0 {name=l_Vvdd_m sig_type=std_logic lab=0}
+C {vsource.sym} 720 0 0 0 {name=Vidd value=0}
+C {lab_pin.sym} 720.0 -30.0 0 0 {name=l_Vidd_p sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 720.0 30.0 0 0 {name=l_Vidd_m sig_type=std_logic lab=vddc}
+C {capa.sym} 980 0 0 0 {name=CLP value=20f m=1}
+C {lab_pin.sym} 980.0 -30.0 0 0 {name=l_CLP_p sig_type=std_logic lab=outp}
+C {lab_pin.sym} 980.0 30.0 0 0 {name=l_CLP_m sig_type=std_logic lab=0}
+C {capa.sym} 1240 0 0 0 {name=CLN value=20f m=1}
+C {lab_pin.sym} 1240.0 -30.0 0 0 {name=l_CLN_p sig_type=std_logic lab=outn}
+C {lab_pin.sym} 1240.0 30.0 0 0 {name=l_CLN_m sig_type=std_logic lab=0}
+C {code_shown.sym} 200 440 0 0 {name=MODELS only_toplevel=false value="** corner set, the bias block's IREF at that corner, and the device under test
+.lib CACE\{root\}/../../spice/corners.lib CACE\{corner\}
+.lib CACE\{root\}/cace/templates/iref.lib CACE\{corner\}
+.include CACE\{DUT_path\}
+.temp CACE\{temperature\}
+.option rshunt=1e12
+.param rc=CACE\{rcode\}
+* --- staircase word drivers (ideal), high level = bench supply
+Vvc0 vc0 0 PWL(0 CACE\{vdd\} 1.199e-08 CACE\{vdd\} 1.2e-08 0 1.599e-08 0)
+Vvc1 vc1 0 PWL(0 CACE\{vdd\} 1.199e-08 CACE\{vdd\} 1.2e-08 0 1.599e-08 0)
+Vvc2 vc2 0 PWL(0 CACE\{vdd\} 1.199e-08 CACE\{vdd\} 1.2e-08 0 1.599e-08 0)
+Vvc3 vc3 0 PWL(0 CACE\{vdd\} 1.199e-08 CACE\{vdd\} 1.2e-08 0 1.599e-08 0)
+Vvf0 vf0 0 PWL(0 CACE\{vdd\} 1.199e-08 CACE\{vdd\} 1.2e-08 0 1.599e-08 0)
+Vvf1 vf1 0 PWL(0 CACE\{vdd\} 1.199e-08 CACE\{vdd\} 1.2e-08 0 1.599e-08 0)
+Vvf2 vf2 0 PWL(0 CACE\{vdd\} 1.199e-08 CACE\{vdd\} 1.2e-08 0 1.599e-08 0)
+Vvf3 vf3 0 PWL(0 CACE\{vdd\} 1.199e-08 CACE\{vdd\} 1.2e-08 0 1.599e-08 0)
+Vvf4 vf4 0 PWL(0 CACE\{vdd\} 1.199e-08 CACE\{vdd\} 1.2e-08 0 1.599e-08 0)
+Bvr0 vr0 0 V = V(vdd) * \{floor(rc/1) - 2*floor(rc/2)\}
+Bvr1 vr1 0 V = V(vdd) * \{floor(rc/2) - 2*floor(rc/4)\}
+Bvr2 vr2 0 V = V(vdd) * \{floor(rc/4) - 2*floor(rc/8)\}
+Bvr3 vr3 0 V = V(vdd) * \{floor(rc/8) - 2*floor(rc/16)\}
+Bvr4 vr4 0 V = V(vdd) * \{floor(rc/16) - 2*floor(rc/32)\}
+Bvr5 vr5 0 V = V(vdd) * \{floor(rc/32) - 2*floor(rc/64)\}
+Bvr6 vr6 0 V = V(vdd) * \{floor(rc/64) - 2*floor(rc/128)\}
+Biref vdd iref I = irefp * (1 + irs * (V(vdd) - 1.2))
+Ik 0 outp PULSE(0 200u 0 10p 10p 50p 1)"}
+C {code_shown.sym} 900 440 0 0 {name=CONTROL only_toplevel=false value="
+.control
+option reltol=CACE\{reltol\}
+setseed CACE[CACE\{seed=12345\} + CACE\{iterations=0\}]
+reset
+let fs = vector(2)
+let sws = vector(2)
+let ics = vector(2)
+tran CACE\{tstep\} 1.6e-08 0 CACE\{tstep\}
+let vd = v(outp) - v(outn)
+meas tran tr1 when vd=0 rise=1 from=1e-08 to=1.198e-08
+meas tran tr2 when vd=0 rise=2 from=1e-08 to=1.198e-08
+meas tran trl when vd=0 rise=last from=1e-08 to=1.198e-08
+meas tran tf1 when vd=0 fall=1 from=1e-08 to=1.198e-08
+meas tran tf2 when vd=0 fall=2 from=1e-08 to=1.198e-08
+meas tran tfl when vd=0 fall=last from=1e-08 to=1.198e-08
+let nr = floor((trl - tr1) / (tr2 - tr1) + 0.5)
+let nf = floor((tfl - tf1) / (tf2 - tf1) + 0.5)
+let fq = 0.5 * (nr / (trl - tr1) + nf / (tfl - tf1))
+meas tran vmx max vd from=1e-08 to=1.198e-08
+meas tran vmn min vd from=1e-08 to=1.198e-08
+meas tran iav avg i(Vidd) from=1e-08 to=1.198e-08
+let sw = vmx - vmn
+let fs[0] = fq
+let sws[0] = sw
+let ics[0] = iav
+meas tran tr1 when vd=0 rise=1 from=1.4e-08 to=1.598e-08
+meas tran tr2 when vd=0 rise=2 from=1.4e-08 to=1.598e-08
+meas tran trl when vd=0 rise=last from=1.4e-08 to=1.598e-08
+meas tran tf1 when vd=0 fall=1 from=1.4e-08 to=1.598e-08
+meas tran tf2 when vd=0 fall=2 from=1.4e-08 to=1.598e-08
+meas tran tfl when vd=0 fall=last from=1.4e-08 to=1.598e-08
+let nr = floor((trl - tr1) / (tr2 - tr1) + 0.5)
+let nf = floor((tfl - tf1) / (tf2 - tf1) + 0.5)
+let fq = 0.5 * (nr / (trl - tr1) + nf / (tfl - tf1))
+meas tran vmx max vd from=1.4e-08 to=1.598e-08
+meas tran vmn min vd from=1.4e-08 to=1.598e-08
+meas tran iav avg i(Vidd) from=1.4e-08 to=1.598e-08
+let sw = vmx - vmn
+let fs[1] = fq
+let sws[1] = sw
+let ics[1] = iav
+setplot const
+let f_low = fs[0]
+let f_high = fs[1]
+let overlap_min = 0
+let swing_diff = sws[0]
+let i_core = ics[0]
+let j = 1
+while j < 2
+  if sws[j] < swing_diff
+    let swing_diff = sws[j]
+  end
+  if ics[j] > i_core
+    let i_core = ics[j]
+  end
+  let j = j + 1
+end
+echo $&f_low $&f_high $&overlap_min $&swing_diff $&i_core > CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
+.endc"}

@@ -1,0 +1,223 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {tb_dco_push: static supply pushing at +-dvdd around vdd and the replication-code calibration
+(sweep, then regula-falsi / LMS refinement), all inside the ngspice control loop (benches.py).} 0 -260 0 0 0.3 0.3 {}
+C {dco.sym} 200 0 0 0 {name=xdut }
+C {lab_pin.sym} 350.0 -160.0 0 0 {name=l_xdut_VDD sig_type=std_logic lab=vddc}
+C {lab_pin.sym} 350.0 -140.0 0 0 {name=l_xdut_VSS sig_type=std_logic lab=0}
+C {lab_pin.sym} 50.0 -160.0 0 1 {name=l_xdut_IREF sig_type=std_logic lab=iref}
+C {lab_pin.sym} 350.0 -120.0 0 0 {name=l_xdut_OUTP sig_type=std_logic lab=outp}
+C {lab_pin.sym} 350.0 -100.0 0 0 {name=l_xdut_OUTN sig_type=std_logic lab=outn}
+C {lab_pin.sym} 50.0 -140.0 0 1 {name=l_xdut_C0 sig_type=std_logic lab=vc0}
+C {lab_pin.sym} 50.0 -120.0 0 1 {name=l_xdut_C1 sig_type=std_logic lab=vc1}
+C {lab_pin.sym} 50.0 -100.0 0 1 {name=l_xdut_C2 sig_type=std_logic lab=vc2}
+C {lab_pin.sym} 50.0 -80.0 0 1 {name=l_xdut_C3 sig_type=std_logic lab=vc3}
+C {lab_pin.sym} 50.0 -60.0 0 1 {name=l_xdut_F0 sig_type=std_logic lab=vf0}
+C {lab_pin.sym} 50.0 -40.0 0 1 {name=l_xdut_F1 sig_type=std_logic lab=vf1}
+C {lab_pin.sym} 50.0 -20.0 0 1 {name=l_xdut_F2 sig_type=std_logic lab=vf2}
+C {lab_pin.sym} 50.0 0.0 0 1 {name=l_xdut_F3 sig_type=std_logic lab=vf3}
+C {lab_pin.sym} 50.0 20.0 0 1 {name=l_xdut_F4 sig_type=std_logic lab=vf4}
+C {lab_pin.sym} 50.0 40.0 0 1 {name=l_xdut_R0 sig_type=std_logic lab=vr0}
+C {lab_pin.sym} 50.0 60.0 0 1 {name=l_xdut_R1 sig_type=std_logic lab=vr1}
+C {lab_pin.sym} 50.0 80.0 0 1 {name=l_xdut_R2 sig_type=std_logic lab=vr2}
+C {lab_pin.sym} 50.0 100.0 0 1 {name=l_xdut_R3 sig_type=std_logic lab=vr3}
+C {lab_pin.sym} 50.0 120.0 0 1 {name=l_xdut_R4 sig_type=std_logic lab=vr4}
+C {lab_pin.sym} 50.0 140.0 0 1 {name=l_xdut_R5 sig_type=std_logic lab=vr5}
+C {lab_pin.sym} 50.0 160.0 0 1 {name=l_xdut_R6 sig_type=std_logic lab=vr6}
+C {vsource.sym} 460 0 0 0 {name=Vvdd value=\{vddp\}}
+C {lab_pin.sym} 460.0 -30.0 0 0 {name=l_Vvdd_p sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 460.0 30.0 0 0 {name=l_Vvdd_m sig_type=std_logic lab=0}
+C {vsource.sym} 720 0 0 0 {name=Vidd value=0}
+C {lab_pin.sym} 720.0 -30.0 0 0 {name=l_Vidd_p sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 720.0 30.0 0 0 {name=l_Vidd_m sig_type=std_logic lab=vddc}
+C {capa.sym} 980 0 0 0 {name=CLP value=20f m=1}
+C {lab_pin.sym} 980.0 -30.0 0 0 {name=l_CLP_p sig_type=std_logic lab=outp}
+C {lab_pin.sym} 980.0 30.0 0 0 {name=l_CLP_m sig_type=std_logic lab=0}
+C {capa.sym} 1240 0 0 0 {name=CLN value=20f m=1}
+C {lab_pin.sym} 1240.0 -30.0 0 0 {name=l_CLN_p sig_type=std_logic lab=outn}
+C {lab_pin.sym} 1240.0 30.0 0 0 {name=l_CLN_m sig_type=std_logic lab=0}
+C {code_shown.sym} 200 440 0 0 {name=MODELS only_toplevel=false value="** corner set, the bias block's IREF at that corner, and the device under test
+.lib CACE\{root\}/../../spice/corners.lib CACE\{corner\}
+.lib CACE\{root\}/cace/templates/iref.lib CACE\{corner\}
+.include CACE\{DUT_path\}
+.temp CACE\{temperature\}
+.option rshunt=1e12
+.param vddp=CACE\{vdd\} rc=0 cw=CACE\{cword\} fw=CACE\{fword\}
+* --- bench drivers (ideal): IREF and the word bits at the bench supply
+Biref vdd iref I = irefp * (1 + irs * (V(vdd) - 1.2))
+Bvc0 vc0 0 V = V(vdd) * \{floor(cw/1) - 2*floor(cw/2)\}
+Bvc1 vc1 0 V = V(vdd) * \{floor(cw/2) - 2*floor(cw/4)\}
+Bvc2 vc2 0 V = V(vdd) * \{floor(cw/4) - 2*floor(cw/8)\}
+Bvc3 vc3 0 V = V(vdd) * \{floor(cw/8) - 2*floor(cw/16)\}
+Bvf0 vf0 0 V = V(vdd) * \{floor(fw/1) - 2*floor(fw/2)\}
+Bvf1 vf1 0 V = V(vdd) * \{floor(fw/2) - 2*floor(fw/4)\}
+Bvf2 vf2 0 V = V(vdd) * \{floor(fw/4) - 2*floor(fw/8)\}
+Bvf3 vf3 0 V = V(vdd) * \{floor(fw/8) - 2*floor(fw/16)\}
+Bvf4 vf4 0 V = V(vdd) * \{floor(fw/16) - 2*floor(fw/32)\}
+Bvr0 vr0 0 V = V(vdd) * \{floor(rc/1) - 2*floor(rc/2)\}
+Bvr1 vr1 0 V = V(vdd) * \{floor(rc/2) - 2*floor(rc/4)\}
+Bvr2 vr2 0 V = V(vdd) * \{floor(rc/4) - 2*floor(rc/8)\}
+Bvr3 vr3 0 V = V(vdd) * \{floor(rc/8) - 2*floor(rc/16)\}
+Bvr4 vr4 0 V = V(vdd) * \{floor(rc/16) - 2*floor(rc/32)\}
+Bvr5 vr5 0 V = V(vdd) * \{floor(rc/32) - 2*floor(rc/64)\}
+Bvr6 vr6 0 V = V(vdd) * \{floor(rc/64) - 2*floor(rc/128)\}
+Ik 0 outp PULSE(0 200u 0 10p 10p 50p 1)"}
+C {code_shown.sym} 900 440 0 0 {name=CONTROL only_toplevel=false value="
+.control
+option reltol=CACE\{reltol\}
+* --- calibration state: vectors of the constants plot, created before any analysis
+let v0 = CACE\{vdd\}
+let dv = CACE\{dvdd\}
+let vlo = v0 - dv
+let vhi = v0 + dv
+let cv = vector(7)
+let kv = vector(7)
+let icv = vector(7)
+let swv = vector(7)
+let fv = vector(7)
+let st = vector(4)
+let nm = 0
+let rc = CACE\{cnom\} - CACE\{cstep\}
+let done = 0
+while done < 0.5
+alterparam vddp = $&vlo
+alterparam rc = $&rc
+setseed CACE[CACE\{seed=12345\} + CACE\{iterations=0\}]
+reset
+tran CACE\{tstep\} CACE\{tstop\} 0 CACE\{tstep\}
+let vd = v(outp) - v(outn)
+meas tran tr1 when vd=0 rise=1 from=CACE\{tmeas\}
+meas tran tr2 when vd=0 rise=2 from=CACE\{tmeas\}
+meas tran trl when vd=0 rise=last from=CACE\{tmeas\}
+meas tran tf1 when vd=0 fall=1 from=CACE\{tmeas\}
+meas tran tf2 when vd=0 fall=2 from=CACE\{tmeas\}
+meas tran tfl when vd=0 fall=last from=CACE\{tmeas\}
+let nr = floor((trl - tr1) / (tr2 - tr1) + 0.5)
+let nf = floor((tfl - tf1) / (tf2 - tf1) + 0.5)
+let fq = 0.5 * (nr / (trl - tr1) + nf / (tfl - tf1))
+meas tran vmx max vd from=CACE\{tmeas\}
+meas tran vmn min vd from=CACE\{tmeas\}
+meas tran iav avg i(Vidd) from=CACE\{tmeas\}
+let sw = vmx - vmn
+  let st[0] = fq
+  let st[1] = iav
+  let st[2] = sw
+  setplot const
+alterparam vddp = $&vhi
+alterparam rc = $&rc
+setseed CACE[CACE\{seed=12345\} + CACE\{iterations=0\}]
+reset
+tran CACE\{tstep\} CACE\{tstop\} 0 CACE\{tstep\}
+let vd = v(outp) - v(outn)
+meas tran tr1 when vd=0 rise=1 from=CACE\{tmeas\}
+meas tran tr2 when vd=0 rise=2 from=CACE\{tmeas\}
+meas tran trl when vd=0 rise=last from=CACE\{tmeas\}
+meas tran tf1 when vd=0 fall=1 from=CACE\{tmeas\}
+meas tran tf2 when vd=0 fall=2 from=CACE\{tmeas\}
+meas tran tfl when vd=0 fall=last from=CACE\{tmeas\}
+let nr = floor((trl - tr1) / (tr2 - tr1) + 0.5)
+let nf = floor((tfl - tf1) / (tf2 - tf1) + 0.5)
+let fq = 0.5 * (nr / (trl - tr1) + nf / (tfl - tf1))
+meas tran vmx max vd from=CACE\{tmeas\}
+meas tran vmn min vd from=CACE\{tmeas\}
+meas tran iav avg i(Vidd) from=CACE\{tmeas\}
+let sw = vmx - vmn
+  let st[3] = (fq - st[0]) / (vhi - vlo)
+  let cv[nm] = rc
+  let kv[nm] = st[3]
+  let fv[nm] = 0.5 * (fq + st[0])
+  let icv[nm] = 0.5 * (iav + st[1])
+  let swv[nm] = sw
+  if st[2] < sw
+    let swv[nm] = st[2]
+  end
+  setplot const
+  let kk = st[3]
+  echo calib: code $&rc K $&kk Hz/V
+  let nm = nm + 1
+  * --- bracket: highest code with K < 0, lowest code with K > 0 (K rises with the code)
+  let clo = -1
+  let klo = 0
+  let chi = 128
+  let khi = 0
+  let j = 0
+  while j < nm
+    if kv[j] < 0
+      if cv[j] > clo
+        let clo = cv[j]
+        let klo = kv[j]
+      end
+    else
+      if cv[j] < chi
+        let chi = cv[j]
+        let khi = kv[j]
+      end
+    end
+    let j = j + 1
+  end
+  if nm < 1.5
+    let rc = CACE\{cnom\} + CACE\{cstep\}
+  else
+    if (clo > -0.5) & (chi < 127.5)
+      let rc = floor(clo - klo * (chi - clo) / (khi - klo) + 0.5)
+      if rc < clo + 0.5
+        let rc = clo + 1
+      end
+      if rc > chi - 0.5
+        let rc = chi - 1
+      end
+      if chi - clo < 1.5
+        let done = 1
+      end
+    else
+      let sl = (kv[nm - 1] - kv[nm - 2]) / (cv[nm - 1] - cv[nm - 2])
+      if sl < 25000.0
+        let sl = 25000.0
+      end
+      let rc = floor(cv[nm - 1] - 1.5 * kv[nm - 1] / sl + 0.5)
+      if rc < 0
+        let rc = 0
+      end
+      if rc > 127
+        let rc = 127
+      end
+    end
+  end
+  if abs(kk) < 100000.0
+    let done = 1
+  end
+  if nm > 6.5
+    let done = 1
+  end
+  let j = 0
+  while j < nm
+    if abs(cv[j] - rc) < 0.5
+      let done = 1
+    end
+    let j = j + 1
+  end
+end
+* --- result: the measured code with the smallest |K|
+let best = 0
+let j = 1
+while j < nm
+  if abs(kv[j]) < abs(kv[best])
+    let best = j
+  end
+  let j = j + 1
+end
+let code_cal = cv[best]
+let kpush = abs(kv[best])
+let spur_5mhz = 20 * log10(kpush * 0.025 / (2 * 5e6) + 1e-30)
+let i_core = icv[best]
+let swing_diff = swv[best]
+let f_cal = fv[best]
+let k_first = kv[0]
+let n_meas = nm
+echo $&kpush $&spur_5mhz $&code_cal $&i_core $&swing_diff $&f_cal $&k_first $&n_meas > CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
+.endc
+"}

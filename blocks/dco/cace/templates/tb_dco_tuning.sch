@@ -1,0 +1,623 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {tb_dco_tuning: every coarse code at the bottom and top of its fine range:
+a staircase of bank words in one transient; frequency from interpolated zero crossings.} 0 -260 0 0 0.3 0.3 {}
+C {dco.sym} 200 0 0 0 {name=xdut }
+C {lab_pin.sym} 350.0 -160.0 0 0 {name=l_xdut_VDD sig_type=std_logic lab=vddc}
+C {lab_pin.sym} 350.0 -140.0 0 0 {name=l_xdut_VSS sig_type=std_logic lab=0}
+C {lab_pin.sym} 50.0 -160.0 0 1 {name=l_xdut_IREF sig_type=std_logic lab=iref}
+C {lab_pin.sym} 350.0 -120.0 0 0 {name=l_xdut_OUTP sig_type=std_logic lab=outp}
+C {lab_pin.sym} 350.0 -100.0 0 0 {name=l_xdut_OUTN sig_type=std_logic lab=outn}
+C {lab_pin.sym} 50.0 -140.0 0 1 {name=l_xdut_C0 sig_type=std_logic lab=vc0}
+C {lab_pin.sym} 50.0 -120.0 0 1 {name=l_xdut_C1 sig_type=std_logic lab=vc1}
+C {lab_pin.sym} 50.0 -100.0 0 1 {name=l_xdut_C2 sig_type=std_logic lab=vc2}
+C {lab_pin.sym} 50.0 -80.0 0 1 {name=l_xdut_C3 sig_type=std_logic lab=vc3}
+C {lab_pin.sym} 50.0 -60.0 0 1 {name=l_xdut_F0 sig_type=std_logic lab=vf0}
+C {lab_pin.sym} 50.0 -40.0 0 1 {name=l_xdut_F1 sig_type=std_logic lab=vf1}
+C {lab_pin.sym} 50.0 -20.0 0 1 {name=l_xdut_F2 sig_type=std_logic lab=vf2}
+C {lab_pin.sym} 50.0 0.0 0 1 {name=l_xdut_F3 sig_type=std_logic lab=vf3}
+C {lab_pin.sym} 50.0 20.0 0 1 {name=l_xdut_F4 sig_type=std_logic lab=vf4}
+C {lab_pin.sym} 50.0 40.0 0 1 {name=l_xdut_R0 sig_type=std_logic lab=vr0}
+C {lab_pin.sym} 50.0 60.0 0 1 {name=l_xdut_R1 sig_type=std_logic lab=vr1}
+C {lab_pin.sym} 50.0 80.0 0 1 {name=l_xdut_R2 sig_type=std_logic lab=vr2}
+C {lab_pin.sym} 50.0 100.0 0 1 {name=l_xdut_R3 sig_type=std_logic lab=vr3}
+C {lab_pin.sym} 50.0 120.0 0 1 {name=l_xdut_R4 sig_type=std_logic lab=vr4}
+C {lab_pin.sym} 50.0 140.0 0 1 {name=l_xdut_R5 sig_type=std_logic lab=vr5}
+C {lab_pin.sym} 50.0 160.0 0 1 {name=l_xdut_R6 sig_type=std_logic lab=vr6}
+C {vsource.sym} 460 0 0 0 {name=Vvdd value=CACE\{vdd\}}
+C {lab_pin.sym} 460.0 -30.0 0 0 {name=l_Vvdd_p sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 460.0 30.0 0 0 {name=l_Vvdd_m sig_type=std_logic lab=0}
+C {vsource.sym} 720 0 0 0 {name=Vidd value=0}
+C {lab_pin.sym} 720.0 -30.0 0 0 {name=l_Vidd_p sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 720.0 30.0 0 0 {name=l_Vidd_m sig_type=std_logic lab=vddc}
+C {capa.sym} 980 0 0 0 {name=CLP value=20f m=1}
+C {lab_pin.sym} 980.0 -30.0 0 0 {name=l_CLP_p sig_type=std_logic lab=outp}
+C {lab_pin.sym} 980.0 30.0 0 0 {name=l_CLP_m sig_type=std_logic lab=0}
+C {capa.sym} 1240 0 0 0 {name=CLN value=20f m=1}
+C {lab_pin.sym} 1240.0 -30.0 0 0 {name=l_CLN_p sig_type=std_logic lab=outn}
+C {lab_pin.sym} 1240.0 30.0 0 0 {name=l_CLN_m sig_type=std_logic lab=0}
+C {code_shown.sym} 200 440 0 0 {name=MODELS only_toplevel=false value="** corner set, the bias block's IREF at that corner, and the device under test
+.lib CACE\{root\}/../../spice/corners.lib CACE\{corner\}
+.lib CACE\{root\}/cace/templates/iref.lib CACE\{corner\}
+.include CACE\{DUT_path\}
+.temp CACE\{temperature\}
+.option rshunt=1e12
+.param rc=CACE\{rcode\}
+* --- staircase word drivers (ideal), high level = bench supply
+Vvc0 vc0 0 PWL(0 CACE\{vdd\} 1.199e-08 CACE\{vdd\} 1.2e-08 CACE\{vdd\} 1.599e-08 CACE\{vdd\} 1.6e-08 0 1.999e-08 0 2e-08 0 2.399e-08 0 2.4e-08 CACE\{vdd\} 2.799e-08 CACE\{vdd\} 2.8e-08 CACE\{vdd\} 3.199e-08 CACE\{vdd\} 3.2e-08 0 3.599e-08 0 3.6e-08 0 3.999e-08 0 4e-08 CACE\{vdd\} 4.399e-08 CACE\{vdd\} 4.4e-08 CACE\{vdd\} 4.799e-08 CACE\{vdd\} 4.8e-08 0 5.199e-08 0 5.2e-08 0 5.599e-08 0 5.6e-08 CACE\{vdd\} 5.999e-08 CACE\{vdd\} 6e-08 CACE\{vdd\} 6.399e-08 CACE\{vdd\} 6.4e-08 0 6.799e-08 0 6.8e-08 0 7.199e-08 0 7.2e-08 CACE\{vdd\} 7.599e-08 CACE\{vdd\} 7.6e-08 CACE\{vdd\} 7.999e-08 CACE\{vdd\} 8e-08 0 8.399e-08 0 8.4e-08 0 8.799e-08 0 8.8e-08 CACE\{vdd\} 9.199e-08 CACE\{vdd\} 9.2e-08 CACE\{vdd\} 9.599e-08 CACE\{vdd\} 9.6e-08 0 9.999e-08 0 1e-07 0 1.04e-07 0 1.04e-07 CACE\{vdd\} 1.08e-07 CACE\{vdd\} 1.08e-07 CACE\{vdd\} 1.12e-07 CACE\{vdd\} 1.12e-07 0 1.16e-07 0 1.16e-07 0 1.2e-07 0 1.2e-07 CACE\{vdd\} 1.24e-07 CACE\{vdd\} 1.24e-07 CACE\{vdd\} 1.28e-07 CACE\{vdd\} 1.28e-07 0 1.32e-07 0 1.32e-07 0 1.36e-07 0)
+Vvc1 vc1 0 PWL(0 CACE\{vdd\} 1.199e-08 CACE\{vdd\} 1.2e-08 CACE\{vdd\} 1.599e-08 CACE\{vdd\} 1.6e-08 CACE\{vdd\} 1.999e-08 CACE\{vdd\} 2e-08 CACE\{vdd\} 2.399e-08 CACE\{vdd\} 2.4e-08 0 2.799e-08 0 2.8e-08 0 3.199e-08 0 3.2e-08 0 3.599e-08 0 3.6e-08 0 3.999e-08 0 4e-08 CACE\{vdd\} 4.399e-08 CACE\{vdd\} 4.4e-08 CACE\{vdd\} 4.799e-08 CACE\{vdd\} 4.8e-08 CACE\{vdd\} 5.199e-08 CACE\{vdd\} 5.2e-08 CACE\{vdd\} 5.599e-08 CACE\{vdd\} 5.6e-08 0 5.999e-08 0 6e-08 0 6.399e-08 0 6.4e-08 0 6.799e-08 0 6.8e-08 0 7.199e-08 0 7.2e-08 CACE\{vdd\} 7.599e-08 CACE\{vdd\} 7.6e-08 CACE\{vdd\} 7.999e-08 CACE\{vdd\} 8e-08 CACE\{vdd\} 8.399e-08 CACE\{vdd\} 8.4e-08 CACE\{vdd\} 8.799e-08 CACE\{vdd\} 8.8e-08 0 9.199e-08 0 9.2e-08 0 9.599e-08 0 9.6e-08 0 9.999e-08 0 1e-07 0 1.04e-07 0 1.04e-07 CACE\{vdd\} 1.08e-07 CACE\{vdd\} 1.08e-07 CACE\{vdd\} 1.12e-07 CACE\{vdd\} 1.12e-07 CACE\{vdd\} 1.16e-07 CACE\{vdd\} 1.16e-07 CACE\{vdd\} 1.2e-07 CACE\{vdd\} 1.2e-07 0 1.24e-07 0 1.24e-07 0 1.28e-07 0 1.28e-07 0 1.32e-07 0 1.32e-07 0 1.36e-07 0)
+Vvc2 vc2 0 PWL(0 CACE\{vdd\} 1.199e-08 CACE\{vdd\} 1.2e-08 CACE\{vdd\} 1.599e-08 CACE\{vdd\} 1.6e-08 CACE\{vdd\} 1.999e-08 CACE\{vdd\} 2e-08 CACE\{vdd\} 2.399e-08 CACE\{vdd\} 2.4e-08 CACE\{vdd\} 2.799e-08 CACE\{vdd\} 2.8e-08 CACE\{vdd\} 3.199e-08 CACE\{vdd\} 3.2e-08 CACE\{vdd\} 3.599e-08 CACE\{vdd\} 3.6e-08 CACE\{vdd\} 3.999e-08 CACE\{vdd\} 4e-08 0 4.399e-08 0 4.4e-08 0 4.799e-08 0 4.8e-08 0 5.199e-08 0 5.2e-08 0 5.599e-08 0 5.6e-08 0 5.999e-08 0 6e-08 0 6.399e-08 0 6.4e-08 0 6.799e-08 0 6.8e-08 0 7.199e-08 0 7.2e-08 CACE\{vdd\} 7.599e-08 CACE\{vdd\} 7.6e-08 CACE\{vdd\} 7.999e-08 CACE\{vdd\} 8e-08 CACE\{vdd\} 8.399e-08 CACE\{vdd\} 8.4e-08 CACE\{vdd\} 8.799e-08 CACE\{vdd\} 8.8e-08 CACE\{vdd\} 9.199e-08 CACE\{vdd\} 9.2e-08 CACE\{vdd\} 9.599e-08 CACE\{vdd\} 9.6e-08 CACE\{vdd\} 9.999e-08 CACE\{vdd\} 1e-07 CACE\{vdd\} 1.04e-07 CACE\{vdd\} 1.04e-07 0 1.08e-07 0 1.08e-07 0 1.12e-07 0 1.12e-07 0 1.16e-07 0 1.16e-07 0 1.2e-07 0 1.2e-07 0 1.24e-07 0 1.24e-07 0 1.28e-07 0 1.28e-07 0 1.32e-07 0 1.32e-07 0 1.36e-07 0)
+Vvc3 vc3 0 PWL(0 CACE\{vdd\} 1.199e-08 CACE\{vdd\} 1.2e-08 CACE\{vdd\} 1.599e-08 CACE\{vdd\} 1.6e-08 CACE\{vdd\} 1.999e-08 CACE\{vdd\} 2e-08 CACE\{vdd\} 2.399e-08 CACE\{vdd\} 2.4e-08 CACE\{vdd\} 2.799e-08 CACE\{vdd\} 2.8e-08 CACE\{vdd\} 3.199e-08 CACE\{vdd\} 3.2e-08 CACE\{vdd\} 3.599e-08 CACE\{vdd\} 3.6e-08 CACE\{vdd\} 3.999e-08 CACE\{vdd\} 4e-08 CACE\{vdd\} 4.399e-08 CACE\{vdd\} 4.4e-08 CACE\{vdd\} 4.799e-08 CACE\{vdd\} 4.8e-08 CACE\{vdd\} 5.199e-08 CACE\{vdd\} 5.2e-08 CACE\{vdd\} 5.599e-08 CACE\{vdd\} 5.6e-08 CACE\{vdd\} 5.999e-08 CACE\{vdd\} 6e-08 CACE\{vdd\} 6.399e-08 CACE\{vdd\} 6.4e-08 CACE\{vdd\} 6.799e-08 CACE\{vdd\} 6.8e-08 CACE\{vdd\} 7.199e-08 CACE\{vdd\} 7.2e-08 0 7.599e-08 0 7.6e-08 0 7.999e-08 0 8e-08 0 8.399e-08 0 8.4e-08 0 8.799e-08 0 8.8e-08 0 9.199e-08 0 9.2e-08 0 9.599e-08 0 9.6e-08 0 9.999e-08 0 1e-07 0 1.04e-07 0 1.04e-07 0 1.08e-07 0 1.08e-07 0 1.12e-07 0 1.12e-07 0 1.16e-07 0 1.16e-07 0 1.2e-07 0 1.2e-07 0 1.24e-07 0 1.24e-07 0 1.28e-07 0 1.28e-07 0 1.32e-07 0 1.32e-07 0 1.36e-07 0)
+Vvf0 vf0 0 PWL(0 CACE\{vdd\} 1.199e-08 CACE\{vdd\} 1.2e-08 0 1.599e-08 0 1.6e-08 CACE\{vdd\} 1.999e-08 CACE\{vdd\} 2e-08 0 2.399e-08 0 2.4e-08 CACE\{vdd\} 2.799e-08 CACE\{vdd\} 2.8e-08 0 3.199e-08 0 3.2e-08 CACE\{vdd\} 3.599e-08 CACE\{vdd\} 3.6e-08 0 3.999e-08 0 4e-08 CACE\{vdd\} 4.399e-08 CACE\{vdd\} 4.4e-08 0 4.799e-08 0 4.8e-08 CACE\{vdd\} 5.199e-08 CACE\{vdd\} 5.2e-08 0 5.599e-08 0 5.6e-08 CACE\{vdd\} 5.999e-08 CACE\{vdd\} 6e-08 0 6.399e-08 0 6.4e-08 CACE\{vdd\} 6.799e-08 CACE\{vdd\} 6.8e-08 0 7.199e-08 0 7.2e-08 CACE\{vdd\} 7.599e-08 CACE\{vdd\} 7.6e-08 0 7.999e-08 0 8e-08 CACE\{vdd\} 8.399e-08 CACE\{vdd\} 8.4e-08 0 8.799e-08 0 8.8e-08 CACE\{vdd\} 9.199e-08 CACE\{vdd\} 9.2e-08 0 9.599e-08 0 9.6e-08 CACE\{vdd\} 9.999e-08 CACE\{vdd\} 1e-07 0 1.04e-07 0 1.04e-07 CACE\{vdd\} 1.08e-07 CACE\{vdd\} 1.08e-07 0 1.12e-07 0 1.12e-07 CACE\{vdd\} 1.16e-07 CACE\{vdd\} 1.16e-07 0 1.2e-07 0 1.2e-07 CACE\{vdd\} 1.24e-07 CACE\{vdd\} 1.24e-07 0 1.28e-07 0 1.28e-07 CACE\{vdd\} 1.32e-07 CACE\{vdd\} 1.32e-07 0 1.36e-07 0)
+Vvf1 vf1 0 PWL(0 CACE\{vdd\} 1.199e-08 CACE\{vdd\} 1.2e-08 0 1.599e-08 0 1.6e-08 CACE\{vdd\} 1.999e-08 CACE\{vdd\} 2e-08 0 2.399e-08 0 2.4e-08 CACE\{vdd\} 2.799e-08 CACE\{vdd\} 2.8e-08 0 3.199e-08 0 3.2e-08 CACE\{vdd\} 3.599e-08 CACE\{vdd\} 3.6e-08 0 3.999e-08 0 4e-08 CACE\{vdd\} 4.399e-08 CACE\{vdd\} 4.4e-08 0 4.799e-08 0 4.8e-08 CACE\{vdd\} 5.199e-08 CACE\{vdd\} 5.2e-08 0 5.599e-08 0 5.6e-08 CACE\{vdd\} 5.999e-08 CACE\{vdd\} 6e-08 0 6.399e-08 0 6.4e-08 CACE\{vdd\} 6.799e-08 CACE\{vdd\} 6.8e-08 0 7.199e-08 0 7.2e-08 CACE\{vdd\} 7.599e-08 CACE\{vdd\} 7.6e-08 0 7.999e-08 0 8e-08 CACE\{vdd\} 8.399e-08 CACE\{vdd\} 8.4e-08 0 8.799e-08 0 8.8e-08 CACE\{vdd\} 9.199e-08 CACE\{vdd\} 9.2e-08 0 9.599e-08 0 9.6e-08 CACE\{vdd\} 9.999e-08 CACE\{vdd\} 1e-07 0 1.04e-07 0 1.04e-07 CACE\{vdd\} 1.08e-07 CACE\{vdd\} 1.08e-07 0 1.12e-07 0 1.12e-07 CACE\{vdd\} 1.16e-07 CACE\{vdd\} 1.16e-07 0 1.2e-07 0 1.2e-07 CACE\{vdd\} 1.24e-07 CACE\{vdd\} 1.24e-07 0 1.28e-07 0 1.28e-07 CACE\{vdd\} 1.32e-07 CACE\{vdd\} 1.32e-07 0 1.36e-07 0)
+Vvf2 vf2 0 PWL(0 CACE\{vdd\} 1.199e-08 CACE\{vdd\} 1.2e-08 0 1.599e-08 0 1.6e-08 CACE\{vdd\} 1.999e-08 CACE\{vdd\} 2e-08 0 2.399e-08 0 2.4e-08 CACE\{vdd\} 2.799e-08 CACE\{vdd\} 2.8e-08 0 3.199e-08 0 3.2e-08 CACE\{vdd\} 3.599e-08 CACE\{vdd\} 3.6e-08 0 3.999e-08 0 4e-08 CACE\{vdd\} 4.399e-08 CACE\{vdd\} 4.4e-08 0 4.799e-08 0 4.8e-08 CACE\{vdd\} 5.199e-08 CACE\{vdd\} 5.2e-08 0 5.599e-08 0 5.6e-08 CACE\{vdd\} 5.999e-08 CACE\{vdd\} 6e-08 0 6.399e-08 0 6.4e-08 CACE\{vdd\} 6.799e-08 CACE\{vdd\} 6.8e-08 0 7.199e-08 0 7.2e-08 CACE\{vdd\} 7.599e-08 CACE\{vdd\} 7.6e-08 0 7.999e-08 0 8e-08 CACE\{vdd\} 8.399e-08 CACE\{vdd\} 8.4e-08 0 8.799e-08 0 8.8e-08 CACE\{vdd\} 9.199e-08 CACE\{vdd\} 9.2e-08 0 9.599e-08 0 9.6e-08 CACE\{vdd\} 9.999e-08 CACE\{vdd\} 1e-07 0 1.04e-07 0 1.04e-07 CACE\{vdd\} 1.08e-07 CACE\{vdd\} 1.08e-07 0 1.12e-07 0 1.12e-07 CACE\{vdd\} 1.16e-07 CACE\{vdd\} 1.16e-07 0 1.2e-07 0 1.2e-07 CACE\{vdd\} 1.24e-07 CACE\{vdd\} 1.24e-07 0 1.28e-07 0 1.28e-07 CACE\{vdd\} 1.32e-07 CACE\{vdd\} 1.32e-07 0 1.36e-07 0)
+Vvf3 vf3 0 PWL(0 CACE\{vdd\} 1.199e-08 CACE\{vdd\} 1.2e-08 0 1.599e-08 0 1.6e-08 CACE\{vdd\} 1.999e-08 CACE\{vdd\} 2e-08 0 2.399e-08 0 2.4e-08 CACE\{vdd\} 2.799e-08 CACE\{vdd\} 2.8e-08 0 3.199e-08 0 3.2e-08 CACE\{vdd\} 3.599e-08 CACE\{vdd\} 3.6e-08 0 3.999e-08 0 4e-08 CACE\{vdd\} 4.399e-08 CACE\{vdd\} 4.4e-08 0 4.799e-08 0 4.8e-08 CACE\{vdd\} 5.199e-08 CACE\{vdd\} 5.2e-08 0 5.599e-08 0 5.6e-08 CACE\{vdd\} 5.999e-08 CACE\{vdd\} 6e-08 0 6.399e-08 0 6.4e-08 CACE\{vdd\} 6.799e-08 CACE\{vdd\} 6.8e-08 0 7.199e-08 0 7.2e-08 CACE\{vdd\} 7.599e-08 CACE\{vdd\} 7.6e-08 0 7.999e-08 0 8e-08 CACE\{vdd\} 8.399e-08 CACE\{vdd\} 8.4e-08 0 8.799e-08 0 8.8e-08 CACE\{vdd\} 9.199e-08 CACE\{vdd\} 9.2e-08 0 9.599e-08 0 9.6e-08 CACE\{vdd\} 9.999e-08 CACE\{vdd\} 1e-07 0 1.04e-07 0 1.04e-07 CACE\{vdd\} 1.08e-07 CACE\{vdd\} 1.08e-07 0 1.12e-07 0 1.12e-07 CACE\{vdd\} 1.16e-07 CACE\{vdd\} 1.16e-07 0 1.2e-07 0 1.2e-07 CACE\{vdd\} 1.24e-07 CACE\{vdd\} 1.24e-07 0 1.28e-07 0 1.28e-07 CACE\{vdd\} 1.32e-07 CACE\{vdd\} 1.32e-07 0 1.36e-07 0)
+Vvf4 vf4 0 PWL(0 CACE\{vdd\} 1.199e-08 CACE\{vdd\} 1.2e-08 0 1.599e-08 0 1.6e-08 CACE\{vdd\} 1.999e-08 CACE\{vdd\} 2e-08 0 2.399e-08 0 2.4e-08 CACE\{vdd\} 2.799e-08 CACE\{vdd\} 2.8e-08 0 3.199e-08 0 3.2e-08 CACE\{vdd\} 3.599e-08 CACE\{vdd\} 3.6e-08 0 3.999e-08 0 4e-08 CACE\{vdd\} 4.399e-08 CACE\{vdd\} 4.4e-08 0 4.799e-08 0 4.8e-08 CACE\{vdd\} 5.199e-08 CACE\{vdd\} 5.2e-08 0 5.599e-08 0 5.6e-08 CACE\{vdd\} 5.999e-08 CACE\{vdd\} 6e-08 0 6.399e-08 0 6.4e-08 CACE\{vdd\} 6.799e-08 CACE\{vdd\} 6.8e-08 0 7.199e-08 0 7.2e-08 CACE\{vdd\} 7.599e-08 CACE\{vdd\} 7.6e-08 0 7.999e-08 0 8e-08 CACE\{vdd\} 8.399e-08 CACE\{vdd\} 8.4e-08 0 8.799e-08 0 8.8e-08 CACE\{vdd\} 9.199e-08 CACE\{vdd\} 9.2e-08 0 9.599e-08 0 9.6e-08 CACE\{vdd\} 9.999e-08 CACE\{vdd\} 1e-07 0 1.04e-07 0 1.04e-07 CACE\{vdd\} 1.08e-07 CACE\{vdd\} 1.08e-07 0 1.12e-07 0 1.12e-07 CACE\{vdd\} 1.16e-07 CACE\{vdd\} 1.16e-07 0 1.2e-07 0 1.2e-07 CACE\{vdd\} 1.24e-07 CACE\{vdd\} 1.24e-07 0 1.28e-07 0 1.28e-07 CACE\{vdd\} 1.32e-07 CACE\{vdd\} 1.32e-07 0 1.36e-07 0)
+Bvr0 vr0 0 V = V(vdd) * \{floor(rc/1) - 2*floor(rc/2)\}
+Bvr1 vr1 0 V = V(vdd) * \{floor(rc/2) - 2*floor(rc/4)\}
+Bvr2 vr2 0 V = V(vdd) * \{floor(rc/4) - 2*floor(rc/8)\}
+Bvr3 vr3 0 V = V(vdd) * \{floor(rc/8) - 2*floor(rc/16)\}
+Bvr4 vr4 0 V = V(vdd) * \{floor(rc/16) - 2*floor(rc/32)\}
+Bvr5 vr5 0 V = V(vdd) * \{floor(rc/32) - 2*floor(rc/64)\}
+Bvr6 vr6 0 V = V(vdd) * \{floor(rc/64) - 2*floor(rc/128)\}
+Biref vdd iref I = irefp * (1 + irs * (V(vdd) - 1.2))
+Ik 0 outp PULSE(0 200u 0 10p 10p 50p 1)"}
+C {code_shown.sym} 900 440 0 0 {name=CONTROL only_toplevel=false value="
+.control
+option reltol=CACE\{reltol\}
+setseed CACE[CACE\{seed=12345\} + CACE\{iterations=0\}]
+reset
+let fs = vector(32)
+let sws = vector(32)
+let ics = vector(32)
+tran CACE\{tstep\} 1.36e-07 0 CACE\{tstep\}
+let vd = v(outp) - v(outn)
+meas tran tr1 when vd=0 rise=1 from=1e-08 to=1.198e-08
+meas tran tr2 when vd=0 rise=2 from=1e-08 to=1.198e-08
+meas tran trl when vd=0 rise=last from=1e-08 to=1.198e-08
+meas tran tf1 when vd=0 fall=1 from=1e-08 to=1.198e-08
+meas tran tf2 when vd=0 fall=2 from=1e-08 to=1.198e-08
+meas tran tfl when vd=0 fall=last from=1e-08 to=1.198e-08
+let nr = floor((trl - tr1) / (tr2 - tr1) + 0.5)
+let nf = floor((tfl - tf1) / (tf2 - tf1) + 0.5)
+let fq = 0.5 * (nr / (trl - tr1) + nf / (tfl - tf1))
+meas tran vmx max vd from=1e-08 to=1.198e-08
+meas tran vmn min vd from=1e-08 to=1.198e-08
+meas tran iav avg i(Vidd) from=1e-08 to=1.198e-08
+let sw = vmx - vmn
+let fs[0] = fq
+let sws[0] = sw
+let ics[0] = iav
+meas tran tr1 when vd=0 rise=1 from=1.4e-08 to=1.598e-08
+meas tran tr2 when vd=0 rise=2 from=1.4e-08 to=1.598e-08
+meas tran trl when vd=0 rise=last from=1.4e-08 to=1.598e-08
+meas tran tf1 when vd=0 fall=1 from=1.4e-08 to=1.598e-08
+meas tran tf2 when vd=0 fall=2 from=1.4e-08 to=1.598e-08
+meas tran tfl when vd=0 fall=last from=1.4e-08 to=1.598e-08
+let nr = floor((trl - tr1) / (tr2 - tr1) + 0.5)
+let nf = floor((tfl - tf1) / (tf2 - tf1) + 0.5)
+let fq = 0.5 * (nr / (trl - tr1) + nf / (tfl - tf1))
+meas tran vmx max vd from=1.4e-08 to=1.598e-08
+meas tran vmn min vd from=1.4e-08 to=1.598e-08
+meas tran iav avg i(Vidd) from=1.4e-08 to=1.598e-08
+let sw = vmx - vmn
+let fs[1] = fq
+let sws[1] = sw
+let ics[1] = iav
+meas tran tr1 when vd=0 rise=1 from=1.8e-08 to=1.998e-08
+meas tran tr2 when vd=0 rise=2 from=1.8e-08 to=1.998e-08
+meas tran trl when vd=0 rise=last from=1.8e-08 to=1.998e-08
+meas tran tf1 when vd=0 fall=1 from=1.8e-08 to=1.998e-08
+meas tran tf2 when vd=0 fall=2 from=1.8e-08 to=1.998e-08
+meas tran tfl when vd=0 fall=last from=1.8e-08 to=1.998e-08
+let nr = floor((trl - tr1) / (tr2 - tr1) + 0.5)
+let nf = floor((tfl - tf1) / (tf2 - tf1) + 0.5)
+let fq = 0.5 * (nr / (trl - tr1) + nf / (tfl - tf1))
+meas tran vmx max vd from=1.8e-08 to=1.998e-08
+meas tran vmn min vd from=1.8e-08 to=1.998e-08
+meas tran iav avg i(Vidd) from=1.8e-08 to=1.998e-08
+let sw = vmx - vmn
+let fs[2] = fq
+let sws[2] = sw
+let ics[2] = iav
+meas tran tr1 when vd=0 rise=1 from=2.2e-08 to=2.398e-08
+meas tran tr2 when vd=0 rise=2 from=2.2e-08 to=2.398e-08
+meas tran trl when vd=0 rise=last from=2.2e-08 to=2.398e-08
+meas tran tf1 when vd=0 fall=1 from=2.2e-08 to=2.398e-08
+meas tran tf2 when vd=0 fall=2 from=2.2e-08 to=2.398e-08
+meas tran tfl when vd=0 fall=last from=2.2e-08 to=2.398e-08
+let nr = floor((trl - tr1) / (tr2 - tr1) + 0.5)
+let nf = floor((tfl - tf1) / (tf2 - tf1) + 0.5)
+let fq = 0.5 * (nr / (trl - tr1) + nf / (tfl - tf1))
+meas tran vmx max vd from=2.2e-08 to=2.398e-08
+meas tran vmn min vd from=2.2e-08 to=2.398e-08
+meas tran iav avg i(Vidd) from=2.2e-08 to=2.398e-08
+let sw = vmx - vmn
+let fs[3] = fq
+let sws[3] = sw
+let ics[3] = iav
+meas tran tr1 when vd=0 rise=1 from=2.6e-08 to=2.798e-08
+meas tran tr2 when vd=0 rise=2 from=2.6e-08 to=2.798e-08
+meas tran trl when vd=0 rise=last from=2.6e-08 to=2.798e-08
+meas tran tf1 when vd=0 fall=1 from=2.6e-08 to=2.798e-08
+meas tran tf2 when vd=0 fall=2 from=2.6e-08 to=2.798e-08
+meas tran tfl when vd=0 fall=last from=2.6e-08 to=2.798e-08
+let nr = floor((trl - tr1) / (tr2 - tr1) + 0.5)
+let nf = floor((tfl - tf1) / (tf2 - tf1) + 0.5)
+let fq = 0.5 * (nr / (trl - tr1) + nf / (tfl - tf1))
+meas tran vmx max vd from=2.6e-08 to=2.798e-08
+meas tran vmn min vd from=2.6e-08 to=2.798e-08
+meas tran iav avg i(Vidd) from=2.6e-08 to=2.798e-08
+let sw = vmx - vmn
+let fs[4] = fq
+let sws[4] = sw
+let ics[4] = iav
+meas tran tr1 when vd=0 rise=1 from=3e-08 to=3.198e-08
+meas tran tr2 when vd=0 rise=2 from=3e-08 to=3.198e-08
+meas tran trl when vd=0 rise=last from=3e-08 to=3.198e-08
+meas tran tf1 when vd=0 fall=1 from=3e-08 to=3.198e-08
+meas tran tf2 when vd=0 fall=2 from=3e-08 to=3.198e-08
+meas tran tfl when vd=0 fall=last from=3e-08 to=3.198e-08
+let nr = floor((trl - tr1) / (tr2 - tr1) + 0.5)
+let nf = floor((tfl - tf1) / (tf2 - tf1) + 0.5)
+let fq = 0.5 * (nr / (trl - tr1) + nf / (tfl - tf1))
+meas tran vmx max vd from=3e-08 to=3.198e-08
+meas tran vmn min vd from=3e-08 to=3.198e-08
+meas tran iav avg i(Vidd) from=3e-08 to=3.198e-08
+let sw = vmx - vmn
+let fs[5] = fq
+let sws[5] = sw
+let ics[5] = iav
+meas tran tr1 when vd=0 rise=1 from=3.4e-08 to=3.598e-08
+meas tran tr2 when vd=0 rise=2 from=3.4e-08 to=3.598e-08
+meas tran trl when vd=0 rise=last from=3.4e-08 to=3.598e-08
+meas tran tf1 when vd=0 fall=1 from=3.4e-08 to=3.598e-08
+meas tran tf2 when vd=0 fall=2 from=3.4e-08 to=3.598e-08
+meas tran tfl when vd=0 fall=last from=3.4e-08 to=3.598e-08
+let nr = floor((trl - tr1) / (tr2 - tr1) + 0.5)
+let nf = floor((tfl - tf1) / (tf2 - tf1) + 0.5)
+let fq = 0.5 * (nr / (trl - tr1) + nf / (tfl - tf1))
+meas tran vmx max vd from=3.4e-08 to=3.598e-08
+meas tran vmn min vd from=3.4e-08 to=3.598e-08
+meas tran iav avg i(Vidd) from=3.4e-08 to=3.598e-08
+let sw = vmx - vmn
+let fs[6] = fq
+let sws[6] = sw
+let ics[6] = iav
+meas tran tr1 when vd=0 rise=1 from=3.8e-08 to=3.998e-08
+meas tran tr2 when vd=0 rise=2 from=3.8e-08 to=3.998e-08
+meas tran trl when vd=0 rise=last from=3.8e-08 to=3.998e-08
+meas tran tf1 when vd=0 fall=1 from=3.8e-08 to=3.998e-08
+meas tran tf2 when vd=0 fall=2 from=3.8e-08 to=3.998e-08
+meas tran tfl when vd=0 fall=last from=3.8e-08 to=3.998e-08
+let nr = floor((trl - tr1) / (tr2 - tr1) + 0.5)
+let nf = floor((tfl - tf1) / (tf2 - tf1) + 0.5)
+let fq = 0.5 * (nr / (trl - tr1) + nf / (tfl - tf1))
+meas tran vmx max vd from=3.8e-08 to=3.998e-08
+meas tran vmn min vd from=3.8e-08 to=3.998e-08
+meas tran iav avg i(Vidd) from=3.8e-08 to=3.998e-08
+let sw = vmx - vmn
+let fs[7] = fq
+let sws[7] = sw
+let ics[7] = iav
+meas tran tr1 when vd=0 rise=1 from=4.2e-08 to=4.398e-08
+meas tran tr2 when vd=0 rise=2 from=4.2e-08 to=4.398e-08
+meas tran trl when vd=0 rise=last from=4.2e-08 to=4.398e-08
+meas tran tf1 when vd=0 fall=1 from=4.2e-08 to=4.398e-08
+meas tran tf2 when vd=0 fall=2 from=4.2e-08 to=4.398e-08
+meas tran tfl when vd=0 fall=last from=4.2e-08 to=4.398e-08
+let nr = floor((trl - tr1) / (tr2 - tr1) + 0.5)
+let nf = floor((tfl - tf1) / (tf2 - tf1) + 0.5)
+let fq = 0.5 * (nr / (trl - tr1) + nf / (tfl - tf1))
+meas tran vmx max vd from=4.2e-08 to=4.398e-08
+meas tran vmn min vd from=4.2e-08 to=4.398e-08
+meas tran iav avg i(Vidd) from=4.2e-08 to=4.398e-08
+let sw = vmx - vmn
+let fs[8] = fq
+let sws[8] = sw
+let ics[8] = iav
+meas tran tr1 when vd=0 rise=1 from=4.6e-08 to=4.798e-08
+meas tran tr2 when vd=0 rise=2 from=4.6e-08 to=4.798e-08
+meas tran trl when vd=0 rise=last from=4.6e-08 to=4.798e-08
+meas tran tf1 when vd=0 fall=1 from=4.6e-08 to=4.798e-08
+meas tran tf2 when vd=0 fall=2 from=4.6e-08 to=4.798e-08
+meas tran tfl when vd=0 fall=last from=4.6e-08 to=4.798e-08
+let nr = floor((trl - tr1) / (tr2 - tr1) + 0.5)
+let nf = floor((tfl - tf1) / (tf2 - tf1) + 0.5)
+let fq = 0.5 * (nr / (trl - tr1) + nf / (tfl - tf1))
+meas tran vmx max vd from=4.6e-08 to=4.798e-08
+meas tran vmn min vd from=4.6e-08 to=4.798e-08
+meas tran iav avg i(Vidd) from=4.6e-08 to=4.798e-08
+let sw = vmx - vmn
+let fs[9] = fq
+let sws[9] = sw
+let ics[9] = iav
+meas tran tr1 when vd=0 rise=1 from=5e-08 to=5.198e-08
+meas tran tr2 when vd=0 rise=2 from=5e-08 to=5.198e-08
+meas tran trl when vd=0 rise=last from=5e-08 to=5.198e-08
+meas tran tf1 when vd=0 fall=1 from=5e-08 to=5.198e-08
+meas tran tf2 when vd=0 fall=2 from=5e-08 to=5.198e-08
+meas tran tfl when vd=0 fall=last from=5e-08 to=5.198e-08
+let nr = floor((trl - tr1) / (tr2 - tr1) + 0.5)
+let nf = floor((tfl - tf1) / (tf2 - tf1) + 0.5)
+let fq = 0.5 * (nr / (trl - tr1) + nf / (tfl - tf1))
+meas tran vmx max vd from=5e-08 to=5.198e-08
+meas tran vmn min vd from=5e-08 to=5.198e-08
+meas tran iav avg i(Vidd) from=5e-08 to=5.198e-08
+let sw = vmx - vmn
+let fs[10] = fq
+let sws[10] = sw
+let ics[10] = iav
+meas tran tr1 when vd=0 rise=1 from=5.4e-08 to=5.598e-08
+meas tran tr2 when vd=0 rise=2 from=5.4e-08 to=5.598e-08
+meas tran trl when vd=0 rise=last from=5.4e-08 to=5.598e-08
+meas tran tf1 when vd=0 fall=1 from=5.4e-08 to=5.598e-08
+meas tran tf2 when vd=0 fall=2 from=5.4e-08 to=5.598e-08
+meas tran tfl when vd=0 fall=last from=5.4e-08 to=5.598e-08
+let nr = floor((trl - tr1) / (tr2 - tr1) + 0.5)
+let nf = floor((tfl - tf1) / (tf2 - tf1) + 0.5)
+let fq = 0.5 * (nr / (trl - tr1) + nf / (tfl - tf1))
+meas tran vmx max vd from=5.4e-08 to=5.598e-08
+meas tran vmn min vd from=5.4e-08 to=5.598e-08
+meas tran iav avg i(Vidd) from=5.4e-08 to=5.598e-08
+let sw = vmx - vmn
+let fs[11] = fq
+let sws[11] = sw
+let ics[11] = iav
+meas tran tr1 when vd=0 rise=1 from=5.8e-08 to=5.998e-08
+meas tran tr2 when vd=0 rise=2 from=5.8e-08 to=5.998e-08
+meas tran trl when vd=0 rise=last from=5.8e-08 to=5.998e-08
+meas tran tf1 when vd=0 fall=1 from=5.8e-08 to=5.998e-08
+meas tran tf2 when vd=0 fall=2 from=5.8e-08 to=5.998e-08
+meas tran tfl when vd=0 fall=last from=5.8e-08 to=5.998e-08
+let nr = floor((trl - tr1) / (tr2 - tr1) + 0.5)
+let nf = floor((tfl - tf1) / (tf2 - tf1) + 0.5)
+let fq = 0.5 * (nr / (trl - tr1) + nf / (tfl - tf1))
+meas tran vmx max vd from=5.8e-08 to=5.998e-08
+meas tran vmn min vd from=5.8e-08 to=5.998e-08
+meas tran iav avg i(Vidd) from=5.8e-08 to=5.998e-08
+let sw = vmx - vmn
+let fs[12] = fq
+let sws[12] = sw
+let ics[12] = iav
+meas tran tr1 when vd=0 rise=1 from=6.2e-08 to=6.398e-08
+meas tran tr2 when vd=0 rise=2 from=6.2e-08 to=6.398e-08
+meas tran trl when vd=0 rise=last from=6.2e-08 to=6.398e-08
+meas tran tf1 when vd=0 fall=1 from=6.2e-08 to=6.398e-08
+meas tran tf2 when vd=0 fall=2 from=6.2e-08 to=6.398e-08
+meas tran tfl when vd=0 fall=last from=6.2e-08 to=6.398e-08
+let nr = floor((trl - tr1) / (tr2 - tr1) + 0.5)
+let nf = floor((tfl - tf1) / (tf2 - tf1) + 0.5)
+let fq = 0.5 * (nr / (trl - tr1) + nf / (tfl - tf1))
+meas tran vmx max vd from=6.2e-08 to=6.398e-08
+meas tran vmn min vd from=6.2e-08 to=6.398e-08
+meas tran iav avg i(Vidd) from=6.2e-08 to=6.398e-08
+let sw = vmx - vmn
+let fs[13] = fq
+let sws[13] = sw
+let ics[13] = iav
+meas tran tr1 when vd=0 rise=1 from=6.6e-08 to=6.798e-08
+meas tran tr2 when vd=0 rise=2 from=6.6e-08 to=6.798e-08
+meas tran trl when vd=0 rise=last from=6.6e-08 to=6.798e-08
+meas tran tf1 when vd=0 fall=1 from=6.6e-08 to=6.798e-08
+meas tran tf2 when vd=0 fall=2 from=6.6e-08 to=6.798e-08
+meas tran tfl when vd=0 fall=last from=6.6e-08 to=6.798e-08
+let nr = floor((trl - tr1) / (tr2 - tr1) + 0.5)
+let nf = floor((tfl - tf1) / (tf2 - tf1) + 0.5)
+let fq = 0.5 * (nr / (trl - tr1) + nf / (tfl - tf1))
+meas tran vmx max vd from=6.6e-08 to=6.798e-08
+meas tran vmn min vd from=6.6e-08 to=6.798e-08
+meas tran iav avg i(Vidd) from=6.6e-08 to=6.798e-08
+let sw = vmx - vmn
+let fs[14] = fq
+let sws[14] = sw
+let ics[14] = iav
+meas tran tr1 when vd=0 rise=1 from=7e-08 to=7.198e-08
+meas tran tr2 when vd=0 rise=2 from=7e-08 to=7.198e-08
+meas tran trl when vd=0 rise=last from=7e-08 to=7.198e-08
+meas tran tf1 when vd=0 fall=1 from=7e-08 to=7.198e-08
+meas tran tf2 when vd=0 fall=2 from=7e-08 to=7.198e-08
+meas tran tfl when vd=0 fall=last from=7e-08 to=7.198e-08
+let nr = floor((trl - tr1) / (tr2 - tr1) + 0.5)
+let nf = floor((tfl - tf1) / (tf2 - tf1) + 0.5)
+let fq = 0.5 * (nr / (trl - tr1) + nf / (tfl - tf1))
+meas tran vmx max vd from=7e-08 to=7.198e-08
+meas tran vmn min vd from=7e-08 to=7.198e-08
+meas tran iav avg i(Vidd) from=7e-08 to=7.198e-08
+let sw = vmx - vmn
+let fs[15] = fq
+let sws[15] = sw
+let ics[15] = iav
+meas tran tr1 when vd=0 rise=1 from=7.4e-08 to=7.598e-08
+meas tran tr2 when vd=0 rise=2 from=7.4e-08 to=7.598e-08
+meas tran trl when vd=0 rise=last from=7.4e-08 to=7.598e-08
+meas tran tf1 when vd=0 fall=1 from=7.4e-08 to=7.598e-08
+meas tran tf2 when vd=0 fall=2 from=7.4e-08 to=7.598e-08
+meas tran tfl when vd=0 fall=last from=7.4e-08 to=7.598e-08
+let nr = floor((trl - tr1) / (tr2 - tr1) + 0.5)
+let nf = floor((tfl - tf1) / (tf2 - tf1) + 0.5)
+let fq = 0.5 * (nr / (trl - tr1) + nf / (tfl - tf1))
+meas tran vmx max vd from=7.4e-08 to=7.598e-08
+meas tran vmn min vd from=7.4e-08 to=7.598e-08
+meas tran iav avg i(Vidd) from=7.4e-08 to=7.598e-08
+let sw = vmx - vmn
+let fs[16] = fq
+let sws[16] = sw
+let ics[16] = iav
+meas tran tr1 when vd=0 rise=1 from=7.8e-08 to=7.998e-08
+meas tran tr2 when vd=0 rise=2 from=7.8e-08 to=7.998e-08
+meas tran trl when vd=0 rise=last from=7.8e-08 to=7.998e-08
+meas tran tf1 when vd=0 fall=1 from=7.8e-08 to=7.998e-08
+meas tran tf2 when vd=0 fall=2 from=7.8e-08 to=7.998e-08
+meas tran tfl when vd=0 fall=last from=7.8e-08 to=7.998e-08
+let nr = floor((trl - tr1) / (tr2 - tr1) + 0.5)
+let nf = floor((tfl - tf1) / (tf2 - tf1) + 0.5)
+let fq = 0.5 * (nr / (trl - tr1) + nf / (tfl - tf1))
+meas tran vmx max vd from=7.8e-08 to=7.998e-08
+meas tran vmn min vd from=7.8e-08 to=7.998e-08
+meas tran iav avg i(Vidd) from=7.8e-08 to=7.998e-08
+let sw = vmx - vmn
+let fs[17] = fq
+let sws[17] = sw
+let ics[17] = iav
+meas tran tr1 when vd=0 rise=1 from=8.2e-08 to=8.398e-08
+meas tran tr2 when vd=0 rise=2 from=8.2e-08 to=8.398e-08
+meas tran trl when vd=0 rise=last from=8.2e-08 to=8.398e-08
+meas tran tf1 when vd=0 fall=1 from=8.2e-08 to=8.398e-08
+meas tran tf2 when vd=0 fall=2 from=8.2e-08 to=8.398e-08
+meas tran tfl when vd=0 fall=last from=8.2e-08 to=8.398e-08
+let nr = floor((trl - tr1) / (tr2 - tr1) + 0.5)
+let nf = floor((tfl - tf1) / (tf2 - tf1) + 0.5)
+let fq = 0.5 * (nr / (trl - tr1) + nf / (tfl - tf1))
+meas tran vmx max vd from=8.2e-08 to=8.398e-08
+meas tran vmn min vd from=8.2e-08 to=8.398e-08
+meas tran iav avg i(Vidd) from=8.2e-08 to=8.398e-08
+let sw = vmx - vmn
+let fs[18] = fq
+let sws[18] = sw
+let ics[18] = iav
+meas tran tr1 when vd=0 rise=1 from=8.6e-08 to=8.798e-08
+meas tran tr2 when vd=0 rise=2 from=8.6e-08 to=8.798e-08
+meas tran trl when vd=0 rise=last from=8.6e-08 to=8.798e-08
+meas tran tf1 when vd=0 fall=1 from=8.6e-08 to=8.798e-08
+meas tran tf2 when vd=0 fall=2 from=8.6e-08 to=8.798e-08
+meas tran tfl when vd=0 fall=last from=8.6e-08 to=8.798e-08
+let nr = floor((trl - tr1) / (tr2 - tr1) + 0.5)
+let nf = floor((tfl - tf1) / (tf2 - tf1) + 0.5)
+let fq = 0.5 * (nr / (trl - tr1) + nf / (tfl - tf1))
+meas tran vmx max vd from=8.6e-08 to=8.798e-08
+meas tran vmn min vd from=8.6e-08 to=8.798e-08
+meas tran iav avg i(Vidd) from=8.6e-08 to=8.798e-08
+let sw = vmx - vmn
+let fs[19] = fq
+let sws[19] = sw
+let ics[19] = iav
+meas tran tr1 when vd=0 rise=1 from=9e-08 to=9.198e-08
+meas tran tr2 when vd=0 rise=2 from=9e-08 to=9.198e-08
+meas tran trl when vd=0 rise=last from=9e-08 to=9.198e-08
+meas tran tf1 when vd=0 fall=1 from=9e-08 to=9.198e-08
+meas tran tf2 when vd=0 fall=2 from=9e-08 to=9.198e-08
+meas tran tfl when vd=0 fall=last from=9e-08 to=9.198e-08
+let nr = floor((trl - tr1) / (tr2 - tr1) + 0.5)
+let nf = floor((tfl - tf1) / (tf2 - tf1) + 0.5)
+let fq = 0.5 * (nr / (trl - tr1) + nf / (tfl - tf1))
+meas tran vmx max vd from=9e-08 to=9.198e-08
+meas tran vmn min vd from=9e-08 to=9.198e-08
+meas tran iav avg i(Vidd) from=9e-08 to=9.198e-08
+let sw = vmx - vmn
+let fs[20] = fq
+let sws[20] = sw
+let ics[20] = iav
+meas tran tr1 when vd=0 rise=1 from=9.4e-08 to=9.598e-08
+meas tran tr2 when vd=0 rise=2 from=9.4e-08 to=9.598e-08
+meas tran trl when vd=0 rise=last from=9.4e-08 to=9.598e-08
+meas tran tf1 when vd=0 fall=1 from=9.4e-08 to=9.598e-08
+meas tran tf2 when vd=0 fall=2 from=9.4e-08 to=9.598e-08
+meas tran tfl when vd=0 fall=last from=9.4e-08 to=9.598e-08
+let nr = floor((trl - tr1) / (tr2 - tr1) + 0.5)
+let nf = floor((tfl - tf1) / (tf2 - tf1) + 0.5)
+let fq = 0.5 * (nr / (trl - tr1) + nf / (tfl - tf1))
+meas tran vmx max vd from=9.4e-08 to=9.598e-08
+meas tran vmn min vd from=9.4e-08 to=9.598e-08
+meas tran iav avg i(Vidd) from=9.4e-08 to=9.598e-08
+let sw = vmx - vmn
+let fs[21] = fq
+let sws[21] = sw
+let ics[21] = iav
+meas tran tr1 when vd=0 rise=1 from=9.8e-08 to=9.998e-08
+meas tran tr2 when vd=0 rise=2 from=9.8e-08 to=9.998e-08
+meas tran trl when vd=0 rise=last from=9.8e-08 to=9.998e-08
+meas tran tf1 when vd=0 fall=1 from=9.8e-08 to=9.998e-08
+meas tran tf2 when vd=0 fall=2 from=9.8e-08 to=9.998e-08
+meas tran tfl when vd=0 fall=last from=9.8e-08 to=9.998e-08
+let nr = floor((trl - tr1) / (tr2 - tr1) + 0.5)
+let nf = floor((tfl - tf1) / (tf2 - tf1) + 0.5)
+let fq = 0.5 * (nr / (trl - tr1) + nf / (tfl - tf1))
+meas tran vmx max vd from=9.8e-08 to=9.998e-08
+meas tran vmn min vd from=9.8e-08 to=9.998e-08
+meas tran iav avg i(Vidd) from=9.8e-08 to=9.998e-08
+let sw = vmx - vmn
+let fs[22] = fq
+let sws[22] = sw
+let ics[22] = iav
+meas tran tr1 when vd=0 rise=1 from=1.02e-07 to=1.04e-07
+meas tran tr2 when vd=0 rise=2 from=1.02e-07 to=1.04e-07
+meas tran trl when vd=0 rise=last from=1.02e-07 to=1.04e-07
+meas tran tf1 when vd=0 fall=1 from=1.02e-07 to=1.04e-07
+meas tran tf2 when vd=0 fall=2 from=1.02e-07 to=1.04e-07
+meas tran tfl when vd=0 fall=last from=1.02e-07 to=1.04e-07
+let nr = floor((trl - tr1) / (tr2 - tr1) + 0.5)
+let nf = floor((tfl - tf1) / (tf2 - tf1) + 0.5)
+let fq = 0.5 * (nr / (trl - tr1) + nf / (tfl - tf1))
+meas tran vmx max vd from=1.02e-07 to=1.04e-07
+meas tran vmn min vd from=1.02e-07 to=1.04e-07
+meas tran iav avg i(Vidd) from=1.02e-07 to=1.04e-07
+let sw = vmx - vmn
+let fs[23] = fq
+let sws[23] = sw
+let ics[23] = iav
+meas tran tr1 when vd=0 rise=1 from=1.06e-07 to=1.08e-07
+meas tran tr2 when vd=0 rise=2 from=1.06e-07 to=1.08e-07
+meas tran trl when vd=0 rise=last from=1.06e-07 to=1.08e-07
+meas tran tf1 when vd=0 fall=1 from=1.06e-07 to=1.08e-07
+meas tran tf2 when vd=0 fall=2 from=1.06e-07 to=1.08e-07
+meas tran tfl when vd=0 fall=last from=1.06e-07 to=1.08e-07
+let nr = floor((trl - tr1) / (tr2 - tr1) + 0.5)
+let nf = floor((tfl - tf1) / (tf2 - tf1) + 0.5)
+let fq = 0.5 * (nr / (trl - tr1) + nf / (tfl - tf1))
+meas tran vmx max vd from=1.06e-07 to=1.08e-07
+meas tran vmn min vd from=1.06e-07 to=1.08e-07
+meas tran iav avg i(Vidd) from=1.06e-07 to=1.08e-07
+let sw = vmx - vmn
+let fs[24] = fq
+let sws[24] = sw
+let ics[24] = iav
+meas tran tr1 when vd=0 rise=1 from=1.1e-07 to=1.12e-07
+meas tran tr2 when vd=0 rise=2 from=1.1e-07 to=1.12e-07
+meas tran trl when vd=0 rise=last from=1.1e-07 to=1.12e-07
+meas tran tf1 when vd=0 fall=1 from=1.1e-07 to=1.12e-07
+meas tran tf2 when vd=0 fall=2 from=1.1e-07 to=1.12e-07
+meas tran tfl when vd=0 fall=last from=1.1e-07 to=1.12e-07
+let nr = floor((trl - tr1) / (tr2 - tr1) + 0.5)
+let nf = floor((tfl - tf1) / (tf2 - tf1) + 0.5)
+let fq = 0.5 * (nr / (trl - tr1) + nf / (tfl - tf1))
+meas tran vmx max vd from=1.1e-07 to=1.12e-07
+meas tran vmn min vd from=1.1e-07 to=1.12e-07
+meas tran iav avg i(Vidd) from=1.1e-07 to=1.12e-07
+let sw = vmx - vmn
+let fs[25] = fq
+let sws[25] = sw
+let ics[25] = iav
+meas tran tr1 when vd=0 rise=1 from=1.14e-07 to=1.16e-07
+meas tran tr2 when vd=0 rise=2 from=1.14e-07 to=1.16e-07
+meas tran trl when vd=0 rise=last from=1.14e-07 to=1.16e-07
+meas tran tf1 when vd=0 fall=1 from=1.14e-07 to=1.16e-07
+meas tran tf2 when vd=0 fall=2 from=1.14e-07 to=1.16e-07
+meas tran tfl when vd=0 fall=last from=1.14e-07 to=1.16e-07
+let nr = floor((trl - tr1) / (tr2 - tr1) + 0.5)
+let nf = floor((tfl - tf1) / (tf2 - tf1) + 0.5)
+let fq = 0.5 * (nr / (trl - tr1) + nf / (tfl - tf1))
+meas tran vmx max vd from=1.14e-07 to=1.16e-07
+meas tran vmn min vd from=1.14e-07 to=1.16e-07
+meas tran iav avg i(Vidd) from=1.14e-07 to=1.16e-07
+let sw = vmx - vmn
+let fs[26] = fq
+let sws[26] = sw
+let ics[26] = iav
+meas tran tr1 when vd=0 rise=1 from=1.18e-07 to=1.2e-07
+meas tran tr2 when vd=0 rise=2 from=1.18e-07 to=1.2e-07
+meas tran trl when vd=0 rise=last from=1.18e-07 to=1.2e-07
+meas tran tf1 when vd=0 fall=1 from=1.18e-07 to=1.2e-07
+meas tran tf2 when vd=0 fall=2 from=1.18e-07 to=1.2e-07
+meas tran tfl when vd=0 fall=last from=1.18e-07 to=1.2e-07
+let nr = floor((trl - tr1) / (tr2 - tr1) + 0.5)
+let nf = floor((tfl - tf1) / (tf2 - tf1) + 0.5)
+let fq = 0.5 * (nr / (trl - tr1) + nf / (tfl - tf1))
+meas tran vmx max vd from=1.18e-07 to=1.2e-07
+meas tran vmn min vd from=1.18e-07 to=1.2e-07
+meas tran iav avg i(Vidd) from=1.18e-07 to=1.2e-07
+let sw = vmx - vmn
+let fs[27] = fq
+let sws[27] = sw
+let ics[27] = iav
+meas tran tr1 when vd=0 rise=1 from=1.22e-07 to=1.24e-07
+meas tran tr2 when vd=0 rise=2 from=1.22e-07 to=1.24e-07
+meas tran trl when vd=0 rise=last from=1.22e-07 to=1.24e-07
+meas tran tf1 when vd=0 fall=1 from=1.22e-07 to=1.24e-07
+meas tran tf2 when vd=0 fall=2 from=1.22e-07 to=1.24e-07
+meas tran tfl when vd=0 fall=last from=1.22e-07 to=1.24e-07
+let nr = floor((trl - tr1) / (tr2 - tr1) + 0.5)
+let nf = floor((tfl - tf1) / (tf2 - tf1) + 0.5)
+let fq = 0.5 * (nr / (trl - tr1) + nf / (tfl - tf1))
+meas tran vmx max vd from=1.22e-07 to=1.24e-07
+meas tran vmn min vd from=1.22e-07 to=1.24e-07
+meas tran iav avg i(Vidd) from=1.22e-07 to=1.24e-07
+let sw = vmx - vmn
+let fs[28] = fq
+let sws[28] = sw
+let ics[28] = iav
+meas tran tr1 when vd=0 rise=1 from=1.26e-07 to=1.28e-07
+meas tran tr2 when vd=0 rise=2 from=1.26e-07 to=1.28e-07
+meas tran trl when vd=0 rise=last from=1.26e-07 to=1.28e-07
+meas tran tf1 when vd=0 fall=1 from=1.26e-07 to=1.28e-07
+meas tran tf2 when vd=0 fall=2 from=1.26e-07 to=1.28e-07
+meas tran tfl when vd=0 fall=last from=1.26e-07 to=1.28e-07
+let nr = floor((trl - tr1) / (tr2 - tr1) + 0.5)
+let nf = floor((tfl - tf1) / (tf2 - tf1) + 0.5)
+let fq = 0.5 * (nr / (trl - tr1) + nf / (tfl - tf1))
+meas tran vmx max vd from=1.26e-07 to=1.28e-07
+meas tran vmn min vd from=1.26e-07 to=1.28e-07
+meas tran iav avg i(Vidd) from=1.26e-07 to=1.28e-07
+let sw = vmx - vmn
+let fs[29] = fq
+let sws[29] = sw
+let ics[29] = iav
+meas tran tr1 when vd=0 rise=1 from=1.3e-07 to=1.32e-07
+meas tran tr2 when vd=0 rise=2 from=1.3e-07 to=1.32e-07
+meas tran trl when vd=0 rise=last from=1.3e-07 to=1.32e-07
+meas tran tf1 when vd=0 fall=1 from=1.3e-07 to=1.32e-07
+meas tran tf2 when vd=0 fall=2 from=1.3e-07 to=1.32e-07
+meas tran tfl when vd=0 fall=last from=1.3e-07 to=1.32e-07
+let nr = floor((trl - tr1) / (tr2 - tr1) + 0.5)
+let nf = floor((tfl - tf1) / (tf2 - tf1) + 0.5)
+let fq = 0.5 * (nr / (trl - tr1) + nf / (tfl - tf1))
+meas tran vmx max vd from=1.3e-07 to=1.32e-07
+meas tran vmn min vd from=1.3e-07 to=1.32e-07
+meas tran iav avg i(Vidd) from=1.3e-07 to=1.32e-07
+let sw = vmx - vmn
+let fs[30] = fq
+let sws[30] = sw
+let ics[30] = iav
+meas tran tr1 when vd=0 rise=1 from=1.34e-07 to=1.36e-07
+meas tran tr2 when vd=0 rise=2 from=1.34e-07 to=1.36e-07
+meas tran trl when vd=0 rise=last from=1.34e-07 to=1.36e-07
+meas tran tf1 when vd=0 fall=1 from=1.34e-07 to=1.36e-07
+meas tran tf2 when vd=0 fall=2 from=1.34e-07 to=1.36e-07
+meas tran tfl when vd=0 fall=last from=1.34e-07 to=1.36e-07
+let nr = floor((trl - tr1) / (tr2 - tr1) + 0.5)
+let nf = floor((tfl - tf1) / (tf2 - tf1) + 0.5)
+let fq = 0.5 * (nr / (trl - tr1) + nf / (tfl - tf1))
+meas tran vmx max vd from=1.34e-07 to=1.36e-07
+meas tran vmn min vd from=1.34e-07 to=1.36e-07
+meas tran iav avg i(Vidd) from=1.34e-07 to=1.36e-07
+let sw = vmx - vmn
+let fs[31] = fq
+let sws[31] = sw
+let ics[31] = iav
+setplot const
+let f_low = fs[0]
+let f_high = fs[1]
+let overlap_min = 1e12
+let gap = 0
+let n = 0
+while n < 15
+  let ov = fs[2 * n + 1] - fs[2 * n + 2]
+  if ov < overlap_min
+    let overlap_min = ov
+  end
+  if ov < 0
+    let gap = 1
+  end
+  if gap < 0.5
+    let f_high = fs[2 * n + 3]
+  end
+  let n = n + 1
+end
+let swing_diff = sws[0]
+let i_core = ics[0]
+let j = 1
+while j < 32
+  if sws[j] < swing_diff
+    let swing_diff = sws[j]
+  end
+  if ics[j] > i_core
+    let i_core = ics[j]
+  end
+  let j = j + 1
+end
+echo $&f_low $&f_high $&overlap_min $&swing_diff $&i_core > CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
+.endc"}

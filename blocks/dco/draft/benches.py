@@ -1,0 +1,313 @@
+"""ngspice code of the DCO benches, embedded by draft_tb_dco.py in the CACE bench
+templates (blocks/dco/cace/templates/*.sch).  Benches write SI values.
+
+Every word bit is a testbench driver at VDD or 0 (a B-source following the bench
+supply, as a digital driver on the same supply would); IREF is an ideal current
+into the IREF pin (the bias block's IOUT_DCO at its measured corner value, with
+its line sensitivity, blocks/dco/cace/templates/iref.lib).
+"""
+NC, NF, NR = 4, 5, 7
+CMAX = 2 ** NR - 1
+
+
+def drivers() -> str:
+    """B-source word drivers and IREF; words are .params (cw, fw, rc) changed with alterparam."""
+    out = ["* --- bench drivers (ideal): IREF and the word bits at the bench supply",
+           "Biref vdd iref I = irefp * (1 + irs * (V(vdd) - 1.2))"]
+    for name, par, n in (("vc", "cw", NC), ("vf", "fw", NF), ("vr", "rc", NR)):
+        for k in range(n):
+            out.append(f"B{name}{k} {name}{k} 0 V = V(vdd) * {{floor({par}/{2 ** k}) - 2*floor({par}/{2 ** (k + 1)})}}")
+    return "\n".join(out)
+
+
+def freq(tmeas: str, tend: str = "") -> str:
+    """Oscillation frequency of vd = v(outp) - v(outn) after tmeas (until tend): interpolated
+    zero crossings, rising and falling edges averaged, period count from two adjacent edges."""
+    to = f" to={tend}" if tend else ""
+    return f"""meas tran tr1 when vd=0 rise=1 from={tmeas}{to}
+meas tran tr2 when vd=0 rise=2 from={tmeas}{to}
+meas tran trl when vd=0 rise=last from={tmeas}{to}
+meas tran tf1 when vd=0 fall=1 from={tmeas}{to}
+meas tran tf2 when vd=0 fall=2 from={tmeas}{to}
+meas tran tfl when vd=0 fall=last from={tmeas}{to}
+let nr = floor((trl - tr1) / (tr2 - tr1) + 0.5)
+let nf = floor((tfl - tf1) / (tf2 - tf1) + 0.5)
+let fq = 0.5 * (nr / (trl - tr1) + nf / (tfl - tf1))
+meas tran vmx max vd from={tmeas}{to}
+meas tran vmn min vd from={tmeas}{to}
+meas tran iav avg i(Vidd) from={tmeas}{to}
+let sw = vmx - vmn"""
+
+
+def run_at(vvar: str) -> str:
+    """One static run at supply <vvar> with replication code rc.  setseed + reset before every
+    run: it keeps the Monte Carlo sample, and without a reset a second `tran` in one session
+    starts from another operating point (a 0.7 MHz offset, found the hard way)."""
+    return f"""alterparam vddp = $&{vvar}
+alterparam rc = $&rc
+setseed CACE[CACE{{seed=12345}} + CACE{{iterations=0}}]
+reset
+tran CACE{{tstep}} CACE{{tstop}} 0 CACE{{tstep}}
+let vd = v(outp) - v(outn)
+{freq("CACE{tmeas}")}"""
+
+
+def push_control(nmax: int = 7, ktol: float = 0.1e6) -> str:
+    """Static pushing and the replication-code calibration, as a chip's foreground loop.
+
+    K(c) = [f(V0 + dv) - f(V0 - dv)] / (2 dv), measured at replication code c by two static
+    transients (dv = 25 mV: the ripple's own window).  Sweep: K at cnom -/+ cstep.  Refinement:
+    regula falsi inside the bracketing pair, secant extrapolation (LMS step with the measured
+    dK/dcode as gain) while no sign change has been seen; stop when |K| < ktol, the bracket has
+    closed, or after nmax measurements.  Result: the measured code with the smallest |K| and
+    that measured |K|; nothing is interpolated into the result.
+    """
+    return f"""
+.control
+option reltol=CACE{{reltol}}
+* --- calibration state: vectors of the constants plot, created before any analysis
+let v0 = CACE{{vdd}}
+let dv = CACE{{dvdd}}
+let vlo = v0 - dv
+let vhi = v0 + dv
+let cv = vector({nmax})
+let kv = vector({nmax})
+let icv = vector({nmax})
+let swv = vector({nmax})
+let fv = vector({nmax})
+let st = vector(4)
+let nm = 0
+let rc = CACE{{cnom}} - CACE{{cstep}}
+let done = 0
+while done < 0.5
+{run_at("vlo")}
+  let st[0] = fq
+  let st[1] = iav
+  let st[2] = sw
+  setplot const
+{run_at("vhi")}
+  let st[3] = (fq - st[0]) / (vhi - vlo)
+  let cv[nm] = rc
+  let kv[nm] = st[3]
+  let fv[nm] = 0.5 * (fq + st[0])
+  let icv[nm] = 0.5 * (iav + st[1])
+  let swv[nm] = sw
+  if st[2] < sw
+    let swv[nm] = st[2]
+  end
+  setplot const
+  let kk = st[3]
+  echo calib: code $&rc K $&kk Hz/V
+  let nm = nm + 1
+  * --- bracket: highest code with K < 0, lowest code with K > 0 (K rises with the code)
+  let clo = -1
+  let klo = 0
+  let chi = {CMAX + 1}
+  let khi = 0
+  let j = 0
+  while j < nm
+    if kv[j] < 0
+      if cv[j] > clo
+        let clo = cv[j]
+        let klo = kv[j]
+      end
+    else
+      if cv[j] < chi
+        let chi = cv[j]
+        let khi = kv[j]
+      end
+    end
+    let j = j + 1
+  end
+  if nm < 1.5
+    let rc = CACE{{cnom}} + CACE{{cstep}}
+  else
+    if (clo > -0.5) & (chi < {CMAX + 0.5})
+      let rc = floor(clo - klo * (chi - clo) / (khi - klo) + 0.5)
+      if rc < clo + 0.5
+        let rc = clo + 1
+      end
+      if rc > chi - 0.5
+        let rc = chi - 1
+      end
+      if chi - clo < 1.5
+        let done = 1
+      end
+    else
+      let sl = (kv[nm - 1] - kv[nm - 2]) / (cv[nm - 1] - cv[nm - 2])
+      if sl < {ktol / 4}
+        let sl = {ktol / 4}
+      end
+      let rc = floor(cv[nm - 1] - 1.5 * kv[nm - 1] / sl + 0.5)
+      if rc < 0
+        let rc = 0
+      end
+      if rc > {CMAX}
+        let rc = {CMAX}
+      end
+    end
+  end
+  if abs(kk) < {ktol}
+    let done = 1
+  end
+  if nm > {nmax - 0.5}
+    let done = 1
+  end
+  let j = 0
+  while j < nm
+    if abs(cv[j] - rc) < 0.5
+      let done = 1
+    end
+    let j = j + 1
+  end
+end
+* --- result: the measured code with the smallest |K|
+let best = 0
+let j = 1
+while j < nm
+  if abs(kv[j]) < abs(kv[best])
+    let best = j
+  end
+  let j = j + 1
+end
+let code_cal = cv[best]
+let kpush = abs(kv[best])
+let spur_5mhz = 20 * log10(kpush * 0.025 / (2 * 5e6) + 1e-30)
+let i_core = icv[best]
+let swing_diff = swv[best]
+let f_cal = fv[best]
+let k_first = kv[0]
+let n_meas = nm
+echo $&kpush $&spur_5mhz $&code_cal $&i_core $&swing_diff $&f_cal $&k_first $&n_meas > CACE{{simpath}}/CACE{{filename}}_CACE{{N}}.data
+.endc
+"""
+
+
+# ------------------------------------------------------------------ tuning
+def tuning_schedule(edges_only: bool, t0: float = 8e-9, tseg: float = 4e-9, tset: float = 2e-9):
+    """Segments (frequency code n, fine word) of the staircase.  Frequency code n = 0 is the
+    lowest frequency: every coarse capacitor in (cap word = 15 - n); fine word 31 (all fine
+    capacitors in) is the bottom of a coarse step, 0 its top."""
+    fmax = 2 ** NF - 1
+    if edges_only:
+        segs = [(0, fmax), (2 ** NC - 1, 0)]
+    else:
+        segs = [(n, f) for n in range(2 ** NC) for f in (fmax, 0)]
+    times = [(t0 + i * tseg, t0 + i * tseg + tset, t0 + (i + 1) * tseg) for i in range(len(segs))]
+    return segs, times
+
+
+def tuning_sources(edges_only: bool) -> str:
+    """PWL word drivers for the staircase (bench supply is static here: high level CACE{vdd})."""
+    segs, times = tuning_schedule(edges_only)
+    lines = ["* --- staircase word drivers (ideal), high level = bench supply"]
+    cmax = 2 ** NC - 1
+    for name, n, word in (("vc", NC, lambda s: cmax - s[0]), ("vf", NF, lambda s: s[1])):
+        for k in range(n):
+            pts = []
+            for i, s in enumerate(segs):
+                level = "CACE{vdd}" if (word(s) >> k) & 1 else "0"
+                ta = 0.0 if i == 0 else times[i][0]
+                pts.append(f"{ta:.4g} {level}")
+                pts.append(f"{times[i][2] - 1e-11:.4g} {level}")
+            lines.append(f"V{name}{k} {name}{k} 0 PWL({' '.join(pts)})")
+    for k in range(NR):
+        lines.append(f"Bvr{k} vr{k} 0 V = V(vdd) * {{floor(rc/{2 ** k}) - 2*floor(rc/{2 ** (k + 1)})}}")
+    lines.append("Biref vdd iref I = irefp * (1 + irs * (V(vdd) - 1.2))")
+    return "\n".join(lines)
+
+
+def tuning_control(edges_only: bool) -> str:
+    """f at every segment; f_low (lowest code), f_high = top of the band covered without a gap
+    from f_low upwards (a gap between coarse step n's top and step n+1's bottom ends it),
+    overlap_min = smallest overlap between adjacent coarse steps (Hz), swing_diff = smallest
+    Vpp, i_core = largest DCO supply current over all segments."""
+    segs, times = tuning_schedule(edges_only)
+    ns = len(segs)
+    tstop = times[-1][2]
+    body = [f"""
+.control
+option reltol=CACE{{reltol}}
+setseed CACE[CACE{{seed=12345}} + CACE{{iterations=0}}]
+reset
+let fs = vector({ns})
+let sws = vector({ns})
+let ics = vector({ns})
+tran CACE{{tstep}} {tstop:.4g} 0 CACE{{tstep}}
+let vd = v(outp) - v(outn)"""]
+    for i, (_, ta, tb) in enumerate(times):
+        body.append(freq(f"{ta:.4g}", f"{tb - 2e-11:.4g}"))
+        body.append(f"let fs[{i}] = fq\nlet sws[{i}] = sw\nlet ics[{i}] = iav")
+    body.append("setplot const")
+    if edges_only:
+        body.append("""let f_low = fs[0]
+let f_high = fs[1]
+let overlap_min = 0""")
+    else:
+        body.append(f"""let f_low = fs[0]
+let f_high = fs[1]
+let overlap_min = 1e12
+let gap = 0
+let n = 0
+while n < {2 ** NC - 1}
+  let ov = fs[2 * n + 1] - fs[2 * n + 2]
+  if ov < overlap_min
+    let overlap_min = ov
+  end
+  if ov < 0
+    let gap = 1
+  end
+  if gap < 0.5
+    let f_high = fs[2 * n + 3]
+  end
+  let n = n + 1
+end""")
+    body.append(f"""let swing_diff = sws[0]
+let i_core = ics[0]
+let j = 1
+while j < {ns}
+  if sws[j] < swing_diff
+    let swing_diff = sws[j]
+  end
+  if ics[j] > i_core
+    let i_core = ics[j]
+  end
+  let j = j + 1
+end
+echo $&f_low $&f_high $&overlap_min $&swing_diff $&i_core > CACE{{simpath}}/CACE{{filename}}_CACE{{N}}.data
+.endc""")
+    return "\n".join(body)
+
+
+# ------------------------------------------------------------------ start-up
+def startup_sources() -> str:
+    lines = ["* --- power-on: supply ramp; IREF and word bits come up with it (ideal drivers)",
+             "Biref vdd iref I = irefp * (1 + irs * (V(vdd) - 1.2)) * min(1, max(0, V(vdd) / vddp))",
+             "Ikick 0 outp PULSE(0 1u CACE{tramp} 10p 10p 100p 1)"]
+    for name, par, n in (("vc", "cw", NC), ("vf", "fw", NF), ("vr", "rc", NR)):
+        for k in range(n):
+            lines.append(f"B{name}{k} {name}{k} 0 V = V(vdd) * {{floor({par}/{2 ** k}) - 2*floor({par}/{2 ** (k + 1)})}}")
+    return "\n".join(lines)
+
+
+def startup_control() -> str:
+    """Power-on from 0 V.  A perfectly symmetric circuit in a simulator has no noise to start
+    from, so the bench injects 0.1 fC (1 uA for 100 ps) into OUTP at the end of the ramp, a
+    stand-in for thermal noise.  t_start = time from the end of the ramp until the differential
+    swing first reaches 90 % of its final peak."""
+    return """
+.control
+option reltol=CACE{reltol}
+setseed CACE[CACE{seed=12345} + CACE{iterations=0}]
+reset
+tran CACE{tstep} CACE[CACE{tramp} + CACE{tsettle}] 0 CACE{tstep}
+let vd = v(outp) - v(outn)
+meas tran vmx max vd from=CACE[CACE{tramp} + CACE{tsettle} - 2e-9]
+meas tran vmn min vd from=CACE[CACE{tramp} + CACE{tsettle} - 2e-9]
+let swing_diff = vmx - vmn
+let thr = 0.45 * swing_diff
+meas tran t90 when vd=thr rise=1
+let t_start = t90 - CACE{tramp}
+echo $&t_start $&swing_diff > CACE{simpath}/CACE{filename}_CACE{N}.data
+.endc
+"""

@@ -1,0 +1,132 @@
+"""Draft blocks/dco/xschem/{spiral_pi,dco}.sch from device lists (bospur.xschem.draft).
+
+Run from the repository root:  .venv/bin/python blocks/dco/draft/draft_dco.py
+then rebuild the symbols (bospur.xschem.make_symbol).  Sizes are the design
+values of blocks/dco/DESIGN.md; edit them here, never in the .sch by hand.
+"""
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[3]
+sys.path.insert(0, str(ROOT))
+from bospur.xschem import Dev, draft, make_symbol  # noqa: E402
+
+X = ROOT / "blocks" / "dco" / "xschem"
+N = "sg13g2_pr/sg13_lv_nmos.sym"
+P = "sg13g2_pr/sg13_lv_pmos.sym"
+Q = "sg13g2_pr/npn13G2.sym"
+CM = "sg13g2_pr/cap_cmim.sym"
+RP = "sg13g2_pr/rppd.sym"
+RH = "sg13g2_pr/rhigh.sym"
+
+
+def um(x):
+    return f"{x:g}u"
+
+
+def nmos(name, d, g, s, w, l, ng=1, m=1):
+    return Dev(name, N, {"D": d, "G": g, "S": s, "B": "VSS"},
+               {"w": um(w), "l": um(l), "ng": ng, "m": m, "model": "sg13_lv_nmos", "spiceprefix": "X"})
+
+
+def pmos(name, d, g, s, w, l, ng=1, m=1):
+    return Dev(name, P, {"D": d, "G": g, "S": s, "B": "VDD"},
+               {"w": um(w), "l": um(l), "ng": ng, "m": m, "model": "sg13_lv_pmos", "spiceprefix": "X"})
+
+
+def npn(name, c, b, e, nx):
+    return Dev(name, Q, {"C": c, "B": b, "E": e, "S": "VSS"}, {"model": "npn13G2", "spiceprefix": "X", "Nx": nx})
+
+
+def cmim(name, a, b, w, l=None, m=1):
+    return Dev(name, CM, {"c0": a, "c1": b},
+               {"model": "cap_cmim", "w": um(w), "l": um(l or w), "m": m, "spiceprefix": "X"})
+
+
+RSH = {"rppd": 260.0, "rhigh": 1360.0}
+
+
+def res(name, kind, a, b, l, w=0.5, m=1):
+    value = RSH[kind] * l / (w - 0.04) / m   # body only, for the LVS value field
+    return Dev(name, RP if kind == "rppd" else RH, {"P": a, "M": b},
+               {"w": um(w), "l": um(l), "model": kind, "body": "VSS", "value": f"{value / 1e3:.3g}k",
+                "spiceprefix": "X", "b": 0, "m": m})
+
+
+# ---------------------------------------------------------------- spiral_pi
+spiral = [
+    Dev("L1", "ind.sym", {"p": "CT", "m": "a"}, {"value": "0.3214n", "m": 1}),
+    Dev("L2", "ind.sym", {"p": "b", "m": "CT"}, {"value": "0.3214n", "m": 1}),
+    Dev("K1", "k.sym", {}, {"L1": "L1", "L2": "L2", "K": 0.4}),
+    Dev("R1", "res.sym", {"P": "a", "M": "P"}, {"value": 1.414, "m": 1}),
+    Dev("R2", "res.sym", {"P": "b", "M": "N"}, {"value": 1.414, "m": 1}),
+    Dev("CW", "capa.sym", {"p": "P", "m": "N"}, {"value": "10f", "m": 1}),
+    Dev("CSP", "capa.sym", {"p": "P", "m": "SUB"}, {"value": "25f", "m": 1}),
+    Dev("CSN", "capa.sym", {"p": "N", "m": "SUB"}, {"value": "25f", "m": 1}),
+]
+spiral_notes = """spiral_pi: the ONE stated-assumption model of the DCO (no EM solver is installed).
+Centre-tapped TopMetal2 (3 um) octagonal spiral, ~150 um outer diameter, 0.9 nH differential at 5 GHz:
+  two coupled halves L1 = L2 = 0.3214 nH, k = 0.4 (interwound halves):
+    Ldiff = 2 Lh (1 + k) = 0.900 nH; common-mode L (both halves from CT) = Lh (1 - k) / 2 = 0.096 nH
+  R1 = R2 = 1.414 ohm: Q = w Ldiff / (2 R) = 10.0 at 5 GHz (series-R model, Q grows ~ f)
+  CW = 10 fF inter-winding; CSP = CSN = 25 fF TopMetal2-to-substrate per end (~12000 um^2 of TM2 over
+  ~11 um of oxide, 4 fF/1000 um^2, split half to each end); lossless substrate (its loss is in Q)."""
+draft(X / "spiral_pi.sch", spiral, [("P", "inout"), ("N", "inout"), ("CT", "inout"), ("SUB", "inout")],
+      spiral_notes)
+make_symbol(X / "spiral_pi.sch")
+
+# ---------------------------------------------------------------- dco
+NC, NF, NR = 4, 5, 7          # coarse, fine, replication code bits
+devs = [
+    Dev("XL", "spiral_pi.sym", {"P": "OUTP", "N": "OUTN", "CT": "VDD", "SUB": "VSS"}),
+    npn("Q1", "OUTP", "OUTN", "e", 2),
+    npn("Q2", "OUTN", "OUTP", "e", 2),
+    cmim("CE", "e", "VSS", 40),                       # class-C emitter capacitor, 2.4 pF
+    nmos("MT", "e", "IREF", "VSS", 8, 0.5, ng=2, m=50),  # tail
+    nmos("MD", "IREF", "IREF", "VSS", 8, 0.5, ng=2),     # mirror diode: IREF pin = tail gate
+    cmim("CF1", "OUTP", "OUTN", 16),
+    cmim("CF2", "OUTN", "OUTP", 16),
+]
+for prefix, bits, cu, wsw, ng in (("C", NC, 7.4, 28, 7), ("F", NF, 1.7, 1.6, 1)):
+    for k in range(bits):
+        m = 2 ** k
+        a, b = f"{prefix.lower()}{k}a", f"{prefix.lower()}{k}b"
+        devs += [cmim(f"C{prefix}{k}A", "OUTP", a, cu, m=m),
+                 cmim(f"C{prefix}{k}B", "OUTN", b, cu, m=m),
+                 nmos(f"MS{prefix}{k}", a, f"{prefix}{k}", b, wsw, 0.13, ng=ng, m=m),
+                 res(f"RB{prefix}{k}A", "rhigh", a, "VSS", 20, m=m),
+                 res(f"RB{prefix}{k}B", "rhigh", b, "VSS", 20, m=m)]
+# replication network: tilt divider, Vbe reference, coded steal units
+devs += [
+    res("RA1", "rppd", "VDD", "vt", 46),
+    res("RA2", "rppd", "vt", "VSS", 23),
+    nmos("MR1", "vpr", "IREF", "VSS", 2, 0.5),
+    pmos("MR2", "vpr", "vpr", "VDD", 2, 2),
+    pmos("MR3", "vx", "vpr", "VDD", 2, 2),
+    npn("QR", "vx", "vx", "VSS", 1),
+    res("RB2", "rppd", "vx", "voff", 82),
+    res("RB3", "rppd", "voff", "VSS", 110),
+]
+for k in range(NR):
+    m = 2 ** k
+    devs += [nmos(f"MU{k}", "IREF", f"g{k}", f"s{k}", 0.5, 1, m=m),
+             res(f"RU{k}", "rhigh", f"s{k}", "VSS", 85, m=m),
+             nmos(f"MX{k}", f"g{k}", f"R{k}", "vt", 1, 0.13),
+             pmos(f"MY{k}", f"g{k}", f"R{k}", "voff", 0.3, 0.13)]
+
+ports = [("VDD", "inout"), ("VSS", "inout"), ("IREF", "in"), ("OUTP", "out"), ("OUTN", "out")]
+ports += [(f"C{k}", "in") for k in range(NC)] + [(f"F{k}", "in") for k in range(NF)]
+ports += [(f"R{k}", "in") for k in range(NR)]
+notes = """dco: LC DCO with coded supply-ripple replication onto the tail (Bospur)
+Core: npn13G2 Nx=2 cross-coupled pair Q1/Q2 on the spiral_pi tank (centre tap at VDD); CE 2.4 pF class-C emitter capacitor.
+Tail MT (50 x 8u/0.5u) mirrors the diode MD fed by IREF (bias IOUT_DCO, ~100 uA); the IREF pin is the tail gate.
+Banks: coarse C3..C0 (binary, unit 7.4 um cmim pair + 28 um switch), fine F4..F0 (unit 1.7 um cmim + 1.6 um switch);
+  bit = VDD switches the capacitor IN (lower frequency); off-state nodes held at VSS by rhigh (no VDD dependence).
+Replication (code R6..R0): steal units MUk (2^k x 0.5u/1u, degenerated by RUk) sink current from the tail gate.
+  Their gates are switched (NMOS MXk on R=1, PMOS MYk on R=0) between voff = 0.57 Vbe(QR) (supply-independent) and vt = VDD/3 (RA1/RA2).
+  At VDD ~1.2 V vt = voff, so the code does not move the DC tail current; away from it each switched-in unit
+  steals more as VDD rises, pulling the tail gate down: dI_tail/dVDD = -(code) x ~16 uA/V per LSB.
+  QR is fed by a PMOS copy (MR1-MR3) of the mirror current, so voff does not follow VDD."""
+draft(X / "dco.sch", devs, ports, notes, sym_dirs=[X])
+make_symbol(X / "dco.sch")
+print("drafted", len(devs), "devices")
