@@ -16,7 +16,7 @@ def drivers() -> str:
            "Biref vdd iref I = irefp * (1 + irs * (V(vdd) - 1.2))"]
     for name, par, n in (("vc", "cw", NC), ("vf", "fw", NF), ("vr", "rc", NR)):
         for k in range(n):
-            out.append(f"B{name}{k} {name}{k} 0 V = V(vdd) * {{floor({par}/{2 ** k}) - 2*floor({par}/{2 ** (k + 1)})}}")
+            out.append(f"B{name}{k} {name}{k} 0 V = V(vdd) * ({{floor({par}/{2 ** k}) - 2*floor({par}/{2 ** (k + 1)})}})")
     return "\n".join(out)
 
 
@@ -212,7 +212,7 @@ def tuning_sources(edges_only: bool) -> str:
                 pts.append(f"{times[i][2] - 1e-11:.4g} {level}")
             lines.append(f"V{name}{k} {name}{k} 0 PWL({' '.join(pts)})")
     for k in range(NR):
-        lines.append(f"Bvr{k} vr{k} 0 V = V(vdd) * {{floor(rc/{2 ** k}) - 2*floor(rc/{2 ** (k + 1)})}}")
+        lines.append(f"Bvr{k} vr{k} 0 V = V(vdd) * ({{floor(rc/{2 ** k}) - 2*floor(rc/{2 ** (k + 1)})}})")
     lines.append("Biref vdd iref I = irefp * (1 + irs * (V(vdd) - 1.2))")
     return "\n".join(lines)
 
@@ -286,7 +286,7 @@ def startup_sources() -> str:
              "Ikick 0 outp PULSE(0 1u CACE{tramp} 10p 10p 100p 1)"]
     for name, par, n in (("vc", "cw", NC), ("vf", "fw", NF), ("vr", "rc", NR)):
         for k in range(n):
-            lines.append(f"B{name}{k} {name}{k} 0 V = V(vdd) * {{floor({par}/{2 ** k}) - 2*floor({par}/{2 ** (k + 1)})}}")
+            lines.append(f"B{name}{k} {name}{k} 0 V = V(vdd) * ({{floor({par}/{2 ** k}) - 2*floor({par}/{2 ** (k + 1)})}})")
     return "\n".join(lines)
 
 

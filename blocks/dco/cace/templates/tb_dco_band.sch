@@ -57,13 +57,13 @@ Vvf1 vf1 0 PWL(0 CACE\{vdd\} 1.199e-08 CACE\{vdd\} 1.2e-08 0 1.599e-08 0)
 Vvf2 vf2 0 PWL(0 CACE\{vdd\} 1.199e-08 CACE\{vdd\} 1.2e-08 0 1.599e-08 0)
 Vvf3 vf3 0 PWL(0 CACE\{vdd\} 1.199e-08 CACE\{vdd\} 1.2e-08 0 1.599e-08 0)
 Vvf4 vf4 0 PWL(0 CACE\{vdd\} 1.199e-08 CACE\{vdd\} 1.2e-08 0 1.599e-08 0)
-Bvr0 vr0 0 V = V(vdd) * \{floor(rc/1) - 2*floor(rc/2)\}
-Bvr1 vr1 0 V = V(vdd) * \{floor(rc/2) - 2*floor(rc/4)\}
-Bvr2 vr2 0 V = V(vdd) * \{floor(rc/4) - 2*floor(rc/8)\}
-Bvr3 vr3 0 V = V(vdd) * \{floor(rc/8) - 2*floor(rc/16)\}
-Bvr4 vr4 0 V = V(vdd) * \{floor(rc/16) - 2*floor(rc/32)\}
-Bvr5 vr5 0 V = V(vdd) * \{floor(rc/32) - 2*floor(rc/64)\}
-Bvr6 vr6 0 V = V(vdd) * \{floor(rc/64) - 2*floor(rc/128)\}
+Bvr0 vr0 0 V = V(vdd) * (\{floor(rc/1) - 2*floor(rc/2)\})
+Bvr1 vr1 0 V = V(vdd) * (\{floor(rc/2) - 2*floor(rc/4)\})
+Bvr2 vr2 0 V = V(vdd) * (\{floor(rc/4) - 2*floor(rc/8)\})
+Bvr3 vr3 0 V = V(vdd) * (\{floor(rc/8) - 2*floor(rc/16)\})
+Bvr4 vr4 0 V = V(vdd) * (\{floor(rc/16) - 2*floor(rc/32)\})
+Bvr5 vr5 0 V = V(vdd) * (\{floor(rc/32) - 2*floor(rc/64)\})
+Bvr6 vr6 0 V = V(vdd) * (\{floor(rc/64) - 2*floor(rc/128)\})
 Biref vdd iref I = irefp * (1 + irs * (V(vdd) - 1.2))
 Ik 0 outp PULSE(0 200u 0 10p 10p 50p 1)"}
 C {code_shown.sym} 900 440 0 0 {name=CONTROL only_toplevel=false value="

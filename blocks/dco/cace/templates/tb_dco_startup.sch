@@ -49,22 +49,22 @@ C {code_shown.sym} 200 440 0 0 {name=MODELS only_toplevel=false value="** corner
 * --- power-on: supply ramp; IREF and word bits come up with it (ideal drivers)
 Biref vdd iref I = irefp * (1 + irs * (V(vdd) - 1.2)) * min(1, max(0, V(vdd) / vddp))
 Ikick 0 outp PULSE(0 1u CACE\{tramp\} 10p 10p 100p 1)
-Bvc0 vc0 0 V = V(vdd) * \{floor(cw/1) - 2*floor(cw/2)\}
-Bvc1 vc1 0 V = V(vdd) * \{floor(cw/2) - 2*floor(cw/4)\}
-Bvc2 vc2 0 V = V(vdd) * \{floor(cw/4) - 2*floor(cw/8)\}
-Bvc3 vc3 0 V = V(vdd) * \{floor(cw/8) - 2*floor(cw/16)\}
-Bvf0 vf0 0 V = V(vdd) * \{floor(fw/1) - 2*floor(fw/2)\}
-Bvf1 vf1 0 V = V(vdd) * \{floor(fw/2) - 2*floor(fw/4)\}
-Bvf2 vf2 0 V = V(vdd) * \{floor(fw/4) - 2*floor(fw/8)\}
-Bvf3 vf3 0 V = V(vdd) * \{floor(fw/8) - 2*floor(fw/16)\}
-Bvf4 vf4 0 V = V(vdd) * \{floor(fw/16) - 2*floor(fw/32)\}
-Bvr0 vr0 0 V = V(vdd) * \{floor(rc/1) - 2*floor(rc/2)\}
-Bvr1 vr1 0 V = V(vdd) * \{floor(rc/2) - 2*floor(rc/4)\}
-Bvr2 vr2 0 V = V(vdd) * \{floor(rc/4) - 2*floor(rc/8)\}
-Bvr3 vr3 0 V = V(vdd) * \{floor(rc/8) - 2*floor(rc/16)\}
-Bvr4 vr4 0 V = V(vdd) * \{floor(rc/16) - 2*floor(rc/32)\}
-Bvr5 vr5 0 V = V(vdd) * \{floor(rc/32) - 2*floor(rc/64)\}
-Bvr6 vr6 0 V = V(vdd) * \{floor(rc/64) - 2*floor(rc/128)\}"}
+Bvc0 vc0 0 V = V(vdd) * (\{floor(cw/1) - 2*floor(cw/2)\})
+Bvc1 vc1 0 V = V(vdd) * (\{floor(cw/2) - 2*floor(cw/4)\})
+Bvc2 vc2 0 V = V(vdd) * (\{floor(cw/4) - 2*floor(cw/8)\})
+Bvc3 vc3 0 V = V(vdd) * (\{floor(cw/8) - 2*floor(cw/16)\})
+Bvf0 vf0 0 V = V(vdd) * (\{floor(fw/1) - 2*floor(fw/2)\})
+Bvf1 vf1 0 V = V(vdd) * (\{floor(fw/2) - 2*floor(fw/4)\})
+Bvf2 vf2 0 V = V(vdd) * (\{floor(fw/4) - 2*floor(fw/8)\})
+Bvf3 vf3 0 V = V(vdd) * (\{floor(fw/8) - 2*floor(fw/16)\})
+Bvf4 vf4 0 V = V(vdd) * (\{floor(fw/16) - 2*floor(fw/32)\})
+Bvr0 vr0 0 V = V(vdd) * (\{floor(rc/1) - 2*floor(rc/2)\})
+Bvr1 vr1 0 V = V(vdd) * (\{floor(rc/2) - 2*floor(rc/4)\})
+Bvr2 vr2 0 V = V(vdd) * (\{floor(rc/4) - 2*floor(rc/8)\})
+Bvr3 vr3 0 V = V(vdd) * (\{floor(rc/8) - 2*floor(rc/16)\})
+Bvr4 vr4 0 V = V(vdd) * (\{floor(rc/16) - 2*floor(rc/32)\})
+Bvr5 vr5 0 V = V(vdd) * (\{floor(rc/32) - 2*floor(rc/64)\})
+Bvr6 vr6 0 V = V(vdd) * (\{floor(rc/64) - 2*floor(rc/128)\})"}
 C {code_shown.sym} 900 440 0 0 {name=CONTROL only_toplevel=false value="
 .control
 option reltol=CACE\{reltol\}

@@ -1,0 +1,104 @@
+"""Noise floor of the DCO pushing measurement (R02): rerun each calibrated point with half
+the time step and a 100x tighter reltol, at the code the calibration found, and compare K.
+
+    PDK=ihp-sg13g2 .venv/bin/python blocks/dco/noise_floor.py [--section dco_push] [--jobs 2]
+
+Reads the newest CACE run of the section under build/dco/cace/schematic/runs (run
+`python -m bospur.flow sim --block dco` first), takes each run's own netlisted bench
+(tb_dco_push.spice), pins the replication code to the one found (one K measurement, no
+search) and runs it twice: as in the bench (tstep, reltol) and at (tstep/2, reltol/100).
+The difference of the two K values is the measurement's own floor; the R02 limit needs
+it at least 10x smaller.  Writes build/dco/noise_floor.json.
+"""
+from __future__ import annotations
+
+import argparse
+import json
+import os
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import yaml
+
+ROOT = Path(__file__).resolve().parents[2]
+RUNS = ROOT / "build" / "dco" / "cace" / "schematic" / "runs"
+CAL = re.compile(r"calib: code (\S+) K (\S+) Hz/V")
+
+
+def variant(text: str, code: int, tstep_factor: float, reltol_factor: float) -> str:
+    lines = text.splitlines()
+    out = []
+    for ln in lines:
+        m = re.match(r"^(tran )(\S+) (\S+) 0 (\S+)$", ln.strip())
+        if m:
+            ts = float(m.group(2)) * tstep_factor
+            ln = f"tran {ts:.6g} {m.group(3)} 0 {ts:.6g}"
+        m = re.match(r"^option reltol=(\S+)$", ln.strip())
+        if m:
+            ln = f"option reltol={float(m.group(1)) * reltol_factor:.3g}"
+        if re.match(r"^let rc = \S+ - \S+$", ln.strip()):
+            ln = f"let rc = {code}"
+        out.append(ln)
+        if ln.strip() == "let nm = nm + 1":
+            out.append("  let done = 1")
+    return "\n".join(out) + "\n"
+
+
+def run_one(job):
+    rd, code, factors, tag = job
+    src = (rd / "tb_dco_push.spice").read_text()
+    # every data file goes to a scratch name; the CACE result stays untouched
+    text = variant(src, code, *factors).replace(str(rd), str(rd / f"floor_{tag}"))
+    out = rd / f"floor_{tag}"
+    out.mkdir(exist_ok=True)
+    (out / ".spiceinit").write_text((rd / ".spiceinit").read_text() if (rd / ".spiceinit").is_file() else "")
+    deck = out / "tb.spice"
+    deck.write_text(text)
+    env = dict(os.environ, OMP_NUM_THREADS="1")
+    r = subprocess.run(["ngspice", "--batch", str(deck)], capture_output=True, text=True, cwd=out, env=env)
+    ks = [float(m.group(2)) for m in CAL.finditer(r.stdout)]
+    return ks[-1] if ks else None
+
+
+def main() -> int:
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--section", default="dco_push")
+    ap.add_argument("--jobs", type=int, default=2)
+    a = ap.parse_args()
+    run = sorted(p for p in RUNS.iterdir() if (p / "parameters" / a.section).is_dir())[-1]
+    jobs, rows = [], []
+    for rd in sorted((run / "parameters" / a.section).glob("run_*")):
+        data = list(rd.glob("*.data"))
+        if not data:
+            continue
+        vals = [float(x) for x in data[0].read_text().split()]
+        cond = yaml.safe_load((rd / "conditions.yaml").read_text())
+        code = int(round(vals[2]))
+        where = f"{cond['corner']} {float(cond['vdd']):g}V" + (
+            f" seed {int(cond['seed']) + int(cond['iterations'])}" if cond["corner"] == "mc" else "")
+        rows.append({"where": where, "code": code, "k_bench": vals[0]})
+        jobs += [(rd, code, (1.0, 1.0), "as_bench"), (rd, code, (0.5, 0.01), "fine")]
+    with ThreadPoolExecutor(a.jobs) as ex:
+        ks = list(ex.map(run_one, jobs))
+    worst = 0.0
+    print(f"Noise floor of Kpush ({run.name}, {a.section}): bench step vs half step and reltol/100")
+    print(f"{'where':24s} {'code':>5s} {'K bench':>10s} {'K fine':>10s} {'|diff|':>9s}  MHz/V")
+    for i, row in enumerate(rows):
+        kb, kf = ks[2 * i], ks[2 * i + 1]
+        row.update(k_rerun=kb, k_fine=kf, diff=None if kb is None or kf is None else abs(kb - kf))
+        if row["diff"] is not None:
+            worst = max(worst, row["diff"])
+        fmt = lambda x: "-" if x is None else f"{x / 1e6:10.4f}"
+        print(f"{row['where']:24s} {row['code']:5d} {fmt(kb)} {fmt(kf)} {fmt(row['diff'])}")
+    print(f"worst floor {worst / 1e6:.4f} MHz/V (R02 limit 1.0 MHz/V needs <= 0.1)")
+    (ROOT / "build" / "dco").mkdir(parents=True, exist_ok=True)
+    (ROOT / "build" / "dco" / "noise_floor.json").write_text(json.dumps(
+        {"run": run.name, "section": a.section, "rows": rows, "worst_hz_per_v": worst}, indent=1))
+    return 0 if worst <= 0.1e6 else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
