@@ -12,6 +12,8 @@ from __future__ import annotations
 
 import argparse
 import json
+
+import yaml
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -25,6 +27,12 @@ SOURCES = ("schematic", "pex")
 
 def built_blocks() -> list[str]:
     return sorted(p.name for p in BLOCKS.iterdir() if (p / "cace" / f"{p.name}.yaml").is_file())
+
+
+def stage(block: str) -> str:
+    """'signoff' (every view built) or 'schematic' (layout not yet drawn): from block.yaml."""
+    cfg = BLOCKS / block / "block.yaml"
+    return yaml.safe_load(cfg.read_text()).get("stage", "signoff") if cfg.is_file() else "signoff"
 
 
 @dataclass
@@ -55,6 +63,11 @@ def judge(spec: specmod.Spec, blocks: list[str], results_dir: Path) -> tuple[lis
                                   "not built"))
                 continue
             for source in SOURCES:
+                if source == "pex" and stage(row.owner) != "signoff":
+                    # no layout yet: the post-layout figure does not exist, and never passes
+                    lines.append(Line(row.id, source, chk.quantity, brief, chk.limit_text(), "-",
+                                      "layout not built", "-", "not built"))
+                    continue
                 path = results_dir / row.owner / "results" / f"{source}.json"
                 if not path.is_file():
                     lines.append(Line(row.id, source, chk.quantity, brief, chk.limit_text(), "-",
@@ -88,6 +101,9 @@ def _worst(row_id: str, source: str, chk: specmod.Check, meas: list[Measurement]
 def signoff_lines(blocks: list[str], results_dir: Path) -> tuple[list[str], bool]:
     out, ok = [], True
     for b in blocks:
+        if stage(b) != "signoff":
+            out.append(f"  {b:10s} layout sign-off: not built (stage: {stage(b)})")
+            continue
         path = results_dir / b / "signoff.json"
         if not path.is_file():
             out.append(f"  {b:10s} layout sign-off: no results (run make test)  FAIL")

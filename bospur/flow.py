@@ -178,6 +178,9 @@ def signoff(block: str, short: bool) -> int:
     t0 = time.time()
     p = netlists(block)
     sim(block, "schematic", short)
+    if config(block).get("stage", "signoff") != "signoff":
+        log(f"{block}: stage '{config(block)['stage']}': no layout yet, schematic benches only")
+        return 0
     so = signoff_layout(block)
     if so["lvs"] == "match":
         extract(block)
@@ -204,6 +207,8 @@ def faults(block: str, only: str | None = None) -> int:
     cfg = config(block)
     failures = 0
     for f in cfg.get("faults", []):
+        if f["kind"] == "layout" and cfg.get("stage", "signoff") != "signoff":
+            continue
         if only and f["name"] != only:
             continue
         caught, why = plant_and_check(block, f)

@@ -15,8 +15,14 @@ from bospur.env import BLOCKS
 
 os.environ["PDK"] = "ihp-sg13g2"
 
+def _cfg(b):
+    return yaml.safe_load((b / "block.yaml").read_text())
+
+
+# a block whose layout is not drawn yet (stage: schematic) plants only schematic faults
 CASES = [(b.name, f) for b in sorted(BLOCKS.iterdir()) if (b / "block.yaml").is_file()
-         for f in yaml.safe_load((b / "block.yaml").read_text()).get("faults", [])]
+         for f in _cfg(b).get("faults", [])
+         if f["kind"] != "layout" or _cfg(b).get("stage", "signoff") == "signoff"]
 
 
 @pytest.mark.parametrize("block,fault", CASES, ids=[f"{b}-{f['name']}" for b, f in CASES])
@@ -30,5 +36,6 @@ def test_every_block_plants_a_fault_for_each_check() -> None:
     for b in sorted(BLOCKS.iterdir()):
         if not (b / "block.yaml").is_file():
             continue
-        kinds = {f["catch"] for f in yaml.safe_load((b / "block.yaml").read_text()).get("faults", [])}
-        assert {"spec", "lvs", "drc"} <= kinds, f"{b.name} plants faults only for {sorted(kinds)}"
+        kinds = {f["catch"] for f in _cfg(b).get("faults", [])}
+        need = {"spec", "lvs", "drc"} if _cfg(b).get("stage", "signoff") == "signoff" else {"spec"}
+        assert need <= kinds, f"{b.name} plants faults only for {sorted(kinds)}"
