@@ -21,7 +21,11 @@ from .env import FlowError, block_dir, build_dir
 
 def resolve(block: str, *, sections: list[str] | None = None, mc_samples: int | None = None,
             netlist_dir: Path | None = None, layout_dir: Path | None = None,
-            schematic_dir: Path | None = None, tag: str = "schematic") -> Path:
+            schematic_dir: Path | None = None, tag: str = "schematic",
+            only: dict[str, list] | None = None) -> Path:
+    """`sections` keeps only those parameters; `only` narrows their conditions
+    (e.g. {"corner": ["tt"], "vdd": [1.2]}: a planted fault needs one point that
+    shows it, not the whole corner table)."""
     src = block_dir(block) / "cace" / f"{block}.yaml"
     ds = yaml.safe_load(src.read_text())
     spec = specmod.load()
@@ -57,6 +61,9 @@ def resolve(block: str, *, sections: list[str] | None = None, mc_samples: int | 
             conds["vdd"]["enumerate"] = [min(spec.conditions["vdd"])]
         if conds.get("vdd", {}).get("enumerate") == "spec_static":
             conds["vdd"]["enumerate"] = [v for v in spec.conditions["vdd"] if v != min(spec.conditions["vdd"])]
+        for name, values in (only or {}).items():
+            if name in conds:
+                conds[name] = {"enumerate": list(values)}
         it = conds.get("iterations")
         if it is not None:
             it["maximum"] = mc_samples or mcond["samples_signoff"]

@@ -2,7 +2,9 @@
 
 A fault is declared in blocks/<b>/block.yaml:
     kind: schematic  -- a device property changed in a copy of the schematic;
-                        the spec check must FAIL the rows in `expect`.
+                        the spec check must FAIL the rows in `expect`.  Optional
+                        `sections` (CACE parameters) and `conditions` ({corner: [tt]})
+                        narrow the run to the benches that own those rows.
     kind: layout     -- the layout script drawn with -rd fault=<name>;
                         `catch: lvs` must report a mismatch, `catch: drc` must
                         report a violation of one of the rules in `expect`.
@@ -41,7 +43,10 @@ def plant_and_check(block: str, f: dict) -> tuple[bool, str]:
             shutil.copy(item, dst / item.name)
         sch = dst / f"{block}.sch"
         sch.write_text(_missize(sch.read_text(), f["instance"], f["set"]))
-        out = flow.sim(block, "schematic", short=True, sch_dir=dst, variant=variant)
+        # only the benches (and conditions) that own the expected rows: a fault needs one
+        # point that shows it, and the clean design's full table is make test's job
+        out = flow.sim(block, "schematic", short=True, sch_dir=dst, variant=variant,
+                       sections=f.get("sections"), only=f.get("conditions"))
         spec = specmod.load()
         failed = set()
         for m in results.load(out):

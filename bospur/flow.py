@@ -59,7 +59,8 @@ def netlists(block: str, sch_dir: Path | None = None, variant: str = "") -> dict
 
 
 # --------------------------------------------------------------- simulation
-def sim(block: str, source: str, short: bool, sch_dir: Path | None = None, variant: str = "") -> Path:
+def sim(block: str, source: str, short: bool, sch_dir: Path | None = None, variant: str = "",
+        sections: list[str] | None = None, only: dict[str, list] | None = None) -> Path:
     cfg = config(block)
     p = netlists(block, sch_dir, variant)
     if source == "pex" and not p["pex_spice"].is_file():
@@ -67,8 +68,11 @@ def sim(block: str, source: str, short: bool, sch_dir: Path | None = None, varia
     mc = cfg["short"]["mc_samples"] if short else None
     log(f"{block}: CACE on the {source} netlist{' (short form)' if short else ''}")
     run_dir = cace.run(block, source=source, mc_samples=mc, netlist_dir=p["build"] / "netlist",
-                       layout_dir=p["gds"].parent, schematic_dir=sch_dir, tag=variant or source)
+                       layout_dir=p["gds"].parent, schematic_dir=sch_dir, tag=variant or source,
+                       sections=sections, only=only)
     ds = yaml.safe_load((block_dir(block) / "cace" / f"{block}.yaml").read_text())
+    if sections is not None:   # a narrowed run: the benches not run are not "returned nothing"
+        ds["parameters"] = {k: v for k, v in ds["parameters"].items() if k in sections}
     meas = results.read_cace_run(run_dir, block, source, ds)
     out = p["build"] / "results" / f"{source}.json"
     results.save(meas, out)

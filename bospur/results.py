@@ -85,6 +85,13 @@ def read_cace_run(run_dir: Path, block: str, source: str, datasheet: dict) -> li
                     err = "bench wrote a non-numeric value"
                 if values is not None and len(values) < len([v for v in variables if v]):
                     values, err = None, "bench wrote fewer values than its variables"
+            # a control-script error (an invalid expression, a missing vector) leaves stale
+            # or partial vectors that still get written: such a run measured nothing
+            stderr = rd / "ngspice_stderr.out"
+            if values is not None and stderr.is_file():
+                bad = [ln.strip() for ln in stderr.read_text().splitlines() if ln.startswith("Error")]
+                if bad:
+                    values, err = None, f"bench script error: {bad[0][:120]}"
             for i, q in enumerate(variables):
                 if not q:
                     continue

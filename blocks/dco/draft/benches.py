@@ -20,19 +20,27 @@ def drivers() -> str:
     return "\n".join(out)
 
 
-def freq(tmeas: str, tend: str = "") -> str:
-    """Oscillation frequency of vd = v(outp) - v(outn) after tmeas (until tend): interpolated
-    zero crossings, rising and falling edges averaged, period count from two adjacent edges."""
+def freq(tmeas: str, tend: str = "", n: int = 24) -> str:
+    """Oscillation frequency of vd = v(outp) - v(outn) after tmeas: the n interpolated rising and
+    n falling zero crossings after tmeas, each set fitted with a straight line (least squares
+    period; ngspice has mean() but no sum(), and the ratio of means is the slope), the two frequencies averaged.  A fit over all crossings, not first-and-last: the
+    endpoint estimate carries the few-fs interpolation jitter of two crossings straight into
+    the period and measured supply pushing 0.3 MHz/V off (5 ps against 2.5 ps steps)."""
     to = f" to={tend}" if tend else ""
-    return f"""meas tran tr1 when vd=0 rise=1 from={tmeas}{to}
-meas tran tr2 when vd=0 rise=2 from={tmeas}{to}
-meas tran trl when vd=0 rise=last from={tmeas}{to}
-meas tran tf1 when vd=0 fall=1 from={tmeas}{to}
-meas tran tf2 when vd=0 fall=2 from={tmeas}{to}
-meas tran tfl when vd=0 fall=last from={tmeas}{to}
-let nr = floor((trl - tr1) / (tr2 - tr1) + 0.5)
-let nf = floor((tfl - tf1) / (tf2 - tf1) + 0.5)
-let fq = 0.5 * (nr / (trl - tr1) + nf / (tfl - tf1))
+    return f"""let kx = vector({n})
+let trv = vector({n})
+let tfv = vector({n})
+let jx = 0
+while jx < {n}
+  let jr = jx + 1
+  meas tran tx when vd=0 rise=$&jr from={tmeas}{to}
+  let trv[jx] = tx
+  meas tran tx when vd=0 fall=$&jr from={tmeas}{to}
+  let tfv[jx] = tx
+  let jx = jx + 1
+end
+let kx = kx - mean(kx)
+let fq = 0.5 * (mean(kx * kx) / mean(kx * trv) + mean(kx * kx) / mean(kx * tfv))
 meas tran vmx max vd from={tmeas}{to}
 meas tran vmn min vd from={tmeas}{to}
 meas tran iav avg i(Vidd) from={tmeas}{to}
@@ -236,7 +244,7 @@ let ics = vector({ns})
 tran CACE{{tstep}} {tstop:.4g} 0 CACE{{tstep}}
 let vd = v(outp) - v(outn)"""]
     for i, (_, ta, tb) in enumerate(times):
-        body.append(freq(f"{ta:.4g}", f"{tb - 2e-11:.4g}"))
+        body.append(freq(f"{ta:.4g}", f"{tb - 2e-11:.4g}", n=7))
         body.append(f"let fs[{i}] = fq\nlet sws[{i}] = sw\nlet ics[{i}] = iav")
     body.append("setplot const")
     if edges_only:

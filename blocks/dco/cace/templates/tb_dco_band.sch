@@ -76,15 +76,20 @@ let sws = vector(2)
 let ics = vector(2)
 tran CACE\{tstep\} 1.6e-08 0 CACE\{tstep\}
 let vd = v(outp) - v(outn)
-meas tran tr1 when vd=0 rise=1 from=1e-08 to=1.198e-08
-meas tran tr2 when vd=0 rise=2 from=1e-08 to=1.198e-08
-meas tran trl when vd=0 rise=last from=1e-08 to=1.198e-08
-meas tran tf1 when vd=0 fall=1 from=1e-08 to=1.198e-08
-meas tran tf2 when vd=0 fall=2 from=1e-08 to=1.198e-08
-meas tran tfl when vd=0 fall=last from=1e-08 to=1.198e-08
-let nr = floor((trl - tr1) / (tr2 - tr1) + 0.5)
-let nf = floor((tfl - tf1) / (tf2 - tf1) + 0.5)
-let fq = 0.5 * (nr / (trl - tr1) + nf / (tfl - tf1))
+let kx = vector(7)
+let trv = vector(7)
+let tfv = vector(7)
+let jx = 0
+while jx < 7
+  let jr = jx + 1
+  meas tran tx when vd=0 rise=$&jr from=1e-08 to=1.198e-08
+  let trv[jx] = tx
+  meas tran tx when vd=0 fall=$&jr from=1e-08 to=1.198e-08
+  let tfv[jx] = tx
+  let jx = jx + 1
+end
+let kx = kx - mean(kx)
+let fq = 0.5 * (mean(kx * kx) / mean(kx * trv) + mean(kx * kx) / mean(kx * tfv))
 meas tran vmx max vd from=1e-08 to=1.198e-08
 meas tran vmn min vd from=1e-08 to=1.198e-08
 meas tran iav avg i(Vidd) from=1e-08 to=1.198e-08
@@ -92,15 +97,20 @@ let sw = vmx - vmn
 let fs[0] = fq
 let sws[0] = sw
 let ics[0] = iav
-meas tran tr1 when vd=0 rise=1 from=1.4e-08 to=1.598e-08
-meas tran tr2 when vd=0 rise=2 from=1.4e-08 to=1.598e-08
-meas tran trl when vd=0 rise=last from=1.4e-08 to=1.598e-08
-meas tran tf1 when vd=0 fall=1 from=1.4e-08 to=1.598e-08
-meas tran tf2 when vd=0 fall=2 from=1.4e-08 to=1.598e-08
-meas tran tfl when vd=0 fall=last from=1.4e-08 to=1.598e-08
-let nr = floor((trl - tr1) / (tr2 - tr1) + 0.5)
-let nf = floor((tfl - tf1) / (tf2 - tf1) + 0.5)
-let fq = 0.5 * (nr / (trl - tr1) + nf / (tfl - tf1))
+let kx = vector(7)
+let trv = vector(7)
+let tfv = vector(7)
+let jx = 0
+while jx < 7
+  let jr = jx + 1
+  meas tran tx when vd=0 rise=$&jr from=1.4e-08 to=1.598e-08
+  let trv[jx] = tx
+  meas tran tx when vd=0 fall=$&jr from=1.4e-08 to=1.598e-08
+  let tfv[jx] = tx
+  let jx = jx + 1
+end
+let kx = kx - mean(kx)
+let fq = 0.5 * (mean(kx * kx) / mean(kx * trv) + mean(kx * kx) / mean(kx * tfv))
 meas tran vmx max vd from=1.4e-08 to=1.598e-08
 meas tran vmn min vd from=1.4e-08 to=1.598e-08
 meas tran iav avg i(Vidd) from=1.4e-08 to=1.598e-08

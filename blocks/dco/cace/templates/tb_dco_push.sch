@@ -90,15 +90,20 @@ setseed CACE[CACE\{seed=12345\} + CACE\{iterations=0\}]
 reset
 tran CACE\{tstep\} CACE\{tstop\} 0 CACE\{tstep\}
 let vd = v(outp) - v(outn)
-meas tran tr1 when vd=0 rise=1 from=CACE\{tmeas\}
-meas tran tr2 when vd=0 rise=2 from=CACE\{tmeas\}
-meas tran trl when vd=0 rise=last from=CACE\{tmeas\}
-meas tran tf1 when vd=0 fall=1 from=CACE\{tmeas\}
-meas tran tf2 when vd=0 fall=2 from=CACE\{tmeas\}
-meas tran tfl when vd=0 fall=last from=CACE\{tmeas\}
-let nr = floor((trl - tr1) / (tr2 - tr1) + 0.5)
-let nf = floor((tfl - tf1) / (tf2 - tf1) + 0.5)
-let fq = 0.5 * (nr / (trl - tr1) + nf / (tfl - tf1))
+let kx = vector(24)
+let trv = vector(24)
+let tfv = vector(24)
+let jx = 0
+while jx < 24
+  let jr = jx + 1
+  meas tran tx when vd=0 rise=$&jr from=CACE\{tmeas\}
+  let trv[jx] = tx
+  meas tran tx when vd=0 fall=$&jr from=CACE\{tmeas\}
+  let tfv[jx] = tx
+  let jx = jx + 1
+end
+let kx = kx - mean(kx)
+let fq = 0.5 * (mean(kx * kx) / mean(kx * trv) + mean(kx * kx) / mean(kx * tfv))
 meas tran vmx max vd from=CACE\{tmeas\}
 meas tran vmn min vd from=CACE\{tmeas\}
 meas tran iav avg i(Vidd) from=CACE\{tmeas\}
@@ -113,15 +118,20 @@ setseed CACE[CACE\{seed=12345\} + CACE\{iterations=0\}]
 reset
 tran CACE\{tstep\} CACE\{tstop\} 0 CACE\{tstep\}
 let vd = v(outp) - v(outn)
-meas tran tr1 when vd=0 rise=1 from=CACE\{tmeas\}
-meas tran tr2 when vd=0 rise=2 from=CACE\{tmeas\}
-meas tran trl when vd=0 rise=last from=CACE\{tmeas\}
-meas tran tf1 when vd=0 fall=1 from=CACE\{tmeas\}
-meas tran tf2 when vd=0 fall=2 from=CACE\{tmeas\}
-meas tran tfl when vd=0 fall=last from=CACE\{tmeas\}
-let nr = floor((trl - tr1) / (tr2 - tr1) + 0.5)
-let nf = floor((tfl - tf1) / (tf2 - tf1) + 0.5)
-let fq = 0.5 * (nr / (trl - tr1) + nf / (tfl - tf1))
+let kx = vector(24)
+let trv = vector(24)
+let tfv = vector(24)
+let jx = 0
+while jx < 24
+  let jr = jx + 1
+  meas tran tx when vd=0 rise=$&jr from=CACE\{tmeas\}
+  let trv[jx] = tx
+  meas tran tx when vd=0 fall=$&jr from=CACE\{tmeas\}
+  let tfv[jx] = tx
+  let jx = jx + 1
+end
+let kx = kx - mean(kx)
+let fq = 0.5 * (mean(kx * kx) / mean(kx * trv) + mean(kx * kx) / mean(kx * tfv))
 meas tran vmx max vd from=CACE\{tmeas\}
 meas tran vmn min vd from=CACE\{tmeas\}
 meas tran iav avg i(Vidd) from=CACE\{tmeas\}

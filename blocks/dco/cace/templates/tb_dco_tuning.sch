@@ -76,15 +76,20 @@ let sws = vector(32)
 let ics = vector(32)
 tran CACE\{tstep\} 1.36e-07 0 CACE\{tstep\}
 let vd = v(outp) - v(outn)
-meas tran tr1 when vd=0 rise=1 from=1e-08 to=1.198e-08
-meas tran tr2 when vd=0 rise=2 from=1e-08 to=1.198e-08
-meas tran trl when vd=0 rise=last from=1e-08 to=1.198e-08
-meas tran tf1 when vd=0 fall=1 from=1e-08 to=1.198e-08
-meas tran tf2 when vd=0 fall=2 from=1e-08 to=1.198e-08
-meas tran tfl when vd=0 fall=last from=1e-08 to=1.198e-08
-let nr = floor((trl - tr1) / (tr2 - tr1) + 0.5)
-let nf = floor((tfl - tf1) / (tf2 - tf1) + 0.5)
-let fq = 0.5 * (nr / (trl - tr1) + nf / (tfl - tf1))
+let kx = vector(7)
+let trv = vector(7)
+let tfv = vector(7)
+let jx = 0
+while jx < 7
+  let jr = jx + 1
+  meas tran tx when vd=0 rise=$&jr from=1e-08 to=1.198e-08
+  let trv[jx] = tx
+  meas tran tx when vd=0 fall=$&jr from=1e-08 to=1.198e-08
+  let tfv[jx] = tx
+  let jx = jx + 1
+end
+let kx = kx - mean(kx)
+let fq = 0.5 * (mean(kx * kx) / mean(kx * trv) + mean(kx * kx) / mean(kx * tfv))
 meas tran vmx max vd from=1e-08 to=1.198e-08
 meas tran vmn min vd from=1e-08 to=1.198e-08
 meas tran iav avg i(Vidd) from=1e-08 to=1.198e-08
@@ -92,15 +97,20 @@ let sw = vmx - vmn
 let fs[0] = fq
 let sws[0] = sw
 let ics[0] = iav
-meas tran tr1 when vd=0 rise=1 from=1.4e-08 to=1.598e-08
-meas tran tr2 when vd=0 rise=2 from=1.4e-08 to=1.598e-08
-meas tran trl when vd=0 rise=last from=1.4e-08 to=1.598e-08
-meas tran tf1 when vd=0 fall=1 from=1.4e-08 to=1.598e-08
-meas tran tf2 when vd=0 fall=2 from=1.4e-08 to=1.598e-08
-meas tran tfl when vd=0 fall=last from=1.4e-08 to=1.598e-08
-let nr = floor((trl - tr1) / (tr2 - tr1) + 0.5)
-let nf = floor((tfl - tf1) / (tf2 - tf1) + 0.5)
-let fq = 0.5 * (nr / (trl - tr1) + nf / (tfl - tf1))
+let kx = vector(7)
+let trv = vector(7)
+let tfv = vector(7)
+let jx = 0
+while jx < 7
+  let jr = jx + 1
+  meas tran tx when vd=0 rise=$&jr from=1.4e-08 to=1.598e-08
+  let trv[jx] = tx
+  meas tran tx when vd=0 fall=$&jr from=1.4e-08 to=1.598e-08
+  let tfv[jx] = tx
+  let jx = jx + 1
+end
+let kx = kx - mean(kx)
+let fq = 0.5 * (mean(kx * kx) / mean(kx * trv) + mean(kx * kx) / mean(kx * tfv))
 meas tran vmx max vd from=1.4e-08 to=1.598e-08
 meas tran vmn min vd from=1.4e-08 to=1.598e-08
 meas tran iav avg i(Vidd) from=1.4e-08 to=1.598e-08
@@ -108,15 +118,20 @@ let sw = vmx - vmn
 let fs[1] = fq
 let sws[1] = sw
 let ics[1] = iav
-meas tran tr1 when vd=0 rise=1 from=1.8e-08 to=1.998e-08
-meas tran tr2 when vd=0 rise=2 from=1.8e-08 to=1.998e-08
-meas tran trl when vd=0 rise=last from=1.8e-08 to=1.998e-08
-meas tran tf1 when vd=0 fall=1 from=1.8e-08 to=1.998e-08
-meas tran tf2 when vd=0 fall=2 from=1.8e-08 to=1.998e-08
-meas tran tfl when vd=0 fall=last from=1.8e-08 to=1.998e-08
-let nr = floor((trl - tr1) / (tr2 - tr1) + 0.5)
-let nf = floor((tfl - tf1) / (tf2 - tf1) + 0.5)
-let fq = 0.5 * (nr / (trl - tr1) + nf / (tfl - tf1))
+let kx = vector(7)
+let trv = vector(7)
+let tfv = vector(7)
+let jx = 0
+while jx < 7
+  let jr = jx + 1
+  meas tran tx when vd=0 rise=$&jr from=1.8e-08 to=1.998e-08
+  let trv[jx] = tx
+  meas tran tx when vd=0 fall=$&jr from=1.8e-08 to=1.998e-08
+  let tfv[jx] = tx
+  let jx = jx + 1
+end
+let kx = kx - mean(kx)
+let fq = 0.5 * (mean(kx * kx) / mean(kx * trv) + mean(kx * kx) / mean(kx * tfv))
 meas tran vmx max vd from=1.8e-08 to=1.998e-08
 meas tran vmn min vd from=1.8e-08 to=1.998e-08
 meas tran iav avg i(Vidd) from=1.8e-08 to=1.998e-08
@@ -124,15 +139,20 @@ let sw = vmx - vmn
 let fs[2] = fq
 let sws[2] = sw
 let ics[2] = iav
-meas tran tr1 when vd=0 rise=1 from=2.2e-08 to=2.398e-08
-meas tran tr2 when vd=0 rise=2 from=2.2e-08 to=2.398e-08
-meas tran trl when vd=0 rise=last from=2.2e-08 to=2.398e-08
-meas tran tf1 when vd=0 fall=1 from=2.2e-08 to=2.398e-08
-meas tran tf2 when vd=0 fall=2 from=2.2e-08 to=2.398e-08
-meas tran tfl when vd=0 fall=last from=2.2e-08 to=2.398e-08
-let nr = floor((trl - tr1) / (tr2 - tr1) + 0.5)
-let nf = floor((tfl - tf1) / (tf2 - tf1) + 0.5)
-let fq = 0.5 * (nr / (trl - tr1) + nf / (tfl - tf1))
+let kx = vector(7)
+let trv = vector(7)
+let tfv = vector(7)
+let jx = 0
+while jx < 7
+  let jr = jx + 1
+  meas tran tx when vd=0 rise=$&jr from=2.2e-08 to=2.398e-08
+  let trv[jx] = tx
+  meas tran tx when vd=0 fall=$&jr from=2.2e-08 to=2.398e-08
+  let tfv[jx] = tx
+  let jx = jx + 1
+end
+let kx = kx - mean(kx)
+let fq = 0.5 * (mean(kx * kx) / mean(kx * trv) + mean(kx * kx) / mean(kx * tfv))
 meas tran vmx max vd from=2.2e-08 to=2.398e-08
 meas tran vmn min vd from=2.2e-08 to=2.398e-08
 meas tran iav avg i(Vidd) from=2.2e-08 to=2.398e-08
@@ -140,15 +160,20 @@ let sw = vmx - vmn
 let fs[3] = fq
 let sws[3] = sw
 let ics[3] = iav
-meas tran tr1 when vd=0 rise=1 from=2.6e-08 to=2.798e-08
-meas tran tr2 when vd=0 rise=2 from=2.6e-08 to=2.798e-08
-meas tran trl when vd=0 rise=last from=2.6e-08 to=2.798e-08
-meas tran tf1 when vd=0 fall=1 from=2.6e-08 to=2.798e-08
-meas tran tf2 when vd=0 fall=2 from=2.6e-08 to=2.798e-08
-meas tran tfl when vd=0 fall=last from=2.6e-08 to=2.798e-08
-let nr = floor((trl - tr1) / (tr2 - tr1) + 0.5)
-let nf = floor((tfl - tf1) / (tf2 - tf1) + 0.5)
-let fq = 0.5 * (nr / (trl - tr1) + nf / (tfl - tf1))
+let kx = vector(7)
+let trv = vector(7)
+let tfv = vector(7)
+let jx = 0
+while jx < 7
+  let jr = jx + 1
+  meas tran tx when vd=0 rise=$&jr from=2.6e-08 to=2.798e-08
+  let trv[jx] = tx
+  meas tran tx when vd=0 fall=$&jr from=2.6e-08 to=2.798e-08
+  let tfv[jx] = tx
+  let jx = jx + 1
+end
+let kx = kx - mean(kx)
+let fq = 0.5 * (mean(kx * kx) / mean(kx * trv) + mean(kx * kx) / mean(kx * tfv))
 meas tran vmx max vd from=2.6e-08 to=2.798e-08
 meas tran vmn min vd from=2.6e-08 to=2.798e-08
 meas tran iav avg i(Vidd) from=2.6e-08 to=2.798e-08
@@ -156,15 +181,20 @@ let sw = vmx - vmn
 let fs[4] = fq
 let sws[4] = sw
 let ics[4] = iav
-meas tran tr1 when vd=0 rise=1 from=3e-08 to=3.198e-08
-meas tran tr2 when vd=0 rise=2 from=3e-08 to=3.198e-08
-meas tran trl when vd=0 rise=last from=3e-08 to=3.198e-08
-meas tran tf1 when vd=0 fall=1 from=3e-08 to=3.198e-08
-meas tran tf2 when vd=0 fall=2 from=3e-08 to=3.198e-08
-meas tran tfl when vd=0 fall=last from=3e-08 to=3.198e-08
-let nr = floor((trl - tr1) / (tr2 - tr1) + 0.5)
-let nf = floor((tfl - tf1) / (tf2 - tf1) + 0.5)
-let fq = 0.5 * (nr / (trl - tr1) + nf / (tfl - tf1))
+let kx = vector(7)
+let trv = vector(7)
+let tfv = vector(7)
+let jx = 0
+while jx < 7
+  let jr = jx + 1
+  meas tran tx when vd=0 rise=$&jr from=3e-08 to=3.198e-08
+  let trv[jx] = tx
+  meas tran tx when vd=0 fall=$&jr from=3e-08 to=3.198e-08
+  let tfv[jx] = tx
+  let jx = jx + 1
+end
+let kx = kx - mean(kx)
+let fq = 0.5 * (mean(kx * kx) / mean(kx * trv) + mean(kx * kx) / mean(kx * tfv))
 meas tran vmx max vd from=3e-08 to=3.198e-08
 meas tran vmn min vd from=3e-08 to=3.198e-08
 meas tran iav avg i(Vidd) from=3e-08 to=3.198e-08
@@ -172,15 +202,20 @@ let sw = vmx - vmn
 let fs[5] = fq
 let sws[5] = sw
 let ics[5] = iav
-meas tran tr1 when vd=0 rise=1 from=3.4e-08 to=3.598e-08
-meas tran tr2 when vd=0 rise=2 from=3.4e-08 to=3.598e-08
-meas tran trl when vd=0 rise=last from=3.4e-08 to=3.598e-08
-meas tran tf1 when vd=0 fall=1 from=3.4e-08 to=3.598e-08
-meas tran tf2 when vd=0 fall=2 from=3.4e-08 to=3.598e-08
-meas tran tfl when vd=0 fall=last from=3.4e-08 to=3.598e-08
-let nr = floor((trl - tr1) / (tr2 - tr1) + 0.5)
-let nf = floor((tfl - tf1) / (tf2 - tf1) + 0.5)
-let fq = 0.5 * (nr / (trl - tr1) + nf / (tfl - tf1))
+let kx = vector(7)
+let trv = vector(7)
+let tfv = vector(7)
+let jx = 0
+while jx < 7
+  let jr = jx + 1
+  meas tran tx when vd=0 rise=$&jr from=3.4e-08 to=3.598e-08
+  let trv[jx] = tx
+  meas tran tx when vd=0 fall=$&jr from=3.4e-08 to=3.598e-08
+  let tfv[jx] = tx
+  let jx = jx + 1
+end
+let kx = kx - mean(kx)
+let fq = 0.5 * (mean(kx * kx) / mean(kx * trv) + mean(kx * kx) / mean(kx * tfv))
 meas tran vmx max vd from=3.4e-08 to=3.598e-08
 meas tran vmn min vd from=3.4e-08 to=3.598e-08
 meas tran iav avg i(Vidd) from=3.4e-08 to=3.598e-08
@@ -188,15 +223,20 @@ let sw = vmx - vmn
 let fs[6] = fq
 let sws[6] = sw
 let ics[6] = iav
-meas tran tr1 when vd=0 rise=1 from=3.8e-08 to=3.998e-08
-meas tran tr2 when vd=0 rise=2 from=3.8e-08 to=3.998e-08
-meas tran trl when vd=0 rise=last from=3.8e-08 to=3.998e-08
-meas tran tf1 when vd=0 fall=1 from=3.8e-08 to=3.998e-08
-meas tran tf2 when vd=0 fall=2 from=3.8e-08 to=3.998e-08
-meas tran tfl when vd=0 fall=last from=3.8e-08 to=3.998e-08
-let nr = floor((trl - tr1) / (tr2 - tr1) + 0.5)
-let nf = floor((tfl - tf1) / (tf2 - tf1) + 0.5)
-let fq = 0.5 * (nr / (trl - tr1) + nf / (tfl - tf1))
+let kx = vector(7)
+let trv = vector(7)
+let tfv = vector(7)
+let jx = 0
+while jx < 7
+  let jr = jx + 1
+  meas tran tx when vd=0 rise=$&jr from=3.8e-08 to=3.998e-08
+  let trv[jx] = tx
+  meas tran tx when vd=0 fall=$&jr from=3.8e-08 to=3.998e-08
+  let tfv[jx] = tx
+  let jx = jx + 1
+end
+let kx = kx - mean(kx)
+let fq = 0.5 * (mean(kx * kx) / mean(kx * trv) + mean(kx * kx) / mean(kx * tfv))
 meas tran vmx max vd from=3.8e-08 to=3.998e-08
 meas tran vmn min vd from=3.8e-08 to=3.998e-08
 meas tran iav avg i(Vidd) from=3.8e-08 to=3.998e-08
@@ -204,15 +244,20 @@ let sw = vmx - vmn
 let fs[7] = fq
 let sws[7] = sw
 let ics[7] = iav
-meas tran tr1 when vd=0 rise=1 from=4.2e-08 to=4.398e-08
-meas tran tr2 when vd=0 rise=2 from=4.2e-08 to=4.398e-08
-meas tran trl when vd=0 rise=last from=4.2e-08 to=4.398e-08
-meas tran tf1 when vd=0 fall=1 from=4.2e-08 to=4.398e-08
-meas tran tf2 when vd=0 fall=2 from=4.2e-08 to=4.398e-08
-meas tran tfl when vd=0 fall=last from=4.2e-08 to=4.398e-08
-let nr = floor((trl - tr1) / (tr2 - tr1) + 0.5)
-let nf = floor((tfl - tf1) / (tf2 - tf1) + 0.5)
-let fq = 0.5 * (nr / (trl - tr1) + nf / (tfl - tf1))
+let kx = vector(7)
+let trv = vector(7)
+let tfv = vector(7)
+let jx = 0
+while jx < 7
+  let jr = jx + 1
+  meas tran tx when vd=0 rise=$&jr from=4.2e-08 to=4.398e-08
+  let trv[jx] = tx
+  meas tran tx when vd=0 fall=$&jr from=4.2e-08 to=4.398e-08
+  let tfv[jx] = tx
+  let jx = jx + 1
+end
+let kx = kx - mean(kx)
+let fq = 0.5 * (mean(kx * kx) / mean(kx * trv) + mean(kx * kx) / mean(kx * tfv))
 meas tran vmx max vd from=4.2e-08 to=4.398e-08
 meas tran vmn min vd from=4.2e-08 to=4.398e-08
 meas tran iav avg i(Vidd) from=4.2e-08 to=4.398e-08
@@ -220,15 +265,20 @@ let sw = vmx - vmn
 let fs[8] = fq
 let sws[8] = sw
 let ics[8] = iav
-meas tran tr1 when vd=0 rise=1 from=4.6e-08 to=4.798e-08
-meas tran tr2 when vd=0 rise=2 from=4.6e-08 to=4.798e-08
-meas tran trl when vd=0 rise=last from=4.6e-08 to=4.798e-08
-meas tran tf1 when vd=0 fall=1 from=4.6e-08 to=4.798e-08
-meas tran tf2 when vd=0 fall=2 from=4.6e-08 to=4.798e-08
-meas tran tfl when vd=0 fall=last from=4.6e-08 to=4.798e-08
-let nr = floor((trl - tr1) / (tr2 - tr1) + 0.5)
-let nf = floor((tfl - tf1) / (tf2 - tf1) + 0.5)
-let fq = 0.5 * (nr / (trl - tr1) + nf / (tfl - tf1))
+let kx = vector(7)
+let trv = vector(7)
+let tfv = vector(7)
+let jx = 0
+while jx < 7
+  let jr = jx + 1
+  meas tran tx when vd=0 rise=$&jr from=4.6e-08 to=4.798e-08
+  let trv[jx] = tx
+  meas tran tx when vd=0 fall=$&jr from=4.6e-08 to=4.798e-08
+  let tfv[jx] = tx
+  let jx = jx + 1
+end
+let kx = kx - mean(kx)
+let fq = 0.5 * (mean(kx * kx) / mean(kx * trv) + mean(kx * kx) / mean(kx * tfv))
 meas tran vmx max vd from=4.6e-08 to=4.798e-08
 meas tran vmn min vd from=4.6e-08 to=4.798e-08
 meas tran iav avg i(Vidd) from=4.6e-08 to=4.798e-08
@@ -236,15 +286,20 @@ let sw = vmx - vmn
 let fs[9] = fq
 let sws[9] = sw
 let ics[9] = iav
-meas tran tr1 when vd=0 rise=1 from=5e-08 to=5.198e-08
-meas tran tr2 when vd=0 rise=2 from=5e-08 to=5.198e-08
-meas tran trl when vd=0 rise=last from=5e-08 to=5.198e-08
-meas tran tf1 when vd=0 fall=1 from=5e-08 to=5.198e-08
-meas tran tf2 when vd=0 fall=2 from=5e-08 to=5.198e-08
-meas tran tfl when vd=0 fall=last from=5e-08 to=5.198e-08
-let nr = floor((trl - tr1) / (tr2 - tr1) + 0.5)
-let nf = floor((tfl - tf1) / (tf2 - tf1) + 0.5)
-let fq = 0.5 * (nr / (trl - tr1) + nf / (tfl - tf1))
+let kx = vector(7)
+let trv = vector(7)
+let tfv = vector(7)
+let jx = 0
+while jx < 7
+  let jr = jx + 1
+  meas tran tx when vd=0 rise=$&jr from=5e-08 to=5.198e-08
+  let trv[jx] = tx
+  meas tran tx when vd=0 fall=$&jr from=5e-08 to=5.198e-08
+  let tfv[jx] = tx
+  let jx = jx + 1
+end
+let kx = kx - mean(kx)
+let fq = 0.5 * (mean(kx * kx) / mean(kx * trv) + mean(kx * kx) / mean(kx * tfv))
 meas tran vmx max vd from=5e-08 to=5.198e-08
 meas tran vmn min vd from=5e-08 to=5.198e-08
 meas tran iav avg i(Vidd) from=5e-08 to=5.198e-08
@@ -252,15 +307,20 @@ let sw = vmx - vmn
 let fs[10] = fq
 let sws[10] = sw
 let ics[10] = iav
-meas tran tr1 when vd=0 rise=1 from=5.4e-08 to=5.598e-08
-meas tran tr2 when vd=0 rise=2 from=5.4e-08 to=5.598e-08
-meas tran trl when vd=0 rise=last from=5.4e-08 to=5.598e-08
-meas tran tf1 when vd=0 fall=1 from=5.4e-08 to=5.598e-08
-meas tran tf2 when vd=0 fall=2 from=5.4e-08 to=5.598e-08
-meas tran tfl when vd=0 fall=last from=5.4e-08 to=5.598e-08
-let nr = floor((trl - tr1) / (tr2 - tr1) + 0.5)
-let nf = floor((tfl - tf1) / (tf2 - tf1) + 0.5)
-let fq = 0.5 * (nr / (trl - tr1) + nf / (tfl - tf1))
+let kx = vector(7)
+let trv = vector(7)
+let tfv = vector(7)
+let jx = 0
+while jx < 7
+  let jr = jx + 1
+  meas tran tx when vd=0 rise=$&jr from=5.4e-08 to=5.598e-08
+  let trv[jx] = tx
+  meas tran tx when vd=0 fall=$&jr from=5.4e-08 to=5.598e-08
+  let tfv[jx] = tx
+  let jx = jx + 1
+end
+let kx = kx - mean(kx)
+let fq = 0.5 * (mean(kx * kx) / mean(kx * trv) + mean(kx * kx) / mean(kx * tfv))
 meas tran vmx max vd from=5.4e-08 to=5.598e-08
 meas tran vmn min vd from=5.4e-08 to=5.598e-08
 meas tran iav avg i(Vidd) from=5.4e-08 to=5.598e-08
@@ -268,15 +328,20 @@ let sw = vmx - vmn
 let fs[11] = fq
 let sws[11] = sw
 let ics[11] = iav
-meas tran tr1 when vd=0 rise=1 from=5.8e-08 to=5.998e-08
-meas tran tr2 when vd=0 rise=2 from=5.8e-08 to=5.998e-08
-meas tran trl when vd=0 rise=last from=5.8e-08 to=5.998e-08
-meas tran tf1 when vd=0 fall=1 from=5.8e-08 to=5.998e-08
-meas tran tf2 when vd=0 fall=2 from=5.8e-08 to=5.998e-08
-meas tran tfl when vd=0 fall=last from=5.8e-08 to=5.998e-08
-let nr = floor((trl - tr1) / (tr2 - tr1) + 0.5)
-let nf = floor((tfl - tf1) / (tf2 - tf1) + 0.5)
-let fq = 0.5 * (nr / (trl - tr1) + nf / (tfl - tf1))
+let kx = vector(7)
+let trv = vector(7)
+let tfv = vector(7)
+let jx = 0
+while jx < 7
+  let jr = jx + 1
+  meas tran tx when vd=0 rise=$&jr from=5.8e-08 to=5.998e-08
+  let trv[jx] = tx
+  meas tran tx when vd=0 fall=$&jr from=5.8e-08 to=5.998e-08
+  let tfv[jx] = tx
+  let jx = jx + 1
+end
+let kx = kx - mean(kx)
+let fq = 0.5 * (mean(kx * kx) / mean(kx * trv) + mean(kx * kx) / mean(kx * tfv))
 meas tran vmx max vd from=5.8e-08 to=5.998e-08
 meas tran vmn min vd from=5.8e-08 to=5.998e-08
 meas tran iav avg i(Vidd) from=5.8e-08 to=5.998e-08
@@ -284,15 +349,20 @@ let sw = vmx - vmn
 let fs[12] = fq
 let sws[12] = sw
 let ics[12] = iav
-meas tran tr1 when vd=0 rise=1 from=6.2e-08 to=6.398e-08
-meas tran tr2 when vd=0 rise=2 from=6.2e-08 to=6.398e-08
-meas tran trl when vd=0 rise=last from=6.2e-08 to=6.398e-08
-meas tran tf1 when vd=0 fall=1 from=6.2e-08 to=6.398e-08
-meas tran tf2 when vd=0 fall=2 from=6.2e-08 to=6.398e-08
-meas tran tfl when vd=0 fall=last from=6.2e-08 to=6.398e-08
-let nr = floor((trl - tr1) / (tr2 - tr1) + 0.5)
-let nf = floor((tfl - tf1) / (tf2 - tf1) + 0.5)
-let fq = 0.5 * (nr / (trl - tr1) + nf / (tfl - tf1))
+let kx = vector(7)
+let trv = vector(7)
+let tfv = vector(7)
+let jx = 0
+while jx < 7
+  let jr = jx + 1
+  meas tran tx when vd=0 rise=$&jr from=6.2e-08 to=6.398e-08
+  let trv[jx] = tx
+  meas tran tx when vd=0 fall=$&jr from=6.2e-08 to=6.398e-08
+  let tfv[jx] = tx
+  let jx = jx + 1
+end
+let kx = kx - mean(kx)
+let fq = 0.5 * (mean(kx * kx) / mean(kx * trv) + mean(kx * kx) / mean(kx * tfv))
 meas tran vmx max vd from=6.2e-08 to=6.398e-08
 meas tran vmn min vd from=6.2e-08 to=6.398e-08
 meas tran iav avg i(Vidd) from=6.2e-08 to=6.398e-08
@@ -300,15 +370,20 @@ let sw = vmx - vmn
 let fs[13] = fq
 let sws[13] = sw
 let ics[13] = iav
-meas tran tr1 when vd=0 rise=1 from=6.6e-08 to=6.798e-08
-meas tran tr2 when vd=0 rise=2 from=6.6e-08 to=6.798e-08
-meas tran trl when vd=0 rise=last from=6.6e-08 to=6.798e-08
-meas tran tf1 when vd=0 fall=1 from=6.6e-08 to=6.798e-08
-meas tran tf2 when vd=0 fall=2 from=6.6e-08 to=6.798e-08
-meas tran tfl when vd=0 fall=last from=6.6e-08 to=6.798e-08
-let nr = floor((trl - tr1) / (tr2 - tr1) + 0.5)
-let nf = floor((tfl - tf1) / (tf2 - tf1) + 0.5)
-let fq = 0.5 * (nr / (trl - tr1) + nf / (tfl - tf1))
+let kx = vector(7)
+let trv = vector(7)
+let tfv = vector(7)
+let jx = 0
+while jx < 7
+  let jr = jx + 1
+  meas tran tx when vd=0 rise=$&jr from=6.6e-08 to=6.798e-08
+  let trv[jx] = tx
+  meas tran tx when vd=0 fall=$&jr from=6.6e-08 to=6.798e-08
+  let tfv[jx] = tx
+  let jx = jx + 1
+end
+let kx = kx - mean(kx)
+let fq = 0.5 * (mean(kx * kx) / mean(kx * trv) + mean(kx * kx) / mean(kx * tfv))
 meas tran vmx max vd from=6.6e-08 to=6.798e-08
 meas tran vmn min vd from=6.6e-08 to=6.798e-08
 meas tran iav avg i(Vidd) from=6.6e-08 to=6.798e-08
@@ -316,15 +391,20 @@ let sw = vmx - vmn
 let fs[14] = fq
 let sws[14] = sw
 let ics[14] = iav
-meas tran tr1 when vd=0 rise=1 from=7e-08 to=7.198e-08
-meas tran tr2 when vd=0 rise=2 from=7e-08 to=7.198e-08
-meas tran trl when vd=0 rise=last from=7e-08 to=7.198e-08
-meas tran tf1 when vd=0 fall=1 from=7e-08 to=7.198e-08
-meas tran tf2 when vd=0 fall=2 from=7e-08 to=7.198e-08
-meas tran tfl when vd=0 fall=last from=7e-08 to=7.198e-08
-let nr = floor((trl - tr1) / (tr2 - tr1) + 0.5)
-let nf = floor((tfl - tf1) / (tf2 - tf1) + 0.5)
-let fq = 0.5 * (nr / (trl - tr1) + nf / (tfl - tf1))
+let kx = vector(7)
+let trv = vector(7)
+let tfv = vector(7)
+let jx = 0
+while jx < 7
+  let jr = jx + 1
+  meas tran tx when vd=0 rise=$&jr from=7e-08 to=7.198e-08
+  let trv[jx] = tx
+  meas tran tx when vd=0 fall=$&jr from=7e-08 to=7.198e-08
+  let tfv[jx] = tx
+  let jx = jx + 1
+end
+let kx = kx - mean(kx)
+let fq = 0.5 * (mean(kx * kx) / mean(kx * trv) + mean(kx * kx) / mean(kx * tfv))
 meas tran vmx max vd from=7e-08 to=7.198e-08
 meas tran vmn min vd from=7e-08 to=7.198e-08
 meas tran iav avg i(Vidd) from=7e-08 to=7.198e-08
@@ -332,15 +412,20 @@ let sw = vmx - vmn
 let fs[15] = fq
 let sws[15] = sw
 let ics[15] = iav
-meas tran tr1 when vd=0 rise=1 from=7.4e-08 to=7.598e-08
-meas tran tr2 when vd=0 rise=2 from=7.4e-08 to=7.598e-08
-meas tran trl when vd=0 rise=last from=7.4e-08 to=7.598e-08
-meas tran tf1 when vd=0 fall=1 from=7.4e-08 to=7.598e-08
-meas tran tf2 when vd=0 fall=2 from=7.4e-08 to=7.598e-08
-meas tran tfl when vd=0 fall=last from=7.4e-08 to=7.598e-08
-let nr = floor((trl - tr1) / (tr2 - tr1) + 0.5)
-let nf = floor((tfl - tf1) / (tf2 - tf1) + 0.5)
-let fq = 0.5 * (nr / (trl - tr1) + nf / (tfl - tf1))
+let kx = vector(7)
+let trv = vector(7)
+let tfv = vector(7)
+let jx = 0
+while jx < 7
+  let jr = jx + 1
+  meas tran tx when vd=0 rise=$&jr from=7.4e-08 to=7.598e-08
+  let trv[jx] = tx
+  meas tran tx when vd=0 fall=$&jr from=7.4e-08 to=7.598e-08
+  let tfv[jx] = tx
+  let jx = jx + 1
+end
+let kx = kx - mean(kx)
+let fq = 0.5 * (mean(kx * kx) / mean(kx * trv) + mean(kx * kx) / mean(kx * tfv))
 meas tran vmx max vd from=7.4e-08 to=7.598e-08
 meas tran vmn min vd from=7.4e-08 to=7.598e-08
 meas tran iav avg i(Vidd) from=7.4e-08 to=7.598e-08
@@ -348,15 +433,20 @@ let sw = vmx - vmn
 let fs[16] = fq
 let sws[16] = sw
 let ics[16] = iav
-meas tran tr1 when vd=0 rise=1 from=7.8e-08 to=7.998e-08
-meas tran tr2 when vd=0 rise=2 from=7.8e-08 to=7.998e-08
-meas tran trl when vd=0 rise=last from=7.8e-08 to=7.998e-08
-meas tran tf1 when vd=0 fall=1 from=7.8e-08 to=7.998e-08
-meas tran tf2 when vd=0 fall=2 from=7.8e-08 to=7.998e-08
-meas tran tfl when vd=0 fall=last from=7.8e-08 to=7.998e-08
-let nr = floor((trl - tr1) / (tr2 - tr1) + 0.5)
-let nf = floor((tfl - tf1) / (tf2 - tf1) + 0.5)
-let fq = 0.5 * (nr / (trl - tr1) + nf / (tfl - tf1))
+let kx = vector(7)
+let trv = vector(7)
+let tfv = vector(7)
+let jx = 0
+while jx < 7
+  let jr = jx + 1
+  meas tran tx when vd=0 rise=$&jr from=7.8e-08 to=7.998e-08
+  let trv[jx] = tx
+  meas tran tx when vd=0 fall=$&jr from=7.8e-08 to=7.998e-08
+  let tfv[jx] = tx
+  let jx = jx + 1
+end
+let kx = kx - mean(kx)
+let fq = 0.5 * (mean(kx * kx) / mean(kx * trv) + mean(kx * kx) / mean(kx * tfv))
 meas tran vmx max vd from=7.8e-08 to=7.998e-08
 meas tran vmn min vd from=7.8e-08 to=7.998e-08
 meas tran iav avg i(Vidd) from=7.8e-08 to=7.998e-08
@@ -364,15 +454,20 @@ let sw = vmx - vmn
 let fs[17] = fq
 let sws[17] = sw
 let ics[17] = iav
-meas tran tr1 when vd=0 rise=1 from=8.2e-08 to=8.398e-08
-meas tran tr2 when vd=0 rise=2 from=8.2e-08 to=8.398e-08
-meas tran trl when vd=0 rise=last from=8.2e-08 to=8.398e-08
-meas tran tf1 when vd=0 fall=1 from=8.2e-08 to=8.398e-08
-meas tran tf2 when vd=0 fall=2 from=8.2e-08 to=8.398e-08
-meas tran tfl when vd=0 fall=last from=8.2e-08 to=8.398e-08
-let nr = floor((trl - tr1) / (tr2 - tr1) + 0.5)
-let nf = floor((tfl - tf1) / (tf2 - tf1) + 0.5)
-let fq = 0.5 * (nr / (trl - tr1) + nf / (tfl - tf1))
+let kx = vector(7)
+let trv = vector(7)
+let tfv = vector(7)
+let jx = 0
+while jx < 7
+  let jr = jx + 1
+  meas tran tx when vd=0 rise=$&jr from=8.2e-08 to=8.398e-08
+  let trv[jx] = tx
+  meas tran tx when vd=0 fall=$&jr from=8.2e-08 to=8.398e-08
+  let tfv[jx] = tx
+  let jx = jx + 1
+end
+let kx = kx - mean(kx)
+let fq = 0.5 * (mean(kx * kx) / mean(kx * trv) + mean(kx * kx) / mean(kx * tfv))
 meas tran vmx max vd from=8.2e-08 to=8.398e-08
 meas tran vmn min vd from=8.2e-08 to=8.398e-08
 meas tran iav avg i(Vidd) from=8.2e-08 to=8.398e-08
@@ -380,15 +475,20 @@ let sw = vmx - vmn
 let fs[18] = fq
 let sws[18] = sw
 let ics[18] = iav
-meas tran tr1 when vd=0 rise=1 from=8.6e-08 to=8.798e-08
-meas tran tr2 when vd=0 rise=2 from=8.6e-08 to=8.798e-08
-meas tran trl when vd=0 rise=last from=8.6e-08 to=8.798e-08
-meas tran tf1 when vd=0 fall=1 from=8.6e-08 to=8.798e-08
-meas tran tf2 when vd=0 fall=2 from=8.6e-08 to=8.798e-08
-meas tran tfl when vd=0 fall=last from=8.6e-08 to=8.798e-08
-let nr = floor((trl - tr1) / (tr2 - tr1) + 0.5)
-let nf = floor((tfl - tf1) / (tf2 - tf1) + 0.5)
-let fq = 0.5 * (nr / (trl - tr1) + nf / (tfl - tf1))
+let kx = vector(7)
+let trv = vector(7)
+let tfv = vector(7)
+let jx = 0
+while jx < 7
+  let jr = jx + 1
+  meas tran tx when vd=0 rise=$&jr from=8.6e-08 to=8.798e-08
+  let trv[jx] = tx
+  meas tran tx when vd=0 fall=$&jr from=8.6e-08 to=8.798e-08
+  let tfv[jx] = tx
+  let jx = jx + 1
+end
+let kx = kx - mean(kx)
+let fq = 0.5 * (mean(kx * kx) / mean(kx * trv) + mean(kx * kx) / mean(kx * tfv))
 meas tran vmx max vd from=8.6e-08 to=8.798e-08
 meas tran vmn min vd from=8.6e-08 to=8.798e-08
 meas tran iav avg i(Vidd) from=8.6e-08 to=8.798e-08
@@ -396,15 +496,20 @@ let sw = vmx - vmn
 let fs[19] = fq
 let sws[19] = sw
 let ics[19] = iav
-meas tran tr1 when vd=0 rise=1 from=9e-08 to=9.198e-08
-meas tran tr2 when vd=0 rise=2 from=9e-08 to=9.198e-08
-meas tran trl when vd=0 rise=last from=9e-08 to=9.198e-08
-meas tran tf1 when vd=0 fall=1 from=9e-08 to=9.198e-08
-meas tran tf2 when vd=0 fall=2 from=9e-08 to=9.198e-08
-meas tran tfl when vd=0 fall=last from=9e-08 to=9.198e-08
-let nr = floor((trl - tr1) / (tr2 - tr1) + 0.5)
-let nf = floor((tfl - tf1) / (tf2 - tf1) + 0.5)
-let fq = 0.5 * (nr / (trl - tr1) + nf / (tfl - tf1))
+let kx = vector(7)
+let trv = vector(7)
+let tfv = vector(7)
+let jx = 0
+while jx < 7
+  let jr = jx + 1
+  meas tran tx when vd=0 rise=$&jr from=9e-08 to=9.198e-08
+  let trv[jx] = tx
+  meas tran tx when vd=0 fall=$&jr from=9e-08 to=9.198e-08
+  let tfv[jx] = tx
+  let jx = jx + 1
+end
+let kx = kx - mean(kx)
+let fq = 0.5 * (mean(kx * kx) / mean(kx * trv) + mean(kx * kx) / mean(kx * tfv))
 meas tran vmx max vd from=9e-08 to=9.198e-08
 meas tran vmn min vd from=9e-08 to=9.198e-08
 meas tran iav avg i(Vidd) from=9e-08 to=9.198e-08
@@ -412,15 +517,20 @@ let sw = vmx - vmn
 let fs[20] = fq
 let sws[20] = sw
 let ics[20] = iav
-meas tran tr1 when vd=0 rise=1 from=9.4e-08 to=9.598e-08
-meas tran tr2 when vd=0 rise=2 from=9.4e-08 to=9.598e-08
-meas tran trl when vd=0 rise=last from=9.4e-08 to=9.598e-08
-meas tran tf1 when vd=0 fall=1 from=9.4e-08 to=9.598e-08
-meas tran tf2 when vd=0 fall=2 from=9.4e-08 to=9.598e-08
-meas tran tfl when vd=0 fall=last from=9.4e-08 to=9.598e-08
-let nr = floor((trl - tr1) / (tr2 - tr1) + 0.5)
-let nf = floor((tfl - tf1) / (tf2 - tf1) + 0.5)
-let fq = 0.5 * (nr / (trl - tr1) + nf / (tfl - tf1))
+let kx = vector(7)
+let trv = vector(7)
+let tfv = vector(7)
+let jx = 0
+while jx < 7
+  let jr = jx + 1
+  meas tran tx when vd=0 rise=$&jr from=9.4e-08 to=9.598e-08
+  let trv[jx] = tx
+  meas tran tx when vd=0 fall=$&jr from=9.4e-08 to=9.598e-08
+  let tfv[jx] = tx
+  let jx = jx + 1
+end
+let kx = kx - mean(kx)
+let fq = 0.5 * (mean(kx * kx) / mean(kx * trv) + mean(kx * kx) / mean(kx * tfv))
 meas tran vmx max vd from=9.4e-08 to=9.598e-08
 meas tran vmn min vd from=9.4e-08 to=9.598e-08
 meas tran iav avg i(Vidd) from=9.4e-08 to=9.598e-08
@@ -428,15 +538,20 @@ let sw = vmx - vmn
 let fs[21] = fq
 let sws[21] = sw
 let ics[21] = iav
-meas tran tr1 when vd=0 rise=1 from=9.8e-08 to=9.998e-08
-meas tran tr2 when vd=0 rise=2 from=9.8e-08 to=9.998e-08
-meas tran trl when vd=0 rise=last from=9.8e-08 to=9.998e-08
-meas tran tf1 when vd=0 fall=1 from=9.8e-08 to=9.998e-08
-meas tran tf2 when vd=0 fall=2 from=9.8e-08 to=9.998e-08
-meas tran tfl when vd=0 fall=last from=9.8e-08 to=9.998e-08
-let nr = floor((trl - tr1) / (tr2 - tr1) + 0.5)
-let nf = floor((tfl - tf1) / (tf2 - tf1) + 0.5)
-let fq = 0.5 * (nr / (trl - tr1) + nf / (tfl - tf1))
+let kx = vector(7)
+let trv = vector(7)
+let tfv = vector(7)
+let jx = 0
+while jx < 7
+  let jr = jx + 1
+  meas tran tx when vd=0 rise=$&jr from=9.8e-08 to=9.998e-08
+  let trv[jx] = tx
+  meas tran tx when vd=0 fall=$&jr from=9.8e-08 to=9.998e-08
+  let tfv[jx] = tx
+  let jx = jx + 1
+end
+let kx = kx - mean(kx)
+let fq = 0.5 * (mean(kx * kx) / mean(kx * trv) + mean(kx * kx) / mean(kx * tfv))
 meas tran vmx max vd from=9.8e-08 to=9.998e-08
 meas tran vmn min vd from=9.8e-08 to=9.998e-08
 meas tran iav avg i(Vidd) from=9.8e-08 to=9.998e-08
@@ -444,15 +559,20 @@ let sw = vmx - vmn
 let fs[22] = fq
 let sws[22] = sw
 let ics[22] = iav
-meas tran tr1 when vd=0 rise=1 from=1.02e-07 to=1.04e-07
-meas tran tr2 when vd=0 rise=2 from=1.02e-07 to=1.04e-07
-meas tran trl when vd=0 rise=last from=1.02e-07 to=1.04e-07
-meas tran tf1 when vd=0 fall=1 from=1.02e-07 to=1.04e-07
-meas tran tf2 when vd=0 fall=2 from=1.02e-07 to=1.04e-07
-meas tran tfl when vd=0 fall=last from=1.02e-07 to=1.04e-07
-let nr = floor((trl - tr1) / (tr2 - tr1) + 0.5)
-let nf = floor((tfl - tf1) / (tf2 - tf1) + 0.5)
-let fq = 0.5 * (nr / (trl - tr1) + nf / (tfl - tf1))
+let kx = vector(7)
+let trv = vector(7)
+let tfv = vector(7)
+let jx = 0
+while jx < 7
+  let jr = jx + 1
+  meas tran tx when vd=0 rise=$&jr from=1.02e-07 to=1.04e-07
+  let trv[jx] = tx
+  meas tran tx when vd=0 fall=$&jr from=1.02e-07 to=1.04e-07
+  let tfv[jx] = tx
+  let jx = jx + 1
+end
+let kx = kx - mean(kx)
+let fq = 0.5 * (mean(kx * kx) / mean(kx * trv) + mean(kx * kx) / mean(kx * tfv))
 meas tran vmx max vd from=1.02e-07 to=1.04e-07
 meas tran vmn min vd from=1.02e-07 to=1.04e-07
 meas tran iav avg i(Vidd) from=1.02e-07 to=1.04e-07
@@ -460,15 +580,20 @@ let sw = vmx - vmn
 let fs[23] = fq
 let sws[23] = sw
 let ics[23] = iav
-meas tran tr1 when vd=0 rise=1 from=1.06e-07 to=1.08e-07
-meas tran tr2 when vd=0 rise=2 from=1.06e-07 to=1.08e-07
-meas tran trl when vd=0 rise=last from=1.06e-07 to=1.08e-07
-meas tran tf1 when vd=0 fall=1 from=1.06e-07 to=1.08e-07
-meas tran tf2 when vd=0 fall=2 from=1.06e-07 to=1.08e-07
-meas tran tfl when vd=0 fall=last from=1.06e-07 to=1.08e-07
-let nr = floor((trl - tr1) / (tr2 - tr1) + 0.5)
-let nf = floor((tfl - tf1) / (tf2 - tf1) + 0.5)
-let fq = 0.5 * (nr / (trl - tr1) + nf / (tfl - tf1))
+let kx = vector(7)
+let trv = vector(7)
+let tfv = vector(7)
+let jx = 0
+while jx < 7
+  let jr = jx + 1
+  meas tran tx when vd=0 rise=$&jr from=1.06e-07 to=1.08e-07
+  let trv[jx] = tx
+  meas tran tx when vd=0 fall=$&jr from=1.06e-07 to=1.08e-07
+  let tfv[jx] = tx
+  let jx = jx + 1
+end
+let kx = kx - mean(kx)
+let fq = 0.5 * (mean(kx * kx) / mean(kx * trv) + mean(kx * kx) / mean(kx * tfv))
 meas tran vmx max vd from=1.06e-07 to=1.08e-07
 meas tran vmn min vd from=1.06e-07 to=1.08e-07
 meas tran iav avg i(Vidd) from=1.06e-07 to=1.08e-07
@@ -476,15 +601,20 @@ let sw = vmx - vmn
 let fs[24] = fq
 let sws[24] = sw
 let ics[24] = iav
-meas tran tr1 when vd=0 rise=1 from=1.1e-07 to=1.12e-07
-meas tran tr2 when vd=0 rise=2 from=1.1e-07 to=1.12e-07
-meas tran trl when vd=0 rise=last from=1.1e-07 to=1.12e-07
-meas tran tf1 when vd=0 fall=1 from=1.1e-07 to=1.12e-07
-meas tran tf2 when vd=0 fall=2 from=1.1e-07 to=1.12e-07
-meas tran tfl when vd=0 fall=last from=1.1e-07 to=1.12e-07
-let nr = floor((trl - tr1) / (tr2 - tr1) + 0.5)
-let nf = floor((tfl - tf1) / (tf2 - tf1) + 0.5)
-let fq = 0.5 * (nr / (trl - tr1) + nf / (tfl - tf1))
+let kx = vector(7)
+let trv = vector(7)
+let tfv = vector(7)
+let jx = 0
+while jx < 7
+  let jr = jx + 1
+  meas tran tx when vd=0 rise=$&jr from=1.1e-07 to=1.12e-07
+  let trv[jx] = tx
+  meas tran tx when vd=0 fall=$&jr from=1.1e-07 to=1.12e-07
+  let tfv[jx] = tx
+  let jx = jx + 1
+end
+let kx = kx - mean(kx)
+let fq = 0.5 * (mean(kx * kx) / mean(kx * trv) + mean(kx * kx) / mean(kx * tfv))
 meas tran vmx max vd from=1.1e-07 to=1.12e-07
 meas tran vmn min vd from=1.1e-07 to=1.12e-07
 meas tran iav avg i(Vidd) from=1.1e-07 to=1.12e-07
@@ -492,15 +622,20 @@ let sw = vmx - vmn
 let fs[25] = fq
 let sws[25] = sw
 let ics[25] = iav
-meas tran tr1 when vd=0 rise=1 from=1.14e-07 to=1.16e-07
-meas tran tr2 when vd=0 rise=2 from=1.14e-07 to=1.16e-07
-meas tran trl when vd=0 rise=last from=1.14e-07 to=1.16e-07
-meas tran tf1 when vd=0 fall=1 from=1.14e-07 to=1.16e-07
-meas tran tf2 when vd=0 fall=2 from=1.14e-07 to=1.16e-07
-meas tran tfl when vd=0 fall=last from=1.14e-07 to=1.16e-07
-let nr = floor((trl - tr1) / (tr2 - tr1) + 0.5)
-let nf = floor((tfl - tf1) / (tf2 - tf1) + 0.5)
-let fq = 0.5 * (nr / (trl - tr1) + nf / (tfl - tf1))
+let kx = vector(7)
+let trv = vector(7)
+let tfv = vector(7)
+let jx = 0
+while jx < 7
+  let jr = jx + 1
+  meas tran tx when vd=0 rise=$&jr from=1.14e-07 to=1.16e-07
+  let trv[jx] = tx
+  meas tran tx when vd=0 fall=$&jr from=1.14e-07 to=1.16e-07
+  let tfv[jx] = tx
+  let jx = jx + 1
+end
+let kx = kx - mean(kx)
+let fq = 0.5 * (mean(kx * kx) / mean(kx * trv) + mean(kx * kx) / mean(kx * tfv))
 meas tran vmx max vd from=1.14e-07 to=1.16e-07
 meas tran vmn min vd from=1.14e-07 to=1.16e-07
 meas tran iav avg i(Vidd) from=1.14e-07 to=1.16e-07
@@ -508,15 +643,20 @@ let sw = vmx - vmn
 let fs[26] = fq
 let sws[26] = sw
 let ics[26] = iav
-meas tran tr1 when vd=0 rise=1 from=1.18e-07 to=1.2e-07
-meas tran tr2 when vd=0 rise=2 from=1.18e-07 to=1.2e-07
-meas tran trl when vd=0 rise=last from=1.18e-07 to=1.2e-07
-meas tran tf1 when vd=0 fall=1 from=1.18e-07 to=1.2e-07
-meas tran tf2 when vd=0 fall=2 from=1.18e-07 to=1.2e-07
-meas tran tfl when vd=0 fall=last from=1.18e-07 to=1.2e-07
-let nr = floor((trl - tr1) / (tr2 - tr1) + 0.5)
-let nf = floor((tfl - tf1) / (tf2 - tf1) + 0.5)
-let fq = 0.5 * (nr / (trl - tr1) + nf / (tfl - tf1))
+let kx = vector(7)
+let trv = vector(7)
+let tfv = vector(7)
+let jx = 0
+while jx < 7
+  let jr = jx + 1
+  meas tran tx when vd=0 rise=$&jr from=1.18e-07 to=1.2e-07
+  let trv[jx] = tx
+  meas tran tx when vd=0 fall=$&jr from=1.18e-07 to=1.2e-07
+  let tfv[jx] = tx
+  let jx = jx + 1
+end
+let kx = kx - mean(kx)
+let fq = 0.5 * (mean(kx * kx) / mean(kx * trv) + mean(kx * kx) / mean(kx * tfv))
 meas tran vmx max vd from=1.18e-07 to=1.2e-07
 meas tran vmn min vd from=1.18e-07 to=1.2e-07
 meas tran iav avg i(Vidd) from=1.18e-07 to=1.2e-07
@@ -524,15 +664,20 @@ let sw = vmx - vmn
 let fs[27] = fq
 let sws[27] = sw
 let ics[27] = iav
-meas tran tr1 when vd=0 rise=1 from=1.22e-07 to=1.24e-07
-meas tran tr2 when vd=0 rise=2 from=1.22e-07 to=1.24e-07
-meas tran trl when vd=0 rise=last from=1.22e-07 to=1.24e-07
-meas tran tf1 when vd=0 fall=1 from=1.22e-07 to=1.24e-07
-meas tran tf2 when vd=0 fall=2 from=1.22e-07 to=1.24e-07
-meas tran tfl when vd=0 fall=last from=1.22e-07 to=1.24e-07
-let nr = floor((trl - tr1) / (tr2 - tr1) + 0.5)
-let nf = floor((tfl - tf1) / (tf2 - tf1) + 0.5)
-let fq = 0.5 * (nr / (trl - tr1) + nf / (tfl - tf1))
+let kx = vector(7)
+let trv = vector(7)
+let tfv = vector(7)
+let jx = 0
+while jx < 7
+  let jr = jx + 1
+  meas tran tx when vd=0 rise=$&jr from=1.22e-07 to=1.24e-07
+  let trv[jx] = tx
+  meas tran tx when vd=0 fall=$&jr from=1.22e-07 to=1.24e-07
+  let tfv[jx] = tx
+  let jx = jx + 1
+end
+let kx = kx - mean(kx)
+let fq = 0.5 * (mean(kx * kx) / mean(kx * trv) + mean(kx * kx) / mean(kx * tfv))
 meas tran vmx max vd from=1.22e-07 to=1.24e-07
 meas tran vmn min vd from=1.22e-07 to=1.24e-07
 meas tran iav avg i(Vidd) from=1.22e-07 to=1.24e-07
@@ -540,15 +685,20 @@ let sw = vmx - vmn
 let fs[28] = fq
 let sws[28] = sw
 let ics[28] = iav
-meas tran tr1 when vd=0 rise=1 from=1.26e-07 to=1.28e-07
-meas tran tr2 when vd=0 rise=2 from=1.26e-07 to=1.28e-07
-meas tran trl when vd=0 rise=last from=1.26e-07 to=1.28e-07
-meas tran tf1 when vd=0 fall=1 from=1.26e-07 to=1.28e-07
-meas tran tf2 when vd=0 fall=2 from=1.26e-07 to=1.28e-07
-meas tran tfl when vd=0 fall=last from=1.26e-07 to=1.28e-07
-let nr = floor((trl - tr1) / (tr2 - tr1) + 0.5)
-let nf = floor((tfl - tf1) / (tf2 - tf1) + 0.5)
-let fq = 0.5 * (nr / (trl - tr1) + nf / (tfl - tf1))
+let kx = vector(7)
+let trv = vector(7)
+let tfv = vector(7)
+let jx = 0
+while jx < 7
+  let jr = jx + 1
+  meas tran tx when vd=0 rise=$&jr from=1.26e-07 to=1.28e-07
+  let trv[jx] = tx
+  meas tran tx when vd=0 fall=$&jr from=1.26e-07 to=1.28e-07
+  let tfv[jx] = tx
+  let jx = jx + 1
+end
+let kx = kx - mean(kx)
+let fq = 0.5 * (mean(kx * kx) / mean(kx * trv) + mean(kx * kx) / mean(kx * tfv))
 meas tran vmx max vd from=1.26e-07 to=1.28e-07
 meas tran vmn min vd from=1.26e-07 to=1.28e-07
 meas tran iav avg i(Vidd) from=1.26e-07 to=1.28e-07
@@ -556,15 +706,20 @@ let sw = vmx - vmn
 let fs[29] = fq
 let sws[29] = sw
 let ics[29] = iav
-meas tran tr1 when vd=0 rise=1 from=1.3e-07 to=1.32e-07
-meas tran tr2 when vd=0 rise=2 from=1.3e-07 to=1.32e-07
-meas tran trl when vd=0 rise=last from=1.3e-07 to=1.32e-07
-meas tran tf1 when vd=0 fall=1 from=1.3e-07 to=1.32e-07
-meas tran tf2 when vd=0 fall=2 from=1.3e-07 to=1.32e-07
-meas tran tfl when vd=0 fall=last from=1.3e-07 to=1.32e-07
-let nr = floor((trl - tr1) / (tr2 - tr1) + 0.5)
-let nf = floor((tfl - tf1) / (tf2 - tf1) + 0.5)
-let fq = 0.5 * (nr / (trl - tr1) + nf / (tfl - tf1))
+let kx = vector(7)
+let trv = vector(7)
+let tfv = vector(7)
+let jx = 0
+while jx < 7
+  let jr = jx + 1
+  meas tran tx when vd=0 rise=$&jr from=1.3e-07 to=1.32e-07
+  let trv[jx] = tx
+  meas tran tx when vd=0 fall=$&jr from=1.3e-07 to=1.32e-07
+  let tfv[jx] = tx
+  let jx = jx + 1
+end
+let kx = kx - mean(kx)
+let fq = 0.5 * (mean(kx * kx) / mean(kx * trv) + mean(kx * kx) / mean(kx * tfv))
 meas tran vmx max vd from=1.3e-07 to=1.32e-07
 meas tran vmn min vd from=1.3e-07 to=1.32e-07
 meas tran iav avg i(Vidd) from=1.3e-07 to=1.32e-07
@@ -572,15 +727,20 @@ let sw = vmx - vmn
 let fs[30] = fq
 let sws[30] = sw
 let ics[30] = iav
-meas tran tr1 when vd=0 rise=1 from=1.34e-07 to=1.36e-07
-meas tran tr2 when vd=0 rise=2 from=1.34e-07 to=1.36e-07
-meas tran trl when vd=0 rise=last from=1.34e-07 to=1.36e-07
-meas tran tf1 when vd=0 fall=1 from=1.34e-07 to=1.36e-07
-meas tran tf2 when vd=0 fall=2 from=1.34e-07 to=1.36e-07
-meas tran tfl when vd=0 fall=last from=1.34e-07 to=1.36e-07
-let nr = floor((trl - tr1) / (tr2 - tr1) + 0.5)
-let nf = floor((tfl - tf1) / (tf2 - tf1) + 0.5)
-let fq = 0.5 * (nr / (trl - tr1) + nf / (tfl - tf1))
+let kx = vector(7)
+let trv = vector(7)
+let tfv = vector(7)
+let jx = 0
+while jx < 7
+  let jr = jx + 1
+  meas tran tx when vd=0 rise=$&jr from=1.34e-07 to=1.36e-07
+  let trv[jx] = tx
+  meas tran tx when vd=0 fall=$&jr from=1.34e-07 to=1.36e-07
+  let tfv[jx] = tx
+  let jx = jx + 1
+end
+let kx = kx - mean(kx)
+let fq = 0.5 * (mean(kx * kx) / mean(kx * trv) + mean(kx * kx) / mean(kx * tfv))
 meas tran vmx max vd from=1.34e-07 to=1.36e-07
 meas tran vmn min vd from=1.34e-07 to=1.36e-07
 meas tran iav avg i(Vidd) from=1.34e-07 to=1.36e-07
