@@ -7,7 +7,10 @@ export PDK_ROOT ?= /opt/pdk
 export TMPDIR ?= /tmp
 # ngspice is built with OpenMP: with several simulations per core its spinning
 # threads starve each other (seen: a 0.5 s bench took minutes on 2 cores).
+# ngspice sets its own thread count (2) over OMP_NUM_THREADS; OMP_THREAD_LIMIT
+# is the cap it obeys (bospur/env.py sets it too, for scripts run by hand).
 export OMP_NUM_THREADS := 1
+export OMP_THREAD_LIMIT := 1
 
 PY312    ?= /root/.pyenv/versions/3.12.1/bin/python
 VENV     := .venv

@@ -18,6 +18,13 @@ SPEC_FILE = ROOT / "spec" / "spec.yaml"
 CORNERS_LIB = ROOT / "spice" / "corners.lib"
 PDK_NAME = "ihp-sg13g2"
 
+# ngspice is built with OpenMP and calls omp_set_num_threads itself (2 threads
+# whatever OMP_NUM_THREADS says); with one simulation per core the second,
+# spin-waiting thread of each starves the others: a 42 s pushing bench took
+# 12 min under CACE's parallel runs.  OMP_THREAD_LIMIT is the one cap it obeys.
+os.environ["OMP_THREAD_LIMIT"] = "1"
+os.environ.setdefault("OMP_NUM_THREADS", "1")
+
 
 class FlowError(RuntimeError):
     """A fault in the flow's input: reported as one line, exit status non-zero."""

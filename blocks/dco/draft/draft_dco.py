@@ -1,8 +1,8 @@
-"""Draft blocks/dco/xschem/{spiral_pi,dco}.sch from device lists (bospur.xschem.draft).
+"""Draft blocks/dco/xschem/dco.sch from device lists (bospur.xschem.draft).
 
 Run from the repository root:  .venv/bin/python blocks/dco/draft/draft_dco.py
 then rebuild the symbols (bospur.xschem.make_symbol).  Sizes are the design
-values of blocks/dco/DESIGN.md; edit them here, never in the .sch by hand.
+values argued in blocks/dco/DATASHEET.md; edit them here, never in the .sch by hand.
 """
 import sys
 from pathlib import Path
@@ -53,32 +53,14 @@ def res(name, kind, a, b, l, w=0.5, m=1):
                 "spiceprefix": "X", "b": 0, "m": m})
 
 
-# ---------------------------------------------------------------- spiral_pi
-spiral = [
-    Dev("L1", "ind.sym", {"p": "CT", "m": "a"}, {"value": "0.3214n", "m": 1}),
-    Dev("L2", "ind.sym", {"p": "b", "m": "CT"}, {"value": "0.3214n", "m": 1}),
-    Dev("K1", "k.sym", {}, {"L1": "L1", "L2": "L2", "K": 0.4}),
-    Dev("R1", "res.sym", {"P": "a", "M": "P"}, {"value": 1.414, "m": 1}),
-    Dev("R2", "res.sym", {"P": "b", "M": "N"}, {"value": 1.414, "m": 1}),
-    Dev("CW", "capa.sym", {"p": "P", "m": "N"}, {"value": "10f", "m": 1}),
-    Dev("CSP", "capa.sym", {"p": "P", "m": "SUB"}, {"value": "25f", "m": 1}),
-    Dev("CSN", "capa.sym", {"p": "N", "m": "SUB"}, {"value": "25f", "m": 1}),
-]
-spiral_notes = """spiral_pi: the ONE stated-assumption model of the DCO (no EM solver is installed).
-Centre-tapped TopMetal2 (3 um) octagonal spiral, ~150 um outer diameter, 0.9 nH differential at 5 GHz:
-  two coupled halves L1 = L2 = 0.3214 nH, k = 0.4 (interwound halves):
-    Ldiff = 2 Lh (1 + k) = 0.900 nH; common-mode L (both halves from CT) = Lh (1 - k) / 2 = 0.096 nH
-  R1 = R2 = 1.414 ohm: Q = w Ldiff / (2 R) = 10.0 at 5 GHz (series-R model, Q grows ~ f)
-  CW = 10 fF inter-winding; CSP = CSN = 25 fF TopMetal2-to-substrate per end (~12000 um^2 of TM2 over
-  ~11 um of oxide, 4 fF/1000 um^2, split half to each end); lossless substrate (its loss is in Q)."""
-draft(X / "spiral_pi.sch", spiral, [("P", "inout"), ("N", "inout"), ("CT", "inout"), ("SUB", "inout")],
-      spiral_notes)
-make_symbol(X / "spiral_pi.sch")
+# The tank spiral is the kit inductor3 PCell (blocks/dco/spiral): xschem/spiral_pi.sym netlists
+# it as the lumped model spiral_pi (spiral/spiral_pi.spice, values from the drawn geometry,
+# spiral/README.md) for simulation and as the kit inductor3 device for LVS.
 
 # ---------------------------------------------------------------- dco
 NC, NF, NR = 4, 5, 7          # coarse, fine, replication code bits
 devs = [
-    Dev("XL", "spiral_pi.sym", {"P": "OUTP", "N": "OUTN", "CT": "VDD", "SUB": "VSS"}),
+    Dev("L1", "spiral_pi.sym", {"P": "OUTP", "M": "OUTN", "CT": "VDD", "B": "VSS"}),
     npn("Q1", "OUTP", "OUTN", "e", 2),
     npn("Q2", "OUTN", "OUTP", "e", 2),
     cmim("CE", "e", "VSS", 40),                       # class-C emitter capacitor, 2.4 pF
@@ -118,7 +100,7 @@ ports = [("VDD", "inout"), ("VSS", "inout"), ("IREF", "in"), ("OUTP", "out"), ("
 ports += [(f"C{k}", "in") for k in range(NC)] + [(f"F{k}", "in") for k in range(NF)]
 ports += [(f"R{k}", "in") for k in range(NR)]
 notes = """dco: LC DCO with coded supply-ripple replication onto the tail (Bospur)
-Core: npn13G2 Nx=2 cross-coupled pair Q1/Q2 on the spiral_pi tank (centre tap at VDD); CE 2.4 pF class-C emitter capacitor.
+Core: npn13G2 Nx=2 cross-coupled pair Q1/Q2 on the spiral L1 (kit inductor3, lumped model spiral_pi) (centre tap at VDD); CE 2.4 pF class-C emitter capacitor.
 Tail MT (50 x 8u/0.5u) mirrors the diode MD fed by IREF (bias IOUT_DCO, ~100 uA); the IREF pin is the tail gate.
 Banks: coarse C3..C0 (binary, unit 7.8 um cmim pair + 30 um switch), fine F4..F0 (unit 1.8 um cmim + 1.7 um switch);
   bit = VDD switches the capacitor IN (lower frequency); off-state nodes held at VSS by rhigh (no VDD dependence).

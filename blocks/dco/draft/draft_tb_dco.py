@@ -38,6 +38,7 @@ def models(params: str, extra: str) -> str:
     return f"""** corner set, the bias block's IREF at that corner, and the device under test
 .lib CACE{{root}}/../../spice/corners.lib CACE{{corner}}
 .lib CACE{{root}}/cace/templates/iref.lib CACE{{corner}}
+.include CACE{{root}}/spiral/spiral_pi.spice
 .include CACE{{DUT_path}}
 .temp CACE{{temperature}}
 .option rshunt=1e12

@@ -212,7 +212,7 @@ def xschem_views(build_dir: Path) -> Path:
     from bospur import xschem
 
     sch = build_dir / f"{TOP}.sch"
-    sch.write_text(SCH % (HERE / "spiral_pi.sym"))
+    sch.write_text(SCH % (HERE.parent / "xschem" / "spiral_pi.sym"))
     sim = xschem.netlist(sch, build_dir / f"{TOP}.spice")
     cdl = xschem.netlist(sch, build_dir / f"{TOP}_xschem.cdl", lvs=True)
     s, c = sim.read_text(), cdl.read_text()

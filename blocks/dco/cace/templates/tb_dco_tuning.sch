@@ -43,6 +43,7 @@ C {lab_pin.sym} 1240.0 30.0 0 0 {name=l_CLN_m sig_type=std_logic lab=0}
 C {code_shown.sym} 200 440 0 0 {name=MODELS only_toplevel=false value="** corner set, the bias block's IREF at that corner, and the device under test
 .lib CACE\{root\}/../../spice/corners.lib CACE\{corner\}
 .lib CACE\{root\}/cace/templates/iref.lib CACE\{corner\}
+.include CACE\{root\}/spiral/spiral_pi.spice
 .include CACE\{DUT_path\}
 .temp CACE\{temperature\}
 .option rshunt=1e12
