@@ -66,6 +66,8 @@ devs = [
     cmim("CE", "e", "VSS", 40),                       # class-C emitter capacitor, 2.4 pF
     nmos("MT", "e", "IREF", "VSS", 8, 0.5, ng=2, m=50),  # tail
     nmos("MD", "IREF", "IREF", "VSS", 8, 0.5, ng=2),     # mirror diode: IREF pin = tail gate
+    cmim("CDEC", "VDD", "VSS", 20, m=4),               # local supply decoupling, 2.5 pF: holds the
+                                                      # core's 5 GHz current loop on chip (VDD at the CT)
     cmim("CF1", "OUTP", "OUTN", 15.5),
     cmim("CF2", "OUTN", "OUTP", 15.5),
 ]
