@@ -83,18 +83,23 @@ def sim(block: str, source: str, short: bool, sch_dir: Path | None = None, varia
 
 
 # ------------------------------------------------------------------- layout
-def layout(block: str, fault: str | None = None, variant: str = "") -> Path:
+def layout(block: str, fault: str | None = None, variant: str = "", pex_stub: bool = False) -> Path:
+    """Run the block's layout script; pex_stub draws the extraction view (devices kpex
+    cannot extract, such as the kit inductor, left as their pin stubs: block.yaml `pex`)."""
     p = paths(block, variant)
     script = block_dir(block) / "layout" / f"{block}_layout.py"
-    p["gds"].parent.mkdir(parents=True, exist_ok=True)
+    gds = p["gds"].with_name(f"{block}_pex_stub.gds") if pex_stub else p["gds"]
+    gds.parent.mkdir(parents=True, exist_ok=True)
     env = dict(os.environ, KLAYOUT_PATH=str(kit_path("libs.tech", "klayout")))
-    cmd = [tool("klayout"), "-zz", "-r", str(script), "-rd", f"out={p['gds']}"]
+    cmd = [tool("klayout"), "-zz", "-r", str(script), "-rd", f"out={gds}"]
     if fault:
         cmd += ["-rd", f"fault={fault}"]
+    if pex_stub:
+        cmd += ["-rd", "pex_stub=1"]
     res = subprocess.run(cmd, capture_output=True, text=True, env=env, cwd=ROOT)
-    if res.returncode != 0 or not p["gds"].is_file():
+    if res.returncode != 0 or not gds.is_file():
         raise FlowError(f"{block}: layout script failed: {(res.stdout + res.stderr).strip()[-300:]}")
-    return p["gds"]
+    return gds
 
 
 def area_um2(gds: Path, top: str) -> float:
@@ -126,11 +131,28 @@ def signoff_layout(block: str, variant: str = "", fault: str | None = None,
 
 
 def extract(block: str) -> Path:
+    """kpex on the layout.  A block whose layout holds a device kpex cannot extract names it
+    in block.yaml `pex`: {stub: true, drop: [CDL instance names], add: [SPICE lines]}: the
+    layout is drawn as its extraction view (the device as pin stubs), the device lines are
+    dropped from the CDL kpex compares against, and the `add` lines (the device's own model
+    on the block's pins) go into the extracted subcircuit beside the extracted netlist."""
     cfg = config(block)
     p = paths(block)
+    px = cfg.get("pex", {})
+    gds, cdl = p["gds"], p["cdl"]
+    if px.get("stub"):
+        gds = layout(block, pex_stub=True)
+        drop = set(px.get("drop", []))
+        lines = [ln for ln in cdl.read_text().splitlines() if ln.split()[:1] and ln.split()[0] in drop]
+        if len(lines) != len(drop):
+            raise FlowError(f"{block}: pex.drop names {sorted(drop)} but the CDL has {len(lines)} of them")
+        cdl = p["build"] / "pex_cdl" / cdl.name
+        cdl.parent.mkdir(parents=True, exist_ok=True)
+        cdl.write_text("\n".join(ln for ln in p["cdl"].read_text().splitlines()
+                                 if not (ln.split()[:1] and ln.split()[0] in drop)) + "\n")
     log(f"{block}: extraction (kpex 2.5D)")
-    out = pex.extract(p["gds"], p["cdl"], cfg["top"], p["build"] / "pex", p["sch_spice"], p["pex_spice"],
-                      mode=cfg.get("pex_mode", "CC"))
+    out = pex.extract(gds, cdl, cfg["top"], p["build"] / "pex", p["sch_spice"], p["pex_spice"],
+                      mode=cfg.get("pex_mode", "CC"), add=px.get("add", []))
     # CACE reuses a pex netlist newer than the layout; also give it the LVS
     # view so that it never falls back to Magic extraction.
     lay = p["build"] / "netlist" / "layout" / f"{block}.spice"

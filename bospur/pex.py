@@ -19,7 +19,7 @@ KPEX = Path(os.environ.get("BOSPUR_KPEX", ROOT / ".venv-kpex" / "bin" / "kpex"))
 
 
 def extract(gds: Path, cdl: Path, cell: str, run_dir: Path, schematic_spice: Path, out: Path,
-            mode: str = "CC") -> Path:
+            mode: str = "CC", add: list[str] | None = None) -> Path:
     if not KPEX.is_file():
         raise FlowError(f"kpex not installed at {KPEX} (run make venv-kpex)")
     if run_dir.exists():
@@ -34,10 +34,10 @@ def extract(gds: Path, cdl: Path, cell: str, run_dir: Path, schematic_spice: Pat
     nets = [n for n in nets if "pex" in n.name.lower() or "2.5d" in str(n).lower()]
     if res.returncode != 0 or not nets:
         raise FlowError(f"kpex failed on {cell} (exit {res.returncode}); see {run_dir}/kpex.stdout")
-    return wrap(nets[-1], cell, schematic_spice, out)
+    return wrap(nets[-1], cell, schematic_spice, out, add or [])
 
 
-def wrap(pex_netlist: Path, cell: str, schematic_spice: Path, out: Path) -> Path:
+def wrap(pex_netlist: Path, cell: str, schematic_spice: Path, out: Path, add: list[str] = ()) -> Path:
     text = pex_netlist.read_text()
     text = re.sub(r"(?im)^(\.subckt\s+)" + re.escape(cell) + r"(\s)", r"\g<1>" + cell + r"_pex\2", text)
     text = re.sub(r"(?im)^(\.ends\s+)" + re.escape(cell) + r"\s*$", r"\g<1>" + cell + "_pex", text)
@@ -50,6 +50,8 @@ def wrap(pex_netlist: Path, cell: str, schematic_spice: Path, out: Path) -> Path
              text.strip(), "",
              f".subckt {cell} {' '.join(sch_pins)}",
              f"Xpex {' '.join(pex_pins)} {cell}_pex",
+             *(["* not extracted, its own model instead (block.yaml pex.add):"] if add else []),
+             *add,
              f".ends {cell}", ""]
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text("\n".join(lines))

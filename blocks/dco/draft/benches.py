@@ -187,6 +187,11 @@ let f_cal = fv[best]
 let k_first = kv[0]
 let n_meas = nm
 echo $&kpush $&spur_5mhz $&code_cal $&i_core $&swing_diff $&f_cal $&k_first $&n_meas > CACE{{simpath}}/CACE{{filename}}_CACE{{N}}.data
+* the calibration trace (code, K, f per measurement): model fit and the pushing-vs-code plot
+echo $&nm > CACE{{simpath}}/CACE{{filename}}_CACE{{N}}.cal
+echo $&cv >> CACE{{simpath}}/CACE{{filename}}_CACE{{N}}.cal
+echo $&kv >> CACE{{simpath}}/CACE{{filename}}_CACE{{N}}.cal
+echo $&fv >> CACE{{simpath}}/CACE{{filename}}_CACE{{N}}.cal
 .endc
 """
 
@@ -283,6 +288,8 @@ while j < {ns}
   let j = j + 1
 end
 echo $&f_low $&f_high $&overlap_min $&swing_diff $&i_core > CACE{{simpath}}/CACE{{filename}}_CACE{{N}}.data
+* the staircase itself (one frequency per segment, tuning_schedule order): model fit and plots
+echo $&fs > CACE{{simpath}}/CACE{{filename}}_CACE{{N}}.steps
 .endc""")
     return "\n".join(body)
 

@@ -136,4 +136,6 @@ while j < 2
   let j = j + 1
 end
 echo $&f_low $&f_high $&overlap_min $&swing_diff $&i_core > CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
+* the staircase itself (one frequency per segment, tuning_schedule order): model fit and plots
+echo $&fs > CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.steps
 .endc"}

@@ -230,5 +230,10 @@ let f_cal = fv[best]
 let k_first = kv[0]
 let n_meas = nm
 echo $&kpush $&spur_5mhz $&code_cal $&i_core $&swing_diff $&f_cal $&k_first $&n_meas > CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
+* the calibration trace (code, K, f per measurement): model fit and the pushing-vs-code plot
+echo $&nm > CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.cal
+echo $&cv >> CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.cal
+echo $&kv >> CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.cal
+echo $&fv >> CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.cal
 .endc
 "}
