@@ -491,3 +491,61 @@ class Router:
             self.cv.rect("Metal4", t)
             self.tracks[net] = t
         return self.tracks
+
+
+# ----------------------------------------------------------------------------
+# via arrays filling a box (added for the dco block; additive)
+# ----------------------------------------------------------------------------
+_CUT_OF = {("Metal1", "Metal2"): "Via1", ("Metal2", "Metal3"): "Via2",
+           ("Metal3", "Metal4"): "Via3", ("Metal4", "Metal5"): "Via4",
+           ("Metal5", "TopMetal1"): "TopVia1", ("TopMetal1", "TopMetal2"): "TopVia2"}
+
+
+def _cut_rules(cut: str) -> tuple[float, float, float]:
+    """(size, space, enclosure by both metals) of one via layer, from the kit rules;
+    the array spacing (V*_b1) and the end-cap enclosure (*_c1) are used everywhere
+    so that any array size and direction is legal."""
+    if cut == "Via1":
+        return rule("V1_a"), rule("V1_b1"), rule("V1_c1") + 0.01
+    if cut in ("Via2", "Via3", "Via4"):
+        return rule("Vn_a"), rule("Vn_b1"), rule("Vn_c1") + 0.01
+    if cut == "TopVia1":
+        return rule("TV1_a"), rule("TV1_b"), max(rule("TV1_c"), rule("TV1_d"))
+    if cut == "TopVia2":
+        return rule("TV2_a"), rule("TV2_b"), max(rule("TV2_c"), rule("TV2_d"))
+    raise FlowError(f"no via layer {cut}")
+
+
+def cut_array(cv: Canvas, cut: str, b: db.DBox) -> int:
+    """As many cuts of one via layer as fit inside box b with the enclosure of
+    both metals kept (the metals themselves are not drawn).  Returns the count."""
+    a, s, e = _cut_rules(cut)
+    w, h = b.width() - 2 * e, b.height() - 2 * e
+    nx, ny = int((w + s) // (a + s) + 1e-9), int((h + s) // (a + s) + 1e-9)
+    if nx < 1 or ny < 1:
+        raise FlowError(f"{cut}: box {b} too small for one cut")
+    x0 = snap(b.center().x - (nx * a + (nx - 1) * s) / 2)
+    y0 = snap(b.center().y - (ny * a + (ny - 1) * s) / 2)
+    for i in range(nx):
+        for j in range(ny):
+            x, y = snap(x0 + i * (a + s)), snap(y0 + j * (a + s))
+            cv.rect(cut, box(x, y, x + a, y + a))
+    return nx * ny
+
+
+def via_fill(cv: Canvas, bottom: str, top: str, b: db.DBox) -> db.DBox:
+    """A via stack from metal `bottom` to metal `top` filling box b: the box on
+    every metal in between and full cut arrays between each pair.  TopMetal1/2
+    pads are grown about the centre to their minimum width.  Returns b."""
+    i0, i1 = METALS.index(bottom), METALS.index(top)
+    if i1 <= i0:
+        raise FlowError(f"via_fill: {bottom} is not below {top}")
+    mins = {"TopMetal1": rule("TM1_a"), "TopMetal2": rule("TM2_a")}
+    c = b.center()
+    for m in METALS[i0:i1 + 1]:
+        mw = mins.get(m, 0.0)
+        hw, hh = max(b.width(), mw) / 2, max(b.height(), mw) / 2
+        cv.rect(m, box(c.x - hw, c.y - hh, c.x + hw, c.y + hh))
+    for lo, hi in zip(METALS[i0:i1], METALS[i0 + 1:i1 + 1]):
+        cut_array(cv, _CUT_OF[(lo, hi)], b)
+    return b

@@ -109,3 +109,17 @@ def save(meas: list[Measurement], path: Path) -> None:
 
 def load(path: Path) -> list[Measurement]:
     return [Measurement(**d) for d in json.loads(path.read_text())]
+
+
+def latest_runs(block: str, source: str, parameter: str) -> list[tuple[dict, Path]]:
+    """(conditions, run folder) of every run of `parameter` in the newest CACE run of the
+    block's `source` netlist that has it: for the tables a bench leaves beside its figures."""
+    from .env import BUILD
+    base = BUILD / block / "cace" / source / "runs"
+    runs = sorted(p for p in base.glob("RUN_*") if (p / "parameters" / parameter).is_dir()) if base.is_dir() else []
+    if not runs:
+        raise FlowError(f"no CACE run of {block}/{parameter} on the {source} netlist under {base}")
+    out = []
+    for rd in sorted((runs[-1] / "parameters" / parameter).glob("run_*")):
+        out.append((yaml.safe_load((rd / "conditions.yaml").read_text()), rd))
+    return out

@@ -93,11 +93,15 @@ def main() -> int:
             worst = max(worst, row["diff"])
         fmt = lambda x: "-" if x is None else f"{x / 1e6:10.4f}"
         print(f"{row['where']:24s} {row['code']:5d} {fmt(kb)} {fmt(kf)} {fmt(row['diff'])}")
-    print(f"worst floor {worst / 1e6:.4f} MHz/V (R02 limit 1.0 MHz/V needs <= 0.1)")
+    sys.path.insert(0, str(ROOT))
+    from bospur import spec as specmod
+    limit = specmod.load().check("R02", "kpush").max * 1e6
+    print(f"worst floor {worst / 1e6:.4f} MHz/V (R02 limit {limit / 1e6:g} MHz/V needs <= {limit / 10e6:g})")
     (ROOT / "build" / "dco").mkdir(parents=True, exist_ok=True)
     (ROOT / "build" / "dco" / "noise_floor.json").write_text(json.dumps(
-        {"run": run.name, "section": a.section, "rows": rows, "worst_hz_per_v": worst}, indent=1))
-    return 0 if worst <= 0.1e6 else 1
+        {"run": run.name, "section": a.section, "rows": rows, "worst_hz_per_v": worst,
+         "limit_hz_per_v": limit}, indent=1))
+    return 0 if worst <= limit / 10 else 1
 
 
 if __name__ == "__main__":

@@ -60,12 +60,14 @@ let vd = v(outp) - v(outn)
 {freq("CACE{tmeas}")}"""
 
 
-def push_control(nmax: int = 7, ktol: float = 0.1e6) -> str:
+def push_control(nmax: int = 10, ktol: float = 0.1e6) -> str:
     """Static pushing and the replication-code calibration, as a chip's foreground loop.
 
     K(c) = [f(V0 + dv) - f(V0 - dv)] / (2 dv), measured at replication code c by two static
     transients (dv = 25 mV: the ripple's own window).  Sweep: K at cnom -/+ cstep.  Refinement:
-    regula falsi inside the bracketing pair, secant extrapolation (LMS step with the measured
+    Illinois regula falsi inside the bracketing pair (an end kept twice in a row has its K
+    halved: K(code) is strongly convex at the ripple trough and plain regula falsi crept up
+    one side, 7 measurements ending 0.66 MHz/V short), secant extrapolation (LMS step with the measured
     dK/dcode as gain) while no sign change has been seen; stop when |K| < ktol, the bracket has
     closed, or after nmax measurements.  Result: the measured code with the smallest |K| and
     that measured |K|; nothing is interpolated into the result.
@@ -87,6 +89,9 @@ let st = vector(4)
 let nm = 0
 let rc = CACE{{cnom}} - CACE{{cstep}}
 let done = 0
+let flo = 1
+let fhi = 1
+let lastside = 0
 while done < 0.5
 {run_at("vlo")}
   let st[0] = fq
@@ -131,7 +136,25 @@ while done < 0.5
     let rc = CACE{{cnom}} + CACE{{cstep}}
   else
     if (clo > -0.5) & (chi < {CMAX + 0.5})
-      let rc = floor(clo - klo * (chi - clo) / (khi - klo) + 0.5)
+      * Illinois: the newest point replaced one end; if it replaced the same end as the
+      * previous one, the other end was kept twice and its K is halved
+      let side = 1
+      if kk < 0
+        let side = -1
+      end
+      if side < 0
+        let flo = 1
+        if lastside < 0
+          let fhi = fhi * 0.5
+        end
+      else
+        let fhi = 1
+        if lastside > 0
+          let flo = flo * 0.5
+        end
+      end
+      let lastside = side
+      let rc = floor(clo - klo * flo * (chi - clo) / (khi * fhi - klo * flo) + 0.5)
       if rc < clo + 0.5
         let rc = clo + 1
       end

@@ -75,15 +75,18 @@ let v0 = CACE\{vdd\}
 let dv = CACE\{dvdd\}
 let vlo = v0 - dv
 let vhi = v0 + dv
-let cv = vector(7)
-let kv = vector(7)
-let icv = vector(7)
-let swv = vector(7)
-let fv = vector(7)
+let cv = vector(10)
+let kv = vector(10)
+let icv = vector(10)
+let swv = vector(10)
+let fv = vector(10)
 let st = vector(4)
 let nm = 0
 let rc = CACE\{cnom\} - CACE\{cstep\}
 let done = 0
+let flo = 1
+let fhi = 1
+let lastside = 0
 while done < 0.5
 alterparam vddp = $&vlo
 alterparam rc = $&rc
@@ -174,7 +177,25 @@ let sw = vmx - vmn
     let rc = CACE\{cnom\} + CACE\{cstep\}
   else
     if (clo > -0.5) & (chi < 127.5)
-      let rc = floor(clo - klo * (chi - clo) / (khi - klo) + 0.5)
+      * Illinois: the newest point replaced one end; if it replaced the same end as the
+      * previous one, the other end was kept twice and its K is halved
+      let side = 1
+      if kk < 0
+        let side = -1
+      end
+      if side < 0
+        let flo = 1
+        if lastside < 0
+          let fhi = fhi * 0.5
+        end
+      else
+        let fhi = 1
+        if lastside > 0
+          let flo = flo * 0.5
+        end
+      end
+      let lastside = side
+      let rc = floor(clo - klo * flo * (chi - clo) / (khi * fhi - klo * flo) + 0.5)
       if rc < clo + 0.5
         let rc = clo + 1
       end
@@ -201,7 +222,7 @@ let sw = vmx - vmn
   if abs(kk) < 100000.0
     let done = 1
   end
-  if nm > 6.5
+  if nm > 9.5
     let done = 1
   end
   let j = 0
