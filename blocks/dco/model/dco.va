@@ -4,9 +4,9 @@
 // fit_model.py from the measured typical-corner tables (the tuning staircase and
 // the pushing calibration traces under build/dco); do not edit them by hand.
 //
-// Frequency:  1/f^2 = kc0 + kcc*cw + kcf*fw    (cw, fw: coarse/fine words, bit = capacitor in;
-//             an LC tank: 1/f^2 = 4 pi^2 L C, C linear in the words)
-//             plus supply pushing K(R, VDD) = k0 + kv*(VDD - vnom) + (kr + krv*(VDD - vnom))*R
+// Frequency:  1/f^2 = kc0 + kcc*cw + kcf*fw + kcc2*cw^2   (cw, fw: coarse/fine words, bit =
+//             capacitor in; an LC tank: 1/f^2 = 4 pi^2 L C, C nearly linear in the words)
+//             plus supply pushing K(R, VDD) = sum_ij aij R^i (VDD - vnom)^j (i, j <= 2)
 //             integrated from vnom:  f = f_bank + int_vnom^VDD K dv.
 // Output:     a quadrature oscillator (states x, y) at 2 pi f with amplitude regulation,
 //             V(OUTP, OUTN) = x, common mode vcm below VDD; no state grows with time.
@@ -22,15 +22,21 @@ module dco_va(VDD, VSS, OUTP, OUTN, C0, C1, C2, C3, F0, F1, F2, F3, F4,
     electrical x, y;
 
     // FIT BEGIN
-    parameter real kc0 = 3.4e-20;
-    parameter real kcc = 1.5e-21;
-    parameter real kcf = 1.0e-22;
-    parameter real k0 = -1.2e7;
-    parameter real kv = 0.0;
-    parameter real kr = 2.4e5;
-    parameter real krv = 0.0;
-    parameter real amp = 0.5;
-    parameter real icore = 3.0e-3;
+    parameter real a00 = -2.142682e+07;
+    parameter real a01 = -1.020560e+08;
+    parameter real a02 = 6.225265e+07;
+    parameter real a10 = 3.950844e+05;
+    parameter real a11 = 5.094628e+06;
+    parameter real a12 = 2.324164e+06;
+    parameter real a20 = 2.417963e+02;
+    parameter real a21 = -4.591672e+04;
+    parameter real a22 = -7.977976e+04;
+    parameter real kc0 = 3.339146e-20;
+    parameter real kcc = 1.291915e-21;
+    parameter real kcf = 5.941020e-23;
+    parameter real kcc2 = 2.152665e-24;
+    parameter real amp = 6.114150e-01;
+    parameter real icore = 3.179680e-03;
     // FIT END
     parameter real vnom = 1.2;       // supply where f_bank is given
     parameter real vcm_drop = 0.0;   // output common mode below VDD (centre-tapped tank at VDD)
@@ -48,9 +54,11 @@ module dco_va(VDD, VSS, OUTP, OUTN, C0, C1, C2, C3, F0, F1, F2, F3, F4,
         rc = (V(R0, VSS) > v / 2) + 2 * (V(R1, VSS) > v / 2) + 4 * (V(R2, VSS) > v / 2)
            + 8 * (V(R3, VSS) > v / 2) + 16 * (V(R4, VSS) > v / 2) + 32 * (V(R5, VSS) > v / 2)
            + 64 * (V(R6, VSS) > v / 2);
-        fb = 1.0 / sqrt(kc0 + kcc * cw + kcf * fw);
+        fb = 1.0 / sqrt(kc0 + kcc * cw + kcf * fw + kcc2 * cw * cw);
         dv = v - vnom;
-        f  = fb + (k0 + kr * rc) * dv + 0.5 * (kv + krv * rc) * dv * dv;
+        f  = fb + (a00 + a10 * rc + a20 * rc * rc) * dv
+                + (a01 + a11 * rc + a21 * rc * rc) * dv * dv / 2
+                + (a02 + a12 * rc + a22 * rc * rc) * dv * dv * dv / 3;
         w  = 2 * `M_PI * f;
         r2 = (V(x) * V(x) + V(y) * V(y)) / (amp * amp);
         // x' = -w y + lam w (1 - r2) x ;  y' = w x + lam w (1 - r2) y   (unit capacitors, scaled 1e-12)

@@ -77,11 +77,15 @@ def figure(parameter: str, quantity: str, where: str) -> float:
     raise FlowError(f"no {parameter}/{quantity} at {where} in build/dco/results/schematic.json")
 
 
+NI, NJ = 2, 2     # K(code, VDD): polynomial degree in the code and in VDD - VNOM
+
+
 def pushing(p: dict, code: float, v: float) -> tuple[float, float]:
-    """(K at v, f shift from VNOM to v) of the model at replication code `code`."""
+    """(K at v, f shift from VNOM to v) of the model at replication code `code`:
+    K = sum a_ij code^i dv^j, shift = its integral over dv."""
     dv = v - VNOM
-    k = p["k0"] + p["kr"] * code + (p["kv"] + p["krv"] * code) * dv
-    df = (p["k0"] + p["kr"] * code) * dv + 0.5 * (p["kv"] + p["krv"] * code) * dv * dv
+    k = sum(p[f"a{i}{j}"] * code ** i * dv ** j for i in range(NI + 1) for j in range(NJ + 1))
+    df = sum(p[f"a{i}{j}"] * code ** i * dv ** (j + 1) / (j + 1) for i in range(NI + 1) for j in range(NJ + 1))
     return k, df
 
 
@@ -89,23 +93,27 @@ def fit() -> dict[str, float]:
     tr = np.array(push_traces())
     v0, c, k = tr[:, 0], tr[:, 1], tr[:, 2]
     dv = v0 - VNOM
-    a = np.column_stack([np.ones_like(c), dv, c, c * dv])
-    k0, kv, kr, krv = np.linalg.lstsq(a, k, rcond=None)[0]
-    p = {"k0": k0, "kv": kv, "kr": kr, "krv": krv}
+    a = np.column_stack([c ** i * dv ** j for i in range(NI + 1) for j in range(NJ + 1)])
+    # weighted towards small |K|: the model must be right near the calibrated code, where
+    # the loop works; far codes (tens of MHz/V) only need the right sign and size
+    w = 1 / (np.abs(k) + 1e6)
+    coef = np.linalg.lstsq(a * w[:, None], k * w, rcond=None)[0]
+    p = {f"a{i}{j}": coef[i * (NJ + 1) + j] for i in range(NI + 1) for j in range(NJ + 1)}
     vdd, rc, stair = staircase()
     _, shift = pushing(p, rc, vdd)
     cw = np.array([s[0] for s in stair], float)
     fw = np.array([s[1] for s in stair], float)
     fb = np.array([s[2] for s in stair]) - shift          # bank frequency at VNOM
-    kc0, kcc, kcf = np.linalg.lstsq(np.column_stack([np.ones_like(cw), cw, fw]), fb ** -2, rcond=None)[0]
-    p.update(kc0=kc0, kcc=kcc, kcf=kcf,
+    kc0, kcc, kcf, kcc2 = np.linalg.lstsq(np.column_stack([np.ones_like(cw), cw, fw, cw ** 2]),
+                                          fb ** -2, rcond=None)[0]
+    p.update(kc0=kc0, kcc=kcc, kcf=kcf, kcc2=kcc2,
              amp=figure("dco_push", "swing_diff", "tt 1.2V") / 2,
              icore=figure("dco_push", "i_core", "tt 1.2V"))
     return {k: float(v) for k, v in p.items()}
 
 
 def model_f(p: dict, cw: float, fw: float, code: float, v: float) -> float:
-    return 1 / np.sqrt(p["kc0"] + p["kcc"] * cw + p["kcf"] * fw) + pushing(p, code, v)[1]
+    return 1 / np.sqrt(p["kc0"] + p["kcc"] * cw + p["kcf"] * fw + p["kcc2"] * cw * cw) + pushing(p, code, v)[1]
 
 
 def read_params() -> dict[str, float]:
@@ -114,8 +122,7 @@ def read_params() -> dict[str, float]:
 
 
 def write(p: dict[str, float]) -> None:
-    order = ("kc0", "kcc", "kcf", "k0", "kv", "kr", "krv", "amp", "icore")
-    body = "".join(f"    parameter real {k} = {p[k]:.6e};\n" for k in order)
+    body = "".join(f"    parameter real {k} = {v:.6e};\n" for k, v in p.items())
     VA.write_text(re.sub(r"(// FIT BEGIN\n).*?(    // FIT END)", lambda m: m.group(1) + body + m.group(2),
                          VA.read_text(), flags=re.S))
 
@@ -138,7 +145,7 @@ Vh h 0 {v}
 N1 vdd 0 op on {' '.join(pins)} dcom
 .control
 pre_osdi {osdi}
-tran 0.5p 6n 0 0.5p
+tran 0.5p 9n 0 0.5p
 let vd = v(op) - v(on)
 meas tran t1 when vd=0 rise=5
 meas tran t2 when vd=0 rise=25
