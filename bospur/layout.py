@@ -521,7 +521,7 @@ def cut_array(cv: Canvas, cut: str, b: db.DBox) -> int:
     both metals kept (the metals themselves are not drawn).  Returns the count."""
     a, s, e = _cut_rules(cut)
     w, h = b.width() - 2 * e, b.height() - 2 * e
-    nx, ny = int((w + s) // (a + s) + 1e-9), int((h + s) // (a + s) + 1e-9)
+    nx, ny = int((w + s + 1e-6) // (a + s)), int((h + s + 1e-6) // (a + s))
     if nx < 1 or ny < 1:
         raise FlowError(f"{cut}: box {b} too small for one cut")
     x0 = snap(b.center().x - (nx * a + (nx - 1) * s) / 2)

@@ -29,11 +29,12 @@ spiral's IND octagon, whose three leads end at y = 0):
     top plate on the OUTP TopMetal1), the switch centred on x = 0, B caps (right),
     the rhigh bias resistors beyond the caps; bit gates leave on Metal4 to Metal3
     lanes at the block's sides and run down to the bit pins on the bottom edge;
-    core (ptap ring): Q1a Q1b | Q2b Q2a (npn13G2), crossed bases, emitters joined;
+    core (ptap ring): Q1A Q1B | Q2B Q2A (npn13G2), crossed bases, emitters joined;
     CE below the core, MT halves left and right of CE, MD, CDEC (VDD-VSS) outside;
-    replication network (ptap ring, NWell with ntap ring for the pmos): MU row,
-    RU array (127 rhigh units grouped by bit), MX/MY switches, divider and Vbe
-    reference; pins along the bottom edge.
+    replication network (ptap ring, NWell strip with ntap bar for the pmos): MU row,
+    RU array (127 rhigh units grouped by bit), per bit the MX/MY switches with the
+    bit's MIN/MIP inverter beside them (MIP in the NWell strip, with MR2/MR3),
+    divider and Vbe reference; pins along the bottom edge.
 """
 from __future__ import annotations
 
@@ -51,7 +52,35 @@ for _p in (str(ROOT), str(ROOT / "blocks" / "dco" / "spiral")):
 from bospur.env import FlowError, run_main  # noqa: E402
 from bospur.layout import (Canvas, Mos, box, db, guard_ring, place_mos, rule,  # noqa: E402
                            snap, via_fill)
-from spiral_layout import draw_spiral  # noqa: E402
+
+
+def _import_spiral():
+    """Import draw_spiral from blocks/dco/spiral/spiral_layout.py.  That script runs its
+    own main on import when it sees the klayout application (hasattr(db, 'Application'));
+    inside `klayout -zz -r dco_layout.py` it would write the standalone spiral and exit.
+    So it is imported while bospur.layout.db is a view of the same module without
+    'Application' (every other name is forwarded)."""
+    import bospur.layout as bl
+
+    class _NoApp:
+        def __init__(self, mod):
+            self._mod = mod
+
+        def __getattr__(self, name):
+            if name == "Application":
+                raise AttributeError(name)
+            return getattr(self._mod, name)
+
+    real = bl.db
+    bl.db = _NoApp(real)
+    try:
+        import spiral_layout
+    finally:
+        bl.db = real
+    return spiral_layout.draw_spiral
+
+
+draw_spiral = _import_spiral()
 
 TOP = "dco"
 FAULTS = ("short", "tm_spacing")
@@ -63,9 +92,9 @@ PINS = ("VDD", "VSS", "IREF", "OUTP", "OUTN", "C0", "C1", "C2", "C3", "F0", "F1"
 # change is one edit here (the CDL, build/dco/dco.cdl, is the reference).
 # =============================================================================
 # L1     kit inductor3, geometry in blocks/dco/spiral/spiral_model.GEOM (draw_spiral)
-# Q1/Q2  npn13G2 Nx=2 each.  The kit's xschem symbol netlists Nx as m for LVS
-#        (CDL: "npn13G2 ... m=2") and the LVS compares Nx exactly, so each is drawn
-#        as two Nx=1 PCells in parallel (one Nx=2 PCell extracts as Nx=2 m=1: no match).
+# Q1A/Q1B, Q2A/Q2B  npn13G2 Nx=1 each (two schematic instances per side, same nets):
+#        two Nx=1 PCells per side, paralleled by the LVS (one Nx=2 PCell would extract
+#        as Nx=2 m=1 and not match two Nx=1 devices).
 HBT_NX = 1
 HBT_PER_SIDE = 2
 QR_NX = 1              # QR npn13G2 Nx=1 (m=1)
@@ -78,9 +107,10 @@ CDEC_W, CDEC_M = 20.0, 4   # CDEC cmim 20x20 m=4, VDD (top) - VSS (bottom)
 MT_L = 0.5
 MT_PCELLS = [(100.0, 25)] * 4          # 4 x 100 um = 400 um
 MD = (8.0, 0.5, 2)                     # MD sg13_lv_nmos w=8 l=0.5 ng=2 (diode of the mirror)
-# Bank rows: (bit pin, unit cap W=L, caps per side, cap grid rows x cols,
-#             switch PCells [(w, ng)] (sum = schematic w x m, L = SW_L),
-#             rhigh bias resistors per side (m), resistor columns)
+# Bank bits (CCkA/B or CFkA/B caps, MSCk/MSFk switch, RBCkA/B or RBFkA/B resistors):
+#   2^k unit cmims per side as 2^k PCells (the LVS sums m only for equal w/l), the switch
+#   as ONE PCell of the bit's total width 2^k x w (the LVS sums W of parallel same-L MOS),
+#   2^k rhigh per side as 2^k straight PCells.  Grid: cap rows x cols per side.
 SW_L = 0.13
 RB_L, RB_W = 20.0, 0.5                 # RBxkA/B rhigh w=0.5 l=20 (m = 2^k)
 C_UNIT, F_UNIT = 7.8, 1.8              # CCkA/B, CFkA/B unit cmim
@@ -122,8 +152,10 @@ for _b in BANK:
 NR = 7                                  # R6..R0
 MU = (0.5, 1.0)                         # MUk sg13_lv_nmos w=0.5 l=1 (m = 2^k): one finger per unit
 RU_L = 85.0                             # RUk rhigh w=0.5 l=85 (m = 2^k): 2^k straight units
-MX = (1.0, 0.13)                        # MXk sg13_lv_nmos w=1 l=0.13
-MY = (0.3, 0.13)                        # MYk sg13_lv_pmos w=0.3 l=0.13
+MX = (2.0, 0.13)                        # MXk sg13_lv_nmos w=2 l=0.13 (g_k <- vt, gate R_k)
+MY = (2.0, 0.13)                        # MYk sg13_lv_nmos w=2 l=0.13 (g_k <- voff, gate Rb_k)
+MIN = (0.5, 0.13)                       # MINk sg13_lv_nmos w=0.5 l=0.13 } per-bit inverter
+MIP = (1.0, 0.13)                       # MIPk sg13_lv_pmos w=1 l=0.13   } Rb_k = not R_k
 MR1 = (2.0, 0.5)                        # MR1 sg13_lv_nmos w=2 l=0.5
 MR23 = (2.0, 2.0)                       # MR2, MR3 sg13_lv_pmos w=2 l=2
 RPPD = {"RA1": 46.0, "RA2": 23.0, "RB2": 82.0, "RB3": 110.0}   # rppd w=0.5, straight
@@ -137,7 +169,8 @@ XC = 10.0              # bank: inner Metal5 edge of the cap grids
 CAP_GAP = 1.2          # MIM to MIM inside a grid (Metal5 0.6 enclosures abut)
 RING_W = 0.6
 LANE_PITCH = 1.0       # Metal3 lanes at the block sides
-TM1_GAP = 2.0          # TopMetal1 to TopMetal1 (TM1.b = 1.64)
+LANE_X0 = 97.0         # |x| of the innermost bit lane (Metal3, block sides)
+IREF_LANE_X = -95.6    # IREF runs down the left side inside the C lanes
 
 
 def mb(sx: int, x0: float, y0: float, x1: float, y1: float) -> db.DBox:
@@ -153,6 +186,11 @@ class Ctx:
     lanes: dict[str, float] = field(default_factory=dict)      # bit pin -> lane x
     lane_top: dict[str, float] = field(default_factory=dict)   # bit pin -> lane top y
     vss_m1: list[db.DBox] = field(default_factory=list)
+    iref_join: tuple[float, float] = (0.0, 0.0)
+    vx_col: tuple[float, float] = (0.0, 0.0)
+    vpr_col: tuple[float, float] = (0.0, 0.0)
+    cf_y: float = 0.0
+    cdec_y: list[float] = field(default_factory=list)
 
 
 # =============================================================================
@@ -177,6 +215,50 @@ def tap_bar(cv: Canvas, kind: str, b: db.DBox) -> db.DBox:
     return b
 
 
+def small_mos(cv: Canvas, name: str, kind: str, w: float, l: float, x: float, y: float,
+              gate_ext: float = 1.0) -> Mos:
+    """One-finger kit nmos/pmos at (x, y) (active lower left) with a contacted poly
+    bar above the active, at least one contact plus enclosure wide (place_mos
+    draws the bar only as wide as the fingers: too narrow for L = 0.13 um), and a
+    Metal1 gate strip on it.  S/D are left to the caller (stripes[0], stripes[1])."""
+    inst = cv.pcell(kind, {"w": f"{w}u", "l": f"{l}u", "ng": 1}, x, y)
+    stripes = cv.shapes(inst, "Metal1")
+    fing = cv.shapes(inst, "GatPoly")
+    f = fing[0]
+    for b in fing[1:]:
+        f = f + b
+    act = inst.cell.dbbox_per_layer(cv.li("Activ")).transformed(inst.dcplx_trans)
+    fc, yp = f.center().x, f.top
+    hb = max(f.width() / 2, 0.18)
+    bar = cv.rect("GatPoly", box(fc - hb, yp - 0.08, fc + hb, yp + 0.52))
+    yc = yp + 0.22
+    a = rule("Cnt_a")
+    cv.rect("Cont", box(fc - a / 2, yc - a / 2, fc + a / 2, yc + a / 2))
+    gate_m1 = cv.rect("Metal1", box(bar.left - gate_ext, yc - 0.13, bar.right + gate_ext, yc + 0.13))
+    return Mos(name, inst, act, stripes, bar, gate_m1)
+
+
+def stripe_via(cv: Canvas, st: db.DBox, y0: float | None = None, y1: float | None = None) -> db.DBox:
+    """Via1 column on one S/D Metal1 stripe (0.16 um): Metal1 and Metal2 0.21 um wide
+    (via 0.19 + 0.01 side enclosure; 0.05 end cap), cuts at the array pitch."""
+    y0 = st.bottom if y0 is None else y0
+    y1 = st.top if y1 is None else y1
+    c = st.center().x
+    b = box(c - 0.105, y0, c + 0.105, y1)
+    if b.height() < 0.29:
+        b = box(c - 0.105, b.center().y - 0.145, c + 0.105, b.center().y + 0.145)
+    cv.rect("Metal2", b)
+    m1 = b if b.height() >= 0.45 else box(b.left, b.top - 0.45, b.right, b.top)   # M1.d min area
+    cv.rect("Metal1", m1)
+    a, s = rule("V1_a"), rule("V1_b1")
+    n = max(1, int((b.height() - 0.1 + s) // (a + s)))
+    yy = b.center().y - (n * a + (n - 1) * s) / 2
+    for i in range(n):
+        v = snap(yy + i * (a + s))
+        cv.rect("Via1", box(c - a / 2, v, c + a / 2, v + a))
+    return b
+
+
 def pin_boxes(cv: Canvas, inst: db.Instance, layer: str = "Metal1") -> list[db.DBox]:
     return cv.shapes(inst, layer, "pin")
 
@@ -197,12 +279,13 @@ def draw_tank_spiral(ctx: Ctx) -> dict:
 # =============================================================================
 # bank
 # =============================================================================
-SPINE = (7.9, 19.5)     # |x| of the TopMetal1 spines = the spiral leads
+SPINE = (7.9, 19.0)     # |x| of the TopMetal1 spines: the spiral leads (7.9..19.5) continued,
+                        # outer edge 0.6 from the fine caps' MIM edges (MIM.e: TM1 to MIM >= 0.6)
 RB_X0 = XC + 4 * (C_UNIT + CAP_GAP) + 1.5       # inner end of the first rhigh column
 RB_XM = RB_X0 + RB_L + 0.61 + 0.5               # mid VSS Metal1 strip (inner edge)
 RB_X1 = RB_XM + 0.8 + 0.5 + 0.61                # inner end of the second column
 RB_XOUT = RB_X1 + RB_L + 0.61 + 1.3             # outer edge of the bank cells
-SW_TAP_X = 8.6                                  # |x| of the ptap bars beside the switches
+SW_TAP_X = 9.0                                  # |x| of the ptap bars beside the switches
 
 
 def grid_size(bit: BankBit) -> tuple[float, float]:
@@ -234,8 +317,13 @@ def bank_row(ctx: Ctx, bit: BankBit, ytop: float) -> float:
     wf = w / ng
     y_act = ytop - 0.70 - wf
     a_net, b_net = f"{bit.pin.lower()}a", f"{bit.pin.lower()}b"
-    sw = place_mos(cv, f"MS{bit.pin}", "nmos", w, SW_L, ng, -aw / 2, y_act, a_net, bit.pin, b_net,
-                   gate_ext=1.5)
+    if ng == 1:
+        sw = small_mos(cv, f"MS{bit.pin}", "nmos", w, SW_L, -aw / 2, y_act, gate_ext=1.5)
+        for net, st in ((a_net, sw.stripes[0]), (b_net, sw.stripes[1])):
+            sw.metal2.append((net, stripe_via(cv, st)))
+    else:
+        sw = place_mos(cv, f"MS{bit.pin}", "nmos", w, SW_L, ng, -aw / 2, y_act, a_net, bit.pin, b_net,
+                       gate_ext=1.5)
     hw = aw / 2
     xs = hw + 0.9                           # |x| of the a/b stacks to Metal5
     stack = {}
@@ -251,14 +339,15 @@ def bank_row(ctx: Ctx, bit: BankBit, ytop: float) -> float:
     else:                                    # one narrow finger: a pad left, b pad right
         for sx, net in ((-1, a_net), (1, b_net)):
             pad = next(b for n, b in sw.metal2 if n == net)
-            cv.rect("Metal2", box(min(pad.left, sx * (xs + 0.35)), pad.bottom, max(pad.right, sx * (xs + 0.35)), pad.top))
             yy = pad.center().y
+            cv.rect("Metal2", box(min(pad.left, sx * (xs + 0.35)), yy - 0.3, max(pad.right, sx * (xs + 0.35)), yy + 0.3))
             stack[sx] = via_fill(cv, "Metal2", "Metal5", mb(sx, xs - 0.35, yy - 0.3, xs + 0.35, yy + 0.3))
     # gate: stack to Metal4 at the lane side end of the gate strip
     gsx = -1 if bit.pin.startswith("C") else 1
     g = sw.gate_m1
-    gx = g.left + 0.3 if gsx < 0 else g.right - 0.3
+    gx = gsx * (xs + 1.0)                   # beyond the a/b stack
     gy = g.center().y
+    cv.rect("Metal1", box(min(g.left, gx - 0.3), g.bottom, max(g.right, gx + 0.3), g.top))
     via_fill(cv, "Metal1", "Metal4", box(gx - 0.3, gy - 0.25, gx + 0.3, gy + 0.25))
     yline = ytop + ROW_GAP / 2
     cv.rect("Metal4", box(gx - 0.25, gy - 0.25, gx + 0.25, yline + 0.25))
@@ -280,8 +369,14 @@ def bank_row(ctx: Ctx, bit: BankBit, ytop: float) -> float:
                 x = xm if sx > 0 else -(xm + bit.cap)
                 cv.pcell("cmim", {"w": f"{bit.cap}u", "l": f"{bit.cap}u"}, x, y0 + 0.6 + i * p)
         # top plates: one TopMetal1 plate over the grid, joined to the spine
+        # (inside the MIM, at least TM1.a wide: the 1.8 um caps' own plate is 1.26 um)
         t = 0.12 if bit.cap > 5 else 0.27
-        cv.rect("TopMetal1", mb(sx, XC + 0.6 + t, y0 + 0.6 + t, XC + gw - 0.6 - t, y0 + gh - 0.6 - t))
+        px0, px1 = XC + 0.6 + t, XC + gw - 0.6 - t
+        py0, py1 = y0 + 0.6 + t, y0 + gh - 0.6 - t
+        tm1 = rule("TM1_a")
+        if py1 - py0 < tm1:
+            py0, py1 = (py0 + py1) / 2 - tm1 / 2, (py0 + py1) / 2 + tm1 / 2
+        cv.rect("TopMetal1", mb(sx, px0, py0, px1, py1))
         # rhigh bias resistors
         n = bit.m
         per_col = [n - n // 2, n // 2] if bit.rb_cols == 2 else [n]
@@ -333,6 +428,7 @@ def cf_row(ctx: Ctx, ytop: float) -> float:
     h = p + 2 * (strip_h + 0.8)
     ybot = ytop - h
     ycap = ybot + strip_h + 0.8 + 0.6        # MIM bottom
+    ctx.cf_y = ycap + u / 2
     for sx in (-1, 1):
         xm = XC + 0.6
         x = xm if sx > 0 else -(xm + u)
@@ -358,7 +454,7 @@ def cf_row(ctx: Ctx, ytop: float) -> float:
 def bank(ctx: Ctx, ytop: float) -> float:
     cv = ctx.cv
     # lanes: coarse bits to the left side, fine bits to the right side
-    xl = RB_XOUT + 2.5
+    xl = LANE_X0
     for i, bit in enumerate([b for b in BANK if b.pin.startswith("C")]):
         ctx.lanes[bit.pin] = -(xl + i * LANE_PITCH)
     for i, bit in enumerate([b for b in BANK if b.pin.startswith("F")]):
@@ -382,6 +478,534 @@ def bank(ctx: Ctx, ytop: float) -> float:
 
 
 # =============================================================================
+# core: Q1A Q1B | Q2B Q2A, crossed bases, emitters joined
+# =============================================================================
+HBT_PITCH = 7.4        # npn13G2 PCells side by side: pSD.b clean
+CORE_RING_X = 21.0
+
+
+def core(ctx: Ctx, ytop: float, bank_bot: float) -> tuple[float, float]:
+    """The cross-coupled pair inside its own ptap ring; returns (bottom y of the
+    ring, y of the emitter TopMetal1 strip end)."""
+    cv = ctx.cv
+    inner_top = ytop - RING_W
+    yq = inner_top - 7.0                         # HBT origins (emitter centre)
+    inner_bot = yq - 7.5
+    xs = [HBT_PITCH / 2 + i * HBT_PITCH for i in range(HBT_PER_SIDE)]     # 3.5, 10.5
+    for sx in (-1, 1):
+        net_c = "OUTP" if sx < 0 else "OUTN"
+        for x in xs:
+            q = cv.pcell("npn13G2", {"Nx": HBT_NX}, sx * x, yq)
+            # collector (top Metal1 strip) up to a stack onto the TopMetal1 plate
+            cv.rect("Metal1", box(sx * x - 0.5, yq + 1.02, sx * x + 0.5, yq + 5.0))
+            via_fill(cv, "Metal1", "TopMetal1", box(sx * x - 0.9, yq + 3.9, sx * x + 0.9, yq + 5.7))
+            # base (bottom Metal1 strip) down below the transistor
+            yb = yq - 4.4 if sx < 0 else yq - 5.6
+            cv.rect("Metal1", box(sx * x - 0.5, yb - 0.35, sx * x + 0.5, yq - 1.02))
+            if sx < 0:
+                via_fill(cv, "Metal1", "Metal2", box(sx * x - 0.45, yb - 0.3, sx * x + 0.45, yb + 0.3))
+            else:
+                via_fill(cv, "Metal1", "Metal3", box(sx * x - 0.45, yb - 0.3, sx * x + 0.45, yb + 0.3))
+        # collector plate, joined to the spine
+        cv.rect("TopMetal1", mb(sx, 2.4, yq + 3.5, SPINE[1], yq + 6.1))
+        cv.rect("TopMetal1", mb(sx, SPINE[0], yq - 7.0, SPINE[1], bank_bot + 2.0))
+    # crossed bases: Q1 (left) bases -> OUTN on Metal2, Q2 (right) bases -> OUTP on Metal3
+    xm = (SPINE[0] + SPINE[1]) / 2
+    y1, y2 = yq - 4.4, yq - 5.6
+    cv.rect("Metal2", box(-xs[-1] - 0.45, y1 - 0.3, xm + 1.0, y1 + 0.3))
+    via_fill(cv, "Metal2", "TopMetal1", box(xm - 1.0, y1 - 0.3 - 0.4, xm + 1.0, y1 + 0.3 + 0.4))
+    cv.rect("Metal3", box(-xm - 1.0, y2 - 0.3, xs[-1] + 0.45, y2 + 0.3))
+    via_fill(cv, "Metal3", "TopMetal1", box(-xm - 1.0, y2 - 0.3 - 0.4, -xm + 1.0, y2 + 0.3 + 0.4))
+    # emitters: Metal2 bar across all four, stack to TopMetal1 at the axis
+    cv.rect("Metal2", box(-xs[-1] - 0.9, yq - 0.5, xs[-1] + 0.9, yq + 0.5))
+    via_fill(cv, "Metal2", "TopMetal1", box(-0.9, yq - 0.9, 0.9, yq + 0.9))
+    sides = guard_ring(cv, "ptap", box(-CORE_RING_X, inner_bot, CORE_RING_X, inner_top - 0.0), RING_W)
+    ctx.vss_m1 += sides
+    return inner_bot - RING_W, yq
+
+
+# =============================================================================
+# tail: CE on the axis, MT halves beside it, MD below; CDEC outside the ring
+# =============================================================================
+TAIL_RING_X = 51.0
+
+
+def tail(ctx: Ctx, ytop: float, yq: float) -> tuple[float, float]:
+    """Returns (bottom y of the tail ring, y of the IREF join below MD)."""
+    cv = ctx.cv
+    inner_top = ytop - RING_W
+    # -- CE ------------------------------------------------------------------
+    ce_top = inner_top - 2.0 - 0.6           # MIM top
+    ce_bot = ce_top - CE_W
+    cv.pcell("cmim", {"w": f"{CE_W}u", "l": f"{CE_W}u"}, -CE_W / 2, ce_bot)
+    # emitter strip from the core's emitter stack down into the CE top plate
+    cv.rect("TopMetal1", box(-1.5, ce_top - 3.0, 1.5, yq + 0.9))
+    # -- MT: two PCells on each side, stacked ---------------------------------
+    w, ng = MT_PCELLS[0]
+    aw = pcell_active_width(cv, "nmos", w, MT_L, ng)
+    x_in = CE_W / 2 + 0.6 + 2.4                       # active inner edge |x|
+    per_side = len(MT_PCELLS) // 2
+    ys = [ce_top - 3.0 - (i + 1) * 9.0 for i in range(per_side)]
+    iref_x = x_in + aw + 2.5
+    gate_ys = []
+    for sx in (-1, 1):
+        for (w, ng), y in zip(MT_PCELLS[:per_side], ys):
+            x0 = x_in if sx > 0 else -(x_in + aw)
+            m = place_mos(cv, "MT", "nmos", w, MT_L, ng, x0, y, "VSS", "IREF", "e", gate_ext=1.0)
+            dbus = next(b for n, b in m.metal2 if n == "e")
+            sbus = next(b for n, b in m.metal2 if n == "VSS")
+            # drain bus -> TopMetal1 arm out of the CE plate
+            via_fill(cv, "Metal2", "TopMetal1", box(dbus.left + 0.4, dbus.bottom, dbus.right - 0.4, dbus.top))
+            yc = dbus.center().y
+            cv.rect("TopMetal1", box(min(sx * (CE_W / 2 - 2.0), sx * (x_in + aw - 0.4)), yc - 1.0,
+                                     max(sx * (CE_W / 2 - 2.0), sx * (x_in + aw - 0.4)), yc + 1.0))
+            # source bus -> the ring side
+            xr = sx * TAIL_RING_X
+            cv.rect("Metal2", box(min(sbus.left, xr - 0.65), sbus.bottom, max(sbus.right, xr + 0.65), sbus.top))
+            via_fill(cv, "Metal1", "Metal2", box(xr + (0.05 if sx > 0 else -0.65), sbus.bottom,
+                                                xr + (0.65 if sx > 0 else -0.05), sbus.top))
+            # gate -> IREF line (Metal3) beside the PCell
+            g = m.gate_m1
+            gx = g.right - 0.3 if sx > 0 else g.left + 0.3
+            cv.rect("Metal1", box(min(gx, sx * iref_x), g.bottom, max(gx, sx * iref_x), g.top))
+            via_fill(cv, "Metal1", "Metal3", box(sx * iref_x - 0.3, g.center().y - 0.3, sx * iref_x + 0.3,
+                                                g.center().y + 0.3))
+            gate_ys.append(g.center().y)
+    # -- CE bottom plate to VSS: Metal5 tabs down onto ptap bars -------------------
+    ytab = ce_bot - 0.6
+    for sx in (-1, 1):
+        cv.rect("Metal5", mb(sx, 8.0, ytab - 2.6, 18.0, ytab))
+        tap_bar(cv, "ptap", mb(sx, 8.0, ytab - 2.4, 18.0, ytab - 1.0))
+        via_fill(cv, "Metal1", "Metal5", mb(sx, 8.2, ytab - 2.3, 17.8, ytab - 1.1))
+    # -- MD: diode at the axis below CE ------------------------------------------
+    wmd, lmd, ngmd = MD
+    awd = pcell_active_width(cv, "nmos", wmd, lmd, ngmd)
+    ymd = ytab - 2.6 - 1.5 - wmd / ngmd - 0.7
+    md = place_mos(cv, "MD", "nmos", wmd, lmd, ngmd, -awd / 2, ymd, "VSS", "IREF", "IREF", gate_ext=2.0)
+    dbus = next(b for n, b in md.metal2 if n == "IREF")
+    sbus = next(b for n, b in md.metal2 if n == "VSS")
+    g = md.gate_m1
+    # gate to drain: stack at the right end of the gate strip, Metal2 down to the drain bus
+    gx = g.right - 0.3
+    via_fill(cv, "Metal1", "Metal2", box(gx - 0.3, g.center().y - 0.25, gx + 0.3, g.center().y + 0.25))
+    cv.rect("Metal2", box(gx - 0.3, dbus.bottom, gx + 0.3, g.center().y + 0.25))
+    cv.rect("Metal2", box(dbus.left, dbus.bottom, gx + 0.3, dbus.top))
+    # source to VSS: Metal2 out to the left onto a ptap bar
+    xb = -awd / 2 - 3.0
+    cv.rect("Metal2", box(xb - 0.6, sbus.bottom, sbus.right, sbus.top))
+    tap_bar(cv, "ptap", box(xb - 0.6, sbus.bottom - 1.0, xb + 0.6, sbus.top + 1.0))
+    via_fill(cv, "Metal1", "Metal2", box(xb - 0.5, sbus.bottom, xb + 0.5, sbus.top))
+    # IREF: the two side lines come down and join below MD, then up to the gate
+    y_join = ymd - 3.0
+    for sx in (-1, 1):
+        cv.rect("Metal3", box(sx * iref_x - 0.3, y_join - 0.3, sx * iref_x + 0.3, max(gate_ys) + 0.3))
+    cv.rect("Metal3", box(-iref_x - 0.3, y_join - 0.3, iref_x + 0.3, y_join + 0.3))
+    via_fill(cv, "Metal2", "Metal3", box(gx - 0.3, y_join - 0.3, gx + 0.3, y_join + 0.3))
+    cv.rect("Metal2", box(gx - 0.3, y_join - 0.3, gx + 0.3, dbus.top))
+    inner_bot = y_join - 1.5
+    sides = guard_ring(cv, "ptap", box(-TAIL_RING_X, inner_bot, TAIL_RING_X, inner_top), RING_W)
+    ctx.vss_m1 += sides
+    ctx.iref_join = (iref_x, y_join)
+    return inner_bot - RING_W, ce_top
+
+
+# =============================================================================
+# CDEC: VDD-VSS decoupling, two caps on each side of the tail ring
+# =============================================================================
+CDEC_X = TAIL_RING_X + RING_W + 3.0      # MIM inner edge |x|
+
+
+def cdec(ctx: Ctx, ytop: float) -> float:
+    """Returns the lowest y used."""
+    cv = ctx.cv
+    u = CDEC_W
+    per_side = CDEC_M // 2
+    y = ytop - 0.6
+    low = y
+    for i in range(per_side):
+        ym = y - u                              # MIM bottom
+        for sx in (-1, 1):
+            x = CDEC_X if sx > 0 else -(CDEC_X + u)
+            cv.pcell("cmim", {"w": f"{u}u", "l": f"{u}u"}, x, ym)
+            yc = ym + u / 2
+            if sx > 0:
+                ctx.cdec_y.append(yc)
+            # top plate (VDD): TopMetal1 tab out of the inner side, TopVia2 to the VDD arm
+            cv.rect("TopMetal1", mb(sx, CDEC_X - 3.2, yc - 1.6, CDEC_X + 2.0, yc + 1.6))
+            via_fill(cv, "TopMetal1", "TopMetal2", mb(sx, CDEC_X - 3.2, yc - 1.6, CDEC_X - 0.6, yc + 1.6))
+            cv.rect("TopMetal2", mb(sx, 0.0, yc - 1.6, CDEC_X - 0.6, yc + 1.6))
+            # bottom plate (VSS): Metal5 tab out of the outer side onto a ptap bar
+            xo = CDEC_X + u + 0.6
+            cv.rect("Metal5", mb(sx, xo - 0.1, yc - 3.0, xo + 2.0, yc + 3.0))
+            tap_bar(cv, "ptap", mb(sx, xo + 0.6, yc - 3.0, xo + 2.0, yc + 3.0))
+            via_fill(cv, "Metal1", "Metal5", mb(sx, xo + 0.7, yc - 2.9, xo + 1.9, yc + 2.9))
+        y = ym - 0.6 - 1.2 - 0.6
+        low = ym - 0.6
+    return low
+
+
+# =============================================================================
+# replication network
+# =============================================================================
+REP_HALF = 93.1                 # half width of the RU array (133 columns of 1.4 um)
+MU_ORDER = [6, 5, 4, 3, 2, 1, 0]          # RU groups / MU PCells left to right
+PAIR_X = [-60.0 + 22.0 * i for i in range(NR)]   # MX centres, bit 6 .. bit 0, left to right
+INV_DX = (-4.0, 3.3)            # MIN/MIP and MY centres relative to MX: the R_k lane
+                                # (x - 1.5) between MIN and MX, the g_k line (x + 1.2..1.8)
+                                # between MX and MY
+JOG_PITCH = 0.8
+
+
+def rep_columns() -> dict[int, list[float]]:
+    """RU column centres of each bit: groups of 2^k columns, one empty column between."""
+    cols: dict[int, list[float]] = {}
+    c = 0
+    for k in MU_ORDER:
+        cols[k] = [-REP_HALF + 0.7 + (c + i) * RES_PITCH for i in range(2 ** k)]
+        c += 2 ** k + 1
+    return cols
+
+
+def replication(ctx: Ctx, ytop: float) -> float:
+    """MU row over the RU array, jog tracks, MX/MY switches and MIN/MIP inverters,
+    pmos row, divider, all in one ptap ring (the pmos row in an NWell strip).  Returns the ring's bottom y."""
+    cv = ctx.cv
+    inner_top = ytop - RING_W
+    cols = rep_columns()
+    y_ib = inner_top - 1.2                   # IREF bus (Metal3)
+    y_mu = y_ib - 2.4                        # MU active bottom
+    mu_w, mu_l = MU
+    # -- MU row: one PCell per bit, one 0.5/1 finger per unit, above its RU group
+    g_x: dict[int, float] = {}
+    s_ext: dict[int, tuple[float, float]] = {}
+    ru_top = y_mu - 1.6                       # RU body top
+    ru_bot = ru_top - RU_L
+    for k in MU_ORDER:
+        n = 2 ** k
+        aw = pcell_active_width(cv, "nmos", mu_w * n, mu_l, n)
+        xc = (cols[k][0] + cols[k][-1]) / 2
+        m = place_mos(cv, f"MU{k}", "nmos", mu_w * n, mu_l, n, xc - aw / 2, y_mu, f"s{k}", f"g{k}", "IREF",
+                      gate_ext=0.0)
+        st0 = m.stripes[0]
+        x0 = st0.center().x
+        g = m.gate_m1
+        cv.rect("Metal1", box(x0 - 0.2, g.bottom, g.right, g.top))
+        gy = g.center().y
+        via_fill(cv, "Metal1", "Metal4", box(x0 - 0.25, gy - 0.155, x0 + 0.25, gy + 0.155))
+        g_x[k] = x0
+        # sources: Metal2 stubs down onto the RU group's top strip; drains: Metal3 up to IREF
+        for pn in m.pins[1:]:
+            c = pn.box.center()
+            if pn.net == "IREF":
+                via_fill(cv, "Metal2", "Metal3", box(c.x - 0.2, c.y - 0.155, c.x + 0.2, c.y + 0.155))
+                cv.rect("Metal3", box(c.x - 0.15, c.y - 0.145, c.x + 0.15, y_ib + 0.3))
+            else:
+                cv.rect("Metal2", box(c.x - 0.15, ru_top + 0.0, c.x + 0.15, c.y + 0.145))
+                lo_, hi_ = s_ext.get(k, (c.x - 0.15, c.x + 0.15))
+                s_ext[k] = (min(lo_, c.x - 0.15), max(hi_, c.x + 0.15))
+    cv.rect("Metal3", box(-REP_HALF, y_ib - 0.3, REP_HALF, y_ib + 0.3))
+    # IREF from the tail's join line, and down the left side to the pin
+    ix, iy = ctx.iref_join
+    cv.rect("Metal3", box(ix - 0.3, y_ib - 0.3, ix + 0.3, iy + 0.3))
+    cv.rect("Metal4", box(IREF_LANE_X - 0.3, y_ib - 0.3, -REP_HALF + 0.3, y_ib + 0.3))
+    via_fill(cv, "Metal3", "Metal4", box(-REP_HALF, y_ib - 0.3, -REP_HALF + 0.6, y_ib + 0.3))
+    via_fill(cv, "Metal3", "Metal4", box(IREF_LANE_X - 0.3, y_ib - 0.3, IREF_LANE_X + 0.3, y_ib + 0.3))
+    ctx.lanes["IREF"] = IREF_LANE_X
+    ctx.lane_top["IREF"] = y_ib + 0.3
+    # -- RU array: 85 um rhigh units, tops joined per bit (s_k), bottoms to VSS ----
+    for k in MU_ORDER:
+        tops = []
+        for xcol in cols[k]:
+            r = cv.pcell("rhigh", {"w": f"{RB_W}u", "l": f"{RU_L}u", "b": 0}, xcol - RB_W / 2, ru_bot)
+            pb = sorted(pin_boxes(cv, r), key=lambda b: b.center().y)
+            tops.append(pb[1])
+        lo, hi = min(b.bottom for b in tops), max(b.top for b in tops) + 0.3
+        strip = box(tops[0].left, lo, tops[-1].right, hi)
+        cv.rect("Metal1", strip)
+        cv.rect("Metal2", box(min(strip.left, s_ext[k][0]), lo, max(strip.right, s_ext[k][1]), hi))
+        for b in tops:
+            cut = box(b.center().x - 0.155, hi - 0.45, b.center().x + 0.155, hi - 0.05)
+            via_fill(cv, "Metal1", "Metal2", cut)
+    vss_strip = box(-REP_HALF - 0.5, ru_bot - 0.41, REP_HALF + 0.5, ru_bot + 0.0)
+    cv.rect("Metal1", vss_strip)
+    # -- jog tracks: g_k from its MU column to its MX/MY pair -------------------
+    y_t0 = ru_bot - 2.2
+    pair_of = {k: PAIR_X[i] for i, k in enumerate(range(NR - 1, -1, -1))}
+    for i, k in enumerate(MU_ORDER):
+        yt = y_t0 - i * JOG_PITCH
+        gx, px = g_x[k], pair_of[k] + 1.5
+        cv.rect("Metal4", box(gx - 0.2, yt - 0.2, gx + 0.2, mu_gate_y(y_mu)))
+        via_fill(cv, "Metal2", "Metal4", box(gx - 0.3, yt - 0.3, gx + 0.3, yt + 0.3))
+        cv.rect("Metal2", box(min(gx, px) - 0.3, yt - 0.15, max(gx, px) + 0.3, yt + 0.15))
+        via_fill(cv, "Metal2", "Metal3", box(px - 0.3, yt - 0.3, px + 0.3, yt + 0.3))
+    y_tl = y_t0 - (NR - 1) * JOG_PITCH
+    # -- per bit: MX / MY switches and the MIN / MIP inverter (Rb_k = not R_k) -----
+    # nmos row: MIN | R_k lane | MX | g_k line | MY; the pmos MIP sits in the NWell
+    # row below MIN, its drain joined to MIN's on one Metal2 column.  Rb_k runs on
+    # Metal4 at the MX/MY gate height from that column to MY's gate (over the R_k
+    # lane and the g_k line, both Metal3).  All R_k gates take the lane directly.
+    y_mx = y_tl - 5.0                        # nmos row: active bottom (MX/MY top 2.7 above,
+                                             # clear of the ptap bar at y_tl - 1.6)
+    y_vt, y_voff = y_mx - 0.9, y_mx - 1.7    # Metal4 buses under the nmos row
+    mxw, mxl = MX
+    myw, myl = MY
+    mnw, mnl = MIN
+    mpw, mpl = MIP
+    y_p = y_mx - 5.5                         # pmos row (MIP) active bottom, in the NWell strip
+    nw_bot = y_p - 2.7                       # NWell strip bottom (ntap bar at +0.4..+1.0)
+    nw_top = max(y_p + mpw + 0.18 + 0.52 + 1.2, nw_bot + 5.6)   # MR2/MR3 (2 um) also in it
+    y_bar = y_tl - 1.6                       # ptap bar above the nmos row (VSS)
+    for i, k in enumerate(range(NR - 1, -1, -1)):
+        x = PAIR_X[i]
+        xl = x - 1.5                         # R_k lane
+        mx = small_mos(cv, f"MX{k}", "nmos", mxw, mxl, x - 0.405, y_mx, gate_ext=0.3)
+        my = small_mos(cv, f"MY{k}", "nmos", myw, myl, x + INV_DX[1] - 0.405, y_mx, gate_ext=0.3)
+        mn = small_mos(cv, f"MIN{k}", "nmos", mnw, mnl, x + INV_DX[0] - 0.405, y_mx, gate_ext=0.3)
+        mp = small_mos(cv, f"MIP{k}", "pmos", mpw, mpl, x + INV_DX[0] - 0.405, y_p, gate_ext=0.3)
+        # MX: source (left) -> vt, drain (right) -> g_k;  MY: drain (left) -> g_k, source (right) -> voff
+        for dev, s_st, d_st, ybus in ((mx, mx.stripes[0], mx.stripes[1], y_vt),
+                                      (my, my.stripes[1], my.stripes[0], y_voff)):
+            sb = stripe_via(cv, s_st)
+            db_ = stripe_via(cv, d_st)
+            sxc = s_st.center().x
+            cv.rect("Metal2", box(sxc - 0.105, ybus - 0.18, sxc + 0.105, sb.top))
+            via_fill(cv, "Metal2", "Metal4", box(sxc - 0.18, ybus - 0.21, sxc + 0.18, ybus + 0.21))
+            dy = db_.center().y
+            cv.rect("Metal2", box(min(db_.left, x + 1.2), dy - 0.145, max(db_.right, x + 1.8), dy + 0.145))
+            via_fill(cv, "Metal2", "Metal3", box(x + 1.2, dy - 0.145 - 0.05, x + 1.8, dy + 0.145 + 0.05))
+        # R_k gates (MX, MIN, MIP): Metal1 from the gate strip to a stack on the lane
+        for dev in (mx, mn, mp):
+            gm = dev.gate_m1
+            gy = gm.center().y
+            cv.rect("Metal1", box(min(gm.left, xl - 0.3), gm.bottom, max(gm.right, xl + 0.3), gm.top))
+            via_fill(cv, "Metal1", "Metal3", box(xl - 0.3, gy - 0.25, xl + 0.3, gy + 0.25))
+        # MIN source (left) -> VSS: Metal2 up onto the ptap bar
+        s_st = mn.stripes[0]
+        sb = stripe_via(cv, s_st)
+        sxc = s_st.center().x
+        cv.rect("Metal2", box(sxc - 0.105, sb.bottom, sxc + 0.105, y_bar + 0.6))
+        via_fill(cv, "Metal1", "Metal2", box(sxc - 0.3, y_bar, sxc + 0.3, y_bar + 0.6))
+        # MIP source (left) -> the ntap bar (VDD), Metal1 straight down
+        s_st = mp.stripes[0]
+        cv.rect("Metal1", box(s_st.left, nw_bot + 0.5, s_st.right, s_st.top))
+        # Rb_k: MIP drain .. MIN drain .. Metal4 line at the MX/MY gate height .. MY gate
+        dn = stripe_via(cv, mn.stripes[1])
+        dp = stripe_via(cv, mp.stripes[1])
+        xd = dn.center().x
+        y_rb = my.gate_m1.center().y
+        cv.rect("Metal2", box(xd - 0.105, dp.bottom, xd + 0.105, y_rb + 0.25))
+        # stack shifted right of the column: its pads stay 0.3 from MIN's source column
+        via_fill(cv, "Metal2", "Metal4", box(xd - 0.105, y_rb - 0.25, xd + 0.495, y_rb + 0.25))
+        gm = my.gate_m1
+        xg = gm.right + 0.6                  # MY gate stack, clear of MY's source column
+        cv.rect("Metal1", box(gm.left, gm.bottom, xg + 0.3, gm.top))
+        via_fill(cv, "Metal1", "Metal4", box(xg - 0.3, y_rb - 0.25, xg + 0.3, y_rb + 0.25))
+        cv.rect("Metal4", box(xd - 0.105, y_rb - 0.2, xg + 0.3, y_rb + 0.2))
+        # g_k line (Metal3) from the drains up to its jog track
+        yt = y_t0 - MU_ORDER.index(k) * JOG_PITCH
+        cv.rect("Metal3", box(x + 1.2, mx.stripes[1].center().y - 0.25, x + 1.8, yt))
+        ctx.lanes[f"R{k}"] = xl
+        ctx.lane_top[f"R{k}"] = mx.gate_m1.center().y + 0.25
+    cv.rect("Metal4", box(-REP_HALF, y_vt - 0.2, REP_HALF, y_vt + 0.2))
+    cv.rect("Metal4", box(-REP_HALF, y_voff - 0.2, REP_HALF, y_voff + 0.2))
+    # NWell strip for the pmos row (MIP, MR2, MR3), ntap bar (VDD) at its bottom
+    cv.rect("NWell", box(-REP_HALF, nw_bot, REP_HALF, nw_top))
+    tap_bar(cv, "ntap", box(-REP_HALF + 0.5, nw_bot + 0.4, REP_HALF - 0.5, nw_bot + 1.0))
+    # ptap bar above the MX row for the nmos (latch-up) -- the ring is further away
+    tap_bar(cv, "ptap", box(-REP_HALF + 0.5, y_tl - 1.6, REP_HALF - 0.5, y_tl - 1.0))
+    # the divider's lowest y fixes the ring; draw it with the ring position known
+    y_low_est = nw_bot - 1.2 - 3.0 - 12.0 - 2.2 - 1.0
+    inner_bot = y_low_est - 1.0
+    divider(ctx, nw_bot, y_vt, y_voff, inner_bot)
+    pmos_ref(ctx, nw_bot)
+    sides = guard_ring(cv, "ptap", box(-REP_HALF - 0.8, inner_bot, REP_HALF + 0.8, inner_top), RING_W)
+    cv.rect("Metal1", box(-REP_HALF - 0.8, vss_strip.bottom, REP_HALF + 0.8, vss_strip.top))
+    ctx.vss_m1 += sides
+    return inner_bot - RING_W
+
+
+def mu_gate_y(y_mu: float) -> float:
+    """y of the MU gate stacks (centre of the gate strip over a 0.5 um finger)."""
+    return y_mu + MU[0] + 0.18 + 0.22
+
+
+def hres(cv: Canvas, kind: str, l: float, x_left: float, y: float) -> tuple[db.DBox, db.DBox]:
+    """Horizontal rppd/rhigh, body x in [x_left, x_left + l], y in [y, y + 0.5];
+    returns its (left, right) Metal1 pins."""
+    r = cv.pcell(kind, {"w": f"{RB_W}u", "l": f"{l}u", "b": 0}, x_left, y + RB_W, rot=270)
+    pb = sorted(pin_boxes(cv, r), key=lambda b: b.center().x)
+    return pb[0], pb[1]
+
+
+def divider(ctx: Ctx, nw_bot: float, y_vt: float, y_voff: float, ring_y: float) -> float:
+    """rppd tilt divider RA1/RA2 (VDD-vt-VSS), RB2/RB3 (vx-voff-VSS), all horizontal,
+    and the Vbe reference MR1 + QR (MR2/MR3 sit in the pmos row, see pmos_ref).
+    ring_y: y inside the bottom side of the replication ring (VSS).
+    Returns the lowest y used."""
+    cv = ctx.cv
+    # VDD: stack from the TopMetal2 strap down onto the ntap bar (the pmos row's tie)
+    via_fill(cv, "Metal1", "TopMetal2", box(-3.0, nw_bot - 1.7, 3.0, nw_bot + 0.6))
+    y_a = nw_bot - 3.0
+    y_b = y_a - 12.0
+    y_c = y_b - 2.2
+    ra1 = hres(cv, "rppd", RPPD["RA1"], -90.0, y_a)
+    ra2 = hres(cv, "rppd", RPPD["RA2"], -42.0, y_a)
+    rb2 = hres(cv, "rppd", RPPD["RB2"], -90.0, y_b)
+    rb3 = hres(cv, "rppd", RPPD["RB3"], -92.3, y_c)
+    # vt = RA1 right / RA2 left, up to its Metal4 bus
+    j = box(ra1[1].left, ra1[1].bottom, ra2[0].right, ra1[1].top)
+    cv.rect("Metal1", j)
+    xv = j.center().x
+    via_fill(cv, "Metal1", "Metal3", box(xv - 0.3, j.bottom - 0.05, xv + 0.3, j.top + 0.05))
+    cv.rect("Metal3", box(xv - 0.2, j.bottom, xv + 0.2, y_vt + 0.2))
+    via_fill(cv, "Metal3", "Metal4", box(xv - 0.25, y_vt - 0.2, xv + 0.25, y_vt + 0.2))
+    # VDD end of RA1 up to the ntap bar
+    p = ra1[0]
+    cv.rect("Metal1", box(p.left, p.bottom, p.right, nw_bot + 1.0))
+    # VSS ends: RA2 right (Metal2 down, over the rows below), RB3 right (Metal1 down)
+    p = ra2[1]
+    via_fill(cv, "Metal1", "Metal2", box(p.left - 0.05, p.bottom - 0.05, p.right + 0.05, p.top + 0.05))
+    cv.rect("Metal2", box(p.left - 0.05, ring_y - 0.3, p.right + 0.05, p.top + 0.05))
+    via_fill(cv, "Metal1", "Metal2", box(p.left - 0.05, ring_y - 0.6, p.right + 0.05, ring_y))
+    p = rb3[1]
+    cv.rect("Metal1", box(p.left, ring_y - 0.3, p.right, p.top))
+    # voff = RB2 left / RB3 left: Metal1 around the left ends, Metal3 up to the bus
+    a, b = rb2[0], rb3[0]
+    xo = b.left - 0.6
+    cv.rect("Metal1", box(xo, b.bottom, b.right, b.top))
+    cv.rect("Metal1", box(xo, b.bottom, xo + 0.5, a.top))
+    cv.rect("Metal1", box(xo, a.bottom, a.right, a.top))
+    via_fill(cv, "Metal1", "Metal3", box(xo, a.bottom - 1.2, xo + 0.5, a.top))
+    cv.rect("Metal3", box(xo + 0.05, a.bottom - 1.2, xo + 0.45, y_voff + 0.2))
+    via_fill(cv, "Metal3", "Metal4", box(xo + 0.0, y_voff - 0.2, xo + 0.5, y_voff + 0.2))
+    # -- Vbe reference: MR1 (IREF copy) and QR (vx diode) between rows A and B -----
+    ym = y_a - 6.0
+    mr1 = small_mos(cv, "MR1", "nmos", MR1[0], MR1[1], 12.0, ym - MR1[0] / 2, gate_ext=1.0)
+    tap_bar(cv, "ptap", box(5.0, y_a - 10.6, 45.0, y_a - 10.0))
+    s_st, d_st = mr1.stripes
+    cv.rect("Metal1", box(s_st.left, y_a - 10.3, s_st.right, s_st.top))
+    db_ = stripe_via(cv, d_st)
+    # gate <- IREF: Metal4 from the IREF lane
+    g = mr1.gate_m1
+    gy = g.center().y
+    via_fill(cv, "Metal1", "Metal4", box(g.left, gy - 0.25, g.left + 0.6, gy + 0.25))
+    cv.rect("Metal4", box(IREF_LANE_X - 0.3, gy - 0.25, g.left + 0.6, gy + 0.25))
+    via_fill(cv, "Metal3", "Metal4", box(IREF_LANE_X - 0.3, gy - 0.3, IREF_LANE_X + 0.3, gy + 0.3))
+    # QR: collector and base joined by a Metal1 loop on its right, emitter to VSS
+    xq = 32.0
+    cv.pcell("npn13G2", {"Nx": QR_NX}, xq, ym)
+    xl = xq + 1.8
+    cv.rect("Metal1", box(xq - 0.5, ym + 1.02, xl + 0.5, ym + 1.25))
+    cv.rect("Metal1", box(xq - 0.5, ym - 1.26, xl + 0.5, ym - 1.02))
+    cv.rect("Metal1", box(xl, ym - 1.26, xl + 0.5, ym + 1.25))
+    via_fill(cv, "Metal1", "Metal2", box(xl, ym - 0.5, xl + 0.5, ym + 0.5))
+    cv.rect("Metal2", box(28.3, ym - 0.4, xq - 0.5, ym + 0.4))
+    cv.rect("Metal2", box(28.3, y_a - 10.5, 28.9, ym + 0.4))
+    via_fill(cv, "Metal1", "Metal2", box(28.3, y_a - 10.6, 28.9, y_a - 10.0))
+    # vx: QR loop -> Metal2 column at x_vx, down to RB2's right end, up to MR3's drain
+    x_vx = 40.5
+    cv.rect("Metal2", box(xl, ym - 0.3, x_vx + 0.3, ym + 0.3))
+    p = rb2[1]
+    via_fill(cv, "Metal1", "Metal2", box(p.left - 0.05, p.bottom - 0.05, p.right + 0.05, p.top + 0.05))
+    cv.rect("Metal2", box(p.left - 0.05, p.bottom - 0.05, x_vx + 0.3, p.top + 0.05))
+    ctx.vx_col = (x_vx, p.bottom - 0.05)
+    # vpr: MR1 drain -> Metal2 column up to the pmos row
+    ctx.vpr_col = (db_.center().x, db_.bottom)
+    return y_c - 1.0
+
+
+def pmos_ref(ctx: Ctx, nw_bot: float) -> None:
+    """MR2 (vpr diode) and MR3 (vx source) in the pmos row, sources on the ntap bar;
+    their gates (vpr) joined on Metal2, tied to MR1's drain column."""
+    cv = ctx.cv
+    w, l = MR23
+    y0 = nw_bot + 1.5
+    devs = {}
+    for name, x in (("MR2", 17.0), ("MR3", 39.0)):
+        m = small_mos(cv, name, "pmos", w, l, x - 1.34, y0, gate_ext=1.0)
+        s_st, d_st = m.stripes
+        cv.rect("Metal1", box(s_st.left, nw_bot + 0.5, s_st.right, s_st.top))   # source -> ntap bar
+        devs[name] = m
+    # MR2: gate = drain (diode): Metal1 from the gate strip's right end down to the drain stripe
+    m = devs["MR2"]
+    g, d_st = m.gate_m1, m.stripes[1]
+    cv.rect("Metal1", box(g.right - 0.3, d_st.center().y - 0.15, g.right, g.top))
+    cv.rect("Metal1", box(d_st.left, d_st.center().y - 0.15, g.right, d_st.center().y + 0.15))
+    # gates joined on Metal4 (Metal2/3 cross the MIP gate stubs and Rb columns)
+    gy = g.center().y
+    x2 = devs["MR2"].gate_m1.left + 0.3
+    x3 = devs["MR3"].gate_m1.left + 0.3
+    for x in (x2, x3):
+        via_fill(cv, "Metal1", "Metal4", box(x - 0.3, gy - 0.2, x + 0.3, gy + 0.2))
+    xv, yv = ctx.vpr_col
+    cv.rect("Metal4", box(min(x2, xv) - 0.3, gy - 0.2, x3 + 0.3, gy + 0.2))
+    cv.rect("Metal2", box(xv - 0.105, yv, xv + 0.105, gy + 0.2))
+    via_fill(cv, "Metal2", "Metal4", box(xv - 0.2, gy - 0.2, xv + 0.2, gy + 0.2))
+    # MR3 drain -> vx column
+    d3 = stripe_via(cv, devs["MR3"].stripes[1])
+    xx, yx = ctx.vx_col
+    cv.rect("Metal2", box(min(d3.left, xx - 0.3), d3.center().y - 0.15, max(d3.right, xx + 0.3), d3.center().y + 0.15))
+    cv.rect("Metal2", box(xx - 0.3, yx, xx + 0.3, d3.center().y + 0.15))
+
+
+# =============================================================================
+# pins, supplies, ring ties, planted faults
+# =============================================================================
+EDGE_X = 107.82                 # the spiral's half width: the block's side edges
+VSS_STACKS_X = (-80.0, -50.0, -28.0, 37.0, 60.0, 82.0)   # clear of the R_k lanes
+
+
+def finish(ctx: Ctx, ring_bottom: float) -> float:
+    """Lanes down to the bottom edge and the pins; VSS bars and ring ties.
+    Returns the bottom edge y."""
+    cv = ctx.cv
+    y_edge = ring_bottom - 3.0
+    # -- signal lanes (Metal3) and their pins on the bottom edge --------------------
+    for net, x in ctx.lanes.items():
+        cv.rect("Metal3", box(x - 0.25, y_edge, x + 0.25, ctx.lane_top[net]))
+        cv.pin(net, "Metal3", box(x - 0.25, y_edge, x + 0.25, y_edge + 1.0))
+    # -- VDD: the TopMetal2 strap ends on the bottom edge -----------------------------
+    cv.rect("TopMetal2", box(-5.8, y_edge, 5.8, 0.0))
+    cv.pin("VDD", "TopMetal2", box(-5.8, y_edge, 5.8, y_edge + 2.0))
+    # -- VSS: two TopMetal2 bars on the bottom edge, stacked down onto the ring --------
+    for sx in (-1, 1):
+        bar = mb(sx, 9.0, y_edge, 90.0, ring_bottom - 0.5)
+        cv.rect("TopMetal2", bar)
+        cv.pin("VSS", "TopMetal2", bar)
+    for x in VSS_STACKS_X:
+        via_fill(cv, "Metal1", "TopMetal2", box(x - 1.5, ring_bottom - 2.0, x + 1.5, ring_bottom + 0.5))
+    # -- OUTP / OUTN: TopMetal1 out of the CF plates to the side edges ----------------
+    for sx, net in ((-1, "OUTP"), (1, "OUTN")):
+        cv.rect("TopMetal1", mb(sx, XC + 0.6 + CF_W - 1.0, ctx.cf_y - 1.0, EDGE_X, ctx.cf_y + 1.0))
+        cv.pin(net, "TopMetal1", mb(sx, EDGE_X - 2.0, ctx.cf_y - 1.0, EDGE_X, ctx.cf_y + 1.0))
+    # -- ring ties (Metal1): each ring's bottom side to the next ring's top side -------
+    rings = [ctx.vss_m1[i:i + 4] for i in range(0, len(ctx.vss_m1), 4)]
+    for upper, lower in zip(rings, rings[1:]):
+        for sx in (-1, 1):
+            cv.rect("Metal1", mb(sx, 13.0, lower[1].top - 0.1, 15.0, upper[0].bottom + 0.1))
+    # CDEC tap bars to the tail ring's sides
+    tail_ring = rings[2]
+    for yc in ctx.cdec_y:
+        for sx in (-1, 1):
+            side = tail_ring[3] if sx > 0 else tail_ring[2]
+            cv.rect("Metal1", mb(sx, abs(side.center().x), yc - 0.5, CDEC_X + CDEC_W + 1.6, yc + 0.5))
+    return y_edge
+
+
+def plant_short(ctx: Ctx, y_edge: float) -> None:
+    """Metal3 bridge between the R0 and R1 pin stubs on the bottom edge."""
+    x0, x1 = sorted((ctx.lanes["R0"], ctx.lanes["R1"]))
+    ctx.cv.rect("Metal3", box(x0 - 0.25, y_edge + 0.3, x1 + 0.25, y_edge + 0.7))
+
+
+def plant_tm_spacing(ctx: Ctx, y: float) -> None:
+    """TopMetal1 tab out of the OUTP spine towards the OUTN spine, 0.5 um closer
+    than TM1.b (1.64 um): DRC must flag TM1.b."""
+    gap = rule("TM1_b") - 0.5
+    ctx.cv.rect("TopMetal1", box(-SPINE[0] - 0.5, y - 1.5, SPINE[0] - gap, y + 1.5))
+
+
+# =============================================================================
 # top
 # =============================================================================
 def build(fault: str | None = None, pex_stub: bool = False) -> Canvas:
@@ -391,6 +1015,16 @@ def build(fault: str | None = None, pex_stub: bool = False) -> Canvas:
     ctx = Ctx(cv, fault, pex_stub)
     draw_tank_spiral(ctx)
     y = bank(ctx, -2.0)
+    y, yq = core(ctx, y - 1.0, y)
+    y_tail_top = y - 1.0
+    y, _ = tail(ctx, y_tail_top, yq)
+    y_cd = cdec(ctx, y_tail_top)
+    y = replication(ctx, min(y, y_cd) - 1.0)
+    y_edge = finish(ctx, y)
+    if fault == "short":
+        plant_short(ctx, y_edge)
+    elif fault == "tm_spacing":
+        plant_tm_spacing(ctx, -6.0)
     return cv
 
 

@@ -1,0 +1,209 @@
+"""tb_dco_ripple: the full ripple transient against the spur predicted from static pushing.
+
+    PDK=ihp-sg13g2 .venv/bin/python blocks/dco/tb_dco_ripple.py [--source schematic|pex]
+        [--corner tt] [--vdd 1.08] [--jobs 6] [--periods 2]
+
+Not a CI bench (each run is 0.5-1 us of 5 GHz transient); `make signoff BLOCK=dco` runs it.
+For the corner and DC point given, it takes the dco_push bench the CACE run netlisted there
+and the replication code the calibration found, and replaces the static supply by VDD plus
+50 mVpp of ripple, sinusoid and sawtooth, at f_ref/3, /6 and /12 (spec conditions), at the
+calibrated code and at code 0 (no replication: large pushing, a check of the demodulation
+itself).  The DCO output's zero crossings give the instantaneous frequency; its component at
+the ripple frequency (least-squares fit, with offset and drift) is the FM deviation dF, and
+the spur is 20 log10(dF / (2 f_rip)) (narrow-band FM).  The prediction from static pushing
+is 20 log10(K_static A1 / (2 f_rip)), A1 the ripple's fundamental (25 mV sinusoid,
+2/pi x 25 mV sawtooth), K_static measured at the same code by the bench's own two static
+runs.  Agreement is within 2 dB; a larger difference is printed with the dynamic pushing
+|dF/A1| and its phase, for the datasheet to explain.  Writes build/dco/ripple.json and the
+sideband spectrum build/dco/ripple_spectrum.png.
+"""
+from __future__ import annotations
+
+import argparse
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+from bospur import results, spec as specmod  # noqa: E402
+from bospur.env import FlowError, run_main  # noqa: E402
+
+OUT = ROOT / "build" / "dco"
+T_SETTLE = 40e-9       # start-up settled before the fit window
+AGREE_DB = 2.0
+CAL = re.compile(r"calib: code (\S+) K (\S+) Hz/V")
+
+
+def bench(source: str, corner: str, vdd: float) -> tuple[Path, int]:
+    for cond, rd in results.latest_runs("dco", source, "dco_push"):
+        if cond["corner"] == corner and abs(float(cond["vdd"]) - vdd) < 1e-6:
+            data = list(rd.glob("*.data"))
+            if not data:
+                raise FlowError(f"dco_push at {corner} {vdd} V returned nothing ({rd})")
+            return rd, int(round(float(data[0].read_text().split()[2])))
+    raise FlowError(f"no dco_push run at {corner} {vdd} V on the {source} netlist")
+
+
+def deck(rd: Path, out: Path, code: int, supply: str | None, tstop: float, tstep: float) -> str:
+    """The bench's netlist with the code pinned; supply None = the bench's own static K
+    measurement (its calibration loop cut to one measurement at `code`), else the given
+    ripple source replaces the static supply and one transient is written out."""
+    text = (rd / "tb_dco_push.spice").read_text().replace(str(rd), str(out))
+    body, control = text.split(".control", 1)
+    if supply is None:
+        lines = []
+        for ln in (".control" + control).splitlines():
+            if re.match(r"^let rc = \S+ - \S+$", ln.strip()):
+                ln = f"let rc = {code}"
+            lines.append(ln)
+            if ln.strip() == "let nm = nm + 1":
+                lines.append("  let done = 1")
+        return body + "\n".join(lines) + "\n"
+    body = re.sub(r"^(\.param vddp=\S+ rc=)\S+", rf"\g<1>{code}", body, flags=re.M)
+    body = re.sub(r"^Vvdd vdd 0 .*$", f"Vvdd vdd 0 {supply}", body, flags=re.M)
+    return body + f""".control
+option reltol=1e-3
+tran {tstep:.4g} {tstop:.4g} 0 {tstep:.4g}
+wrdata {out}/vd.txt v(outp) v(outn)
+.endc
+.end
+"""
+
+
+def supply(kind: str, vdd: float, a: float, frip: float) -> str:
+    if kind == "sine":
+        return f"SIN({vdd} {a} {frip:.6g} {T_SETTLE:.4g})"
+    per = 1 / frip  # sawtooth: ramp up over the period, instant fall (50 mVpp)
+    return f"PULSE({vdd - a} {vdd + a} {T_SETTLE:.4g} {per - 10e-12:.6g} 10p 0 {per:.6g})"
+
+
+def demodulate(path: Path, frip: float) -> tuple[float, float, np.ndarray, np.ndarray]:
+    """(dF at frip, phase deg, crossing-time midpoints, instantaneous frequency)."""
+    a = np.loadtxt(path)
+    t, v = a[:, 0], a[:, 1] - a[:, 3]
+    i = np.where((v[:-1] < 0) & (v[1:] >= 0))[0]
+    tc = t[i] - v[i] * (t[i + 1] - t[i]) / (v[i + 1] - v[i])
+    tc = tc[tc > T_SETTLE]
+    fi = 1 / np.diff(tc)
+    tm = 0.5 * (tc[1:] + tc[:-1])
+    w = 2 * np.pi * frip
+    m = np.column_stack([np.ones_like(tm), np.sin(w * (tm - T_SETTLE)), np.cos(w * (tm - T_SETTLE)),
+                         tm - tm.mean()])
+    coef, *_ = np.linalg.lstsq(m, fi, rcond=None)
+    return float(np.hypot(coef[1], coef[2])), float(np.degrees(np.arctan2(coef[2], coef[1]))), tm, fi
+
+
+def run(job: tuple) -> dict:
+    rd, code, kind, frip, vdd, a, periods, tstep = job
+    tag = f"ripple_{kind}_{frip / 1e6:.2f}MHz_code{code}" if kind != "static" else f"static_code{code}"
+    out = rd / tag
+    out.mkdir(exist_ok=True)
+    if (rd / ".spiceinit").is_file():
+        (out / ".spiceinit").write_text((rd / ".spiceinit").read_text())
+    env = dict(os.environ, OMP_THREAD_LIMIT="1")
+    if kind == "static":
+        (out / "tb.spice").write_text(deck(rd, out, code, None, 0, tstep))
+        r = subprocess.run(["ngspice", "--batch", "tb.spice"], capture_output=True, text=True, cwd=out, env=env)
+        ks = [float(m.group(2)) for m in CAL.finditer(r.stdout)]
+        if not ks:
+            raise FlowError(f"static K at code {code} returned nothing ({out})")
+        return {"kind": "static", "code": code, "k": ks[-1]}
+    tstop = T_SETTLE + periods / frip
+    (out / "tb.spice").write_text(deck(rd, out, code, supply(kind, vdd, a, frip), tstop, tstep))
+    subprocess.run(["ngspice", "--batch", "tb.spice"], capture_output=True, cwd=out, env=env)
+    if not (out / "vd.txt").is_file():
+        raise FlowError(f"ripple transient {tag} wrote no waveform ({out})")
+    df, ph, tm, fi = demodulate(out / "vd.txt", frip)
+    np.save(out / "fi.npy", np.vstack([tm, fi]))
+    return {"kind": kind, "code": code, "frip": frip, "df": df, "phase": ph, "fi": str(out / "fi.npy")}
+
+
+def spectrum_plot(rows: list[dict], path: Path) -> None:
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    fig, ax = plt.subplots(figsize=(7, 4))
+    fmin = min(r["frip"] for r in rows if r["kind"] == "sine")
+    for r in rows:
+        if r["kind"] != "sine" or r["frip"] != fmin:
+            continue
+        tm, fi = np.load(r["fi"])
+        # sideband level of each FM component: dF_k / (2 f_k), from the frequency deviation spectrum
+        tu = np.linspace(tm[0], tm[-1], len(tm))
+        fu = np.interp(tu, tm, fi)
+        fu = (fu - np.polyval(np.polyfit(tu, fu, 1), tu)) * np.hanning(len(fu))
+        spec = np.abs(np.fft.rfft(fu)) * 2 / np.sum(np.hanning(len(fu)))
+        freq = np.fft.rfftfreq(len(fu), tu[1] - tu[0])
+        sel = (freq > 1e6) & (freq < 60e6)
+        ax.plot(freq[sel] / 1e6, 20 * np.log10(spec[sel] / (2 * freq[sel]) + 1e-30),
+                label=f"code {r['code']}, {r['frip'] / 1e6:.2f} MHz sine")
+    ax.axhline(specmod.load().check("R03", "spur_5mhz").max, color="red", lw=0.8, label="R03 limit")
+    ax.set_xlabel("offset from the carrier (MHz)")
+    ax.set_ylabel("sideband (dBc)")
+    ax.set_ylim(-110, -20)
+    ax.grid(alpha=0.3)
+    ax.legend(fontsize=7)
+    ax.set_title("DCO ripple sidebands from the demodulated transient (50 mVpp on VDD)")
+    fig.tight_layout()
+    fig.savefig(path, dpi=90)
+    plt.close(fig)
+
+
+def main() -> int:
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--source", default="schematic", choices=["schematic", "pex"])
+    ap.add_argument("--corner", default="tt")
+    ap.add_argument("--vdd", type=float, default=1.08)
+    ap.add_argument("--jobs", type=int, default=max(1, (os.cpu_count() or 2)))
+    ap.add_argument("--periods", type=float, default=2.0)
+    ap.add_argument("--tstep", type=float, default=5e-12)
+    a = ap.parse_args()
+    spec = specmod.load()
+    cond = spec.conditions
+    amp = cond["ripple_vpp"] / 2
+    freqs = [cond["f_ref"] / d for d in cond["ripple_divisors"]]
+    rd, code_cal = bench(a.source, a.corner, a.vdd)
+    codes = [code_cal, 0]
+    jobs = [(rd, c, "static", 0, a.vdd, amp, 0, a.tstep) for c in codes]
+    jobs += [(rd, c, k, f, a.vdd, amp, a.periods, a.tstep) for c in codes for k in ("sine", "saw") for f in freqs]
+    print(f"tb_dco_ripple: {a.source} {a.corner} {a.vdd} V, calibrated code {code_cal}; "
+          f"{len(jobs)} transients on {a.jobs} jobs", flush=True)
+    with ThreadPoolExecutor(a.jobs) as ex:
+        rows = list(ex.map(run, jobs))
+    kst = {r["code"]: r["k"] for r in rows if r["kind"] == "static"}
+    print(f"{'code':>5s} {'ripple':>6s} {'f_rip':>9s} {'K_static':>9s} {'spur pred':>9s} {'spur meas':>9s} "
+          f"{'diff':>6s} {'K_dyn':>8s} {'phase':>6s}")
+    report = []
+    for r in rows:
+        if r["kind"] == "static":
+            continue
+        a1 = amp if r["kind"] == "sine" else 2 / math.pi * amp
+        pred = 20 * math.log10(abs(kst[r["code"]]) * a1 / (2 * r["frip"]) + 1e-30)
+        meas = 20 * math.log10(r["df"] / (2 * r["frip"]) + 1e-30)
+        kdyn = r["df"] / a1
+        r.update(a1=a1, k_static=kst[r["code"]], spur_pred=pred, spur_meas=meas, k_dyn=kdyn,
+                 agree=abs(meas - pred) <= AGREE_DB)
+        report.append({k: v for k, v in r.items() if k != "fi"})
+        print(f"{r['code']:5d} {r['kind']:>6s} {r['frip'] / 1e6:7.2f}MHz {kst[r['code']] / 1e6:9.3f} "
+              f"{pred:9.1f} {meas:9.1f} {meas - pred:+6.1f} {kdyn / 1e6:8.3f} {r['phase']:6.0f}"
+              f"  {'agree' if r['agree'] else 'DIFFER'}")
+    OUT.mkdir(parents=True, exist_ok=True)
+    (OUT / "ripple.json").write_text(json.dumps({"source": a.source, "corner": a.corner, "vdd": a.vdd,
+                                                 "code_cal": code_cal, "rows": report}, indent=1))
+    spectrum_plot(rows, OUT / "ripple_spectrum.png")
+    lim = spec.check("R03", "spur_5mhz").max
+    worst = max(r["spur_meas"] for r in report if r["code"] == code_cal)
+    print(f"worst measured ripple spur at the calibrated code: {worst:.1f} dBc (R03 limit {lim:g} dBc)")
+    return 0
+
+
+if __name__ == "__main__":
+    run_main(main)
