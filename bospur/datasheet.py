@@ -97,6 +97,15 @@ def update(block: str) -> Path:
         text += f"\n{BEGIN}\n{END}\n"
     png = plot(block)
     body = figures(block) + (f"\n\n![{block} figures](datasheet.png)" if png else "")
+    # a block's own plots (blocks/<b>/plots.py: plots() -> [png paths in the block folder])
+    hook = block_dir(block) / "plots.py"
+    if hook.is_file():
+        import importlib.util
+        spec_ = importlib.util.spec_from_file_location(f"{block}_plots", hook)
+        mod = importlib.util.module_from_spec(spec_)
+        spec_.loader.exec_module(mod)
+        for p in mod.plots():
+            body += f"\n\n![{p.stem}]({p.name})"
     text = re.sub(re.escape(BEGIN) + ".*?" + re.escape(END), lambda _: f"{BEGIN}\n{body}\n{END}", text,
                   flags=re.S)
     page.write_text(text)

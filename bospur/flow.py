@@ -211,7 +211,9 @@ def signoff(block: str, short: bool) -> int:
     if so["lvs"] == "match":
         extract(block)
         so["pex_netlist"] = str(p["pex_spice"])
-        sim(block, "pex", short)
+        # the short form may narrow the post-layout reruns (block.yaml short.pex_sections):
+        # an extracted netlist is several times slower, and CI has 60 minutes on 2 cores
+        sim(block, "pex", short, sections=config(block)["short"].get("pex_sections") if short else None)
     else:
         so["pex_netlist"] = ""
         log(f"{block}: extraction skipped: LVS does not match")

@@ -168,8 +168,8 @@ def main() -> int:
     a = ap.parse_args()
     spec = specmod.load()
     cond = spec.conditions
-    amp = cond["ripple_vpp"] / 2
-    freqs = [cond["f_ref"] / d for d in cond["ripple_divisors"]]
+    amp = float(cond["ripple_vpp"]) / 2
+    freqs = [float(cond["f_ref"]) / d for d in cond["ripple_divisors"]]
     rd, code_cal = bench(a.source, a.corner, a.vdd)
     codes = [code_cal, 0]
     jobs = [(rd, c, "static", 0, a.vdd, amp, 0, a.tstep) for c in codes]

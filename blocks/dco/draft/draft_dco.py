@@ -75,15 +75,22 @@ devs = [
     cmim("CF1", "OUTP", "OUTN", 15.5),
     cmim("CF2", "OUTN", "OUTP", 15.5),
 ]
-for prefix, bits, cu, wsw, ng in (("C", NC, 7.8, 30, 6), ("F", NF, 1.8, 1.7, 1)):
+for prefix, bits, cu, wsw, ng, rb_l in (("C", NC, 7.8, 30, 6, 2), ("F", NF, 1.8, 1.7, 1, 20)):
     for k in range(bits):
         m = 2 ** k
         a, b = f"{prefix.lower()}{k}a", f"{prefix.lower()}{k}b"
         devs += [cmim(f"C{prefix}{k}A", "OUTP", a, cu, m=m),
                  cmim(f"C{prefix}{k}B", "OUTN", b, cu, m=m),
                  nmos(f"MS{prefix}{k}", a, f"{prefix}{k}", b, wsw, 0.13, ng=ng, m=m),
-                 res(f"RB{prefix}{k}A", "rhigh", a, "VSS", 20, m=m),
-                 res(f"RB{prefix}{k}B", "rhigh", b, "VSS", 20, m=m)]
+                 # bottom-plate bias: an off capacitor's plate swings with the tank and its
+                 # switch junctions rectify; the DC shift they leave settles through this R.
+                 # Coarse: 20 um (55 kohm) over the 0.1-1 pF of a coarse bit settled in tens
+                 # of ns, an amplitude-to-frequency path lagging the supply ripple by 45 deg
+                 # at 8 MHz that no replication code could cancel: 2 um (6 kohm), still 17x
+                 # the unit's reactance (low loss).  Fine: 5 fF units, fast at 20 um, and a
+                 # short R there would sit near the unit's reactance, the lossiest choice.
+                 res(f"RB{prefix}{k}A", "rhigh", a, "VSS", rb_l, m=m),
+                 res(f"RB{prefix}{k}B", "rhigh", b, "VSS", rb_l, m=m)]
 # replication network: tilt divider, Vbe reference, coded steal units
 devs += [
     res("RA1", "rppd", "VDD", "vt", 46),
