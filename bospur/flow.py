@@ -219,6 +219,13 @@ def signoff(block: str, short: bool) -> int:
         log(f"{block}: extraction skipped: LVS does not match")
     (p["build"] / "signoff.json").write_text(json.dumps(so, indent=1))
     if not short:
+        # a block's own long checks (block.yaml signoff_scripts: scripts run with this Python
+        # from the repository root; a non-zero exit fails the sign-off)
+        for script in config(block).get("signoff_scripts", []):
+            log(f"{block}: {script}")
+            res = subprocess.run([sys.executable, *str(script).split()], cwd=ROOT)
+            if res.returncode != 0:
+                raise FlowError(f"{block}: {script} failed (exit {res.returncode})")
         log(f"{block}: symbol {xschem.make_symbol(block_dir(block) / 'xschem' / (block + '.sch'))}")
         lef(block)
         model(block)

@@ -202,7 +202,28 @@ def main() -> int:
     lim = spec.check("R03", "spur_5mhz").max
     worst = max(r["spur_meas"] for r in report if r["code"] == code_cal)
     print(f"worst measured ripple spur at the calibrated code: {worst:.1f} dBc (R03 limit {lim:g} dBc)")
+    datasheet_section(a, code_cal, report, worst, lim)
     return 0
+
+
+def datasheet_section(a, code_cal: int, report: list[dict], worst: float, lim: float) -> None:
+    """The table between the RIPPLE markers of DATASHEET.md (the rest of the page is prose)."""
+    page = ROOT / "blocks" / "dco" / "DATASHEET.md"
+    lines = [f"`tb_dco_ripple.py`, {a.source} netlist, {a.corner} {a.vdd:g} V, 50 mVpp ripple; "
+             f"calibrated code {code_cal} (static calibration), and code 0 (no replication).",
+             "", "| code | ripple | f_rip (MHz) | K static (MHz/V) | spur predicted (dBc) | "
+             "spur measured (dBc) | diff (dB) | K dynamic (MHz/V) | phase (deg) | |",
+             "|---|---|---|---|---|---|---|---|---|---|"]
+    for r in report:
+        lines.append(f"| {r['code']} | {r['kind']} | {r['frip'] / 1e6:.2f} | {r['k_static'] / 1e6:.3f} | "
+                     f"{r['spur_pred']:.1f} | {r['spur_meas']:.1f} | {r['spur_meas'] - r['spur_pred']:+.1f} | "
+                     f"{r['k_dyn'] / 1e6:.3f} | {r['phase']:.0f} | {'agree' if r['agree'] else 'DIFFER'} |")
+    lines += ["", f"Worst measured spur at the calibrated code: **{worst:.1f} dBc** (R03 limit {lim:g} dBc)."]
+    text = page.read_text()
+    b, e = "<!-- RIPPLE BEGIN -->", "<!-- RIPPLE END -->"
+    if b in text and e in text:
+        text = text[:text.index(b) + len(b)] + "\n" + "\n".join(lines) + "\n" + text[text.index(e):]
+        page.write_text(text)
 
 
 if __name__ == "__main__":

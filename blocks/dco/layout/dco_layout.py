@@ -112,7 +112,11 @@ MD = (8.0, 0.5, 2)                     # MD sg13_lv_nmos w=8 l=0.5 ng=2 (diode o
 #   as ONE PCell of the bit's total width 2^k x w (the LVS sums W of parallel same-L MOS),
 #   2^k rhigh per side as 2^k straight PCells.  Grid: cap rows x cols per side.
 SW_L = 0.13
-RB_L, RB_W = 20.0, 0.5                 # RBxkA/B rhigh w=0.5 l=20 (m = 2^k)
+RB_L, RB_W = 20.0, 0.5                 # RBFkA/B rhigh w=0.5 l=20 (m = 2^k); sets the bank width
+RBC_L = 2.0                            # RBCkA/B rhigh w=0.5 l=2 (m = 2^k): a short coarse bias
+                                       # lets an off coarse cap's plate settle its rectified DC
+                                       # shift in ns, not tens of ns (it was a slow
+                                       # amplitude-to-frequency path under supply ripple)
 C_UNIT, F_UNIT = 7.8, 1.8              # CCkA/B, CFkA/B unit cmim
 C_SW, F_SW = 30.0, 1.7                 # MSCk w=30 ng=6, MSFk w=1.7 ng=1 (per unit, m = 2^k)
 
@@ -124,6 +128,10 @@ class BankBit:
     grid: tuple[int, int]          # cap rows, cap columns per side (rows*cols = 2^k)
     switch: tuple[float, int]      # one PCell (w total, ng)
     rb_cols: int                   # 1 or 2 columns of rhigh per side
+
+    @property
+    def rb_l(self) -> float:
+        return RBC_L if self.pin.startswith("C") else RB_L
 
     @property
     def k(self) -> int:
@@ -382,14 +390,16 @@ def bank_row(ctx: Ctx, bit: BankBit, ytop: float) -> float:
         per_col = [n - n // 2, n // 2] if bit.rb_cols == 2 else [n]
         a_ends: list[tuple[float, float, float, float]] = []
         for col, cnt in enumerate(per_col):
-            xr = RB_X0 if col == 0 else RB_X1
+            # column 0 ends at the mid VSS strip (a short resistor moves its a/b end
+            # out towards it), column 1 starts beside the strip
+            xr = RB_XM - 0.5 - 0.61 - bit.rb_l if col == 0 else RB_X1
             ys = [yc - (cnt - 1) * RES_PITCH / 2 + i * RES_PITCH - 0.25 for i in range(cnt)]
             pins_in, pins_out = [], []
             for yr in ys:
                 if sx < 0:
-                    inst = cv.pcell("rhigh", {"w": f"{RB_W}u", "l": f"{RB_L}u", "b": 0}, -xr, yr, rot=90)
+                    inst = cv.pcell("rhigh", {"w": f"{RB_W}u", "l": f"{bit.rb_l}u", "b": 0}, -xr, yr, rot=90)
                 else:
-                    inst = cv.pcell("rhigh", {"w": f"{RB_W}u", "l": f"{RB_L}u", "b": 0}, xr, yr + RB_W, rot=270)
+                    inst = cv.pcell("rhigh", {"w": f"{RB_W}u", "l": f"{bit.rb_l}u", "b": 0}, xr, yr + RB_W, rot=270)
                 pb = sorted(pin_boxes(cv, inst), key=lambda b: abs(b.center().x))
                 pins_in.append(pb[0])
                 pins_out.append(pb[1])

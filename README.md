@@ -31,7 +31,7 @@ Block status (the spec check prints the live table):
 | block | folder | state |
 |---|---|---|
 | CMOS bias for the HBT core | `blocks/bias` | schematic, CACE benches, layout, DRC/LVS, extraction, post-layout benches, model, LEF |
-| LC DCO with ripple replication | - | not built |
+| LC DCO with ripple replication | `blocks/dco` | schematic, CACE benches with in-bench calibration, layout (whole block, spiral included), DRC/LVS, extraction, post-layout benches, model, LEF; ripple transient in `make` |
 | prescaler + resampler | - | not built |
 | slope generator + current DAC | - | not built |
 | 7-bit SAR ADC | - | not built |
@@ -54,7 +54,8 @@ Every package the brief names is served; none was substituted.
 Other targets (`make help`):
 
 ```
-make signoff BLOCK=bias   # rebuild every view and check of one block
+make signoff BLOCK=bias   # rebuild every view and check of one block (BLOCK=dco: also the
+                          # pushing noise floor and the full ripple transient, ~30 min on 8 cores)
 make faults BLOCK=bias    # plant the block's faults; each must be caught
 make cace BLOCK=bias      # the block's CACE datasheet on the schematic
 make analysis             # hand analysis -> analysis/REPORT.md
