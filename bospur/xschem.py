@@ -136,6 +136,8 @@ _SUBCKT_RE = re.compile(r"^\.subckt\s+(\S+)\s+(.*)$", re.I | re.M)
 
 
 def subckt_pins(netlist_text: str, name: str) -> list[str]:
+    # SPICE continuation lines ("+ ...") belong to the line above: a long pin list wraps
+    netlist_text = re.sub(r"\n\+", " ", netlist_text)
     for m in _SUBCKT_RE.finditer(netlist_text):
         if m.group(1).lower() == name.lower():
             return [p for p in m.group(2).split() if "=" not in p]
