@@ -22,21 +22,21 @@ module dco_va(VDD, VSS, OUTP, OUTN, C0, C1, C2, C3, F0, F1, F2, F3, F4,
     electrical x, y;
 
     // FIT BEGIN
-    parameter real a00 = -2.142682e+07;
-    parameter real a01 = -1.020560e+08;
-    parameter real a02 = 6.225265e+07;
-    parameter real a10 = 3.950844e+05;
-    parameter real a11 = 5.094628e+06;
-    parameter real a12 = 2.324164e+06;
-    parameter real a20 = 2.417963e+02;
-    parameter real a21 = -4.591672e+04;
-    parameter real a22 = -7.977976e+04;
-    parameter real kc0 = 3.339146e-20;
-    parameter real kcc = 1.291915e-21;
-    parameter real kcf = 5.941020e-23;
-    parameter real kcc2 = 2.152665e-24;
-    parameter real amp = 6.114150e-01;
-    parameter real icore = 3.179680e-03;
+    parameter real a00 = -9.302249e+06;
+    parameter real a01 = -6.272874e+07;
+    parameter real a02 = -3.034068e+05;
+    parameter real a10 = 1.551379e+05;
+    parameter real a11 = 3.194701e+06;
+    parameter real a12 = 2.046165e+06;
+    parameter real a20 = 2.879679e+02;
+    parameter real a21 = -3.039945e+04;
+    parameter real a22 = -5.188591e+04;
+    parameter real kc0 = 3.305303e-20;
+    parameter real kcc = 1.333876e-21;
+    parameter real kcf = 5.973369e-23;
+    parameter real kcc2 = 7.417555e-25;
+    parameter real amp = 5.535050e-01;
+    parameter real icore = 3.138520e-03;
     // FIT END
     parameter real vnom = 1.2;       // supply where f_bank is given
     parameter real vcm_drop = 0.0;   // output common mode below VDD (centre-tapped tank at VDD)
