@@ -97,13 +97,13 @@ default_conditions:
     unit: V
     typical: 0.025
   cnom:
-    description: Calibration start (factory default replication code)
+    description: Calibration start (factory default replication code; mid of the codes found over corners and MC, 31..117)
     display: Cnom
-    typical: 40
+    typical: 64
   cstep:
-    description: Calibration sweep half-width (codes)
+    description: Calibration sweep half-width (codes); 44 and 84 bracket most corners at once
     display: Cstep
-    typical: 16
+    typical: 20
   cword:
     description: Coarse bank word of the pushing bench (frequency code 8, mid band)
     display: Cword

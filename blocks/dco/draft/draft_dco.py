@@ -69,7 +69,17 @@ devs = [
     npn("Q2B", "OUTN", "OUTP", "e", 1),
     cmim("CE", "e", "VSS", 40),                       # class-C emitter capacitor, 2.4 pF
     nmos("MT", "e", "IREF", "VSS", 8, 0.5, ng=2, m=50),  # tail
-    nmos("MD", "IREF", "IREF", "VSS", 8, 0.5, ng=2),     # mirror diode: IREF pin = tail gate
+    nmos("MD", "IREF", "IREF", "VSS", 4, 0.5),           # mirror diode (half): IREF pin = tail gate
+    # Cgd neutralizer.  The tail's drain e follows VDD (1.03 V/V); MT's 0.23 pF gate-drain
+    # capacitance injects C dVDD/dt into the tail gate, which the 50x mirror turns into a
+    # tail-current term in quadrature with the ripple: a PM-like residual the static pushing
+    # steps never see (-43 dBc at the calibrated code, every ripple frequency).  MN, the other
+    # half of the diode (DC unchanged: MD + MN = the 8 um diode), has its gate fed from IREF
+    # through RN and from VDD through CN, so it sinks jw CN (gm RN - 1) VDD from IREF, ~0.3 pF
+    # of opposite injection, whatever the code.  Found with tb_dco_ripple: -55.6..-64.3 dBc.
+    nmos("MN", "IREF", "gn", "VSS", 4, 0.5),
+    res("RN", "rppd", "IREF", "gn", 30),
+    cmim("CN", "VDD", "gn", 6.7),
     cmim("CDEC", "VDD", "VSS", 20, m=4),               # local supply decoupling, 2.5 pF: holds the
                                                       # core's 5 GHz current loop on chip (VDD at the CT)
     cmim("CF1", "OUTP", "OUTN", 15.5),

@@ -30,7 +30,8 @@ spiral's IND octagon, whose three leads end at y = 0):
     the rhigh bias resistors beyond the caps; bit gates leave on Metal4 to Metal3
     lanes at the block's sides and run down to the bit pins on the bottom edge;
     core (ptap ring): Q1A Q1B | Q2B Q2A (npn13G2), crossed bases, emitters joined;
-    CE below the core, MT halves left and right of CE, MD, CDEC (VDD-VSS) outside;
+    CE below the core, MT halves left and right of CE; below CE the mirror diode MD and
+    its Cgd neutralizer (MN beside MD, CN and RN right of MN); CDEC (VDD-VSS) outside;
     replication network (ptap ring, NWell strip with ntap bar for the pmos): MU row,
     RU array (127 rhigh units grouped by bit), per bit the MX/MY switches with the
     bit's MIN/MIP inverter beside them (MIP in the NWell strip, with MR2/MR3),
@@ -106,7 +107,16 @@ CDEC_W, CDEC_M = 20.0, 4   # CDEC cmim 20x20 m=4, VDD (top) - VSS (bottom)
 # MT_PCELLS PCells of (w, ng) with 4 um fingers, split symmetrically about x = 0.
 MT_L = 0.5
 MT_PCELLS = [(100.0, 25)] * 4          # 4 x 100 um = 400 um
-MD = (8.0, 0.5, 2)                     # MD sg13_lv_nmos w=8 l=0.5 ng=2 (diode of the mirror)
+MD = (4.0, 0.5, 1)                     # MD sg13_lv_nmos w=4 l=0.5 ng=1 (half of the mirror diode)
+# Cgd neutralizer next to MD (MN, RN, CN; node gn kept short and local):
+# node e follows VDD, so MT's gate-drain capacitance injects C*dVDD/dt into the tail gate
+# IREF; MN (the other half of the old 8 um diode, DC unchanged) has its gate gn fed from
+# IREF through RN and from VDD through CN and sinks the opposite jw*CN*(gm*RN - 1)*VDD.
+# The IREF wiring stays away from e (below CE's VSS bottom plate): extra e-IREF coupling
+# would change the CN needed.
+MN = (4.0, 0.5, 1)                     # MN sg13_lv_nmos w=4 l=0.5 ng=1, drain IREF, gate gn
+RN_L = 30.0                            # RN rppd w=0.5 l=30 b=0, IREF - gn (straight, horizontal)
+CN_W = 6.7                             # CN cmim 6.7x6.7, VDD (top) - gn (bottom)
 # Bank bits (CCkA/B or CFkA/B caps, MSCk/MSFk switch, RBCkA/B or RBFkA/B resistors):
 #   2^k unit cmims per side as 2^k PCells (the LVS sums m only for equal w/l), the switch
 #   as ONE PCell of the bit's total width 2^k x w (the LVS sums W of parallel same-L MOS),
@@ -587,31 +597,72 @@ def tail(ctx: Ctx, ytop: float, yq: float) -> tuple[float, float]:
         cv.rect("Metal5", mb(sx, 8.0, ytab - 2.6, 18.0, ytab))
         tap_bar(cv, "ptap", mb(sx, 8.0, ytab - 2.4, 18.0, ytab - 1.0))
         via_fill(cv, "Metal1", "Metal5", mb(sx, 8.2, ytab - 2.3, 17.8, ytab - 1.1))
-    # -- MD: diode at the axis below CE ------------------------------------------
+    # -- MD | MN at the axis below CE (drains facing), CN right of MN, RN beyond CN ----
+    # [ptap] VSS MD IREF | IREF MN VSS   [CN]  [RN ....... ] -> IREF line (x = iref_x)
     wmd, lmd, ngmd = MD
     awd = pcell_active_width(cv, "nmos", wmd, lmd, ngmd)
     ymd = ytab - 2.6 - 1.5 - wmd / ngmd - 0.7
-    md = place_mos(cv, "MD", "nmos", wmd, lmd, ngmd, -awd / 2, ymd, "VSS", "IREF", "IREF", gate_ext=2.0)
+    xg = 1.82                                           # |x| of the inner active edges
+    md = place_mos(cv, "MD", "nmos", wmd, lmd, ngmd, -xg - awd, ymd, "VSS", "IREF", "IREF", gate_ext=0.6)
+    wmn, lmn, ngmn = MN
+    awn = pcell_active_width(cv, "nmos", wmn, lmn, ngmn)
+    mn = place_mos(cv, "MN", "nmos", wmn, lmn, ngmn, xg, ymd, "IREF", "gn", "VSS", gate_ext=0.6)
     dbus = next(b for n, b in md.metal2 if n == "IREF")
     sbus = next(b for n, b in md.metal2 if n == "VSS")
+    nbus = next(b for n, b in mn.metal2 if n == "IREF")
+    vbus = next(b for n, b in mn.metal2 if n == "VSS")
     g = md.gate_m1
-    # gate to drain: stack at the right end of the gate strip, Metal2 down to the drain bus
+    # MD gate to drain: stack at the right end of the gate strip, Metal2 down to the drain bus
     gx = g.right - 0.3
     via_fill(cv, "Metal1", "Metal2", box(gx - 0.3, g.center().y - 0.25, gx + 0.3, g.center().y + 0.25))
     cv.rect("Metal2", box(gx - 0.3, dbus.bottom, gx + 0.3, g.center().y + 0.25))
     cv.rect("Metal2", box(dbus.left, dbus.bottom, gx + 0.3, dbus.top))
-    # source to VSS: Metal2 out to the left onto a ptap bar
-    xb = -awd / 2 - 3.0
+    d_st = md.stripes[1]                               # the pad sits just above the drain
+    cv.rect("Metal1", box(d_st.left, d_st.top - 0.2, d_st.right, g.center().y))   # stripe: join
+    # drains joined across the axis (Metal2)
+    cv.rect("Metal2", box(dbus.left, min(dbus.bottom, nbus.bottom), nbus.right,
+                          max(dbus.top, nbus.top)))
+    # MD source to VSS: Metal2 out to the left onto a ptap bar
+    xb = -xg - awd - 3.0
     cv.rect("Metal2", box(xb - 0.6, sbus.bottom, sbus.right, sbus.top))
     tap_bar(cv, "ptap", box(xb - 0.6, sbus.bottom - 1.0, xb + 0.6, sbus.top + 1.0))
     via_fill(cv, "Metal1", "Metal2", box(xb - 0.5, sbus.bottom, xb + 0.5, sbus.top))
-    # IREF: the two side lines come down and join below MD, then up to the gate
-    y_join = ymd - 3.0
+    # CN: MIM right of MN, bottom plate (Metal5) = gn, top plate (VDD) by a TopMetal1
+    # tab to the TopMetal2 VDD strap over the axis
+    cn_x = xg + awn + 2.0                              # MIM left edge
+    cn_top = ytab - 2.6 - 0.9                          # MIM top (Metal5 clear of the CE tabs)
+    cn_bot = cn_top - CN_W
+    cv.pcell("cmim", {"w": f"{CN_W}u", "l": f"{CN_W}u"}, cn_x, cn_bot)
+    cv.rect("Metal5", box(cn_x - 0.6, cn_bot - 0.6, cn_x + CN_W + 0.6, cn_top + 0.6))
+    ytv = cn_bot + 2.0
+    cv.rect("TopMetal1", box(3.2, ytv - 1.6, cn_x + 2.0, ytv + 1.6))
+    via_fill(cv, "TopMetal1", "TopMetal2", box(3.2, ytv - 1.6, 5.3, ytv + 1.6))
+    # MN gate (gn): Metal1 right to a stack onto CN's bottom plate
+    g = mn.gate_m1
+    gy = g.center().y
+    xs_ = cn_x - 0.6 - 0.8
+    cv.rect("Metal1", box(g.left, g.bottom, xs_ + 0.8, g.top))
+    via_fill(cv, "Metal1", "Metal5", box(xs_, gy - 0.4, xs_ + 0.8, gy + 0.4))
+    cv.rect("Metal5", box(xs_, gy - 0.4, cn_x, gy + 0.4))
+    # RN: horizontal rppd right of CN; gn end on CN's plate, IREF end to the IREF line
+    yr = (cn_bot + cn_top) / 2 - RB_W / 2
+    rn_l, rn_r = hres(cv, "rppd", RN_L, cn_x + CN_W + 2.0, yr)
+    via_fill(cv, "Metal1", "Metal5", box(rn_l.left - 0.05, rn_l.bottom - 0.05, rn_l.right + 0.05, rn_l.top + 0.05))
+    cv.rect("Metal5", box(cn_x + CN_W, rn_l.bottom - 0.05, rn_l.right + 0.05, rn_l.top + 0.05))
+    via_fill(cv, "Metal1", "Metal3", box(rn_r.left - 0.05, rn_r.bottom - 0.05, rn_r.right + 0.05, rn_r.top + 0.05))
+    cv.rect("Metal3", box(rn_r.left - 0.05, rn_r.center().y - 0.3, iref_x + 0.3, rn_r.center().y + 0.3))
+    # IREF: the two side lines come down and join below the row, up the axis to the drains
+    y_join = min(ymd, cn_bot - 0.6) - 2.0
     for sx in (-1, 1):
         cv.rect("Metal3", box(sx * iref_x - 0.3, y_join - 0.3, sx * iref_x + 0.3, max(gate_ys) + 0.3))
     cv.rect("Metal3", box(-iref_x - 0.3, y_join - 0.3, iref_x + 0.3, y_join + 0.3))
-    via_fill(cv, "Metal2", "Metal3", box(gx - 0.3, y_join - 0.3, gx + 0.3, y_join + 0.3))
-    cv.rect("Metal2", box(gx - 0.3, y_join - 0.3, gx + 0.3, dbus.top))
+    via_fill(cv, "Metal2", "Metal3", box(-0.3, y_join - 0.3, 0.3, y_join + 0.3))
+    cv.rect("Metal2", box(-0.3, y_join - 0.3, 0.3, dbus.top))
+    # MN source to VSS: Metal2 down the stripe to the ring's bottom side
+    vx = vbus.center().x
+    ring_y = y_join - 1.5
+    cv.rect("Metal2", box(vx - 0.25, ring_y - 0.6, vx + 0.25, vbus.top))
+    via_fill(cv, "Metal1", "Metal2", box(vx - 0.25, ring_y - 0.6, vx + 0.25, ring_y))
     inner_bot = y_join - 1.5
     sides = guard_ring(cv, "ptap", box(-TAIL_RING_X, inner_bot, TAIL_RING_X, inner_top), RING_W)
     ctx.vss_m1 += sides

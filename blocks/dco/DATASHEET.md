@@ -8,7 +8,7 @@ bias block's IOUT_DCO (about 100 uA into the IREF pin, MD the diode).  The
 frequency is set by a 4-bit binary coarse bank and a 5-bit fine bank of
 cap_cmim pairs with NMOS switches (bit = VDD puts the capacitor in).
 **Ripple replication:** 127 binary-weighted degenerated steal units
-(MU_k/RU_k, code R6..R0 from Python) sink current from the tail gate.  Each
+(MU_k/RU_k, code R6..R0 from Python) sink current from the tail gate (IREF).  Each
 unit's gate is switched between vt = VDD/3 (rppd divider) and voff, a
 supply-independent level equal to vt at 1.2 V, so the code does not move the
 DC tail current at 1.2 V, and each unit on vt makes the tail current fall as
@@ -53,7 +53,16 @@ block's pins (block.yaml `pex`).
   the ripple by 45 deg at 8 MHz.  6 kohm is still 17x the unit's reactance.
   The fine bank keeps 20 um: its 5 fF units settle fast, and a short R there
   would sit at the unit's reactance, the lossiest choice.
-- **Calibration**: K at codes 24 and 56, then Illinois regula falsi inside the
+- **Cgd neutralizer MN/RN/CN on the tail gate.**  The tail's drain e follows VDD
+  (1.03 V/V) and MT's 0.23 pF gate-drain capacitance injects C dVDD/dt into
+  the tail gate, which the 50x mirror turns into a tail-current term in
+  quadrature with the ripple.  Static steps cannot see a dV/dt term, so the
+  calibrated code left -43 dBc of PM-like spur at every ripple frequency.
+  Half of the mirror diode (MN) has its gate fed from IREF through RN
+  (17 kohm) and from VDD through CN (70 fF); it sinks jw CN (gm RN - 1) VDD,
+  about 0.3 pF of opposite injection, whatever the code; at DC MD + MN are the
+  old diode.  CN is the trim point after extraction.
+- **Calibration**: K at codes 44 and 84 (the middle of the codes found over corners and MC), then Illinois regula falsi inside the
   bracket (K(code) is strongly convex at the trough), secant extrapolation
   outside it, up to 10 measurements; the result is the measured code with the
   smallest |K|, nothing interpolated.
