@@ -4,7 +4,7 @@
                       ripple trough (the tuning bench's staircase), band edges of R01
     dco_pushing.png   K against the replication code: every measurement of the calibrations,
                       per corner and DC point (the pushing bench's traces), R02 limit
-    ripple_spectrum.png  sidebands of the demodulated ripple transient (tb_dco_ripple.py),
+    ripple_spectrum_<source>.png  sidebands of the demodulated ripple transient (tb_dco_ripple.py),
                       copied from build/dco when that run exists
 """
 from __future__ import annotations
@@ -107,8 +107,9 @@ def plots() -> list[Path]:
     import matplotlib.pyplot as plt
     spec = specmod.load()
     out = [p for p in (tuning(plt, spec), pushing(plt, spec)) if p]
-    rip = BUILD / "dco" / "ripple_spectrum.png"
-    if rip.is_file():
-        shutil.copy(rip, HERE / "ripple_spectrum.png")
-        out.append(HERE / "ripple_spectrum.png")
+    for source in ("schematic", "pex"):
+        rip = BUILD / "dco" / f"ripple_spectrum_{source}.png"
+        if rip.is_file():
+            shutil.copy(rip, HERE / rip.name)
+            out.append(HERE / rip.name)
     return out

@@ -14,8 +14,8 @@ the spur is 20 log10(dF / (2 f_rip)) (narrow-band FM).  The prediction from stat
 is 20 log10(K_static A1 / (2 f_rip)), A1 the ripple's fundamental (25 mV sinusoid,
 2/pi x 25 mV sawtooth), K_static measured at the same code by the bench's own two static
 runs.  Agreement is within 2 dB; a larger difference is printed with the dynamic pushing
-|dF/A1| and its phase, for the datasheet to explain.  Writes build/dco/ripple.json and the
-sideband spectrum build/dco/ripple_spectrum.png.
+|dF/A1| and its phase, for the datasheet to explain.  Writes build/dco/ripple_<source>.json and
+the sideband spectrum build/dco/ripple_spectrum_<source>.png.
 """
 from __future__ import annotations
 
@@ -126,7 +126,7 @@ def run(job: tuple) -> dict:
     return {"kind": kind, "code": code, "frip": frip, "df": df, "phase": ph, "fi": str(out / "fi.npy")}
 
 
-def spectrum_plot(rows: list[dict], path: Path) -> None:
+def spectrum_plot(rows: list[dict], path: Path, source: str) -> None:
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -151,7 +151,7 @@ def spectrum_plot(rows: list[dict], path: Path) -> None:
     ax.set_ylim(-110, -20)
     ax.grid(alpha=0.3)
     ax.legend(fontsize=7)
-    ax.set_title("DCO ripple sidebands from the demodulated transient (50 mVpp on VDD)")
+    ax.set_title(f"DCO ripple sidebands, demodulated transient, {source} (50 mVpp on VDD)")
     fig.tight_layout()
     fig.savefig(path, dpi=90)
     plt.close(fig)
@@ -196,9 +196,9 @@ def main() -> int:
               f"{pred:9.1f} {meas:9.1f} {meas - pred:+6.1f} {kdyn / 1e6:8.3f} {r['phase']:6.0f}"
               f"  {'agree' if r['agree'] else 'DIFFER'}")
     OUT.mkdir(parents=True, exist_ok=True)
-    (OUT / "ripple.json").write_text(json.dumps({"source": a.source, "corner": a.corner, "vdd": a.vdd,
+    (OUT / f"ripple_{a.source}.json").write_text(json.dumps({"source": a.source, "corner": a.corner, "vdd": a.vdd,
                                                  "code_cal": code_cal, "rows": report}, indent=1))
-    spectrum_plot(rows, OUT / "ripple_spectrum.png")
+    spectrum_plot(rows, OUT / f"ripple_spectrum_{a.source}.png", a.source)
     lim = spec.check("R03", "spur_5mhz").max
     worst = max(r["spur_meas"] for r in report if r["code"] == code_cal)
     print(f"worst measured ripple spur at the calibrated code: {worst:.1f} dBc (R03 limit {lim:g} dBc)")
@@ -220,7 +220,7 @@ def datasheet_section(a, code_cal: int, report: list[dict], worst: float, lim: f
                      f"{r['k_dyn'] / 1e6:.3f} | {r['phase']:.0f} | {'agree' if r['agree'] else 'DIFFER'} |")
     lines += ["", f"Worst measured spur at the calibrated code: **{worst:.1f} dBc** (R03 limit {lim:g} dBc)."]
     text = page.read_text()
-    b, e = "<!-- RIPPLE BEGIN -->", "<!-- RIPPLE END -->"
+    b, e = f"<!-- RIPPLE {a.source} BEGIN -->", f"<!-- RIPPLE {a.source} END -->"
     if b in text and e in text:
         text = text[:text.index(b) + len(b)] + "\n" + "\n".join(lines) + "\n" + text[text.index(e):]
         page.write_text(text)

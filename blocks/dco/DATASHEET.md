@@ -88,9 +88,17 @@ rerun at half the step and reltol/100; the floor must be 10x below R02) and
 
 ## The ripple transient against static pushing
 
-<!-- RIPPLE BEGIN -->
+Schematic:
+
+<!-- RIPPLE schematic BEGIN -->
 (run `make signoff BLOCK=dco`)
-<!-- RIPPLE END -->
+<!-- RIPPLE schematic END -->
+
+Extracted netlist:
+
+<!-- RIPPLE pex BEGIN -->
+(run `make signoff BLOCK=dco`)
+<!-- RIPPLE pex END -->
 
 ## Rerun
 
