@@ -91,14 +91,68 @@ rerun at half the step and reltol/100; the floor must be 10x below R02) and
 Schematic:
 
 <!-- RIPPLE schematic BEGIN -->
-(run `make signoff BLOCK=dco`)
+`tb_dco_ripple.py`, schematic netlist, tt 1.08 V, 50 mVpp ripple; calibrated code 71 (static calibration), and code 0 (no replication).
+
+| code | ripple | f_rip (MHz) | K static (MHz/V) | spur predicted (dBc) | spur measured (dBc) | diff (dB) | K dynamic (MHz/V) | phase (deg) | |
+|---|---|---|---|---|---|---|---|---|---|
+| 71 | sine | 16.67 | -0.086 | -83.8 | -55.6 | +28.1 | 2.203 | -41 | DIFFER |
+| 71 | sine | 8.33 | -0.086 | -77.8 | -60.5 | +17.3 | 0.629 | -49 | DIFFER |
+| 71 | sine | 4.17 | -0.086 | -71.7 | -64.3 | +7.4 | 0.203 | -69 | DIFFER |
+| 71 | saw | 16.67 | -0.086 | -87.7 | -58.2 | +29.5 | 2.583 | -118 | DIFFER |
+| 71 | saw | 8.33 | -0.086 | -81.7 | -62.8 | +18.8 | 0.755 | -113 | DIFFER |
+| 71 | saw | 4.17 | -0.086 | -75.7 | -57.8 | +17.9 | 0.674 | 95 | DIFFER |
+| 0 | sine | 16.67 | -4.967 | -48.6 | -49.7 | -1.1 | 4.351 | 159 | agree |
+| 0 | sine | 8.33 | -4.967 | -42.6 | -42.7 | -0.1 | 4.906 | 170 | agree |
+| 0 | sine | 4.17 | -4.967 | -36.5 | -36.4 | +0.2 | 5.055 | 175 | agree |
+| 0 | saw | 16.67 | -4.967 | -52.5 | -54.7 | -2.2 | 3.876 | -7 | DIFFER |
+| 0 | saw | 8.33 | -4.967 | -46.5 | -47.7 | -1.2 | 4.338 | 5 | agree |
+| 0 | saw | 4.17 | -4.967 | -40.5 | -41.3 | -0.8 | 4.522 | -10 | agree |
+
+Worst measured spur at the calibrated code: **-55.6 dBc** (R03 limit -50 dBc).
 <!-- RIPPLE schematic END -->
 
 Extracted netlist:
 
 <!-- RIPPLE pex BEGIN -->
-(run `make signoff BLOCK=dco`)
+`tb_dco_ripple.py`, pex netlist, tt 1.08 V, 50 mVpp ripple; calibrated code 74 (static calibration), and code 0 (no replication).
+
+| code | ripple | f_rip (MHz) | K static (MHz/V) | spur predicted (dBc) | spur measured (dBc) | diff (dB) | K dynamic (MHz/V) | phase (deg) | |
+|---|---|---|---|---|---|---|---|---|---|
+| 74 | sine | 16.67 | 0.050 | -88.5 | -50.8 | +37.7 | 3.854 | -64 | DIFFER |
+| 74 | sine | 8.33 | 0.050 | -82.5 | -53.1 | +29.4 | 1.476 | -69 | DIFFER |
+| 74 | sine | 4.17 | 0.050 | -76.4 | -54.2 | +22.2 | 0.651 | -77 | DIFFER |
+| 74 | saw | 16.67 | 0.050 | -92.4 | -59.0 | +33.4 | 2.356 | 129 | DIFFER |
+| 74 | saw | 8.33 | 0.050 | -86.4 | -57.7 | +28.7 | 1.363 | 108 | DIFFER |
+| 74 | saw | 4.17 | 0.050 | -80.4 | -62.4 | +18.0 | 0.399 | -109 | DIFFER |
+| 0 | sine | 16.67 | -3.729 | -51.1 | -53.4 | -2.3 | 2.859 | 171 | DIFFER |
+| 0 | sine | 8.33 | -3.729 | -45.0 | -45.4 | -0.4 | 3.580 | 175 | agree |
+| 0 | sine | 4.17 | -3.729 | -39.0 | -38.9 | +0.1 | 3.788 | 177 | agree |
+| 0 | saw | 16.67 | -3.729 | -55.0 | -57.4 | -2.4 | 2.816 | -13 | DIFFER |
+| 0 | saw | 8.33 | -3.729 | -49.0 | -50.3 | -1.3 | 3.207 | -1 | agree |
+| 0 | saw | 4.17 | -3.729 | -42.9 | -43.8 | -0.9 | 3.379 | 7 | agree |
+
+Worst measured spur at the calibrated code: **-50.8 dBc** (R03 limit -50 dBc).
 <!-- RIPPLE pex END -->
+
+**Reading the two tables.**  At code 0 (no replication) the spur from static
+pushing and the demodulated spur agree within 2.4 dB at every ripple
+frequency and shape: the demodulation is sound, and the native pushing rolls
+off a little at 16.7 MHz (phase 159-171 deg instead of 180).  At the
+calibrated code they differ by 7-38 dB, and must: static steps of +-25 mV see
+only the in-phase, frequency-independent part of the pushing, which the
+calibration nulls to <0.15 MHz/V, while what is left under real ripple is
+dynamic: a term that grows with the ripple frequency (the Cgd neutralizer's
+own 1.7 ns time constant, and on the extracted netlist the layout's extra
+coupling into the tail gate, which moves the CN that nulls it).  That residual
+is 0.2-3.9 MHz/V, and the measured spur at the calibrated code stays below
+-50 dBc at every ripple frequency and shape: worst -55.6 dBc (schematic) and
+-50.8 dBc (extracted, 16.7 MHz sine), tt 1.08 V.  The ss and ff corners were
+checked on the schematic while the neutralizer was sized (worst ss 1.32 V,
+-52.6 dBc at 16.7 MHz); they are not rerun here.  Before the neutralizer the
+calibrated code left -43 dBc at every ripple frequency (a dV/dt term static
+steps cannot see); before the coarse-bank bias fix and the NMOS select
+switches it was worse.  The R03 row itself is the brief's formula on the
+static K; the transient is the check that the formula means something.
 
 ## Rerun
 
@@ -108,4 +162,30 @@ form.  Model: `model/dco.va` (OpenVAF), parameters fitted by
 `model/fit_model.py --write` from the tt tables, checked by `--check`.
 
 <!-- FIGURES BEGIN (make signoff) -->
+| row | netlist | quantity | brief | limit | worst | where | margin | verdict |
+|---|---|---|---|---|---|---|---|---|
+| R01 | schematic | f_low | 4.5 | <= 4.5 GHz | 4.489 | ff 1.055V (n=43) | +0.0111 | PASS |
+| R01 | pex | f_low | 4.5 | <= 4.5 GHz | 4.19 | ff 1.055V (n=43) | +0.31 | PASS |
+| R01 | schematic | f_high | 5.1 | >= 5.1 GHz | 5.279 | ss 1.055V (n=43) | +0.179 | PASS |
+| R01 | pex | f_high | 5.1 | >= 5.1 GHz | 5.198 | mc 1.055V seed 12360 (n=43) | +0.0977 | PASS |
+| R02 | schematic | kpush | 2 | <= 1 MHz/V | 0.1473 | mc 1.055V seed 12355 (n=49) | +0.853 | PASS |
+| R02 | pex | kpush | 2 | <= 1 MHz/V | 0.1268 | mc 1.055V seed 12358 (n=49) | +0.873 | PASS |
+| R03 | schematic | spur_5mhz | -50 | <= -50 dBc | -68.68 | mc 1.055V seed 12355 (n=49) | +18.7 | PASS |
+| R03 | pex | spur_5mhz | -50 | <= -50 dBc | -69.98 | mc 1.055V seed 12358 (n=49) | +20 | PASS |
+| R04 | schematic | i_core | 4 | <= 4 mA | 3.441 | mc 1.055V seed 12367 (n=92) | +0.559 | PASS |
+| R04 | pex | i_core | 4 | <= 4 mA | 3.479 | mc 1.055V seed 12360 (n=92) | +0.521 | PASS |
+| D05 | schematic | swing_diff | (derived) | >= 0.4 Vpp | 0.7573 | ss 1.055V (n=98) | +0.357 | PASS |
+| D05 | pex | swing_diff | (derived) | >= 0.4 Vpp | 0.7781 | ff 1.055V (n=98) | +0.378 | PASS |
+
+Layout: DRC 0 violations (kit deck, full, no density), LVS match, area 120875 um^2, extraction kpex 2.5D.
+
+![dco figures](datasheet.png)
+
+![dco_tuning](dco_tuning.png)
+
+![dco_pushing](dco_pushing.png)
+
+![ripple_spectrum_schematic](ripple_spectrum_schematic.png)
+
+![ripple_spectrum_pex](ripple_spectrum_pex.png)
 <!-- FIGURES END -->
