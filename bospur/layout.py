@@ -549,3 +549,35 @@ def via_fill(cv: Canvas, bottom: str, top: str, b: db.DBox) -> db.DBox:
     for lo, hi in zip(METALS[i0:i1], METALS[i0 + 1:i1 + 1]):
         cut_array(cv, _CUT_OF[(lo, hi)], b)
     return b
+
+
+# ------------------------------------------------------------------- script entry
+def script_main(block: str, build, faults: Sequence[str], scope: dict, flags: Sequence[str] = ()) -> None:
+    """Entry point shared by every block's layout script.  `build(fault, **flags)` returns the
+    Canvas.  Run either as `klayout -zz -r <script> -rd out=... [-rd fault=...] [-rd flag=1]`
+    (the flow's way: the -rd values arrive as the script's globals, `scope`) or as
+    `python <script> [--out] [--fault] [--flag]`; imported, it does nothing."""
+    import argparse
+    from bospur.env import run_main
+
+    def draw(out: str | None, fault: str | None, opts: dict[str, bool]) -> int:
+        cv = build(fault or None, **opts)
+        path = cv.write(out or f"build/{block}/layout/{block}.gds")
+        bb = cv.top.dbbox()
+        extra = "".join(f" ({k.replace('_', ' ')})" for k, v in opts.items() if v)
+        print(f"{block} layout{' with fault ' + fault if fault else ''}{extra}: {path} "
+              f"bbox ({bb.left:.3f}, {bb.bottom:.3f}; {bb.right:.3f}, {bb.top:.3f}) um, "
+              f"{bb.width():.2f} x {bb.height():.2f} um")
+        return 0
+
+    if hasattr(db, "Application"):  # the klayout binary, not the pip module
+        opts = {f: str(scope.get(f, "")) not in ("", "0", "false", "False") for f in flags}
+        run_main(lambda: draw(scope.get("out"), scope.get("fault"), opts))
+    elif scope.get("__name__") == "__main__":
+        ap = argparse.ArgumentParser(description=(scope.get("__doc__") or block).split("\n")[0])
+        ap.add_argument("--out", default=f"build/{block}/layout/{block}.gds")
+        ap.add_argument("--fault", choices=list(faults))
+        for f in flags:
+            ap.add_argument("--" + f.replace("_", "-"), action="store_true")
+        a = ap.parse_args()
+        run_main(lambda: draw(a.out, a.fault, {f: getattr(a, f) for f in flags}))

@@ -165,7 +165,11 @@ def main() -> int:
     ap.add_argument("--jobs", type=int, default=max(1, (os.cpu_count() or 2)))
     ap.add_argument("--periods", type=float, default=2.0)
     ap.add_argument("--tstep", type=float, default=5e-12)
+    ap.add_argument("--corners", action="store_true",
+                    help="every corner and supply of the dco_push bench, calibrated code only")
     a = ap.parse_args()
+    if a.corners:
+        return corners(a)
     spec = specmod.load()
     cond = spec.conditions
     amp = float(cond["ripple_vpp"]) / 2
@@ -206,9 +210,73 @@ def main() -> int:
     return 0
 
 
+def corners(a) -> int:
+    """The calibrated code under ripple at every (corner, VDD) the pushing bench ran: the
+    R03 check under real ripple over the corners, not only at tt 1.08 V."""
+    spec = specmod.load()
+    cond = spec.conditions
+    amp = float(cond["ripple_vpp"]) / 2
+    freqs = [float(cond["f_ref"]) / d for d in cond["ripple_divisors"]]
+    points = []
+    for c, rd in results.latest_runs("dco", a.source, "dco_push"):
+        if c.get("corner") == "mc":
+            continue
+        data = list(rd.glob("*.data"))
+        if not data:
+            raise FlowError(f"dco_push at {c['corner']} {c['vdd']} V returned nothing ({rd})")
+        code = int(round(float(data[0].read_text().split()[2])))
+        points.append((c["corner"], float(c["vdd"]), rd, code))
+    jobs = []
+    for corner, vdd, rd, code in points:
+        jobs.append((rd, code, "static", 0, vdd, amp, 0, a.tstep))
+        jobs += [(rd, code, k, f, vdd, amp, a.periods, a.tstep) for k in ("sine", "saw") for f in freqs]
+    print(f"tb_dco_ripple --corners: {a.source}, {len(points)} points, {len(jobs)} transients on {a.jobs} jobs",
+          flush=True)
+    with ThreadPoolExecutor(a.jobs) as ex:
+        rows = list(ex.map(run, jobs))
+    lim = spec.check("R03", "spur_5mhz").max
+    table, i = [], 0
+    for corner, vdd, rd, code in points:
+        st, tr = rows[i], rows[i + 1:i + 1 + 2 * len(freqs)]
+        i += 1 + 2 * len(freqs)
+        worst = max(tr, key=lambda r: r["df"] / (2 * r["frip"]))
+        spur = 20 * math.log10(worst["df"] / (2 * worst["frip"]) + 1e-30)
+        a1 = amp if worst["kind"] == "sine" else 2 / math.pi * amp
+        table.append({"corner": corner, "vdd": vdd, "code": code, "k_static": st["k"], "worst_kind": worst["kind"],
+                      "worst_frip": worst["frip"], "worst_spur": spur, "k_dyn": worst["df"] / a1,
+                      "spurs": {f"{r['kind']}_{r['frip'] / 1e6:.2f}MHz":
+                                20 * math.log10(r["df"] / (2 * r["frip"]) + 1e-30) for r in tr}})
+        print(f"{corner} {vdd:g} V code {code}: K static {st['k'] / 1e6:+.3f} MHz/V, worst spur {spur:.1f} dBc "
+              f"({worst['kind']} {worst['frip'] / 1e6:.2f} MHz, K dyn {worst['df'] / a1 / 1e6:.2f} MHz/V)", flush=True)
+    OUT.mkdir(parents=True, exist_ok=True)
+    (OUT / f"ripple_corners_{a.source}.json").write_text(json.dumps({"source": a.source, "rows": table}, indent=1))
+    w = max(table, key=lambda r: r["worst_spur"])
+    print(f"worst ripple spur over corners at the calibrated code: {w['worst_spur']:.1f} dBc at {w['corner']} "
+          f"{w['vdd']:g} V (R03 limit {lim:g} dBc, margin {lim - w['worst_spur']:+.1f} dB)")
+    lines = [f"`tb_dco_ripple.py --corners`, {a.source} netlist, 50 mVpp ripple (sine and sawtooth at f_ref/3, /6, "
+             f"/12) on each static point of the pushing bench, at the code its calibration found.", "",
+             "| corner | VDD (V) | code | K static (MHz/V) | worst spur (dBc) | at | K dynamic (MHz/V) | margin (dB) |",
+             "|---|---|---|---|---|---|---|---|"]
+    for r in table:
+        lines.append(f"| {r['corner']} | {r['vdd']:g} | {r['code']} | {r['k_static'] / 1e6:+.3f} | {r['worst_spur']:.1f} | "
+                     f"{r['worst_kind']} {r['worst_frip'] / 1e6:.2f} MHz | {r['k_dyn'] / 1e6:.2f} | "
+                     f"{lim - r['worst_spur']:+.1f} |")
+    lines += ["", f"Worst: **{w['worst_spur']:.1f} dBc** at {w['corner']} {w['vdd']:g} V (R03 limit {lim:g} dBc)."]
+    replace_section(f"RIPPLE-CORNERS {a.source}", lines)
+    return 0 if w["worst_spur"] <= lim else 1
+
+
+def replace_section(name: str, lines: list[str]) -> None:
+    page = ROOT / "blocks" / "dco" / "DATASHEET.md"
+    text = page.read_text()
+    b, e = f"<!-- {name} BEGIN -->", f"<!-- {name} END -->"
+    if b in text and e in text:
+        text = text[:text.index(b) + len(b)] + "\n" + "\n".join(lines) + "\n" + text[text.index(e):]
+        page.write_text(text)
+
+
 def datasheet_section(a, code_cal: int, report: list[dict], worst: float, lim: float) -> None:
     """The table between the RIPPLE markers of DATASHEET.md (the rest of the page is prose)."""
-    page = ROOT / "blocks" / "dco" / "DATASHEET.md"
     lines = [f"`tb_dco_ripple.py`, {a.source} netlist, {a.corner} {a.vdd:g} V, 50 mVpp ripple; "
              f"calibrated code {code_cal} (static calibration), and code 0 (no replication).",
              "", "| code | ripple | f_rip (MHz) | K static (MHz/V) | spur predicted (dBc) | "
@@ -219,11 +287,7 @@ def datasheet_section(a, code_cal: int, report: list[dict], worst: float, lim: f
                      f"{r['spur_pred']:.1f} | {r['spur_meas']:.1f} | {r['spur_meas'] - r['spur_pred']:+.1f} | "
                      f"{r['k_dyn'] / 1e6:.3f} | {r['phase']:.0f} | {'agree' if r['agree'] else 'DIFFER'} |")
     lines += ["", f"Worst measured spur at the calibrated code: **{worst:.1f} dBc** (R03 limit {lim:g} dBc)."]
-    text = page.read_text()
-    b, e = f"<!-- RIPPLE {a.source} BEGIN -->", f"<!-- RIPPLE {a.source} END -->"
-    if b in text and e in text:
-        text = text[:text.index(b) + len(b)] + "\n" + "\n".join(lines) + "\n" + text[text.index(e):]
-        page.write_text(text)
+    replace_section(f"RIPPLE {a.source}", lines)
 
 
 if __name__ == "__main__":

@@ -25,16 +25,15 @@ Nets are joined by one Metal4 track per net and Metal3 straps (bospur.layout.Rou
 """
 from __future__ import annotations
 
-import argparse
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[3]))
 
-from bospur.layout import (Canvas, Mos, Pin, Router, box, db, guard_ring,  # noqa: E402
+from bospur.layout import (script_main, Canvas, Mos, Pin, Router, box, db, guard_ring,  # noqa: E402
                            join_gates, metal_rule, place_mos, snap)
-from bospur.env import FlowError, run_main  # noqa: E402
+from bospur.env import FlowError  # noqa: E402
 
 TOP = "bias"
 FAULTS = ("short", "spacing")
@@ -205,27 +204,4 @@ def plant_spacing(cv: Canvas, row: list[Mos]) -> None:
     cv.rect("Metal2", box(d5.right, d5.bottom, d6.left - gap, d5.top))
 
 
-def main(argv: list[str] | None = None, out: str | None = None, fault: str | None = None) -> int:
-    if argv is not None:
-        ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-        ap.add_argument("--out", default="build/bias/layout/bias.gds")
-        ap.add_argument("--fault", choices=FAULTS)
-        a = ap.parse_args(argv)
-        out, fault = a.out, a.fault
-    cv = build(fault or None)
-    path = cv.write(out or "build/bias/layout/bias.gds")
-    bb = cv.top.dbbox()
-    print(f"bias layout{' with fault ' + fault if fault else ''}: {path} "
-          f"bbox ({bb.left:.3f}, {bb.bottom:.3f}; {bb.right:.3f}, {bb.top:.3f}) um, "
-          f"{bb.width():.2f} x {bb.height():.2f} um")
-    return 0
-
-
-def _in_klayout_app() -> bool:
-    return hasattr(db, "Application")  # the klayout binary, not the pip module
-
-
-if _in_klayout_app():  # klayout -zz -r ... [-rd out=...] [-rd fault=...]
-    run_main(lambda: main(None, globals().get("out"), globals().get("fault")))
-elif __name__ == "__main__":
-    run_main(lambda: main(sys.argv[1:]))
+script_main("bias", build, FAULTS, globals())

@@ -39,7 +39,6 @@ spiral's IND octagon, whose three leads end at y = 0):
 """
 from __future__ import annotations
 
-import argparse
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -50,8 +49,8 @@ for _p in (str(ROOT), str(ROOT / "blocks" / "dco" / "spiral")):
     if _p not in sys.path:
         sys.path.insert(0, _p)
 
-from bospur.env import FlowError, run_main  # noqa: E402
-from bospur.layout import (Canvas, Mos, box, db, guard_ring, place_mos, rule,  # noqa: E402
+from bospur.env import FlowError  # noqa: E402
+from bospur.layout import (script_main, Canvas, Mos, box, db, guard_ring, place_mos, rule,  # noqa: E402
                            snap, via_fill)
 
 
@@ -513,9 +512,8 @@ def core(ctx: Ctx, ytop: float, bank_bot: float) -> tuple[float, float]:
     inner_bot = yq - 7.5
     xs = [HBT_PITCH / 2 + i * HBT_PITCH for i in range(HBT_PER_SIDE)]     # 3.5, 10.5
     for sx in (-1, 1):
-        net_c = "OUTP" if sx < 0 else "OUTN"
         for x in xs:
-            q = cv.pcell("npn13G2", {"Nx": HBT_NX}, sx * x, yq)
+            cv.pcell("npn13G2", {"Nx": HBT_NX}, sx * x, yq)
             # collector (top Metal1 strip) up to a stack onto the TopMetal1 plate
             cv.rect("Metal1", box(sx * x - 0.5, yq + 1.02, sx * x + 0.5, yq + 5.0))
             via_fill(cv, "Metal1", "TopMetal1", box(sx * x - 0.9, yq + 3.9, sx * x + 0.9, yq + 5.7))
@@ -1089,30 +1087,4 @@ def build(fault: str | None = None, pex_stub: bool = False) -> Canvas:
     return cv
 
 
-def main(argv: list[str] | None = None, out: str | None = None, fault: str | None = None,
-         pex_stub: bool = False) -> int:
-    if argv is not None:
-        ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-        ap.add_argument("--out", default="build/dco/layout/dco.gds")
-        ap.add_argument("--fault", choices=FAULTS)
-        ap.add_argument("--pex-stub", action="store_true")
-        a = ap.parse_args(argv)
-        out, fault, pex_stub = a.out, a.fault, a.pex_stub
-    cv = build(fault or None, pex_stub)
-    path = cv.write(out or "build/dco/layout/dco.gds")
-    bb = cv.top.dbbox()
-    print(f"dco layout{' with fault ' + fault if fault else ''}{' (pex stub)' if pex_stub else ''}: {path} "
-          f"bbox ({bb.left:.3f}, {bb.bottom:.3f}; {bb.right:.3f}, {bb.top:.3f}) um, "
-          f"{bb.width():.2f} x {bb.height():.2f} um")
-    return 0
-
-
-def _in_klayout_app() -> bool:
-    return hasattr(db, "Application")  # the klayout binary, not the pip module
-
-
-if _in_klayout_app():  # klayout -zz -r ... [-rd out=...] [-rd fault=...] [-rd pex_stub=1]
-    run_main(lambda: main(None, globals().get("out"), globals().get("fault"),
-                          str(globals().get("pex_stub", "")) not in ("", "0", "false", "False")))
-elif __name__ == "__main__":
-    run_main(lambda: main(sys.argv[1:]))
+script_main("dco", build, FAULTS, globals(), flags=("pex_stub",))

@@ -134,6 +134,14 @@ Extracted netlist:
 Worst measured spur at the calibrated code: **-50.8 dBc** (R03 limit -50 dBc).
 <!-- RIPPLE pex END -->
 
+Over the corners, calibrated code only (schematic, then extracted):
+
+<!-- RIPPLE-CORNERS schematic BEGIN -->
+<!-- RIPPLE-CORNERS schematic END -->
+
+<!-- RIPPLE-CORNERS pex BEGIN -->
+<!-- RIPPLE-CORNERS pex END -->
+
 **Reading the two tables.**  At code 0 (no replication) the spur from static
 pushing and the demodulated spur agree within 2.4 dB at every ripple
 frequency and shape: the demodulation is sound, and the native pushing rolls
