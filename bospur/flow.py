@@ -220,17 +220,21 @@ def signoff(block: str, short: bool) -> int:
     (p["build"] / "signoff.json").write_text(json.dumps(so, indent=1))
     if not short:
         # a block's own long checks (block.yaml signoff_scripts: scripts run with this Python
-        # from the repository root; a non-zero exit fails the sign-off)
+        # from the repository root; a non-zero exit fails the sign-off, after the remaining
+        # scripts and views are rebuilt, so that one failing check still leaves every view current)
+        failed = []
         for script in config(block).get("signoff_scripts", []):
             log(f"{block}: {script}")
             res = subprocess.run([sys.executable, *str(script).split()], cwd=ROOT)
             if res.returncode != 0:
-                raise FlowError(f"{block}: {script} failed (exit {res.returncode})")
+                failed.append(f"{script} (exit {res.returncode})")
         log(f"{block}: symbol {xschem.make_symbol(block_dir(block) / 'xschem' / (block + '.sch'))}")
         lef(block)
         model(block)
         from . import datasheet
         log(f"{block}: datasheet page {datasheet.update(block)}")
+        if failed:
+            raise FlowError(f"{block}: sign-off checks failed: {'; '.join(failed)}")
     log(f"{block}: sign-off views rebuilt in {time.time() - t0:.0f} s")
     return 0
 

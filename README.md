@@ -31,7 +31,7 @@ Block status (the spec check prints the live table):
 | block | folder | state |
 |---|---|---|
 | CMOS bias for the HBT core | `blocks/bias` | schematic, CACE benches, layout, DRC/LVS, extraction, post-layout benches, model, LEF |
-| LC DCO with ripple replication | `blocks/dco` | schematic, CACE benches with in-bench calibration, layout (whole block, spiral included), DRC/LVS, extraction, post-layout benches, model, LEF; ripple transient in `make` |
+| LC DCO with ripple replication | `blocks/dco` | schematic, CACE benches with in-bench calibration, layout (whole block, spiral included), DRC/LVS, extraction, post-layout benches, model, LEF; ripple transient in `make`.  **Open:** under real ripple the calibrated code leaves up to -43.8 dBc on the extracted netlist at ss 1.08 V (R03 -50 dBc; fails at ss, passes tt/ff): `make signoff BLOCK=dco` exits non-zero on it, see blocks/dco/DATASHEET.md |
 | prescaler + resampler | - | not built |
 | slope generator + current DAC | - | not built |
 | 7-bit SAR ADC | - | not built |
@@ -55,7 +55,8 @@ Other targets (`make help`):
 
 ```
 make signoff BLOCK=bias   # rebuild every view and check of one block (BLOCK=dco: also the
-                          # pushing noise floor and the full ripple transient, ~30 min on 8 cores)
+                          # pushing noise floor and the full ripple transient at every corner,
+                          # ~90 min on 8 cores)
 make faults BLOCK=bias    # plant the block's faults; each must be caught
 make cace BLOCK=bias      # the block's CACE datasheet on the schematic
 make analysis             # hand analysis -> analysis/REPORT.md

@@ -140,6 +140,21 @@ Over the corners, calibrated code only (schematic, then extracted):
 <!-- RIPPLE-CORNERS schematic END -->
 
 <!-- RIPPLE-CORNERS pex BEGIN -->
+`tb_dco_ripple.py --corners`, pex netlist, 50 mVpp ripple (sine and sawtooth at f_ref/3, /6, /12) on each static point of the pushing bench, at the code its calibration found.
+
+| corner | VDD (V) | code | K static (MHz/V) | worst spur (dBc) | at | K dynamic (MHz/V) | margin (dB) |
+|---|---|---|---|---|---|---|---|
+| tt | 1.08 | 74 | +0.050 | -50.8 | sine 16.67 MHz | 3.85 | +0.8 |
+| ss | 1.08 | 108 | -0.048 | -43.8 | sine 16.67 MHz | 8.59 | -6.2 |
+| ff | 1.08 | 84 | -0.009 | -60.2 | sine 16.67 MHz | 1.30 | +10.2 |
+| tt | 1.2 | 56 | -0.074 | -56.2 | sine 16.67 MHz | 2.07 | +6.2 |
+| ss | 1.2 | 76 | +0.025 | -49.4 | sine 16.67 MHz | 4.54 | -0.6 |
+| ff | 1.2 | 65 | +0.047 | -57.5 | sine 16.67 MHz | 1.78 | +7.5 |
+| tt | 1.32 | 44 | +0.020 | -55.0 | sine 16.67 MHz | 2.38 | +5.0 |
+| ss | 1.32 | 58 | -0.104 | -49.9 | sine 16.67 MHz | 4.29 | -0.1 |
+| ff | 1.32 | 42 | +0.015 | -58.5 | sine 16.67 MHz | 1.58 | +8.5 |
+
+Worst: **-43.8 dBc** at ss 1.08 V (R03 limit -50 dBc).
 <!-- RIPPLE-CORNERS pex END -->
 
 **Reading the two tables.**  At code 0 (no replication) the spur from static
@@ -149,18 +164,48 @@ off a little at 16.7 MHz (phase 159-171 deg instead of 180).  At the
 calibrated code they differ by 7-38 dB, and must: static steps of +-25 mV see
 only the in-phase, frequency-independent part of the pushing, which the
 calibration nulls to <0.15 MHz/V, while what is left under real ripple is
-dynamic: a term that grows with the ripple frequency (the Cgd neutralizer's
-own 1.7 ns time constant, and on the extracted netlist the layout's extra
-coupling into the tail gate, which moves the CN that nulls it).  That residual
-is 0.2-3.9 MHz/V, and the measured spur at the calibrated code stays below
--50 dBc at every ripple frequency and shape: worst -55.6 dBc (schematic) and
--50.8 dBc (extracted, 16.7 MHz sine), tt 1.08 V.  The ss and ff corners were
-checked on the schematic while the neutralizer was sized (worst ss 1.32 V,
--52.6 dBc at 16.7 MHz); they are not rerun here.  Before the neutralizer the
+dynamic: a term that grows with the ripple frequency.  At tt 1.08 V that
+residual is 0.2-3.9 MHz/V and the spur stays below -50 dBc (worst -55.6 dBc
+schematic, -50.8 dBc extracted, 16.7 MHz sine).  Before the neutralizer the
 calibrated code left -43 dBc at every ripple frequency (a dV/dt term static
 steps cannot see); before the coarse-bank bias fix and the NMOS select
 switches it was worse.  The R03 row itself is the brief's formula on the
 static K; the transient is the check that the formula means something.
+
+**Short: the ss corner under real ripple, extracted.**  The corner tables
+above show it: on the extracted netlist the calibrated code leaves -43.8 dBc
+at ss 1.08 V, -49.4 dBc at ss 1.2 V and -49.9 dBc at ss 1.32 V (16.7 MHz
+sine; R03 limit -50 dBc), while tt and ff pass by 0.8-10 dB.  The static
+pushing at those points is calibrated to <0.11 MHz/V (R02, R03 as the brief
+computes them pass); the failure is the dynamic residual, 4.3-8.6 MHz/V at
+16.7 MHz.  What was measured about it (diagnostic runs on the extracted
+netlist, 16.7 MHz sine, K dynamic as magnitude and phase against the ripple):
+
+| change (extracted netlist) | ss 1.08 V | ss 1.2 V | ss 1.32 V | tt 1.08 V | ff 1.08 V | ff 1.32 V |
+|---|---|---|---|---|---|---|
+| as drawn (CN 69 fF) | 8.59 / -85 deg | 4.54 | 4.29 | 3.85 / -64 deg | 1.30 | 1.58 |
+| CN 80, 90, 100 fF | 6.74, 5.57, 5.32 (-72, -53, -28 deg) | | | | | |
+| compensated vt divider (2 pF VDD-vt, 4 pF vt-VSS), CN 69 fF | 4.22 / -57 deg | 3.38 / -17 | 3.63 / -12 | 2.43 / -41 | 1.55 / +62 | 1.60 / +65 |
+| the same, CN 80 fF | 3.81 / -21 | 4.10 / +8 | 4.47 / +11 | 2.35 / -14 | 1.68 / +66 | 1.66 / +68 |
+| the same, CN 90 fF | 4.86 / +8 | 5.30 / +23 | 5.70 / +24 | 2.73 / +7 | 1.82 / +68 | 1.72 / +71 |
+
+Three terms are at work.  (1) The vt divider (8.7 kohm Thevenin) lags under
+the gate load of the units switched onto it; the load grows with the code and
+the layout's wiring adds to it, so the lag is largest at ss 1.08 V (code
+108): compensating the divider halves the residual there.  (2) The Cgd
+neutralizer's gain gm(MN) RN follows the MOS corner: the quadrature part
+moves from -3.5 MHz/V (ss) to +1.4 MHz/V (ff) with the divider compensated,
+so no single CN nulls it at every corner.  (3) The core's own pushing rolls
+off and lags (code 0: 0.86x and -21 deg at 16.7 MHz, a first-order
+~3.5 ns response) while the replication does not, which leaves an in-phase
+residual proportional to the replicated slope, largest at ss.  The best
+fixed choice measured (compensated divider, CN 69 fF) still leaves -50.0 dBc
+at ss 1.08 V and -51.3 dBc at ss 1.32 V: no margin.  The fix is a design
+step, not a trim: shape the replication path with the core's own response
+(a matched ~3.5 ns pole after a stiff vt), and make the Cgd cancellation
+track the corner (a neutralizer whose gain does not hang on a MOS gm, or a
+second, dynamic calibration code fed by the loop's phase error correlated
+with the ripple).  Not done in this block's sign-off; recorded as open.
 
 ## Rerun
 
