@@ -1,0 +1,91 @@
+"""ripple_variant: diagnostic ripple transient on the extracted DCO with one change applied.
+
+    PDK=ihp-sg13g2 .venv/bin/python blocks/dco/ripple_variant.py --corner ss --vdd 1.08
+        [--cn 80e-15] [--comp 2e-12,4e-12] [--frip 16.6667e6]
+
+Not a sign-off check: it produced the "what was measured about it" table of DATASHEET.md
+(the ss shortfall under ripple).  It takes the pushing bench the newest post-layout CACE run
+netlisted at that corner and supply, with the code its calibration found, and reruns one
+sine-ripple transient of tb_dco_ripple.py on a copy of the extracted netlist in which
+  --cn     the neutralizer capacitor CN (the extracted VDD-gn capacitance) is set to a value,
+  --comp   the vt divider is compensated by caps VDD-vt and vt-VSS (a scope-probe divider).
+The nets are found by their devices (gn: the rppd RN at IREF; vt: the rppd RA1 at VDD), not by
+kpex's numbers.  Prints K dynamic (magnitude, phase against the ripple) and the spur.
+"""
+from __future__ import annotations
+
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "blocks" / "dco"))
+import tb_dco_ripple as rip  # noqa: E402
+from bospur import spec as specmod  # noqa: E402
+from bospur.env import FlowError, run_main  # noqa: E402
+
+PEX = ROOT / "build" / "dco" / "netlist" / "pex" / "dco.spice"
+
+
+def rppd_net(text: str, other: str, length: str) -> str:
+    for ln in text.splitlines():
+        t = ln.split()
+        if len(t) > 4 and t[4] == "rppd" and other in t[1:3] and f"l={length}" in ln:
+            return t[2] if t[1] == other else t[1]
+    raise FlowError(f"no rppd of l={length} at {other} in {PEX}")
+
+
+def variant(cn: float | None, comp: tuple[float, float] | None) -> str:
+    text = PEX.read_text()
+    if cn is not None:
+        gn = re.escape(rppd_net(text, "IREF", "3e-05"))
+        pat = rf"^(C\S+ (?:{gn} VDD|VDD {gn}) )\S+$"
+        if not re.search(pat, text, flags=re.M):
+            raise FlowError("no extracted VDD-gn capacitance (CN) found")
+        text = re.sub(pat, lambda m: m.group(1) + f"{cn:g}", text, count=1, flags=re.M)
+    if comp is not None:
+        vt = rppd_net(text, "VDD", "4.6e-05")
+        text = text.replace(".ENDS dco_pex", f"CA1 VDD {vt} {comp[0]:g}\nCA2 {vt} VSS {comp[1]:g}\n.ENDS dco_pex", 1)
+    return text
+
+
+def main() -> int:
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--corner", default="ss")
+    ap.add_argument("--vdd", type=float, default=1.08)
+    ap.add_argument("--cn", type=float)
+    ap.add_argument("--comp", help="C(VDD-vt),C(vt-VSS) in F")
+    ap.add_argument("--frip", type=float, default=16.6667e6)
+    a = ap.parse_args()
+    comp = tuple(float(x) for x in a.comp.split(",")) if a.comp else None
+    amp = float(specmod.load().conditions["ripple_vpp"]) / 2
+    rd, code = rip.bench("pex", a.corner, a.vdd)
+    tag = f"variant_cn{a.cn or 0:g}_comp{a.comp or 0}_{a.frip / 1e6:.2f}MHz".replace(",", "_")
+    out = rd / tag
+    out.mkdir(exist_ok=True)
+    (out / "dco_variant.spice").write_text(variant(a.cn, comp))
+    deck = rip.deck(rd, out, code, rip.supply("sine", a.vdd, amp, a.frip), rip.T_SETTLE + 2 / a.frip, 5e-12)
+    deck, n = re.subn(r"^\.include \S+/netlist/pex/dco\.spice$", f".include {out / 'dco_variant.spice'}",
+                      deck, flags=re.M)
+    if n != 1:
+        raise FlowError("the bench does not include the extracted netlist")
+    (out / "tb.spice").write_text(deck)
+    if (rd / ".spiceinit").is_file():
+        (out / ".spiceinit").write_text((rd / ".spiceinit").read_text())
+    subprocess.run(["ngspice", "--batch", "tb.spice"], cwd=out, capture_output=True,
+                   env=dict(os.environ, OMP_THREAD_LIMIT="1"))
+    if not (out / "vd.txt").is_file():
+        raise FlowError(f"the transient wrote no waveform ({out})")
+    df, ph, *_ = rip.demodulate(out / "vd.txt", a.frip)
+    print(f"{a.corner} {a.vdd:g} V code {code} cn {a.cn} comp {a.comp}: K dynamic {df / amp / 1e6:.2f} MHz/V "
+          f"phase {ph:.0f} deg, spur {20 * math.log10(df / (2 * a.frip)):.1f} dBc at {a.frip / 1e6:.2f} MHz")
+    return 0
+
+
+if __name__ == "__main__":
+    run_main(main)

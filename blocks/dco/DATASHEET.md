@@ -178,8 +178,8 @@ at ss 1.08 V, -49.4 dBc at ss 1.2 V and -49.9 dBc at ss 1.32 V (16.7 MHz
 sine; R03 limit -50 dBc), while tt and ff pass by 0.8-10 dB.  The static
 pushing at those points is calibrated to <0.11 MHz/V (R02, R03 as the brief
 computes them pass); the failure is the dynamic residual, 4.3-8.6 MHz/V at
-16.7 MHz.  What was measured about it (diagnostic runs on the extracted
-netlist, 16.7 MHz sine, K dynamic as magnitude and phase against the ripple):
+16.7 MHz.  What was measured about it (`ripple_variant.py` runs on the
+extracted netlist, 16.7 MHz sine, K dynamic as magnitude and phase against the ripple):
 
 | change (extracted netlist) | ss 1.08 V | ss 1.2 V | ss 1.32 V | tt 1.08 V | ff 1.08 V | ff 1.32 V |
 |---|---|---|---|---|---|---|
