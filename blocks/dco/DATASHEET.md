@@ -137,6 +137,21 @@ Worst measured spur at the calibrated code: **-50.8 dBc** (R03 limit -50 dBc).
 Over the corners, calibrated code only (schematic, then extracted):
 
 <!-- RIPPLE-CORNERS schematic BEGIN -->
+`tb_dco_ripple.py --corners`, schematic netlist, 50 mVpp ripple (sine and sawtooth at f_ref/3, /6, /12) on each static point of the pushing bench, at the code its calibration found.
+
+| corner | VDD (V) | code | K static (MHz/V) | worst spur (dBc) | at | K dynamic (MHz/V) | margin (dB) |
+|---|---|---|---|---|---|---|---|
+| tt | 1.08 | 71 | -0.086 | -55.6 | sine 16.67 MHz | 2.20 | +5.6 |
+| ss | 1.08 | 117 | +0.027 | -54.9 | sine 16.67 MHz | 2.39 | +4.9 |
+| ff | 1.08 | 51 | -0.070 | -58.4 | saw 4.17 MHz | 0.63 | +8.4 |
+| tt | 1.2 | 55 | +0.004 | -56.9 | saw 16.67 MHz | 2.98 | +6.9 |
+| ss | 1.2 | 80 | -0.024 | -53.6 | sine 16.67 MHz | 2.77 | +3.6 |
+| ff | 1.2 | 39 | +0.018 | -58.9 | saw 4.17 MHz | 0.60 | +8.9 |
+| tt | 1.32 | 44 | +0.099 | -54.9 | sine 16.67 MHz | 2.39 | +4.9 |
+| ss | 1.32 | 60 | +0.062 | -52.6 | sine 16.67 MHz | 3.11 | +2.6 |
+| ff | 1.32 | 31 | +0.080 | -59.4 | saw 4.17 MHz | 0.56 | +9.4 |
+
+Worst: **-52.6 dBc** at ss 1.32 V (R03 limit -50 dBc).
 <!-- RIPPLE-CORNERS schematic END -->
 
 <!-- RIPPLE-CORNERS pex BEGIN -->
