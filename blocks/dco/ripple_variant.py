@@ -8,7 +8,11 @@ Not a sign-off check: it produced the "what was measured about it" table of DATA
 netlisted at that corner and supply, with the code its calibration found, and reruns one
 sine-ripple transient of tb_dco_ripple.py on a copy of the extracted netlist in which
   --cn     the neutralizer capacitor CN (the extracted VDD-gn capacitance) is set to a value,
-  --comp   the vt divider is compensated by caps VDD-vt and vt-VSS (a scope-probe divider).
+  --comp   the vt divider is compensated by caps VDD-vt and vt-VSS (a scope-probe divider),
+  --tail-m the tail MT's finger count (its largest merged row of the extracted nmos at gate
+           IREF, l=0.5u) is set, which scales the tail current; the bench's own calibration
+           then finds the code anew before the ripple run (the code found, residual static K,
+           core current and swing are printed).
 The nets are found by their devices (gn: the rppd RN at IREF; vt: the rppd RA1 at VDD), not by
 kpex's numbers.  Prints K dynamic (magnitude, phase against the ripple) and the spur.
 """
@@ -40,8 +44,16 @@ def rppd_net(text: str, other: str, length: str) -> str:
     raise FlowError(f"no rppd of l={length} at {other} in {PEX}")
 
 
-def variant(cn: float | None, comp: tuple[float, float] | None) -> str:
+def variant(cn: float | None, comp: tuple[float, float] | None, tail_m: int | None = None) -> str:
     text = PEX.read_text()
+    if tail_m is not None:
+        rows = [ln for ln in text.splitlines() if re.match(r"^X\S* \S+ IREF \S+ VSS sg13_lv_nmos .*l=5e-07 .*m=\d+$", ln)]
+        total = sum(int(ln.rsplit("m=", 1)[1]) for ln in rows if int(ln.rsplit("m=", 1)[1]) > 2)
+        big = max(rows, key=lambda ln: int(ln.rsplit("m=", 1)[1]))
+        m_big = int(big.rsplit("m=", 1)[1])
+        if total <= 2 or m_big - (total - tail_m) < 1:
+            raise FlowError(f"cannot set the tail to m={tail_m} (extracted tail rows total m={total})")
+        text = text.replace(big, big.rsplit("m=", 1)[0] + f"m={m_big - (total - tail_m)}", 1)
     if cn is not None:
         gn = re.escape(rppd_net(text, "IREF", "3e-05"))
         pat = rf"^(C\S+ (?:{gn} VDD|VDD {gn}) )\S+$"
@@ -60,29 +72,48 @@ def main() -> int:
     ap.add_argument("--vdd", type=float, default=1.08)
     ap.add_argument("--cn", type=float)
     ap.add_argument("--comp", help="C(VDD-vt),C(vt-VSS) in F")
+    ap.add_argument("--tail-m", type=int, help="tail finger count (as drawn: 100 fingers of 4u)")
     ap.add_argument("--frip", type=float, default=16.6667e6)
     a = ap.parse_args()
     comp = tuple(float(x) for x in a.comp.split(",")) if a.comp else None
     amp = float(specmod.load().conditions["ripple_vpp"]) / 2
     rd, code = rip.bench("pex", a.corner, a.vdd)
-    tag = f"variant_cn{a.cn or 0:g}_comp{a.comp or 0}_{a.frip / 1e6:.2f}MHz".replace(",", "_")
+    tag = f"variant_cn{a.cn or 0:g}_comp{a.comp or 0}_m{a.tail_m or 0}_{a.frip / 1e6:.2f}MHz".replace(",", "_")
     out = rd / tag
     out.mkdir(exist_ok=True)
-    (out / "dco_variant.spice").write_text(variant(a.cn, comp))
+    (out / "dco_variant.spice").write_text(variant(a.cn, comp, a.tail_m))
+    if (rd / ".spiceinit").is_file():
+        (out / ".spiceinit").write_text((rd / ".spiceinit").read_text())
+    if a.tail_m is not None:  # the calibration of the pushing bench itself, on the variant
+        cal = out / "calibration"
+        cal.mkdir(exist_ok=True)
+        if (rd / ".spiceinit").is_file():
+            (cal / ".spiceinit").write_text((rd / ".spiceinit").read_text())
+        bench_text = (rd / "tb_dco_push.spice").read_text().replace(str(rd), str(cal))
+        bench_text, n = re.subn(r"^\.include \S+/netlist/pex/dco\.spice$", f".include {out / 'dco_variant.spice'}",
+                                bench_text, flags=re.M)
+        (cal / "tb_dco_push.spice").write_text(bench_text)
+        subprocess.run(["ngspice", "--batch", "tb_dco_push.spice"], cwd=cal, capture_output=True,
+                       env=dict(os.environ, OMP_THREAD_LIMIT="1"))
+        data = list(cal.glob("*.data"))
+        if n != 1 or not data:
+            raise FlowError(f"the calibration on the variant returned nothing ({cal})")
+        d = [float(x) for x in data[0].read_text().split()]
+        code = int(round(d[2]))
+        print(f"calibration on the variant: code {code}, K {d[0] / 1e6:+.3f} MHz/V, i_core {d[3] * 1e3:.2f} mA, "
+              f"swing {d[4]:.3f} Vpp", flush=True)
     deck = rip.deck(rd, out, code, rip.supply("sine", a.vdd, amp, a.frip), rip.T_SETTLE + 2 / a.frip, 5e-12)
     deck, n = re.subn(r"^\.include \S+/netlist/pex/dco\.spice$", f".include {out / 'dco_variant.spice'}",
                       deck, flags=re.M)
     if n != 1:
         raise FlowError("the bench does not include the extracted netlist")
     (out / "tb.spice").write_text(deck)
-    if (rd / ".spiceinit").is_file():
-        (out / ".spiceinit").write_text((rd / ".spiceinit").read_text())
     subprocess.run(["ngspice", "--batch", "tb.spice"], cwd=out, capture_output=True,
                    env=dict(os.environ, OMP_THREAD_LIMIT="1"))
     if not (out / "vd.txt").is_file():
         raise FlowError(f"the transient wrote no waveform ({out})")
     df, ph, *_ = rip.demodulate(out / "vd.txt", a.frip)
-    print(f"{a.corner} {a.vdd:g} V code {code} cn {a.cn} comp {a.comp}: K dynamic {df / amp / 1e6:.2f} MHz/V "
+    print(f"{a.corner} {a.vdd:g} V code {code} cn {a.cn} comp {a.comp} tail m {a.tail_m}: K dynamic {df / amp / 1e6:.2f} MHz/V "
           f"phase {ph:.0f} deg, spur {20 * math.log10(df / (2 * a.frip)):.1f} dBc at {a.frip / 1e6:.2f} MHz")
     return 0
 

@@ -222,6 +222,25 @@ track the corner (a neutralizer whose gain does not hang on a MOS gm, or a
 second, dynamic calibration code fed by the loop's phase error correlated
 with the ripple).  Not done in this block's sign-off; recorded as open.
 
+A lead for that step, also measured (`ripple_variant.py --tail-m`, the
+extracted netlist with fewer tail fingers, the bench's own calibration rerun):
+
+| tail fingers (as drawn 100) | point | code found | K static (MHz/V) | i_core (mA) | swing (Vpp) | K dynamic at 16.7 MHz | spur (dBc) |
+|---|---|---|---|---|---|---|---|
+| 76 | ss 1.08 V | 127 (end of range) | 2.25 | 2.65 | 0.85 | 2.23 / +134 deg | -55.5 |
+| 76 | ss 1.32 V | 91 | 0.07 | 2.53 | 0.79 | 2.26 / +75 deg | -55.4 |
+| 76 | tt 1.08 V | 127 (end of range) | 1.23 | 2.64 | 0.84 | 1.63 / +107 deg | -58.3 |
+| 76 | ff 1.32 V | 44 (search ended) | 0.45 | 2.19 | 0.64 | 1.85 / +95 deg | -57.1 |
+
+With 24 % less tail current the dynamic residual falls 2-4x at ss (the core
+is, presumably, further from saturation at low VDD, so the frequency hangs less on the
+tail current and on everything injected into it), the swing still meets D05
+and R04 gains 0.8 mA of margin; but the replication's reach falls faster than
+the native pushing, so the 7-bit code runs out at 1.08 V and the calibration
+ends with 0.45 MHz/V at ff 1.32 V.  The next DCO step is therefore: tail at about 76
+fingers, replication units about 2x stronger (RU or the vt ratio), then the
+neutralizer and the vt divider re-sized against the corner table above.
+
 ## Rerun
 
 `make signoff BLOCK=dco` (every view, 40 MC samples, post-layout benches,
