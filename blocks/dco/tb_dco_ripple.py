@@ -255,15 +255,20 @@ def corners(a) -> int:
           f"{w['vdd']:g} V (R03 limit {lim:g} dBc, margin {lim - w['worst_spur']:+.1f} dB)")
     lines = [f"`tb_dco_ripple.py --corners`, {a.source} netlist, 50 mVpp ripple (sine and sawtooth at f_ref/3, /6, "
              f"/12) on each static point of the pushing bench, at the code its calibration found.", "",
-             "| corner | VDD (V) | code | K static (MHz/V) | worst spur (dBc) | at | K dynamic (MHz/V) | margin (dB) |",
-             "|---|---|---|---|---|---|---|---|"]
-    for r in table:
-        lines.append(f"| {r['corner']} | {r['vdd']:g} | {r['code']} | {r['k_static'] / 1e6:+.3f} | {r['worst_spur']:.1f} | "
-                     f"{r['worst_kind']} {r['worst_frip'] / 1e6:.2f} MHz | {r['k_dyn'] / 1e6:.2f} | "
-                     f"{lim - r['worst_spur']:+.1f} |")
+             *md_table(["corner", "VDD (V)", "code", "K static (MHz/V)", "worst spur (dBc)", "at",
+                        "K dynamic (MHz/V)", "margin (dB)"],
+                       [[r["corner"], f"{r['vdd']:g}", r["code"], f"{r['k_static'] / 1e6:+.3f}",
+                         f"{r['worst_spur']:.1f}", f"{r['worst_kind']} {r['worst_frip'] / 1e6:.2f} MHz",
+                         f"{r['k_dyn'] / 1e6:.2f}", f"{lim - r['worst_spur']:+.1f}"] for r in table])]
     lines += ["", f"Worst: **{w['worst_spur']:.1f} dBc** at {w['corner']} {w['vdd']:g} V (R03 limit {lim:g} dBc)."]
     replace_section(f"RIPPLE-CORNERS {a.source}", lines)
     return 0 if w["worst_spur"] <= lim else 1
+
+
+def md_table(header: list[str], rows: list[list]) -> list[str]:
+    """A markdown table's lines."""
+    return ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)] + \
+        ["| " + " | ".join(str(c) for c in row) + " |" for row in rows]
 
 
 def replace_section(name: str, lines: list[str]) -> None:
@@ -279,13 +284,12 @@ def datasheet_section(a, code_cal: int, report: list[dict], worst: float, lim: f
     """The table between the RIPPLE markers of DATASHEET.md (the rest of the page is prose)."""
     lines = [f"`tb_dco_ripple.py`, {a.source} netlist, {a.corner} {a.vdd:g} V, 50 mVpp ripple; "
              f"calibrated code {code_cal} (static calibration), and code 0 (no replication).",
-             "", "| code | ripple | f_rip (MHz) | K static (MHz/V) | spur predicted (dBc) | "
-             "spur measured (dBc) | diff (dB) | K dynamic (MHz/V) | phase (deg) | |",
-             "|---|---|---|---|---|---|---|---|---|---|"]
-    for r in report:
-        lines.append(f"| {r['code']} | {r['kind']} | {r['frip'] / 1e6:.2f} | {r['k_static'] / 1e6:.3f} | "
-                     f"{r['spur_pred']:.1f} | {r['spur_meas']:.1f} | {r['spur_meas'] - r['spur_pred']:+.1f} | "
-                     f"{r['k_dyn'] / 1e6:.3f} | {r['phase']:.0f} | {'agree' if r['agree'] else 'DIFFER'} |")
+             "", *md_table(["code", "ripple", "f_rip (MHz)", "K static (MHz/V)", "spur predicted (dBc)",
+                            "spur measured (dBc)", "diff (dB)", "K dynamic (MHz/V)", "phase (deg)", ""],
+                           [[r["code"], r["kind"], f"{r['frip'] / 1e6:.2f}", f"{r['k_static'] / 1e6:.3f}",
+                             f"{r['spur_pred']:.1f}", f"{r['spur_meas']:.1f}", f"{r['spur_meas'] - r['spur_pred']:+.1f}",
+                             f"{r['k_dyn'] / 1e6:.3f}", f"{r['phase']:.0f}", "agree" if r["agree"] else "DIFFER"]
+                            for r in report])]
     lines += ["", f"Worst measured spur at the calibrated code: **{worst:.1f} dBc** (R03 limit {lim:g} dBc)."]
     replace_section(f"RIPPLE {a.source}", lines)
 

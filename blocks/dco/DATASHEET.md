@@ -116,7 +116,7 @@ Extracted netlist:
 <!-- RIPPLE pex BEGIN -->
 `tb_dco_ripple.py`, pex netlist, tt 1.08 V, 50 mVpp ripple; calibrated code 74 (static calibration), and code 0 (no replication).
 
-| code | ripple | f_rip (MHz) | K static (MHz/V) | spur predicted (dBc) | spur measured (dBc) | diff (dB) | K dynamic (MHz/V) | phase (deg) | |
+| code | ripple | f_rip (MHz) | K static (MHz/V) | spur predicted (dBc) | spur measured (dBc) | diff (dB) | K dynamic (MHz/V) | phase (deg) |  |
 |---|---|---|---|---|---|---|---|---|---|
 | 74 | sine | 16.67 | 0.050 | -88.5 | -50.8 | +37.7 | 3.854 | -64 | DIFFER |
 | 74 | sine | 8.33 | 0.050 | -82.5 | -53.1 | +29.4 | 1.476 | -69 | DIFFER |
