@@ -244,8 +244,10 @@ neutralizer and the vt divider re-sized against the corner table above.
 ## Rerun
 
 `make signoff BLOCK=dco` (every view, 40 MC samples, post-layout benches,
-LEF, model check, ripple transient, this page); `make test` runs the short
-form.  Model: `model/dco.va` (OpenVAF), parameters fitted by
+LEF, model check, ripple transient at tt and at every corner, this page;
+it exits non-zero while the extracted ss corner fails under ripple);
+`make test` runs the short form.  `ripple_variant.py` reruns one ripple
+point on the extracted netlist with a change applied (the diagnosis above).  Model: `model/dco.va` (OpenVAF), parameters fitted by
 `model/fit_model.py --write` from the tt tables, checked by `--check`.
 
 <!-- FIGURES BEGIN (make signoff) -->
