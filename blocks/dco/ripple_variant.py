@@ -19,10 +19,7 @@ kpex's numbers.  Prints K dynamic (magnitude, phase against the ripple) and the 
 from __future__ import annotations
 
 import argparse
-import math
-import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -66,6 +63,14 @@ def variant(cn: float | None, comp: tuple[float, float] | None, tail_m: int | No
     return text
 
 
+def on_variant(bench_text: str, dut: Path) -> str:
+    """The bench with its include of the extracted netlist pointed at the variant."""
+    text, n = re.subn(r"^\.include \S+/netlist/pex/dco\.spice$", f".include {dut}", bench_text, flags=re.M)
+    if n != 1:
+        raise FlowError("the bench does not include the extracted netlist")
+    return text
+
+
 def main() -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--corner", default="ss")
@@ -76,45 +81,28 @@ def main() -> int:
     ap.add_argument("--frip", type=float, default=16.6667e6)
     a = ap.parse_args()
     comp = tuple(float(x) for x in a.comp.split(",")) if a.comp else None
-    amp = float(specmod.load().conditions["ripple_vpp"]) / 2
+    amp, _ = rip.ripple_conditions(specmod.load())
     rd, code = rip.bench("pex", a.corner, a.vdd)
     tag = f"variant_cn{a.cn or 0:g}_comp{a.comp or 0}_m{a.tail_m or 0}_{a.frip / 1e6:.2f}MHz".replace(",", "_")
     out = rd / tag
     out.mkdir(exist_ok=True)
-    (out / "dco_variant.spice").write_text(variant(a.cn, comp, a.tail_m))
-    if (rd / ".spiceinit").is_file():
-        (out / ".spiceinit").write_text((rd / ".spiceinit").read_text())
+    dut = out / "dco_variant.spice"
+    dut.write_text(variant(a.cn, comp, a.tail_m))
     if a.tail_m is not None:  # the calibration of the pushing bench itself, on the variant
         cal = out / "calibration"
-        cal.mkdir(exist_ok=True)
-        if (rd / ".spiceinit").is_file():
-            (cal / ".spiceinit").write_text((rd / ".spiceinit").read_text())
-        bench_text = (rd / "tb_dco_push.spice").read_text().replace(str(rd), str(cal))
-        bench_text, n = re.subn(r"^\.include \S+/netlist/pex/dco\.spice$", f".include {out / 'dco_variant.spice'}",
-                                bench_text, flags=re.M)
-        (cal / "tb_dco_push.spice").write_text(bench_text)
-        subprocess.run(["ngspice", "--batch", "tb_dco_push.spice"], cwd=cal, capture_output=True,
-                       env=dict(os.environ, OMP_THREAD_LIMIT="1"))
-        data = list(cal.glob("*.data"))
-        if n != 1 or not data:
-            raise FlowError(f"the calibration on the variant returned nothing ({cal})")
-        d = [float(x) for x in data[0].read_text().split()]
-        code = int(round(d[2]))
+        rip.ngspice(rd, cal, "tb_dco_push.spice",
+                    on_variant((rd / "tb_dco_push.spice").read_text().replace(str(rd), str(cal)), dut))
+        code = rip.calibrated_code(cal, "the variant")
+        d = [float(x) for x in next(cal.glob("*.data")).read_text().split()]
         print(f"calibration on the variant: code {code}, K {d[0] / 1e6:+.3f} MHz/V, i_core {d[3] * 1e3:.2f} mA, "
               f"swing {d[4]:.3f} Vpp", flush=True)
     deck = rip.deck(rd, out, code, rip.supply("sine", a.vdd, amp, a.frip), rip.T_SETTLE + 2 / a.frip, 5e-12)
-    deck, n = re.subn(r"^\.include \S+/netlist/pex/dco\.spice$", f".include {out / 'dco_variant.spice'}",
-                      deck, flags=re.M)
-    if n != 1:
-        raise FlowError("the bench does not include the extracted netlist")
-    (out / "tb.spice").write_text(deck)
-    subprocess.run(["ngspice", "--batch", "tb.spice"], cwd=out, capture_output=True,
-                   env=dict(os.environ, OMP_THREAD_LIMIT="1"))
+    rip.ngspice(rd, out, "tb.spice", on_variant(deck, dut))
     if not (out / "vd.txt").is_file():
         raise FlowError(f"the transient wrote no waveform ({out})")
     df, ph, *_ = rip.demodulate(out / "vd.txt", a.frip)
     print(f"{a.corner} {a.vdd:g} V code {code} cn {a.cn} comp {a.comp} tail m {a.tail_m}: K dynamic {df / amp / 1e6:.2f} MHz/V "
-          f"phase {ph:.0f} deg, spur {20 * math.log10(df / (2 * a.frip)):.1f} dBc at {a.frip / 1e6:.2f} MHz")
+          f"phase {ph:.0f} deg, spur {rip.spur_dbc(df, a.frip):.1f} dBc at {a.frip / 1e6:.2f} MHz")
     return 0
 
 

@@ -42,14 +42,41 @@ AGREE_DB = 2.0
 CAL = re.compile(r"calib: code (\S+) K (\S+) Hz/V")
 
 
+def ripple_conditions(spec) -> tuple[float, list[float]]:
+    """(ripple peak amplitude, ripple frequencies) from the spec's conditions."""
+    cond = spec.conditions
+    return float(cond["ripple_vpp"]) / 2, [float(cond["f_ref"]) / d for d in cond["ripple_divisors"]]
+
+
+def spur_dbc(df: float, frip: float) -> float:
+    """Narrow-band FM sideband of a frequency deviation df at frip, in dBc."""
+    return 20 * math.log10(df / (2 * frip) + 1e-30)
+
+
+def calibrated_code(rd: Path, where: str) -> int:
+    """The replication code the pushing bench's calibration found (third value of its .data)."""
+    data = list(rd.glob("*.data"))
+    if not data:
+        raise FlowError(f"dco_push at {where} returned nothing ({rd})")
+    return int(round(float(data[0].read_text().split()[2])))
+
+
 def bench(source: str, corner: str, vdd: float) -> tuple[Path, int]:
     for cond, rd in results.latest_runs("dco", source, "dco_push"):
         if cond["corner"] == corner and abs(float(cond["vdd"]) - vdd) < 1e-6:
-            data = list(rd.glob("*.data"))
-            if not data:
-                raise FlowError(f"dco_push at {corner} {vdd} V returned nothing ({rd})")
-            return rd, int(round(float(data[0].read_text().split()[2])))
+            return rd, calibrated_code(rd, f"{corner} {vdd} V")
     raise FlowError(f"no dco_push run at {corner} {vdd} V on the {source} netlist")
+
+
+def ngspice(rd: Path, out: Path, name: str, text: str) -> subprocess.CompletedProcess:
+    """Write `text` as out/name beside a copy of the bench's .spiceinit and run it in batch
+    (one OpenMP thread: several of these run side by side)."""
+    out.mkdir(exist_ok=True)
+    if (rd / ".spiceinit").is_file():
+        (out / ".spiceinit").write_text((rd / ".spiceinit").read_text())
+    (out / name).write_text(text)
+    return subprocess.run(["ngspice", "--batch", name], capture_output=True, text=True, cwd=out,
+                          env=dict(os.environ, OMP_THREAD_LIMIT="1"))
 
 
 def deck(rd: Path, out: Path, code: int, supply: str | None, tstop: float, tstep: float) -> str:
@@ -105,20 +132,14 @@ def run(job: tuple) -> dict:
     rd, code, kind, frip, vdd, a, periods, tstep = job
     tag = f"ripple_{kind}_{frip / 1e6:.2f}MHz_code{code}" if kind != "static" else f"static_code{code}"
     out = rd / tag
-    out.mkdir(exist_ok=True)
-    if (rd / ".spiceinit").is_file():
-        (out / ".spiceinit").write_text((rd / ".spiceinit").read_text())
-    env = dict(os.environ, OMP_THREAD_LIMIT="1")
     if kind == "static":
-        (out / "tb.spice").write_text(deck(rd, out, code, None, 0, tstep))
-        r = subprocess.run(["ngspice", "--batch", "tb.spice"], capture_output=True, text=True, cwd=out, env=env)
+        r = ngspice(rd, out, "tb.spice", deck(rd, out, code, None, 0, tstep))
         ks = [float(m.group(2)) for m in CAL.finditer(r.stdout)]
         if not ks:
             raise FlowError(f"static K at code {code} returned nothing ({out})")
         return {"kind": "static", "code": code, "k": ks[-1]}
     tstop = T_SETTLE + periods / frip
-    (out / "tb.spice").write_text(deck(rd, out, code, supply(kind, vdd, a, frip), tstop, tstep))
-    subprocess.run(["ngspice", "--batch", "tb.spice"], capture_output=True, cwd=out, env=env)
+    ngspice(rd, out, "tb.spice", deck(rd, out, code, supply(kind, vdd, a, frip), tstop, tstep))
     if not (out / "vd.txt").is_file():
         raise FlowError(f"ripple transient {tag} wrote no waveform ({out})")
     df, ph, tm, fi = demodulate(out / "vd.txt", frip)
@@ -171,9 +192,7 @@ def main() -> int:
     if a.corners:
         return corners(a)
     spec = specmod.load()
-    cond = spec.conditions
-    amp = float(cond["ripple_vpp"]) / 2
-    freqs = [float(cond["f_ref"]) / d for d in cond["ripple_divisors"]]
+    amp, freqs = ripple_conditions(spec)
     rd, code_cal = bench(a.source, a.corner, a.vdd)
     codes = [code_cal, 0]
     jobs = [(rd, c, "static", 0, a.vdd, amp, 0, a.tstep) for c in codes]
@@ -190,8 +209,8 @@ def main() -> int:
         if r["kind"] == "static":
             continue
         a1 = amp if r["kind"] == "sine" else 2 / math.pi * amp
-        pred = 20 * math.log10(abs(kst[r["code"]]) * a1 / (2 * r["frip"]) + 1e-30)
-        meas = 20 * math.log10(r["df"] / (2 * r["frip"]) + 1e-30)
+        pred = spur_dbc(abs(kst[r["code"]]) * a1, r["frip"])
+        meas = spur_dbc(r["df"], r["frip"])
         kdyn = r["df"] / a1
         r.update(a1=a1, k_static=kst[r["code"]], spur_pred=pred, spur_meas=meas, k_dyn=kdyn,
                  agree=abs(meas - pred) <= AGREE_DB)
@@ -214,18 +233,12 @@ def corners(a) -> int:
     """The calibrated code under ripple at every (corner, VDD) the pushing bench ran: the
     R03 check under real ripple over the corners, not only at tt 1.08 V."""
     spec = specmod.load()
-    cond = spec.conditions
-    amp = float(cond["ripple_vpp"]) / 2
-    freqs = [float(cond["f_ref"]) / d for d in cond["ripple_divisors"]]
+    amp, freqs = ripple_conditions(spec)
     points = []
     for c, rd in results.latest_runs("dco", a.source, "dco_push"):
         if c.get("corner") == "mc":
             continue
-        data = list(rd.glob("*.data"))
-        if not data:
-            raise FlowError(f"dco_push at {c['corner']} {c['vdd']} V returned nothing ({rd})")
-        code = int(round(float(data[0].read_text().split()[2])))
-        points.append((c["corner"], float(c["vdd"]), rd, code))
+        points.append((c["corner"], float(c["vdd"]), rd, calibrated_code(rd, f"{c['corner']} {c['vdd']} V")))
     jobs = []
     for corner, vdd, rd, code in points:
         jobs.append((rd, code, "static", 0, vdd, amp, 0, a.tstep))
@@ -240,12 +253,11 @@ def corners(a) -> int:
         st, tr = rows[i], rows[i + 1:i + 1 + 2 * len(freqs)]
         i += 1 + 2 * len(freqs)
         worst = max(tr, key=lambda r: r["df"] / (2 * r["frip"]))
-        spur = 20 * math.log10(worst["df"] / (2 * worst["frip"]) + 1e-30)
+        spur = spur_dbc(worst["df"], worst["frip"])
         a1 = amp if worst["kind"] == "sine" else 2 / math.pi * amp
         table.append({"corner": corner, "vdd": vdd, "code": code, "k_static": st["k"], "worst_kind": worst["kind"],
                       "worst_frip": worst["frip"], "worst_spur": spur, "k_dyn": worst["df"] / a1,
-                      "spurs": {f"{r['kind']}_{r['frip'] / 1e6:.2f}MHz":
-                                20 * math.log10(r["df"] / (2 * r["frip"]) + 1e-30) for r in tr}})
+                      "spurs": {f"{r['kind']}_{r['frip'] / 1e6:.2f}MHz": spur_dbc(r["df"], r["frip"]) for r in tr}})
         print(f"{corner} {vdd:g} V code {code}: K static {st['k'] / 1e6:+.3f} MHz/V, worst spur {spur:.1f} dBc "
               f"({worst['kind']} {worst['frip'] / 1e6:.2f} MHz, K dyn {worst['df'] / a1 / 1e6:.2f} MHz/V)", flush=True)
     OUT.mkdir(parents=True, exist_ok=True)
