@@ -19,11 +19,11 @@ KPEX_VENV:= .venv-kpex
 BLOCKS   := $(patsubst blocks/%/block.yaml,%,$(wildcard blocks/*/block.yaml))
 BLOCK    ?= bias
 
-.PHONY: all help venv venv-kpex analysis test check signoff faults cace clean
+.PHONY: all help venv venv-kpex analysis test check signoff faults cace release clean
 
 all: analysis ## main job: hand analysis, then every built block's views and benches (full MC)
 	@for b in $(BLOCKS); do $(MAKE) --no-print-directory signoff BLOCK=$$b || exit 1; done
-	$(PYTHON) -m bospur.check
+	$(PYTHON) -m bospur.check; status=$$?; $(PYTHON) -m bospur.openlist; exit $$status
 
 help: ## list the targets
 	@grep -E '^[a-zA-Z_-]+:.*## ' $(MAKEFILE_LIST) | sed 's/:.*## /\t/' | expand -t 14
@@ -58,9 +58,22 @@ check: venv ## print the spec table against the latest results
 	$(PYTHON) -m bospur.check
 
 test: venv venv-kpex ## CI: short benches of every built block, spec check, sign-off, planted faults, unit tests
-	@for b in $(BLOCKS); do $(PYTHON) -m bospur.flow signoff --short --block $$b || exit 1; done
+	@status=0; t0=$$(date +%s); \
+	for b in $(BLOCKS); do \
+	  t=$$(date +%s); $(PYTHON) -m bospur.flow signoff --short --block $$b || status=1; \
+	  echo "TIME block $$b: $$(( $$(date +%s) - t )) s"; \
+	done; \
+	t=$$(date +%s); $(PYTHON) -m bospur.check || status=1; echo "TIME spec check: $$(( $$(date +%s) - t )) s"; \
+	t=$$(date +%s); $(PYTHON) -m pytest -q -rP --durations=15 tests || status=1; \
+	echo "TIME unit tests and planted faults: $$(( $$(date +%s) - t )) s"; \
+	echo; $(PYTHON) -m bospur.openlist || status=1; \
+	echo "TIME make test: $$(( $$(date +%s) - t0 )) s"; \
+	exit $$status
+
+release: venv ## package the views and datasheets (refused while spec/open.yaml holds a row)
+	$(PYTHON) -m bospur.openlist --empty
 	$(PYTHON) -m bospur.check
-	$(PYTHON) -m pytest -q -rP tests
+	$(PYTHON) -m bospur.release
 
 clean: ## remove build products
 	rm -rf build runs

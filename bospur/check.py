@@ -2,7 +2,10 @@
 
 Prints one table: row, the brief's figure, the limit in force, the worst
 measured value, where it was measured (netlist source, corner, VDD, MC seed),
-the margin and PASS/FAIL.  Rows whose block is not built print "not built" and
+the margin and the verdict: PASS; FAIL; OPEN (fails, and is on the one list of
+figures not yet met, spec/open.yaml); STALE (on that list, yet it passes: the
+list is out of date, which fails the check too); "signoff only" (a check that
+only `make signoff` measures, not run here).  Rows whose block is not built print "not built" and
 never pass.  Then each built block's layout sign-off (DRC, LVS, extraction).
 Exit status 1 if anything of a built block fails.
 
@@ -18,6 +21,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+from . import openlist
 from . import spec as specmod
 from .env import BLOCKS, BUILD, FlowError, run_main
 from .results import Measurement, load as load_results, to_unit
@@ -52,9 +56,28 @@ def _fmt(x: float | None) -> str:
     return "-" if x is None else f"{x:.4g}"
 
 
-def judge(spec: specmod.Spec, blocks: list[str], results_dir: Path) -> tuple[list[Line], bool]:
+def load_block_results(results_dir: Path, block: str, source: str) -> list[Measurement] | None:
+    """Every measurement of a block on one netlist: the CACE benches' results/<source>.json and
+    the block's own scripts' results/<source>_<bench>.json (e.g. the DCO's ripple transient).
+    None if the CACE results are missing (the block's benches have not run)."""
+    base = results_dir / block / "results"
+    main = base / f"{source}.json"
+    if not main.is_file():
+        return None
+    meas = load_results(main)
+    for extra in sorted(base.glob(f"{source}_*.json")):
+        meas += load_results(extra)
+    return meas
+
+
+def judge(spec: specmod.Spec, blocks: list[str], results_dir: Path,
+          open_entries: list[openlist.Entry] | None = None) -> tuple[list[Line], bool]:
+    """One line per (row, check, netlist).  A failing figure listed in spec/open.yaml is OPEN
+    (known, not a new failure); a listed figure that passes is STALE and fails the check."""
     lines: list[Line] = []
     ok = True
+    listed = {e.key: e for e in (open_entries or [])}
+    used: set = set()
     for row in spec.rows:
         for chk in row.checks:
             brief = _fmt(chk.brief_figure) if chk.brief_figure is not None else "(derived)"
@@ -68,21 +91,38 @@ def judge(spec: specmod.Spec, blocks: list[str], results_dir: Path) -> tuple[lis
                     lines.append(Line(row.id, source, chk.quantity, brief, chk.limit_text(), "-",
                                       "layout not built", "-", "not built"))
                     continue
-                path = results_dir / row.owner / "results" / f"{source}.json"
-                if not path.is_file():
-                    lines.append(Line(row.id, source, chk.quantity, brief, chk.limit_text(), "-",
-                                      "no results (run make test)", "-", "FAIL"))
-                    ok = False
-                    continue
-                meas = [m for m in load_results(path) if m.quantity == chk.quantity]
-                line = _worst(row.id, source, chk, meas, brief)
-                ok &= line.verdict == "PASS"
+                meas = load_block_results(results_dir, row.owner, source)
+                if meas is None:
+                    line = Line(row.id, source, chk.quantity, brief, chk.limit_text(), "-",
+                                "no results (run make test)", "-", "FAIL")
+                else:
+                    line = _worst(row.id, source, chk, [m for m in meas if m.quantity == chk.quantity], brief)
+                entry = listed.get((row.id, chk.quantity, source))
+                if entry is not None:
+                    used.add(entry.key)
+                    if line.verdict == "FAIL":
+                        line.verdict = "OPEN"        # on the list: known, with its plan
+                    elif line.verdict == "PASS":
+                        line.verdict = "STALE"       # listed, yet it passes: take it off the list
+                        line.where += " (listed in spec/open.yaml)"
+                ok &= line.verdict in ("PASS", "OPEN", "signoff only")
                 lines.append(line)
+    for key, e in listed.items():
+        owner = spec.row(e.row).owner
+        if key not in used and owner in blocks:
+            # the row's block is built, yet no line matched: the netlist has no layout yet
+            lines.append(Line(e.row, e.netlist, e.check, "-", e.limit, "-",
+                              "listed in spec/open.yaml but not judged here", "-", "STALE"))
+            ok = False
     return lines, ok
 
 
 def _worst(row_id: str, source: str, chk: specmod.Check, meas: list[Measurement], brief: str) -> Line:
     if not meas:
+        if chk.run == "signoff":
+            # a bench too long for CI (spec: run: signoff); make signoff writes its results
+            return Line(row_id, source, chk.quantity, brief, f"{chk.limit_text()} {chk.unit}", "-",
+                        "make signoff only; not run here", "-", "signoff only")
         return Line(row_id, source, chk.quantity, brief, chk.limit_text(), "-",
                     "no bench measures it", "-", "FAIL")
     broken = [m for m in meas if m.value is None]
@@ -112,11 +152,17 @@ def signoff_lines(blocks: list[str], results_dir: Path) -> tuple[list[str], bool
         s = json.loads(path.read_text())
         drc_ok = s.get("drc_violations") == 0
         lvs_ok = s.get("lvs") == "match"
-        pex_ok = bool(s.get("pex_netlist"))
+        # the extracted view must carry wiring R and every kit device live (bospur.pex.audit)
+        audit = s.get("pex_audit") or {}
+        pex_ok = bool(s.get("pex_netlist")) and bool(audit) and not audit.get("problems") \
+            and audit.get("resistors", 0) > 0
         ok &= drc_ok and lvs_ok and pex_ok
+        ext = (f"RC {audit.get('resistors', 0)} R {audit.get('capacitors', 0)} C, devices "
+               f"{'live' if not audit.get('problems') else 'NOT as drawn: ' + audit['problems'][0]}"
+               if audit else ("missing" if not s.get("pex_netlist") else "not audited"))
         out.append(f"  {b:10s} DRC {s.get('drc_violations')} violations ({'PASS' if drc_ok else 'FAIL'})"
                    f" | LVS {s.get('lvs')} ({'PASS' if lvs_ok else 'FAIL'})"
-                   f" | extraction {'done' if pex_ok else 'missing'} ({'PASS' if pex_ok else 'FAIL'})"
+                   f" | extraction {ext} ({'PASS' if pex_ok else 'FAIL'})"
                    f" | area {s.get('area_um2', 0):.0f} um^2")
     return out, ok
 
@@ -135,17 +181,21 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--blocks", help="comma-separated blocks to treat as built (default: all with a datasheet)")
     ap.add_argument("--results-dir", type=Path, default=BUILD)
     ap.add_argument("--spec", type=Path, default=None)
+    ap.add_argument("--open", type=Path, default=None, help="the open list (default spec/open.yaml)")
     args = ap.parse_args(argv)
     spec = specmod.load(args.spec) if args.spec else specmod.load()
+    entries = openlist.load(args.open, spec) if args.open else openlist.load(spec=spec)
     blocks = args.blocks.split(",") if args.blocks else built_blocks()
-    lines, ok = judge(spec, blocks, args.results_dir)
+    lines, ok = judge(spec, blocks, args.results_dir, entries)
     print("Bospur spec check (limits from spec/spec.yaml; margin in the limit's unit, positive = inside)")
     print(render(lines))
     so, so_ok = signoff_lines(blocks, args.results_dir)
     print("\nLayout sign-off")
     print("\n".join(so))
     ok &= so_ok
-    print(f"\nSPEC CHECK: {'PASS' if ok else 'FAIL'} (built blocks: {', '.join(blocks) or 'none'})")
+    n_open = sum(ln.verdict == "OPEN" for ln in lines)
+    print(f"\nSPEC CHECK: {'PASS' if ok else 'FAIL'} (built blocks: {', '.join(blocks) or 'none'}"
+          f"{f'; {n_open} figure(s) OPEN, listed in spec/open.yaml' if n_open else ''})")
     return 0 if ok else 1
 
 

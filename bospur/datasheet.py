@@ -12,7 +12,7 @@ import re
 from collections import defaultdict
 from pathlib import Path
 
-from . import check
+from . import check, openlist
 from . import spec as specmod
 from .env import BUILD, block_dir
 from .results import load as load_results, to_unit
@@ -22,7 +22,7 @@ BEGIN, END = "<!-- FIGURES BEGIN (make signoff) -->", "<!-- FIGURES END -->"
 
 def figures(block: str) -> str:
     spec = specmod.load()
-    lines, _ = check.judge(spec, [block], BUILD)
+    lines, _ = check.judge(spec, [block], BUILD, openlist.load(spec=spec))
     mine = {r.id for r in spec.rows_of(block)}
     rows = [ln for ln in lines if ln.row in mine]
     out = ["| row | netlist | quantity | brief | limit | worst | where | margin | verdict |",

@@ -15,6 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build"
 BLOCKS = ROOT / "blocks"
 SPEC_FILE = ROOT / "spec" / "spec.yaml"
+OPEN_FILE = ROOT / "spec" / "open.yaml"
 CORNERS_LIB = ROOT / "spice" / "corners.lib"
 PDK_NAME = "ihp-sg13g2"
 

@@ -31,7 +31,7 @@ from pathlib import Path
 import yaml
 
 from . import cace, drc, lvs, pex, results, xschem
-from .env import ROOT, FlowError, block_dir, build_dir, kit_path, require_pdk, run_main, tool
+from .env import BUILD, ROOT, FlowError, block_dir, build_dir, kit_path, require_pdk, run_main, tool
 
 
 def log(msg: str) -> None:
@@ -60,12 +60,13 @@ def netlists(block: str, sch_dir: Path | None = None, variant: str = "") -> dict
 
 # --------------------------------------------------------------- simulation
 def sim(block: str, source: str, short: bool, sch_dir: Path | None = None, variant: str = "",
-        sections: list[str] | None = None, only: dict[str, list] | None = None) -> Path:
+        sections: list[str] | None = None, only: dict[str, list] | None = None,
+        mc_samples: int | None = None) -> Path:
     cfg = config(block)
     p = netlists(block, sch_dir, variant)
     if source == "pex" and not p["pex_spice"].is_file():
         raise FlowError(f"{block}: no extracted netlist; run the pex stage first")
-    mc = cfg["short"]["mc_samples"] if short else None
+    mc = (mc_samples or cfg["short"]["mc_samples"]) if short else None
     log(f"{block}: CACE on the {source} netlist{' (short form)' if short else ''}")
     run_dir = cace.run(block, source=source, mc_samples=mc, netlist_dir=p["build"] / "netlist",
                        layout_dir=p["gds"].parent, schematic_dir=sch_dir, tag=variant or source,
@@ -130,34 +131,85 @@ def signoff_layout(block: str, variant: str = "", fault: str | None = None,
     return out
 
 
-def extract(block: str) -> Path:
-    """kpex on the layout.  A block whose layout holds a device kpex cannot extract names it
-    in block.yaml `pex`: {stub: true, drop: [CDL instance names], add: [SPICE lines]}: the
-    layout is drawn as its extraction view (the device as pin stubs), the device lines are
-    dropped from the CDL kpex compares against, and the `add` lines (the device's own model
-    on the block's pins) go into the extracted subcircuit beside the extracted netlist."""
+def extract(block: str) -> dict:
+    """kpex on the layout: wiring R and C, every kit device a kit instance (bospur.pex).  A
+    block whose layout holds devices kpex cannot extract faithfully names their models in
+    block.yaml `pex.stub`: the layout is drawn as its extraction view (every instance of those
+    models as labelled terminal stubs), their lines are dropped from the CDL kpex compares
+    against, and the schematic's instances go back on the stubs' ports.  Returns the
+    audit of the extracted netlist against the schematic (pex.audit); a failing audit stops."""
     cfg = config(block)
     p = paths(block)
     px = cfg.get("pex", {})
+    stub = pex.stubbed_instances(p["sch_spice"], list(px.get("stub", [])))
     gds, cdl = p["gds"], p["cdl"]
-    if px.get("stub"):
+    if stub:
         gds = layout(block, pex_stub=True)
-        drop = set(px.get("drop", []))
-        lines = [ln for ln in cdl.read_text().splitlines() if ln.split()[:1] and ln.split()[0] in drop]
-        if len(lines) != len(drop):
-            raise FlowError(f"{block}: pex.drop names {sorted(drop)} but the CDL has {len(lines)} of them")
-        cdl = p["build"] / "pex_cdl" / cdl.name
+        keep, dropped = [], set()
+        for ln in p["cdl"].read_text().splitlines():
+            name = ln.split()[0] if ln.split() else ""
+            if name[1:] in stub and name[:1].upper() in "QLXMRC":   # CDL: element letter + instance name
+                dropped.add(name[1:])
+                continue
+            keep.append(ln)
+        if dropped != set(stub):
+            raise FlowError(f"{block}: the CDL lacks the stubbed instances {sorted(set(stub) - dropped)}")
+        cdl = p["build"] / "pex_cdl" / p["cdl"].name
         cdl.parent.mkdir(parents=True, exist_ok=True)
-        cdl.write_text("\n".join(ln for ln in p["cdl"].read_text().splitlines()
-                                 if not (ln.split()[:1] and ln.split()[0] in drop)) + "\n")
-    log(f"{block}: extraction (kpex 2.5D)")
-    out = pex.extract(gds, cdl, cfg["top"], p["build"] / "pex", p["sch_spice"], p["pex_spice"],
-                      mode=cfg.get("pex_mode", "CC"), add=px.get("add", []))
+        cdl.write_text("\n".join(keep) + "\n")
+    mode = cfg.get("pex_mode", "RC")
+    red = px.get("reduce", {})
+    log(f"{block}: extraction (kpex 2.5D --mode {mode}, devices kept, {len(stub)} stubbed)")
+    raw = pex.extract(gds, cdl, cfg["top"], p["build"] / "pex", mode=mode,
+                      reduce=red.get("method", "ticer"), tau=str(red.get("tau", "0.1p")))
+    out = pex.wrap(raw, cfg["top"], p["sch_spice"], p["pex_spice"], stub=stub,
+                   note=f"--mode {mode}, devices black-boxed, reduced: {red.get('method', 'ticer')} "
+                        f"tau {red.get('tau', '0.1p')}")
+    problems = pex.audit(out, p["sch_spice"], list(px.get("critical", [])))
+    audit = {"netlist": str(out), "critical": list(px.get("critical", [])), "problems": problems,
+             "resistors": sum(1 for ln in out.read_text().splitlines() if ln[:1] in "rR"),
+             "capacitors": sum(1 for ln in out.read_text().splitlines() if ln[:1] in "cC")}
+    log(f"{block}: extracted {audit['resistors']} R, {audit['capacitors']} C; audit "
+        f"{'clean' if not problems else 'FAILS: ' + '; '.join(problems[:3])}")
     # CACE reuses a pex netlist newer than the layout; also give it the LVS
     # view so that it never falls back to Magic extraction.
     lay = p["build"] / "netlist" / "layout" / f"{block}.spice"
     lay.parent.mkdir(parents=True, exist_ok=True)
     shutil.copy(out, lay)
+    if problems:
+        raise FlowError(f"{block}: the extracted netlist does not hold against the schematic: {'; '.join(problems[:4])}")
+    return audit
+
+
+def reduction_check(block: str) -> dict:
+    """What the network reduction costs: the same kpex run also wrote the unreduced netlist;
+    wrap it as the variant `unreduced` and rerun one bench point (block.yaml pex.reduce.check)
+    on both, reduced (the signed-off view) and unreduced.  Returns both figures per quantity."""
+    cfg = config(block)
+    px = cfg.get("pex", {})
+    chk = px.get("reduce", {}).get("check")
+    if not chk:
+        raise FlowError(f"{block}: block.yaml pex.reduce.check names no bench point")
+    p, pv = paths(block), paths(block, "unreduced")
+    full = sorted((p["build"] / "pex").rglob("*_k25d_pex_netlist.spice"))
+    if not full:
+        raise FlowError(f"{block}: no unreduced kpex netlist under {p['build'] / 'pex'}: run the pex stage")
+    stub = pex.stubbed_instances(p["sch_spice"], list(px.get("stub", [])))
+    netlists(block, variant="unreduced")
+    pex.wrap(full[-1], cfg["top"], p["sch_spice"], pv["pex_spice"], stub=stub, note="--mode RC, unreduced")
+    out = {}
+    for tag, variant in (("reduced", ""), ("unreduced", "unreduced")):
+        t = time.time()
+        res = sim(block, "pex", short=True, variant=variant, sections=[chk["section"]], only=chk.get("conditions"))
+        out[tag] = {"seconds": round(time.time() - t), "figures": {
+            f"{m.quantity} {m.where}": m.value for m in results.load(res) if m.value is not None}}
+    for q in out["reduced"]["figures"]:
+        a, b = out["reduced"]["figures"][q], out["unreduced"]["figures"].get(q)
+        rel = f"{(a - b) / b * 100:+.3f} %" if b else "-"
+        log(f"{block}: reduction check {q}: reduced {a:.6g}, unreduced {b if b is None else f'{b:.6g}'} ({rel})")
+    log(f"{block}: reduction check bench time: reduced {out['reduced']['seconds']} s, "
+        f"unreduced {out['unreduced']['seconds']} s")
+    (p["build"] / "reduction_check.json").write_text(json.dumps(out, indent=1))
     return out
 
 
@@ -199,43 +251,88 @@ def model(block: str) -> Path:
 
 
 # ------------------------------------------------------------------ sign-off
+class Stages:
+    """Wall time of each stage of a block's run, printed as one line at its end (CI's budget
+    is read from it)."""
+
+    def __init__(self, block: str) -> None:
+        self.block, self.times, self.t0 = block, [], time.time()
+
+    def __call__(self, name: str, fn, *args, **kw):
+        t = time.time()
+        try:
+            return fn(*args, **kw)
+        finally:
+            self.times.append((name, time.time() - t))
+
+    def summary(self) -> str:
+        parts = " | ".join(f"{n} {t:.0f} s" for n, t in self.times)
+        return f"{self.block}: stage times: {parts} | total {time.time() - self.t0:.0f} s"
+
+
 def signoff(block: str, short: bool) -> int:
     require_pdk()
-    t0 = time.time()
-    p = netlists(block)
-    sim(block, "schematic", short)
-    if config(block).get("stage", "signoff") != "signoff":
-        log(f"{block}: stage '{config(block)['stage']}': no layout yet, schematic benches only")
+    st = Stages(block)
+    p = st("netlists", netlists, block)
+    try:
+        return _signoff(block, short, p, st)
+    finally:
+        log(st.summary())
+
+
+def _signoff(block: str, short: bool, p: dict, st: Stages) -> int:
+    cfg = config(block)
+    st("schematic benches", sim, block, "schematic", short)
+    if cfg.get("stage", "signoff") != "signoff":
+        log(f"{block}: stage '{cfg['stage']}': no layout yet, schematic benches only")
         return 0
-    so = signoff_layout(block)
+    so = st("layout+DRC+LVS", signoff_layout, block)
     if so["lvs"] == "match":
-        extract(block)
+        so["pex_audit"] = st("extraction", extract, block)
         so["pex_netlist"] = str(p["pex_spice"])
-        # the short form may narrow the post-layout reruns (block.yaml short.pex_sections):
-        # an extracted netlist is several times slower, and CI has 60 minutes on 2 cores
-        sim(block, "pex", short, sections=config(block)["short"].get("pex_sections") if short else None)
+        # the short form may narrow the post-layout reruns (block.yaml short.pex_sections) and
+        # their Monte Carlo (short.pex_mc_samples): an extracted netlist with wiring R is several
+        # times slower, and CI has 45 minutes on 2 cores
+        short_cfg = cfg["short"]
+        st("extracted benches", sim, block, "pex", short,
+           sections=short_cfg.get("pex_sections") if short else None,
+           mc_samples=short_cfg.get("pex_mc_samples") if short else None)
     else:
         so["pex_netlist"] = ""
         log(f"{block}: extraction skipped: LVS does not match")
     (p["build"] / "signoff.json").write_text(json.dumps(so, indent=1))
-    if not short:
-        # a block's own long checks (block.yaml signoff_scripts: scripts run with this Python
-        # from the repository root; a non-zero exit fails the sign-off, after the remaining
-        # scripts and views are rebuilt, so that one failing check still leaves every view current)
-        failed = []
-        for script in config(block).get("signoff_scripts", []):
-            log(f"{block}: {script}")
-            res = subprocess.run([sys.executable, *str(script).split()], cwd=ROOT)
-            if res.returncode != 0:
-                failed.append(f"{script} (exit {res.returncode})")
-        log(f"{block}: symbol {xschem.make_symbol(block_dir(block) / 'xschem' / (block + '.sch'))}")
-        lef(block)
-        model(block)
-        from . import datasheet
-        log(f"{block}: datasheet page {datasheet.update(block)}")
-        if failed:
-            raise FlowError(f"{block}: sign-off checks failed: {'; '.join(failed)}")
-    log(f"{block}: sign-off views rebuilt in {time.time() - t0:.0f} s")
+    if short:
+        return 0
+    if so["pex_netlist"]:
+        so["reduction_check"] = st("reduction check", reduction_check, block)
+        (p["build"] / "signoff.json").write_text(json.dumps(so, indent=1))
+    # a block's own long checks (block.yaml signoff_scripts: scripts run with this Python from
+    # the repository root); a script that breaks fails the sign-off after the remaining scripts
+    # and views are rebuilt, so that one broken check still leaves every view current.  The
+    # figures they measure are judged with the rest by the spec check at the end.
+    broken = []
+    for script in cfg.get("signoff_scripts", []):
+        log(f"{block}: {script}")
+        res = st(Path(str(script).split()[0]).stem, subprocess.run, [sys.executable, *str(script).split()], cwd=ROOT)
+        if res.returncode != 0:
+            broken.append(f"{script} (exit {res.returncode})")
+    log(f"{block}: symbol {xschem.make_symbol(block_dir(block) / 'xschem' / (block + '.sch'))}")
+    lef(block)
+    model(block)
+    from . import check, datasheet, openlist
+    from . import spec as specmod
+    log(f"{block}: datasheet page {datasheet.update(block)}")
+    if broken:
+        raise FlowError(f"{block}: sign-off scripts broke: {'; '.join(broken)}")
+    spec = specmod.load()
+    lines, ok = check.judge(spec, [block], BUILD, openlist.load(spec=spec))
+    bad = [f"{ln.row} {ln.quantity} ({ln.source}) {ln.verdict} {ln.worst} at {ln.where}"
+           for ln in lines if ln.verdict not in ("PASS", "OPEN") and ln.row in {r.id for r in spec.rows_of(block)}]
+    for ln in lines:
+        if ln.verdict == "OPEN":
+            log(f"{block}: OPEN (spec/open.yaml) {ln.row} {ln.quantity} ({ln.source}): {ln.worst} at {ln.where}")
+    if not ok or bad:
+        raise FlowError(f"{block}: sign-off spec check fails: {'; '.join(bad)}")
     return 0
 
 
@@ -258,8 +355,8 @@ def faults(block: str, only: str | None = None) -> int:
 
 def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(description="Bospur block flow")
-    ap.add_argument("stage", choices=["netlist", "sim", "layout", "drc", "lvs", "pex", "lef", "model",
-                                      "signoff", "faults"])
+    ap.add_argument("stage", choices=["netlist", "sim", "layout", "drc", "lvs", "pex", "reduction", "lef",
+                                      "model", "signoff", "faults"])
     ap.add_argument("--block", required=True)
     ap.add_argument("--source", default="schematic", choices=["schematic", "pex"])
     ap.add_argument("--short", action="store_true", help="short form (CI): fewer MC samples")
@@ -278,7 +375,9 @@ def main(argv: list[str] | None = None) -> int:
         so = signoff_layout(a.block)
         return 0 if (so["drc_violations"] == 0 and so["lvs"] == "match") else 1
     elif a.stage == "pex":
-        print(extract(a.block))
+        print(json.dumps(extract(a.block), indent=1))
+    elif a.stage == "reduction":
+        reduction_check(a.block)
     elif a.stage == "lef":
         print(lef(a.block))
     elif a.stage == "model":

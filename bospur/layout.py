@@ -207,6 +207,83 @@ class Canvas:
             it.next()
         return sorted(out.values(), key=lambda b: (b.left, b.bottom))
 
+    def device(self, device: str, params: dict[str, object], x: float, y: float, name: str,
+               stub: bool = False, rot: int = 0, mirror: bool = False,
+               ports: Sequence[str] | None = None,
+               terminals: dict[str, str] | None = None) -> db.Instance | None:
+        """A kit device PCell, or in the extraction view (stub=True) its terminal stubs.
+
+        kpex 0.6.12 cannot extract some kit devices with wiring resistance (npn13G2: its tech
+        data has no layer for the emitter window, 33/0).  The stub keeps the PCell's own metal
+        and vias (Metal1 and up), so the wiring into the device is extracted as drawn, and puts
+        a port on each terminal: the PCell's pin shape under its terminal text (TEXT 63/0),
+        labelled `<name>_<terminal>`.  A label of its own makes each terminal a node of its own
+        in the resistor network; the flow puts the device back from the schematic on those
+        ports (bospur.pex, block.yaml `pex.stub`).  `ports` limits the labelled terminals: a
+        terminal on the ground net gets none (kpex 0.6.12 loses the resistor network of the
+        substrate net when it carries a second label), and goes back on the block's VSS pin.
+        A PCell without terminal texts (cmim) names its terminals by metal instead
+        (`terminals={"PLUS": "TopMetal1", "MINUS": "Metal5"}`): the port is that metal's shape
+        in the PCell, labelled at its centre; the stub leaves out the MIM and its Vmim cuts, so
+        the two plates are two nets and the cap itself goes back as the kit's cap_cmim."""
+        if not stub:
+            return self.pcell(device, params, x, y, rot, mirror)
+        cell = self.pcell_cell(device, params)
+        trans = db.DCplxTrans(1.0, rot, mirror, snap(x), snap(y))
+        keep = [m for m in METALS] + ["Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2"]
+        for name_ in keep:
+            li = self.li(name_)
+            it = cell.begin_shapes_rec(li)
+            while not it.at_end():
+                if not it.shape().is_text():
+                    self.top.shapes(li).insert(it.shape().dpolygon.transformed(it.dtrans()).transformed(trans))
+                it.next()
+        texts = []
+        it = cell.begin_shapes_rec(self.li("TEXT"))
+        while not it.at_end():
+            if it.shape().is_text():
+                t = it.shape().text
+                texts.append((t.string, db.DPoint(t.x, t.y) * self.layout.dbu))
+            it.next()
+        labelled = 0
+        for term, metal in (terminals or {}).items():
+            boxes = self._cell_boxes(cell, self.li(metal))
+            if not boxes:
+                raise FlowError(f"stub of {device} {name}: the PCell has no {metal} for terminal {term}")
+            b = boxes[0]
+            for o in boxes[1:]:
+                b += o
+            b = b.transformed(trans)
+            self.rect(metal, b, "pin")
+            self.text(metal, "text", f"{name}_{term}", b.center().x, b.center().y)
+            labelled += 1
+        for term, pos in texts if terminals is None else []:
+            if ports is not None and term not in ports:
+                continue
+            for metal in METALS:
+                for b in self._cell_boxes(cell, self.li(metal, "pin")):
+                    if b.contains(pos):
+                        self.rect(metal, b.transformed(trans), "pin")
+                        p = trans * pos
+                        self.text(metal, "text", f"{name}_{term}", p.x, p.y)
+                        labelled += 1
+                        break
+                else:
+                    continue
+                break
+        if labelled == 0:
+            raise FlowError(f"stub of {device} {name}: no terminal text lies on a pin shape")
+        return None
+
+    def _cell_boxes(self, cell: db.Cell, li: int) -> list[db.DBox]:
+        out = []
+        it = cell.begin_shapes_rec(li)
+        while not it.at_end():
+            if not it.shape().is_text():
+                out.append(it.shape().dbbox().transformed(it.dtrans()))
+            it.next()
+        return out
+
     def via_stack(self, bottom: str, top: str, x: float, y: float,
                   rows: int = 1, cols: int = 1) -> db.Instance:
         """The kit's via_stack PCell (its own enclosures) centred on (x, y)."""

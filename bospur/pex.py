@@ -1,8 +1,19 @@
-"""Parasitic extraction with klayout-pex (kpex, 2.5D analytical engine).
+"""Parasitic extraction with klayout-pex (kpex, 2.5D analytical engine): wiring R and C with
+every kit device kept as a kit model instance.
 
-kpex lives in its own Python 3.12 venv (.venv-kpex).  Its netlist is renamed
-`<cell>_pex` and wrapped in a `.subckt <cell>` with the schematic's pin order,
-so every bench runs unchanged on the schematic or on the extracted view.
+kpex lives in its own Python 3.12 venv (.venv-kpex).  It runs in `--mode RC` with
+`--blackbox true`: MOS, resistors and cap_cmim stay kit instances with their drawn sizes
+(so the kit's corners and mismatch still apply post-layout), and the wiring becomes a
+resistor network with the coupling capacitances on its nodes.  Devices kpex cannot extract
+with resistance (the kit inductor: no device mapping; npn13G2: no tech layer for the emitter
+window) are drawn in the extraction view as their terminal stubs, each terminal a labelled
+port `<instance>_<terminal>` (bospur.layout.Canvas.device); `wrap` puts the schematic's own
+instance back on those ports.
+
+The extracted netlist is renamed `<cell>_pex` and wrapped in a `.subckt <cell>` with the
+schematic's pin order, so every bench runs unchanged on the schematic or on the extracted
+view.  Its nodes keep kpex's names: `OUTP` (the net), `OUTP.$12.Metal2` (a node of its
+resistor network), `$30` (an unlabelled net), `Q1A_E` (a stub's port).  `audit` holds the result against the schematic (see its docstring).
 """
 from __future__ import annotations
 
@@ -10,65 +21,84 @@ import os
 import re
 import shutil
 import subprocess
+from collections import defaultdict
 from pathlib import Path
 
-from .env import ROOT, FlowError
+from .env import ROOT, FlowError, kit_path
 from .xschem import subckt_pins
 
 KPEX = Path(os.environ.get("BOSPUR_KPEX", ROOT / ".venv-kpex" / "bin" / "kpex"))
 
 
-def extract(gds: Path, cdl: Path, cell: str, run_dir: Path, schematic_spice: Path, out: Path,
-            mode: str = "CC", add: list[str] | None = None) -> Path:
+def extract(gds: Path, cdl: Path, cell: str, run_dir: Path, *, mode: str = "RC",
+            reduce: str = "ticer", tau: str = "0.1p") -> Path:
+    """Run kpex; returns the netlist it wrote (the reduced one when `reduce` is not none)."""
     if not KPEX.is_file():
         raise FlowError(f"kpex not installed at {KPEX} (run make venv-kpex)")
     if run_dir.exists():
         shutil.rmtree(run_dir)
     run_dir.mkdir(parents=True)
     cmd = [str(KPEX), "extract", "--pdk", "ihp-sg13g2", "--gds", str(gds), "--schematic", str(cdl),
-           "--cell", cell, "--2.5D", "--mode", mode, "--out-dir", str(run_dir),
-           "--tool-version-checks", "warn", "--threads", "2"]
-    res = subprocess.run(cmd, capture_output=True, text=True)
+           "--cell", cell, "--2.5D", "--mode", mode, "--blackbox", "true", "--out-dir", str(run_dir),
+           "--tool-version-checks", "warn", "--threads", "1", "--log-level", "info"]
+    if mode != "CC":
+        cmd += ["--reduce", reduce, "--reduce-tau", tau]
+    res = subprocess.run(cmd, capture_output=True, text=True, env=dict(os.environ, OMP_THREAD_LIMIT="1"))
     (run_dir / "kpex.stdout").write_text(res.stdout + res.stderr)
-    nets = sorted(run_dir.rglob("*.spice")) + sorted(run_dir.rglob("*.cir"))
-    nets = [n for n in nets if "pex" in n.name.lower() or "2.5d" in str(n).lower()]
+    want = "*_k25d_pex_netlist_reduced.spice" if mode != "CC" and reduce != "none" else "*_k25d_pex_netlist.spice"
+    nets = sorted(run_dir.rglob(want))
     if res.returncode != 0 or not nets:
-        raise FlowError(f"kpex failed on {cell} (exit {res.returncode}); see {run_dir}/kpex.stdout")
-    return wrap(nets[-1], cell, schematic_spice, out, add or [])
+        tail = [ln.strip() for ln in (res.stdout + res.stderr).splitlines() if "ERROR" in ln][:1]
+        raise FlowError(f"kpex failed on {cell} (exit {res.returncode}){': ' + tail[0] if tail else ''}; "
+                        f"see {run_dir}/kpex.stdout")
+    return nets[-1]
 
 
+# ----------------------------------------------------------------- netlist text
 # kit subcircuits that take an `m` multiplier (npn13G2 takes only Nx: never merged)
-MERGEABLE = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos", "rhigh", "rppd", "rsil",
-             "cap_cmim"}
+MOS = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"}
+RES = {"rhigh", "rppd", "rsil"}
+MERGEABLE = MOS | RES | {"cap_cmim"}
 _SWAP = {"as": "ad", "ad": "as", "ps": "pd", "pd": "ps"}
 
 
+def _join_continuations(text: str) -> str:
+    return re.sub(r"\n\+", " ", text)
+
+
+def _split(line: str) -> tuple[str, list[str], str, dict[str, str]]:
+    """An X line as (name, nodes, model, params)."""
+    f = line.split()
+    words = [w for w in f[1:] if "=" not in w]
+    params = dict(w.split("=", 1) for w in f[1:] if "=" in w)
+    return f[0], words[:-1], (words[-1] if words else ""), params
+
+
 def merge_parallel(text: str) -> tuple[str, int, int]:
-    """Exact netlist reduction: devices of one kit model with the same terminal nets and the
+    """Exact netlist reduction: devices of one kit model with the same terminal nodes and the
     same parameters are one device with m = their count (a MOS with drain and source swapped,
-    and as/ad, ps/pd with them, is the same device).  The extraction keeps every finger and
-    every unit of an array as its own instance (560 in the DCO against 130 distinct), which
-    made each transient 6.5x slower than the schematic for nothing: parallel identical
-    devices carry identical currents.  Returns (text, devices before, after)."""
-    text = re.sub(r"\n\+", " ", text)
+    and as/ad, ps/pd with them, is the same device).  Parallel identical devices carry
+    identical currents.  Returns (text, devices before, after)."""
+    text = _join_continuations(text)
     out, groups, order = [], {}, []
     before = 0
     for ln in text.splitlines():
         f = ln.split()
-        model = next((w for w in reversed(f) if "=" not in w), "") if f else ""
-        if not f or not f[0][:1] in "xX" or model not in MERGEABLE:
+        if not f or f[0][:1] not in "xX":
+            out.append(ln)
+            continue
+        name, nodes, model, params = _split(ln)
+        if model not in MERGEABLE:
             out.append(ln)
             continue
         before += 1
-        nodes = [w for w in f[1:] if "=" not in w][:-1]
-        params = dict(w.split("=", 1) for w in f[1:] if "=" in w)
         mult = float(params.pop("m", "1"))
-        if model.endswith(("nmos", "pmos")) and nodes[2] < nodes[0]:
+        if model in MOS and nodes[2] < nodes[0]:
             nodes = [nodes[2], nodes[1], nodes[0]] + nodes[3:]
             params = {_SWAP.get(k, k): v for k, v in params.items()}
         key = (model, tuple(nodes), tuple(sorted(params.items())))
         if key not in groups:
-            groups[key] = [f[0], 0.0]
+            groups[key] = [name, 0.0]
             order.append(key)
             out.append(("__DEV__", key))
         groups[key][1] += mult
@@ -84,7 +114,71 @@ def merge_parallel(text: str) -> tuple[str, int, int]:
     return "\n".join(lines) + "\n", before, len(order)
 
 
-def wrap(pex_netlist: Path, cell: str, schematic_spice: Path, out: Path, add: list[str] = ()) -> Path:
+def _unescape(node: str) -> str:
+    """kpex writes a leading `$` as `\\$` (a bare one would start an ngspice comment)."""
+    return node.replace("\\$", "$")
+
+
+def subckt_terminals(model: str, search: list[Path]) -> list[str]:
+    """Terminal names of a subcircuit, read from its `.subckt` line in the kit's ngspice models
+    or the project's own files (spiral_pi)."""
+    pat = re.compile(r"(?im)^\.subckt\s+" + re.escape(model) + r"\s+([^\n]*)")
+    for root in search:
+        files = [root] if root.is_file() else sorted(root.rglob("*.lib")) + sorted(root.rglob("*.spice"))
+        for f in files:
+            m = pat.search(f.read_text(errors="replace"))
+            if m:
+                return [w for w in m.group(1).split() if "=" not in w]
+    raise FlowError(f"no .subckt {model} found (looked in {', '.join(str(s) for s in search)})")
+
+
+def stubbed_instances(schematic_spice: Path, models: list[str]) -> list[str]:
+    """The schematic's instances of the given models (block.yaml `pex.stub`), by name."""
+    out = []
+    for ln in _join_continuations(schematic_spice.read_text()).splitlines():
+        if ln.split()[:1] and ln[:1] in "xX":
+            name, _, model, _ = _split(ln)
+            if model in models:
+                out.append(name[1:])
+    return out
+
+
+def reinsert(schematic_spice: Path, cell: str, stub: list[str], ports: list[str]) -> list[str]:
+    """The schematic's own lines of the stubbed instances, each terminal on the port the
+    extraction view labelled `<instance>_<terminal>` (`<instance>_<n>_<terminal>` for unit n
+    of an instance with m > 1, each unit then a line of its own with m=1); a terminal without
+    such a port (the HBT's substrate) stays on its schematic net, which must then be a pin of
+    the block."""
+    sch = _join_continuations(schematic_spice.read_text())
+    pins = subckt_pins(sch, cell)
+    search = [kit_path("libs.tech", "ngspice", "models"), ROOT / "blocks"]
+    portset = {p.lower(): p for p in ports}
+    out = []
+    for inst in stub:
+        line = next((ln for ln in sch.splitlines() if ln.split()[:1] and ln.split()[0].upper() == f"X{inst}".upper()), None)
+        if line is None:
+            raise FlowError(f"stub {inst}: the schematic netlist of {cell} has no such instance")
+        name, nodes, model, params = _split(line)
+        terms = subckt_terminals(model, search)
+        if len(terms) != len(nodes):
+            raise FlowError(f"{inst}: {len(nodes)} nodes, but {model} has terminals {terms}")
+        m = int(round(_si(params.get("m", "1"))))
+        units = [inst] if m == 1 else [f"{inst}_{k}" for k in range(1, m + 1)]
+        for unit in units:
+            new = []
+            for t, n in zip(terms, nodes):
+                port = portset.get(f"{unit}_{t}".lower())
+                if port is None and n not in pins:
+                    raise FlowError(f"stub {unit}: terminal {t} (net {n}) has no port {unit}_{t} in the extracted "
+                                    f"netlist; label it in the layout's extraction view")
+                new.append(port or n)
+            ps = {**params, "m": "1"} if m > 1 else params
+            out.append(" ".join([f"X{unit}", *new, model, *(f"{k}={v}" for k, v in ps.items())]))
+    return out
+
+
+def wrap(pex_netlist: Path, cell: str, schematic_spice: Path, out: Path, stub: list[str] = (),
+         note: str = "") -> Path:
     text, before, after = merge_parallel(pex_netlist.read_text())
     text = re.sub(r"(?im)^(\.subckt\s+)" + re.escape(cell) + r"(\s)", r"\g<1>" + cell + r"_pex\2", text)
     text = re.sub(r"(?im)^(\.ends\s+)" + re.escape(cell) + r"\s*$", r"\g<1>" + cell + "_pex", text)
@@ -93,14 +187,104 @@ def wrap(pex_netlist: Path, cell: str, schematic_spice: Path, out: Path, add: li
     missing = [p for p in sch_pins if p not in pex_pins]
     if missing:
         raise FlowError(f"extracted {cell} lacks pins {missing} (pins must be labelled in the layout)")
-    lines = [f"* {cell}: extracted view (kpex 2.5D) wrapped with the schematic's pin order;",
+    add = reinsert(schematic_spice, cell, list(stub), pex_pins) if stub else []
+    lines = [f"* {cell}: extracted view (kpex 2.5D{', ' + note if note else ''}) wrapped with the schematic's pin order;",
              f"* {before} kit devices extracted, {after} after merging parallel identical ones (m)",
              text.strip(), "",
              f".subckt {cell} {' '.join(sch_pins)}",
              f"Xpex {' '.join(pex_pins)} {cell}_pex",
-             *(["* not extracted, its own model instead (block.yaml pex.add):"] if add else []),
+             *(["* drawn as terminal stubs in the extraction view; the schematic's instance on their ports:"]
+               if add else []),
              *add,
              f".ends {cell}", ""]
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text("\n".join(lines))
     return out
+
+
+# ------------------------------------------------------------------------ audit
+def _si(v: str) -> float:
+    """A SPICE number with an SI suffix (8u, 0.13u, 1e-06, 6.53k)."""
+    m = re.fullmatch(r"([-+0-9.eE]+)(meg|[fpnumkgt])?", v.strip().lower())
+    if not m:
+        raise FlowError(f"not a number: {v!r}")
+    scale = {None: 1, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6,
+             "g": 1e9, "t": 1e12}[m.group(2)]
+    return float(m.group(1)) * scale
+
+
+def inventory(text: str) -> dict[tuple, float]:
+    """The kit devices of a netlist, counted by model and size: MOS by (model, L) -> total W
+    (um, W x m; ng splits W into fingers and changes nothing); cap_cmim, resistors by (model,
+    w, l) -> count (m); npn13G2 by (model, Nx) -> count; any other subcircuit by model ->
+    count.  Plain R and C elements are parasitics and not counted here."""
+    inv: dict[tuple, float] = defaultdict(float)
+    for ln in _join_continuations(text).splitlines():
+        f = ln.split()
+        if not f or f[0][:1] not in "xX":
+            continue
+        name, nodes, model, params = _split(ln)
+        if model.endswith("_pex"):
+            continue
+        m = _si(params.get("m", "1"))
+        if model in MOS:
+            inv[(model, "l", round(_si(params["l"]) * 1e6, 4))] += _si(params["w"]) * 1e6 * m
+        elif model in RES or model == "cap_cmim":
+            inv[(model, round(_si(params["w"]) * 1e6, 4), round(_si(params["l"]) * 1e6, 4))] += m
+        elif model.startswith("npn"):
+            inv[(model, "Nx", int(_si(params.get("Nx", "1"))))] += m
+        else:
+            inv[(model,)] += m
+    return dict(inv)
+
+
+def resistor_nets(text: str) -> dict[str, int]:
+    """Resistors per net: the resistor network of a net is one connected group of plain R
+    elements, and kpex names one of its nodes after the net; returns net -> resistor count."""
+    parent: dict[str, str] = {}
+
+    def find(a: str) -> str:
+        parent.setdefault(a, a)
+        while parent[a] != a:
+            parent[a] = parent[parent[a]]
+            a = parent[a]
+        return a
+
+    edges = []
+    for ln in text.splitlines():
+        f = ln.split()
+        if f and f[0][:1] in "rR" and len(f) >= 4:
+            a, b = _unescape(f[1]), _unescape(f[2])
+            parent[find(a)] = find(b)
+            edges.append(a)
+    count: dict[str, int] = defaultdict(int)
+    for a in edges:
+        count[find(a)] += 1
+    named: dict[str, int] = {}
+    for node in list(parent):
+        if "." not in node:               # a net's own node (or a port), not an internal one
+            named[node] = named.get(node, 0) + 0
+            named[node] = max(named[node], count.get(find(node), 0))
+    return named
+
+
+def audit(pex_spice: Path, schematic_spice: Path, critical: list[str]) -> list[str]:
+    """Problems of an extracted view against its schematic (empty: it is honest):
+    - every schematic device is there as a kit instance of the same model and size, counted
+      by type (a cap_cmim that became a plain C, a MOS of another width, a lost HBT fail);
+    - no device the schematic does not have;
+    - each net named `critical` in block.yaml carries wiring resistance."""
+    problems = []
+    sch = inventory(schematic_spice.read_text())
+    ext_text = pex_spice.read_text()
+    ext = inventory(ext_text)
+    for key in sorted(set(sch) | set(ext), key=str):
+        a, b = sch.get(key, 0.0), ext.get(key, 0.0)
+        if abs(a - b) > 1e-6 * max(abs(a), abs(b), 1.0):
+            what = " ".join(f"{k:g}" if isinstance(k, float) else str(k) for k in key)
+            problems.append(f"{what}: schematic {a:g}, extracted {b:g}")
+    nres = resistor_nets(ext_text)
+    for net in critical:
+        if nres.get(net, 0) == 0:
+            problems.append(f"critical net {net} carries no wiring resistance")
+    return problems

@@ -14,6 +14,7 @@ import yaml
 from .env import SPEC_FILE, FlowError
 
 STATUSES = {"confirmed", "revised", "derived"}
+RUNS = {"test", "signoff"}
 
 
 @dataclass(frozen=True)
@@ -24,6 +25,10 @@ class Check:
     min: float | None
     max: float | None
     brief_figure: float | None
+    # "test": measured by every `make test` (CI's short benches); "signoff": measured only by
+    # `make signoff` (a bench too long for CI, e.g. the DCO's ripple transient), printed by
+    # make test as not run there unless its results are present
+    run: str = "test"
 
     def passes(self, value: float) -> bool:
         if value is None or not math.isfinite(value):
@@ -128,7 +133,10 @@ def load(path: Path = SPEC_FILE) -> Spec:
                 raise FlowError(f"spec row {rid}: check '{c['quantity']}' lacks the brief's figure")
             if r["status"] == "confirmed" and bf is not None and bf not in (lo, hi):
                 raise FlowError(f"spec row {rid}: confirmed, yet its limit differs from the brief's {bf:g}")
-            checks.append(Check(rid, c["quantity"], c["unit"], lo, hi, bf))
+            run = c.get("run", "test")
+            if run not in RUNS:
+                raise FlowError(f"spec row {rid}: check '{c['quantity']}' run '{run}' is not one of {sorted(RUNS)}")
+            checks.append(Check(rid, c["quantity"], c["unit"], lo, hi, bf, run))
         rows.append(Row(rid, r["name"], r.get("brief"), r["owner"], r["status"],
                         " ".join(str(r["reason"]).split()), r.get("conditions", ""), tuple(checks)))
     brief_rows = [r for r in rows if r.id.startswith("R")]

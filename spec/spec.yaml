@@ -82,6 +82,11 @@ rows:
       revised (-52.0 dBc at 5 MHz for 1.0 MHz/V).
     checks:
       - {quantity: spur_5mhz, unit: dBc, max: -50.0, brief_figure: -50.0}
+      # The same row and limit measured a second way: the spur under a real 50 mVpp ripple
+      # (sine and sawtooth at f_ref/3, /6, /12) at the calibrated code, demodulated from the
+      # DCO's transient (blocks/dco/tb_dco_ripple.py --corners).  Minutes per point, so only
+      # `make signoff` runs it (the brief: "The full ripple transient runs from make").
+      - {quantity: spur_ripple, unit: dBc, max: -50.0, brief_figure: -50.0, run: signoff}
 
   - id: R04
     name: dco_core_current

@@ -108,3 +108,65 @@ def test_unmeasured_row_of_a_built_block_fails(tmp_path: Path) -> None:
 def test_unknown_unit_is_refused() -> None:
     with pytest.raises(FlowError):
         results.to_unit(1.0, "furlongs")
+
+
+# ------------------------------------------------------------ spec/open.yaml
+from bospur import openlist  # noqa: E402
+
+OPEN_CASES = CASES / "open_list"
+
+
+def _iout(tmp_path: Path, value_ua: float, src: str) -> None:
+    m = results.Measurement("bias", src, "bias_dc", "iout_dco", value_ua * 1e-6, "ss 1.055V")
+    results.save([m], tmp_path / "bias" / "results" / f"{src}.json")
+
+
+def _d01(tmp_path: Path, pex_ua: float, entries) -> tuple[list, bool]:
+    _iout(tmp_path, 100.0, "schematic")
+    _iout(tmp_path, pex_ua, "pex")
+    spec = specmod.load()
+    lines, ok = check.judge(spec, ["bias"], tmp_path, entries)
+    return [ln for ln in lines if ln.row == "D01"], ok
+
+
+def test_listed_failure_is_open_and_unlisted_failure_fails(tmp_path: Path) -> None:
+    entries = openlist.load(OPEN_CASES / "d01_pex_listed.yaml")
+    d01, _ = _d01(tmp_path, 70.0, entries)
+    assert {ln.source: ln.verdict for ln in d01} == {"schematic": "PASS", "pex": "OPEN"}
+    d01, _ = _d01(tmp_path, 70.0, [])
+    assert {ln.source: ln.verdict for ln in d01} == {"schematic": "PASS", "pex": "FAIL"}
+
+
+def test_listed_figure_that_passes_is_stale_and_fails(tmp_path: Path) -> None:
+    entries = openlist.load(OPEN_CASES / "d01_pex_listed.yaml")
+    d01, ok = _d01(tmp_path, 100.0, entries)
+    assert {ln.source: ln.verdict for ln in d01} == {"schematic": "PASS", "pex": "STALE"} and not ok
+
+
+def test_open_list_entry_must_name_a_real_check_and_a_plan() -> None:
+    with pytest.raises(FlowError, match="row D01 has no check 'iout_aux'"):
+        openlist.load(OPEN_CASES / "unknown_check.yaml")
+    with pytest.raises(FlowError, match="no plan"):
+        openlist.load(OPEN_CASES / "no_plan.yaml")
+
+
+def test_release_is_refused_while_the_list_holds_a_row() -> None:
+    assert openlist.main(["--empty", "--file", str(OPEN_CASES / "d01_pex_listed.yaml")]) == 1
+    assert openlist.main(["--empty", "--file", str(OPEN_CASES / "empty.yaml")]) == 0
+
+
+def test_signoff_only_check_is_judged_when_measured(tmp_path: Path) -> None:
+    spec = specmod.load()
+    chk = spec.check("R03", "spur_ripple")
+    assert chk.run == "signoff"
+    line = check._worst("R03", "pex", chk, [], "-50")
+    assert line.verdict == "signoff only"
+    bad = results.Measurement("dco", "pex", "tb_dco_ripple", "spur_ripple", chk.max + 0.1, "ss 1.08V")
+    good = results.Measurement("dco", "pex", "tb_dco_ripple", "spur_ripple", chk.max - 0.1, "tt 1.08V")
+    assert check._worst("R03", "pex", chk, [good, bad], "-50").verdict == "FAIL"
+    assert check._worst("R03", "pex", chk, [good], "-50").verdict == "PASS"
+
+
+def test_the_projects_open_list_is_valid() -> None:
+    entries = openlist.load()
+    assert all(e.plan and e.why for e in entries)

@@ -262,6 +262,11 @@ def corners(a) -> int:
               f"({worst['kind']} {worst['frip'] / 1e6:.2f} MHz, K dyn {worst['df'] / a1 / 1e6:.2f} MHz/V)", flush=True)
     OUT.mkdir(parents=True, exist_ok=True)
     (OUT / f"ripple_corners_{a.source}.json").write_text(json.dumps({"source": a.source, "rows": table}, indent=1))
+    # the figures of spec R03's second check (spur_ripple), judged by bospur.check with the rest
+    # (a failure there is either on spec/open.yaml or fails the spec check)
+    results.save([results.Measurement("dco", a.source, "tb_dco_ripple", "spur_ripple", r["worst_spur"],
+                                      f"{r['corner']} {r['vdd']:g}V {r['worst_kind']} {r['worst_frip'] / 1e6:.2f}MHz")
+                  for r in table], OUT / "results" / f"{a.source}_ripple.json")
     w = max(table, key=lambda r: r["worst_spur"])
     print(f"worst ripple spur over corners at the calibrated code: {w['worst_spur']:.1f} dBc at {w['corner']} "
           f"{w['vdd']:g} V (R03 limit {lim:g} dBc, margin {lim - w['worst_spur']:+.1f} dB)")
@@ -274,7 +279,7 @@ def corners(a) -> int:
                          f"{r['k_dyn'] / 1e6:.2f}", f"{lim - r['worst_spur']:+.1f}"] for r in table])]
     lines += ["", f"Worst: **{w['worst_spur']:.1f} dBc** at {w['corner']} {w['vdd']:g} V (R03 limit {lim:g} dBc)."]
     replace_section(f"RIPPLE-CORNERS {a.source}", lines)
-    return 0 if w["worst_spur"] <= lim else 1
+    return 0   # measured; the verdict is the spec check's (make signoff ends with it)
 
 
 def md_table(header: list[str], rows: list[list]) -> list[str]:

@@ -276,6 +276,15 @@ def stripe_via(cv: Canvas, st: db.DBox, y0: float | None = None, y1: float | Non
     return b
 
 
+def cmim(ctx: Ctx, w: float, x: float, y: float, name: str, minus_on_vss: bool = False) -> None:
+    """A square cmim PCell named as its schematic instance (`<inst>_<n>` for unit n of an m > 1
+    instance); in the extraction view its two plates as labelled ports (kpex's LVS deck
+    extracts only some of the DCO's MIMs as devices: they go back as kit cap_cmim).  A bottom
+    plate on VSS gets no label (Canvas.device: it goes back on the VSS pin)."""
+    terms = {"PLUS": "TopMetal1"} if minus_on_vss else {"PLUS": "TopMetal1", "MINUS": "Metal5"}
+    ctx.cv.device("cmim", {"w": f"{w}u", "l": f"{w}u"}, x, y, name, stub=ctx.pex_stub, terminals=terms)
+
+
 def pin_boxes(cv: Canvas, inst: db.Instance, layer: str = "Metal1") -> list[db.DBox]:
     return cv.shapes(inst, layer, "pin")
 
@@ -289,8 +298,11 @@ def pcell_active_width(cv: Canvas, kind: str, w: float, l: float, ng: int) -> fl
 # spiral
 # =============================================================================
 def draw_tank_spiral(ctx: Ctx) -> dict:
-    return draw_spiral(ctx.cv.layout, ctx.cv.top, 0.0, 0.0,
-                       nets={"P": "OUTP", "M": "OUTN", "CT": "VDD"}, pex_stub=ctx.pex_stub)
+    # extraction view: each lead a port of its own (L1_P ...), where the spiral_pi model goes
+    # back on (block.yaml pex.stub); the block's OUTP/OUTN/VDD pins are labelled at the edge
+    nets = ({t: f"L1_{t}" for t in ("P", "M", "CT")} if ctx.pex_stub
+            else {"P": "OUTP", "M": "OUTN", "CT": "VDD"})
+    return draw_spiral(ctx.cv.layout, ctx.cv.top, 0.0, 0.0, nets=nets, pex_stub=ctx.pex_stub)
 
 
 # =============================================================================
@@ -384,7 +396,9 @@ def bank_row(ctx: Ctx, bit: BankBit, ytop: float) -> float:
             for j in range(nc):
                 xm = XC + 0.6 + j * p                 # MIM inner edge (right frame)
                 x = xm if sx > 0 else -(xm + bit.cap)
-                cv.pcell("cmim", {"w": f"{bit.cap}u", "l": f"{bit.cap}u"}, x, y0 + 0.6 + i * p)
+                # schematic CCkA/CCkB, CFkA/CFkB (A: the OUTP half), unit n of m = 2^k
+                unit = f"C{bit.pin}{'A' if sx < 0 else 'B'}" + (f"_{i * nc + j + 1}" if bit.m > 1 else "")
+                cmim(ctx, bit.cap, x, y0 + 0.6 + i * p, unit)
         # top plates: one TopMetal1 plate over the grid, joined to the spine
         # (inside the MIM, at least TM1.a wide: the 1.8 um caps' own plate is 1.26 um)
         t = 0.12 if bit.cap > 5 else 0.27
@@ -451,7 +465,7 @@ def cf_row(ctx: Ctx, ytop: float) -> float:
     for sx in (-1, 1):
         xm = XC + 0.6
         x = xm if sx > 0 else -(xm + u)
-        cv.pcell("cmim", {"w": f"{u}u", "l": f"{u}u"}, x, ycap)
+        cmim(ctx, u, x, ycap, "CF1" if sx < 0 else "CF2")
         cv.rect("TopMetal1", mb(sx, xm + 0.12, ycap + 0.12, xm + u - 0.12, ycap + u - 0.12))
         # bottom plate (the other net): Metal5 leg down (left cap) or up (right cap),
         # then across the axis to under the other spine
@@ -512,8 +526,10 @@ def core(ctx: Ctx, ytop: float, bank_bot: float) -> tuple[float, float]:
     inner_bot = yq - 7.5
     xs = [HBT_PITCH / 2 + i * HBT_PITCH for i in range(HBT_PER_SIDE)]     # 3.5, 10.5
     for sx in (-1, 1):
-        for x in xs:
-            cv.pcell("npn13G2", {"Nx": HBT_NX}, sx * x, yq)
+        for i, x in enumerate(xs):
+            # schematic names, left to right Q1A Q1B | Q2B Q2A (the extraction view's ports)
+            name = f"Q{1 if sx < 0 else 2}{'BA'[i]}"
+            cv.device("npn13G2", {"Nx": HBT_NX}, sx * x, yq, name, stub=ctx.pex_stub)
             # collector (top Metal1 strip) up to a stack onto the TopMetal1 plate
             cv.rect("Metal1", box(sx * x - 0.5, yq + 1.02, sx * x + 0.5, yq + 5.0))
             via_fill(cv, "Metal1", "TopMetal1", box(sx * x - 0.9, yq + 3.9, sx * x + 0.9, yq + 5.7))
@@ -555,7 +571,7 @@ def tail(ctx: Ctx, ytop: float, yq: float) -> tuple[float, float]:
     # -- CE ------------------------------------------------------------------
     ce_top = inner_top - 2.0 - 0.6           # MIM top
     ce_bot = ce_top - CE_W
-    cv.pcell("cmim", {"w": f"{CE_W}u", "l": f"{CE_W}u"}, -CE_W / 2, ce_bot)
+    cmim(ctx, CE_W, -CE_W / 2, ce_bot, "CE", minus_on_vss=True)
     # emitter strip from the core's emitter stack down into the CE top plate
     cv.rect("TopMetal1", box(-1.5, ce_top - 3.0, 1.5, yq + 0.9))
     # -- MT: two PCells on each side, stacked ---------------------------------
@@ -630,7 +646,7 @@ def tail(ctx: Ctx, ytop: float, yq: float) -> tuple[float, float]:
     cn_x = xg + awn + 2.0                              # MIM left edge
     cn_top = ytab - 2.6 - 0.9                          # MIM top (Metal5 clear of the CE tabs)
     cn_bot = cn_top - CN_W
-    cv.pcell("cmim", {"w": f"{CN_W}u", "l": f"{CN_W}u"}, cn_x, cn_bot)
+    cmim(ctx, CN_W, cn_x, cn_bot, "CN")
     cv.rect("Metal5", box(cn_x - 0.6, cn_bot - 0.6, cn_x + CN_W + 0.6, cn_top + 0.6))
     ytv = cn_bot + 2.0
     cv.rect("TopMetal1", box(3.2, ytv - 1.6, cn_x + 2.0, ytv + 1.6))
@@ -685,7 +701,7 @@ def cdec(ctx: Ctx, ytop: float) -> float:
         ym = y - u                              # MIM bottom
         for sx in (-1, 1):
             x = CDEC_X if sx > 0 else -(CDEC_X + u)
-            cv.pcell("cmim", {"w": f"{u}u", "l": f"{u}u"}, x, ym)
+            cmim(ctx, u, x, ym, f"CDEC_{2 * i + (sx > 0) + 1}", minus_on_vss=True)
             yc = ym + u / 2
             if sx > 0:
                 ctx.cdec_y.append(yc)
@@ -952,7 +968,7 @@ def divider(ctx: Ctx, nw_bot: float, y_vt: float, y_voff: float, ring_y: float) 
     via_fill(cv, "Metal3", "Metal4", box(IREF_LANE_X - 0.3, gy - 0.3, IREF_LANE_X + 0.3, gy + 0.3))
     # QR: collector and base joined by a Metal1 loop on its right, emitter to VSS
     xq = 32.0
-    cv.pcell("npn13G2", {"Nx": QR_NX}, xq, ym)
+    cv.device("npn13G2", {"Nx": QR_NX}, xq, ym, "QR", stub=ctx.pex_stub, ports=("C", "B"))  # E on VSS
     xl = xq + 1.8
     cv.rect("Metal1", box(xq - 0.5, ym + 1.02, xl + 0.5, ym + 1.25))
     cv.rect("Metal1", box(xq - 0.5, ym - 1.26, xl + 0.5, ym - 1.02))

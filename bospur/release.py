@@ -1,0 +1,60 @@
+"""`make release`: one archive of every signed-off block's views and datasheets.
+
+Refused (one line, exit 2) while spec/open.yaml holds a row, or while the spec check fails:
+a release is only cut when every figure of every built block meets its limit.  The archive
+holds, per block, the schematic and symbol, the GDS and the extracted netlist as built, the
+LEF, the Verilog-A model, the datasheet page and its plots, and spec/spec.yaml.
+
+    python -m bospur.release [--out build/release]
+"""
+from __future__ import annotations
+
+import argparse
+import subprocess
+import tarfile
+from pathlib import Path
+
+from . import check, openlist
+from . import spec as specmod
+from .env import BLOCKS, BUILD, ROOT, FlowError, run_main
+
+
+def files_of(block: str) -> list[Path]:
+    b = BLOCKS / block
+    out = [b / "xschem" / f"{block}.sch", b / "xschem" / f"{block}.sym", b / f"{block}.lef",
+           b / "model" / f"{block}.va", b / "DATASHEET.md", *sorted(b.glob("*.png")),
+           BUILD / block / "layout" / f"{block}.gds", BUILD / block / "netlist" / "pex" / f"{block}.spice"]
+    missing = [str(p.relative_to(ROOT)) for p in out if not p.is_file()]
+    if missing:
+        raise FlowError(f"release: {block} lacks {', '.join(missing)} (run make signoff BLOCK={block})")
+    return out
+
+
+def main(argv: list[str] | None = None) -> int:
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--out", type=Path, default=BUILD / "release")
+    a = ap.parse_args(argv)
+    spec = specmod.load()
+    entries = openlist.load(spec=spec)
+    if entries:
+        raise FlowError(f"release refused: spec/open.yaml holds {len(entries)} figure(s) not yet met "
+                        f"({', '.join(f'{e.row} {e.check} {e.netlist}' for e in entries)})")
+    blocks = check.built_blocks()
+    _, ok = check.judge(spec, blocks, BUILD, entries)
+    if not ok:
+        raise FlowError("release refused: the spec check fails (make check)")
+    rev = subprocess.run(["git", "describe", "--always", "--dirty"], capture_output=True, text=True,
+                         cwd=ROOT).stdout.strip() or "unversioned"
+    a.out.mkdir(parents=True, exist_ok=True)
+    path = a.out / f"bospur-{rev}.tar.gz"
+    with tarfile.open(path, "w:gz") as tar:
+        tar.add(ROOT / "spec" / "spec.yaml", arcname="bospur/spec.yaml")
+        for b in blocks:
+            for f in files_of(b):
+                tar.add(f, arcname=f"bospur/{b}/{f.name}")
+    print(f"release: {path}")
+    return 0
+
+
+if __name__ == "__main__":
+    run_main(lambda: main())

@@ -1,0 +1,2 @@
+# The list when every figure meets its limit.
+open: []
