@@ -28,6 +28,8 @@ from .env import ROOT, FlowError, kit_path
 from .xschem import subckt_pins
 
 KPEX = Path(os.environ.get("BOSPUR_KPEX", ROOT / ".venv-kpex" / "bin" / "kpex"))
+KPEX_PYTHON = KPEX.parent / "python"
+KPEX_RUN = Path(__file__).with_name("kpex_run.py")   # kpex with its summary computed once
 
 
 def extract(gds: Path, cdl: Path, cell: str, run_dir: Path, *, mode: str = "RC",
@@ -38,7 +40,7 @@ def extract(gds: Path, cdl: Path, cell: str, run_dir: Path, *, mode: str = "RC",
     if run_dir.exists():
         shutil.rmtree(run_dir)
     run_dir.mkdir(parents=True)
-    cmd = [str(KPEX), "extract", "--pdk", "ihp-sg13g2", "--gds", str(gds), "--schematic", str(cdl),
+    cmd = [str(KPEX_PYTHON), str(KPEX_RUN), "extract", "--pdk", "ihp-sg13g2", "--gds", str(gds), "--schematic", str(cdl),
            "--cell", cell, "--2.5D", "--mode", mode, "--blackbox", "true", "--out-dir", str(run_dir),
            "--tool-version-checks", "warn", "--threads", "1", "--log-level", "info"]
     if mode != "CC":

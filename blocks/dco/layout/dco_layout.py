@@ -677,6 +677,15 @@ def tail(ctx: Ctx, ytop: float, yq: float) -> tuple[float, float]:
     ring_y = y_join - 1.5
     cv.rect("Metal2", box(vx - 0.25, ring_y - 0.6, vx + 0.25, vbus.top))
     via_fill(cv, "Metal1", "Metal2", box(vx - 0.25, ring_y - 0.6, vx + 0.25, ring_y))
+    # MD source to VSS by metal too (its ptap bar alone returned it through the substrate,
+    # which the RC extraction showed: the mirror diode's source off the VSS network)
+    cv.rect("Metal2", box(xb - 0.25, ring_y - 0.6, xb + 0.25, sbus.bottom))
+    via_fill(cv, "Metal1", "Metal2", box(xb - 0.25, ring_y - 0.6, xb + 0.25, ring_y))
+    # CE's bottom plate (VSS) by metal to the ring sides: Metal5 from each tab out to a stack
+    # on the side (the tabs' ptap bars alone returned CE through the substrate)
+    for sx in (-1, 1):
+        cv.rect("Metal5", mb(sx, 17.0, ytab - 2.6, TAIL_RING_X + RING_W, ytab - 1.6))
+        via_fill(cv, "Metal1", "Metal5", mb(sx, TAIL_RING_X, ytab - 2.6, TAIL_RING_X + RING_W, ytab - 1.6))
     inner_bot = y_join - 1.5
     sides = guard_ring(cv, "ptap", box(-TAIL_RING_X, inner_bot, TAIL_RING_X, inner_top), RING_W)
     ctx.vss_m1 += sides
@@ -895,6 +904,9 @@ def replication(ctx: Ctx, ytop: float) -> float:
     pmos_ref(ctx, nw_bot)
     sides = guard_ring(cv, "ptap", box(-REP_HALF - 0.8, inner_bot, REP_HALF + 0.8, inner_top), RING_W)
     cv.rect("Metal1", box(-REP_HALF - 0.8, vss_strip.bottom, REP_HALF + 0.8, vss_strip.top))
+    # the MIN sources' ptap bar joined to the ring sides by Metal1 (alone, it returned the
+    # inverters' sources through the substrate)
+    cv.rect("Metal1", box(-REP_HALF - 0.8, y_tl - 1.6, REP_HALF + 0.8, y_tl - 1.0))
     ctx.vss_m1 += sides
     return inner_bot - RING_W
 
@@ -957,6 +969,9 @@ def divider(ctx: Ctx, nw_bot: float, y_vt: float, y_voff: float, ring_y: float) 
     ym = y_a - 6.0
     mr1 = small_mos(cv, "MR1", "nmos", MR1[0], MR1[1], 12.0, ym - MR1[0] / 2, gate_ext=1.0)
     tap_bar(cv, "ptap", box(5.0, y_a - 10.6, 45.0, y_a - 10.0))
+    # MR1's source and QR's emitter: the bar joined to the ring's bottom side by Metal1 in
+    # the free corridor at x 43..44 (alone, the bar returned them through the substrate)
+    cv.rect("Metal1", box(43.0, ring_y - 0.3, 44.0, y_a - 10.3))
     s_st, d_st = mr1.stripes
     cv.rect("Metal1", box(s_st.left, y_a - 10.3, s_st.right, s_st.top))
     db_ = stripe_via(cv, d_st)
