@@ -162,9 +162,12 @@ def extract(block: str) -> dict:
     log(f"{block}: extraction (kpex 2.5D --mode {mode}, devices kept, {len(stub)} stubbed)")
     raw = pex.extract(gds, cdl, cfg["top"], p["build"] / "pex", mode=mode,
                       reduce=red.get("method", "ticer"), tau=str(red.get("tau", "0.1p")))
-    out = pex.wrap(raw, cfg["top"], p["sch_spice"], p["pex_spice"], stub=stub,
+    lump_c = pex._si(str(red["lump_c"])) if red.get("lump_c") else None
+    out = pex.wrap(raw, cfg["top"], p["sch_spice"], p["pex_spice"], stub=stub, fingers=bool(red.get("fingers")),
+                   lump_c=lump_c,
                    note=f"--mode {mode}, devices black-boxed, reduced: {red.get('method', 'ticer')} "
-                        f"tau {red.get('tau', '0.1p')}")
+                        f"tau {red.get('tau', '0.1p')}{', fingers merged' if red.get('fingers') else ''}"
+                        f"{', small C lumped' if lump_c else ''}")
     problems = pex.audit(out, p["sch_spice"], list(px.get("critical", [])))
     audit = {"netlist": str(out), "critical": list(px.get("critical", [])), "problems": problems,
              "resistors": sum(1 for ln in out.read_text().splitlines() if ln[:1] in "rR"),
@@ -183,7 +186,8 @@ def extract(block: str) -> dict:
 
 def reduction_check(block: str) -> dict:
     """What the network reduction costs: the same kpex run also wrote the unreduced netlist;
-    wrap it as the variant `unreduced` and rerun one bench point (block.yaml pex.reduce.check)
+    wrap it as the variant `unreduced` (no TICER, every finger on its own nodes, parallel
+    identical devices merged exactly) and rerun one bench point (block.yaml pex.reduce.check)
     on both, reduced (the signed-off view) and unreduced.  Returns both figures per quantity."""
     cfg = config(block)
     px = cfg.get("pex", {})

@@ -116,6 +116,104 @@ def merge_parallel(text: str) -> tuple[str, int, int]:
     return "\n".join(lines) + "\n", before, len(order)
 
 
+def _net_of(node: str) -> str:
+    """The net a kpex node belongs to: `OUTP.$12.Metal2` -> OUTP, `\\$30.P2.nSD` -> $30."""
+    return _unescape(node).split(".", 1)[0]
+
+
+def merge_fingers(text: str) -> tuple[str, int, int]:
+    """Approximate reduction (block.yaml pex.reduce.fingers): the fingers and unit cells of one
+    kit model and size whose terminals lie on the same nets become one device with m = their
+    count, on the nodes of the first of them; as/ad/ps/pd are averaged over the group, so the
+    drawn junction totals stay.  The extraction keeps each finger on nodes of its own, a few
+    ohm of wiring apart (the DCO: 554 devices against the schematic's 120, and its transient
+    benches ran 5 to 10 times slower); what the merge loses is the wiring resistance between
+    the fingers of a group, and where along its net the group's current enters.  Its cost is
+    measured, not assumed: `make signoff` reruns a bench point without it (reduction_check).
+    Returns (text, devices before, after)."""
+    text = _join_continuations(text)
+    out, groups, order = [], {}, []
+    before = 0
+    for ln in text.splitlines():
+        f = ln.split()
+        if not f or f[0][:1] not in "xX":
+            out.append(ln)
+            continue
+        name, nodes, model, params = _split(ln)
+        if model not in MERGEABLE:
+            out.append(ln)
+            continue
+        before += 1
+        mult = float(params.pop("m", "1"))
+        nets = [_net_of(n) for n in nodes]
+        if model in MOS and nets[2] < nets[0]:
+            nodes = [nodes[2], nodes[1], nodes[0]] + nodes[3:]
+            nets = [nets[2], nets[1], nets[0]] + nets[3:]
+            params = {_SWAP.get(k, k): v for k, v in params.items()}
+        geo = {k: _si(params.pop(k)) for k in ("as", "ad", "ps", "pd") if k in params}
+        key = (model, tuple(nets), tuple(sorted(params.items())))
+        if key not in groups:
+            groups[key] = {"name": name, "nodes": nodes, "params": params, "m": 0.0,
+                           "geo": {k: 0.0 for k in geo}}
+            order.append(key)
+            out.append(("__DEV__", key))
+        g = groups[key]
+        g["m"] += mult
+        for k, v in geo.items():
+            g["geo"][k] = g["geo"].get(k, 0.0) + v * mult
+    lines = []
+    for ln in out:
+        if isinstance(ln, tuple):
+            g = groups[ln[1]]
+            geo = " ".join(f"{k}={v / g['m']:.6g}" for k, v in sorted(g["geo"].items()))
+            ps = " ".join(f"{k}={v}" for k, v in sorted(g["params"].items()))
+            lines.append(f"{g['name']} {' '.join(g['nodes'])} {ln[1][0]} {ps} {geo} m={g['m']:g}".replace("  ", " "))
+        else:
+            lines.append(ln)
+    return "\n".join(lines) + "\n", before, len(order)
+
+
+def lump_small_caps(text: str, c_min: float) -> tuple[str, dict]:
+    """Approximate reduction (block.yaml pex.reduce.lump_c): the coupling capacitors below
+    c_min (farad) between one pair of nets become one capacitor between a node of each net
+    (the node named after the net where the reduced netlist still has it).  The total
+    capacitance between every pair of nets stays exactly; what is lost is where along the
+    wires those small pieces sit.  kpex splits the coupling over the nodes of the resistor
+    networks: 70 % of its capacitors are under 0.01 fF (the DCO: 21,106 of 29,278, 31 fF of
+    1.72 pF), and each one is a matrix entry that ngspice factors at every time step.
+    Returns (text, stats)."""
+    text = _join_continuations(text)
+    lines = text.splitlines()
+    rep: dict[str, str] = {}
+    for ln in lines:
+        f = ln.split()
+        if not f or f[0][:1] not in "xXrRcC" or f[0].startswith("*"):
+            continue
+        nodes = _split(ln)[1] if f[0][:1] in "xX" else f[1:3]
+        for n in nodes:
+            net = _net_of(n)
+            if _unescape(n) == net or net not in rep:
+                rep[net] = n
+    lumped: dict[tuple[str, str], float] = defaultdict(float)
+    out, n_small, c_small = [], 0, 0.0
+    for ln in lines:
+        f = ln.split()
+        if f and f[0][:1] in "cC" and len(f) == 4:
+            c = _si(f[3])
+            if c < c_min:
+                a, b = rep[_net_of(f[1])], rep[_net_of(f[2])]
+                n_small += 1
+                c_small += c
+                if a != b:
+                    lumped[(min(a, b), max(a, b))] += c
+                continue
+        out.append(ln)
+    at = next(i for i, ln in enumerate(out) if ln.lower().startswith(".ends"))
+    out[at:at] = [f"Clump_{k} {a} {b} {c:.6g}" for k, ((a, b), c) in enumerate(sorted(lumped.items()))]
+    return "\n".join(out) + "\n", {"c_min_fF": c_min * 1e15, "small_caps": n_small,
+                                   "small_total_fF": round(c_small * 1e15, 3), "lumped_into": len(lumped)}
+
+
 def _unescape(node: str) -> str:
     """kpex writes a leading `$` as `\\$` (a bare one would start an ngspice comment)."""
     return node.replace("\\$", "$")
@@ -180,8 +278,18 @@ def reinsert(schematic_spice: Path, cell: str, stub: list[str], ports: list[str]
 
 
 def wrap(pex_netlist: Path, cell: str, schematic_spice: Path, out: Path, stub: list[str] = (),
-         note: str = "") -> Path:
-    text, before, after = merge_parallel(pex_netlist.read_text())
+         note: str = "", fingers: bool = False, lump_c: float | None = None) -> Path:
+    """The extracted subcircuit `<cell>_pex` (parallel identical devices merged exactly, or with
+    `fingers` the fingers of a group merged, see merge_fingers; with `lump_c` the coupling
+    capacitors below it lumped per pair of nets, see lump_small_caps) inside `.subckt <cell>`
+    with the schematic's pins, and the stubbed instances put back on their ports."""
+    merge = merge_fingers if fingers else merge_parallel
+    text, before, after = merge(pex_netlist.read_text())
+    lumped = ""
+    if lump_c:
+        text, st = lump_small_caps(text, lump_c)
+        lumped = (f"* {st['small_caps']} coupling capacitors under {st['c_min_fF']:g} fF ({st['small_total_fF']:g} fF "
+                  f"in all) lumped into {st['lumped_into']}, one per pair of nets")
     text = re.sub(r"(?im)^(\.subckt\s+)" + re.escape(cell) + r"(\s)", r"\g<1>" + cell + r"_pex\2", text)
     text = re.sub(r"(?im)^(\.ends\s+)" + re.escape(cell) + r"\s*$", r"\g<1>" + cell + "_pex", text)
     pex_pins = subckt_pins(text, cell + "_pex")
@@ -191,7 +299,12 @@ def wrap(pex_netlist: Path, cell: str, schematic_spice: Path, out: Path, stub: l
         raise FlowError(f"extracted {cell} lacks pins {missing} (pins must be labelled in the layout)")
     add = reinsert(schematic_spice, cell, list(stub), pex_pins) if stub else []
     lines = [f"* {cell}: extracted view (kpex 2.5D{', ' + note if note else ''}) wrapped with the schematic's pin order;",
-             f"* {before} kit devices extracted, {after} after merging parallel identical ones (m)",
+             f"* {before} kit devices extracted, {after} after merging "
+             f"{'the fingers of a group on the same nets' if fingers else 'parallel identical ones'} (m)",
+             *([lumped] if lumped else []),
+             "* thousands of R and C: ngspice's KLU sparse solver, measured 3x faster than its default",
+             "* on the bias start-up bench (t90 the same to 6 digits); the schematic benches keep the default",
+             ".options klu",
              text.strip(), "",
              f".subckt {cell} {' '.join(sch_pins)}",
              f"Xpex {' '.join(pex_pins)} {cell}_pex",

@@ -49,15 +49,15 @@ C {code_shown.sym} 200 440 0 0 {name=MODELS only_toplevel=false value="** corner
 .option rshunt=1e12
 .param rc=CACE\{rcode\}
 * --- staircase word drivers (ideal), high level = bench supply
-Vvc0 vc0 0 PWL(0 CACE\{vdd\} 1.199e-08 CACE\{vdd\} 1.2e-08 0 1.599e-08 0)
-Vvc1 vc1 0 PWL(0 CACE\{vdd\} 1.199e-08 CACE\{vdd\} 1.2e-08 0 1.599e-08 0)
-Vvc2 vc2 0 PWL(0 CACE\{vdd\} 1.199e-08 CACE\{vdd\} 1.2e-08 0 1.599e-08 0)
-Vvc3 vc3 0 PWL(0 CACE\{vdd\} 1.199e-08 CACE\{vdd\} 1.2e-08 0 1.599e-08 0)
-Vvf0 vf0 0 PWL(0 CACE\{vdd\} 1.199e-08 CACE\{vdd\} 1.2e-08 0 1.599e-08 0)
-Vvf1 vf1 0 PWL(0 CACE\{vdd\} 1.199e-08 CACE\{vdd\} 1.2e-08 0 1.599e-08 0)
-Vvf2 vf2 0 PWL(0 CACE\{vdd\} 1.199e-08 CACE\{vdd\} 1.2e-08 0 1.599e-08 0)
-Vvf3 vf3 0 PWL(0 CACE\{vdd\} 1.199e-08 CACE\{vdd\} 1.2e-08 0 1.599e-08 0)
-Vvf4 vf4 0 PWL(0 CACE\{vdd\} 1.199e-08 CACE\{vdd\} 1.2e-08 0 1.599e-08 0)
+Vvc0 vc0 0 PWL(0 CACE\{vdd\} 1.199e-08 CACE\{vdd\} 1.209e-08 0 1.599e-08 0)
+Vvc1 vc1 0 PWL(0 CACE\{vdd\} 1.199e-08 CACE\{vdd\} 1.209e-08 0 1.599e-08 0)
+Vvc2 vc2 0 PWL(0 CACE\{vdd\} 1.199e-08 CACE\{vdd\} 1.209e-08 0 1.599e-08 0)
+Vvc3 vc3 0 PWL(0 CACE\{vdd\} 1.199e-08 CACE\{vdd\} 1.209e-08 0 1.599e-08 0)
+Vvf0 vf0 0 PWL(0 CACE\{vdd\} 1.199e-08 CACE\{vdd\} 1.209e-08 0 1.599e-08 0)
+Vvf1 vf1 0 PWL(0 CACE\{vdd\} 1.199e-08 CACE\{vdd\} 1.209e-08 0 1.599e-08 0)
+Vvf2 vf2 0 PWL(0 CACE\{vdd\} 1.199e-08 CACE\{vdd\} 1.209e-08 0 1.599e-08 0)
+Vvf3 vf3 0 PWL(0 CACE\{vdd\} 1.199e-08 CACE\{vdd\} 1.209e-08 0 1.599e-08 0)
+Vvf4 vf4 0 PWL(0 CACE\{vdd\} 1.199e-08 CACE\{vdd\} 1.209e-08 0 1.599e-08 0)
 Bvr0 vr0 0 V = V(vdd) * (\{floor(rc/1) - 2*floor(rc/2)\})
 Bvr1 vr1 0 V = V(vdd) * (\{floor(rc/2) - 2*floor(rc/4)\})
 Bvr2 vr2 0 V = V(vdd) * (\{floor(rc/4) - 2*floor(rc/8)\})
