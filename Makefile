@@ -57,12 +57,15 @@ faults: venv venv-kpex ## plant BLOCK's faults; each must be caught
 check: venv ## print the spec table against the latest results
 	$(PYTHON) -m bospur.check
 
+# The blocks run side by side: their single-threaded stages (extraction, LVS) then fill the
+# second core while the other block simulates.
 test: venv venv-kpex ## CI: short benches of every built block, spec check, sign-off, planted faults, unit tests
-	@status=0; t0=$$(date +%s); \
+	@status=0; t0=$$(date +%s); mkdir -p build; \
 	for b in $(BLOCKS); do \
-	  t=$$(date +%s); $(PYTHON) -m bospur.flow signoff --short --block $$b || status=1; \
-	  echo "TIME block $$b: $$(( $$(date +%s) - t )) s"; \
-	done; \
+	  ( t=$$(date +%s); $(PYTHON) -m bospur.flow signoff --short --block $$b 2>&1; rc=$$?; \
+	    echo "TIME block $$b: $$(( $$(date +%s) - t )) s (exit $$rc)"; echo $$rc > build/test_$$b.rc ) & \
+	done; wait; \
+	for b in $(BLOCKS); do [ "$$(cat build/test_$$b.rc)" = 0 ] || status=1; done; \
 	t=$$(date +%s); $(PYTHON) -m bospur.check || status=1; echo "TIME spec check: $$(( $$(date +%s) - t )) s"; \
 	t=$$(date +%s); $(PYTHON) -m pytest -q -rP --durations=15 tests || status=1; \
 	echo "TIME unit tests and planted faults: $$(( $$(date +%s) - t )) s"; \

@@ -241,11 +241,14 @@ def tuning_sources(edges_only: bool) -> str:
     for name, n, word in (("vc", NC, lambda s: cmax - s[0]), ("vf", NF, lambda s: s[1])):
         for k in range(n):
             pts = []
+            # each step 100 ps long, from 10 ps before the segment ends (after its measurement
+            # window) into the next settling time: a 10 ps step into the extracted RC netlist
+            # stopped ngspice (timestep too small); .6g keeps every time distinct
             for i, s in enumerate(segs):
                 level = "CACE{vdd}" if (word(s) >> k) & 1 else "0"
-                ta = 0.0 if i == 0 else times[i][0]
-                pts.append(f"{ta:.4g} {level}")
-                pts.append(f"{times[i][2] - 1e-11:.4g} {level}")
+                ta = 0.0 if i == 0 else times[i][0] + 9e-11
+                pts.append(f"{ta:.6g} {level}")
+                pts.append(f"{times[i][2] - 1e-11:.6g} {level}")
             lines.append(f"V{name}{k} {name}{k} 0 PWL({' '.join(pts)})")
     for k in range(NR):
         lines.append(f"Bvr{k} vr{k} 0 V = V(vdd) * ({{floor(rc/{2 ** k}) - 2*floor(rc/{2 ** (k + 1)})}})")

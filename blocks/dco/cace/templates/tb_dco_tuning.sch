@@ -49,15 +49,15 @@ C {code_shown.sym} 200 440 0 0 {name=MODELS only_toplevel=false value="** corner
 .option rshunt=1e12
 .param rc=CACE\{rcode\}
 * --- staircase word drivers (ideal), high level = bench supply
-Vvc0 vc0 0 PWL(0 CACE\{vdd\} 1.199e-08 CACE\{vdd\} 1.599e-08 CACE\{vdd\} 1.609e-08 0 1.999e-08 0 2.399e-08 0 2.409e-08 CACE\{vdd\} 2.799e-08 CACE\{vdd\} 3.199e-08 CACE\{vdd\} 3.209e-08 0 3.599e-08 0 3.999e-08 0 4.009e-08 CACE\{vdd\} 4.399e-08 CACE\{vdd\} 4.799e-08 CACE\{vdd\} 4.809e-08 0 5.199e-08 0 5.599e-08 0 5.609e-08 CACE\{vdd\} 5.999e-08 CACE\{vdd\} 6.399e-08 CACE\{vdd\} 6.409e-08 0 6.799e-08 0 7.199e-08 0 7.209e-08 CACE\{vdd\} 7.599e-08 CACE\{vdd\} 7.999e-08 CACE\{vdd\} 8.009e-08 0 8.399e-08 0 8.799e-08 0 8.809e-08 CACE\{vdd\} 9.199e-08 CACE\{vdd\} 9.599e-08 CACE\{vdd\} 9.609e-08 0 9.999e-08 0 1.04e-07 0 1.041e-07 CACE\{vdd\} 1.08e-07 CACE\{vdd\} 1.12e-07 CACE\{vdd\} 1.121e-07 0 1.16e-07 0 1.2e-07 0 1.201e-07 CACE\{vdd\} 1.24e-07 CACE\{vdd\} 1.28e-07 CACE\{vdd\} 1.281e-07 0 1.32e-07 0 1.36e-07 0)
-Vvc1 vc1 0 PWL(0 CACE\{vdd\} 1.199e-08 CACE\{vdd\} 1.599e-08 CACE\{vdd\} 1.999e-08 CACE\{vdd\} 2.399e-08 CACE\{vdd\} 2.409e-08 0 2.799e-08 0 3.199e-08 0 3.599e-08 0 3.999e-08 0 4.009e-08 CACE\{vdd\} 4.399e-08 CACE\{vdd\} 4.799e-08 CACE\{vdd\} 5.199e-08 CACE\{vdd\} 5.599e-08 CACE\{vdd\} 5.609e-08 0 5.999e-08 0 6.399e-08 0 6.799e-08 0 7.199e-08 0 7.209e-08 CACE\{vdd\} 7.599e-08 CACE\{vdd\} 7.999e-08 CACE\{vdd\} 8.399e-08 CACE\{vdd\} 8.799e-08 CACE\{vdd\} 8.809e-08 0 9.199e-08 0 9.599e-08 0 9.999e-08 0 1.04e-07 0 1.041e-07 CACE\{vdd\} 1.08e-07 CACE\{vdd\} 1.12e-07 CACE\{vdd\} 1.16e-07 CACE\{vdd\} 1.2e-07 CACE\{vdd\} 1.201e-07 0 1.24e-07 0 1.28e-07 0 1.32e-07 0 1.36e-07 0)
-Vvc2 vc2 0 PWL(0 CACE\{vdd\} 1.199e-08 CACE\{vdd\} 1.599e-08 CACE\{vdd\} 1.999e-08 CACE\{vdd\} 2.399e-08 CACE\{vdd\} 2.799e-08 CACE\{vdd\} 3.199e-08 CACE\{vdd\} 3.599e-08 CACE\{vdd\} 3.999e-08 CACE\{vdd\} 4.009e-08 0 4.399e-08 0 4.799e-08 0 5.199e-08 0 5.599e-08 0 5.999e-08 0 6.399e-08 0 6.799e-08 0 7.199e-08 0 7.209e-08 CACE\{vdd\} 7.599e-08 CACE\{vdd\} 7.999e-08 CACE\{vdd\} 8.399e-08 CACE\{vdd\} 8.799e-08 CACE\{vdd\} 9.199e-08 CACE\{vdd\} 9.599e-08 CACE\{vdd\} 9.999e-08 CACE\{vdd\} 1.04e-07 CACE\{vdd\} 1.041e-07 0 1.08e-07 0 1.12e-07 0 1.16e-07 0 1.2e-07 0 1.24e-07 0 1.28e-07 0 1.32e-07 0 1.36e-07 0)
-Vvc3 vc3 0 PWL(0 CACE\{vdd\} 1.199e-08 CACE\{vdd\} 1.599e-08 CACE\{vdd\} 1.999e-08 CACE\{vdd\} 2.399e-08 CACE\{vdd\} 2.799e-08 CACE\{vdd\} 3.199e-08 CACE\{vdd\} 3.599e-08 CACE\{vdd\} 3.999e-08 CACE\{vdd\} 4.399e-08 CACE\{vdd\} 4.799e-08 CACE\{vdd\} 5.199e-08 CACE\{vdd\} 5.599e-08 CACE\{vdd\} 5.999e-08 CACE\{vdd\} 6.399e-08 CACE\{vdd\} 6.799e-08 CACE\{vdd\} 7.199e-08 CACE\{vdd\} 7.209e-08 0 7.599e-08 0 7.999e-08 0 8.399e-08 0 8.799e-08 0 9.199e-08 0 9.599e-08 0 9.999e-08 0 1.04e-07 0 1.08e-07 0 1.12e-07 0 1.16e-07 0 1.2e-07 0 1.24e-07 0 1.28e-07 0 1.32e-07 0 1.36e-07 0)
-Vvf0 vf0 0 PWL(0 CACE\{vdd\} 1.199e-08 CACE\{vdd\} 1.209e-08 0 1.599e-08 0 1.609e-08 CACE\{vdd\} 1.999e-08 CACE\{vdd\} 2.009e-08 0 2.399e-08 0 2.409e-08 CACE\{vdd\} 2.799e-08 CACE\{vdd\} 2.809e-08 0 3.199e-08 0 3.209e-08 CACE\{vdd\} 3.599e-08 CACE\{vdd\} 3.609e-08 0 3.999e-08 0 4.009e-08 CACE\{vdd\} 4.399e-08 CACE\{vdd\} 4.409e-08 0 4.799e-08 0 4.809e-08 CACE\{vdd\} 5.199e-08 CACE\{vdd\} 5.209e-08 0 5.599e-08 0 5.609e-08 CACE\{vdd\} 5.999e-08 CACE\{vdd\} 6.009e-08 0 6.399e-08 0 6.409e-08 CACE\{vdd\} 6.799e-08 CACE\{vdd\} 6.809e-08 0 7.199e-08 0 7.209e-08 CACE\{vdd\} 7.599e-08 CACE\{vdd\} 7.609e-08 0 7.999e-08 0 8.009e-08 CACE\{vdd\} 8.399e-08 CACE\{vdd\} 8.409e-08 0 8.799e-08 0 8.809e-08 CACE\{vdd\} 9.199e-08 CACE\{vdd\} 9.209e-08 0 9.599e-08 0 9.609e-08 CACE\{vdd\} 9.999e-08 CACE\{vdd\} 1.0009e-07 0 1.04e-07 0 1.041e-07 CACE\{vdd\} 1.08e-07 CACE\{vdd\} 1.081e-07 0 1.12e-07 0 1.121e-07 CACE\{vdd\} 1.16e-07 CACE\{vdd\} 1.161e-07 0 1.2e-07 0 1.201e-07 CACE\{vdd\} 1.24e-07 CACE\{vdd\} 1.241e-07 0 1.28e-07 0 1.281e-07 CACE\{vdd\} 1.32e-07 CACE\{vdd\} 1.321e-07 0 1.36e-07 0)
-Vvf1 vf1 0 PWL(0 CACE\{vdd\} 1.199e-08 CACE\{vdd\} 1.209e-08 0 1.599e-08 0 1.609e-08 CACE\{vdd\} 1.999e-08 CACE\{vdd\} 2.009e-08 0 2.399e-08 0 2.409e-08 CACE\{vdd\} 2.799e-08 CACE\{vdd\} 2.809e-08 0 3.199e-08 0 3.209e-08 CACE\{vdd\} 3.599e-08 CACE\{vdd\} 3.609e-08 0 3.999e-08 0 4.009e-08 CACE\{vdd\} 4.399e-08 CACE\{vdd\} 4.409e-08 0 4.799e-08 0 4.809e-08 CACE\{vdd\} 5.199e-08 CACE\{vdd\} 5.209e-08 0 5.599e-08 0 5.609e-08 CACE\{vdd\} 5.999e-08 CACE\{vdd\} 6.009e-08 0 6.399e-08 0 6.409e-08 CACE\{vdd\} 6.799e-08 CACE\{vdd\} 6.809e-08 0 7.199e-08 0 7.209e-08 CACE\{vdd\} 7.599e-08 CACE\{vdd\} 7.609e-08 0 7.999e-08 0 8.009e-08 CACE\{vdd\} 8.399e-08 CACE\{vdd\} 8.409e-08 0 8.799e-08 0 8.809e-08 CACE\{vdd\} 9.199e-08 CACE\{vdd\} 9.209e-08 0 9.599e-08 0 9.609e-08 CACE\{vdd\} 9.999e-08 CACE\{vdd\} 1.0009e-07 0 1.04e-07 0 1.041e-07 CACE\{vdd\} 1.08e-07 CACE\{vdd\} 1.081e-07 0 1.12e-07 0 1.121e-07 CACE\{vdd\} 1.16e-07 CACE\{vdd\} 1.161e-07 0 1.2e-07 0 1.201e-07 CACE\{vdd\} 1.24e-07 CACE\{vdd\} 1.241e-07 0 1.28e-07 0 1.281e-07 CACE\{vdd\} 1.32e-07 CACE\{vdd\} 1.321e-07 0 1.36e-07 0)
-Vvf2 vf2 0 PWL(0 CACE\{vdd\} 1.199e-08 CACE\{vdd\} 1.209e-08 0 1.599e-08 0 1.609e-08 CACE\{vdd\} 1.999e-08 CACE\{vdd\} 2.009e-08 0 2.399e-08 0 2.409e-08 CACE\{vdd\} 2.799e-08 CACE\{vdd\} 2.809e-08 0 3.199e-08 0 3.209e-08 CACE\{vdd\} 3.599e-08 CACE\{vdd\} 3.609e-08 0 3.999e-08 0 4.009e-08 CACE\{vdd\} 4.399e-08 CACE\{vdd\} 4.409e-08 0 4.799e-08 0 4.809e-08 CACE\{vdd\} 5.199e-08 CACE\{vdd\} 5.209e-08 0 5.599e-08 0 5.609e-08 CACE\{vdd\} 5.999e-08 CACE\{vdd\} 6.009e-08 0 6.399e-08 0 6.409e-08 CACE\{vdd\} 6.799e-08 CACE\{vdd\} 6.809e-08 0 7.199e-08 0 7.209e-08 CACE\{vdd\} 7.599e-08 CACE\{vdd\} 7.609e-08 0 7.999e-08 0 8.009e-08 CACE\{vdd\} 8.399e-08 CACE\{vdd\} 8.409e-08 0 8.799e-08 0 8.809e-08 CACE\{vdd\} 9.199e-08 CACE\{vdd\} 9.209e-08 0 9.599e-08 0 9.609e-08 CACE\{vdd\} 9.999e-08 CACE\{vdd\} 1.0009e-07 0 1.04e-07 0 1.041e-07 CACE\{vdd\} 1.08e-07 CACE\{vdd\} 1.081e-07 0 1.12e-07 0 1.121e-07 CACE\{vdd\} 1.16e-07 CACE\{vdd\} 1.161e-07 0 1.2e-07 0 1.201e-07 CACE\{vdd\} 1.24e-07 CACE\{vdd\} 1.241e-07 0 1.28e-07 0 1.281e-07 CACE\{vdd\} 1.32e-07 CACE\{vdd\} 1.321e-07 0 1.36e-07 0)
-Vvf3 vf3 0 PWL(0 CACE\{vdd\} 1.199e-08 CACE\{vdd\} 1.209e-08 0 1.599e-08 0 1.609e-08 CACE\{vdd\} 1.999e-08 CACE\{vdd\} 2.009e-08 0 2.399e-08 0 2.409e-08 CACE\{vdd\} 2.799e-08 CACE\{vdd\} 2.809e-08 0 3.199e-08 0 3.209e-08 CACE\{vdd\} 3.599e-08 CACE\{vdd\} 3.609e-08 0 3.999e-08 0 4.009e-08 CACE\{vdd\} 4.399e-08 CACE\{vdd\} 4.409e-08 0 4.799e-08 0 4.809e-08 CACE\{vdd\} 5.199e-08 CACE\{vdd\} 5.209e-08 0 5.599e-08 0 5.609e-08 CACE\{vdd\} 5.999e-08 CACE\{vdd\} 6.009e-08 0 6.399e-08 0 6.409e-08 CACE\{vdd\} 6.799e-08 CACE\{vdd\} 6.809e-08 0 7.199e-08 0 7.209e-08 CACE\{vdd\} 7.599e-08 CACE\{vdd\} 7.609e-08 0 7.999e-08 0 8.009e-08 CACE\{vdd\} 8.399e-08 CACE\{vdd\} 8.409e-08 0 8.799e-08 0 8.809e-08 CACE\{vdd\} 9.199e-08 CACE\{vdd\} 9.209e-08 0 9.599e-08 0 9.609e-08 CACE\{vdd\} 9.999e-08 CACE\{vdd\} 1.0009e-07 0 1.04e-07 0 1.041e-07 CACE\{vdd\} 1.08e-07 CACE\{vdd\} 1.081e-07 0 1.12e-07 0 1.121e-07 CACE\{vdd\} 1.16e-07 CACE\{vdd\} 1.161e-07 0 1.2e-07 0 1.201e-07 CACE\{vdd\} 1.24e-07 CACE\{vdd\} 1.241e-07 0 1.28e-07 0 1.281e-07 CACE\{vdd\} 1.32e-07 CACE\{vdd\} 1.321e-07 0 1.36e-07 0)
-Vvf4 vf4 0 PWL(0 CACE\{vdd\} 1.199e-08 CACE\{vdd\} 1.209e-08 0 1.599e-08 0 1.609e-08 CACE\{vdd\} 1.999e-08 CACE\{vdd\} 2.009e-08 0 2.399e-08 0 2.409e-08 CACE\{vdd\} 2.799e-08 CACE\{vdd\} 2.809e-08 0 3.199e-08 0 3.209e-08 CACE\{vdd\} 3.599e-08 CACE\{vdd\} 3.609e-08 0 3.999e-08 0 4.009e-08 CACE\{vdd\} 4.399e-08 CACE\{vdd\} 4.409e-08 0 4.799e-08 0 4.809e-08 CACE\{vdd\} 5.199e-08 CACE\{vdd\} 5.209e-08 0 5.599e-08 0 5.609e-08 CACE\{vdd\} 5.999e-08 CACE\{vdd\} 6.009e-08 0 6.399e-08 0 6.409e-08 CACE\{vdd\} 6.799e-08 CACE\{vdd\} 6.809e-08 0 7.199e-08 0 7.209e-08 CACE\{vdd\} 7.599e-08 CACE\{vdd\} 7.609e-08 0 7.999e-08 0 8.009e-08 CACE\{vdd\} 8.399e-08 CACE\{vdd\} 8.409e-08 0 8.799e-08 0 8.809e-08 CACE\{vdd\} 9.199e-08 CACE\{vdd\} 9.209e-08 0 9.599e-08 0 9.609e-08 CACE\{vdd\} 9.999e-08 CACE\{vdd\} 1.0009e-07 0 1.04e-07 0 1.041e-07 CACE\{vdd\} 1.08e-07 CACE\{vdd\} 1.081e-07 0 1.12e-07 0 1.121e-07 CACE\{vdd\} 1.16e-07 CACE\{vdd\} 1.161e-07 0 1.2e-07 0 1.201e-07 CACE\{vdd\} 1.24e-07 CACE\{vdd\} 1.241e-07 0 1.28e-07 0 1.281e-07 CACE\{vdd\} 1.32e-07 CACE\{vdd\} 1.321e-07 0 1.36e-07 0)
+Vvc0 vc0 0 PWL(0 CACE\{vdd\} 1.199e-08 CACE\{vdd\} 1.209e-08 CACE\{vdd\} 1.599e-08 CACE\{vdd\} 1.609e-08 0 1.999e-08 0 2.009e-08 0 2.399e-08 0 2.409e-08 CACE\{vdd\} 2.799e-08 CACE\{vdd\} 2.809e-08 CACE\{vdd\} 3.199e-08 CACE\{vdd\} 3.209e-08 0 3.599e-08 0 3.609e-08 0 3.999e-08 0 4.009e-08 CACE\{vdd\} 4.399e-08 CACE\{vdd\} 4.409e-08 CACE\{vdd\} 4.799e-08 CACE\{vdd\} 4.809e-08 0 5.199e-08 0 5.209e-08 0 5.599e-08 0 5.609e-08 CACE\{vdd\} 5.999e-08 CACE\{vdd\} 6.009e-08 CACE\{vdd\} 6.399e-08 CACE\{vdd\} 6.409e-08 0 6.799e-08 0 6.809e-08 0 7.199e-08 0 7.209e-08 CACE\{vdd\} 7.599e-08 CACE\{vdd\} 7.609e-08 CACE\{vdd\} 7.999e-08 CACE\{vdd\} 8.009e-08 0 8.399e-08 0 8.409e-08 0 8.799e-08 0 8.809e-08 CACE\{vdd\} 9.199e-08 CACE\{vdd\} 9.209e-08 CACE\{vdd\} 9.599e-08 CACE\{vdd\} 9.609e-08 0 9.999e-08 0 1.0009e-07 0 1.0399e-07 0 1.0409e-07 CACE\{vdd\} 1.0799e-07 CACE\{vdd\} 1.0809e-07 CACE\{vdd\} 1.1199e-07 CACE\{vdd\} 1.1209e-07 0 1.1599e-07 0 1.1609e-07 0 1.1999e-07 0 1.2009e-07 CACE\{vdd\} 1.2399e-07 CACE\{vdd\} 1.2409e-07 CACE\{vdd\} 1.2799e-07 CACE\{vdd\} 1.2809e-07 0 1.3199e-07 0 1.3209e-07 0 1.3599e-07 0)
+Vvc1 vc1 0 PWL(0 CACE\{vdd\} 1.199e-08 CACE\{vdd\} 1.209e-08 CACE\{vdd\} 1.599e-08 CACE\{vdd\} 1.609e-08 CACE\{vdd\} 1.999e-08 CACE\{vdd\} 2.009e-08 CACE\{vdd\} 2.399e-08 CACE\{vdd\} 2.409e-08 0 2.799e-08 0 2.809e-08 0 3.199e-08 0 3.209e-08 0 3.599e-08 0 3.609e-08 0 3.999e-08 0 4.009e-08 CACE\{vdd\} 4.399e-08 CACE\{vdd\} 4.409e-08 CACE\{vdd\} 4.799e-08 CACE\{vdd\} 4.809e-08 CACE\{vdd\} 5.199e-08 CACE\{vdd\} 5.209e-08 CACE\{vdd\} 5.599e-08 CACE\{vdd\} 5.609e-08 0 5.999e-08 0 6.009e-08 0 6.399e-08 0 6.409e-08 0 6.799e-08 0 6.809e-08 0 7.199e-08 0 7.209e-08 CACE\{vdd\} 7.599e-08 CACE\{vdd\} 7.609e-08 CACE\{vdd\} 7.999e-08 CACE\{vdd\} 8.009e-08 CACE\{vdd\} 8.399e-08 CACE\{vdd\} 8.409e-08 CACE\{vdd\} 8.799e-08 CACE\{vdd\} 8.809e-08 0 9.199e-08 0 9.209e-08 0 9.599e-08 0 9.609e-08 0 9.999e-08 0 1.0009e-07 0 1.0399e-07 0 1.0409e-07 CACE\{vdd\} 1.0799e-07 CACE\{vdd\} 1.0809e-07 CACE\{vdd\} 1.1199e-07 CACE\{vdd\} 1.1209e-07 CACE\{vdd\} 1.1599e-07 CACE\{vdd\} 1.1609e-07 CACE\{vdd\} 1.1999e-07 CACE\{vdd\} 1.2009e-07 0 1.2399e-07 0 1.2409e-07 0 1.2799e-07 0 1.2809e-07 0 1.3199e-07 0 1.3209e-07 0 1.3599e-07 0)
+Vvc2 vc2 0 PWL(0 CACE\{vdd\} 1.199e-08 CACE\{vdd\} 1.209e-08 CACE\{vdd\} 1.599e-08 CACE\{vdd\} 1.609e-08 CACE\{vdd\} 1.999e-08 CACE\{vdd\} 2.009e-08 CACE\{vdd\} 2.399e-08 CACE\{vdd\} 2.409e-08 CACE\{vdd\} 2.799e-08 CACE\{vdd\} 2.809e-08 CACE\{vdd\} 3.199e-08 CACE\{vdd\} 3.209e-08 CACE\{vdd\} 3.599e-08 CACE\{vdd\} 3.609e-08 CACE\{vdd\} 3.999e-08 CACE\{vdd\} 4.009e-08 0 4.399e-08 0 4.409e-08 0 4.799e-08 0 4.809e-08 0 5.199e-08 0 5.209e-08 0 5.599e-08 0 5.609e-08 0 5.999e-08 0 6.009e-08 0 6.399e-08 0 6.409e-08 0 6.799e-08 0 6.809e-08 0 7.199e-08 0 7.209e-08 CACE\{vdd\} 7.599e-08 CACE\{vdd\} 7.609e-08 CACE\{vdd\} 7.999e-08 CACE\{vdd\} 8.009e-08 CACE\{vdd\} 8.399e-08 CACE\{vdd\} 8.409e-08 CACE\{vdd\} 8.799e-08 CACE\{vdd\} 8.809e-08 CACE\{vdd\} 9.199e-08 CACE\{vdd\} 9.209e-08 CACE\{vdd\} 9.599e-08 CACE\{vdd\} 9.609e-08 CACE\{vdd\} 9.999e-08 CACE\{vdd\} 1.0009e-07 CACE\{vdd\} 1.0399e-07 CACE\{vdd\} 1.0409e-07 0 1.0799e-07 0 1.0809e-07 0 1.1199e-07 0 1.1209e-07 0 1.1599e-07 0 1.1609e-07 0 1.1999e-07 0 1.2009e-07 0 1.2399e-07 0 1.2409e-07 0 1.2799e-07 0 1.2809e-07 0 1.3199e-07 0 1.3209e-07 0 1.3599e-07 0)
+Vvc3 vc3 0 PWL(0 CACE\{vdd\} 1.199e-08 CACE\{vdd\} 1.209e-08 CACE\{vdd\} 1.599e-08 CACE\{vdd\} 1.609e-08 CACE\{vdd\} 1.999e-08 CACE\{vdd\} 2.009e-08 CACE\{vdd\} 2.399e-08 CACE\{vdd\} 2.409e-08 CACE\{vdd\} 2.799e-08 CACE\{vdd\} 2.809e-08 CACE\{vdd\} 3.199e-08 CACE\{vdd\} 3.209e-08 CACE\{vdd\} 3.599e-08 CACE\{vdd\} 3.609e-08 CACE\{vdd\} 3.999e-08 CACE\{vdd\} 4.009e-08 CACE\{vdd\} 4.399e-08 CACE\{vdd\} 4.409e-08 CACE\{vdd\} 4.799e-08 CACE\{vdd\} 4.809e-08 CACE\{vdd\} 5.199e-08 CACE\{vdd\} 5.209e-08 CACE\{vdd\} 5.599e-08 CACE\{vdd\} 5.609e-08 CACE\{vdd\} 5.999e-08 CACE\{vdd\} 6.009e-08 CACE\{vdd\} 6.399e-08 CACE\{vdd\} 6.409e-08 CACE\{vdd\} 6.799e-08 CACE\{vdd\} 6.809e-08 CACE\{vdd\} 7.199e-08 CACE\{vdd\} 7.209e-08 0 7.599e-08 0 7.609e-08 0 7.999e-08 0 8.009e-08 0 8.399e-08 0 8.409e-08 0 8.799e-08 0 8.809e-08 0 9.199e-08 0 9.209e-08 0 9.599e-08 0 9.609e-08 0 9.999e-08 0 1.0009e-07 0 1.0399e-07 0 1.0409e-07 0 1.0799e-07 0 1.0809e-07 0 1.1199e-07 0 1.1209e-07 0 1.1599e-07 0 1.1609e-07 0 1.1999e-07 0 1.2009e-07 0 1.2399e-07 0 1.2409e-07 0 1.2799e-07 0 1.2809e-07 0 1.3199e-07 0 1.3209e-07 0 1.3599e-07 0)
+Vvf0 vf0 0 PWL(0 CACE\{vdd\} 1.199e-08 CACE\{vdd\} 1.209e-08 0 1.599e-08 0 1.609e-08 CACE\{vdd\} 1.999e-08 CACE\{vdd\} 2.009e-08 0 2.399e-08 0 2.409e-08 CACE\{vdd\} 2.799e-08 CACE\{vdd\} 2.809e-08 0 3.199e-08 0 3.209e-08 CACE\{vdd\} 3.599e-08 CACE\{vdd\} 3.609e-08 0 3.999e-08 0 4.009e-08 CACE\{vdd\} 4.399e-08 CACE\{vdd\} 4.409e-08 0 4.799e-08 0 4.809e-08 CACE\{vdd\} 5.199e-08 CACE\{vdd\} 5.209e-08 0 5.599e-08 0 5.609e-08 CACE\{vdd\} 5.999e-08 CACE\{vdd\} 6.009e-08 0 6.399e-08 0 6.409e-08 CACE\{vdd\} 6.799e-08 CACE\{vdd\} 6.809e-08 0 7.199e-08 0 7.209e-08 CACE\{vdd\} 7.599e-08 CACE\{vdd\} 7.609e-08 0 7.999e-08 0 8.009e-08 CACE\{vdd\} 8.399e-08 CACE\{vdd\} 8.409e-08 0 8.799e-08 0 8.809e-08 CACE\{vdd\} 9.199e-08 CACE\{vdd\} 9.209e-08 0 9.599e-08 0 9.609e-08 CACE\{vdd\} 9.999e-08 CACE\{vdd\} 1.0009e-07 0 1.0399e-07 0 1.0409e-07 CACE\{vdd\} 1.0799e-07 CACE\{vdd\} 1.0809e-07 0 1.1199e-07 0 1.1209e-07 CACE\{vdd\} 1.1599e-07 CACE\{vdd\} 1.1609e-07 0 1.1999e-07 0 1.2009e-07 CACE\{vdd\} 1.2399e-07 CACE\{vdd\} 1.2409e-07 0 1.2799e-07 0 1.2809e-07 CACE\{vdd\} 1.3199e-07 CACE\{vdd\} 1.3209e-07 0 1.3599e-07 0)
+Vvf1 vf1 0 PWL(0 CACE\{vdd\} 1.199e-08 CACE\{vdd\} 1.209e-08 0 1.599e-08 0 1.609e-08 CACE\{vdd\} 1.999e-08 CACE\{vdd\} 2.009e-08 0 2.399e-08 0 2.409e-08 CACE\{vdd\} 2.799e-08 CACE\{vdd\} 2.809e-08 0 3.199e-08 0 3.209e-08 CACE\{vdd\} 3.599e-08 CACE\{vdd\} 3.609e-08 0 3.999e-08 0 4.009e-08 CACE\{vdd\} 4.399e-08 CACE\{vdd\} 4.409e-08 0 4.799e-08 0 4.809e-08 CACE\{vdd\} 5.199e-08 CACE\{vdd\} 5.209e-08 0 5.599e-08 0 5.609e-08 CACE\{vdd\} 5.999e-08 CACE\{vdd\} 6.009e-08 0 6.399e-08 0 6.409e-08 CACE\{vdd\} 6.799e-08 CACE\{vdd\} 6.809e-08 0 7.199e-08 0 7.209e-08 CACE\{vdd\} 7.599e-08 CACE\{vdd\} 7.609e-08 0 7.999e-08 0 8.009e-08 CACE\{vdd\} 8.399e-08 CACE\{vdd\} 8.409e-08 0 8.799e-08 0 8.809e-08 CACE\{vdd\} 9.199e-08 CACE\{vdd\} 9.209e-08 0 9.599e-08 0 9.609e-08 CACE\{vdd\} 9.999e-08 CACE\{vdd\} 1.0009e-07 0 1.0399e-07 0 1.0409e-07 CACE\{vdd\} 1.0799e-07 CACE\{vdd\} 1.0809e-07 0 1.1199e-07 0 1.1209e-07 CACE\{vdd\} 1.1599e-07 CACE\{vdd\} 1.1609e-07 0 1.1999e-07 0 1.2009e-07 CACE\{vdd\} 1.2399e-07 CACE\{vdd\} 1.2409e-07 0 1.2799e-07 0 1.2809e-07 CACE\{vdd\} 1.3199e-07 CACE\{vdd\} 1.3209e-07 0 1.3599e-07 0)
+Vvf2 vf2 0 PWL(0 CACE\{vdd\} 1.199e-08 CACE\{vdd\} 1.209e-08 0 1.599e-08 0 1.609e-08 CACE\{vdd\} 1.999e-08 CACE\{vdd\} 2.009e-08 0 2.399e-08 0 2.409e-08 CACE\{vdd\} 2.799e-08 CACE\{vdd\} 2.809e-08 0 3.199e-08 0 3.209e-08 CACE\{vdd\} 3.599e-08 CACE\{vdd\} 3.609e-08 0 3.999e-08 0 4.009e-08 CACE\{vdd\} 4.399e-08 CACE\{vdd\} 4.409e-08 0 4.799e-08 0 4.809e-08 CACE\{vdd\} 5.199e-08 CACE\{vdd\} 5.209e-08 0 5.599e-08 0 5.609e-08 CACE\{vdd\} 5.999e-08 CACE\{vdd\} 6.009e-08 0 6.399e-08 0 6.409e-08 CACE\{vdd\} 6.799e-08 CACE\{vdd\} 6.809e-08 0 7.199e-08 0 7.209e-08 CACE\{vdd\} 7.599e-08 CACE\{vdd\} 7.609e-08 0 7.999e-08 0 8.009e-08 CACE\{vdd\} 8.399e-08 CACE\{vdd\} 8.409e-08 0 8.799e-08 0 8.809e-08 CACE\{vdd\} 9.199e-08 CACE\{vdd\} 9.209e-08 0 9.599e-08 0 9.609e-08 CACE\{vdd\} 9.999e-08 CACE\{vdd\} 1.0009e-07 0 1.0399e-07 0 1.0409e-07 CACE\{vdd\} 1.0799e-07 CACE\{vdd\} 1.0809e-07 0 1.1199e-07 0 1.1209e-07 CACE\{vdd\} 1.1599e-07 CACE\{vdd\} 1.1609e-07 0 1.1999e-07 0 1.2009e-07 CACE\{vdd\} 1.2399e-07 CACE\{vdd\} 1.2409e-07 0 1.2799e-07 0 1.2809e-07 CACE\{vdd\} 1.3199e-07 CACE\{vdd\} 1.3209e-07 0 1.3599e-07 0)
+Vvf3 vf3 0 PWL(0 CACE\{vdd\} 1.199e-08 CACE\{vdd\} 1.209e-08 0 1.599e-08 0 1.609e-08 CACE\{vdd\} 1.999e-08 CACE\{vdd\} 2.009e-08 0 2.399e-08 0 2.409e-08 CACE\{vdd\} 2.799e-08 CACE\{vdd\} 2.809e-08 0 3.199e-08 0 3.209e-08 CACE\{vdd\} 3.599e-08 CACE\{vdd\} 3.609e-08 0 3.999e-08 0 4.009e-08 CACE\{vdd\} 4.399e-08 CACE\{vdd\} 4.409e-08 0 4.799e-08 0 4.809e-08 CACE\{vdd\} 5.199e-08 CACE\{vdd\} 5.209e-08 0 5.599e-08 0 5.609e-08 CACE\{vdd\} 5.999e-08 CACE\{vdd\} 6.009e-08 0 6.399e-08 0 6.409e-08 CACE\{vdd\} 6.799e-08 CACE\{vdd\} 6.809e-08 0 7.199e-08 0 7.209e-08 CACE\{vdd\} 7.599e-08 CACE\{vdd\} 7.609e-08 0 7.999e-08 0 8.009e-08 CACE\{vdd\} 8.399e-08 CACE\{vdd\} 8.409e-08 0 8.799e-08 0 8.809e-08 CACE\{vdd\} 9.199e-08 CACE\{vdd\} 9.209e-08 0 9.599e-08 0 9.609e-08 CACE\{vdd\} 9.999e-08 CACE\{vdd\} 1.0009e-07 0 1.0399e-07 0 1.0409e-07 CACE\{vdd\} 1.0799e-07 CACE\{vdd\} 1.0809e-07 0 1.1199e-07 0 1.1209e-07 CACE\{vdd\} 1.1599e-07 CACE\{vdd\} 1.1609e-07 0 1.1999e-07 0 1.2009e-07 CACE\{vdd\} 1.2399e-07 CACE\{vdd\} 1.2409e-07 0 1.2799e-07 0 1.2809e-07 CACE\{vdd\} 1.3199e-07 CACE\{vdd\} 1.3209e-07 0 1.3599e-07 0)
+Vvf4 vf4 0 PWL(0 CACE\{vdd\} 1.199e-08 CACE\{vdd\} 1.209e-08 0 1.599e-08 0 1.609e-08 CACE\{vdd\} 1.999e-08 CACE\{vdd\} 2.009e-08 0 2.399e-08 0 2.409e-08 CACE\{vdd\} 2.799e-08 CACE\{vdd\} 2.809e-08 0 3.199e-08 0 3.209e-08 CACE\{vdd\} 3.599e-08 CACE\{vdd\} 3.609e-08 0 3.999e-08 0 4.009e-08 CACE\{vdd\} 4.399e-08 CACE\{vdd\} 4.409e-08 0 4.799e-08 0 4.809e-08 CACE\{vdd\} 5.199e-08 CACE\{vdd\} 5.209e-08 0 5.599e-08 0 5.609e-08 CACE\{vdd\} 5.999e-08 CACE\{vdd\} 6.009e-08 0 6.399e-08 0 6.409e-08 CACE\{vdd\} 6.799e-08 CACE\{vdd\} 6.809e-08 0 7.199e-08 0 7.209e-08 CACE\{vdd\} 7.599e-08 CACE\{vdd\} 7.609e-08 0 7.999e-08 0 8.009e-08 CACE\{vdd\} 8.399e-08 CACE\{vdd\} 8.409e-08 0 8.799e-08 0 8.809e-08 CACE\{vdd\} 9.199e-08 CACE\{vdd\} 9.209e-08 0 9.599e-08 0 9.609e-08 CACE\{vdd\} 9.999e-08 CACE\{vdd\} 1.0009e-07 0 1.0399e-07 0 1.0409e-07 CACE\{vdd\} 1.0799e-07 CACE\{vdd\} 1.0809e-07 0 1.1199e-07 0 1.1209e-07 CACE\{vdd\} 1.1599e-07 CACE\{vdd\} 1.1609e-07 0 1.1999e-07 0 1.2009e-07 CACE\{vdd\} 1.2399e-07 CACE\{vdd\} 1.2409e-07 0 1.2799e-07 0 1.2809e-07 CACE\{vdd\} 1.3199e-07 CACE\{vdd\} 1.3209e-07 0 1.3599e-07 0)
 Bvr0 vr0 0 V = V(vdd) * (\{floor(rc/1) - 2*floor(rc/2)\})
 Bvr1 vr1 0 V = V(vdd) * (\{floor(rc/2) - 2*floor(rc/4)\})
 Bvr2 vr2 0 V = V(vdd) * (\{floor(rc/4) - 2*floor(rc/8)\})
