@@ -25,7 +25,8 @@ def resolve(block: str, *, sections: list[str] | None = None, mc_samples: int | 
             only: dict[str, list] | None = None) -> Path:
     """`sections` keeps only those parameters; `only` narrows their conditions
     (e.g. {"corner": ["tt"], "vdd": [1.2]}: a planted fault needs one point that
-    shows it, not the whole corner table)."""
+    shows it, not the whole corner table), for all of them or per section
+    ({"dco_push": {"vdd": [1.08]}})."""
     src = block_dir(block) / "cace" / f"{block}.yaml"
     ds = yaml.safe_load(src.read_text())
     spec = specmod.load()
@@ -61,7 +62,11 @@ def resolve(block: str, *, sections: list[str] | None = None, mc_samples: int | 
             conds["vdd"]["enumerate"] = [min(spec.conditions["vdd"])]
         if conds.get("vdd", {}).get("enumerate") == "spec_static":
             conds["vdd"]["enumerate"] = [v for v in spec.conditions["vdd"] if v != min(spec.conditions["vdd"])]
-        for name, values in (only or {}).items():
+        # `only` narrows conditions for every section ({corner: [tt]}), or per section
+        # ({dco_push: {vdd: [1.08]}}: a section not named keeps its own conditions)
+        narrow = (only or {}).get(pname, {}) if any(k in ds.get("parameters", {}) for k in (only or {})) \
+            else (only or {})
+        for name, values in narrow.items():
             if name in conds:
                 conds[name] = {"enumerate": list(values)}
         it = conds.get("iterations")

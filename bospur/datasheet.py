@@ -110,3 +110,16 @@ def update(block: str) -> Path:
                   flags=re.S)
     page.write_text(text)
     return page
+
+
+def replace_section(block: str, name: str, lines: list[str]) -> bool:
+    """Rewrite the part of blocks/<b>/DATASHEET.md between `<!-- NAME BEGIN -->` and
+    `<!-- NAME END -->` (a table a script measures; the prose around it is by hand)."""
+    page = block_dir(block) / "DATASHEET.md"
+    text = page.read_text()
+    b, e = f"<!-- {name} BEGIN -->", f"<!-- {name} END -->"
+    if b not in text or e not in text:
+        return False
+    page.write_text(text[:text.index(b) + len(b)] + "\n" + "\n".join(lines) + "\n" + text[text.index(e):])
+    return True
+

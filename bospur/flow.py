@@ -200,6 +200,9 @@ def reduction_check(block: str) -> dict:
         raise FlowError(f"{block}: no unreduced kpex netlist under {p['build'] / 'pex'}: run the pex stage")
     stub = pex.stubbed_instances(p["sch_spice"], list(px.get("stub", [])))
     netlists(block, variant="unreduced")
+    # CACE takes an extracted netlist only beside a layout older than it
+    pv["gds"].parent.mkdir(parents=True, exist_ok=True)
+    shutil.copy(p["gds"], pv["gds"])
     pex.wrap(full[-1], cfg["top"], p["sch_spice"], pv["pex_spice"], stub=stub, note="--mode RC, unreduced")
     out = {}
     for tag, variant in (("reduced", ""), ("unreduced", "unreduced")):
@@ -213,6 +216,15 @@ def reduction_check(block: str) -> dict:
         log(f"{block}: reduction check {q}: reduced {a:.6g}, unreduced {b if b is None else f'{b:.6g}'} ({rel})")
     log(f"{block}: reduction check bench time: reduced {out['reduced']['seconds']} s, "
         f"unreduced {out['unreduced']['seconds']} s")
+    from . import datasheet
+    rows = [f"| {q} | {a:.6g} | {out['unreduced']['figures'].get(q, float('nan')):.6g} | "
+            f"{(a / out['unreduced']['figures'][q] - 1) * 100 if out['unreduced']['figures'].get(q) else float('nan'):+.3f} % |"
+            for q, a in out["reduced"]["figures"].items()]
+    datasheet.replace_section(block, "REDUCTION", [
+        f"`make signoff` reduction check ({chk['section']}, {chk.get('conditions')}): the signed-off "
+        f"(reduced) extracted view against the same kpex run unreduced; bench time "
+        f"{out['reduced']['seconds']} s against {out['unreduced']['seconds']} s.", "",
+        "| quantity at | reduced | unreduced | difference |", "|---|---|---|---|", *rows])
     (p["build"] / "reduction_check.json").write_text(json.dumps(out, indent=1))
     return out
 
@@ -300,7 +312,8 @@ def _signoff(block: str, short: bool, p: dict, st: Stages) -> int:
         short_cfg = cfg["short"]
         st("extracted benches", sim, block, "pex", short,
            sections=short_cfg.get("pex_sections") if short else None,
-           mc_samples=short_cfg.get("pex_mc_samples") if short else None)
+           mc_samples=short_cfg.get("pex_mc_samples") if short else None,
+           only=short_cfg.get("pex_only") if short else None)
     else:
         so["pex_netlist"] = ""
         log(f"{block}: extraction skipped: LVS does not match")

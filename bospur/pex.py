@@ -124,26 +124,35 @@ def _net_of(node: str) -> str:
 def merge_fingers(text: str) -> tuple[str, int, int]:
     """Approximate reduction (block.yaml pex.reduce.fingers): the fingers and unit cells of one
     kit model and size whose terminals lie on the same nets become one device with m = their
-    count, on the nodes of the first of them; as/ad/ps/pd are averaged over the group, so the
-    drawn junction totals stay.  The extraction keeps each finger on nodes of its own, a few
-    ohm of wiring apart (the DCO: 554 devices against the schematic's 120, and its transient
-    benches ran 5 to 10 times slower); what the merge loses is the wiring resistance between
-    the fingers of a group, and where along its net the group's current enters.  Its cost is
-    measured, not assumed: `make signoff` reruns a bench point without it (reduction_check).
+    count, and the nodes each terminal of theirs sat on become one node (as/ad/ps/pd
+    averaged, so the drawn junction totals stay).  The wiring from those nodes on is kept:
+    the group's current still enters its net through every finger's own contacts, in
+    parallel.  What the merge assumes is what a multi-finger device model assumes anyway:
+    every finger sees the same terminal voltages.  (Merging onto one finger's nodes instead
+    pushed all of the DCO tail's current through one finger's contacts: -13 % core current.)
+    The extraction keeps each finger on nodes of its own (the DCO: 554 devices against the
+    schematic's 120; its transient benches ran 5 to 10 times slower).  Its cost is measured,
+    not assumed: `make signoff` reruns a bench point without it (reduction_check).
     Returns (text, devices before, after)."""
     text = _join_continuations(text)
-    out, groups, order = [], {}, []
-    before = 0
-    for ln in text.splitlines():
+    lines = text.splitlines()
+    parent: dict[str, str] = {}
+
+    def find(a: str) -> str:
+        parent.setdefault(a, a)
+        while parent[a] != a:
+            parent[a] = parent[parent[a]]
+            a = parent[a]
+        return a
+
+    devs, groups, order = {}, {}, []
+    for i, ln in enumerate(lines):
         f = ln.split()
         if not f or f[0][:1] not in "xX":
-            out.append(ln)
             continue
         name, nodes, model, params = _split(ln)
         if model not in MERGEABLE:
-            out.append(ln)
             continue
-        before += 1
         mult = float(params.pop("m", "1"))
         nets = [_net_of(n) for n in nodes]
         if model in MOS and nets[2] < nets[0]:
@@ -153,24 +162,38 @@ def merge_fingers(text: str) -> tuple[str, int, int]:
         geo = {k: _si(params.pop(k)) for k in ("as", "ad", "ps", "pd") if k in params}
         key = (model, tuple(nets), tuple(sorted(params.items())))
         if key not in groups:
-            groups[key] = {"name": name, "nodes": nodes, "params": params, "m": 0.0,
-                           "geo": {k: 0.0 for k in geo}}
+            groups[key] = {"name": name, "nodes": nodes, "params": params, "m": 0.0, "geo": {}, "line": i}
             order.append(key)
-            out.append(("__DEV__", key))
         g = groups[key]
         g["m"] += mult
         for k, v in geo.items():
             g["geo"][k] = g["geo"].get(k, 0.0) + v * mult
-    lines = []
-    for ln in out:
-        if isinstance(ln, tuple):
-            g = groups[ln[1]]
-            geo = " ".join(f"{k}={v / g['m']:.6g}" for k, v in sorted(g["geo"].items()))
-            ps = " ".join(f"{k}={v}" for k, v in sorted(g["params"].items()))
-            lines.append(f"{g['name']} {' '.join(g['nodes'])} {ln[1][0]} {ps} {geo} m={g['m']:g}".replace("  ", " "))
+        for a, b in zip(g["nodes"], nodes):        # terminal by terminal: one node
+            if _net_of(a) == _net_of(b):
+                parent[find(b)] = find(a)
+        devs[i] = key
+    first = {g["line"]: k for k, g in groups.items()}
+    out = []
+    for i, ln in enumerate(lines):
+        if i in devs:
+            if i in first:
+                g = groups[first[i]]
+                geo = " ".join(f"{k}={v / g['m']:.6g}" for k, v in sorted(g["geo"].items()))
+                ps = " ".join(f"{k}={v}" for k, v in sorted(g["params"].items()))
+                out.append(" ".join(w for w in (g["name"], *(find(n) for n in g["nodes"]), first[i][0], ps, geo,
+                                                 f"m={g['m']:g}") if w))
+            continue
+        f = ln.split()
+        if not f or f[0].startswith(("*", ".")) or f[0][:1] not in "xXrRcC":
+            out.append(ln)
+        elif f[0][:1] in "xX":
+            name, nodes, model, params = _split(ln)
+            out.append(" ".join([name, *(find(n) for n in nodes), model, *(f"{k}={v}" for k, v in params.items())]))
         else:
-            lines.append(ln)
-    return "\n".join(lines) + "\n", before, len(order)
+            a, b = find(f[1]), find(f[2])
+            if a != b:                             # inside one merged node: nothing
+                out.append(" ".join([f[0], a, b, *f[3:]]))
+    return "\n".join(out) + "\n", len(devs), len(groups)
 
 
 def lump_small_caps(text: str, c_min: float) -> tuple[str, dict]:

@@ -29,6 +29,19 @@ this page); `make test` runs the short form.  Views: schematic
 layout `layout/bias_layout.py`, model `model/bias.va` (OpenVAF; parameters
 fitted by `model/fit_model.py`), abstract `bias.lef`.
 
+**Post-layout view.** kpex 2.5D `--mode RC`, devices black-boxed (bospur/pex.py):
+wiring resistors and the coupling capacitance on their nodes, every MOS and rppd a
+kit instance with its drawn size; `bospur.pex.audit` holds it against the schematic
+device by device and checks wiring R on VDD, VSS and both outputs.  Reduced by
+kpex's TICER (tau 0.1 ps) and with coupling capacitors under 0.01 fF lumped per
+pair of nets (the start-up bench: 156 s a run as extracted, 12 s reduced, t90 the
+same to 0.01 %); the fingers are not merged (block.yaml says why).  With wiring
+resistance IOUT_DCO is 1.7 % lower at ss than with capacitance alone (81.89 to
+80.53 uA), which the old C-only extraction could not show.
+
+<!-- REDUCTION BEGIN -->
+<!-- REDUCTION END -->
+
 **Not covered.** Temperature is 27 C only (the brief names no temperature
 range); the output is characterised into a fixed 0.65 V load, the level of
 the DCO's mirror diode.

@@ -38,8 +38,8 @@ margin against current crowding), Q = 9.8 / 10.5 / 11.1 at 4.5 / 4.8 /
 5.1 GHz, 81 fF to the substrate split by energy weight (7.75 fF at each end,
 31 fF at the tap), 2.6 fF between the windings.  For LVS the symbol writes
 the kit inductor3 device; for extraction the layout is drawn with the spiral
-as pin stubs (kpex has no inductor mapping) and the model is put back on the
-block's pins (block.yaml `pex`).
+as labelled pin stubs (kpex has no inductor mapping) and the model is put back
+on those ports (block.yaml `pex`, see "Post-layout view" below).
 
 ## Design choices and their reasons
 
@@ -85,6 +85,38 @@ first milestone: 2 MHz/V contradicts R03 at f_ref/12).  Benches (CACE,
 Outside CI (`make signoff BLOCK=dco`): `noise_floor.py` (each calibrated K
 rerun at half the step and reltol/100; the floor must be 10x below R02) and
 `tb_dco_ripple.py` (the full ripple transient, see below).
+
+## Post-layout view
+
+The extracted netlist (`make signoff` / `make test`, bospur/pex.py) is kpex 2.5D
+`--mode RC` with the devices black-boxed: 7,181 wiring resistors and the coupling
+capacitance on the nodes of their networks, every MOS and resistor a kit instance
+with its drawn size.  kpex cannot extract three of this block's kit devices
+faithfully, so the extraction view draws every instance of them as labelled
+terminal stubs and the schematic's own instance goes back on the stub's ports,
+where that terminal meets the drawn wiring: the spiral (spiral_pi; kpex has no
+inductor mapping), the five npn13G2 (kpex stops in RC mode on the emitter window
+layer) and all 100 cap_cmim PCells (kpex's LVS deck returns only 5 of them as
+devices; the rest would be plain capacitance, without the kit's MIM corner or
+mismatch).  `bospur.pex.audit` holds the result against the schematic, device by
+device type and size, and checks wiring R on the tank (OUTP, OUTN), the supply,
+the returns, IREF and the emitter/tail node.
+
+**Found by it**: four VSS islands (the mirror diode MD's source, CE's bottom plate,
+the replication inverters' ptap bar, MR1/QR's bar) reached VSS only through the
+substrate (kit LVS matches, since it joins the ptaps); kpex's own check stopped on
+them.  They are now tied by metal (layout script, DRC 0, LVS match).
+
+**Reduction** (block.yaml `pex.reduce`; its cost is rerun by `make signoff`, table
+below): kpex's TICER (tau 0.1 ps: 19,541 R to 7,181) and the coupling capacitors
+under 0.01 fF lumped per pair of nets (21,106 of 29,278, 31 fF of 1.72 pF; totals
+kept); ngspice's KLU solver.  The fingers stay on their own nodes (554 devices):
+merging them was 3x faster but moved the core current by -13 % (onto one finger's
+nodes) or +5.6 % (their nodes joined), because the tail's current sees tens of mV
+in its VSS return (below).
+
+<!-- REDUCTION BEGIN -->
+<!-- REDUCTION END -->
 
 ## The ripple transient against static pushing
 
