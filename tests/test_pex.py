@@ -58,3 +58,39 @@ def test_built_extraction_is_honest(block: str) -> None:
     assert pex.audit(ext, sch, critical) == []
     nres = pex.resistor_nets(ext.read_text())
     assert all(nres[n] >= 2 for n in critical), {n: nres.get(n) for n in critical}
+
+
+def _caps_by_net_pair(text: str) -> dict:
+    out: dict = {}
+    for ln in text.splitlines():
+        f = ln.split()
+        if f and f[0][:1] in "cC" and len(f) == 4:
+            a, b = sorted((pex._net_of(f[1]), pex._net_of(f[2])))
+            out[(a, b)] = out.get((a, b), 0.0) + pex._si(f[3])
+    return out
+
+
+def test_lumping_small_caps_keeps_every_net_pair_total() -> None:
+    text = (CASES / "extracted_good.spice").read_text().replace(
+        "Cext_1 OUT VSS 1.5f",
+        "Cext_1 OUT VSS 1.5f\nCext_2 OUT.$1.Metal5 VSS.$2.Metal5 0.004f\nCext_3 OUT.$4.Metal1 VSS.P0.nSD 0.003f\n"
+        "Cext_4 IN VSS.$2.Metal5 0.002f")
+    lumped, st = pex.lump_small_caps(text, 0.01e-15)
+    assert st["small_caps"] == 3 and st["lumped_into"] == 2
+    before, after = _caps_by_net_pair(text), _caps_by_net_pair(lumped)
+    assert before.keys() == after.keys()
+    assert all(after[k] == pytest.approx(v, rel=1e-5) for k, v in before.items())
+
+
+def test_merging_fingers_keeps_width_and_joins_their_nodes() -> None:
+    text = (CASES / "extracted_good.spice").read_text().replace(
+        "X$1 OUT.P0.nSD IN.P0.GatPoly VSS.P0.nSD VSS sg13_lv_nmos w=4e-06 l=5e-07 m=2",
+        "X$1 OUT.P0.nSD IN.P0.GatPoly VSS.P0.nSD VSS sg13_lv_nmos w=4e-06 l=5e-07 as=1e-12 m=1\n"
+        "X$9 VSS.P1.nSD IN.P1.GatPoly OUT.P1.nSD VSS sg13_lv_nmos w=4e-06 l=5e-07 ad=3e-12 m=1\n"
+        "Rext_11 OUT OUT.P1.nSD 2.0\nRext_12 VSS VSS.P1.nSD 2.0\nRext_13 IN IN.P1.GatPoly 9.0")
+    merged, before, after = pex.merge_fingers(text)
+    assert (before, after) == (4, 3)       # the two fingers (drain/source swapped) become one
+    dev = next(ln for ln in merged.splitlines() if "sg13_lv_nmos" in ln)
+    assert "m=2" in dev and "as=2e-12" in dev          # (1e-12 + 3e-12) / 2: totals kept
+    assert "OUT.P1.nSD" not in merged                  # its node joined the first finger's
+    assert "Rext_11 OUT OUT.P0.nSD 2.0" in merged      # ...and its wiring stays, in parallel
