@@ -86,8 +86,9 @@ def run(block: str, source: str = "schematic", sections: list[str] | None = None
     runs = build_dir(block, "cace", tag, "runs")
     cmd = [sys.executable, "-m", "cace", str(ds), "--source", source, "--run-path", str(runs),
            "--no-progress-bar", "--nofail", "--no-plot"]
-    if jobs:
-        cmd += ["-j", str(jobs)]
+    # as many simulations at once as this process may use cores (taskset, a 2-core CI), not
+    # as many as the machine has: CACE's default would start 8 on 2 cores
+    cmd += ["-j", str(jobs or len(os.sched_getaffinity(0)))]
     before = set(runs.iterdir())
     res = subprocess.run(cmd, capture_output=True, text=True, env=dict(os.environ))
     new = sorted(set(runs.iterdir()) - before)

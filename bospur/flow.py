@@ -204,8 +204,15 @@ def reduction_check(block: str) -> dict:
     pv["gds"].parent.mkdir(parents=True, exist_ok=True)
     shutil.copy(p["gds"], pv["gds"])
     pex.wrap(full[-1], cfg["top"], p["sch_spice"], pv["pex_spice"], stub=stub, note="--mode RC, unreduced")
+    # the reduced view in a variant of its own too, so that the block's results stay whole
+    pr = paths(block, "reduced")
+    netlists(block, variant="reduced")
+    pr["gds"].parent.mkdir(parents=True, exist_ok=True)
+    shutil.copy(p["gds"], pr["gds"])
+    pr["pex_spice"].parent.mkdir(parents=True, exist_ok=True)
+    shutil.copy(p["pex_spice"], pr["pex_spice"])
     out = {}
-    for tag, variant in (("reduced", ""), ("unreduced", "unreduced")):
+    for tag, variant in (("reduced", "reduced"), ("unreduced", "unreduced")):
         t = time.time()
         res = sim(block, "pex", short=True, variant=variant, sections=[chk["section"]], only=chk.get("conditions"))
         out[tag] = {"seconds": round(time.time() - t), "figures": {

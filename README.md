@@ -30,8 +30,8 @@ Block status (the spec check prints the live table):
 
 | block | folder | state |
 |---|---|---|
-| CMOS bias for the HBT core | `blocks/bias` | schematic, CACE benches, layout, DRC/LVS, extraction, post-layout benches, model, LEF |
-| LC DCO with ripple replication | `blocks/dco` | schematic, CACE benches with in-bench calibration, layout (whole block, spiral included), DRC/LVS, extraction, post-layout benches, model, LEF; ripple transient in `make`.  **Open:** under real ripple the calibrated code leaves up to -43.8 dBc on the extracted netlist at ss 1.08 V (R03 -50 dBc; fails at ss, passes tt/ff): `make signoff BLOCK=dco` exits non-zero on it, see blocks/dco/DATASHEET.md |
+| CMOS bias for the HBT core | `blocks/bias` | schematic, CACE benches, layout, DRC/LVS, RC extraction (devices live), post-layout benches, model, LEF |
+| LC DCO with ripple replication | `blocks/dco` | schematic, CACE benches with in-bench calibration, layout (whole block, spiral included), DRC/LVS, RC extraction (devices live), post-layout benches, model, LEF; ripple transient in `make`.  **Open** (spec/open.yaml): with wiring resistance the tail's VSS return drops tens of mV, so post-layout the core current, swing, band top and pushing calibration miss their rows; the layout issue that follows the DCO redesign fixes it |
 | prescaler + resampler | - | not built |
 | slope generator + current DAC | - | not built |
 | 7-bit SAR ADC | - | not built |

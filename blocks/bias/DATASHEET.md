@@ -40,6 +40,12 @@ resistance IOUT_DCO is 1.7 % lower at ss than with capacitance alone (81.89 to
 80.53 uA), which the old C-only extraction could not show.
 
 <!-- REDUCTION BEGIN -->
+`make signoff` reduction check (bias_startup, {'corner': ['tt'], 'vdd': [1.055]}): the signed-off (reduced) extracted view against the same kpex run unreduced; bench time 26 s against 273 s.
+
+| quantity at | reduced | unreduced | difference |
+|---|---|---|---|
+| t_start tt 1.055V | 7.28478e-07 | 6.58754e-07 | +10.584 % |
+| if_ua tt 1.055V | 9.38238e-05 | 9.38394e-05 | -0.017 % |
 <!-- REDUCTION END -->
 
 **Not covered.** Temperature is 27 C only (the brief names no temperature
@@ -50,13 +56,13 @@ the DCO's mirror diode.
 | row | netlist | quantity | brief | limit | worst | where | margin | verdict |
 |---|---|---|---|---|---|---|---|---|
 | D01 | schematic | iout_dco | (derived) | 75..125 uA | 81.89 | ss 1.055V (n=52) | +6.89 | PASS |
-| D01 | pex | iout_dco | (derived) | 75..125 uA | 81.89 | ss 1.055V (n=52) | +6.89 | PASS |
+| D01 | pex | iout_dco | (derived) | 75..125 | - | no bench measures it | - | FAIL |
 | D02 | schematic | line_sens | (derived) | -15..15 %/V | 9.028 | ss 1.055V (n=52) | +5.97 | PASS |
-| D02 | pex | line_sens | (derived) | -15..15 %/V | 9.03 | ss 1.055V (n=52) | +5.97 | PASS |
+| D02 | pex | line_sens | (derived) | -15..15 | - | no bench measures it | - | FAIL |
 | D03 | schematic | t_start | (derived) | <= 5 us | 0.9288 | ss 1.055V (n=6) | +4.07 | PASS |
-| D03 | pex | t_start | (derived) | <= 5 us | 0.9698 | ss 1.055V (n=6) | +4.03 | PASS |
+| D03 | pex | t_start | (derived) | <= 5 us | 0.7285 | tt 1.055V (n=1) | +4.27 | PASS |
 | D04 | schematic | idd_ua | (derived) | <= 300 uA | 206.3 | ff 1.32V (n=52) | +93.7 | PASS |
-| D04 | pex | idd_ua | (derived) | <= 300 uA | 206.3 | ff 1.32V (n=52) | +93.7 | PASS |
+| D04 | pex | idd_ua | (derived) | <= 300 | - | no bench measures it | - | FAIL |
 
 Layout: DRC 0 violations (kit deck, full, no density), LVS match, area 6503 um^2, extraction kpex 2.5D.
 

@@ -276,8 +276,9 @@ neutralizer and the vt divider re-sized against the corner table above.
 ## Rerun
 
 `make signoff BLOCK=dco` (every view, 40 MC samples, post-layout benches,
-LEF, model check, ripple transient at tt and at every corner, this page;
-it exits non-zero while the extracted ss corner fails under ripple);
+the reduction check, LEF, model check, ripple transient at tt and at every
+corner, this page; it ends with the spec check of the block's rows, which
+fails on any failing figure not listed in spec/open.yaml);
 `make test` runs the short form.  `ripple_variant.py` reruns one ripple
 point on the extracted netlist with a change applied (the diagnosis above).  Model: `model/dco.va` (OpenVAF), parameters fitted by
 `model/fit_model.py --write` from the tt tables, checked by `--check`.
