@@ -32,9 +32,12 @@ def figures(block: str) -> str:
     so = BUILD / block / "signoff.json"
     if so.is_file():
         s = json.loads(so.read_text())
+        au = s.get("pex_audit") or {}
+        ext = (f"kpex 2.5D RC, {au.get('resistors')} R and {au.get('capacitors')} C, every kit device live "
+               f"(audit {'clean' if not au.get('problems') else 'FAILS'})" if au else
+               ("kpex 2.5D" if s.get("pex_netlist") else "not run"))
         out += ["", f"Layout: DRC {s.get('drc_violations')} violations (kit deck, full, no density), "
-                    f"LVS {s.get('lvs')}, area {s.get('area_um2', 0):.0f} um^2, "
-                    f"extraction {'kpex 2.5D' if s.get('pex_netlist') else 'not run'}."]
+                    f"LVS {s.get('lvs')}, area {s.get('area_um2', 0):.0f} um^2, extraction {ext}."]
     return "\n".join(out)
 
 

@@ -34,13 +34,16 @@ wiring resistors and the coupling capacitance on their nodes, every MOS and rppd
 kit instance with its drawn size; `bospur.pex.audit` holds it against the schematic
 device by device and checks wiring R on VDD, VSS and both outputs.  Reduced by
 kpex's TICER (tau 0.1 ps) and with coupling capacitors under 0.01 fF lumped per
-pair of nets (the start-up bench: 156 s a run as extracted, 12 s reduced, t90 the
-same to 0.01 %); the fingers are not merged (block.yaml says why).  With wiring
+pair of nets (the start-up bench: 156 s a run as extracted and TICER-reduced, 12 s
+with small C lumped too, t90 the same to 0.01 %); the fingers are not merged
+(block.yaml says why).  Against kpex's netlist before TICER (table below, rerun by
+`make signoff`) the DC figures agree to 0.02 % and the start-up time is 10.6 %
+longer: the slow start-up node is high-impedance, so where its few fF sit matters.  With wiring
 resistance IOUT_DCO is 1.7 % lower at ss than with capacitance alone (81.89 to
 80.53 uA), which the old C-only extraction could not show.
 
 <!-- REDUCTION BEGIN -->
-`make signoff` reduction check (bias_startup, {'corner': ['tt'], 'vdd': [1.055]}): the signed-off (reduced) extracted view against the same kpex run unreduced; bench time 26 s against 273 s.
+`make signoff` reduction check (bias_startup, {'corner': ['tt'], 'vdd': [1.055]}): the signed-off (reduced) extracted view against the same kpex run unreduced; bench time 22 s against 213 s.
 
 | quantity at | reduced | unreduced | difference |
 |---|---|---|---|
@@ -56,15 +59,15 @@ the DCO's mirror diode.
 | row | netlist | quantity | brief | limit | worst | where | margin | verdict |
 |---|---|---|---|---|---|---|---|---|
 | D01 | schematic | iout_dco | (derived) | 75..125 uA | 81.89 | ss 1.055V (n=52) | +6.89 | PASS |
-| D01 | pex | iout_dco | (derived) | 75..125 | - | no bench measures it | - | FAIL |
+| D01 | pex | iout_dco | (derived) | 75..125 uA | 80.53 | ss 1.055V (n=52) | +5.53 | PASS |
 | D02 | schematic | line_sens | (derived) | -15..15 %/V | 9.028 | ss 1.055V (n=52) | +5.97 | PASS |
-| D02 | pex | line_sens | (derived) | -15..15 | - | no bench measures it | - | FAIL |
+| D02 | pex | line_sens | (derived) | -15..15 %/V | 9.046 | ss 1.055V (n=52) | +5.95 | PASS |
 | D03 | schematic | t_start | (derived) | <= 5 us | 0.9288 | ss 1.055V (n=6) | +4.07 | PASS |
-| D03 | pex | t_start | (derived) | <= 5 us | 0.7285 | tt 1.055V (n=1) | +4.27 | PASS |
+| D03 | pex | t_start | (derived) | <= 5 us | 1.092 | ss 1.055V (n=6) | +3.91 | PASS |
 | D04 | schematic | idd_ua | (derived) | <= 300 uA | 206.3 | ff 1.32V (n=52) | +93.7 | PASS |
-| D04 | pex | idd_ua | (derived) | <= 300 | - | no bench measures it | - | FAIL |
+| D04 | pex | idd_ua | (derived) | <= 300 uA | 202.2 | ff 1.32V (n=52) | +97.8 | PASS |
 
-Layout: DRC 0 violations (kit deck, full, no density), LVS match, area 6503 um^2, extraction kpex 2.5D.
+Layout: DRC 0 violations (kit deck, full, no density), LVS match, area 6503 um^2, extraction kpex 2.5D RC, 1991 R and 4787 C, every kit device live (audit clean).
 
 ![bias figures](datasheet.png)
 <!-- FIGURES END -->

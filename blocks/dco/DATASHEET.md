@@ -107,6 +107,18 @@ the replication inverters' ptap bar, MR1/QR's bar) reached VSS only through the
 substrate (kit LVS matches, since it joins the ptaps); kpex's own check stopped on
 them.  They are now tied by metal (layout script, DRC 0, LVS match).
 
+**What the wiring resistance shows (open, spec/open.yaml).** The tail's VSS
+return is resistive: at the operating point (tt, 1.2 V, IREF 100 uA, extracted
+view) MT's sources sit 61 mV above VSS with 2.6 mA flowing, about 23 ohm of
+return through the 0.6 um ptap ring sides and Metal2 straps to the two VSS bars.
+That degenerates the tail: the core current falls from 3.4 mA (schematic) to
+about 2.5 mA at 1.055 V, the swing below D05's 0.4 Vpp, and the pushing
+calibration, which nulls the supply sensitivity of a 3.4 mA tail, no longer
+finds a code inside its range.  The capacitance-only extraction could not see
+any of this (0 ohm wiring).  The fix is layout (a wide metal return from MT's
+sources, and the band top re-centred for the post-layout capacitance), in the
+DCO layout issue that follows the redesign; it is not attempted here.
+
 **Reduction** (block.yaml `pex.reduce`; its cost is rerun by `make signoff`, table
 below): kpex's TICER (tau 0.1 ps: 19,541 R to 7,181) and the coupling capacitors
 under 0.01 fF lumped per pair of nets (21,106 of 29,278, 31 fF of 1.72 pF; totals
