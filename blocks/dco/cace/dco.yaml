@@ -277,6 +277,45 @@ parameters:
       tstep:
         enumerate: [4]
 
+  dco_band:
+    display: Band edges, corners
+    description: Lowest and highest code at each corner at the ripple trough (the band bench of the Monte Carlo; two codes instead of the tuning staircase's 32, so the extracted view's short form can afford every corner)
+    spec:
+      f_low:
+        display: Lowest frequency
+        unit: GHz
+        spec: R01
+      f_high:
+        display: Highest frequency
+        unit: GHz
+        spec: R01
+      overlap_min:
+        display: (not measured here)
+        unit: MHz
+        typical:
+          value: any
+      swing_diff:
+        display: Smallest differential swing
+        unit: Vpp
+        spec: D05
+      i_core:
+        display: Largest core current
+        unit: mA
+        spec: R04
+    tool:
+      ngspice:
+        template: tb_dco_band.sch
+        format: ascii
+        suffix: .data
+        variables: [f_low, f_high, overlap_min, swing_diff, i_core]
+    conditions:
+      corner:
+        enumerate: spec
+      vdd:
+        enumerate: spec_min
+      tstep:
+        enumerate: [4]
+
   dco_band_mc:
     display: Band edges, Monte Carlo
     description: Lowest and highest code per mismatch sample at the ripple trough

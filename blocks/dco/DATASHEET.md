@@ -79,10 +79,13 @@ first milestone: 2 MHz/V contradicts R03 at f_ref/12).  Benches (CACE,
 | dco_push | calibration + static pushing, K, spur formula, current, swing | tt/ss/ff x 1.08/1.2/1.32 V |
 | dco_push_mc | the same per mismatch sample | 1.055 V, 40 samples (10 in CI) |
 | dco_tuning | every coarse code at fine 31 and 0: band, gap-free top, overlap | tt/ss/ff at 1.055 V |
+| dco_band | band edges (lowest and highest code) | tt/ss/ff at 1.055 V |
 | dco_band_mc | band edges per sample | 1.055 V, 40 (10) samples |
 | dco_startup | power-on ramp, time to 90 % swing | tt/ss/ff at 1.055 and 1.32 V |
 
-Outside CI (`make signoff BLOCK=dco`): `noise_floor.py` (each calibrated K
+The extracted view runs in CI as dco_band at every corner, dco_push at ss 1.08 V
+and dco_band_mc over 3 samples (block.yaml `short` says why); `make signoff`
+runs every bench on it.  Outside CI (`make signoff BLOCK=dco`): `noise_floor.py` (each calibrated K
 rerun at half the step and reltol/100; the floor must be 10x below R02) and
 `tb_dco_ripple.py` (the full ripple transient, see below).
 
