@@ -115,9 +115,10 @@ return is resistive: at the operating point (tt, 1.2 V, IREF 100 uA, extracted
 view) MT's sources sit 61 mV above VSS with 2.6 mA flowing, about 23 ohm of
 return through the 0.6 um ptap ring sides and Metal2 straps to the two VSS bars.
 That degenerates the tail: the core current falls from 3.4 mA (schematic) to
-about 2.5 mA at 1.055 V, the swing below D05's 0.4 Vpp, and the pushing
-calibration, which nulls the supply sensitivity of a 3.4 mA tail, no longer
-finds a code inside its range.  The capacitance-only extraction could not see
+about 2.5 mA at 1.055 V, the swing below D05's 0.4 Vpp, and the core's own
+pushing turns negative: at ss 1.08 V the calibration measures K = -6.1, -7.2,
+-8.2 MHz/V at codes 44, 84, 127, and the replication, which only adds negative
+K, cannot cancel it.  The capacitance-only extraction could not see
 any of this (0 ohm wiring).  The fix is layout (a wide metal return from MT's
 sources, and the band top re-centred for the post-layout capacitance), in the
 DCO layout issue that follows the redesign; it is not attempted here.
