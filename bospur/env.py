@@ -48,6 +48,17 @@ def require_pdk() -> Path:
     return kit
 
 
+def read_yaml(path: Path, what: str):
+    """A YAML file's data, or FlowError in one line naming `what` and the problem."""
+    import yaml
+    try:
+        return yaml.safe_load(Path(path).read_text())
+    except FileNotFoundError:
+        raise FlowError(f"{what} {path} not found") from None
+    except yaml.YAMLError as exc:
+        raise FlowError(f"{what} {path} is not valid YAML: {str(exc).splitlines()[0]}") from None
+
+
 def kit_path(*parts: str) -> Path:
     return require_pdk().joinpath(*parts)
 

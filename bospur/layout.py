@@ -247,7 +247,7 @@ class Canvas:
             it.next()
         labelled = 0
         for term, metal in (terminals or {}).items():
-            boxes = self._cell_boxes(cell, self.li(metal))
+            boxes = cell_boxes(cell, self.li(metal))
             if not boxes:
                 raise FlowError(f"stub of {device} {name}: the PCell has no {metal} for terminal {term}")
             b = boxes[0]
@@ -261,7 +261,7 @@ class Canvas:
             if ports is not None and term not in ports:
                 continue
             for metal in METALS:
-                for b in self._cell_boxes(cell, self.li(metal, "pin")):
+                for b in cell_boxes(cell, self.li(metal, "pin")):
                     if b.contains(pos):
                         self.rect(metal, b.transformed(trans), "pin")
                         p = trans * pos
@@ -274,15 +274,6 @@ class Canvas:
         if labelled == 0:
             raise FlowError(f"stub of {device} {name}: no terminal text lies on a pin shape")
         return None
-
-    def _cell_boxes(self, cell: db.Cell, li: int) -> list[db.DBox]:
-        out = []
-        it = cell.begin_shapes_rec(li)
-        while not it.at_end():
-            if not it.shape().is_text():
-                out.append(it.shape().dbbox().transformed(it.dtrans()))
-            it.next()
-        return out
 
     def via_stack(self, bottom: str, top: str, x: float, y: float,
                   rows: int = 1, cols: int = 1) -> db.Instance:
@@ -308,6 +299,17 @@ class Canvas:
         opts.write_context_info = False  # plain cells: no PCell proxies for DRC/LVS
         self.layout.write(str(path), opts)
         return path
+
+
+def cell_boxes(cell: db.Cell, li: int) -> list[db.DBox]:
+    """Bounding boxes of the shapes (not texts) of layer li in a cell and its children."""
+    out = []
+    it = cell.begin_shapes_rec(li)
+    while not it.at_end():
+        if not it.shape().is_text():
+            out.append(it.shape().dbbox().transformed(it.dtrans()))
+        it.next()
+    return out
 
 
 def strip_labels(cell: db.Cell, li: int) -> int:

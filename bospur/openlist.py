@@ -16,10 +16,8 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-import yaml
-
 from . import spec as specmod
-from .env import OPEN_FILE, FlowError, run_main
+from .env import OPEN_FILE, FlowError, read_yaml, run_main
 
 FIELDS = ("row", "check", "netlist", "where", "measured", "limit", "why", "plan")
 NETLISTS = ("schematic", "pex")
@@ -45,12 +43,7 @@ def load(path: Path = OPEN_FILE, spec: specmod.Spec | None = None) -> list[Entry
     """The list, validated against the spec table: every field given, the row and its check
     exist, the netlist is one the spec check judges, no figure listed twice."""
     spec = spec or specmod.load()
-    try:
-        data = yaml.safe_load(Path(path).read_text())
-    except FileNotFoundError:
-        raise FlowError(f"open list {path} not found") from None
-    except yaml.YAMLError as exc:
-        raise FlowError(f"open list {path} is not valid YAML: {str(exc).splitlines()[0]}") from None
+    data = read_yaml(path, "open list")
     items = (data or {}).get("open")
     if items is None:
         items = []

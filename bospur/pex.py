@@ -116,6 +116,19 @@ def merge_parallel(text: str) -> tuple[str, int, int]:
     return "\n".join(lines) + "\n", before, len(order)
 
 
+def _union_find():
+    """(parent, find): a union-find over node names; join with parent[find(a)] = find(b)."""
+    parent: dict[str, str] = {}
+
+    def find(a: str) -> str:
+        parent.setdefault(a, a)
+        while parent[a] != a:
+            parent[a] = parent[parent[a]]
+            a = parent[a]
+        return a
+    return parent, find
+
+
 def _net_of(node: str) -> str:
     """The net a kpex node belongs to: `OUTP.$12.Metal2` -> OUTP, `\\$30.P2.nSD` -> $30."""
     return _unescape(node).split(".", 1)[0]
@@ -136,14 +149,7 @@ def merge_fingers(text: str) -> tuple[str, int, int]:
     Returns (text, devices before, after)."""
     text = _join_continuations(text)
     lines = text.splitlines()
-    parent: dict[str, str] = {}
-
-    def find(a: str) -> str:
-        parent.setdefault(a, a)
-        while parent[a] != a:
-            parent[a] = parent[parent[a]]
-            a = parent[a]
-        return a
+    parent, find = _union_find()
 
     devs, groups, order = {}, {}, []
     for i, ln in enumerate(lines):
@@ -379,14 +385,7 @@ def inventory(text: str) -> dict[tuple, float]:
 def resistor_nets(text: str) -> dict[str, int]:
     """Resistors per net: the resistor network of a net is one connected group of plain R
     elements, and kpex names one of its nodes after the net; returns net -> resistor count."""
-    parent: dict[str, str] = {}
-
-    def find(a: str) -> str:
-        parent.setdefault(a, a)
-        while parent[a] != a:
-            parent[a] = parent[parent[a]]
-            a = parent[a]
-        return a
+    parent, find = _union_find()
 
     edges = []
     for ln in text.splitlines():

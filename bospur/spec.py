@@ -9,9 +9,8 @@ import math
 from dataclasses import dataclass
 from pathlib import Path
 
-import yaml
 
-from .env import SPEC_FILE, FlowError
+from .env import SPEC_FILE, FlowError, read_yaml
 
 STATUSES = {"confirmed", "revised", "derived"}
 RUNS = {"test", "signoff"}
@@ -93,12 +92,7 @@ def _num(x, row_id: str, what: str) -> float | None:
 
 
 def load(path: Path = SPEC_FILE) -> Spec:
-    try:
-        data = yaml.safe_load(Path(path).read_text())
-    except FileNotFoundError:
-        raise FlowError(f"spec file {path} not found") from None
-    except yaml.YAMLError as exc:
-        raise FlowError(f"spec file {path} is not valid YAML: {str(exc).splitlines()[0]}") from None
+    data = read_yaml(path, "spec file")
     if not isinstance(data, dict) or not isinstance(data.get("rows"), list):
         raise FlowError(f"spec file {path} has no 'rows' list")
     rows, seen = [], set()

@@ -38,7 +38,7 @@ for p in (str(ROOT), str(HERE)):
         sys.path.insert(0, p)
 
 from bospur.env import FlowError, run_main  # noqa: E402
-from bospur.layout import LIBRARY, Canvas, box, db, layer, load_library, rule  # noqa: E402
+from bospur.layout import LIBRARY, Canvas, box, cell_boxes, db, layer, load_library, rule  # noqa: E402
 from spiral_model import GEOM, PCELL, d_min, dout  # noqa: E402
 
 TOP = "spiral"
@@ -65,16 +65,6 @@ def cdl_line(name: str = "L1", p: str = "P", m: str = "M", ct: str = "CT", sub: 
 def _li(layout: db.Layout, name: str, purpose: str = "drawing") -> int:
     lay, dt = layer(name, purpose)
     return layout.layer(lay, dt)
-
-
-def _boxes(layout: db.Layout, cell: db.Cell, li: int) -> list[db.DBox]:
-    out = []
-    it = cell.begin_shapes_rec(li)
-    while not it.at_end():
-        if not it.shape().is_text():
-            out.append(it.shape().dbbox().transformed(it.dtrans()))
-        it.next()
-    return out
 
 
 def draw_spiral(layout: db.Layout, cell: db.Cell, x: float = 0.0, y: float = 0.0,
@@ -134,7 +124,7 @@ def _pin_box(layout: db.Layout, pc: db.Cell, kit_name: str, metal: str) -> db.DB
     where = next((s.dtext.position() for s in texts.each() if s.is_text() and s.dtext.string == kit_name), None)
     if where is None:
         raise FlowError(f"{PCELL}: no {kit_name} label")
-    for b in _boxes(layout, pc, _li(layout, metal, "pin")):
+    for b in cell_boxes(pc, _li(layout, metal, "pin")):
         if b.contains(where):
             return b
     raise FlowError(f"{PCELL}: no {metal} pin under {kit_name}")
