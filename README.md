@@ -61,6 +61,7 @@ make faults BLOCK=bias    # plant the block's faults; each must be caught
 make cace BLOCK=bias      # the block's CACE datasheet on the schematic
 make analysis             # hand analysis -> analysis/REPORT.md
 make check                # print the spec table against the latest results
+make release              # package views and datasheets (refused while spec/open.yaml holds a row)
 ```
 
 ## Where things are
@@ -112,8 +113,16 @@ plain C where a cap_cmim should be fails it (`tests/cases/pex_audit/`).
 ## The spec check
 
 `make test` ends with one table: row, the brief's figure, the limit in force,
-the worst measured value, where (netlist, corner, VDD, MC seed), margin,
-PASS/FAIL, for the schematic and the extracted netlist.  Rows whose block is
-not built print `not built` and never pass.  Corners: tt, ss, ff at VDD 1.055
+the worst measured value, where (netlist, corner, VDD, MC seed), margin and
+verdict, for the schematic and the extracted netlist: PASS, FAIL, OPEN (fails
+and is listed in `spec/open.yaml` with why and plan), STALE (listed yet
+passes: fails the check), `signoff only` (a check only `make signoff` runs,
+such as R03 under real ripple).  Rows whose block is not built print `not
+built` and never pass.  Then the open list itself, and the time of each block,
+each block's stages, the spec check and the tests (`TIME` lines).  Corners: tt, ss, ff at VDD 1.055
 (1.08 V minus the ripple trough), 1.08, 1.2, 1.32 V, plus a fixed-seed
 mismatch Monte Carlo at 1.055 V (10 samples in CI, 40 in `make signoff`).
+The extracted DCO simulates 2-5x slower than its schematic, so CI reruns on it
+the band edges at every corner, the pushing calibration at ss 1.08 V and the
+band over 3 samples (blocks/dco/block.yaml `short`); `make signoff` runs every
+bench on it.  `make test` takes about 37 minutes on 2 cores (`taskset -c 0,1`).

@@ -115,10 +115,10 @@ return is resistive: at the operating point (tt, 1.2 V, IREF 100 uA, extracted
 view) MT's sources sit 61 mV above VSS with 2.6 mA flowing, about 23 ohm of
 return through the 0.6 um ptap ring sides and Metal2 straps to the two VSS bars.
 That degenerates the tail: the core current falls from 3.4 mA (schematic) to
-about 2.5 mA at 1.055 V, the swing below D05's 0.4 Vpp, and the core's own
-pushing turns negative: at ss 1.08 V the calibration measures K = -6.1, -7.2,
--8.2 MHz/V at codes 44, 84, 127, and the replication, which only adds negative
-K, cannot cancel it.  The capacitance-only extraction could not see
+about 2.5 mA at 1.055 V, the swing below D05's 0.4 Vpp, and the replication's
+pull on the frequency turns sign: at ss 1.08 V the calibration measures K =
+-6.1, -7.2, -8.2 MHz/V at codes 44, 84, 127 (the schematic: -4.6, -3.6,
++1.9 MHz/V, nulled at 117), so no code cancels the pushing.  The capacitance-only extraction could not see
 any of this (0 ohm wiring).  The fix is layout (a wide metal return from MT's
 sources, and the band top re-centred for the post-layout capacitance), in the
 DCO layout issue that follows the redesign; it is not attempted here.
@@ -299,31 +299,36 @@ fails on any failing figure not listed in spec/open.yaml);
 point on the extracted netlist with a change applied (the diagnosis above).  Model: `model/dco.va` (OpenVAF), parameters fitted by
 `model/fit_model.py --write` from the tt tables, checked by `--check`.
 
+The figures below (regenerated from build/ on 2026-12-16): the schematic ran
+every bench in full (40 samples); the extracted view ran every bench in full
+except the 40-sample pushing Monte Carlo (dco_push_mc: each sample is a
+pushing calibration, about 9 core-minutes on this view, so about 6 core-hours;
+not run this session, while the static pushing already fails at every corner).
+The ripple transients (R03 `spur_ripple`) were not rerun on the RC view.
+
 <!-- FIGURES BEGIN (make signoff) -->
 | row | netlist | quantity | brief | limit | worst | where | margin | verdict |
 |---|---|---|---|---|---|---|---|---|
-| R01 | schematic | f_low | 4.5 | <= 4.5 GHz | 4.489 | ff 1.055V (n=43) | +0.0111 | PASS |
-| R01 | pex | f_low | 4.5 | <= 4.5 GHz | 4.19 | ff 1.055V (n=43) | +0.31 | PASS |
-| R01 | schematic | f_high | 5.1 | >= 5.1 GHz | 5.279 | ss 1.055V (n=43) | +0.179 | PASS |
-| R01 | pex | f_high | 5.1 | >= 5.1 GHz | 5.198 | mc 1.055V seed 12360 (n=43) | +0.0977 | PASS |
+| R01 | schematic | f_low | 4.5 | <= 4.5 GHz | 4.489 | ff 1.055V (n=46) | +0.0111 | PASS |
+| R01 | pex | f_low | 4.5 | <= 4.5 GHz | 4.345 | ff 1.055V (n=43) | +0.155 | PASS |
+| R01 | schematic | f_high | 5.1 | >= 5.1 GHz | 5.272 | ss 1.055V (n=46) | +0.172 | PASS |
+| R01 | pex | f_high | 5.1 | >= 5.1 GHz | 4.975 | ss 1.055V (n=43) | -0.125 | OPEN |
 | R02 | schematic | kpush | 2 | <= 1 MHz/V | 0.1473 | mc 1.055V seed 12355 (n=49) | +0.853 | PASS |
-| R02 | pex | kpush | 2 | <= 1 MHz/V | 0.1268 | mc 1.055V seed 12358 (n=49) | +0.873 | PASS |
+| R02 | pex | kpush | 2 | <= 1 MHz/V | 6.128 | ss 1.08V (n=9) | -5.13 | OPEN |
 | R03 | schematic | spur_5mhz | -50 | <= -50 dBc | -68.68 | mc 1.055V seed 12355 (n=49) | +18.7 | PASS |
-| R03 | pex | spur_5mhz | -50 | <= -50 dBc | -69.98 | mc 1.055V seed 12358 (n=49) | +20 | PASS |
-| R04 | schematic | i_core | 4 | <= 4 mA | 3.441 | mc 1.055V seed 12367 (n=92) | +0.559 | PASS |
-| R04 | pex | i_core | 4 | <= 4 mA | 3.479 | mc 1.055V seed 12360 (n=92) | +0.521 | PASS |
-| D05 | schematic | swing_diff | (derived) | >= 0.4 Vpp | 0.7573 | ss 1.055V (n=98) | +0.357 | PASS |
-| D05 | pex | swing_diff | (derived) | >= 0.4 Vpp | 0.7781 | ff 1.055V (n=98) | +0.378 | PASS |
+| R03 | pex | spur_5mhz | -50 | <= -50 dBc | -36.29 | ss 1.08V (n=9) | -13.7 | OPEN |
+| R03 | schematic | spur_ripple | -50 | <= -50 dBc | - | make signoff only; not run here | - | signoff only |
+| R03 | pex | spur_ripple | -50 | <= -50 dBc | - | make signoff only; not run here | - | signoff only |
+| R04 | schematic | i_core | 4 | <= 4 mA | 3.43 | mc 1.055V seed 12367 (n=95) | +0.57 | PASS |
+| R04 | pex | i_core | 4 | <= 4 mA | 2.654 | ss 1.32V (n=52) | +1.35 | PASS |
+| D05 | schematic | swing_diff | (derived) | >= 0.4 Vpp | 0.7573 | ss 1.055V (n=101) | +0.357 | PASS |
+| D05 | pex | swing_diff | (derived) | >= 0.4 Vpp | 0.249 | ss 1.055V (n=58) | -0.151 | OPEN |
 
-Layout: DRC 0 violations (kit deck, full, no density), LVS match, area 120875 um^2, extraction kpex 2.5D.
+Layout: DRC 0 violations (kit deck, full, no density), LVS match, area 120875 um^2, extraction kpex 2.5D RC, 7181 R and 9057 C, every kit device live (audit clean).
 
 ![dco figures](datasheet.png)
 
 ![dco_tuning](dco_tuning.png)
 
 ![dco_pushing](dco_pushing.png)
-
-![ripple_spectrum_schematic](ripple_spectrum_schematic.png)
-
-![ripple_spectrum_pex](ripple_spectrum_pex.png)
 <!-- FIGURES END -->
