@@ -42,6 +42,15 @@ longer: the slow start-up node is high-impedance, so where its few fF sit matter
 resistance IOUT_DCO is 1.7 % lower at ss than with capacitance alone (81.89 to
 80.53 uA), which the old C-only extraction could not show.
 
+Extracted view before this session (kpex 2.5D capacitance only, every MIM a fixed C) and now (wiring R and C, every kit device live), worst case over the same corners and samples (measured 2026-12-16; the figures section below is the live one):
+
+| row | quantity | limit | C only (before, 40 MC) | RC, devices live (now) | verdict now |
+|---|---|---|---|---|---|
+| D01 | iout_dco | 75..125 uA | 81.89 (ss 1.055V) | 80.53 (ss 1.055V) | PASS |
+| D02 | line_sens | -15..15 %/V | 9.03 (ss 1.055V) | 9.046 (ss 1.055V) | PASS |
+| D03 | t_start | <= 5 us | 0.9698 (ss 1.055V) | 1.092 (ss 1.055V) | PASS |
+| D04 | idd_ua | <= 300 uA | 206.3 (ff 1.32V) | 202.2 (ff 1.32V) | PASS |
+
 <!-- REDUCTION BEGIN -->
 `make signoff` reduction check (bias_startup, {'corner': ['tt'], 'vdd': [1.055]}): the signed-off (reduced) extracted view against the same kpex run unreduced; bench time 22 s against 213 s.
 

@@ -131,6 +131,17 @@ merging them was 3x faster but moved the core current by -13 % (onto one finger'
 nodes) or +5.6 % (their nodes joined), because the tail's current sees tens of mV
 in its VSS return (below).
 
+Extracted view before this session (kpex 2.5D capacitance only, every MIM a fixed C) and now (wiring R and C, every kit device live), worst case over the corners and samples each ran (now: every bench but the 40-sample pushing Monte Carlo; measured 2026-12-16; the figures section below is the live one):
+
+| row | quantity | limit | C only (before, 40 MC) | RC, devices live (now) | verdict now |
+|---|---|---|---|---|---|
+| R01 | f_low | <= 4.5 GHz | 4.19 (ff 1.055V) | 4.345 (ff 1.055V) | PASS |
+| R01 | f_high | >= 5.1 GHz | 5.198 (mc 1.055V seed 12360) | 4.975 (ss 1.055V) | OPEN |
+| R02 | kpush | <= 1 MHz/V | 0.1268 (mc 1.055V seed 12358) | 6.128 (ss 1.08V) | OPEN |
+| R03 | spur_5mhz | <= -50 dBc | -69.98 (mc 1.055V seed 12358) | -36.29 (ss 1.08V) | OPEN |
+| R04 | i_core | <= 4 mA | 3.479 (mc 1.055V seed 12360) | 2.654 (ss 1.32V) | PASS |
+| D05 | swing_diff | >= 0.4 Vpp | 0.7781 (ff 1.055V) | 0.249 (ss 1.055V) | OPEN |
+
 <!-- REDUCTION BEGIN -->
 <!-- REDUCTION END -->
 
