@@ -224,8 +224,10 @@ def reduction_check(block: str) -> dict:
     log(f"{block}: reduction check bench time: reduced {out['reduced']['seconds']} s, "
         f"unreduced {out['unreduced']['seconds']} s")
     from . import datasheet
-    rows = [f"| {q} | {a:.6g} | {out['unreduced']['figures'].get(q, float('nan')):.6g} | "
-            f"{(a / out['unreduced']['figures'][q] - 1) * 100 if out['unreduced']['figures'].get(q) else float('nan'):+.3f} % |"
+    def diff(q: str, a: float) -> str:
+        b = out["unreduced"]["figures"].get(q)
+        return f"{(a / b - 1) * 100:+.3f} %" if b else "-"
+    rows = [f"| {q} | {a:.6g} | {out['unreduced']['figures'].get(q, float('nan')):.6g} | {diff(q, a)} |"
             for q, a in out["reduced"]["figures"].items()]
     datasheet.replace_section(block, "REDUCTION", [
         f"`make signoff` reduction check ({chk['section']}, {chk.get('conditions')}): the signed-off "

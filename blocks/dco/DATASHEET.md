@@ -126,7 +126,9 @@ DCO layout issue that follows the redesign; it is not attempted here.
 **Reduction** (block.yaml `pex.reduce`; its cost is rerun by `make signoff`, table
 below): kpex's TICER (tau 0.1 ps: 19,541 R to 7,181) and the coupling capacitors
 under 0.01 fF lumped per pair of nets (21,106 of 29,278, 31 fF of 1.72 pF; totals
-kept); ngspice's KLU solver.  The fingers stay on their own nodes (554 devices):
+kept); ngspice's KLU solver.  Against kpex's netlist before any reduction (19,541 R,
+43,550 C) the band bench at tt agrees to 0.001 % in every figure and runs 3.4x
+faster (table).  The fingers stay on their own nodes (554 devices):
 merging them was 3x faster but moved the core current by -13 % (onto one finger's
 nodes) or +5.6 % (their nodes joined), because the tail's current sees tens of mV
 in its VSS return (below).
@@ -143,6 +145,15 @@ Extracted view before this session (kpex 2.5D capacitance only, every MIM a fixe
 | D05 | swing_diff | >= 0.4 Vpp | 0.7781 (ff 1.055V) | 0.249 (ss 1.055V) | OPEN |
 
 <!-- REDUCTION BEGIN -->
+`make signoff` reduction check (dco_band, {'corner': ['tt']}): the signed-off (reduced) extracted view against the same kpex run unreduced; bench time 94 s against 318 s.
+
+| quantity at | reduced | unreduced | difference |
+|---|---|---|---|
+| f_low tt 1.055V | 4.13508e+09 | 4.13508e+09 | +0.000 % |
+| f_high tt 1.055V | 5.16474e+09 | 5.16477e+09 | -0.001 % |
+| overlap_min tt 1.055V | 0 | 0 | - |
+| swing_diff tt 1.055V | 0.349649 | 0.349646 | +0.001 % |
+| i_core tt 1.055V | 0.00249878 | 0.00249881 | -0.001 % |
 <!-- REDUCTION END -->
 
 ## The ripple transient against static pushing
