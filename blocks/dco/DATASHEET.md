@@ -124,10 +124,10 @@ sources, and the band top re-centred for the post-layout capacitance), in the
 DCO layout issue that follows the redesign; it is not attempted here.
 
 **Reduction** (block.yaml `pex.reduce`; its cost is rerun by `make signoff`, table
-below): kpex's TICER (tau 0.1 ps: 19,541 R to 7,181) and the coupling capacitors
+below): kpex's TICER (tau 0.1 ps: 18,148 R to 7,179) and the coupling capacitors
 under 0.01 fF lumped per pair of nets (21,106 of 29,278, 31 fF of 1.72 pF; totals
-kept); ngspice's KLU solver.  Against kpex's netlist before any reduction (19,541 R,
-43,550 C) the band bench at tt agrees to 0.001 % in every figure and runs 3.4x
+kept); ngspice's KLU solver.  Against kpex's netlist before any reduction (18,148 R,
+42,655 C) the band bench at tt agrees to 0.001 % in every figure and runs 3.4x
 faster (table).  The fingers stay on their own nodes (554 devices):
 merging them was 3x faster but moved the core current by -13 % (onto one finger's
 nodes) or +5.6 % (their nodes joined), because the tail's current sees tens of mV
