@@ -169,9 +169,9 @@ def extract(block: str) -> dict:
                         f"tau {red.get('tau', '0.1p')}{', fingers merged' if red.get('fingers') else ''}"
                         f"{', small C lumped' if lump_c else ''}")
     problems = pex.audit(out, p["sch_spice"], list(px.get("critical", [])))
+    kinds = [ln[:1].upper() for ln in out.read_text().splitlines()]
     audit = {"netlist": str(out), "critical": list(px.get("critical", [])), "problems": problems,
-             "resistors": sum(1 for ln in out.read_text().splitlines() if ln[:1] in "rR"),
-             "capacitors": sum(1 for ln in out.read_text().splitlines() if ln[:1] in "cC")}
+             "resistors": kinds.count("R"), "capacitors": kinds.count("C")}
     log(f"{block}: extracted {audit['resistors']} R, {audit['capacitors']} C; audit "
         f"{'clean' if not problems else 'FAILS: ' + '; '.join(problems[:3])}")
     # CACE reuses a pex netlist newer than the layout; also give it the LVS
@@ -194,41 +194,39 @@ def reduction_check(block: str) -> dict:
     chk = px.get("reduce", {}).get("check")
     if not chk:
         raise FlowError(f"{block}: block.yaml pex.reduce.check names no bench point")
-    p, pv = paths(block), paths(block, "unreduced")
+    p = paths(block)
     full = sorted((p["build"] / "pex").rglob("*_k25d_pex_netlist.spice"))
     if not full:
         raise FlowError(f"{block}: no unreduced kpex netlist under {p['build'] / 'pex'}: run the pex stage")
-    stub = pex.stubbed_instances(p["sch_spice"], list(px.get("stub", [])))
-    netlists(block, variant="unreduced")
-    # CACE takes an extracted netlist only beside a layout older than it
-    pv["gds"].parent.mkdir(parents=True, exist_ok=True)
-    shutil.copy(p["gds"], pv["gds"])
-    pex.wrap(full[-1], cfg["top"], p["sch_spice"], pv["pex_spice"], stub=stub, note="--mode RC, unreduced")
-    # the reduced view in a variant of its own too, so that the block's results stay whole
-    pr = paths(block, "reduced")
-    netlists(block, variant="reduced")
-    pr["gds"].parent.mkdir(parents=True, exist_ok=True)
-    shutil.copy(p["gds"], pr["gds"])
-    pr["pex_spice"].parent.mkdir(parents=True, exist_ok=True)
-    shutil.copy(p["pex_spice"], pr["pex_spice"])
+
+    def variant(name: str) -> dict[str, Path]:
+        # each view in a variant of its own, so that the block's results stay whole; CACE
+        # takes an extracted netlist only beside a layout older than it
+        pv = paths(block, name)
+        netlists(block, variant=name)
+        for f in ("gds", "pex_spice"):
+            pv[f].parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(p["gds"], pv["gds"])
+        return pv
+
+    shutil.copy(p["pex_spice"], variant("reduced")["pex_spice"])
+    pex.wrap(full[-1], cfg["top"], p["sch_spice"], variant("unreduced")["pex_spice"],
+             stub=pex.stubbed_instances(p["sch_spice"], list(px.get("stub", []))), note="--mode RC, unreduced")
     out = {}
     for tag, variant in (("reduced", "reduced"), ("unreduced", "unreduced")):
         t = time.time()
         res = sim(block, "pex", short=True, variant=variant, sections=[chk["section"]], only=chk.get("conditions"))
         out[tag] = {"seconds": round(time.time() - t), "figures": {
             f"{m.quantity} {m.where}": m.value for m in results.load(res) if m.value is not None}}
-    for q in out["reduced"]["figures"]:
-        a, b = out["reduced"]["figures"][q], out["unreduced"]["figures"].get(q)
-        rel = f"{(a - b) / b * 100:+.3f} %" if b else "-"
+    rows = []
+    for q, a in out["reduced"]["figures"].items():
+        b = out["unreduced"]["figures"].get(q)
+        rel = f"{(a / b - 1) * 100:+.3f} %" if b else "-"
         log(f"{block}: reduction check {q}: reduced {a:.6g}, unreduced {b if b is None else f'{b:.6g}'} ({rel})")
+        rows.append(f"| {q} | {a:.6g} | {float('nan') if b is None else b:.6g} | {rel} |")
     log(f"{block}: reduction check bench time: reduced {out['reduced']['seconds']} s, "
         f"unreduced {out['unreduced']['seconds']} s")
     from . import datasheet
-    def diff(q: str, a: float) -> str:
-        b = out["unreduced"]["figures"].get(q)
-        return f"{(a / b - 1) * 100:+.3f} %" if b else "-"
-    rows = [f"| {q} | {a:.6g} | {out['unreduced']['figures'].get(q, float('nan')):.6g} | {diff(q, a)} |"
-            for q, a in out["reduced"]["figures"].items()]
     datasheet.replace_section(block, "REDUCTION", [
         f"`make signoff` reduction check ({chk['section']}, {chk.get('conditions')}): the signed-off "
         f"(reduced) extracted view against the same kpex run unreduced; bench time "

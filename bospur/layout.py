@@ -196,15 +196,10 @@ class Canvas:
 
     def shapes(self, inst: db.Instance, name: str, purpose: str = "drawing") -> list[db.DBox]:
         """Distinct boxes of one layer inside an instance, in top coordinates."""
-        li = self.li(name, purpose)
         out: dict[tuple, db.DBox] = {}
-        it = inst.cell.begin_shapes_rec(li)
-        while not it.at_end():
-            shape = it.shape()
-            if not shape.is_text():
-                b = shape.dbbox().transformed(it.dtrans()).transformed(inst.dcplx_trans)
-                out[(b.left, b.bottom, b.right, b.top)] = b
-            it.next()
+        for b in cell_boxes(inst.cell, self.li(name, purpose)):
+            b = b.transformed(inst.dcplx_trans)
+            out[(b.left, b.bottom, b.right, b.top)] = b
         return sorted(out.values(), key=lambda b: (b.left, b.bottom))
 
     def device(self, device: str, params: dict[str, object], x: float, y: float, name: str,
@@ -230,7 +225,7 @@ class Canvas:
             return self.pcell(device, params, x, y, rot, mirror)
         cell = self.pcell_cell(device, params)
         trans = db.DCplxTrans(1.0, rot, mirror, snap(x), snap(y))
-        keep = [m for m in METALS] + ["Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2"]
+        keep = [*METALS, "Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2"]
         for name_ in keep:
             li = self.li(name_)
             it = cell.begin_shapes_rec(li)

@@ -76,6 +76,14 @@ def _split(line: str) -> tuple[str, list[str], str, dict[str, str]]:
     return f[0], words[:-1], (words[-1] if words else ""), params
 
 
+def _drain_first(model: str, nodes: list[str], params: dict[str, str], by) -> tuple[list[str], dict[str, str]]:
+    """A MOS with drain and source swapped is the same device: order them so that by(drain) <=
+    by(source), and as/ad, ps/pd with them (by: the node itself, or its net)."""
+    if model in MOS and by(nodes[2]) < by(nodes[0]):
+        return [nodes[2], nodes[1], nodes[0]] + nodes[3:], {_SWAP.get(k, k): v for k, v in params.items()}
+    return nodes, params
+
+
 def merge_parallel(text: str) -> tuple[str, int, int]:
     """Exact netlist reduction: devices of one kit model with the same terminal nodes and the
     same parameters are one device with m = their count (a MOS with drain and source swapped,
@@ -95,9 +103,7 @@ def merge_parallel(text: str) -> tuple[str, int, int]:
             continue
         before += 1
         mult = float(params.pop("m", "1"))
-        if model in MOS and nodes[2] < nodes[0]:
-            nodes = [nodes[2], nodes[1], nodes[0]] + nodes[3:]
-            params = {_SWAP.get(k, k): v for k, v in params.items()}
+        nodes, params = _drain_first(model, nodes, params, str)
         key = (model, tuple(nodes), tuple(sorted(params.items())))
         if key not in groups:
             groups[key] = [name, 0.0]
@@ -160,11 +166,8 @@ def merge_fingers(text: str) -> tuple[str, int, int]:
         if model not in MERGEABLE:
             continue
         mult = float(params.pop("m", "1"))
+        nodes, params = _drain_first(model, nodes, params, _net_of)
         nets = [_net_of(n) for n in nodes]
-        if model in MOS and nets[2] < nets[0]:
-            nodes = [nodes[2], nodes[1], nodes[0]] + nodes[3:]
-            nets = [nets[2], nets[1], nets[0]] + nets[3:]
-            params = {_SWAP.get(k, k): v for k, v in params.items()}
         geo = {k: _si(params.pop(k)) for k in ("as", "ad", "ps", "pd") if k in params}
         key = (model, tuple(nets), tuple(sorted(params.items())))
         if key not in groups:
@@ -216,7 +219,7 @@ def lump_small_caps(text: str, c_min: float) -> tuple[str, dict]:
     rep: dict[str, str] = {}
     for ln in lines:
         f = ln.split()
-        if not f or f[0][:1] not in "xXrRcC" or f[0].startswith("*"):
+        if not f or f[0][:1] not in "xXrRcC":
             continue
         nodes = _split(ln)[1] if f[0][:1] in "xX" else f[1:3]
         for n in nodes:
@@ -386,7 +389,6 @@ def resistor_nets(text: str) -> dict[str, int]:
     """Resistors per net: the resistor network of a net is one connected group of plain R
     elements, and kpex names one of its nodes after the net; returns net -> resistor count."""
     parent, find = _union_find()
-
     edges = []
     for ln in text.splitlines():
         f = ln.split()
@@ -397,12 +399,8 @@ def resistor_nets(text: str) -> dict[str, int]:
     count: dict[str, int] = defaultdict(int)
     for a in edges:
         count[find(a)] += 1
-    named: dict[str, int] = {}
-    for node in list(parent):
-        if "." not in node:               # a net's own node (or a port), not an internal one
-            named[node] = named.get(node, 0) + 0
-            named[node] = max(named[node], count.get(find(node), 0))
-    return named
+    # a net's own node (or a port) has no dot; an internal node of its network has
+    return {node: count.get(find(node), 0) for node in list(parent) if "." not in node}
 
 
 def audit(pex_spice: Path, schematic_spice: Path, critical: list[str]) -> list[str]:
