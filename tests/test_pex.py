@@ -94,3 +94,17 @@ def test_merging_fingers_keeps_width_and_joins_their_nodes() -> None:
     assert "m=2" in dev and "as=2e-12" in dev          # (1e-12 + 3e-12) / 2: totals kept
     assert "OUT.P1.nSD" not in merged                  # its node joined the first finger's
     assert "Rext_11 OUT OUT.P0.nSD 2.0" in merged      # ...and its wiring stays, in parallel
+
+
+@pytest.mark.parametrize("old,new,expect", [
+    # one 5 nm grid step off in a finger's width, in a MIM's side, in a resistor's length
+    ("w=4e-06 l=5e-07 m=2", "w=4.005e-06 l=5e-07 m=2", "sg13_lv_nmos l 0.5: schematic 8, extracted 8.01"),
+    ("cap_cmim w=1e-05 l=1e-05", "cap_cmim w=1.0005e-05 l=1e-05", "cap_cmim 10 10: schematic 2, extracted 0"),
+    ("rppd w=5e-07 l=2e-05", "rppd w=5e-07 l=2.0005e-05", "rppd 0.5 20: schematic 1, extracted 0"),
+])
+def test_a_size_one_grid_step_off_fails(tmp_path: Path, old: str, new: str, expect: str) -> None:
+    text = (CASES / "extracted_good.spice").read_text()
+    assert old in text
+    case = tmp_path / "extracted.spice"
+    case.write_text(text.replace(old, new))
+    assert expect in pex.audit(case, SCH, CRITICAL)
