@@ -7,17 +7,35 @@ we derive, never by hand:
 """
 from __future__ import annotations
 
+import fcntl
 import os
 import re
 import subprocess
+from contextlib import contextmanager
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .env import FlowError, kit_path, tool
+from .env import BUILD, FlowError, kit_path, tool
 
 
 def _rcfile() -> Path:
     return kit_path("libs.tech", "xschem", "xschemrc")
+
+
+@contextmanager
+def _one_at_a_time():
+    """xschem's first run in a fresh HOME creates ~/.xschem and writes its xschemrc and
+    recent_files there, unguarded.  With the blocks run side by side, a CI run with an empty
+    HOME lost the DCO's netlist at 0 s ("xschem could not netlist dco.sch", no message),
+    while bias, started the same instant, went on; two first runs at once are the likely
+    cause (12 tries to reproduce it did not).  A run takes under a second: runs take turns."""
+    BUILD.mkdir(parents=True, exist_ok=True)
+    with open(BUILD / ".xschem.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        try:
+            yield
+        finally:
+            fcntl.flock(lock, fcntl.LOCK_UN)
 
 
 def netlist(sch: Path, out: Path, *, lvs: bool = False, subckt: bool = True) -> Path:
@@ -39,7 +57,8 @@ def netlist(sch: Path, out: Path, *, lvs: bool = False, subckt: bool = True) -> 
     cmd.append(str(sch))
     env = dict(os.environ)
     env.setdefault("DISPLAY", "")
-    res = subprocess.run(cmd, capture_output=True, text=True, env=env, cwd=sch.parent)
+    with _one_at_a_time():
+        res = subprocess.run(cmd, capture_output=True, text=True, env=env, cwd=sch.parent)
     if res.returncode != 0 or not out.is_file():
         raise FlowError(f"xschem could not netlist {sch.name}: {res.stderr.strip()[-300:]}")
     text = out.read_text()
@@ -55,7 +74,8 @@ def make_symbol(sch: Path) -> Path:
         sym.unlink()  # xschem asks in a dialog before overwriting
     cmd = [tool("xschem"), "-x", "-q", "--rcfile", str(_rcfile()),
            "--command", f"make_symbol {sch}", str(sch)]
-    subprocess.run(cmd, capture_output=True, text=True, cwd=sch.parent)
+    with _one_at_a_time():
+        subprocess.run(cmd, capture_output=True, text=True, cwd=sch.parent)
     if not sym.is_file():
         raise FlowError(f"xschem did not write the symbol {sym}")
     return sym
