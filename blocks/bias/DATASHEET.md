@@ -76,7 +76,7 @@ the DCO's mirror diode.
 | D04 | schematic | idd_ua | (derived) | <= 300 uA | 206.3 | ff 1.32V (n=52) | +93.7 | PASS |
 | D04 | pex | idd_ua | (derived) | <= 300 uA | 202.2 | ff 1.32V (n=52) | +97.8 | PASS |
 
-Layout: DRC 0 violations (kit deck, full, no density), LVS match, area 6503 um^2, extraction kpex 2.5D RC, 1991 R and 4787 C, every kit device live (audit clean).
+Layout: DRC 0 violations (kit deck, full, no density), LVS match, area 6503 um^2, extraction kpex 2.5D RC, 1989 R and 4785 C, every kit device live (audit clean).
 
 ![bias figures](datasheet.png)
 <!-- FIGURES END -->

@@ -92,7 +92,7 @@ rerun at half the step and reltol/100; the floor must be 10x below R02) and
 ## Post-layout view
 
 The extracted netlist (`make signoff` / `make test`, bospur/pex.py) is kpex 2.5D
-`--mode RC` with the devices black-boxed: 7,181 wiring resistors and the coupling
+`--mode RC` with the devices black-boxed: 7,179 wiring resistors and the coupling
 capacitance on the nodes of their networks, every MOS and resistor a kit instance
 with its drawn size.  kpex cannot extract three of this block's kit devices
 faithfully, so the extraction view draws every instance of them as labelled
@@ -346,7 +346,7 @@ The ripple transients (R03 `spur_ripple`) were not rerun on the RC view.
 | D05 | schematic | swing_diff | (derived) | >= 0.4 Vpp | 0.7573 | ss 1.055V (n=101) | +0.357 | PASS |
 | D05 | pex | swing_diff | (derived) | >= 0.4 Vpp | 0.249 | ss 1.055V (n=58) | -0.151 | OPEN |
 
-Layout: DRC 0 violations (kit deck, full, no density), LVS match, area 120875 um^2, extraction kpex 2.5D RC, 7181 R and 9057 C, every kit device live (audit clean).
+Layout: DRC 0 violations (kit deck, full, no density), LVS match, area 120875 um^2, extraction kpex 2.5D RC, 7179 R and 9055 C, every kit device live (audit clean).
 
 ![dco figures](datasheet.png)
 
