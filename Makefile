@@ -19,10 +19,11 @@ KPEX_VENV:= .venv-kpex
 BLOCKS   := $(patsubst blocks/%/block.yaml,%,$(wildcard blocks/*/block.yaml))
 BLOCK    ?= bias
 
-.PHONY: all help venv venv-kpex analysis test check signoff faults cace release clean
+.PHONY: all help venv venv-kpex analysis test check signoff faults cace release readme clean
 
-all: analysis ## main job: hand analysis, then every built block's views and benches (full MC)
+all: analysis ## main job: hand analysis, then every built block's views, benches (full MC) and planted faults
 	@for b in $(BLOCKS); do $(MAKE) --no-print-directory signoff BLOCK=$$b || exit 1; done
+	@for b in $(BLOCKS); do $(MAKE) --no-print-directory faults BLOCK=$$b || exit 1; done
 	$(PYTHON) -m bospur.check; status=$$?; $(PYTHON) -m bospur.openlist; exit $$status
 
 help: ## list the targets
@@ -57,25 +58,28 @@ faults: venv venv-kpex ## plant BLOCK's faults; each must be caught
 check: venv ## print the spec table against the latest results
 	$(PYTHON) -m bospur.check
 
+readme: venv ## rewrite README.md's block table from spec/inventory.yaml and spec/open.yaml
+	$(PYTHON) -m bospur.inventory --readme
+
 # The blocks run side by side: their single-threaded stages (extraction, LVS) then fill the
-# second core while the other block simulates.
-test: venv venv-kpex ## CI: short benches of every built block, spec check, sign-off, planted faults, unit tests
-	@status=0; t0=$$(date +%s); mkdir -p build; \
+# second core while the other block simulates.  The tests (planted faults among them) run
+# before the spec check, which reads their verdicts as the evidence of the brief's faults
+# (spec/inventory.yaml); the open list is printed last, whatever happened.
+test: venv venv-kpex ## CI: short benches of every built block, sign-off, planted faults, unit tests, spec check, open list
+	@status=0; t0=$$(date +%s); mkdir -p build; rm -f build/junit.xml build/*/faults/*.json; \
 	for b in $(BLOCKS); do \
 	  ( t=$$(date +%s); $(PYTHON) -m bospur.flow signoff --short --block $$b 2>&1; rc=$$?; \
 	    echo "TIME block $$b: $$(( $$(date +%s) - t )) s (exit $$rc)"; echo $$rc > build/test_$$b.rc ) & \
 	done; wait; \
 	for b in $(BLOCKS); do [ "$$(cat build/test_$$b.rc)" = 0 ] || status=1; done; \
-	t=$$(date +%s); $(PYTHON) -m bospur.check || status=1; echo "TIME spec check: $$(( $$(date +%s) - t )) s"; \
-	t=$$(date +%s); $(PYTHON) -m pytest -q -rP --durations=15 tests || status=1; \
+	t=$$(date +%s); $(PYTHON) -m pytest -q -rP --durations=15 --junitxml=build/junit.xml tests || status=1; \
 	echo "TIME unit tests and planted faults: $$(( $$(date +%s) - t )) s"; \
+	t=$$(date +%s); $(PYTHON) -m bospur.check || status=1; echo "TIME spec check: $$(( $$(date +%s) - t )) s"; \
 	echo; $(PYTHON) -m bospur.openlist || status=1; \
 	echo "TIME make test: $$(( $$(date +%s) - t0 )) s"; \
 	exit $$status
 
-release: venv ## package the views and datasheets (refused while spec/open.yaml holds a row)
-	$(PYTHON) -m bospur.openlist --empty
-	$(PYTHON) -m bospur.check
+release: venv ## package the views and datasheets (refused while spec/open.yaml holds an item not built or a figure not proven out of reach)
 	$(PYTHON) -m bospur.release
 
 clean: ## remove build products

@@ -15,28 +15,81 @@ from __future__ import annotations
 
 import argparse
 import json
-
-import yaml
-import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import openlist
+from . import inventory, openlist
 from . import spec as specmod
-from .env import BLOCKS, BUILD, FlowError, run_main
-from .results import Measurement, load as load_results, to_unit
+from .env import BLOCKS, BUILD, OPEN_FILE, FlowError, read_yaml, run_main
+from .results import Measurement, load as load_results, point, to_unit
 
 SOURCES = ("schematic", "pex")
+PASSING = ("PASS", "OPEN", "signoff only")
 
 
 def built_blocks() -> list[str]:
     return sorted(p.name for p in BLOCKS.iterdir() if (p / "cace" / f"{p.name}.yaml").is_file())
 
 
+def block_cfg(block: str) -> dict:
+    cfg = BLOCKS / block / "block.yaml"
+    return (read_yaml(cfg, "block settings") or {}) if cfg.is_file() else {}
+
+
 def stage(block: str) -> str:
     """'signoff' (every view built) or 'schematic' (layout not yet drawn): from block.yaml."""
-    cfg = BLOCKS / block / "block.yaml"
-    return yaml.safe_load(cfg.read_text()).get("stage", "signoff") if cfg.is_file() else "signoff"
+    return block_cfg(block).get("stage", "signoff")
+
+
+Point = tuple  # (corner, vdd, seed or None)
+
+
+def required_points(spec: specmod.Spec, chk: specmod.Check, form: str, source: str,
+                    cfg: dict) -> set[Point]:
+    """Every point the check's figure must be measured at.  The full form (make signoff): the
+    spec's conditions, the Monte Carlo with samples_signoff seeds.  The short form (make test):
+    the same corners always; the supplies and Monte Carlo samples of block.yaml `short`
+    (mc_samples on the schematic, pex_mc_samples on the extracted view), narrowed per row by
+    `short.coverage.<source>.<row>` where a bench is too slow for CI, each with its reason."""
+    cov = chk.coverage
+    mcc = spec.conditions["monte_carlo"]
+    vdd, samples = cov.vdd, int(mcc["samples_signoff"]) if cov.mc else 0
+    if form == "short":
+        short = cfg.get("short") or {}
+        samples = min(samples, int(short.get("mc_samples" if source == "schematic" else "pex_mc_samples",
+                                             short.get("mc_samples", 0)) or 0))
+        over = ((short.get("coverage") or {}).get(source) or {}).get(chk.row)
+        if over is not None:
+            if not str(over.get("why", "")).strip():
+                raise FlowError(f"block.yaml short.coverage.{source}.{chk.row}: no 'why' for measuring less in CI")
+            if "corners" in over:
+                raise FlowError(f"block.yaml short.coverage.{source}.{chk.row}: the short form keeps every corner")
+            vdd = tuple(float(v) for v in over.get("vdd", vdd))
+            if not vdd or not set(vdd) <= set(cov.vdd):
+                raise FlowError(f"block.yaml short.coverage.{source}.{chk.row}: vdd {list(vdd)} is not a "
+                                f"subset of the spec's {list(cov.vdd)}")
+            samples = min(samples, int(over.get("mc", samples)))
+    pts: set[Point] = {(c, float(v), None) for c in cov.corners for v in vdd}
+    seed = int(mcc["seed"])
+    pts |= {("mc", float(mcc["vdd"]), seed + k) for k in range(1, samples + 1)}
+    return pts
+
+
+def _points_text(pts: set[Point]) -> str:
+    """'ss 1.2V, tt 1.32V, mc 1.055V seeds 12350-12355' (seeds as ranges)."""
+    plain = sorted(f"{c} {v:g}V" for c, v, s in pts if s is None)
+    seeds = sorted(s for c, v, s in pts if s is not None)
+    runs, start = [], None
+    for i, sd in enumerate(seeds):
+        if start is None:
+            start = sd
+        if i + 1 == len(seeds) or seeds[i + 1] != sd + 1:
+            runs.append(f"{start}" if start == sd else f"{start}-{sd}")
+            start = None
+    if seeds:
+        vmc = next(v for c, v, s in pts if s is not None)
+        plain.append(f"mc {vmc:g}V seed{'s' if len(seeds) > 1 else ''} {', '.join(runs)}")
+    return ", ".join(plain)
 
 
 @dataclass
@@ -96,16 +149,17 @@ def judge(spec: specmod.Spec, blocks: list[str], results_dir: Path,
                     line = Line(row.id, source, chk.quantity, brief, chk.limit_text(), "-",
                                 "no results (run make test)", "-", "FAIL")
                 else:
-                    line = _worst(row.id, source, chk, [m for m in meas if m.quantity == chk.quantity], brief)
+                    line = _worst(spec, row.id, source, chk, [m for m in meas if m.quantity == chk.quantity],
+                                  brief, block_cfg(row.owner))
                 entry = listed.get((row.id, chk.quantity, source))
                 if entry is not None:
                     used.add(entry.key)
-                    if line.verdict == "FAIL":
+                    if line.verdict in ("FAIL", "incomplete"):
                         line.verdict = "OPEN"        # on the list: known, with its plan
                     elif line.verdict == "PASS":
                         line.verdict = "STALE"       # listed, yet it passes: take it off the list
                         line.where += " (listed in spec/open.yaml)"
-                ok &= line.verdict in ("PASS", "OPEN", "signoff only")
+                ok &= line.verdict in PASSING
                 lines.append(line)
     for key, e in listed.items():
         owner = spec.row(e.row).owner
@@ -117,7 +171,8 @@ def judge(spec: specmod.Spec, blocks: list[str], results_dir: Path,
     return lines, ok
 
 
-def _worst(row_id: str, source: str, chk: specmod.Check, meas: list[Measurement], brief: str) -> Line:
+def _worst(spec: specmod.Spec, row_id: str, source: str, chk: specmod.Check, meas: list[Measurement],
+           brief: str, cfg: dict) -> Line:
     if not meas:
         if chk.run == "signoff":
             # a bench too long for CI (spec: run: signoff); make signoff writes its results
@@ -133,8 +188,14 @@ def _worst(row_id: str, source: str, chk: specmod.Check, meas: list[Measurement]
     scored = [(chk.margin(to_unit(m.value, chk.unit)), m) for m in meas]
     margin, m = min(scored, key=lambda t: t[0])
     v = to_unit(m.value, chk.unit)
+    form = "short" if any(x.form == "short" for x in meas) else "full"
+    missing = required_points(spec, chk, form, source, cfg) - {point(x) for x in meas}
+    if missing:
+        # a figure counts only where its row says it must be measured: fewer points prove nothing
+        return Line(row_id, source, chk.quantity, brief, f"{chk.limit_text()} {chk.unit}", f"{v:.4g}",
+                    f"{form} form not measured at {_points_text(missing)}", "-", "incomplete")
     return Line(row_id, source, chk.quantity, brief, f"{chk.limit_text()} {chk.unit}",
-                f"{v:.4g}", f"{m.where} (n={len(meas)})", f"{margin:+.3g}",
+                f"{v:.4g}", f"{m.where} (n={len(meas)}, {form})", f"{margin:+.3g}",
                 "PASS" if chk.passes(v) else "FAIL")
 
 
@@ -184,18 +245,29 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--open", type=Path, default=None, help="the open list (default spec/open.yaml)")
     args = ap.parse_args(argv)
     spec = specmod.load(args.spec) if args.spec else specmod.load()
-    entries = openlist.load(args.open, spec) if args.open else openlist.load(spec=spec)
+    inv = inventory.load(spec=spec)
+    lst = openlist.load(args.open or OPEN_FILE, spec, inv)
     blocks = args.blocks.split(",") if args.blocks else built_blocks()
-    lines, ok = judge(spec, blocks, args.results_dir, entries)
+    lines, ok = judge(spec, blocks, args.results_dir, lst.figures)
     print("Bospur spec check (limits from spec/spec.yaml; margin in the limit's unit, positive = inside)")
     print(render(lines))
     so, so_ok = signoff_lines(blocks, args.results_dir)
     print("\nLayout sign-off")
     print("\n".join(so))
     ok &= so_ok
+    states = openlist.item_states(inv, inventory.evaluate(inv, args.results_dir), lst)
+    bad = [st for st in states if st.state in ("NOT LISTED", "STALE")]
+    n_nb = sum(st.state == "not built" for st in states)
+    print(f"\nInventory (spec/inventory.yaml): {sum(st.state == 'built' for st in states)} item(s) built, "
+          f"{n_nb} not built (listed in spec/open.yaml)")
+    for st in bad:
+        print(f"  {st.item}: {st.state}: " + ("claimed built (not on spec/open.yaml) without its evidence: "
+                                              if st.state == "NOT LISTED" else "") + st.detail)
+    ok &= not bad
     n_open = sum(ln.verdict == "OPEN" for ln in lines)
     print(f"\nSPEC CHECK: {'PASS' if ok else 'FAIL'} (built blocks: {', '.join(blocks) or 'none'}"
-          f"{f'; {n_open} figure(s) OPEN, listed in spec/open.yaml' if n_open else ''})")
+          f"{f'; {n_open} figure(s) OPEN' if n_open else ''}{f', {n_nb} item(s) not built' if n_nb else ''}"
+          f"{', both listed in spec/open.yaml' if n_open or n_nb else ''})")
     return 0 if ok else 1
 
 

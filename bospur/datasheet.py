@@ -22,7 +22,7 @@ BEGIN, END = "<!-- FIGURES BEGIN (make signoff) -->", "<!-- FIGURES END -->"
 
 def figures(block: str) -> str:
     spec = specmod.load()
-    lines, _ = check.judge(spec, [block], BUILD, openlist.load(spec=spec))
+    lines, _ = check.judge(spec, [block], BUILD, openlist.load(spec=spec).figures)
     mine = {r.id for r in spec.rows_of(block)}
     rows = [ln for ln in lines if ln.row in mine]
     out = ["| row | netlist | quantity | brief | limit | worst | where | margin | verdict |",

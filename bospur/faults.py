@@ -13,6 +13,7 @@ sign-off); here only the faulty variants run, each in build/<b>/fault_<name>/.
 """
 from __future__ import annotations
 
+import json
 import re
 import shutil
 
@@ -35,6 +36,17 @@ def _missize(sch_text: str, instance: str, props: dict) -> str:
 
 
 def plant_and_check(block: str, f: dict) -> tuple[bool, str]:
+    """Plant the fault and run its check; the verdict is also written to
+    build/<b>/faults/<name>.json, the evidence spec/inventory.yaml reads for the brief's faults."""
+    path = build_dir(block, "faults") / f"{f['name']}.json"
+    path.unlink(missing_ok=True)          # a stale verdict never stands for this run's
+    caught, why = _plant_and_check(block, f)
+    path.write_text(json.dumps({"fault": f["name"], "catch": f["catch"], "expect": f.get("expect"),
+                                "caught": caught, "why": why}, indent=1))
+    return caught, why
+
+
+def _plant_and_check(block: str, f: dict) -> tuple[bool, str]:
     variant = f"fault_{f['name']}"
     if f["kind"] == "schematic":
         src = block_dir(block) / "xschem"

@@ -76,7 +76,7 @@ def sim(block: str, source: str, short: bool, sch_dir: Path | None = None, varia
         ds["parameters"] = {k: v for k, v in ds["parameters"].items() if k in sections}
     meas = results.read_cace_run(run_dir, block, source, ds)
     out = p["build"] / "results" / f"{source}.json"
-    results.save(meas, out)
+    results.save(meas, out, form="short" if short else "full")
     bad = [m for m in meas if m.value is None]
     log(f"{block}: {len(meas)} measurements from {run_dir.name}"
         + (f", {len(bad)} returned nothing" if bad else ""))
@@ -257,6 +257,50 @@ def lef(block: str) -> Path:
     return out
 
 
+def lef_problems(lef_path: Path, gds: Path, top: str, pins: list[str]) -> list[str]:
+    """The LEF held against the GDS it abstracts: SIZE and ORIGIN equal to the top cell's
+    bounding box (to the LEF's 1 nm resolution), every pin of block.yaml present with a port
+    shape on a layer.  Empty list: they agree."""
+    import klayout.db as kdb
+    text = lef_path.read_text() if lef_path.is_file() else ""
+    if not text:
+        return [f"no LEF {lef_path.name}"]
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    box = ly.cell(top).dbbox()
+    out = []
+    size = re.search(r"^\s*SIZE\s+([-\d.]+)\s+BY\s+([-\d.]+)", text, re.M)
+    origin = re.search(r"^\s*ORIGIN\s+([-\d.]+)\s+([-\d.]+)", text, re.M)
+    if not size or not origin:
+        return ["LEF has no SIZE or ORIGIN"]
+    lef_box = (-float(origin[1]), -float(origin[2]), float(size[1]), float(size[2]))
+    gds_box = (box.left, box.bottom, box.width(), box.height())
+    if any(abs(a - b) > 0.0011 for a, b in zip(lef_box, gds_box)):
+        out.append("LEF box x0 %.3f y0 %.3f %.3f x %.3f um, GDS %.3f %.3f %.3f x %.3f um" % (*lef_box, *gds_box))
+    for pin in pins:
+        m = re.search(rf"^\s*PIN {re.escape(pin)}\s*$(.*?)^\s*END {re.escape(pin)}\s*$", text, re.M | re.S)
+        if not m or not re.search(r"LAYER \S+ ;\s*RECT", m.group(1)):
+            out.append(f"pin {pin} has no port shape in the LEF")
+    return out
+
+
+def model_verdict(block: str) -> str:
+    """'pass' when OpenVAF compiles the model and it reproduces the measured figures, else
+    'fail: <why>' (the evidence of the Verilog-A view)."""
+    try:
+        model(block)
+    except FlowError as exc:
+        return f"fail: {str(exc)[:300]}"
+    return "pass"
+
+
+def lef_check(block: str) -> str:
+    """'match', or 'mismatch: <first problems>' (the evidence of the LEF view)."""
+    cfg = config(block)
+    problems = lef_problems(block_dir(block) / f"{block}.lef", paths(block)["gds"], cfg["top"], cfg["pins"])
+    return "match" if not problems else "mismatch: " + "; ".join(problems[:3])
+
+
 def model(block: str) -> Path:
     va = block_dir(block) / "model" / f"{block}.va"
     out = build_dir(block, "model") / f"{block}.osdi"
@@ -324,6 +368,14 @@ def _signoff(block: str, short: bool, p: dict, st: Stages) -> int:
     else:
         so["pex_netlist"] = ""
         log(f"{block}: extraction skipped: LVS does not match")
+    # the abstract and the behavioural views, held against the layout and the measurements
+    # (seconds each, so the short form runs them too; make signoff rewrites the LEF first)
+    if not short:
+        st("LEF", lef, block)
+    so["lef"] = st("LEF check", lef_check, block)
+    log(f"{block}: LEF against the GDS: {so['lef']}")
+    so["model"] = st("model", model_verdict, block)
+    log(f"{block}: Verilog-A model: {so['model']}")
     (p["build"] / "signoff.json").write_text(json.dumps(so, indent=1))
     if short:
         return 0
@@ -341,17 +393,19 @@ def _signoff(block: str, short: bool, p: dict, st: Stages) -> int:
         if res.returncode != 0:
             broken.append(f"{script} (exit {res.returncode})")
     log(f"{block}: symbol {xschem.make_symbol(block_dir(block) / 'xschem' / (block + '.sch'))}")
-    lef(block)
-    model(block)
     from . import check, datasheet, openlist
     from . import spec as specmod
     log(f"{block}: datasheet page {datasheet.update(block)}")
     if broken:
         raise FlowError(f"{block}: sign-off scripts broke: {'; '.join(broken)}")
     spec = specmod.load()
-    lines, ok = check.judge(spec, [block], BUILD, openlist.load(spec=spec))
+    lst, states, _ = openlist.current()
+    lines, ok = check.judge(spec, [block], BUILD, lst.figures)
     bad = [f"{ln.row} {ln.quantity} ({ln.source}) {ln.verdict} {ln.worst} at {ln.where}"
-           for ln in lines if ln.verdict not in ("PASS", "OPEN") and ln.row in {r.id for r in spec.rows_of(block)}]
+           for ln in lines if ln.verdict not in check.PASSING and ln.row in {r.id for r in spec.rows_of(block)}]
+    # every view of the block has its evidence, or stands on the open list (spec/inventory.yaml)
+    bad += [f"{s.item} {s.state}: {s.detail}" for s in states
+            if s.item.startswith(f"view/{block}/") and s.state in ("NOT LISTED", "STALE")]
     for ln in lines:
         if ln.verdict == "OPEN":
             log(f"{block}: OPEN (spec/open.yaml) {ln.row} {ln.quantity} ({ln.source}): {ln.worst} at {ln.where}")

@@ -1,7 +1,8 @@
 """`make release`: one archive of every signed-off block's views and datasheets.
 
-Refused (one line, exit 2) while spec/open.yaml holds a row, or while the spec check fails:
-a release is only cut when every figure of every built block meets its limit.  The archive
+Refused (one line, exit 2) while spec/open.yaml holds an item not built, or a figure not met
+that is not proven out of reach (an analysis, three recorded attempts and the best figure:
+such a figure ships printed as unmet), or while the spec check fails.  The archive
 holds, per block, the schematic and symbol, the GDS and the extracted netlist as built, the
 LEF, the Verilog-A model, the datasheet page and its plots, and spec/spec.yaml.
 
@@ -35,12 +36,13 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--out", type=Path, default=BUILD / "release")
     a = ap.parse_args(argv)
     spec = specmod.load()
-    entries = openlist.load(spec=spec)
-    if entries:
-        raise FlowError(f"release refused: spec/open.yaml holds {len(entries)} figure(s) not yet met "
-                        f"({', '.join(f'{e.row} {e.check} {e.netlist}' for e in entries)})")
+    lst, states, _ = openlist.current()
+    blockers = openlist.release_blockers(lst, states)
+    if blockers:
+        raise FlowError(f"release refused: spec/open.yaml holds {len(blockers)} row(s) that block it: "
+                        f"{', '.join(blockers[:6])}{' ...' if len(blockers) > 6 else ''}")
     blocks = check.built_blocks()
-    _, ok = check.judge(spec, blocks, BUILD, entries)
+    _, ok = check.judge(spec, blocks, BUILD, lst.figures)
     if not ok:
         raise FlowError("release refused: the spec check fails (make check)")
     rev = subprocess.run(["git", "describe", "--always", "--dirty"], capture_output=True, text=True,

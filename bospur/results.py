@@ -37,8 +37,20 @@ class Measurement:
     parameter: str       # CACE parameter (bench)
     quantity: str
     value: float | None  # SI; None = the bench returned nothing
-    where: str           # corner / vdd / sample, for the report
+    where: str           # corner / vdd / sample, for the report: "ss 1.055V", "mc 1.055V seed 12350"
     error: str = ""      # why value is None
+    form: str = "full"   # "short": make test's short form; "full": make signoff's
+
+
+def point(m: Measurement) -> tuple[str, float, int | None]:
+    """(corner, vdd, MC seed or None) of a measurement, read from its `where`."""
+    parts = m.where.split()
+    try:
+        vdd = float(parts[1].rstrip("V"))
+        seed = int(parts[parts.index("seed") + 1]) if "seed" in parts else None
+    except (IndexError, ValueError):
+        raise FlowError(f"{m.block} {m.parameter}: measurement point '{m.where}' is not 'corner vddV [seed N]'") from None
+    return parts[0], vdd, seed
 
 
 def _where(cond: dict) -> str:
@@ -102,13 +114,21 @@ def read_cace_run(run_dir: Path, block: str, source: str, datasheet: dict) -> li
     return out
 
 
-def save(meas: list[Measurement], path: Path) -> None:
+def save(meas: list[Measurement], path: Path, form: str = "full") -> None:
+    """`form`: "short" (make test) or "full" (make signoff): the spec check holds a short
+    form's figures to the points its block.yaml `short` declares, a full one to the spec's."""
+    if form not in ("short", "full"):
+        raise FlowError(f"results form '{form}' is neither short nor full")
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(json.dumps([asdict(m) for m in meas], indent=1))
+    path.write_text(json.dumps({"form": form, "measurements": [
+        {k: v for k, v in asdict(m).items() if k != "form"} for m in meas]}, indent=1))
 
 
 def load(path: Path) -> list[Measurement]:
-    return [Measurement(**d) for d in json.loads(path.read_text())]
+    data = json.loads(path.read_text())
+    form = data.get("form", "full") if isinstance(data, dict) else "full"
+    items = data["measurements"] if isinstance(data, dict) else data
+    return [Measurement(**{**d, "form": form}) for d in items]
 
 
 def latest_runs(block: str, source: str, parameter: str) -> list[tuple[dict, Path]]:

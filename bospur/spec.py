@@ -17,6 +17,20 @@ RUNS = {"test", "signoff"}
 
 
 @dataclass(frozen=True)
+class Coverage:
+    """Where a figure must be measured: every corner at every supply point, and every
+    fixed-seed Monte Carlo sample (at the spec's monte_carlo.vdd) when `mc`."""
+    corners: tuple[str, ...]
+    vdd: tuple[float, ...]
+    mc: bool
+    note: str = ""
+
+    def text(self) -> str:
+        mc = ", MC" if self.mc else ""
+        return f"{'/'.join(self.corners)} at {', '.join(f'{v:g}' for v in self.vdd)} V{mc}"
+
+
+@dataclass(frozen=True)
 class Check:
     row: str
     quantity: str
@@ -28,20 +42,35 @@ class Check:
     # `make signoff` (a bench too long for CI, e.g. the DCO's ripple transient), printed by
     # make test as not run there unless its results are present
     run: str = "test"
+    # one count of the unit (spec least_count): the resolution the figure is judged at
+    least_count: float = 0.0
+    coverage: Coverage | None = None
+
+    def counts(self, value: float) -> int:
+        """The value in whole least counts (rounded): limits compare as integers, so a value
+        on an inclusive limit passes whatever its float rounding."""
+        return round(value / self.least_count)
 
     def passes(self, value: float) -> bool:
         if value is None or not math.isfinite(value):
             return False
-        return (self.min is None or value >= self.min) and (self.max is None or value <= self.max)
+        v = self.counts(value)
+        return (self.min is None or v >= self.counts(self.min)) and \
+            (self.max is None or v <= self.counts(self.max))
+
+    def worst(self, values: list[float]) -> float:
+        """The value nearest to failing: the least for a min limit, the greatest for a max
+        limit, the one nearer its limit for a window."""
+        return min(values, key=self.margin)
 
     def margin(self, value: float) -> float:
-        """Distance to the nearest limit, positive inside (same unit)."""
+        """Distance to the nearest limit in whole least counts, positive inside (same unit)."""
         gaps = []
         if self.min is not None:
-            gaps.append(value - self.min)
+            gaps.append(self.counts(value) - self.counts(self.min))
         if self.max is not None:
-            gaps.append(self.max - value)
-        return min(gaps)
+            gaps.append(self.counts(self.max) - self.counts(value))
+        return min(gaps) * self.least_count
 
     def limit_text(self) -> str:
         if self.min is not None and self.max is not None:
@@ -57,7 +86,7 @@ class Row:
     owner: str
     status: str
     reason: str
-    conditions: str
+    conditions: Coverage
     checks: tuple[Check, ...]
 
 
@@ -91,10 +120,26 @@ def _num(x, row_id: str, what: str) -> float | None:
     return float(x)
 
 
+def _coverage(c, rid: str, conds: dict) -> Coverage:
+    """A row's (or check's) `conditions`, held against the spec's own corner and supply lists."""
+    if not isinstance(c, dict):
+        raise FlowError(f"spec row {rid}: conditions must map corners, vdd, mc (got {c!r})")
+    corners, vdd = c.get("corners"), c.get("vdd")
+    if not isinstance(corners, list) or not corners or not set(corners) <= set(conds.get("corners", [])):
+        raise FlowError(f"spec row {rid}: conditions corners {corners!r} are not a subset of {conds.get('corners')}")
+    if not isinstance(vdd, list) or not vdd or not {float(v) for v in vdd} <= {float(v) for v in conds.get("vdd", [])}:
+        raise FlowError(f"spec row {rid}: conditions vdd {vdd!r} are not a subset of {conds.get('vdd')}")
+    if not isinstance(c.get("mc"), bool):
+        raise FlowError(f"spec row {rid}: conditions mc must be true or false")
+    return Coverage(tuple(corners), tuple(float(v) for v in vdd), c["mc"], " ".join(str(c.get("note", "")).split()))
+
+
 def load(path: Path = SPEC_FILE) -> Spec:
     data = read_yaml(path, "spec file")
     if not isinstance(data, dict) or not isinstance(data.get("rows"), list):
         raise FlowError(f"spec file {path} has no 'rows' list")
+    conds = data.get("conditions") or {}
+    counts = data.get("least_count") or {}
     rows, seen = [], set()
     for i, r in enumerate(data["rows"]):
         rid = r.get("id") if isinstance(r, dict) else None
@@ -112,6 +157,9 @@ def load(path: Path = SPEC_FILE) -> Spec:
             raise FlowError(f"spec row {rid}: a brief row must quote the brief")
         if not isinstance(r["checks"], list) or not r["checks"]:
             raise FlowError(f"spec row {rid} has no checks")
+        if "conditions" not in r:
+            raise FlowError(f"spec row {rid} has no 'conditions'")
+        cov = _coverage(r["conditions"], rid, conds)
         checks = []
         for c in r["checks"]:
             if not isinstance(c, dict) or "quantity" not in c or "unit" not in c:
@@ -130,9 +178,20 @@ def load(path: Path = SPEC_FILE) -> Spec:
             run = c.get("run", "test")
             if run not in RUNS:
                 raise FlowError(f"spec row {rid}: check '{c['quantity']}' run '{run}' is not one of {sorted(RUNS)}")
-            checks.append(Check(rid, c["quantity"], c["unit"], lo, hi, bf, run))
+            lc = counts.get(c["unit"])
+            if not isinstance(lc, (int, float)) or isinstance(lc, bool) or lc <= 0:
+                raise FlowError(f"spec row {rid}: unit '{c['unit']}' has no least_count")
+            if bf is not None:
+                # no limit of the brief's table is eased: never below its figure on a min, above
+                # it on a max (compared in least counts; a tighter limit, such as R02's, is fine)
+                n = lambda x: round(x / lc)
+                if (lo is not None and n(lo) < n(bf)) or (hi is not None and n(hi) > n(bf)):
+                    raise FlowError(f"spec row {rid}: check '{c['quantity']}' limit {c.get('min', c.get('max'))} "
+                                    f"is looser than the brief's {bf:g}: no limit of the brief is eased")
+            ccov = _coverage(c["conditions"], f"{rid}/{c['quantity']}", conds) if "conditions" in c else cov
+            checks.append(Check(rid, c["quantity"], c["unit"], lo, hi, bf, run, float(lc), ccov))
         rows.append(Row(rid, r["name"], r.get("brief"), r["owner"], r["status"],
-                        " ".join(str(r["reason"]).split()), r.get("conditions", ""), tuple(checks)))
+                        " ".join(str(r["reason"]).split()), cov, tuple(checks)))
     brief_rows = [r for r in rows if r.id.startswith("R")]
     if len(brief_rows) != 12:
         raise FlowError(f"spec has {len(brief_rows)} brief rows; the brief has 12 and every row stays")

@@ -12,6 +12,14 @@
 # (null for derived rows).  `owner` is the block whose benches measure it
 # ("top" = summed over all blocks at the top level).
 #
+# A row's `conditions` say where its figures must be measured: every corner of
+# `corners` at every supply of `vdd`, and (`mc: true`) every fixed-seed Monte
+# Carlo sample at monte_carlo.vdd.  The spec check counts a figure only when
+# all those points were measured (bospur.check: "incomplete" names the missing
+# ones); `make test`'s short form may measure fewer supplies and samples, as the
+# block's block.yaml `short` declares, never fewer corners.  A check may carry
+# its own `conditions` (a second method of the same row).
+#
 # The table was fixed at the first milestone (issue 2); change it only for a
 # written engineering reason, never to pass.
 
@@ -34,13 +42,34 @@ conditions:
   f_ref: 50.0e6
   ripple_divisors: [3, 6, 12]
 
+# One count of each unit: a figure is judged at this resolution, so a limit is inclusive
+# and float rounding cannot fail a value that sits on it (125.00000000000001 uA is 125.00 uA),
+# while one count past the limit fails.  Counts are finer than any margin worth quoting.
+least_count:
+  GHz: 0.001
+  MHz/V: 0.01
+  dBc: 0.01
+  mA: 0.001
+  uA: 0.01
+  "%": 0.01
+  "%/V": 0.01
+  us: 0.001
+  ps: 0.1
+  Vpp: 0.001
+  LSB: 0.001
+  mm^2: 0.0001
+
 rows:
   - id: R01
     name: dco_band
     brief: "The DCO covers 4.5 to 5.1 GHz."
     owner: dco
     status: confirmed
-    conditions: "TT/SS/FF and 40 MC samples at 1.055 V; every coarse code"
+    conditions:
+      corners: [tt, ss, ff]
+      vdd: [1.055]
+      mc: true
+      note: "every coarse code, at the ripple trough (1.08 V minus 25 mV)"
     reason: >-
       4.5-5.1 GHz needs a tank capacitance ratio (5.1/4.5)^2 = 1.28; with the
       stated spiral (0.9 nH differential, Q 10) the tank spans 1.082-1.390 pF,
@@ -57,7 +86,11 @@ rows:
     brief: "Pushing at the calibrated replication code is at most 2 MHz/V."
     owner: dco
     status: revised
-    conditions: "static supply steps around 1.08, 1.2, 1.32 V at the calibrated code; TT/SS/FF and MC"
+    conditions:
+      corners: [tt, ss, ff]
+      vdd: [1.08, 1.2, 1.32]
+      mc: true
+      note: "static supply steps of +-25 mV around each DC point at the calibrated code; the Monte Carlo at the ripple trough"
     reason: >-
       Contradicts R03 as written: 2 MHz/V with 25 mV peak ripple gives
       20log10(2e6*0.025/(2*5e6)) = -46.0 dBc at 5 MHz, and -44.4 dBc at
@@ -75,7 +108,11 @@ rows:
     brief: "The ripple spur, computed as 20*log10(Kpush*25 mV/(2*f_rip)) at 5 MHz, is at most -50 dBc."
     owner: dco
     status: confirmed
-    conditions: "computed from the measured Kpush of R02 at f_rip = 5 MHz"
+    conditions:
+      corners: [tt, ss, ff]
+      vdd: [1.08, 1.2, 1.32]
+      mc: true
+      note: "computed from the measured Kpush of R02 at f_rip = 5 MHz, at R02's points"
     reason: >-
       Narrow-band FM: a ripple of peak A at f_rip gives sidebands of
       Kpush*A/(2 f_rip) relative to the carrier.  Consistent with R02 as
@@ -86,14 +123,25 @@ rows:
       # (sine and sawtooth at f_ref/3, /6, /12) at the calibrated code, demodulated from the
       # DCO's transient (blocks/dco/tb_dco_ripple.py --corners).  Minutes per point, so only
       # `make signoff` runs it (the brief: "The full ripple transient runs from make").
-      - {quantity: spur_ripple, unit: dBc, max: -50.0, brief_figure: -50.0, run: signoff}
+      - quantity: spur_ripple
+        unit: dBc
+        max: -50.0
+        brief_figure: -50.0
+        run: signoff
+        # a second method beside spur_5mhz (which carries the row's Monte Carlo): the
+        # transient at each corner's calibrated code from the pushing bench's DC points
+        conditions: {corners: [tt, ss, ff], vdd: [1.08, 1.2, 1.32], mc: false}
 
   - id: R04
     name: dco_core_current
     brief: "The DCO core draws at most 4 mA."
     owner: dco
     status: confirmed
-    conditions: "TT/SS/FF, VDD 1.055-1.32 V, MC"
+    conditions:
+      corners: [tt, ss, ff]
+      vdd: [1.055, 1.08, 1.2, 1.32]
+      mc: true
+      note: "every coarse code and the calibrated code"
     reason: >-
       With the bank on, tank Q is 9.1 and Rp(diff) = Q*w*L = 231 ohm at
       4.5 GHz.  The loop gain gm*Rp/2 reaches 3 at 1.34 mA and the swing
@@ -109,7 +157,11 @@ rows:
     brief: "The prescaler toggles at 5.5 GHz."
     owner: prescaler
     status: confirmed
-    conditions: "TT/SS/FF, VDD 1.055-1.32 V, input swing at the D05 minimum"
+    conditions:
+      corners: [tt, ss, ff]
+      vdd: [1.055, 1.08, 1.2, 1.32]
+      mc: true
+      note: "input swing at the D05 minimum"
     reason: >-
       5.1 GHz band edge plus 8 % margin for the DCO's corner spread above the
       band; the code giving 5.1 GHz at the slow tank corner gives 5.30 GHz at
@@ -123,7 +175,11 @@ rows:
     brief: "The phase range is at least 230 ps."
     owner: slope_dac
     status: confirmed
-    conditions: "TT/SS/FF, VDD 1.055-1.32 V"
+    conditions:
+      corners: [tt, ss, ff]
+      vdd: [1.055, 1.08, 1.2, 1.32]
+      mc: true
+      note: "slope, current DAC and resampler together"
     reason: >-
       Resampling on both DCO edges bounds the time error to one DCO period
       (+-T/2) and the current DAC cancels the delta-sigma quantisation; the
@@ -139,7 +195,11 @@ rows:
     brief: "DNL is at most 0.5 LSB and INL at most 1 LSB."
     owner: sar_adc
     status: confirmed
-    conditions: "extracted capacitor weights, TT/SS/FF, MC"
+    conditions:
+      corners: [tt, ss, ff]
+      vdd: [1.055, 1.08, 1.2, 1.32]
+      mc: true
+      note: "extracted capacitor weights in a behavioural loop, major-carry codes at transistor level"
     reason: >-
       Kit cmim mismatch is 1 %/sqrt(area in um^2).  A 2.5 x 2.5 um unit
       (9.8 fF, sigma 0.40 %) gives a 3-sigma DNL of 0.135 LSB at the MSB
@@ -154,7 +214,11 @@ rows:
     brief: "Comparator offset sigma is at most 0.25 LSB."
     owner: sar_adc
     status: confirmed
-    conditions: "40-sample MC at 1.055 V"
+    conditions:
+      corners: [tt, ss, ff]
+      vdd: [1.055, 1.08, 1.2, 1.32]
+      mc: true
+      note: "sigma over the fixed-seed samples; the nominal offset at each corner"
     reason: >-
       With a 0.3 V range the LSB is 2.34 mV, so sigma <= 0.586 mV; with
       A_VT 3.9 mV um the NMOS input pair needs 89 um^2 per device, or 133 um^2
@@ -167,7 +231,11 @@ rows:
     brief: "The slope changes by at most 1% over +-25 mV."
     owner: slope_dac
     status: confirmed
-    conditions: "static supply steps of +-25 mV around each VDD point"
+    conditions:
+      corners: [tt, ss, ff]
+      vdd: [1.055, 1.08, 1.2, 1.32]
+      mc: true
+      note: "static supply steps of +-25 mV around each VDD point"
     reason: >-
       A cascode source (gm*ro = 100, V_A 10 V) moves I_SG by 0.005 % over
       50 mV; the reference current at D02's limit (15 %/V) moves it by
@@ -180,7 +248,11 @@ rows:
     brief: "Resample margin is at least 40 ps."
     owner: prescaler
     status: confirmed
-    conditions: "at 5.5 GHz, TT/SS/FF, after the t_d sweep calibration"
+    conditions:
+      corners: [tt, ss, ff]
+      vdd: [1.055, 1.08, 1.2, 1.32]
+      mc: true
+      note: "at 5.5 GHz, after the t_d sweep calibration"
     reason: >-
       T/2 at 5.5 GHz is 90.9 ps; minus half a 10 ps t_d step, half a 20 ps
       flip-flop aperture and 5 ps of t_d ripple wobble, 70.9 ps remain.
@@ -192,7 +264,11 @@ rows:
     brief: "Non-DCO current is at most 1.5 mA."
     owner: top
     status: confirmed
-    conditions: "sum of all blocks except the DCO core, TT/SS/FF, 1.32 V"
+    conditions:
+      corners: [tt, ss, ff]
+      vdd: [1.055, 1.08, 1.2, 1.32]
+      mc: true
+      note: "sum of all blocks except the DCO core, over the whole supply range"
     reason: >-
       Budget (estimate): bias 0.3 (0.23), prescaler and resampler 0.6 (0.53),
       slope generator and DAC 0.3 (0.19), SAR ADC 0.3 (0.11) mA.
@@ -204,7 +280,11 @@ rows:
     brief: "The tile area is at most 0.5 mm^2."
     owner: top
     status: confirmed
-    conditions: "finished tile bounding box"
+    conditions:
+      corners: [tt, ss, ff]
+      vdd: [1.2]
+      mc: true
+      note: "finished tile bounding box: one GDS serves every corner and sample, the top-level run reports it with each"
     reason: >-
       Spiral with keep-out 0.06 mm^2, SAR ADC 0.02, the rest 0.035; x1.5 for
       routing and decoupling gives 0.18 mm^2; the reference design took
@@ -218,7 +298,11 @@ rows:
     brief: null
     owner: bias
     status: derived
-    conditions: "TT/SS/FF, VDD 1.055-1.32 V, output at 0.65 V; 40-sample MC at 1.055 V"
+    conditions:
+      corners: [tt, ss, ff]
+      vdd: [1.055, 1.08, 1.2, 1.32]
+      mc: true
+      note: "output at 0.65 V"
     reason: >-
       The DCO tail mirrors IOUT_DCO 30:1.  Upper: 4 mA core (R04) / 30 / 1.05
       (mirror error) = 127 uA, so 125 uA.  Lower: the core needs 2.04 mA at
@@ -232,7 +316,11 @@ rows:
     brief: null
     owner: bias
     status: derived
-    conditions: "+-25 mV around each VDD point, TT/SS/FF and MC"
+    conditions:
+      corners: [tt, ss, ff]
+      vdd: [1.055, 1.08, 1.2, 1.32]
+      mc: true
+      note: "+-25 mV around each VDD point"
     reason: >-
       The replication code nulls the whole tail's supply sensitivity; the bias
       may use at most a quarter of the replication range (+-60 %/V of tail
@@ -245,7 +333,11 @@ rows:
     brief: null
     owner: bias
     status: derived
-    conditions: "1 us supply ramp from 0 V, TT/SS/FF, 1.055 and 1.32 V"
+    conditions:
+      corners: [tt, ss, ff]
+      vdd: [1.055, 1.32]
+      mc: false
+      note: "1 us supply ramp from 0 V to the lowest and highest supply; start-up is not set by matching"
     reason: "The replication calibration (tens of us) starts after power-on; the bias must settle well before: 5 us."
     checks:
       - {quantity: t_start, unit: us, max: 5.0, brief_figure: null}
@@ -255,7 +347,11 @@ rows:
     brief: null
     owner: bias
     status: derived
-    conditions: "TT/SS/FF, VDD 1.055-1.32 V"
+    conditions:
+      corners: [tt, ss, ff]
+      vdd: [1.055, 1.08, 1.2, 1.32]
+      mc: true
+      note: "both outputs loaded"
     reason: "The bias's share of the 1.5 mA non-DCO budget (R11), both outputs included."
     checks:
       - {quantity: idd_ua, unit: uA, max: 300.0, brief_figure: null}
@@ -265,7 +361,11 @@ rows:
     brief: null
     owner: dco
     status: derived
-    conditions: "TT/SS/FF, VDD 1.055-1.32 V, every coarse code"
+    conditions:
+      corners: [tt, ss, ff]
+      vdd: [1.055, 1.08, 1.2, 1.32]
+      mc: true
+      note: "every coarse code and the calibrated code"
     reason: >-
       The HBT CML prescaler switches fully with 8 VT = 0.207 Vpp differential
       at its input (27 C); 0.4 Vpp gives 1.9x margin against the DCO's

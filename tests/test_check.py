@@ -23,7 +23,7 @@ def _run(args: list[str], **env) -> subprocess.CompletedProcess:
     return subprocess.run([sys.executable, "-m", *args], capture_output=True, text=True, cwd=ROOT, env=e)
 
 
-@pytest.mark.parametrize("pdk", ["sky130A", ""])
+@pytest.mark.parametrize("pdk", ["nokit", ""])
 def test_wrong_pdk_is_refused_in_one_line(pdk: str) -> None:
     r = _run(["bospur.flow", "sim", "--block", "bias"], PDK=pdk)
     assert r.returncode == 2
@@ -79,10 +79,15 @@ def test_bench_that_returns_nothing_fails_its_corner(tmp_path: Path) -> None:
 
 
 def _fake(tmp_path: Path, iout: float) -> list:
-    m = results.Measurement("bias", "schematic", "bias_dc", "iout_dco", iout, "tt 1.2V")
+    """D01 measured at every point its conditions name (full form), iout_dco at the ss 1.055 V
+    point, 100 uA elsewhere."""
+    spec = specmod.load()
+    meas = [results.Measurement("bias", "schematic", "bias_dc", "iout_dco",
+                                iout if w == "ss 1.055V" else 100e-6, w)
+            for w in full_points(spec, spec.check("D01", "iout_dco"))]
     for src in ("schematic", "pex"):
-        results.save([m], tmp_path / "bias" / "results" / f"{src}.json")
-    lines, _ = check.judge(specmod.load(), ["bias"], tmp_path)
+        results.save(meas, tmp_path / "bias" / "results" / f"{src}.json")
+    lines, _ = check.judge(spec, ["bias"], tmp_path)
     return [ln for ln in lines if ln.row == "D01"]
 
 
@@ -91,6 +96,13 @@ def test_value_outside_limit_fails_and_inside_passes(tmp_path: Path) -> None:
     assert all(ln.verdict == "FAIL" for ln in _fake(tmp_path, (c.max + 1) * 1e-6))
     assert all(ln.verdict == "FAIL" for ln in _fake(tmp_path, (c.min - 1) * 1e-6))
     assert all(ln.verdict == "PASS" for ln in _fake(tmp_path, (c.min + c.max) / 2 * 1e-6))
+
+
+def test_value_on_an_inclusive_limit_passes_despite_float_rounding(tmp_path: Path) -> None:
+    # 125 uA read back through the SI conversion is 125.00000000000001 uA
+    assert results.to_unit(125e-6, "uA") > 125.0
+    assert all(ln.verdict == "PASS" and ln.margin == "+0" for ln in _fake(tmp_path, 125e-6))
+    assert all(ln.verdict == "FAIL" for ln in _fake(tmp_path, 125.01e-6))
 
 
 def test_rows_of_unbuilt_blocks_never_pass(tmp_path: Path) -> None:
@@ -116,9 +128,18 @@ from bospur import openlist  # noqa: E402
 OPEN_CASES = CASES / "open_list"
 
 
+def full_points(spec: specmod.Spec, chk: specmod.Check) -> list[str]:
+    """The `where` of every point a full-form (make signoff) run must measure for chk."""
+    return [f"{c} {v:g}V" + (f" seed {sd}" if sd is not None else "")
+            for c, v, sd in sorted(check.required_points(spec, chk, "full", "schematic", {}), key=str)]
+
+
 def _iout(tmp_path: Path, value_ua: float, src: str) -> None:
-    m = results.Measurement("bias", src, "bias_dc", "iout_dco", value_ua * 1e-6, "ss 1.055V")
-    results.save([m], tmp_path / "bias" / "results" / f"{src}.json")
+    spec = specmod.load()
+    meas = [results.Measurement("bias", src, "bias_dc", "iout_dco",
+                                value_ua * 1e-6 if w == "ss 1.055V" else 100e-6, w)
+            for w in full_points(spec, spec.check("D01", "iout_dco"))]
+    results.save(meas, tmp_path / "bias" / "results" / f"{src}.json")
 
 
 def _d01(tmp_path: Path, pex_ua: float, entries) -> tuple[list, bool]:
@@ -130,7 +151,7 @@ def _d01(tmp_path: Path, pex_ua: float, entries) -> tuple[list, bool]:
 
 
 def test_listed_failure_is_open_and_unlisted_failure_fails(tmp_path: Path) -> None:
-    entries = openlist.load(OPEN_CASES / "d01_pex_listed.yaml")
+    entries = openlist.load(OPEN_CASES / "d01_pex_listed.yaml").figures
     d01, _ = _d01(tmp_path, 70.0, entries)
     assert {ln.source: ln.verdict for ln in d01} == {"schematic": "PASS", "pex": "OPEN"}
     d01, _ = _d01(tmp_path, 70.0, [])
@@ -138,7 +159,7 @@ def test_listed_failure_is_open_and_unlisted_failure_fails(tmp_path: Path) -> No
 
 
 def test_listed_figure_that_passes_is_stale_and_fails(tmp_path: Path) -> None:
-    entries = openlist.load(OPEN_CASES / "d01_pex_listed.yaml")
+    entries = openlist.load(OPEN_CASES / "d01_pex_listed.yaml").figures
     d01, ok = _d01(tmp_path, 100.0, entries)
     assert {ln.source: ln.verdict for ln in d01} == {"schematic": "PASS", "pex": "STALE"} and not ok
 
@@ -150,23 +171,23 @@ def test_open_list_entry_must_name_a_real_check_and_a_plan() -> None:
         openlist.load(OPEN_CASES / "no_plan.yaml")
 
 
-def test_release_is_refused_while_the_list_holds_a_row() -> None:
+def test_empty_is_refused_while_the_list_holds_a_row() -> None:
     assert openlist.main(["--empty", "--file", str(OPEN_CASES / "d01_pex_listed.yaml")]) == 1
-    assert openlist.main(["--empty", "--file", str(OPEN_CASES / "empty.yaml")]) == 0
 
 
 def test_signoff_only_check_is_judged_when_measured(tmp_path: Path) -> None:
     spec = specmod.load()
     chk = spec.check("R03", "spur_ripple")
     assert chk.run == "signoff"
-    line = check._worst("R03", "pex", chk, [], "-50")
+    line = check._worst(spec, "R03", "pex", chk, [], "-50", {})
     assert line.verdict == "signoff only"
-    bad = results.Measurement("dco", "pex", "tb_dco_ripple", "spur_ripple", chk.max + 0.1, "ss 1.08V")
-    good = results.Measurement("dco", "pex", "tb_dco_ripple", "spur_ripple", chk.max - 0.1, "tt 1.08V")
-    assert check._worst("R03", "pex", chk, [good, bad], "-50").verdict == "FAIL"
-    assert check._worst("R03", "pex", chk, [good], "-50").verdict == "PASS"
+    pts = full_points(spec, chk)
+    good = [results.Measurement("dco", "pex", "tb_dco_ripple", "spur_ripple", chk.max - 0.1, w) for w in pts]
+    bad = results.Measurement("dco", "pex", "tb_dco_ripple", "spur_ripple", chk.max + 0.1, pts[0])
+    assert check._worst(spec, "R03", "pex", chk, good + [bad], "-50", {}).verdict == "FAIL"
+    assert check._worst(spec, "R03", "pex", chk, good, "-50", {}).verdict == "PASS"
 
 
 def test_the_projects_open_list_is_valid() -> None:
-    entries = openlist.load()
-    assert all(e.plan and e.why for e in entries)
+    lst = openlist.load()
+    assert all(e.plan and e.why for e in lst.figures) and all(n.plan for n in lst.not_built)

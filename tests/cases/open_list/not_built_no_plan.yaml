@@ -1,0 +1,4 @@
+# A not_built entry without its plan.
+open: []
+not_built:
+  - {item: part/prescaler}

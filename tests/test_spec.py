@@ -1,0 +1,170 @@
+"""The spec table's gates: every limit inclusive at its least count, none eased, the worst case
+picked on the right side, and a figure counted only where its row's conditions say.
+
+Parametrised over spec/spec.yaml itself, so a row added there is covered here unedited.
+"""
+from __future__ import annotations
+
+from pathlib import Path
+
+import pytest
+import yaml
+
+from bospur import check, results
+from bospur import spec as specmod
+from bospur.env import ROOT, FlowError
+
+SPEC = specmod.load()
+CHECKS = [c for r in SPEC.rows for c in r.checks]
+LIMITS = [(c, side) for c in CHECKS for side in ("min", "max") if getattr(c, side) is not None]
+BRIEF_LIMITS = [(c, side) for c, side in LIMITS if c.brief_figure is not None]
+
+
+def _id(cs) -> str:
+    c, side = cs
+    return f"{c.row}-{c.quantity}-{side}"
+
+
+@pytest.mark.parametrize("chk,side", LIMITS, ids=[_id(x) for x in LIMITS])
+def test_limit_is_inclusive_and_one_count_past_fails(chk: specmod.Check, side: str) -> None:
+    lim, lc = getattr(chk, side), chk.least_count
+    inward = 1 if side == "min" else -1
+    assert chk.passes(lim), "exactly at the limit"
+    assert chk.passes(lim + inward * lc), "one count inside"
+    assert not chk.passes(lim - inward * lc), "one count past"
+    # float noise far below a count never turns the verdict
+    assert chk.passes(lim - inward * lc * 1e-9)
+    assert chk.margin(lim) == 0 and chk.margin(lim - inward * lc) == pytest.approx(-lc)
+
+
+@pytest.mark.parametrize("chk", CHECKS, ids=[f"{c.row}-{c.quantity}" for c in CHECKS])
+def test_worst_case_is_taken_on_the_limits_side(chk: specmod.Check) -> None:
+    """For a min limit the least value is the worst, for a max limit the greatest: judging with
+    the other one would pass a failing figure."""
+    lc = chk.least_count
+    if chk.min is not None:
+        vals = [chk.min - lc, chk.min + 1000 * lc]
+        assert chk.worst(vals) == chk.min - lc and not chk.passes(chk.worst(vals))
+    if chk.max is not None:
+        vals = [chk.max + lc, chk.max - 1000 * lc]
+        assert chk.worst(vals) == chk.max + lc and not chk.passes(chk.worst(vals))
+
+
+def _spec_with(tmp_path: Path, edit) -> Path:
+    data = yaml.safe_load((ROOT / "spec" / "spec.yaml").read_text())
+    edit(data)
+    p = tmp_path / "spec.yaml"
+    p.write_text(yaml.safe_dump(data, sort_keys=False))
+    return p
+
+
+@pytest.mark.parametrize("chk,side", BRIEF_LIMITS, ids=[_id(x) for x in BRIEF_LIMITS])
+def test_a_brief_limit_eased_by_one_count_is_refused(tmp_path: Path, chk: specmod.Check, side: str) -> None:
+    """The limit set one least count past the brief's own figure, on the brief's side."""
+    def ease(data, by):
+        row = next(r for r in data["rows"] if r["id"] == chk.row)
+        c = next(c for c in row["checks"] if c["quantity"] == chk.quantity)
+        c[side] = round(chk.brief_figure + (-1 if side == "min" else 1) * by * chk.least_count, 9)
+        row["status"] = "revised"          # even a revision may not ease the brief's figure
+    with pytest.raises(FlowError, match="looser than the brief"):
+        specmod.load(_spec_with(tmp_path, lambda d: ease(d, 1)))
+    specmod.load(_spec_with(tmp_path, lambda d: ease(d, 0)))      # the brief's own figure loads
+
+
+def test_the_projects_limits_are_the_brief_or_tighter() -> None:
+    for c, side in BRIEF_LIMITS:
+        n = lambda x: round(x / c.least_count)
+        assert (n(c.min) >= n(c.brief_figure)) if side == "min" else (n(c.max) <= n(c.brief_figure)), c
+    assert SPEC.check("R02", "kpush").max == 1.0    # revised tighter at the first milestone, kept
+
+
+def test_every_brief_row_holds_at_tt_ss_ff_and_over_the_monte_carlo() -> None:
+    mc = SPEC.conditions["monte_carlo"]
+    assert mc["samples_signoff"] == 40 and mc["vdd"] == 1.055
+    for r in SPEC.rows:
+        if r.id.startswith("R"):
+            assert set(r.conditions.corners) == {"tt", "ss", "ff"} and r.conditions.mc, r.id
+    assert set(SPEC.row("R11").conditions.vdd) == set(SPEC.conditions["vdd"])
+
+
+def test_a_row_without_structured_conditions_is_refused(tmp_path: Path) -> None:
+    def drop(data):
+        next(r for r in data["rows"] if r["id"] == "R05")["conditions"] = "TT/SS/FF"
+    with pytest.raises(FlowError, match="R05: conditions must map"):
+        specmod.load(_spec_with(tmp_path, drop))
+    def bad_vdd(data):
+        next(r for r in data["rows"] if r["id"] == "R05")["conditions"]["vdd"] = [1.5]
+    with pytest.raises(FlowError, match="R05: conditions vdd"):
+        specmod.load(_spec_with(tmp_path, bad_vdd))
+
+
+# ------------------------------------------------------------------ coverage
+D01 = SPEC.check("D01", "iout_dco")
+
+
+def _meas(points: set, value: float = 100e-6, form: str = "full") -> list[results.Measurement]:
+    out = []
+    for c, v, sd in sorted(points, key=str):
+        w = f"{c} {v:g}V" + (f" seed {sd}" if sd is not None else "")
+        out.append(results.Measurement("bias", "schematic", "bias_dc", "iout_dco", value, w, form=form))
+    return out
+
+
+def test_full_coverage_passes_and_names_its_points() -> None:
+    pts = check.required_points(SPEC, D01, "full", "schematic", {})
+    assert len(pts) == 3 * 4 + 40
+    assert ("mc", 1.055, 12346) in pts and ("mc", 1.055, 12385) in pts and ("ss", 1.32, None) in pts
+    line = check._worst(SPEC, "D01", "schematic", D01, _meas(pts), "-", {})
+    assert line.verdict == "PASS"
+
+
+@pytest.mark.parametrize("drop", [("ss", 1.2, None), ("ff", 1.055, None), ("mc", 1.055, 12371)],
+                         ids=["one-corner-point", "the-trough-at-ff", "one-mc-sample"])
+def test_a_figure_missing_one_point_is_incomplete(drop) -> None:
+    pts = check.required_points(SPEC, D01, "full", "schematic", {})
+    line = check._worst(SPEC, "D01", "schematic", D01, _meas(pts - {drop}), "-", {})
+    assert line.verdict == "incomplete"
+    text = f"{drop[0]} {drop[1]:g}V" + (f" seed {drop[2]}" if drop[2] else "")
+    assert text in line.where
+
+
+def test_an_incomplete_figure_fails_the_check_unless_listed(tmp_path: Path) -> None:
+    pts = check.required_points(SPEC, D01, "full", "schematic", {})
+    for src in ("schematic", "pex"):
+        results.save(_meas(pts - {("tt", 1.32, None)}), tmp_path / "bias" / "results" / f"{src}.json")
+    lines, ok = check.judge(SPEC, ["bias"], tmp_path)
+    assert not ok and {ln.verdict for ln in lines if ln.row == "D01"} == {"incomplete"}
+
+
+SHORT = {"short": {"mc_samples": 10, "pex_mc_samples": 3,
+                   "coverage": {"pex": {"D01": {"vdd": [1.055, 1.32], "mc": 2, "why": "a test"}}}}}
+
+
+def test_the_short_form_keeps_every_corner_and_its_declared_samples() -> None:
+    sch = check.required_points(SPEC, D01, "short", "schematic", SHORT)
+    assert {p[0] for p in sch} == {"tt", "ss", "ff", "mc"} and sum(p[0] == "mc" for p in sch) == 10
+    pex = check.required_points(SPEC, D01, "short", "pex", SHORT)
+    assert {p[0] for p in pex} == {"tt", "ss", "ff", "mc"}
+    assert {p[1] for p in pex if p[0] != "mc"} == {1.055, 1.32} and sum(p[0] == "mc" for p in pex) == 2
+    line = check._worst(SPEC, "D01", "pex", D01, _meas(pex - {("mc", 1.055, 12347)}, form="short"), "-", SHORT)
+    assert line.verdict == "incomplete" and "seed 12347" in line.where
+    assert check._worst(SPEC, "D01", "pex", D01, _meas(pex, form="short"), "-", SHORT).verdict == "PASS"
+
+
+@pytest.mark.parametrize("over,msg", [({"vdd": [1.2]}, "no 'why'"),
+                                      ({"corners": ["tt"], "why": "x"}, "keeps every corner"),
+                                      ({"vdd": [1.5], "why": "x"}, "not a subset")])
+def test_a_short_form_that_drops_a_corner_or_gives_no_reason_is_refused(over, msg) -> None:
+    cfg = {"short": {"mc_samples": 10, "coverage": {"schematic": {"D01": over}}}}
+    with pytest.raises(FlowError, match=msg):
+        check.required_points(SPEC, D01, "short", "schematic", cfg)
+
+
+def test_the_blocks_short_forms_are_valid_and_keep_every_corner() -> None:
+    for cfg_path in sorted((ROOT / "blocks").glob("*/block.yaml")):
+        cfg = yaml.safe_load(cfg_path.read_text())
+        for r in SPEC.rows_of(cfg_path.parent.name):
+            for c in r.checks:
+                for src in ("schematic", "pex"):
+                    pts = check.required_points(SPEC, c, "short", src, cfg)
+                    assert {p[0] for p in pts if p[0] != "mc"} == {"tt", "ss", "ff"}, (cfg_path, c)

@@ -9,3 +9,10 @@
   `bospur.pex.audit` must pass the first and fail each other (tests/test_pex.py).
 - `open_list/`: open lists (spec/open.yaml's form): one entry for D01 on the extracted
   netlist, one naming a check its row lacks, one without a plan, and the empty list.
+- `open_list/out_of_reach.yaml`: a figure with an analysis, three recorded attempts and the best
+  figure (the only kind a release may carry); `two_attempts.yaml` the same one attempt short;
+  `not_built_unknown.yaml` a not-built entry naming no inventory item; `not_built_no_plan.yaml`
+  one without a plan; `bias_drc_listed.yaml` and `bias_part_listed.yaml` a built view and a
+  built part listed as not built (stale).
+- `junit/tests_mixed.xml`: a pytest junit report with a passing, a failing and a skipped module,
+  for the inventory's `test:` evidence.
