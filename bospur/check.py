@@ -1,13 +1,16 @@
-"""The spec check: every measured figure held against spec/spec.yaml.
+"""The spec check: every measured figure held against spec/spec.yaml, every item of the
+brief held against its evidence.
 
-Prints one table: row, the brief's figure, the limit in force, the worst
-measured value, where it was measured (netlist source, corner, VDD, MC seed),
-the margin and the verdict: PASS; FAIL; OPEN (fails, and is on the one list of
-figures not yet met, spec/open.yaml); STALE (on that list, yet it passes: the
-list is out of date, which fails the check too); "signoff only" (a check that
-only `make signoff` measures, not run here).  Rows whose block is not built print "not built" and
-never pass.  Then each built block's layout sign-off (DRC, LVS, extraction).
-Exit status 1 if anything of a built block fails.
+Prints one table: row, the brief's figure, the limit in force, the worst measured value,
+where it was measured (netlist source, corner, VDD, MC seed), the margin and the verdict:
+PASS; FAIL; incomplete (measured at fewer points than the row's conditions name, or than the
+block's short form declares: the missing points are named, and the figure counts for
+nothing); OPEN (fails or is incomplete, and is on the one list spec/open.yaml); STALE (on that
+list, yet it passes: the list is out of date, which fails the check too); "signoff only" (a
+check that only `make signoff` measures, not run here).  Rows whose block is not built print
+"not built".  Then each built block's layout sign-off (DRC, LVS, extraction), and the
+inventory (spec/inventory.yaml): an item without its evidence that spec/open.yaml does not
+list fails the check, as does a listed item that has it.  Exit status 1 if anything fails.
 
     python -m bospur.check [--blocks bias,dco] [--results-dir build]
 """

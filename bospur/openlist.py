@@ -189,9 +189,8 @@ def render(lst: OpenList, states: list[ItemState] | None = None, what: dict[str,
         out.append("Not built (spec/inventory.yaml):")
     for s in nb if states else [ItemState(n.item, "not built", "") for n in lst.not_built]:
         label = (what or {}).get(s.item, "")
-        reason = f" ({why[s.item]})" if why.get(s.item) else ""
-        out.append(f"  {s.item}: not built{reason} ({label}); plan: {plan.get(s.item, '-')}" if label else
-                   f"  {s.item}: not built{reason}; plan: {plan.get(s.item, '-')}")
+        out.append(f"  {s.item}: not built" + (f" ({label})" if label else "")
+                   + (f"; why: {why[s.item]}" if why.get(s.item) else "") + f"; plan: {plan.get(s.item, '-')}")
     for s in bad:
         out.append(f"  {s.item}: {s.state}: {s.detail}")
     return "\n".join(out)

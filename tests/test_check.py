@@ -171,8 +171,9 @@ def test_open_list_entry_must_name_a_real_check_and_a_plan() -> None:
         openlist.load(OPEN_CASES / "no_plan.yaml")
 
 
-def test_empty_is_refused_while_the_list_holds_a_row() -> None:
+def test_empty_is_refused_while_the_list_holds_a_row(capsys) -> None:
     assert openlist.main(["--empty", "--file", str(OPEN_CASES / "d01_pex_listed.yaml")]) == 1
+    assert "not empty: 1 figure(s) not met" in capsys.readouterr().err
 
 
 def test_signoff_only_check_is_judged_when_measured(tmp_path: Path) -> None:

@@ -175,9 +175,11 @@ def test_make_release_is_refused_with_the_count() -> None:
     assert n >= len(lst.not_built) + len([e for e in lst.figures if not e.out_of_reach])
 
 
-def test_the_empty_list_is_empty_only_when_everything_is_built(tmp_path: Path) -> None:
-    # the empty file still leaves the brief's unbuilt items: never empty on this project yet
+def test_the_empty_list_is_empty_only_when_everything_is_built(capsys) -> None:
+    # the empty file still leaves the brief's unbuilt items, now unlisted: not empty
     assert openlist.main(["--empty", "--file", str(CASES / "open_list" / "empty.yaml")]) == 1
+    out, err = capsys.readouterr()
+    assert "view/prescaler/schematic: NOT LISTED" in out and "not empty: 0 figure(s) not met" in err
 
 
 # ------------------------------------------------------------------- README
