@@ -22,11 +22,13 @@ from .env import FlowError, block_dir, build_dir
 def resolve(block: str, *, sections: list[str] | None = None, mc_samples: int | None = None,
             netlist_dir: Path | None = None, layout_dir: Path | None = None,
             schematic_dir: Path | None = None, tag: str = "schematic",
-            only: dict[str, list] | None = None) -> Path:
+            only: dict[str, list] | None = None, conditions: dict[str, str] | None = None) -> Path:
     """`sections` keeps only those parameters; `only` narrows their conditions
     (e.g. {"corner": ["tt"], "vdd": [1.2]}: a planted fault needs one point that
     shows it, not the whole corner table), for all of them or per section
-    ({"dco_push": {"vdd": [1.08]}})."""
+    ({"dco_push": {"vdd": [1.08]}}).  `conditions` sets default conditions the flow
+    decides (the netlists a bench instances beside its DUT: bospur.flow.feeds); each
+    must be declared in the datasheet's default_conditions."""
     src = block_dir(block) / "cace" / f"{block}.yaml"
     ds = yaml.safe_load(src.read_text())
     spec = specmod.load()
@@ -37,6 +39,10 @@ def resolve(block: str, *, sections: list[str] | None = None, mc_samples: int | 
     out["paths"]["layout"] = str(layout_dir or build_dir(block, "layout"))
     if schematic_dir is not None:
         out["paths"]["schematic"] = str(schematic_dir)
+    for name, value in (conditions or {}).items():
+        if name not in out.get("default_conditions", {}):
+            raise FlowError(f"{block}: the datasheet declares no default condition '{name}'")
+        out["default_conditions"][name]["typical"] = value
     for pname, param in list(out.get("parameters", {}).items()):
         if sections is not None and pname not in sections:
             del out["parameters"][pname]

@@ -6,9 +6,11 @@ Makefile forces it; `require_pdk()` refuses anything else with one clear line.
 """
 from __future__ import annotations
 
+import fcntl
 import os
 import shutil
 import sys
+from contextlib import contextmanager
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -82,6 +84,33 @@ def build_dir(*parts: str) -> Path:
     d = BUILD.joinpath(*parts)
     d.mkdir(parents=True, exist_ok=True)
     return d
+
+
+_HELD: dict[Path, int] = {}
+
+
+@contextmanager
+def locked(path: Path):
+    """Hold an exclusive lock on `path` (a file, created) for the block of code; reentrant in
+    one process, so a locked stage may call another that takes the same lock.  Used where two
+    processes may build the same product at once (the blocks run side by side in make test)."""
+    path = Path(path).resolve()
+    if _HELD.get(path):
+        _HELD[path] += 1
+        try:
+            yield
+        finally:
+            _HELD[path] -= 1
+        return
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with open(path, "w") as fh:
+        fcntl.flock(fh, fcntl.LOCK_EX)
+        _HELD[path] = 1
+        try:
+            yield
+        finally:
+            _HELD[path] = 0
+            fcntl.flock(fh, fcntl.LOCK_UN)
 
 
 def fresh_run_dir(layout: Path, run_dir: Path, what: str) -> None:

@@ -26,12 +26,13 @@ import shutil
 import subprocess
 import sys
 import time
+from contextlib import nullcontext
 from pathlib import Path
 
 import yaml
 
 from . import cace, drc, lvs, pex, results, xschem
-from .env import BUILD, ROOT, FlowError, block_dir, build_dir, kit_path, require_pdk, run_main, tool
+from .env import BUILD, ROOT, FlowError, block_dir, build_dir, kit_path, locked, require_pdk, run_main, tool
 
 
 def log(msg: str) -> None:
@@ -50,27 +51,74 @@ def paths(block: str, variant: str = "") -> dict[str, Path]:
 
 
 # ------------------------------------------------------------------ netlists
+def views_lock(block: str) -> Path:
+    """The lock a block's netlists and extracted view are written under: another block's
+    benches read them (block.yaml `feeds`) while this block may be rebuilding them."""
+    return BUILD / block / ".views.lock"
+
+
 def netlists(block: str, sch_dir: Path | None = None, variant: str = "") -> dict[str, Path]:
     p = paths(block, variant)
     sch = (sch_dir or block_dir(block) / "xschem") / f"{block}.sch"
-    xschem.netlist(sch, p["cdl"], lvs=True)
-    xschem.netlist(sch, p["sch_spice"])
+    with locked(views_lock(block)) if not variant else nullcontext():
+        xschem.netlist(sch, p["cdl"], lvs=True)
+        xschem.netlist(sch, p["sch_spice"])
     return p
+
+
+def _newest_source(block: str) -> float:
+    """mtime of the newest source a block's views are built from (schematic, layout script,
+    block settings)."""
+    b = block_dir(block)
+    files = [b / "block.yaml", *(b / "xschem").glob("*.sch"), *(b / "layout").glob("*.py")]
+    return max(f.stat().st_mtime for f in files if f.is_file())
+
+
+def feed_netlist(block: str, source: str) -> Path:
+    """`block`'s own netlist on `source` (schematic, or pex: its RC-extracted view), built here
+    if it is missing or older than the block's sources; waits while the block's own flow is
+    writing it.  Another block's benches instance it beside their DUT, as on chip."""
+    p = paths(block)
+    want = p["sch_spice"] if source == "schematic" else p["pex_spice"]
+    with locked(views_lock(block)):
+        if not want.is_file() or want.stat().st_mtime < _newest_source(block):
+            log(f"{block}: building its {source} netlist for the blocks it feeds")
+            netlists(block)
+            if source == "pex":
+                layout(block)
+                extract(block)
+        return want
+
+
+def feeds(block: str, source: str, ideal: bool = False) -> dict[str, str]:
+    """The CACE conditions naming the netlists this block's benches instance beside it
+    (block.yaml `feeds`: condition -> {block, ideal}): the feeding block's own netlist on the
+    same source (schematic with schematic, extracted with extracted), or with `ideal` the
+    stated ideal stand-in (a diagnostic variant, never a signed-off figure)."""
+    out = {}
+    for cond, f in (config(block).get("feeds") or {}).items():
+        if ideal:
+            out[cond] = str(block_dir(block) / f["ideal"])
+        else:
+            out[cond] = str(feed_netlist(f["block"], source))
+    return out
 
 
 # --------------------------------------------------------------- simulation
 def sim(block: str, source: str, short: bool, sch_dir: Path | None = None, variant: str = "",
         sections: list[str] | None = None, only: dict[str, list] | None = None,
-        mc_samples: int | None = None) -> Path:
+        mc_samples: int | None = None, ideal_feeds: bool = False) -> Path:
     cfg = config(block)
     p = netlists(block, sch_dir, variant)
     if source == "pex" and not p["pex_spice"].is_file():
         raise FlowError(f"{block}: no extracted netlist; run the pex stage first")
     mc = (mc_samples or cfg["short"]["mc_samples"]) if short else None
-    log(f"{block}: CACE on the {source} netlist{' (short form)' if short else ''}")
+    fed = feeds(block, source, ideal=ideal_feeds)
+    log(f"{block}: CACE on the {source} netlist{' (short form)' if short else ''}"
+        + "".join(f", {k} = {Path(v).relative_to(ROOT) if Path(v).is_relative_to(ROOT) else v}" for k, v in fed.items()))
     run_dir = cace.run(block, source=source, mc_samples=mc, netlist_dir=p["build"] / "netlist",
                        layout_dir=p["gds"].parent, schematic_dir=sch_dir, tag=variant or source,
-                       sections=sections, only=only)
+                       sections=sections, only=only, conditions=fed)
     ds = yaml.safe_load((block_dir(block) / "cace" / f"{block}.yaml").read_text())
     if sections is not None:   # a narrowed run: the benches not run are not "returned nothing"
         ds["parameters"] = {k: v for k, v in ds["parameters"].items() if k in sections}
@@ -138,6 +186,11 @@ def extract(block: str) -> dict:
     models as labelled terminal stubs), their lines are dropped from the CDL kpex compares
     against, and the schematic's instances go back on the stubs' ports.  Returns the
     audit of the extracted netlist against the schematic (pex.audit); a failing audit stops."""
+    with locked(views_lock(block)):
+        return _extract(block)
+
+
+def _extract(block: str) -> dict:
     cfg = config(block)
     p = paths(block)
     px = cfg.get("pex", {})
@@ -184,6 +237,20 @@ def extract(block: str) -> dict:
     return audit
 
 
+def view_variant(block: str, name: str, with_pex: bool = False) -> dict[str, Path]:
+    """A variant of the block's views in build/<b>/<name>/, so that a diagnostic run leaves the
+    block's own results whole: its netlists, a copy of the layout and (with_pex) of the
+    extracted view.  CACE takes an extracted netlist only beside a layout older than it."""
+    p, pv = paths(block), paths(block, name)
+    netlists(block, variant=name)
+    for f in ("gds", "pex_spice"):
+        pv[f].parent.mkdir(parents=True, exist_ok=True)
+    shutil.copy(p["gds"], pv["gds"])
+    if with_pex:
+        shutil.copy(p["pex_spice"], pv["pex_spice"])
+    return pv
+
+
 def reduction_check(block: str) -> dict:
     """What the network reduction costs: the same kpex run also wrote the unreduced netlist;
     wrap it as the variant `unreduced` (no TICER, every finger on its own nodes, parallel
@@ -199,16 +266,7 @@ def reduction_check(block: str) -> dict:
     if not full:
         raise FlowError(f"{block}: no unreduced kpex netlist under {p['build'] / 'pex'}: run the pex stage")
 
-    def variant(name: str) -> dict[str, Path]:
-        # each view in a variant of its own, so that the block's results stay whole; CACE
-        # takes an extracted netlist only beside a layout older than it
-        pv = paths(block, name)
-        netlists(block, variant=name)
-        for f in ("gds", "pex_spice"):
-            pv[f].parent.mkdir(parents=True, exist_ok=True)
-        shutil.copy(p["gds"], pv["gds"])
-        return pv
-
+    variant = lambda name: view_variant(block, name)
     shutil.copy(p["pex_spice"], variant("reduced")["pex_spice"])
     pex.wrap(full[-1], cfg["top"], p["sch_spice"], variant("unreduced")["pex_spice"],
              stub=pex.stubbed_instances(p["sch_spice"], list(px.get("stub", []))), note="--mode RC, unreduced")
@@ -353,9 +411,13 @@ def _signoff(block: str, short: bool, p: dict, st: Stages) -> int:
     if cfg.get("stage", "signoff") != "signoff":
         log(f"{block}: stage '{cfg['stage']}': no layout yet, schematic benches only")
         return 0
-    so = st("layout+DRC+LVS", signoff_layout, block)
+    # the layout and its extraction under the block's views lock: a block this one feeds
+    # (block.yaml `feeds`) waits for them instead of reading a half-written view
+    with locked(views_lock(block)):
+        so = st("layout+DRC+LVS", signoff_layout, block)
+        if so["lvs"] == "match":
+            so["pex_audit"] = st("extraction", extract, block)
     if so["lvs"] == "match":
-        so["pex_audit"] = st("extraction", extract, block)
         so["pex_netlist"] = str(p["pex_spice"])
         # the short form may narrow the post-layout reruns (block.yaml short.pex_sections) and
         # their Monte Carlo (short.pex_mc_samples): an extracted netlist with wiring R is several
@@ -439,13 +501,18 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--source", default="schematic", choices=["schematic", "pex"])
     ap.add_argument("--short", action="store_true", help="short form (CI): fewer MC samples")
     ap.add_argument("--fault", help="only this planted fault")
+    ap.add_argument("--ideal-feeds", action="store_true",
+                    help="sim: the diagnostic variant with the ideal stand-ins of block.yaml feeds (results in build/<b>_ideal_feeds)")
     a = ap.parse_args(argv)
     require_pdk()
     block_dir(a.block)
     if a.stage == "netlist":
         print(netlists(a.block))
     elif a.stage == "sim":
-        sim(a.block, a.source, a.short)
+        if a.ideal_feeds:
+            view_variant(a.block, "ideal_feeds", with_pex=a.source == "pex")
+        sim(a.block, a.source, a.short, ideal_feeds=a.ideal_feeds,
+            variant="ideal_feeds" if a.ideal_feeds else "")
     elif a.stage == "layout":
         print(layout(a.block, a.fault))
     elif a.stage in ("drc", "lvs"):

@@ -64,9 +64,13 @@ default_conditions:
     unit: V
     typical: 1.2
   corner:
-    description: Corner set from spice/corners.lib (IREF from cace/templates/iref.lib)
+    description: Corner set from spice/corners.lib (every device of the bench, the bias block's included)
     display: Corner
     typical: tt
+  iref_netlist:
+    description: The bias block's netlist that feeds IREF, as on chip (set by the flow from block.yaml feeds - its schematic on the schematic run, its RC-extracted view on the extracted run; cace/templates/iref_ideal.spice only in the diagnostic variant)
+    display: IREF from
+    typical: set-by-the-flow
   temperature:
     description: Ambient temperature
     display: Temp
@@ -170,12 +174,18 @@ parameters:
         display: Pushing measurements used
         typical:
           value: any
+      iref:
+        display: IREF from the bias
+        description: The bias block's IOUT_DCO as the DCO's mirror draws it, at V0 - 25 mV of the calibrated code
+        unit: uA
+        typical:
+          value: any
     tool:
       ngspice:
         template: tb_dco_push.sch
         format: ascii
         suffix: .data
-        variables: [kpush, spur_5mhz, code_cal, i_core, swing_diff, f_cal, k_first, n_meas]
+        variables: [kpush, spur_5mhz, code_cal, i_core, swing_diff, f_cal, k_first, n_meas, iref]
     conditions:
       corner:
         enumerate: spec          # spec/spec.yaml conditions.corners
@@ -220,12 +230,18 @@ parameters:
         display: Pushing measurements used
         typical:
           value: any
+      iref:
+        display: IREF from the bias
+        description: The bias block's IOUT_DCO as the DCO's mirror draws it, at V0 - 25 mV of the calibrated code
+        unit: uA
+        typical:
+          value: any
     tool:
       ngspice:
         template: tb_dco_push.sch
         format: ascii
         suffix: .data
-        variables: [kpush, spur_5mhz, code_cal, i_core, swing_diff, f_cal, k_first, n_meas]
+        variables: [kpush, spur_5mhz, code_cal, i_core, swing_diff, f_cal, k_first, n_meas, iref]
     conditions:
       corner:
         enumerate: [mc]

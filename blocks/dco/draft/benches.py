@@ -2,18 +2,31 @@
 templates (blocks/dco/cace/templates/*.sch).  Benches write SI values.
 
 Every word bit is a testbench driver at VDD or 0 (a B-source following the bench
-supply, as a digital driver on the same supply would); IREF is an ideal current
-into the IREF pin (the bias block's IOUT_DCO at its measured corner value, with
-its line sensitivity, blocks/dco/cace/templates/iref.lib).
+supply, as a digital driver on the same supply would).  IREF comes from the bias
+block's own netlist on the bench supply, as on chip (iref_feed: the flow names the
+netlist, schematic with schematic, extracted with extracted); the ideal current of
+blocks/dco/cace/templates/iref_ideal.spice stands in only as a named diagnostic
+variant, and in the start-up bench (see startup_sources).
 """
 NC, NF, NR = 4, 5, 7
 CMAX = 2 ** NR - 1
 
 
+def iref_feed() -> str:
+    """IREF from the bias block's netlist (a CACE condition the flow sets: bospur.flow.feeds),
+    supplied from the bench supply vdd (not through the DCO's ammeter: i_core stays the core's)."""
+    return """* --- IREF: the bias block's own netlist, as on chip (schematic with schematic, extracted with
+* extracted; iref_ideal.spice only as the named diagnostic variant).  IOUT_AUX sinks into 0.65 V,
+* the gate level of the auxiliary mirrors' diode it feeds.
+.include CACE{iref_netlist}
+Xbias vdd 0 irefb iaux bias
+Viref irefb iref 0
+Vaux iaux 0 0.65"""
+
+
 def drivers() -> str:
-    """B-source word drivers and IREF; words are .params (cw, fw, rc) changed with alterparam."""
-    out = ["* --- bench drivers (ideal): IREF and the word bits at the bench supply",
-           "Biref vdd iref I = irefp * (1 + irs * (V(vdd) - 1.2))"]
+    """B-source word drivers; words are .params (cw, fw, rc) changed with alterparam."""
+    out = ["* --- bench drivers (ideal): the word bits at the bench supply"]
     for name, par, n in (("vc", "cw", NC), ("vf", "fw", NF), ("vr", "rc", NR)):
         for k in range(n):
             out.append(f"B{name}{k} {name}{k} 0 V = V(vdd) * ({{floor({par}/{2 ** k}) - 2*floor({par}/{2 ** (k + 1)})}})")
@@ -57,7 +70,8 @@ setseed CACE[CACE{{seed=12345}} + CACE{{iterations=0}}]
 reset
 tran CACE{{tstep}} CACE{{tstop}} 0 CACE{{tstep}}
 let vd = v(outp) - v(outn)
-{freq("CACE{tmeas}")}"""
+{freq("CACE{tmeas}")}
+meas tran irf avg i(Viref) from=CACE{{tmeas}}"""
 
 
 def push_control(nmax: int = 10, ktol: float = 0.1e6) -> str:
@@ -85,6 +99,7 @@ let kv = vector({nmax})
 let icv = vector({nmax})
 let swv = vector({nmax})
 let fv = vector({nmax})
+let irv = vector({nmax})
 let st = vector(4)
 let nm = 0
 let rc = CACE{{cnom}} - CACE{{cstep}}
@@ -97,6 +112,7 @@ while done < 0.5
   let st[0] = fq
   let st[1] = iav
   let st[2] = sw
+  let irv[nm] = irf
   setplot const
 {run_at("vhi")}
   let st[3] = (fq - st[0]) / (vhi - vlo)
@@ -209,7 +225,8 @@ let swing_diff = swv[best]
 let f_cal = fv[best]
 let k_first = kv[0]
 let n_meas = nm
-echo $&kpush $&spur_5mhz $&code_cal $&i_core $&swing_diff $&f_cal $&k_first $&n_meas > CACE{{simpath}}/CACE{{filename}}_CACE{{N}}.data
+let iref = irv[best]
+echo $&kpush $&spur_5mhz $&code_cal $&i_core $&swing_diff $&f_cal $&k_first $&n_meas $&iref > CACE{{simpath}}/CACE{{filename}}_CACE{{N}}.data
 * the calibration trace (code, K, f per measurement): model fit and the pushing-vs-code plot
 echo $&nm > CACE{{simpath}}/CACE{{filename}}_CACE{{N}}.cal
 echo $&cv >> CACE{{simpath}}/CACE{{filename}}_CACE{{N}}.cal
@@ -252,7 +269,6 @@ def tuning_sources(edges_only: bool) -> str:
             lines.append(f"V{name}{k} {name}{k} 0 PWL({' '.join(pts)})")
     for k in range(NR):
         lines.append(f"Bvr{k} vr{k} 0 V = V(vdd) * ({{floor(rc/{2 ** k}) - 2*floor(rc/{2 ** (k + 1)})}})")
-    lines.append("Biref vdd iref I = irefp * (1 + irs * (V(vdd) - 1.2))")
     return "\n".join(lines)
 
 
@@ -322,7 +338,10 @@ echo $&fs > CACE{{simpath}}/CACE{{filename}}_CACE{{N}}.steps
 
 # ------------------------------------------------------------------ start-up
 def startup_sources() -> str:
-    lines = ["* --- power-on: supply ramp; IREF and word bits come up with it (ideal drivers)",
+    """The DCO's own start-up once its reference is there: IREF is the ideal stand-in, ramped
+    with the supply.  The bias's start-up (about 1 us, spec D03) is its own bench; the real
+    bias here would need a microsecond of 5 GHz transient for a figure no row limits."""
+    lines = ["* --- power-on: supply ramp; IREF (ideal stand-in, iref.lib) and word bits come up with it",
              "Biref vdd iref I = irefp * (1 + irs * (V(vdd) - 1.2)) * min(1, max(0, V(vdd) / vddp))",
              "Ikick 0 outp PULSE(0 1u CACE{tramp} 10p 10p 100p 1)"]
     for name, par, n in (("vc", "cw", NC), ("vf", "fw", NF), ("vr", "rc", NR)):

@@ -34,8 +34,8 @@ def common(vdd_value):
             Dev("CLN", "capa.sym", {"p": "outn", "m": "0"}, {"value": "20f", "m": 1})]
 
 
-def models(params: str, extra: str) -> str:
-    return f"""** corner set, the bias block's IREF at that corner, and the device under test
+def models(params: str, extra: str, iref: bool = True) -> str:
+    return f"""** corner set, the device under test and the bias block feeding its IREF
 .lib CACE{{root}}/../../spice/corners.lib CACE{{corner}}
 .lib CACE{{root}}/cace/templates/iref.lib CACE{{corner}}
 .include CACE{{root}}/spiral/spiral_pi.spice
@@ -43,7 +43,7 @@ def models(params: str, extra: str) -> str:
 .temp CACE{{temperature}}
 .option rshunt=1e12
 {params}
-{extra}"""
+{benches.iref_feed() + chr(10) if iref else ""}{extra}"""
 
 
 KICK = "Ik 0 outp PULSE(0 200u 0 10p 10p 50p 1)"
@@ -65,12 +65,13 @@ for name, edges in (("tb_dco_tuning", False), ("tb_dco_band", True)):
 draft(T / "tb_dco_startup.sch", common("PWL(0 0 CACE{tramp} CACE{vdd})"), [],
       "tb_dco_startup: power-on ramp from 0 V; time to 90 % of the final swing.",
       code={"MODELS": models(".param vddp=CACE{vdd} rc=CACE{rcode} cw=CACE{cword} fw=CACE{fword}",
-                             benches.startup_sources()),
+                             benches.startup_sources(), iref=False),
             "CONTROL": benches.startup_control()}, sym_dirs=[XS])
 
-(T / "iref.lib").write_text("""* IREF of the DCO benches: the bias block's IOUT_DCO at each corner (build/bias results,
-* schematic, 1.2 V: 82.8 / 96.6 / 114.3 uA at ss / tt / ff, line sensitivity +5..+9 %/V;
-* irs = 7 %/V is its mean).  D01 bounds it to 75..125 uA.
+(T / "iref.lib").write_text("""* The ideal stand-in for IREF (the start-up bench, and the diagnostic variant iref_ideal.spice;
+* every other bench instances the bias block's own netlist): the bias's IOUT_DCO at each corner
+* (build/bias results, schematic, 1.2 V: 82.8 / 96.6 / 114.3 uA at ss / tt / ff, line
+* sensitivity +5..+9 %/V; irs = 7 %/V is its mean).  D01 bounds it to 75..125 uA.
 .LIB tt
 .param irefp=96.6u irs=0.07
 .ENDL tt
@@ -83,5 +84,14 @@ draft(T / "tb_dco_startup.sch", common("PWL(0 0 CACE{tramp} CACE{vdd})"), [],
 .LIB mc
 .param irefp=96.6u irs=0.07
 .ENDL mc
+""")
+(T / "iref_ideal.spice").write_text("""* The ideal IREF as a stand-in for the bias block (diagnostic variant only: bospur.flow feeds
+* with ideal=True, `python -m bospur.flow sim --block dco --ideal-feeds`; never a signed-off
+* figure).  Same pins as the bias block's subcircuit; its value and line sensitivity per corner
+* come from iref.lib (irefp, irs), which every DCO bench loads.
+.subckt bias VDD VSS IOUT_DCO IOUT_AUX
+Biref VDD IOUT_DCO I = irefp * (1 + irs * (V(VDD, VSS) - 1.2))
+Raux IOUT_AUX VSS 1G
+.ends bias
 """)
 print("templates written")

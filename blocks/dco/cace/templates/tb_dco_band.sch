@@ -40,7 +40,7 @@ C {lab_pin.sym} 980.0 30.0 0 0 {name=l_CLP_m sig_type=std_logic lab=0}
 C {capa.sym} 1240 0 0 0 {name=CLN value=20f m=1}
 C {lab_pin.sym} 1240.0 -30.0 0 0 {name=l_CLN_p sig_type=std_logic lab=outn}
 C {lab_pin.sym} 1240.0 30.0 0 0 {name=l_CLN_m sig_type=std_logic lab=0}
-C {code_shown.sym} 200 440 0 0 {name=MODELS only_toplevel=false value="** corner set, the bias block's IREF at that corner, and the device under test
+C {code_shown.sym} 200 440 0 0 {name=MODELS only_toplevel=false value="** corner set, the device under test and the bias block feeding its IREF
 .lib CACE\{root\}/../../spice/corners.lib CACE\{corner\}
 .lib CACE\{root\}/cace/templates/iref.lib CACE\{corner\}
 .include CACE\{root\}/spiral/spiral_pi.spice
@@ -48,6 +48,13 @@ C {code_shown.sym} 200 440 0 0 {name=MODELS only_toplevel=false value="** corner
 .temp CACE\{temperature\}
 .option rshunt=1e12
 .param rc=CACE\{rcode\}
+* --- IREF: the bias block's own netlist, as on chip (schematic with schematic, extracted with
+* extracted; iref_ideal.spice only as the named diagnostic variant).  IOUT_AUX sinks into 0.65 V,
+* the gate level of the auxiliary mirrors' diode it feeds.
+.include CACE\{iref_netlist\}
+Xbias vdd 0 irefb iaux bias
+Viref irefb iref 0
+Vaux iaux 0 0.65
 * --- staircase word drivers (ideal), high level = bench supply
 Vvc0 vc0 0 PWL(0 CACE\{vdd\} 1.199e-08 CACE\{vdd\} 1.209e-08 0 1.599e-08 0)
 Vvc1 vc1 0 PWL(0 CACE\{vdd\} 1.199e-08 CACE\{vdd\} 1.209e-08 0 1.599e-08 0)
@@ -65,7 +72,6 @@ Bvr3 vr3 0 V = V(vdd) * (\{floor(rc/8) - 2*floor(rc/16)\})
 Bvr4 vr4 0 V = V(vdd) * (\{floor(rc/16) - 2*floor(rc/32)\})
 Bvr5 vr5 0 V = V(vdd) * (\{floor(rc/32) - 2*floor(rc/64)\})
 Bvr6 vr6 0 V = V(vdd) * (\{floor(rc/64) - 2*floor(rc/128)\})
-Biref vdd iref I = irefp * (1 + irs * (V(vdd) - 1.2))
 Ik 0 outp PULSE(0 200u 0 10p 10p 50p 1)"}
 C {code_shown.sym} 900 440 0 0 {name=CONTROL only_toplevel=false value="
 .control

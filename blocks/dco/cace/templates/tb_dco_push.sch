@@ -40,7 +40,7 @@ C {lab_pin.sym} 980.0 30.0 0 0 {name=l_CLP_m sig_type=std_logic lab=0}
 C {capa.sym} 1240 0 0 0 {name=CLN value=20f m=1}
 C {lab_pin.sym} 1240.0 -30.0 0 0 {name=l_CLN_p sig_type=std_logic lab=outn}
 C {lab_pin.sym} 1240.0 30.0 0 0 {name=l_CLN_m sig_type=std_logic lab=0}
-C {code_shown.sym} 200 440 0 0 {name=MODELS only_toplevel=false value="** corner set, the bias block's IREF at that corner, and the device under test
+C {code_shown.sym} 200 440 0 0 {name=MODELS only_toplevel=false value="** corner set, the device under test and the bias block feeding its IREF
 .lib CACE\{root\}/../../spice/corners.lib CACE\{corner\}
 .lib CACE\{root\}/cace/templates/iref.lib CACE\{corner\}
 .include CACE\{root\}/spiral/spiral_pi.spice
@@ -48,8 +48,14 @@ C {code_shown.sym} 200 440 0 0 {name=MODELS only_toplevel=false value="** corner
 .temp CACE\{temperature\}
 .option rshunt=1e12
 .param vddp=CACE\{vdd\} rc=0 cw=CACE\{cword\} fw=CACE\{fword\}
-* --- bench drivers (ideal): IREF and the word bits at the bench supply
-Biref vdd iref I = irefp * (1 + irs * (V(vdd) - 1.2))
+* --- IREF: the bias block's own netlist, as on chip (schematic with schematic, extracted with
+* extracted; iref_ideal.spice only as the named diagnostic variant).  IOUT_AUX sinks into 0.65 V,
+* the gate level of the auxiliary mirrors' diode it feeds.
+.include CACE\{iref_netlist\}
+Xbias vdd 0 irefb iaux bias
+Viref irefb iref 0
+Vaux iaux 0 0.65
+* --- bench drivers (ideal): the word bits at the bench supply
 Bvc0 vc0 0 V = V(vdd) * (\{floor(cw/1) - 2*floor(cw/2)\})
 Bvc1 vc1 0 V = V(vdd) * (\{floor(cw/2) - 2*floor(cw/4)\})
 Bvc2 vc2 0 V = V(vdd) * (\{floor(cw/4) - 2*floor(cw/8)\})
@@ -80,6 +86,7 @@ let kv = vector(10)
 let icv = vector(10)
 let swv = vector(10)
 let fv = vector(10)
+let irv = vector(10)
 let st = vector(4)
 let nm = 0
 let rc = CACE\{cnom\} - CACE\{cstep\}
@@ -112,9 +119,11 @@ meas tran vmx max vd from=CACE\{tmeas\}
 meas tran vmn min vd from=CACE\{tmeas\}
 meas tran iav avg i(Vidd) from=CACE\{tmeas\}
 let sw = vmx - vmn
+meas tran irf avg i(Viref) from=CACE\{tmeas\}
   let st[0] = fq
   let st[1] = iav
   let st[2] = sw
+  let irv[nm] = irf
   setplot const
 alterparam vddp = $&vhi
 alterparam rc = $&rc
@@ -140,6 +149,7 @@ meas tran vmx max vd from=CACE\{tmeas\}
 meas tran vmn min vd from=CACE\{tmeas\}
 meas tran iav avg i(Vidd) from=CACE\{tmeas\}
 let sw = vmx - vmn
+meas tran irf avg i(Viref) from=CACE\{tmeas\}
   let st[3] = (fq - st[0]) / (vhi - vlo)
   let cv[nm] = rc
   let kv[nm] = st[3]
@@ -250,7 +260,8 @@ let swing_diff = swv[best]
 let f_cal = fv[best]
 let k_first = kv[0]
 let n_meas = nm
-echo $&kpush $&spur_5mhz $&code_cal $&i_core $&swing_diff $&f_cal $&k_first $&n_meas > CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
+let iref = irv[best]
+echo $&kpush $&spur_5mhz $&code_cal $&i_core $&swing_diff $&f_cal $&k_first $&n_meas $&iref > CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
 * the calibration trace (code, K, f per measurement): model fit and the pushing-vs-code plot
 echo $&nm > CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.cal
 echo $&cv >> CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.cal

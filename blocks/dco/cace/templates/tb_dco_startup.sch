@@ -39,7 +39,7 @@ C {lab_pin.sym} 980.0 30.0 0 0 {name=l_CLP_m sig_type=std_logic lab=0}
 C {capa.sym} 1240 0 0 0 {name=CLN value=20f m=1}
 C {lab_pin.sym} 1240.0 -30.0 0 0 {name=l_CLN_p sig_type=std_logic lab=outn}
 C {lab_pin.sym} 1240.0 30.0 0 0 {name=l_CLN_m sig_type=std_logic lab=0}
-C {code_shown.sym} 200 440 0 0 {name=MODELS only_toplevel=false value="** corner set, the bias block's IREF at that corner, and the device under test
+C {code_shown.sym} 200 440 0 0 {name=MODELS only_toplevel=false value="** corner set, the device under test and the bias block feeding its IREF
 .lib CACE\{root\}/../../spice/corners.lib CACE\{corner\}
 .lib CACE\{root\}/cace/templates/iref.lib CACE\{corner\}
 .include CACE\{root\}/spiral/spiral_pi.spice
@@ -47,7 +47,7 @@ C {code_shown.sym} 200 440 0 0 {name=MODELS only_toplevel=false value="** corner
 .temp CACE\{temperature\}
 .option rshunt=1e12
 .param vddp=CACE\{vdd\} rc=CACE\{rcode\} cw=CACE\{cword\} fw=CACE\{fword\}
-* --- power-on: supply ramp; IREF and word bits come up with it (ideal drivers)
+* --- power-on: supply ramp; IREF (ideal stand-in, iref.lib) and word bits come up with it
 Biref vdd iref I = irefp * (1 + irs * (V(vdd) - 1.2)) * min(1, max(0, V(vdd) / vddp))
 Ikick 0 outp PULSE(0 1u CACE\{tramp\} 10p 10p 100p 1)
 Bvc0 vc0 0 V = V(vdd) * (\{floor(cw/1) - 2*floor(cw/2)\})

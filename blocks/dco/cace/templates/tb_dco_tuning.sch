@@ -40,7 +40,7 @@ C {lab_pin.sym} 980.0 30.0 0 0 {name=l_CLP_m sig_type=std_logic lab=0}
 C {capa.sym} 1240 0 0 0 {name=CLN value=20f m=1}
 C {lab_pin.sym} 1240.0 -30.0 0 0 {name=l_CLN_p sig_type=std_logic lab=outn}
 C {lab_pin.sym} 1240.0 30.0 0 0 {name=l_CLN_m sig_type=std_logic lab=0}
-C {code_shown.sym} 200 440 0 0 {name=MODELS only_toplevel=false value="** corner set, the bias block's IREF at that corner, and the device under test
+C {code_shown.sym} 200 440 0 0 {name=MODELS only_toplevel=false value="** corner set, the device under test and the bias block feeding its IREF
 .lib CACE\{root\}/../../spice/corners.lib CACE\{corner\}
 .lib CACE\{root\}/cace/templates/iref.lib CACE\{corner\}
 .include CACE\{root\}/spiral/spiral_pi.spice
@@ -48,6 +48,13 @@ C {code_shown.sym} 200 440 0 0 {name=MODELS only_toplevel=false value="** corner
 .temp CACE\{temperature\}
 .option rshunt=1e12
 .param rc=CACE\{rcode\}
+* --- IREF: the bias block's own netlist, as on chip (schematic with schematic, extracted with
+* extracted; iref_ideal.spice only as the named diagnostic variant).  IOUT_AUX sinks into 0.65 V,
+* the gate level of the auxiliary mirrors' diode it feeds.
+.include CACE\{iref_netlist\}
+Xbias vdd 0 irefb iaux bias
+Viref irefb iref 0
+Vaux iaux 0 0.65
 * --- staircase word drivers (ideal), high level = bench supply
 Vvc0 vc0 0 PWL(0 CACE\{vdd\} 1.199e-08 CACE\{vdd\} 1.209e-08 CACE\{vdd\} 1.599e-08 CACE\{vdd\} 1.609e-08 0 1.999e-08 0 2.009e-08 0 2.399e-08 0 2.409e-08 CACE\{vdd\} 2.799e-08 CACE\{vdd\} 2.809e-08 CACE\{vdd\} 3.199e-08 CACE\{vdd\} 3.209e-08 0 3.599e-08 0 3.609e-08 0 3.999e-08 0 4.009e-08 CACE\{vdd\} 4.399e-08 CACE\{vdd\} 4.409e-08 CACE\{vdd\} 4.799e-08 CACE\{vdd\} 4.809e-08 0 5.199e-08 0 5.209e-08 0 5.599e-08 0 5.609e-08 CACE\{vdd\} 5.999e-08 CACE\{vdd\} 6.009e-08 CACE\{vdd\} 6.399e-08 CACE\{vdd\} 6.409e-08 0 6.799e-08 0 6.809e-08 0 7.199e-08 0 7.209e-08 CACE\{vdd\} 7.599e-08 CACE\{vdd\} 7.609e-08 CACE\{vdd\} 7.999e-08 CACE\{vdd\} 8.009e-08 0 8.399e-08 0 8.409e-08 0 8.799e-08 0 8.809e-08 CACE\{vdd\} 9.199e-08 CACE\{vdd\} 9.209e-08 CACE\{vdd\} 9.599e-08 CACE\{vdd\} 9.609e-08 0 9.999e-08 0 1.0009e-07 0 1.0399e-07 0 1.0409e-07 CACE\{vdd\} 1.0799e-07 CACE\{vdd\} 1.0809e-07 CACE\{vdd\} 1.1199e-07 CACE\{vdd\} 1.1209e-07 0 1.1599e-07 0 1.1609e-07 0 1.1999e-07 0 1.2009e-07 CACE\{vdd\} 1.2399e-07 CACE\{vdd\} 1.2409e-07 CACE\{vdd\} 1.2799e-07 CACE\{vdd\} 1.2809e-07 0 1.3199e-07 0 1.3209e-07 0 1.3599e-07 0)
 Vvc1 vc1 0 PWL(0 CACE\{vdd\} 1.199e-08 CACE\{vdd\} 1.209e-08 CACE\{vdd\} 1.599e-08 CACE\{vdd\} 1.609e-08 CACE\{vdd\} 1.999e-08 CACE\{vdd\} 2.009e-08 CACE\{vdd\} 2.399e-08 CACE\{vdd\} 2.409e-08 0 2.799e-08 0 2.809e-08 0 3.199e-08 0 3.209e-08 0 3.599e-08 0 3.609e-08 0 3.999e-08 0 4.009e-08 CACE\{vdd\} 4.399e-08 CACE\{vdd\} 4.409e-08 CACE\{vdd\} 4.799e-08 CACE\{vdd\} 4.809e-08 CACE\{vdd\} 5.199e-08 CACE\{vdd\} 5.209e-08 CACE\{vdd\} 5.599e-08 CACE\{vdd\} 5.609e-08 0 5.999e-08 0 6.009e-08 0 6.399e-08 0 6.409e-08 0 6.799e-08 0 6.809e-08 0 7.199e-08 0 7.209e-08 CACE\{vdd\} 7.599e-08 CACE\{vdd\} 7.609e-08 CACE\{vdd\} 7.999e-08 CACE\{vdd\} 8.009e-08 CACE\{vdd\} 8.399e-08 CACE\{vdd\} 8.409e-08 CACE\{vdd\} 8.799e-08 CACE\{vdd\} 8.809e-08 0 9.199e-08 0 9.209e-08 0 9.599e-08 0 9.609e-08 0 9.999e-08 0 1.0009e-07 0 1.0399e-07 0 1.0409e-07 CACE\{vdd\} 1.0799e-07 CACE\{vdd\} 1.0809e-07 CACE\{vdd\} 1.1199e-07 CACE\{vdd\} 1.1209e-07 CACE\{vdd\} 1.1599e-07 CACE\{vdd\} 1.1609e-07 CACE\{vdd\} 1.1999e-07 CACE\{vdd\} 1.2009e-07 0 1.2399e-07 0 1.2409e-07 0 1.2799e-07 0 1.2809e-07 0 1.3199e-07 0 1.3209e-07 0 1.3599e-07 0)
@@ -65,7 +72,6 @@ Bvr3 vr3 0 V = V(vdd) * (\{floor(rc/8) - 2*floor(rc/16)\})
 Bvr4 vr4 0 V = V(vdd) * (\{floor(rc/16) - 2*floor(rc/32)\})
 Bvr5 vr5 0 V = V(vdd) * (\{floor(rc/32) - 2*floor(rc/64)\})
 Bvr6 vr6 0 V = V(vdd) * (\{floor(rc/64) - 2*floor(rc/128)\})
-Biref vdd iref I = irefp * (1 + irs * (V(vdd) - 1.2))
 Ik 0 outp PULSE(0 200u 0 10p 10p 50p 1)"}
 C {code_shown.sym} 900 440 0 0 {name=CONTROL only_toplevel=false value="
 .control
