@@ -12,7 +12,7 @@ A block is a folder blocks/<b>/ of the same shape for every block:
     cace/templates/*.sch  bench templates
     layout/<b>_layout.py  KLayout script drawing the block from SG13_dev PCells
     model/<b>.va          Verilog-A model (OpenVAF)
-    <b>.lef               abstract view (written by Magic from the GDS)
+    <b>.lef               abstract view (Magic's, finished from the GDS: bospur.lef)
     DATASHEET.md          what it does, figures with margins, how to rerun
 Build products go to build/<b>/.
 """
@@ -21,7 +21,6 @@ from __future__ import annotations
 import argparse
 import json
 import os
-import re
 import shutil
 import subprocess
 import sys
@@ -31,6 +30,7 @@ from pathlib import Path
 import yaml
 
 from . import cace, drc, lvs, pex, results, xschem
+from . import lef as lef_view
 from .env import BUILD, ROOT, FlowError, block_dir, build_dir, kit_path, require_pdk, run_main, tool
 
 
@@ -238,6 +238,10 @@ def reduction_check(block: str) -> dict:
 
 # ------------------------------------------------------------- LEF, model
 def lef(block: str) -> Path:
+    """Magic's abstract of the block's GDS, finished from the GDS and the schematic
+    (bospur.lef.finish: SIZE/ORIGIN, DIRECTION/USE, the inductor keep-out).  Written even
+    when the LEF check finds a problem (logged here): the check's verdict is the view's
+    evidence (lef_check, signoff.json), and a LEF that fails it is not built."""
     cfg = config(block)
     p = paths(block)
     out = block_dir(block) / f"{block}.lef"
@@ -249,38 +253,10 @@ def lef(block: str) -> Path:
     made = p["build"] / f"{block}.lef"
     if not made.is_file():
         raise FlowError(f"{block}: Magic wrote no LEF: {(res.stdout + res.stderr).strip()[-200:]}")
-    text = made.read_text()
-    for pin in cfg["pins"]:
-        if f"PIN {pin}" not in text:
-            raise FlowError(f"{block}: LEF lacks pin {pin}")
-    shutil.copy(made, out)
-    return out
-
-
-def lef_problems(lef_path: Path, gds: Path, top: str, pins: list[str]) -> list[str]:
-    """The LEF held against the GDS it abstracts: SIZE and ORIGIN equal to the top cell's
-    bounding box (to the LEF's 1 nm resolution), every pin of block.yaml present with a port
-    shape on a layer.  Empty list: they agree."""
-    import klayout.db as kdb
-    text = lef_path.read_text() if lef_path.is_file() else ""
-    if not text:
-        return [f"no LEF {lef_path.name}"]
-    ly = kdb.Layout()
-    ly.read(str(gds))
-    box = ly.cell(top).dbbox()
-    out = []
-    size = re.search(r"^\s*SIZE\s+([-\d.]+)\s+BY\s+([-\d.]+)", text, re.M)
-    origin = re.search(r"^\s*ORIGIN\s+([-\d.]+)\s+([-\d.]+)", text, re.M)
-    if not size or not origin:
-        return ["LEF has no SIZE or ORIGIN"]
-    lef_box = (-float(origin[1]), -float(origin[2]), float(size[1]), float(size[2]))
-    gds_box = (box.left, box.bottom, box.width(), box.height())
-    if any(abs(a - b) > 0.0011 for a, b in zip(lef_box, gds_box)):
-        out.append("LEF box x0 %.3f y0 %.3f %.3f x %.3f um, GDS %.3f %.3f %.3f x %.3f um" % (*lef_box, *gds_box))
-    for pin in pins:
-        m = re.search(rf"^\s*PIN {re.escape(pin)}\s*$(.*?)^\s*END {re.escape(pin)}\s*$", text, re.M | re.S)
-        if not m or not re.search(r"LAYER \S+ ;\s*RECT", m.group(1)):
-            out.append(f"pin {pin} has no port shape in the LEF")
+    pins = lef_view.pin_table(block, cfg["pins"])
+    out.write_text(lef_view.finish(made.read_text(), p["gds"], cfg["top"], pins))
+    for problem in lef_view.problems(out, p["gds"], cfg["top"], pins):
+        log(f"{block}: LEF against the GDS: {problem}")
     return out
 
 
@@ -297,7 +273,11 @@ def model_verdict(block: str) -> str:
 def lef_check(block: str) -> str:
     """'match', or 'mismatch: <first problems>' (the evidence of the LEF view)."""
     cfg = config(block)
-    problems = lef_problems(block_dir(block) / f"{block}.lef", paths(block)["gds"], cfg["top"], cfg["pins"])
+    try:
+        pins = lef_view.pin_table(block, cfg["pins"])
+    except FlowError as exc:        # symbol and datasheet at odds: no pin table to hold it to
+        return f"mismatch: {exc}"
+    problems = lef_view.problems(block_dir(block) / f"{block}.lef", paths(block)["gds"], cfg["top"], pins)
     return "match" if not problems else "mismatch: " + "; ".join(problems[:3])
 
 

@@ -16,3 +16,13 @@
   built part listed as not built (stale).
 - `junit/tests_mixed.xml`: a pytest junit report with a passing, a failing and a skipped module,
   for the inventory's `test:` evidence.
+- `lef/`: LEF abstracts of the tiny block tests/test_lef.py draws with kit layers in a temporary
+  GDS (box x 0..40, y -0.07..60 um, pins IN/Metal3, OUT/Metal4, VDD and VSS/TopMetal2, an
+  inductor marker octagon in y 20..60): `good.lef` must pass `bospur.lef.problems`; each other
+  case is good.lef with one fault just past what the check allows, named in its first line
+  (SIZE one 5 nm grid step short, a pin left out, a port on the wrong layer, DIRECTION or USE
+  missing, a 5 nm sliver of the keep-out unobstructed on TopMetal1, the keep-out cut as Magic
+  cut the DCO's, an OBS one step outside the box, the spiral's own label as a pin), and must
+  fail for that reason alone.  `magic_raw.lef` is what Magic writes for the block (SIZE by
+  the metals, no DIRECTION, the keep-out open at the chamfers); `bospur.lef.finish` must make
+  it pass.
