@@ -38,7 +38,7 @@ test holds this table to them (`make readme` rewrites it):
 | HBT CML /2 prescaler + resampling flip-flop | - | - | schematic, symbol, cace, layout, drc, lvs, extraction, post_layout, verilog_a, lef, datasheet | - |
 | slope generator + current DAC | - | - | schematic, symbol, cace, layout, drc, lvs, extraction, post_layout, verilog_a, lef, datasheet | - |
 | 7-bit SAR ADC | - | - | schematic, symbol, cace, layout, drc, lvs, extraction, post_layout, verilog_a, lef, datasheet | - |
-| CMOS bias for the HBT core | `blocks/bias` | schematic, symbol, cace, layout, drc, lvs, extraction, post_layout, verilog_a, datasheet | lef | - |
+| CMOS bias for the HBT core | `blocks/bias` | schematic, symbol, cace, layout, drc, lvs, extraction, post_layout, verilog_a, lef, datasheet | - | - |
 <!-- end of inventory table -->
 
 The DCO's post-layout shortfalls: with wiring resistance the tail's VSS return drops tens of
