@@ -8,9 +8,10 @@ block's short form declares: the missing points are named, and the figure counts
 nothing); OPEN (fails or is incomplete, and is on the one list spec/open.yaml); STALE (on that
 list, yet it passes: the list is out of date, which fails the check too); "signoff only" (a
 check that only `make signoff` measures, not run here).  Rows whose block is not built print
-"not built".  Then each built block's layout sign-off (DRC, LVS, extraction), and the
-inventory (spec/inventory.yaml): an item without its evidence that spec/open.yaml does not
-list fails the check, as does a listed item that has it.  Exit status 1 if anything fails.
+"not built".  Then each built block's layout sign-off (DRC, LVS, extraction, and the block's
+own layout rules, block.yaml `layout_rules`), and the inventory (spec/inventory.yaml): an item
+without its evidence that spec/open.yaml does not list fails the check, as does a listed item
+that has it.  Exit status 1 if anything fails.
 
     python -m bospur.check [--blocks bias,dco] [--results-dir build]
 """
@@ -220,13 +221,21 @@ def signoff_lines(blocks: list[str], results_dir: Path) -> tuple[list[str], bool
         audit = s.get("pex_audit") or {}
         pex_ok = bool(s.get("pex_netlist")) and bool(audit) and not audit.get("problems") \
             and audit.get("resistors", 0) > 0
-        ok &= drc_ok and lvs_ok and pex_ok
+        # the block's own layout rules (block.yaml layout_rules, bospur.layout_rules): each must
+        # have run on this sign-off's layout and passed
+        declared = list(block_cfg(b).get("layout_rules") or [])
+        ran = s.get("layout_rules") or {}
+        rule_text = {r: ran.get(r, "not run") for r in declared}
+        rules_ok = all(v == "pass" for v in rule_text.values())
+        ok &= drc_ok and lvs_ok and pex_ok and rules_ok
         ext = (f"RC {audit.get('resistors', 0)} R {audit.get('capacitors', 0)} C, devices "
                f"{'live' if not audit.get('problems') else 'NOT as drawn: ' + audit['problems'][0]}"
                if audit else ("missing" if not s.get("pex_netlist") else "not audited"))
         out.append(f"  {b:10s} DRC {s.get('drc_violations')} violations ({'PASS' if drc_ok else 'FAIL'})"
                    f" | LVS {s.get('lvs')} ({'PASS' if lvs_ok else 'FAIL'})"
                    f" | extraction {ext} ({'PASS' if pex_ok else 'FAIL'})"
+                   f" | layout rules {'; '.join(f'{r} {v}' for r, v in rule_text.items()) or 'none'}"
+                   f" ({'PASS' if rules_ok else 'FAIL'})"
                    f" | area {s.get('area_um2', 0):.0f} um^2")
     return out, ok
 

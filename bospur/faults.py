@@ -7,7 +7,10 @@ A fault is declared in blocks/<b>/block.yaml:
                         narrow the run to the benches that own those rows.
     kind: layout     -- the layout script drawn with -rd fault=<name>;
                         `catch: lvs` must report a mismatch, `catch: drc` must
-                        report a violation of one of the rules in `expect`.
+                        report a violation of one of the rules in `expect`,
+                        `catch: layout_rule` must fail one of the block's own
+                        layout rules in `expect` (bospur.layout_rules), with
+                        the text `reason` in its failure when one is named.
 The clean design passing is checked separately (make test's spec check and
 sign-off); here only the faulty variants run, each in build/<b>/fault_<name>/.
 """
@@ -46,6 +49,20 @@ def plant_and_check(block: str, f: dict) -> tuple[bool, str]:
     return caught, why
 
 
+def layout_rule_verdict(rules: dict[str, str], f: dict) -> tuple[bool, str]:
+    """Caught when a rule of `expect` fails with the fault's `reason` (if named) in its text;
+    a rule failing for another reason does not catch it.  rules: signoff's layout_rules."""
+    want, reason = list(f["expect"]), f.get("reason", "")
+    missing = [r for r in want if r not in rules]
+    if missing:
+        raise FlowError(f"fault {f['name']}: expects layout rule(s) {missing} the block does not run "
+                        f"(block.yaml layout_rules: {sorted(rules)})")
+    failed = {r: v for r, v in rules.items() if v != "pass"}
+    caught = any(r in failed and reason in failed[r] for r in want)
+    return caught, (f"layout rules failing: {failed or 'none'}; expected one of {want}"
+                    + (f" with '{reason}'" if reason else ""))
+
+
 def _plant_and_check(block: str, f: dict) -> tuple[bool, str]:
     variant = f"fault_{f['name']}"
     if f["kind"] == "schematic":
@@ -78,4 +95,6 @@ def _plant_and_check(block: str, f: dict) -> tuple[bool, str]:
             fired = set(so["drc_rules"])
             want = set(f["expect"])
             return bool(fired & want), f"DRC rules fired: {sorted(fired) or 'none'}; expected one of {sorted(want)}"
+        if f["catch"] == "layout_rule":
+            return layout_rule_verdict(so["layout_rules"], f)
     raise FlowError(f"fault {f['name']}: unknown kind/catch {f['kind']}/{f['catch']}")

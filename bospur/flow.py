@@ -30,7 +30,7 @@ from pathlib import Path
 
 import yaml
 
-from . import cace, drc, lvs, pex, results, xschem
+from . import cace, drc, layout_rules, lvs, pex, results, xschem
 from .env import BUILD, ROOT, FlowError, block_dir, build_dir, kit_path, require_pdk, run_main, tool
 
 
@@ -112,7 +112,9 @@ def area_um2(gds: Path, top: str) -> float:
 
 
 def signoff_layout(block: str, variant: str = "", fault: str | None = None,
-                   checks: tuple[str, ...] = ("drc", "lvs")) -> dict:
+                   checks: tuple[str, ...] = ("drc", "lvs", "layout_rule")) -> dict:
+    """The layout and its checks: the kit's DRC and LVS, and the block's own layout rules
+    (block.yaml `layout_rules`, bospur.layout_rules: what the kit's decks cannot see)."""
     cfg = config(block)
     top = cfg["top"]
     p = paths(block, variant)
@@ -128,6 +130,11 @@ def signoff_layout(block: str, variant: str = "", fault: str | None = None,
         log(f"{block}: LVS")
         out["lvs"] = lvs.run(gds, p["cdl"], top, p["build"] / "lvs")
         log(f"{block}: LVS {out['lvs']}")
+    if "layout_rule" in checks:
+        rules = list(cfg.get("layout_rules", []))
+        out["layout_rules"] = layout_rules.run(gds, top, rules)
+        log(f"{block}: layout rules: " + ("; ".join(f"{r} {v}" for r, v in out["layout_rules"].items())
+                                          or "none declared"))
     return out
 
 
@@ -353,7 +360,7 @@ def _signoff(block: str, short: bool, p: dict, st: Stages) -> int:
     if cfg.get("stage", "signoff") != "signoff":
         log(f"{block}: stage '{cfg['stage']}': no layout yet, schematic benches only")
         return 0
-    so = st("layout+DRC+LVS", signoff_layout, block)
+    so = st("layout+DRC+LVS+rules", signoff_layout, block)
     if so["lvs"] == "match":
         so["pex_audit"] = st("extraction", extract, block)
         so["pex_netlist"] = str(p["pex_spice"])
@@ -451,7 +458,8 @@ def main(argv: list[str] | None = None) -> int:
     elif a.stage in ("drc", "lvs"):
         netlists(a.block)
         so = signoff_layout(a.block)
-        return 0 if (so["drc_violations"] == 0 and so["lvs"] == "match") else 1
+        return 0 if (so["drc_violations"] == 0 and so["lvs"] == "match"
+                     and all(v == "pass" for v in so["layout_rules"].values())) else 1
     elif a.stage == "pex":
         print(json.dumps(extract(a.block), indent=1))
     elif a.stage == "reduction":

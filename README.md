@@ -93,9 +93,11 @@ make release              # package views and datasheets (refused while spec/ope
   `analysis/REPORT.md` is the ten-minute read.
 - `bospur/` - the flow, once: xschem netlisting, CACE runs, results in spec
   units, the spec check, kit DRC and LVS (verdicts read from the databases),
+  our own layout rules for what the kit's decks cannot see (`bospur/layout_rules.py`: the
+  DCO spiral's continuity, since the kit merges TopMetal1/2 under the inductor marker),
   kpex extraction, LEF, OpenVAF, planted faults.
 - `blocks/<block>/` - one folder per block, same shape for all:
-  `block.yaml` (top cell, short-form settings, planted faults),
+  `block.yaml` (top cell, short-form settings, layout rules, planted faults),
   `xschem/` (schematic + symbol), `cace/` (datasheet + bench templates),
   `layout/<block>_layout.py` (KLayout, SG13_dev PCells), `model/<block>.va`
   (Verilog-A), `<block>.lef`, `DATASHEET.md`.
