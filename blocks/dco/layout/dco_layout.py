@@ -4,18 +4,22 @@ Run (from the repository root, PDK=ihp-sg13g2):
 
     KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz \\
         -r blocks/dco/layout/dco_layout.py -rd out=build/dco/layout/dco.gds \\
-        [-rd fault=short|tm_spacing] [-rd pex_stub=1]
+        [-rd fault=short|tm_spacing|spiral_vias_cut] [-rd pex_stub=1]
 
 or with a Python that has the klayout module (the project venv):
 
     .venv/bin/python blocks/dco/layout/dco_layout.py --out build/dco/layout/dco.gds \\
-        [--fault short|tm_spacing] [--pex-stub]
+        [--fault short|tm_spacing|spiral_vias_cut] [--pex-stub]
 
 Planted faults for CI (`-rd fault=NAME` / `--fault NAME`):
     short       a Metal3 bridge at the bottom edge joins the replication code pins
                 R0 and R1 (neighbouring pin stubs): LVS must fail (net mismatch);
     tm_spacing  a TopMetal1 tab grown out of the OUTP spine towards the OUTN
-                spine, leaving 1.14 um (< TM1.b = 1.64 um): DRC must fail on TM1.b.
+                spine, leaving 1.14 um (< TM1.b = 1.64 um): DRC must fail on TM1.b;
+    spiral_vias_cut  every TopVia2 cut of the tank spiral deleted (100): the kit's DRC
+                stays clean and its LVS matches (both merge TopMetal1/2 under the
+                inductor marker); the layout rule spiral_continuity
+                (bospur.layout_rules) must fail: LA and LB not connected.
 `-rd pex_stub=1` / `--pex-stub`: the same layout with the spiral drawn as its three
 pin stubs (draw_spiral(..., pex_stub=True)): the extraction view (kpex cannot
 extract the kit inductor).
@@ -55,7 +59,7 @@ from bospur.layout import (script_main, Canvas, Mos, box, db, guard_ring, place_
 
 
 def _import_spiral():
-    """Import draw_spiral from blocks/dco/spiral/spiral_layout.py.  That script runs its
+    """Import blocks/dco/spiral/spiral_layout.py (draw_spiral, cut_vias) from blocks/dco/spiral/spiral_layout.py.  That script runs its
     own main on import when it sees the klayout application (hasattr(db, 'Application'));
     inside `klayout -zz -r dco_layout.py` it would write the standalone spiral and exit.
     So it is imported while bospur.layout.db is a view of the same module without
@@ -77,13 +81,14 @@ def _import_spiral():
         import spiral_layout
     finally:
         bl.db = real
-    return spiral_layout.draw_spiral
+    return spiral_layout
 
 
-draw_spiral = _import_spiral()
+_spiral = _import_spiral()
+draw_spiral, cut_spiral_vias = _spiral.draw_spiral, _spiral.cut_vias
 
 TOP = "dco"
-FAULTS = ("short", "tm_spacing")
+FAULTS = ("short", "tm_spacing", "spiral_vias_cut")
 PINS = ("VDD", "VSS", "IREF", "OUTP", "OUTN", "C0", "C1", "C2", "C3", "F0", "F1", "F2", "F3",
         "F4", "R0", "R1", "R2", "R3", "R4", "R5", "R6")
 
@@ -1115,6 +1120,8 @@ def build(fault: str | None = None, pex_stub: bool = False) -> Canvas:
         plant_short(ctx, y_edge)
     elif fault == "tm_spacing":
         plant_tm_spacing(ctx, -6.0)
+    elif fault == "spiral_vias_cut":
+        cut_spiral_vias(cv.layout, cv.top)
     return cv
 
 

@@ -21,9 +21,11 @@ Standalone test cell (top `spiral`, labels P, M, CT):
     .venv/bin/python blocks/dco/spiral/spiral_layout.py --out build/dco/spiral/spiral.gds [--fault tm_spacing]
     .venv/bin/python blocks/dco/spiral/spiral_layout.py --check     # DRC, LVS, and the planted faults
 
-Planted fault `tm_spacing`: a TopMetal2 stub beside the outer turn's right
+Planted faults: `tm_spacing`: a TopMetal2 stub beside the outer turn's right
 flat side, TM2_b - 0.5 um away from it (kit TM2.b = 2.0 um): DRC must fail on
-TM2.b.
+TM2.b.  `vias_cut`: every TopVia2 cut of the spiral deleted (cut_vias): the
+kit's DRC and LVS stay clean (they merge TopMetal1/2 under the inductor
+marker); the layout rule spiral_continuity (bospur.layout_rules) must fail.
 """
 from __future__ import annotations
 
@@ -42,7 +44,7 @@ from bospur.layout import LIBRARY, Canvas, box, cell_boxes, db, layer, load_libr
 from spiral_model import GEOM, PCELL, d_min, dout  # noqa: E402
 
 TOP = "spiral"
-FAULTS = ("tm_spacing",)
+FAULTS = ("tm_spacing", "vias_cut")
 TERMINALS = {"P": ("LA", "TopMetal1"), "M": ("LB", "TopMetal1"), "CT": ("LC", "TopMetal2")}
 
 
@@ -151,6 +153,8 @@ def build(fault: str | None = None) -> tuple[Canvas, dict]:
     pins = draw_spiral(cv.layout, cv.top, 0.0, 0.0, nets={"P": "P", "M": "M", "CT": "CT"})
     if fault == "tm_spacing":
         plant_tm_spacing(cv)
+    elif fault == "vias_cut":
+        cut_vias(cv.layout, cv.top)
     return cv, pins
 
 
@@ -161,6 +165,25 @@ def plant_tm_spacing(cv: Canvas) -> None:
     right, mid_y = tm2.right, tm2.top - dout(GEOM) / 2
     gap = rule("TM2_b") - 0.5
     cv.rect("TopMetal2", box(right + gap, mid_y - 10, right + gap + 4, mid_y + 10))
+
+
+def cut_vias(layout: db.Layout, cell: db.Cell) -> int:
+    """Planted fault: delete every TopVia2 cut of each spiral PCell placed in `cell` (its
+    sub-cells included).  The PCell is made a static cell first: a library proxy's shapes
+    are the library's and would be redrawn.  Returns the number of cuts deleted."""
+    li = _li(layout, "TopVia2")
+    gone = 0
+    for inst in list(cell.each_inst()):
+        if inst.cell.basic_name() != PCELL:
+            continue
+        inst.cell_index = layout.convert_cell_to_static(inst.cell_index)
+        for ci in [inst.cell_index, *inst.cell.called_cells()]:
+            shapes = layout.cell(ci).shapes(li)
+            gone += shapes.size()
+            shapes.clear()
+    if not gone:
+        raise FlowError(f"fault vias_cut: no TopVia2 cut in a {PCELL} placed in {cell.name}")
+    return gone
 
 
 def write(out: str | Path, fault: str | None = None) -> tuple[Path, dict, db.DBox]:
