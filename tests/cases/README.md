@@ -16,3 +16,10 @@
   built part listed as not built (stale).
 - `junit/tests_mixed.xml`: a pytest junit report with a passing, a failing and a skipped module,
   for the inventory's `test:` evidence.
+- `spiral_continuity/edits.yaml`: edits of the standalone DCO spiral (drawn by
+  `blocks/dco/spiral/spiral_layout.py` in the test, never committed as GDS): one via group
+  removed (each of the four), the TopMetal2 crossing, the TopMetal1 underpass, the LA lead and
+  the centre-tap lead cut, a terminal's pin or label removed, every via cut; and the changes
+  just inside (one cut left per group, a notch that leaves a neck, the cuts moved into a
+  sub-cell).  The layout rule `spiral_continuity` must fail each break for its named reason
+  and pass the rest (tests/test_layout_rules.py).
