@@ -133,6 +133,14 @@ IND octagon.
   w = 12.1u (+4.3 %) still matches because it is inside the kit's 5 % tolerance.
 - **Planted fault `tm_spacing`**: a TopMetal2 stub 1.5 um from the outer turn's right
   flat side makes DRC fail on **TM2.b** (2 markers).
+- **Continuity**: the kit merges TopMetal1/2 under the inductor marker, so with every
+  TopVia2 cut deleted (planted fault `vias_cut`, 100 cuts; the DCO's `spiral_vias_cut`) its
+  DRC is still 0 and its LVS still matches (measured on the DCO). The layout rule
+  `spiral_continuity` (`bospur/layout_rules.py`, run in the DCO's layout sign-off) proves
+  from the PCell's own drawn shapes that LA reaches LB and LC the winding; it fails that fault
+  with "LA and LB not connected", and each single break of the winding
+  (`tests/cases/spiral_continuity/edits.yaml`). It proves continuity only: one cut left in a
+  via group passes it.
 
 ## klayout-pex
 
