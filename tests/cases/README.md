@@ -26,3 +26,10 @@
   fail for that reason alone.  `magic_raw.lef` is what Magic writes for the block (SIZE by
   the metals, no DIRECTION, the keep-out open at the chamfers); `bospur.lef.finish` must make
   it pass.
+- `spiral_continuity/edits.yaml`: edits of the standalone DCO spiral (drawn by
+  `blocks/dco/spiral/spiral_layout.py` in the test, never committed as GDS): one via group
+  removed (each of the four), the TopMetal2 crossing, the TopMetal1 underpass, the LA lead and
+  the centre-tap lead cut, a terminal's pin or label removed, every via cut; and the changes
+  just inside (one cut left per group, a notch that leaves a neck, the cuts moved into a
+  sub-cell).  The layout rule `spiral_continuity` must fail each break for its named reason
+  and pass the rest (tests/test_layout_rules.py).
