@@ -83,9 +83,49 @@ first milestone: 2 MHz/V contradicts R03 at f_ref/12).  Benches (CACE,
 | dco_band_mc | band edges per sample | 1.055 V, 40 (10) samples |
 | dco_startup | power-on ramp, time to 90 % swing | tt/ss/ff at 1.055 and 1.32 V |
 
-The extracted view runs in CI as dco_band at every corner, dco_push at ss 1.08 V
-and dco_band_mc over 3 samples (block.yaml `short` says why); `make signoff`
-runs every bench on it.  Outside CI (`make signoff BLOCK=dco`): `noise_floor.py` (each calibrated K
+The extracted view runs in CI as dco_band at every corner, dco_push at every corner
+at 1.08 V and dco_band_mc over 3 samples (block.yaml `short` says why); `make signoff`
+runs every bench on it.
+
+### IREF: the bias block feeds it, as on chip
+
+Every bench but the start-up instances the bias block's own netlist on the bench supply
+and takes IREF from its IOUT_DCO (block.yaml `feeds`): its schematic netlist in the
+schematic benches, its RC-extracted view in the extracted ones; IOUT_AUX sinks into
+0.65 V.  So the reference's own supply sensitivity (measured 5.7 %/V at tt, D02) and its
+mismatch are part of every K the calibration nulls, and of the Monte Carlo.  The ideal
+current source the benches used before (the bias's corner current with an assumed
+7 %/V line sensitivity, `cace/templates/iref_ideal.spice`) stays only as a named
+diagnostic variant (`python -m bospur.flow sim --block dco --ideal-feeds`), and in the
+start-up bench (the bias's own start-up, about 1 us, is D03's bench).  `iref_compare.py`
+runs the pushing calibration both ways:
+
+<!-- IREF-schematic BEGIN -->
+`iref_compare.py --source schematic`: the pushing calibration (dco_push) with IREF from the bias block's own schematic netlist (signed-off) and with the ideal stand-in (iref_ideal.spice: the bias's corner current, 7 %/V assumed line sensitivity).
+
+| point | code, bias / ideal | K at the code (MHz/V), bias / ideal | K at the first code (MHz/V), bias / ideal | IREF drawn from the bias (uA) |
+|---|---|---|---|---|
+| ff 1.08V | 49 / 51 | 0.008068 / 0.06997 | -0.5252 / -0.7 | 114.1 |
+| ff 1.2V | 37 / 39 | 0.04255 / 0.01824 | 0.5607 / 0.3516 | 114.9 |
+| ff 1.32V | 26 / 31 | 0.04786 / 0.08047 | 1.382 / 1.056 | 115.6 |
+| ss 1.08V | 116 / 117 | 0.001466 / 0.02722 | -4.929 / -4.565 | 82.34 |
+| ss 1.2V | 78 / 80 | 0.04445 / 0.02401 | -3.761 / -3.639 | 83.01 |
+| ss 1.32V | 57 / 60 | 0.01741 / 0.06196 | -2.083 / -2.364 | 83.58 |
+| tt 1.08V | 70 / 71 | 0.07485 / 0.08629 | -4.035 / -3.751 | 96.36 |
+| tt 1.2V | 52 / 55 | 0.07627 / 0.004109 | -1.633 / -1.785 | 97.08 |
+| tt 1.32V | 40 / 44 | 0.07776 / 0.09872 | 0.7447 / 0.09872 | 97.69 |
+<!-- IREF-schematic END -->
+
+<!-- IREF-pex BEGIN -->
+`iref_compare.py --source pex`: the pushing calibration (dco_push) with IREF from the bias block's own pex netlist (signed-off) and with the ideal stand-in (iref_ideal.spice: the bias's corner current, 7 %/V assumed line sensitivity).
+
+| point | code, bias / ideal | K at the code (MHz/V), bias / ideal | K at the first code (MHz/V), bias / ideal | IREF drawn from the bias (uA) |
+|---|---|---|---|---|
+| ff 1.08V | 44 / 44 | 5.713 / 5.622 | -5.713 / -5.622 | 111.7 |
+| ss 1.08V | 44 / 44 | 6.056 / 6.128 | -6.056 / -6.128 | 80.92 |
+| tt 1.08V | 44 / 44 | 5.523 / 5.517 | -5.523 / -5.517 | 94.36 |
+<!-- IREF-pex END -->
+  Outside CI (`make signoff BLOCK=dco`): `noise_floor.py` (each calibrated K
 rerun at half the step and reltol/100; the floor must be 10x below R02) and
 `tb_dco_ripple.py` (the full ripple transient, see below).
 
