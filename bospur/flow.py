@@ -112,7 +112,9 @@ def area_um2(gds: Path, top: str) -> float:
 
 
 def signoff_layout(block: str, variant: str = "", fault: str | None = None,
-                   checks: tuple[str, ...] = ("drc", "lvs")) -> dict:
+                   checks: tuple[str, ...] = ("drc", "lvs"), lvs_mode: str = "deep") -> dict:
+    """Layout, DRC and LVS.  `lvs` is "match" or the mismatch's one-line reason, `lvs_nets`
+    the nets and pins that mismatch (bospur.lvs.Verdict), what a planted fault is judged by."""
     cfg = config(block)
     top = cfg["top"]
     p = paths(block, variant)
@@ -125,9 +127,10 @@ def signoff_layout(block: str, variant: str = "", fault: str | None = None,
         log(f"{block}: DRC {sum(viol.values())} violations {dict(viol) if viol else ''}")
         out.update(drc_violations=sum(viol.values()), drc_rules=dict(viol))
     if "lvs" in checks:
-        log(f"{block}: LVS")
-        out["lvs"] = lvs.run(gds, p["cdl"], top, p["build"] / "lvs")
-        log(f"{block}: LVS {out['lvs']}")
+        log(f"{block}: LVS ({lvs_mode} mode)")
+        v = lvs.run(gds, p["cdl"], top, p["build"] / "lvs", mode=lvs_mode)
+        out.update(lvs=v.reason, lvs_nets=list(v.nets), lvs_mode=lvs_mode)
+        log(f"{block}: LVS {v.reason}")
     return out
 
 
@@ -439,6 +442,8 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--source", default="schematic", choices=["schematic", "pex"])
     ap.add_argument("--short", action="store_true", help="short form (CI): fewer MC samples")
     ap.add_argument("--fault", help="only this planted fault")
+    ap.add_argument("--lvs-mode", default="deep", choices=lvs.MODES,
+                    help="the kit LVS deck's run mode for the drc/lvs stages (the sign-off runs deep: bospur.lvs)")
     a = ap.parse_args(argv)
     require_pdk()
     block_dir(a.block)
@@ -450,7 +455,7 @@ def main(argv: list[str] | None = None) -> int:
         print(layout(a.block, a.fault))
     elif a.stage in ("drc", "lvs"):
         netlists(a.block)
-        so = signoff_layout(a.block)
+        so = signoff_layout(a.block, lvs_mode=a.lvs_mode)
         return 0 if (so["drc_violations"] == 0 and so["lvs"] == "match") else 1
     elif a.stage == "pex":
         print(json.dumps(extract(a.block), indent=1))

@@ -246,11 +246,11 @@ def check(build_dir: Path) -> int:
     print(f"DRC fault tm_spacing: {dict(v_fault)}")
     ok &= v_fault.get("TM2.b", 0) > 0
     print(f"LVS against {cdl.name}: {v_lvs}")
-    ok &= v_lvs == "match"
+    ok &= v_lvs.match
     print(f"LVS against the xschem LVS netlist {sch_cdl.name}: {v_sch}")
-    ok &= v_sch == "match"
+    ok &= v_sch.match
     print(f"LVS against {wrong.name} (w + 1 um): {v_w}")
-    ok &= v_w != "match"
+    ok &= not v_w.match
     print("spiral checks:", "PASS" if ok else "FAIL")
     return 0 if ok else 1
 
