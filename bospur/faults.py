@@ -6,7 +6,9 @@ A fault is declared in blocks/<b>/block.yaml:
                         `sections` (CACE parameters) and `conditions` ({corner: [tt]})
                         narrow the run to the benches that own those rows.
     kind: layout     -- the layout script drawn with -rd fault=<name>;
-                        `catch: lvs` must report a mismatch, `catch: drc` must
+                        `catch: lvs` must report a mismatch that names every net
+                        of `expect: {nets: [...]}` (bospur.lvs.Verdict.nets), so that
+                        a mismatch elsewhere does not count; `catch: drc` must
                         report a violation of one of the rules in `expect`.
 The clean design passing is checked separately (make test's spec check and
 sign-off); here only the faulty variants run, each in build/<b>/fault_<name>/.
@@ -17,7 +19,7 @@ import json
 import re
 import shutil
 
-from . import flow, results
+from . import flow, lvs, results
 from . import spec as specmod
 from .env import FlowError, block_dir, build_dir
 
@@ -44,6 +46,22 @@ def plant_and_check(block: str, f: dict) -> tuple[bool, str]:
     path.write_text(json.dumps({"fault": f["name"], "catch": f["catch"], "expect": f.get("expect"),
                                 "caught": caught, "why": why}, indent=1))
     return caught, why
+
+
+def lvs_caught(f: dict, v: lvs.Verdict) -> tuple[bool, str]:
+    """A layout fault caught by LVS: a mismatch whose nets (the mismatching layout and
+    schematic nets and pins) include every net the fault names in `expect: {nets: [...]}`.
+    Net names compare without case (the kit reads the CDL's names in upper case)."""
+    expect = f.get("expect")
+    want = expect.get("nets") if isinstance(expect, dict) else None
+    if not want:
+        raise FlowError(f"fault {f['name']}: catch lvs needs expect: {{nets: [...]}}, the nets the mismatch must name")
+    if v.match:
+        return False, f"LVS match; expected a mismatch naming {' '.join(want)}"
+    named = {n.upper() for n in v.nets}
+    missing = [n for n in want if n.upper() not in named]
+    return not missing, (f"LVS mismatch naming nets {' '.join(v.nets) or '(none)'}; expected {' '.join(want)}"
+                         + (f", not named: {' '.join(missing)}" if missing else "") + f" - {v.reason}")
 
 
 def _plant_and_check(block: str, f: dict) -> tuple[bool, str]:
@@ -73,7 +91,7 @@ def _plant_and_check(block: str, f: dict) -> tuple[bool, str]:
         flow.netlists(block, variant=variant)
         so = flow.signoff_layout(block, variant=variant, fault=f["name"], checks=(f["catch"],))
         if f["catch"] == "lvs":
-            return so["lvs"] != "match", f"LVS: {so['lvs']}"
+            return lvs_caught(f, lvs.Verdict(so["lvs"] == "match", so["lvs"], tuple(so["lvs_nets"])))
         if f["catch"] == "drc":
             fired = set(so["drc_rules"])
             want = set(f["expect"])
