@@ -1,0 +1,133 @@
+"""The LVS verdict is read whole (bospur.lvs.verdict), and a layout fault counts as caught
+only when the mismatch names its nets (bospur.faults.lvs_caught).
+
+Inputs: tests/cases/lvs/, two kit cmim PCells on nets A/B and C/D compared by the kit's LVS
+deck (tests/cases/lvs/make_cases.py writes them), and hand-edited copies of the clean one.
+"""
+from __future__ import annotations
+
+import importlib.util
+import os
+from pathlib import Path
+
+import klayout.db as kdb
+import pytest
+import yaml
+
+from bospur import faults, lvs
+from bospur.env import BLOCKS, ROOT, FlowError
+
+CASES = ROOT / "tests" / "cases" / "lvs"
+
+
+def _verdict(name: str) -> lvs.Verdict:
+    return lvs.verdict(CASES / f"caps_{name}.lvsdb")
+
+
+def _pairs_all_match(path: Path) -> bool:
+    """What the circuit, net, device and pin pairs alone say (the verdict before the log was read)."""
+    db = kdb.LayoutVsSchematic()
+    db.read(str(path))
+    x = db.xref()
+    ok = (kdb.NetlistCrossReference.Match, kdb.NetlistCrossReference.MatchWithWarning)
+    cps = list(x.each_circuit_pair())
+    return all(cp.status() == kdb.NetlistCrossReference.Match
+               and all(p.status() in ok for it in (x.each_net_pair(cp), x.each_device_pair(cp),
+                                                   x.each_pin_pair(cp)) for p in it) for cp in cps)
+
+
+# ------------------------------------------------------------------ the verdict
+def test_clean_comparison_is_a_match() -> None:
+    v = _verdict("match")
+    assert v.match and v.reason == "match" and v.nets == () and v.log == ()
+
+
+def test_port_mismatch_in_the_log_is_not_a_match() -> None:
+    """The issue's case: every pair says Match, the log holds the kit's port-mismatch error
+    (a second label X on net A: the layout net is 'A,X', the schematic port 'A')."""
+    path = CASES / "caps_port.lvsdb"
+    assert _pairs_all_match(path)          # the pairs alone would call it a match
+    v = lvs.verdict(path)
+    assert not v.match
+    assert "Port mismatch 'A,X' vs. 'A'" in v.reason
+    assert {"A", "X"} <= set(v.nets)
+
+
+def test_warning_in_the_log_is_not_a_match_info_is() -> None:
+    assert _pairs_all_match(CASES / "caps_log_warning.lvsdb")
+    v = _verdict("log_warning")
+    assert not v.match and "warning in caps vs. CAPS: Matching nets A vs. A" in v.reason
+    assert _verdict("log_info").match
+
+
+def test_no_circuit_pair_compared_is_not_a_match() -> None:
+    v = _verdict("no_pair")
+    assert not v.match and "no circuit pair compared" in v.reason
+
+
+def test_log_is_read_in_the_long_key_form_too(tmp_path: Path) -> None:
+    """KLayout writes the same database with long keys (xref/circuit/log/entry/description)."""
+    db = kdb.LayoutVsSchematic()
+    db.read(str(CASES / "caps_port.lvsdb"))
+    long_form = tmp_path / "caps_port_long.lvsdb"
+    db.write(str(long_form), False)
+    assert "entry(error description(" in long_form.read_text()
+    v = lvs.verdict(long_form)
+    assert not v.match and {"A", "X"} <= set(v.nets)
+
+
+def test_short_names_both_shorted_nets() -> None:
+    v = _verdict("short_b_d")
+    assert not v.match and {"B", "D"} <= set(v.nets)
+    assert not {"A", "C"} & set(v.nets)
+
+
+# --------------------------------------------------------- planted-fault judge
+SHORT = {"name": "short", "kind": "layout", "catch": "lvs"}
+
+
+def test_fault_caught_when_the_mismatch_names_its_nets() -> None:
+    caught, why = faults.lvs_caught({**SHORT, "expect": {"nets": ["B", "D"]}}, _verdict("short_b_d"))
+    assert caught, why
+
+
+def test_fault_not_caught_when_the_mismatch_names_other_nets() -> None:
+    """A mismatch for another reason (here the B-D short, for a fault that bridges A and C)."""
+    caught, why = faults.lvs_caught({**SHORT, "expect": {"nets": ["A", "C"]}}, _verdict("short_b_d"))
+    assert not caught and "not named: A C" in why
+    caught, why = faults.lvs_caught({**SHORT, "expect": {"nets": ["B", "C"]}}, _verdict("short_b_d"))
+    assert not caught and "not named: C" in why
+
+
+def test_fault_not_caught_by_a_match_and_needs_its_nets() -> None:
+    caught, _ = faults.lvs_caught({**SHORT, "expect": {"nets": ["A", "C"]}}, _verdict("match"))
+    assert not caught
+    with pytest.raises(FlowError, match="expect: {nets"):
+        faults.lvs_caught({**SHORT, "expect": "mismatch"}, _verdict("short_b_d"))
+
+
+def test_every_lvs_fault_names_pins_of_its_block() -> None:
+    found = 0
+    for b in sorted(BLOCKS.iterdir()):
+        if not (b / "block.yaml").is_file():
+            continue
+        cfg = yaml.safe_load((b / "block.yaml").read_text())
+        for f in cfg.get("faults", []):
+            if f["catch"] == "lvs":
+                nets = f["expect"]["nets"]
+                assert len(nets) >= 2 and set(nets) <= set(cfg["pins"]), f"{b.name} {f['name']}: {nets}"
+                found += 1
+    assert found >= 2
+
+
+# ------------------------------------------------------------ the kit, live
+@pytest.mark.parametrize("case,match,nets", [("match", True, set()), ("port", False, {"A", "X"})])
+def test_kit_flat_mode_on_the_tiny_cases(tmp_path: Path, case: str, match: bool, nets: set) -> None:
+    """The kit's deck in its default (flat) mode on the cases' layouts gives these verdicts
+    today (seconds): the saved databases stand for what the kit writes."""
+    os.environ["PDK"] = "ihp-sg13g2"
+    spec = importlib.util.spec_from_file_location("make_cases", CASES / "make_cases.py")
+    make_cases = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(make_cases)
+    v = lvs.verdict(make_cases.run(case, tmp_path, mode="flat"))
+    assert v.match is match and nets <= set(v.nets), v.reason

@@ -16,3 +16,11 @@
   built part listed as not built (stale).
 - `junit/tests_mixed.xml`: a pytest junit report with a passing, a failing and a skipped module,
   for the inventory's `test:` evidence.
+- `lvs/`: kit LVS databases of a tiny two-MIM cell (C1 on nets A/B, C2 on C/D), written by
+  `lvs/make_cases.py` (the kit deck, flat mode): `caps_match.lvsdb` clean, `caps_port.lvsdb`
+  a second label X on net A (every pair Match, the log a port mismatch 'A,X' vs. 'A'),
+  `caps_short_b_d.lvsdb` a Metal5 bridge shorting B and D; hand-edited copies of the clean
+  one: `caps_log_warning.lvsdb` a warning in the log, `caps_log_info.lvsdb` an info entry,
+  `caps_no_pair.lvsdb` the cross-reference without its circuit pair.  bospur.lvs.verdict must
+  call only the clean one and the info one a match; bospur.faults.lvs_caught must count the
+  short as caught only for a fault naming B and D (tests/test_lvs.py).
