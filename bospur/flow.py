@@ -160,9 +160,11 @@ def area_um2(gds: Path, top: str) -> float:
 
 
 def signoff_layout(block: str, variant: str = "", fault: str | None = None,
-                   checks: tuple[str, ...] = ("drc", "lvs", "layout_rule")) -> dict:
+                   checks: tuple[str, ...] = ("drc", "lvs", "layout_rule"), lvs_mode: str = "deep") -> dict:
     """The layout and its checks: the kit's DRC and LVS, and the block's own layout rules
-    (block.yaml `layout_rules`, bospur.layout_rules: what the kit's decks cannot see)."""
+    (block.yaml `layout_rules`, bospur.layout_rules: what the kit's decks cannot see).  `lvs`
+    is "match" or the mismatch's one-line reason, `lvs_nets` the nets and pins that mismatch
+    (bospur.lvs.Verdict), what a planted fault is judged by."""
     cfg = config(block)
     top = cfg["top"]
     p = paths(block, variant)
@@ -175,9 +177,10 @@ def signoff_layout(block: str, variant: str = "", fault: str | None = None,
         log(f"{block}: DRC {sum(viol.values())} violations {dict(viol) if viol else ''}")
         out.update(drc_violations=sum(viol.values()), drc_rules=dict(viol))
     if "lvs" in checks:
-        log(f"{block}: LVS")
-        out["lvs"] = lvs.run(gds, p["cdl"], top, p["build"] / "lvs")
-        log(f"{block}: LVS {out['lvs']}")
+        log(f"{block}: LVS ({lvs_mode} mode)")
+        v = lvs.run(gds, p["cdl"], top, p["build"] / "lvs", mode=lvs_mode)
+        out.update(lvs=v.reason, lvs_nets=list(v.nets), lvs_mode=lvs_mode)
+        log(f"{block}: LVS {v.reason}")
     if "layout_rule" in checks:
         rules = list(cfg.get("layout_rules", []))
         out["layout_rules"] = layout_rules.run(gds, top, rules)
@@ -490,6 +493,8 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--fault", help="only this planted fault")
     ap.add_argument("--ideal-feeds", action="store_true",
                     help="sim: the diagnostic variant with the ideal stand-ins of block.yaml feeds (results in build/<b>_ideal_feeds)")
+    ap.add_argument("--lvs-mode", default="deep", choices=lvs.MODES,
+                    help="the kit LVS deck's run mode for the drc/lvs stages (the sign-off runs deep: bospur.lvs)")
     a = ap.parse_args(argv)
     require_pdk()
     block_dir(a.block)
@@ -504,7 +509,7 @@ def main(argv: list[str] | None = None) -> int:
         print(layout(a.block, a.fault))
     elif a.stage in ("drc", "lvs"):
         netlists(a.block)
-        so = signoff_layout(a.block)
+        so = signoff_layout(a.block, lvs_mode=a.lvs_mode)
         return 0 if (so["drc_violations"] == 0 and so["lvs"] == "match"
                      and all(v == "pass" for v in so["layout_rules"].values())) else 1
     elif a.stage == "pex":
