@@ -92,8 +92,9 @@ runs every bench on it.
 Every bench but the start-up instances the bias block's own netlist on the bench supply
 and takes IREF from its IOUT_DCO (block.yaml `feeds`): its schematic netlist in the
 schematic benches, its RC-extracted view in the extracted ones; IOUT_AUX sinks into
-0.65 V.  So the reference's own supply sensitivity (measured 5.7 %/V at tt, D02) and its
-mismatch are part of every K the calibration nulls, and of the Monte Carlo.  The ideal
+0.65 V.  So the reference's own supply sensitivity (5.7 %/V at tt as the DCO draws it,
+1.055 to 1.295 V; the bias's own figure is D02) and its mismatch are part of every K the
+calibration nulls, and of the Monte Carlo.  The ideal
 current source the benches used before (the bias's corner current with an assumed
 7 %/V line sensitivity, `cace/templates/iref_ideal.spice`) stays only as a named
 diagnostic variant (`python -m bospur.flow sim --block dco --ideal-feeds`), and in the
@@ -125,6 +126,32 @@ runs the pushing calibration both ways:
 | ss 1.08V | 44 / 44 | 6.056 / 6.128 | -6.056 / -6.128 | 80.92 |
 | tt 1.08V | 44 / 44 | 5.523 / 5.517 | -5.523 / -5.517 | 94.36 |
 <!-- IREF-pex END -->
+
+### Layout checks beyond the kit's decks
+
+- **LVS** runs the kit's deck in deep mode and reads its database whole (bospur/lvs.py):
+  every circuit, net, device and pin pair, and the comparison log's error and warning
+  entries, which KLayout's Python API does not expose (read from the .lvsdb text).  In
+  the kit's default flat mode the DCO cannot come out clean: the inductor3 PCell's own
+  port labels (LA, LB, LC) land on the tank and supply nets beside the block's pin
+  labels, the flat net takes the joined name ("LA,OUTP") and the deck's top-port check
+  logs `Port mismatch 'LA,OUTP' vs. 'OUTP'` (and LB,OUTN, LC,VDD) while the pair says
+  Match.  The standalone spiral cell does the same (LA,P / LB,M / CT,LC).  Passing flat
+  would take editing the kit's PCell, waiving the port check or a series device in the
+  schematic; none is done.  A planted LVS fault counts as caught only when the mismatch
+  names its nets (the R0/R1 bridge: nets R0 and R1).
+- **The spiral's continuity** (bospur/layout_rules.py, rule `spiral_continuity`): the
+  kit merges TopMetal1/2 under the inductor marker, so with all 100 TopVia2 cuts of the
+  spiral deleted its DRC is still 0 and its LVS still matches (measured).  The rule
+  connects the PCell's own drawn TopMetal1, TopVia2 and TopMetal2 and requires LA to
+  reach LB and LC the winding; the planted fault `spiral_vias_cut` fails it in CI with
+  "LA and LB not connected".  It proves conduction, not resistance: a via group thinned
+  to one cut still passes.
+- **LEF** (bospur/lef.py): Magic's abstract, finished from the GDS (SIZE and ORIGIN
+  from the top cell's box; every routing metal obstructed over the inductor marker's box,
+  where Magic left the inside of the octagon's left chamfers open on TopMetal1/2;
+  DIRECTION from the symbol, USE from the datasheet's pin types) and held against the
+  GDS on every sign-off.
   Outside CI (`make signoff BLOCK=dco`): `noise_floor.py` (each calibrated K
 rerun at half the step and reltol/100; the floor must be 10x below R02) and
 `tb_dco_ripple.py` (the full ripple transient, see below).
@@ -201,24 +228,24 @@ Extracted view before this session (kpex 2.5D capacitance only, every MIM a fixe
 Schematic:
 
 <!-- RIPPLE schematic BEGIN -->
-`tb_dco_ripple.py`, schematic netlist, tt 1.08 V, 50 mVpp ripple; calibrated code 71 (static calibration), and code 0 (no replication).
+`tb_dco_ripple.py`, schematic netlist, tt 1.08 V, 50 mVpp ripple; calibrated code 70 (static calibration), and code 0 (no replication).
 
-| code | ripple | f_rip (MHz) | K static (MHz/V) | spur predicted (dBc) | spur measured (dBc) | diff (dB) | K dynamic (MHz/V) | phase (deg) | |
+| code | ripple | f_rip (MHz) | K static (MHz/V) | spur predicted (dBc) | spur measured (dBc) | diff (dB) | K dynamic (MHz/V) | phase (deg) |  |
 |---|---|---|---|---|---|---|---|---|---|
-| 71 | sine | 16.67 | -0.086 | -83.8 | -55.6 | +28.1 | 2.203 | -41 | DIFFER |
-| 71 | sine | 8.33 | -0.086 | -77.8 | -60.5 | +17.3 | 0.629 | -49 | DIFFER |
-| 71 | sine | 4.17 | -0.086 | -71.7 | -64.3 | +7.4 | 0.203 | -69 | DIFFER |
-| 71 | saw | 16.67 | -0.086 | -87.7 | -58.2 | +29.5 | 2.583 | -118 | DIFFER |
-| 71 | saw | 8.33 | -0.086 | -81.7 | -62.8 | +18.8 | 0.755 | -113 | DIFFER |
-| 71 | saw | 4.17 | -0.086 | -75.7 | -57.8 | +17.9 | 0.674 | 95 | DIFFER |
-| 0 | sine | 16.67 | -4.967 | -48.6 | -49.7 | -1.1 | 4.351 | 159 | agree |
-| 0 | sine | 8.33 | -4.967 | -42.6 | -42.7 | -0.1 | 4.906 | 170 | agree |
-| 0 | sine | 4.17 | -4.967 | -36.5 | -36.4 | +0.2 | 5.055 | 175 | agree |
-| 0 | saw | 16.67 | -4.967 | -52.5 | -54.7 | -2.2 | 3.876 | -7 | DIFFER |
-| 0 | saw | 8.33 | -4.967 | -46.5 | -47.7 | -1.2 | 4.338 | 5 | agree |
-| 0 | saw | 4.17 | -4.967 | -40.5 | -41.3 | -0.8 | 4.522 | -10 | agree |
+| 70 | sine | 16.67 | 0.075 | -85.0 | -48.1 | +36.9 | 5.258 | -116 | DIFFER |
+| 70 | sine | 8.33 | 0.075 | -79.0 | -44.2 | +34.8 | 4.123 | -147 | DIFFER |
+| 70 | sine | 4.17 | 0.075 | -73.0 | -38.4 | +34.6 | 4.009 | -159 | DIFFER |
+| 70 | saw | 16.67 | 0.075 | -88.9 | -58.7 | +30.3 | 2.441 | -15 | DIFFER |
+| 70 | saw | 8.33 | 0.075 | -82.9 | -50.1 | +32.8 | 3.280 | -5 | DIFFER |
+| 70 | saw | 4.17 | 0.075 | -76.9 | -43.5 | +33.4 | 3.514 | 13 | DIFFER |
+| 0 | sine | 16.67 | -5.393 | -47.9 | -47.8 | +0.0 | 5.410 | 176 | agree |
+| 0 | sine | 8.33 | -5.393 | -41.8 | -40.5 | +1.3 | 6.284 | 178 | agree |
+| 0 | sine | 4.17 | -5.393 | -35.8 | -34.2 | +1.6 | 6.502 | 179 | agree |
+| 0 | saw | 16.67 | -5.393 | -51.8 | -51.9 | -0.1 | 5.341 | -8 | agree |
+| 0 | saw | 8.33 | -5.393 | -45.8 | -45.1 | +0.7 | 5.850 | 6 | agree |
+| 0 | saw | 4.17 | -5.393 | -39.7 | -38.9 | +0.8 | 5.931 | -6 | agree |
 
-Worst measured spur at the calibrated code: **-55.6 dBc** (R03 limit -50 dBc).
+Worst measured spur at the calibrated code: **-38.4 dBc** (R03 limit -50 dBc).
 <!-- RIPPLE schematic END -->
 
 Extracted netlist:
