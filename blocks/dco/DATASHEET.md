@@ -309,7 +309,23 @@ Worst: **-52.6 dBc** at ss 1.32 V (R03 limit -50 dBc).
 Worst: **-43.8 dBc** at ss 1.08 V (R03 limit -50 dBc).
 <!-- RIPPLE-CORNERS pex END -->
 
-**Reading the two tables.**  At code 0 (no replication) the spur from static
+**With IREF from the bias block's own netlist (issue 9), the calibrated code no longer
+holds the spur under real ripple.**  The schematic table above is measured with the bias
+feeding IREF: the static calibration still nulls the static pushing (0.075 MHz/V at code
+70), but the ripple leaves 4.0-5.3 MHz/V of dynamic pushing at every ripple frequency
+(sine), -38.4 dBc at 4.17 MHz (R03 limit -50 dBc), where the ideal IREF left 0.2-2.2 MHz/V
+and -55.6 dBc.  The cause is the bias's own line response, measured a second way (AC of the
+bias schematic alone, tt 1.08 V, IOUT_DCO into 0.65 V, 95.8 uA): |dI/dVDD| is 7.8 uA/V
+(8.2 %/V) at 1 kHz, 18.4 uA/V at 1 MHz, 20.2 uA/V (21 %/V, +12 deg) at 4.17 MHz and
+22.7 uA/V (24 %/V, +31 deg) at 16.7 MHz.  The calibration nulls the reference's
+DC sensitivity; at the ripple frequencies the reference moves the tail 2.5-3x as much,
+and the code cannot see it.  The fix belongs to the redesign (issue 11): a reference
+whose line response is flat to the highest ripple frequency (f_ref/3), or a replication
+path that matches the reference's dynamic response.  On spec/open.yaml (R03 spur_ripple,
+schematic).  The extracted and corner tables below were measured with the ideal IREF
+(before issue 9) and stand until `make signoff` reruns them.
+
+**Reading the two tables (ideal IREF).**  At code 0 (no replication) the spur from static
 pushing and the demodulated spur agree within 2.4 dB at every ripple
 frequency and shape: the demodulation is sound, and the native pushing rolls
 off a little at 16.7 MHz (phase 159-171 deg instead of 180).  At the
