@@ -319,7 +319,12 @@ bias schematic alone, tt 1.08 V, IOUT_DCO into 0.65 V, 95.8 uA): |dI/dVDD| is 7.
 (8.2 %/V) at 1 kHz, 18.4 uA/V at 1 MHz, 20.2 uA/V (21 %/V, +12 deg) at 4.17 MHz and
 22.7 uA/V (24 %/V, +31 deg) at 16.7 MHz.  The calibration nulls the reference's
 DC sensitivity; at the ripple frequencies the reference moves the tail 2.5-3x as much,
-and the code cannot see it.  The fix belongs to the redesign (issue 11): a reference
+and the code cannot see it.  A first diagnosis (the same AC bench): most of the rise up to
+a few MHz is the PMOS gate line vp falling behind VDD above the reference loop's bandwidth
+(with vp tied to VDD for AC by a large capacitor: 3.7 uA/V at 1 MHz, 5.4 at 4.17 MHz, but
+still 16 at 16.7 MHz, so a second, capacitive path remains at the top ripple frequency;
+the output cascode's well tied to its source instead of VDD does not remove it).  The fix
+belongs to the redesign (issue 11): a reference
 whose line response is flat to the highest ripple frequency (f_ref/3), or a replication
 path that matches the reference's dynamic response.  On spec/open.yaml (R03 spur_ripple,
 schematic).  The extracted and corner tables below were measured with the ideal IREF
