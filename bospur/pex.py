@@ -385,22 +385,41 @@ def inventory(text: str) -> dict[tuple, float]:
     return dict(inv)
 
 
+def wiring_elements(text: str) -> list[tuple[int, str, str, str]]:
+    """The plain R and C elements of a netlist, the parasitics kpex writes: (line index in
+    text.splitlines(), "R" or "C", node a, node b), nodes unescaped (`\\$30` -> `$30`).  Every
+    tool that reads or edits the wiring goes through this one reading of the lines."""
+    out = []
+    for i, ln in enumerate(text.splitlines()):
+        f = ln.split()
+        if f and f[0][:1] in "rRcC" and len(f) >= 4:
+            out.append((i, f[0][:1].upper(), _unescape(f[1]), _unescape(f[2])))
+    return out
+
+
+def resistor_networks(text: str):
+    """find(node) -> the root naming the resistor network the node lies on: the network of a
+    net is one connected group of plain R elements (devices never join two of them), so two
+    nodes of one net's wiring have the same root.  A node on no resistor is its own root."""
+    parent, find = _union_find()
+    for _, kind, a, b in wiring_elements(text):
+        if kind == "R":
+            parent[find(a)] = find(b)
+    return find
+
+
 def resistor_nets(text: str) -> dict[str, int]:
     """Resistors per net: the resistor network of a net is one connected group of plain R
     elements, and kpex names one of its nodes after the net; returns net -> resistor count."""
-    parent, find = _union_find()
-    edges = []
-    for ln in text.splitlines():
-        f = ln.split()
-        if f and f[0][:1] in "rR" and len(f) >= 4:
-            a, b = _unescape(f[1]), _unescape(f[2])
-            parent[find(a)] = find(b)
-            edges.append(a)
+    find = resistor_networks(text)
     count: dict[str, int] = defaultdict(int)
-    for a in edges:
-        count[find(a)] += 1
+    nodes = set()
+    for _, kind, a, b in wiring_elements(text):
+        if kind == "R":
+            count[find(a)] += 1
+            nodes.update((a, b))
     # a net's own node (or a port) has no dot; an internal node of its network has
-    return {node: count.get(find(node), 0) for node in list(parent) if "." not in node}
+    return {node: count.get(find(node), 0) for node in nodes if "." not in node}
 
 
 def audit(pex_spice: Path, schematic_spice: Path, critical: list[str]) -> list[str]:
