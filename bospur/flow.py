@@ -3,6 +3,7 @@
     python -m bospur.flow signoff --block bias [--short]   every view and check
     python -m bospur.flow sim --block bias --source schematic|pex [--short]
     python -m bospur.flow layout|drc|lvs|pex|lef|model --block bias
+    python -m bospur.flow sensitivity --block dco [--ideal-feeds]   which wiring moves which figure
     python -m bospur.flow faults --block bias              planted faults must be caught
 
 A block is a folder blocks/<b>/ of the same shape for every block:
@@ -107,13 +108,17 @@ def feeds(block: str, source: str, ideal: bool = False) -> dict[str, str]:
 # --------------------------------------------------------------- simulation
 def sim(block: str, source: str, short: bool, sch_dir: Path | None = None, variant: str = "",
         sections: list[str] | None = None, only: dict[str, list] | None = None,
-        mc_samples: int | None = None, ideal_feeds: bool = False) -> Path:
+        mc_samples: int | None = None, ideal_feeds: bool = False,
+        conditions: dict[str, str] | None = None) -> Path:
+    """CACE on the block's `source` netlist (or a variant's).  `conditions`, when given, are
+    the CACE default conditions of this run in place of the feeds this function would look
+    up (a caller running many variants resolves the feeds once and adds its own, e.g. tstep)."""
     cfg = config(block)
     p = netlists(block, sch_dir, variant)
     if source == "pex" and not p["pex_spice"].is_file():
         raise FlowError(f"{block}: no extracted netlist; run the pex stage first")
     mc = (mc_samples or cfg["short"]["mc_samples"]) if short else None
-    fed = feeds(block, source, ideal=ideal_feeds)
+    fed = feeds(block, source, ideal=ideal_feeds) if conditions is None else conditions
     log(f"{block}: CACE on the {source} netlist{' (short form)' if short else ''}"
         + "".join(f", {k} = {Path(v).relative_to(ROOT) if Path(v).is_relative_to(ROOT) else v}" for k, v in fed.items()))
     run_dir = cace.run(block, source=source, mc_samples=mc, netlist_dir=p["build"] / "netlist",
@@ -434,11 +439,22 @@ def _signoff(block: str, short: bool, p: dict, st: Stages) -> int:
     if so["pex_netlist"]:
         so["reduction_check"] = st("reduction check", reduction_check, block)
         (p["build"] / "signoff.json").write_text(json.dumps(so, indent=1))
+    broken = []
+    # which wiring moves which figure (block.yaml sensitivity, bospur.sensitivity): its table
+    # goes into the datasheet; a failed run fails the sign-off after the rest is rebuilt
+    if so["pex_netlist"] and cfg.get("sensitivity"):
+        from . import sensitivity
+        try:
+            st("sensitivity", sensitivity.run, block)
+            so["sensitivity"] = str(p["build"] / "results" / "sensitivity.json")
+        except FlowError as exc:
+            log(f"{block}: sensitivity: {exc}")
+            broken.append(f"sensitivity ({exc})")
+        (p["build"] / "signoff.json").write_text(json.dumps(so, indent=1))
     # a block's own long checks (block.yaml signoff_scripts: scripts run with this Python from
     # the repository root); a script that breaks fails the sign-off after the remaining scripts
     # and views are rebuilt, so that one broken check still leaves every view current.  The
     # figures they measure are judged with the rest by the spec check at the end.
-    broken = []
     for script in cfg.get("signoff_scripts", []):
         log(f"{block}: {script}")
         res = st(Path(str(script).split()[0]).stem, subprocess.run, [sys.executable, *str(script).split()], cwd=ROOT)
@@ -485,8 +501,8 @@ def faults(block: str, only: str | None = None) -> int:
 
 def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(description="Bospur block flow")
-    ap.add_argument("stage", choices=["netlist", "sim", "layout", "drc", "lvs", "pex", "reduction", "lef",
-                                      "model", "signoff", "faults"])
+    ap.add_argument("stage", choices=["netlist", "sim", "layout", "drc", "lvs", "pex", "reduction", "sensitivity",
+                                      "lef", "model", "signoff", "faults"])
     ap.add_argument("--block", required=True)
     ap.add_argument("--source", default="schematic", choices=["schematic", "pex"])
     ap.add_argument("--short", action="store_true", help="short form (CI): fewer MC samples")
@@ -516,6 +532,9 @@ def main(argv: list[str] | None = None) -> int:
         print(json.dumps(extract(a.block), indent=1))
     elif a.stage == "reduction":
         reduction_check(a.block)
+    elif a.stage == "sensitivity":   # every variant; bospur.sensitivity's own CLI picks some
+        from . import sensitivity
+        sensitivity.run(a.block, ideal_feeds=a.ideal_feeds)
     elif a.stage == "lef":
         print(lef(a.block))
     elif a.stage == "model":
