@@ -41,3 +41,13 @@
   `caps_no_pair.lvsdb` the cross-reference without its circuit pair.  bospur.lvs.verdict must
   call only the clean one and the info one a match; bospur.faults.lvs_caught must count the
   short as caught only for a fault naming B and D (tests/test_lvs.py).
+- `sensitivity/`: `extracted.spice`, a tiny extracted view in kpex's naming (a net with two labels
+  `CT|VDD`, an unlabelled net `\$7`, a capacitor-plate port `PLATE_MINUS` strapped into the OUT
+  network, a stub port `Q1_E`, a net IN no group names), and `groups.yaml`, bospur.sensitivity
+  settings naming six groups (whole networks by pin, joined label, pattern `$*` and stub port;
+  one port) and a cumulative variant.  tests/test_sensitivity.py writes out by hand which R and
+  C lines each group owns: the empty variant must be the file byte for byte, each R-shorted
+  variant must change exactly its group's R values to 1 mohm, each C-removed one delete exactly
+  its group's capacitors.  `bad_*.yaml` are groups.yaml with one fault named in their first line
+  (a variant naming a misspelled group, a net, a port and a pattern the netlist lacks); each
+  must fail in one line.
