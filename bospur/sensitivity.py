@@ -36,7 +36,7 @@ the resistors and capacitors on that node itself (the branch from a device port 
 net, such as a capacitor plate's strap to the tank rail).  A group, a net or a port the netlist
 does not have is an error, never an empty variant.
 
-    python -m bospur.sensitivity --block dco [--variants vss_r,all_r] [--ideal-feeds]
+    python -m bospur.sensitivity --block dco [--variants vss_r,all_r] [--benches dco_push] [--ideal-feeds]
     python -m bospur.sensitivity --block dco --write vss_r --out x.spice   (one variant's netlist)
 """
 from __future__ import annotations
@@ -293,17 +293,26 @@ def _point(spec: dict) -> str:
 
 
 def run(block: str, only: list[str] | None = None, ideal_feeds: bool = False, jobs: int = 2,
-        datasheet_page: bool = True) -> dict:
+        datasheet_page: bool = True, benches: list[str] | None = None) -> dict:
     """Every variant (or those named in `only`, the two references always) on every bench of
-    block.yaml `sensitivity`, at most `jobs` simulations at once; writes
-    build/<b>/results/sensitivity.json and the DATASHEET section.  FlowError when a run failed
-    (after the table is written with what did run)."""
+    block.yaml `sensitivity` (or those in `benches`), at most `jobs` simulations at once.  The
+    whole table, with the feeds as signed off, goes to build/<b>/results/sensitivity.json and
+    the DATASHEET section; a part of it, or one with the ideal feeds (a diagnostic), only to
+    results/sensitivity_<what>.json.  FlowError when a run failed (after the table is written
+    with what did run)."""
     from . import flow, results
     from . import datasheet as ds_mod
     cfg = flow.config(block)
     s = settings(cfg, block)
+    if benches:
+        bad = [b for b in benches if b not in s.benches]
+        if bad:
+            raise FlowError(f"{block}: no sensitivity bench {bad} (benches: {', '.join(s.benches)})")
+        s.benches = {b: spec for b, spec in s.benches.items() if b in benches}
     for b in s.benches.values():
         b["point"] = _point(b)
+    complete = not only and not benches and not ideal_feeds
+    tag = "".join(f"_{x}" for x, on in (("ideal_feeds", ideal_feeds), ("partial", bool(only or benches))) if on)
     p = flow.paths(block)
     if not p["pex_spice"].is_file():
         raise FlowError(f"{block}: no extracted netlist {p['pex_spice']}: run the pex stage first")
@@ -325,7 +334,8 @@ def run(block: str, only: list[str] | None = None, ideal_feeds: bool = False, jo
     fed = flow.feeds(block, "pex", ideal=ideal_feeds)
     feed_note = ("the ideal stand-ins of block.yaml feeds" if ideal_feeds else
                  ", ".join(f"{c} from the {f['block']} block's extracted view"
-                           for c, f in (cfg.get("feeds") or {}).items())) or "no other block"
+                           for c, f in (cfg.get("feeds") or {}).items()))
+    feed_note = f"{feed_note} in every row, the schematic's included" if feed_note else "nothing fed by another block"
     rows: list[dict] = []
     jobs_todo = []
     for v in todo:
@@ -345,7 +355,7 @@ def run(block: str, only: list[str] | None = None, ideal_feeds: bool = False, jo
 
     def one(job):
         row, v, bench, spec, text = job
-        name = f"sensitivity/{v.slug}/{bench}"
+        name = f"sensitivity{'_ideal_feeds' if ideal_feeds else ''}/{v.slug}/{bench}"
         pv = flow.view_variant(block, name, with_pex=v.source == "pex")
         if text is not None:
             pv["pex_spice"].write_text(text)
@@ -369,21 +379,22 @@ def run(block: str, only: list[str] | None = None, ideal_feeds: bool = False, jo
                     or f"failed: {row['errors'].get(bench)}"))
 
     t0 = time.time()
-    with ThreadPoolExecutor(max_workers=max(1, min(jobs, len(os.sched_getaffinity(0))))) as pool:
+    workers = max(1, min(jobs, len(os.sched_getaffinity(0))))
+    with ThreadPoolExecutor(max_workers=workers) as pool:
         list(pool.map(one, jobs_todo))
     wall = round(time.time() - t0)
     lines = table(s, rows, units)
-    out = {"block": block, "feeds": feed_note, "short_r_value": SHORT_R, "wall_seconds": wall,
+    out = {"block": block, "feeds": feed_note, "short_r_value": SHORT_R, "wall_seconds": wall, "jobs": workers,
            "benches": {b: {k: v for k, v in spec.items()} for b, spec in s.benches.items()},
            "groups": {g: {"what": s.groups[g].what, "nets": sel.nets, "resistors": len(sel.resistors),
                           "capacitors": len(wiring.capacitors(sel.nodes))} for g, sel in selections.items()},
            "variants": rows, "table": lines}
-    dst = p["build"] / "results" / "sensitivity.json"
+    dst = p["build"] / "results" / f"sensitivity{tag}.json"
     dst.parent.mkdir(parents=True, exist_ok=True)
     dst.write_text(json.dumps(out, indent=1))
     flow.log(f"{block}: sensitivity table ({wall} s) -> {dst}")
     print("\n".join(lines))
-    if datasheet_page:
+    if datasheet_page and complete:
         page = section(block, s, out)
         if not ds_mod.replace_section(block, SECTION, page):
             flow.log(f"{block}: DATASHEET.md has no {SECTION} markers; the table is only in {dst}")
@@ -405,11 +416,10 @@ def section(block: str, s: Settings, out: dict) -> list[str]:
     secs = [x for r in out["variants"] for x in r["seconds"].values()]
     return [f"`python -m bospur.sensitivity --block {block}` (`make signoff`): the extracted view with the "
             f"wiring R of each net group shorted ({SHORT_R}ohm, its C kept) and, separately, its wiring C "
-            f"removed (R kept); {benches}; IREF-style feeds: {out['feeds']} in every row, the schematic's "
-            "included.  In brackets: the share of the schematic-to-extracted shift the variant takes back "
+            f"removed (R kept); {benches}; {out['feeds']}.  In brackets: the share of the schematic-to-extracted shift the variant takes back "
             "(100 % = back at the schematic's figure; none where the shift is under 0.5 %).  "
-            f"{len(secs)} bench runs, {sum(secs) / 60:.0f} min of simulation, {out['wall_seconds'] / 60:.0f} min "
-            "wall at 2 at a time.", "", *out["table"], "", *groups]
+            f"{len(secs)} bench runs, {sum(secs) / 60:.1f} min of simulation, {out['wall_seconds'] / 60:.1f} min "
+            f"wall at {out['jobs']} at a time.", "", *out["table"], "", *groups]
 
 
 # ----------------------------------------------------------------------- CLI
@@ -420,7 +430,9 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--variants", help="comma-separated variant names (default: all; the references always run)")
     ap.add_argument("--ideal-feeds", action="store_true", help="the ideal stand-ins of block.yaml feeds (diagnostic)")
     ap.add_argument("--jobs", type=int, default=2, help="simulations at once (at most the cores this process may use)")
-    ap.add_argument("--no-datasheet", action="store_true", help="leave DATASHEET.md as it is")
+    ap.add_argument("--benches", help="comma-separated benches of block.yaml sensitivity (default: all)")
+    ap.add_argument("--no-datasheet", action="store_true", help="leave DATASHEET.md as it is (only the whole table "
+                    "with the signed-off feeds is ever written there)")
     ap.add_argument("--write", metavar="VARIANT", help="only write this variant's netlist (to --out); no simulation")
     ap.add_argument("--short-r", help="with --write: an ad-hoc variant, these groups' R shorted (comma-separated, or all)")
     ap.add_argument("--remove-c", help="with --write: an ad-hoc variant, these groups' C removed (comma-separated, or all)")
@@ -451,7 +463,8 @@ def main(argv: list[str] | None = None) -> int:
         return 0
     require_pdk()
     run(a.block, only=[x for x in (a.variants or "").split(",") if x] or None, ideal_feeds=a.ideal_feeds,
-        jobs=a.jobs, datasheet_page=not a.no_datasheet)
+        jobs=a.jobs, datasheet_page=not a.no_datasheet,
+        benches=[x for x in (a.benches or "").split(",") if x] or None)
     return 0
 
 
