@@ -134,6 +134,16 @@ schematic device is there as a kit instance of the same model and size (counted 
 type), nothing else, and the nets block.yaml names `critical` carry resistance.  A
 plain C where a cap_cmim should be fails it (`tests/cases/pex_audit/`).
 
+Which wiring costs what: `make signoff` then runs `bospur/sensitivity.py` (alone: `python -m
+bospur.flow sensitivity --block dco`, or `python -m bospur.sensitivity --block dco --variants
+vss_r,all_r` for some rows).  It rewrites the extracted netlist with the wiring R of one net
+group shorted (1 mohm, C kept) and, separately, its wiring C removed (R kept), plus cumulative
+variants and every-R / every-C, and reruns each at the worst point of the benches that own the
+block's rows (block.yaml `sensitivity`: benches, groups named by the extracted netlist's own net
+names or patterns, variants).  The table, each figure with the share of the
+schematic-to-extracted shift the variant takes back, goes into the block's DATASHEET.md and
+`build/<b>/results/sensitivity.json`.
+
 ## The spec check
 
 `make test` ends with one table: row, the brief's figure, the limit in force,
