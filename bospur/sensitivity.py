@@ -112,9 +112,14 @@ def settings(cfg: dict, block: str = "") -> Settings:
         raise FlowError(f"{who}sensitivity names no groups")
     out = Settings(benches, groups)
     for v in sec.get("variants") or []:
-        out.variants.append(Variant(slug=str(v["name"]), label=str(v.get("what", v["name"])),
-                                    short_r=_group_list(v.get("short_r"), groups, who),
-                                    remove_c=_group_list(v.get("remove_c"), groups, who)))
+        if not isinstance(v, dict) or not v.get("name"):
+            raise FlowError(f"{who}a sensitivity variant without a name: {v}")
+        var = Variant(slug=str(v["name"]), label=str(v.get("what", v["name"])),
+                      short_r=_group_list(v.get("short_r"), groups, who),
+                      remove_c=_group_list(v.get("remove_c"), groups, who))
+        if not var.short_r and not var.remove_c:
+            raise FlowError(f"{who}sensitivity variant {var.slug} shorts no R and removes no C")
+        out.variants.append(var)
     return out
 
 

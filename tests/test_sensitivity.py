@@ -125,6 +125,7 @@ def test_selection_names_the_nets_it_matched() -> None:
     ("bad_net.yaml", "sensitivity group 'vss': the extracted netlist has no net 'VSSA'"),
     ("bad_port.yaml", "sensitivity group 'plate': the extracted netlist has no node 'PLATE_MINSU'"),
     ("bad_pattern.yaml", "sensitivity group 'internal': the extracted netlist has no net 'X*'"),
+    ("bad_empty_variant.yaml", "sensitivity variant vss_out_r shorts no R and removes no C"),
 ])
 def test_a_bad_group_fails_in_one_line(case: str, expect: str) -> None:
     with pytest.raises(FlowError) as exc:

@@ -1,0 +1,13 @@
+# bad: the variant vss_out_r shorts no group and removes no C (it would be the extracted view again)
+sensitivity:
+  benches:
+    tb_tiny: {conditions: {corner: [ss]}, figures: {iout: D01}}
+  groups:
+    vss: {what: VSS return, nets: [VSS]}
+    out: {what: output rail, nets: [OUT]}
+    plate: {what: the plate strap, ports: [PLATE_MINUS]}
+    supply: {what: the centre tap CT (kpex joins it with VDD as CT|VDD), nets: [CT]}
+    internal: {what: unlabelled nets, nets: ["$*"]}
+    tail: {what: emitter, nets: [Q1_E]}
+  variants:
+    - {name: vss_out_r, what: VSS + output}

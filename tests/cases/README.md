@@ -49,5 +49,5 @@
   C lines each group owns: the empty variant must be the file byte for byte, each R-shorted
   variant must change exactly its group's R values to 1 mohm, each C-removed one delete exactly
   its group's capacitors.  `bad_*.yaml` are groups.yaml with one fault named in their first line
-  (a variant naming a misspelled group, a net, a port and a pattern the netlist lacks); each
-  must fail in one line.
+  (a variant naming a misspelled group, a net, a port and a pattern the netlist lacks, a variant
+  that changes nothing); each must fail in one line.
