@@ -266,12 +266,25 @@ def _columns(s: Settings, units: dict) -> list[tuple[str, str, str, str]]:
             for q, row in spec["figures"].items()]
 
 
-def table(s: Settings, rows: list[dict], units: dict) -> list[str]:
+def figure_units(block: str, s: Settings) -> tuple[dict, dict]:
+    """(unit, display name) of every figure, from the block's CACE datasheet."""
+    ds = yaml.safe_load((block_dir(block) / "cace" / f"{block}.yaml").read_text())
+    units, names = {}, {}
+    for b, spec in s.benches.items():
+        for q in spec["figures"]:
+            d = ((ds["parameters"].get(b) or {}).get("spec") or {}).get(q)
+            if d is None:
+                raise FlowError(f"{block}: sensitivity figure {q}: the CACE datasheet's {b} has no such quantity")
+            units[(b, q)], names[(b, q)] = d.get("unit", ""), d.get("display", q)
+    return units, names
+
+
+def table(s: Settings, rows: list[dict], units: dict, names: dict | None = None) -> list[str]:
     cols = _columns(s, units)
     by = {r["slug"]: r for r in rows}
     ref, ext = by.get("schematic", {}).get("figures", {}), by.get("extracted", {}).get("figures", {})
     head = "| variant | wiring changed | " + " | ".join(
-        f"{q} ({u}, {row}, {b} {s.benches[b]['point']})" for b, q, row, u in cols) + " |"
+        f"{(names or {}).get((b, q), q)} ({u}; {row}, {b} {s.benches[b]['point']})" for b, q, row, u in cols) + " |"
     out = [head, "|" + "---|" * (2 + len(cols))]
     for r in rows:
         changed = "-" if r["source"] == "schematic" else ", ".join(
@@ -330,9 +343,7 @@ def run(block: str, only: list[str] | None = None, ideal_feeds: bool = False, jo
             raise FlowError(f"{block}: no sensitivity variant {bad} (variants: {', '.join(sorted(known))})")
         todo = [v for v in todo if v.slug in ("schematic", "extracted") or v.slug in only]
     selections = resolve(wiring, s)
-    cace_ds = yaml.safe_load((block_dir(block) / "cace" / f"{block}.yaml").read_text())
-    units = {(b, q): cace_ds["parameters"][b]["spec"][q].get("unit", "")
-             for b, spec in s.benches.items() for q in spec["figures"]}
+    units, names = figure_units(block, s)
     # the feeding blocks' netlists are resolved once, here (their views lock), and the same
     # feed goes to every run, the schematic reference's included: the shift in the table is
     # then this block's wiring alone, not its feeder's extraction as well
@@ -388,7 +399,7 @@ def run(block: str, only: list[str] | None = None, ideal_feeds: bool = False, jo
     with ThreadPoolExecutor(max_workers=workers) as pool:
         list(pool.map(one, jobs_todo))
     wall = round(time.time() - t0)
-    lines = table(s, rows, units)
+    lines = table(s, rows, units, names)
     out = {"block": block, "feeds": feed_note, "short_r_value": SHORT_R, "wall_seconds": wall, "jobs": workers,
            "benches": {b: {k: v for k, v in spec.items()} for b, spec in s.benches.items()},
            "groups": {g: {"what": s.groups[g].what, "nets": sel.nets, "resistors": len(sel.resistors),
@@ -407,6 +418,26 @@ def run(block: str, only: list[str] | None = None, ideal_feeds: bool = False, jo
     if failed:
         raise FlowError(f"{block}: sensitivity runs failed: {'; '.join(failed[:3])}")
     return out
+
+
+def rewrite(block: str) -> Path:
+    """The DATASHEET section and the table in build/<b>/results/sensitivity.json rebuilt from
+    the figures that file holds (no simulation): after a change of the table's form."""
+    from . import flow
+    from . import datasheet as ds_mod
+    dst = flow.paths(block)["build"] / "results" / "sensitivity.json"
+    if not dst.is_file():
+        raise FlowError(f"{block}: no {dst}: run the sensitivity stage first")
+    out = json.loads(dst.read_text())
+    s = settings(flow.config(block), block)
+    for b in s.benches.values():
+        b["point"] = _point(b)
+    units, names = figure_units(block, s)
+    out["table"] = table(s, out["variants"], units, names)
+    dst.write_text(json.dumps(out, indent=1))
+    if not ds_mod.replace_section(block, SECTION, section(block, s, out)):
+        raise FlowError(f"{block}: DATASHEET.md has no {SECTION} markers")
+    return dst
 
 
 def section(block: str, s: Settings, out: dict) -> list[str]:
@@ -438,6 +469,8 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--benches", help="comma-separated benches of block.yaml sensitivity (default: all)")
     ap.add_argument("--no-datasheet", action="store_true", help="leave DATASHEET.md as it is (only the whole table "
                     "with the signed-off feeds is ever written there)")
+    ap.add_argument("--from-results", action="store_true",
+                    help="rebuild the DATASHEET section from results/sensitivity.json (no simulation)")
     ap.add_argument("--write", metavar="VARIANT", help="only write this variant's netlist (to --out); no simulation")
     ap.add_argument("--short-r", help="with --write: an ad-hoc variant, these groups' R shorted (comma-separated, or all)")
     ap.add_argument("--remove-c", help="with --write: an ad-hoc variant, these groups' C removed (comma-separated, or all)")
@@ -465,6 +498,9 @@ def main(argv: list[str] | None = None) -> int:
         if a.out:
             a.out.write_text(text)
         print(json.dumps({"variant": v.slug, **stats}))
+        return 0
+    if a.from_results:
+        print(rewrite(a.block))
         return 0
     require_pdk()
     run(a.block, only=[x for x in (a.variants or "").split(",") if x] or None, ideal_feeds=a.ideal_feeds,

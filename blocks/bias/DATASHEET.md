@@ -60,6 +60,42 @@ Extracted view before this session (kpex 2.5D capacitance only, every MIM a fixe
 | if_ua tt 1.055V | 9.38238e-05 | 9.38394e-05 | -0.017 % |
 <!-- REDUCTION END -->
 
+**Which wiring costs what** (`make signoff`, bospur/sensitivity.py, block.yaml `sensitivity`): the
+extracted view rerun at the DC bench's worst point with one net group's wiring R shorted
+(1 mohm, C kept) or its wiring C removed (R kept).
+
+<!-- SENSITIVITY BEGIN -->
+`python -m bospur.sensitivity --block bias` (`make signoff`): the extracted view with the wiring R of each net group shorted (1mohm, its C kept) and, separately, its wiring C removed (R kept); bias_dc at ss 1.055 V; no other block.  In brackets: the share of the schematic-to-extracted shift the variant takes back (100 % = back at the schematic's figure; none where the shift is under 0.5 %).  12 bench runs, 0.6 min of simulation, 0.6 min wall at 1 at a time.
+
+| variant | wiring changed | IOUT_DCO (uA; D01, bias_dc ss 1.055 V) | IDD (uA; D04, bias_dc ss 1.055 V) | Line sensitivity (%/V; D02, bias_dc ss 1.055 V) |
+|---|---|---|---|---|
+| schematic | - | 81.89 | 146.8 | 9.028 |
+| extracted (as signed off) | none | 80.53 | 144.5 | 9.046 |
+| VSS return: R shorted | 29 R shorted | 80.83 (+22 %) | 145 (+23 %) | 9.046 |
+| VSS return: C removed | 573 C removed (65.57 fF) | 80.53 (+0 %) | 144.5 (+0 %) | 9.046 |
+| VDD: R shorted | 233 R shorted | 80.53 (+1 %) | 144.5 (+0 %) | 9.042 |
+| VDD: C removed | 2082 C removed (202.6 fF) | 80.53 (+0 %) | 144.5 (+0 %) | 9.046 |
+| the two outputs: R shorted | 78 R shorted | 80.53 (+0 %) | 144.5 (+0 %) | 9.04 |
+| the two outputs: C removed | 699 C removed (54.59 fF) | 80.53 (+0 %) | 144.5 (+0 %) | 9.046 |
+| internal nets (vn, vp, vr, vc, cascode and start-up nets): R shorted | 1649 R shorted | 81.57 (+77 %) | 146.3 (+76 %) | 9.053 |
+| internal nets (vn, vp, vr, vc, cascode and start-up nets): C removed | 4574 C removed (388.1 fF) | 80.53 (+0 %) | 144.5 (+0 %) | 9.046 |
+| every wiring R shorted | 1989 R shorted | 81.89 (+100 %) | 146.8 (+100 %) | 9.042 |
+| every wiring C removed | 4785 C removed (422 fF) | 80.53 (+0 %) | 144.5 (+0 %) | 9.046 |
+
+| group | wiring | nets (as the extracted netlist names them) | R | C on its nodes |
+|---|---|---|---|---|
+| vss | VSS return | VSS | 29 | 573 |
+| vdd | VDD | VDD | 233 | 2082 |
+| outputs | the two outputs | IOUT_DCO, IOUT_AUX | 78 | 699 |
+| internal | internal nets (vn, vp, vr, vc, cascode and start-up nets) | $104, $114, $119, $2, $25, $30, $6, $7 ... (10 in all) | 1649 | 4574 |
+<!-- SENSITIVITY END -->
+
+Reading it (measured 2026-12-17): the 1.7 % of IOUT_DCO the wiring costs at ss is wiring
+resistance on the internal nets (77 %: the unlabelled nets of the beta multiplier, its
+cascodes and mirrors, not split further since kpex numbers them anew on every extraction) and
+the VSS return (22 %); every R shorted gives the schematic's figures back exactly, and no
+capacitance moves a DC figure.
+
 **Not covered.** Temperature is 27 C only (the brief names no temperature
 range); the output is characterised into a fixed 0.65 V load, the level of
 the DCO's mirror diode.

@@ -190,6 +190,99 @@ any of this (0 ohm wiring).  The fix is layout (a wide metal return from MT's
 sources, and the band top re-centred for the post-layout capacitance), in the
 DCO layout issue that follows the redesign; it is not attempted here.
 
+**Which wiring costs what** (`make signoff`, bospur/sensitivity.py, block.yaml `sensitivity`;
+issue 19): the extracted view rerun with one net group's wiring R shorted (1 mohm, C kept)
+or its wiring C removed (R kept), and cumulative variants, at the worst point of the benches
+that own the failing rows.
+
+<!-- SENSITIVITY BEGIN -->
+`python -m bospur.sensitivity --block dco` (`make signoff`): the extracted view with the wiring R of each net group shorted (1mohm, its C kept) and, separately, its wiring C removed (R kept); dco_push at ss 1.08 V with tstep = 2, cnom = 44, cstep = 0; dco_band at ss 1.055 V; iref_netlist from the bias block's extracted view in every row, the schematic's included.  In brackets: the share of the schematic-to-extracted shift the variant takes back (100 % = back at the schematic's figure; none where the shift is under 0.5 %).  44 bench runs, 115.3 min of simulation, 57.8 min wall at 2 at a time.
+
+| variant | wiring changed | Kpush at the first sweep code (MHz/V; R02, dco_push ss 1.08 V) | Core current (mA; R04, dco_push ss 1.08 V) | Differential swing (Vpp; D05, dco_push ss 1.08 V) | Highest frequency (GHz; R01, dco_band ss 1.055 V) | Largest core current (mA; R04, dco_band ss 1.055 V) | Smallest differential swing (Vpp; D05, dco_band ss 1.055 V) |
+|---|---|---|---|---|---|---|---|
+| schematic | - | -4.149 | 3.065 | 0.9683 | 5.274 | 3.244 | 0.7461 |
+| extracted (as signed off) | none | -6.038 | 2.415 | 0.4499 | 4.974 | 2.471 | 0.237 |
+| VSS return: R shorted | 1590 R shorted | -4.788 (+66 %) | 2.949 (+82 %) | 0.6121 (+31 %) | 4.969 (-2 %) | 3.105 (+82 %) | 0.3918 (+30 %) |
+| VSS return: C removed | 4659 C removed (1179 fF) | -5.451 (+31 %) | 2.42 (+1 %) | 0.4532 (+1 %) | 5.058 (+28 %) | 2.494 (+3 %) | 0.241 (+1 %) |
+| tank rails OUTP/OUTN: R shorted | 140 R shorted | -7.933 (-100 %) | 2.437 (+3 %) | 0.5451 (+18 %) | 4.978 (+1 %) | 2.566 (+12 %) | 0.3078 (+14 %) |
+| tank rails OUTP/OUTN: C removed | 790 C removed (291.4 fF) | -6.475 (-23 %) | 2.419 (+1 %) | 0.4867 (+7 %) | 5.107 (+44 %) | 2.49 (+2 %) | 0.2841 (+9 %) |
+| fixed-cap minus plates CF1/CF2: R shorted | 4 R shorted | -7.384 (-71 %) | 2.434 (+3 %) | 0.535 (+16 %) | 4.974 (+0 %) | 2.562 (+12 %) | 0.2999 (+12 %) |
+| fixed-cap minus plates CF1/CF2: C removed | 32 C removed (41.03 fF) | -6.865 (-44 %) | 2.421 (+1 %) | 0.4622 (+2 %) | 5.048 (+25 %) | 2.5 (+4 %) | 0.2498 (+2 %) |
+| bank plates and switches: R shorted | 1641 R shorted | -1.808 (+224 %) | 2.432 (+3 %) | 0.5349 (+16 %) | 4.974 (-0 %) | 2.466 (-1 %) | 0.4177 (+35 %) |
+| bank plates and switches: C removed | 2697 C removed (667 fF) | -4.547 (+79 %) | 2.421 (+1 %) | 0.4712 (+4 %) | 5.109 (+45 %) | 2.517 (+6 %) | 0.2728 (+7 %) |
+| emitter/tail net e: R shorted | 1573 R shorted | -6.317 (-15 %) | 2.432 (+3 %) | 0.4692 (+4 %) | 4.973 (-0 %) | 2.49 (+2 %) | 0.259 (+4 %) |
+| emitter/tail net e: C removed | 1778 C removed (163.1 fF) | -5.432 (+32 %) | 2.415 (-0 %) | 0.4495 (-0 %) | 4.976 (+1 %) | 2.461 (-1 %) | 0.237 (-0 %) |
+| IREF/tail gate and the neutralizer gate gn: R shorted | 699 R shorted | -5.893 (+8 %) | 2.41 (-1 %) | 0.4485 (-0 %) | 4.974 (-0 %) | 2.464 (-1 %) | 0.2352 (-0 %) |
+| IREF/tail gate and the neutralizer gate gn: C removed | 1983 C removed (122.9 fF) | -6.049 (-1 %) | 2.413 (-0 %) | 0.4494 (-0 %) | 4.974 (+0 %) | 2.484 (+2 %) | 0.237 (-0 %) |
+| replication network: R shorted | 1391 R shorted | -6.046 (-0 %) | 2.415 (-0 %) | 0.4498 (-0 %) | 4.974 (-0 %) | 2.47 (-0 %) | 0.2369 (-0 %) |
+| replication network: C removed | 2569 C removed (259.9 fF) | -6.019 (+1 %) | 2.415 (-0 %) | 0.4499 (+0 %) | 4.974 (+0 %) | 2.468 (-0 %) | 0.2371 (+0 %) |
+| VDD (centre tap, decoupling, neutralizer plate): R shorted | 145 R shorted | -6.179 (-7 %) | 2.416 (+0 %) | 0.4513 (+0 %) | 4.974 (-0 %) | 2.471 (+0 %) | 0.2381 (+0 %) |
+| VDD (centre tap, decoupling, neutralizer plate): C removed | 830 C removed (194.6 fF) | -6.027 (+1 %) | 2.416 (+0 %) | 0.4507 (+0 %) | 4.985 (+4 %) | 2.471 (+0 %) | 0.238 (+0 %) |
+| VSS + tank rails: R shorted | 1730 R shorted | -6.251 (-11 %) | 2.981 (+87 %) | 0.7332 (+55 %) | 4.968 (-2 %) | 3.243 (+100 %) | 0.4529 (+42 %) |
+| VSS + tank + emitter + bank: R shorted | 4944 R shorted | -3.368 (+141 %) | 3.04 (+96 %) | 0.91 (+89 %) | 4.964 (-3 %) | 3.255 (+101 %) | 0.6995 (+91 %) |
+| every wiring R shorted | 7179 R shorted | -3.422 (+138 %) | 3.04 (+96 %) | 0.9124 (+89 %) | 4.964 (-3 %) | 3.253 (+101 %) | 0.7019 (+91 %) |
+| every wiring C removed | 9055 C removed (1723 fF) | -5.346 (+37 %) | 2.422 (+1 %) | 0.4872 (+7 %) | 5.239 (+88 %) | 2.527 (+7 %) | 0.2835 (+9 %) |
+
+| group | wiring | nets (as the extracted netlist names them) | R | C on its nodes |
+|---|---|---|---|---|
+| vss | VSS return | VSS | 1590 | 4659 |
+| tank | tank rails OUTP/OUTN | OUTP, OUTN | 140 | 790 |
+| cf_plates | fixed-cap minus plates CF1/CF2 | CF1_MINUS, CF2_MINUS | 4 | 32 |
+| bank | bank plates and switches | CC0A_MINUS, CC0B_MINUS, CC1A_1_MINUS, CC1A_2_MINUS, CC1B_1_MINUS, CC1B_2_MINUS, CC2A_1_MINUS, CC2A_2_MINUS ... (101 in all) | 1641 | 2697 |
+| emitter | emitter/tail net e | Q1A_E | 1573 | 1778 |
+| iref | IREF/tail gate and the neutralizer gate gn | IREF, CN_MINUS | 699 | 1983 |
+| replication | replication network | $10, $12, $13, $14, $16, $17, $18, $19 ... (32 in all) | 1391 | 2569 |
+| vdd | VDD (centre tap, decoupling, neutralizer plate) | VDD | 145 | 830 |
+<!-- SENSITIVITY END -->
+
+Reading it (measured 2026-12-17; the groups overlap: `cf_plates` is four resistors of
+`tank`, and every capacitor to VSS is also one of `vss`'s, so shares of different groups do
+not add; the cumulative rows are measured, not summed):
+- **Core current (R04)** is the VSS return: its R alone takes back 82 % of the shift at both
+  points; VSS + tank 87-100 %, every R 96-101 %.  No capacitance moves it.
+- **Swing (D05)** is spread over four R groups: VSS (30 %), the bank's bottom plates and
+  switches (16 % at 1.08 V, 35 % at 1.055 V), the fixed caps' minus-plate straps (12-16 %:
+  four resistors, ~2.3 ohm from each plate to its rail, in series with a 0.36 pF MIM) and the
+  emitter net (4 %); those four together with the tank rails take back 89-91 %, as much as
+  every R at once.  Most of the rest is capacitance (every C removed: 7-9 %).
+- **Band top (R01)** is capacitance: every C removed takes back 88 %, the bank's (45 %), the
+  tank rails' (44 %), VSS's (28 %) and the CF plates' own 41 fF (25 %); shorting every R
+  lowers it by 10 MHz (-3 % of the shift).
+- **K at code 44 (R02's lever)** is no budget: it is the small difference between the core's
+  own pushing and the replication's pull, and the core's df/dI follows the swing (see the
+  calibration notes above), so its shares run past +-100 % (the tank rails' R: -100 %, the
+  bank's: +224 %) and every R shorted overshoots the schematic (+138 %).  Read the current
+  and the swing for the cause, K for the consequence.
+- **Nothing measurable**: the replication network's R and C, IREF's and VDD's move no
+  current, swing or band top by more than 0.6 % of its value (at most 4 % of a shift: VDD's
+  C, 11 MHz of the band top).
+
+Against issue 19's own measurements (ss 1.08 V, 2 ps, code 44, IREF from the ideal stand-in
+then; the row of this table that matches, the same bench rerun here with the ideal stand-in by
+`python -m bospur.sensitivity --block dco --ideal-feeds --benches dco_push --variants
+vss_r,vss_tank_r,vss_tank_emitter_bank_r,all_r`, and with the bias block's extracted view as
+signed off):
+
+| figure | issue 19 | ideal IREF here | bias's extracted IREF here |
+|---|---|---|---|
+| extracted: K at code 44 (MHz/V) | -5.69 | -6.084 (+6.9 %) | -6.038 (+6.1 %) |
+| extracted: current (mA) | 2.44 | 2.446 (+0.2 %) | 2.415 (-1.0 %) |
+| extracted: swing (Vpp) | 0.449 | 0.4596 (+2.4 %) | 0.4499 (+0.2 %) |
+| VSS R shorted: current | 2.99 | 2.987 (-0.1 %) | 2.949 (-1.4 %) |
+| VSS R shorted: swing | 0.610 | 0.6227 (+2.1 %) | 0.6121 (+0.3 %) |
+| VSS + tank R shorted: swing | 0.727 | 0.745 (+2.5 %) | 0.7332 (+0.9 %) |
+| VSS + tank + emitter + bank R shorted: swing | 0.896 | 0.923 (+3.0 %) | 0.910 (+1.6 %) |
+| VSS + tank + emitter + bank R shorted: current | 3.09 | 3.077 (-0.4 %) | 3.040 (-1.6 %) |
+| every R shorted: swing | 0.899 | 0.9247 (+2.9 %) | 0.9124 (+1.5 %) |
+| every R shorted: current | 3.09 | 3.077 (-0.4 %) | 3.040 (-1.6 %) |
+| schematic: current | 3.11 | 3.104 (-0.2 %) | 3.065 (-1.4 %) |
+| schematic: swing | 0.968 | 0.9805 (+1.3 %) | 0.9683 (+0.0 %) |
+
+Current and swing agree within 3 % in every row.  K at code 44 does not: -6.08 MHz/V here
+against the issue's -5.69, with either IREF; the datasheet's own IREF-pex table above
+(5 ps step) has -6.06 / -6.13 at the same point, so the issue's K belongs to another state
+of the netlist or bench, not to the step or the IREF source.
+
 **Reduction** (block.yaml `pex.reduce`; its cost is rerun by `make signoff`, table
 below): kpex's TICER (tau 0.1 ps: 18,148 R to 7,179) and the coupling capacitors
 under 0.01 fF lumped per pair of nets (21,106 of 29,278, 31 fF of 1.72 pF; totals
