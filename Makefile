@@ -19,7 +19,7 @@ KPEX_VENV:= .venv-kpex
 BLOCKS   := $(patsubst blocks/%/block.yaml,%,$(wildcard blocks/*/block.yaml))
 BLOCK    ?= bias
 
-.PHONY: all help venv venv-kpex analysis test check signoff faults cace release readme clean
+.PHONY: all help venv venv-kpex analysis test check signoff sensitivity faults cace release readme clean
 
 all: analysis ## main job: hand analysis, then every built block's views, benches (full MC) and planted faults
 	@for b in $(BLOCKS); do $(MAKE) --no-print-directory signoff BLOCK=$$b || exit 1; done
@@ -48,6 +48,9 @@ analysis: venv ## hand analysis: derive and cross-check the spec table, write an
 
 signoff: venv venv-kpex ## rebuild every view and check of BLOCK (full MC, LEF, model)
 	$(PYTHON) -m bospur.flow signoff --block $(BLOCK)
+
+sensitivity: venv ## which wiring of BLOCK's extracted view moves which figure (a stage of signoff; needs its pex)
+	$(PYTHON) -m bospur.flow sensitivity --block $(BLOCK)
 
 cace: venv ## run BLOCK's CACE datasheet on the schematic (full form)
 	$(PYTHON) -m bospur.flow sim --block $(BLOCK) --source schematic

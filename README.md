@@ -69,6 +69,7 @@ Other targets (`make help`):
 make signoff BLOCK=bias   # rebuild every view and check of one block (BLOCK=dco: also the
                           # pushing noise floor and the full ripple transient at every corner,
                           # ~90 min on 8 cores)
+make sensitivity BLOCK=dco  # which wiring of the extracted view moves which figure (a signoff stage, ~1 h on 2 cores for the dco)
 make faults BLOCK=bias    # plant the block's faults; each must be caught
 make cace BLOCK=bias      # the block's CACE datasheet on the schematic
 make analysis             # hand analysis -> analysis/REPORT.md

@@ -65,7 +65,7 @@ extracted view rerun at the DC bench's worst point with one net group's wiring R
 (1 mohm, C kept) or its wiring C removed (R kept).
 
 <!-- SENSITIVITY BEGIN -->
-`python -m bospur.sensitivity --block bias` (`make signoff`): the extracted view with the wiring R of each net group shorted (1mohm, its C kept) and, separately, its wiring C removed (R kept); bias_dc at ss 1.055 V; no other block.  In brackets: the share of the schematic-to-extracted shift the variant takes back (100 % = back at the schematic's figure; none where the shift is under 0.5 %).  12 bench runs, 0.6 min of simulation, 0.6 min wall at 1 at a time.
+`python -m bospur.sensitivity --block bias` (`make signoff`): the extracted view with the wiring R of each net group shorted (1mohm, its C kept) and, separately, its wiring C removed (R kept); bias_dc at ss 1.055 V; nothing fed by another block.  In brackets: the share of the schematic-to-extracted shift the variant takes back (100 % = back at the schematic's figure; none where the shift is under 0.5 %).  12 bench runs, 0.6 min of simulation, 0.3 min wall at 2 at a time.
 
 | variant | wiring changed | IOUT_DCO (uA; D01, bias_dc ss 1.055 V) | IDD (uA; D04, bias_dc ss 1.055 V) | Line sensitivity (%/V; D02, bias_dc ss 1.055 V) |
 |---|---|---|---|---|
