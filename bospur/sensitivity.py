@@ -190,7 +190,7 @@ class Wiring:
         nodes = set().union(*(self.members[r] for r in roots)) if roots else set()
         res = {i for i, k, a, _ in self.elements if k == "R" and self.find(a) in roots}
         for port in g.ports:
-            if self.find(port) not in self.members or port not in self.members[self.find(port)]:
+            if port not in self.members.get(self.find(port), ()):
                 raise FlowError(f"sensitivity group '{g.name}': the extracted netlist has no node '{port}'")
             nodes.add(port)
             res |= {i for i, k, a, b in self.elements if k == "R" and port in (a, b)}
