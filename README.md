@@ -69,6 +69,7 @@ Other targets (`make help`):
 make signoff BLOCK=bias   # rebuild every view and check of one block (BLOCK=dco: also the
                           # pushing noise floor and the full ripple transient at every corner,
                           # ~90 min on 8 cores)
+make sensitivity BLOCK=dco  # which wiring of the extracted view moves which figure (a signoff stage, ~1 h on 2 cores for the dco)
 make faults BLOCK=bias    # plant the block's faults; each must be caught
 make cace BLOCK=bias      # the block's CACE datasheet on the schematic
 make analysis             # hand analysis -> analysis/REPORT.md
@@ -133,6 +134,16 @@ back on those ports (block.yaml `pex.stub`):
 schematic device is there as a kit instance of the same model and size (counted by
 type), nothing else, and the nets block.yaml names `critical` carry resistance.  A
 plain C where a cap_cmim should be fails it (`tests/cases/pex_audit/`).
+
+Which wiring costs what: `make signoff` then runs `bospur/sensitivity.py` (alone: `python -m
+bospur.flow sensitivity --block dco`, or `python -m bospur.sensitivity --block dco --variants
+vss_r,all_r` for some rows).  It rewrites the extracted netlist with the wiring R of one net
+group shorted (1 mohm, C kept) and, separately, its wiring C removed (R kept), plus cumulative
+variants and every-R / every-C, and reruns each at the worst point of the benches that own the
+block's rows (block.yaml `sensitivity`: benches, groups named by the extracted netlist's own net
+names or patterns, variants).  The table, each figure with the share of the
+schematic-to-extracted shift the variant takes back, goes into the block's DATASHEET.md and
+`build/<b>/results/sensitivity.json`.
 
 ## The spec check
 
