@@ -10,6 +10,8 @@ variant, and in the start-up bench (see startup_sources).
 """
 NC, NF, NR = 4, 5, 7
 CMAX = 2 ** NR - 1
+# start-up kick of the static benches: a simulator's symmetric tank has no noise to start from
+KICK = "Ik 0 outp PULSE(0 200u 0 10p 10p 50p 1)"
 
 
 def iref_feed() -> str:

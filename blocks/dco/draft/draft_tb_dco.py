@@ -46,7 +46,7 @@ def models(params: str, extra: str, iref: bool = True) -> str:
 {benches.iref_feed() + chr(10) if iref else ""}{extra}"""
 
 
-KICK = "Ik 0 outp PULSE(0 200u 0 10p 10p 50p 1)"
+KICK = benches.KICK
 # -------------------------------------------------------------- pushing + calibration
 draft(T / "tb_dco_push.sch", common("{vddp}"), [],
       "tb_dco_push: static supply pushing at +-dvdd around vdd and the replication-code calibration\n"
