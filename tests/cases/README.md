@@ -41,3 +41,10 @@
   `caps_no_pair.lvsdb` the cross-reference without its circuit pair.  bospur.lvs.verdict must
   call only the clean one and the info one a match; bospur.faults.lvs_caught must count the
   short as caught only for a fault naming B and D (tests/test_lvs.py).
+- `swing_knee/knee_cases.yaml`: K slope against swing for the DCO's swing-knee finder
+  (`blocks/dco/swing_knee.py`): issue 19's ss figures (a knee between 0.63 and 0.74 Vpp), the
+  same shuffled, a point exactly at zero, and the cases it must refuse (no sign change either
+  way, two sign changes, one point, a repeated swing, a NaN); `swing_knee/runs.yaml`: two
+  synthetic decks' points written from a linear model (K = K_native + df/dI dI/dVDD per code)
+  above and below the knee, whose K, K slope, df/dI by both methods and null verdict are known
+  (tests/test_swing_knee.py).
