@@ -28,11 +28,31 @@ def test_knee_is_found_with_its_bracket(name: str) -> None:
     assert k.minus >= 0 and k.plus >= 0
 
 
-@pytest.mark.parametrize("name", [n for n, c in KNEES.items() if "error" in c])
+@pytest.mark.parametrize("name", [n for n, c in KNEES.items() if "error" in c and "k_slope" in c])
 def test_knee_fails_cleanly(name: str) -> None:
     c = KNEES[name]
     with pytest.raises(sk.KneeError, match=c["error"]):
         sk.knee(c["swing"], c["k_slope"])
+
+
+@pytest.mark.parametrize("name", [n for n, c in KNEES.items() if "top" in c])
+def test_null_lost_and_back(name: str) -> None:
+    """The swing below which no code nulls: the highest crossing of the null margin; lower ones
+    (where a null comes back) are reported beside it."""
+    c = KNEES[name]
+    top, below = sk.top_edge(c["swing"], c["margin"])
+    assert (top.lo, top.hi) == (c["top"]["lo"], c["top"]["hi"])
+    if "x" in c["top"]:
+        assert top.x == pytest.approx(c["top"]["x"], abs=1e-4)
+    assert [(k.lo, k.hi) for k in below] == [(b["lo"], b["hi"]) for b in c["below"]]
+    assert all(k.x < top.x for k in below)
+
+
+@pytest.mark.parametrize("name", [n for n, c in KNEES.items() if "error" in c and "margin" in c])
+def test_null_edge_fails_cleanly(name: str) -> None:
+    c = KNEES[name]
+    with pytest.raises(sk.KneeError, match=c["error"]):
+        sk.top_edge(c["swing"], c["margin"])
 
 
 def test_knees_per_corner_report_the_reason_instead_of_a_knee() -> None:
@@ -41,6 +61,8 @@ def test_knees_per_corner_report_the_reason_instead_of_a_knee() -> None:
     rows = [{"corner": "ss", "swing": s, "k_slope": k, "null_margin": k} for s, k in zip(c["swing"], c["k_slope"])]
     rows += [{"corner": "ff", "swing": s, "k_slope": 1.0 + s, "null_margin": 1.0} for s in c["swing"]]
     kn = sk.knees(rows)
+    assert isinstance(kn["ss"]["null"], sk.Knee) and kn["ss"]["null_below"] == []
+    assert isinstance(kn["ff"]["null"], str) and kn["ff"]["null_below"] == []
     assert isinstance(kn["ss"]["slope"], sk.Knee) and kn["ss"]["slope"].x == pytest.approx(0.7224, abs=1e-4)
     assert isinstance(kn["ff"]["slope"], str) and "no sign change" in kn["ff"]["slope"]
 
@@ -62,5 +84,6 @@ def test_summary_of_a_known_linear_model(name: str) -> None:
     assert r["dfdi_push"] == pytest.approx(e["dfdi"], rel=1e-6)
     assert r["dfdi_iref"] == pytest.approx(e["dfdi"], rel=1e-6)
     assert all(s["dfdi"] == pytest.approx(e["dfdi"], rel=1e-6) for s in r["segments"])
+    assert r["s_range"] == pytest.approx([1.9e-3 - 1.8e-5 * 127, 1.9e-3], rel=1e-6)
     assert r["null"] is e["null"]
     assert r["settled"]

@@ -2,35 +2,40 @@
 
     PDK=ihp-sg13g2 taskset -c 4,5 .venv/bin/python blocks/dco/swing_knee.py
         [--corners tt ss ff] [--losses inf 4000 ...] [--jobs 2] [--no-datasheet]
+    ... swing_knee.py --calibrate ss:600 tt:450     (the bench's own calibration at those points)
 
-The replication cancels pushing through the oscillating core's df/dI: it makes the tail
-current fall as VDD rises, and that moves the frequency by df/dI times the current step.  The
-sign of df/dI follows the tank swing, so below some swing the replication pushes the wrong way
-and no code nulls the pushing.  This script measures that knee on the DCO's schematic netlist
-(build it with `python -m bospur.flow netlist --block dco` and `--block bias`: IREF comes from
-the bias block's schematic netlist, as in every DCO bench).  The swing is set by a testbench
-loss resistor from OUTP to OUTN (never in the DCO's schematic); at each loss, corner (tt, ss,
-ff) and VDD = 1.08 V:
+The replication cancels pushing through the oscillating core's df/dI: it changes how the tail
+current follows VDD (S = dI/dVDD), and that moves the frequency by df/dI times the current
+step.  The sign of df/dI follows the tank swing, so at some swing the replication loses its
+lever.  This script measures that knee on the DCO's schematic netlist (build it with
+`python -m bospur.flow netlist --block dco` and `--block bias`: IREF comes from the bias
+block's schematic netlist, as in every DCO bench).  The swing is set by a testbench loss
+resistor from OUTP to OUTN (never in the DCO's schematic); at each loss, corner (tt, ss, ff)
+and VDD = 1.08 V:
 
   method 1 (the pushing bench's own measurement): K = df/dVDD from two static transients at
-    V0 -/+ 25 mV at codes 0, 44, 84, 127; the K slope K(127) - K(44) (MHz/V over that code
-    span, the span of the calibration's sweep), and df/dI = [K(127) - K(44)] /
-    [S(127) - S(44)], S = dI/dVDD of the DCO supply current at that code (the tail's share:
-    the code changes nothing else that draws from VDD);
+    V0 -/+ 25 mV at codes CODES; the K slope K(127) - K(44) (MHz/V over the calibration's
+    sweep span), and df/dI = [K(127) - K(44)] / [S(127) - S(44)], S = dI/dVDD of the DCO
+    supply current at that code (the code changes nothing else that draws from VDD);
   method 2 (a diagnostic bench): at V0 and code 84, IREF stepped by -/+ DIREF (an ideal
     current source into the tail gate beside the bias block's output), df/dI the frequency
-    change over the supply-current change at fixed VDD.
+    change over the supply-current change at fixed VDD; and swept over SWEEP_DIREF at one loss
+    each side of every corner's knee (sweep_losses), the sign of df/dI must flip between them
+    and agree with method 1's.
 
-Both are least-squares periods over NPER rising and NPER falling zero crossings (benches.freq)
-from TMEAS on, at a 2 ps step (a 5 ps step biases static pushing by ~0.1 MHz/V, FLOW_NOTES).
-The knee is found per corner twice: where the K slope changes sign (the lever's knee), and the
+The frequency is benches.freq's least-squares period over NPER rising and NPER falling zero
+crossings from TMEAS on, fitted here from the waveform written at full precision (ngspice's
+meas keeps 7 digits), at a 2 ps step (a 5 ps step biases static pushing, FLOW_NOTES).  The
+knee is found per corner twice: where the K slope changes sign (the lever's knee), and the
 swing below which no code in 0..127 nulls the pushing (K keeps one sign over the measured
-codes); each with the bracket of the two sweep points around it as its uncertainty.
+codes; below it a null can come back, reported too); each with the bracket of the two sweep
+points around it as its uncertainty.  Counts, not times: points, crossings, sweep steps.
 
 Writes build/dco/swing_knee/ (one deck per corner and loss, its points and log; a rerun
 reuses a deck whose text and points are already there), results.json, blocks/dco/swing_knee.png
 and the DATASHEET section SWING-KNEE.  Never more than --jobs (at most 2) ngspice runs at once,
-each one OpenMP thread.
+each one OpenMP thread.  The full run: 36 decks of 17 transients and 6 sweeps of 9, about 3.2
+core-hours (1.6 h with 2 at once).
 """
 from __future__ import annotations
 
@@ -267,6 +272,40 @@ def run_one(job: tuple) -> dict:
             "reused": reused}
 
 
+# ------------------------------------------------------------------ the bench's own calibration
+CAL_LINE = re.compile(r"calib: code (\S+) K (\S+) Hz/V")
+# the CACE conditions of dco_push (cace/dco.yaml typical values): the calibration as the bench runs it
+CAL_CONDITIONS = {"reltol": "1e-3", "vdd": f"{V0}", "dvdd": f"{DV}", "cnom": "64", "cstep": "20",
+                  "tstep": "5e-12", "tstop": "14e-9", "tmeas": "8e-9", "simpath": ".", "filename": "cal", "N": "0"}
+
+
+def calibration_deck(corner: str, loss: float | None) -> str:
+    """The pushing bench's calibration (benches.push_control, its CACE conditions filled in as
+    dco.yaml's typical values) on this script's circuit with the loss resistor: what the chip's
+    foreground loop would find at that swing."""
+    head = deck(corner, loss, "sweep").split(".control", 1)[0]
+    ctl = re.sub(r"CACE\[CACE\{seed=12345\} \+ CACE\{iterations=0\}\]", "12345", benches.push_control())
+    ctl = re.sub(r"CACE\{(\w+)\}", lambda m: CAL_CONDITIONS[m.group(1)], ctl)
+    if "CACE" in ctl:
+        raise FlowError("benches.push_control has a CACE condition calibration_deck does not fill")
+    return head + ctl + ".end\n"
+
+
+def run_calibration(corner: str, loss: float | None) -> list[tuple[int, float]]:
+    """Run the bench's calibration at one corner and loss; its trace (code, K in Hz/V)."""
+    rd = OUT / (tag(corner, loss) + "_calibration")
+    rd.mkdir(parents=True, exist_ok=True)
+    (rd / ".spiceinit").write_text((require_pdk() / "libs.tech" / "ngspice" / ".spiceinit").read_text())
+    (rd / "tb.spice").write_text(calibration_deck(corner, loss))
+    r = subprocess.run(["ngspice", "--batch", "tb.spice"], capture_output=True, text=True, cwd=rd,
+                       env=dict(os.environ, OMP_THREAD_LIMIT="1"))
+    (rd / "ngspice.log").write_text(r.stdout + r.stderr)
+    trace = [(int(round(float(m.group(1)))), float(m.group(2))) for m in CAL_LINE.finditer(r.stdout)]
+    if not trace:
+        raise FlowError(f"the calibration at {tag(corner, loss)} returned nothing ({rd / 'ngspice.log'})")
+    return trace
+
+
 # ------------------------------------------------------------------ analysis (pure Python)
 class KneeError(ValueError):
     """The sampled curve does not cross zero exactly once."""
@@ -287,11 +326,10 @@ class Knee:
         return self.hi - self.x
 
 
-def knee(xs: list[float], ys: list[float]) -> Knee:
-    """The one sign change of y(x) (samples in any order), linearly interpolated between the two
-    samples around it, which are its bracket.  A sample exactly at zero is the crossing (with
-    its neighbours as the bracket).  No sign change, or more than one, is a KneeError: the sweep
-    does not reach the knee, or it is too coarse or noisy to place one."""
+def crossings(xs: list[float], ys: list[float]) -> list[Knee]:
+    """Every sign change of y(x) (samples in any order), each linearly interpolated between the
+    two samples around it, which are its bracket; a sample exactly at zero is a crossing with its
+    neighbours as the bracket.  Ordered by x; empty when y keeps one sign."""
     if len(xs) != len(ys) or len(xs) < 2:
         raise KneeError(f"need two or more (x, y) samples, got {len(xs)} x and {len(ys)} y")
     if any(not (math.isfinite(x) and math.isfinite(y)) for x, y in zip(xs, ys)):
@@ -306,13 +344,38 @@ def knee(xs: list[float], ys: list[float]) -> Knee:
     for (xa, ya), (xb, yb) in zip(pts, pts[1:]):
         if ya * yb < 0:
             found.append(Knee(xa - ya * (xb - xa) / (yb - ya), xa, xb))
+    return sorted(found, key=lambda k: k.x)
+
+
+def _one_sign(xs: list[float], ys: list[float]) -> str:
+    pts = sorted(zip(xs, ys))
+    return f"no sign change: y is {'positive' if pts[0][1] > 0 else 'negative'} over x = {pts[0][0]:.4g}..{pts[-1][0]:.4g}"
+
+
+def knee(xs: list[float], ys: list[float]) -> Knee:
+    """The one sign change of y(x) (crossings()).  No sign change, or more than one, is a
+    KneeError: the sweep does not reach the knee, or it is too coarse or noisy to place one."""
+    found = crossings(xs, ys)
     if not found:
-        sign = "positive" if pts[0][1] > 0 else "negative"
-        raise KneeError(f"no sign change: y is {sign} over x = {pts[0][0]:.4g}..{pts[-1][0]:.4g}")
+        raise KneeError(_one_sign(xs, ys))
     if len(found) > 1:
         raise KneeError(f"{len(found)} sign changes (at x = {', '.join(f'{k.x:.4g}' for k in found)}): "
                         "the sweep is too coarse or noisy to place one knee")
     return found[0]
+
+
+def top_edge(xs: list[float], margins: list[float]) -> tuple[Knee, list[Knee]]:
+    """Where a property held at the largest x (margin > 0 there) is lost going down in x: the
+    crossing of the margin at the highest x, and every crossing below it (where it comes back
+    and is lost again).  A KneeError when the margin keeps one sign, or is not positive at the
+    largest x (the property is not held at the top of the sweep)."""
+    found = crossings(xs, margins)
+    if not found:
+        raise KneeError(_one_sign(xs, margins))
+    top = max(zip(xs, margins))
+    if top[1] <= 0:
+        raise KneeError(f"not held at the largest x ({top[0]:.4g}: margin {top[1]:.4g})")
+    return found[-1], found[:-1]
 
 
 def null_margin(ks: list[float]) -> float:
@@ -337,15 +400,19 @@ def summarize(run: dict) -> dict:
     ir = sorted((p for p in pts if p.kind == "iref"), key=lambda p: p.diref)
     m, c0, p_ = ir
     ks = [per_code[c]["k"] for c in CODES]
+    dfdi = (b["k"] - a["k"]) / (b["s"] - a["s"])
     # df/dI between neighbouring codes, at their mean swing: the lever where the swing is
     segments = [{"codes": [c1, c2], "swing": 0.5 * (per_code[c1]["swing"] + per_code[c2]["swing"]),
                  "dfdi": (per_code[c2]["k"] - per_code[c1]["k"]) / (per_code[c2]["s"] - per_code[c1]["s"])}
                 for c1, c2 in zip(CODES, CODES[1:])]
     return {"corner": run["corner"], "loss": run["loss"], "per_code": per_code, "segments": segments,
             "k_min": min(ks), "k_max": max(ks),
+            # where df/dI between neighbouring codes changes sign inside this loss's code range
+            "seg_knees": [k.x for k in crossings([s["swing"] for s in segments], [s["dfdi"] for s in segments])],
             "swing": c0.swing, "i_core": c0.i, "f": c0.f, "ve": c0.ve, "ve_min": c0.ve_min,
-            "k_slope": b["k"] - a["k"],
-            "dfdi_push": (b["k"] - a["k"]) / (b["s"] - a["s"]),
+            "k_slope": b["k"] - a["k"], "dfdi_push": dfdi,
+            # the replication's reach: the tail current's supply slope at the code range's ends
+            "s_range": [per_code[CODES[-1]]["s"], per_code[CODES[0]]["s"]],
             "dfdi_iref": (p_.f - m.f) / (p_.i - m.i),
             # curvature check of method 2: the two one-sided slopes
             "dfdi_iref_lo": (c0.f - m.f) / (c0.i - m.i), "dfdi_iref_hi": (p_.f - c0.f) / (p_.i - c0.i),
@@ -394,25 +461,50 @@ def sweep_losses(rows: list[dict], kn: dict, offset: float = 0.12) -> dict:
 
 
 def knees(rows: list[dict]) -> dict:
-    """Per corner: the lever's knee (K slope = 0) and the no-null knee, as Knee or the reason none."""
+    """Per corner: the lever's knee (K slope = 0) and the no-null knee, as Knee or the reason
+    none, and the crossings of the null margin below the no-null knee."""
     out = {}
     for corner in sorted({r["corner"] for r in rows}, key=CORNERS.index):
         rs = [r for r in rows if r["corner"] == corner]
         xs = [r["swing"] for r in rs]
         res = {}
-        for name, key in (("slope", "k_slope"), ("null", "null_margin")):
-            try:
-                res[name] = knee(xs, [r[key] for r in rs])
-            except KneeError as e:
-                res[name] = str(e)
+        try:
+            res["slope"] = knee(xs, [r["k_slope"] for r in rs])
+        except KneeError as e:
+            res["slope"] = str(e)
+        # the swing below which no code nulls the pushing; below it K at the low codes can turn
+        # sign again (the native pushing itself crosses zero), where a null comes back: "below"
+        margins = [r["null_margin"] for r in rs]
+        try:
+            res["null"], res["null_below"] = top_edge(xs, margins)
+        except KneeError as e:
+            res["null"], res["null_below"] = str(e), []
+            if all(m > 0 for m in margins):
+                res["null"] = f"some code nulls the pushing at every swing of the sweep ({min(xs):.3f}..{max(xs):.3f} Vpp)"
         out[corner] = res
     return out
 
 
 # ------------------------------------------------------------------ report
+def _plain(k):
+    """A knee result as JSON: a Knee as its fields, a list of them as a list, a reason as is."""
+    if isinstance(k, list):
+        return [_plain(x) for x in k]
+    return k.__dict__ if isinstance(k, Knee) else k
+
+
+def _loss_bracket(rows: list[dict], corner: str, k) -> str:
+    """The loss resistors of the two sweep points around a knee."""
+    if not isinstance(k, Knee):
+        return "-"
+    at = {r["swing"]: r["loss"] for r in rows if r["corner"] == corner}
+    name = lambda r: "none" if r is None else f"{r:g}"
+    return f"{name(at[k.hi])} .. {name(at[k.lo])}"
+
+
 def _knee_text(k, unit: str = "Vpp") -> str:
     if isinstance(k, str):
-        return f"none found ({k})"
+        return f"none: {k}" if k.startswith("some code") else f"none found ({k})"
     return f"{k.x:.3f} {unit} (-{k.minus:.3f} / +{k.plus:.3f}: between the sweep points at {k.lo:.3f} and {k.hi:.3f})"
 
 
@@ -442,9 +534,9 @@ def plot(rows: list[dict], kn: dict, sweeps: list[dict], path: Path) -> None:
             if isinstance(ks, Knee):
                 ax.axvspan(ks.lo, ks.hi, color=col, alpha=0.10)
                 ax.axvline(ks.x, color=col, lw=0.9, ls=":")
-        if isinstance(kn_, Knee):
-            axs[2].axvspan(kn_.lo, kn_.hi, color=col, alpha=0.10)
-            axs[2].axvline(kn_.x, color=col, lw=0.9, ls=":")
+        for k in ([kn_] if isinstance(kn_, Knee) else []) + kn[corner]["null_below"]:
+            axs[2].axvspan(k.lo, k.hi, color=col, alpha=0.10)
+            axs[2].axvline(k.x, color=col, lw=0.9, ls=":")
         for s in (s for s in sweeps if s["corner"] == corner):
             i, f = np.array(s["i"]), np.array(s["f"])
             k0 = len(i) // 2
@@ -455,14 +547,17 @@ def plot(rows: list[dict], kn: dict, sweeps: list[dict], path: Path) -> None:
                               f"{corner}, no loss, {s['swing_ref']:.2f} Vpp")
     for ax in axs[:3]:
         ax.set_xlabel(f"differential swing (Vpp; code {DIAG_CODE}, {V0} V)")
+        # linear within +-1 around the knee's zero, logarithmic beyond: the large-swing values
+        # (tens of MHz/V) would flatten the knee
+        ax.set_yscale("symlog", linthresh=1.0)
     for ax in axs:
         ax.axhline(0, color="k", lw=0.6)
         ax.grid(alpha=0.3)
-    axs[0].set_ylabel(f"K slope = K({SPAN[1]}) - K({SPAN[0]})  (MHz/V)")
+    axs[0].set_ylabel(f"K slope = K({SPAN[1]}) - K({SPAN[0]})  (MHz/V, symlog)")
     axs[0].set_title("the replication's lever on pushing (knee: dotted, bracket shaded)", fontsize=9)
-    axs[1].set_ylabel("df/dI of the oscillating core (MHz/mA)")
+    axs[1].set_ylabel("df/dI of the oscillating core (MHz/mA, symlog)")
     axs[1].set_title("df/dI by two methods; faint: between neighbouring codes at their swing", fontsize=9)
-    axs[2].set_ylabel("K = df/dVDD (MHz/V)")
+    axs[2].set_ylabel("K = df/dVDD (MHz/V, symlog)")
     axs[2].set_title("K over the codes: a code nulls the pushing only where the band holds 0", fontsize=9)
     axs[3].set_xlabel(f"DCO supply current step (mA; IREF {SWEEP_DIREF[0] * 1e6:g}..{SWEEP_DIREF[-1] * 1e6:+g} uA, "
                       f"code {DIAG_CODE}, {V0} V)")
@@ -474,7 +569,7 @@ def plot(rows: list[dict], kn: dict, sweeps: list[dict], path: Path) -> None:
     axs[3].legend(fontsize=6)
     fig.suptitle(f"DCO swing knee (schematic, VDD {V0} V, a loss resistor across the tank swept)", fontsize=10)
     fig.tight_layout()
-    fig.savefig(path, dpi=72)
+    fig.savefig(path, dpi=80)
     plt.close(fig)
 
 
@@ -488,9 +583,12 @@ def section(rows: list[dict], kn: dict, sl: dict, sweeps: list[dict], wall: dict
            f"code {DIAG_CODE}.  Swing (differential Vpp) and current at code {DIAG_CODE}, {V0} V; the swing "
            f"moves with the code at {V0} V (vt = VDD/3 sits below voff), its range over the codes is given.  "
            f"'null' = K changes sign over codes {', '.join(map(str, CODES))}.", ""]
-    out += ["| corner | knee of the lever (K slope = 0) | no code nulls the pushing below |", "|---|---|---|"]
+    out += ["| corner | knee of the lever (K slope = 0) | its loss bracket (ohm) | no code nulls the pushing below | "
+            "a null comes back below |", "|---|---|---|---|---|"]
     for corner, k in kn.items():
-        out.append(f"| {corner} | {_knee_text(k['slope'])} | {_knee_text(k['null'])} |")
+        back = "; ".join(_knee_text(x) for x in k["null_below"]) or "-"
+        out.append(f"| {corner} | {_knee_text(k['slope'])} | {_loss_bracket(rows, corner, k['slope'])} | "
+                   f"{_knee_text(k['null'])} | {back} |")
     out += ["", f"Frequency against tail current at fixed VDD ({V0} V, code {DIAG_CODE}), IREF swept "
             f"{SWEEP_DIREF[0] * 1e6:g}..{SWEEP_DIREF[-1] * 1e6:+g} uA in {len(SWEEP_DIREF)} steps beside the "
             "bias block's output, at a loss each side of the knee:", "",
@@ -510,7 +608,8 @@ def section(rows: list[dict], kn: dict, sl: dict, sweeps: list[dict], wall: dict
                        f"{'yes' if s['agree'] else 'NO'} |")
     out += ["", f"| corner | loss (ohm) | swing (Vpp) | swing over the codes | i_core (mA) | tail drain e (V) | "
             f"K at codes {' / '.join(map(str, CODES))} (MHz/V) | K slope (MHz/V) | df/dI push (MHz/mA) | "
-            "df/dI IREF (MHz/mA) | null |", "|---|---|---|---|---|---|---|---|---|---|---|"]
+            "df/dI IREF (MHz/mA) | df/dI between codes changes sign at (Vpp) | dI/dVDD at codes 127..0 (mA/V) | null |",
+            "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for r in sorted(rows, key=lambda r: (CORNERS.index(r["corner"]), -r["swing"])):
         pc = r["per_code"]
         loss = "none" if r["loss"] is None else f"{r['loss']:g}"
@@ -520,7 +619,8 @@ def section(rows: list[dict], kn: dict, sl: dict, sweeps: list[dict], wall: dict
         ve = "-" if r.get("ve") is None else f"{r['ve']:.3f}"
         out.append(f"| {r['corner']} | {loss} | {r['swing']:.3f}{flag} | {min(sw):.3f}..{max(sw):.3f} | "
                    f"{r['i_core'] * 1e3:.3f} | {ve} | {kc} | {r['k_slope'] / 1e6:+.2f} | {r['dfdi_push'] / 1e9:+.3f} | "
-                   f"{r['dfdi_iref'] / 1e9:+.3f} | {'yes' if r['null'] else 'no'} |")
+                   f"{r['dfdi_iref'] / 1e9:+.3f} | {', '.join(f'{x:.3f}' for x in r['seg_knees']) or '-'} | "
+                   f"{r['s_range'][0] * 1e3:+.2f}..{r['s_range'][1] * 1e3:+.2f} | {'yes' if r['null'] else 'no'} |")
     out += ["", f"Run time: {wall['decks']} decks of {len(points())} transients ({wall['per_deck_s']:.0f} s a deck) "
             f"and {wall['sweep_decks']} IREF sweeps of {len(SWEEP_DIREF)}, "
             f"{(wall['sum_s'] + wall['sweep_sum_s']) / 60:.0f} core-minutes in all, {wall['jobs']} at once, "
@@ -534,8 +634,18 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--losses", nargs="+", help="differential loss resistors in ohm ('inf' = none)")
     ap.add_argument("--jobs", type=int, default=2, help="ngspice runs at once (at most 2)")
     ap.add_argument("--no-datasheet", action="store_true", help="do not write the DATASHEET section and plot")
+    ap.add_argument("--calibrate", nargs="+", metavar="CORNER:LOSS",
+                    help="instead: run the pushing bench's own calibration at these points (e.g. ss:600, ss:inf)")
     a = ap.parse_args(argv)
     require_pdk()
+    if a.calibrate:
+        pts = [(c, None if r == "inf" else float(r)) for c, r in (x.split(":") for x in a.calibrate)]
+        with ThreadPoolExecutor(min(a.jobs, 2)) as ex:
+            for (c, r), trace in zip(pts, ex.map(lambda p: run_calibration(*p), pts)):
+                best = min(trace, key=lambda x: abs(x[1]))
+                print(f"calibration {tag(c, r)}: " + ", ".join(f"{k} {v / 1e6:+.2f}" for k, v in trace)
+                      + f" -> code {best[0]}, K {best[1] / 1e6:+.3f} MHz/V")
+        return 0
     if not 1 <= a.jobs <= 2:
         raise FlowError("--jobs must be 1 or 2")
     for p, b in ((DCO_NETLIST, "dco"), (BIAS_NETLIST, "bias")):
@@ -562,8 +672,7 @@ def main(argv: list[str] | None = None) -> int:
     wall = {"decks": len(runs), "sum_s": sum(ran), "per_deck_s": sum(ran) / len(ran), "jobs": a.jobs,
             "sweep_decks": len(sruns), "sweep_sum_s": sum(sran), "elapsed_s": time.time() - t0}
     (OUT / "results.json").write_text(json.dumps(
-        {"rows": rows, "knees": {c: {n: (k.__dict__ if isinstance(k, Knee) else k) for n, k in v.items()}
-                                 for c, v in kn.items()},
+        {"rows": rows, "knees": {c: {n: _plain(k) for n, k in v.items()} for c, v in kn.items()},
          "sweep_losses": sl, "sweeps": sweeps, "wall": wall}, indent=1))
     lines = section(rows, kn, sl, sweeps, wall)
     print("\n".join(lines))

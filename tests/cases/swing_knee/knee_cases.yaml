@@ -37,3 +37,23 @@ not_a_number:         # a run that returned nothing
   swing: [0.84, 0.74, 0.63]
   k_slope: [1.71, .nan, -0.84]
   error: not a finite number
+# The null margin min(max K, -min K) over the codes against the swing (MHz/V, Vpp), for
+# top_edge(): where a null is lost going down in swing, and where it comes back below.
+null_window:          # the shape measured at ss: a null at the top, none in a band, one again at the bottom
+  swing: [1.032, 0.965, 0.903, 0.855, 0.796, 0.763, 0.719, 0.680]
+  margin: [2.06, 0.31, -0.86, -1.36, -1.50, -1.06, -0.42, 0.18]
+  top: {lo: 0.903, hi: 0.965}
+  below: [{lo: 0.680, hi: 0.719}]
+null_lost_once:
+  swing: [1.0, 0.9, 0.8, 0.7]
+  margin: [1.0, 0.5, -0.5, -1.0]
+  top: {x: 0.85, lo: 0.8, hi: 0.9}
+  below: []
+null_never:           # no code nulls anywhere in the sweep
+  swing: [1.0, 0.9, 0.8]
+  margin: [-0.2, -0.5, -1.0]
+  error: no sign change
+null_only_below:      # a null only at the small swings: nothing is lost going down
+  swing: [1.0, 0.9, 0.8]
+  margin: [-0.2, -0.5, 0.3]
+  error: not held at the largest

@@ -44,7 +44,9 @@
 - `swing_knee/knee_cases.yaml`: K slope against swing for the DCO's swing-knee finder
   (`blocks/dco/swing_knee.py`): issue 19's ss figures (a knee between 0.63 and 0.74 Vpp), the
   same shuffled, a point exactly at zero, and the cases it must refuse (no sign change either
-  way, two sign changes, one point, a repeated swing, a NaN); `swing_knee/runs.yaml`: two
+  way, two sign changes, one point, a repeated swing, a NaN), and null margins against swing for
+  the edge below which no code nulls (the window measured at ss: a null lost going down and
+  back at the bottom; lost once; never held; held only at the bottom); `swing_knee/runs.yaml`: two
   synthetic decks' points written from a linear model (K = K_native + df/dI dI/dVDD per code)
   above and below the knee, whose K, K slope, df/dI by both methods and null verdict are known
   (tests/test_swing_knee.py).
