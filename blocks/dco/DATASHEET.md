@@ -223,6 +223,123 @@ Extracted view before this session (kpex 2.5D capacitance only, every MIM a fixe
 | i_core tt 1.055V | 0.00249878 | 0.00249881 | -0.001 % |
 <!-- REDUCTION END -->
 
+## The swing knee: where the replication loses its lever
+
+The replication moves only the tail current's supply slope S = dI/dVDD: at 1.08 V from
++1.4..+2.0 mA/V at code 0 (the tail's drain e sits 0.25-0.40 V above VSS and follows VDD)
+down to -0.1..-0.5 (ss), -1.4..-1.7 (tt) or -3.2..-3.7 mA/V (ff) at code 127.  What that
+does to the frequency is df/dI of the oscillating core, K(code) = K(at constant current) +
+df/dI S(code), and df/dI changes sign with the tank swing: negative at large swing, positive
+at small.
+`swing_knee.py` measures it on the schematic, the swing set by a testbench loss resistor
+across the tank (the extracted view's case: its wiring loss across the tank, ~640 ohm
+differential, is what costs its swing, FLOW_NOTES), at tt/ss/ff and 1.08 V, by two methods:
+from K at seven codes (the pushing bench's own two static steps) and from IREF steps at fixed
+VDD.  What it shows:
+
+- **The lever's knee** (K(127) - K(44) = 0) sits at 0.74 (tt), 0.76 (ss) and 0.68 Vpp (ff)
+  of swing at code 84, each within the 0.04 Vpp spacing of the sweep; in loss, between
+  520 and 600 ohm differential (tt), 700 and 850 (ss), 450 and 520 (ff): the extracted
+  view's ~640 ohm of wiring loss alone would leave tt (just) and ff above their knees and
+  ss below its.  The two methods agree in sign at every loss away from the knee, and the
+  IREF sweep (-8..+8 uA, about -/+12 % of the tail) flips from -0.7..-1.7 MHz/mA above the
+  knee to +0.8..+2.1 MHz/mA below it at every corner, as the K slope's sign says it must.  (In the pushing bench's own
+  swing figure, the lower supply point at code 44, the same knees read 0.04-0.05 Vpp lower,
+  0.70 / 0.71 / 0.63 Vpp; issue 19's five points put it at 0.72 Vpp at ss.)
+- **No code nulls the pushing in a band around the knee, not below it**: ss 0.69-0.95 Vpp,
+  tt 0.74-0.81 Vpp; at ff some code nulls at every swing measured.  Near the knee df/dI is
+  too small for any code's S to cancel K(at constant current); above it the codes reach only
+  -0.5 mA/V below zero at ss, so ss loses its null first, at 0.95 Vpp; below it the tail's
+  own +1.9 mA/V at the low codes cancels K again (at ss near code 8 at 0.68 Vpp, moving up
+  to code ~85 at 0.52 Vpp).
+- **Below the knee K falls with the code, and the calibration walks away from that null**:
+  it assumes K rises with the code (its bracket and secant, draft/benches.py push_control).
+  Run as the bench runs it (`swing_knee.py --calibrate`, its 5 ps step): ss 600 ohm ends at
+  code 44 with K = -0.82 MHz/V (K(0) = +0.18 and K(22) = -0.28 MHz/V here: a null near code
+  8), tt 450 ohm at code 44 with -0.31 MHz/V (a null near code 37); with the tank alone at
+  ss it finds code 116, K = +0.001 MHz/V, as the signed-off calibration.
+- **df/dI is not a function of the swing alone.**  Between neighbouring codes at one loss
+  (faint lines in the plot, a column below) it changes sign at a swing that moves with the
+  loss: at ss 0.98 Vpp with the tank alone, 0.85 at 2 kohm, 0.78 at 1 kohm, 0.76 at 850 ohm.
+  Along the codes the swing changes through the tail current (the code moves it at 1.08 V),
+  across the losses through the tank's loss: the knee above holds for a swing lost to tank
+  loss at the 2.6-3.5 mA the codes set, the extracted view's case, not for a swing lost to
+  a smaller tail current.  The extracted view (0.24-0.35 Vpp at 1.055 V) lies far below
+  every knee, and its K falls with the code (ss 1.08 V: -6.1, -7.2, -8.2 MHz/V at codes 44,
+  84, 127), as this curve says.
+- **Precision.**  Rerun at 1 ps at two points (ff 520 ohm code 127; ss 850 ohm codes 44 and
+  127) K moved by at most 0.07 MHz/V, well inside the knees' brackets.  The benches' 5 ps
+  step moved K at ff 520 ohm code 127 by 0.43 MHz/V against 1 ps (-0.14 against -0.57),
+  more than FLOW_NOTES' 0.1 MHz/V; with the tank alone (ss) the 5 ps bench and this 2 ps
+  run agree within 0.04 MHz/V at codes 44, 84 and 127.  The frequency is fitted here from
+  the waveform: ngspice's meas keeps 7 significant digits, so crossing times after 10 ns
+  are known to 10 fs (benches.freq's figure from them, beside it, differed by up to
+  0.08 MHz/V in K over these 252 K measurements).
+
+<!-- SWING-KNEE BEGIN -->
+`swing_knee.py`, schematic netlist (IREF from the bias block's schematic netlist), VDD 1.08 V, a testbench loss resistor from OUTP to OUTN swept; 2 ps step, least-squares period over 48 rising and 48 falling crossings from 20 ns, fitted from the waveform at full precision.  K = df/dVDD from 1.055 and 1.105 V; K slope = K(127) - K(44); df/dI (push) = the K slope over the change of dI/dVDD of the DCO's supply current between the same codes; df/dI (IREF) = frequency over supply-current change for IREF -/+ 1 uA at 1.08 V, code 84.  Swing (differential Vpp) and current at code 84, 1.08 V; the swing moves with the code at 1.08 V (vt = VDD/3 sits below voff), its range over the codes is given.  'null' = K changes sign over codes 0, 22, 44, 64, 84, 106, 127.
+
+| corner | knee of the lever (K slope = 0) | its loss bracket (ohm) | no code nulls the pushing below | a null comes back below |
+|---|---|---|---|---|
+| tt | 0.744 Vpp (-0.036 / +0.006: between the sweep points at 0.708 and 0.750) | 600 .. 520 | 0.813 Vpp (-0.021 / +0.028: between the sweep points at 0.792 and 0.841) | 0.741 Vpp (-0.033 / +0.008: between the sweep points at 0.708 and 0.750) |
+| ss | 0.761 Vpp (-0.042 / +0.002: between the sweep points at 0.719 and 0.763) | 850 .. 700 | 0.949 Vpp (-0.045 / +0.016: between the sweep points at 0.903 and 0.965) | 0.692 Vpp (-0.012 / +0.027: between the sweep points at 0.680 and 0.719) |
+| ff | 0.675 Vpp (-0.031 / +0.012: between the sweep points at 0.644 and 0.687) | 520 .. 450 | none: some code nulls the pushing at every swing of the sweep (0.555..1.114 Vpp) | - |
+
+Frequency against tail current at fixed VDD (1.08 V, code 84), IREF swept -8..+8 uA in 9 steps beside the bias block's output, at a loss each side of the knee:
+
+| corner | loss (ohm) | swing (Vpp) | side of the knee | df/dI swept, line fit (MHz/mA) | at the centre (MHz/mA) | df/dI from the pushing (MHz/mA) | K slope (MHz/V) | signs agree |
+|---|---|---|---|---|---|---|---|---|
+| tt | 1000 | 0.878 | above | -1.095 | -0.721 | -1.383 | +3.26 | yes |
+| tt | 390 | 0.617 | below | +1.355 | +1.341 | +1.090 | -2.43 | yes |
+| ss | 2000 | 0.903 | above | -1.737 | -1.109 | -1.165 | +1.84 | yes |
+| ss | 520 | 0.642 | below | +0.840 | +0.829 | +0.784 | -1.17 | yes |
+| ff | 850 | 0.817 | above | -0.687 | -0.661 | -0.979 | +3.47 | yes |
+| ff | 340 | 0.555 | below | +2.128 | +2.111 | +1.474 | -4.98 | yes |
+
+| corner | loss (ohm) | swing (Vpp) | swing over the codes | i_core (mA) | tail drain e (V) | K at codes 0 / 22 / 44 / 64 / 84 / 106 / 127 (MHz/V) | K slope (MHz/V) | df/dI push (MHz/mA) | df/dI IREF (MHz/mA) | df/dI between codes changes sign at (Vpp) | dI/dVDD at codes 127..0 (mA/V) | null |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | none | 1.137 | 1.024..1.196 | 3.263 | 0.374 | -5.54 / -5.28 / -4.06 / -1.30 / +3.99 / +13.75 / +27.80 | +31.85 | -13.754 | -9.353 | - | -1.71..+1.71 | yes |
+| tt | 4000 | 1.064 | 0.954..1.124 | 3.246 | 0.362 | -3.71 / -3.49 / -2.88 / -1.48 / +1.50 / +7.70 / +17.50 | +20.38 | -8.754 | -5.247 | - | -1.69..+1.73 | yes |
+| tt | 2000 | 0.997 | 0.890..1.056 | 3.228 | 0.350 | -2.84 / -2.62 / -2.23 / -1.52 / +0.02 / +3.56 / +9.89 | +12.12 | -5.167 | -2.701 | - | -1.69..+1.74 | yes |
+| tt | 1400 | 0.943 | 0.841..1.001 | 3.213 | 0.340 | -2.36 / -2.17 / -1.93 / -1.49 / -0.65 / +1.33 / +5.27 | +7.20 | -3.058 | -1.470 | - | -1.68..+1.75 | yes |
+| tt | 1000 | 0.878 | 0.782..0.934 | 3.194 | 0.328 | -1.75 / -1.77 / -1.65 / -1.41 / -1.00 / -0.15 / +1.61 | +3.26 | -1.383 | -0.709 | 0.797 | -1.65..+1.76 | yes |
+| tt | 850 | 0.841 | 0.748..0.895 | 3.183 | 0.321 | -1.34 / -1.46 / -1.47 / -1.38 / -1.07 / -0.54 / +0.47 | +1.94 | -0.828 | -0.421 | 0.784 | -1.63..+1.76 | yes |
+| tt | 700 | 0.792 | 0.704..0.844 | 3.169 | 0.312 | -0.74 / -1.03 / -1.21 / -1.25 / -1.16 / -0.89 / -0.35 | +0.86 | -0.371 | -0.105 | 0.765 | -1.58..+1.77 | no |
+| tt | 600 | 0.750 | 0.666..0.799 | 3.156 | 0.305 | -0.14 / -0.60 / -0.95 / -1.14 / -1.21 / -1.12 / -0.83 | +0.11 | -0.050 | +0.177 | 0.749 | -1.55..+1.77 | no |
+| tt | 520 | 0.708 | 0.628..0.755 | 3.143 | 0.298 | +0.55 / -0.09 / -0.62 / -0.99 / -1.23 / -1.34 / -1.27 | -0.64 | +0.283 | +0.497 | 0.733 | -1.52..+1.78 | yes |
+| tt | 450 | 0.663 | 0.588..0.708 | 3.130 | 0.290 | +1.36 / +0.50 / -0.25 / -0.82 / -1.26 / -1.59 / -1.74 | -1.49 | +0.660 | +0.887 | - | -1.48..+1.78 | yes |
+| tt | 390 | 0.617 | 0.546..0.659 | 3.116 | 0.283 | +2.29 / +1.20 / +0.21 / -0.59 / -1.26 / -1.85 / -2.23 | -2.43 | +1.090 | +1.340 | - | -1.44..+1.79 | yes |
+| tt | 340 | 0.571 | 0.504..0.611 | 3.103 | 0.275 | +3.30 / +1.96 / +0.71 / -0.33 / -1.26 / -2.09 / -2.73 | -3.43 | +1.555 | +1.844 | - | -1.40..+1.80 | yes |
+| ss | none | 1.032 | 0.938..1.081 | 3.247 | 0.333 | -4.56 / -4.77 / -4.89 / -4.63 / -3.71 / -1.51 / +2.06 | +6.95 | -4.348 | -4.791 | 0.981 | -0.47..+1.91 | yes |
+| ss | 4000 | 0.965 | 0.875..1.013 | 3.228 | 0.321 | -3.43 / -3.42 / -3.40 / -3.28 / -2.89 / -1.80 / +0.31 | +3.71 | -2.323 | -2.337 | - | -0.45..+1.91 | yes |
+| ss | 2000 | 0.903 | 0.818..0.950 | 3.210 | 0.310 | -2.65 / -2.73 / -2.70 / -2.61 / -2.40 / -1.90 / -0.86 | +1.84 | -1.165 | -1.064 | 0.845 | -0.42..+1.92 | no |
+| ss | 1400 | 0.855 | 0.773..0.900 | 3.196 | 0.302 | -2.18 / -2.23 / -2.23 / -2.26 / -2.15 / -1.89 / -1.36 | +0.87 | -0.551 | -0.555 | 0.803, 0.804, 0.829 | -0.39..+1.93 | no |
+| ss | 1000 | 0.796 | 0.719..0.838 | 3.179 | 0.292 | -1.50 / -1.69 / -1.79 / -1.82 / -1.79 / -1.73 / -1.58 | +0.21 | -0.133 | -0.149 | 0.776 | -0.36..+1.93 | no |
+| ss | 850 | 0.763 | 0.689..0.804 | 3.170 | 0.286 | -1.06 / -1.33 / -1.51 / -1.61 / -1.63 / -1.61 / -1.49 | +0.02 | -0.013 | +0.076 | 0.763 | -0.33..+1.93 | no |
+| ss | 700 | 0.719 | 0.648..0.758 | 3.157 | 0.279 | -0.42 / -0.79 / -1.10 / -1.29 / -1.42 / -1.49 / -1.49 | -0.39 | +0.256 | +0.332 | - | -0.31..+1.94 | no |
+| ss | 600 | 0.680 | 0.613..0.717 | 3.146 | 0.273 | +0.18 / -0.28 / -0.69 / -0.99 / -1.21 / -1.37 / -1.46 | -0.77 | +0.512 | +0.566 | - | -0.28..+1.95 | yes |
+| ss | 520 | 0.642 | 0.578..0.678 | 3.135 | 0.267 | +0.82 / +0.26 / -0.24 / -0.64 / -0.97 / -1.24 / -1.41 | -1.17 | +0.784 | +0.828 | - | -0.25..+1.95 | yes |
+| ss | 450 | 0.601 | 0.540..0.635 | 3.123 | 0.261 | +1.54 / +0.87 / +0.27 / -0.23 / -0.66 / -1.05 / -1.34 | -1.60 | +1.087 | +1.128 | - | -0.22..+1.96 | yes |
+| ss | 390 | 0.558 | 0.500..0.590 | 3.111 | 0.254 | +2.33 / +1.55 / +0.82 / +0.22 / -0.31 / -0.82 / -1.23 | -2.05 | +1.408 | +1.465 | - | -0.19..+1.97 | yes |
+| ss | 340 | 0.515 | 0.459..0.545 | 3.099 | 0.248 | +3.17 / +2.27 / +1.43 / +0.71 / +0.06 / -0.57 / -1.09 | -2.52 | +1.749 | +1.820 | - | -0.14..+1.99 | yes |
+| ff | none | 1.114 | 0.997..1.187 | 3.003 | 0.401 | -3.59 / -2.38 / -0.65 / +1.84 / +6.34 / +16.74 / +36.69 | +37.35 | -10.162 | -4.066 | - | -3.74..+1.37 | yes |
+| ff | 4000 | 1.040 | 0.926..1.112 | 2.983 | 0.387 | -3.00 / -2.06 / -0.82 / +0.79 / +3.32 / +8.51 / +19.00 | +19.82 | -5.477 | -2.441 | - | -3.65..+1.38 | yes |
+| ff | 2000 | 0.971 | 0.863..1.042 | 2.965 | 0.374 | -2.53 / -1.82 / -0.88 / +0.25 / +1.84 / +4.76 / +10.23 | +11.11 | -3.071 | -1.632 | - | -3.63..+1.39 | yes |
+| ff | 1400 | 0.918 | 0.815..0.986 | 2.950 | 0.363 | -2.16 / -1.63 / -0.90 / -0.03 / +1.14 / +3.04 / +6.30 | +7.20 | -1.996 | -1.238 | - | -3.60..+1.39 | yes |
+| ff | 1000 | 0.853 | 0.757..0.918 | 2.933 | 0.351 | -1.70 / -1.40 / -0.92 / -0.31 / +0.51 / +1.74 / +3.55 | +4.46 | -1.252 | -0.862 | - | -3.53..+1.40 | yes |
+| ff | 850 | 0.817 | 0.724..0.880 | 2.923 | 0.344 | -1.37 / -1.23 / -0.93 / -0.46 / +0.19 / +1.18 / +2.54 | +3.47 | -0.979 | -0.660 | - | -3.50..+1.40 | yes |
+| ff | 700 | 0.769 | 0.681..0.829 | 2.910 | 0.335 | -0.86 / -0.97 / -0.92 / -0.69 / -0.25 / +0.47 / +1.46 | +2.38 | -0.674 | -0.381 | 0.705 | -3.46..+1.41 | yes |
+| ff | 600 | 0.728 | 0.644..0.785 | 2.898 | 0.327 | -0.34 / -0.70 / -0.91 / -0.91 / -0.71 / -0.20 / +0.56 | +1.46 | -0.419 | -0.074 | 0.694 | -3.42..+1.42 | yes |
+| ff | 520 | 0.687 | 0.607..0.742 | 2.887 | 0.319 | +0.29 / -0.37 / -0.89 / -1.17 / -1.24 / -1.03 / -0.50 | +0.39 | -0.112 | +0.294 | 0.682 | -3.38..+1.42 | yes |
+| ff | 450 | 0.644 | 0.568..0.695 | 2.876 | 0.312 | +1.08 / +0.05 / -0.85 / -1.50 / -1.93 / -2.08 / -1.88 | -1.02 | +0.298 | +0.775 | 0.667 | -3.33..+1.43 | yes |
+| ff | 390 | 0.599 | 0.527..0.648 | 2.864 | 0.304 | +2.03 / +0.57 / -0.80 / -1.89 / -2.77 / -3.40 / -3.63 | -2.83 | +0.828 | +1.385 | - | -3.29..+1.43 | yes |
+| ff | 340 | 0.555 | 0.487..0.600 | 2.852 | 0.296 | +3.13 / +1.18 / -0.73 / -2.33 / -3.74 / -4.96 / -5.70 | -4.98 | +1.474 | +2.109 | - | -3.23..+1.44 | yes |
+
+Run time: 36 decks of 17 transients (298 s a deck) and 6 IREF sweeps of 9, 193 core-minutes in all, 2 at once, one ngspice thread each.
+
+![swing knee](swing_knee.png)
+<!-- SWING-KNEE END -->
+
 ## The ripple transient against static pushing
 
 Schematic:
@@ -384,7 +501,8 @@ neutralizer and the vt divider re-sized against the corner table above.
 the reduction check, LEF, model check, ripple transient at tt and at every
 corner, this page; it ends with the spec check of the block's rows, which
 fails on any failing figure not listed in spec/open.yaml);
-`make test` runs the short form.  `ripple_variant.py` reruns one ripple
+`make test` runs the short form.  `swing_knee.py` reruns the swing-knee section (about 3.2
+core-hours, two runs at once).  `ripple_variant.py` reruns one ripple
 point on the extracted netlist with a change applied (the diagnosis above).  Model: `model/dco.va` (OpenVAF), parameters fitted by
 `model/fit_model.py --write` from the tt tables, checked by `--check`.
 
