@@ -28,14 +28,26 @@ Floorplan (x = 0 is the symmetry axis of the spiral and of the differential core
 OUTP is the left half, OUTN the right half; everything at y < 0 lies below the
 spiral's IND octagon, whose three leads end at y = 0):
     spiral L1 (kit inductor3) on top; its TopMetal1 leads continue straight down as
-    the OUTP / OUTN spines, its TopMetal2 centre tap as the VDD spine;
-    bank (ptap ring): CF1|CF2, then one row per bit C3..C0, F4..F0: A caps (left,
-    top plate on the OUTP TopMetal1), the switch centred on x = 0, B caps (right),
-    the rhigh bias resistors beyond the caps; bit gates leave on Metal4 to Metal3
-    lanes at the block's sides and run down to the bit pins on the bottom edge;
-    core (ptap ring): Q1A Q1B | Q2B Q2A (npn13G2), crossed bases, emitters joined;
-    CE below the core, MT halves left and right of CE; below CE the mirror diode MD and
-    its Cgd neutralizer (MN beside MD, CN and RN right of MN); CDEC (VDD-VSS) outside;
+    the OUTP / OUTN spines, its TopMetal2 centre tap as the VDD spine (narrow over the
+    bank and the core, where it crosses the tank);
+    bank (ptap ring): CF1 and CF2 in a row each, straddling the axis (top plate in its
+    own spine, bottom plate on under the other spine and up into it by a TopVia1 field),
+    then one row per bit C3..C0, F4..F0: A caps (left, top plate on the OUTP TopMetal1),
+    the switch centred on x = 0 with its a/b buses stacked to Metal5 bands into the
+    Metal5 sheets under the grids, B caps (right), the rhigh bias resistors beside the
+    grids (two-column bits: beyond them); bit gates leave by a via row along the gate
+    strip on 1 um Metal4 lines to Metal2+Metal3 lanes at the block's sides and run down
+    to the bit pins on the bottom edge;
+    core (ptap ring): Q1A Q1B | Q2B Q2A (npn13G2), crossed bases, emitters joined by a
+    Metal2/Metal3 bar and a full stack to a TopMetal1 strip as wide as the spines allow,
+    down into CE's top plate;
+    CE below the core, MT halves left and right of CE, each MT PCell a comb (sources to a
+    bus below, stacked to a TopMetal1 VSS plane over MT; drains to a bus above, in on
+    Metal3..5 to a TopVia1 landing beside CE); below CE the mirror diode MD and its Cgd
+    neutralizer (MN beside MD, CN and RN right of MN); CDEC (VDD-VSS) outside;
+    the tail's VSS trunk (TopMetal2 strips, at most 30 um wide) from the VSS pin bars up
+    over the replication network to the plane, joined to it by a TopVia2 field below
+    CDEC's VDD arms;
     replication network (ptap ring, NWell strip with ntap bar for the pmos): MU row,
     RU array (127 rhigh units grouped by bit), per bit the MX/MY switches with the
     bit's MIN/MIP inverter beside them (MIP in the NWell strip, with MR2/MR3),
@@ -111,6 +123,11 @@ CDEC_W, CDEC_M = 20.0, 4   # CDEC cmim 20x20 m=4, VDD (top) - VSS (bottom)
 # MT_PCELLS PCells of (w, ng) with 4 um fingers, split symmetrically about x = 0.
 MT_L = 0.5
 MT_PCELLS = [(100.0, 25)] * 4          # 4 x 100 um = 400 um
+# MT comb (tail_mos), relative to the active bottom y: source bus below, drain bus above the gate
+MT_S_H = 2.6                           # source (VSS) bus height: TopVia1 rows under the plane
+MT_D_H = 1.6                           # drain (e) bus height: one TopVia1 row at the landing
+MT_D_TOP = 4.0 + 0.18 + 0.35 + 0.3 + MT_D_H   # finger 4 um, poly end, gate strip, gap, bus
+MT_ROW_PITCH = MT_D_TOP + 0.3 + MT_S_H + 0.6  # next row's drain bus 0.6 below this source bus
 MD = (4.0, 0.5, 1)                     # MD sg13_lv_nmos w=4 l=0.5 ng=1 (half of the mirror diode)
 # Cgd neutralizer next to MD (MN, RN, CN; node gn kept short and local):
 # node e follows VDD, so MT's gate-drain capacitance injects C*dVDD/dt into the tail gate
@@ -157,7 +174,7 @@ class BankBit:
 
 
 BANK: list[BankBit] = [
-    BankBit("C3", C_UNIT, (2, 4), (8 * C_SW, 24), 2),   # 240 um, 10 um fingers
+    BankBit("C3", C_UNIT, (2, 4), (8 * C_SW, 24), 1),   # 240 um, 10 um fingers
     BankBit("C2", C_UNIT, (2, 2), (4 * C_SW, 12), 1),   # 120 um, 10 um fingers
     BankBit("C1", C_UNIT, (1, 2), (2 * C_SW, 12), 1),   # 60 um, 5 um fingers
     BankBit("C0", C_UNIT, (1, 1), (1 * C_SW, 6), 1),    # 30 um, ng=6 as drawn in the schematic
@@ -190,7 +207,9 @@ ROW_GAP = 2.4          # between bank rows: the bit's Metal4 gate line runs in i
 XC = 10.0              # bank: inner Metal5 edge of the cap grids
 CAP_GAP = 1.2          # MIM to MIM inside a grid (Metal5 0.6 enclosures abut)
 RING_W = 0.6
-LANE_PITCH = 1.0       # Metal3 lanes at the block sides
+LANE_PITCH = 1.6       # Metal3 bit lanes at the block sides
+BIT_LANE_W = 1.2       # their width (the switch gates' series R: see bank_row)
+BIT_LINE_W = 1.0       # the Metal4 gate lines in the row gaps
 LANE_X0 = 97.0         # |x| of the innermost bit lane (Metal3, block sides)
 IREF_LANE_X = -95.6    # IREF runs down the left side inside the C lanes
 
@@ -207,12 +226,18 @@ class Ctx:
     pex_stub: bool
     lanes: dict[str, float] = field(default_factory=dict)      # bit pin -> lane x
     lane_top: dict[str, float] = field(default_factory=dict)   # bit pin -> lane top y
+    lane_w: dict[str, float] = field(default_factory=dict)     # lane width when not 0.5 um
     vss_m1: list[db.DBox] = field(default_factory=list)
     iref_join: tuple[float, float] = (0.0, 0.0)
     vx_col: tuple[float, float] = (0.0, 0.0)
     vpr_col: tuple[float, float] = (0.0, 0.0)
     cf_y: float = 0.0
     cdec_y: list[float] = field(default_factory=list)
+    vss_plane_x: tuple[float, float] = (0.0, 0.0)   # |x| span of the tail's VSS plane (TopMetal1)
+    vss_plane_top: float = 0.0
+    vss_plane_bot: float = 0.0
+    rep_top: float = 0.0                             # top of the replication ring
+    core_bot: float = 0.0                            # bottom of the core ring
 
 
 # =============================================================================
@@ -281,6 +306,22 @@ def stripe_via(cv: Canvas, st: db.DBox, y0: float | None = None, y1: float | Non
     return b
 
 
+def gate_via_row(cv: Canvas, x0: float, x1: float, yc: float) -> None:
+    """A row of Via1, Via2, Via3 cuts along a gate's Metal1 strip (0.26 um, centred on yc) from
+    x0 to x1, with Metal2..Metal4 strips just wide enough for the cuts' side enclosures (the
+    S/D stripes end 0.27 um below the gate strip: a full via_fill pad would not fit)."""
+    h = rule("V1_a") / 2 + rule("Vn_c1")              # half height of the Metal2..4 strips
+    for m in ("Metal2", "Metal3", "Metal4"):
+        cv.rect(m, box(x0, yc - h, x1, yc + h))
+    a, sp = rule("V1_a"), rule("V1_b")
+    n = int((x1 - x0 - 2 * rule("V1_c1") + sp) // (a + sp))
+    xs0 = snap((x0 + x1) / 2 - (n * a + (n - 1) * sp) / 2)     # on grid first: pitch exact
+    for i in range(n):
+        x = snap(xs0 + i * (a + sp))
+        for cut in ("Via1", "Via2", "Via3"):
+            cv.rect(cut, box(x, yc - a / 2, x + a, yc + a / 2))
+
+
 def cmim(ctx: Ctx, w: float, x: float, y: float, name: str, minus_on_vss: bool = False) -> None:
     """A square cmim PCell named as its schematic instance (`<inst>_<n>` for unit n of an m > 1
     instance); in the extraction view its two plates as labelled ports (kpex's LVS deck
@@ -320,6 +361,7 @@ RB_XM = RB_X0 + RB_L + 0.61 + 0.5               # mid VSS Metal1 strip (inner ed
 RB_X1 = RB_XM + 0.8 + 0.5 + 0.61                # inner end of the second column
 RB_XOUT = RB_X1 + RB_L + 0.61 + 1.3             # outer edge of the bank cells
 SW_TAP_X = 9.0                                  # |x| of the ptap bars beside the switches
+RB_NEAR = 1.0          # a single rhigh column's inner pin centre (+0.28) from the grid's Metal5 edge
 
 
 def grid_size(bit: BankBit) -> tuple[float, float]:
@@ -364,31 +406,46 @@ def bank_row(ctx: Ctx, bit: BankBit, ytop: float) -> float:
     if sw.metal2 and len({n for n, _ in sw.metal2}) == 2 and wf >= 2.0:
         abus = next(b for n, b in sw.metal2 if n == a_net)
         bbus = next(b for n, b in sw.metal2 if n == b_net)
+        # each bus carried out on Metal2 under its side's Metal5 sheet to the grid's edge and
+        # stacked to Metal5 from the switch's centre outwards (the a band left, the b band right:
+        # side by side over the whole switch they were a few fF of a-b coupling, which an off
+        # bit adds to the tank): one 0.7 um stack at the sheet's edge put 5.7-7.8 ohm between a
+        # coarse bit's bottom plates and its switch
+        # (a one-finger switch has its a and b pads side by side: its bands start beyond it)
+        side_by_side = abus.top > bbus.bottom and bbus.top > abus.bottom
+        x_band = xs - 0.35 if side_by_side else 0.0
         for sx, bus in ((-1, abus), (1, bbus)):
-            yb0, yb1 = bus.bottom, bus.top
-            cv.rect("Metal2", box(min(bus.left, sx * (xs + 0.35)), yb0, max(bus.right, sx * (xs + 0.35)), yb1))
-            yy = (yb0 + yb1) / 2
-            hh = max(0.3, min(1.2, (yb1 - yb0) / 2))
-            stack[sx] = via_fill(cv, "Metal2", "Metal5", mb(sx, xs - 0.35, yy - hh, xs + 0.35, yy + hh))
+            # (a one-finger switch's pads reach up to its gate strip: the bands stay clear of
+            # the gate's stack)
+            yb0, yb1 = bus.bottom, min(bus.top, sw.gate_m1.center().y - 0.5)
+            cv.rect("Metal2", box(min(bus.left, sx * (XC - 0.3)), yb0, max(bus.right, sx * (XC - 0.3)), yb1))
+            stack[sx] = via_fill(cv, "Metal2", "Metal5", mb(sx, x_band, yb0, XC - 0.3, yb1))
     else:                                    # one narrow finger: a pad left, b pad right
         for sx, net in ((-1, a_net), (1, b_net)):
             pad = next(b for n, b in sw.metal2 if n == net)
             yy = pad.center().y
             cv.rect("Metal2", box(min(pad.left, sx * (xs + 0.35)), yy - 0.3, max(pad.right, sx * (xs + 0.35)), yy + 0.3))
             stack[sx] = via_fill(cv, "Metal2", "Metal5", mb(sx, xs - 0.35, yy - 0.3, xs + 0.35, yy + 0.3))
-    # gate: stack to Metal4 at the lane side end of the gate strip
+    # gate: a Via1..Via3 row along the whole gate strip up to Metal4, a Metal4 riser at the
+    # lane side end, a 1 um Metal4 line in the row gap to the bit's lane.  The bit's wiring R
+    # is in series with the switch's gate capacitance: with one cut per via level and 0.5 um
+    # lines it was ~120 ohm from the pin (now ~36-50 for the coarse bits), and an on switch's
+    # gate is not at AC ground (on the extracted view, shorting the bit nets' R beside the
+    # tank's and the plates' took K at code 127, ss 1.08 V, from -1.5 to -0.75 MHz/V)
     gsx = -1 if bit.pin.startswith("C") else 1
     g = sw.gate_m1
-    gx = gsx * (xs + 1.0)                   # beyond the a/b stack
+    gx = gsx * (xs + 1.0)                   # beyond the switch and its bands' start
     gy = g.center().y
-    cv.rect("Metal1", box(min(g.left, gx - 0.3), g.bottom, max(g.right, gx + 0.3), g.top))
-    via_fill(cv, "Metal1", "Metal4", box(gx - 0.3, gy - 0.25, gx + 0.3, gy + 0.25))
+    strip = cv.rect("Metal1", box(min(g.left, gx - 0.5), g.bottom, max(g.right, gx + 0.5), g.top))
+    gate_via_row(cv, strip.left + 0.1, strip.right - 0.1, gy)
     yline = ytop + ROW_GAP / 2
-    cv.rect("Metal4", box(gx - 0.25, gy - 0.25, gx + 0.25, yline + 0.25))
+    cv.rect("Metal4", box(gx - 0.5, gy - 0.145, gx + 0.5, yline + BIT_LINE_W / 2))
     lane = ctx.lanes[bit.pin]
-    cv.rect("Metal4", box(min(gx, lane) - 0.25, yline - 0.25, max(gx, lane) + 0.25, yline + 0.25))
-    via_fill(cv, "Metal3", "Metal4", box(lane - 0.3, yline - 0.3, lane + 0.3, yline + 0.3))
-    ctx.lane_top[bit.pin] = yline + 0.3
+    cv.rect("Metal4", box(min(gx, lane) - 0.5, yline - BIT_LINE_W / 2, max(gx, lane) + 0.5, yline + BIT_LINE_W / 2))
+    via_fill(cv, "Metal3", "Metal4", box(lane - BIT_LANE_W / 2 + 0.05, yline - BIT_LINE_W / 2,
+                                         lane + BIT_LANE_W / 2 - 0.05, yline + BIT_LINE_W / 2))
+    ctx.lane_top[bit.pin] = yline + BIT_LINE_W / 2
+    ctx.lane_w[bit.pin] = BIT_LANE_W
 
     # -- both halves ----------------------------------------------------------
     gw, gh = grid_size(bit)
@@ -418,9 +475,15 @@ def bank_row(ctx: Ctx, bit: BankBit, ytop: float) -> float:
         per_col = [n - n // 2, n // 2] if bit.rb_cols == 2 else [n]
         a_ends: list[tuple[float, float, float, float]] = []
         for col, cnt in enumerate(per_col):
-            # column 0 ends at the mid VSS strip (a short resistor moves its a/b end
-            # out towards it), column 1 starts beside the strip
-            xr = RB_XM - 0.5 - 0.61 - bit.rb_l if col == 0 else RB_X1
+            # a single column sits right beside the grid, its a/b end inwards, its VSS ends
+            # taken out to the mid VSS strip on Metal1: the a/b net reaches it in a micron
+            # (carried out to the strip on Metal5 it was a few fF of bottom-plate capacitance,
+            # which an off bit adds to the tank).  Of two columns, column 0 ends at the mid VSS
+            # strip, column 1 starts beside it.
+            if bit.rb_cols == 1:
+                xr = XC + gw + RB_NEAR
+            else:
+                xr = RB_XM - 0.5 - 0.61 - bit.rb_l if col == 0 else RB_X1
             ys = [yc - (cnt - 1) * RES_PITCH / 2 + i * RES_PITCH - 0.25 for i in range(cnt)]
             pins_in, pins_out = [], []
             for yr in ys:
@@ -450,43 +513,42 @@ def bank_row(ctx: Ctx, bit: BankBit, ytop: float) -> float:
             hh = max(0.3, min(1.5, (hi - lo) / 2))
             st = via_fill(cv, "Metal1", "Metal5", box(cxa - 0.4, cy - hh, cxa + 0.4, cy + hh))
             a_ends.append((abs(st.left), abs(st.right), st.bottom, st.top))
-        # the a/b Metal5 sheet: stack at the switch .. outermost resistor stack
+        # the a/b net on Metal5: the full row height from the switch's bands to the grid (whose
+        # plates abut), then a 1 um strap on to the resistor stacks.  The bottom plate's wiring
+        # capacitance is what an off bit adds to the tank (in series with the MIM), so the
+        # sheet is not carried over the bias resistors' side of the row
         x_out = max(max(e[0], e[1]) for e in a_ends)
-        cv.rect("Metal5", mb(sx, xs - 0.35, ybot, x_out, ytop))
+        cv.rect("Metal5", mb(sx, xs - 0.35, ybot, XC + 0.6, ytop))
+        cv.rect("Metal5", mb(sx, XC + gw - 0.6, yc - 0.5, x_out, yc + 0.5))
     return ybot
 
 
-def cf_row(ctx: Ctx, ytop: float) -> float:
-    """CF1 (top OUTP, left) and CF2 (top OUTN, right); each bottom plate is taken
-    on a Metal5 strip across the axis and up to the other spine by TopVia1."""
+def cf_rows(ctx: Ctx, ytop: float) -> float:
+    """CF1 (top OUTP) and CF2 (top OUTN), one row each, each straddling the axis: its top
+    plate reaches into its own spine (TM1.b clear of the other), its bottom plate (Metal5)
+    runs on under the other spine and takes it by a TopVia1 field over the spine's width.
+    (Each bottom plate used to cross the axis on a 2 um Metal5 strip: ~2.3 ohm in series
+    with 360 fF, ~3.5 kohm across the tank at 5 GHz.)  Returns the bottom y."""
     cv = ctx.cv
     u = CF_W
-    p = u + CAP_GAP
-    strip_h = 2.0
-    h = p + 2 * (strip_h + 0.8)
-    ybot = ytop - h
-    ycap = ybot + strip_h + 0.8 + 0.6        # MIM bottom
-    ctx.cf_y = ycap + u / 2
-    for sx in (-1, 1):
-        xm = XC + 0.6
-        x = xm if sx > 0 else -(xm + u)
-        cmim(ctx, u, x, ycap, "CF1" if sx < 0 else "CF2")
-        cv.rect("TopMetal1", mb(sx, xm + 0.12, ycap + 0.12, xm + u - 0.12, ycap + u - 0.12))
-        # bottom plate (the other net): Metal5 leg down (left cap) or up (right cap),
-        # then across the axis to under the other spine
-        if sx < 0:   # CF1 bottom = OUTN: strip below the caps, to the right spine
-            ys0, ys1 = ybot + 0.4, ybot + 0.4 + strip_h
-        else:        # CF2 bottom = OUTP: strip above the caps, to the left spine
-            ys0, ys1 = ytop - 0.4 - strip_h, ytop - 0.4
-        if sx < 0:
-            cv.rect("Metal5", mb(sx, XC, ys0, XC + p, ycap + u + 0.6))
-        else:
-            cv.rect("Metal5", mb(sx, XC, ycap - 0.6, XC + p, ys1))
-        # across: from this cap's Metal5 to the other side's spine
-        x_far = -sx * (SPINE[0] + SPINE[1]) / 2
-        cv.rect("Metal5", box(min(sx * XC, x_far - 1.5), ys0, max(sx * XC, x_far + 1.5), ys1))
-        via_fill(cv, "Metal5", "TopMetal1", box(x_far - 1.5, ys0, x_far + 1.5, ys1))
-    return ybot
+    enc = rule("Mim_c")                          # Metal5 around the MIM (the PCell's own)
+    # right edge of the cap whose top plate takes the left spine: its TopMetal1 (0.12 inside
+    # the MIM) ends TM1.b short of the right spine
+    x_r = SPINE[0] - rule("TM1_b") + 0.12 - 0.1
+    # rows: MIM to MIM so that the plates (TopMetal1, 0.12 inside) keep TM1.b and the bottom
+    # plates (Metal5, enc outside) keep the wide-metal space
+    gap = max(rule("TM1_b") - 0.24, 2 * enc + rule("Mn_f")) + 0.1
+    y_mim = ytop - enc - u                       # CF1's MIM bottom
+    ctx.cf_y = y_mim + u / 2
+    for name, sx, ym in (("CF1", -1, y_mim), ("CF2", 1, y_mim - gap - u)):
+        # sx: the side of this cap's top plate (CF1 OUTP left, CF2 OUTN right)
+        x = -(u - x_r) if sx < 0 else -x_r     # MIM left edge
+        cmim(ctx, u, x, ym, name)
+        # bottom plate on under the other spine, TopVia1 field over the spine's width
+        far = -sx
+        cv.rect("Metal5", mb(far, x_r + enc - 0.1, ym - enc, SPINE[1], ym + u + enc))
+        via_fill(cv, "Metal5", "TopMetal1", mb(far, SPINE[0], ym - enc, SPINE[1], ym + u + enc))
+    return y_mim - gap - u - enc
 
 
 def bank(ctx: Ctx, ytop: float) -> float:
@@ -498,7 +560,7 @@ def bank(ctx: Ctx, ytop: float) -> float:
     for i, bit in enumerate([b for b in BANK if b.pin.startswith("F")]):
         ctx.lanes[bit.pin] = xl + i * LANE_PITCH
     y = ytop - 1.0
-    y = cf_row(ctx, y) - ROW_GAP
+    y = cf_rows(ctx, y) - ROW_GAP
     for bit in BANK:
         y = bank_row(ctx, bit, y) - ROW_GAP
     ybot = y + ROW_GAP - 1.0
@@ -520,6 +582,15 @@ def bank(ctx: Ctx, ytop: float) -> float:
 # =============================================================================
 HBT_PITCH = 7.4        # npn13G2 PCells side by side: pSD.b clean
 CORE_RING_X = 21.0
+E_BAR = (3.65, 3.45)   # emitter bar below / above the HBT origins: 0.45 from the Q1 base stacks
+                       # (yq - 4.1) and the collector stacks (yq + 3.9)
+COLL_PLATE_Y = 3.5     # collector plates (TopMetal1) start this far above the HBT origins
+
+
+def emitter_tm1(yq: float) -> tuple[float, float]:
+    """(|x| half width, top y) of the emitter's TopMetal1: TM1.b inside the spines and below
+    the collector plates."""
+    return SPINE[0] - rule("TM1_b") - 0.05, yq + COLL_PLATE_Y - rule("TM1_b") - 0.05
 
 
 def core(ctx: Ctx, ytop: float, bank_bot: float) -> tuple[float, float]:
@@ -546,7 +617,7 @@ def core(ctx: Ctx, ytop: float, bank_bot: float) -> tuple[float, float]:
             else:
                 via_fill(cv, "Metal1", "Metal3", box(sx * x - 0.45, yb - 0.3, sx * x + 0.45, yb + 0.3))
         # collector plate, joined to the spine
-        cv.rect("TopMetal1", mb(sx, 2.4, yq + 3.5, SPINE[1], yq + 6.1))
+        cv.rect("TopMetal1", mb(sx, 2.4, yq + COLL_PLATE_Y, SPINE[1], yq + 6.1))
         cv.rect("TopMetal1", mb(sx, SPINE[0], yq - 7.0, SPINE[1], bank_bot + 2.0))
     # crossed bases: Q1 (left) bases -> OUTN on Metal2, Q2 (right) bases -> OUTP on Metal3
     xm = (SPINE[0] + SPINE[1]) / 2
@@ -555,9 +626,14 @@ def core(ctx: Ctx, ytop: float, bank_bot: float) -> tuple[float, float]:
     via_fill(cv, "Metal2", "TopMetal1", box(xm - 1.0, y1 - 0.3 - 0.4, xm + 1.0, y1 + 0.3 + 0.4))
     cv.rect("Metal3", box(-xm - 1.0, y2 - 0.3, xs[-1] + 0.45, y2 + 0.3))
     via_fill(cv, "Metal3", "TopMetal1", box(-xm - 1.0, y2 - 0.3 - 0.4, -xm + 1.0, y2 + 0.3 + 0.4))
-    # emitters: Metal2 bar across all four, stack to TopMetal1 at the axis
-    cv.rect("Metal2", box(-xs[-1] - 0.9, yq - 0.5, xs[-1] + 0.9, yq + 0.5))
-    via_fill(cv, "Metal2", "TopMetal1", box(-0.9, yq - 0.9, 0.9, yq + 0.9))
+    # emitters (node e): a Metal2 bar across all four, as tall as the base and collector stacks
+    # allow, and between the spines Metal3 and a full stack to the TopMetal1 strip down into CE's
+    # top plate (emitter_tm1).  The 2f0 current between the emitters and CE flows here: with one
+    # 1.8 um stack at the axis it met 4 ohm, a loss across the tank.
+    e_half, e_top = emitter_tm1(yq)
+    cv.rect("Metal2", box(-xs[-1] - 0.9, yq - E_BAR[0], xs[-1] + 0.9, yq + E_BAR[1]))
+    via_fill(cv, "Metal2", "Metal3", box(-SPINE[0] + 0.3, yq - E_BAR[0], SPINE[0] - 0.3, yq + E_BAR[1]))
+    via_fill(cv, "Metal3", "TopMetal1", box(-e_half, yq - E_BAR[0], e_half, e_top))
     sides = guard_ring(cv, "ptap", box(-CORE_RING_X, inner_bot, CORE_RING_X, inner_top - 0.0), RING_W)
     ctx.vss_m1 += sides
     return inner_bot - RING_W, yq
@@ -566,7 +642,52 @@ def core(ctx: Ctx, ytop: float, bank_bot: float) -> tuple[float, float]:
 # =============================================================================
 # tail: CE on the axis, MT halves beside it, MD below; CDEC outside the ring
 # =============================================================================
-TAIL_RING_X = 51.0
+TAIL_RING_X = 53.0
+
+
+@dataclass
+class Comb:
+    gate_m1: db.DBox
+    sbus: db.DBox
+    dbus: db.DBox
+
+
+def tail_mos(cv: Canvas, w: float, ng: int, x: float, y: float) -> Comb:
+    """One MT PCell (active lower left at x, y) wired as a comb: the gate fingers joined by a
+    contacted poly bar above the active with a Metal1 strip on it; every S/D stripe carries a
+    Metal2 strap over its full length (a Via1 column on the stripe), the source straps
+    (even stripes) run down into a Metal2 bus under the active, the drain straps (odd) up,
+    over the gate strip, into a Metal2 bus above it.  Each bus spans the PCell and takes a
+    full via stack (the caller's), so no current crowds into a few cuts."""
+    inst = cv.pcell("nmos", {"w": f"{w}u", "l": f"{MT_L}u", "ng": ng}, x, y)
+    stripes = sorted(cv.shapes(inst, "Metal1"), key=lambda b: b.left)
+    fingers = cv.shapes(inst, "GatPoly")
+    if len(stripes) != ng + 1:
+        raise FlowError(f"MT: expected {ng + 1} Metal1 stripes, found {len(stripes)}")
+    yp = max(f.top for f in fingers)
+    bar = box(min(f.left for f in fingers), yp - 0.08, max(f.right for f in fingers), yp + 0.52)
+    cv.rect("GatPoly", bar)
+    a, sp = rule("Cnt_a"), rule("Cnt_b") + 0.02
+    n = max(1, int((bar.width() - 0.24 - a) // (a + sp)) + 1)
+    x0 = bar.center().x - (n * a + (n - 1) * sp) / 2
+    yc = yp + 0.22
+    for i in range(n):
+        cx = snap(x0 + i * (a + sp))
+        cv.rect("Cont", box(cx, yc - a / 2, cx + a, yc + a / 2))
+    gate_m1 = cv.rect("Metal1", box(bar.left - 1.0, yc - a / 2 - 0.05, bar.right + 1.0, yc + a / 2 + 0.05))
+    left, right = stripes[0].left - 0.025, stripes[-1].right + 0.025
+    sbus = cv.rect("Metal2", box(left, y - 0.3 - MT_S_H, right, y - 0.3))
+    d0 = gate_m1.top + 0.3
+    dbus = cv.rect("Metal2", box(left, d0, right, d0 + MT_D_H))
+    assert abs(dbus.top - (y + MT_D_TOP)) < 0.02, (dbus.top, y + MT_D_TOP)
+    for i, st in enumerate(stripes):
+        sv = stripe_via(cv, st)
+        c = sv.center().x
+        if i % 2 == 0:
+            cv.rect("Metal2", box(c - 0.105, sbus.top - 0.01, c + 0.105, sv.top))
+        else:
+            cv.rect("Metal2", box(c - 0.105, sv.bottom, c + 0.105, dbus.bottom + 0.01))
+    return Comb(gate_m1, sbus, dbus)
 
 
 def tail(ctx: Ctx, ytop: float, yq: float) -> tuple[float, float]:
@@ -577,32 +698,45 @@ def tail(ctx: Ctx, ytop: float, yq: float) -> tuple[float, float]:
     ce_top = inner_top - 2.0 - 0.6           # MIM top
     ce_bot = ce_top - CE_W
     cmim(ctx, CE_W, -CE_W / 2, ce_bot, "CE", minus_on_vss=True)
-    # emitter strip from the core's emitter stack down into the CE top plate
-    cv.rect("TopMetal1", box(-1.5, ce_top - 3.0, 1.5, yq + 0.9))
-    # -- MT: two PCells on each side, stacked ---------------------------------
+    # emitter strip from the core's emitter stack down into the CE top plate, as wide as the
+    # spines allow (the 2f0 current between the emitters and CE flows in it)
+    e_half, e_top = emitter_tm1(yq)
+    cv.rect("TopMetal1", box(-e_half, ce_top - 3.0, e_half, e_top))
+    # -- MT: two PCells on each side, stacked, each drawn as a comb (tail_mos) ------
+    # The tail's 2.6 mA returns to VSS straight up: every source stripe to a Metal2 bus under
+    # the PCell, stacked to a TopMetal1 plane over the whole MT area, joined by TopVia2 to the
+    # TopMetal2 trunk that runs down to the VSS pin bars (finish).  The drains (node e) go the
+    # other way, to a bus above the gate bar stacked to Metal5 only, and in on Metal3..5 to a
+    # TopVia1 landing beside CE, where a TopMetal1 tab joins CE's top plate; TopMetal1 over MT
+    # is VSS's.  (Through the ptap ring sides alone the return was ~30 ohm: the sources sat
+    # 60 mV up and the core current fell 20 %.)
     w, ng = MT_PCELLS[0]
     aw = pcell_active_width(cv, "nmos", w, MT_L, ng)
-    x_in = CE_W / 2 + 0.6 + 2.4                       # active inner edge |x|
+    e_land = (CE_W / 2 + 0.6 + 0.6, CE_W / 2 + 0.6 + 0.6 + 1.4)   # |x| of the e TopVia1 landing
+    # the VSS plane starts TM1.b beyond the landing's TopMetal1 pad (grown to TM1.a about it)
+    plane_x0 = (e_land[0] + e_land[1]) / 2 + rule("TM1_a") / 2 + rule("TM1_b") + 0.05
+    x_in = plane_x0 + 0.3                                          # active inner edge |x|
     per_side = len(MT_PCELLS) // 2
-    ys = [ce_top - 3.0 - (i + 1) * 9.0 for i in range(per_side)]
     iref_x = x_in + aw + 2.5
     gate_ys = []
+    y_row = ce_top - 0.5 - MT_D_TOP                    # active bottom of the upper row
+    ys = [y_row - i * MT_ROW_PITCH for i in range(per_side)]
     for sx in (-1, 1):
         for (w, ng), y in zip(MT_PCELLS[:per_side], ys):
             x0 = x_in if sx > 0 else -(x_in + aw)
-            m = place_mos(cv, "MT", "nmos", w, MT_L, ng, x0, y, "VSS", "IREF", "e", gate_ext=1.0)
-            dbus = next(b for n, b in m.metal2 if n == "e")
-            sbus = next(b for n, b in m.metal2 if n == "VSS")
-            # drain bus -> TopMetal1 arm out of the CE plate
-            via_fill(cv, "Metal2", "TopMetal1", box(dbus.left + 0.4, dbus.bottom, dbus.right - 0.4, dbus.top))
-            yc = dbus.center().y
-            cv.rect("TopMetal1", box(min(sx * (CE_W / 2 - 2.0), sx * (x_in + aw - 0.4)), yc - 1.0,
-                                     max(sx * (CE_W / 2 - 2.0), sx * (x_in + aw - 0.4)), yc + 1.0))
-            # source bus -> the ring side
-            xr = sx * TAIL_RING_X
-            cv.rect("Metal2", box(min(sbus.left, xr - 0.65), sbus.bottom, max(sbus.right, xr + 0.65), sbus.top))
-            via_fill(cv, "Metal1", "Metal2", box(xr + (0.05 if sx > 0 else -0.65), sbus.bottom,
-                                                xr + (0.65 if sx > 0 else -0.05), sbus.top))
+            m = tail_mos(cv, w, ng, x0, y)
+            # e: the drain bus in on Metal3..5 to the landing, TopVia1 up to a TopMetal1 tab
+            # out of CE's top plate
+            d = m.dbus
+            via_fill(cv, "Metal2", "Metal5", d)
+            arm = mb(sx, e_land[0], d.bottom, x_in + 0.5, d.top)
+            for metal in ("Metal3", "Metal4", "Metal5"):
+                cv.rect(metal, arm)
+            via_fill(cv, "Metal5", "TopMetal1", mb(sx, e_land[0], d.bottom, e_land[1], d.top))
+            cv.rect("TopMetal1", mb(sx, CE_W / 2 - 1.0, d.center().y - rule("TM1_a") / 2, e_land[1],
+                                    d.center().y + rule("TM1_a") / 2))
+            # VSS: the source bus stacked to TopMetal1 (the plane, drawn below)
+            via_fill(cv, "Metal2", "TopMetal1", m.sbus)
             # gate -> IREF line (Metal3) beside the PCell
             g = m.gate_m1
             gx = g.right - 0.3 if sx > 0 else g.left + 0.3
@@ -610,6 +744,11 @@ def tail(ctx: Ctx, ytop: float, yq: float) -> tuple[float, float]:
             via_fill(cv, "Metal1", "Metal3", box(sx * iref_x - 0.3, g.center().y - 0.3, sx * iref_x + 0.3,
                                                 g.center().y + 0.3))
             gate_ys.append(g.center().y)
+    # the VSS plane over each MT half (TopMetal1), clear of the e tabs and of CDEC's VDD tabs;
+    # it runs down past the ring to the trunk (finish joins them by TopVia2)
+    plane_x = (plane_x0, CDEC_X - 3.2 - rule("TM1_b"))
+    ctx.vss_plane_x = plane_x
+    ctx.vss_plane_top = ys[0] + MT_D_TOP
     # -- CE bottom plate to VSS: Metal5 tabs down onto ptap bars -------------------
     ytab = ce_bot - 0.6
     for sx in (-1, 1):
@@ -695,7 +834,18 @@ def tail(ctx: Ctx, ytop: float, yq: float) -> tuple[float, float]:
     sides = guard_ring(cv, "ptap", box(-TAIL_RING_X, inner_bot, TAIL_RING_X, inner_top), RING_W)
     ctx.vss_m1 += sides
     ctx.iref_join = (iref_x, y_join)
-    return inner_bot - RING_W, ce_top
+    # the VSS plane (TopMetal1) over each MT half, down past the ring's bottom side, which it
+    # takes by a stack (the mirror diode's and MN's sources return there: MD and MT then see
+    # the same VSS within a fraction of a mV)
+    ring_bot = inner_bot - RING_W
+    for sx in (-1, 1):
+        cv.rect("TopMetal1", mb(sx, plane_x[0], ring_bot, plane_x[1], ctx.vss_plane_top))
+        # two stacks, clear of the IREF line that leaves the join downwards at x = iref_x
+        for x0, x1 in ((plane_x[0] + 0.5, iref_x - 1.5), (iref_x + 1.5, plane_x[1] - 0.5)):
+            if x1 - x0 >= rule("TM1_a"):
+                via_fill(cv, "Metal1", "TopMetal1", mb(sx, x0, ring_bot, x1, inner_bot + 0.8))
+    ctx.vss_plane_bot = ring_bot
+    return ring_bot, ce_top
 
 
 # =============================================================================
@@ -759,6 +909,7 @@ def replication(ctx: Ctx, ytop: float) -> float:
     """MU row over the RU array, jog tracks, MX/MY switches and MIN/MIP inverters,
     pmos row, divider, all in one ptap ring (the pmos row in an NWell strip).  Returns the ring's bottom y."""
     cv = ctx.cv
+    ctx.rep_top = ytop
     inner_top = ytop - RING_W
     cols = rep_columns()
     y_ib = inner_top - 1.2                   # IREF bus (Metal3)
@@ -1057,10 +1208,19 @@ def finish(ctx: Ctx, ring_bottom: float) -> float:
     y_edge = ring_bottom - 3.0
     # -- signal lanes (Metal3) and their pins on the bottom edge --------------------
     for net, x in ctx.lanes.items():
-        cv.rect("Metal3", box(x - 0.25, y_edge, x + 0.25, ctx.lane_top[net]))
-        cv.pin(net, "Metal3", box(x - 0.25, y_edge, x + 0.25, y_edge + 1.0))
+        hw = ctx.lane_w.get(net, 0.5) / 2
+        cv.rect("Metal3", box(x - hw, y_edge, x + hw, ctx.lane_top[net]))
+        if net in ctx.lane_w:        # a bit lane: Metal2 under it, joined all along (half the R)
+            via_fill(cv, "Metal2", "Metal3", box(x - hw, y_edge, x + hw, ctx.lane_top[net] - 1.2))
+        cv.pin(net, "Metal3", box(x - hw, y_edge, x + hw, y_edge + 1.0))
     # -- VDD: the TopMetal2 strap ends on the bottom edge -----------------------------
-    cv.rect("TopMetal2", box(-5.8, y_edge, 5.8, 0.0))
+    # as wide as the centre tap below the core; over the core and the bank, where it crosses
+    # the tank's plates, spines and collector plates, only as wide as its 3 mA needs (the
+    # overlap is tank capacitance)
+    half = rule("TM2_a") / 2 + 0.5
+    cv.rect("TopMetal2", box(-5.8, y_edge, 5.8, ctx.core_bot))
+    cv.rect("TopMetal2", box(-half, ctx.core_bot - 1.0, half, -rule("TM2_a")))
+    cv.rect("TopMetal2", box(-5.8, -rule("TM2_a"), 5.8, 0.0))
     cv.pin("VDD", "TopMetal2", box(-5.8, y_edge, 5.8, y_edge + 2.0))
     # -- VSS: two TopMetal2 bars on the bottom edge, stacked down onto the ring --------
     for sx in (-1, 1):
@@ -1069,9 +1229,26 @@ def finish(ctx: Ctx, ring_bottom: float) -> float:
         cv.pin("VSS", "TopMetal2", bar)
     for x in VSS_STACKS_X:
         via_fill(cv, "Metal1", "TopMetal2", box(x - 1.5, ring_bottom - 2.0, x + 1.5, ring_bottom + 0.5))
+    # -- the tail's VSS trunk (TopMetal2): out of the pin bars, as wide as they are over the
+    # replication network, then up under the tail's plane, to TM2.b below CDEC's lowest VDD arm;
+    # a TopVia2 field joins it to the plane (TopMetal1) where they overlap
+    px0, px1 = ctx.vss_plane_x
+    y_trunk = min(ctx.cdec_y) - 1.6 - rule("TM2_b")
+    # strips at most 30 um wide (Slt.c: wider TopMetal2 would need slits), TM2.b apart
+    gap = rule("TM2_b")
+    strips = [(9.0, px0 - gap), (px0, px1)]
+    x = px1 + gap
+    while x < 90.0 - 8.0:            # a last sliver would sit TM2.b-close to the ring stacks
+        strips.append((x, min(x + 29.0, 90.0)))
+        x += 29.0 + gap
+    for sx in (-1, 1):
+        for x0, x1 in strips:
+            cv.rect("TopMetal2", mb(sx, x0, y_edge, x1, y_trunk if x0 == px0 else ctx.rep_top))
+        cv.rect("TopMetal1", mb(sx, px0, ctx.vss_plane_bot, px1, y_trunk))
+        via_fill(cv, "TopMetal1", "TopMetal2", mb(sx, px0, ctx.vss_plane_bot, px1, y_trunk))
     # -- OUTP / OUTN: TopMetal1 out of the CF plates to the side edges ----------------
     for sx, net in ((-1, "OUTP"), (1, "OUTN")):
-        cv.rect("TopMetal1", mb(sx, XC + 0.6 + CF_W - 1.0, ctx.cf_y - 1.0, EDGE_X, ctx.cf_y + 1.0))
+        cv.rect("TopMetal1", mb(sx, SPINE[1] - 1.0, ctx.cf_y - 1.0, EDGE_X, ctx.cf_y + 1.0))
         cv.pin(net, "TopMetal1", mb(sx, EDGE_X - 2.0, ctx.cf_y - 1.0, EDGE_X, ctx.cf_y + 1.0))
     # -- ring ties (Metal1): each ring's bottom side to the next ring's top side -------
     rings = [ctx.vss_m1[i:i + 4] for i in range(0, len(ctx.vss_m1), 4)]
@@ -1111,6 +1288,7 @@ def build(fault: str | None = None, pex_stub: bool = False) -> Canvas:
     draw_tank_spiral(ctx)
     y = bank(ctx, -2.0)
     y, yq = core(ctx, y - 1.0, y)
+    ctx.core_bot = y
     y_tail_top = y - 1.0
     y, _ = tail(ctx, y_tail_top, yq)
     y_cd = cdec(ctx, y_tail_top)
