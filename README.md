@@ -41,9 +41,12 @@ test holds this table to them (`make readme` rewrites it):
 | CMOS bias for the HBT core | `blocks/bias` | schematic, symbol, cace, layout, drc, lvs, extraction, post_layout, verilog_a, lef, datasheet | - | - |
 <!-- end of inventory table -->
 
-The DCO's post-layout shortfalls: with wiring resistance the tail's VSS return drops tens of
-mV and the wiring loss across the tank costs swing, so post-layout the core current, swing,
-band top and pushing calibration miss their rows (issues 19, 11, 12).
+The DCO's shortfalls (spec/open.yaml): after the layout fix of issue 19 its RC-extracted
+view meets the current and swing rows and calibrates its pushing at tt and ff, but at ss
+the band top (4.971 GHz, wiring capacitance) and the pushing (2.03 MHz/V at the end of the
+code range) miss their rows; and with the bias block feeding IREF, the spur under real
+ripple misses -50 dBc even on the schematic (the bias's line response rises at the ripple
+frequencies).  The redesign (issue 11) and its layout (issue 12) are for these.
 
 ## Set-up: two commands on a fresh machine
 

@@ -177,21 +177,61 @@ the replication inverters' ptap bar, MR1/QR's bar) reached VSS only through the
 substrate (kit LVS matches, since it joins the ptaps); kpex's own check stopped on
 them.  They are now tied by metal (layout script, DRC 0, LVS match).
 
-**What the wiring resistance shows (open, spec/open.yaml).** The tail's VSS
-return is resistive: at the operating point (tt, 1.2 V, IREF 100 uA, extracted
-view) MT's sources sit 61 mV above VSS with 2.6 mA flowing, about 23 ohm of
-return through the 0.6 um ptap ring sides and Metal2 straps to the two VSS bars.
-That degenerates the tail: the core current falls from 3.4 mA (schematic) to
-about 2.5 mA at 1.055 V, the swing below D05's 0.4 Vpp, and the replication's
-pull on the frequency turns sign: at ss 1.08 V the calibration measures K =
--6.1, -7.2, -8.2 MHz/V at codes 44, 84, 127 (the schematic: -4.6, -3.6,
-+1.9 MHz/V, nulled at 117), so no code cancels the pushing.  The capacitance-only extraction could not see
-any of this (0 ohm wiring).  The fix is layout (a wide metal return from MT's
-sources, and the band top re-centred for the post-layout capacitance), in the
-DCO layout issue that follows the redesign; it is not attempted here.
+**What the wiring resistance showed, and the layout fix (issue 19).**  The first RC
+extraction found the tail's VSS return resistive (MT's 52 source nodes 59-64 mV above the
+VSS pin, ~30 ohm effective through 0.6 um ptap ring sides and thin straps) and ~1.6 mS of
+wiring loss across the tank (a few ohms in series with each large MIM: the fixed caps'
+minus plates ~2.3 ohm, the coarse bank's bottom plates 5.7-7.8 ohm to their switches, the
+emitter net ~4 ohm), which cost the core current, the swing and, through the swing knee
+(below), the sign of the replication's lever.  The sensitivity table below (measured on
+that layout) names the groups.  The layout was then redrawn for the same schematic
+(`layout/dco_layout.py`): the tail MOSFETs as combs with their sources stacked to a
+TopMetal1 VSS plane and TopMetal2 trunks (each <= 30 um, the slit rule) to the VSS pin bars
+(MT's sources to VSS: 29.5 -> 0.17 ohm); an emitter bar over the four HBTs with a full via
+stack to a 12 um TopMetal1 strip into CE (4.1 -> 0.13 ohm); CF1/CF2 each in one row
+straddling the axis, each bottom plate under the other spine through a TopVia1 field
+(2.3 -> 0.1 ohm); the bank switch buses stacked to Metal5 out to the cap grids and the
+plate bias resistors beside the grids (5.7-7.8 -> 0.38-1.6 ohm); via rows along the bit
+gate strips (~120 -> 36-50 ohm); the VDD strap over the bank and core narrowed to 3 um.
+DRC 0, LVS match (read whole), spiral rule passes, audit clean (12,452 R, 12,603 C), every
+planted fault still caught, LEF regenerated (215.64 x 572.34 um, 11.8 um taller).
+Measured (RC view, IREF from the extracted bias; band bench at 1.055 V, pushing at 1.08 V
+with its calibration; K in MHz/V at the calibrated code):
+
+| corner | view | f_low (GHz) | f_high (GHz) | band swing (Vpp) | band current (mA) | code | K | K at codes 44 / 84 / 127 | push swing (Vpp) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | schematic | 4.261 | 5.490 | 0.888 | 3.33 | 70 | 0.075 | -4.03 / +4.24 / - | 1.13 |
+| tt | before | 4.135 | 5.165 | 0.340 | 2.45 | 44 | 5.52 | -5.52 / -7.23 / -8.68 | 0.515 |
+| tt | after | 4.132 | 5.160 | 0.738 | 3.23 | 89 | 0.072 | -2.71 / -0.74 / - | 1.00 |
+| ss | schematic | 4.063 | 5.271 | 0.764 | 3.30 | 116 | 0.0015 | -4.93 / -3.74 / +2.04 | 1.08 |
+| ss | before | 3.950 | 4.974 | 0.237 | 2.47 | 44 | 6.06 | -6.06 / -7.14 / -8.02 | 0.450 |
+| ss | after | 3.949 | 4.971 | 0.641 | 3.24 | 127 | 2.03 | -3.27 / -3.10 / -2.03 | 0.952 |
+| ff | schematic | 4.489 | 5.754 | 0.926 | 3.03 | 49 | 0.008 | -0.53 / +6.81 / - | 1.06 |
+| ff | before | 4.344 | 5.379 | 0.368 | 2.27 | 44 | 5.71 | -5.71 / -8.61 / -10.43 | 0.512 |
+| ff | after | 4.340 | 5.380 | 0.757 | 2.96 | 75 | 0.003 | -1.44 / +0.68 / - | 0.938 |
+
+Which fix moved which figure (ss, in the order drawn): the VSS return and the emitter net
+brought the current back (band 2.47 -> 3.16 mA, swing 0.237 -> 0.412 Vpp); the CF rows and
+the switch-bus stacks the swing (-> 0.644 Vpp, K at 127 from -8.0 to -2.1 MHz/V); the
+narrow VDD strap, the moved bias resistors and the bit-gate lines moved nothing measurable.
+Cutting the HBTs' base and collector wiring (base 11 -> 4.4 ohm, collector 2.6 -> 0.73 ohm)
+made K at 127 worse by 0.47 MHz/V at the same swing and was not kept.
+
+Still short after the fix (spec/open.yaml, for the redesign, issue 11): **the band top at
+ss, 4.971 GHz** (wiring capacitance, unmoved: the bank switches' own coupling across the
+tank, 52.8 fF, is worth 64 MHz; kpex also counts the stubbed MIMs' Metal5-TopMetal1
+plate-to-plate capacitance, ~117 fF over the block, on top of the kit's cap_cmim, worth
+35 MHz: a flow question; the extracted ss-top / ff-bottom ratio is 1.1454 against 1.1333
+needed and 1.157 for 50 MHz per edge), and **the pushing at ss 1.08 V, 2.03 MHz/V at code
+127** (the end of the range: the slope of K over the codes is +1.2 MHz/V extracted against
++7.0 on the schematic; with every wiring R shorted K at 127 is still -0.57 MHz/V, so the
+wiring capacitance alone pushes the null past the range; the extracted ss swing, 0.952 Vpp,
+sits on the schematic's "no code nulls" edge at ss, 0.949 Vpp).  Margins of the extracted
+push swing over the lever's knee: tt +0.26, ss +0.19, ff +0.26 Vpp.
 
 **Which wiring costs what** (`make signoff`, bospur/sensitivity.py, block.yaml `sensitivity`;
-issue 19): the extracted view rerun with one net group's wiring R shorted (1 mohm, C kept)
+issue 19; the table and its reading below were measured on the layout before the fix above,
+and `make signoff` regenerates the table on the layout as drawn): the extracted view rerun with one net group's wiring R shorted (1 mohm, C kept)
 or its wiring C removed (R kept), and cumulative variants, at the worst point of the benches
 that own the failing rows.
 
@@ -293,9 +333,9 @@ merging them was 3x faster but moved the core current by -13 % (onto one finger'
 nodes) or +5.6 % (their nodes joined), because the tail's current sees tens of mV
 in its VSS return (below).
 
-Extracted view before this session (kpex 2.5D capacitance only, every MIM a fixed C) and now (wiring R and C, every kit device live), worst case over the corners and samples each ran (now: every bench but the 40-sample pushing Monte Carlo; measured 2026-12-16; the figures section below is the live one):
+History: the extracted view as capacitance only (kpex 2.5D, every MIM a fixed C) and the first RC view (wiring R and C, every kit device live, before the issue-19 layout fix), worst case over the corners and samples each ran (measured 2026-12-16; the figures section below is the live one):
 
-| row | quantity | limit | C only (before, 40 MC) | RC, devices live (now) | verdict now |
+| row | quantity | limit | C only (40 MC) | first RC view | verdict then |
 |---|---|---|---|---|---|
 | R01 | f_low | <= 4.5 GHz | 4.19 (ff 1.055V) | 4.345 (ff 1.055V) | PASS |
 | R01 | f_high | >= 5.1 GHz | 5.198 (mc 1.055V seed 12360) | 4.975 (ss 1.055V) | OPEN |
