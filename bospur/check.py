@@ -57,25 +57,30 @@ def required_points(spec: specmod.Spec, chk: specmod.Check, form: str, source: s
     `short.coverage.<source>.<row>` where a bench is too slow for CI, each with its reason."""
     cov = chk.coverage
     mcc = spec.conditions["monte_carlo"]
-    vdd, samples = cov.vdd, int(mcc["samples_signoff"]) if cov.mc else 0
+    vdd = cov.vdd
+    samples = (cov.mc_samples or int(mcc["samples_signoff"])) if cov.mc else 0
+    mc_vdd = cov.mc_vdd if cov.mc_vdd is not None else float(mcc["vdd"])
     if form == "short":
         short = cfg.get("short") or {}
         samples = min(samples, int(short.get("mc_samples" if source == "schematic" else "pex_mc_samples",
                                              short.get("mc_samples", 0)) or 0))
-        over = ((short.get("coverage") or {}).get(source) or {}).get(chk.row)
+        # narrowed for one check of a row (R03/spur_ripple) or for every check of the row (R03)
+        per = (short.get("coverage") or {}).get(source) or {}
+        key = f"{chk.row}/{chk.quantity}" if f"{chk.row}/{chk.quantity}" in per else chk.row
+        over = per.get(key)
         if over is not None:
             if not str(over.get("why", "")).strip():
-                raise FlowError(f"block.yaml short.coverage.{source}.{chk.row}: no 'why' for measuring less in CI")
+                raise FlowError(f"block.yaml short.coverage.{source}.{key}: no 'why' for measuring less in CI")
             if "corners" in over:
-                raise FlowError(f"block.yaml short.coverage.{source}.{chk.row}: the short form keeps every corner")
+                raise FlowError(f"block.yaml short.coverage.{source}.{key}: the short form keeps every corner")
             vdd = tuple(float(v) for v in over.get("vdd", vdd))
             if not vdd or not set(vdd) <= set(cov.vdd):
-                raise FlowError(f"block.yaml short.coverage.{source}.{chk.row}: vdd {list(vdd)} is not a "
+                raise FlowError(f"block.yaml short.coverage.{source}.{key}: vdd {list(vdd)} is not a "
                                 f"subset of the spec's {list(cov.vdd)}")
             samples = min(samples, int(over.get("mc", samples)))
     pts: set[Point] = {(c, float(v), None) for c in cov.corners for v in vdd}
     seed = int(mcc["seed"])
-    pts |= {("mc", float(mcc["vdd"]), seed + k) for k in range(1, samples + 1)}
+    pts |= {("mc", mc_vdd, seed + k) for k in range(1, samples + 1)}
     return pts
 
 
@@ -178,7 +183,7 @@ def judge(spec: specmod.Spec, blocks: list[str], results_dir: Path,
 def _worst(spec: specmod.Spec, row_id: str, source: str, chk: specmod.Check, meas: list[Measurement],
            brief: str, cfg: dict) -> Line:
     if not meas:
-        if chk.run == "signoff":
+        if chk.run_for(source) == "signoff":
             # a bench too long for CI (spec: run: signoff); make signoff writes its results
             return Line(row_id, source, chk.quantity, brief, f"{chk.limit_text()} {chk.unit}", "-",
                         "make signoff only; not run here", "-", "signoff only")

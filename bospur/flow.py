@@ -403,6 +403,16 @@ def signoff(block: str, short: bool) -> int:
 def _signoff(block: str, short: bool, p: dict, st: Stages) -> int:
     cfg = config(block)
     st("schematic benches", sim, block, "schematic", short)
+    if short:
+        # the short form of a block's long schematic checks (block.yaml short.scripts: scripts
+        # run with this Python from the repository root, after the benches they read); their
+        # figures are judged by the spec check with the rest, a script that breaks fails here
+        for script in (cfg.get("short") or {}).get("scripts") or []:
+            log(f"{block}: {script}")
+            res = st(Path(str(script).split()[0]).stem, subprocess.run,
+                     [sys.executable, *str(script).split()], cwd=ROOT)
+            if res.returncode != 0:
+                raise FlowError(f"{block}: short-form script broke: {script} (exit {res.returncode})")
     if cfg.get("stage", "signoff") != "signoff":
         log(f"{block}: stage '{cfg['stage']}': no layout yet, schematic benches only")
         return 0

@@ -14,19 +14,26 @@ from .env import SPEC_FILE, FlowError, read_yaml
 
 STATUSES = {"confirmed", "revised", "derived"}
 RUNS = {"test", "signoff"}
+SOURCES = ("schematic", "pex")
 
 
 @dataclass(frozen=True)
 class Coverage:
     """Where a figure must be measured: every corner at every supply point, and every
-    fixed-seed Monte Carlo sample (at the spec's monte_carlo.vdd) when `mc`."""
+    fixed-seed Monte Carlo sample when `mc`: the spec's monte_carlo samples at its vdd, or, for
+    a check whose conditions say `mc: {samples: N, vdd: V}`, its own N samples at V (the seeds
+    are always the spec's seed + 1..N)."""
     corners: tuple[str, ...]
     vdd: tuple[float, ...]
     mc: bool
     note: str = ""
+    mc_samples: int | None = None     # None: the spec's monte_carlo.samples_signoff
+    mc_vdd: float | None = None       # None: the spec's monte_carlo.vdd
 
     def text(self) -> str:
-        mc = ", MC" if self.mc else ""
+        mc = ""
+        if self.mc:
+            mc = ", MC" if self.mc_samples is None else f", MC {self.mc_samples} at {self.mc_vdd:g} V"
         return f"{'/'.join(self.corners)} at {', '.join(f'{v:g}' for v in self.vdd)} V{mc}"
 
 
@@ -39,12 +46,17 @@ class Check:
     max: float | None
     brief_figure: float | None
     # "test": measured by every `make test` (CI's short benches); "signoff": measured only by
-    # `make signoff` (a bench too long for CI, e.g. the DCO's ripple transient), printed by
-    # make test as not run there unless its results are present
-    run: str = "test"
+    # `make signoff` (a bench too long for CI), printed by make test as not run there unless its
+    # results are present.  Per netlist where the two differ: {schematic: test, pex: signoff}
+    # (the DCO's ripple transient: minutes a point on the schematic, 11-13x that extracted).
+    run: str | tuple[tuple[str, str], ...] = "test"
     # one count of the unit (spec least_count): the resolution the figure is judged at
     least_count: float = 0.0
     coverage: Coverage | None = None
+
+    def run_for(self, source: str) -> str:
+        """Where the figure on this netlist is measured: "test" or "signoff"."""
+        return self.run if isinstance(self.run, str) else dict(self.run).get(source, "test")
 
     def counts(self, value: float) -> int:
         """The value in whole least counts (rounded): limits compare as integers, so a value
@@ -129,9 +141,20 @@ def _coverage(c, rid: str, conds: dict) -> Coverage:
         raise FlowError(f"spec row {rid}: conditions corners {corners!r} are not a subset of {conds.get('corners')}")
     if not isinstance(vdd, list) or not vdd or not {float(v) for v in vdd} <= {float(v) for v in conds.get("vdd", [])}:
         raise FlowError(f"spec row {rid}: conditions vdd {vdd!r} are not a subset of {conds.get('vdd')}")
-    if not isinstance(c.get("mc"), bool):
+    mc, samples, mvdd = c.get("mc"), None, None
+    if isinstance(mc, dict):
+        # a check's own Monte Carlo: {samples: N, vdd: V}, V one of the spec's supplies
+        samples, mvdd = mc.get("samples"), mc.get("vdd")
+        if isinstance(samples, bool) or not isinstance(samples, int) or samples < 1 or set(mc) != {"samples", "vdd"}:
+            raise FlowError(f"spec row {rid}: conditions mc must be true, false or {{samples: N >= 1, vdd: V}} (got {mc!r})")
+        if isinstance(mvdd, bool) or not isinstance(mvdd, (int, float)) or \
+                float(mvdd) not in {float(v) for v in conds.get("vdd", [])}:
+            raise FlowError(f"spec row {rid}: conditions mc vdd {mvdd!r} is not one of {conds.get('vdd')}")
+        mc, mvdd = True, float(mvdd)
+    elif not isinstance(mc, bool):
         raise FlowError(f"spec row {rid}: conditions mc must be true or false")
-    return Coverage(tuple(corners), tuple(float(v) for v in vdd), c["mc"], " ".join(str(c.get("note", "")).split()))
+    return Coverage(tuple(corners), tuple(float(v) for v in vdd), mc, " ".join(str(c.get("note", "")).split()),
+                    samples, mvdd)
 
 
 def load(path: Path = SPEC_FILE) -> Spec:
@@ -176,7 +199,12 @@ def load(path: Path = SPEC_FILE) -> Spec:
             if r["status"] == "confirmed" and bf is not None and bf not in (lo, hi):
                 raise FlowError(f"spec row {rid}: confirmed, yet its limit differs from the brief's {bf:g}")
             run = c.get("run", "test")
-            if run not in RUNS:
+            if isinstance(run, dict):
+                if not run or not set(run) <= set(SOURCES) or not set(run.values()) <= RUNS:
+                    raise FlowError(f"spec row {rid}: check '{c['quantity']}' run {run!r} must map "
+                                    f"{'/'.join(SOURCES)} to one of {sorted(RUNS)}")
+                run = tuple(sorted(run.items()))
+            elif run not in RUNS:
                 raise FlowError(f"spec row {rid}: check '{c['quantity']}' run '{run}' is not one of {sorted(RUNS)}")
             lc = counts.get(c["unit"])
             if not isinstance(lc, (int, float)) or isinstance(lc, bool) or lc <= 0:

@@ -75,7 +75,7 @@ open:
   - row: R03
     check: spur_ripple
     netlist: schematic
-    where: tt 1.08 V, 4.17 MHz sine (tb_dco_ripple.py, IREF from the bias schematic; make signoff only)
+    where: tt 1.08 V, 4.17 MHz sine (tb_dco_ripple.py, IREF from the bias schematic; CI measures tt/ss/ff at 1.08 V since issue 11, make signoff every supply and 5 samples)
     measured: >-
       -38.4 dBc at the calibrated code 70 (K dynamic 4.0-5.3 MHz/V at f_ref/12, /6, /3, sine;
       static K 0.075 MHz/V); with the ideal IREF it was -55.6 dBc

@@ -121,16 +121,19 @@ rows:
       - {quantity: spur_5mhz, unit: dBc, max: -50.0, brief_figure: -50.0}
       # The same row and limit measured a second way: the spur under a real 50 mVpp ripple
       # (sine and sawtooth at f_ref/3, /6, /12) at the calibrated code, demodulated from the
-      # DCO's transient (blocks/dco/tb_dco_ripple.py --corners).  Minutes per point, so only
-      # `make signoff` runs it (the brief: "The full ripple transient runs from make").
+      # DCO's transient (blocks/dco/tb_dco_ripple.py --corners).  Minutes per point: CI (make
+      # test) runs its short form on the schematic (block.yaml short.coverage says which
+      # points); on the extracted view, 11-13x slower a step, only `make signoff` runs it (the
+      # brief: "The full ripple transient runs from make").
       - quantity: spur_ripple
         unit: dBc
         max: -50.0
         brief_figure: -50.0
-        run: signoff
-        # a second method beside spur_5mhz (which carries the row's Monte Carlo): the
-        # transient at each corner's calibrated code from the pushing bench's DC points
-        conditions: {corners: [tt, ss, ff], vdd: [1.08, 1.2, 1.32], mc: false}
+        run: {schematic: test, pex: signoff}
+        # the transient at each corner's calibrated code from the pushing bench's DC points,
+        # and at the calibrated code of 5 fixed-seed mismatch samples at 1.08 V (issue 11; the
+        # static figure spur_5mhz carries the row's 40-sample Monte Carlo at the trough)
+        conditions: {corners: [tt, ss, ff], vdd: [1.08, 1.2, 1.32], mc: {samples: 5, vdd: 1.08}}
 
   - id: R04
     name: dco_core_current

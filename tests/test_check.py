@@ -179,9 +179,12 @@ def test_empty_is_refused_while_the_list_holds_a_row(capsys) -> None:
 def test_signoff_only_check_is_judged_when_measured(tmp_path: Path) -> None:
     spec = specmod.load()
     chk = spec.check("R03", "spur_ripple")
-    assert chk.run == "signoff"
+    # the ripple transient: CI measures it on the schematic, only make signoff on the extracted view
+    assert chk.run_for("pex") == "signoff" and chk.run_for("schematic") == "test"
     line = check._worst(spec, "R03", "pex", chk, [], "-50", {})
     assert line.verdict == "signoff only"
+    line = check._worst(spec, "R03", "schematic", chk, [], "-50", {})
+    assert line.verdict == "FAIL" and "no bench measures it" in line.where
     pts = full_points(spec, chk)
     good = [results.Measurement("dco", "pex", "tb_dco_ripple", "spur_ripple", chk.max - 0.1, w) for w in pts]
     bad = results.Measurement("dco", "pex", "tb_dco_ripple", "spur_ripple", chk.max + 0.1, pts[0])
@@ -192,3 +195,71 @@ def test_signoff_only_check_is_judged_when_measured(tmp_path: Path) -> None:
 def test_the_projects_open_list_is_valid() -> None:
     lst = openlist.load()
     assert all(e.plan and e.why for e in lst.figures) and all(n.plan for n in lst.not_built)
+
+
+# ------------------------------------------- R03 under real ripple: its own points in CI and signoff
+RIPPLE_CFG = yaml.safe_load((ROOT / "blocks" / "dco" / "block.yaml").read_text())
+
+
+def _ripple(points: set, value: float, form: str) -> list[results.Measurement]:
+    return [results.Measurement("dco", "schematic", "tb_dco_ripple", "spur_ripple", value,
+                                f"{c} {v:g}V" + (f" seed {sd}" if sd is not None else "") + " sine 4.17MHz", form=form)
+            for c, v, sd in sorted(points, key=str)]
+
+
+def test_the_ripple_check_has_its_own_five_samples_at_1v08() -> None:
+    spec = specmod.load()
+    chk = spec.check("R03", "spur_ripple")
+    full = check.required_points(spec, chk, "full", "schematic", RIPPLE_CFG)
+    assert {p for p in full if p[0] == "mc"} == {("mc", 1.08, 12345 + k) for k in range(1, 6)}
+    assert {p for p in full if p[0] != "mc"} == {(c, v, None) for c in ("tt", "ss", "ff") for v in (1.08, 1.2, 1.32)}
+    # CI's short form (block.yaml short.coverage.schematic."R03/spur_ripple"): every corner at 1.08 V
+    short = check.required_points(spec, chk, "short", "schematic", RIPPLE_CFG)
+    assert short == {(c, 1.08, None) for c in ("tt", "ss", "ff")}
+    # ... and only that check of the row is narrowed: spur_5mhz keeps its supplies
+    s5 = check.required_points(spec, spec.check("R03", "spur_5mhz"), "short", "schematic", RIPPLE_CFG)
+    assert {p[1] for p in s5 if p[0] != "mc"} == {1.08, 1.2, 1.32}
+
+
+@pytest.mark.parametrize("form", ["short", "full"])
+def test_the_ripple_check_fails_one_count_past_its_limit_and_missing_a_point(form: str) -> None:
+    spec = specmod.load()
+    chk = spec.check("R03", "spur_ripple")
+    pts = check.required_points(spec, chk, form, "schematic", RIPPLE_CFG)
+    lc = chk.least_count
+    on = _ripple(pts, chk.max, form)
+    assert check._worst(spec, "R03", "schematic", chk, on, "-50", RIPPLE_CFG).verdict == "PASS"
+    past = _ripple(pts, chk.max + lc, form)
+    assert check._worst(spec, "R03", "schematic", chk, past, "-50", RIPPLE_CFG).verdict == "FAIL"
+    drop = sorted(pts, key=str)[0]
+    line = check._worst(spec, "R03", "schematic", chk, _ripple(pts - {drop}, chk.max - 1, form), "-50", RIPPLE_CFG)
+    assert line.verdict == "incomplete"
+    if form == "full":   # one of the five mismatch samples at 1.08 V missing
+        line = check._worst(spec, "R03", "schematic", chk,
+                            _ripple(pts - {("mc", 1.08, 12348)}, chk.max - 1, form), "-50", RIPPLE_CFG)
+        assert line.verdict == "incomplete" and "mc 1.08V seed 12348" in line.where
+
+
+@pytest.mark.parametrize("mc,msg", [({"samples": 0, "vdd": 1.08}, "samples: N >= 1"),
+                                    ({"samples": 5, "vdd": 1.1}, "mc vdd 1.1 is not one of"),
+                                    ({"samples": 5}, "samples: N >= 1"),
+                                    ("five", "mc must be true or false")])
+def test_a_checks_own_monte_carlo_must_name_samples_and_a_spec_supply(tmp_path: Path, mc, msg) -> None:
+    data = yaml.safe_load((ROOT / "spec" / "spec.yaml").read_text())
+    chk = next(c for r in data["rows"] if r["id"] == "R03" for c in r["checks"] if c["quantity"] == "spur_ripple")
+    chk["conditions"]["mc"] = mc
+    p = tmp_path / "spec.yaml"
+    p.write_text(yaml.safe_dump(data))
+    with pytest.raises(FlowError, match=msg):
+        specmod.load(p)
+
+
+@pytest.mark.parametrize("run", [{"schematic": "always"}, {"layout": "test"}, {}])
+def test_a_per_netlist_run_must_name_a_netlist_and_a_run(tmp_path: Path, run) -> None:
+    data = yaml.safe_load((ROOT / "spec" / "spec.yaml").read_text())
+    chk = next(c for r in data["rows"] if r["id"] == "R03" for c in r["checks"] if c["quantity"] == "spur_ripple")
+    chk["run"] = run
+    p = tmp_path / "spec.yaml"
+    p.write_text(yaml.safe_dump(data))
+    with pytest.raises(FlowError, match="must map schematic/pex"):
+        specmod.load(p)

@@ -1,14 +1,17 @@
-"""Noise floor of the DCO pushing measurement (R02): rerun each calibrated point with half
-the time step and a 100x tighter reltol, at the code the calibration found, and compare K.
+"""Noise floor of the DCO pushing measurement (R02) at the step the benches use (CI's and make
+signoff's dco_push, 5 ps): rerun each calibrated point at the code the calibration found, once
+as in the bench (its tstep and reltol) and once converged (a 1 ps step, reltol/100), and compare K.
 
     PDK=ihp-sg13g2 .venv/bin/python blocks/dco/noise_floor.py [--section dco_push] [--jobs 2]
+        [--fine-tstep 1e-12]
 
 Reads the newest CACE run of the section under build/dco/cace/schematic/runs (run
 `python -m bospur.flow sim --block dco` first), takes each run's own netlisted bench
 (tb_dco_push.spice), pins the replication code to the one found (one K measurement, no
-search) and runs it twice: as in the bench (tstep, reltol) and at (tstep/2, reltol/100).
-The difference of the two K values is the measurement's own floor; the R02 limit needs
-it at least 10x smaller.  Writes build/dco/noise_floor.json.
+search) and runs it twice.  The difference of the two K values is the floor of the figure
+CI reports: the R02 limit needs it at least 10x smaller.  (It was half the step before issue
+11; FLOW_NOTES and the swing-knee runs found 5 ps biased against 1 ps by 0.1-0.4 MHz/V, more
+than half a step shows.)  Writes build/dco/noise_floor.json.
 """
 from __future__ import annotations
 
@@ -28,13 +31,15 @@ RUNS = ROOT / "build" / "dco" / "cace" / "schematic" / "runs"
 CAL = re.compile(r"calib: code (\S+) K (\S+) Hz/V")
 
 
-def variant(text: str, code: int, tstep_factor: float, reltol_factor: float) -> str:
+def variant(text: str, code: int, tstep: float | None, reltol_factor: float) -> str:
+    """The bench with its code pinned (one K measurement), at step `tstep` (None: the bench's
+    own) and reltol times reltol_factor."""
     lines = text.splitlines()
     out = []
     for ln in lines:
         m = re.match(r"^(tran )(\S+) (\S+) 0 (\S+)$", ln.strip())
         if m:
-            ts = float(m.group(2)) * tstep_factor
+            ts = float(m.group(2)) if tstep is None else tstep
             ln = f"tran {ts:.6g} {m.group(3)} 0 {ts:.6g}"
         m = re.match(r"^option reltol=(\S+)$", ln.strip())
         if m:
@@ -67,6 +72,7 @@ def main() -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--section", default="dco_push")
     ap.add_argument("--jobs", type=int, default=2)
+    ap.add_argument("--fine-tstep", type=float, default=1e-12, help="the converged reference's step (s)")
     a = ap.parse_args()
     run = sorted(p for p in RUNS.iterdir() if (p / "parameters" / a.section).is_dir())[-1]
     jobs, rows = [], []
@@ -80,11 +86,11 @@ def main() -> int:
         where = f"{cond['corner']} {float(cond['vdd']):g}V" + (
             f" seed {int(cond['seed']) + int(cond['iterations'])}" if cond["corner"] == "mc" else "")
         rows.append({"where": where, "code": code, "k_bench": vals[0]})
-        jobs += [(rd, code, (1.0, 1.0), "as_bench"), (rd, code, (0.5, 0.01), "fine")]
+        jobs += [(rd, code, (None, 1.0), "as_bench"), (rd, code, (a.fine_tstep, 0.01), "fine")]
     with ThreadPoolExecutor(a.jobs) as ex:
         ks = list(ex.map(run_one, jobs))
     worst = 0.0
-    print(f"Noise floor of Kpush ({run.name}, {a.section}): bench step vs half step and reltol/100")
+    print(f"Noise floor of Kpush ({run.name}, {a.section}): the bench's step vs {a.fine_tstep * 1e12:g} ps and reltol/100")
     print(f"{'where':24s} {'code':>5s} {'K bench':>10s} {'K fine':>10s} {'|diff|':>9s}  MHz/V")
     for i, row in enumerate(rows):
         kb, kf = ks[2 * i], ks[2 * i + 1]
@@ -99,7 +105,7 @@ def main() -> int:
     print(f"worst floor {worst / 1e6:.4f} MHz/V (R02 limit {limit / 1e6:g} MHz/V needs <= {limit / 10e6:g})")
     (ROOT / "build" / "dco").mkdir(parents=True, exist_ok=True)
     (ROOT / "build" / "dco" / "noise_floor.json").write_text(json.dumps(
-        {"run": run.name, "section": a.section, "rows": rows, "worst_hz_per_v": worst,
+        {"run": run.name, "section": a.section, "fine_tstep": a.fine_tstep, "rows": rows, "worst_hz_per_v": worst,
          "limit_hz_per_v": limit}, indent=1))
     return 0 if worst <= limit / 10 else 1
 

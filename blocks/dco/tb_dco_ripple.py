@@ -30,6 +30,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
+import yaml
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
@@ -96,9 +97,13 @@ def deck(rd: Path, out: Path, code: int, supply: str | None, tstop: float, tstep
         return body + "\n".join(lines) + "\n"
     body = re.sub(r"^(\.param vddp=\S+ rc=)\S+", rf"\g<1>{code}", body, flags=re.M)
     body = re.sub(r"^Vvdd vdd 0 .*$", f"Vvdd vdd 0 {supply}", body, flags=re.M)
+    # the bench's own mismatch sample: its seed, then a reset so the first analysis draws it
+    # (FLOW_NOTES: the sample drawn at load time is not the seeded one)
+    seed = re.search(r"^\s*(setseed \S+)\s*$", control, flags=re.M)
+    sample = f"{seed.group(1)}\nreset\n" if seed else ""
     return body + f""".control
 option reltol=1e-3
-tran {tstep:.4g} {tstop:.4g} 0 {tstep:.4g}
+{sample}tran {tstep:.4g} {tstop:.4g} 0 {tstep:.4g}
 wrdata {out}/vd.txt v(outp) v(outn)
 .endc
 .end
@@ -109,7 +114,7 @@ def supply(kind: str, vdd: float, a: float, frip: float) -> str:
     if kind == "sine":
         return f"SIN({vdd} {a} {frip:.6g} {T_SETTLE:.4g})"
     per = 1 / frip  # sawtooth: ramp up over the period, instant fall (50 mVpp)
-    return f"PULSE({vdd - a} {vdd + a} {T_SETTLE:.4g} {per - 10e-12:.6g} 10p 0 {per:.6g})"
+    return f"PULSE({vdd - a:.6g} {vdd + a:.6g} {T_SETTLE:.4g} {per - 10e-12:.6g} 10p 0 {per:.6g})"
 
 
 def demodulate(path: Path, frip: float) -> tuple[float, float, np.ndarray, np.ndarray]:
@@ -182,21 +187,35 @@ def main() -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--source", default="schematic", choices=["schematic", "pex"])
     ap.add_argument("--corner", default="tt")
-    ap.add_argument("--vdd", type=float, default=1.08)
+    ap.add_argument("--vdd", type=float, default=None,
+                    help="the DC point (default 1.08 V); with --corners, only the points at this supply")
     ap.add_argument("--jobs", type=int, default=max(1, (os.cpu_count() or 2)))
     ap.add_argument("--periods", type=float, default=2.0)
     ap.add_argument("--tstep", type=float, default=5e-12)
     ap.add_argument("--corners", action="store_true",
-                    help="every corner and supply of the dco_push bench, calibrated code only")
+                    help="every corner and supply of the dco_push bench (or only --vdd), calibrated code only")
+    ap.add_argument("--shapes", default="sine,saw", help="ripple shapes, comma-separated (sine, saw)")
+    ap.add_argument("--mc", type=int, default=0,
+                    help="N fixed-seed mismatch samples at --vdd: each one's own pushing calibration "
+                         "(CACE dco_push_mc narrowed to that supply), then the ripple at its code")
+    ap.add_argument("--short", action="store_true",
+                    help="make test's short form: results saved as short, the datasheet left alone")
     a = ap.parse_args()
+    a.shapes = [x.strip() for x in a.shapes.split(",") if x.strip()]
+    bad = sorted(set(a.shapes) - {"sine", "saw"})
+    if bad or not a.shapes:
+        raise FlowError(f"tb_dco_ripple: --shapes takes sine and/or saw (got {','.join(bad) or 'none'})")
+    if a.mc:
+        return monte_carlo(a)
     if a.corners:
         return corners(a)
+    a.vdd = 1.08 if a.vdd is None else a.vdd
     spec = specmod.load()
     amp, freqs = ripple_conditions(spec)
     rd, code_cal = bench(a.source, a.corner, a.vdd)
     codes = [code_cal, 0]
     jobs = [(rd, c, "static", 0, a.vdd, amp, 0, a.tstep) for c in codes]
-    jobs += [(rd, c, k, f, a.vdd, amp, a.periods, a.tstep) for c in codes for k in ("sine", "saw") for f in freqs]
+    jobs += [(rd, c, k, f, a.vdd, amp, a.periods, a.tstep) for c in codes for k in a.shapes for f in freqs]
     print(f"tb_dco_ripple: {a.source} {a.corner} {a.vdd} V, calibrated code {code_cal}; "
           f"{len(jobs)} transients on {a.jobs} jobs", flush=True)
     with ThreadPoolExecutor(a.jobs) as ex:
@@ -232,53 +251,95 @@ def main() -> int:
 def corners(a) -> int:
     """The calibrated code under ripple at every (corner, VDD) the pushing bench ran: the
     R03 check under real ripple over the corners, not only at tt 1.08 V."""
-    spec = specmod.load()
-    amp, freqs = ripple_conditions(spec)
     points = []
     for c, rd in results.latest_runs("dco", a.source, "dco_push"):
-        if c.get("corner") == "mc":
+        if c.get("corner") == "mc" or (a.vdd is not None and abs(float(c["vdd"]) - a.vdd) > 1e-6):
             continue
         points.append((c["corner"], float(c["vdd"]), rd, calibrated_code(rd, f"{c['corner']} {c['vdd']} V")))
+    if not points:
+        raise FlowError(f"tb_dco_ripple: no dco_push run on the {a.source} netlist"
+                        + (f" at {a.vdd:g} V" if a.vdd is not None else ""))
+    return ripple_points(a, points, "ripple", f"RIPPLE-CORNERS {a.source}")
+
+
+def monte_carlo(a) -> int:
+    """R03 under real ripple over fixed-seed mismatch samples: the pushing bench's Monte Carlo
+    (dco_push_mc, its own calibration per sample) narrowed to --vdd and --mc samples, in a CACE
+    run folder of its own (build/dco/cace/ripple_mc), then the ripple at each sample's code."""
+    from bospur import cace, flow
+    vdd = 1.08 if a.vdd is None else a.vdd
+    if a.source != "schematic":
+        raise FlowError("tb_dco_ripple --mc: the schematic only (an extracted sample is ~9 core-minutes of calibration)")
+    p = flow.netlists("dco")
+    print(f"tb_dco_ripple --mc {a.mc}: pushing calibration per sample at {vdd:g} V (CACE dco_push_mc)", flush=True)
+    run = cace.run("dco", source="schematic", sections=["dco_push_mc"], mc_samples=a.mc, tag="ripple_mc",
+                   netlist_dir=p["build"] / "netlist", layout_dir=p["gds"].parent, only={"vdd": [vdd]},
+                   conditions=flow.feeds("dco", "schematic"))
+    points = []
+    for rd in sorted((run / "parameters" / "dco_push_mc").glob("run_*")):
+        where = results._where(yaml.safe_load((rd / "conditions.yaml").read_text()))
+        points.append((where.split()[0], vdd, rd, calibrated_code(rd, where), where))
+    if len(points) != a.mc:
+        raise FlowError(f"tb_dco_ripple --mc: {len(points)} of {a.mc} samples ran ({run})")
+    return ripple_points(a, points, "ripple_mc", f"RIPPLE-MC {a.source}")
+
+
+def ripple_points(a, points: list[tuple], name: str, section: str) -> int:
+    """The calibrated code of each point under ripple of every shape and frequency asked:
+    the worst spur per point, saved as R03 spur_ripple (results/<source>_<name>.json)."""
+    spec = specmod.load()
+    amp, freqs = ripple_conditions(spec)
     jobs = []
-    for corner, vdd, rd, code in points:
+    for pt in points:
+        corner, vdd, rd, code = pt[:4]
         jobs.append((rd, code, "static", 0, vdd, amp, 0, a.tstep))
-        jobs += [(rd, code, k, f, vdd, amp, a.periods, a.tstep) for k in ("sine", "saw") for f in freqs]
-    print(f"tb_dco_ripple --corners: {a.source}, {len(points)} points, {len(jobs)} transients on {a.jobs} jobs",
+        jobs += [(rd, code, k, f, vdd, amp, a.periods, a.tstep) for k in a.shapes for f in freqs]
+    print(f"tb_dco_ripple {name}: {a.source}, {len(points)} points, {len(jobs)} transients on {a.jobs} jobs",
           flush=True)
     with ThreadPoolExecutor(a.jobs) as ex:
         rows = list(ex.map(run, jobs))
-    lim = spec.check("R03", "spur_5mhz").max
-    table, i = [], 0
-    for corner, vdd, rd, code in points:
-        st, tr = rows[i], rows[i + 1:i + 1 + 2 * len(freqs)]
-        i += 1 + 2 * len(freqs)
+    lim = spec.check("R03", "spur_ripple").max
+    table, i, per = [], 0, len(a.shapes) * len(freqs)
+    for pt in points:
+        corner, vdd, rd, code = pt[:4]
+        where = pt[4] if len(pt) > 4 else f"{corner} {vdd:g}V"
+        st, tr = rows[i], rows[i + 1:i + 1 + per]
+        i += 1 + per
         worst = max(tr, key=lambda r: r["df"] / (2 * r["frip"]))
         spur = spur_dbc(worst["df"], worst["frip"])
         a1 = amp if worst["kind"] == "sine" else 2 / math.pi * amp
-        table.append({"corner": corner, "vdd": vdd, "code": code, "k_static": st["k"], "worst_kind": worst["kind"],
+        table.append({"corner": corner, "vdd": vdd, "where": where, "code": code, "k_static": st["k"],
+                      "worst_kind": worst["kind"],
                       "worst_frip": worst["frip"], "worst_spur": spur, "k_dyn": worst["df"] / a1,
                       "spurs": {f"{r['kind']}_{r['frip'] / 1e6:.2f}MHz": spur_dbc(r["df"], r["frip"]) for r in tr}})
-        print(f"{corner} {vdd:g} V code {code}: K static {st['k'] / 1e6:+.3f} MHz/V, worst spur {spur:.1f} dBc "
+        print(f"{where} code {code}: K static {st['k'] / 1e6:+.3f} MHz/V, worst spur {spur:.1f} dBc "
               f"({worst['kind']} {worst['frip'] / 1e6:.2f} MHz, K dyn {worst['df'] / a1 / 1e6:.2f} MHz/V)", flush=True)
     OUT.mkdir(parents=True, exist_ok=True)
-    (OUT / f"ripple_corners_{a.source}.json").write_text(json.dumps({"source": a.source, "rows": table}, indent=1))
+    (OUT / f"{name}_{a.source}.json").write_text(json.dumps({"source": a.source, "shapes": a.shapes,
+                                                             "rows": table}, indent=1))
     # the figures of spec R03's second check (spur_ripple), judged by bospur.check with the rest
-    # (a failure there is either on spec/open.yaml or fails the spec check)
+    # (a failure there is either on spec/open.yaml or fails the spec check); `where` leads with
+    # the point (corner, supply, seed) the spec check counts
     results.save([results.Measurement("dco", a.source, "tb_dco_ripple", "spur_ripple", r["worst_spur"],
-                                      f"{r['corner']} {r['vdd']:g}V {r['worst_kind']} {r['worst_frip'] / 1e6:.2f}MHz")
-                  for r in table], OUT / "results" / f"{a.source}_ripple.json")
+                                      f"{r['where']} {r['worst_kind']} {r['worst_frip'] / 1e6:.2f}MHz")
+                  for r in table], OUT / "results" / f"{a.source}_{name}.json", form="short" if a.short else "full")
     w = max(table, key=lambda r: r["worst_spur"])
-    print(f"worst ripple spur over corners at the calibrated code: {w['worst_spur']:.1f} dBc at {w['corner']} "
-          f"{w['vdd']:g} V (R03 limit {lim:g} dBc, margin {lim - w['worst_spur']:+.1f} dB)")
-    lines = [f"`tb_dco_ripple.py --corners`, {a.source} netlist, 50 mVpp ripple (sine and sawtooth at f_ref/3, /6, "
-             f"/12) on each static point of the pushing bench, at the code its calibration found.", "",
-             *md_table(["corner", "VDD (V)", "code", "K static (MHz/V)", "worst spur (dBc)", "at",
+    print(f"worst ripple spur at the calibrated code: {w['worst_spur']:.1f} dBc at {w['where']} "
+          f"(R03 limit {lim:g} dBc, margin {lim - w['worst_spur']:+.1f} dB)")
+    if a.short:
+        return 0   # CI's short form: the datasheet keeps make signoff's tables
+    shapes = " and ".join({"sine": "sine", "saw": "sawtooth"}[k] for k in a.shapes)
+    what = "on each static point of the pushing bench" if name == "ripple" else \
+        f"on each of {len(points)} fixed-seed mismatch samples at {points[0][1]:g} V (its own calibration)"
+    lines = [f"`tb_dco_ripple.py {'--corners' if name == 'ripple' else f'--mc {len(points)}'}`, {a.source} netlist, "
+             f"50 mVpp ripple ({shapes} at f_ref/3, /6, /12) {what}, at the code its calibration found.", "",
+             *md_table(["point", "code", "K static (MHz/V)", "worst spur (dBc)", "at",
                         "K dynamic (MHz/V)", "margin (dB)"],
-                       [[r["corner"], f"{r['vdd']:g}", r["code"], f"{r['k_static'] / 1e6:+.3f}",
+                       [[r["where"], r["code"], f"{r['k_static'] / 1e6:+.3f}",
                          f"{r['worst_spur']:.1f}", f"{r['worst_kind']} {r['worst_frip'] / 1e6:.2f} MHz",
                          f"{r['k_dyn'] / 1e6:.2f}", f"{lim - r['worst_spur']:+.1f}"] for r in table])]
-    lines += ["", f"Worst: **{w['worst_spur']:.1f} dBc** at {w['corner']} {w['vdd']:g} V (R03 limit {lim:g} dBc)."]
-    replace_section(f"RIPPLE-CORNERS {a.source}", lines)
+    lines += ["", f"Worst: **{w['worst_spur']:.1f} dBc** at {w['where']} (R03 limit {lim:g} dBc)."]
+    replace_section(section, lines)
     return 0   # measured; the verdict is the spec check's (make signoff ends with it)
 
 

@@ -1,0 +1,53 @@
+"""The ripple transient's deck (blocks/dco/tb_dco_ripple.py): the code pinned, the supply
+replaced by the ripple, and the bench's mismatch sample kept (setseed, then reset before the
+first analysis), so that a Monte Carlo sample under ripple is the sample its calibration saw."""
+from __future__ import annotations
+
+import sys
+from pathlib import Path
+
+import pytest
+
+from bospur.env import ROOT, FlowError
+
+sys.path.insert(0, str(ROOT / "blocks" / "dco"))
+import tb_dco_ripple as rip  # noqa: E402
+
+CASE = ROOT / "tests" / "cases" / "ripple"
+
+
+def _rundir(tmp_path: Path, seed: str | None) -> Path:
+    rd = tmp_path / "run_0"
+    rd.mkdir()
+    text = (CASE / "tb_dco_push.spice").read_text().replace("RUNDIR", str(rd))
+    if seed is None:
+        text = "\n".join(ln for ln in text.splitlines() if not ln.startswith("setseed")) + "\n"
+    (rd / "tb_dco_push.spice").write_text(text)
+    return rd
+
+
+def test_ripple_deck_pins_the_code_replaces_the_supply_and_keeps_the_sample(tmp_path: Path) -> None:
+    rd = _rundir(tmp_path, "12350")
+    out = tmp_path / "out"
+    text = rip.deck(rd, out, 71, rip.supply("sine", 1.08, 0.025, 4.1667e6), 5e-7, 5e-12)
+    assert ".param vddp=1.08 rc=71 " in text
+    assert "Vvdd vdd 0 SIN(1.08 0.025 4.1667e+06" in text
+    body, control = text.split(".control", 1)
+    assert "setseed 12350\nreset\ntran 5e-12 5e-07" in control      # seed, reset, then the analysis
+    assert str(rd) not in text                                       # every path into the ripple folder
+
+
+def test_ripple_deck_without_a_sample_has_no_seed(tmp_path: Path) -> None:
+    text = rip.deck(_rundir(tmp_path, None), tmp_path / "out", 0, rip.supply("saw", 1.2, 0.025, 1.6667e7), 2e-7, 5e-12)
+    assert "setseed" not in text and "reset" not in text and "PULSE(1.175 1.225" in text
+
+
+def test_static_deck_stops_after_one_measurement_at_the_code(tmp_path: Path) -> None:
+    text = rip.deck(_rundir(tmp_path, "12350"), tmp_path / "out", 90, None, 0, 5e-12)
+    assert "let rc = 90" in text and "let rc = 64 - 20" not in text
+
+
+def test_an_unknown_ripple_shape_is_refused_in_one_line(monkeypatch) -> None:
+    monkeypatch.setattr(sys, "argv", ["tb_dco_ripple.py", "--corners", "--shapes", "sine,square"])
+    with pytest.raises(FlowError, match="--shapes takes sine and/or saw"):
+        rip.main()
