@@ -156,7 +156,7 @@ verdict, for the schematic and the extracted netlist: PASS, FAIL, `incomplete`
 (measured at fewer points than the row's conditions name: the missing ones are
 printed), OPEN (fails, or is incomplete, and is listed in `spec/open.yaml` with why
 and plan), STALE (listed yet passes: fails the check), `signoff only` (a check only
-`make signoff` runs, such as R03 under real ripple).  Rows whose block is not built
+`make signoff` runs, such as R03 under real ripple on the extracted view).  Rows whose block is not built
 print `not built`.  Limits are inclusive: figures are judged in whole least counts
 of their unit (spec.yaml `least_count`), so float rounding cannot fail a value on
 its limit and one count past it fails.  Then the inventory: items built, items not
@@ -172,4 +172,8 @@ corner and narrows only supplies and samples, each narrowing declared with its
 reason in the block's block.yaml `short.coverage`.  The extracted DCO simulates
 2-13x slower than its schematic, so CI reruns on it the band edges at every corner,
 the pushing calibration at every corner at 1.08 V and the band over 3 samples;
-`make signoff` runs every bench on it at every point.
+`make signoff` runs every bench on it at every point.  R03's second check, the spur under a
+real 50 mVpp ripple demodulated from the DCO's transient, has its own points (spec.yaml): every
+corner and DC supply at the calibrated code, and 5 fixed-seed samples at 1.08 V, each with its
+own calibration; CI runs it on the schematic at every corner at 1.08 V (sine at f_ref/3, /6,
+/12), `make signoff` everything, on both netlists.

@@ -566,6 +566,12 @@ Worst: **-52.6 dBc** at ss 1.32 V (R03 limit -50 dBc).
 Worst: **-43.8 dBc** at ss 1.08 V (R03 limit -50 dBc).
 <!-- RIPPLE-CORNERS pex END -->
 
+Over fixed-seed mismatch samples at 1.08 V, each at the code its own calibration found
+(`tb_dco_ripple.py --mc 5`, make signoff):
+
+<!-- RIPPLE-MC schematic BEGIN -->
+<!-- RIPPLE-MC schematic END -->
+
 **With IREF from the bias block's own netlist (issue 9), the calibrated code no longer
 holds the spur under real ripple.**  The schematic table above is measured with the bias
 feeding IREF: the static calibration still nulls the static pushing (0.075 MHz/V at code
