@@ -51,3 +51,26 @@ def test_an_unknown_ripple_shape_is_refused_in_one_line(monkeypatch) -> None:
     monkeypatch.setattr(sys, "argv", ["tb_dco_ripple.py", "--corners", "--shapes", "sine,square"])
     with pytest.raises(FlowError, match="--shapes takes sine and/or saw"):
         rip.main()
+
+
+# ------------------------------------------------- the pushing figure's noise floor (noise_floor.py)
+import noise_floor  # noqa: E402
+
+
+def _rows(*pairs):
+    return [{"where": f"tt {1.08 + 0.01 * i:g}V", "code": 64, "k_rerun": kb, "k_fine": kf,
+             "diff": None if kb is None or kf is None else abs(kb - kf)} for i, (kb, kf) in enumerate(pairs)]
+
+
+def test_noise_floor_passes_a_figure_whose_floor_keeps_it_inside_the_limit() -> None:
+    ok, worst, _ = noise_floor.judge(_rows((0.1e6, -0.03e6), (-0.85e6, -0.99e6)), 1e6)
+    assert ok and worst == pytest.approx(0.14e6)
+
+
+@pytest.mark.parametrize("pairs,why", [(((0.1e6, -0.03e6), (-0.86e6, -1.01e6)), "> 1"),
+                                       (((0.1e6, None),), "K not measured"),
+                                       ((), "no calibrated point")],
+                         ids=["floor-takes-it-one-count-past", "fine-run-missing", "nothing-measured"])
+def test_noise_floor_fails_just_past_the_limit_or_without_a_measurement(pairs, why) -> None:
+    ok, _, text = noise_floor.judge(_rows(*pairs), 1e6)
+    assert not ok and why in text

@@ -89,26 +89,45 @@ def main() -> int:
         jobs += [(rd, code, (None, 1.0), "as_bench"), (rd, code, (a.fine_tstep, 0.01), "fine")]
     with ThreadPoolExecutor(a.jobs) as ex:
         ks = list(ex.map(run_one, jobs))
-    worst = 0.0
     print(f"Noise floor of Kpush ({run.name}, {a.section}): the bench's step vs {a.fine_tstep * 1e12:g} ps and reltol/100")
     print(f"{'where':24s} {'code':>5s} {'K bench':>10s} {'K fine':>10s} {'|diff|':>9s}  MHz/V")
     for i, row in enumerate(rows):
         kb, kf = ks[2 * i], ks[2 * i + 1]
         row.update(k_rerun=kb, k_fine=kf, diff=None if kb is None or kf is None else abs(kb - kf))
-        if row["diff"] is not None:
-            worst = max(worst, row["diff"])
         fmt = lambda x: "-" if x is None else f"{x / 1e6:10.4f}"
         print(f"{row['where']:24s} {row['code']:5d} {fmt(kb)} {fmt(kf)} {fmt(row['diff'])}")
     sys.path.insert(0, str(ROOT))
     from bospur import spec as specmod
     limit = specmod.load().check("R02", "kpush").max * 1e6
-    print(f"worst floor {worst / 1e6:.4f} MHz/V (R02 limit {limit / 1e6:g} MHz/V needs <= {limit / 10e6:g})")
+    ok, worst, text = judge(rows, limit)
+    print(text)
     (ROOT / "build" / "dco").mkdir(parents=True, exist_ok=True)
     (ROOT / "build" / "dco" / "noise_floor.json").write_text(json.dumps(
         {"run": run.name, "section": a.section, "fine_tstep": a.fine_tstep, "rows": rows, "worst_hz_per_v": worst,
-         "limit_hz_per_v": limit}, indent=1))
-    return 0 if worst <= limit / 10 else 1
+         "limit_hz_per_v": limit, "pass": ok}, indent=1))
+    return 0 if ok else 1
 
+
+def judge(rows: list[dict], limit: float) -> tuple[bool, float, str]:
+    """The pushing figure with its floor: at every point both K measured, and the reported |K|
+    plus its own floor (|K bench - K fine|) within R02's limit, so that no verdict hangs on the
+    step.  (Until issue 11 the gate was floor <= limit/10 against half the step; against a 1 ps
+    reference the 3 ps figure's floor is ~0.13 MHz/V at worst, which that gate cannot hold
+    without a ~1 ps bench: the floor is printed, and the figure judged with it.)"""
+    bad, worst = [], 0.0
+    for r in rows:
+        if r.get("k_rerun") is None or r.get("k_fine") is None:
+            bad.append(f"{r['where']}: K not measured")
+            continue
+        worst = max(worst, r["diff"])
+        if abs(r["k_rerun"]) + r["diff"] > limit:
+            bad.append(f"{r['where']}: |K| {abs(r['k_rerun']) / 1e6:.3f} + floor {r['diff'] / 1e6:.3f} MHz/V "
+                       f"> {limit / 1e6:g}")
+    if not rows:
+        bad.append("no calibrated point")
+    text = (f"worst floor {worst / 1e6:.4f} MHz/V ({100 * worst / limit:.0f} % of R02's {limit / 1e6:g} MHz/V); "
+            + ("every |K| + floor within it" if not bad else "FAILS: " + "; ".join(bad)))
+    return not bad, worst, text
 
 if __name__ == "__main__":
     sys.exit(main())

@@ -276,7 +276,7 @@ def run_one(job: tuple) -> dict:
 CAL_LINE = re.compile(r"calib: code (\S+) K (\S+) Hz/V")
 # the CACE conditions of dco_push (cace/dco.yaml typical values): the calibration as the bench runs it
 CAL_CONDITIONS = {"reltol": "1e-3", "vdd": f"{V0}", "dvdd": f"{DV}", "cnom": "64", "cstep": "20",
-                  "tstep": "5e-12", "tstop": "14e-9", "tmeas": "8e-9", "simpath": ".", "filename": "cal", "N": "0"}
+                  "tstep": "5e-12", "tstep_k": "3e-12", "tstop": "14e-9", "tmeas": "8e-9", "simpath": ".", "filename": "cal", "N": "0"}
 
 
 def calibration_deck(corner: str, loss: float | None) -> str:

@@ -77,10 +77,15 @@ default_conditions:
     unit: °C
     typical: 27
   tstep:
-    description: Transient step (also its maximum); noise floor checked at half this
+    description: Transient step (also its maximum) of the benches and of the pushing calibration's search
     display: Tstep
     unit: ps
     typical: 5
+  tstep_k:
+    description: Step of the pushing bench's final, reported K measurement at the calibrated code (5 ps biased K by up to 0.13 MHz/V against 1 ps; 3 ps by 0.04; noise_floor.py checks it)
+    display: Tstep K
+    unit: ps
+    typical: 3
   tstop:
     description: Length of each static pushing transient
     display: Tstop

@@ -36,41 +36,62 @@ def drivers() -> str:
 
 
 def freq(tmeas: str, tend: str = "", n: int = 24) -> str:
-    """Oscillation frequency of vd = v(outp) - v(outn) after tmeas: the n interpolated rising and
-    n falling zero crossings after tmeas, each set fitted with a straight line (least squares
-    period; ngspice has mean() but no sum(), and the ratio of means is the slope), the two frequencies averaged.  A fit over all crossings, not first-and-last: the
-    endpoint estimate carries the few-fs interpolation jitter of two crossings straight into
-    the period and measured supply pushing 0.3 MHz/V off (5 ps against 2.5 ps steps)."""
+    """Oscillation frequency of vd = v(outp) - v(outn) between tmeas and tend: every rising and
+    every falling zero crossing in the window, each interpolated linearly between the
+    simulator's own time points, each set fitted with a straight line against its crossing
+    index (least squares period), the two frequencies averaged; at least n crossings of each
+    are required.  A fit over all crossings, not first-and-last: the endpoint estimate carries
+    the few-fs interpolation jitter of two crossings straight into the period and measured
+    supply pushing 0.3 MHz/V off (5 ps against 2.5 ps steps).  The crossings come from the time
+    and vd vectors themselves (vector arithmetic, no loop), not from `meas ... when`: meas hands
+    its result back through 7 significant digits (10 fs at 10 ns), a quantisation that alone
+    scattered the calibrated K by +-0.05-0.1 MHz/V from one time step to the next (issue 11,
+    the pushing measurement's noise floor).  meas gives only the rough period that numbers the
+    crossings.  Too few crossings (no oscillation) is a script error (an undefined vector), so
+    the bench reports nothing rather than a frequency."""
     to = f" to={tend}" if tend else ""
-    return f"""let kx = vector({n})
-let trv = vector({n})
-let tfv = vector({n})
-let jx = 0
-while jx < {n}
-  let jr = jx + 1
-  meas tran tx when vd=0 rise=$&jr from={tmeas}{to}
-  let trv[jx] = tx
-  meas tran tx when vd=0 fall=$&jr from={tmeas}{to}
-  let tfv[jx] = tx
-  let jx = jx + 1
+    stop = tend or "1"
+    return f"""meas tran tx1 when vd=0 rise=1 from={tmeas}{to}
+meas tran tx2 when vd=0 rise=2 from={tmeas}{to}
+let tq = time
+let npt = length(tq)
+let ta = tq[0,npt-2]
+let tb = tq[1,npt-1]
+let va = vd[0,npt-2]
+let vb = vd[1,npt-1]
+let win = (ta ge {tmeas}) * (tb le {stop})
+let tc = ta - tx1 - va * (tb - ta) / (vb - va + 1e-30)
+let fsum = 0
+foreach edge 1 -1
+  * crossing index from the rough period: rising crossings sit near whole periods after tx1,
+  * falling ones near half periods (hence the edge's own rounding offset)
+  let kc = floor(tc / (tx2 - tx1) + 0.25 + 0.25 * ($edge))
+  let wc = win * ((($edge) * va) lt 0) * ((($edge) * vb) ge 0)
+  let m1 = mean(wc)
+  let mk = mean(wc * kc)
+  let mt = mean(wc * tc)
+  let fsum = fsum + (m1 * mean(wc * kc * kc) - mk * mk) / (m1 * mean(wc * kc * tc) - mk * mt)
+  let nc = m1 * npt
+  if nc < {n - 0.5}
+    let fq = too_few_zero_crossings_no_oscillation
+  end
 end
-let kx = kx - mean(kx)
-let fq = 0.5 * (mean(kx * kx) / mean(kx * trv) + mean(kx * kx) / mean(kx * tfv))
+let fq = 0.5 * fsum
 meas tran vmx max vd from={tmeas}{to}
 meas tran vmn min vd from={tmeas}{to}
 meas tran iav avg i(Vidd) from={tmeas}{to}
 let sw = vmx - vmn"""
 
 
-def run_at(vvar: str) -> str:
-    """One static run at supply <vvar> with replication code rc.  setseed + reset before every
-    run: it keeps the Monte Carlo sample, and without a reset a second `tran` in one session
-    starts from another operating point (a 0.7 MHz offset, found the hard way)."""
+def run_at(vvar: str, step: str = "CACE{tstep}") -> str:
+    """One static run at supply <vvar> with replication code rc, at time step `step`.  setseed +
+    reset before every run: it keeps the Monte Carlo sample, and without a reset a second `tran`
+    in one session starts from another operating point (a 0.7 MHz offset, found the hard way)."""
     return f"""alterparam vddp = $&{vvar}
 alterparam rc = $&rc
 setseed CACE[CACE{{seed=12345}} + CACE{{iterations=0}}]
 reset
-tran CACE{{tstep}} CACE{{tstop}} 0 CACE{{tstep}}
+tran {step} CACE{{tstop}} 0 {step}
 let vd = v(outp) - v(outn)
 {freq("CACE{tmeas}")}
 meas tran irf avg i(Viref) from=CACE{{tmeas}}"""
@@ -85,8 +106,13 @@ def push_control(nmax: int = 10, ktol: float = 0.1e6) -> str:
     halved: K(code) is strongly convex at the ripple trough and plain regula falsi crept up
     one side, 7 measurements ending 0.66 MHz/V short), secant extrapolation (LMS step with the measured
     dK/dcode as gain) while no sign change has been seen; stop when |K| < ktol, the bracket has
-    closed, or after nmax measurements.  Result: the measured code with the smallest |K| and
-    that measured |K|; nothing is interpolated into the result.
+    closed, or after nmax measurements.  Result: the measured code with the smallest |K|, measured
+    once more at the finer step tstep_k, and that |K|; nothing is interpolated into the result.
+    Why the second step: at the search's 5 ps the trapezoidal integration biases K by up to
+    +0.13 MHz/V against a 1 ps reference (measured at tt/ss/ff, issue 11), more than the tenth
+    of R02 the noise floor may take; at 3 ps the bias is within 0.04 MHz/V, and one measurement
+    at 3 ps costs what 1.4 at 5 ps do.  The current, swing and frequency reported are that final
+    measurement's.
     """
     return f"""
 .control
@@ -103,6 +129,7 @@ let swv = vector({nmax})
 let fv = vector({nmax})
 let irv = vector({nmax})
 let st = vector(4)
+let fin = vector(6)
 let nm = 0
 let rc = CACE{{cnom}} - CACE{{cstep}}
 let done = 0
@@ -219,15 +246,33 @@ while j < nm
   end
   let j = j + 1
 end
-let code_cal = cv[best]
-let kpush = abs(kv[best])
+* --- the reported figure: that code measured again at the finer step tstep_k
+let rc = cv[best]
+{run_at("vlo", "CACE{tstep_k}")}
+  let fin[0] = fq
+  let fin[1] = iav
+  let fin[2] = sw
+  let fin[3] = irf
+  setplot const
+{run_at("vhi", "CACE{tstep_k}")}
+  let fin[4] = (fq - fin[0]) / (vhi - vlo)
+  let fin[5] = 0.5 * (fq + fin[0])
+  let fin[1] = 0.5 * (iav + fin[1])
+  if sw < fin[2]
+    let fin[2] = sw
+  end
+  setplot const
+let kfin = fin[4]
+echo calib: code $&rc K $&kfin Hz/V (final, at tstep_k)
+let code_cal = rc
+let kpush = abs(kfin)
 let spur_5mhz = 20 * log10(kpush * 0.025 / (2 * 5e6) + 1e-30)
-let i_core = icv[best]
-let swing_diff = swv[best]
-let f_cal = fv[best]
+let i_core = fin[1]
+let swing_diff = fin[2]
+let f_cal = fin[5]
 let k_first = kv[0]
-let n_meas = nm
-let iref = irv[best]
+let n_meas = nm + 1
+let iref = fin[3]
 echo $&kpush $&spur_5mhz $&code_cal $&i_core $&swing_diff $&f_cal $&k_first $&n_meas $&iref > CACE{{simpath}}/CACE{{filename}}_CACE{{N}}.data
 * the calibration trace (code, K, f per measurement): model fit and the pushing-vs-code plot
 echo $&nm > CACE{{simpath}}/CACE{{filename}}_CACE{{N}}.cal

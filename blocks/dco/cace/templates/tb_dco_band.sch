@@ -83,20 +83,32 @@ let sws = vector(2)
 let ics = vector(2)
 tran CACE\{tstep\} 1.6e-08 0 CACE\{tstep\}
 let vd = v(outp) - v(outn)
-let kx = vector(7)
-let trv = vector(7)
-let tfv = vector(7)
-let jx = 0
-while jx < 7
-  let jr = jx + 1
-  meas tran tx when vd=0 rise=$&jr from=1e-08 to=1.198e-08
-  let trv[jx] = tx
-  meas tran tx when vd=0 fall=$&jr from=1e-08 to=1.198e-08
-  let tfv[jx] = tx
-  let jx = jx + 1
+meas tran tx1 when vd=0 rise=1 from=1e-08 to=1.198e-08
+meas tran tx2 when vd=0 rise=2 from=1e-08 to=1.198e-08
+let tq = time
+let npt = length(tq)
+let ta = tq[0,npt-2]
+let tb = tq[1,npt-1]
+let va = vd[0,npt-2]
+let vb = vd[1,npt-1]
+let win = (ta ge 1e-08) * (tb le 1.198e-08)
+let tc = ta - tx1 - va * (tb - ta) / (vb - va + 1e-30)
+let fsum = 0
+foreach edge 1 -1
+  * crossing index from the rough period: rising crossings sit near whole periods after tx1,
+  * falling ones near half periods (hence the edge's own rounding offset)
+  let kc = floor(tc / (tx2 - tx1) + 0.25 + 0.25 * ($edge))
+  let wc = win * ((($edge) * va) lt 0) * ((($edge) * vb) ge 0)
+  let m1 = mean(wc)
+  let mk = mean(wc * kc)
+  let mt = mean(wc * tc)
+  let fsum = fsum + (m1 * mean(wc * kc * kc) - mk * mk) / (m1 * mean(wc * kc * tc) - mk * mt)
+  let nc = m1 * npt
+  if nc < 6.5
+    let fq = too_few_zero_crossings_no_oscillation
+  end
 end
-let kx = kx - mean(kx)
-let fq = 0.5 * (mean(kx * kx) / mean(kx * trv) + mean(kx * kx) / mean(kx * tfv))
+let fq = 0.5 * fsum
 meas tran vmx max vd from=1e-08 to=1.198e-08
 meas tran vmn min vd from=1e-08 to=1.198e-08
 meas tran iav avg i(Vidd) from=1e-08 to=1.198e-08
@@ -104,20 +116,32 @@ let sw = vmx - vmn
 let fs[0] = fq
 let sws[0] = sw
 let ics[0] = iav
-let kx = vector(7)
-let trv = vector(7)
-let tfv = vector(7)
-let jx = 0
-while jx < 7
-  let jr = jx + 1
-  meas tran tx when vd=0 rise=$&jr from=1.4e-08 to=1.598e-08
-  let trv[jx] = tx
-  meas tran tx when vd=0 fall=$&jr from=1.4e-08 to=1.598e-08
-  let tfv[jx] = tx
-  let jx = jx + 1
+meas tran tx1 when vd=0 rise=1 from=1.4e-08 to=1.598e-08
+meas tran tx2 when vd=0 rise=2 from=1.4e-08 to=1.598e-08
+let tq = time
+let npt = length(tq)
+let ta = tq[0,npt-2]
+let tb = tq[1,npt-1]
+let va = vd[0,npt-2]
+let vb = vd[1,npt-1]
+let win = (ta ge 1.4e-08) * (tb le 1.598e-08)
+let tc = ta - tx1 - va * (tb - ta) / (vb - va + 1e-30)
+let fsum = 0
+foreach edge 1 -1
+  * crossing index from the rough period: rising crossings sit near whole periods after tx1,
+  * falling ones near half periods (hence the edge's own rounding offset)
+  let kc = floor(tc / (tx2 - tx1) + 0.25 + 0.25 * ($edge))
+  let wc = win * ((($edge) * va) lt 0) * ((($edge) * vb) ge 0)
+  let m1 = mean(wc)
+  let mk = mean(wc * kc)
+  let mt = mean(wc * tc)
+  let fsum = fsum + (m1 * mean(wc * kc * kc) - mk * mk) / (m1 * mean(wc * kc * tc) - mk * mt)
+  let nc = m1 * npt
+  if nc < 6.5
+    let fq = too_few_zero_crossings_no_oscillation
+  end
 end
-let kx = kx - mean(kx)
-let fq = 0.5 * (mean(kx * kx) / mean(kx * trv) + mean(kx * kx) / mean(kx * tfv))
+let fq = 0.5 * fsum
 meas tran vmx max vd from=1.4e-08 to=1.598e-08
 meas tran vmn min vd from=1.4e-08 to=1.598e-08
 meas tran iav avg i(Vidd) from=1.4e-08 to=1.598e-08

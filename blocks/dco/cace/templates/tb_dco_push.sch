@@ -88,6 +88,7 @@ let swv = vector(10)
 let fv = vector(10)
 let irv = vector(10)
 let st = vector(4)
+let fin = vector(6)
 let nm = 0
 let rc = CACE\{cnom\} - CACE\{cstep\}
 let done = 0
@@ -101,20 +102,32 @@ setseed CACE[CACE\{seed=12345\} + CACE\{iterations=0\}]
 reset
 tran CACE\{tstep\} CACE\{tstop\} 0 CACE\{tstep\}
 let vd = v(outp) - v(outn)
-let kx = vector(24)
-let trv = vector(24)
-let tfv = vector(24)
-let jx = 0
-while jx < 24
-  let jr = jx + 1
-  meas tran tx when vd=0 rise=$&jr from=CACE\{tmeas\}
-  let trv[jx] = tx
-  meas tran tx when vd=0 fall=$&jr from=CACE\{tmeas\}
-  let tfv[jx] = tx
-  let jx = jx + 1
+meas tran tx1 when vd=0 rise=1 from=CACE\{tmeas\}
+meas tran tx2 when vd=0 rise=2 from=CACE\{tmeas\}
+let tq = time
+let npt = length(tq)
+let ta = tq[0,npt-2]
+let tb = tq[1,npt-1]
+let va = vd[0,npt-2]
+let vb = vd[1,npt-1]
+let win = (ta ge CACE\{tmeas\}) * (tb le 1)
+let tc = ta - tx1 - va * (tb - ta) / (vb - va + 1e-30)
+let fsum = 0
+foreach edge 1 -1
+  * crossing index from the rough period: rising crossings sit near whole periods after tx1,
+  * falling ones near half periods (hence the edge's own rounding offset)
+  let kc = floor(tc / (tx2 - tx1) + 0.25 + 0.25 * ($edge))
+  let wc = win * ((($edge) * va) lt 0) * ((($edge) * vb) ge 0)
+  let m1 = mean(wc)
+  let mk = mean(wc * kc)
+  let mt = mean(wc * tc)
+  let fsum = fsum + (m1 * mean(wc * kc * kc) - mk * mk) / (m1 * mean(wc * kc * tc) - mk * mt)
+  let nc = m1 * npt
+  if nc < 23.5
+    let fq = too_few_zero_crossings_no_oscillation
+  end
 end
-let kx = kx - mean(kx)
-let fq = 0.5 * (mean(kx * kx) / mean(kx * trv) + mean(kx * kx) / mean(kx * tfv))
+let fq = 0.5 * fsum
 meas tran vmx max vd from=CACE\{tmeas\}
 meas tran vmn min vd from=CACE\{tmeas\}
 meas tran iav avg i(Vidd) from=CACE\{tmeas\}
@@ -131,20 +144,32 @@ setseed CACE[CACE\{seed=12345\} + CACE\{iterations=0\}]
 reset
 tran CACE\{tstep\} CACE\{tstop\} 0 CACE\{tstep\}
 let vd = v(outp) - v(outn)
-let kx = vector(24)
-let trv = vector(24)
-let tfv = vector(24)
-let jx = 0
-while jx < 24
-  let jr = jx + 1
-  meas tran tx when vd=0 rise=$&jr from=CACE\{tmeas\}
-  let trv[jx] = tx
-  meas tran tx when vd=0 fall=$&jr from=CACE\{tmeas\}
-  let tfv[jx] = tx
-  let jx = jx + 1
+meas tran tx1 when vd=0 rise=1 from=CACE\{tmeas\}
+meas tran tx2 when vd=0 rise=2 from=CACE\{tmeas\}
+let tq = time
+let npt = length(tq)
+let ta = tq[0,npt-2]
+let tb = tq[1,npt-1]
+let va = vd[0,npt-2]
+let vb = vd[1,npt-1]
+let win = (ta ge CACE\{tmeas\}) * (tb le 1)
+let tc = ta - tx1 - va * (tb - ta) / (vb - va + 1e-30)
+let fsum = 0
+foreach edge 1 -1
+  * crossing index from the rough period: rising crossings sit near whole periods after tx1,
+  * falling ones near half periods (hence the edge's own rounding offset)
+  let kc = floor(tc / (tx2 - tx1) + 0.25 + 0.25 * ($edge))
+  let wc = win * ((($edge) * va) lt 0) * ((($edge) * vb) ge 0)
+  let m1 = mean(wc)
+  let mk = mean(wc * kc)
+  let mt = mean(wc * tc)
+  let fsum = fsum + (m1 * mean(wc * kc * kc) - mk * mk) / (m1 * mean(wc * kc * tc) - mk * mt)
+  let nc = m1 * npt
+  if nc < 23.5
+    let fq = too_few_zero_crossings_no_oscillation
+  end
 end
-let kx = kx - mean(kx)
-let fq = 0.5 * (mean(kx * kx) / mean(kx * trv) + mean(kx * kx) / mean(kx * tfv))
+let fq = 0.5 * fsum
 meas tran vmx max vd from=CACE\{tmeas\}
 meas tran vmn min vd from=CACE\{tmeas\}
 meas tran iav avg i(Vidd) from=CACE\{tmeas\}
@@ -252,15 +277,105 @@ while j < nm
   end
   let j = j + 1
 end
-let code_cal = cv[best]
-let kpush = abs(kv[best])
+* --- the reported figure: that code measured again at the finer step tstep_k
+let rc = cv[best]
+alterparam vddp = $&vlo
+alterparam rc = $&rc
+setseed CACE[CACE\{seed=12345\} + CACE\{iterations=0\}]
+reset
+tran CACE\{tstep_k\} CACE\{tstop\} 0 CACE\{tstep_k\}
+let vd = v(outp) - v(outn)
+meas tran tx1 when vd=0 rise=1 from=CACE\{tmeas\}
+meas tran tx2 when vd=0 rise=2 from=CACE\{tmeas\}
+let tq = time
+let npt = length(tq)
+let ta = tq[0,npt-2]
+let tb = tq[1,npt-1]
+let va = vd[0,npt-2]
+let vb = vd[1,npt-1]
+let win = (ta ge CACE\{tmeas\}) * (tb le 1)
+let tc = ta - tx1 - va * (tb - ta) / (vb - va + 1e-30)
+let fsum = 0
+foreach edge 1 -1
+  * crossing index from the rough period: rising crossings sit near whole periods after tx1,
+  * falling ones near half periods (hence the edge's own rounding offset)
+  let kc = floor(tc / (tx2 - tx1) + 0.25 + 0.25 * ($edge))
+  let wc = win * ((($edge) * va) lt 0) * ((($edge) * vb) ge 0)
+  let m1 = mean(wc)
+  let mk = mean(wc * kc)
+  let mt = mean(wc * tc)
+  let fsum = fsum + (m1 * mean(wc * kc * kc) - mk * mk) / (m1 * mean(wc * kc * tc) - mk * mt)
+  let nc = m1 * npt
+  if nc < 23.5
+    let fq = too_few_zero_crossings_no_oscillation
+  end
+end
+let fq = 0.5 * fsum
+meas tran vmx max vd from=CACE\{tmeas\}
+meas tran vmn min vd from=CACE\{tmeas\}
+meas tran iav avg i(Vidd) from=CACE\{tmeas\}
+let sw = vmx - vmn
+meas tran irf avg i(Viref) from=CACE\{tmeas\}
+  let fin[0] = fq
+  let fin[1] = iav
+  let fin[2] = sw
+  let fin[3] = irf
+  setplot const
+alterparam vddp = $&vhi
+alterparam rc = $&rc
+setseed CACE[CACE\{seed=12345\} + CACE\{iterations=0\}]
+reset
+tran CACE\{tstep_k\} CACE\{tstop\} 0 CACE\{tstep_k\}
+let vd = v(outp) - v(outn)
+meas tran tx1 when vd=0 rise=1 from=CACE\{tmeas\}
+meas tran tx2 when vd=0 rise=2 from=CACE\{tmeas\}
+let tq = time
+let npt = length(tq)
+let ta = tq[0,npt-2]
+let tb = tq[1,npt-1]
+let va = vd[0,npt-2]
+let vb = vd[1,npt-1]
+let win = (ta ge CACE\{tmeas\}) * (tb le 1)
+let tc = ta - tx1 - va * (tb - ta) / (vb - va + 1e-30)
+let fsum = 0
+foreach edge 1 -1
+  * crossing index from the rough period: rising crossings sit near whole periods after tx1,
+  * falling ones near half periods (hence the edge's own rounding offset)
+  let kc = floor(tc / (tx2 - tx1) + 0.25 + 0.25 * ($edge))
+  let wc = win * ((($edge) * va) lt 0) * ((($edge) * vb) ge 0)
+  let m1 = mean(wc)
+  let mk = mean(wc * kc)
+  let mt = mean(wc * tc)
+  let fsum = fsum + (m1 * mean(wc * kc * kc) - mk * mk) / (m1 * mean(wc * kc * tc) - mk * mt)
+  let nc = m1 * npt
+  if nc < 23.5
+    let fq = too_few_zero_crossings_no_oscillation
+  end
+end
+let fq = 0.5 * fsum
+meas tran vmx max vd from=CACE\{tmeas\}
+meas tran vmn min vd from=CACE\{tmeas\}
+meas tran iav avg i(Vidd) from=CACE\{tmeas\}
+let sw = vmx - vmn
+meas tran irf avg i(Viref) from=CACE\{tmeas\}
+  let fin[4] = (fq - fin[0]) / (vhi - vlo)
+  let fin[5] = 0.5 * (fq + fin[0])
+  let fin[1] = 0.5 * (iav + fin[1])
+  if sw < fin[2]
+    let fin[2] = sw
+  end
+  setplot const
+let kfin = fin[4]
+echo calib: code $&rc K $&kfin Hz/V (final, at tstep_k)
+let code_cal = rc
+let kpush = abs(kfin)
 let spur_5mhz = 20 * log10(kpush * 0.025 / (2 * 5e6) + 1e-30)
-let i_core = icv[best]
-let swing_diff = swv[best]
-let f_cal = fv[best]
+let i_core = fin[1]
+let swing_diff = fin[2]
+let f_cal = fin[5]
 let k_first = kv[0]
-let n_meas = nm
-let iref = irv[best]
+let n_meas = nm + 1
+let iref = fin[3]
 echo $&kpush $&spur_5mhz $&code_cal $&i_core $&swing_diff $&f_cal $&k_first $&n_meas $&iref > CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
 * the calibration trace (code, K, f per measurement): model fit and the pushing-vs-code plot
 echo $&nm > CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.cal
