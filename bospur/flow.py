@@ -403,16 +403,43 @@ def signoff(block: str, short: bool) -> int:
 def _signoff(block: str, short: bool, p: dict, st: Stages) -> int:
     cfg = config(block)
     st("schematic benches", sim, block, "schematic", short)
-    if short:
-        # the short form of a block's long schematic checks (block.yaml short.scripts: scripts
-        # run with this Python from the repository root, after the benches they read); their
-        # figures are judged by the spec check with the rest, a script that breaks fails here
-        for script in (cfg.get("short") or {}).get("scripts") or []:
-            log(f"{block}: {script}")
-            res = st(Path(str(script).split()[0]).stem, subprocess.run,
-                     [sys.executable, *str(script).split()], cwd=ROOT)
-            if res.returncode != 0:
-                raise FlowError(f"{block}: short-form script broke: {script} (exit {res.returncode})")
+    # the short form of a block's long schematic checks (block.yaml short.scripts: scripts run
+    # with this Python from the repository root, after the benches they read), started in the
+    # background: the layout, DRC, LVS and extraction that follow are single-threaded, and CI
+    # has 2 cores.  Joined before the sign-off is written; their figures are judged by the spec
+    # check with the rest, and a script that breaks fails the block.
+    bg = [] if not short else [start_script(block, s) for s in (cfg.get("short") or {}).get("scripts") or []]
+    try:
+        return _signoff_views(block, short, p, st, cfg)
+    finally:
+        broke = [join_script(block, job, st) for job in bg]
+        broke = [b for b in broke if b]
+        if broke:
+            raise FlowError(f"{block}: short-form script broke: {'; '.join(broke)}")
+
+
+def start_script(block: str, script: str) -> tuple:
+    """Start one of a block's scripts in the background; its output goes to build/<b>/logs."""
+    name = Path(str(script).split()[0]).stem
+    logf = build_dir(block, "logs") / f"{name}.out"
+    log(f"{block}: {script} (background, output in {logf.relative_to(ROOT)})")
+    fh = open(logf, "w")
+    proc = subprocess.Popen([sys.executable, *str(script).split()], cwd=ROOT, stdout=fh, stderr=subprocess.STDOUT)
+    return script, name, proc, fh, logf, time.time()
+
+
+def join_script(block: str, job: tuple, st: "Stages") -> str:
+    """Wait for a background script; its last lines into the log; '' or why it broke."""
+    script, name, proc, fh, logf, t0 = job
+    rc = proc.wait()
+    fh.close()
+    st.times.append((f"{name} (background)", time.time() - t0))
+    for line in logf.read_text().splitlines()[-4:]:
+        log(f"{block}: {name}: {line}")
+    return "" if rc == 0 else f"{script} (exit {rc}, {logf.relative_to(ROOT)})"
+
+
+def _signoff_views(block: str, short: bool, p: dict, st: "Stages", cfg: dict) -> int:
     if cfg.get("stage", "signoff") != "signoff":
         log(f"{block}: stage '{cfg['stage']}': no layout yet, schematic benches only")
         return 0

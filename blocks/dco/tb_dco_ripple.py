@@ -189,7 +189,8 @@ def main() -> int:
     ap.add_argument("--corner", default="tt")
     ap.add_argument("--vdd", type=float, default=None,
                     help="the DC point (default 1.08 V); with --corners, only the points at this supply")
-    ap.add_argument("--jobs", type=int, default=max(1, (os.cpu_count() or 2)))
+    ap.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)),
+                    help="ngspice runs at once (default: the cores this process may use)")
     ap.add_argument("--periods", type=float, default=2.0)
     ap.add_argument("--tstep", type=float, default=5e-12)
     ap.add_argument("--corners", action="store_true",
