@@ -125,7 +125,7 @@ def points(stage: str = "main") -> list[tuple[str, int, float, float]]:
 
 def deck(corner: str, loss: float | None, stage: str = "main") -> str:
     """One ngspice deck: the pushing bench's circuit (DUT first, bias block on the bench supply,
-    word drivers, 20 fF prescaler load, start-up kick) plus the loss resistor and the IREF
+    word drivers, the prescaler load benches.CPRE, start-up kick) plus the loss resistor and the IREF
     step source, and every transient of points(stage) in one session."""
     iref = benches.iref_feed().replace("CACE{iref_netlist}", str(BIAS_NETLIST))
     rloss = "* no loss resistor: the tank alone" if loss is None else \
@@ -134,8 +134,8 @@ def deck(corner: str, loss: float | None, stage: str = "main") -> str:
 {dut_line(DCO_NETLIST)}
 Vvdd vdd 0 {{vddp}}
 Vidd vdd vddc 0
-CLP outp 0 20f
-CLN outn 0 20f
+CLP outp 0 {benches.CPRE * 1e15:g}f
+CLN outn 0 {benches.CPRE * 1e15:g}f
 {rloss}
 * method 2: an IREF step into the tail gate beside the bias block's output
 Idiag 0 iref {{diref}}

@@ -10,6 +10,17 @@ variant, and in the start-up bench (see startup_sources).
 """
 NC, NF, NR = 4, 5, 7
 CMAX = 2 ** NR - 1
+# Prescaler input load: a capacitor from OUTP and from OUTN to VSS in every DCO bench (a testbench
+# element, a stated assumption until the prescaler exists; DATASHEET "Band plan").  Hand estimate
+# of an HBT CML /2 input from the kit's npn13G2 model (VBIC, Nx=1: cje 2.2 fF, cbeo 0.2 fF,
+# tf 0.21 ps, cbco + cjc + cjep 1.9 fF at Vbc = 0): an emitter-follower input is its Cbc,
+# ~1.9 fF (the follower bootstraps Cbe), a differential-pair input Cbe + Cbc (1 + A) = 5.4 fF +
+# 1.9 fF x (1 + ~10) ~ 25 fF small-signal at 0.3 mA and a 1.2 kohm load (AC of the kit model at
+# tt: 1.9 and 25.3 fF at 5 GHz); the route from the DCO's pins to the prescaler (~60-100 um of two
+# adjacent upper-metal lines) ~5-10 fF.  25 fF per side covers an emitter-follower input with its
+# route twice over and a directly driven pair at its large-signal average (the DCO's swing
+# switches it fully) with its route.  Each +10 fF per side moves the band edges by about -0.25 %.
+CPRE = 25e-15
 # start-up kick of the static benches: a simulator's symmetric tank has no noise to start from
 KICK = "Ik 0 outp PULSE(0 200u 0 10p 10p 50p 1)"
 

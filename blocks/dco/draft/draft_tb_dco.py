@@ -16,6 +16,7 @@ T = ROOT / "blocks" / "dco" / "cace" / "templates"
 XS = ROOT / "blocks" / "dco" / "xschem"
 V = "vsource.sym"
 NC, NF, NR = benches.NC, benches.NF, benches.NR
+CPRE = f"{benches.CPRE * 1e15:g}f"
 
 
 def dut():
@@ -30,8 +31,9 @@ def common(vdd_value):
     return [dut(),
             Dev("Vvdd", V, {"p": "vdd", "m": "0"}, {"value": vdd_value}),
             Dev("Vidd", V, {"p": "vdd", "m": "vddc"}, {"value": 0}),     # ammeter: DCO supply current
-            Dev("CLP", "capa.sym", {"p": "outp", "m": "0"}, {"value": "20f", "m": 1}),  # prescaler input
-            Dev("CLN", "capa.sym", {"p": "outn", "m": "0"}, {"value": "20f", "m": 1})]
+            # prescaler input load per side (benches.CPRE: the stated assumption and its estimate)
+            Dev("CLP", "capa.sym", {"p": "outp", "m": "0"}, {"value": CPRE, "m": 1}),
+            Dev("CLN", "capa.sym", {"p": "outn", "m": "0"}, {"value": CPRE, "m": 1})]
 
 
 def models(params: str, extra: str, iref: bool = True) -> str:

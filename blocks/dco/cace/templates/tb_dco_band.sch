@@ -34,10 +34,10 @@ C {lab_pin.sym} 460.0 30.0 0 0 {name=l_Vvdd_m sig_type=std_logic lab=0}
 C {vsource.sym} 720 0 0 0 {name=Vidd value=0}
 C {lab_pin.sym} 720.0 -30.0 0 0 {name=l_Vidd_p sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 720.0 30.0 0 0 {name=l_Vidd_m sig_type=std_logic lab=vddc}
-C {capa.sym} 980 0 0 0 {name=CLP value=20f m=1}
+C {capa.sym} 980 0 0 0 {name=CLP value=25f m=1}
 C {lab_pin.sym} 980.0 -30.0 0 0 {name=l_CLP_p sig_type=std_logic lab=outp}
 C {lab_pin.sym} 980.0 30.0 0 0 {name=l_CLP_m sig_type=std_logic lab=0}
-C {capa.sym} 1240 0 0 0 {name=CLN value=20f m=1}
+C {capa.sym} 1240 0 0 0 {name=CLN value=25f m=1}
 C {lab_pin.sym} 1240.0 -30.0 0 0 {name=l_CLN_p sig_type=std_logic lab=outn}
 C {lab_pin.sym} 1240.0 30.0 0 0 {name=l_CLN_m sig_type=std_logic lab=0}
 C {code_shown.sym} 200 440 0 0 {name=MODELS only_toplevel=false value="** corner set, the device under test and the bias block feeding its IREF
