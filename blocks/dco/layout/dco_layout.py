@@ -116,7 +116,7 @@ HBT_NX = 1
 HBT_PER_SIDE = 2
 QR_NX = 1              # QR npn13G2 Nx=1 (m=1)
 CE_W = 40.0            # CE   cmim 40x40, e (top) - VSS (bottom)
-CF_W = 15.5            # CF1  cmim 15.5x15.5 OUTP(top)-OUTN ; CF2 OUTN(top)-OUTP
+CF_W = 12.8            # CF1  cmim 12.8x12.8 OUTP(top)-OUTN ; CF2 OUTN(top)-OUTP (issue 11: was 15.5)
 CDEC_W, CDEC_M = 20.0, 4   # CDEC cmim 20x20 m=4, VDD (top) - VSS (bottom)
 # MT: sg13_lv_nmos w=8 l=0.5 ng=2 m=50 = 400 um of 0.5 um gate.  The LVS sums W of
 # parallel same-L devices whatever the finger count (checked), so MT is drawn as
@@ -148,8 +148,8 @@ RBC_L = 2.0                            # RBCkA/B rhigh w=0.5 l=2 (m = 2^k): a sh
                                        # lets an off coarse cap's plate settle its rectified DC
                                        # shift in ns, not tens of ns (it was a slow
                                        # amplitude-to-frequency path under supply ripple)
-C_UNIT, F_UNIT = 7.8, 1.8              # CCkA/B, CFkA/B unit cmim
-C_SW, F_SW = 30.0, 1.7                 # MSCk w=30 ng=6, MSFk w=1.7 ng=1 (per unit, m = 2^k)
+C_UNIT, F_UNIT = 9.1, 2.04             # CCkA/B, CFkA/B unit cmim (issue 11: were 7.8, 1.8)
+C_SW, F_SW = 60.0, 2.1                 # MSCk w=60 ng=6, MSFk w=2.1 ng=1 (per unit, m = 2^k; issue 11: were 30, 1.7)
 
 
 @dataclass(frozen=True)
@@ -174,15 +174,15 @@ class BankBit:
 
 
 BANK: list[BankBit] = [
-    BankBit("C3", C_UNIT, (2, 4), (8 * C_SW, 24), 1),   # 240 um, 10 um fingers
-    BankBit("C2", C_UNIT, (2, 2), (4 * C_SW, 12), 1),   # 120 um, 10 um fingers
-    BankBit("C1", C_UNIT, (1, 2), (2 * C_SW, 12), 1),   # 60 um, 5 um fingers
-    BankBit("C0", C_UNIT, (1, 1), (1 * C_SW, 6), 1),    # 30 um, ng=6 as drawn in the schematic
-    BankBit("F4", F_UNIT, (4, 4), (16 * F_SW, 8), 2),   # 27.2 um, 3.4 um fingers
+    BankBit("C3", C_UNIT, (2, 4), (8 * C_SW, 24), 1),   # 480 um, 20 um fingers
+    BankBit("C2", C_UNIT, (2, 2), (4 * C_SW, 12), 1),   # 240 um, 20 um fingers
+    BankBit("C1", C_UNIT, (1, 2), (2 * C_SW, 12), 1),   # 120 um, 10 um fingers
+    BankBit("C0", C_UNIT, (1, 1), (1 * C_SW, 6), 1),    # 60 um, ng=6 as drawn in the schematic
+    BankBit("F4", F_UNIT, (4, 4), (16 * F_SW, 8), 2),   # 33.6 um, 4.2 um fingers
     BankBit("F3", F_UNIT, (2, 4), (8 * F_SW, 4), 2),
     BankBit("F2", F_UNIT, (1, 4), (4 * F_SW, 2), 2),
     BankBit("F1", F_UNIT, (1, 2), (2 * F_SW, 1), 1),
-    BankBit("F0", F_UNIT, (1, 1), (1 * F_SW, 1), 1),    # 1.7 um, one finger
+    BankBit("F0", F_UNIT, (1, 1), (1 * F_SW, 1), 1),    # 2.1 um, one finger
 ]
 for _b in BANK:
     assert _b.grid[0] * _b.grid[1] == _b.m, _b
@@ -356,7 +356,9 @@ def draw_tank_spiral(ctx: Ctx) -> dict:
 # =============================================================================
 SPINE = (7.9, 19.0)     # |x| of the TopMetal1 spines: the spiral leads (7.9..19.5) continued,
                         # outer edge 0.6 from the fine caps' MIM edges (MIM.e: TM1 to MIM >= 0.6)
-RB_X0 = XC + 4 * (C_UNIT + CAP_GAP) + 1.5       # inner end of the first rhigh column
+RB_X0 = 47.5           # inner end of the first rhigh column (two-column fine bits); the coarse
+                       # grids (C3: to XC + 4 x (C_UNIT + CAP_GAP)) and their single rhigh
+                       # column end inside the mid VSS strip RB_XM
 RB_XM = RB_X0 + RB_L + 0.61 + 0.5               # mid VSS Metal1 strip (inner edge)
 RB_X1 = RB_XM + 0.8 + 0.5 + 0.61                # inner end of the second column
 RB_XOUT = RB_X1 + RB_L + 0.61 + 1.3             # outer edge of the bank cells
@@ -535,6 +537,12 @@ def cf_rows(ctx: Ctx, ytop: float) -> float:
     # right edge of the cap whose top plate takes the left spine: its TopMetal1 (0.12 inside
     # the MIM) ends TM1.b short of the right spine
     x_r = SPINE[0] - rule("TM1_b") + 0.12 - 0.1
+    # the near edge: the MIM (and its top plate) reaches REACH into its own spine, 1.32 um
+    # past the spine's inner edge (as the 15.5 um caps did with their far edge at x_r); the
+    # far edge then lies at u - REACH, within x_r for any u <= REACH + x_r
+    reach = SPINE[0] + 1.32
+    x_far = u - reach
+    assert x_far <= x_r + 1e-9, (u, x_far, x_r)
     # rows: MIM to MIM so that the plates (TopMetal1, 0.12 inside) keep TM1.b and the bottom
     # plates (Metal5, enc outside) keep the wide-metal space
     gap = max(rule("TM1_b") - 0.24, 2 * enc + rule("Mn_f")) + 0.1
@@ -542,11 +550,11 @@ def cf_rows(ctx: Ctx, ytop: float) -> float:
     ctx.cf_y = y_mim + u / 2
     for name, sx, ym in (("CF1", -1, y_mim), ("CF2", 1, y_mim - gap - u)):
         # sx: the side of this cap's top plate (CF1 OUTP left, CF2 OUTN right)
-        x = -(u - x_r) if sx < 0 else -x_r     # MIM left edge
+        x = -reach if sx < 0 else -x_far       # MIM left edge
         cmim(ctx, u, x, ym, name)
         # bottom plate on under the other spine, TopVia1 field over the spine's width
         far = -sx
-        cv.rect("Metal5", mb(far, x_r + enc - 0.1, ym - enc, SPINE[1], ym + u + enc))
+        cv.rect("Metal5", mb(far, x_far + enc - 0.1, ym - enc, SPINE[1], ym + u + enc))
         via_fill(cv, "Metal5", "TopMetal1", mb(far, SPINE[0], ym - enc, SPINE[1], ym + u + enc))
     return y_mim - gap - u - enc
 
