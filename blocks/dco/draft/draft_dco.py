@@ -82,11 +82,11 @@ devs = [
     cmim("CN", "VDD", "gn", 6.7),
     cmim("CDEC", "VDD", "VSS", 20, m=4),               # local supply decoupling, 2.5 pF: holds the
                                                       # core's 5 GHz current loop on chip (VDD at the CT)
-    # fixed tank capacitors (issue 11, band re-sized with a post-layout wiring budget): 12.8 um
-    # (248 fF each, was 15.5 um, 363 fF), so that with 0.125 pF of wiring across the tank the
+    # fixed tank capacitors (issue 11, band re-sized with a post-layout wiring budget): 13.0 um
+    # (256 fF each, was 15.5 um, 363 fF), so that with 0.125 pF of wiring across the tank the
     # band top at ss 1.055 V stays above 5.15 GHz (DATASHEET "Band plan")
-    cmim("CF1", "OUTP", "OUTN", 12.8),
-    cmim("CF2", "OUTN", "OUTP", 12.8),
+    cmim("CF1", "OUTP", "OUTN", 13.0),
+    cmim("CF2", "OUTN", "OUTP", 13.0),
 ]
 # Banks (issue 11): coarse unit 9.1 um cmim pair (126 fF each, was 7.8 um, 92 fF) with a 60 um / 0.13 um
 # ng=6 switch (was 30 um): the wider range the corners and the wiring budget need, with a lower

@@ -116,7 +116,7 @@ HBT_NX = 1
 HBT_PER_SIDE = 2
 QR_NX = 1              # QR npn13G2 Nx=1 (m=1)
 CE_W = 40.0            # CE   cmim 40x40, e (top) - VSS (bottom)
-CF_W = 12.8            # CF1  cmim 12.8x12.8 OUTP(top)-OUTN ; CF2 OUTN(top)-OUTP (issue 11: was 15.5)
+CF_W = 13.0            # CF1  cmim 13.0x13.0 OUTP(top)-OUTN ; CF2 OUTN(top)-OUTP (issue 11: was 15.5)
 CDEC_W, CDEC_M = 20.0, 4   # CDEC cmim 20x20 m=4, VDD (top) - VSS (bottom)
 # MT: sg13_lv_nmos w=8 l=0.5 ng=2 m=50 = 400 um of 0.5 um gate.  The LVS sums W of
 # parallel same-L devices whatever the finger count (checked), so MT is drawn as
