@@ -50,8 +50,9 @@ on those ports (block.yaml `pex`, see "Post-layout view" below).
 - **Coarse-bank bottom-plate bias 2 um rhigh (6 kohm)**: an off capacitor's
   plate swings with the tank and its switch junctions rectify; with 55 kohm the
   rectified shift settled in tens of ns, an amplitude-to-frequency path lagging
-  the ripple by 45 deg at 8 MHz.  6 kohm is still 17x the unit's reactance.
-  The fine bank keeps 20 um: its 5 fF units settle fast, and a short R there
+  the ripple by 45 deg at 8 MHz.  6 kohm is still ~21x the unit's reactance
+  (9.1 um unit, 126 fF, 281 ohm at 4.5 GHz; it was 17x with the 7.8 um unit).
+  The fine bank keeps 20 um: its 6.6 fF units settle fast, and a short R there
   would sit at the unit's reactance, the lossiest choice.
 - **Cgd neutralizer MN/RN/CN on the tail gate.**  The tail's drain e follows VDD
   (1.03 V/V) and MT's 0.23 pF gate-drain capacitance injects C dVDD/dt into
@@ -66,6 +67,102 @@ on those ports (block.yaml `pex`, see "Post-layout view" below).
   bracket (K(code) is strongly convex at the trough), secant extrapolation
   outside it, up to 10 measurements; the result is the measured code with the
   smallest |K|, nothing interpolated.
+
+## Band plan (issue 11): prescaler load, wiring budget, bank sizes
+
+R01 asks for 4.5-5.1 GHz at tt/ss/ff, 1.055 V and over the Monte Carlo.  The band is
+planned on the schematic for **f_low <= 4.45 GHz and f_high >= 5.15 GHz** (50 MHz inside
+each edge), the top with a stated post-layout wiring budget across the tank, the bottom
+without it (the wiring only lowers f_low).
+
+**Prescaler input load (assumption until the prescaler exists): 25 fF from OUTP and
+from OUTN to VSS** in every bench (`draft/benches.py` `CPRE`, the CLP/CLN testbench
+capacitors; it was an unstated 20 fF).  Hand estimate from the kit's npn13G2 model (VBIC,
+Nx = 1): cje 2.2 fF, cbeo 0.2 fF, tf 0.21 ps, cbco + cjc + cjep 1.9 fF at Vbc = 0.  An
+emitter-follower input is about its Cbc, ~1.9 fF (the follower bootstraps Cbe); a
+differential-pair input Cbe + Cbc (1 + A) = 5.4 fF + 1.9 fF x (1 + ~10) ~ 25 fF at 0.3 mA and
+a 1.2 kohm load, small-signal (AC of the kit model at tt, 5 GHz: 1.9 fF and 25.3 fF); the
+route from the DCO's pins to the prescaler, ~60-100 um of two upper-metal lines, ~5-10 fF.
+25 fF covers an emitter-follower input with its route twice over, and a directly driven pair
+at its large-signal average (the DCO's swing switches it fully) with its route.  Each +10 fF
+per side moves both band edges by about -0.25 % (-13 MHz at the top with the budget).
+
+**Post-layout wiring budget: 125 fF differential (OUTP-OUTN)** for the band top.  Where it
+comes from: the RC-extracted view of the old sizes (after the issue-19 layout fix) against
+its schematic, C = 1/(L w^2) with L = 0.902 nH at each edge: the top moved by +123 / +126 /
++122 fF at tt / ss / ff (5.490 -> 5.160, 5.271 -> 4.971, 5.754 -> 5.380 GHz), the bottom by
++98 / +100 / +97 fF.  Check: the old schematic with 125 fF added across the tank gives
+5.161 / 4.976 / 5.372 GHz at the top, the extracted 5.160 / 4.971 / 5.380.  The new bank's
+switches are twice as wide, and the old layout's switch coupling between a bit's two sides
+(52.8 fF over 450 um of coarse switch, worth 64 MHz at ss, "Post-layout view") grows with
+them: about 0.065 fF differential per um, +30 fF for the 450 um added, so the plan is also
+checked at **155 fF** (`band_budget.py`, a variant of the band bench's decks with one
+capacitor OUTP-OUTN; not a CACE bench).
+
+**Tank C budget** (C = 1/(L w^2), L = 0.902 nH, C the tank's total differential
+capacitance at an edge): f_high >= 5.15 GHz with 125 fF needs C <= 1058.8 fF, so **C_high
+at ss <= 933.8 fF** on the schematic (the old sizes had 1013 fF with the 25 fF load);
+f_low <= 4.45 GHz needs **C_low at ff >= 1418.1 fF** (old 1396 fF).  The ratio C_low(ff) /
+C_high(ss) therefore had to go from 1.378 to at least 1.519, against the MIM corner alone
+(x0.9 at ff, x1.1 at ss) working the other way.  Read from the old tuning staircase (tt):
+a coarse unit switched in adds 37.9 fF, so its off state leaves ~8.4 fF of its 46 fF series
+MIM pair (the switch's junction and overlap capacitance in series with the MIMs); the fine
+range is 52.3 fF; CF1 + CF2 726 fF; everything else (HBTs, spiral, load) ~50 fF.  A wider range costs the swing
+at the band bottom: at ss the bottom goes lower, and the bank's on-state loss (switch R in
+series with its MIM) grows with the bank's C; a wider switch per unit C gives it back but
+raises the off-state C at the top.  Swept with the band bench's decks (ss and ff edges,
+27 sizes; f_high +125 fF, f_low ff and the ss swing each fit linear in CF, coarse unit and
+switch width to 2.3 MHz / 0.9 MHz / 0.002 Vpp rms), then 5 candidates on the full staircase:
+
+| device | before | after |
+|---|---|---|
+| CF1, CF2 (cmim, across the tank) | 15.5 x 15.5 um (363 fF each) | 13.0 x 13.0 um (256 fF each) |
+| coarse unit CCkA/B (cmim, m = 2^k) | 7.8 x 7.8 um (92 fF) | 9.1 x 9.1 um (126 fF) |
+| coarse switch MSCk (sg13_lv_nmos, m = 2^k) | 30 / 0.13 um, ng = 6 | 60 / 0.13 um, ng = 6 |
+| fine unit CFkA/B (cmim, m = 2^k) | 1.8 x 1.8 um (5.2 fF) | 2.04 x 2.04 um (6.6 fF) |
+| fine switch MSFk (sg13_lv_nmos, m = 2^k) | 1.7 / 0.13 um | 2.1 / 0.13 um |
+| bits | 4 coarse + 5 fine | unchanged (pins unchanged) |
+
+The tail, the replication network, the neutralizer and the core HBTs are unchanged; the
+spiral stays.  The layout's device table follows (`layout/dco_layout.py`: same finger
+counts, coarse fingers 20/20/10/10 um for C3..C0, fine 4.2 um; each CF placed to reach
+1.32 um into its own spine; the fine rows' rhigh columns kept at x = 47.5 um, so the bank
+is as wide as before and 20.5 um taller): DRC 0 (kit deck, full, no density), LVS match
+(deep), spiral_continuity pass, 215.64 x 581.02 um (125,291 um^2, was 120,875).
+
+Measured, schematic, 1.055 V (the ripple trough), IREF from the bias schematic; before = the
+old sizes with the old 20 fF load (the signed-off bench) and with the 25 fF load; after = the
+new sizes with 25 fF.  f_low, f_high, swing and current from dco_band (4 ps), the with-budget
+edges from `band_budget.py` on the same decks, overlap_min from dco_tuning (every coarse code
+at fine 31 and 0):
+
+| corner | sizes, load | f_low (GHz) | margin to 4.45 (MHz) | f_high (GHz) | f_high +125 fF | margin to 5.15 (MHz) | f_high +155 fF | overlap_min (MHz) | swing at the edges (Vpp) | current (mA) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | before, 20 fF | 4.2613 | +189 | 5.4901 | 5.1606 | +11 | - | 20.7 | 0.888 | 3.33 |
+| tt | before, 25 fF | 4.2578 | +192 | 5.4823 | 5.1544 | +4 | - | - | 0.887 | 3.29 |
+| tt | after, 25 fF | 4.1799 | +270 | 5.7952 | 5.4119 | +262 | 5.3305 | 29.8 | 0.866 | 3.35 |
+| ss | before, 20 fF | 4.0633 | +387 | 5.2712 | 4.9763 | -174 | - | 20.8 | 0.764 | 3.30 |
+| ss | before, 25 fF | 4.0603 | +390 | 5.2645 | 4.9709 | -179 | - | - | 0.763 | 3.33 |
+| ss | after, 25 fF | 3.9863 | +464 | 5.5922 | 5.2450 | +95 | 5.1712 | 29.4 | 0.747 | 3.32 |
+| ff | before, 20 fF | 4.4888 | -39 | 5.7535 | 5.3719 | +222 | - | 20.5 | 0.926 | 3.03 |
+| ff | before, 25 fF | 4.4848 | -35 | 5.7452 | 5.3649 | +215 | - | - | 0.924 | 3.05 |
+| ff | after, 25 fF | 4.4034 | +47 | 6.0403 | 5.6091 | +459 | 5.5187 | 30.4 | 0.904 | 3.10 |
+
+Monte Carlo (dco_band_mc, 10 fixed-seed samples 12346-12355, 1.055 V, after): f_low
+4.1780-4.1815 GHz (+268 MHz or more to 4.45), f_high 5.7877-5.8036 GHz, with 125 fF
+5.4062-5.4181 GHz (+256 MHz or more to 5.15), with 155 fF 5.3252 or more; swing 0.815-0.900
+Vpp, current 3.20-3.45 mA.  Every coarse step overlaps its neighbour: the fine range (tt
+66.7 fF) is 1.4x the largest coarse step (47.6 fF), overlap_min 29.4-30.4 MHz at tt/ss/ff
+(was 20.5-20.8).  R04 (<= 4 mA) and D05 (>= 0.4 Vpp) at the band edges: current 3.35 mA at
+most (margin 0.65 mA, was 0.67-0.70), swing 0.747 Vpp at least (ss, margin 0.347 Vpp, was
+0.364: -0.017 Vpp, the ss bottom edge now 77 MHz lower); with the 125 fF budget the ss swing
+is 0.696 Vpp (before 0.713).
+
+What the plan leaves: the band is placed for the stated load and budget, with 47 MHz (ff
+bottom) and 95 MHz (ss top, 125 fF) beyond the 50 MHz margins, 21 MHz at the top with the
+155 fF budget.  The spiral's L (FLOW_NOTES: possibly 4-8 % high, the band up to ~3.6 % higher)
+is not covered: 3.6 % higher would put the ff bottom at ~4.56 GHz.  The real figures are the
+extracted view's (below).
 
 ## Limits and benches
 
