@@ -158,11 +158,30 @@ most (margin 0.65 mA, was 0.67-0.70), swing 0.747 Vpp at least (ss, margin 0.347
 0.364: -0.017 Vpp, the ss bottom edge now 77 MHz lower); with the 125 fF budget the ss swing
 is 0.696 Vpp (before 0.713).
 
-What the plan leaves: the band is placed for the stated load and budget, with 47 MHz (ff
-bottom) and 95 MHz (ss top, 125 fF) beyond the 50 MHz margins, 21 MHz at the top with the
-155 fF budget.  The spiral's L (FLOW_NOTES: possibly 4-8 % high, the band up to ~3.6 % higher)
-is not covered: 3.6 % higher would put the ff bottom at ~4.56 GHz.  The real figures are the
-extracted view's (below).
+**Post-layout, measured** (the layout as drawn for these sizes, kpex 2.5D RC, 13,233 R and
+12,992 C, audit clean; IREF from the bias block's extracted view; 1.055 V; dco_band and
+dco_tuning at tt/ss/ff, dco_band_mc over 3 samples; before = the issue-19 figures above):
+
+| corner | view | f_low (GHz) | f_high (GHz) | margin to 5.1 / 5.15 (MHz) | wiring shift at the top / bottom (fF) | overlap_min (MHz) | swing (Vpp) | current (mA) |
+|---|---|---|---|---|---|---|---|---|
+| tt | before | 4.132 | 5.160 | +60 / +10 | +123 / +98 | - | 0.738 | 3.23 |
+| tt | after | 4.0548 | 5.3477 | +248 / +198 | +146 / +101 | 31.2 | 0.712 | 3.22 |
+| ss | before | 3.949 | 4.971 | -129 / -179 | +126 / +100 | - | 0.641 | 3.24 |
+| ss | after | 3.8748 | 5.1752 | +75 / +25 | +151 / +103 | 30.5 | 0.620 | 3.29 |
+| ff | before | 4.340 | 5.380 | +280 / +230 | +122 / +97 | - | 0.757 | 2.96 |
+| ff | after | 4.2597 | 5.5521 | +452 / +402 | +141 / +99 | 31.9 | 0.729 | 2.98 |
+
+Monte Carlo on the extracted view (3 samples, seeds 12346-12348): f_low 4.0545-4.0548,
+f_high 5.3407-5.3471 GHz, swing 0.714-0.762 Vpp, current 3.22-3.37 mA.  R01 is met after
+layout at every corner: f_high at ss 5.175 GHz (+75 MHz; +25 MHz over the 5.15 GHz plan),
+f_low at ff 4.260 GHz (+240 MHz).  The wiring shift at the top is 141-151 fF, not the 125 fF
+budget: the wider switches brought their layout coupling with them, as the 155 fF check
+assumed (measured at ss: 5.175 GHz against 5.171 predicted with 155 fF, 5.245 with 125 fF).
+
+What the plan leaves: at ss the top has 25 MHz beyond the 50 MHz margin after layout, and the
+schematic's ff bottom 47 MHz.  The spiral's L (FLOW_NOTES: the model's L possibly 4-8 % high,
+the band up to ~3.6 % higher) is not covered: 3.6 % higher would put the schematic's ff bottom
+at ~4.56 GHz (the extracted one at ~4.41 GHz).
 
 ## Limits and benches
 
