@@ -22,21 +22,21 @@ module dco_va(VDD, VSS, OUTP, OUTN, C0, C1, C2, C3, F0, F1, F2, F3, F4,
     electrical x, y;
 
     // FIT BEGIN
-    parameter real a00 = -9.825646e+06;
-    parameter real a01 = -6.181405e+07;
-    parameter real a02 = 1.181819e+08;
-    parameter real a10 = 1.790573e+05;
-    parameter real a11 = 3.113231e+06;
-    parameter real a12 = -1.850462e+06;
-    parameter real a20 = 1.621305e+02;
-    parameter real a21 = -2.845247e+04;
-    parameter real a22 = -1.750773e+04;
-    parameter real kc0 = 3.306660e-20;
-    parameter real kcc = 1.332054e-21;
-    parameter real kcf = 5.966860e-23;
-    parameter real kcc2 = 8.080766e-25;
-    parameter real amp = 5.565350e-01;
-    parameter real icore = 3.152410e-03;
+    parameter real a00 = -1.594178e+07;
+    parameter real a01 = -7.345952e+07;
+    parameter real a02 = 6.361103e+07;
+    parameter real a10 = 3.014639e+05;
+    parameter real a11 = 3.872461e+06;
+    parameter real a12 = 2.545924e+06;
+    parameter real a20 = 6.440493e+02;
+    parameter real a21 = -3.530824e+04;
+    parameter real a22 = -8.142965e+04;
+    parameter real kc0 = 2.961317e-20;
+    parameter real kcc = 1.655378e-21;
+    parameter real kcf = 7.872419e-23;
+    parameter real kcc2 = 1.591410e-24;
+    parameter real amp = 5.782650e-01;
+    parameter real icore = 3.192390e-03;
     // FIT END
     parameter real vnom = 1.2;       // supply where f_bank is given
     parameter real vcm_drop = 0.0;   // output common mode below VDD (centre-tapped tank at VDD)
