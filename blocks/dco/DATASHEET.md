@@ -178,6 +178,15 @@ f_low at ff 4.260 GHz (+240 MHz).  The wiring shift at the top is 141-151 fF, no
 budget: the wider switches brought their layout coupling with them, as the 155 fF check
 assumed (measured at ss: 5.175 GHz against 5.171 predicted with 155 fF, 5.245 with 125 fF).
 
+Side effects, measured (not part of this plan; the tail and the replication are another
+issue's): the pushing calibration (dco_push, word 7/15 mid band) at 1.08 V finds on the
+schematic tt code 61, K 0.135 MHz/V; ss code 106, 0.035; ff code 33, 0.079 (tt 1.2 V code 48,
+0.012; 1.32 V code 39, 0.213), swing 1.09-1.17 Vpp, current 2.82-3.34 mA; on the extracted view
+tt code 80, 0.034; ss code 127 (the end of the range), 0.710 (was 2.03); ff code 67, 0.051 MHz/V,
+swing 0.95-1.01 Vpp, current 2.79-3.29 mA.  Start-up (schematic, tt/ss/ff at 1.055 and 1.32 V):
+final swing 1.02-1.14 Vpp.  The Verilog-A model is refitted to the new tt tables (0.16 % in
+frequency over 26 points).
+
 What the plan leaves: at ss the top has 25 MHz beyond the 50 MHz margin after layout, and the
 schematic's ff bottom 47 MHz.  The spiral's L (FLOW_NOTES: the model's L possibly 4-8 % high,
 the band up to ~3.6 % higher) is not covered: 3.6 % higher would put the schematic's ff bottom
