@@ -16,6 +16,7 @@ N = "sg13g2_pr/sg13_lv_nmos.sym"
 P = "sg13g2_pr/sg13_lv_pmos.sym"
 CM = "sg13g2_pr/cap_cmim.sym"
 RP = "sg13g2_pr/rppd.sym"
+RH = "sg13g2_pr/rhigh.sym"
 
 
 def um(x):
@@ -53,9 +54,19 @@ DEVICES = [
     pmos("MP7", "pc7", "vp", "VDD", 6, 3),
     pmos("MP7C", "vc", "vp", "pc7", 12, 0.5, ng=2),
     nmos("MNB", "vc", "vc", "VSS", 0.5, 4),
-    # outputs: IOUT_DCO 10x, IOUT_AUX 5x, each a self-cascoded PMOS
-    pmos("MP5", "pc5", "vp", "VDD", 240, 3, ng=40),
-    pmos("MP5C", "IOUT_DCO", "vp", "pc5", 240, 1, ng=40),
+    # outputs: IOUT_DCO 10x, IOUT_AUX 5x, each a self-cascoded PMOS.
+    # IOUT_DCO's line response must be flat to the ripple frequencies (4.17-16.7 MHz, issue 11):
+    # (1) its gate line vpo is vp low-passed by RF (rhigh, ~100 kohm) into MP5/MP5C's own gate
+    #     capacitance to VDD (~11 pF, corner ~150 kHz), so vp, which falls behind VDD above the
+    #     reference loop's bandwidth, no longer reaches the output at the ripple frequencies;
+    # (2) its cascode MP5C is 96u/0.5u (was 240u/1u): its gate-drain and drain-well capacitance
+    #     from VDD-following nodes into the fixed output node was ~150 fF of jwC injection;
+    #     MP5 widened (288u, was 240u) to keep ~96 uA with the narrower cascode.
+    pmos("MP5", "pc5", "vpo", "VDD", 288, 3, ng=48),
+    pmos("MP5C", "IOUT_DCO", "vpo", "pc5", 96, 0.5, ng=16),
+    Dev("RF", RH, {"P": "vp", "M": "vpo"},
+        {"w": "0.5e-6", "l": "34e-6", "model": "rhigh", "body": "VSS", "value": "100k",
+         "spiceprefix": "X", "b": 0, "m": 1}),
     pmos("MP6", "pc6", "vp", "VDD", 120, 3, ng=20),
     pmos("MP6C", "IOUT_AUX", "vp", "pc6", 120, 1, ng=20),
     # start-up: MSU1 weak pull-up, MSU2 injector on vp, MSU3 turn-off from vn

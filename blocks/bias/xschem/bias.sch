@@ -62,38 +62,41 @@ C {lab_pin.sym} 1000.0 190.0 0 0 {name=l_MNB_D sig_type=std_logic lab=vc}
 C {lab_pin.sym} 960.0 220.0 0 1 {name=l_MNB_G sig_type=std_logic lab=vc}
 C {lab_pin.sym} 1000.0 250.0 0 0 {name=l_MNB_S sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1000.0 220.0 0 0 {name=l_MNB_B sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1240 220 0 0 {name=MP5 w=240u l=3u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1240 220 0 0 {name=MP5 w=288u l=3u ng=48 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1260.0 250.0 0 0 {name=l_MP5_D sig_type=std_logic lab=pc5}
-C {lab_pin.sym} 1220.0 220.0 0 1 {name=l_MP5_G sig_type=std_logic lab=vp}
+C {lab_pin.sym} 1220.0 220.0 0 1 {name=l_MP5_G sig_type=std_logic lab=vpo}
 C {lab_pin.sym} 1260.0 190.0 0 0 {name=l_MP5_S sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1260.0 220.0 0 0 {name=l_MP5_B sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 220 0 0 {name=MP5C w=240u l=1u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 220 0 0 {name=MP5C w=96u l=0.5u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520.0 250.0 0 0 {name=l_MP5C_D sig_type=std_logic lab=IOUT_DCO}
-C {lab_pin.sym} 1480.0 220.0 0 1 {name=l_MP5C_G sig_type=std_logic lab=vp}
+C {lab_pin.sym} 1480.0 220.0 0 1 {name=l_MP5C_G sig_type=std_logic lab=vpo}
 C {lab_pin.sym} 1520.0 190.0 0 0 {name=l_MP5C_S sig_type=std_logic lab=pc5}
 C {lab_pin.sym} 1520.0 220.0 0 0 {name=l_MP5C_B sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 440 0 0 {name=MP6 w=120u l=3u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 220.0 470.0 0 0 {name=l_MP6_D sig_type=std_logic lab=pc6}
-C {lab_pin.sym} 180.0 440.0 0 1 {name=l_MP6_G sig_type=std_logic lab=vp}
-C {lab_pin.sym} 220.0 410.0 0 0 {name=l_MP6_S sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 220.0 440.0 0 0 {name=l_MP6_B sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 460 440 0 0 {name=MP6C w=120u l=1u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 480.0 470.0 0 0 {name=l_MP6C_D sig_type=std_logic lab=IOUT_AUX}
-C {lab_pin.sym} 440.0 440.0 0 1 {name=l_MP6C_G sig_type=std_logic lab=vp}
-C {lab_pin.sym} 480.0 410.0 0 0 {name=l_MP6C_S sig_type=std_logic lab=pc6}
-C {lab_pin.sym} 480.0 440.0 0 0 {name=l_MP6C_B sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 720 440 0 0 {name=MSU1 w=0.15u l=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 740.0 470.0 0 0 {name=l_MSU1_D sig_type=std_logic lab=su}
-C {lab_pin.sym} 700.0 440.0 0 1 {name=l_MSU1_G sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 740.0 410.0 0 0 {name=l_MSU1_S sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 740.0 440.0 0 0 {name=l_MSU1_B sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 980 440 0 0 {name=MSU3 w=2u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1000.0 410.0 0 0 {name=l_MSU3_D sig_type=std_logic lab=su}
-C {lab_pin.sym} 960.0 440.0 0 1 {name=l_MSU3_G sig_type=std_logic lab=vn}
-C {lab_pin.sym} 1000.0 470.0 0 0 {name=l_MSU3_S sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1000.0 440.0 0 0 {name=l_MSU3_B sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1240 440 0 0 {name=MSU2 w=0.5u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1260.0 410.0 0 0 {name=l_MSU2_D sig_type=std_logic lab=vp}
-C {lab_pin.sym} 1220.0 440.0 0 1 {name=l_MSU2_G sig_type=std_logic lab=su}
-C {lab_pin.sym} 1260.0 470.0 0 0 {name=l_MSU2_S sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1260.0 440.0 0 0 {name=l_MSU2_B sig_type=std_logic lab=VSS}
+C {sg13g2_pr/rhigh.sym} 200 440 0 0 {name=RF w=0.5e-6 l=34e-6 model=rhigh body=VSS value=100k spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 200.0 410.0 0 0 {name=l_RF_P sig_type=std_logic lab=vp}
+C {lab_pin.sym} 200.0 470.0 0 0 {name=l_RF_M sig_type=std_logic lab=vpo}
+C {sg13g2_pr/sg13_lv_pmos.sym} 460 440 0 0 {name=MP6 w=120u l=3u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 480.0 470.0 0 0 {name=l_MP6_D sig_type=std_logic lab=pc6}
+C {lab_pin.sym} 440.0 440.0 0 1 {name=l_MP6_G sig_type=std_logic lab=vp}
+C {lab_pin.sym} 480.0 410.0 0 0 {name=l_MP6_S sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 480.0 440.0 0 0 {name=l_MP6_B sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 440 0 0 {name=MP6C w=120u l=1u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 740.0 470.0 0 0 {name=l_MP6C_D sig_type=std_logic lab=IOUT_AUX}
+C {lab_pin.sym} 700.0 440.0 0 1 {name=l_MP6C_G sig_type=std_logic lab=vp}
+C {lab_pin.sym} 740.0 410.0 0 0 {name=l_MP6C_S sig_type=std_logic lab=pc6}
+C {lab_pin.sym} 740.0 440.0 0 0 {name=l_MP6C_B sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 980 440 0 0 {name=MSU1 w=0.15u l=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1000.0 470.0 0 0 {name=l_MSU1_D sig_type=std_logic lab=su}
+C {lab_pin.sym} 960.0 440.0 0 1 {name=l_MSU1_G sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1000.0 410.0 0 0 {name=l_MSU1_S sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1000.0 440.0 0 0 {name=l_MSU1_B sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1240 440 0 0 {name=MSU3 w=2u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1260.0 410.0 0 0 {name=l_MSU3_D sig_type=std_logic lab=su}
+C {lab_pin.sym} 1220.0 440.0 0 1 {name=l_MSU3_G sig_type=std_logic lab=vn}
+C {lab_pin.sym} 1260.0 470.0 0 0 {name=l_MSU3_S sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1260.0 440.0 0 0 {name=l_MSU3_B sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 440 0 0 {name=MSU2 w=0.5u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520.0 410.0 0 0 {name=l_MSU2_D sig_type=std_logic lab=vp}
+C {lab_pin.sym} 1480.0 440.0 0 1 {name=l_MSU2_G sig_type=std_logic lab=su}
+C {lab_pin.sym} 1520.0 470.0 0 0 {name=l_MSU2_S sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1520.0 440.0 0 0 {name=l_MSU2_B sig_type=std_logic lab=VSS}
