@@ -32,7 +32,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[3]))
 
 from bospur.layout import (script_main, Canvas, Mos, Pin, Router, box, db, guard_ring,  # noqa: E402
-                           join_gates, metal_rule, place_mos, snap)
+                           join_gates, metal_rule, place_mos, rule, snap)
 from bospur.env import FlowError  # noqa: E402
 
 TOP = "bias"
@@ -73,20 +73,23 @@ def p(dev, w, l, ng, s, g, d) -> Seg:
 # rows bottom to top; fingers: nmos 4 um, pmos 6 um
 NMOS_ROWS: list[list[Seg]] = [
     [n("MN2C", 32, 1, 8, "nc2", "vc", "vp"), n("MNB", 0.5, 4, 1, "VSS", "vc", "vc"),
-     n("MSU3", 2, 0.5, 1, "VSS", "vn", "su"), n("MSU2", 0.5, 0.5, 1, "VSS", "su", "vp")],
-    [n("MN2", 16, 4, 4, "vr", "vn", "nc2"), n("MN1", 8, 4, 2, "VSS", "vn", "vn"),
-     n("MN2", 16, 4, 4, "vr", "vn", "nc2")],
+     n("MSU3", 2, 0.5, 1, "VSS", "vn", "su"), n("MSU2", 0.5, 0.5, 1, "VSS", "su", "vp"),
+     n("MNC", 2, 4, 1, "VSS", "vn", "vpc")],
+    [n("MN2", 32, 4, 8, "vr", "vn", "nc2"), n("MN1", 8, 4, 2, "VSS", "vn", "vn"),
+     n("MN2", 32, 4, 8, "vr", "vn", "nc2")],
 ]
-_MP5, _MP6 = p("MP5", 60, 3, 10, "VDD", "vp", "pc5"), p("MP6", 30, 3, 5, "VDD", "vp", "pc6")
+# MP5/MP5C (IOUT_DCO) hang on vpo, vp low-passed by RF (issue 11: a flat line response)
+_MP5, _MP6 = p("MP5", 48, 3, 8, "VDD", "vpo", "pc5"), p("MP6", 30, 3, 5, "VDD", "vp", "pc6")
 _MP3, _MP4 = p("MP3", 12, 3, 2, "VDD", "vp", "pc3"), p("MP4", 12, 3, 2, "VDD", "vp", "vp")
-_MP5C = p("MP5C", 120, 1, 20, "pc5", "vp", "IOUT_DCO")
+_MP5C = p("MP5C", 24, 0.5, 4, "pc5", "vpc", "IOUT_DCO")
 _MP6C = p("MP6C", 60, 1, 10, "pc6", "vp", "IOUT_AUX")
 PMOS_ROWS: list[list[Seg]] = [
     [_MP5C, _MP6C, p("MP3C", 48, 0.5, 8, "pc3", "vp", "vn"),
      p("MP7C", 12, 0.5, 2, "pc7", "vp", "vc"), _MP6C, _MP5C],
     [_MP5, _MP6, _MP4, _MP3, _MP6, _MP5],
-    [_MP5, _MP6, _MP3, p("MP7", 6, 3, 1, "VDD", "vp", "pc7"), _MP4, _MP6, _MP5],
-    [p("MSU1", 0.15, 20, 1, "VDD", "VSS", "su")],
+    [_MP5, _MP6, _MP3, p("MP7", 6, 3, 1, "VDD", "vp", "pc7"), p("MPC", 0.5, 2, 1, "VDD", "vpc", "vpc"),
+     _MP4, _MP6, _MP5],
+    [p("MSU1", 0.15, 20, 1, "VDD", "VSS", "su"), p("MCC", 24, 5, 4, "VDD", "vpc", "VDD")],
 ]
 
 
@@ -129,25 +132,68 @@ def union(boxes: list[db.DBox]) -> db.DBox:
     return out
 
 
-def build(fault: str | None) -> Canvas:
+CF_W = 2.3   # cmim CF (vpo to VSS), um
+
+
+def place_cf(cv: Canvas, router: Router, x: float, y: float, pex_stub: bool) -> db.DBox:
+    """cmim CF with its MIM's lower left corner at (x, y): the top plate (vpo) on TopMetal1,
+    0.27 um inside the MIM and at least TM1.a wide, a TopMetal1 tab up to a Metal1..TopMetal1
+    stack; the bottom plate (VSS) on Metal5 with a tab left to a Metal1..Metal5 stack.  Both
+    stacks end on a Metal1 pad the router takes as the pin.  In the extraction view the MIM is a
+    stub (block.yaml pex.stub) with its top plate labelled CF_PLUS; its bottom plate is VSS's."""
+    w, t, tm1 = CF_W, 0.27, rule("TM1_a")
+    cv.device("cmim", {"w": f"{w}u", "l": f"{w}u"}, x, y, "CF", stub=pex_stub, terminals={"PLUS": "TopMetal1"})
+    cx = snap(x + w / 2)
+    yv = snap(y + w + 0.6 + 0.21 + 0.31 + 0.3)       # stack's Metal5 clear of the bottom plate's
+    cv.rect("TopMetal1", box(x + t, y + t, x + w - t, y + w - t))
+    cv.rect("TopMetal1", box(cx - tm1 / 2, y + t, cx + tm1 / 2, yv + tm1 / 2))
+    cv.via_stack("Metal1", "TopMetal1", cx, yv)
+    xv, yb = snap(x - 1.8), snap(y - 0.29)
+    cv.rect("Metal5", box(xv - 0.31, y - 0.6, x - 0.1, y + 0.02))
+    cv.via_stack("Metal1", "Metal5", xv, yb)
+    pins = []
+    for net, (px, py) in (("vpo", (cx, yv)), ("VSS", (xv, yb))):
+        # the stack's Metal2..4 landings are under the metals' minimum area: pads, known to the
+        # router; the router's pin is a Metal1 pad 1.6 um left, joined on Metal1
+        for m in ("Metal2", "Metal3", "Metal4"):
+            pad = box(px - 0.25, py - 0.25, px + 0.25, py + 0.25)
+            cv.rect(m, pad)
+            router.block(m, net, pad)
+        pin = box(px - 1.9, py - 0.3, px - 1.3, py + 0.3)
+        cv.rect("Metal1", box(px - 1.9, py - 0.15, px, py + 0.15))
+        cv.rect("Metal1", pin)
+        pins.append(Pin(net, "Metal1", pin))
+    router.add(pins)
+    return box(xv - 2.0, y - 0.6, x + w + 0.6, yv + tm1 / 2)
+
+
+def build(fault: str | None, pex_stub: bool = False) -> Canvas:
     if fault not in (None, *FAULTS):
         raise FlowError(f"unknown fault {fault!r} (known: {', '.join(FAULTS)})")
     cv = Canvas(TOP)
     router = Router(cv)
 
     # --- NMOS block: resistor row, then the nmos rows -------------------------
-    res = cv.pcell("rppd", {"w": "1u", "l": "25u", "b": 0}, 0, 0, rot=90)
+    res = cv.pcell("rppd", {"w": "1u", "l": "36u", "b": 0}, 0, 0, rot=90)
     rb = res.dbbox()
     res.transform(db.DTrans(snap(-rb.center().x), snap(-rb.bottom)))
     rpins = cv.shapes(res, "Metal1", "pin")  # left end, right end
     router.add([Pin("vr", "Metal1", rpins[0]), Pin("VSS", "Metal1", rpins[1])])
-    y = snap(res.dbbox().top + ROW_GAP + 0.5)
+    # RF (rhigh), the low-pass from vp to vpo, in a row of its own above RS
+    rf = cv.pcell("rhigh", {"w": "0.5u", "l": "68u", "b": 0}, 0, 0, rot=90)
+    fb = rf.dbbox()
+    rf.transform(db.DTrans(snap(-fb.center().x), snap(res.dbbox().top + ROW_GAP + 0.5 - fb.bottom)))
+    fpins = cv.shapes(rf, "Metal1", "pin")
+    router.add([Pin("vp", "Metal1", fpins[0]), Pin("vpo", "Metal1", fpins[1])])
+    # CF left of RF, in the same row
+    cfb = place_cf(cv, router, snap(rf.dbbox().left - 4.0 - CF_W), snap(rf.dbbox().center().y - CF_W / 2), pex_stub)
+    y = snap(max(rf.dbbox().top, cfb.top) + ROW_GAP + 0.5)
     nrows: list[list[Mos]] = []
     for segs in NMOS_ROWS:
         nrows.append(place_row(cv, segs, y))
         y = snap(y + row_height(segs))
     nmos = [m for r in nrows for m in r]
-    inner = union([res.dbbox()] + [m.inst.dbbox() + m.gate_poly for m in nmos]).enlarged(RING_MARGIN, RING_MARGIN)
+    inner = union([res.dbbox(), rf.dbbox(), cfb] + [m.inst.dbbox() + m.gate_poly for m in nmos]).enlarged(RING_MARGIN, RING_MARGIN)
     psides = guard_ring(cv, "ptap", box(inner.left, inner.bottom, inner.right, inner.top), RING_W)
     router.add([Pin("VSS", "Metal1", psides[1])])
 
@@ -204,4 +250,4 @@ def plant_spacing(cv: Canvas, row: list[Mos]) -> None:
     cv.rect("Metal2", box(d5.right, d5.bottom, d6.left - gap, d5.top))
 
 
-script_main("bias", build, FAULTS, globals())
+script_main("bias", build, FAULTS, globals(), flags=("pex_stub",))
