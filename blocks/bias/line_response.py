@@ -149,6 +149,42 @@ def run_point(netlist: Path, corner: str, vdd: float, load: str, cores: str | No
             "curve": [[c[0], c[1].real, c[1].imag, c[2].real, c[2].imag] for c in curve]}
 
 
+def dc_line_sens(netlist: Path, corner: str, vdd: float, cores: str | None = None) -> tuple[float, float]:
+    """(I0, line sensitivity in 1/V) of IOUT_DCO into 0.65 V from a DC sweep of VDD over +-25 mV,
+    as the CACE bench tb_bias_dc computes D02: an independent check of H(0)."""
+    tag = f"dc_{corner}_{vdd:g}"
+    d = OUT / netlist.stem
+    d.mkdir(parents=True, exist_ok=True)
+    shutil.copy(kit_path("libs.tech", "ngspice", ".spiceinit"), d / ".spiceinit")
+    (d / f"{tag}.cir").write_text(f"""* bias DC line sensitivity: {corner} {vdd} V
+.lib {CORNERS_LIB} {corner}
+.include {netlist.resolve()}
+.temp 27
+.option rshunt=1e12
+Vdd vdd 0 DC {vdd}
+Xbias vdd 0 odco oaux bias
+Vaux oaux 0 0.65
+Vm odco 0 0.65
+.control
+dc Vdd {vdd - 0.025} {vdd + 0.025} 0.025
+let idco = i(Vm)
+let ls = (idco[2] - idco[0]) / 0.05 / idco[1]
+echo "dc $&idco[1] $&ls" > {tag}.out
+quit
+.endc
+.end
+""")
+    cmd = ["ngspice", "-b", f"{tag}.cir"]
+    if cores:
+        cmd = ["taskset", "-c", cores] + cmd
+    subprocess.run(cmd, cwd=d, capture_output=True, text=True)
+    out = d / f"{tag}.out"
+    if not out.is_file():
+        raise FlowError(f"line_response {tag}: ngspice wrote nothing")
+    _, i0, ls = out.read_text().split()
+    return float(i0), float(ls)
+
+
 def dev(p: dict, f: float, which: str = "pin") -> complex:
     k = 0 if which == "pin" else 1
     r = p["points"][f"{f:.6g}"][which]
