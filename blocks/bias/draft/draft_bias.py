@@ -58,25 +58,27 @@ DEVICES = [
     nmos("MNB", "vc", "vc", "VSS", 0.5, 4),
     # IOUT_DCO (about 10x the core current) with a line response flat to the ripple frequencies
     # (f_ref/12../3 = 4.17-16.7 MHz, issue 11; blocks/bias/line_response.py measures it):
-    #  * MP5's gate line vpo is vp low-passed by RF (rhigh, ~200 kohm) into MP5's own gate
-    #    capacitance to VDD (corner ~100 kHz): vp falls behind VDD above the reference loop's
-    #    bandwidth (its Vsg moves 3-4x more at 4-17 MHz than at DC), and no longer reaches the
-    #    output there;
-    #  * CF (8 fF to VSS) sets vpo's Vsg at the ripple frequencies to the core's DC value
-    #    (C_F / C_gate ~ the reference's DC Vsg sensitivity, a few mV/V), so the output's
-    #    response above the corner is its response at DC;
-    #  * MP5 works in saturation under a true cascode MP5C (48u/0.5u, was a 240u/1u
+    #  * MP5's gate line vpo is vp low-passed by RF (rhigh, ~50 kohm) into MP5's gate and the
+    #    MOS capacitor MCF (together ~14 pF to VDD; corner ~220 kHz): vp falls behind VDD above
+    #    the reference loop's bandwidth (its Vsg moves 3-4x more at 4-17 MHz than at DC) and no
+    #    longer reaches the output there;
+    #  * CF (~30 fF to VSS) sets vpo's Vsg at the ripple frequencies to the core's DC value
+    #    (C_F / C_vpo ~ the reference's DC Vsg sensitivity, a few mV/V), so the output's
+    #    response above the corner is its response at DC.  MCF makes C_vpo large enough that
+    #    the layout's own few fF of vpo wiring to ground-side nets move this by little;
+    #  * MP5 works in saturation under a true cascode MP5C (30u/0.4u, was a 240u/1u
     #    self-cascode): MP5C's gate vpc is a VDD-referenced level (MPC diode fed by MNC from vn,
     #    held to VDD at the ripple frequencies by the MOS capacitor MCC), so MP5's drain follows
     #    VDD and only MP5C's small gate-drain and drain-well capacitance (was ~150 fF of
     #    jwC injection from VDD into the fixed output node) bridges VDD to IOUT_DCO.
     pmos("MP5", "pc5", "vpo", "VDD", 192, 3, ng=32),
-    pmos("MP5C", "IOUT_DCO", "vpc", "pc5", 48, 0.5, ng=8),
+    pmos("MP5C", "IOUT_DCO", "vpc", "pc5", 30, 0.4, ng=5),
     Dev("RF", RH, {"P": "vp", "M": "vpo"},
-        {"w": "0.5e-6", "l": "68e-6", "model": "rhigh", "body": "VSS", "value": "201k",
+        {"w": "0.5e-6", "l": "17e-6", "model": "rhigh", "body": "VSS", "value": "50.3k",
          "spiceprefix": "X", "b": 0, "m": 1}),
-    cmim("CF", "vpo", "VSS", 2.3),
-    pmos("MPC", "vpc", "vpc", "VDD", 0.5, 2),
+    cmim("CF", "vpo", "VSS", 4.5),
+    pmos("MCF", "VDD", "vpo", "VDD", 60, 10, ng=10),
+    pmos("MPC", "vpc", "vpc", "VDD", 0.5, 2.5),
     nmos("MNC", "vpc", "vn", "VSS", 2, 4),
     pmos("MCC", "VDD", "vpc", "VDD", 24, 5, ng=4),
     # IOUT_AUX (5x): self-cascoded PMOS on vp, as before
@@ -86,6 +88,8 @@ DEVICES = [
     pmos("MSU1", "su", "VSS", "VDD", 0.15, 20),
     nmos("MSU3", "su", "vn", "VSS", 2, 0.5),
     nmos("MSU2", "vp", "su", "VSS", 0.5, 0.5),
+    # MSU4 does the same for vpo (RF*C ~0.7 us) from the zero-current state
+    nmos("MSU4", "vpo", "su", "VSS", 0.5, 0.5),
 ]
 
 PORTS = [("VDD", "inout"), ("VSS", "inout"), ("IOUT_DCO", "out"), ("IOUT_AUX", "out")]
@@ -97,7 +101,7 @@ constant as VDD moves, which is what sets the line sensitivity at 1.055 V headro
 Outputs: IOUT_DCO = 10x core current (DCO tail reference), IOUT_AUX = 5x (prescaler/slope).
 IOUT_DCO: MP5 on vpo (vp low-passed by RF, CF sets its HF Vsg to the DC one) under the true cascode MP5C
 (gate vpc = VDD - Vsg(MPC), MNC feeds it, MOS cap MCC holds it to VDD): flat line response to 16.7 MHz.
-Start-up: MSU1 (always-on weak pull-up) drives MSU2 to pull vp low until vn rises and MSU3 turns it off."""
+Start-up: MSU1 (always-on weak pull-up) drives MSU2 (and MSU4 on vpo) to pull vp low until vn rises and MSU3 turns it off."""
 
 
 def main(argv=None):

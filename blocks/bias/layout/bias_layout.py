@@ -33,6 +33,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[3]))
 
 from bospur.layout import (script_main, Canvas, Mos, Pin, Router, box, db, guard_ring,  # noqa: E402
                            join_gates, metal_rule, place_mos, rule, snap)
+from bospur.layout import _contact_row  # noqa: E402
 from bospur.env import FlowError  # noqa: E402
 
 TOP = "bias"
@@ -45,6 +46,7 @@ RING_MARGIN = 1.0  # device bounding box to guard ring
 RING_W = 0.6
 NWELL_OVER_RING = 0.5
 CHANNEL = 2.0      # ptap ring to NWell
+TAP_AFTER_ROW = 1  # the PMOS well-tie stripe runs above this row
 
 
 @dataclass(frozen=True)
@@ -75,21 +77,22 @@ NMOS_ROWS: list[list[Seg]] = [
     [n("MN2C", 32, 1, 8, "nc2", "vc", "vp"), n("MNB", 0.5, 4, 1, "VSS", "vc", "vc"),
      n("MSU3", 2, 0.5, 1, "VSS", "vn", "su"), n("MSU2", 0.5, 0.5, 1, "VSS", "su", "vp"),
      n("MNC", 2, 4, 1, "VSS", "vn", "vpc")],
-    [n("MN2", 32, 4, 8, "vr", "vn", "nc2"), n("MN1", 8, 4, 2, "VSS", "vn", "vn"),
-     n("MN2", 32, 4, 8, "vr", "vn", "nc2")],
+    [n("MSU4", 0.5, 0.5, 1, "VSS", "su", "vpo"), n("MN2", 32, 4, 8, "vr", "vn", "nc2"),
+     n("MN1", 8, 4, 2, "VSS", "vn", "vn"), n("MN2", 32, 4, 8, "vr", "vn", "nc2")],
 ]
 # MP5/MP5C (IOUT_DCO) hang on vpo, vp low-passed by RF (issue 11: a flat line response)
 _MP5, _MP6 = p("MP5", 48, 3, 8, "VDD", "vpo", "pc5"), p("MP6", 30, 3, 5, "VDD", "vp", "pc6")
 _MP3, _MP4 = p("MP3", 12, 3, 2, "VDD", "vp", "pc3"), p("MP4", 12, 3, 2, "VDD", "vp", "vp")
-_MP5C = p("MP5C", 24, 0.5, 4, "pc5", "vpc", "IOUT_DCO")
+_MP5C = p("MP5C", 30, 0.4, 5, "pc5", "vpc", "IOUT_DCO")
 _MP6C = p("MP6C", 60, 1, 10, "pc6", "vp", "IOUT_AUX")
 PMOS_ROWS: list[list[Seg]] = [
-    [_MP5C, _MP6C, p("MP3C", 48, 0.5, 8, "pc3", "vp", "vn"),
-     p("MP7C", 12, 0.5, 2, "pc7", "vp", "vc"), _MP6C, _MP5C],
+    [_MP6C, p("MP3C", 48, 0.5, 8, "pc3", "vp", "vn"), _MP5C,
+     p("MP7C", 12, 0.5, 2, "pc7", "vp", "vc"), _MP6C],
     [_MP5, _MP6, _MP4, _MP3, _MP6, _MP5],
-    [_MP5, _MP6, _MP3, p("MP7", 6, 3, 1, "VDD", "vp", "pc7"), p("MPC", 0.5, 2, 1, "VDD", "vpc", "vpc"),
+    [_MP5, _MP6, _MP3, p("MP7", 6, 3, 1, "VDD", "vp", "pc7"), p("MPC", 0.5, 2.5, 1, "VDD", "vpc", "vpc"),
      _MP4, _MP6, _MP5],
     [p("MSU1", 0.15, 20, 1, "VDD", "VSS", "su"), p("MCC", 24, 5, 4, "VDD", "vpc", "VDD")],
+    [p("MCF", 60, 10, 10, "VDD", "vpo", "VDD")],
 ]
 
 
@@ -132,7 +135,7 @@ def union(boxes: list[db.DBox]) -> db.DBox:
     return out
 
 
-CF_W = 2.3   # cmim CF (vpo to VSS), um
+CF_W = 4.5   # cmim CF (vpo to VSS), um
 
 
 def place_cf(cv: Canvas, router: Router, x: float, y: float, pex_stub: bool) -> db.DBox:
@@ -180,7 +183,7 @@ def build(fault: str | None, pex_stub: bool = False) -> Canvas:
     rpins = cv.shapes(res, "Metal1", "pin")  # left end, right end
     router.add([Pin("vr", "Metal1", rpins[0]), Pin("VSS", "Metal1", rpins[1])])
     # RF (rhigh), the low-pass from vp to vpo, in a row of its own above RS
-    rf = cv.pcell("rhigh", {"w": "0.5u", "l": "68u", "b": 0}, 0, 0, rot=90)
+    rf = cv.pcell("rhigh", {"w": "0.5u", "l": "17u", "b": 0}, 0, 0, rot=90)
     fb = rf.dbbox()
     rf.transform(db.DTrans(snap(-fb.center().x), snap(res.dbbox().top + ROW_GAP + 0.5 - fb.bottom)))
     fpins = cv.shapes(rf, "Metal1", "pin")
@@ -200,12 +203,22 @@ def build(fault: str | None, pex_stub: bool = False) -> Canvas:
     # --- PMOS block in one NWell ----------------------------------------------
     y = snap(inner.top + RING_W + CHANNEL + NWELL_OVER_RING + RING_W + RING_MARGIN + 0.31)
     prows: list[list[Mos]] = []
-    for segs in PMOS_ROWS:
+    tap_y = None
+    for k, segs in enumerate(PMOS_ROWS):
         prows.append(place_row(cv, segs, y))
         y = snap(y + row_height(segs))
+        if k == TAP_AFTER_ROW:
+            # a well-tie stripe across the block: with the MCF row the PMOS block is ~40 um
+            # tall, and the middle rows were more than 20 um from the ring (LU.a)
+            tap_y = snap(y + 0.5)
+            y = snap(y + 0.5 + RING_W + ROW_GAP + 0.8)
     pmos = [m for r in prows for m in r]
     pin_ = union([m.inst.dbbox() + m.gate_poly for m in pmos]).enlarged(RING_MARGIN, RING_MARGIN)
     nsides = guard_ring(cv, "ntap", box(pin_.left, pin_.bottom, pin_.right, pin_.top), RING_W)
+    tap = box(pin_.left, tap_y, pin_.right, tap_y + RING_W)
+    cv.rect("Activ", tap)
+    cv.rect("Metal1", tap)
+    _contact_row(cv, tap.left, tap.right, tap.center().y, 0.15)
     router.add([Pin("VDD", "Metal1", nsides[1])])
     e = RING_W + NWELL_OVER_RING
     cv.rect("NWell", box(pin_.left - e, pin_.bottom - e, pin_.right + e, pin_.top + e))

@@ -11,7 +11,7 @@ constant as VDD moves, which is what sets the line sensitivity at 1.055 V headro
 Outputs: IOUT_DCO = 10x core current (DCO tail reference), IOUT_AUX = 5x (prescaler/slope).
 IOUT_DCO: MP5 on vpo (vp low-passed by RF, CF sets its HF Vsg to the DC one) under the true cascode MP5C
 (gate vpc = VDD - Vsg(MPC), MNC feeds it, MOS cap MCC holds it to VDD): flat line response to 16.7 MHz.
-Start-up: MSU1 (always-on weak pull-up) drives MSU2 to pull vp low until vn rises and MSU3 turns it off.} 0 -260 0 0 0.3 0.3 {}
+Start-up: MSU1 (always-on weak pull-up) drives MSU2 (and MSU4 on vpo) to pull vp low until vn rises and MSU3 turns it off.} 0 -260 0 0 0.3 0.3 {}
 C {iopin.sym} -200 0 0 0 {name=p_VDD lab=VDD}
 C {iopin.sym} -200 40 0 0 {name=p_VSS lab=VSS}
 C {opin.sym} -200 80 0 0 {name=p_IOUT_DCO lab=IOUT_DCO}
@@ -69,54 +69,64 @@ C {lab_pin.sym} 1260.0 250.0 0 0 {name=l_MP5_D sig_type=std_logic lab=pc5}
 C {lab_pin.sym} 1220.0 220.0 0 1 {name=l_MP5_G sig_type=std_logic lab=vpo}
 C {lab_pin.sym} 1260.0 190.0 0 0 {name=l_MP5_S sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1260.0 220.0 0 0 {name=l_MP5_B sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 220 0 0 {name=MP5C w=48u l=0.5u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 220 0 0 {name=MP5C w=30u l=0.4u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520.0 250.0 0 0 {name=l_MP5C_D sig_type=std_logic lab=IOUT_DCO}
 C {lab_pin.sym} 1480.0 220.0 0 1 {name=l_MP5C_G sig_type=std_logic lab=vpc}
 C {lab_pin.sym} 1520.0 190.0 0 0 {name=l_MP5C_S sig_type=std_logic lab=pc5}
 C {lab_pin.sym} 1520.0 220.0 0 0 {name=l_MP5C_B sig_type=std_logic lab=VDD}
-C {sg13g2_pr/rhigh.sym} 200 440 0 0 {name=RF w=0.5e-6 l=68e-6 model=rhigh body=VSS value=201k spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 200 440 0 0 {name=RF w=0.5e-6 l=17e-6 model=rhigh body=VSS value=50.3k spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200.0 410.0 0 0 {name=l_RF_P sig_type=std_logic lab=vp}
 C {lab_pin.sym} 200.0 470.0 0 0 {name=l_RF_M sig_type=std_logic lab=vpo}
-C {sg13g2_pr/cap_cmim.sym} 460 440 0 0 {name=CF model=cap_cmim w=2.3u l=2.3u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 460 440 0 0 {name=CF model=cap_cmim w=4.5u l=4.5u m=1 spiceprefix=X}
 C {lab_pin.sym} 460.0 410.0 0 0 {name=l_CF_c0 sig_type=std_logic lab=vpo}
 C {lab_pin.sym} 460.0 470.0 0 0 {name=l_CF_c1 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 720 440 0 0 {name=MPC w=0.5u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 740.0 470.0 0 0 {name=l_MPC_D sig_type=std_logic lab=vpc}
-C {lab_pin.sym} 700.0 440.0 0 1 {name=l_MPC_G sig_type=std_logic lab=vpc}
-C {lab_pin.sym} 740.0 410.0 0 0 {name=l_MPC_S sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 740.0 440.0 0 0 {name=l_MPC_B sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 980 440 0 0 {name=MNC w=2u l=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1000.0 410.0 0 0 {name=l_MNC_D sig_type=std_logic lab=vpc}
-C {lab_pin.sym} 960.0 440.0 0 1 {name=l_MNC_G sig_type=std_logic lab=vn}
-C {lab_pin.sym} 1000.0 470.0 0 0 {name=l_MNC_S sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1000.0 440.0 0 0 {name=l_MNC_B sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1240 440 0 0 {name=MCC w=24u l=5u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1260.0 470.0 0 0 {name=l_MCC_D sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1220.0 440.0 0 1 {name=l_MCC_G sig_type=std_logic lab=vpc}
-C {lab_pin.sym} 1260.0 410.0 0 0 {name=l_MCC_S sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1260.0 440.0 0 0 {name=l_MCC_B sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 440 0 0 {name=MP6 w=120u l=3u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1520.0 470.0 0 0 {name=l_MP6_D sig_type=std_logic lab=pc6}
-C {lab_pin.sym} 1480.0 440.0 0 1 {name=l_MP6_G sig_type=std_logic lab=vp}
-C {lab_pin.sym} 1520.0 410.0 0 0 {name=l_MP6_S sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1520.0 440.0 0 0 {name=l_MP6_B sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 660 0 0 {name=MP6C w=120u l=1u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 220.0 690.0 0 0 {name=l_MP6C_D sig_type=std_logic lab=IOUT_AUX}
-C {lab_pin.sym} 180.0 660.0 0 1 {name=l_MP6C_G sig_type=std_logic lab=vp}
-C {lab_pin.sym} 220.0 630.0 0 0 {name=l_MP6C_S sig_type=std_logic lab=pc6}
-C {lab_pin.sym} 220.0 660.0 0 0 {name=l_MP6C_B sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 460 660 0 0 {name=MSU1 w=0.15u l=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 480.0 690.0 0 0 {name=l_MSU1_D sig_type=std_logic lab=su}
-C {lab_pin.sym} 440.0 660.0 0 1 {name=l_MSU1_G sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 480.0 630.0 0 0 {name=l_MSU1_S sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 480.0 660.0 0 0 {name=l_MSU1_B sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 660 0 0 {name=MSU3 w=2u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 740.0 630.0 0 0 {name=l_MSU3_D sig_type=std_logic lab=su}
-C {lab_pin.sym} 700.0 660.0 0 1 {name=l_MSU3_G sig_type=std_logic lab=vn}
-C {lab_pin.sym} 740.0 690.0 0 0 {name=l_MSU3_S sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 740.0 660.0 0 0 {name=l_MSU3_B sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 980 660 0 0 {name=MSU2 w=0.5u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1000.0 630.0 0 0 {name=l_MSU2_D sig_type=std_logic lab=vp}
-C {lab_pin.sym} 960.0 660.0 0 1 {name=l_MSU2_G sig_type=std_logic lab=su}
-C {lab_pin.sym} 1000.0 690.0 0 0 {name=l_MSU2_S sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1000.0 660.0 0 0 {name=l_MSU2_B sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 440 0 0 {name=MCF w=60u l=10u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 740.0 470.0 0 0 {name=l_MCF_D sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 700.0 440.0 0 1 {name=l_MCF_G sig_type=std_logic lab=vpo}
+C {lab_pin.sym} 740.0 410.0 0 0 {name=l_MCF_S sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 740.0 440.0 0 0 {name=l_MCF_B sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 980 440 0 0 {name=MPC w=0.5u l=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1000.0 470.0 0 0 {name=l_MPC_D sig_type=std_logic lab=vpc}
+C {lab_pin.sym} 960.0 440.0 0 1 {name=l_MPC_G sig_type=std_logic lab=vpc}
+C {lab_pin.sym} 1000.0 410.0 0 0 {name=l_MPC_S sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1000.0 440.0 0 0 {name=l_MPC_B sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1240 440 0 0 {name=MNC w=2u l=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1260.0 410.0 0 0 {name=l_MNC_D sig_type=std_logic lab=vpc}
+C {lab_pin.sym} 1220.0 440.0 0 1 {name=l_MNC_G sig_type=std_logic lab=vn}
+C {lab_pin.sym} 1260.0 470.0 0 0 {name=l_MNC_S sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1260.0 440.0 0 0 {name=l_MNC_B sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 440 0 0 {name=MCC w=24u l=5u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520.0 470.0 0 0 {name=l_MCC_D sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1480.0 440.0 0 1 {name=l_MCC_G sig_type=std_logic lab=vpc}
+C {lab_pin.sym} 1520.0 410.0 0 0 {name=l_MCC_S sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1520.0 440.0 0 0 {name=l_MCC_B sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 660 0 0 {name=MP6 w=120u l=3u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 220.0 690.0 0 0 {name=l_MP6_D sig_type=std_logic lab=pc6}
+C {lab_pin.sym} 180.0 660.0 0 1 {name=l_MP6_G sig_type=std_logic lab=vp}
+C {lab_pin.sym} 220.0 630.0 0 0 {name=l_MP6_S sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 220.0 660.0 0 0 {name=l_MP6_B sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 460 660 0 0 {name=MP6C w=120u l=1u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 480.0 690.0 0 0 {name=l_MP6C_D sig_type=std_logic lab=IOUT_AUX}
+C {lab_pin.sym} 440.0 660.0 0 1 {name=l_MP6C_G sig_type=std_logic lab=vp}
+C {lab_pin.sym} 480.0 630.0 0 0 {name=l_MP6C_S sig_type=std_logic lab=pc6}
+C {lab_pin.sym} 480.0 660.0 0 0 {name=l_MP6C_B sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 660 0 0 {name=MSU1 w=0.15u l=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 740.0 690.0 0 0 {name=l_MSU1_D sig_type=std_logic lab=su}
+C {lab_pin.sym} 700.0 660.0 0 1 {name=l_MSU1_G sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 740.0 630.0 0 0 {name=l_MSU1_S sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 740.0 660.0 0 0 {name=l_MSU1_B sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 980 660 0 0 {name=MSU3 w=2u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1000.0 630.0 0 0 {name=l_MSU3_D sig_type=std_logic lab=su}
+C {lab_pin.sym} 960.0 660.0 0 1 {name=l_MSU3_G sig_type=std_logic lab=vn}
+C {lab_pin.sym} 1000.0 690.0 0 0 {name=l_MSU3_S sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1000.0 660.0 0 0 {name=l_MSU3_B sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1240 660 0 0 {name=MSU2 w=0.5u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1260.0 630.0 0 0 {name=l_MSU2_D sig_type=std_logic lab=vp}
+C {lab_pin.sym} 1220.0 660.0 0 1 {name=l_MSU2_G sig_type=std_logic lab=su}
+C {lab_pin.sym} 1260.0 690.0 0 0 {name=l_MSU2_S sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1260.0 660.0 0 0 {name=l_MSU2_B sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 660 0 0 {name=MSU4 w=0.5u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520.0 630.0 0 0 {name=l_MSU4_D sig_type=std_logic lab=vpo}
+C {lab_pin.sym} 1480.0 660.0 0 1 {name=l_MSU4_G sig_type=std_logic lab=su}
+C {lab_pin.sym} 1520.0 690.0 0 0 {name=l_MSU4_S sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1520.0 660.0 0 0 {name=l_MSU4_B sig_type=std_logic lab=VSS}
