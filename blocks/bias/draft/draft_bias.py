@@ -71,7 +71,10 @@ DEVICES = [
     #    held to VDD at the ripple frequencies by the MOS capacitor MCC), so MP5's drain follows
     #    VDD and only MP5C's small gate-drain and drain-well capacitance (was ~150 fF of
     #    jwC injection from VDD into the fixed output node) bridges VDD to IOUT_DCO.
-    pmos("MP5", "pc5", "vpo", "VDD", 192, 3, ng=32),
+    #  MP5 185.6u sets IOUT_DCO to the old bias's ~96 uA (tt 1.08 V, the DCO's own load): the
+    #  DCO's dynamic pushing residual at its calibrated code moves with the tail current
+    #  (measured: 99.3 uA -> -48.2 dBc, 95.9 uA -> -53.6 dBc at 16.7 MHz, tt 1.08 V).
+    pmos("MP5", "pc5", "vpo", "VDD", 185.6, 3, ng=32),
     pmos("MP5C", "IOUT_DCO", "vpc", "pc5", 30, 0.4, ng=5),
     Dev("RF", RH, {"P": "vp", "M": "vpo"},
         {"w": "0.5e-6", "l": "17e-6", "model": "rhigh", "body": "VSS", "value": "50.3k",

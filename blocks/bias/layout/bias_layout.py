@@ -81,7 +81,7 @@ NMOS_ROWS: list[list[Seg]] = [
      n("MN1", 8, 4, 2, "VSS", "vn", "vn"), n("MN2", 32, 4, 8, "vr", "vn", "nc2")],
 ]
 # MP5/MP5C (IOUT_DCO) hang on vpo, vp low-passed by RF (issue 11: a flat line response)
-_MP5, _MP6 = p("MP5", 48, 3, 8, "VDD", "vpo", "pc5"), p("MP6", 30, 3, 5, "VDD", "vp", "pc6")
+_MP5, _MP6 = p("MP5", 46.4, 3, 8, "VDD", "vpo", "pc5"), p("MP6", 30, 3, 5, "VDD", "vp", "pc6")
 _MP3, _MP4 = p("MP3", 12, 3, 2, "VDD", "vp", "pc3"), p("MP4", 12, 3, 2, "VDD", "vp", "vp")
 _MP5C = p("MP5C", 30, 0.4, 5, "pc5", "vpc", "IOUT_DCO")
 _MP6C = p("MP6C", 60, 1, 10, "pc6", "vp", "IOUT_AUX")

@@ -64,7 +64,7 @@ C {lab_pin.sym} 1000.0 190.0 0 0 {name=l_MNB_D sig_type=std_logic lab=vc}
 C {lab_pin.sym} 960.0 220.0 0 1 {name=l_MNB_G sig_type=std_logic lab=vc}
 C {lab_pin.sym} 1000.0 250.0 0 0 {name=l_MNB_S sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1000.0 220.0 0 0 {name=l_MNB_B sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1240 220 0 0 {name=MP5 w=192u l=3u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1240 220 0 0 {name=MP5 w=185.6u l=3u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1260.0 250.0 0 0 {name=l_MP5_D sig_type=std_logic lab=pc5}
 C {lab_pin.sym} 1220.0 220.0 0 1 {name=l_MP5_G sig_type=std_logic lab=vpo}
 C {lab_pin.sym} 1260.0 190.0 0 0 {name=l_MP5_S sig_type=std_logic lab=VDD}

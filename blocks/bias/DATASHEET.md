@@ -1,15 +1,23 @@
 # bias: CMOS bias for the HBT DCO core
 
-**What it does.** A beta-multiplier current reference (MN1/MN2, K = 4, RS =
-rppd 1 x 25 um) with a PMOS mirror, made supply-insensitive with two
+**What it does.** A beta-multiplier current reference (MN1/MN2, K = 8, RS =
+rppd 1 x 36 um) with a PMOS mirror, made supply-insensitive with two
 low-voltage cascodes that hold the drain voltages of MN2 (MN2C, gate from
 MP7C/MNB) and of MP3 (self-cascode MP3C) constant as VDD moves; this is what
 keeps the line sensitivity under 10 %/V at the 1.055 V ripple trough, where
-there is no room for a full cascode stack.  Two cascoded PMOS outputs source
-the references: `IOUT_DCO` (10x the core current, about 96 uA; the DCO tail
-mirrors it 30:1) and `IOUT_AUX` (5x, for the prescaler and slope generator).
-A start-up branch (MSU1 weak always-on pull-up, MSU2 injector, MSU3 turn-off)
-removes the zero-current state.  Supply current about 0.17 mA with both outputs.
+there is no room for a full cascode stack.  Two PMOS outputs source the
+references: `IOUT_DCO` (about 10x the core current, about 99 uA; the DCO tail
+mirrors it) and `IOUT_AUX` (self-cascoded, about 5x, for the prescaler and slope
+generator).  `IOUT_DCO` is built for a line response flat to the ripple
+frequencies (issue 11, next section): MP5 (192u/3u) hangs on `vpo`, the gate line
+`vp` low-passed by RF (rhigh 0.5 x 17 um, ~50 kohm) into MP5's gate and the MOS
+capacitor MCF (60u/10u, together ~14 pF to VDD), with CF (cmim 4.5 x 4.5 um, ~30 fF)
+from `vpo` to VSS; MP5 works in saturation under a true cascode MP5C (30u/0.4u)
+whose gate `vpc` is a VDD-referenced level (diode MPC 0.5u/2.5u fed by MNC 2u/4u
+from `vn`, held to VDD at the ripple frequencies by the MOS capacitor MCC 24u/5u).
+A start-up branch (MSU1 weak always-on pull-up, MSU2 and MSU4 injectors on `vp`
+and `vpo`, MSU3 turn-off) removes the zero-current state.  Supply current about
+0.17 mA with both outputs (0.21 mA at ff 1.32 V).
 
 | pin | direction | meaning |
 |---|---|---|
