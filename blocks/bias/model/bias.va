@@ -10,10 +10,10 @@ module bias_va(VDD, VSS, IOUT_DCO, IOUT_AUX);
     electrical VDD, VSS, IOUT_DCO, IOUT_AUX;
 
     // FIT BEGIN
-    parameter real i0 = 9.948e-05;
-    parameter real sens = 0.04273;
-    parameter real ratio_aux = 0.4648;
-    parameter real iq = 2.959e-05;
+    parameter real i0 = 9.663e-05;
+    parameter real sens = 0.0437;
+    parameter real ratio_aux = 0.4784;
+    parameter real iq = 2.955e-05;
     // FIT END
     parameter real vdd_nom = 1.2;     // where i0 is given
     parameter real v_on = 0.75;       // supply at which the start-up circuit has the core running
