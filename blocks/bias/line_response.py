@@ -12,7 +12,8 @@ own IREF-port load, drawn with kit devices in the bench:
 or, with --load vsrc, into a 0.65 V source (the CACE DC bench's load); IOUT_AUX into 0.65 V.
 VDD carries the AC stimulus (1 V); the ammeter in series with IOUT_DCO gives the pin current
 H(f), and the tail's drain current / 50 gives the same referred through the load's own pole
-(what the DCO's tail actually sees: "tail/50").  Printed at the ripple frequencies f_ref/12,
+(what the DCO's tail actually sees: "tail/50"; at DC it is ~0.8x the pin current, the tail's
+drain sitting at 0.33 V against the diode's ~0.45 V).  Printed at the ripple frequencies f_ref/12,
 /6, /3 (4.17, 8.33, 16.7 MHz): |H(f) - H(0)| and its phase, H(0) being the 1 Hz point (the DC
 line sensitivity, held against D02 by tests/test_bias_line_response.py).
 
@@ -110,7 +111,7 @@ def _read(path: Path) -> list[tuple[float, complex, complex]]:
         v = line.split()
         if len(v) < 8:
             continue
-        # wrdata: each vector as (x, value); complex vectors as (x, re, im)? here real vectors
+        # wrdata writes each (real) vector as a (frequency, value) column pair
         f = float(v[0])
         rows.append((f, complex(float(v[1]), float(v[3])), complex(float(v[5]), float(v[7]))))
     return rows
