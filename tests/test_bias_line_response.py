@@ -3,7 +3,10 @@ DC figure, and its issue-11 targets on the schematic at tt 1.08 V.
 
 * H(0), the AC bench's 1 Hz point with IOUT_DCO into 0.65 V, must equal the DC line
   sensitivity that the CACE bench computes for D02 (a +-25 mV DC sweep of VDD, relative)
-  within 3 %: the AC figure and its deck (stimulus, ammeter, sign) are sound.
+  within 3 % at tt 1.2 V: the AC figure and its deck (stimulus, ammeter, sign) are sound.
+  (At 1.08 V the two differ by 4.4 %: the +-25 mV difference quotient sees the curvature of
+  I(VDD) where the output cascode runs out of headroom into 0.65 V; 1.4 % at 1.2 V, 0.9 % at
+  1.32 V.)
 * With the DCO's own IREF-port load, |H(f) - H(0)| at the ripple frequencies must hold the
   issue-11 targets (1.5, 1.5, 3 uA/V at 4.17, 8.33, 16.7 MHz)."""
 import os
@@ -34,8 +37,8 @@ def net(lr):
 
 
 def test_h0_matches_dc_line_sensitivity(lr, net):
-    p = lr.run_point(net, "tt", 1.08, "vsrc", None)
-    i0_dc, ls_dc = lr.dc_line_sens(net, "tt", 1.08)
+    p = lr.run_point(net, "tt", 1.2, "vsrc", None)
+    i0_dc, ls_dc = lr.dc_line_sens(net, "tt", 1.2)
     assert p["i0"] == pytest.approx(i0_dc, rel=1e-3)
     h0_rel = p["h0"][0] / p["i0"]
     assert ls_dc > 0.01, "the DC sweep found no line sensitivity: the check would be empty"

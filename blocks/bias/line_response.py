@@ -169,8 +169,9 @@ Vm odco 0 0.65
 .control
 dc Vdd {vdd - 0.025} {vdd + 0.025} 0.025
 let idco = i(Vm)
+let i0 = idco[1]
 let ls = (idco[2] - idco[0]) / 0.05 / idco[1]
-echo "dc $&idco[1] $&ls" > {tag}.out
+echo "dc $&i0 $&ls" > {tag}.out
 quit
 .endc
 .end

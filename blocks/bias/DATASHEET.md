@@ -44,7 +44,8 @@ puts IOUT_DCO into 0.65 V instead (the CACE DC bench's load).  It prints |H(f) -
 phase at the three ripple frequencies for the pin current and for the tail's current / 50
 (what the tail sees after the load's own pole).  `tests/test_bias_line_response.py` holds
 H(0) against the DC line sensitivity of a +-25 mV sweep (D02's method) within 3 % at tt
-1.08 V, and the three targets at tt 1.08 V.
+1.2 V (1.4 % measured; 4.4 % at 1.08 V, where the difference quotient sees the curvature of
+I(VDD) into 0.65 V), and the three targets at tt 1.08 V with the DCO load.
 
 **What was found** (old schematic, tt 1.08 V, IOUT_DCO into 0.65 V unless said):
 - The DCO datasheet's figures reproduce: |H| 7.82 uA/V at 1 kHz, 18.35 at 1 MHz, 20.2 at
@@ -115,14 +116,15 @@ into 0.65 V (`--load vsrc`) the 1.2 and 1.32 V points meet all three, the 1.08 V
 leaves MP5C too little drain-source voltage at 1.08 V, while the DCO's own IREF node sits at
 0.42-0.49 V (the bench's load) and leaves it room.
 
-The DC rows (short form, 10 MC samples; before = the last full sign-off, 40 samples):
+The DC rows (every corner and supply, 40 fixed-seed MC samples at 1.055 V, schematic and
+extracted; before = the last full sign-off of the old circuit):
 
-| row | quantity | limit | before (schematic) | after, schematic | after, extracted |
-|---|---|---|---|---|---|
-| D01 | IOUT_DCO | 75..125 uA | 81.89 (ss 1.055 V) .. ~115.5 | 82.82 (ss 1.055 V) .. 113.96 (ff 1.32 V) | 81.91 .. 112.44 |
-| D02 | line sensitivity | -15..15 %/V | 9.03 (ss 1.055 V) | 8.32 (ff 1.055 V) | 8.62 (ff 1.055 V) |
-| D03 | start-up | <= 5 us | 0.93 (ss 1.055 V) | 2.20 (ss 1.055 V) | 2.21 (tt 1.055 V) |
-| D04 | IDD | <= 300 uA | 206.3 (ff 1.32 V) | 203.6 (ff 1.32 V) | 200.9 (ff 1.32 V) |
+| row | quantity | limit | before (schematic) | after, schematic | after, extracted | MC (40) after, schematic / extracted |
+|---|---|---|---|---|---|---|
+| D01 | IOUT_DCO | 75..125 uA | 81.89 (ss 1.055 V) | 82.82 (ss 1.055 V) .. 113.96 (ff 1.32 V) | 81.91 .. 112.44 | 93.5..97.3 / 92.8..97.0 |
+| D02 | line sensitivity | -15..15 %/V | 9.03 (ss 1.055 V) | 8.32 (ff 1.055 V) | 8.62 (ff 1.055 V) | 7.68..8.04 / 7.86..8.43 |
+| D03 | start-up | <= 5 us | 0.93 (ss 1.055 V) | 2.20 (ss 1.055 V) | 2.21 (tt 1.055 V) | (no MC) |
+| D04 | IDD | <= 300 uA | 206.3 (ff 1.32 V) | 203.6 (ff 1.32 V) | 200.9 (ff 1.32 V) | 167..173 / 166..173 |
 
 Start-up is slower (the RF*C filter: 4.25 us at ss 1.055 V with RF 100 kohm, 2.24 us with 50
 kohm), which is why RF is 50 kohm and not larger.
@@ -147,6 +149,25 @@ depends on the tail current, not only on the bias's line response: the same new 
 MP5 192u (IOUT_DCO 99.3 uA instead of 96.2) calibrated to code 65 and left -48.2 dBc at
 16.67 MHz (K dynamic 5.17 MHz/V), with MP5 185u (95.9 uA) -53.6 dBc; MP5 is 185.6u for that
 reason (the old bias's current).
+Over the corners (`tb_dco_ripple.py --corners --source schematic`: the pushing bench's
+calibration at each corner and supply, then sine and sawtooth ripple at f_ref/3, /6, /12 at the
+code it found; the new bias's schematic feeding IREF):
+
+| corner | VDD (V) | code | K static (MHz/V) | worst spur (dBc) | at | K dynamic (MHz/V) | margin (dB) |
+|---|---|---|---|---|---|---|---|
+| tt | 1.08 | 67 | -0.013 | -53.5 | sine 16.67 MHz | 2.81 | +3.5 |
+| ss | 1.08 | 112 | +0.029 | -53.0 | sine 16.67 MHz | 2.97 | +3.0 |
+| ff | 1.08 | 49 | -0.023 | -60.1 | saw 4.17 MHz | 0.52 | +10.1 |
+| tt | 1.2 | 50 | +0.006 | -55.8 | saw 16.67 MHz | 3.38 | +5.8 |
+| ss | 1.2 | 75 | -0.008 | -53.2 | sine 4.17 MHz | 0.73 | +3.2 |
+| ff | 1.2 | 35 | +0.065 | -59.6 | sine 4.17 MHz | 0.35 | +9.6 |
+| tt | 1.32 | 38 | -0.015 | -54.7 | sine 4.17 MHz | 0.61 | +4.7 |
+| ss | 1.32 | 55 | +0.100 | -52.1 | sine 4.17 MHz | 0.83 | +2.1 |
+| ff | 1.32 | 25 | -0.109 | -59.1 | sine 4.17 MHz | 0.37 | +9.1 |
+
+Worst: **-52.1 dBc** at ss 1.32 V (R03 limit -50 dBc, +2.1 dB).  With the ideal IREF the same
+table (blocks/dco/DATASHEET.md, before issue 9) had its worst at -52.6 dBc (ss 1.32 V); with
+the old bias feeding IREF only tt 1.08 V was run (-38.4 dBc).
 <!-- DCO-LEVEL END -->
 
 **Limits** come from `spec/spec.yaml` rows D01-D04 (derived in
@@ -239,16 +260,16 @@ the DCO's mirror diode.
 <!-- FIGURES BEGIN (make signoff) -->
 | row | netlist | quantity | brief | limit | worst | where | margin | verdict |
 |---|---|---|---|---|---|---|---|---|
-| D01 | schematic | iout_dco | (derived) | 75..125 uA | 81.89 | ss 1.055V (n=52) | +6.89 | PASS |
-| D01 | pex | iout_dco | (derived) | 75..125 uA | 80.53 | ss 1.055V (n=52) | +5.53 | PASS |
-| D02 | schematic | line_sens | (derived) | -15..15 %/V | 9.028 | ss 1.055V (n=52) | +5.97 | PASS |
-| D02 | pex | line_sens | (derived) | -15..15 %/V | 9.046 | ss 1.055V (n=52) | +5.95 | PASS |
-| D03 | schematic | t_start | (derived) | <= 5 us | 0.9288 | ss 1.055V (n=6) | +4.07 | PASS |
-| D03 | pex | t_start | (derived) | <= 5 us | 1.092 | ss 1.055V (n=6) | +3.91 | PASS |
-| D04 | schematic | idd_ua | (derived) | <= 300 uA | 206.3 | ff 1.32V (n=52) | +93.7 | PASS |
-| D04 | pex | idd_ua | (derived) | <= 300 uA | 202.2 | ff 1.32V (n=52) | +97.8 | PASS |
+| D01 | schematic | iout_dco | (derived) | 75..125 uA | 82.82 | ss 1.055V (n=52, full) | +7.82 | PASS |
+| D01 | pex | iout_dco | (derived) | 75..125 uA | 81.91 | ss 1.055V (n=52, full) | +6.91 | PASS |
+| D02 | schematic | line_sens | (derived) | -15..15 %/V | 8.321 | ff 1.055V (n=52, full) | +6.68 | PASS |
+| D02 | pex | line_sens | (derived) | -15..15 %/V | 8.617 | ff 1.055V (n=52, full) | +6.38 | PASS |
+| D03 | schematic | t_start | (derived) | <= 5 us | 2.2 | ss 1.055V (n=6, full) | +2.8 | PASS |
+| D03 | pex | t_start | (derived) | <= 5 us | 2.209 | tt 1.055V (n=6, full) | +2.79 | PASS |
+| D04 | schematic | idd_ua | (derived) | <= 300 uA | 203.6 | ff 1.32V (n=52, full) | +96.4 | PASS |
+| D04 | pex | idd_ua | (derived) | <= 300 uA | 200.9 | ff 1.32V (n=52, full) | +99.1 | PASS |
 
-Layout: DRC 0 violations (kit deck, full, no density), LVS match, area 6503 um^2, extraction kpex 2.5D RC, 1989 R and 4785 C, every kit device live (audit clean).
+Layout: DRC 0 violations (kit deck, full, no density), LVS match, area 9034 um^2, extraction kpex 2.5D RC, 1757 R and 4708 C, every kit device live (audit clean).
 
 ![bias figures](datasheet.png)
 <!-- FIGURES END -->
