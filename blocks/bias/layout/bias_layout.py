@@ -248,8 +248,9 @@ def plant_short(cv: Canvas, a, b) -> None:
     ya, yb = a.center().y, b.center().y
     for x, y in ((xa, ya), (xb, yb)):
         cv.via_stack("Metal4", "Metal5", x, y)
-    cv.rect("Metal5", box(xa - 0.3, ya - 0.3, xa + 0.3, yb + 0.3))
-    cv.rect("Metal5", box(xa - 0.3, yb - 0.3, xb + 0.3, yb + 0.3))
+    # either track may be the left one (issue 11 left IOUT_DCO one pin, its track short)
+    cv.rect("Metal5", box(xa - 0.3, min(ya, yb) - 0.3, xa + 0.3, max(ya, yb) + 0.3))
+    cv.rect("Metal5", box(min(xa, xb) - 0.3, yb - 0.3, max(xa, xb) + 0.3, yb + 0.3))
 
 
 def plant_spacing(cv: Canvas, row: list[Mos]) -> None:
