@@ -61,8 +61,28 @@ def calibrated_code(rd: Path, where: str) -> int:
     return int(round(float(data[0].read_text().split()[2])))
 
 
-def bench(source: str, corner: str, vdd: float) -> tuple[Path, int]:
-    for cond, rd in results.latest_runs("dco", source, "dco_push"):
+def latest_push_runs(source: str, variant: str = "") -> list[tuple[dict, Path]]:
+    """(conditions, run folder) of every dco_push run of the newest CACE run on `source`, or on
+    a diagnostic variant's (its CACE tag: `python -m bospur.flow sim --ideal-feeds` runs under
+    build/dco/cace/ideal_feeds)."""
+    if not variant:
+        return results.latest_runs("dco", source, "dco_push")
+    import yaml
+    base = ROOT / "build" / "dco" / "cace" / variant / "runs"
+    runs = sorted(p for p in base.glob("RUN_*") if (p / "parameters" / "dco_push").is_dir()) if base.is_dir() else []
+    if not runs:
+        raise FlowError(f"no CACE run of dco/dco_push in the variant {variant} under {base}")
+    return [(yaml.safe_load((rd / "conditions.yaml").read_text()), rd)
+            for rd in sorted((runs[-1] / "parameters" / "dco_push").glob("run_*"))]
+
+
+def out_dir(variant: str = "") -> Path:
+    """Where the tables go: build/dco, or build/dco/<variant> for a diagnostic variant."""
+    return OUT / variant if variant else OUT
+
+
+def bench(source: str, corner: str, vdd: float, variant: str = "") -> tuple[Path, int]:
+    for cond, rd in latest_push_runs(source, variant):
         if cond["corner"] == corner and abs(float(cond["vdd"]) - vdd) < 1e-6:
             return rd, calibrated_code(rd, f"{corner} {vdd} V")
     raise FlowError(f"no dco_push run at {corner} {vdd} V on the {source} netlist")
@@ -186,6 +206,10 @@ def main() -> int:
     ap.add_argument("--jobs", type=int, default=max(1, (os.cpu_count() or 2)))
     ap.add_argument("--periods", type=float, default=2.0)
     ap.add_argument("--tstep", type=float, default=5e-12)
+    ap.add_argument("--only-corner", default="", help="--corners: only these corners (comma-separated)")
+    ap.add_argument("--variant", default="",
+                    help="a diagnostic variant's CACE runs (e.g. ideal_feeds); its tables go to build/dco/<variant>/ "
+                         "and the datasheet is left alone")
     ap.add_argument("--corners", action="store_true",
                     help="every corner and supply of the dco_push bench, calibrated code only")
     a = ap.parse_args()
@@ -193,7 +217,7 @@ def main() -> int:
         return corners(a)
     spec = specmod.load()
     amp, freqs = ripple_conditions(spec)
-    rd, code_cal = bench(a.source, a.corner, a.vdd)
+    rd, code_cal = bench(a.source, a.corner, a.vdd, a.variant)
     codes = [code_cal, 0]
     jobs = [(rd, c, "static", 0, a.vdd, amp, 0, a.tstep) for c in codes]
     jobs += [(rd, c, k, f, a.vdd, amp, a.periods, a.tstep) for c in codes for k in ("sine", "saw") for f in freqs]
@@ -218,14 +242,16 @@ def main() -> int:
         print(f"{r['code']:5d} {r['kind']:>6s} {r['frip'] / 1e6:7.2f}MHz {kst[r['code']] / 1e6:9.3f} "
               f"{pred:9.1f} {meas:9.1f} {meas - pred:+6.1f} {kdyn / 1e6:8.3f} {r['phase']:6.0f}"
               f"  {'agree' if r['agree'] else 'DIFFER'}")
-    OUT.mkdir(parents=True, exist_ok=True)
-    (OUT / f"ripple_{a.source}.json").write_text(json.dumps({"source": a.source, "corner": a.corner, "vdd": a.vdd,
+    out = out_dir(a.variant)
+    out.mkdir(parents=True, exist_ok=True)
+    (out / f"ripple_{a.source}.json").write_text(json.dumps({"source": a.source, "corner": a.corner, "vdd": a.vdd,
                                                  "code_cal": code_cal, "rows": report}, indent=1))
-    spectrum_plot(rows, OUT / f"ripple_spectrum_{a.source}.png", a.source)
+    spectrum_plot(rows, out / f"ripple_spectrum_{a.source}.png", a.source)
     lim = spec.check("R03", "spur_5mhz").max
     worst = max(r["spur_meas"] for r in report if r["code"] == code_cal)
     print(f"worst measured ripple spur at the calibrated code: {worst:.1f} dBc (R03 limit {lim:g} dBc)")
-    datasheet_section(a, code_cal, report, worst, lim)
+    if not a.variant:
+        datasheet_section(a, code_cal, report, worst, lim)
     return 0
 
 
@@ -235,8 +261,10 @@ def corners(a) -> int:
     spec = specmod.load()
     amp, freqs = ripple_conditions(spec)
     points = []
-    for c, rd in results.latest_runs("dco", a.source, "dco_push"):
+    for c, rd in latest_push_runs(a.source, a.variant):
         if c.get("corner") == "mc":
+            continue
+        if a.only_corner and c["corner"] not in a.only_corner.split(","):
             continue
         points.append((c["corner"], float(c["vdd"]), rd, calibrated_code(rd, f"{c['corner']} {c['vdd']} V")))
     jobs = []
@@ -255,13 +283,25 @@ def corners(a) -> int:
         worst = max(tr, key=lambda r: r["df"] / (2 * r["frip"]))
         spur = spur_dbc(worst["df"], worst["frip"])
         a1 = amp if worst["kind"] == "sine" else 2 / math.pi * amp
+        top = max((r for r in tr if r["kind"] == "sine"), key=lambda r: r["frip"])
+        d = [float(x) for x in next(rd.glob("*.data")).read_text().split()]
         table.append({"corner": corner, "vdd": vdd, "code": code, "k_static": st["k"], "worst_kind": worst["kind"],
                       "worst_frip": worst["frip"], "worst_spur": spur, "k_dyn": worst["df"] / a1,
+                      "k_dyn_top": top["df"] / amp, "phase_top": top["phase"], "frip_top": top["frip"],
+                      "i_core": d[3], "swing": d[4], "k_cal": d[0],
                       "spurs": {f"{r['kind']}_{r['frip'] / 1e6:.2f}MHz": spur_dbc(r["df"], r["frip"]) for r in tr}})
         print(f"{corner} {vdd:g} V code {code}: K static {st['k'] / 1e6:+.3f} MHz/V, worst spur {spur:.1f} dBc "
-              f"({worst['kind']} {worst['frip'] / 1e6:.2f} MHz, K dyn {worst['df'] / a1 / 1e6:.2f} MHz/V)", flush=True)
-    OUT.mkdir(parents=True, exist_ok=True)
-    (OUT / f"ripple_corners_{a.source}.json").write_text(json.dumps({"source": a.source, "rows": table}, indent=1))
+              f"({worst['kind']} {worst['frip'] / 1e6:.2f} MHz, K dyn {worst['df'] / a1 / 1e6:.2f} MHz/V); "
+              f"K dyn at {top['frip'] / 1e6:.2f} MHz sine {top['df'] / amp / 1e6:.2f} MHz/V {top['phase']:+.0f} deg; "
+              f"i_core {d[3] * 1e3:.3f} mA, swing {d[4]:.3f} Vpp", flush=True)
+    out = out_dir(a.variant)
+    out.mkdir(parents=True, exist_ok=True)
+    (out / f"ripple_corners_{a.source}.json").write_text(json.dumps({"source": a.source, "rows": table}, indent=1))
+    if a.variant:   # a diagnostic variant: its figures are not the block's signed-off ones
+        w = max(table, key=lambda r: r["worst_spur"])
+        print(f"worst ripple spur over corners at the calibrated code ({a.variant}): {w['worst_spur']:.1f} dBc at "
+              f"{w['corner']} {w['vdd']:g} V")
+        return 0
     # the figures of spec R03's second check (spur_ripple), judged by bospur.check with the rest
     # (a failure there is either on spec/open.yaml or fails the spec check)
     results.save([results.Measurement("dco", a.source, "tb_dco_ripple", "spur_ripple", r["worst_spur"],
