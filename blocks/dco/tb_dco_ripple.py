@@ -61,19 +61,19 @@ def calibrated_code(rd: Path, where: str) -> int:
     return int(round(float(data[0].read_text().split()[2])))
 
 
-def latest_push_runs(source: str, variant: str = "") -> list[tuple[dict, Path]]:
+def latest_push_runs(source: str, variant: str = "", parameter: str = "dco_push") -> list[tuple[dict, Path]]:
     """(conditions, run folder) of every dco_push run of the newest CACE run on `source`, or on
     a diagnostic variant's (its CACE tag: `python -m bospur.flow sim --ideal-feeds` runs under
     build/dco/cace/ideal_feeds)."""
     if not variant:
-        return results.latest_runs("dco", source, "dco_push")
+        return results.latest_runs("dco", source, parameter)
     import yaml
     base = ROOT / "build" / "dco" / "cace" / variant / "runs"
-    runs = sorted(p for p in base.glob("RUN_*") if (p / "parameters" / "dco_push").is_dir()) if base.is_dir() else []
+    runs = sorted(p for p in base.glob("RUN_*") if (p / "parameters" / parameter).is_dir()) if base.is_dir() else []
     if not runs:
-        raise FlowError(f"no CACE run of dco/dco_push in the variant {variant} under {base}")
+        raise FlowError(f"no CACE run of dco/{parameter} in the variant {variant} under {base}")
     return [(yaml.safe_load((rd / "conditions.yaml").read_text()), rd)
-            for rd in sorted((runs[-1] / "parameters" / "dco_push").glob("run_*"))]
+            for rd in sorted((runs[-1] / "parameters" / parameter).glob("run_*"))]
 
 
 def out_dir(variant: str = "") -> Path:
@@ -116,9 +116,13 @@ def deck(rd: Path, out: Path, code: int, supply: str | None, tstop: float, tstep
         return body + "\n".join(lines) + "\n"
     body = re.sub(r"^(\.param vddp=\S+ rc=)\S+", rf"\g<1>{code}", body, flags=re.M)
     body = re.sub(r"^Vvdd vdd 0 .*$", f"Vvdd vdd 0 {supply}", body, flags=re.M)
+    # a Monte Carlo point keeps its sample: the bench's own seed, then reset before the analysis
+    # (FLOW_NOTES: the first sample is drawn when the deck loads)
+    seed = re.search(r"^\s*setseed (\S+)", control, flags=re.M) if re.search(r"corners\.lib mc$", body, flags=re.M) else None
+    sample = f"setseed {seed.group(1)}\nreset\n" if seed else ""
     return body + f""".control
 option reltol=1e-3
-tran {tstep:.4g} {tstop:.4g} 0 {tstep:.4g}
+{sample}tran {tstep:.4g} {tstop:.4g} 0 {tstep:.4g}
 wrdata {out}/vd.txt v(outp) v(outn)
 .endc
 .end
@@ -206,6 +210,9 @@ def main() -> int:
     ap.add_argument("--jobs", type=int, default=max(1, (os.cpu_count() or 2)))
     ap.add_argument("--periods", type=float, default=2.0)
     ap.add_argument("--tstep", type=float, default=5e-12)
+    ap.add_argument("--parameter", default="dco_push", choices=["dco_push", "dco_push_mc"],
+                    help="--corners: the pushing bench whose calibrated points are rerun under ripple "
+                         "(dco_push_mc: each Monte Carlo sample at its own seed; diagnostic variants only)")
     ap.add_argument("--only-corner", default="", help="--corners: only these corners (comma-separated)")
     ap.add_argument("--variant", default="",
                     help="a diagnostic variant's CACE runs (e.g. ideal_feeds); its tables go to build/dco/<variant>/ "
@@ -261,9 +268,11 @@ def corners(a) -> int:
     spec = specmod.load()
     amp, freqs = ripple_conditions(spec)
     points = []
-    for c, rd in latest_push_runs(a.source, a.variant):
-        if c.get("corner") == "mc":
+    for c, rd in latest_push_runs(a.source, a.variant, a.parameter):
+        if c.get("corner") == "mc" and a.parameter == "dco_push":
             continue
+        if c.get("corner") == "mc":   # dco_push_mc: the sample's seed names the point
+            c = dict(c, corner=f"mc{int(float(c.get('seed', 0)) + float(c.get('iterations', 0)))}")
         if a.only_corner and c["corner"] not in a.only_corner.split(","):
             continue
         points.append((c["corner"], float(c["vdd"]), rd, calibrated_code(rd, f"{c['corner']} {c['vdd']} V")))
@@ -296,7 +305,7 @@ def corners(a) -> int:
               f"i_core {d[3] * 1e3:.3f} mA, swing {d[4]:.3f} Vpp", flush=True)
     out = out_dir(a.variant)
     out.mkdir(parents=True, exist_ok=True)
-    (out / f"ripple_corners_{a.source}.json").write_text(json.dumps({"source": a.source, "rows": table}, indent=1))
+    (out / f"ripple_corners_{a.source}{'_mc' if a.parameter == 'dco_push_mc' else ''}.json").write_text(json.dumps({"source": a.source, "rows": table}, indent=1))
     if a.variant:   # a diagnostic variant: its figures are not the block's signed-off ones
         w = max(table, key=lambda r: r["worst_spur"])
         print(f"worst ripple spur over corners at the calibrated code ({a.variant}): {w['worst_spur']:.1f} dBc at "
