@@ -53,15 +53,26 @@ on those ports (block.yaml `pex`, see "Post-layout view" below).
   the ripple by 45 deg at 8 MHz.  6 kohm is still 17x the unit's reactance.
   The fine bank keeps 20 um: its 5 fF units settle fast, and a short R there
   would sit at the unit's reactance, the lossiest choice.
-- **Cgd neutralizer MN/RN/CN on the tail gate.**  The tail's drain e follows VDD
-  (1.03 V/V) and MT's 0.23 pF gate-drain capacitance injects C dVDD/dt into
-  the tail gate, which the 50x mirror turns into a tail-current term in
-  quadrature with the ripple.  Static steps cannot see a dV/dt term, so the
-  calibrated code left -43 dBc of PM-like spur at every ripple frequency.
-  Half of the mirror diode (MN) has its gate fed from IREF through RN
-  (17 kohm) and from VDD through CN (70 fF); it sinks jw CN (gm RN - 1) VDD,
-  about 0.3 pF of opposite injection, whatever the code; at DC MD + MN are the
-  old diode.  CN is the trim point after extraction.
+- **Cgd neutralizer: a capacitor into a current mirror (MR4/MN1/MN2/MR5/CN; issue 11).**
+  The tail's drain e follows VDD (1.03 V/V) and MT's gate-drain capacitance injects
+  C dVDD/dt into the tail gate, which the 50x mirror turns into a tail-current term in
+  quadrature with the ripple; static steps cannot see a dV/dt term (before any neutralizer
+  the calibrated code left -43 dBc at every ripple frequency).  CN (12.05 um cmim, ~0.22 pF)
+  carries jw CN VDD into the diode MN1 (8/0.5 um, biased at ~24 uA by the PMOS copy MR4 of
+  the MR1/MR2 mirror); MN2 (= MN1) mirrors it 1:1 out of IREF, and MR5 (= MR4) returns
+  MN2's DC into IREF, so the DC tail current is kept (-1 %).  The opposite injection's gain is
+  a geometry ratio, not a MOS gm: the first neutralizer (half of the diode, MN, its gate fed
+  from IREF through RN 17 kohm and from VDD through CN 70 fF) sank jw CN (gm RN - 1) VDD, and
+  its quadrature moved from -3.5 (ss) to +1.4 MHz/V (ff).  nb's own pole (CN over gm(MN1),
+  ~0.6 ns) is kept short by the 24 uA: with 6 uA in 2 um devices (1.5 ns) the mirror left an
+  in-phase excess of ~1.6 MHz/V at 16.7 MHz.  MD is the whole 8 um diode (2 fingers).
+  CN is the trim point after extraction.
+- **Compensated vt divider (CA1 2 pF VDD-vt, CA2 4 pF vt-VSS; issue 11).**  CA1/CA2 =
+  RA2/RA1, so vt = VDD/3 at the ripple frequencies as at DC; the 8.7 kohm divider alone
+  lagged under the gate load of the units switched onto it, a lag that grew with the code.
+  Alone (with the old neutralizer) removing that lag made ss worse; with the mirror
+  neutralizer it is what brought ss 1.08 V and tt 1.08 V under 2 MHz/V (table in "Issue 11"
+  below).
 - **Calibration**: K at codes 44 and 84 (the middle of the codes found over corners and MC), then Illinois regula falsi inside the
   bracket (K(code) is strongly convex at the trough), secant extrapolation
   outside it, up to 10 measurements; the result is the measured code with the
@@ -655,6 +666,105 @@ the native pushing, so the 7-bit code runs out at 1.08 V and the calibration
 ends with 0.45 MHz/V at ff 1.32 V.  The next DCO step is therefore: tail at about 76
 fingers, replication units about 2x stronger (RU or the vt ratio), then the
 neutralizer and the vt divider re-sized against the corner table above.
+
+<!-- ISSUE11-TAIL BEGIN -->
+## Issue 11: the tail and replication path under real ripple (schematic)
+
+What changed (draft/draft_dco.py; banks, CF1/CF2, spiral and core HBTs untouched): the Cgd
+neutralizer MN/RN/CN replaced by a capacitor into a 1:1 current mirror (CN 12.05 um cmim into
+MN1 8/0.5 um biased at ~24 uA by MR4 2/2 um pmos, MN2 8/0.5 um out of IREF, MR5 2/2 um pmos
+returning MN2's DC into IREF; MD is the whole 8/0.5 um diode, 2 fingers), and the vt divider
+compensated (CA1 36.5 um cmim VDD-vt, 2.0 pF; CA2 51.6 um cmim vt-VSS, 4.0 pF).  Tail (MT
+50 x 8/0.5 um), replication units (MU 0.5/1 um, RU rhigh 85 um), RA1/RA2, voff reference
+and switches unchanged.  **The layout (layout/dco_layout.py) does not follow yet: LVS
+against this schematic fails until it does.**
+
+Measured on the schematic, 5 ps step, 50 mVpp ripple (sine and sawtooth at 16.67, 8.33,
+4.17 MHz; worst of the six; the sawtooth's K dyn is against its fundamental), each point at
+the code its own static calibration found (dco_push, IREF from the ideal, frequency-flat stand-in
+iref_ideal.spice: `python -m bospur.flow sim --block dco --ideal-feeds`, then
+`tb_dco_ripple.py --source schematic --corners --variant ideal_feeds`); before = the
+schematic of main 7e12c80 rerun the same way; "bias" = the pushing calibration with IREF from
+the bias block's schematic (the default feed).  Knee: the swing knee of the table below
+(tt 0.744, ss 0.761, ff 0.675 Vpp); R03 under ripple is judged against -55 dBc here (the
+brief's -50 dBc with the margin issue 11 asks).
+| point | design | code (ideal) | K static (MHz/V) | worst spur (dBc) | at | K dyn 16.7 MHz sine (MHz/V / deg) | i_core (mA) | swing (Vpp) | swing - knee (Vpp) | code, K with the bias's IREF |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt 1.08 V | before | 71 | -0.086 | -55.6 | sine 16.67 MHz | 2.20 / -41 | 3.159 | 1.115 | +0.371 | 70, 0.075 |
+| tt 1.08 V | after | 74 | +0.042 | -58.3 | saw 16.67 MHz | 1.40 / -47 | 3.140 | 1.102 | +0.358 | 72, 0.059 |
+| ss 1.08 V | before | 117 | +0.027 | -54.9 | sine 16.67 MHz | 2.39 / -14 | 3.334 | 1.075 | +0.314 | 116, 0.001 |
+| ss 1.08 V | after | 120 | +0.058 | -56.5 | sine 4.17 MHz | 1.27 / -61 | 3.312 | 1.061 | +0.300 | 118, 0.085 |
+| ff 1.08 V | before | 51 | -0.070 | -58.4 | saw 4.17 MHz | 0.74 / +15 | 2.823 | 1.038 | +0.363 | 49, 0.008 |
+| ff 1.08 V | after | 54 | +0.023 | -59.1 | saw 4.17 MHz | 0.99 / +41 | 2.810 | 1.032 | +0.357 | 51, 0.081 |
+| tt 1.2 V | before | 55 | +0.004 | -56.9 | saw 16.67 MHz | 1.57 / -4 | 3.125 | 1.100 | +0.356 | 52, 0.076 |
+| tt 1.2 V | after | 56 | -0.028 | -57.3 | saw 16.67 MHz | 1.31 / +26 | 3.100 | 1.085 | +0.341 | 53, 0.107 |
+| ss 1.2 V | before | 80 | -0.024 | -53.6 | sine 16.67 MHz | 2.77 / +44 | 3.237 | 1.046 | +0.285 | 78, 0.044 |
+| ss 1.2 V | after | 84 | +0.087 | -58.0 | sine 16.67 MHz | 1.68 / +50 | 3.212 | 1.029 | +0.268 | 80, 0.072 |
+| ff 1.2 V | before | 39 | +0.018 | -58.9 | saw 4.17 MHz | 1.02 / +40 | 2.795 | 1.019 | +0.344 | 37, 0.043 |
+| ff 1.2 V | after | 41 | +0.067 | -59.1 | sine 16.67 MHz | 1.49 / +54 | 2.773 | 1.011 | +0.336 | 37, 0.019 |
+| tt 1.32 V | before | 44 | +0.099 | -54.9 | sine 16.67 MHz | 2.39 / +19 | 3.165 | 1.109 | +0.365 | 40, 0.078 |
+| tt 1.32 V | after | 44 | +0.018 | -55.7 | saw 16.67 MHz | 1.79 / +33 | 3.142 | 1.094 | +0.350 | 41, 0.007 |
+| ss 1.32 V | before | 60 | +0.062 | -52.6 | sine 16.67 MHz | 3.11 / +47 | 3.267 | 1.052 | +0.291 | 57, 0.017 |
+| ss 1.32 V | after | 61 | +0.049 | -57.1 | sine 16.67 MHz | 1.86 / +51 | 3.241 | 1.036 | +0.275 | 58, 0.034 |
+| ff 1.32 V | before | 31 | +0.080 | -59.4 | saw 4.17 MHz | 0.99 / +33 | 2.841 | 1.029 | +0.354 | 26, 0.048 |
+| ff 1.32 V | after | 30 | -0.002 | -59.5 | sine 16.67 MHz | 1.42 / +57 | 2.831 | 1.025 | +0.350 | 27, 0.027 |
+
+Band (dco_band / dco_tuning, 1.055 V, IREF from the bias's schematic), before -> after:
+f_low 4.2613 / 4.0633 / 4.4888 GHz (tt / ss / ff) unchanged; f_high (band bench) 5.4901 ->
+5.4935, 5.2712 -> 5.2741, 5.7535 -> 5.7552 GHz; gap-free top (tuning) 5.4973 -> 5.4996,
+5.2783 -> 5.2803, 5.7566 -> 5.7574 GHz; smallest coarse overlap 20.5-20.8 MHz both; band
+swing 0.888 -> 0.873, 0.764 -> 0.750, 0.926 -> 0.913 Vpp; band current 3.333 -> 3.292,
+3.302 -> 3.253, 3.026 -> 2.987 mA.  Static calibration with the bias's IREF: |K| <= 0.107
+MHz/V at codes 27..118 (before 0.078 at 26..116); with the ideal stand-in |K| <= 0.087 at
+codes 30..120 (before 0.099 at 31..117): ss 1.08 V sits one code above the 8..119 room asked.
+Current <= 3.33 mA (R04 4 mA: >= 0.67 mA margin), swing >= 1.011 Vpp at the calibrated code
+(D05 0.4), >= 0.268 Vpp above the knee (0.15 asked).
+Worst under ripple: **-55.7 dBc at tt 1.32 V (sawtooth 16.67 MHz), before -52.6 dBc at ss 1.32 V
+(sine 16.67 MHz)**; every corner and supply <= -55 dBc.  The ff points moved the other way
+(16.67 MHz sine -62.6 -> -59.5 dBc at ff 1.32 V: the mirror neutralizer leads there, +57 deg);
+the sawtooth at 16.67 MHz at tt (-55.7 / -57.3 / -58.3 dBc at 1.32 / 1.2 / 1.08 V) is the
+limit now, as it was at tt 1.2 V before (-56.9 dBc): its 10 ps fall drives the neutralizer's
+diode hard (more bias, 48 uA, took it to -56.7 dBc but moved the ss 1.08 V code to 122).
+
+Which change moved what (K dynamic at 16.67 MHz sine, MHz/V / phase against the ripple, at
+the three points that bounded the design; "fixed code" = the code of the before column, no
+recalibration; otherwise each variant's own calibration, code in brackets; scratch netlist
+variants of the schematic, run by the same bench decks):
+
+| step | ss 1.32 V | ss 1.08 V | tt 1.08 V | note |
+|---|---|---|---|---|
+| before (codes 60 / 117 / 71) | 3.11 / +47 | 2.39 / -14 | 2.20 / -41 | worst -52.6 dBc (ss 1.32 V) |
+| diagnosis: vt held static (fixed code) | 6.39 / +150 | 16.21 / +163 | 13.06 / +172 | the vt path carries 7.7 / 18.6 / 15.0 MHz/V, lagging 7-17 deg |
+| diagnosis: CN's plate held static (fixed code) | 4.28 / -84 | 11.57 / -97 | 9.57 / -94 | the old neutralizer's path: 6.7 / 11.5 / 8.4 MHz/V at +71..+76 deg |
+| diagnosis: ideal vt, no lag (fixed code) | 3.60 / +53 | 3.82 / +33 | 1.98 / -4 | with the old neutralizer the divider's lag helped at ss |
+| diagnosis: voff decoupled by 20 pF (fixed code) | 2.51 / +42 | 2.24 / -17 | 2.24 / -80 | small; not kept |
+| diagnosis: 0.5 pF vt-VSS, more lag (fixed code) | 0.40 / +1 | 5.50 / -121 | 5.49 / -108 | the lag grows with the code: no fixed pole fits both ends |
+| diagnosis: old CN +20 fF (fixed code) | 5.26 / +55 | 5.04 / +34 | 3.05 / +21 | |
+| tail 76 fingers, RU 42.5 um (2x units) | code 44, 0.78 MHz/V | code 44, 2.36 MHz/V | - | 2.05 mA, 0.57 Vpp: below the knee, the calibration walks away; rejected |
+| tail 88 fingers, RU 56.7 um | code 44, 0.28 | code 127, 1.56 | - | 2.6-2.8 mA, 0.78-0.85 Vpp; out of reach at ss 1.08 V; rejected |
+| mirror neutralizer, 6 uA in 2 um MN1/MN2, CN 0.24 pF | 2.11 / +40 (61) | 2.74 / -58 (123) | 2.16 / -43 (77) | |
+| the same + compensated vt (2 / 4 pF) | 2.27 / +47 (60) | 1.85 / -26 (123) | 1.70 / -23 (77) | common in-phase ~+1.6 MHz/V: nb's 1.5 ns pole |
+| 24 uA in 8 um MN1/MN2, MR5 return, CN 0.24 pF | 2.14 / +53 (61) | 1.09 / -42 (120) | 1.30 / -31 (74) | in-phase part halved |
+| the same, CN 0.20 pF | 1.48 / +45 (61) | 1.75 / -83 (119) | 1.75 / -66 (74) | |
+| **after: CN 0.22 pF (12.05 um)** | 1.80 / +50 (61) | 1.32 / -71 (119) | 1.46 / -52 (74) | full check below |
+| after + MX4..6 4 / 8 / 16 um | 1.81 / +49 (61) | 1.21 / -61 (119) | 1.42 / -45 (74) | no gain; not kept |
+| after + 48 uA neutralizer (MR4/MR5 4 / 4.4 um, MN1/MN2 16 um), CN 0.20 pF | 1.51 / +50 (62) | 1.68 / -85 (122) | - | tt 1.32 V saw 16.67 MHz 3.43 -> 3.05 MHz/V (-56.7 dBc), but code 122 at ss 1.08 V; not kept |
+| that + MT 52 x 2 fingers | - | 3.86 / -93 (115) | - | more tail, more Cgd: -50.8 dBc; rejected |
+| after + MR5 2.2 um (DC returned in full) | 1.75 / +39 (61) | 1.93 / -73 (118) | - | tt 1.32 V saw 16.67 MHz -55.1 dBc; not kept |
+
+Reading it: the residual is the small difference of large terms (the vt path 8-19 MHz/V, the
+neutralizer's 7-12 MHz/V, the core's own), so each change was judged at both ends of the code
+range.  The mirror neutralizer took out the corner spread of the quadrature (ss 1.32 V from
+3.11 to ~2.1 MHz/V); the compensated divider then took out the code-dependent lag, which the
+old neutralizer had been leaning on; the neutralizer's own pole (nb) was the common in-phase
+excess left, shortened by its bias.  Fewer tail fingers, the lead from the extracted view, did
+not carry over to the schematic: with the units made stronger to keep their reach, their DC
+steal took the core below its swing knee.
+
+Monte Carlo at 1.08 V (mismatch, the dco_push_mc bench's seeds 12346..12350, 5 samples,
+ideal IREF; `tb_dco_ripple.py --corners --variant ideal_feeds --parameter dco_push_mc`, each
+sample's seed set again before its ripple transient):
+<!-- ISSUE11-TAIL END -->
 
 ## Rerun
 
