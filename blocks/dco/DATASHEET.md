@@ -685,9 +685,10 @@ the code its own static calibration found (dco_push, IREF from the ideal, freque
 iref_ideal.spice: `python -m bospur.flow sim --block dco --ideal-feeds`, then
 `tb_dco_ripple.py --source schematic --corners --variant ideal_feeds`); before = the
 schematic of main 7e12c80 rerun the same way; "bias" = the pushing calibration with IREF from
-the bias block's schematic (the default feed).  Knee: the swing knee of the table below
+the bias block's schematic (the default feed).  Knee: the swing knee of "The swing knee" above
 (tt 0.744, ss 0.761, ff 0.675 Vpp); R03 under ripple is judged against -55 dBc here (the
 brief's -50 dBc with the margin issue 11 asks).
+
 | point | design | code (ideal) | K static (MHz/V) | worst spur (dBc) | at | K dyn 16.7 MHz sine (MHz/V / deg) | i_core (mA) | swing (Vpp) | swing - knee (Vpp) | code, K with the bias's IREF |
 |---|---|---|---|---|---|---|---|---|---|---|
 | tt 1.08 V | before | 71 | -0.086 | -55.6 | sine 16.67 MHz | 2.20 / -41 | 3.159 | 1.115 | +0.371 | 70, 0.075 |
@@ -764,6 +765,48 @@ steal took the core below its swing knee.
 Monte Carlo at 1.08 V (mismatch, the dco_push_mc bench's seeds 12346..12350, 5 samples,
 ideal IREF; `tb_dco_ripple.py --corners --variant ideal_feeds --parameter dco_push_mc`, each
 sample's seed set again before its ripple transient):
+
+| point | design | code (ideal) | K static (MHz/V) | worst spur (dBc) | at | K dyn 16.7 MHz sine (MHz/V / deg) | i_core (mA) | swing (Vpp) | swing - knee (Vpp) | code, K with the bias's IREF |
+|---|---|---|---|---|---|---|---|---|---|---|
+| mc12346 1.08 V | before | 74 | +0.007 | -57.5 | sine 16.67 MHz | 1.77 / -21 | 3.089 | 1.088 | +0.344 | - |
+| mc12346 1.08 V | after | 77 | -0.010 | -60.3 | saw 4.17 MHz | 1.02 / -14 | 3.093 | 1.087 | +0.343 | - |
+| mc12347 1.08 V | before | 68 | -0.062 | -54.1 | sine 16.67 MHz | 2.64 / -36 | 3.229 | 1.145 | +0.401 | - |
+| mc12347 1.08 V | after | 77 | -0.077 | -58.4 | saw 8.33 MHz | 0.71 / -2 | 3.098 | 1.089 | +0.345 | - |
+| mc12348 1.08 V | before | 77 | -0.047 | -60.5 | sine 16.67 MHz | 1.26 / -12 | 3.107 | 1.097 | +0.353 | - |
+| mc12348 1.08 V | after | 79 | -0.081 | -58.3 | saw 8.33 MHz | 0.64 / -18 | 3.099 | 1.093 | +0.349 | - |
+| mc12349 1.08 V | before | 71 | -0.129 | -57.6 | sine 16.67 MHz | 1.76 / -33 | 3.089 | 1.087 | +0.343 | - |
+| mc12349 1.08 V | after | 66 | -0.115 | -51.7 | sine 4.17 MHz | 3.30 / -68 | 3.234 | 1.138 | +0.394 | - |
+| mc12350 1.08 V | before | 72 | +0.141 | -53.0 | sine 16.67 MHz | 2.98 / -34 | 3.179 | 1.122 | +0.378 | - |
+| mc12350 1.08 V | after | 71 | +0.090 | -54.3 | sine 16.67 MHz | 2.58 / -74 | 3.177 | 1.114 | +0.370 | - |
+
+The two columns are not the same five chips: the new devices shift ngspice's draws, so a seed
+names another sample in each netlist (compare the currents).  Over 5 samples: worst -51.7 dBc
+after (mc12349, sine 4.17 MHz, K dyn growing with the ripple frequency, 3.30 MHz/V at
+16.67 MHz, -68 deg) against -53.0 dBc before (mc12350); both designs leave their worst spur at
+the samples with the most core current (3.18-3.23 mA against 3.09-3.10): the dynamic residual
+rises steeply with the tail current at 1.08 V (a hypothesis, not measured directly: MT nears the edge of saturation
+with e ~0.3 V up, and its gate-drain capacitance grows, which a fixed CN cannot
+follow.  Measured on that sample (after): MT 49 x 2 fingers instead of 50 (-1.6 % current)
+took it from 3.30 to 2.19 MHz/V (-55.7 dBc at 16.67 MHz sine, recalibrated at code 68), and
+ss 1.08 V to 0.56 MHz/V, but moved the ss 1.08 V code to 124: the tail's headroom and the
+code's reach pull the tail current in opposite directions.
+CN 12.6 um (+10 %) on the same sample at its code 66: 3.30 -> 2.79 MHz/V at 16.67 MHz, 0.87 ->
+0.67 at 4.17 MHz: it is under-neutralized there, over-neutralized at ss/ff 1.32 V (+50..+57 deg).
+
+Still short (issue 11, tail part):
+- **Layout not following.**  layout/dco_layout.py still draws MD 4 um + MN with RN/CN on gn;
+  the schematic now has MD 8 um (2 fingers), MN1/MN2, MR4/MR5 (pmos: NWell and tap), CN 12.05
+  um into nb, and CA1/CA2 (36.5 and 51.6 um cmim) on vt: LVS fails until the layout follows,
+  and CA1/CA2 need about 55 x 95 um of new floor.  Not drawn (the schematic converged at
+  07:00 and the Monte Carlo, run next, showed the margin is not yet there).
+- **Monte Carlo**: 5 samples at 1.08 V give -51.7 dBc worst (-55 asked; R03's -50 dBc met):
+  the dynamic residual's dependence on the tail current at 1.08 V (above) is the next step
+  (tail headroom: fewer tail fingers with the units' reach kept by a steeper vt, not by a
+  larger DC steal; or a neutralizer that follows MT's actual gate-drain capacitance).
+- **Margins**: -55.7 dBc at tt 1.32 V (sawtooth 16.67 MHz) is 0.7 dB under -55; ss 1.08 V
+  calibrates at code 120 with the ideal IREF (118 with the bias's), one code past 119.
+- Extracted view, the RIPPLE tables above (bias-fed and pex) and spec/open.yaml not rerun
+  for this schematic.
 <!-- ISSUE11-TAIL END -->
 
 ## Rerun
