@@ -220,6 +220,9 @@ def main() -> int:
     ap.add_argument("--corners", action="store_true",
                     help="every corner and supply of the dco_push bench, calibrated code only")
     a = ap.parse_args()
+    if a.parameter != "dco_push" and not a.variant:
+        raise FlowError("--parameter dco_push_mc is a diagnostic: name the --variant its tables go to "
+                        "(the signed-off R03 figures come from dco_push's corners only)")
     if a.corners:
         return corners(a)
     spec = specmod.load()
