@@ -43,15 +43,18 @@ spiral's IND octagon, whose three leads end at y = 0):
     down into CE's top plate;
     CE below the core, MT halves left and right of CE, each MT PCell a comb (sources to a
     bus below, stacked to a TopMetal1 VSS plane over MT; drains to a bus above, in on
-    Metal3..5 to a TopVia1 landing beside CE); below CE the mirror diode MD and its Cgd
-    neutralizer (MN beside MD, CN and RN right of MN); CDEC (VDD-VSS) outside;
+    Metal3..5 to a TopVia1 landing beside CE); below CE the mirror diode MD (left of the
+    axis) and its Cgd neutralizer: MN2 and the diode MN1 right of MD, CN right of MN1 (node nb
+    local), the PMOS copies MR4/MR5 in an NWell island left of MD (gate vpr on Metal5 from
+    MR2 in the replication network); CDEC (VDD-VSS) outside;
     the tail's VSS trunk (TopMetal2 strips, at most 30 um wide) from the VSS pin bars up
     over the replication network to the plane, joined to it by a TopVia2 field below
     CDEC's VDD arms;
     replication network (ptap ring, NWell strip with ntap bar for the pmos): MU row,
     RU array (127 rhigh units grouped by bit), per bit the MX/MY switches with the
     bit's MIN/MIP inverter beside them (MIP in the NWell strip, with MR2/MR3),
-    divider and Vbe reference; pins along the bottom edge.
+    divider and Vbe reference; below a VSS bar, the divider's compensation caps CA1 (left of
+    the axis, VDD-vt) and CA2 (right, vt-VSS); pins along the bottom edge.
 """
 from __future__ import annotations
 
@@ -128,16 +131,18 @@ MT_S_H = 2.6                           # source (VSS) bus height: TopVia1 rows u
 MT_D_H = 1.6                           # drain (e) bus height: one TopVia1 row at the landing
 MT_D_TOP = 4.0 + 0.18 + 0.35 + 0.3 + MT_D_H   # finger 4 um, poly end, gate strip, gap, bus
 MT_ROW_PITCH = MT_D_TOP + 0.3 + MT_S_H + 0.6  # next row's drain bus 0.6 below this source bus
-MD = (4.0, 0.5, 1)                     # MD sg13_lv_nmos w=4 l=0.5 ng=1 (half of the mirror diode)
-# Cgd neutralizer next to MD (MN, RN, CN; node gn kept short and local):
-# node e follows VDD, so MT's gate-drain capacitance injects C*dVDD/dt into the tail gate
-# IREF; MN (the other half of the old 8 um diode, DC unchanged) has its gate gn fed from
-# IREF through RN and from VDD through CN and sinks the opposite jw*CN*(gm*RN - 1)*VDD.
+MD = (8.0, 0.5, 2)                     # MD sg13_lv_nmos w=8 l=0.5 ng=2 (the whole mirror diode)
+# Cgd neutralizer next to MD (issue 11): node e follows VDD, so MT's gate-drain capacitance
+# injects C*dVDD/dt into the tail gate IREF; CN (VDD-nb) drives the diode MN1 (biased by the
+# PMOS copy MR4), MN2 (= MN1) mirrors it out of IREF (the opposite injection), MR5 (= MR4)
+# returns MN2's DC current into IREF.  Node nb is kept short and local (its pole matters).
 # The IREF wiring stays away from e (below CE's VSS bottom plate): extra e-IREF coupling
 # would change the CN needed.
-MN = (4.0, 0.5, 1)                     # MN sg13_lv_nmos w=4 l=0.5 ng=1, drain IREF, gate gn
-RN_L = 30.0                            # RN rppd w=0.5 l=30 b=0, IREF - gn (straight, horizontal)
-CN_W = 6.7                             # CN cmim 6.7x6.7, VDD (top) - gn (bottom)
+MN = (8.0, 0.5, 1)                     # MN1 (nb diode), MN2 (drain IREF, gate nb): sg13_lv_nmos w=8 l=0.5
+MR45 = (2.0, 2.0)                      # MR4 (drain nb), MR5 (drain IREF): sg13_lv_pmos w=2 l=2, gate vpr
+CN_W = 12.05                           # CN cmim 12.05x12.05, VDD (top) - nb (bottom)
+CA_W = (36.5, 51.6)                    # CA1 cmim VDD (top) - vt, CA2 cmim vt (top) - VSS: the
+                                       # compensated vt divider (CA1/CA2 = RA2/RA1)
 # Bank bits (CCkA/B or CFkA/B caps, MSCk/MSFk switch, RBCkA/B or RBFkA/B resistors):
 #   2^k unit cmims per side as 2^k PCells (the LVS sums m only for equal w/l), the switch
 #   as ONE PCell of the bit's total width 2^k x w (the LVS sums W of parallel same-L MOS),
@@ -231,6 +236,8 @@ class Ctx:
     iref_join: tuple[float, float] = (0.0, 0.0)
     vx_col: tuple[float, float] = (0.0, 0.0)
     vpr_col: tuple[float, float] = (0.0, 0.0)
+    vpr_tail: tuple[float, float] = (0.0, 0.0)      # MR4/MR5 gate stack (Metal5) in the tail
+    vt_join: tuple[float, float] = (0.0, 0.0)       # RA1/RA2 junction (x, top of its Metal5 pad)
     cf_y: float = 0.0
     cdec_y: list[float] = field(default_factory=list)
     vss_plane_x: tuple[float, float] = (0.0, 0.0)   # |x| span of the tail's VSS plane (TopMetal1)
@@ -763,72 +770,119 @@ def tail(ctx: Ctx, ytop: float, yq: float) -> tuple[float, float]:
         cv.rect("Metal5", mb(sx, 8.0, ytab - 2.6, 18.0, ytab))
         tap_bar(cv, "ptap", mb(sx, 8.0, ytab - 2.4, 18.0, ytab - 1.0))
         via_fill(cv, "Metal1", "Metal5", mb(sx, 8.2, ytab - 2.3, 17.8, ytab - 1.1))
-    # -- MD | MN at the axis below CE (drains facing), CN right of MN, RN beyond CN ----
-    # [ptap] VSS MD IREF | IREF MN VSS   [CN]  [RN ....... ] -> IREF line (x = iref_x)
+    # -- the mirror diode MD and the Cgd neutralizer below CE ------------------------
+    #   [MR5 MR4] (NWell island)  [ptap] MD(IREF) | MN2 MN1  [CN]
+    # MD (8/0.5 ng=2, the whole mirror diode) left of the axis, its drain joined to MN2's
+    # (IREF) across the axis; MN2 (IREF, gate nb) and the diode MN1 (nb) right of it, CN
+    # (VDD-nb) right of MN1: node nb (MN1/MN2 gates, MN1's drain, CN's bottom plate, MR4's
+    # drain) stays within ~25 um.  The PMOS copies MR4 (nb) and MR5 (IREF) sit in an NWell
+    # island left of MD, tied to VDD (TopMetal1 strap to the axis strap); their gate vpr
+    # comes on Metal5 from the reference MR2 in the replication network.
+    y0 = ytab - 2.6                                      # CE tabs' bottom
+    wmn, lmn, ngmn = MN
+    ymn = y0 - 1.5 - wmn / ngmn - 0.7                    # nmos row: active bottom
     wmd, lmd, ngmd = MD
     awd = pcell_active_width(cv, "nmos", wmd, lmd, ngmd)
-    ymd = ytab - 2.6 - 1.5 - wmd / ngmd - 0.7
-    xg = 1.82                                           # |x| of the inner active edges
-    md = place_mos(cv, "MD", "nmos", wmd, lmd, ngmd, -xg - awd, ymd, "VSS", "IREF", "IREF", gate_ext=0.6)
-    wmn, lmn, ngmn = MN
     awn = pcell_active_width(cv, "nmos", wmn, lmn, ngmn)
-    mn = place_mos(cv, "MN", "nmos", wmn, lmn, ngmn, xg, ymd, "IREF", "gn", "VSS", gate_ext=0.6)
+    xg = 1.82                                            # |x| of the inner active edges
+    md = place_mos(cv, "MD", "nmos", wmd, lmd, ngmd, -xg - awd, ymn, "VSS", "IREF", "IREF", gate_ext=0.6)
+    mn2 = place_mos(cv, "MN2", "nmos", wmn, lmn, ngmn, xg, ymn, "IREF", "nb", "VSS", gate_ext=0.6)
+    x_mn1 = xg + awn + 1.6
+    mn1 = place_mos(cv, "MN1", "nmos", wmn, lmn, ngmn, x_mn1, ymn, "VSS", "nb", "nb", gate_ext=0.6)
     dbus = next(b for n, b in md.metal2 if n == "IREF")
     sbus = next(b for n, b in md.metal2 if n == "VSS")
-    nbus = next(b for n, b in mn.metal2 if n == "IREF")
-    vbus = next(b for n, b in mn.metal2 if n == "VSS")
+    ibus = next(b for n, b in mn2.metal2 if n == "IREF")
+    v2bus = next(b for n, b in mn2.metal2 if n == "VSS")
+    v1bus = next(b for n, b in mn1.metal2 if n == "VSS")
+    # MD: gate to drain (the middle stripe up into the gate strip)
     g = md.gate_m1
-    # MD gate to drain: stack at the right end of the gate strip, Metal2 down to the drain bus
-    gx = g.right - 0.3
-    via_fill(cv, "Metal1", "Metal2", box(gx - 0.3, g.center().y - 0.25, gx + 0.3, g.center().y + 0.25))
-    cv.rect("Metal2", box(gx - 0.3, dbus.bottom, gx + 0.3, g.center().y + 0.25))
-    cv.rect("Metal2", box(dbus.left, dbus.bottom, gx + 0.3, dbus.top))
-    d_st = md.stripes[1]                               # the pad sits just above the drain
-    cv.rect("Metal1", box(d_st.left, d_st.top - 0.2, d_st.right, g.center().y))   # stripe: join
-    # drains joined across the axis (Metal2)
-    cv.rect("Metal2", box(dbus.left, min(dbus.bottom, nbus.bottom), nbus.right,
-                          max(dbus.top, nbus.top)))
+    d_st = md.stripes[1]
+    cv.rect("Metal1", box(d_st.left, d_st.top - 0.2, d_st.right, g.center().y))
+    # MD drain (upper half) joined to MN2's IREF bus across the axis, clear of MD's source bus
+    jy0, jy1 = max(dbus.bottom, ibus.bottom), min(dbus.top, ibus.top)
+    cv.rect("Metal2", box(dbus.left, jy0, ibus.right, jy1))
+    # MN1: gate to drain (diode), gates of MN1/MN2 joined on Metal1
+    g1, g2 = mn1.gate_m1, mn2.gate_m1
+    d1 = mn1.stripes[1]
+    cv.rect("Metal1", box(d1.left, d1.top - 0.2, d1.right, g1.center().y))
+    # MN1/MN2 sources (VSS): one Metal2 box over both buses, down to the ring below
+    vsx0, vsx1 = v2bus.left, v1bus.right
+    cv.rect("Metal2", box(vsx0, min(v1bus.bottom, v2bus.bottom), vsx1, max(v1bus.top, v2bus.top)))
     # MD source to VSS: Metal2 out to the left onto a ptap bar
     xb = -xg - awd - 3.0
     cv.rect("Metal2", box(xb - 0.6, sbus.bottom, sbus.right, sbus.top))
     tap_bar(cv, "ptap", box(xb - 0.6, sbus.bottom - 1.0, xb + 0.6, sbus.top + 1.0))
     via_fill(cv, "Metal1", "Metal2", box(xb - 0.5, sbus.bottom, xb + 0.5, sbus.top))
-    # CN: MIM right of MN, bottom plate (Metal5) = gn, top plate (VDD) by a TopMetal1
-    # tab to the TopMetal2 VDD strap over the axis
-    cn_x = xg + awn + 2.0                              # MIM left edge
-    cn_top = ytab - 2.6 - 0.9                          # MIM top (Metal5 clear of the CE tabs)
+    # CN: MIM right of MN1, bottom plate (Metal5) = nb, top plate (VDD) by a TopMetal1 tab
+    # to the TopMetal2 VDD strap over the axis
+    cn_x = 10.0                                          # MIM left edge
+    cn_top = y0 - 1.3                                    # MIM top (Metal5 0.7 below the CE tabs)
     cn_bot = cn_top - CN_W
+    assert cn_x + CN_W - 0.355 + rule("TM1_b") < plane_x[0], (cn_x, plane_x)   # CN plate vs VSS plane
     cmim(ctx, CN_W, cn_x, cn_bot, "CN")
-    cv.rect("Metal5", box(cn_x - 0.6, cn_bot - 0.6, cn_x + CN_W + 0.6, cn_top + 0.6))
     ytv = cn_bot + 2.0
     cv.rect("TopMetal1", box(3.2, ytv - 1.6, cn_x + 2.0, ytv + 1.6))
     via_fill(cv, "TopMetal1", "TopMetal2", box(3.2, ytv - 1.6, 5.3, ytv + 1.6))
-    # MN gate (gn): Metal1 right to a stack onto CN's bottom plate
-    g = mn.gate_m1
-    gy = g.center().y
-    xs_ = cn_x - 0.6 - 0.8
-    cv.rect("Metal1", box(g.left, g.bottom, xs_ + 0.8, g.top))
+    # nb: the joined gate strip right to a stack onto CN's bottom plate
+    gy = g2.center().y
+    xs_ = cn_x - 0.6 - 1.8
+    cv.rect("Metal1", box(g2.left, g2.bottom, xs_ + 0.8, g2.top))
     via_fill(cv, "Metal1", "Metal5", box(xs_, gy - 0.4, xs_ + 0.8, gy + 0.4))
     cv.rect("Metal5", box(xs_, gy - 0.4, cn_x, gy + 0.4))
-    # RN: horizontal rppd right of CN; gn end on CN's plate, IREF end to the IREF line
-    yr = (cn_bot + cn_top) / 2 - RB_W / 2
-    rn_l, rn_r = hres(cv, "rppd", RN_L, cn_x + CN_W + 2.0, yr)
-    via_fill(cv, "Metal1", "Metal5", box(rn_l.left - 0.05, rn_l.bottom - 0.05, rn_l.right + 0.05, rn_l.top + 0.05))
-    cv.rect("Metal5", box(cn_x + CN_W, rn_l.bottom - 0.05, rn_l.right + 0.05, rn_l.top + 0.05))
-    via_fill(cv, "Metal1", "Metal3", box(rn_r.left - 0.05, rn_r.bottom - 0.05, rn_r.right + 0.05, rn_r.top + 0.05))
-    cv.rect("Metal3", box(rn_r.left - 0.05, rn_r.center().y - 0.3, iref_x + 0.3, rn_r.center().y + 0.3))
+    # IREF join line below the row
+    y_join = min(ymn, cn_bot - 0.6) - 2.0
+    # -- MR4 / MR5 in their NWell island left of MD -------------------------------------
+    w, l = MR45
+    nwb = y_join + 1.2                                   # NWell bottom
+    y_p = nwb + 3.0                                      # pmos active bottom
+    nw_x1 = xb - 0.6 - 2.2                               # NWell right edge (2.2 from MD's ptap)
+    x_mr4 = nw_x1 - 1.2 - pcell_active_width(cv, "pmos", w, l, 1)
+    x_mr5 = x_mr4 - 2.0 - pcell_active_width(cv, "pmos", w, l, 1)
+    mr4 = small_mos(cv, "MR4", "pmos", w, l, x_mr4, y_p, gate_ext=1.0)
+    mr5 = small_mos(cv, "MR5", "pmos", w, l, x_mr5, y_p, gate_ext=1.0)
+    nw_x0 = x_mr5 - 1.5
+    cv.rect("NWell", box(nw_x0, nwb, nw_x1, y_p + w + 0.7 + 1.2))
+    tap_bar(cv, "ntap", box(nw_x0 + 0.6, nwb + 0.4, nw_x1 - 0.6, nwb + 2.6))
+    # sources to the ntap bar (MR4: left stripe, MR5: right stripe)
+    for st in (mr4.stripes[0], mr5.stripes[1]):
+        cv.rect("Metal1", box(st.left, nwb + 1.0, st.right, st.top))
+    # VDD: a stack from the ntap bar to TopMetal1 (right end, under MR4), a TopMetal1 strap to
+    # a TopVia2 field under the axis strap
+    vx0 = nw_x1 - 0.6 - 2.4
+    via_fill(cv, "Metal1", "TopMetal1", box(vx0, nwb + 0.5, nw_x1 - 0.7, nwb + 2.5))
+    cv.rect("TopMetal1", box(vx0, nwb + 0.5, -3.2, nwb + 2.5))
+    via_fill(cv, "TopMetal1", "TopMetal2", box(-5.3, nwb + 0.5, -3.2, nwb + 2.5))
+    # vpr: gate strips joined on Metal1, a stack to Metal5 at the left end
+    ga, gb = mr5.gate_m1, mr4.gate_m1
+    gyp = ga.center().y
+    x_vpr = nw_x0 - 0.3
+    cv.rect("Metal1", box(x_vpr - 0.3, ga.bottom, gb.right, ga.top))
+    via_fill(cv, "Metal1", "Metal5", box(x_vpr - 0.3, gyp - 0.2, x_vpr + 0.3, gyp + 0.2))
+    ctx.vpr_tail = (x_vpr, gyp)
+    # MR4 drain (right stripe, nb): Metal3 along under the nmos row to a riser beside MN1's
+    # right, up to the nb stack
+    d4 = stripe_via(cv, mr4.stripes[1])
+    yn = d4.center().y
+    via_fill(cv, "Metal2", "Metal3", box(d4.center().x - 0.2, yn - 0.3, d4.center().x + 0.2, yn + 0.3))
+    xr = xs_ + 0.4
+    cv.rect("Metal3", box(d4.center().x - 0.2, yn - 0.2, xr + 0.3, yn + 0.2))
+    cv.rect("Metal3", box(xr - 0.3, yn - 0.2, xr + 0.3, gy))
+    # MR5 drain (left stripe, IREF): Metal2 down to the IREF join line
+    d5 = stripe_via(cv, mr5.stripes[0])
+    xd5 = d5.center().x
+    cv.rect("Metal2", box(xd5 - 0.3, y_join - 0.3, xd5 + 0.3, d5.top))
+    via_fill(cv, "Metal2", "Metal3", box(xd5 - 0.3, y_join - 0.3, xd5 + 0.3, y_join + 0.3))
     # IREF: the two side lines come down and join below the row, up the axis to the drains
-    y_join = min(ymd, cn_bot - 0.6) - 2.0
     for sx in (-1, 1):
         cv.rect("Metal3", box(sx * iref_x - 0.3, y_join - 0.3, sx * iref_x + 0.3, max(gate_ys) + 0.3))
     cv.rect("Metal3", box(-iref_x - 0.3, y_join - 0.3, iref_x + 0.3, y_join + 0.3))
     via_fill(cv, "Metal2", "Metal3", box(-0.3, y_join - 0.3, 0.3, y_join + 0.3))
-    cv.rect("Metal2", box(-0.3, y_join - 0.3, 0.3, dbus.top))
-    # MN source to VSS: Metal2 down the stripe to the ring's bottom side
-    vx = vbus.center().x
+    cv.rect("Metal2", box(-0.3, y_join - 0.3, 0.3, jy1))
+    # MN1/MN2 sources to VSS: Metal2 down to the ring's bottom side
+    vx = (vsx0 + vsx1) / 2
     ring_y = y_join - 1.5
-    cv.rect("Metal2", box(vx - 0.25, ring_y - 0.6, vx + 0.25, vbus.top))
-    via_fill(cv, "Metal1", "Metal2", box(vx - 0.25, ring_y - 0.6, vx + 0.25, ring_y))
+    cv.rect("Metal2", box(vx - 0.3, ring_y - 0.6, vx + 0.3, v2bus.top))
+    via_fill(cv, "Metal1", "Metal2", box(vx - 0.3, ring_y - 0.6, vx + 0.3, ring_y))
     # MD source to VSS by metal too (its ptap bar alone returned it through the substrate,
     # which the RC extraction showed: the mirror diode's source off the VSS network)
     cv.rect("Metal2", box(xb - 0.25, ring_y - 0.6, xb + 0.25, sbus.bottom))
@@ -1063,9 +1117,12 @@ def replication(ctx: Ctx, ytop: float) -> float:
     tap_bar(cv, "ptap", box(-REP_HALF + 0.5, y_tl - 1.6, REP_HALF - 0.5, y_tl - 1.0))
     # the divider's lowest y fixes the ring; draw it with the ring position known
     y_low_est = nw_bot - 1.2 - 3.0 - 12.0 - 2.2 - 1.0
-    inner_bot = y_low_est - 1.0
-    divider(ctx, nw_bot, y_vt, y_voff, inner_bot)
+    y_div = y_low_est - 1.0                  # the divider's VSS bar (was the ring's bottom side)
+    divider(ctx, nw_bot, y_vt, y_voff, y_div)
     pmos_ref(ctx, nw_bot)
+    # VSS bar (ptap) across the ring under the divider; the compensation caps CA1/CA2 below it
+    tap_bar(cv, "ptap", box(-REP_HALF - 0.8, y_div - RING_W, REP_HALF + 0.8, y_div))
+    inner_bot = comp_caps(ctx, y_div - RING_W)
     sides = guard_ring(cv, "ptap", box(-REP_HALF - 0.8, inner_bot, REP_HALF + 0.8, inner_top), RING_W)
     cv.rect("Metal1", box(-REP_HALF - 0.8, vss_strip.bottom, REP_HALF + 0.8, vss_strip.top))
     # the MIN sources' ptap bar joined to the ring sides by Metal1 (alone, it returned the
@@ -1109,6 +1166,9 @@ def divider(ctx: Ctx, nw_bot: float, y_vt: float, y_voff: float, ring_y: float) 
     xv = j.center().x
     via_fill(cv, "Metal1", "Metal3", box(xv - 0.3, j.bottom - 0.05, xv + 0.3, j.top + 0.05))
     cv.rect("Metal3", box(xv - 0.2, j.bottom, xv + 0.2, y_vt + 0.2))
+    # ... and down to the compensation caps on Metal5 (comp_caps)
+    via_fill(cv, "Metal3", "Metal5", box(xv - 0.3, j.bottom - 0.05, xv + 0.3, j.top + 0.05))
+    ctx.vt_join = (xv, j.top + 0.05)
     via_fill(cv, "Metal3", "Metal4", box(xv - 0.25, y_vt - 0.2, xv + 0.25, y_vt + 0.2))
     # VDD end of RA1 up to the ntap bar
     p = ra1[0]
@@ -1168,6 +1228,48 @@ def divider(ctx: Ctx, nw_bot: float, y_vt: float, y_voff: float, ring_y: float) 
     return y_c - 1.0
 
 
+def comp_caps(ctx: Ctx, ytop: float) -> float:
+    """CA1 (VDD top, vt bottom) left of the axis and CA2 (vt top, VSS bottom) right of it, tops
+    level, below the divider's VSS bar (ytop: its bottom).  CA1's top plate takes the VDD strap
+    over the axis by a TopVia2 field on a TopMetal1 tab; its bottom plate (vt) reaches, near its
+    bottom, under the axis to a TopVia1 field into CA2's top-plate tab, and, at its top left, up
+    to the RA1/RA2 junction on Metal5.  CA2's bottom plate (VSS) takes the ring's bottom side
+    through the VSS pin stack at x = 37.  Returns the ring's inner bottom y."""
+    cv = ctx.cv
+    w1, w2 = CA_W
+    enc = rule("Mim_c")
+    def inset(w: float) -> float:      # the cmim PCell's TopMetal1 plate inside its MIM edge
+        return cv.pcell_cell("cmim", {"w": f"{w}u", "l": f"{w}u"}).dbbox_per_layer(cv.li("TopMetal1")).left
+    y_top = ytop - enc - 1.0           # MIM tops
+    x1r = -2.0                         # CA1 MIM right edge
+    x1 = x1r - w1
+    yb1 = y_top - w1
+    cmim(ctx, w1, x1, yb1, "CA1")
+    # CA2 clear of CA1's VDD tab (TM1.b to its plate, MIM.e to its MIM)
+    tab_r = 4.2
+    x2 = tab_r + rule("TM1_b") + 0.6 - inset(w2)
+    yb2 = y_top - w2
+    cmim(ctx, w2, x2, yb2, "CA2")
+    # CA1 top plate (VDD): tab to a TopVia2 field under the axis strap
+    cv.rect("TopMetal1", box(x1r - 2.0, y_top - 5.0, tab_r, y_top - 1.0))
+    via_fill(cv, "TopMetal1", "TopMetal2", box(x1r + 0.8, y_top - 5.0, tab_r - 0.2, y_top - 1.0))
+    # vt: CA1's bottom plate on under the axis, TopVia1 up into CA2's top-plate tab (TM1.b
+    # from CA1's plate, MIM.e from both MIMs)
+    xt0 = x1r - inset(w1) + rule("TM1_b") + 0.3
+    cv.rect("Metal5", box(x1r, yb1 - enc, xt0 + 3.4, yb1 + 3.4))
+    via_fill(cv, "Metal5", "TopMetal1", box(xt0 + 0.2, yb1 + 0.5, xt0 + 3.0, yb1 + 2.9))
+    cv.rect("TopMetal1", box(xt0, yb1 + 0.2, x2 + 2.0, yb1 + 3.2))
+    # vt: CA1's bottom plate out at its top left, Metal5 up to the RA1/RA2 junction
+    xv, yv = ctx.vt_join
+    cv.rect("Metal5", box(xv - 0.6, y_top - 3.0, x1, y_top + enc))
+    cv.rect("Metal5", box(xv - 0.3, y_top - 3.0, xv + 0.3, yv))
+    # CA2 bottom plate (VSS): down into the VSS pin stack at x = 37 (finish) on the ring side
+    inner_bot = yb2 - enc - 1.1
+    cv.rect("Metal5", box(35.5, inner_bot - RING_W, 38.5, yb2 - enc + 0.1))
+    assert any(abs(x - 37.0) < 1e-6 for x in VSS_STACKS_X)
+    return inner_bot
+
+
 def pmos_ref(ctx: Ctx, nw_bot: float) -> None:
     """MR2 (vpr diode) and MR3 (vx source) in the pmos row, sources on the ntap bar;
     their gates (vpr) joined on Metal2, tied to MR1's drain column."""
@@ -1200,6 +1302,13 @@ def pmos_ref(ctx: Ctx, nw_bot: float) -> None:
     xx, yx = ctx.vx_col
     cv.rect("Metal2", box(min(d3.left, xx - 0.3), d3.center().y - 0.15, max(d3.right, xx + 0.3), d3.center().y + 0.15))
     cv.rect("Metal2", box(xx - 0.3, yx, xx + 0.3, d3.center().y + 0.15))
+    # vpr on to the neutralizer's PMOS copies MR4/MR5 in the tail: Via4 on the Metal4 gate
+    # line between MR2 and MR3, Metal5 along the row to x_t, straight up to their gate stack
+    x_t, y_t = ctx.vpr_tail
+    xm = (x2 + x3) / 2
+    via_fill(cv, "Metal4", "Metal5", box(xm - 0.3, gy - 0.2, xm + 0.3, gy + 0.2))
+    cv.rect("Metal5", box(x_t - 0.3, gy - 0.2, xm + 0.3, gy + 0.2))
+    cv.rect("Metal5", box(x_t - 0.3, gy - 0.2, x_t + 0.3, y_t + 0.2))
 
 
 # =============================================================================
