@@ -1249,7 +1249,7 @@ def comp_caps(ctx: Ctx, ytop: float) -> float:
     tab_r = 4.2
     x2 = tab_r + rule("TM1_b") + 0.6 - inset(w2)
     yb2 = y_top - w2
-    cmim(ctx, w2, x2, yb2, "CA2")
+    cmim(ctx, w2, x2, yb2, "CA2", minus_on_vss=True)   # bottom plate on VSS: no label (cmim)
     # CA1 top plate (VDD): tab to a TopVia2 field under the axis strap
     cv.rect("TopMetal1", box(x1r - 2.0, y_top - 5.0, tab_r, y_top - 1.0))
     via_fill(cv, "TopMetal1", "TopMetal2", box(x1r + 0.8, y_top - 5.0, tab_r - 0.2, y_top - 1.0))
