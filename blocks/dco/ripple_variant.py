@@ -7,14 +7,18 @@ Not a sign-off check: it produced the "what was measured about it" table of DATA
 (the ss shortfall under ripple).  It takes the pushing bench the newest post-layout CACE run
 netlisted at that corner and supply, with the code its calibration found, and reruns one
 sine-ripple transient of tb_dco_ripple.py on a copy of the extracted netlist in which
-  --cn     the neutralizer capacitor CN (the extracted VDD-gn capacitance) is set to a value,
-  --comp   the vt divider is compensated by caps VDD-vt and vt-VSS (a scope-probe divider),
+  --cn     the neutralizer capacitor CN (the kit cap_cmim instance XCN, VDD to the mirror
+           diode's node, since the issue-11 redesign) is redrawn square to that capacitance
+           (cmim 1.5 fF/um^2, area only),
+  --comp   caps VDD-vt and vt-VSS are added to the vt divider (beside CA1/CA2, which compensate
+           it since issue 11; before, the divider had none),
   --tail-m the tail MT's finger count (its largest merged row of the extracted nmos at gate
            IREF, l=0.5u) is set, which scales the tail current; the bench's own calibration
            then finds the code anew before the ripple run (the code found, residual static K,
            core current and swing are printed).
-The nets are found by their devices (gn: the rppd RN at IREF; vt: the rppd RA1 at VDD), not by
-kpex's numbers.  Prints K dynamic (magnitude, phase against the ripple) and the spur.
+The nets are found by their devices (vt: the rppd RA1 at VDD; CN by its instance name), not by
+kpex's numbers.  (Before issue 11 CN was a plain extracted VDD-gn capacitance found through
+RN; the tables measured with that option belong to the old circuit.)  Prints K dynamic (magnitude, phase against the ripple) and the spur.
 """
 from __future__ import annotations
 
@@ -52,11 +56,11 @@ def variant(cn: float | None, comp: tuple[float, float] | None, tail_m: int | No
             raise FlowError(f"cannot set the tail to m={tail_m} (extracted tail rows total m={total})")
         text = text.replace(big, big.rsplit("m=", 1)[0] + f"m={m_big - (total - tail_m)}", 1)
     if cn is not None:
-        gn = re.escape(rppd_net(text, "IREF", "3e-05"))
-        pat = rf"^(C\S+ (?:{gn} VDD|VDD {gn}) )\S+$"
+        side = (cn / 1.5e-3 * 1e12) ** 0.5   # um: cmim 1.5 fF/um^2
+        pat = r"^(XCN \S+ \S+ cap_cmim )w=\S+ l=\S+"
         if not re.search(pat, text, flags=re.M):
-            raise FlowError("no extracted VDD-gn capacitance (CN) found")
-        text = re.sub(pat, lambda m: m.group(1) + f"{cn:g}", text, count=1, flags=re.M)
+            raise FlowError(f"no neutralizer cap_cmim XCN in {PEX}")
+        text = re.sub(pat, lambda m: m.group(1) + f"w={side:.3f}u l={side:.3f}u", text, count=1, flags=re.M)
     if comp is not None:
         vt = rppd_net(text, "VDD", "4.6e-05")
         text = text.replace(".ENDS dco_pex", f"CA1 VDD {vt} {comp[0]:g}\nCA2 {vt} VSS {comp[1]:g}\n.ENDS dco_pex", 1)
