@@ -76,8 +76,22 @@ on those ports (block.yaml `pex`, see "Post-layout view" below).
   below).
 - **Calibration**: K at codes 44 and 84 (the middle of the codes found over corners and MC), then Illinois regula falsi inside the
   bracket (K(code) is strongly convex at the trough), secant extrapolation
-  outside it, up to 10 measurements; the result is the measured code with the
-  smallest |K|, nothing interpolated.
+  outside it, up to 10 measurements at a 5 ps step; the result is the measured code with
+  the smallest |K|, nothing interpolated, measured once more at 3 ps: that last K (and its
+  current, swing and frequency) is the reported figure.
+- **The pushing figure's own floor (issue 11).**  Each frequency is a least-squares period
+  over every zero crossing of the window, the crossings interpolated between the
+  simulator's own time points at full precision.  Until issue 11 the crossings came from
+  ngspice's `meas ... when`, which hands its result back through 7 significant digits (10 fs
+  at 10 ns): that rounding alone scattered K by +-0.05-0.1 MHz/V from one step to the next.
+  With it gone, what is left is the integration's own bias: K at the calibrated code
+  against a 1 ps, reltol/100 reference, measured at tt/ff 1.08 V, ss 1.2 V and tt/ff
+  1.055 V: 5 ps +0.03 to +0.21 MHz/V (the old single-step bench), 3 ps +0.02 to +0.13,
+  2 ps +0.01 to +0.13; and the reference itself moves by up to 0.06 MHz/V between 1, 0.7
+  and 0.5 ps (tt 1.055 V code 74: -0.184, -0.138, -0.119 MHz/V).  So a calibrated |K|
+  below ~0.15 MHz/V is at the measurement's floor; what R02 can claim is |K| plus that
+  floor.  `noise_floor.py` (make signoff) reruns every calibrated point at 1 ps and fails
+  unless each |K| plus its own floor stays within R02's 1 MHz/V.
 
 ## Band plan (issue 11): prescaler load, wiring budget, bank sizes
 
@@ -289,8 +303,9 @@ runs the pushing calibration both ways:
   DIRECTION from the symbol, USE from the datasheet's pin types) and held against the
   GDS on every sign-off.
   Outside CI (`make signoff BLOCK=dco`): `noise_floor.py` (each calibrated K
-rerun at half the step and reltol/100; the floor must be 10x below R02) and
-`tb_dco_ripple.py` (the full ripple transient, see below).
+rerun at 1 ps and reltol/100; each |K| plus its floor must stay within R02) and
+`tb_dco_ripple.py` (the full ripple transient at every point and over 5 samples, see below;
+CI runs its short form on the schematic: every corner at 1.08 V, sine).
 
 ## Post-layout view
 
