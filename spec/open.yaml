@@ -20,91 +20,45 @@
 # Fields of `open`: row, check (the spec row's quantity), netlist (schematic | pex), where
 # (corner, VDD, sample), measured, limit, why, plan [, analysis, attempts, best].
 open:
-  - row: R01
-    check: f_high
-    netlist: pex
-    where: ss 1.055 V (dco_band; after the issue-19 layout fix)
-    measured: 4.971 GHz, 129 MHz short (tt 5.160, ff 5.380; schematic at ss 5.271; 4.974 before the fix)
-    limit: ">= 5.1 GHz"
-    why: >-
-      Wiring capacitance on the tank, not moved by the issue-19 layout fix (sensitivity
-      table: removing every wiring C gives back 88 % of the 300 MHz shift).  Measured
-      what-ifs on the extracted view at ss: the bank switches' own coupling between their
-      two sides (52.8 fF in all, mostly the PCell's Metal1 stripes, across the tank when a bit
-      is off) costs 64 MHz; kpex counts the Metal5-TopMetal1 parallel-plate capacitance of the
-      stubbed MIMs (117 fF over the block, ~0.045 fF/um^2) on top of the kit's cap_cmim, an
-      extraction artifact worth 35 MHz; tank to VSS ~34 fF per side with the pin stubs, OUTP
-      to OUTN ~29 fF.  The extracted band's ss-top / ff-bottom ratio is 4.971 / 4.340 = 1.1454
-      against the 1.1333 that 4.5-5.1 GHz needs and the 1.157 that 50 MHz per edge needs.
-    plan: >-
-      DCO redesign (issue 11): re-centre the band with the post-layout shift budgeted (e.g.
-      CF1/CF2 ~35 fF smaller each gives ~68 fF differential back; f_low at ff then ~4.44 GHz)
-      and widen the tank's ratio (less switch coupling per bit); the flow question of the
-      stubbed MIMs' plate-to-plate capacitance counted twice, in the extraction.
-
-  - row: R02
-    check: kpush
-    netlist: pex
-    where: ss 1.08 V (dco_push, the calibrated code; CI calibrates at 1.08 V at every corner)
-    measured: >-
-      2.03 MHz/V at code 127, the end of the range (tt 0.072 at code 89, ff 0.003 at code 75:
-      both pass); 6.06 MHz/V at code 44 before the issue-19 layout fix
-    limit: "<= 1 MHz/V"
-    why: >-
-      After the fix the swing is back (ss 0.952 Vpp at 1.08 V), but at ss the extracted K over
-      codes 44/84/127 is -3.27/-3.10/-2.03 MHz/V: the slope of K over the codes is +1.2 MHz/V
-      against +7.0 on the schematic, so the null lies past code 127.  With every wiring R
-      shorted K at 127 is still -0.57 MHz/V: the wiring capacitance alone moves the null to
-      the range's edge.  The schematic's swing knee (DATASHEET "swing knee") at ss puts "no
-      code nulls the pushing" below 0.949 Vpp; the extracted ss swing, 0.952 Vpp, sits on that
-      edge (margins over the lever's knee: tt +0.26, ss +0.19, ff +0.26 Vpp).
-    plan: >-
-      DCO redesign (issue 11): more replication reach at ss (the planned smaller tail with
-      stronger units), the band re-centred, and a calibration that also searches the low
-      codes below the knee (it assumes K rises with the code).
-
-  - row: R03
-    check: spur_5mhz
-    netlist: pex
-    where: ss 1.08 V (from R02's K)
-    measured: -45.9 dBc (tt -74.9, ff -101.6 dBc at 1.08 V); -36.4 before the issue-19 layout fix
-    limit: "<= -50 dBc"
-    why: "Computed from R02's calibrated K on the extracted view (2.03 MHz/V at ss); see R02."
-    plan: "Follows R02."
-
   - row: R03
     check: spur_ripple
     netlist: schematic
-    where: tt 1.08 V, 4.17 MHz sine (tb_dco_ripple.py, IREF from the bias schematic; CI measures tt/ss/ff at 1.08 V since issue 11, make signoff every supply and 5 samples)
+    where: ss 1.32 V, 4.17 MHz sine (tb_dco_ripple.py --corners, IREF from the bias schematic; CI measures every corner at 1.32 V, make signoff all nine points and 5 samples)
     measured: >-
-      -38.4 dBc at the calibrated code 70 (K dynamic 4.0-5.3 MHz/V at f_ref/12, /6, /3, sine;
-      static K 0.075 MHz/V); with the ideal IREF it was -55.6 dBc
+      -47.2 dBc at the calibrated code 52 (K dynamic 1.45 MHz/V at 4.17 MHz); tt 1.32 V -47.7,
+      ff 1.32 V -49.7, ss 1.2 V -48.8 dBc also fail; tt/ff 1.2 V -52.7/-51.0 and every 1.08 V point
+      pass (tt -54.5, ss -55.4, ff -52.8).  Before issue 11: -38.4 dBc at tt 1.08 V.
     limit: "<= -50 dBc"
     why: >-
-      The bias's IOUT_DCO line response rises with frequency (AC of the bias alone, tt 1.08 V:
-      8.2 %/V at 1 kHz, 21 %/V at 4.17 MHz, 24 %/V at 16.7 MHz): the static calibration nulls
-      the reference's DC sensitivity, and at the ripple frequencies the reference moves the
-      tail 2.5-3x as much.  Seen only since the benches instance the bias netlist (issue 9).
+      The three issue-11 changes each met it alone: the bias's flat line response with the old
+      tail and banks left -52.1 dBc at worst (ss 1.32 V), the mirror neutralizer and compensated
+      vt divider with a frequency-flat IREF -55.7 dBc; together, at 1.2-1.32 V and f_ref/12 the
+      calibrated code leaves 0.94-1.45 MHz/V of dynamic pushing where -50 dBc allows 0.95.  Not
+      yet split: the re-sized banks alone made the old bias's residual worse (tt 1.08 V -38.4 ->
+      -34.3 dBc), and the new IREF node (MD 8 um, the neutralizer's MN2/MR5) is not the load the
+      bias's line response was matched into (its CF matching cap, |H(f)-H(0)| <= 1.32 uA/V into
+      the old DCO port).
     plan: >-
-      DCO redesign (issue 11): a reference whose line response is flat to f_ref/3, or a
-      replication path matched to the reference's dynamic response; then the ripple transient
-      at every corner on both netlists (make signoff).
+      Issue 11 continues: measure the pairs (new tail + old banks with the new bias; new banks +
+      old tail with the new bias) at ss 1.32 V, 4.17 MHz (tb_dco_ripple --variant / --only-corner);
+      rematch the bias's CF (or the neutralizer's CN) into the new IREF node; then the 5-sample
+      Monte Carlo (tb_dco_ripple --mc 5) and the extracted view (make signoff).
 
   - row: R03
     check: spur_ripple
     netlist: pex
     where: ss 1.08 V, 16.7 MHz sine (tb_dco_ripple.py --corners; make signoff only)
     measured: >-
-      -43.8 dBc on the capacitance-only extraction (previous session); not rerun on the RC
-      view, whose static calibration already fails (R02)
+      -43.8 dBc on the capacitance-only extraction of the circuit before issue 11; not rerun on
+      the issue-11 layout (its static figures pass: R02 0.27 MHz/V at ss 1.08 V)
     limit: "<= -50 dBc"
     why: >-
-      A dynamic residual of the replication that static steps cannot see: the vt divider
-      lags under the code-dependent gate load, the Cgd neutralizer's gain follows the MOS
-      corner, the core's own pushing rolls off at 16.7 MHz (blocks/dco/DATASHEET.md).
+      Not measured on the redrawn block; the schematic itself still fails at 1.2-1.32 V (entry
+      above), and the extracted view adds wiring on vt, nb and IREF (18 fF on nb, 280 fF on vt,
+      counted with the stubbed MIMs' plate overlap).
     plan: >-
-      Tail and replication path redesign (issue: DCO redesign, schematic), measured again by
-      make signoff on the extracted view after the layout issue.
+      After the schematic passes: make signoff BLOCK=dco (tb_dco_ripple --source pex --corners),
+      and issue 12's layout work on whatever it shows.
 
 not_built:
   # parts not begun: every view (schematic, symbol, CACE, layout, DRC, LVS, extraction,

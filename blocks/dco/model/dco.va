@@ -22,21 +22,21 @@ module dco_va(VDD, VSS, OUTP, OUTN, C0, C1, C2, C3, F0, F1, F2, F3, F4,
     electrical x, y;
 
     // FIT BEGIN
-    parameter real a00 = -1.594178e+07;
-    parameter real a01 = -7.345952e+07;
-    parameter real a02 = 6.361103e+07;
-    parameter real a10 = 3.014639e+05;
-    parameter real a11 = 3.872461e+06;
-    parameter real a12 = 2.545924e+06;
-    parameter real a20 = 6.440493e+02;
-    parameter real a21 = -3.530824e+04;
-    parameter real a22 = -8.142965e+04;
-    parameter real kc0 = 2.961317e-20;
-    parameter real kcc = 1.655378e-21;
-    parameter real kcf = 7.872419e-23;
-    parameter real kcc2 = 1.591410e-24;
-    parameter real amp = 5.782650e-01;
-    parameter real icore = 3.192390e-03;
+    parameter real a00 = -1.307799e+07;
+    parameter real a01 = -6.079071e+07;
+    parameter real a02 = 1.379538e+08;
+    parameter real a10 = 2.846874e+05;
+    parameter real a11 = 3.337267e+06;
+    parameter real a12 = -1.263158e+06;
+    parameter real a20 = 1.028840e+02;
+    parameter real a21 = -3.239962e+04;
+    parameter real a22 = -4.098842e+04;
+    parameter real kc0 = 2.957661e-20;
+    parameter real kcc = 1.658959e-21;
+    parameter real kcf = 7.884302e-23;
+    parameter real kcc2 = 1.486454e-24;
+    parameter real amp = 5.672300e-01;
+    parameter real icore = 3.144870e-03;
     // FIT END
     parameter real vnom = 1.2;       // supply where f_bank is given
     parameter real vcm_drop = 0.0;   // output common mode below VDD (centre-tapped tank at VDD)

@@ -633,6 +633,22 @@ Run time: 36 decks of 17 transients (298 s a deck) and 6 IREF sweeps of 9, 193 c
 
 ## The ripple transient against static pushing
 
+**Issue 11, the three changes together (schematic, the bias block's new schematic feeding
+IREF; table "Over the corners" below, measured 2026-12-17).**  Each change was measured alone
+first: the bias block's flat line response with the old tail and banks left -52.1 dBc at
+worst (ss 1.32 V; the old bias left -38.4 dBc at tt 1.08 V); the mirror neutralizer and the
+compensated vt divider with a frequency-flat IREF -55.7 dBc at worst (tt 1.32 V); the
+re-sized banks moved the band, not the spur.  Together they hold the spur at 1.08 V at every
+corner (worst -52.8 dBc, ff) but not at 1.2 and 1.32 V: at f_ref/12 (4.17 MHz) the calibrated
+code leaves 0.94-1.45 MHz/V of dynamic pushing there, where -50 dBc allows 0.95, worst
+**-47.2 dBc at ss 1.32 V** (spec/open.yaml).  Not yet diagnosed which pair of the changes
+does it; the re-sized banks alone already made the old bias's residual worse (tt 1.08 V,
+-38.4 to -34.3 dBc, 4.17 MHz sine), and the new tail's IREF node (MD 8 um, the neutralizer's
+MN2/MR5) is a different load for the bias's output than the one its line response was
+matched into.  CI measures every corner at 1.32 V (the worst supply), `make signoff` all nine
+points, both shapes, and the five samples.  The older tables that follow (tt 1.08 V
+schematic and extracted, and the extracted corners) belong to the circuit before issue 11.
+
 Schematic:
 
 <!-- RIPPLE schematic BEGIN -->
@@ -684,19 +700,19 @@ Over the corners, calibrated code only (schematic, then extracted):
 <!-- RIPPLE-CORNERS schematic BEGIN -->
 `tb_dco_ripple.py --corners`, schematic netlist, 50 mVpp ripple (sine and sawtooth at f_ref/3, /6, /12) on each static point of the pushing bench, at the code its calibration found.
 
-| corner | VDD (V) | code | K static (MHz/V) | worst spur (dBc) | at | K dynamic (MHz/V) | margin (dB) |
-|---|---|---|---|---|---|---|---|
-| tt | 1.08 | 71 | -0.086 | -55.6 | sine 16.67 MHz | 2.20 | +5.6 |
-| ss | 1.08 | 117 | +0.027 | -54.9 | sine 16.67 MHz | 2.39 | +4.9 |
-| ff | 1.08 | 51 | -0.070 | -58.4 | saw 4.17 MHz | 0.63 | +8.4 |
-| tt | 1.2 | 55 | +0.004 | -56.9 | saw 16.67 MHz | 2.98 | +6.9 |
-| ss | 1.2 | 80 | -0.024 | -53.6 | sine 16.67 MHz | 2.77 | +3.6 |
-| ff | 1.2 | 39 | +0.018 | -58.9 | saw 4.17 MHz | 0.60 | +8.9 |
-| tt | 1.32 | 44 | +0.099 | -54.9 | sine 16.67 MHz | 2.39 | +4.9 |
-| ss | 1.32 | 60 | +0.062 | -52.6 | sine 16.67 MHz | 3.11 | +2.6 |
-| ff | 1.32 | 31 | +0.080 | -59.4 | saw 4.17 MHz | 0.56 | +9.4 |
+| point | code | K static (MHz/V) | worst spur (dBc) | at | K dynamic (MHz/V) | margin (dB) |
+|---|---|---|---|---|---|---|
+| tt 1.08V | 58 | -0.156 | -54.5 | sine 16.67 MHz | 2.52 | +4.5 |
+| ss 1.08V | 103 | +0.050 | -55.4 | sine 4.17 MHz | 0.57 | +5.4 |
+| ff 1.08V | 27 | +0.023 | -52.8 | sine 4.17 MHz | 0.76 | +2.8 |
+| tt 1.2V | 45 | -0.082 | -52.7 | saw 16.67 MHz | 4.86 | +2.7 |
+| ss 1.2V | 70 | +0.058 | -48.8 | sine 4.17 MHz | 1.21 | -1.2 |
+| ff 1.2V | 22 | -0.034 | -51.0 | sine 4.17 MHz | 0.94 | +1.0 |
+| tt 1.32V | 36 | -0.050 | -47.7 | sine 4.17 MHz | 1.37 | -2.3 |
+| ss 1.32V | 52 | -0.033 | -47.2 | sine 4.17 MHz | 1.45 | -2.8 |
+| ff 1.32V | 20 | +0.099 | -49.7 | sine 4.17 MHz | 1.09 | -0.3 |
 
-Worst: **-52.6 dBc** at ss 1.32 V (R03 limit -50 dBc).
+Worst: **-47.2 dBc** at ss 1.32V (R03 limit -50 dBc).
 <!-- RIPPLE-CORNERS schematic END -->
 
 <!-- RIPPLE-CORNERS pex BEGIN -->
