@@ -737,6 +737,17 @@ Over fixed-seed mismatch samples at 1.08 V, each at the code its own calibration
 (`tb_dco_ripple.py --mc 5`, make signoff):
 
 <!-- RIPPLE-MC schematic BEGIN -->
+`tb_dco_ripple.py --mc 5`, schematic netlist, 50 mVpp ripple (sine and sawtooth at f_ref/3, /6, /12) on each of 5 fixed-seed mismatch samples at 1.08 V (its own calibration), at the code its calibration found.
+
+| point | code | K static (MHz/V) | worst spur (dBc) | at | K dynamic (MHz/V) | margin (dB) |
+|---|---|---|---|---|---|---|
+| mc 1.08V seed 12346 | 60 | +0.043 | -53.4 | sine 4.17 MHz | 0.71 | +3.4 |
+| mc 1.08V seed 12347 | 56 | +0.017 | -51.0 | sine 4.17 MHz | 0.94 | +1.0 |
+| mc 1.08V seed 12348 | 58 | -0.117 | -53.1 | saw 4.17 MHz | 1.16 | +3.1 |
+| mc 1.08V seed 12349 | 56 | +0.017 | -51.4 | sine 16.67 MHz | 3.61 | +1.4 |
+| mc 1.08V seed 12350 | 57 | -0.104 | -54.6 | saw 4.17 MHz | 0.97 | +4.6 |
+
+Worst: **-51.0 dBc** at mc 1.08V seed 12347 (R03 limit -50 dBc).
 <!-- RIPPLE-MC schematic END -->
 
 **With IREF from the bias block's own netlist (issue 9), the calibrated code no longer
