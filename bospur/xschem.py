@@ -117,6 +117,32 @@ class Dev:
     props: dict[str, str] = field(default_factory=dict)
 
 
+# kit devices for the draft scripts (blocks/<b>/draft/draft_<b>.py): the kit's xschem symbols
+# with their sizes in um; the body of a MOS is VSS (nmos) or VDD (pmos) unless given
+KIT_NMOS = "sg13g2_pr/sg13_lv_nmos.sym"
+KIT_PMOS = "sg13g2_pr/sg13_lv_pmos.sym"
+KIT_CMIM = "sg13g2_pr/cap_cmim.sym"
+
+
+def um(x: float) -> str:
+    return f"{x:g}u"
+
+
+def nmos(name: str, d: str, g: str, s: str, w: float, l: float, ng: int = 1, m: int = 1, b: str = "VSS") -> Dev:
+    return Dev(name, KIT_NMOS, {"D": d, "G": g, "S": s, "B": b},
+               {"w": um(w), "l": um(l), "ng": ng, "m": m, "model": "sg13_lv_nmos", "spiceprefix": "X"})
+
+
+def pmos(name: str, d: str, g: str, s: str, w: float, l: float, ng: int = 1, m: int = 1, b: str = "VDD") -> Dev:
+    return Dev(name, KIT_PMOS, {"D": d, "G": g, "S": s, "B": b},
+               {"w": um(w), "l": um(l), "ng": ng, "m": m, "model": "sg13_lv_pmos", "spiceprefix": "X"})
+
+
+def cmim(name: str, a: str, b: str, w: float, l: float | None = None, m: int = 1) -> Dev:
+    return Dev(name, KIT_CMIM, {"c0": a, "c1": b},
+               {"model": "cap_cmim", "w": um(w), "l": um(l or w), "m": m, "spiceprefix": "X"})
+
+
 def draft(path: Path, devices: list[Dev], ports: list[tuple[str, str]],
           notes: str = "", cols: int = 6, code: dict[str, str] | None = None,
           sym_dirs: list[Path] = ()) -> Path:

@@ -9,38 +9,16 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[3]
 sys.path.insert(0, str(ROOT))
-from bospur.xschem import Dev, draft, make_symbol  # noqa: E402
+from bospur.xschem import Dev, cmim, draft, make_symbol, nmos, pmos, um  # noqa: E402
 
 X = ROOT / "blocks" / "dco" / "xschem"
-N = "sg13g2_pr/sg13_lv_nmos.sym"
-P = "sg13g2_pr/sg13_lv_pmos.sym"
 Q = "sg13g2_pr/npn13G2.sym"
-CM = "sg13g2_pr/cap_cmim.sym"
 RP = "sg13g2_pr/rppd.sym"
 RH = "sg13g2_pr/rhigh.sym"
 
 
-def um(x):
-    return f"{x:g}u"
-
-
-def nmos(name, d, g, s, w, l, ng=1, m=1):
-    return Dev(name, N, {"D": d, "G": g, "S": s, "B": "VSS"},
-               {"w": um(w), "l": um(l), "ng": ng, "m": m, "model": "sg13_lv_nmos", "spiceprefix": "X"})
-
-
-def pmos(name, d, g, s, w, l, ng=1, m=1):
-    return Dev(name, P, {"D": d, "G": g, "S": s, "B": "VDD"},
-               {"w": um(w), "l": um(l), "ng": ng, "m": m, "model": "sg13_lv_pmos", "spiceprefix": "X"})
-
-
 def npn(name, c, b, e, nx):
     return Dev(name, Q, {"C": c, "B": b, "E": e, "S": "VSS"}, {"model": "npn13G2", "spiceprefix": "X", "Nx": nx})
-
-
-def cmim(name, a, b, w, l=None, m=1):
-    return Dev(name, CM, {"c0": a, "c1": b},
-               {"model": "cap_cmim", "w": um(w), "l": um(l or w), "m": m, "spiceprefix": "X"})
 
 
 RSH = {"rppd": 260.0, "rhigh": 1360.0}
