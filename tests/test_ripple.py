@@ -74,3 +74,15 @@ def test_noise_floor_passes_a_figure_whose_floor_keeps_it_inside_the_limit() -> 
 def test_noise_floor_fails_just_past_the_limit_or_without_a_measurement(pairs, why) -> None:
     ok, _, text = noise_floor.judge(_rows(*pairs), 1e6)
     assert not ok and why in text
+
+
+def test_a_ripple_divisor_not_in_the_spec_is_refused_in_one_line(monkeypatch) -> None:
+    monkeypatch.setattr(sys, "argv", ["tb_dco_ripple.py", "--corners", "--divisors", "12,5"])
+    with pytest.raises(FlowError, match="--divisors takes the spec's ripple divisors"):
+        rip.main()
+
+
+def test_the_divisors_pick_the_spec_frequencies() -> None:
+    from bospur import spec as specmod
+    amp, freqs = rip.ripple_conditions(specmod.load(), [12])
+    assert amp == pytest.approx(0.025) and freqs == [pytest.approx(50e6 / 12)]

@@ -43,10 +43,12 @@ AGREE_DB = 2.0
 CAL = re.compile(r"calib: code (\S+) K (\S+) Hz/V")
 
 
-def ripple_conditions(spec) -> tuple[float, list[float]]:
-    """(ripple peak amplitude, ripple frequencies) from the spec's conditions."""
+def ripple_conditions(spec, divisors: list[int] | None = None) -> tuple[float, list[float]]:
+    """(ripple peak amplitude, ripple frequencies) from the spec's conditions (only `divisors`
+    of f_ref when given)."""
     cond = spec.conditions
-    return float(cond["ripple_vpp"]) / 2, [float(cond["f_ref"]) / d for d in cond["ripple_divisors"]]
+    return float(cond["ripple_vpp"]) / 2, [float(cond["f_ref"]) / d for d in cond["ripple_divisors"]
+                                           if divisors is None or int(d) in divisors]
 
 
 def spur_dbc(df: float, frip: float) -> float:
@@ -219,6 +221,8 @@ def main() -> int:
     ap.add_argument("--corners", action="store_true",
                     help="every corner and supply of the dco_push bench (or only --vdd), calibrated code only")
     ap.add_argument("--shapes", default="sine,saw", help="ripple shapes, comma-separated (sine, saw)")
+    ap.add_argument("--divisors", default="",
+                    help="only these of the spec's ripple divisors of f_ref (comma-separated, e.g. 12); default all")
     ap.add_argument("--mc", type=int, default=0,
                     help="N fixed-seed mismatch samples at --vdd: each one's own pushing calibration "
                          "(CACE dco_push_mc narrowed to that supply), then the ripple at its code")
@@ -229,6 +233,10 @@ def main() -> int:
     bad = sorted(set(a.shapes) - {"sine", "saw"})
     if bad or not a.shapes:
         raise FlowError(f"tb_dco_ripple: --shapes takes sine and/or saw (got {','.join(bad) or 'none'})")
+    spec_div = [int(d) for d in specmod.load().conditions["ripple_divisors"]]
+    a.divisors = [int(x) for x in a.divisors.split(",") if x.strip()] if a.divisors else spec_div
+    if not a.divisors or not set(a.divisors) <= set(spec_div):
+        raise FlowError(f"tb_dco_ripple: --divisors takes the spec's ripple divisors {spec_div} (got {a.divisors})")
     if a.mc:
         if a.variant:
             raise FlowError("tb_dco_ripple: --mc runs its own calibration on the block's netlist, not a --variant's")
@@ -237,7 +245,7 @@ def main() -> int:
         return corners(a)
     a.vdd = 1.08 if a.vdd is None else a.vdd
     spec = specmod.load()
-    amp, freqs = ripple_conditions(spec)
+    amp, freqs = ripple_conditions(spec, a.divisors)
     rd, code_cal = bench(a.source, a.corner, a.vdd, a.variant)
     codes = [code_cal, 0]
     jobs = [(rd, c, "static", 0, a.vdd, amp, 0, a.tstep) for c in codes]
@@ -318,7 +326,7 @@ def ripple_points(a, points: list[tuple], name: str, section: str) -> int:
     """The calibrated code of each point under ripple of every shape and frequency asked:
     the worst spur per point, saved as R03 spur_ripple (results/<source>_<name>.json)."""
     spec = specmod.load()
-    amp, freqs = ripple_conditions(spec)
+    amp, freqs = ripple_conditions(spec, a.divisors)
     jobs = []
     for pt in points:
         corner, vdd, rd, code = pt[:4]

@@ -169,7 +169,7 @@ and the spec check (`TIME` lines).
 Coverage: a row's figure counts only when measured at every corner (tt, ss, ff) at
 every supply its conditions name (1.055 V is 1.08 V minus the ripple trough; 1.08,
 1.2, 1.32 V) and at every fixed-seed Monte Carlo sample at 1.055 V (40 in `make
-signoff`; CI's short form takes 10 on the schematic).  The short form keeps every
+signoff`; CI's short form takes 10 on the bias's schematic, 6 on the DCO's).  The short form keeps every
 corner and narrows only supplies and samples, each narrowing declared with its
 reason in the block's block.yaml `short.coverage`.  The extracted DCO simulates
 2-13x slower than its schematic, so CI reruns on it the band edges at every corner,

@@ -227,10 +227,10 @@ first milestone: 2 MHz/V contradicts R03 at f_ref/12).  Benches (CACE,
 | bench | what | conditions |
 |---|---|---|
 | dco_push | calibration + static pushing, K, spur formula, current, swing | tt/ss/ff x 1.08/1.2/1.32 V |
-| dco_push_mc | the same per mismatch sample | 1.055 V, 40 samples (10 in CI) |
+| dco_push_mc | the same per mismatch sample | 1.055 V, 40 samples (6 in CI) |
 | dco_tuning | every coarse code at fine 31 and 0: band, gap-free top, overlap | tt/ss/ff at 1.055 V |
 | dco_band | band edges (lowest and highest code) | tt/ss/ff at 1.055 V |
-| dco_band_mc | band edges per sample | 1.055 V, 40 (10) samples |
+| dco_band_mc | band edges per sample | 1.055 V, 40 (6) samples |
 | dco_startup | power-on ramp, time to 90 % swing | tt/ss/ff at 1.055 and 1.32 V |
 
 The extracted view runs in CI as dco_band at every corner, dco_push at every corner
