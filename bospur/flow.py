@@ -420,7 +420,10 @@ def _signoff(block: str, short: bool, p: dict, st: Stages) -> int:
 
 def start_script(block: str, script: str) -> tuple:
     """Start one of a block's scripts in the background; its output goes to build/<b>/logs."""
-    name = Path(str(script).split()[0]).stem
+    words = str(script).split()
+    # the script's name plus its arguments: two runs of one script (e.g. two supplies) keep
+    # two logs
+    name = "_".join([Path(words[0]).stem] + [w.lstrip("-").replace("/", "_") for w in words[1:]])
     logf = build_dir(block, "logs") / f"{name}.out"
     log(f"{block}: {script} (background, output in {logf.relative_to(ROOT)})")
     fh = open(logf, "w")

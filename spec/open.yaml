@@ -30,19 +30,26 @@ open:
       pass (tt -54.5, ss -55.4, ff -52.8).  Before issue 11: -38.4 dBc at tt 1.08 V.
     limit: "<= -50 dBc"
     why: >-
-      The three issue-11 changes each met it alone: the bias's flat line response with the old
-      tail and banks left -52.1 dBc at worst (ss 1.32 V), the mirror neutralizer and compensated
-      vt divider with a frequency-flat IREF -55.7 dBc; together, at 1.2-1.32 V and f_ref/12 the
-      calibrated code leaves 0.94-1.45 MHz/V of dynamic pushing where -50 dBc allows 0.95.  Not
-      yet split: the re-sized banks alone made the old bias's residual worse (tt 1.08 V -38.4 ->
-      -34.3 dBc), and the new IREF node (MD 8 um, the neutralizer's MN2/MR5) is not the load the
-      bias's line response was matched into (its CF matching cap, |H(f)-H(0)| <= 1.32 uA/V into
-      the old DCO port).
+      Not the bias (the ideal, frequency-flat IREF fails the same way at 1.32 V since the banks
+      were re-sized: tt/ss/ff 0.86/1.23/0.86 MHz/V at +80..+89 deg, 4.17 MHz): the calibrated
+      code leaves a quadrature residual of the DCO's own whose size moves with the supply, the
+      corner and the sample.  The replication path lags the ripple by 5.2 deg at 4.17 MHz (the
+      tail mirror's pole, and voff, which the select switches MY couple to VDD: 15-42 mV/V at
+      4-17 MHz against 11 at DC, on 127 - code units), while the core's own pushing does not;
+      the neutralizer CN (a fixed capacitor) nulls the sum at one end of the range only.
+      Measured (DATASHEET "Issue 11, second pass"): CN 10.5 um passes every corner (worst
+      -50.1 dBc, tt 1.08 V, f_ref/3) but fails the samples at 1.08 V (-48.0 dBc, seed 12349);
+      CN 12.05 um (kept) passes the samples (-51.0) and fails 1.2-1.32 V (-47.2); the minimax
+      fixed CN (~11.1 um) is near -49 dBc.  A lead per replication unit (20 fF from s_k to VSS)
+      flattens the per-code transfer but leaves the corner spread; MY 0.3 um halves the VDD
+      dependence at tt but not at ss.
     plan: >-
-      Issue 11 continues: measure the pairs (new tail + old banks with the new bias; new banks +
-      old tail with the new bias) at ss 1.32 V, 4.17 MHz (tb_dco_ripple --variant / --only-corner);
-      rematch the bias's CF (or the neutralizer's CN) into the new IREF node; then the 5-sample
-      Monte Carlo (tb_dco_ripple --mc 5) and the extracted view (make signoff).
+      Issue 11 continues: a second, calibrated code for the quadrature, as the issue allows: CN
+      as a fixed part plus a 4-bit binary CN bank (~16 fF LSB, switched at nb), set per point
+      by one short ripple transient at f_ref/3 (its quadrature part against the bank's step)
+      after the static calibration (R02 does not see a capacitor).  Per-point CN values
+      measured so far reach -52.7..-59.9 dBc at the limiting points.  Then the 5-sample Monte
+      Carlo and the extracted view (make signoff).
 
   - row: R03
     check: spur_ripple

@@ -49,3 +49,13 @@ def test_flat_to_the_ripple_frequencies(lr, net):
     p = lr.run_point(net, "tt", 1.08, "dco", None)
     for f in lr.F_RIP:
         assert abs(lr.dev(p, f)) <= lr.LIMITS[f], (f, abs(lr.dev(p, f)))
+
+
+def test_the_dco_load_is_todays_dco(lr):
+    """The bench's neutralizer cap is the DCO schematic's CN (the load follows the DCO)."""
+    import re
+    sch = (ROOT / "blocks" / "dco" / "xschem" / "dco.sch").read_text()
+    m = re.search(r"\{name=CN model=cap_cmim w=([\d.]+)u l=([\d.]+)u", sch)
+    assert m, "no CN cmim in the DCO schematic"
+    assert float(m.group(1)) == pytest.approx(lr.CN_SIDE) and float(m.group(2)) == pytest.approx(lr.CN_SIDE)
+    assert f"w={lr.CN_SIDE}u" in lr.load_lines("dco")

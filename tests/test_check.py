@@ -213,11 +213,12 @@ def test_the_ripple_check_has_its_own_five_samples_at_1v08() -> None:
     full = check.required_points(spec, chk, "full", "schematic", RIPPLE_CFG)
     assert {p for p in full if p[0] == "mc"} == {("mc", 1.08, 12345 + k) for k in range(1, 6)}
     assert {p for p in full if p[0] != "mc"} == {(c, v, None) for c in ("tt", "ss", "ff") for v in (1.08, 1.2, 1.32)}
-    # CI's short form (block.yaml short.coverage.schematic."R03/spur_ripple"): every corner at one
-    # supply, the one the block's short script runs
+    # CI's short form (block.yaml short.coverage.schematic."R03/spur_ripple"): every corner at the
+    # supplies the block's short scripts run, one script a supply
     short = check.required_points(spec, chk, "short", "schematic", RIPPLE_CFG)
-    vdd = float(RIPPLE_CFG["short"]["scripts"][0].split("--vdd ")[1].split()[0])
-    assert short == {(c, vdd, None) for c in ("tt", "ss", "ff")}
+    vdds = {float(s.split("--vdd ")[1].split()[0]) for s in RIPPLE_CFG["short"]["scripts"] if "tb_dco_ripple" in s}
+    assert len(vdds) == len([s for s in RIPPLE_CFG["short"]["scripts"] if "tb_dco_ripple" in s])
+    assert short == {(c, v, None) for c in ("tt", "ss", "ff") for v in vdds}
     # ... and only that check of the row is narrowed: spur_5mhz keeps its supplies
     s5 = check.required_points(spec, spec.check("R03", "spur_5mhz"), "short", "schematic", RIPPLE_CFG)
     assert {p[1] for p in s5 if p[0] != "mc"} == {1.08, 1.2, 1.32}

@@ -5,15 +5,19 @@
 
 Plain ngspice decks written to build/bias/line_response/ (not a CACE bench).  The bias
 netlist (default: the schematic, netlisted here by xschem) drives its IOUT_DCO into the DCO's
-own IREF-port load, drawn with kit devices in the bench:
-  * the mirror diode MD + MN of the DCO (one sg13_lv_nmos w=8u l=0.5u, gate = drain = IREF),
-  * the tail MT (w=8u l=0.5u ng=2 m=50, 50x the diode) with its drain held at 0.33 V,
+own IREF-port load, drawn with kit devices in the bench (blocks/dco/draft/draft_dco.py):
+  * the mirror diode MD (sg13_lv_nmos w=8u l=0.5u ng=2, gate = drain = IREF),
+  * the tail MT (w=8u l=0.5u ng=2 m=50, 50x the diode), its drain held at 0.33 V with the
+    AC stimulus x 1.03 on it (the core's emitters follow VDD),
   * the replication copy MR1 (w=2u l=0.5u) into the DCO's PMOS diode MR2 (w=2u l=2u from VDD),
+  * the Cgd neutralizer: CN (cmim, VDD to nb) into the diode MN1, MN2 mirroring it out of
+    IREF, MR4/MR5 (the PMOS copies of MR2) biasing MN1 and returning MN2's DC into IREF,
 or, with --load vsrc, into a 0.65 V source (the CACE DC bench's load); IOUT_AUX into 0.65 V.
 VDD carries the AC stimulus (1 V); the ammeter in series with IOUT_DCO gives the pin current
-H(f), and the tail's drain current / 50 gives the same referred through the load's own pole
-(what the DCO's tail actually sees: "tail/50"; at DC it is ~0.8x the pin current, the tail's
-drain sitting at 0.33 V against the diode's ~0.45 V).  Printed at the ripple frequencies f_ref/12,
+H(f), and the tail's drain current / 50 the same seen at the tail, through the mirror's own
+pole and with the DCO's own terms added (the tail's output conductance and gate-drain
+capacitance with its drain following VDD, the neutralizer's cancellation): a diagnostic of the
+DCO side, printed without a verdict (its H(0) is mostly the tail's own output conductance).  Printed at the ripple frequencies f_ref/12,
 /6, /3 (4.17, 8.33, 16.7 MHz): |H(f) - H(0)| and its phase, H(0) being the 1 Hz point (the DC
 line sensitivity, held against D02 by tests/test_bias_line_response.py).
 
@@ -40,6 +44,8 @@ from bospur.env import CORNERS_LIB, FlowError, kit_path, run_main  # noqa: E402
 OUT = ROOT / "build" / "bias" / "line_response"
 F_RIP = [50e6 / 12, 50e6 / 6, 50e6 / 3]
 LIMITS = {F_RIP[0]: 1.5e-6, F_RIP[1]: 1.5e-6, F_RIP[2]: 3.0e-6}
+E_FOLLOW = 1.03       # the tail's drain (the core's emitters) follows VDD at ~1.03 V/V (DCO notes)
+CN_SIDE = 12.05       # the DCO's neutralizer cmim (um, square; blocks/dco/draft/draft_dco.py)
 TAIL_RATIO = 50.0        # MT (8u x ng2 x m50, 400 um) over the diode (8 um)
 F_CURVE = (1e3, 30e6, 20)  # ac dec: points per decade
 
@@ -53,12 +59,19 @@ def schematic_netlist() -> Path:
 def load_lines(load: str) -> str:
     if load == "vsrc":
         return "Vld iref 0 0.65\nVdt dt 0 0\nRdt dt 0 1"
-    return ("* the DCO's IREF-port load (blocks/dco/draft/draft_dco.py: MD + MN, MT, MR1 -> MR2)\n"
-            "XMD iref iref 0 0 sg13_lv_nmos w=8u l=0.5u ng=1 m=1\n"
+    return ("* the DCO's IREF-port load (blocks/dco/draft/draft_dco.py since issue 11: the diode MD,\n"
+            "* the tail MT with its drain e following VDD, the replication copy MR1 -> MR2, the\n"
+            "* neutralizer CN -> MN1, mirrored out of IREF by MN2, its DC returned by MR5)\n"
+            "XMD iref iref 0 0 sg13_lv_nmos w=8u l=0.5u ng=2 m=1\n"
             "XMT dt iref 0 0 sg13_lv_nmos w=8u l=0.5u ng=2 m=50\n"
-            "Vdt dt 0 0.33\n"
+            f"Vdt dt 0 DC 0.33 AC {E_FOLLOW}\n"
             "XMR1 vpr iref 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 m=1\n"
-            "XMR2 vpr vpr vdd vdd sg13_lv_pmos w=2u l=2u ng=1 m=1")
+            "XMR2 vpr vpr vdd vdd sg13_lv_pmos w=2u l=2u ng=1 m=1\n"
+            "XMR4 nb vpr vdd vdd sg13_lv_pmos w=2u l=2u ng=1 m=1\n"
+            "XMR5 iref vpr vdd vdd sg13_lv_pmos w=2u l=2u ng=1 m=1\n"
+            "XMN1 nb nb 0 0 sg13_lv_nmos w=8u l=0.5u ng=1 m=1\n"
+            "XMN2 iref nb 0 0 sg13_lv_nmos w=8u l=0.5u ng=1 m=1\n"
+            f"XCN vdd nb cap_cmim w={CN_SIDE}u l={CN_SIDE}u m=1")
 
 
 def deck(netlist: Path, corner: str, vdd: float, load: str, tag: str) -> str:
@@ -218,7 +231,7 @@ def table(points: list[dict], which: str = "pin") -> list[str]:
             cells.append(f"{abs(d) * 1e6:.2f} / {math.degrees(cmath.phase(d)):+.0f}")
         h1m = abs(curve_at(p, 1e6, which))
         out.append(f"| {p['corner']} | {p['vdd']:g} | {i0 * 1e6:.2f} | {p['h0'][k] * 1e6:+.2f} | {h1m * 1e6:.2f} | "
-                   + " | ".join(cells) + f" | {'meets' if ok else 'SHORT'} |")
+                   + " | ".join(cells) + f" | {('meets' if ok else 'SHORT') if which == 'pin' else '-'} |")
     return out
 
 

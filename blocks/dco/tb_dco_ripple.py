@@ -297,7 +297,10 @@ def corners(a) -> int:
     if not points:
         raise FlowError(f"tb_dco_ripple: no dco_push run on the {a.source} netlist"
                         + (f" at {a.vdd:g} V" if a.vdd is not None else ""))
-    return ripple_points(a, points, "ripple", f"RIPPLE-CORNERS {a.source}")
+    # one supply's run keeps its own results file, so CI's short form can measure two supplies
+    # at different ripple frequencies (block.yaml short.scripts) without one overwriting the other
+    name = "ripple" if a.vdd is None else f"ripple_{a.vdd:g}V"
+    return ripple_points(a, points, name, f"RIPPLE-CORNERS {a.source}")
 
 
 def monte_carlo(a) -> int:
@@ -377,9 +380,9 @@ def ripple_points(a, points: list[tuple], name: str, section: str) -> int:
     if a.short:
         return 0   # CI's short form: the datasheet keeps make signoff's tables
     shapes = " and ".join({"sine": "sine", "saw": "sawtooth"}[k] for k in a.shapes)
-    what = "on each static point of the pushing bench" if name == "ripple" else \
+    what = "on each static point of the pushing bench" if name.startswith("ripple") and name != "ripple_mc" else \
         f"on each of {len(points)} fixed-seed mismatch samples at {points[0][1]:g} V (its own calibration)"
-    lines = [f"`tb_dco_ripple.py {'--corners' if name == 'ripple' else f'--mc {len(points)}'}`, {a.source} netlist, "
+    lines = [f"`tb_dco_ripple.py {f'--mc {len(points)}' if name == 'ripple_mc' else '--corners'}`, {a.source} netlist, "
              f"50 mVpp ripple ({shapes} at f_ref/3, /6, /12) {what}, at the code its calibration found.", "",
              *md_table(["point", "code", "K static (MHz/V)", "worst spur (dBc)", "at",
                         "K dynamic (MHz/V)", "margin (dB)"],

@@ -641,13 +641,85 @@ compensated vt divider with a frequency-flat IREF -55.7 dBc at worst (tt 1.32 V)
 re-sized banks moved the band, not the spur.  Together they hold the spur at 1.08 V at every
 corner (worst -52.8 dBc, ff) but not at 1.2 and 1.32 V: at f_ref/12 (4.17 MHz) the calibrated
 code leaves 0.94-1.45 MHz/V of dynamic pushing there, where -50 dBc allows 0.95, worst
-**-47.2 dBc at ss 1.32 V** (spec/open.yaml).  Not yet diagnosed which pair of the changes
-does it; the re-sized banks alone already made the old bias's residual worse (tt 1.08 V,
--38.4 to -34.3 dBc, 4.17 MHz sine), and the new tail's IREF node (MD 8 um, the neutralizer's
-MN2/MR5) is a different load for the bias's output than the one its line response was
-matched into.  CI measures every corner at 1.32 V (the worst supply), `make signoff` all nine
+**-47.2 dBc at ss 1.32 V** (spec/open.yaml).  "Issue 11, second pass" below finds why: not the
+bias, but a quadrature residual of the DCO's own that moves with the supply (since the banks
+were re-sized) and the corner, which no fixed neutralizer value holds at every point.  CI measures every corner at 1.32 V (the worst supply), `make signoff` all nine
 points, both shapes, and the five samples.  The older tables that follow (tt 1.08 V
 schematic and extracted, and the extracted corners) belong to the circuit before issue 11.
+
+### Issue 11, second pass: what the 1.32 V residual is
+
+Scratch benches (not in the flow), each measured, 50 mVpp sine, 5 ps step, the code from the
+bench's own static calibration; K as magnitude / phase against the ripple, or as its in-phase
+and quadrature parts (re, im):
+
+1. **Not the bias.**  The DCO with the ideal, frequency-flat IREF (iref_ideal.spice) fails the
+   same way at 1.32 V: 4.17 MHz tt 0.86 / +80 deg (-51.8 dBc), ss 1.23 / +84 (-48.7), ff 0.86 /
+   +89 (-51.7); tt 1.08 V 0.25 / -145 (-62.6).  The ideal-IREF tables of the tail work (all
+   <= -55 dBc) had the old banks.  In situ at tt 1.32 V (code 36) the bias's pin current at
+   4.17 MHz is 3.70 uA/V at -9 deg against its DC 3.02 uA/V: H - H(0) = 0.86 uA/V at -42 deg,
+   which blocks/bias/line_response.py (now loaded with today's IREF port: MD, MT with its
+   drain following VDD, MR1/MR2, the neutralizer MN1/MN2/MR4/MR5/CN) predicts as 0.92 at
+   -48 deg.  Through the DCO (-0.48 MHz/V per uA/V, from the same two runs) that is 0.41
+   MHz/V; the bias's RF four times longer (a 4x lower gate-line corner) took tt 1.32 V only
+   from 1.37 to 1.16 MHz/V and ss 1.32 V not at all (1.35).  Its remaining line-response
+   error is a real part that follows VDD (H(0) falls 4.4 -> 3.0 uA/V from 1.08 to 1.32 V, a
+   fixed CF matches it to +-0.7 uA/V at best), left for the bias (next step below).
+2. **A quadrature term that follows VDD.**  The failing residual is at +80..+100 deg and
+   grows about as f (tt 1.32 V: 1.37 MHz/V at 4.17 MHz, 4.56 at 16.67 MHz).  CN moves it by
+   about 0.42 MHz/V per um of side (tt 1.32 V 4.17 MHz: 11.0 um 0.95 / +97, 12.05 um 1.37 / +93,
+   13.0 um 1.79 / +91; ss 1.32 V 1.15, 1.35, 1.76; 9.0 um: tt 1.32 V 0.29 / +125 but tt 1.08 V
+   0.94 / -88 and 5.83 MHz/V at 16.67 MHz, -47.2 dBc): the CN each point wants falls with VDD,
+   about 12.6 um at tt 1.08 V, 8.4 um at tt 1.32 V, 6.9 um at ss 1.32 V.
+3. **Where the VDD dependence comes from (AC of the replication path).**  With the core
+   replaced by a source on the emitter node e (following VDD x 1.01), the tail current's
+   transfer per code step (codes 20 -> 60) lags the ripple by 5.2 deg at 4.17 MHz and 17.7 deg
+   at 16.67 MHz (a ~3.5 ns response) at every corner and supply, and a code sweep in the
+   transient at tt 1.32 V shows the same (the quadrature falls 0.09 MHz/V per MHz/V of
+   in-phase replication: codes 16/36/56/76 at 4.17 MHz give (re, im) -8.61/+2.13,
+   -0.07/+1.37, +4.86/+0.93, +6.32/+0.95).  Part is the mirror's own pole (MT's 2 pF of gate
+   on MD's gm: L 0.5 -> 0.3 um took 5.2 to 3.8 deg), part is voff: the unselected units'
+   gates sit at voff through the select switches MY, whose gates carry VDD (Rb_k high) and
+   couple the ripple into voff's 26 kohm node: 15 / 24 / 42 mV/V at 4.17 / 8.33 / 16.7 MHz
+   against 11 mV/V at DC (code 20); MY 2 -> 0.3 um brings it to 12-14 mV/V.  Since the
+   unselected units are 127 - code, this term is largest where the codes are lowest (1.32 V).
+   A lead per unit (a cap from each unit's source s_k to VSS, 20 fF per unit) makes the
+   per-code transfer flat (within +-1.8 deg at 4.17 MHz, +-3.6 deg at 16.67 MHz at all nine
+   points); in the transient it leaves a uniform +85..+97 deg residual (tt 1.91-2.64, ss
+   2.44-2.64, ff 1.02-1.32 MHz/V at 4.17 MHz) that CN alone would have to take from ~0.22 to
+   ~0.02 pF at tt/ss but only to ~0.12 pF at ff: the corner spread stays.  MY 0.3 um with CN
+   12.05 um: tt and ff <= -53 dBc at 4.17 MHz, but ss 1.2 / 1.32 V -50.6 / -49.4 dBc and tt
+   1.08 V at 16.67 MHz -53.0 dBc: the same conflict.
+4. **A smaller CN, measured whole and not kept.**  CN 12.05 -> 10.5 um (0.22 -> 0.17 pF), every
+   supply, shape and frequency (tb_dco_ripple --corners), then the five samples at 1.08 V
+   (--mc 5); worst per point, CN 12.05 / 10.5 um: tt 1.08 V -54.5 / -50.1 (sine 16.67 MHz),
+   ss 1.08 V -55.4 / -59.9, ff 1.08 V -52.8 / -54.2, tt 1.2 V -52.7 / -54.7, ss 1.2 V -48.8 /
+   -52.4, ff 1.2 V -51.0 / -52.4, tt 1.32 V -47.7 / -52.7, ss 1.32 V -47.2 / -50.3 (sine
+   4.17 MHz), ff 1.32 V -49.7 / -51.2 dBc: every corner passes, with 0.1 dB.  But the samples
+   at 1.08 V move the other way: seeds 12346..12350 -53.4 / -56.3, -51.0 / -53.8, -53.1 /
+   -55.0, -51.4 / **-48.0** (sine 16.67 MHz, K dyn 5.32 MHz/V), -54.6 / -51.3 dBc.  Worst
+   over corners and samples: -47.2 dBc (12.05 um) against -48.0 dBc (10.5 um); interpolating
+   the two, the minimax fixed CN is ~11.1 um at about -49 dBc: **no fixed CN meets -50 dBc at
+   every corner and sample**, because the points that want less CN (1.32 V, f_ref/12) and
+   the ones that want more (1.08 V, f_ref/3, and the samples with the most tail current) are
+   each other's limit.  CN stays 12.05 um (the kept circuit's tables are those below); the
+   static calibration does not see CN (codes equal but tt 1.08 V, 58 -> 59, the neighbouring
+   code within the bench's noise floor).
+5. **What a per-point CN would give** (the measured runs above, each point at its best CN of
+   those tried): tt 1.32 V -52.7 dBc (10.5 um), ss 1.32 V -54.1 (9.0 um), tt 1.08 V -54.5
+   (12.05 um), ss 1.08 V -59.9 (10.5 um), ff 1.32 V -51.2 (10.5 um): 3-7 dB better than any
+   fixed value at the limiting points, short of -53 dBc only where the f_ref/12 and f_ref/3
+   residuals themselves want different CN (tt 1.32 V: 4.17 MHz wants ~8.4 um, 16.67 MHz ~10 um).
+
+Next step (recorded in spec/open.yaml): the residual each point leaves is a quadrature term
+whose size depends on the corner, the supply and the sample, and a fixed network nulls it at
+one end of the range only.  The issue's own alternative is a second, calibrated code for it: CN as a fixed part
+plus a small binary-weighted CN bank (4 bits, ~16 fF LSB, switched at the nb side), set per
+point by a dynamic measurement (one short ripple transient at f_ref/3: its quadrature part
+against the bank's known step), as the loop's LMS would set it from the phase error
+correlated with the ripple.  The static calibration and R02 are untouched by it.  With that
+trim, the per-point quadrature (-0.2..+1.4 MHz/V at 4.17 MHz with CN 12.05 um) falls within
+one LSB (~0.2 MHz/V, ~-58 dBc at 4.17 MHz).
 
 Schematic:
 
