@@ -47,9 +47,10 @@ open:
       Issue 11 continues: a second, calibrated code for the quadrature, as the issue allows: CN
       as a fixed part plus a 4-bit binary CN bank (~16 fF LSB, switched at nb), set per point
       by one short ripple transient at f_ref/3 (its quadrature part against the bank's step)
-      after the static calibration (R02 does not see a capacitor).  Per-point CN values
-      measured so far reach -52.7..-59.9 dBc at the limiting points.  Then the 5-sample Monte
-      Carlo and the extracted view (make signoff).
+      after the static calibration (R02 does not see a capacitor).  Emulated with a per-point
+      CN at the five limiting points (tt/ss/ff 1.32 V, tt 1.08 V, sample 12349): worst -51.9 dBc
+      (measured), the rest an in-phase residual at f_ref/3.  Then the 5-sample Monte Carlo and
+      the extracted view (make signoff).
 
   - row: R03
     check: spur_ripple

@@ -705,21 +705,36 @@ and quadrature parts (re, im):
    each other's limit.  CN stays 12.05 um (the kept circuit's tables are those below); the
    static calibration does not see CN (codes equal but tt 1.08 V, 58 -> 59, the neighbouring
    code within the bench's noise floor).
-5. **What a per-point CN would give** (the measured runs above, each point at its best CN of
-   those tried): tt 1.32 V -52.7 dBc (10.5 um), ss 1.32 V -54.1 (9.0 um), tt 1.08 V -54.5
-   (12.05 um), ss 1.08 V -59.9 (10.5 um), ff 1.32 V -51.2 (10.5 um): 3-7 dB better than any
-   fixed value at the limiting points, short of -53 dBc only where the f_ref/12 and f_ref/3
-   residuals themselves want different CN (tt 1.32 V: 4.17 MHz wants ~8.4 um, 16.67 MHz ~10 um).
+5. **What a per-point CN gives (the calibrated trim, emulated).**  CN enters linearly (a
+   capacitor's injection), so each point's K at f_ref/3 was interpolated between its two
+   measured CN values (12.05 and 10.5 um) and CN set to the value that minimises |K| there;
+   then measured at that CN, every ripple frequency, sine (codes as calibrated, CN does not
+   move them), worst of 4.17 / 8.33 / 16.67 MHz:
+
+   | point | CN (um) | 4.17 MHz (dBc) | 8.33 MHz | 16.67 MHz | K at 16.67 MHz (re, im MHz/V) |
+   |---|---|---|---|---|---|
+   | tt 1.08 V (code 58) | 12.34 | -58.0 | -61.8 | -54.5 | +2.33, -0.91 |
+   | tt 1.32 V (36) | 9.8 | -56.0 | -59.7 | -53.1 | +2.76, -1.04 |
+   | ss 1.32 V (52) | 7.06 | -60.5 | -72.8 | -61.2 | +1.06, -0.47 |
+   | ff 1.32 V (20) | none | -59.6 | -60.2 | -56.3 | +2.05, -0.15 |
+   | sample 12349, 1.08 V (56) | 12.73 | -56.6 | -58.5 | -51.9 | +3.11, -1.36 |
+
+   (the interpolation predicted -54.6, -53.1, -62, -57 and -50.9 dBc at 16.67 MHz.)  With the
+   quadrature trimmed per point the worst is -51.9 dBc (the sample with the most tail
+   current), every listed point passes -50 dBc by 1.9 dB or more and the nominal points reach
+   -53 dBc; what is left is an in-phase residual at f_ref/3 (+1.1..+3.1 MHz/V: the core's own
+   pushing rolls off more than the replication path by 16.67 MHz), which a capacitor cannot
+   touch.  The trim needs CN from none to ~12.7 um (0 to ~0.24 pF): all of CN becomes the bank.
 
 Next step (recorded in spec/open.yaml): the residual each point leaves is a quadrature term
 whose size depends on the corner, the supply and the sample, and a fixed network nulls it at
 one end of the range only.  The issue's own alternative is a second, calibrated code for it: CN as a fixed part
-plus a small binary-weighted CN bank (4 bits, ~16 fF LSB, switched at the nb side), set per
+plus a binary-weighted CN bank (4 bits, ~16 fF LSB, 0-0.24 pF, switched at the nb side), set per
 point by a dynamic measurement (one short ripple transient at f_ref/3: its quadrature part
 against the bank's known step), as the loop's LMS would set it from the phase error
-correlated with the ripple.  The static calibration and R02 are untouched by it.  With that
-trim, the per-point quadrature (-0.2..+1.4 MHz/V at 4.17 MHz with CN 12.05 um) falls within
-one LSB (~0.2 MHz/V, ~-58 dBc at 4.17 MHz).
+correlated with the ripple.  The static calibration and R02 are untouched by it.  Emulated
+above: worst -51.9 dBc at the five limiting points; the in-phase residual at f_ref/3 that is
+left (the core's roll-off against the replication's) is the step after it for -53 dBc.
 
 Schematic:
 
