@@ -49,8 +49,10 @@ open:
       by one short ripple transient at f_ref/3 (its quadrature part against the bank's step)
       after the static calibration (R02 does not see a capacitor).  Emulated with a per-point
       CN at the five limiting points (tt/ss/ff 1.32 V, tt 1.08 V, sample 12349): worst -51.9 dBc
-      (measured), the rest an in-phase residual at f_ref/3.  Then the 5-sample Monte Carlo and
-      the extracted view (make signoff).
+      (measured); a switched 4-bit bank prototype: every corner and supply <= -52.7 dBc, but
+      one of five samples -46.5 dBc (it wants more than the bank's range, and ~5 MHz/V in phase
+      at f_ref/3 is left): the replication's roll-off matched to the core's is the second
+      step.  Then the 5-sample Monte Carlo and the extracted view (make signoff).
 
   - row: R03
     check: spur_ripple

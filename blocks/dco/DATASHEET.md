@@ -735,6 +735,14 @@ against the bank's known step), as the loop's LMS would set it from the phase er
 correlated with the ripple.  The static calibration and R02 are untouched by it.  Emulated
 above: worst -51.9 dBc at the five limiting points; the in-phase residual at f_ref/3 that is
 left (the core's roll-off against the replication's) is the step after it for -53 dBc.
+A switched-bank prototype (scratch netlist: CN replaced by 4 bits of 2^k x 3.3 um cmim, 16.9 fF
+LSB, an NMOS to nb and a PMOS to VDD per bit, the bits at the VDD level; q set per point from
+two f_ref/3 sine runs at q = 8 and 12) measured every corner and supply at its static code:
+worst -52.7 dBc (tt 1.32 V, sine 16.67 MHz; q = 0..13), every other point -53.6 dBc or
+better.  Over the five samples at 1.08 V (the bank's devices move the draws: each sample
+recalibrated) -59.0, -52.1, -54.1, **-46.5** and -51.6 dBc: the -46.5 dBc sample wants q 16.8
+(past the bank's 15) and even there leaves ~5 MHz/V in phase at f_ref/3.  So the trim holds
+the corners, and the samples with the most tail current need the in-phase step too.
 
 Schematic:
 
