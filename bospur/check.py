@@ -62,8 +62,17 @@ def required_points(spec: specmod.Spec, chk: specmod.Check, form: str, source: s
     mc_vdd = cov.mc_vdd if cov.mc_vdd is not None else float(mcc["vdd"])
     if form == "short":
         short = cfg.get("short") or {}
-        samples = min(samples, int(short.get("mc_samples" if source == "schematic" else "pex_mc_samples",
-                                             short.get("mc_samples", 0)) or 0))
+        key_n = "mc_samples" if source == "schematic" else "pex_mc_samples"
+        n_short = short.get(key_n, short.get("mc_samples", 0)) or 0
+        # the brief's CI check keeps a short fixed-seed Monte Carlo where matching matters: a
+        # block's short form below the spec's floor is refused (a row may still measure fewer,
+        # with its reason, through short.coverage below)
+        if cov.mc and (isinstance(n_short, bool) or not isinstance(n_short, int)
+                       or n_short < int(mcc["samples_ci_min"])):
+            raise FlowError(f"block.yaml short.{key_n} is {n_short!r}: the short form keeps a fixed-seed Monte "
+                            f"Carlo of at least {mcc['samples_ci_min']} samples where a row asks for one "
+                            f"(spec monte_carlo.samples_ci_min; {chk.row} does)")
+        samples = min(samples, n_short)
         # narrowed for one check of a row (R03/spur_ripple) or for every check of the row (R03)
         per = (short.get("coverage") or {}).get(source) or {}
         key = f"{chk.row}/{chk.quantity}" if f"{chk.row}/{chk.quantity}" in per else chk.row
@@ -158,8 +167,11 @@ def judge(spec: specmod.Spec, blocks: list[str], results_dir: Path,
                     line = Line(row.id, source, chk.quantity, brief, chk.limit_text(), "-",
                                 "no results (run make test)", "-", "FAIL")
                 else:
-                    line = _worst(spec, row.id, source, chk, [m for m in meas if m.quantity == chk.quantity],
-                                  brief, block_cfg(row.owner))
+                    try:
+                        line = _worst(spec, row.id, source, chk, [m for m in meas if m.quantity == chk.quantity],
+                                      brief, block_cfg(row.owner))
+                    except FlowError as exc:     # the block's short form is refused: named, never passed
+                        line = Line(row.id, source, chk.quantity, brief, chk.limit_text(), "-", str(exc), "-", "FAIL")
                 entry = listed.get((row.id, chk.quantity, source))
                 if entry is not None:
                     used.add(entry.key)
@@ -206,6 +218,25 @@ def _worst(spec: specmod.Spec, row_id: str, source: str, chk: specmod.Check, mea
     return Line(row_id, source, chk.quantity, brief, f"{chk.limit_text()} {chk.unit}",
                 f"{v:.4g}", f"{m.where} (n={len(meas)}, {form})", f"{margin:+.3g}",
                 "PASS" if chk.passes(v) else "FAIL")
+
+
+def short_form_problems(spec: specmod.Spec, blocks: list[str]) -> list[str]:
+    """Each built block's short form (block.yaml `short`) against the spec, whatever the results:
+    every point it would be required to measure can be named (no Monte Carlo below the spec's
+    floor, no narrowing without its reason)."""
+    out = []
+    for b in blocks:
+        cfg = block_cfg(b)
+        for row in spec.rows_of(b):
+            for chk in row.checks:
+                for source in SOURCES:
+                    if source == "pex" and stage(b) != "signoff":
+                        continue
+                    try:
+                        required_points(spec, chk, "short", source, cfg)
+                    except FlowError as exc:
+                        out.append(f"{b}: {exc}")
+    return list(dict.fromkeys(out))
 
 
 def signoff_lines(blocks: list[str], results_dir: Path) -> tuple[list[str], bool]:
@@ -268,6 +299,12 @@ def main(argv: list[str] | None = None) -> int:
     lines, ok = judge(spec, blocks, args.results_dir, lst.figures)
     print("Bospur spec check (limits from spec/spec.yaml; margin in the limit's unit, positive = inside)")
     print(render(lines))
+    short_bad = short_form_problems(spec, blocks)
+    print("\nShort form (block.yaml short, what make test measures): "
+          + ("PASS" if not short_bad else "FAIL"))
+    for p in short_bad:
+        print(f"  {p}")
+    ok &= not short_bad
     so, so_ok = signoff_lines(blocks, args.results_dir)
     print("\nLayout sign-off")
     print("\n".join(so))

@@ -19,6 +19,9 @@ BLOCKS = ROOT / "blocks"
 SPEC_FILE = ROOT / "spec" / "spec.yaml"
 OPEN_FILE = ROOT / "spec" / "open.yaml"
 CORNERS_LIB = ROOT / "spice" / "corners.lib"
+# the user's brief, copied verbatim from ../shared/BRIEF.md (tests/test_handed_cases.py holds the
+# copy to the original where it lies beside the project): the spec's brief rows are read against it
+BRIEF_FILE = ROOT / "spec" / "brief.md"
 PDK_NAME = "ihp-sg13g2"
 
 # ngspice is built with OpenMP and calls omp_set_num_threads itself (2 threads

@@ -6,11 +6,12 @@ one-line error that names the row.
 from __future__ import annotations
 
 import math
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
 
-from .env import SPEC_FILE, FlowError, read_yaml
+from .env import BRIEF_FILE, CORNERS_LIB, PDK_NAME, SPEC_FILE, FlowError, pdk_root, read_yaml
 
 STATUSES = {"confirmed", "revised", "derived"}
 RUNS = {"test", "signoff"}
@@ -157,6 +158,162 @@ def _coverage(c, rid: str, conds: dict) -> Coverage:
                     samples, mvdd)
 
 
+# ------------------------------------------------------------------------------ the brief
+# The spec quotes the brief in ASCII; the brief writes these three signs in Unicode.
+_ASCII = {"\u00b7": "*", "\u00b1": "+-", "\u00b2": "^2"}
+
+
+def _ascii(text: str) -> str:
+    for u, a in _ASCII.items():
+        text = text.replace(u, a)
+    return " ".join(text.split())
+
+
+def brief_invariants(path: Path = BRIEF_FILE) -> list[str]:
+    """The brief's table: its bullet lines under "These invariants hold", in its order, in ASCII."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except FileNotFoundError:
+        raise FlowError(f"the brief {path} is missing (a verbatim copy of ../shared/BRIEF.md)") from None
+    start = next((k for k, ln in enumerate(lines) if ln.startswith("These invariants hold")), None)
+    if start is None:
+        raise FlowError(f"the brief {path} has no table ('These invariants hold ...')")
+    out = []
+    for ln in lines[start + 1:]:
+        if not ln.startswith("- "):
+            break
+        out.append(_ascii(ln[2:]))
+    return out
+
+
+def brief_figures(sentence: str, units: set[str]) -> list[tuple[float, str, str]]:
+    """(value, unit, side) of every figure in one of `units` that a sentence of the brief states:
+    "at most X" is a max, "at least X" a min, "A to B" a range (A the max the band's low edge
+    must reach down to, B the min of its high edge), a bare figure ("toggles at 5.5 GHz") the
+    least that must be reached (a min).  Figures in other units (the "25 mV" of a condition)
+    are not limits of those checks and are skipped."""
+    alts = "|".join(re.escape(u) for u in sorted(units, key=len, reverse=True))
+    pat = re.compile(r"(?<![\w.])(?P<a>[-+]?\d+(?:\.\d+)?)(?:\s+to\s+(?P<b>[-+]?\d+(?:\.\d+)?))?"
+                     r"\s*(?P<u>" + alts + r")(?![\w/^])")
+    out, prev = [], 0
+    for m in pat.finditer(sentence):
+        before, prev = sentence[prev:m.start()], m.end()
+        if m["b"] is not None:
+            out += [(float(m["a"]), m["u"], "max"), (float(m["b"]), m["u"], "min")]
+        else:
+            out.append((float(m["a"]), m["u"], "max" if "at most" in before else "min"))
+    return out
+
+
+def _hold_to_brief(rows: list[Row], path: Path = BRIEF_FILE) -> None:
+    """Each brief row quotes its line of the brief's table (in order), and each of its checks
+    carries the figure that line states for its unit and side: an eased limit written together
+    with an eased brief_figure fails here, against the brief itself."""
+    lines = brief_invariants(path)
+    brows = sorted((r for r in rows if r.id.startswith("R")), key=lambda r: r.id)
+    if len(lines) != len(brows):
+        raise FlowError(f"the brief's table has {len(lines)} lines, the spec {len(brows)} brief rows")
+    for r, line in zip(brows, lines):
+        if _ascii(r.brief or "") != line:
+            raise FlowError(f"spec row {r.id}: its brief quote {r.brief!r} is not the brief's line: {line!r}")
+        figs = brief_figures(line, {c.unit for c in r.checks})
+        said = ", ".join(f"{side} {v:g} {u}" for v, u, side in figs) or "no figure"
+        for c in r.checks:
+            sides = {s for s in ("min", "max") if getattr(c, s) is not None}
+            if not any(math.isclose(v, c.brief_figure, rel_tol=1e-9, abs_tol=1e-12) and u == c.unit and s in sides
+                       for v, u, s in figs):
+                raise FlowError(f"spec row {r.id}: check '{c.quantity}' gives the brief's figure as "
+                                f"{c.brief_figure:g} {c.unit} ({'/'.join(sorted(sides))}); the brief says "
+                                f"\"{line}\" ({said})")
+        for v, u, s in figs:
+            if not any(c.unit == u and getattr(c, s) is not None and math.isclose(v, c.brief_figure, rel_tol=1e-9)
+                       for c in r.checks):
+                raise FlowError(f"spec row {r.id}: no check carries the brief's {s} {v:g} {u} (\"{line}\")")
+
+
+# ---------------------------------------------------------------------------- the corners
+def _kit_sections(path: Path) -> dict[str, dict[str, str]]:
+    """{section: {param: expression}} of a kit (or project) corner file: `.LIB name` ...
+    `.ENDL`, its `.param a = x` lines, and its `.lib file section` lines as {"@file": section}."""
+    out: dict[str, dict[str, str]] = {}
+    cur = None
+    for ln in Path(path).read_text().splitlines():
+        w = ln.split()
+        if not w or w[0].startswith("*"):
+            continue
+        key = w[0].lower()
+        if key == ".lib" and len(w) == 2:
+            cur = out.setdefault(w[1], {})
+        elif key == ".endl":
+            cur = None
+        elif cur is not None and key == ".lib" and len(w) == 3:
+            cur["@" + Path(w[1]).name] = w[2]
+        elif cur is not None and key == ".param":
+            m = re.match(r"\s*\.param\s+(\w+)\s*=\s*(.+?)\s*$", ln, re.I)
+            if m:
+                cur[m[1]] = m[2]
+    return out
+
+
+def _number(expr: str) -> float:
+    if not re.fullmatch(r"[0-9eE.+\-*/ ()]+", expr):
+        raise FlowError(f"kit corner parameter '{expr}' is not a plain number")
+    return float(eval(expr, {"__builtins__": {}}))  # digits and arithmetic only, checked above
+
+
+def corner_problems(conds: dict, corners_lib: Path = CORNERS_LIB, kit_models: Path | None = None) -> list[str]:
+    """spice/corners.lib against the spec's corner definition (conditions corner_families and
+    corner_sections), and that definition against the kit: each named corner loads exactly its
+    sections, and the kit's own parameters order each family's sections as the definition
+    says (ss where the family's slow_up parameter is highest, ff lowest, tt between; mc at tt's
+    values).  An empty list when all hold."""
+    fams, secs = conds.get("corner_families"), conds.get("corner_sections")
+    if not isinstance(fams, dict) or not isinstance(secs, dict):
+        return ["spec conditions lack corner_families / corner_sections (what each named corner loads)"]
+    named = set(conds.get("corners") or []) | {(conds.get("monte_carlo") or {}).get("corner")}
+    probs = []
+    if set(secs) != named:
+        probs.append(f"spec corner_sections defines {sorted(secs)}, the spec's corners are {sorted(named)}")
+    lib = _kit_sections(corners_lib) if Path(corners_lib).is_file() else {}
+    if not lib:
+        return probs + [f"{corners_lib} defines no corner sections"]
+    if set(lib) != set(secs):
+        probs.append(f"{Path(corners_lib).name} defines sections {sorted(lib)}, the spec {sorted(secs)}")
+    models = kit_models or pdk_root() / PDK_NAME / "libs.tech" / "ngspice" / "models"
+    kit = {f: _kit_sections(models / d["file"]) for f, d in fams.items() if (models / d["file"]).is_file()}
+    for f, d in fams.items():
+        if f not in kit:
+            probs.append(f"kit corner file {models / d['file']} not found")
+    for corner, want in secs.items():
+        if set(want) != set(fams):
+            probs.append(f"spec corner_sections {corner}: families {sorted(want)}, not {sorted(fams)}")
+            continue
+        got = {k[1:]: v for k, v in lib.get(corner, {}).items() if k.startswith("@")}
+        exp = {fams[f]["file"]: want[f] for f in fams}
+        for file in sorted(set(got) | set(exp)):
+            if got.get(file) != exp.get(file):
+                probs.append(f"{Path(corners_lib).name} corner {corner} loads {file} "
+                             f"{got.get(file, '(nothing)')}; the spec's definition is {exp.get(file, '(nothing)')}")
+    for f, d in fams.items():
+        if f not in kit:
+            continue
+        par = d["slow_up"]
+        val = {}
+        for corner in secs:
+            sec = kit[f].get(secs[corner].get(f, ""))
+            if sec is None or par not in sec:
+                probs.append(f"kit {d['file']} section {secs[corner].get(f)} (corner {corner}) has no {par}")
+                continue
+            val[corner] = _number(sec[par])
+        if {"ss", "tt", "ff"} <= set(val) and not (val["ss"] > val["ff"] and val["ss"] >= val["tt"] >= val["ff"]):
+            probs.append(f"the {f} corners are not ordered as defined (ss the kit's slow side: {par} highest): "
+                         + ", ".join(f"{c} {secs[c][f]} {par}={val[c]:g}" for c in ("ss", "tt", "ff")))
+        if "mc" in val and "tt" in val and not math.isclose(val["mc"], val["tt"]):
+            probs.append(f"the mc corner's {f} section {secs['mc'][f]} is not at typical means "
+                         f"({par}={val['mc']:g}, tt {val['tt']:g})")
+    return probs
+
+
 def load(path: Path = SPEC_FILE) -> Spec:
     data = read_yaml(path, "spec file")
     if not isinstance(data, dict) or not isinstance(data.get("rows"), list):
@@ -223,4 +380,13 @@ def load(path: Path = SPEC_FILE) -> Spec:
     brief_rows = [r for r in rows if r.id.startswith("R")]
     if len(brief_rows) != 12:
         raise FlowError(f"spec has {len(brief_rows)} brief rows; the brief has 12 and every row stays")
+    _hold_to_brief(rows)
+    probs = corner_problems(conds)
+    if probs:
+        raise FlowError("corner definitions: " + "; ".join(probs))
+    mcc = conds.get("monte_carlo") or {}
+    n = mcc.get("samples_ci_min")
+    if isinstance(n, bool) or not isinstance(n, int) or n < 1:
+        raise FlowError(f"spec monte_carlo.samples_ci_min must be a count >= 1 (got {n!r}): the short "
+                        f"form keeps a fixed-seed Monte Carlo where a row asks for one")
     return Spec(tuple(rows), data.get("conditions", {}))

@@ -37,7 +37,28 @@ conditions:
     vdd: 1.055
     seed: 12345           # sample k uses seed + k
     samples_signoff: 40   # the brief's 40 fixed-seed samples
-    samples_ci: 10        # short form run by `make test`
+    # The brief's CI check keeps "a short fixed-seed Monte Carlo where matching matters": make
+    # test's short form measures at least this many samples wherever a row asks for Monte
+    # Carlo (block.yaml short.mc_samples, pex_mc_samples); fewer for one row only with its
+    # reason (short.coverage.<netlist>.<row>.why).  bospur.check fails a short form below it.
+    samples_ci_min: 3
+  # What each named corner is, once: the kit corner file of each device family, the kit
+  # parameter that orders its sections (the slow side, where it is highest: thicker MOS oxide,
+  # longer HBT transit time, higher poly sheet resistance, higher MIM capacitance per area),
+  # and the section each named corner loads.  ss is the slow side of every family (less
+  # current, lower frequency in our circuits), ff the fast side, mc the typical means with
+  # mismatch.  spice/corners.lib must load exactly these, and the kit's own parameters must
+  # order them so (bospur.spec.corner_problems, on every load of this table).
+  corner_families:
+    mos: {file: cornerMOSlv.lib, slow_up: sg13g2_lv_nmos_toxo}
+    hbt: {file: cornerHBT.lib, slow_up: vbic_tf}
+    res: {file: cornerRES.lib, slow_up: rsh_rppd}
+    cap: {file: cornerCAP.lib, slow_up: cap_carea}
+  corner_sections:
+    tt: {mos: mos_tt, hbt: hbt_typ, res: res_typ, cap: cap_typ}
+    ss: {mos: mos_ss, hbt: hbt_wcs, res: res_wcs, cap: cap_wcs}
+    ff: {mos: mos_ff, hbt: hbt_bcs, res: res_bcs, cap: cap_bcs}
+    mc: {mos: mos_tt_mismatch, hbt: hbt_typ_mismatch, res: res_typ_mismatch, cap: cap_typ_mismatch}
   temperature: 27
   f_ref: 50.0e6
   ripple_divisors: [3, 6, 12]

@@ -168,3 +168,147 @@ def test_the_blocks_short_forms_are_valid_and_keep_every_corner() -> None:
                 for src in ("schematic", "pex"):
                     pts = check.required_points(SPEC, c, "short", src, cfg)
                     assert {p[0] for p in pts if p[0] != "mc"} == {"tt", "ss", "ff"}, (cfg_path, c)
+
+
+@pytest.mark.parametrize("chk", CHECKS, ids=[f"{c.row}-{c.quantity}" for c in CHECKS])
+def test_worst_case_is_the_same_whichever_order_the_values_come_in(chk: specmod.Check) -> None:
+    """The failing value last as well as first, and a window's two sides: the worst judged never
+    depends on the order of the measurements."""
+    lc = chk.least_count
+    cases = []
+    if chk.min is not None:
+        cases.append(([chk.min - lc, chk.min + 1000 * lc], chk.min - lc))
+    if chk.max is not None:
+        cases.append(([chk.max + lc, chk.max - 1000 * lc], chk.max + lc))
+    if chk.min is not None and chk.max is not None:
+        # both sides inside, the nearer one the worst
+        cases.append(([chk.min + 2 * lc, chk.max - 5 * lc], chk.min + 2 * lc))
+        cases.append(([chk.min + 5 * lc, chk.max - 2 * lc], chk.max - 2 * lc))
+    for vals, worst in cases:
+        assert chk.worst(vals) == worst and chk.worst(list(reversed(vals))) == worst, (vals, worst)
+
+
+# ------------------------------------------------------------------ the brief itself
+@pytest.mark.parametrize("chk", [c for c, _ in BRIEF_LIMITS], ids=[_id(x) for x in BRIEF_LIMITS])
+def test_a_brief_figure_eased_together_with_its_limit_is_refused(tmp_path: Path, chk: specmod.Check) -> None:
+    """The limit and the brief_figure beside it both moved one least count looser: the quote of
+    the brief (and the brief itself, spec/brief.md) still says the old figure."""
+    side = "min" if chk.min is not None else "max"
+
+    def ease(data, by):
+        row = next(r for r in data["rows"] if r["id"] == chk.row)
+        c = next(c for c in row["checks"] if c["quantity"] == chk.quantity)
+        new = round(chk.brief_figure + (-1 if side == "min" else 1) * by * chk.least_count, 9)
+        c[side], c["brief_figure"] = new, new
+        row["status"] = "revised"
+    with pytest.raises(FlowError, match=f"spec row {chk.row}: check '{chk.quantity}' gives the brief's figure"):
+        specmod.load(_spec_with(tmp_path, lambda d: ease(d, 1)))
+    with pytest.raises(FlowError, match="gives the brief's figure"):    # tighter is not the brief's either
+        specmod.load(_spec_with(tmp_path, lambda d: ease(d, -1)))
+    specmod.load(_spec_with(tmp_path, lambda d: ease(d, 0)))
+
+
+def test_a_brief_quote_that_is_not_the_briefs_line_is_refused(tmp_path: Path) -> None:
+    def edit(data):
+        next(r for r in data["rows"] if r["id"] == "R04")["brief"] = "The DCO core draws at most 5 mA."
+    with pytest.raises(FlowError, match="R04: its brief quote"):
+        specmod.load(_spec_with(tmp_path, edit))
+
+
+def test_the_brief_figures_are_read_from_the_briefs_words() -> None:
+    f = specmod.brief_figures
+    assert f("The DCO covers 4.5 to 5.1 GHz.", {"GHz"}) == [(4.5, "GHz", "max"), (5.1, "GHz", "min")]
+    assert f("DNL is at most 0.5 LSB and INL at most 1 LSB.", {"LSB"}) == [(0.5, "LSB", "max"), (1.0, "LSB", "max")]
+    assert f("The phase range is at least 230 ps.", {"ps"}) == [(230.0, "ps", "min")]
+    assert f("The prescaler toggles at 5.5 GHz.", {"GHz"}) == [(5.5, "GHz", "min")]
+    # the spur formula's 25 mV and 5 MHz are conditions, not the dBc limit
+    assert f("The ripple spur, computed as 20*log10(Kpush*25 mV/(2*f_rip)) at 5 MHz, is at most -50 dBc.",
+             {"dBc"}) == [(-50.0, "dBc", "max")]
+    assert f("The slope changes by at most 1% over +-25 mV.", {"%"}) == [(1.0, "%", "max")]
+    assert len(specmod.brief_invariants()) == 12
+
+
+# ------------------------------------------------------------------ the corner definitions
+def _corners_lib_with(tmp_path: Path, corner: str, family_file: str, section: str) -> Path:
+    text = (ROOT / "spice" / "corners.lib").read_text()
+    out, cur = [], None
+    for ln in text.splitlines():
+        w = ln.split()
+        if w[:1] == [".LIB"] and len(w) == 2:
+            cur = w[1]
+        if cur == corner and len(w) == 3 and w[0].lower() == ".lib" and w[1] == family_file:
+            ln = f".lib {family_file} {section}"
+        out.append(ln)
+    p = tmp_path / "corners.lib"
+    p.write_text("\n".join(out) + "\n")
+    return p
+
+
+FAMILIES = SPEC.conditions["corner_families"]
+SECTIONS = SPEC.conditions["corner_sections"]
+SWAPS = [(fam, a, b) for fam in FAMILIES for a, b in (("ss", "ff"), ("ss", "tt"), ("tt", "ff"), ("mc", "tt"))]
+
+
+def test_the_corner_definitions_hold_against_corners_lib_and_the_kit() -> None:
+    assert specmod.corner_problems(SPEC.conditions) == []
+    # the project's stated meaning: ss the kit's high-C MIM and high-R poly corners
+    assert SECTIONS["ss"]["cap"] == "cap_wcs" and SECTIONS["ff"]["cap"] == "cap_bcs"
+    assert SECTIONS["ss"]["res"] == "res_wcs" and SECTIONS["ff"]["res"] == "res_bcs"
+
+
+@pytest.mark.parametrize("fam,a,b", SWAPS, ids=[f"{f}-{a}-{b}" for f, a, b in SWAPS])
+def test_one_section_of_corners_lib_changed_is_named(tmp_path: Path, fam: str, a: str, b: str) -> None:
+    """corners.lib's corner `a` loading corner `b`'s section of one family (everything else kept)."""
+    lib = _corners_lib_with(tmp_path, a, FAMILIES[fam]["file"], SECTIONS[b][fam])
+    probs = specmod.corner_problems(SPEC.conditions, corners_lib=lib)
+    assert any(f"corner {a} loads {FAMILIES[fam]['file']} {SECTIONS[b][fam]}" in p for p in probs), probs
+
+
+@pytest.mark.parametrize("fam", sorted(FAMILIES))
+def test_a_definition_swapped_in_the_spec_and_corners_lib_alike_is_refused_by_the_kit(tmp_path: Path, fam: str) -> None:
+    """ss and ff exchanged for one family in the spec's definition and in corners.lib together:
+    the two agree, but the kit's own parameter puts the slow side at ff."""
+    conds = yaml.safe_load(yaml.safe_dump(SPEC.conditions))
+    secs = conds["corner_sections"]
+    secs["ss"][fam], secs["ff"][fam] = secs["ff"][fam], secs["ss"][fam]
+    lib = tmp_path / "swapped.lib"
+    lib.write_text((ROOT / "spice" / "corners.lib").read_text())
+    _swap_in_file(lib, FAMILIES[fam]["file"], SECTIONS["ss"][fam], SECTIONS["ff"][fam])
+    probs = specmod.corner_problems(conds, corners_lib=lib)
+    assert probs and all("not ordered as defined" in p for p in probs), probs
+
+
+def _swap_in_file(lib: Path, family_file: str, s1: str, s2: str) -> Path:
+    text = lib.read_text()
+    a, b = f".lib {family_file} {s1}", f".lib {family_file} {s2}"
+    lib.write_text(text.replace(a, "\0").replace(b, a).replace("\0", b))
+    return lib
+
+
+@pytest.mark.parametrize("key", ["mc_samples", "pex_mc_samples"])
+def test_a_short_monte_carlo_below_the_floor_is_refused(key: str) -> None:
+    floor = SPEC.conditions["monte_carlo"]["samples_ci_min"]
+    src = "schematic" if key == "mc_samples" else "pex"
+    at = {"short": {"mc_samples": floor, "pex_mc_samples": floor}}
+    assert sum(p[0] == "mc" for p in check.required_points(SPEC, D01, "short", src, at)) == floor
+    below = {"short": dict(at["short"], **{key: floor - 1})}
+    with pytest.raises(FlowError, match=f"short.{key} is {floor - 1}: the short form keeps a fixed-seed Monte Carlo"):
+        check.required_points(SPEC, D01, "short", src, below)
+    # a row whose conditions ask for no Monte Carlo is not held to it
+    no_mc = next(c for r in SPEC.rows for c in r.checks if not c.coverage.mc)
+    check.required_points(SPEC, no_mc, "short", src, below)
+
+
+def test_every_bench_takes_its_corners_from_corners_lib() -> None:
+    """The corner definition is stated once: no bench, template or script of a block loads a kit
+    corner file itself (it would bypass spice/corners.lib and the spec's corner_sections)."""
+    import re
+    kit_files = {d["file"] for d in FAMILIES.values()} | {"cornerMOShv.lib", "cornerDIO.lib"}
+    pat = re.compile(r"\.lib\s+\S*(" + "|".join(re.escape(f) for f in kit_files) + r")", re.I)
+    bad = []
+    for p in sorted((ROOT / "blocks").rglob("*")):
+        if p.is_file() and p.suffix in (".sch", ".spice", ".py", ".yaml", ".cir", ".sp"):
+            for k, ln in enumerate(p.read_text(errors="replace").splitlines(), 1):
+                if pat.search(ln):
+                    bad.append(f"{p.relative_to(ROOT)}:{k}")
+    assert not bad, f"kit corner files loaded outside spice/corners.lib: {bad}"

@@ -1,0 +1,101 @@
+"""The cases handed over beside the project (../shared/cases/c-*), run on every `make test`.
+
+Each case is copied verbatim into tests/fixtures/cases/ (files taken from elsewhere), so that a
+clone without the shared folder runs it too; where the shared folder lies beside the project,
+every case in it must have its verbatim copy here and a runner below: a case handed over and not
+run fails CI.  Each case's README says what must come out.
+"""
+from __future__ import annotations
+
+import filecmp
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from bospur.env import ROOT
+
+FIXTURES = ROOT / "tests" / "fixtures" / "cases"
+SHARED = ROOT.parent / "shared" / "cases"
+# the runner of each case: the test module (or test) that runs it
+RUNNERS = {
+    "c-brief-and-corners": "tests/test_handed_cases.py::test_brief_and_corners_damage_fails_ci",
+    "c-drc-table-stops": "tests/test_drc.py",
+}
+
+
+def test_every_handed_case_is_copied_verbatim_and_run() -> None:
+    here = {p.name for p in FIXTURES.iterdir() if p.is_dir()}
+    assert here <= set(RUNNERS), f"cases in tests/fixtures/cases without a runner: {sorted(here - set(RUNNERS))}"
+    for name in here:
+        assert (ROOT / RUNNERS[name].split("::")[0]).is_file(), f"{name}: runner {RUNNERS[name]} missing"
+    if not SHARED.is_dir():
+        pytest.skip(f"no shared cases beside the project ({SHARED}): the copies here are run alone")
+    for case in sorted(p for p in SHARED.glob("c-*") if p.is_dir()):
+        mine = FIXTURES / case.name
+        assert mine.is_dir(), f"case {case.name} handed over in {SHARED} is not in tests/fixtures/cases (not run)"
+        cmp = filecmp.dircmp(case, mine)
+        stack, diff = [cmp], []
+        while stack:
+            d = stack.pop()
+            diff += [f"{d.left}/{f}" for f in d.left_only + d.diff_files + d.funny_files]
+            _, mism, err = filecmp.cmpfiles(d.left, d.right, d.common_files, shallow=False)
+            diff += [f"{d.left}/{f}" for f in mism + err]
+            stack += d.subdirs.values()
+        assert not diff, f"case {case.name}: the copy differs from the handed-over files: {diff}"
+
+
+# ------------------------------------------------------------------ c-brief-and-corners
+BRIEF_CASE = FIXTURES / "c-brief-and-corners"
+# each damage alone must fail CI, naming what differs (the case's README); the clean tree must
+# name none of them
+DAMAGES = {
+    "r04_eased_with_its_brief_figure.patch":
+        "spec row R04: check 'i_core' gives the brief's figure as 5 mA (max); the brief says "
+        "\"The DCO core draws at most 4 mA.\"",
+    "ss_ff_cap_corners_swapped.patch":
+        "corners.lib corner ss loads cornerCAP.lib cap_bcs; the spec's definition is cap_wcs",
+    "short_monte_carlo_zero.patch":
+        "block.yaml short.mc_samples is 0: the short form keeps a fixed-seed Monte Carlo",
+}
+
+
+def _tree_copy(dst: Path) -> Path:
+    """The project's tracked files, as they stand in the working tree, copied to dst."""
+    files = subprocess.run(["git", "ls-files", "-z"], cwd=ROOT, capture_output=True, check=True).stdout
+    for rel in filter(None, files.decode().split("\0")):
+        src = ROOT / rel
+        if src.is_file():
+            (dst / rel).parent.mkdir(parents=True, exist_ok=True)
+            shutil.copy2(src, dst / rel)
+    return dst
+
+
+def _spec_check(tree: Path, results: Path) -> tuple[int, str]:
+    env = dict(os.environ, PDK="ihp-sg13g2")
+    res = subprocess.run([sys.executable, "-m", "bospur.check", "--results-dir", str(results)], cwd=tree,
+                         capture_output=True, text=True, env=env)
+    return res.returncode, res.stdout + res.stderr
+
+
+def test_brief_and_corners_clean_tree_names_no_damage(tmp_path: Path) -> None:
+    tree = _tree_copy(tmp_path / "tree")
+    (tmp_path / "results").mkdir()
+    _, out = _spec_check(tree, tmp_path / "results")
+    assert "Bospur spec check" in out, out[-500:]       # the spec loaded and the table printed
+    for why in DAMAGES.values():
+        assert why.split(":")[0] not in out, f"the clean tree already reports: {why}"
+    assert "Short form (block.yaml short, what make test measures): PASS" in out
+
+
+@pytest.mark.parametrize("patch", sorted(DAMAGES))
+def test_brief_and_corners_damage_fails_ci(patch: str, tmp_path: Path) -> None:
+    tree = _tree_copy(tmp_path / "tree")
+    subprocess.run(["git", "apply", str(BRIEF_CASE / patch)], cwd=tree, check=True, capture_output=True)
+    (tmp_path / "results").mkdir()
+    rc, out = _spec_check(tree, tmp_path / "results")
+    assert rc != 0
+    assert DAMAGES[patch] in " ".join(out.split()), out[-800:]

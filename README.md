@@ -90,7 +90,17 @@ make release              # package views and datasheets (refused while spec/ope
   the brief's figure beside the limit in force, plus derived rows, each with the
   conditions (corners, supplies, Monte Carlo) it must be measured at and each unit's
   least count. Benches and checks read limits from here only (CACE datasheets name
-  the row: `spec: D01`); the table refuses a limit looser than the brief's figure.
+  the row: `spec: D01`); the table refuses a limit looser than the brief's figure, and holds
+  each brief row to the brief itself (`spec/brief.md`, a verbatim copy of the user's brief):
+  its quote is the brief's line and its `brief_figure` the figure that line states, so a limit
+  eased together with its figure is refused (issue 28).  It also states once what each named
+  corner loads (`corner_sections`: the kit's MOS, HBT, resistor and MIM section of tt, ss, ff,
+  mc); `spice/corners.lib` must load exactly those and the kit's own parameters must order them
+  (ss the slow, high-R, high-C side), and make test's short form must keep at least
+  `monte_carlo.samples_ci_min` fixed-seed samples wherever a row asks for Monte Carlo.
+- `tests/fixtures/cases/` - the cases handed over beside the project (`../shared/cases/c-*`),
+  copied verbatim; `tests/test_handed_cases.py` runs each (and fails when one handed over is not
+  here), so `.ci/run` runs them with `make test`.
 - `spec/inventory.yaml` - the brief as an inventory: every part with its views, the
   twelve rows, the six planted faults, the benches and targets the brief names, and
   phase 2, each with the evidence (a file, a build result, a check that passed) that
