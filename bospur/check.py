@@ -19,7 +19,7 @@ from __future__ import annotations
 
 import argparse
 import json
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import inventory, openlist
@@ -28,7 +28,7 @@ from .env import BLOCKS, BUILD, OPEN_FILE, FlowError, read_yaml, run_main
 from .results import Measurement, load as load_results, point, to_unit
 
 SOURCES = ("schematic", "pex")
-PASSING = ("PASS", "OPEN", "signoff only")
+PASSING = ("PASS", "OPEN", "signoff only")   # MOVED (an OPEN figure off its listed ci_worst) fails
 
 
 def built_blocks() -> list[str]:
@@ -121,6 +121,16 @@ class Line:
     where: str
     margin: str
     verdict: str
+    # the worst value in the check's unit (None where nothing was measured): what an open-list
+    # entry's ci_worst is held to
+    value: float | None = field(default=None, compare=False)
+    form: str = field(default="", compare=False)     # short (make test) or full (make signoff)
+
+
+COLUMNS = ("row", "source", "quantity", "brief", "limit", "worst", "where", "margin", "verdict")
+# an OPEN figure whose make test worst moves more than this many least counts from the list's
+# ci_worst fails: the list no longer says what CI measures (a regression, or a stale text)
+OPEN_DRIFT_COUNTS = 10
 
 
 def _fmt(x: float | None) -> str:
@@ -177,6 +187,9 @@ def judge(spec: specmod.Spec, blocks: list[str], results_dir: Path,
                     used.add(entry.key)
                     if line.verdict in ("FAIL", "incomplete"):
                         line.verdict = "OPEN"        # on the list: known, with its plan
+                        moved = _open_moved(chk, entry, line, source)
+                        if moved:
+                            line.verdict, line.where = "MOVED", f"{line.where}; {moved}"
                     elif line.verdict == "PASS":
                         line.verdict = "STALE"       # listed, yet it passes: take it off the list
                         line.where += " (listed in spec/open.yaml)"
@@ -190,6 +203,24 @@ def judge(spec: specmod.Spec, blocks: list[str], results_dir: Path,
                               "listed in spec/open.yaml but not judged here", "-", "STALE"))
             ok = False
     return lines, ok
+
+
+def _open_moved(chk: specmod.Check, entry: openlist.Entry, line: Line, source: str) -> str:
+    """'' when an OPEN figure's make test worst is what the list says (entry.ci_worst, within
+    OPEN_DRIFT_COUNTS least counts), else why not: a listed figure that got worse is a
+    regression, one that got better a stale entry; either way the list must say what CI
+    measures.  A check make test does not run on this netlist is not held (make signoff's)."""
+    if chk.run_for(source) != "test" or line.value is None or line.form != "short":
+        return ""
+    if entry.ci_worst is None:
+        return (f"spec/open.yaml gives no ci_worst for {entry.row}/{entry.check} ({source}): make test "
+                f"measures {line.value:.4g} {chk.unit}")
+    d = chk.counts(line.value) - chk.counts(entry.ci_worst)
+    if abs(d) <= OPEN_DRIFT_COUNTS:
+        return ""
+    worse = chk.margin(line.value) < chk.margin(entry.ci_worst)
+    return (f"{'regressed' if worse else 'improved'} from the listed ci_worst {entry.ci_worst:g} to "
+            f"{line.value:.4g} {chk.unit}: update spec/open.yaml (measured, where, ci_worst)")
 
 
 def _worst(spec: specmod.Spec, row_id: str, source: str, chk: specmod.Check, meas: list[Measurement],
@@ -214,10 +245,10 @@ def _worst(spec: specmod.Spec, row_id: str, source: str, chk: specmod.Check, mea
     if missing:
         # a figure counts only where its row says it must be measured: fewer points prove nothing
         return Line(row_id, source, chk.quantity, brief, f"{chk.limit_text()} {chk.unit}", f"{v:.4g}",
-                    f"{form} form not measured at {_points_text(missing)}", "-", "incomplete")
+                    f"{form} form not measured at {_points_text(missing)}", "-", "incomplete", value=v, form=form)
     return Line(row_id, source, chk.quantity, brief, f"{chk.limit_text()} {chk.unit}",
                 f"{v:.4g}", f"{m.where} (n={len(meas)}, {form})", f"{margin:+.3g}",
-                "PASS" if chk.passes(v) else "FAIL")
+                "PASS" if chk.passes(v) else "FAIL", value=v, form=form)
 
 
 def short_form_problems(spec: specmod.Spec, blocks: list[str]) -> list[str]:
@@ -280,8 +311,8 @@ def render(lines: list[Line]) -> str:
     hdr = Line("row", "netlist", "quantity", "brief", "limit in force", "worst", "where (corner/sample)",
                "margin", "verdict")
     rows = [hdr] + lines
-    widths = [max(len(getattr(r, f)) for r in rows) for f in Line.__dataclass_fields__]
-    fmt = lambda r: "  ".join(getattr(r, f).ljust(w) for f, w in zip(Line.__dataclass_fields__, widths))
+    widths = [max(len(getattr(r, f)) for r in rows) for f in COLUMNS]
+    fmt = lambda r: "  ".join(getattr(r, f).ljust(w) for f, w in zip(COLUMNS, widths))
     return "\n".join([fmt(hdr), "  ".join("-" * w for w in widths)] + [fmt(r) for r in lines])
 
 

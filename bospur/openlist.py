@@ -44,6 +44,9 @@ class Entry:
     analysis: str = ""                       # why the figure is out of reach, with numbers
     attempts: tuple[tuple[str, str], ...] = ()   # (what was tried, the figure it gave)
     best: str = ""                           # the best figure any attempt reached
+    # the worst value make test's short form measures for it, in the check's unit: the spec
+    # check fails the entry when CI's figure moves off it (bospur.check.OPEN_DRIFT_COUNTS)
+    ci_worst: float | None = None
 
     @property
     def key(self) -> tuple[str, str, str]:
@@ -76,6 +79,16 @@ def _text(x) -> str:
     return " ".join(str(x).split())
 
 
+def _ci_worst(it: dict) -> float | None:
+    v = it.get("ci_worst")
+    if v is None:
+        return None
+    if isinstance(v, bool) or not isinstance(v, (int, float)):
+        raise FlowError(f"open list entry {it.get('row')}/{it.get('check')}: ci_worst must be a number in the "
+                        f"check's unit (got {v!r})")
+    return float(v)
+
+
 def load(path: Path = OPEN_FILE, spec: specmod.Spec | None = None,
          inventory: invmod.Inventory | None = None) -> OpenList:
     """The list, validated: every field given, each figure's row and check exist, each item is
@@ -103,7 +116,7 @@ def load(path: Path = OPEN_FILE, spec: specmod.Spec | None = None,
             raise FlowError(f"open list entry {it['row']}/{it['check']}: each attempt needs 'what' and 'figure'")
         e = Entry(**{f: _text(it[f]) for f in FIELDS}, analysis=_text(it.get("analysis", "")),
                   attempts=tuple((_text(a["what"]), _text(a["figure"])) for a in attempts),
-                  best=_text(it.get("best", "")))
+                  best=_text(it.get("best", "")), ci_worst=_ci_worst(it))
         row = spec.row(e.row)  # FlowError names an unknown row
         if e.check not in {c.quantity for c in row.checks}:
             raise FlowError(f"open list entry {e.row}/{e.check}: row {e.row} has no check '{e.check}'")

@@ -18,7 +18,11 @@
 # it holds an item not built or a figure not proven out of reach.
 #
 # Fields of `open`: row, check (the spec row's quantity), netlist (schematic | pex), where
-# (corner, VDD, sample), measured, limit, why, plan [, analysis, attempts, best].
+# (corner, VDD, sample), measured, limit, why, plan [, analysis, attempts, best], and
+# ci_worst: the worst value make test measures for it, in the check's unit, wherever make test
+# measures the check on that netlist.  The spec check holds CI's figure to it: one that moves
+# off it by more than 10 least counts (worse: a regression; better: a stale entry) fails as
+# MOVED until the entry says what CI measures (issue 26).
 open:
   - row: R03
     check: spur_ripple
@@ -28,6 +32,7 @@ open:
       -47.2 dBc at the calibrated code 52 (K dynamic 1.45 MHz/V at 4.17 MHz); tt 1.32 V -47.7,
       ff 1.32 V -49.7, ss 1.2 V -48.8 dBc also fail; tt/ff 1.2 V -52.7/-51.0 and every 1.08 V point
       pass (tt -54.5, ss -55.4, ff -52.8).  Before issue 11: -38.4 dBc at tt 1.08 V.
+    ci_worst: -47.2
     limit: "<= -50 dBc"
     why: >-
       Not the bias (the ideal, frequency-flat IREF fails the same way at 1.32 V since the banks

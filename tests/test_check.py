@@ -164,6 +164,43 @@ def test_listed_figure_that_passes_is_stale_and_fails(tmp_path: Path) -> None:
     assert {ln.source: ln.verdict for ln in d01} == {"schematic": "PASS", "pex": "STALE"} and not ok
 
 
+def _d01_short(tmp_path: Path, pex_ua: float, entries) -> list:
+    spec = specmod.load()
+    for src, v in (("schematic", 100.0), ("pex", pex_ua)):
+        meas = [results.Measurement("bias", src, "bias_dc", "iout_dco",
+                                    v * 1e-6 if w == "ss 1.055V" else 100e-6, w)
+                for w in full_points(spec, spec.check("D01", "iout_dco"))]
+        results.save(meas, tmp_path / "bias" / "results" / f"{src}.json", form="short")
+    lines, ok = check.judge(spec, ["bias"], tmp_path, entries)
+    return [ln for ln in lines if ln.row == "D01" and ln.source == "pex"][0], ok
+
+
+@pytest.mark.parametrize("pex_ua,verdict", [
+    (70.0, "OPEN"),
+    (70.0 + check.OPEN_DRIFT_COUNTS * 0.01, "OPEN"),           # within the drift: still what CI measures
+    (70.0 - check.OPEN_DRIFT_COUNTS * 0.01, "OPEN"),
+    (70.0 - (check.OPEN_DRIFT_COUNTS + 1) * 0.01, "MOVED"),    # one count further off: regressed
+    (70.0 + (check.OPEN_DRIFT_COUNTS + 1) * 0.01, "MOVED"),    # or improved: the list's text is stale
+], ids=["at", "drift-up", "drift-down", "regressed", "improved"])
+def test_an_open_figure_is_held_to_what_ci_measures(tmp_path: Path, pex_ua: float, verdict: str) -> None:
+    """Issue 26: a listed failure whose CI figure moves (worse, or better) no longer passes as OPEN."""
+    entries = openlist.load(OPEN_CASES / "d01_pex_listed_ci_worst.yaml").figures
+    line, ok = _d01_short(tmp_path, pex_ua, entries)
+    assert line.verdict == verdict, line
+    if verdict == "MOVED":
+        assert not ok and ("regressed" if pex_ua < 70 else "improved") in line.where
+        assert "update spec/open.yaml" in line.where
+
+
+def test_an_open_figure_ci_measures_must_give_its_ci_worst(tmp_path: Path) -> None:
+    entries = openlist.load(OPEN_CASES / "d01_pex_listed.yaml").figures      # no ci_worst
+    line, ok = _d01_short(tmp_path, 70.0, entries)
+    assert line.verdict == "MOVED" and "gives no ci_worst" in line.where and not ok
+    # make signoff's full form is not held to the make test figure
+    d01, _ = _d01(tmp_path, 60.0, openlist.load(OPEN_CASES / "d01_pex_listed_ci_worst.yaml").figures)
+    assert {ln.source: ln.verdict for ln in d01}["pex"] == "OPEN"
+
+
 def test_open_list_entry_must_name_a_real_check_and_a_plan() -> None:
     with pytest.raises(FlowError, match="row D01 has no check 'iout_aux'"):
         openlist.load(OPEN_CASES / "unknown_check.yaml")
