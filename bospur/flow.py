@@ -371,23 +371,32 @@ def model(block: str) -> Path:
 
 
 # ------------------------------------------------------------------ sign-off
+def cpu_seconds() -> float:
+    """CPU time of this process and of its children that have ended (user + system)."""
+    import resource
+    own, kids = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + kids.ru_utime + kids.ru_stime
+
+
 class Stages:
-    """Wall time of each stage of a block's run, printed as one line at its end (CI's budget
-    is read from it)."""
+    """Wall and CPU time of each stage of a block's run, printed as one line at its end (CI's
+    budget is read from it: 2 cores for 60 minutes are 7200 CPU-seconds for everything)."""
 
     def __init__(self, block: str) -> None:
-        self.block, self.times, self.t0 = block, [], time.time()
+        self.block, self.times, self.t0, self.c0 = block, [], time.time(), cpu_seconds()
 
     def __call__(self, name: str, fn, *args, **kw):
-        t = time.time()
+        t, c = time.time(), cpu_seconds()
         try:
             return fn(*args, **kw)
         finally:
-            self.times.append((name, time.time() - t))
+            self.times.append((name, time.time() - t, cpu_seconds() - c))
 
     def summary(self) -> str:
-        parts = " | ".join(f"{n} {t:.0f} s" for n, t in self.times)
-        return f"{self.block}: stage times: {parts} | total {time.time() - self.t0:.0f} s"
+        parts = " | ".join(f"{n} {t:.0f} s" + (f" ({c:.0f} CPU-s)" if c is not None else "")
+                           for n, t, c in self.times)
+        return (f"{self.block}: stage times: {parts} | total {time.time() - self.t0:.0f} s, "
+                f"{cpu_seconds() - self.c0:.0f} CPU-s")
 
 
 def signoff(block: str, short: bool) -> int:
@@ -436,7 +445,10 @@ def join_script(block: str, job: tuple, st: "Stages") -> str:
     script, name, proc, fh, logf, t0 = job
     rc = proc.wait()
     fh.close()
-    st.times.append((f"{name} (background)", time.time() - t0))
+    end = logf.stat().st_mtime       # its last output: when it ended, not when it was joined
+    # its CPU is in the total (a child that has ended); the stage's own share is not separable
+    st.times.append((f"{name} (background, ended {time.strftime('%H:%M:%S', time.localtime(end))})",
+                     end - t0, None))
     for line in logf.read_text().splitlines()[-4:]:
         log(f"{block}: {name}: {line}")
     return "" if rc == 0 else f"{script} (exit {rc}, {logf.relative_to(ROOT)})"

@@ -333,19 +333,22 @@ def ripple_points(a, points: list[tuple], name: str, section: str) -> int:
     jobs = []
     for pt in points:
         corner, vdd, rd, code = pt[:4]
-        jobs.append((rd, code, "static", 0, vdd, amp, 0, a.tstep))
+        # the static K beside each point is a comparison for the datasheet's table; CI's short
+        # form judges the ripple figure alone (the pushing bench measured K at the same code)
+        if not a.short:
+            jobs.append((rd, code, "static", 0, vdd, amp, 0, a.tstep))
         jobs += [(rd, code, k, f, vdd, amp, a.periods, a.tstep) for k in a.shapes for f in freqs]
     print(f"tb_dco_ripple {name}: {a.source}, {len(points)} points, {len(jobs)} transients on {a.jobs} jobs",
           flush=True)
     with ThreadPoolExecutor(a.jobs) as ex:
         rows = list(ex.map(run, jobs))
     lim = spec.check("R03", "spur_ripple").max
-    table, i, per = [], 0, len(a.shapes) * len(freqs)
+    table, i, per, nst = [], 0, len(a.shapes) * len(freqs), 0 if a.short else 1
     for pt in points:
         corner, vdd, rd, code = pt[:4]
         where = pt[4] if len(pt) > 4 else f"{corner} {vdd:g}V"
-        st, tr = rows[i], rows[i + 1:i + 1 + per]
-        i += 1 + per
+        st, tr = (rows[i] if nst else {"k": float("nan")}), rows[i + nst:i + nst + per]
+        i += nst + per
         worst = max(tr, key=lambda r: r["df"] / (2 * r["frip"]))
         spur = spur_dbc(worst["df"], worst["frip"])
         a1 = amp if worst["kind"] == "sine" else 2 / math.pi * amp
@@ -358,7 +361,8 @@ def ripple_points(a, points: list[tuple], name: str, section: str) -> int:
                       "k_dyn_top": top["df"] / amp, "phase_top": top["phase"], "frip_top": top["frip"],
                       "i_core": d[3], "swing": d[4], "k_cal": d[0],
                       "spurs": {f"{r['kind']}_{r['frip'] / 1e6:.2f}MHz": spur_dbc(r["df"], r["frip"]) for r in tr}})
-        print(f"{where} code {code}: K static {st['k'] / 1e6:+.3f} MHz/V, worst spur {spur:.1f} dBc "
+        kst = f"K static {st['k'] / 1e6:+.3f} MHz/V" if nst else "K static not rerun (short form)"
+        print(f"{where} code {code}: {kst}, worst spur {spur:.1f} dBc "
               f"({worst['kind']} {worst['frip'] / 1e6:.2f} MHz, K dyn {worst['df'] / a1 / 1e6:.2f} MHz/V)", flush=True)
     out = out_dir(a.variant)
     out.mkdir(parents=True, exist_ok=True)
