@@ -2,7 +2,7 @@
 
     python -m bospur.flow signoff --block bias [--short]   every view and check
     python -m bospur.flow sim --block bias --source schematic|pex [--short]
-    python -m bospur.flow layout|drc|lvs|pex|lef|model --block bias
+    python -m bospur.flow layout|drc|lvs|pex|lef|model|ports --block bias
     python -m bospur.flow sensitivity --block dco [--ideal-feeds]   which wiring moves which figure
     python -m bospur.flow faults --block bias              planted faults must be caught
 
@@ -31,7 +31,7 @@ from pathlib import Path
 
 import yaml
 
-from . import cace, drc, layout_rules, lvs, pex, results, xschem
+from . import cace, drc, layout_rules, lvs, pex, ports, results, xschem
 from . import lef as lef_view
 from .env import BUILD, ROOT, FlowError, block_dir, build_dir, kit_path, locked, require_pdk, run_main, tool
 
@@ -333,6 +333,16 @@ def lef(block: str) -> Path:
     return out
 
 
+def ports_verdict(block: str) -> str:
+    """'match' when block.yaml's pins, the symbol, the LEF, the schematic netlists xschem
+    wrote (simulation and LVS) and the Verilog-A model name the same ports in the same order,
+    else 'mismatch: <each view that differs>' (bospur.ports; the kit's LVS matches ports by
+    name and cannot see two of them swapped)."""
+    p = paths(block)
+    problems = ports.problems(block, {"netlist (simulation)": p["sch_spice"], "netlist (LVS CDL)": p["cdl"]})
+    return "match" if not problems else "mismatch: " + "; ".join(problems)
+
+
 def model_verdict(block: str) -> str:
     """'pass' when OpenVAF compiles the model and it reproduces the measured figures, else
     'fail: <why>' (the evidence of the Verilog-A view)."""
@@ -473,6 +483,8 @@ def _signoff_views(block: str, short: bool, p: dict, st: "Stages", cfg: dict) ->
     log(f"{block}: LEF against the GDS: {so['lef']}")
     so["model"] = st("model", model_verdict, block)
     log(f"{block}: Verilog-A model: {so['model']}")
+    so["ports"] = st("ports", ports_verdict, block)
+    log(f"{block}: ports of block.yaml, symbol, LEF, netlists and model: {so['ports']}")
     (p["build"] / "signoff.json").write_text(json.dumps(so, indent=1))
     if short:
         return 0
@@ -542,7 +554,7 @@ def faults(block: str, only: str | None = None) -> int:
 def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(description="Bospur block flow")
     ap.add_argument("stage", choices=["netlist", "sim", "layout", "drc", "lvs", "pex", "reduction", "sensitivity",
-                                      "lef", "model", "signoff", "faults"])
+                                      "lef", "model", "ports", "signoff", "faults"])
     ap.add_argument("--block", required=True)
     ap.add_argument("--source", default="schematic", choices=["schematic", "pex"])
     ap.add_argument("--short", action="store_true", help="short form (CI): fewer MC samples")
@@ -579,6 +591,11 @@ def main(argv: list[str] | None = None) -> int:
         print(lef(a.block))
     elif a.stage == "model":
         print(model(a.block))
+    elif a.stage == "ports":
+        netlists(a.block)
+        verdict = ports_verdict(a.block)
+        print(verdict)
+        return 0 if verdict == "match" else 1
     elif a.stage == "signoff":
         return signoff(a.block, a.short)
     elif a.stage == "faults":

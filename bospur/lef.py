@@ -230,10 +230,33 @@ def _um(v: int) -> str:
     return f"{v / 1000:.3f}"
 
 
+def order_pins(text: str, top: str, order: list[str]) -> str:
+    """The PIN statements of MACRO `top` in `order` (the block's port order, block.yaml pins;
+    Magic writes them in its own order), each moved whole; everything else in place.  Pins not
+    in `order` keep their relative order after those that are (the check names them)."""
+    head = re.search(rf"^\s*MACRO\s+{re.escape(top)}\s*\n", text, re.M)
+    if not head:
+        raise FlowError(f"the LEF has no MACRO {top}")
+    blocks = list(re.finditer(r"^[ \t]*PIN[ \t]+(\S+)[ \t]*\n.*?^[ \t]*END[ \t]+\1[ \t]*\n", text[head.end():], re.M | re.S))
+    if not blocks:
+        return text
+    start, end = head.end() + blocks[0].start(), head.end() + blocks[-1].end()
+    between = text[start:end]
+    for b in blocks:                       # the pins must be one run, nothing between them
+        between = between.replace(b.group(0), "", 1)
+    if between.strip():
+        raise FlowError(f"the LEF of {top} has statements between its PIN blocks; not reordered")
+    rank = {p: k for k, p in enumerate(order)}
+    ordered = sorted(blocks, key=lambda b: (rank.get(b.group(1), len(order)), blocks.index(b)))
+    return text[:start] + "".join(b.group(0) for b in ordered) + text[end:]
+
+
 def finish(text: str, gds: Path, top: str, pins: dict[str, PinSpec]) -> str:
     """Magic's LEF with SIZE/ORIGIN from the GDS box, DIRECTION and USE on every pin of the
-    table (Magic's own USE lines replaced), and the keep-out of each inductor obstructed on
-    every routing metal."""
+    table (Magic's own USE lines replaced), the PIN statements in the table's order (the
+    block's port order: bospur.ports holds every view to it), and the keep-out of each
+    inductor obstructed on every routing metal."""
+    text = order_pins(text, top, list(pins))
     facts = gds_facts(gds, top)
     b = facts.box
     text, n = re.subn(r"^(\s*)ORIGIN\s+\S+\s+\S+\s*;", rf"\g<1>ORIGIN {_um(-b.left)} {_um(-b.bottom)} ;", text, flags=re.M)

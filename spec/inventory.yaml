@@ -14,10 +14,13 @@
 #   file: PATH                      a committed, non-empty file
 #   results: SOURCE                 build/<b>/results/<SOURCE>.json holds measurements
 #                                   (the figures themselves are judged by the spec check)
-#   signoff: drc|lvs|pex|lef|model  build/<b>/signoff.json: DRC 0 on the full deck, LVS match
+#   signoff: drc|lvs|pex|lef|model|ports
+#                                   build/<b>/signoff.json: DRC 0 on the full deck, LVS match
 #                                   read whole, extraction audit clean (wiring R, devices live),
 #                                   the LEF held against the GDS, the Verilog-A model compiled
-#                                   by OpenVAF and reproducing the measured figures
+#                                   by OpenVAF and reproducing the measured figures, the ports
+#                                   of block.yaml, symbol, LEF, netlists and model one list in
+#                                   one order (bospur.ports)
 #   fault: NAME                     build/<b>/faults/<NAME>.json: the planted fault was caught
 #                                   by its check for its named reason (bospur.faults)
 #   make_target: NAME               the Makefile has the target
@@ -34,7 +37,7 @@ views:
     evidence: [{file: "blocks/{b}/xschem/{b}.sch"}]
   - id: symbol
     what: xschem symbol
-    evidence: [{file: "blocks/{b}/xschem/{b}.sym"}]
+    evidence: [{file: "blocks/{b}/xschem/{b}.sym"}, {signoff: ports}]
   - id: cace
     what: CACE datasheet run on the schematic (TT/SS/FF, every VDD point, fixed-seed MC)
     evidence: [{file: "blocks/{b}/cace/{b}.yaml"}, {results: schematic}]
@@ -55,10 +58,10 @@ views:
     evidence: [{results: pex}]
   - id: verilog_a
     what: Verilog-A model compiled with OpenVAF, reproducing the measured figures
-    evidence: [{file: "blocks/{b}/model/{b}.va"}, {signoff: model}]
+    evidence: [{file: "blocks/{b}/model/{b}.va"}, {signoff: model}, {signoff: ports}]
   - id: lef
     what: LEF tested against the GDS
-    evidence: [{file: "blocks/{b}/{b}.lef"}, {signoff: lef}]
+    evidence: [{file: "blocks/{b}/{b}.lef"}, {signoff: lef}, {signoff: ports}]
   - id: datasheet
     what: datasheet page
     evidence: [{file: "blocks/{b}/DATASHEET.md"}]

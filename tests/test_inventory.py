@@ -33,7 +33,7 @@ def _item(iid: str) -> invmod.Item:
 def _bias_signoff(build: Path, **fields) -> None:
     d = build / "bias"
     d.mkdir(parents=True, exist_ok=True)
-    base = {"drc_violations": 0, "lvs": "match", "lef": "match", "model": "pass",
+    base = {"drc_violations": 0, "lvs": "match", "lef": "match", "model": "pass", "ports": "match",
             "pex_audit": {"problems": [], "resistors": 10, "capacitors": 10}}
     (d / "signoff.json").write_text(json.dumps({**base, **fields}))
 
@@ -67,11 +67,14 @@ def test_an_item_whose_evidence_is_removed_reappears(tmp_path: Path) -> None:
 
 
 @pytest.mark.parametrize("field,value,expect", [("drc_violations", 1, "DRC 1"), ("lvs", "mismatch", "LVS mismatch"),
-                                                ("lef", "mismatch: pin X", "LEF mismatch"), ("model", "fail: x", "model fail")])
+                                                ("lef", "mismatch: pin X", "LEF mismatch"), ("model", "fail: x", "model fail"),
+                                                ("ports", "mismatch: LEF: x", "ports mismatch")])
 def test_a_failing_check_is_no_evidence(tmp_path: Path, field, value, expect) -> None:
     _bias_signoff(tmp_path, **{field: value})
-    view = {"drc_violations": "drc", "lvs": "lvs", "lef": "lef", "model": "verilog_a"}[field]
-    assert any(expect in m for m in invmod.lacks(_item(f"view/bias/{view}"), tmp_path))
+    views = {"drc_violations": ["drc"], "lvs": ["lvs"], "lef": ["lef"], "model": ["verilog_a"],
+             "ports": ["symbol", "lef", "verilog_a"]}[field]
+    for view in views:
+        assert any(expect in m for m in invmod.lacks(_item(f"view/bias/{view}"), tmp_path)), view
 
 
 def test_an_item_claimed_built_without_evidence_fails_the_check(tmp_path: Path) -> None:

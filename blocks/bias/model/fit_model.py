@@ -41,15 +41,17 @@ def fit() -> dict[str, float]:
     p = tt_points()
     v = np.array(sorted(p["iout_dco"]))
     i = np.array([p["iout_dco"][x] for x in v])
-    slope, icpt = np.polyfit(v - 1.2, i, 1)
+    # a quadratic line: the bench's current rises faster at the low supplies (7 %/V at 1.055 V,
+    # 3 %/V at 1.32 V); its local slope is the reference's share of the DCO's pushing
+    curv, slope, icpt = np.polyfit(v - 1.2, i, 2)
     i0 = float(icpt)
     aux = float(np.mean([p["iout_aux"][x] / p["iout_dco"][x] for x in v]))
     iq = float(np.mean([p["idd_ua"][x] - p["iout_dco"][x] * (1 + aux) for x in v]))
-    return {"i0": i0, "sens": float(slope / i0), "ratio_aux": aux, "iq": iq}
+    return {"i0": i0, "sens": float(slope / i0), "sens2": float(curv / i0), "ratio_aux": aux, "iq": iq}
 
 
 def write(params: dict[str, float]) -> None:
-    body = "".join(f"    parameter real {k} = {v:.4g};\n" for k, v in params.items())
+    body = "".join(f"    parameter real {k} = {v:.6g};\n" for k, v in params.items())
     text = re.sub(r"(// FIT BEGIN\n).*?(    // FIT END)", lambda m: m.group(1) + body + m.group(2),
                   VA.read_text(), flags=re.S)
     VA.write_text(text)
@@ -60,8 +62,8 @@ def check(osdi: Path) -> int:
     vs = sorted(p["iout_dco"])
     deck = "\n".join([
         "* bias.va against the transistor-level benches",
-        "Ndut vdd 0 odco oaux bias_va",
-        ".model bias_va bias_va",
+        "Ndut vdd 0 odco oaux biasm",
+        ".model biasm bias",
         "Vvdd vdd 0 1.2", "Vodco odco 0 0.65", "Voaux oaux 0 0.65",
         ".control", f"pre_osdi {osdi}",
         *[f"alter Vvdd dc={v}\nop\necho RESULT {v} $&i(Vodco) $&i(Voaux) $&i(Vvdd)" for v in vs],
