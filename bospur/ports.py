@@ -54,16 +54,20 @@ def from_symbol(path: Path) -> list[str]:
     return [p[3] for p in sorted(pins)]
 
 
-def from_lef(path: Path, macro: str) -> list[str]:
+def from_lef_text(text: str, macro: str, name: str = "the LEF") -> list[str]:
     """PIN names of MACRO `macro` in file order."""
-    text = re.sub(r"#[^\n]*", "", path.read_text())
+    text = re.sub(r"#[^\n]*", "", text)
     m = re.search(rf"^\s*MACRO\s+{re.escape(macro)}\s*$(.*?)^\s*END\s+{re.escape(macro)}\s*$", text, re.M | re.S)
     if not m:
-        raise FlowError(f"{path.name} has no MACRO {macro}")
+        raise FlowError(f"{name} has no MACRO {macro}")
     pins = re.findall(r"^\s*PIN\s+(\S+)\s*$", m.group(1), re.M)
     if not pins:
-        raise FlowError(f"{path.name}: MACRO {macro} has no PIN")
+        raise FlowError(f"{name}: MACRO {macro} has no PIN")
     return pins
+
+
+def from_lef(path: Path, macro: str) -> list[str]:
+    return from_lef_text(path.read_text(), macro, path.name)
 
 
 def from_netlist(path: Path, cell: str) -> list[str]:

@@ -151,6 +151,30 @@ def bank(p: dict, cw, fw):
     return 1 / np.sqrt(p["kc0"] + p["kcc"] * cw + p["kcf"] * fw + p["kcc2"] * cw * cw)
 
 
+def iref_of_pin(p: dict, v_iref: float) -> float:
+    vov = v_iref - p["vir0"]
+    return (vov / p["kvir"]) ** 2 if vov > 0 else 0.0
+
+
+def soft(a: float, lo: float, width: float) -> float:
+    z = (a - lo) / width
+    return a if z > 40 else lo + width * np.log1p(np.exp(z))
+
+
+def model_point(p: dict, cw: int, fw: int, code: int, v: float, iref: float) -> dict[str, float]:
+    """What dco.va computes at an operating point (frequency, core current, swing), in Python:
+    the fit's own functions, held to the compiled model by tests/test_dco_model.py."""
+    dv = v - VNOM
+    irb = p["irb0"] + p["irb1"] * dv + p["irb2"] * dv * dv
+    ic = soft(float(core_current(p, iref, v, code)), 0.0, 1e-5)
+    icb = soft(float(core_current(p, irb, v, code)), 0.0, 1e-5)
+    fb = float(bank(p, cw, fw))
+    f = fb + pushing(p, code, v)[1] + float(phi(p, ic, fb) - phi(p, icb, fb))
+    i, fn = ic / 1e-3, fb / 5e9
+    sw = soft(p["s0"] + p["s1"] * fn + (p["s2"] + p["s3"] * fn) * i + (p["s4"] + p["s5"] * fn) * i * i, 0.0, 1e-3)
+    return {"f": f, "icore": ic, "swing": sw}
+
+
 # ------------------------------------------------------------------ the IREF sweep (schematic)
 def _netlist() -> Path:
     p = BUILD / "dco" / "netlist" / "schematic" / "dco.spice"
@@ -351,10 +375,6 @@ def write(p: dict[str, float]) -> None:
 
 
 # ------------------------------------------------------------------ the compiled model
-def _bits(word: int, n: int) -> list[int]:
-    return [(word >> k) & 1 for k in range(n)]
-
-
 def model_deck(points: list[tuple], bias_osdi: Path | None, dco_osdi: Path, tran: tuple | None = None) -> str:
     """The DCO model where the block goes: instanced by position in the block's port order,
     its IREF fed by the bias model (instanced likewise, IOUT_AUX into 0.65 V as in the
@@ -431,13 +451,53 @@ def compile_bias(td: Path) -> Path:
 
 
 # ------------------------------------------------------------------ judging
-def rel_ok(model: float, bench: float, tol: float) -> bool:
-    """|model / bench - 1| <= tol (a bench figure of 0 only matches 0)."""
-    return model == bench if bench == 0 else abs(model / bench - 1) <= tol
+# each kind of comparison: (relative or absolute, tolerance); K's is a share of R02's limit
+TOLERANCES = {"frequency": ("rel", TOL_F), "K": ("abs", None), "core current": ("rel", TOL_I),
+              "IREF from the bias": ("rel", TOL_IREF), "oscillation": ("rel", TOL_TRAN),
+              "swing": ("rel", TOL_SWING), "IREF pull on f": ("abs", TOL_DF)}
 
 
-def abs_ok(model: float, bench: float, tol: float) -> bool:
-    return abs(model - bench) <= tol
+def k_tolerance() -> float:
+    return TOL_K_OF_LIMIT * specmod.load().check("R02", "kpush").max * 1e6
+
+
+def judge(kind: str, model: float, bench: float, k_tol: float) -> tuple[bool, float]:
+    """(within tolerance, error): relative kinds |model / bench - 1| (a bench figure of 0
+    matches only 0), absolute kinds |model - bench|, each against TOLERANCES[kind]."""
+    how, tol = TOLERANCES[kind]
+    if kind == "K":
+        tol = k_tol
+    if how == "rel":
+        err = (0.0 if model == 0 else float("inf")) if bench == 0 else model / bench - 1
+    else:
+        err = model - bench
+    return abs(err) <= tol, err
+
+
+def verdicts(rows: list[tuple[str, str, float, float]], k_tol: float) -> list[tuple[bool, str]]:
+    """One line per comparison (kind, where, model, bench); the frequency points summed up in
+    one line with their worst error."""
+    out = []
+    freq = [(judge(k, m, b, k_tol), w) for k, w, m, b in rows if k == "frequency"]
+    if freq:
+        worst = max(freq, key=lambda x: abs(x[0][1]))
+        out.append((all(ok for (ok, _), _ in freq),
+                    f"frequency: worst error {100 * worst[0][1]:+.3f} % ({worst[1]}) over {len(freq)} tt points "
+                    f"(limit {100 * TOL_F:.1f} %)"))
+    units = {"K": (1e-6, "MHz/V"), "core current": (1e3, "mA"), "IREF from the bias": (1e6, "uA"),
+             "oscillation": (1e-9, "GHz"), "swing": (1, "Vpp"), "IREF pull on f": (1e-6, "MHz")}
+    for kind, where, m, b in rows:
+        if kind == "frequency":
+            continue
+        ok, err = judge(kind, m, b, k_tol)
+        s, unit = units[kind]
+        how, tol = TOLERANCES[kind]
+        lim = f"{100 * tol:g} %" if how == "rel" else f"{(k_tol if kind == 'K' else tol) * s:g} {unit}"
+        e = f"{100 * err:+.2f} %" if how == "rel" else f"{err * s:+.3g} {unit}"
+        a, other = ("transient", "operating point") if kind == "oscillation" else ("model", "block")
+        out.append((ok, f"{'|K|' if kind == 'K' else kind} {where}: {a} {m * s:.5g}, {other} {b * s:.5g} {unit} "
+                        f"({e}, limit {lim})"))
+    return out
 
 
 def check(osdi: Path) -> int:
@@ -468,36 +528,23 @@ def check(osdi: Path) -> int:
     if missing:
         print(f"dco_va: no operating point at {', '.join(missing[:5])}")
         return 1
-    lines: list[tuple[bool, str]] = []
-    bench_f = [f for _, _, f in stair[::3]] + [f for _, _, _, f in traces]
-    tags = [p[0] for p in pts if p[0][0] in "st"]
-    errs = [ops[t]["f"] / f - 1 for t, f in zip(tags, bench_f)]
-    worst = max(errs, key=abs)
-    lines.append((abs(worst) <= TOL_F, f"frequency (bias model feeding IREF): worst error {100 * worst:+.3f} % over "
-                                       f"{len(errs)} tt points (limit {100 * TOL_F:.1f} %)"))
-    lim = specmod.load().check("R02", "kpush").max * 1e6
+    rows: list[tuple[str, str, float, float]] = []
+    rows += [("frequency", f"staircase words {cw}/{fw}", ops[f"s{k}"]["f"], f)
+             for k, (cw, fw, f) in enumerate(stair[::3])]
+    rows += [("frequency", f"{v:g} V code {c:.0f}", ops[f"t{k}"]["f"], f) for k, (v, c, _, f) in enumerate(traces)]
     for v in vs:
         k = (ops[f"k{v:g}hi"]["f"] - ops[f"k{v:g}lo"]["f"]) / (2 * dvk)
-        kmeas = figure("dco_push", "kpush", f"tt {v:g}V")
-        lines.append((abs_ok(abs(k), kmeas, TOL_K_OF_LIMIT * lim),
-                      f"|K| at {v:g} V, code {cal[v]}: model {abs(k) / 1e6:.3f}, bench {kmeas / 1e6:.3f} MHz/V "
-                      f"(limit +-{TOL_K_OF_LIMIT * lim / 1e6:.2f})"))
+        rows.append(("K", f"at {v:g} V, code {cal[v]}", abs(k), figure("dco_push", "kpush", f"tt {v:g}V")))
         o = ops[f"c{v:g}"]
-        for name, got, q, tol, scale, unit in (("core current", o["i_vdd"], "i_core", TOL_I, 1e3, "mA"),
-                                               ("IREF from the bias", o["i_iref"], "iref", TOL_IREF, 1e6, "uA")):
-            b = figure("dco_push", q, f"tt {v:g}V")
-            lines.append((rel_ok(got, b, tol), f"{name} at {v:g} V: model {got * scale:.4g}, bench {b * scale:.4g} {unit} "
-                                               f"({100 * (got / b - 1):+.2f} %, limit {100 * tol:.0f} %)"))
+        rows.append(("core current", f"at {v:g} V", o["i_vdd"], figure("dco_push", "i_core", f"tt {v:g}V")))
+        rows.append(("IREF from the bias", f"at {v:g} V", o["i_iref"], figure("dco_push", "iref", f"tt {v:g}V")))
     fop = ops[f"c{VNOM:g}"]["f"]
     if tr is None:
-        lines.append((False, "transient at 1.2 V: no oscillation measured"))
+        rows.append(("oscillation", f"at {VNOM:g} V (no oscillation measured)", 0.0, fop))
     else:
         t1, t2, vmx, vmn = tr
-        ft = 20 / (t2 - t1)
-        lines.append((rel_ok(ft, fop, TOL_TRAN), f"transient at {VNOM:g} V: oscillates at {ft / 1e9:.5f} GHz, "
-                                                 f"operating point {fop / 1e9:.5f} GHz"))
-        sw = figure("dco_push", "swing_diff", f"tt {VNOM:g}V")
-        lines.append((rel_ok(vmx - vmn, sw, TOL_SWING), f"swing at {VNOM:g} V: model {vmx - vmn:.3f}, bench {sw:.3f} Vpp"))
+        rows.append(("oscillation", f"at {VNOM:g} V", 20 / (t2 - t1), fop))
+        rows.append(("swing", f"at {VNOM:g} V", vmx - vmn, figure("dco_push", "swing_diff", f"tt {VNOM:g}V")))
     # the reference's pull: the schematic's short sweep against the model fed the same currents
     iref_nom = figure("dco_push", "iref", f"tt {VNOM:g}V")
     spts = check_sweep_points(cal[VNOM], iref_nom)
@@ -508,17 +555,16 @@ def check(osdi: Path) -> int:
     for k, s in enumerate(CHECK_SCALES):
         b, m = block[k], ops2[f"r{k}"]
         if k != mid:
-            dfb, dfm = b["f"] - block[mid]["f"], m["f"] - ops2[f"r{mid}"]["f"]
-            lines.append((abs_ok(dfm, dfb, TOL_DF), f"IREF x{s:g}: frequency moves {dfm / 1e6:+.2f} MHz, block "
-                                                    f"{dfb / 1e6:+.2f} MHz (limit +-{TOL_DF / 1e6:g})"))
-        lines.append((rel_ok(m["i_vdd"], b["i_core"], TOL_I),
-                      f"IREF x{s:g} ({b['iref'] * 1e6:.1f} uA): core current model {m['i_vdd'] * 1e3:.4g}, "
-                      f"block {b['i_core'] * 1e3:.4g} mA ({100 * (m['i_vdd'] / b['i_core'] - 1):+.2f} %)"))
+            rows.append(("IREF pull on f", f"IREF x{s:g} ({b['iref'] * 1e6:.1f} uA), move from x1",
+                         m["f"] - ops2[f"r{mid}"]["f"], b["f"] - block[mid]["f"]))
+        rows.append(("core current", f"IREF x{s:g} ({b['iref'] * 1e6:.1f} uA), ideal reference", m["i_vdd"], b["i_core"]))
+    lines = verdicts(rows, k_tolerance())
     for ok, text in lines:
         print(f"dco_va {text} {'OK' if ok else 'OFF'}")
     CHECK_OUT.parent.mkdir(parents=True, exist_ok=True)
-    CHECK_OUT.write_text(json.dumps({"lines": [{"ok": ok, "text": t} for ok, t in lines], "sweep": block,
-                                     "model_ideal_iref": [ops2[f"r{k}"] for k in range(len(spts))]}, indent=1))
+    CHECK_OUT.write_text(json.dumps({"rows": [{"kind": k, "where": w, "model": m, "block": b} for k, w, m, b in rows],
+                                     "lines": [{"ok": ok, "text": x} for ok, x in lines],
+                                     "sweep": block}, indent=1))
     return 0 if all(ok for ok, _ in lines) else 1
 
 
