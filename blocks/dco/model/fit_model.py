@@ -62,7 +62,7 @@ TOL_DF = 3e6        # the frequency's move with IREF within 3 MHz of the block's
 TOL_SWING = 0.10    # swing within 10 % of the bench's
 TOL_TRAN = 2e-4     # the transient's oscillation at the operating point's frequency within 0.02 %
 # the sweeps: reference current as a fraction of the bench's at tt 1.2 V
-FIT_SCALES = (0.8, 1.0, 1.2)
+FIT_SCALES = (0.8, 0.95, 1.0, 1.05, 1.2)   # at the pushing words; the band's ends at 0.8, 1, 1.2
 CHECK_SCALES = (0.85, 1.0, 1.15)
 
 
@@ -226,7 +226,9 @@ tran 5p 14n 0 5p
 let vd = v(outp) - v(outn)
 {benches.freq("8n")}
 meas tran vir avg v(iref) from=8n
-echo SWEEP $&fq $&iav $&sw $&vir
+set numdgt=12
+echo SWEEP
+print fq iav sw vir
 .endc
 .end
 """
@@ -243,11 +245,12 @@ def run_sweep(points: list[tuple[float, int, int, int, float]]) -> list[dict]:
             shutil.copy(spiceinit, Path(td) / ".spiceinit")
             (Path(td) / "s.sp").write_text(sweep_deck(vdd, code, cw, fw, iref))
             res = subprocess.run([ngspice, "-b", "s.sp"], capture_output=True, text=True, cwd=td)
-        m = re.search(r"^SWEEP (\S+) (\S+) (\S+) (\S+)", res.stdout, re.M)
-        if not m:
+        m = re.search(r"^SWEEP\n(.*)", res.stdout, re.M | re.S)
+        got = dict(re.findall(r"^(\w+) = (\S+)", m.group(1), re.M)) if m else {}
+        if not all(k in got for k in ("fq", "iav", "sw", "vir")):
             raise FlowError(f"IREF sweep point {vdd} V code {code} words {cw}/{fw} iref {iref:.4g}: "
                             f"no result: {(res.stdout + res.stderr)[-300:]}")
-        f, i, sw, vir = (float(x) for x in m.groups())
+        f, i, sw, vir = (float(got[k]) for k in ("fq", "iav", "sw", "vir"))
         return {"vdd": vdd, "code": code, "cw": cw, "fw": fw, "iref": iref,
                 "f": f, "i_core": i, "swing": sw, "v_iref": vir}
 
@@ -257,11 +260,13 @@ def run_sweep(points: list[tuple[float, int, int, int, float]]) -> list[dict]:
 
 
 def fit_sweep_points(iref_nom: float) -> list[tuple[float, int, int, int, float]]:
+    # 0.95 and 1.05: the slope at the reference itself, which sets the reference's share of the
+    # pushing (the curve bends: flat below the reference, steep above it)
     pts = [(v, code, *WORDS, s * iref_nom) for v in (1.08, 1.2, 1.32) for code in (0, 64, 127)
            for s in FIT_SCALES]
     # the band's two ends (every coarse capacitor out at fine 31, in at fine 0): the core
     # current's pull on the frequency grows with the swing, which the band's top carries most
-    pts += [(VNOM, 64, cw, fw, s * iref_nom) for cw, fw in ((0, 31), (15, 0)) for s in FIT_SCALES]
+    pts += [(VNOM, 64, cw, fw, s * iref_nom) for cw, fw in ((0, 31), (15, 0)) for s in (0.8, 1.0, 1.2)]
     return pts
 
 

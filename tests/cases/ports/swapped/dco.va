@@ -57,28 +57,28 @@ module dco(VDD, VSS, IREF, OUTP, OUTN, C0, C1, C2, C3, F0, F1, F2, F4, F3,
     parameter real irb0 = 9.669960e-05;
     parameter real irb1 = 4.063211e-06;
     parameter real irb2 = -5.727034e-06;
-    parameter real vir0 = 1.287483e-01;
-    parameter real kvir = 2.794277e+01;
-    parameter real g0 = 4.111075e+01;
-    parameter real g1 = 1.095054e+01;
-    parameter real g2 = 8.375093e+00;
-    parameter real g3 = 3.728313e+00;
-    parameter real h0 = -7.967959e-04;
-    parameter real h1 = 4.269668e-04;
-    parameter real h2 = -8.897066e-04;
-    parameter real h3 = -4.548509e-03;
-    parameter real p1 = 1.861958e+08;
-    parameter real p2 = -7.144305e+07;
-    parameter real p3 = 1.204385e+07;
-    parameter real q1 = -2.518335e+08;
-    parameter real q2 = 1.008972e+08;
-    parameter real q3 = -1.653309e+07;
-    parameter real s0 = 2.204185e+00;
-    parameter real s1 = -2.957657e+00;
-    parameter real s2 = -2.120648e+00;
-    parameter real s3 = 2.986626e+00;
-    parameter real s4 = 4.055418e-01;
-    parameter real s5 = -4.857757e-01;
+    parameter real vir0 = 1.286515e-01;
+    parameter real kvir = 2.796141e+01;
+    parameter real g0 = 4.121660e+01;
+    parameter real g1 = 1.068102e+01;
+    parameter real g2 = 8.306659e+00;
+    parameter real g3 = 4.519584e+00;
+    parameter real h0 = -8.173079e-04;
+    parameter real h1 = 4.629775e-04;
+    parameter real h2 = -8.701539e-04;
+    parameter real h3 = -4.657666e-03;
+    parameter real p1 = 1.310104e+08;
+    parameter real p2 = -5.323927e+07;
+    parameter real p3 = 1.009853e+07;
+    parameter real q1 = -1.997566e+08;
+    parameter real q2 = 8.379165e+07;
+    parameter real q3 = -1.470992e+07;
+    parameter real s0 = 2.204355e+00;
+    parameter real s1 = -2.976734e+00;
+    parameter real s2 = -2.123523e+00;
+    parameter real s3 = 3.000389e+00;
+    parameter real s4 = 4.065025e-01;
+    parameter real s5 = -4.881758e-01;
     // FIT END
     parameter real vnom = 1.2;       // supply where fb is given
     parameter real vcm_drop = 0.0;   // output common mode below VDD (centre-tapped tank at VDD)
