@@ -101,12 +101,23 @@ make release              # package views and datasheets (refused while spec/ope
   units, the spec check, kit DRC and LVS (verdicts read from the databases),
   our own layout rules for what the kit's decks cannot see (`bospur/layout_rules.py`: the
   DCO spiral's continuity, since the kit merges TopMetal1/2 under the inductor marker),
-  kpex extraction, LEF, OpenVAF, planted faults.
+  kpex extraction, LEF, OpenVAF, planted faults, and the port check (`bospur/ports.py`).
 - `blocks/<block>/` - one folder per block, same shape for all:
-  `block.yaml` (top cell, short-form settings, layout rules, planted faults),
+  `block.yaml` (top cell, pins, short-form settings, layout rules, planted faults),
   `xschem/` (schematic + symbol), `cace/` (datasheet + bench templates),
   `layout/<block>_layout.py` (KLayout, SG13_dev PCells), `model/<block>.va`
-  (Verilog-A), `<block>.lef`, `DATASHEET.md`.
+  (Verilog-A; `model/fit_model.py` fits it to the block's measurements and checks it),
+  `<block>.lef`, `DATASHEET.md`.
+- **One port list per block.**  block.yaml `pins`, the symbol's pins, the LEF's PIN statements,
+  the `.subckt` line xschem writes (simulation and LVS netlists) and the Verilog-A module (named
+  as the block) hold the same ports in the same order, so each view can be instanced in place of
+  the others by position (`Xdco vdd 0 iref ... dco` against the netlist, `Ndco vdd 0 iref ... m`
+  with `.model m dco` against the model).  The sign-off's `ports` verdict (`python -m bospur.flow
+  ports --block dco`) and tests/test_ports.py fail on any difference, a swap of two ports
+  included: the kit's LVS matches ports by name and cannot see one.  The behavioural models pair
+  like the blocks: the bias model's IOUT_DCO drives the DCO model's IREF, and the DCO model's
+  frequency and core current follow IREF as the block's do (`blocks/dco/DATASHEET.md`, "Verilog-A
+  model").
 - `spice/corners.lib` - named corner sets (tt, ss, ff, mc) over all device families.
 - `tests/` - unit and bad-input tests; `tests/cases/` inputs we wrote,
   `tests/fixtures/` inputs taken from elsewhere.

@@ -181,6 +181,15 @@ this page); `make test` runs the short form.  Views: schematic
 layout `layout/bias_layout.py`, model `model/bias.va` (OpenVAF; parameters
 fitted by `model/fit_model.py`), abstract `bias.lef`.
 
+**Verilog-A model.** Module `bias` (until issue 30 `bias_va`), ports `VDD VSS IOUT_DCO IOUT_AUX`
+in the order of block.yaml, the symbol, the LEF and the `.subckt` line (the sign-off's `ports`
+verdict).  IOUT_DCO drives the DCO model's IREF: the DCO's model check instances the two by
+position and holds the current the DCO model sinks to what this block delivers to the DCO block
+in its benches (96.13 / 96.70 / 97.11 uA against 96.18 / 96.68 / 97.08 uA at tt 1.08 / 1.2 /
+1.32 V).  Its line is a quadratic, i0 (1 + sens dv + sens2 dv^2) (sens 4.2 %/V, sens2 -5.9 %/V^2
+at 1.2 V): the DCO's pushing was calibrated with this reference, whose local slope is part of
+every K it measured (blocks/dco/DATASHEET.md, "Verilog-A model").
+
 **Post-layout view.** kpex 2.5D `--mode RC`, devices black-boxed (bospur/pex.py):
 wiring resistors and the coupling capacitance on their nodes, every MOS and rppd a
 kit instance with its drawn size; `bospur.pex.audit` holds it against the schematic

@@ -1077,6 +1077,72 @@ Still short (issue 11, tail part):
   for this schematic.
 <!-- ISSUE11-TAIL END -->
 
+## Verilog-A model
+
+`model/dco.va`, module `dco`, ports `VDD VSS IREF OUTP OUTN C0..C3 F0..F4 R0..R6`: the block's
+name and the block's 21 ports in the order of block.yaml, the symbol, the LEF and the `.subckt`
+line (bospur.ports holds the five to each other in every sign-off: verdict `ports`).  Until
+issue 30 it was `dco_va` with 20 ports and no IREF, so it could not stand where the block goes
+and ignored the reference.  The model (behavioural, outside the signed-off block):
+
+- IREF is the tail mirror's diode: the pin sinks ((V - vir0)/kvir)^2, 0.40 V at 97 uA as the
+  schematic's IREF node (fit over the sweep: 0.34-0.44 V).  The core current is
+  g(VDD, code) IREF + h(VDD, code): the mirror (nominally 50:1) less the replication network's
+  share of the diode current, both moved by the supply and the code.
+- The frequency is the bank (1/f^2 linear in the words), the calibrated pushing K(code, VDD)
+  integrated from 1.2 V, and the core current's own pull Phi(i_core, band) - Phi(i_core at the
+  bias's reference line): zero with the reference the pushing was calibrated with, the bias
+  block's (whose line, i0 (1 + sens dv + sens2 dv^2), the bias model states), so the pair of
+  models reproduces the benches; fed another IREF, f and the current move as the block's do.
+- Swing from the core current and the band; operating-point values `@<inst>[freq]`, `[iref]`,
+  `[icore]`, `[swing]` (ngspice).
+
+The IREF sweep (`model/fit_model.py --sweep`, the schematic at tt with an ideal reference in place
+of the bias, the pushing bench's words 7/15, 5 ps step; 51 points, ~3.3 CPU-minutes): block /
+model, IREF as a fraction of the 96.68 uA the bias delivers at 1.2 V.
+
+| point | IREF x0.8 | x0.95 | x1 | x1.05 | x1.2 |
+|---|---|---|---|---|---|
+| 1.2 V, code 64: core current (mA) | 2.286 / 2.256 | 2.915 / 2.914 | 3.143 / 3.134 | 3.368 / 3.353 | 4.029 / 4.011 |
+| 1.2 V, code 64: f move (MHz, f = 4.851 GHz at x1) | +2.2 / +2.9 | +1.2 / +1.7 | 0 | -2.8 / -2.8 | -21.0 / -20.2 |
+| 1.08 V, code 64: core current (mA) | 2.338 / 2.361 | 2.965 / 2.997 | 3.187 / 3.209 | 3.405 / 3.421 | 4.049 / 4.057 |
+| 1.32 V, code 64: core current (mA) | 2.206 / 2.150 | 2.826 / 2.831 | 3.058 / 3.058 | 3.292 / 3.285 | 3.970 / 3.966 |
+| band top (words 0/31, 5.586 GHz): f move (MHz) | +16.1 / +12.1 | - | 0 | - | -47.3 / -41.8 |
+| band bottom (words 15/0, 4.271 GHz): f move (MHz) | -0.7 / -4.4 | - | 0 | - | -5.1 / -3.1 |
+
+The core current follows IREF at 42-53 mA per mA (the local slope over the supplies and codes;
+the mirror's 50:1 less the replication's share); the frequency is flat below the reference and
+falls above it (the HBTs' capacitance at large swing): -0.09 to -0.91 MHz/uA at the reference
+over the supplies and codes at the pushing words (+-5 % secants), and -1.6 MHz/uA at the band's
+top over +-20 %.  The model's pull is one function of the
+core current and the band: within 1.2 MHz of the block at the pushing words at +-5 % and +-20 %,
+4-6 MHz off at the band's ends at +-20 %.
+
+`fit_model.py --check` (the model stage of every sign-off, `make test` included) instances the
+bias model feeding the DCO model by position in the blocks' port order and holds them to the
+block at tt; the figures of the landed fit (bench figures from the schematic benches):
+
+| quantity | model | block | limit |
+|---|---|---|---|
+| frequency, 26 points (every third staircase step, every calibration measurement) | worst +0.062 % | - | 0.3 % |
+| \|K\| at the calibrated code, 1.08 / 1.2 / 1.32 V (MHz/V) | 0.143 / 0.059 / 0.037 | 0.156 / 0.082 / 0.050 | +-0.25 |
+| core current, 1.08 / 1.2 / 1.32 V (mA) | 3.165 / 3.145 / 3.204 | 3.144 / 3.145 / 3.199 | 3 % |
+| IREF from the bias, 1.08 / 1.2 / 1.32 V (uA) | 96.13 / 96.70 / 97.11 | 96.18 / 96.68 / 97.08 | 2 % |
+| transient at 1.2 V: oscillation against the operating point | 4.8538 GHz | 4.8539 GHz | 0.02 % |
+| swing at 1.2 V (Vpp) | 1.130 | 1.135 | 10 % |
+| ideal IREF x0.85 / x1.15: f move (MHz; the schematic run in the check) | +2.97 / -12.26 | +1.90 / -13.10 | +-3 MHz |
+| ideal IREF x0.85 / x1 / x1.15: core current (mA) | 2.503 / 3.144 / 3.784 | 2.505 / 3.145 / 3.792 | 3 % |
+
+What the model does not yet match (measured once, not in CI): with a fixed IREF (the bench's
+current at each point held constant; the schematic at 3 ps, 25 mV either side) the block's K at
+the calibrated codes is +1.73 / +1.37 / +1.32 MHz/V at 1.08 / 1.2 / 1.32 V, the model's +2.40 /
++1.77 / +1.37: the reference's share of the pushing (-1.4..-1.9 MHz/V in the block) is too large
+in the model at the low supply.  The model's local pull at the reference is the block's within
+10 %; the rest is the reference's slope near 1.08 V, 5.4 uA/V in the bias model (its quadratic
+through the bias bench's 1.055 V point, where that bench's 0.65 V output is near compliance)
+against about 4.0 uA/V that the block's own K implies.  Measuring the IREF the bias delivers at
+V0 +- 25 mV in the pushing bench would settle it.
+
 ## Rerun
 
 `make signoff BLOCK=dco` (every view, 40 MC samples, post-layout benches,
@@ -1086,7 +1152,8 @@ fails on any failing figure not listed in spec/open.yaml);
 `make test` runs the short form.  `swing_knee.py` reruns the swing-knee section (about 3.2
 core-hours, two runs at once).  `ripple_variant.py` reruns one ripple
 point on the extracted netlist with a change applied (the diagnosis above).  Model: `model/dco.va` (OpenVAF), parameters fitted by
-`model/fit_model.py --write` from the tt tables, checked by `--check`.
+`model/fit_model.py --write` from the tt tables and the IREF sweep (`--sweep`, run by `--write` when
+missing), checked by `--check` (section "Verilog-A model").
 
 The figures below (regenerated from build/ on 2026-12-16): the schematic ran
 every bench in full (40 samples); the extracted view ran every bench in full

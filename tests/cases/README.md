@@ -60,3 +60,11 @@
   synthetic decks' points written from a linear model (K = K_native + df/dI dI/dVDD per code)
   above and below the knee, whose K, K slope, df/dI by both methods and null verdict are known
   (tests/test_swing_knee.py).
+- `ports/`: the port lists of one block in its five views (tests/test_ports.py, bospur.ports):
+  `dco/` copies of the DCO's block.yaml (top and pins), symbol, LEF, schematic netlist (as
+  xschem writes it) and Verilog-A model as landed with issue 30, which must agree; `swapped/`
+  the same files with two ports swapped, a different pair in each (block.yaml OUTP/OUTN, symbol
+  C0/C1, LEF R5/R6 - the names moved on the pins' geometry -, netlist `.subckt` R0/R1 - issue 31's
+  swap, which the kit's LVS matches by name -, model F3/F4): each must fail naming that view and
+  that swap alone; `landed/` the model and LEF as issue 30 found them (module `dco_va` without
+  IREF; Magic's pin order), which must fail.
