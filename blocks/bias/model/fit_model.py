@@ -101,4 +101,4 @@ if __name__ == "__main__":
         write(fit())
         print(f"wrote fitted parameters into {VA}")
     if a.check:
-        sys.exit(check(a.check))
+        sys.exit(check(a.check.resolve()))   # the deck runs in a temporary folder

@@ -589,7 +589,7 @@ def main() -> int:
         write(p)
         print("dco.va FIT block:", ", ".join(f"{k}={p[k]:.4g}" for k in ORDER))
         return 0
-    return check(a.check)
+    return check(a.check.resolve())   # the decks run in a temporary folder
 
 
 if __name__ == "__main__":
