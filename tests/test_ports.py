@@ -123,3 +123,10 @@ def test_committed_block_views_agree(block: str, tmp_path: Path, monkeypatch) ->
     nets = {"netlist (simulation)": xschem.netlist(sch_dir / f"{block}.sch", tmp_path / f"{block}.spice"),
             "netlist (LVS CDL)": xschem.netlist(sch_dir / f"{block}.sch", tmp_path / f"{block}.cdl", lvs=True)}
     assert ports.problems(block, nets) == []
+
+
+def test_the_flow_check_sees_a_swapped_lvs_netlist() -> None:
+    """The sign-off's check on the DCO's committed views with issue 31's damaged CDL (the
+    .subckt line with R1 R0; the kit's LVS still matches it) in place of the built one."""
+    got = ports.problems("dco", {"netlist (LVS CDL)": CASES / "swapped" / "dco.spice"})
+    assert got == ["netlist (LVS CDL): has R1 R0 at ports 15-16 where block.yaml has R0 R1"]

@@ -354,7 +354,7 @@ def fit_from_sweep(rows: list[dict], p: dict) -> dict[str, float]:
 
 def fit() -> dict[str, float]:
     if not SWEEP.is_file():
-        print("dco_va: no IREF sweep in build/dco/model: running it (tt, ~3 CPU-minutes)")
+        print("dco model: no IREF sweep in build/dco/model: running it (tt, ~3 CPU-minutes)")
         sweep()
     rows = json.loads(SWEEP.read_text())["points"]
     p = fit_pushing_and_bank()
@@ -531,7 +531,7 @@ def check(osdi: Path) -> int:
         ops, tr = simulate(model_deck(pts, bias_osdi, osdi, tran=(VNOM, *WORDS, cal[VNOM], 0)))
     missing = [p[0] for p in pts if p[0] not in ops]
     if missing:
-        print(f"dco_va: no operating point at {', '.join(missing[:5])}")
+        print(f"dco model: no operating point at {', '.join(missing[:5])}")
         return 1
     rows: list[tuple[str, str, float, float]] = []
     rows += [("frequency", f"staircase words {cw}/{fw}", ops[f"s{k}"]["f"], f)
@@ -565,7 +565,7 @@ def check(osdi: Path) -> int:
         rows.append(("core current", f"IREF x{s:g} ({b['iref'] * 1e6:.1f} uA), ideal reference", m["i_vdd"], b["i_core"]))
     lines = verdicts(rows, k_tolerance())
     for ok, text in lines:
-        print(f"dco_va {text} {'OK' if ok else 'OFF'}")
+        print(f"dco model: {text} {'OK' if ok else 'OFF'}")
     CHECK_OUT.parent.mkdir(parents=True, exist_ok=True)
     CHECK_OUT.write_text(json.dumps({"rows": [{"kind": k, "where": w, "model": m, "block": b} for k, w, m, b in rows],
                                      "lines": [{"ok": ok, "text": x} for ok, x in lines],
