@@ -130,3 +130,13 @@ def test_the_flow_check_sees_a_swapped_lvs_netlist() -> None:
     .subckt line with R1 R0; the kit's LVS still matches it) in place of the built one."""
     got = ports.problems("dco", {"netlist (LVS CDL)": CASES / "swapped" / "dco.spice"})
     assert got == ["netlist (LVS CDL): has R1 R0 at ports 15-16 where block.yaml has R0 R1"]
+
+
+def test_lef_pins_are_not_reordered_across_other_statements() -> None:
+    """order_pins moves PIN blocks only when they are one run: a statement between two of them
+    (which a reorder would carry off or leave stranded) stops it."""
+    import pytest as _pytest
+    from bospur.env import FlowError
+    text = (CASES / "dco" / "dco.lef").read_text().replace("  END VSS\n", "  END VSS\n  PROPERTY x 1 ;\n", 1)
+    with _pytest.raises(FlowError, match="statements between its PIN blocks"):
+        lef.order_pins(text, "dco", DCO_PINS)

@@ -23,7 +23,7 @@
 //             zero when IREF is the reference the pushing was measured with.  Fed any other IREF
 //             (an ideal source, another bias), the frequency and the current follow it as the
 //             block's do; fed the bias model, the pair reproduces the benches.
-// Output:     a quadratic oscillator (states x, y) at 2 pi f with amplitude regulation to
+// Output:     a quadrature oscillator (states x, y) at 2 pi f with amplitude regulation to
 //             swing(i_core, fb)/2, V(OUTP, OUTN) = x, common mode vcm below VDD; no state grows
 //             with time.
 // Operating-point values (ngspice: @<instance>[name]): freq (Hz), iref, icore (A), swing (Vpp).

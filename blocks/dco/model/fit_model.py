@@ -1,9 +1,10 @@
 """Fit dco.va to the block's measured typical-corner figures, or check that it still fits.
 
     python blocks/dco/model/fit_model.py --sweep          the IREF sweep of the schematic (tt,
-                                                          3 supplies x 3 codes x 3 references at
+                                                          3 supplies x 3 codes x 5 references at
                                                           the pushing words, 3 references at the
-                                                          band's two ends; ~3 CPU-minutes) into
+                                                          band's two ends: 51 transients, ~3.3
+                                                          CPU-minutes) into
                                                           build/dco/model/iref_sweep.json
     python blocks/dco/model/fit_model.py --write          refit the FIT block of dco.va (runs the
                                                           sweep first if it is missing)
@@ -354,7 +355,7 @@ def fit_from_sweep(rows: list[dict], p: dict) -> dict[str, float]:
 
 def fit() -> dict[str, float]:
     if not SWEEP.is_file():
-        print("dco model: no IREF sweep in build/dco/model: running it (tt, ~3 CPU-minutes)")
+        print("dco model: no IREF sweep in build/dco/model: running it (tt, ~3.3 CPU-minutes)")
         sweep()
     rows = json.loads(SWEEP.read_text())["points"]
     p = fit_pushing_and_bank()
