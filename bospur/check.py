@@ -9,7 +9,9 @@ nothing); OPEN (fails or is incomplete, and is on the one list spec/open.yaml); 
 list, yet it passes: the list is out of date, which fails the check too); "signoff only" (a
 check that only `make signoff` measures, not run here).  Rows whose block is not built print
 "not built".  Then each built block's layout sign-off (DRC, LVS, extraction, and the block's
-own layout rules, block.yaml `layout_rules`), and the inventory (spec/inventory.yaml): an item
+own layout rules, block.yaml `layout_rules`), each built block's datasheet page (its FIGURES
+section and Layout line as this build gives them, every other generated section stamped with
+the current sources or marked as history: bospur.datasheet), and the inventory (spec/inventory.yaml): an item
 without its evidence that spec/open.yaml does not list fails the check, as does a listed item
 that has it.  Exit status 1 if anything fails.
 
@@ -272,6 +274,12 @@ def main(argv: list[str] | None = None) -> int:
     print("\nLayout sign-off")
     print("\n".join(so))
     ok &= so_ok
+    # each built block's DATASHEET.md against this build and the sources (bospur.datasheet)
+    from . import datasheet
+    ds, ds_ok = datasheet.check_blocks(blocks, args.results_dir)
+    print("\nDatasheets (figures and layout facts against this build; other sections against the sources)")
+    print("\n".join(ds) or "  none")
+    ok &= ds_ok
     states = openlist.item_states(inv, inventory.evaluate(inv, args.results_dir), lst)
     bad = [st for st in states if st.state in ("NOT LISTED", "STALE")]
     n_nb = sum(st.state == "not built" for st in states)

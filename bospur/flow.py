@@ -156,12 +156,18 @@ def layout(block: str, fault: str | None = None, variant: str = "", pex_stub: bo
     return gds
 
 
-def area_um2(gds: Path, top: str) -> float:
+def bbox_um(gds: Path, top: str) -> tuple[float, float]:
+    """Width and height of the top cell's box (um)."""
     import klayout.db as kdb
     ly = kdb.Layout()
     ly.read(str(gds))
     box = ly.cell(top).dbbox()
-    return box.width() * box.height()
+    return box.width(), box.height()
+
+
+def area_um2(gds: Path, top: str) -> float:
+    w, h = bbox_um(gds, top)
+    return w * h
 
 
 def signoff_layout(block: str, variant: str = "", fault: str | None = None,
@@ -175,7 +181,8 @@ def signoff_layout(block: str, variant: str = "", fault: str | None = None,
     p = paths(block, variant)
     log(f"{block}: layout{' with fault ' + fault if fault else ''}")
     gds = layout(block, fault=fault, variant=variant)
-    out: dict = {"area_um2": area_um2(gds, top)}
+    w, h = bbox_um(gds, top)
+    out: dict = {"area_um2": w * h, "bbox_um": [round(w, 4), round(h, 4)]}
     if "drc" in checks:
         log(f"{block}: DRC (kit deck, full, no density)")
         viol = drc.run(gds, top, p["build"] / "drc")
@@ -277,6 +284,8 @@ def reduction_check(block: str) -> dict:
     if not chk:
         raise FlowError(f"{block}: block.yaml pex.reduce.check names no bench point")
     p = paths(block)
+    from . import datasheet
+    stamp = datasheet.sources_stamp(block)    # what the check measures, taken before it runs
     full = sorted((p["build"] / "pex").rglob("*_k25d_pex_netlist.spice"))
     if not full:
         raise FlowError(f"{block}: no unreduced kpex netlist under {p['build'] / 'pex'}: run the pex stage")
@@ -299,8 +308,7 @@ def reduction_check(block: str) -> dict:
         rows.append(f"| {q} | {a:.6g} | {float('nan') if b is None else b:.6g} | {rel} |")
     log(f"{block}: reduction check bench time: reduced {out['reduced']['seconds']} s, "
         f"unreduced {out['unreduced']['seconds']} s")
-    from . import datasheet
-    datasheet.replace_section(block, "REDUCTION", [
+    datasheet.replace_section(block, "REDUCTION", stamp=stamp, lines=[
         f"`make signoff` reduction check ({chk['section']}, {chk.get('conditions')}): the signed-off "
         f"(reduced) extracted view against the same kpex run unreduced; bench time "
         f"{out['reduced']['seconds']} s against {out['unreduced']['seconds']} s.", "",
@@ -392,15 +400,19 @@ class Stages:
 
 def signoff(block: str, short: bool) -> int:
     require_pdk()
+    from . import datasheet
+    # the sources this build is made from, taken before it starts (bospur.datasheet: the page's
+    # sections measured by make signoff carry it; the datasheet check holds a build to it)
+    stamp = datasheet.sources_stamp(block)
     st = Stages(block)
     p = st("netlists", netlists, block)
     try:
-        return _signoff(block, short, p, st)
+        return _signoff(block, short, p, st, stamp)
     finally:
         log(st.summary())
 
 
-def _signoff(block: str, short: bool, p: dict, st: Stages) -> int:
+def _signoff(block: str, short: bool, p: dict, st: Stages, stamp: str) -> int:
     cfg = config(block)
     st("schematic benches", sim, block, "schematic", short)
     # the short form of a block's long schematic checks (block.yaml short.scripts: scripts run
@@ -410,7 +422,7 @@ def _signoff(block: str, short: bool, p: dict, st: Stages) -> int:
     # check with the rest, and a script that breaks fails the block.
     bg = [] if not short else [start_script(block, s) for s in (cfg.get("short") or {}).get("scripts") or []]
     try:
-        return _signoff_views(block, short, p, st, cfg)
+        return _signoff_views(block, short, p, st, cfg, stamp)
     finally:
         broke = [join_script(block, job, st) for job in bg]
         broke = [b for b in broke if b]
@@ -442,7 +454,7 @@ def join_script(block: str, job: tuple, st: "Stages") -> str:
     return "" if rc == 0 else f"{script} (exit {rc}, {logf.relative_to(ROOT)})"
 
 
-def _signoff_views(block: str, short: bool, p: dict, st: "Stages", cfg: dict) -> int:
+def _signoff_views(block: str, short: bool, p: dict, st: "Stages", cfg: dict, stamp: str) -> int:
     if cfg.get("stage", "signoff") != "signoff":
         log(f"{block}: stage '{cfg['stage']}': no layout yet, schematic benches only")
         return 0
@@ -450,6 +462,7 @@ def _signoff_views(block: str, short: bool, p: dict, st: "Stages", cfg: dict) ->
     # (block.yaml `feeds`) waits for them instead of reading a half-written view
     with locked(views_lock(block)):
         so = st("layout+DRC+LVS+rules", signoff_layout, block)
+        so["sources"] = stamp
         if so["lvs"] == "match":
             so["pex_audit"] = st("extraction", extract, block)
     if so["lvs"] == "match":

@@ -322,6 +322,8 @@ def run(block: str, only: list[str] | None = None, ideal_feeds: bool = False, jo
     from . import datasheet as ds_mod
     cfg = flow.config(block)
     s = settings(cfg, block)
+    # the sources the table is measured on, taken before it runs (its DATASHEET section's stamp)
+    stamp = ds_mod.sources_stamp(block)
     if benches:
         bad = [b for b in benches if b not in s.benches]
         if bad:
@@ -400,7 +402,7 @@ def run(block: str, only: list[str] | None = None, ideal_feeds: bool = False, jo
         list(pool.map(one, jobs_todo))
     wall = round(time.time() - t0)
     lines = table(s, rows, units, names)
-    out = {"block": block, "feeds": feed_note, "short_r_value": SHORT_R, "wall_seconds": wall, "jobs": workers,
+    out = {"block": block, "sources": stamp, "feeds": feed_note, "short_r_value": SHORT_R, "wall_seconds": wall, "jobs": workers,
            "benches": {b: {k: v for k, v in spec.items()} for b, spec in s.benches.items()},
            "groups": {g: {"what": s.groups[g].what, "nets": sel.nets, "resistors": len(sel.resistors),
                           "capacitors": len(wiring.capacitors(sel.nodes))} for g, sel in selections.items()},
@@ -412,7 +414,7 @@ def run(block: str, only: list[str] | None = None, ideal_feeds: bool = False, jo
     print("\n".join(lines))
     if datasheet_page and complete:
         page = section(block, s, out)
-        if not ds_mod.replace_section(block, SECTION, page):
+        if not ds_mod.replace_section(block, SECTION, page, stamp=stamp):
             flow.log(f"{block}: DATASHEET.md has no {SECTION} markers; the table is only in {dst}")
     failed = [f"{r['slug']} {b}: {e}" for r in rows for b, e in r["errors"].items()]
     if failed:
@@ -435,7 +437,10 @@ def rewrite(block: str) -> Path:
     units, names = figure_units(block, s)
     out["table"] = table(s, out["variants"], units, names)
     dst.write_text(json.dumps(out, indent=1))
-    if not ds_mod.replace_section(block, SECTION, section(block, s, out)):
+    if not out.get("sources"):
+        raise FlowError(f"{block}: {dst} records no sources stamp (measured before stamps were kept): "
+                        "rerun the sensitivity stage")
+    if not ds_mod.replace_section(block, SECTION, section(block, s, out), stamp=out["sources"]):
         raise FlowError(f"{block}: DATASHEET.md has no {SECTION} markers")
     return dst
 

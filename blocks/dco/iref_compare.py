@@ -52,6 +52,8 @@ def main(argv: list[str] | None = None) -> int:
     if not real_path.is_file():
         raise FlowError(f"no {a.source} results of the dco: run its benches first")
     real = results.load(real_path)
+    views = datasheet.VIEWS[a.source]
+    stamp = datasheet.sources_stamp("dco", views, datasheet._rel(__file__))   # before it measures
     only = {"vdd": a.vdd} if a.vdd else None
     flow.view_variant("dco", "ideal_feeds", with_pex=a.source == "pex")
     ideal = results.load(flow.sim("dco", a.source, short=True, variant="ideal_feeds", sections=[SECTION],
@@ -61,7 +63,7 @@ def main(argv: list[str] | None = None) -> int:
              "(iref_ideal.spice: the bias's corner current, 7 %/V assumed line sensitivity).", "",
              *table(real, ideal)]
     print("\n".join(lines))
-    datasheet.replace_section("dco", f"IREF-{a.source}", lines)
+    datasheet.replace_section("dco", f"IREF-{a.source}", lines, views=views, by=__file__, stamp=stamp)
     return 0
 
 

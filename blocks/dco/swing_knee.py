@@ -651,6 +651,8 @@ def main(argv: list[str] | None = None) -> int:
     for p, b in ((DCO_NETLIST, "dco"), (BIAS_NETLIST, "bias")):
         if not p.is_file():
             raise FlowError(f"no {p}: run `python -m bospur.flow netlist --block {b}` first")
+    # the sources it measures (the schematic netlists), taken before it runs: the section's stamp
+    stamp = datasheet.sources_stamp("dco", datasheet.VIEWS["schematic"], datasheet._rel(__file__))
     losses = LOSSES if not a.losses else tuple(None if x == "inf" else float(x) for x in a.losses)
     jobs = [(c, r) for c in a.corners for r in losses]
     print(f"swing_knee: {len(jobs)} decks of {len(points())} transients, {a.jobs} at once", flush=True)
@@ -678,7 +680,8 @@ def main(argv: list[str] | None = None) -> int:
     print("\n".join(lines))
     if not a.no_datasheet:
         plot(rows, kn, sweeps, PLOT)
-        if not datasheet.replace_section("dco", SECTION, lines):
+        if not datasheet.replace_section("dco", SECTION, lines, views=datasheet.VIEWS["schematic"], by=__file__,
+                                         stamp=stamp):
             raise FlowError(f"DATASHEET.md has no <!-- {SECTION} BEGIN/END --> markers")
     return 0
 

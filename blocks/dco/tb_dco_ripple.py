@@ -34,7 +34,7 @@ import yaml
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
-from bospur import results, spec as specmod  # noqa: E402
+from bospur import datasheet, results, spec as specmod  # noqa: E402
 from bospur.env import FlowError, run_main  # noqa: E402
 
 OUT = ROOT / "build" / "dco"
@@ -229,6 +229,8 @@ def main() -> int:
     ap.add_argument("--short", action="store_true",
                     help="make test's short form: results saved as short, the datasheet left alone")
     a = ap.parse_args()
+    # the sources the tables are measured on, taken before they run (their DATASHEET sections' stamp)
+    a.stamp = datasheet.sources_stamp("dco", datasheet.VIEWS[a.source], datasheet._rel(__file__))
     a.shapes = [x.strip() for x in a.shapes.split(",") if x.strip()]
     bad = sorted(set(a.shapes) - {"sine", "saw"})
     if bad or not a.shapes:
@@ -390,7 +392,7 @@ def ripple_points(a, points: list[tuple], name: str, section: str) -> int:
                          f"{r['worst_spur']:.1f}", f"{r['worst_kind']} {r['worst_frip'] / 1e6:.2f} MHz",
                          f"{r['k_dyn'] / 1e6:.2f}", f"{lim - r['worst_spur']:+.1f}"] for r in table])]
     lines += ["", f"Worst: **{w['worst_spur']:.1f} dBc** at {w['where']} (R03 limit {lim:g} dBc)."]
-    replace_section(section, lines)
+    replace_section(a, section, lines)
     return 0   # measured; the verdict is the spec check's (make signoff ends with it)
 
 
@@ -400,13 +402,9 @@ def md_table(header: list[str], rows: list[list]) -> list[str]:
         ["| " + " | ".join(str(c) for c in row) + " |" for row in rows]
 
 
-def replace_section(name: str, lines: list[str]) -> None:
-    page = ROOT / "blocks" / "dco" / "DATASHEET.md"
-    text = page.read_text()
-    b, e = f"<!-- {name} BEGIN -->", f"<!-- {name} END -->"
-    if b in text and e in text:
-        text = text[:text.index(b) + len(b)] + "\n" + "\n".join(lines) + "\n" + text[text.index(e):]
-        page.write_text(text)
+def replace_section(a, name: str, lines: list[str]) -> None:
+    """The section `name` of the DCO's DATASHEET.md, stamped with the sources measured."""
+    datasheet.replace_section("dco", name, lines, views=datasheet.VIEWS[a.source], by=__file__, stamp=a.stamp)
 
 
 def datasheet_section(a, code_cal: int, report: list[dict], worst: float, lim: float) -> None:
@@ -420,7 +418,7 @@ def datasheet_section(a, code_cal: int, report: list[dict], worst: float, lim: f
                              f"{r['k_dyn'] / 1e6:.3f}", f"{r['phase']:.0f}", "agree" if r["agree"] else "DIFFER"]
                             for r in report])]
     lines += ["", f"Worst measured spur at the calibrated code: **{worst:.1f} dBc** (R03 limit {lim:g} dBc)."]
-    replace_section(f"RIPPLE {a.source}", lines)
+    replace_section(a, f"RIPPLE {a.source}", lines)
 
 
 if __name__ == "__main__":
