@@ -44,11 +44,15 @@ test holds this table to them (`make readme` rewrites it):
 The DCO's shortfall (spec/open.yaml): since issue 11 (re-sized banks with a prescaler
 load and a wiring budget, a current-mirror Cgd neutralizer and a compensated vt divider in
 the tail, and a bias reference whose line response is flat to the ripple frequencies) both
-netlists meet every static row at every corner, the extracted view included (band top at ss
-5.18 GHz, calibrated pushing 0.27 MHz/V at ss 1.08 V); under real ripple the schematic holds
--50 dBc at 1.08 V but not at 1.2-1.32 V (worst -47.2 dBc at ss 1.32 V, f_ref/12), and the
+netlists meet every static row at every corner, the extracted view included; under real
+ripple the schematic holds -50 dBc at 1.08 V but not at 1.2-1.32 V (f_ref/12), and the
 extracted view's ripple transient is not yet rerun.  Issue 11 continues with these, then the
-layout (issue 12).
+layout (issue 12).  The figures themselves are not restated here: each block's DATASHEET.md
+holds them, its FIGURES section as `make test` gives them (CI regenerates and compares it on
+every landing, with the layout facts: DRC, LVS, outline, area, extraction counts) and every
+other table stamped with the sources it was measured on or marked as a record
+(bospur/datasheet.py; the DCO's ripple transient over the corners: its section
+`RIPPLE-CORNERS schematic`).
 
 ## Set-up: two commands on a fresh machine
 
@@ -161,7 +165,10 @@ and plan), STALE (listed yet passes: fails the check), `signoff only` (a check o
 `make signoff` runs, such as R03 under real ripple on the extracted view).  Rows whose block is not built
 print `not built`.  Limits are inclusive: figures are judged in whole least counts
 of their unit (spec.yaml `least_count`), so float rounding cannot fail a value on
-its limit and one count past it fails.  Then the inventory: items built, items not
+its limit and one count past it fails.  Then each block's DATASHEET.md against this build
+(bospur/datasheet.py): its FIGURES table (worst and margin within one least count) and Layout
+line (exactly) as the build gives them, every other generated table stamped with the sources
+it was measured on or marked as a record, no layout fact written by hand.  Then the inventory: items built, items not
 built (listed), and any item without evidence that the list lacks (FAIL).  Then
 the open list itself, and the time of each block, each block's stages, the tests
 and the spec check (`TIME` lines).

@@ -86,8 +86,8 @@ I(VDD) into 0.65 V), and the three targets at tt 1.08 V with the DCO load.
    self-cascoded MP6/MP6C on vp (not flattened: it feeds no ripple-critical block yet).
 6. Layout: the new devices in the existing rows (MNC, MSU4 in the NMOS rows, MPC with MP7, MCC
    with MSU1, MCF a row of its own), RF above RS, CF beside RF with its plates stacked down to
-   Metal1 pins; a well-tie stripe across the PMOS block (the taller block broke LU.a).  Area
-   9,034 um^2 (was 6,503; MCF, the wider MN2 and the longer RS).
+   Metal1 pins; a well-tie stripe across the PMOS block (the taller block broke LU.a).  The
+   area (the Layout line of FIGURES) grew with MCF, the wider MN2 and the longer RS.
 
 **Measured** (|H(f) - H(0)| in uA/V / phase in deg of the pin current, IOUT_DCO into the DCO's
 load; before = the old schematic, after = the new schematic, pex = the new RC-extracted view
@@ -129,7 +129,9 @@ extracted; before = the last full sign-off of the old circuit):
 Start-up is slower (the RF*C filter: 4.25 us at ss 1.055 V with RF 100 kohm, 2.24 us with 50
 kohm), which is why RF is 50 kohm and not larger.
 
-<!-- DCO-LEVEL BEGIN -->
+<!-- DCO-LEVEL BEGIN history -->
+**Record, not the block's current figures (the DCO's pushing bench and ripple transient with this bias feeding IREF, measured 2026-12-17 (last written at commit 1f617f9) on the DCO schematic of that date, which has changed since).**
+
 **At DCO level** (the real measure): the DCO's schematic pushing bench (dco_push, short form)
 calibrated with this bias's schematic feeding IREF, then `blocks/dco/tb_dco_ripple.py --source
 schematic` (50 mVpp ripple, 5 ps step, its defaults) at the calibrated code.  tt 1.08 V, sine ripple
@@ -176,7 +178,8 @@ range and the R11 current budget).  Corners: tt/ss/ff of `spice/corners.lib`
 at VDD 1.055, 1.08, 1.2, 1.32 V; mismatch Monte Carlo at 1.055 V, seed 12345 + k.
 
 **Rerun.** `make signoff BLOCK=bias` (all views, 40 MC samples, LEF, model,
-this page); `make test` runs the short form.  Views: schematic
+this page's FIGURES-SIGNOFF); `make test` runs the short form, whose figures FIGURES holds
+(`python -m bospur.datasheet --block bias` rewrites it from build/; CI compares it).  Views: schematic
 `xschem/bias.sch`, benches `cace/templates/`, datasheet `cace/bias.yaml`,
 layout `layout/bias_layout.py`, model `model/bias.va` (OpenVAF; parameters
 fitted by `model/fit_model.py`), abstract `bias.lef`.
@@ -208,7 +211,9 @@ Extracted view before this session (kpex 2.5D capacitance only, every MIM a fixe
 | D03 | t_start | <= 5 us | 0.9698 (ss 1.055V) | 1.092 (ss 1.055V) | PASS |
 | D04 | idd_ua | <= 300 uA | 206.3 (ff 1.32V) | 202.2 (ff 1.32V) | PASS |
 
-<!-- REDUCTION BEGIN -->
+<!-- REDUCTION BEGIN history -->
+**Record, not the block's current figures (make signoff's reduction check of 2026-12-16 (commit dca3285), on the bias before issue 11).**
+
 `make signoff` reduction check (bias_startup, {'corner': ['tt'], 'vdd': [1.055]}): the signed-off (reduced) extracted view against the same kpex run unreduced; bench time 22 s against 213 s.
 
 | quantity at | reduced | unreduced | difference |
@@ -221,7 +226,9 @@ Extracted view before this session (kpex 2.5D capacitance only, every MIM a fixe
 extracted view rerun at the DC bench's worst point with one net group's wiring R shorted
 (1 mohm, C kept) or its wiring C removed (R kept).
 
-<!-- SENSITIVITY BEGIN -->
+<!-- SENSITIVITY BEGIN history -->
+**Record, not the block's current figures (bospur.sensitivity of 2026-12-17 (commit d346982), on the bias before issue 11 (K = 4, the 240u self-cascoded output)).**
+
 `python -m bospur.sensitivity --block bias` (`make signoff`): the extracted view with the wiring R of each net group shorted (1mohm, its C kept) and, separately, its wiring C removed (R kept); bias_dc at ss 1.055 V; nothing fed by another block.  In brackets: the share of the schematic-to-extracted shift the variant takes back (100 % = back at the schematic's figure; none where the shift is under 0.5 %).  12 bench runs, 0.6 min of simulation, 0.3 min wall at 2 at a time.
 
 | variant | wiring changed | IOUT_DCO (uA; D01, bias_dc ss 1.055 V) | IDD (uA; D04, bias_dc ss 1.055 V) | Line sensitivity (%/V; D02, bias_dc ss 1.055 V) |
@@ -257,7 +264,12 @@ capacitance moves a DC figure.
 range); the output is characterised into a fixed 0.65 V load, the level of
 the DCO's mirror diode.
 
-<!-- FIGURES BEGIN (make signoff) -->
+<!-- FIGURES BEGIN form=short -->
+<!-- FIGURES END -->
+
+<!-- FIGURES-SIGNOFF BEGIN history -->
+**Record, not the block's current figures (make signoff BLOCK=bias, full form, 2026-12-17 (commit 1f617f9), before sources stamps were kept; since then only the layout script's planted-fault code changed (commit 7fb93d4)).**
+
 | row | netlist | quantity | brief | limit | worst | where | margin | verdict |
 |---|---|---|---|---|---|---|---|---|
 | D01 | schematic | iout_dco | (derived) | 75..125 uA | 82.82 | ss 1.055V (n=52, full) | +7.82 | PASS |
@@ -270,6 +282,4 @@ the DCO's mirror diode.
 | D04 | pex | idd_ua | (derived) | <= 300 uA | 200.9 | ff 1.32V (n=52, full) | +99.1 | PASS |
 
 Layout: DRC 0 violations (kit deck, full, no density), LVS match, area 9034 um^2, extraction kpex 2.5D RC, 1757 R and 4708 C, every kit device live (audit clean).
-
-![bias figures](datasheet.png)
-<!-- FIGURES END -->
+<!-- FIGURES-SIGNOFF END -->
