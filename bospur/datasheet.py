@@ -322,9 +322,28 @@ def _gds_box(build: Path, block: str, top: str) -> tuple[float, float] | None:
     return box.width(), box.height()
 
 
+def device_counts(cdl: Path) -> dict[str, int]:
+    """Kit device model -> instances (m counted) of a CDL netlist (what LVS holds the layout to)."""
+    counts: dict[str, int] = defaultdict(int)
+    for ln in cdl.read_text().splitlines():
+        tok = ln.split()
+        if not tok or tok[0][:1].upper() not in "MQRCLD":
+            continue
+        m = re.search(r"\$\[(\w+)\]", ln)
+        if m:
+            model = m.group(1)
+        else:
+            first = next((i for i, x in enumerate(tok) if "=" in x), len(tok))
+            model = tok[first - 1]
+        mult = re.search(r"\bm=(\d+)", ln)
+        counts[model] += int(mult.group(1)) if mult else 1
+    return dict(counts)
+
+
 def layout_facts(block: str, build: Path = BUILD) -> list[str]:
-    """The Layout line's facts, each 'label text': DRC, LVS, outline, area, extraction, devices;
-    from build/<b>/signoff.json (the outline `bbox_um`, else the GDS's top-cell box)."""
+    """The Layout line's facts, each 'label text': DRC, LVS, outline, area, devices (by kit
+    model, the schematic's CDL that LVS matched), extraction R/C counts and its audit; from
+    build/<b>/signoff.json (the outline `bbox_um`, else the GDS's top-cell box)."""
     so = build / block / "signoff.json"
     if not so.is_file():
         return ["layout not signed off in this build"]
@@ -340,9 +359,12 @@ def layout_facts(block: str, build: Path = BUILD) -> list[str]:
         facts += [f"outline {w:.2f} x {h:.2f} um", f"area {round(w * h)} um^2"]
     else:
         facts += [f"area {round(s.get('area_um2', 0))} um^2 (outline not recorded)"]
+    cdl = build / block / f"{block}.cdl"
+    if cdl.is_file() and s.get("lvs") == "match":
+        facts += ["devices " + ", ".join(f"{n} {m}" for m, n in sorted(device_counts(cdl).items()))]
     if au:
         facts += [f"extraction kpex 2.5D RC: {au.get('resistors')} R and {au.get('capacitors')} C",
-                  f"devices {'every kit device live (audit clean)' if not au.get('problems') else 'audit FAILS'}"]
+                  "audit " + ("clean (every kit device live)" if not au.get("problems") else "FAILS")]
     else:
         facts += ["extraction " + ("kpex 2.5D, not audited" if s.get("pex_netlist") else "not run")]
     return facts

@@ -182,7 +182,7 @@ def signoff_layout(block: str, variant: str = "", fault: str | None = None,
     log(f"{block}: layout{' with fault ' + fault if fault else ''}")
     gds = layout(block, fault=fault, variant=variant)
     w, h = bbox_um(gds, top)
-    out: dict = {"area_um2": w * h, "bbox_um": [round(w, 4), round(h, 4)]}
+    out: dict = {"area_um2": w * h, "bbox_um": [w, h]}
     if "drc" in checks:
         log(f"{block}: DRC (kit deck, full, no density)")
         viol = drc.run(gds, top, p["build"] / "drc")

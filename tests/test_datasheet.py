@@ -53,6 +53,7 @@ def write_build(build: Path, block: str = "bias", form: str = "short", sources: 
     if sources:
         so["sources"] = sources
     (build / block / "signoff.json").write_text(json.dumps(so))
+    shutil.copy(CASES / "bias.cdl", build / block / f"{block}.cdl")
     return build
 
 
@@ -99,6 +100,7 @@ def test_the_good_page_passes(tmp_path: Path, good_page) -> None:
     assert ds.problems("bias", build, page, spec=SPEC) == []
     text = page.read_text()
     assert "area 9038 um^2" in text and "outline 90.12 x 100.29 um" in text and "1757 R and 4708 C" in text
+    assert "; devices 4 cap_cmim, 1 npn13G2, 1 rhigh, 1 rppd, 3 sg13_lv_nmos, 1 sg13_lv_pmos;" in text
     # every row of the bias on both netlists, its form stated in `where`
     rows, bad = ds._table(next(s for s in ds.parse(text) if s.name == ds.FIGURES).body)
     assert not bad and len(rows) == 2 * sum(len(r.checks) for r in SPEC.rows_of("bias"))

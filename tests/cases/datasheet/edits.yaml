@@ -136,3 +136,11 @@
   what: "FIGURES-SIGNOFF holding a table without its form and stamp (as a hand copy would)"
   sub: ['<!-- FIGURES-SIGNOFF BEGIN -->\n', '<!-- FIGURES-SIGNOFF BEGIN -->\n| D01 | pex | iout_dco | (derived) | 75..125 uA | 80.00 | ss 1.055V (n=52, full) | +5.00 | PASS |\n']
   fails: "FIGURES-SIGNOFF (line"
+- name: device_count_one_off
+  what: "a device count the layout's LVS-matched netlist does not give (the DCO page's 'all 100 cap_cmim' against 102)"
+  sub: ['devices 4 cap_cmim', 'devices 5 cap_cmim']
+  fails: "Layout: page 'devices 5 cap_cmim"
+- name: audit_claimed
+  what: "the extraction audit's verdict changed"
+  sub: ['audit clean \(every kit device live\)', 'audit FAILS']
+  fails: "Layout: page 'audit FAILS'"

@@ -319,15 +319,14 @@ CI runs its short form on the schematic: every corner at 1.08 V, sine).
 
 The extracted netlist (`make signoff` / `make test`, bospur/pex.py) is kpex 2.5D
 `--mode RC` with the devices black-boxed: wiring resistors (their count: the Layout line of
-FIGURES below) and the coupling
-capacitance on the nodes of their networks, every MOS and resistor a kit instance
+FIGURES below) and the coupling capacitance on the nodes of their networks, every MOS and resistor a kit instance
 with its drawn size.  kpex cannot extract three of this block's kit devices
 faithfully, so the extraction view draws every instance of them as labelled
 terminal stubs and the schematic's own instance goes back on the stub's ports,
 where that terminal meets the drawn wiring: the spiral (spiral_pi; kpex has no
-inductor mapping), the five npn13G2 (kpex stops in RC mode on the emitter window
-layer) and all 100 cap_cmim PCells (kpex's LVS deck returns only 5 of them as
-devices; the rest would be plain capacitance, without the kit's MIM corner or
+inductor mapping), every npn13G2 (kpex stops in RC mode on the emitter window
+layer) and every cap_cmim PCell (counts: the Layout line of FIGURES; kpex's LVS deck returned
+only 5 of the 100 the layout had before issue 11 as devices; the rest would be plain capacitance, without the kit's MIM corner or
 mismatch).  `bospur.pex.audit` holds the result against the schematic, device by
 device type and size, and checks wiring R on the tank (OUTP, OUTN), the supply,
 the returns, IREF and the emitter/tail node.
