@@ -1,33 +1,39 @@
 """A block's datasheet page, blocks/<b>/DATASHEET.md: prose by hand, tables generated, and a
-check (run by the spec check on every `make test`) that the page says what the build gives.
+check (run by the spec check on every `make test`, and by `make release`) that the page says
+what the build and the sources give (issue 24).
 
 The page's generated parts are marked sections, `<!-- NAME BEGIN attrs -->` ... `<!-- NAME END -->`:
 
-FIGURES (form=short)   the spec rows of the block on both netlists, worst value, where, margin,
-                       verdict (the spec check's judgement), and the Layout line (DRC count, LVS,
-                       outline, area, extraction R/C counts), from a `make test` build: CI
-                       regenerates it from its own build and fails on any difference (each worst
-                       value and margin within one least count of its unit, spec.yaml
-                       `least_count`; every other cell and every layout fact exactly).
-FIGURES-SIGNOFF        the same from a `make signoff` build (form=full: every supply, 40 samples),
-  (form=full)          which CI cannot rerun: held to its sources stamp, as below.
+FIGURES (form=short)   the block's spec rows on both netlists (worst value, where, margin, verdict:
+                       the spec check's judgement) and the Layout line (DRC count, LVS, outline,
+                       area, devices LVS matched by kit model, extraction R/C counts, its audit),
+                       from a `make test` build.  CI regenerates it from its own build and fails on
+                       any difference: each worst value and margin within one least count of its
+                       unit (spec.yaml `least_count`; the page prints them in whole counts), every
+                       other cell and every layout fact exactly.  On a difference the page as the
+                       build gives it is written to build/<b>/DATASHEET.md.
+FIGURES-SIGNOFF        the same from a `make signoff` build (form=full: every supply, the spec's
+  (form=full)          Monte Carlo), compared with a full build; CI (a short build) cannot rerun
+                       it and holds it to its sources stamp, as below.  Empty until a sign-off.
 every other section    a table only `make signoff` or a block's own script measures (REDUCTION,
                        SENSITIVITY, SWING-KNEE, RIPPLE ..., IREF-...): its BEGIN marker carries
-                       `sources=<stamp> of=<views> [by=<script>]`, the stamp a hash of what it was
-                       measured on (`source_files`: the block's block.yaml, schematic, benches,
-                       bench models and, for the extracted view, its layout script; the same of
-                       every block that feeds it; spice/corners.lib; the generating script
-                       named, not hashed), taken when its measurement started.  The check fails on
-                       a stamp that differs from the current sources, naming the section.
-history sections       `<!-- NAME BEGIN history -->`: a dated record of an earlier circuit, kept
-                       for its reasoning; its first line must be the heading HISTORY_HEADING
-                       (plus what and when), so its numbers are never read as the block's figures.
+                       `sources=<stamp> of=<views> [by=<script>]`.  The stamp is a hash of what it
+                       was measured on (source_files: the block's block.yaml without the keys that
+                       move no figure of a full run, its schematic and symbols, its CACE benches,
+                       the SPICE models in its folder and, for the extracted view (of=
+                       schematic+layout), its layout scripts; the same of every block that feeds
+                       it; spice/corners.lib), taken when the measurement started.  The check fails
+                       on a stamp that is not the current sources', naming the section.  The
+                       generating script is named (by=), not hashed.
+history sections       `<!-- NAME BEGIN history -->`: a record of an earlier circuit, kept for its
+                       reasoning; its first line must be the heading HISTORY_HEADING with what it
+                       measured and when, so its numbers are never read as the block's figures.
 
 Outside the sections, hand-written text must not state a layout fact of the block (an area, a
-block outline of 50 um or more a side, an extraction's R or C count): those are the Layout
-line's, or history.  The check names each one by line.
+block outline of OUTLINE_MIN_UM or more a side, an extraction's R or C count): those are the
+Layout line's, or history.  The check names each one by line.
 
-    python -m bospur.datasheet --block dco          rewrite the FIGURES section of the build's
+    python -m bospur.datasheet --block dco          rewrite the figures section of the build's
                                                     form (short: FIGURES, full: FIGURES-SIGNOFF)
                                                     and the plots, from build/
     python -m bospur.datasheet --check [--block b]  the check (the spec check runs it too)
@@ -131,12 +137,12 @@ def _views_text(views: tuple[str, ...]) -> str:
 def stamp_attrs(block: str, views: tuple[str, ...], by: str | None = None, stamp: str | None = None,
                 root: Path = ROOT) -> str:
     """The BEGIN marker's attributes of a section measured now (or with `stamp` taken earlier)."""
-    by = _rel(by, root)
+    by = rel_path(by, root)
     st = stamp or sources_stamp(block, views, by, root)
     return f"sources={st} of={_views_text(views)}" + (f" by={by}" if by else "")
 
 
-def _rel(path: str | Path | None, root: Path = ROOT) -> str | None:
+def rel_path(path: str | Path | None, root: Path = ROOT) -> str | None:
     if path is None:
         return None
     p = Path(path)

@@ -2,7 +2,7 @@
 
 Refused (one line, exit 2) while spec/open.yaml holds an item not built, or a figure not met
 that is not proven out of reach (an analysis, three recorded attempts and the best figure:
-such a figure ships printed as unmet), or while the spec check fails.  The archive
+such a figure ships printed as unmet), or while the spec check or a datasheet check fails.  The archive
 holds, per block, the schematic and symbol, the GDS and the extracted netlist as built, the
 LEF, the Verilog-A model, the datasheet page and its plots, and spec/spec.yaml.
 
@@ -45,6 +45,12 @@ def main(argv: list[str] | None = None) -> int:
     _, ok = check.judge(spec, blocks, BUILD, lst.figures)
     if not ok:
         raise FlowError("release refused: the spec check fails (make check)")
+    # the pages it packs must say what this build and the sources give (bospur.datasheet)
+    from . import datasheet
+    lines, ok = datasheet.check_blocks(blocks, BUILD)
+    if not ok:
+        bad = [ln.strip() for ln in lines if ln.startswith("    ")]
+        raise FlowError(f"release refused: a datasheet is out of date ({len(bad)}): {bad[0]}")
     rev = subprocess.run(["git", "describe", "--always", "--dirty"], capture_output=True, text=True,
                          cwd=ROOT).stdout.strip() or "unversioned"
     a.out.mkdir(parents=True, exist_ok=True)

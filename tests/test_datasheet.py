@@ -268,3 +268,17 @@ def test_a_stray_end_and_a_name_twice_are_refused() -> None:
         ds.parse("text\n<!-- T END -->\n")
     with pytest.raises(FlowError, match="appears twice"):
         ds.parse("<!-- T BEGIN -->\n<!-- T END -->\n<!-- T BEGIN -->\n<!-- T END -->\n")
+
+
+def test_release_refuses_an_out_of_date_page(monkeypatch, tmp_path: Path) -> None:
+    """make release packs the pages: it refuses while the datasheet check fails (the open list
+    and the spec check standing aside here)."""
+    from bospur import openlist, release
+    monkeypatch.setattr(openlist, "current", lambda: (openlist.load(), [], None))
+    monkeypatch.setattr(openlist, "release_blockers", lambda lst, states: [])
+    monkeypatch.setattr(check, "built_blocks", lambda: ["bias"])
+    monkeypatch.setattr(check, "judge", lambda *a, **k: ([], True))
+    monkeypatch.setattr(ds, "check_blocks", lambda blocks, build: (
+        ["  bias       blocks/bias/DATASHEET.md: FAIL (1)", "    blocks/bias/DATASHEET.md FIGURES (line 3): x"], False))
+    with pytest.raises(FlowError, match=r"a datasheet is out of date \(1\): blocks/bias/DATASHEET.md FIGURES"):
+        release.main(["--out", str(tmp_path)])

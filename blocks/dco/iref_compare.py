@@ -53,7 +53,7 @@ def main(argv: list[str] | None = None) -> int:
         raise FlowError(f"no {a.source} results of the dco: run its benches first")
     real = results.load(real_path)
     views = datasheet.VIEWS[a.source]
-    stamp = datasheet.sources_stamp("dco", views, datasheet._rel(__file__))   # before it measures
+    stamp = datasheet.sources_stamp("dco", views, datasheet.rel_path(__file__))   # before it measures
     only = {"vdd": a.vdd} if a.vdd else None
     flow.view_variant("dco", "ideal_feeds", with_pex=a.source == "pex")
     ideal = results.load(flow.sim("dco", a.source, short=True, variant="ideal_feeds", sections=[SECTION],

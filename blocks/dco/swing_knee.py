@@ -652,7 +652,7 @@ def main(argv: list[str] | None = None) -> int:
         if not p.is_file():
             raise FlowError(f"no {p}: run `python -m bospur.flow netlist --block {b}` first")
     # the sources it measures (the schematic netlists), taken before it runs: the section's stamp
-    stamp = datasheet.sources_stamp("dco", datasheet.VIEWS["schematic"], datasheet._rel(__file__))
+    stamp = datasheet.sources_stamp("dco", datasheet.VIEWS["schematic"], datasheet.rel_path(__file__))
     losses = LOSSES if not a.losses else tuple(None if x == "inf" else float(x) for x in a.losses)
     jobs = [(c, r) for c in a.corners for r in losses]
     print(f"swing_knee: {len(jobs)} decks of {len(points())} transients, {a.jobs} at once", flush=True)

@@ -230,7 +230,7 @@ def main() -> int:
                     help="make test's short form: results saved as short, the datasheet left alone")
     a = ap.parse_args()
     # the sources the tables are measured on, taken before they run (their DATASHEET sections' stamp)
-    a.stamp = datasheet.sources_stamp("dco", datasheet.VIEWS[a.source], datasheet._rel(__file__))
+    a.stamp = datasheet.sources_stamp("dco", datasheet.VIEWS[a.source], datasheet.rel_path(__file__))
     a.shapes = [x.strip() for x in a.shapes.split(",") if x.strip()]
     bad = sorted(set(a.shapes) - {"sine", "saw"})
     if bad or not a.shapes:
