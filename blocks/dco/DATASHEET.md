@@ -962,7 +962,7 @@ fingers, replication units about 2x stronger (RU or the vt ratio), then the
 neutralizer and the vt divider re-sized against the corner table above.
 
 <!-- ISSUE11-TAIL BEGIN history -->
-**Record, not the block's current figures (the issue-11 tail work on the schematic of 2026-12-17 (last written at commit 4124d2a), before CN 12.05 um and the layout that follows it).**
+**Record, not the block's current figures (the issue-11 tail work on its branch's schematic, 2026-12-17 (commit 4124d2a), before it was merged with the re-sized banks and the issue-11 bias).**
 
 ## Issue 11: the tail and replication path under real ripple (schematic)
 
