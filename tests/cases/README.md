@@ -60,3 +60,16 @@
   synthetic decks' points written from a linear model (K = K_native + df/dI dI/dVDD per code)
   above and below the knee, whose K, K slope, df/dI by both methods and null verdict are known
   (tests/test_swing_knee.py).
+- `datasheet/`: `page.md`, a datasheet page of the bias's form (prose with device sizes and a
+  density that are no layout facts, a generated section TABLE, a record OLD marked history with
+  its heading, an empty section, FIGURES and an empty FIGURES-SIGNOFF); `signoff.json` and
+  `bias.cdl`, a layout sign-off and a CDL for the short-form build tests/test_datasheet.py
+  writes (its results from a fixed formula at every point the bias's short form asks for);
+  `edits.yaml`, one fault each of the page made good from them (a worst value or margin two
+  least counts off, a verdict, a `where`, a row left off or added, the area, outline, R count,
+  DRC count or a device count off by one step, the Layout line missing, the form misstated,
+  the generated statement edited, a stamp one digit off or missing or claimed for other views,
+  a record without its heading, an area, outline or R/C count written by hand, a section
+  without its END or inside another, FIGURES missing or emptied, FIGURES-SIGNOFF without form
+  and stamp) and the edits just inside (one least count off, a device size under 50 um a side):
+  `bospur.datasheet.problems` must name each fault and pass the rest (issue 24).
