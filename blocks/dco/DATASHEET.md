@@ -148,6 +148,9 @@ switch width to 2.3 MHz / 0.9 MHz / 0.002 Vpp rms), then 5 candidates on the ful
 | fine switch MSFk (sg13_lv_nmos, m = 2^k) | 1.7 / 0.13 um | 2.1 / 0.13 um |
 | bits | 4 coarse + 5 fine | unchanged (pins unchanged) |
 
+<!-- BAND-PLAN-RECORD BEGIN history -->
+**Record, not the block's current figures (issue 11's re-sized banks as drawn and measured 2026-12-17 (commits 9c293e7-ece7cd3), before the layout followed the issue-11 tail redesign (commit fdaa4be)).**
+
 The tail, the replication network, the neutralizer and the core HBTs are unchanged; the
 spiral stays.  The layout's device table follows (`layout/dco_layout.py`: same finger
 counts, coarse fingers 20/20/10/10 um for C3..C0, fine 4.2 um; each CF placed to reach
@@ -216,6 +219,7 @@ What the plan leaves: at ss the top has 25 MHz beyond the 50 MHz margin after la
 schematic's ff bottom 47 MHz.  The spiral's L (FLOW_NOTES: the model's L possibly 4-8 % high,
 the band up to ~3.6 % higher) is not covered: 3.6 % higher would put the schematic's ff bottom
 at ~4.56 GHz (the extracted one at ~4.41 GHz).
+<!-- BAND-PLAN-RECORD END -->
 
 ## Limits and benches
 
@@ -251,7 +255,9 @@ diagnostic variant (`python -m bospur.flow sim --block dco --ideal-feeds`), and 
 start-up bench (the bias's own start-up, about 1 us, is D03's bench).  `iref_compare.py`
 runs the pushing calibration both ways:
 
-<!-- IREF-schematic BEGIN -->
+<!-- IREF-schematic BEGIN history -->
+**Record, not the block's current figures (iref_compare.py of 2026-12-17 (commit bdbfd30), on the schematic before issue 11).**
+
 `iref_compare.py --source schematic`: the pushing calibration (dco_push) with IREF from the bias block's own schematic netlist (signed-off) and with the ideal stand-in (iref_ideal.spice: the bias's corner current, 7 %/V assumed line sensitivity).
 
 | point | code, bias / ideal | K at the code (MHz/V), bias / ideal | K at the first code (MHz/V), bias / ideal | IREF drawn from the bias (uA) |
@@ -267,7 +273,9 @@ runs the pushing calibration both ways:
 | tt 1.32V | 40 / 44 | 0.07776 / 0.09872 | 0.7447 / 0.09872 | 97.69 |
 <!-- IREF-schematic END -->
 
-<!-- IREF-pex BEGIN -->
+<!-- IREF-pex BEGIN history -->
+**Record, not the block's current figures (iref_compare.py of 2026-12-17 (commit bdbfd30), on the extracted view before the issue-19 layout fix).**
+
 `iref_compare.py --source pex`: the pushing calibration (dco_push) with IREF from the bias block's own pex netlist (signed-off) and with the ideal stand-in (iref_ideal.spice: the bias's corner current, 7 %/V assumed line sensitivity).
 
 | point | code, bias / ideal | K at the code (MHz/V), bias / ideal | K at the first code (MHz/V), bias / ideal | IREF drawn from the bias (uA) |
@@ -310,15 +318,15 @@ CI runs its short form on the schematic: every corner at 1.08 V, sine).
 ## Post-layout view
 
 The extracted netlist (`make signoff` / `make test`, bospur/pex.py) is kpex 2.5D
-`--mode RC` with the devices black-boxed: 7,179 wiring resistors and the coupling
-capacitance on the nodes of their networks, every MOS and resistor a kit instance
+`--mode RC` with the devices black-boxed: wiring resistors (their count: the Layout line of
+FIGURES below) and the coupling capacitance on the nodes of their networks, every MOS and resistor a kit instance
 with its drawn size.  kpex cannot extract three of this block's kit devices
 faithfully, so the extraction view draws every instance of them as labelled
 terminal stubs and the schematic's own instance goes back on the stub's ports,
 where that terminal meets the drawn wiring: the spiral (spiral_pi; kpex has no
-inductor mapping), the five npn13G2 (kpex stops in RC mode on the emitter window
-layer) and all 100 cap_cmim PCells (kpex's LVS deck returns only 5 of them as
-devices; the rest would be plain capacitance, without the kit's MIM corner or
+inductor mapping), every npn13G2 (kpex stops in RC mode on the emitter window
+layer) and every cap_cmim PCell (counts: the Layout line of FIGURES; kpex's LVS deck returned
+only 5 of the 100 the layout had before issue 11 as devices; the rest would be plain capacitance, without the kit's MIM corner or
 mismatch).  `bospur.pex.audit` holds the result against the schematic, device by
 device type and size, and checks wiring R on the tank (OUTP, OUTN), the supply,
 the returns, IREF and the emitter/tail node.
@@ -327,6 +335,9 @@ the returns, IREF and the emitter/tail node.
 the replication inverters' ptap bar, MR1/QR's bar) reached VSS only through the
 substrate (kit LVS matches, since it joins the ptaps); kpex's own check stopped on
 them.  They are now tied by metal (layout script, DRC 0, LVS match).
+
+<!-- ISSUE19-RECORD BEGIN history -->
+**Record, not the block's current figures (issue 19's layout fix, measured 2026-12-17 on the circuit and layout of that date, before issue 11).**
 
 **What the wiring resistance showed, and the layout fix (issue 19).**  The first RC
 extraction found the tail's VSS return resistive (MT's 52 source nodes 59-64 mV above the
@@ -379,6 +390,7 @@ needed and 1.157 for 50 MHz per edge), and **the pushing at ss 1.08 V, 2.03 MHz/
 wiring capacitance alone pushes the null past the range; the extracted ss swing, 0.952 Vpp,
 sits on the schematic's "no code nulls" edge at ss, 0.949 Vpp).  Margins of the extracted
 push swing over the lever's knee: tt +0.26, ss +0.19, ff +0.26 Vpp.
+<!-- ISSUE19-RECORD END -->
 
 **Which wiring costs what** (`make signoff`, bospur/sensitivity.py, block.yaml `sensitivity`;
 issue 19; the table and its reading below were measured on the layout before the fix above,
@@ -479,6 +491,9 @@ On the layout as drawn (regenerated by `make signoff`; the stage alone: `make se
 <!-- SENSITIVITY BEGIN -->
 <!-- SENSITIVITY END -->
 
+<!-- REDUCTION-RECORD BEGIN history -->
+**Record, not the block's current figures (the reduction and the extracted view's figures measured 2026-12-16 on the layout before the issue-19 fix).**
+
 **Reduction** (block.yaml `pex.reduce`; its cost is rerun by `make signoff`, table
 below): kpex's TICER (tau 0.1 ps: 18,148 R to 7,179) and the coupling capacitors
 under 0.01 fF lumped per pair of nets (21,106 of 29,278, 31 fF of 1.72 pF; totals
@@ -501,8 +516,11 @@ History: the extracted view as capacitance only (kpex 2.5D, every MIM a fixed C)
 | R03 | spur_5mhz | <= -50 dBc | -69.98 (mc 1.055V seed 12358) | -36.29 (ss 1.08V) | OPEN |
 | R04 | i_core | <= 4 mA | 3.479 (mc 1.055V seed 12360) | 2.654 (ss 1.32V) | PASS |
 | D05 | swing_diff | >= 0.4 Vpp | 0.7781 (ff 1.055V) | 0.249 (ss 1.055V) | OPEN |
+<!-- REDUCTION-RECORD END -->
 
-<!-- REDUCTION BEGIN -->
+<!-- REDUCTION BEGIN history -->
+**Record, not the block's current figures (make signoff's reduction check of 2026-12-16 (commit b5b5b28), on the layout before the issue-19 fix).**
+
 `make signoff` reduction check (dco_band, {'corner': ['tt']}): the signed-off (reduced) extracted view against the same kpex run unreduced; bench time 94 s against 318 s.
 
 | quantity at | reduced | unreduced | difference |
@@ -567,7 +585,9 @@ VDD.  What it shows:
   are known to 10 fs (benches.freq's figure from them, beside it, differed by up to
   0.08 MHz/V in K over these 252 K measurements).
 
-<!-- SWING-KNEE BEGIN -->
+<!-- SWING-KNEE BEGIN history -->
+**Record, not the block's current figures (swing_knee.py of 2026-12-17 (commit f0a1ef5), on the schematic before issue 11).**
+
 `swing_knee.py`, schematic netlist (IREF from the bias block's schematic netlist), VDD 1.08 V, a testbench loss resistor from OUTP to OUTN swept; 2 ps step, least-squares period over 48 rising and 48 falling crossings from 20 ns, fitted from the waveform at full precision.  K = df/dVDD from 1.055 and 1.105 V; K slope = K(127) - K(44); df/dI (push) = the K slope over the change of dI/dVDD of the DCO's supply current between the same codes; df/dI (IREF) = frequency over supply-current change for IREF -/+ 1 uA at 1.08 V, code 84.  Swing (differential Vpp) and current at code 84, 1.08 V; the swing moves with the code at 1.08 V (vt = VDD/3 sits below voff), its range over the codes is given.  'null' = K changes sign over codes 0, 22, 44, 64, 84, 106, 127.
 
 | corner | knee of the lever (K slope = 0) | its loss bracket (ohm) | no code nulls the pushing below | a null comes back below |
@@ -746,7 +766,9 @@ the corners, and the samples with the most tail current need the in-phase step t
 
 Schematic:
 
-<!-- RIPPLE schematic BEGIN -->
+<!-- RIPPLE schematic BEGIN history -->
+**Record, not the block's current figures (tb_dco_ripple.py of 2026-12-17 (commit 3201eb5), on the schematic before issue 11).**
+
 `tb_dco_ripple.py`, schematic netlist, tt 1.08 V, 50 mVpp ripple; calibrated code 70 (static calibration), and code 0 (no replication).
 
 | code | ripple | f_rip (MHz) | K static (MHz/V) | spur predicted (dBc) | spur measured (dBc) | diff (dB) | K dynamic (MHz/V) | phase (deg) |  |
@@ -769,7 +791,9 @@ Worst measured spur at the calibrated code: **-38.4 dBc** (R03 limit -50 dBc).
 
 Extracted netlist:
 
-<!-- RIPPLE pex BEGIN -->
+<!-- RIPPLE pex BEGIN history -->
+**Record, not the block's current figures (tb_dco_ripple.py of 2026-12-16 (commit d5e1e12), on the extracted view before the issue-19 layout fix, IREF ideal).**
+
 `tb_dco_ripple.py`, pex netlist, tt 1.08 V, 50 mVpp ripple; calibrated code 74 (static calibration), and code 0 (no replication).
 
 | code | ripple | f_rip (MHz) | K static (MHz/V) | spur predicted (dBc) | spur measured (dBc) | diff (dB) | K dynamic (MHz/V) | phase (deg) |  |
@@ -792,7 +816,7 @@ Worst measured spur at the calibrated code: **-50.8 dBc** (R03 limit -50 dBc).
 
 Over the corners, calibrated code only (schematic, then extracted):
 
-<!-- RIPPLE-CORNERS schematic BEGIN -->
+<!-- RIPPLE-CORNERS schematic BEGIN sources=bdfb5eaf4186 of=schematic by=blocks/dco/tb_dco_ripple.py -->
 `tb_dco_ripple.py --corners`, schematic netlist, 50 mVpp ripple (sine and sawtooth at f_ref/3, /6, /12) on each static point of the pushing bench, at the code its calibration found.
 
 | point | code | K static (MHz/V) | worst spur (dBc) | at | K dynamic (MHz/V) | margin (dB) |
@@ -810,7 +834,9 @@ Over the corners, calibrated code only (schematic, then extracted):
 Worst: **-47.2 dBc** at ss 1.32V (R03 limit -50 dBc).
 <!-- RIPPLE-CORNERS schematic END -->
 
-<!-- RIPPLE-CORNERS pex BEGIN -->
+<!-- RIPPLE-CORNERS pex BEGIN history -->
+**Record, not the block's current figures (tb_dco_ripple.py --corners of 2026-12-16 (commit 2d8d76a), on the extracted view before the issue-19 layout fix, IREF ideal).**
+
 `tb_dco_ripple.py --corners`, pex netlist, 50 mVpp ripple (sine and sawtooth at f_ref/3, /6, /12) on each static point of the pushing bench, at the code its calibration found.
 
 | corner | VDD (V) | code | K static (MHz/V) | worst spur (dBc) | at | K dynamic (MHz/V) | margin (dB) |
@@ -831,7 +857,7 @@ Worst: **-43.8 dBc** at ss 1.08 V (R03 limit -50 dBc).
 Over fixed-seed mismatch samples at 1.08 V, each at the code its own calibration found
 (`tb_dco_ripple.py --mc 5`, make signoff):
 
-<!-- RIPPLE-MC schematic BEGIN -->
+<!-- RIPPLE-MC schematic BEGIN sources=bdfb5eaf4186 of=schematic by=blocks/dco/tb_dco_ripple.py -->
 `tb_dco_ripple.py --mc 5`, schematic netlist, 50 mVpp ripple (sine and sawtooth at f_ref/3, /6, /12) on each of 5 fixed-seed mismatch samples at 1.08 V (its own calibration), at the code its calibration found.
 
 | point | code | K static (MHz/V) | worst spur (dBc) | at | K dynamic (MHz/V) | margin (dB) |
@@ -935,7 +961,9 @@ ends with 0.45 MHz/V at ff 1.32 V.  The next DCO step is therefore: tail at abou
 fingers, replication units about 2x stronger (RU or the vt ratio), then the
 neutralizer and the vt divider re-sized against the corner table above.
 
-<!-- ISSUE11-TAIL BEGIN -->
+<!-- ISSUE11-TAIL BEGIN history -->
+**Record, not the block's current figures (the issue-11 tail work on its branch's schematic, 2026-12-17 (commit 4124d2a), before it was merged with the re-sized banks and the issue-11 bias).**
+
 ## Issue 11: the tail and replication path under real ripple (schematic)
 
 What changed (draft/draft_dco.py; banks, CF1/CF2, spiral and core HBTs untouched): the Cgd
@@ -1155,32 +1183,32 @@ point on the extracted netlist with a change applied (the diagnosis above).  Mod
 `model/fit_model.py --write` from the tt tables and the IREF sweep (`--sweep`, run by `--write` when
 missing), checked by `--check` (section "Verilog-A model").
 
-The figures below (regenerated from build/ on 2026-12-16): the schematic ran
-every bench in full (40 samples); the extracted view ran every bench in full
-except the 40-sample pushing Monte Carlo (dco_push_mc: each sample is a
-pushing calibration, about 9 core-minutes on this view, so about 6 core-hours;
-not run this session, while the static pushing already fails at every corner).
-The ripple transients (R03 `spur_ripple`) were not rerun on the RC view.
+The figures below: FIGURES from a `make test` build (the short form), which CI regenerates and
+compares on every landing; FIGURES-SIGNOFF from a `make signoff` build (the full form), held to
+the sources it was measured on (bospur/datasheet.py).  `python -m bospur.datasheet --block dco`
+rewrites the section of the build's form from build/.
 
-<!-- FIGURES BEGIN (make signoff) -->
+<!-- FIGURES BEGIN form=short -->
+Generated by `python -m bospur.datasheet --block dco` from a `make test` build: the short form (every corner; the supplies and Monte Carlo samples of block.yaml `short`, as `where` counts them).  CI regenerates it from its own build and fails on any difference (worst and margin within one least count of the unit, everything else exactly).  The full form of `make signoff` is the section FIGURES-SIGNOFF.
+
 | row | netlist | quantity | brief | limit | worst | where | margin | verdict |
 |---|---|---|---|---|---|---|---|---|
-| R01 | schematic | f_low | 4.5 | <= 4.5 GHz | 4.489 | ff 1.055V (n=46) | +0.0111 | PASS |
-| R01 | pex | f_low | 4.5 | <= 4.5 GHz | 4.345 | ff 1.055V (n=43) | +0.155 | PASS |
-| R01 | schematic | f_high | 5.1 | >= 5.1 GHz | 5.272 | ss 1.055V (n=46) | +0.172 | PASS |
-| R01 | pex | f_high | 5.1 | >= 5.1 GHz | 4.975 | ss 1.055V (n=43) | -0.125 | OPEN |
-| R02 | schematic | kpush | 2 | <= 1 MHz/V | 0.1473 | mc 1.055V seed 12355 (n=49) | +0.853 | PASS |
-| R02 | pex | kpush | 2 | <= 1 MHz/V | 6.128 | ss 1.08V (n=9) | -5.13 | OPEN |
-| R03 | schematic | spur_5mhz | -50 | <= -50 dBc | -68.68 | mc 1.055V seed 12355 (n=49) | +18.7 | PASS |
-| R03 | pex | spur_5mhz | -50 | <= -50 dBc | -36.29 | ss 1.08V (n=9) | -13.7 | OPEN |
-| R03 | schematic | spur_ripple | -50 | <= -50 dBc | - | make signoff only; not run here | - | signoff only |
+| R01 | schematic | f_low | 4.5 | <= 4.5 GHz | 4.403 | ff 1.055V (n=12, short) | +0.097 | PASS |
+| R01 | pex | f_low | 4.5 | <= 4.5 GHz | 4.260 | ff 1.055V (n=6, short) | +0.240 | PASS |
+| R01 | schematic | f_high | 5.1 | >= 5.1 GHz | 5.596 | ss 1.055V (n=12, short) | +0.496 | PASS |
+| R01 | pex | f_high | 5.1 | >= 5.1 GHz | 5.177 | ss 1.055V (n=6, short) | +0.077 | PASS |
+| R02 | schematic | kpush | 2 | <= 1 MHz/V | 0.16 | tt 1.08V (n=15, short) | +0.84 | PASS |
+| R02 | pex | kpush | 2 | <= 1 MHz/V | 0.27 | ss 1.08V (n=3, short) | +0.73 | PASS |
+| R03 | schematic | spur_5mhz | -50 | <= -50 dBc | -68.19 | tt 1.08V (n=15, short) | +18.19 | PASS |
+| R03 | pex | spur_5mhz | -50 | <= -50 dBc | -63.38 | ss 1.08V (n=3, short) | +13.38 | PASS |
+| R03 | schematic | spur_ripple | -50 | <= -50 dBc | -47.21 | ss 1.32V sine 4.17MHz (n=3, short) | -2.79 | OPEN |
 | R03 | pex | spur_ripple | -50 | <= -50 dBc | - | make signoff only; not run here | - | signoff only |
-| R04 | schematic | i_core | 4 | <= 4 mA | 3.43 | mc 1.055V seed 12367 (n=95) | +0.57 | PASS |
-| R04 | pex | i_core | 4 | <= 4 mA | 2.654 | ss 1.32V (n=52) | +1.35 | PASS |
-| D05 | schematic | swing_diff | (derived) | >= 0.4 Vpp | 0.7573 | ss 1.055V (n=101) | +0.357 | PASS |
-| D05 | pex | swing_diff | (derived) | >= 0.4 Vpp | 0.249 | ss 1.055V (n=58) | -0.151 | OPEN |
+| R04 | schematic | i_core | 4 | <= 4 mA | 3.345 | mc 1.055V seed 12349 (n=27, short) | +0.655 | PASS |
+| R04 | pex | i_core | 4 | <= 4 mA | 3.344 | ss 1.08V (n=9, short) | +0.656 | PASS |
+| D05 | schematic | swing_diff | (derived) | >= 0.4 Vpp | 0.739 | ss 1.055V (n=33, short) | +0.339 | PASS |
+| D05 | pex | swing_diff | (derived) | >= 0.4 Vpp | 0.626 | ss 1.055V (n=9, short) | +0.226 | PASS |
 
-Layout: DRC 0 violations (kit deck, full, no density), LVS match, area 120875 um^2, extraction kpex 2.5D RC, 7179 R and 9055 C, every kit device live (audit clean).
+Layout: DRC 0 violations (kit deck, full, no density); LVS match; outline 215.64 x 642.27 um; area 138499 um^2; devices 102 cap_cmim, 1 inductor3, 5 npn13G2, 219 rhigh, 4 rppd, 248 sg13_lv_nmos, 11 sg13_lv_pmos; extraction kpex 2.5D RC: 13308 R and 13395 C; audit clean (every kit device live).
 
 ![dco figures](datasheet.png)
 
@@ -1188,3 +1216,6 @@ Layout: DRC 0 violations (kit deck, full, no density), LVS match, area 120875 um
 
 ![dco_pushing](dco_pushing.png)
 <!-- FIGURES END -->
+
+<!-- FIGURES-SIGNOFF BEGIN -->
+<!-- FIGURES-SIGNOFF END -->
