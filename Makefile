@@ -64,19 +64,28 @@ check: venv ## print the spec table against the latest results
 readme: venv ## rewrite README.md's block table from spec/inventory.yaml and spec/open.yaml
 	$(PYTHON) -m bospur.inventory --readme
 
-# The blocks run side by side: their single-threaded stages (extraction, LVS) then fill the
-# second core while the other block simulates.  The tests (planted faults among them) run
-# before the spec check, which reads their verdicts as the evidence of the brief's faults
-# (spec/inventory.yaml); the open list is printed last, whatever happened.
+# The blocks run side by side, and beside them the tests that do not read their build (the
+# planted faults among them): the blocks' single-threaded stages (layout, DRC tables, LVS,
+# extraction) and the tails of their bench pools leave a core idle that the tests fill (CI has
+# 2 cores and 60 minutes: 7200 CPU-seconds for everything).  Their output is printed when they
+# end; the tests that read the build (marker `built`) run after the blocks.  The spec check
+# then reads the tests' verdicts as the evidence of the brief's faults (spec/inventory.yaml);
+# the open list is printed last, whatever happened.
 test: venv venv-kpex ## CI: short benches of every built block, sign-off, planted faults, unit tests, spec check, open list
-	@status=0; t0=$$(date +%s); mkdir -p build; rm -f build/junit.xml build/*/faults/*.json; \
+	@status=0; t0=$$(date +%s); mkdir -p build; rm -f build/junit*.xml build/*/faults/*.json build/tests_beside.*; \
+	( t=$$(date +%s); $(PYTHON) -m pytest -q -rP --durations=15 -m "not built" --junitxml=build/junit.xml tests \
+	    > build/tests_beside.log 2>&1; rc=$$?; \
+	  echo "TIME unit tests and planted faults (beside the blocks): $$(( $$(date +%s) - t )) s (exit $$rc)" >> build/tests_beside.log; \
+	  echo $$rc > build/tests_beside.rc ) & \
 	for b in $(BLOCKS); do \
 	  ( t=$$(date +%s); $(PYTHON) -m bospur.flow signoff --short --block $$b 2>&1; rc=$$?; \
 	    echo "TIME block $$b: $$(( $$(date +%s) - t )) s (exit $$rc)"; echo $$rc > build/test_$$b.rc ) & \
 	done; wait; \
 	for b in $(BLOCKS); do [ "$$(cat build/test_$$b.rc)" = 0 ] || status=1; done; \
-	t=$$(date +%s); $(PYTHON) -m pytest -q -rP --durations=15 --junitxml=build/junit.xml tests || status=1; \
-	echo "TIME unit tests and planted faults: $$(( $$(date +%s) - t )) s"; \
+	echo; echo "=== unit tests and planted faults (run beside the blocks) ==="; cat build/tests_beside.log; \
+	[ "$$(cat build/tests_beside.rc)" = 0 ] || status=1; \
+	t=$$(date +%s); $(PYTHON) -m pytest -q -rP --durations=5 -m built --junitxml=build/junit_built.xml tests || status=1; \
+	echo "TIME tests of the build: $$(( $$(date +%s) - t )) s"; \
 	t=$$(date +%s); $(PYTHON) -m bospur.check || status=1; echo "TIME spec check: $$(( $$(date +%s) - t )) s"; \
 	echo; $(PYTHON) -m bospur.openlist || status=1; \
 	echo "TIME make test: $$(( $$(date +%s) - t0 )) s"; \

@@ -133,22 +133,27 @@ def _signoff(build: Path, block: str) -> dict:
 
 
 def _junit(build: Path) -> dict[str, list[str]]:
-    """pytest module -> outcomes ('pass', 'fail', 'skip') of its tests in build/junit.xml."""
-    p = build / "junit.xml"
+    """pytest module -> outcomes ('pass', 'fail', 'skip') of its tests in build/junit.xml and
+    build/junit_built.xml (make test runs the tests that read its build after the blocks, the
+    rest beside them: a module may have tests in both)."""
     out: dict[str, list[str]] = {}
-    if not p.is_file():
-        return out
-    try:
-        root = ET.parse(p).getroot()
-    except ET.ParseError:        # a report cut short (an interrupted run) proves nothing
-        return out
+    for p in (build / "junit.xml", build / "junit_built.xml"):
+        if p.is_file():
+            try:
+                root = ET.parse(p).getroot()
+            except ET.ParseError:        # a report cut short (an interrupted run) proves nothing
+                continue
+            _junit_cases(root, out)
+    return out
+
+
+def _junit_cases(root, out: dict[str, list[str]]) -> None:
     for tc in root.iter("testcase"):
         mod = tc.get("classname", "").split(".")
         key = "/".join(mod[:2]) + ".py" if len(mod) >= 2 else ""
         state = "fail" if tc.find("failure") is not None or tc.find("error") is not None \
             else "skip" if tc.find("skipped") is not None else "pass"
         out.setdefault(key, []).append(state)
-    return out
 
 
 def lacks(item: Item, build: Path = BUILD, root: Path = ROOT) -> list[str]:

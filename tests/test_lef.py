@@ -125,11 +125,12 @@ def _laid_out_blocks() -> list[str]:
             and (b / f"{b.name}.lef").is_file()]
 
 
+@pytest.mark.built
 @pytest.mark.parametrize("block", _laid_out_blocks())
 def test_committed_lef_matches_built_gds(block: str) -> None:
     cfg = yaml.safe_load((BLOCKS / block / "block.yaml").read_text())
     gds = BUILD / block / "layout" / f"{block}.gds"
-    if not gds.is_file():
-        pytest.skip(f"no built GDS of {block} (make test builds it first)")
+    # run after the blocks (marker built): a missing GDS is a failure, not a skip
+    assert gds.is_file(), f"no built GDS of {block} (make test builds it before this test)"
     pins = lef.pin_table(block, cfg["pins"])
     assert lef.problems(BLOCKS / block / f"{block}.lef", gds, cfg["top"], pins) == []

@@ -45,6 +45,7 @@ def _signoff_blocks() -> list[str]:
             and yaml.safe_load((b / "block.yaml").read_text()).get("stage", "signoff") == "signoff"]
 
 
+@pytest.mark.built
 @pytest.mark.parametrize("block", _signoff_blocks())
 def test_built_extraction_is_honest(block: str) -> None:
     """make test extracts every laid-out block first; its netlist must pass the audit, have

@@ -175,6 +175,7 @@ def test_every_laid_out_block_declares_its_sensitivity() -> None:
     assert laid_out and set(laid_out) <= set(_blocks_with_sensitivity())
 
 
+@pytest.mark.built
 @pytest.mark.parametrize("block", _blocks_with_sensitivity())
 def test_built_blocks_groups_resolve_and_variants_touch_only_wiring(block: str) -> None:
     """make test extracts every laid-out block first: each of its groups names nets its
