@@ -220,7 +220,11 @@ def signoff_lines(blocks: list[str], results_dir: Path) -> tuple[list[str], bool
             ok = False
             continue
         s = json.loads(path.read_text())
-        drc_ok = s.get("drc_violations") == 0
+        # a DRC that did not run whole (drc_error: a table that did not complete) never passes,
+        # whatever the tables that ran found
+        drc_ok = s.get("drc_violations") == 0 and not s.get("drc_error")
+        drc_text = (f"DRC did not run whole: {s['drc_error']}" if s.get("drc_error")
+                    else f"DRC {s.get('drc_violations')} violations")
         lvs_ok = s.get("lvs") == "match"
         # the extracted view must carry wiring R and every kit device live (bospur.pex.audit)
         audit = s.get("pex_audit") or {}
@@ -236,7 +240,7 @@ def signoff_lines(blocks: list[str], results_dir: Path) -> tuple[list[str], bool
         ext = (f"RC {audit.get('resistors', 0)} R {audit.get('capacitors', 0)} C, devices "
                f"{'live' if not audit.get('problems') else 'NOT as drawn: ' + audit['problems'][0]}"
                if audit else ("missing" if not s.get("pex_netlist") else "not audited"))
-        out.append(f"  {b:10s} DRC {s.get('drc_violations')} violations ({'PASS' if drc_ok else 'FAIL'})"
+        out.append(f"  {b:10s} {drc_text} ({'PASS' if drc_ok else 'FAIL'})"
                    f" | LVS {s.get('lvs')} ({'PASS' if lvs_ok else 'FAIL'})"
                    f" | extraction {ext} ({'PASS' if pex_ok else 'FAIL'})"
                    f" | layout rules {'; '.join(f'{r} {v}' for r, v in rule_text.items()) or 'none'}"

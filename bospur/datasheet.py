@@ -36,7 +36,9 @@ def figures(block: str) -> str:
         ext = (f"kpex 2.5D RC, {au.get('resistors')} R and {au.get('capacitors')} C, every kit device live "
                f"(audit {'clean' if not au.get('problems') else 'FAILS'})" if au else
                ("kpex 2.5D" if s.get("pex_netlist") else "not run"))
-        out += ["", f"Layout: DRC {s.get('drc_violations')} violations (kit deck, full, no density), "
+        drc_text = (f"DRC did not run whole ({s['drc_error']})" if s.get("drc_error")
+                    else f"DRC {s.get('drc_violations')} violations")
+        out += ["", f"Layout: {drc_text} (kit deck, full, no density), "
                     f"LVS {s.get('lvs')}, area {s.get('area_um2', 0):.0f} um^2, extraction {ext}."]
     return "\n".join(out)
 

@@ -81,6 +81,17 @@ def lvs_caught(f: dict, v: lvs.Verdict) -> tuple[bool, str]:
                          + (f", not named: {' '.join(missing)}" if missing else "") + f" - {v.reason}")
 
 
+def drc_caught(f: dict, so: dict) -> tuple[bool, str]:
+    """A layout fault caught by DRC: one of the rules in `expect` fired, on a DRC that ran whole.
+    A DRC with a table that did not run (so["drc_error"]) catches nothing, even where an
+    expected rule fired in the tables that ran: the gate itself is broken, which the verdict says."""
+    fired, want = set(so.get("drc_rules") or {}), set(f["expect"])
+    why = f"DRC rules fired: {sorted(fired) or 'none'}; expected one of {sorted(want)}"
+    if so.get("drc_error"):
+        return False, f"DRC did not run whole: {so['drc_error']} ({why})"
+    return bool(fired & want), why
+
+
 def _plant_and_check(block: str, f: dict) -> tuple[bool, str]:
     variant = f"fault_{f['name']}"
     if f["kind"] == "schematic":
@@ -110,9 +121,7 @@ def _plant_and_check(block: str, f: dict) -> tuple[bool, str]:
         if f["catch"] == "lvs":
             return lvs_caught(f, lvs.Verdict(so["lvs"] == "match", so["lvs"], tuple(so["lvs_nets"])))
         if f["catch"] == "drc":
-            fired = set(so["drc_rules"])
-            want = set(f["expect"])
-            return bool(fired & want), f"DRC rules fired: {sorted(fired) or 'none'}; expected one of {sorted(want)}"
+            return drc_caught(f, so)
         if f["catch"] == "layout_rule":
             return layout_rule_verdict(so["layout_rules"], f)
     raise FlowError(f"fault {f['name']}: unknown kind/catch {f['kind']}/{f['catch']}")

@@ -164,6 +164,21 @@ def area_um2(gds: Path, top: str) -> float:
     return box.width() * box.height()
 
 
+def drc_verdict(gds: Path, top: str, run_dir: Path) -> dict:
+    """The DRC's fields of signoff.json: drc_violations (the count, or None when the DRC did not
+    run whole: no count stands then), drc_rules (violations per rule, of the tables that ran),
+    and drc_error (one line: the tables that did not run, or why the deck gave no verdict) when
+    the gate cannot pass.  A DRC that breaks is a failing verdict, not a stop: the layout's other
+    checks still run and are recorded."""
+    try:
+        viol = drc.run(gds, top, run_dir)
+    except drc.Incomplete as exc:
+        return {"drc_violations": None, "drc_rules": dict(exc.found), "drc_error": str(exc)}
+    except FlowError as exc:
+        return {"drc_violations": None, "drc_rules": {}, "drc_error": f"DRC did not run: {exc}"}
+    return {"drc_violations": sum(viol.values()), "drc_rules": dict(viol)}
+
+
 def signoff_layout(block: str, variant: str = "", fault: str | None = None,
                    checks: tuple[str, ...] = ("drc", "lvs", "layout_rule"), lvs_mode: str = "deep") -> dict:
     """The layout and its checks: the kit's DRC and LVS, and the block's own layout rules
@@ -178,9 +193,9 @@ def signoff_layout(block: str, variant: str = "", fault: str | None = None,
     out: dict = {"area_um2": area_um2(gds, top)}
     if "drc" in checks:
         log(f"{block}: DRC (kit deck, full, no density)")
-        viol = drc.run(gds, top, p["build"] / "drc")
-        log(f"{block}: DRC {sum(viol.values())} violations {dict(viol) if viol else ''}")
-        out.update(drc_violations=sum(viol.values()), drc_rules=dict(viol))
+        out.update(drc_verdict(gds, top, p["build"] / "drc"))
+        log(f"{block}: DRC " + (f"FAILS: {out['drc_error']}" if out.get("drc_error") else
+                                f"{out['drc_violations']} violations {out['drc_rules'] or ''}"))
     if "lvs" in checks:
         log(f"{block}: LVS ({lvs_mode} mode)")
         v = lvs.run(gds, p["cdl"], top, p["build"] / "lvs", mode=lvs_mode)
@@ -566,7 +581,7 @@ def main(argv: list[str] | None = None) -> int:
     elif a.stage in ("drc", "lvs"):
         netlists(a.block)
         so = signoff_layout(a.block, lvs_mode=a.lvs_mode)
-        return 0 if (so["drc_violations"] == 0 and so["lvs"] == "match"
+        return 0 if (so["drc_violations"] == 0 and not so.get("drc_error") and so["lvs"] == "match"
                      and all(v == "pass" for v in so["layout_rules"].values())) else 1
     elif a.stage == "pex":
         print(json.dumps(extract(a.block), indent=1))

@@ -172,11 +172,11 @@ def lacks(item: Item, build: Path = BUILD, root: Path = ROOT) -> list[str]:
             block, key = arg.split(":")
             s = _signoff(build, block)
             audit = s.get("pex_audit") or {}
-            good = {"drc": s.get("drc_violations") == 0, "lvs": s.get("lvs") == "match",
+            good = {"drc": s.get("drc_violations") == 0 and not s.get("drc_error"), "lvs": s.get("lvs") == "match",
                     "pex": bool(audit) and not audit.get("problems") and audit.get("resistors", 0) > 0,
                     "lef": s.get("lef") == "match", "model": s.get("model") == "pass"}[key]
             if not good:
-                detail = {"drc": f"DRC {s.get('drc_violations', 'not run')}", "lvs": f"LVS {s.get('lvs', 'not run')}",
+                detail = {"drc": s.get("drc_error") or f"DRC {s.get('drc_violations', 'not run')}", "lvs": f"LVS {s.get('lvs', 'not run')}",
                           "pex": "extraction not audited clean", "lef": f"LEF {s.get('lef', 'not checked')}",
                           "model": f"model {s.get('model', 'not checked')}"}[key]
                 missing.append(f"{block} {detail} (build/{block}/signoff.json)")

@@ -1,0 +1,281 @@
+"""The DRC gate (bospur.drc) passes only a kit-deck run in which every table ran to its end
+(issue 25), and a rule is judged on both sides of its limit (issue 31).
+
+1. Unit tests, no KLayout run: synthetic run folders in run_drc.py's form (one log per table,
+   ending with the deck's "completed" line; the merged report; the script's output and exit
+   status), one per way a table can fail to run, each with and without violations elsewhere,
+   and the complete runs (clean, with a violation) that must pass through.
+2. The flow's side: a DRC that did not run whole becomes a failing verdict with the other
+   checks' results kept (bospur.flow.signoff_layout, bospur.faults, bospur.check).
+3. The handed-over case tests/fixtures/cases/c-drc-table-stops/: the kit deck on the bias
+   layout, clean and with its planted `spacing` fault, with a `klayout` stand-in that stops
+   the `metaln` table: the gate must fail naming metaln.
+4. Rules exactly at their limits and one 5 nm grid step past (issue 31): a tiny GDS drawn here
+   with klayout.db from tests/cases/drc_limits/cases.yaml, the kit deck's tables of those rules
+   run once on it through the gate.
+"""
+from __future__ import annotations
+
+import json
+import os
+import re
+from collections import Counter
+from pathlib import Path
+
+import pytest
+import yaml
+
+from bospur import check, drc, faults, flow
+from bospur.env import ROOT, FlowError
+
+os.environ["PDK"] = "ihp-sg13g2"
+
+GDS = Path("/layouts/blk.gds")
+TOP = "blk"
+WANT = ["sg13g2_maximal", "metal1", "metaln", "topmetal1"]
+PASSED = "17-Dec-2026 20:54:14 | INFO    | ✅ --- KLayout DRC Check Passed: No DRC violations detected in the layout. --- ✅\n"
+FAILED = ("17-Dec-2026 20:54:14 | ERROR   | ❌ --- KLayout DRC Check Failed: Violations were detected in the layout. --- ❌\n"
+          "17-Dec-2026 20:54:14 | ERROR   | Violated rules are : {'M2.b'}\n")
+
+
+def _exception(table: str) -> str:
+    """run_drc.py's line for a table whose klayout process failed (as the kit writes it)."""
+    return (f"17-Dec-2026 20:53:31 | ERROR   | {table} generated an exception: Command 'klayout -b -r "
+            f"'/opt/pdk/ihp-sg13g2/libs.tech/klayout/tech/drc/ihp-sg13g2.drc' -rd tables=\"{table}\"' "
+            "returned non-zero exit status 1.\n")
+
+
+def _log(run_dir: Path, table: str, complete: bool = True, names: str | None = None) -> None:
+    what = {"sg13g2_maximal": "maximum ruleSet", "density": "density table"}.get(table, f"tables '{names or table}'")
+    lines = ["# Logfile created on 2026-12-17 20:53:00 +0000 by logger.rb/v1.5.3",
+             "2026-12-17 20:53:00 +0000: Memory Usage (382232K) : Starting running IHP-SG13G2 KLayout DRC runset",
+             "2026-12-17 20:53:01 +0000: Memory Usage (402916K) : Executing rule M5.g"]
+    if complete:
+        lines.append(f"2026-12-17 20:53:02 +0000: Memory Usage (403044K) : KLayout DRC run for {what} completed in 1.28 seconds")
+    drc.table_log(GDS, TOP, run_dir, table).write_text("\n".join(lines))
+
+
+def _report(run_dir: Path, violations: dict[str, int]) -> None:
+    import klayout.rdb as rdb
+    db = rdb.ReportDatabase("drc")
+    cell = db.create_cell(TOP)
+    for rule in ("M1.b", "M2.b", "TM1.b"):          # every rule is a category, fired or not
+        cat = db.create_category(rule)
+        for _ in range(violations.get(rule, 0)):
+            db.create_item(cell.rdb_id(), cat.rdb_id())
+    db.save(str(run_dir / f"{GDS.stem}_{TOP}_full.lyrdb"))
+
+
+def _run(tmp_path: Path, *, violations: dict[str, int] | None = None, skip: dict[str, str] | None = None,
+         output: str | None = None, rc: int | None = None, report: bool = True) -> Counter:
+    """judge() on a synthetic run folder: every table of WANT ran, except those in skip
+    (table -> 'no log' | 'stops' | 'exception' | 'other'), and the tables that ran found
+    `violations`."""
+    run_dir = tmp_path / "drc"
+    run_dir.mkdir()
+    violations, skip = violations or {}, skip or {}
+    out = ""
+    for t in WANT:
+        how = skip.get(t)
+        if how != "no log":
+            _log(run_dir, t, complete=how != "stops", names="metal1" if how == "other" else None)
+        if how == "exception":
+            out += _exception(t)
+    if report:
+        _report(run_dir, violations)
+    out += (FAILED if violations else PASSED) if output is None else output
+    return drc.judge(GDS, TOP, run_dir, WANT, out, (1 if violations else 0) if rc is None else rc)
+
+
+# ------------------------------------------------------------- the gate, unit
+def test_complete_clean_run_passes(tmp_path: Path) -> None:
+    assert _run(tmp_path) == Counter()
+
+
+def test_complete_run_with_a_violation_counts_it(tmp_path: Path) -> None:
+    assert _run(tmp_path, violations={"M2.b": 1}) == Counter({"M2.b": 1})
+
+
+WAYS = {"no log": "no log",                                     # klayout never started (the stand-in)
+        "stops": "stops before the deck's 'completed' line",    # crashed, killed or timed out mid-run
+        "exception": "the kit: klayout returned non-zero",      # ran to its log's end, then failed
+        "other": "completes tables 'metal1', not this table"}   # a log that is not this table's
+
+
+@pytest.mark.parametrize("elsewhere", [{}, {"M1.b": 2}], ids=["clean-elsewhere", "violations-elsewhere"])
+@pytest.mark.parametrize("how", list(WAYS))
+def test_a_table_that_did_not_run_fails_naming_it(tmp_path: Path, how: str, elsewhere: dict) -> None:
+    with pytest.raises(drc.Incomplete) as exc:
+        _run(tmp_path, violations=elsewhere, skip={"metaln": how})
+    e = exc.value
+    assert list(e.not_run) == ["metaln"] and WAYS[how] in e.not_run["metaln"], e.not_run
+    assert e.found == Counter(elsewhere)
+    text = str(e)
+    assert "\n" not in text and "table(s) metaln did not run" in text, text
+    assert f"violations in the rest: {elsewhere or 'none'}" in text
+
+
+def test_every_table_that_did_not_run_is_named(tmp_path: Path) -> None:
+    with pytest.raises(drc.Incomplete) as exc:
+        _run(tmp_path, skip={"metaln": "no log", "sg13g2_maximal": "stops", "topmetal1": "exception"})
+    assert set(exc.value.not_run) == {"metaln", "sg13g2_maximal", "topmetal1"}
+
+
+def test_a_failed_table_the_gate_did_not_expect_is_named(tmp_path: Path) -> None:
+    """A table the kit ran and reported failed, though the gate's list lacks it."""
+    with pytest.raises(drc.Incomplete, match=r"table\(s\) pin did not run"):
+        _run(tmp_path, output=_exception("pin") + PASSED)
+
+
+@pytest.mark.parametrize("kw,why", [
+    ({"report": False}, "no report written"),
+    ({"output": "Traceback (most recent call last):\n", "rc": -9}, "reached no verdict (exit -9)"),
+    ({"rc": 1, "output": FAILED}, "exit 1 with 0 violation(s) in the report"),
+    ({"violations": {"M2.b": 1}, "output": PASSED}, "said 'KLayout DRC Check Passed' with exit 1"),
+    ({"violations": {"M2.b": 1}, "rc": 0}, "said 'KLayout DRC Check Failed' with exit 0"),
+], ids=["no-report", "killed", "exit-1-clean-report", "passed-exit-1", "failed-exit-0"])
+def test_a_run_without_a_consistent_verdict_fails(tmp_path: Path, kw: dict, why: str) -> None:
+    with pytest.raises(drc.Incomplete, match=re.escape(why)):
+        _run(tmp_path, **kw)
+
+
+def test_tables_are_the_kits() -> None:
+    """The gate's list is what run_drc.py computes for its arguments: every table deck under the
+    kit's rule_decks (feol, beol, forbidden, geometry, pin), the extra rules, density only when asked."""
+    deck = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks"
+    files = {"_".join(f.stem.split("_")[2:]) for sub in ("feol", "beol", "forbidden", "geometry", "pin")
+             for f in (deck / sub).glob("*.drc")}
+    got = drc.tables(drc.deck_args(GDS, TOP, Path("/tmp/x")))
+    assert set(got) == files | {"sg13g2_maximal"} and len(got) == len(set(got))
+    assert {"metaln", "topmetal1", "offgrid"} <= set(got)
+    assert set(drc.tables(drc.deck_args(GDS, TOP, Path("/tmp/x"), density=True))) == set(got) | {"density"}
+
+
+# ------------------------------------------------------------- the flow's side
+INCOMPLETE = drc.Incomplete(GDS, Path("/b/drc"), {"metaln": "no log"}, Counter({"M1.b": 1}))
+
+
+def test_signoff_layout_records_an_incomplete_drc_and_runs_the_rest(monkeypatch, tmp_path: Path) -> None:
+    def broken(*a, **k):
+        raise INCOMPLETE
+    monkeypatch.setattr(flow, "layout", lambda *a, **k: tmp_path / "bias.gds")
+    monkeypatch.setattr(flow, "area_um2", lambda *a: 1.0)
+    monkeypatch.setattr(flow.drc, "run", broken)
+    monkeypatch.setattr(flow.layout_rules, "run", lambda gds, top, rules: {"r": "pass"})
+    so = flow.signoff_layout("bias", variant="t_drc_incomplete", checks=("drc", "layout_rule"))
+    assert so["drc_violations"] is None and so["drc_rules"] == {"M1.b": 1}
+    assert "table(s) metaln did not run" in so["drc_error"]
+    assert so["layout_rules"] == {"r": "pass"}       # the other checks still ran
+
+
+def test_drc_that_wrote_nothing_is_a_failing_verdict(monkeypatch, tmp_path: Path) -> None:
+    def broken(*a, **k):
+        raise FlowError("DRC on x.gds wrote no report (exit 1)")
+    monkeypatch.setattr(flow.drc, "run", broken)
+    v = flow.drc_verdict(tmp_path / "x.gds", TOP, tmp_path / "drc")
+    assert v["drc_violations"] is None and "wrote no report" in v["drc_error"]
+
+
+def test_planted_drc_fault_is_not_caught_by_an_incomplete_drc() -> None:
+    f = {"name": "spacing", "expect": ["M1.b", "M2.b"]}
+    assert faults.drc_caught(f, {"drc_violations": 1, "drc_rules": {"M2.b": 1}})[0]
+    caught, why = faults.drc_caught(f, {"drc_violations": None, "drc_rules": {"M1.b": 1},
+                                        "drc_error": str(INCOMPLETE)})
+    assert not caught and "DRC did not run whole" in why and "metaln" in why
+
+
+def test_signoff_line_fails_an_incomplete_drc(tmp_path: Path) -> None:
+    d = tmp_path / "bias"
+    d.mkdir()
+    base = {"lvs": "match", "pex_netlist": "x.spice", "area_um2": 1.0,
+            "pex_audit": {"problems": [], "resistors": 10, "capacitors": 10}}
+    (d / "signoff.json").write_text(json.dumps({**base, "drc_violations": 0, "drc_rules": {}}))
+    lines, ok = check.signoff_lines(["bias"], tmp_path)
+    assert ok and "DRC 0 violations (PASS)" in lines[0]
+    (d / "signoff.json").write_text(json.dumps({**base, "drc_violations": None, "drc_rules": {"M1.b": 1},
+                                                "drc_error": str(INCOMPLETE)}))
+    lines, ok = check.signoff_lines(["bias"], tmp_path)
+    assert not ok and "DRC did not run whole" in lines[0] and "metaln" in lines[0] and "(FAIL)" in lines[0]
+    assert "| LVS match (PASS)" in lines[0]            # the rest of the line is kept
+
+
+# ----------------------------------------- the handed-over case, the kit live
+CASE = ROOT / "tests" / "fixtures" / "cases" / "c-drc-table-stops"
+
+
+@pytest.mark.parametrize("fault", [None, "spacing"], ids=["bias-clean", "bias-spacing"])
+def test_case_drc_table_stops(monkeypatch, tmp_path: Path, fault: str | None) -> None:
+    """The case's README: the metaln table's klayout exits 1; the gate must fail naming it,
+    on the clean bias and on the planted spacing fault (whose M2.b sits in that table)."""
+    gds = flow.layout("bias", fault=fault, variant=f"case_drc_table_stops_{fault or 'clean'}")
+    monkeypatch.setenv("PATH", f"{CASE / 'bin'}{os.pathsep}{os.environ['PATH']}")
+    monkeypatch.setenv("CRASH_TABLE", "metaln")
+    with pytest.raises(drc.Incomplete) as exc:
+        drc.run(gds, "bias", tmp_path / "drc")
+    print(exc.value)
+    assert list(exc.value.not_run) == ["metaln"], exc.value.not_run
+    assert "table(s) metaln did not run" in str(exc.value) and "\n" not in str(exc.value)
+
+
+# ------------------------------------ rules on both sides of their limits, the kit live
+LIMITS = yaml.safe_load((ROOT / "tests" / "cases" / "drc_limits" / "cases.yaml").read_text())
+PITCH = 20.0          # um between the cases' origins along x
+
+
+def _draw_limits(path: Path, rules: dict, grid: float) -> dict[str, tuple]:
+    """The cases of cases.yaml in one GDS; returns name -> the case's box (um) and its limit."""
+    import klayout.db as kdb
+    from bospur.layout import layer
+    ly = kdb.Layout()
+    ly.dbu = 0.001
+    top = ly.create_cell("limits")
+    where = {}
+    for i, c in enumerate(LIMITS["cases"]):
+        x0, size = i * PITCH, round(rules[c["rule"]] + c["steps"] * grid, 6)
+        li = ly.layer(*layer(c["layer"]))
+        if c["kind"] == "space":
+            rects = [(x0, 0.0, x0 + c["line"], c["length"]),
+                     (x0 + c["line"] + size, 0.0, x0 + 2 * c["line"] + size, c["length"])]
+        elif c["kind"] == "width":
+            rects = [(x0, 0.0, x0 + size, c["length"])]
+        else:
+            raise ValueError(c["kind"])
+        for r in rects:
+            top.shapes(li).insert(kdb.DBox(*r))
+        where[c["name"]] = (kdb.DBox(x0 - 1.0, -1.0, x0 + PITCH / 2, c["length"] + 1.0), size)
+    ly.write(str(path))
+    return where
+
+
+def _violations_at(run_dir: Path) -> list[tuple[str, object]]:
+    """(rule, the marker's centre) of every item of the run's report."""
+    import klayout.rdb as rdb
+    out = []
+    for path in sorted(run_dir.glob("*.lyrdb")):
+        db = rdb.ReportDatabase("drc")
+        db.load(str(path))
+        for item in db.each_item():
+            rule = db.category_by_id(item.category_id()).name()
+            for v in item.each_value():
+                shape = next(getattr(v, k)() for k in ("edge_pair", "polygon", "edge", "box")
+                             if getattr(v, f"is_{k}")())
+                out.append((rule, shape.bbox().center()))
+    return out
+
+
+def test_rules_pass_at_their_limit_and_fail_one_grid_step_past(tmp_path: Path) -> None:
+    """Each case of tests/cases/drc_limits/cases.yaml: exactly at the kit's limit no violation,
+    one 5 nm grid step past it the rule fires there (and only there), through the gate."""
+    gds = tmp_path / "limits.gds"
+    _, _, switches = drc.kit_switches(drc.deck_args(gds, "limits", tmp_path / "drc", only=tuple(LIMITS["tables"])))
+    kit = json.loads(Path(switches["drc_json"]).read_text())["drc_rules"]
+    where = _draw_limits(gds, kit, float(kit["grid"]))
+    found = drc.run(gds, "limits", tmp_path / "drc", only=tuple(LIMITS["tables"]))
+    marks = _violations_at(tmp_path / "drc")
+    assert sum(found.values()) == len(marks)
+    for c in LIMITS["cases"]:
+        box, size = where[c["name"]]
+        here = sorted({rule for rule, at in marks if box.contains(at)})
+        print(f"{c['name']}: {c['layer']} {c['kind']} {size:g} um (rule {c['rule']} = {kit[c['rule']]:g}): {here or 'pass'}")
+        assert here == ([] if c["expect"] == "pass" else [c["expect"]]), (c["name"], here)
+    assert all(any(box.contains(at) for box, _ in where.values()) for _, at in marks), marks

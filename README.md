@@ -98,7 +98,10 @@ make release              # package views and datasheets (refused while spec/ope
 - `analysis/` - hand analysis (sympy/numpy) confirming or revising each row;
   `analysis/REPORT.md` is the ten-minute read.
 - `bospur/` - the flow, once: xschem netlisting, CACE runs, results in spec
-  units, the spec check, kit DRC and LVS (verdicts read from the databases),
+  units, the spec check, kit DRC and LVS (verdicts read from the databases; the DRC passes
+  only when every table of the kit deck ran to its end: `bospur/drc.py` asks the kit's
+  run_drc.py which tables it runs and reads each table's own log, so a table that crashed,
+  was killed or never started fails the gate by name),
   our own layout rules for what the kit's decks cannot see (`bospur/layout_rules.py`: the
   DCO spiral's continuity, since the kit merges TopMetal1/2 under the inductor marker),
   kpex extraction, LEF, OpenVAF, planted faults.

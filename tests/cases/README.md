@@ -60,3 +60,8 @@
   synthetic decks' points written from a linear model (K = K_native + df/dI dI/dVDD per code)
   above and below the knee, whose K, K slope, df/dI by both methods and null verdict are known
   (tests/test_swing_knee.py).
+- `drc_limits/cases.yaml`: DRC rules on both sides of their limits (Metal2 and TopMetal1 width
+  and space): each case drawn by tests/test_drc.py in a tiny GDS, its size the kit's own rule
+  value (from the JSON file run_drc.py hands the deck) plus 0 or -1 grid steps; the kit deck's
+  tables of those rules run once through bospur.drc.run: exactly at the limit nothing fires,
+  one 5 nm step past the rule fires there and nowhere else.
