@@ -19,6 +19,7 @@ from __future__ import annotations
 
 import argparse
 import json
+import math
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -118,6 +119,13 @@ def _fmt(x: float | None) -> str:
     return "-" if x is None else f"{x:.4g}"
 
 
+def _at_count(v: float, least_count: float) -> str:
+    """A figure as judged: in whole least counts of its unit (a value one count past its limit
+    never prints as the limit itself)."""
+    decimals = max(0, math.ceil(-math.log10(least_count) - 1e-9))
+    return f"{round(v / least_count) * least_count:.{decimals}f}"
+
+
 def load_block_results(results_dir: Path, block: str, source: str) -> list[Measurement] | None:
     """Every measurement of a block on one netlist: the CACE benches' results/<source>.json and
     the block's own scripts' results/<source>_<bench>.json (e.g. the DCO's ripple transient).
@@ -195,16 +203,18 @@ def _worst(spec: specmod.Spec, row_id: str, source: str, chk: specmod.Check, mea
         return Line(row_id, source, chk.quantity, brief, chk.limit_text(), "none",
                     f"{m.parameter} {m.where}: {m.error}", "-", "FAIL")
     scored = [(chk.margin(to_unit(m.value, chk.unit)), m) for m in meas]
-    margin, m = min(scored, key=lambda t: t[0])
+    # the least margin; among equal margins the lower value, then the point's name: the line
+    # judged never depends on the order the measurements were read in
+    margin, m = min(scored, key=lambda t: (t[0], t[1].value, t[1].where))
     v = to_unit(m.value, chk.unit)
     form = "short" if any(x.form == "short" for x in meas) else "full"
     missing = required_points(spec, chk, form, source, cfg) - {point(x) for x in meas}
     if missing:
         # a figure counts only where its row says it must be measured: fewer points prove nothing
-        return Line(row_id, source, chk.quantity, brief, f"{chk.limit_text()} {chk.unit}", f"{v:.4g}",
+        return Line(row_id, source, chk.quantity, brief, f"{chk.limit_text()} {chk.unit}", _at_count(v, chk.least_count),
                     f"{form} form not measured at {_points_text(missing)}", "-", "incomplete")
     return Line(row_id, source, chk.quantity, brief, f"{chk.limit_text()} {chk.unit}",
-                f"{v:.4g}", f"{m.where} (n={len(meas)}, {form})", f"{margin:+.3g}",
+                _at_count(v, chk.least_count), f"{m.where} (n={len(meas)}, {form})", f"{margin:+.3g}",
                 "PASS" if chk.passes(v) else "FAIL")
 
 

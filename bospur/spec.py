@@ -72,8 +72,9 @@ class Check:
 
     def worst(self, values: list[float]) -> float:
         """The value nearest to failing: the least for a min limit, the greatest for a max
-        limit, the one nearer its limit for a window."""
-        return min(values, key=self.margin)
+        limit, the one nearer its limit for a window.  Equal margins on the two sides of a
+        window go to the lower value: the worst never depends on the order of the values."""
+        return min(values, key=lambda v: (self.margin(v), v))
 
     def margin(self, value: float) -> float:
         """Distance to the nearest limit in whole least counts, positive inside (same unit)."""

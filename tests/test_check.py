@@ -266,3 +266,40 @@ def test_a_per_netlist_run_must_name_a_netlist_and_a_run(tmp_path: Path, run) ->
     p.write_text(yaml.safe_dump(data))
     with pytest.raises(FlowError, match="must map schematic/pex"):
         specmod.load(p)
+
+
+# ------------------------------------------ every row's limits through the judge (issue 31)
+_SPEC = specmod.load()
+_LIMITS = [(c, side) for r in _SPEC.rows for c in r.checks for side in ("min", "max") if getattr(c, side) is not None]
+
+
+def _line(chk: specmod.Check, value: float, at: int, first: bool) -> check.Line:
+    """check._worst on measurements at every full-form point of chk, `value` (in the check's
+    unit) at the at-th point and well inside everywhere else; that point read first or last."""
+    lc = chk.least_count
+    inside = (chk.min + chk.max) / 2 if chk.min is not None and chk.max is not None else \
+        (chk.min + 1000 * lc if chk.min is not None else chk.max - 1000 * lc)
+    pts = full_points(_SPEC, chk)
+    scale = results.UNIT_SCALE[chk.unit]
+    meas = [results.Measurement(_SPEC.row(chk.row).owner, "schematic", "bench", chk.quantity,
+                                (value if i == at else inside) * scale, w) for i, w in enumerate(pts)]
+    odd = meas.pop(at)
+    meas = [odd, *meas] if first else [*meas, odd]
+    return check._worst(_SPEC, chk.row, "schematic", chk, meas, "-", {})
+
+
+@pytest.mark.parametrize("chk,side", _LIMITS, ids=[f"{c.row}-{c.quantity}-{s}" for c, s in _LIMITS])
+def test_every_limit_through_the_judge_at_and_one_count_past(chk: specmod.Check, side: str) -> None:
+    """Each row's min and max as the spec check judges a block's results (SI values converted to
+    the row's unit, the worst over every point): exactly at the limit PASS with margin 0, one
+    least count past FAIL, at the one point that holds it, whether it is read first or last."""
+    lim, lc = getattr(chk, side), chk.least_count
+    past = lim + (-1 if side == "min" else 1) * lc
+    at = len(full_points(_SPEC, chk)) // 2
+    where = full_points(_SPEC, chk)[at]
+    for first in (True, False):
+        on = _line(chk, lim, at, first)
+        assert on.verdict == "PASS" and on.margin == "+0" and on.where.startswith(where), on
+        bad = _line(chk, past, at, first)
+        assert bad.verdict == "FAIL" and bad.where.startswith(where) and float(bad.worst) == pytest.approx(past), bad
+    assert _line(chk, past, at, True) == _line(chk, past, at, False)

@@ -37,17 +37,43 @@ def test_limit_is_inclusive_and_one_count_past_fails(chk: specmod.Check, side: s
     assert chk.margin(lim) == 0 and chk.margin(lim - inward * lc) == pytest.approx(-lc)
 
 
-@pytest.mark.parametrize("chk", CHECKS, ids=[f"{c.row}-{c.quantity}" for c in CHECKS])
-def test_worst_case_is_taken_on_the_limits_side(chk: specmod.Check) -> None:
+def _inside(chk: specmod.Check, side: str) -> float:
+    """A value well inside the check's limits, seen from `side`: the middle of a window, else
+    1000 counts in from the limit."""
+    if chk.min is not None and chk.max is not None:
+        return (chk.min + chk.max) / 2
+    return getattr(chk, side) + (1 if side == "min" else -1) * 1000 * chk.least_count
+
+
+@pytest.mark.parametrize("order", ["failing-first", "failing-last"])
+@pytest.mark.parametrize("chk,side", LIMITS, ids=[_id(x) for x in LIMITS])
+def test_worst_case_is_taken_on_the_limits_side(chk: specmod.Check, side: str, order: str) -> None:
     """For a min limit the least value is the worst, for a max limit the greatest: judging with
-    the other one would pass a failing figure."""
+    the other one would pass a failing figure.  The same two values in either order give the
+    same worst value (issue 31)."""
+    past = getattr(chk, side) + (-1 if side == "min" else 1) * chk.least_count
+    vals = [past, _inside(chk, side)]
+    if order == "failing-last":
+        vals.reverse()
+    assert chk.worst(vals) == past and not chk.passes(chk.worst(vals))
+    assert chk.worst(vals) == chk.worst(vals[::-1])
+
+
+WINDOWS = [c for c in CHECKS if c.min is not None and c.max is not None]
+
+
+@pytest.mark.parametrize("chk", WINDOWS, ids=[f"{c.row}-{c.quantity}" for c in WINDOWS])
+def test_a_windows_worst_is_the_value_nearer_failing_in_either_order(chk: specmod.Check) -> None:
+    """A window judged on both sides at once: the value further past its limit is the worst
+    whichever side it is on and whatever the order; two values equally far past on the two
+    sides give one worst value in both orders (the lower one)."""
     lc = chk.least_count
-    if chk.min is not None:
-        vals = [chk.min - lc, chk.min + 1000 * lc]
-        assert chk.worst(vals) == chk.min - lc and not chk.passes(chk.worst(vals))
-    if chk.max is not None:
-        vals = [chk.max + lc, chk.max - 1000 * lc]
-        assert chk.worst(vals) == chk.max + lc and not chk.passes(chk.worst(vals))
+    for lo_past, hi_past, worst in ((2, 1, chk.min - 2 * lc), (1, 2, chk.max + 2 * lc), (1, 1, chk.min - lc)):
+        vals = [chk.min - lo_past * lc, chk.max + hi_past * lc]
+        assert chk.worst(vals) == chk.worst(vals[::-1]) == pytest.approx(worst), (vals, worst)
+    # one value inside, one just past either side
+    for past in (chk.min - lc, chk.max + lc):
+        assert chk.worst([past, _inside(chk, "min")]) == chk.worst([_inside(chk, "min"), past]) == past
 
 
 def _spec_with(tmp_path: Path, edit) -> Path:
