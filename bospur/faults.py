@@ -13,6 +13,11 @@ A fault is declared in blocks/<b>/block.yaml:
                         `catch: layout_rule` must fail one of the block's own
                         layout rules in `expect` (bospur.layout_rules), with
                         the text `reason` in its failure when one is named.
+    kind: cdl        -- one device's size changed in the schematic netlist LVS compares
+                        against (`instance`, `set: {w: 7.995u}`: the CDL line of that
+                        instance, the layout unchanged): `catch: lvs` must report a
+                        mismatch naming it (`expect: {devices: [...]}`, and/or nets).
+                        The damage issue 31 names: a W or L one 5 nm grid step off.
 The clean design passing is checked separately (make test's spec check and
 sign-off); here only the faulty variants run, each in build/<b>/fault_<name>/.
 """
@@ -66,19 +71,45 @@ def layout_rule_verdict(rules: dict[str, str], f: dict) -> tuple[bool, str]:
 
 
 def lvs_caught(f: dict, v: lvs.Verdict) -> tuple[bool, str]:
-    """A layout fault caught by LVS: a mismatch whose nets (the mismatching layout and
-    schematic nets and pins) include every net the fault names in `expect: {nets: [...]}`.
-    Net names compare without case (the kit reads the CDL's names in upper case)."""
+    """A fault caught by LVS: a mismatch whose nets (the mismatching layout and schematic nets
+    and pins) include every net the fault names in `expect: {nets: [...]}`, and whose devices
+    (unpaired, or paired with another size: bospur.lvs.Verdict.devices) every device it names in
+    `expect: {devices: [...]}`.  Names compare without case (the kit reads the CDL's names in
+    upper case)."""
     expect = f.get("expect")
-    want = expect.get("nets") if isinstance(expect, dict) else None
-    if not want:
-        raise FlowError(f"fault {f['name']}: catch lvs needs expect: {{nets: [...]}}, the nets the mismatch must name")
+    want = {k: list(expect.get(k) or []) for k in ("nets", "devices")} if isinstance(expect, dict) else {}
+    if not any(want.values()):
+        raise FlowError(f"fault {f['name']}: catch lvs needs expect: {{nets: [...]}} or {{devices: [...]}}, "
+                        "what the mismatch must name")
+    wanted = " ".join(f"{k} {' '.join(n)}" for k, n in want.items() if n)
     if v.match:
-        return False, f"LVS match; expected a mismatch naming {' '.join(want)}"
-    named = {n.upper() for n in v.nets}
-    missing = [n for n in want if n.upper() not in named]
-    return not missing, (f"LVS mismatch naming nets {' '.join(v.nets) or '(none)'}; expected {' '.join(want)}"
+        return False, f"LVS match; expected a mismatch naming {wanted}"
+    got = {"nets": v.nets, "devices": v.devices}
+    missing = [n for k, names in want.items() for n in names if n.upper() not in {x.upper() for x in got[k]}]
+    return not missing, (f"LVS mismatch naming nets {' '.join(v.nets) or '(none)'}, devices "
+                         f"{' '.join(v.devices) or '(none)'}; expected {wanted}"
                          + (f", not named: {' '.join(missing)}" if missing else "") + f" - {v.reason}")
+
+
+def resize_cdl(text: str, instance: str, props: dict) -> str:
+    """The CDL with one device line's properties changed: the line whose element name is a
+    device letter + `instance` (xschem writes the schematic's MT as MMT), each property present
+    once and changed."""
+    lines = text.splitlines(keepends=True)
+    hits = [i for i, ln in enumerate(lines) if ln.split() and ln.split()[0][:1].upper() in "MQRCLD"
+            and ln.split()[0][1:] == instance]
+    if len(hits) != 1:
+        raise FlowError(f"fault: {len(hits)} CDL lines for instance {instance} (want one)")
+    ln = lines[hits[0]]
+    for k, v in props.items():
+        new, n = re.subn(r"(?<=\s)" + re.escape(k) + r"=\S+", f"{k}={v}", ln)
+        if n != 1:
+            raise FlowError(f"fault: the CDL line of {instance} has no property {k}")
+        if new == ln:
+            raise FlowError(f"fault: {instance} already has {k}={v}: the fault would plant nothing")
+        ln = new
+    lines[hits[0]] = ln
+    return "".join(lines)
 
 
 def drc_caught(f: dict, so: dict) -> tuple[bool, str]:
@@ -115,11 +146,17 @@ def _plant_and_check(block: str, f: dict) -> tuple[bool, str]:
                         failed.add(row.id)
         want = set(f["expect"])
         return bool(want & failed), f"spec rows failing: {sorted(failed) or 'none'}; expected {sorted(want)}"
-    if f["kind"] == "layout":
-        flow.netlists(block, variant=variant)
-        so = flow.signoff_layout(block, variant=variant, fault=f["name"], checks=(f["catch"],))
+    if f["kind"] in ("layout", "cdl"):
+        p = flow.netlists(block, variant=variant)
+        if f["kind"] == "cdl":           # the schematic netlist damaged, the layout drawn clean
+            if f["catch"] != "lvs":
+                raise FlowError(f"fault {f['name']}: a cdl fault is caught by lvs, not {f['catch']}")
+            p["cdl"].write_text(resize_cdl(p["cdl"].read_text(), f["instance"], f["set"]))
+        so = flow.signoff_layout(block, variant=variant, fault=f["name"] if f["kind"] == "layout" else None,
+                                 checks=(f["catch"],))
         if f["catch"] == "lvs":
-            return lvs_caught(f, lvs.Verdict(so["lvs"] == "match", so["lvs"], tuple(so["lvs_nets"])))
+            return lvs_caught(f, lvs.Verdict(so["lvs"] == "match", so["lvs"], tuple(so["lvs_nets"]),
+                                             tuple(so.get("lvs_devices", ()))))
         if f["catch"] == "drc":
             return drc_caught(f, so)
         if f["catch"] == "layout_rule":

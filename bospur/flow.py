@@ -184,7 +184,7 @@ def signoff_layout(block: str, variant: str = "", fault: str | None = None,
     """The layout and its checks: the kit's DRC and LVS, and the block's own layout rules
     (block.yaml `layout_rules`, bospur.layout_rules: what the kit's decks cannot see).  `lvs`
     is "match" or the mismatch's one-line reason, `lvs_nets` the nets and pins that mismatch
-    (bospur.lvs.Verdict), what a planted fault is judged by."""
+    (bospur.lvs.Verdict) and `lvs_devices` the devices, what a planted fault is judged by."""
     cfg = config(block)
     top = cfg["top"]
     p = paths(block, variant)
@@ -199,7 +199,7 @@ def signoff_layout(block: str, variant: str = "", fault: str | None = None,
     if "lvs" in checks:
         log(f"{block}: LVS ({lvs_mode} mode)")
         v = lvs.run(gds, p["cdl"], top, p["build"] / "lvs", mode=lvs_mode)
-        out.update(lvs=v.reason, lvs_nets=list(v.nets), lvs_mode=lvs_mode)
+        out.update(lvs=v.reason, lvs_nets=list(v.nets), lvs_devices=list(v.devices), lvs_mode=lvs_mode)
         log(f"{block}: LVS {v.reason}")
     if "layout_rule" in checks:
         rules = list(cfg.get("layout_rules", []))
@@ -544,7 +544,7 @@ def faults(block: str, only: str | None = None) -> int:
     cfg = config(block)
     failures = 0
     for f in cfg.get("faults", []):
-        if f["kind"] == "layout" and cfg.get("stage", "signoff") != "signoff":
+        if f["kind"] in ("layout", "cdl") and cfg.get("stage", "signoff") != "signoff":
             continue
         if only and f["name"] != only:
             continue

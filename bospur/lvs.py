@@ -2,7 +2,9 @@
 
 run_lvs.py exits 0 even when LVS fails, so the verdict is read from the
 .lvsdb, whole: every circuit pair must be a Match, every net, device and pin
-must pair up, and the comparison's log must hold no error or warning.  The log
+must pair up as a Match (MatchWithWarning -- a device whose W, L or other
+parameter differs, a net matched only ambiguously -- fails and is named), and the
+comparison's log must hold no error or warning.  The log
 matters on its own: the kit's strict port check (KLayout's flag_missing_ports)
 writes a port mismatch only there, under a circuit pair that still says Match.
 
@@ -137,12 +139,28 @@ def _names(*names: str | None) -> list[str]:
     return [n for name in names if name for n in name.split(",") if n]
 
 
+def _parameter_diff(layout_dev, schematic_dev) -> str:
+    """' (W 400 vs. 399.75)': the primary parameters (those the comparer holds) in which two
+    paired devices differ, layout first."""
+    if layout_dev is None or schematic_dev is None:
+        return ""
+    out = []
+    for d in (d for d in layout_dev.device_class().parameter_definitions() if d.is_primary):
+        a, b = layout_dev.parameter(d.name), schematic_dev.parameter(d.name)
+        if abs(a - b) > 1e-9 * max(abs(a), abs(b), 1e-12):
+            out.append(f"{d.name} {a:.6g} vs. {b:.6g}")
+    return f" ({', '.join(out)})" if out else ""
+
+
 # ----------------------------------------------------------------- the verdict
 def verdict(lvsdb: Path) -> Verdict:
     import klayout.db as kdb
     lvs = kdb.LayoutVsSchematic()
     lvs.read(str(lvsdb))
-    good = (kdb.NetlistCrossReference.Match, kdb.NetlistCrossReference.MatchWithWarning)
+    # only Match pairs up: MatchWithWarning is KLayout's status for a device whose parameters
+    # differ (a W or L one grid step off: the issue 31 damage) and for a net matched only by an
+    # ambiguity guess; both fail, the device or net named
+    good = (kdb.NetlistCrossReference.Match,)
     problems: list[str] = []
     nets: list[str] = []
     devices: list[str] = []
@@ -164,9 +182,13 @@ def verdict(lvsdb: Path) -> Verdict:
                     continue
                 a = p.first().expanded_name() if p.first() else None
                 b = p.second().expanded_name() if p.second() else None
-                problems.append(f"{kind} {a or '(none)'}<->{b or '(none)'}: {p.status()}")
+                diff = _parameter_diff(p.first(), p.second()) if kind == "device" else ""
+                problems.append(f"{kind} {a or '(none)'}<->{b or '(none)'}: {p.status()}{diff}")
                 (devices if kind == "device" else nets).extend(_names(a, b) if kind != "device" else
                                                                [n for n in (a, b) if n])
+    # a device pair that differs first: its entry names the parameter (a W one step off leaves
+    # its nets mismatching too, which say less)
+    problems.sort(key=lambda t: not t.startswith("device "))
     # the comparison's log: an error or a warning fails the verdict; info entries do not
     for pair, level, msg in xref_log(lvsdb):
         if level == "info":

@@ -113,10 +113,12 @@ def test_every_lvs_fault_names_pins_of_its_block() -> None:
             continue
         cfg = yaml.safe_load((b / "block.yaml").read_text())
         for f in cfg.get("faults", []):
-            if f["catch"] == "lvs":
+            if f["catch"] == "lvs" and f["kind"] == "layout":
                 nets = f["expect"]["nets"]
                 assert len(nets) >= 2 and set(nets) <= set(cfg["pins"]), f"{b.name} {f['name']}: {nets}"
                 found += 1
+            elif f["catch"] == "lvs":      # a device size fault names the device it damages
+                assert f["kind"] == "cdl" and f["expect"] == {"devices": [f["instance"]]}, f
     assert found >= 2
 
 
@@ -131,3 +133,33 @@ def test_kit_flat_mode_on_the_tiny_cases(tmp_path: Path, case: str, match: bool,
     spec.loader.exec_module(make_cases)
     v = lvs.verdict(make_cases.run(case, tmp_path, mode="flat"))
     assert v.match is match and nets <= set(v.nets), v.reason
+
+
+def _make_cases():
+    spec = importlib.util.spec_from_file_location("make_cases", CASES / "make_cases.py")
+    mod = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(mod)
+    return mod
+
+
+@pytest.mark.parametrize("case", ["c1_w_wide", "c1_l_short"])
+def test_kit_deep_mode_fails_a_device_one_grid_step_off(tmp_path: Path, case: str) -> None:
+    """The kit's deck as the flow runs it (deep mode) on the tiny cell against a CDL whose C1 is
+    one 5 nm grid step wider, or shorter, than drawn (issue 31): the verdict must fail, naming C1
+    and not C2 (here the comparer leaves C1 unpaired; on the DCO it pairs such a device as
+    MatchWithWarning, which the planted cdl faults hold).  The same layout against its own CDL
+    (exactly at the limit, the next test) matches."""
+    os.environ["PDK"] = "ihp-sg13g2"
+    v = lvs.verdict(_make_cases().run(case, tmp_path, mode="deep"))
+    assert not v.match and "C1" in v.devices and "C2" not in v.devices, v.reason
+    caught, why = faults.lvs_caught({"name": case, "kind": "cdl", "catch": "lvs",
+                                     "expect": {"devices": ["C1"]}}, v)
+    assert caught, why
+    assert not faults.lvs_caught({"name": case, "kind": "cdl", "catch": "lvs",
+                                  "expect": {"devices": ["C2"]}}, v)[0]
+
+
+def test_kit_deep_mode_matches_the_tiny_cell_as_drawn(tmp_path: Path) -> None:
+    os.environ["PDK"] = "ihp-sg13g2"
+    v = lvs.verdict(_make_cases().run("match", tmp_path, mode="deep"))
+    assert v.match, v.reason

@@ -9,6 +9,12 @@ copies are tests/test_lvs.py's inputs; the GDS is never committed).
     short_b_d    as match, plus a Metal5 bridge between the two     mismatch on the nets B and D
                  bottom plates
 
+and, the layout of `match` against a CDL whose C1 is one 5 nm grid step off (SIZED; run live by
+tests/test_lvs.py, nothing saved):
+
+    c1_w_wide    CDL C1 w=5.005u                                   mismatch naming device C1
+    c1_l_short   CDL C1 l=4.995u                                   mismatch naming device C1
+
     PDK=ihp-sg13g2 .venv/bin/python tests/cases/lvs/make_cases.py build/lvs_cases [--save]
 """
 from __future__ import annotations
@@ -31,6 +37,8 @@ CDL = (f".subckt {TOP} A B C D\n"
        "CC1 A B cap_cmim w=5u l=5u m=1\n"
        "CC2 C D cap_cmim w=6u l=6u m=1\n"
        f".ends {TOP}\n")
+# the CDL line of C1 in each sized case (the layout is match's)
+SIZED = {"c1_w_wide": "CC1 A B cap_cmim w=5.005u l=5u m=1", "c1_l_short": "CC1 A B cap_cmim w=5u l=4.995u m=1"}
 X2 = 20.0       # C2's origin; the MIM corners are at (0, 0) and (X2, 0)
 
 
@@ -56,9 +64,9 @@ def layout(case: str, out: Path) -> Path:
 def run(case: str, work: Path, mode: str = "flat") -> Path:
     """The case's layout, its CDL and the kit LVS on them; returns the .lvsdb."""
     work.mkdir(parents=True, exist_ok=True)
-    gds = layout(case, work / f"{case}.gds")
-    cdl = work / f"{TOP}.cdl"
-    cdl.write_text(CDL)
+    gds = layout("match" if case in SIZED else case, work / f"{case}.gds")
+    cdl = work / f"{TOP}_{case}.cdl"
+    cdl.write_text(CDL.replace("CC1 A B cap_cmim w=5u l=5u m=1", SIZED[case]) if case in SIZED else CDL)
     run_dir = work / f"lvs_{case}_{mode}"
     lvs.run(gds, cdl, TOP, run_dir, mode=mode)
     return next(run_dir.glob("*.lvsdb"))
