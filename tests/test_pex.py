@@ -35,6 +35,29 @@ def test_dishonest_extraction_fails(case: str, expect: str) -> None:
     assert expect in problems, problems
 
 
+EDITS = yaml.safe_load((CASES / "edits.yaml").read_text())["cases"]
+
+
+@pytest.mark.parametrize("case", EDITS, ids=[c["name"] for c in EDITS])
+def test_audit_one_step_past_its_limits_and_at_them(tmp_path: Path, case: dict) -> None:
+    """tests/cases/pex_audit/edits.yaml: a size one 5 nm grid step off either way, one device
+    more or fewer, a critical net without its one resistor must fail for that reason alone;
+    the same sizes in another notation and a critical net on one resistor must pass."""
+    text = (CASES / "extracted_good.spice").read_text()
+    for old, new in case["replace"]:
+        assert text.count(old) == 1, (case["name"], old)
+        text = text.replace(old, new)
+    ext = tmp_path / f"{case['name']}.spice"
+    ext.write_text(text)
+    problems = pex.audit(ext, SCH, CRITICAL)
+    if case["expect"] == "pass":
+        assert problems == []
+    else:
+        assert case["expect"] in problems, problems
+        # only what the edit damaged: a size moved leaves its old key short, nothing else
+        assert len(problems) <= 2, problems
+
+
 def test_units_of_spice_numbers() -> None:
     assert pex._si("8u") == pytest.approx(8e-6) and pex._si("6.53k") == pytest.approx(6530)
     assert pex._si("1e-06") == pytest.approx(1e-6) and pex._si("2meg") == pytest.approx(2e6)

@@ -32,6 +32,22 @@ cases:
   - name: tm2_crossing_notched       # just inside: a slot into the TopMetal2 crossing that leaves
     edits: [{slot: TopMetal2, box: [-0.1, 155.0, 0.1, 180.9]}]   # a ~0.25 um neck at its top edge
     expect: pass
+  # One 5 nm grid step each side of the limit (issue 31): the crossings are 45-degree bands; a
+  # slot at x -0.1..0.1 meets the TopMetal2 band's top edge at y 181.05 (x = -0.1) and the
+  # TopMetal1 band's at y 181.05 (x = 0.1).  A slot to 181.045 leaves a 5 nm neck there (joined),
+  # to 181.055 it cuts the band through by one step (open).
+  - name: tm2_crossing_one_step_neck
+    edits: [{slot: TopMetal2, box: [-0.1, 155.0, 0.1, 181.045]}]
+    expect: pass
+  - name: tm2_crossing_cut_one_step_past
+    edits: [{slot: TopMetal2, box: [-0.1, 155.0, 0.1, 181.055]}]
+    expect: "LA and LB not connected"
+  - name: tm1_underpass_one_step_neck
+    edits: [{slot: TopMetal1, box: [-0.1, 155.0, 0.1, 181.045]}]
+    expect: pass
+  - name: tm1_underpass_cut_one_step_past
+    edits: [{slot: TopMetal1, box: [-0.1, 155.0, 0.1, 181.055]}]
+    expect: "LA and LB not connected"
   - name: via_group_at_LA_removed
     edits: [{erase_via_group: [-13.7, 49.5], cuts: 25}]
     expect: "LA and LB not connected"

@@ -7,6 +7,10 @@
   (`extracted_good.spice`) and one per way an extraction can lie (a cap_cmim turned into a
   plain C, a critical net without resistance, a MOS finger lost, a stubbed HBT not put back);
   `bospur.pex.audit` must pass the first and fail each other (tests/test_pex.py).
+  `pex_audit/edits.yaml`: edits of the honest view one step past the audit's limits, each side (a
+  MOS W or L, a MIM w, a resistor l one 5 nm grid step off; one MOS finger, MIM or HBT Nx more or
+  fewer; the one resistor of a critical net removed), each must fail for that reason; and at the
+  limits (the same sizes in another notation, a critical net on one resistor), which must pass.
 - `open_list/`: open lists (spec/open.yaml's form): one entry for D01 on the extracted
   netlist, one naming a check its row lacks, one without a plan, and the empty list.
 - `open_list/out_of_reach.yaml`: a figure with an analysis, three recorded attempts and the best
@@ -31,8 +35,10 @@
   removed (each of the four), the TopMetal2 crossing, the TopMetal1 underpass, the LA lead and
   the centre-tap lead cut, a terminal's pin or label removed, every via cut; and the changes
   just inside (one cut left per group, a notch that leaves a neck, the cuts moved into a
-  sub-cell).  The layout rule `spiral_continuity` must fail each break for its named reason
-  and pass the rest (tests/test_layout_rules.py).
+  sub-cell), and one 5 nm grid step each side of a cut crossing (a 5 nm neck left in the
+  TopMetal2 crossing or the TopMetal1 underpass, and the slot one step further).  The layout
+  rule `spiral_continuity` must fail each break for its named reason and pass the rest
+  (tests/test_layout_rules.py).
 - `lvs/`: kit LVS databases of a tiny two-MIM cell (C1 on nets A/B, C2 on C/D), written by
   `lvs/make_cases.py` (the kit deck, flat mode): `caps_match.lvsdb` clean, `caps_port.lvsdb`
   a second label X on net A (every pair Match, the log a port mismatch 'A,X' vs. 'A'),
@@ -40,7 +46,9 @@
   one: `caps_log_warning.lvsdb` a warning in the log, `caps_log_info.lvsdb` an info entry,
   `caps_no_pair.lvsdb` the cross-reference without its circuit pair.  bospur.lvs.verdict must
   call only the clean one and the info one a match; bospur.faults.lvs_caught must count the
-  short as caught only for a fault naming B and D (tests/test_lvs.py).
+  short as caught only for a fault naming B and D (tests/test_lvs.py).  `make_cases.py` also
+  runs the clean layout against CDLs whose C1 is one 5 nm grid step wider (w) or shorter (l):
+  the kit's deep-mode LVS must fail naming C1 (run live, nothing saved).
 - `sensitivity/`: `extracted.spice`, a tiny extracted view in kpex's naming (a net with two labels
   `CT|VDD`, an unlabelled net `\$7`, a capacitor-plate port `PLATE_MINUS` strapped into the OUT
   network, a stub port `Q1_E`, a net IN no group names), and `groups.yaml`, bospur.sensitivity
