@@ -13,6 +13,7 @@
 4. Rules exactly at their limits and one 5 nm grid step past (issue 31): a tiny GDS drawn here
    with klayout.db from tests/cases/drc_limits/cases.yaml, the kit deck's tables of those rules
    run once on it through the gate.
+5. A garbled or partly written input (issue 31): the gate fails, naming the table.
 """
 from __future__ import annotations
 
@@ -279,3 +280,27 @@ def test_rules_pass_at_their_limit_and_fail_one_grid_step_past(tmp_path: Path) -
         print(f"{c['name']}: {c['layer']} {c['kind']} {size:g} um (rule {c['rule']} = {kit[c['rule']]:g}): {here or 'pass'}")
         assert here == ([] if c["expect"] == "pass" else [c["expect"]]), (c["name"], here)
     assert all(any(box.contains(at) for box, _ in where.values()) for _, at in marks), marks
+
+
+# --------------------------------------------- a garbled or partly written input, the kit live
+@pytest.mark.parametrize("damage", ["truncated", "garbled", "wrong-top-cell"])
+def test_garbled_input_fails_the_gate(tmp_path: Path, damage: str) -> None:
+    """A GDS cut off half-way (a partly written file), bytes that are no GDS, a top cell the
+    file lacks: the deck's table cannot run, and the gate fails naming it (one table of the
+    deck, as in the limits test: seconds)."""
+    import klayout.db as kdb
+    from bospur.layout import layer
+    ly = kdb.Layout()
+    top = ly.create_cell("limits")
+    for i in range(200):
+        top.shapes(ly.layer(*layer("Metal2"))).insert(kdb.DBox(i * 1.0, 0, i * 1.0 + 0.3, 3.0))
+    gds = tmp_path / "in.gds"
+    ly.write(str(gds))
+    data = gds.read_bytes()
+    if damage == "truncated":
+        gds.write_bytes(data[: len(data) // 2])
+    elif damage == "garbled":
+        gds.write_bytes(bytes((b * 7 + 13) % 256 for b in data))
+    with pytest.raises(drc.Incomplete) as exc:
+        drc.run(gds, "nosuch" if damage == "wrong-top-cell" else "limits", tmp_path / "drc", only=("metaln",))
+    assert list(exc.value.not_run) == ["metaln"] and "\n" not in str(exc.value), str(exc.value)
