@@ -13,7 +13,8 @@ runner adds: the extra rules sg13g2_maximal, density when asked, antenna), and
 it requires every one of them to have completed: the table's own log
 `<gds stem>_<top>_<table>.log` in the run folder must end with the deck's
 "KLayout DRC run for ... completed in N seconds" line, and the kit's output must
-name no failed table.  The script must also reach its verdict and agree with the
+name no failed table (nor a report it could not merge, nor any other error).  The script
+must also reach its verdict and agree with the
 report (exit 0 and no violation, or exit 1 and violations).  Anything else -- a
 crash, a killed run, a missing log or report -- raises `Incomplete`, one line
 naming the tables that did not run, with the violations the other tables found.
@@ -35,6 +36,10 @@ from .env import FlowError, fresh_run_dir, kit_path
 _COMPLETED = re.compile(r"KLayout DRC run for (.+?) completed in [0-9.]+ seconds\s*$")
 # run_drc.py's runner, on a table whose klayout process raised
 _EXCEPTION = re.compile(r"\|\s*ERROR\s*\|\s*(\S+) generated an exception: (.*)")
+# any other error run_drc.py logs (e.g. "Error parsing '<report>': ... Skipping." while it
+# merges: that table's violations would be lost), and the lines of its own failed verdict
+_ERROR = re.compile(r"\|\s*ERROR\s*\|\s*(.*)")
+_VERDICT_LINES = re.compile(r"^(=+|❌ --- KLayout DRC Check Failed.*|Violated rules are.*)$")
 # run_drc.py's two verdicts
 _PASSED = "KLayout DRC Check Passed"
 _FAILED = "KLayout DRC Check Failed"
@@ -137,6 +142,11 @@ def not_run(gds: Path, top: str, run_dir: Path, want: list[str], output: str) ->
     out: dict[str, str] = {}
     for m in _EXCEPTION.finditer(output):
         out[m.group(1)] = "the kit: " + re.sub(r"Command '.*' returned", "klayout returned", m.group(2)).strip()[:120]
+    stem = f"{Path(gds).stem}_{top}_"
+    for m in re.finditer(r"Error parsing '([^']*)'", output):   # its report not merged
+        name = Path(m.group(1)).stem
+        t = name[len(stem):] if name.startswith(stem) else name
+        out.setdefault(t, "the kit could not read its report (not merged)")
     for t in want:
         if t in out:
             continue
@@ -167,6 +177,9 @@ def judge(gds: Path, top: str, run_dir: Path, want: list[str], output: str, retu
             found = count(dbs)
         except Exception as exc:   # an unreadable report is no verdict
             problems.append(f"report unreadable ({type(exc).__name__}: {str(exc)[:80]})")
+    other = [e.strip() for e in _ERROR.findall(output) if not _EXCEPTION.search(f"| ERROR | {e}")
+             and "Error parsing" not in e and not _VERDICT_LINES.match(e.strip())]
+    problems += [f"the kit logged: {e[:100]}" for e in other[:2]]
     verdict = _PASSED if _PASSED in output else _FAILED if _FAILED in output else None
     if verdict is None:
         problems.append(f"run_drc.py reached no verdict (exit {returncode})")

@@ -128,6 +128,25 @@ def test_a_failed_table_the_gate_did_not_expect_is_named(tmp_path: Path) -> None
         _run(tmp_path, output=_exception("pin") + PASSED)
 
 
+def test_a_report_the_kit_could_not_merge_fails_naming_its_table(tmp_path: Path) -> None:
+    """run_drc.py logs "Error parsing '<report>' ... Skipping." and goes on to its verdict: that
+    table's violations are lost, so the table counts as not run."""
+    err = (f"17-Dec-2026 20:54:13 | ERROR   | Error parsing '/b/drc/{GDS.stem}_{TOP}_metaln.lyrdb': "
+           "no element found: line 1, column 0. Skipping.\n")
+    with pytest.raises(drc.Incomplete) as exc:
+        _run(tmp_path, output=err + PASSED)
+    assert exc.value.not_run == {"metaln": "the kit could not read its report (not merged)"}
+
+
+def test_any_other_error_the_kit_logs_fails(tmp_path: Path) -> None:
+    err = "17-Dec-2026 20:54:13 | ERROR   | Results database not found: /b/drc/x.lyrdb\n"
+    with pytest.raises(drc.Incomplete, match="the kit logged: Results database not found"):
+        _run(tmp_path, output=err + PASSED)
+    # the lines of the kit's own failed verdict are no such error
+    (tmp_path / "v").mkdir()
+    assert _run(tmp_path / "v", violations={"M2.b": 1}) == Counter({"M2.b": 1})
+
+
 @pytest.mark.parametrize("kw,why", [
     ({"report": False}, "no report written"),
     ({"output": "Traceback (most recent call last):\n", "rc": -9}, "reached no verdict (exit -9)"),
