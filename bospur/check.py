@@ -21,6 +21,7 @@ from __future__ import annotations
 
 import argparse
 import json
+import math
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -139,6 +140,13 @@ def _fmt(x: float | None) -> str:
     return "-" if x is None else f"{x:.4g}"
 
 
+def _at_count(v: float, least_count: float) -> str:
+    """A figure as judged: in whole least counts of its unit (a value one count past its limit
+    never prints as the limit itself)."""
+    decimals = max(0, math.ceil(-math.log10(least_count) - 1e-9))
+    return f"{round(v / least_count) * least_count:.{decimals}f}"
+
+
 def load_block_results(results_dir: Path, block: str, source: str) -> list[Measurement] | None:
     """Every measurement of a block on one netlist: the CACE benches' results/<source>.json and
     the block's own scripts' results/<source>_<bench>.json (e.g. the DCO's ripple transient).
@@ -240,16 +248,18 @@ def _worst(spec: specmod.Spec, row_id: str, source: str, chk: specmod.Check, mea
         return Line(row_id, source, chk.quantity, brief, chk.limit_text(), "none",
                     f"{m.parameter} {m.where}: {m.error}", "-", "FAIL")
     scored = [(chk.margin(to_unit(m.value, chk.unit)), m) for m in meas]
-    margin, m = min(scored, key=lambda t: t[0])
+    # the least margin; among equal margins the lower value, then the point's name: the line
+    # judged never depends on the order the measurements were read in
+    margin, m = min(scored, key=lambda t: (t[0], t[1].value, t[1].where))
     v = to_unit(m.value, chk.unit)
     form = "short" if any(x.form == "short" for x in meas) else "full"
     missing = required_points(spec, chk, form, source, cfg) - {point(x) for x in meas}
     if missing:
         # a figure counts only where its row says it must be measured: fewer points prove nothing
-        return Line(row_id, source, chk.quantity, brief, f"{chk.limit_text()} {chk.unit}", f"{v:.4g}",
+        return Line(row_id, source, chk.quantity, brief, f"{chk.limit_text()} {chk.unit}", _at_count(v, chk.least_count),
                     f"{form} form not measured at {_points_text(missing)}", "-", "incomplete", value=v, form=form)
     return Line(row_id, source, chk.quantity, brief, f"{chk.limit_text()} {chk.unit}",
-                f"{v:.4g}", f"{m.where} (n={len(meas)}, {form})", f"{margin:+.3g}",
+                _at_count(v, chk.least_count), f"{m.where} (n={len(meas)}, {form})", f"{margin:+.3g}",
                 "PASS" if chk.passes(v) else "FAIL", value=v, form=form)
 
 
@@ -284,7 +294,11 @@ def signoff_lines(blocks: list[str], results_dir: Path) -> tuple[list[str], bool
             ok = False
             continue
         s = json.loads(path.read_text())
-        drc_ok = s.get("drc_violations") == 0
+        # a DRC that did not run whole (drc_error: a table that did not complete) never passes,
+        # whatever the tables that ran found
+        drc_ok = s.get("drc_violations") == 0 and not s.get("drc_error")
+        drc_text = (f"DRC did not run whole: {s['drc_error']}" if s.get("drc_error")
+                    else f"DRC {s.get('drc_violations')} violations")
         lvs_ok = s.get("lvs") == "match"
         # the extracted view must carry wiring R and every kit device live (bospur.pex.audit)
         audit = s.get("pex_audit") or {}
@@ -300,7 +314,7 @@ def signoff_lines(blocks: list[str], results_dir: Path) -> tuple[list[str], bool
         ext = (f"RC {audit.get('resistors', 0)} R {audit.get('capacitors', 0)} C, devices "
                f"{'live' if not audit.get('problems') else 'NOT as drawn: ' + audit['problems'][0]}"
                if audit else ("missing" if not s.get("pex_netlist") else "not audited"))
-        out.append(f"  {b:10s} DRC {s.get('drc_violations')} violations ({'PASS' if drc_ok else 'FAIL'})"
+        out.append(f"  {b:10s} {drc_text} ({'PASS' if drc_ok else 'FAIL'})"
                    f" | LVS {s.get('lvs')} ({'PASS' if lvs_ok else 'FAIL'})"
                    f" | extraction {ext} ({'PASS' if pex_ok else 'FAIL'})"
                    f" | layout rules {'; '.join(f'{r} {v}' for r, v in rule_text.items()) or 'none'}"

@@ -359,7 +359,9 @@ def layout_facts(block: str, build: Path = BUILD) -> list[str]:
         top = check.block_cfg(block).get("top", block)
         box = _gds_box(build, block, top)
     au = s.get("pex_audit") or {}
-    facts = [f"DRC {s.get('drc_violations')} violations (kit deck, full, no density)", f"LVS {s.get('lvs')}"]
+    drc = (f"DRC did not run whole ({s['drc_error']})" if s.get("drc_error")
+           else f"DRC {s.get('drc_violations')} violations")
+    facts = [f"{drc} (kit deck, full, no density)", f"LVS {s.get('lvs')}"]
     if box:
         w, h = box
         facts += [f"outline {w:.2f} x {h:.2f} um", f"area {round(w * h)} um^2"]
