@@ -179,7 +179,7 @@ def test_signoff_layout_records_an_incomplete_drc_and_runs_the_rest(monkeypatch,
     def broken(*a, **k):
         raise INCOMPLETE
     monkeypatch.setattr(flow, "layout", lambda *a, **k: tmp_path / "bias.gds")
-    monkeypatch.setattr(flow, "area_um2", lambda *a: 1.0)
+    monkeypatch.setattr(flow, "bbox_um", lambda *a: (1.0, 1.0))
     monkeypatch.setattr(flow.drc, "run", broken)
     monkeypatch.setattr(flow.layout_rules, "run", lambda gds, top, rules: {"r": "pass"})
     so = flow.signoff_layout("bias", variant="t_drc_incomplete", checks=("drc", "layout_rule"))
