@@ -200,7 +200,8 @@ and the spec check (`TIME` lines).
 Coverage: a row's figure counts only when measured at every corner (tt, ss, ff) at
 every supply its conditions name (1.055 V is 1.08 V minus the ripple trough; 1.08,
 1.2, 1.32 V) and at every fixed-seed Monte Carlo sample at 1.055 V (40 in `make
-signoff`; CI's short form takes 10 on the bias's schematic, 6 on the DCO's).  The short form keeps every
+signoff`; CI's short form takes each block's block.yaml `short.mc_samples`, never fewer than
+the spec's `monte_carlo.samples_ci_min`).  The short form keeps every
 corner and narrows only supplies and samples, each narrowing declared with its
 reason in the block's block.yaml `short.coverage`.  The extracted DCO simulates
 2-13x slower than its schematic, so CI reruns on it the band edges at every corner,
@@ -208,5 +209,6 @@ the pushing calibration at every corner at 1.08 V and the band over 3 samples;
 `make signoff` runs every bench on it at every point.  R03's second check, the spur under a
 real 50 mVpp ripple demodulated from the DCO's transient, has its own points (spec.yaml): every
 corner and DC supply at the calibrated code, and 5 fixed-seed samples at 1.08 V, each with its
-own calibration; CI runs it on the schematic at every corner at 1.08 V (sine at f_ref/3, /6,
-/12), `make signoff` everything, on both netlists.
+own calibration; what CI runs of it on the schematic is the DCO's block.yaml `short.scripts`,
+with its reason in `short.coverage` (the spec check holds CI's results to those points),
+`make signoff` everything, on both netlists.

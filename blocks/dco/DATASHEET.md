@@ -313,7 +313,7 @@ runs the pushing calibration both ways:
   Outside CI (`make signoff BLOCK=dco`): `noise_floor.py` (each calibrated K
 rerun at 1 ps and reltol/100; each |K| plus its floor must stay within R02) and
 `tb_dco_ripple.py` (the full ripple transient at every point and over 5 samples, see below;
-CI runs its short form on the schematic: every corner at 1.08 V, sine).
+what CI runs of it is block.yaml `short.scripts`, its reason in `short.coverage`).
 
 ## Post-layout view
 
