@@ -32,7 +32,9 @@ open:
       -47.2 dBc at the calibrated code 52 (K dynamic 1.45 MHz/V at 4.17 MHz); tt 1.32 V -47.7,
       ff 1.32 V -49.7, ss 1.2 V -48.8 dBc also fail; tt/ff 1.2 V -52.7/-51.0 and every 1.08 V point
       pass (tt -54.5, ss -55.4, ff -52.8).  Before issue 11: -38.4 dBc at tt 1.08 V.
-    ci_worst: -47.2
+    # make test measures the sine at f_ref/3 at all nine points (block.yaml short.coverage):
+    # ss 1.32 V -48.9, tt 1.32 V -49.3, ss 1.2 V -50.3, ff 1.32 V -50.7 dBc at its worst
+    ci_worst: -48.9
     limit: "<= -50 dBc"
     why: >-
       Not the bias (the ideal, frequency-flat IREF fails the same way at 1.32 V since the banks
