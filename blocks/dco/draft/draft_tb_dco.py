@@ -43,7 +43,9 @@ def models(params: str, extra: str, iref: bool = True) -> str:
 .include CACE{{root}}/spiral/spiral_pi.spice
 .include CACE{{DUT_path}}
 .temp CACE{{temperature}}
-.option rshunt=1e12
+* KLU, the sparse solver: the extracted view (~13k resistors) runs 1.6x faster, the schematic's
+* pushing and tuning 1.2-1.4x (issue 29, measured); band edges the same to 6 digits, K 0.04 %
+.option rshunt=1e12 klu
 {params}
 {benches.iref_feed() + chr(10) if iref else ""}{extra}"""
 

@@ -46,7 +46,9 @@ C {code_shown.sym} 200 440 0 0 {name=MODELS only_toplevel=false value="** corner
 .include CACE\{root\}/spiral/spiral_pi.spice
 .include CACE\{DUT_path\}
 .temp CACE\{temperature\}
-.option rshunt=1e12
+* KLU, the sparse solver: the extracted view (~13k resistors) runs 1.6x faster, the schematic's
+* pushing and tuning 1.2-1.4x (issue 29, measured); band edges the same to 6 digits, K 0.04 %
+.option rshunt=1e12 klu
 .param rc=CACE\{rcode\}
 * --- IREF: the bias block's own netlist, as on chip (schematic with schematic, extracted with
 * extracted; iref_ideal.spice only as the named diagnostic variant).  IOUT_AUX sinks into 0.65 V,

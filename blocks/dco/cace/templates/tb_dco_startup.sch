@@ -45,7 +45,9 @@ C {code_shown.sym} 200 440 0 0 {name=MODELS only_toplevel=false value="** corner
 .include CACE\{root\}/spiral/spiral_pi.spice
 .include CACE\{DUT_path\}
 .temp CACE\{temperature\}
-.option rshunt=1e12
+* KLU, the sparse solver: the extracted view (~13k resistors) runs 1.6x faster, the schematic's
+* pushing and tuning 1.2-1.4x (issue 29, measured); band edges the same to 6 digits, K 0.04 %
+.option rshunt=1e12 klu
 .param vddp=CACE\{vdd\} rc=CACE\{rcode\} cw=CACE\{cword\} fw=CACE\{fword\}
 * --- power-on: supply ramp; IREF (ideal stand-in, iref.lib) and word bits come up with it
 Biref vdd iref I = irefp * (1 + irs * (V(vdd) - 1.2)) * min(1, max(0, V(vdd) / vddp))
