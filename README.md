@@ -72,6 +72,12 @@ PyYAML, klayout, cace) and klayout-pex in its own Python 3.12 venv
 xschem, KLayout, Magic (LEF), OpenVAF, and the kit in `$PDK_ROOT/ihp-sg13g2`.
 Every package the brief names is served; none was substituted.
 
+CI's budget is the brief's: 60 minutes on 2 cores, 7200 CPU-seconds for everything.  `.ci/run`
+stops `make test` at the limit and fails a run that ends past it (issue 29), and prints its CPU
+beside its wall time; each block's stage line gives both per stage.  `make test` runs the tests
+that do not read its build (planted faults among them) beside the two blocks, so that the
+blocks' single-threaded stages do not leave a core idle.
+
 Other targets (`make help`):
 
 ```
@@ -185,7 +191,8 @@ the worst measured value, where (netlist, corner, VDD, MC seed), margin and
 verdict, for the schematic and the extracted netlist: PASS, FAIL, `incomplete`
 (measured at fewer points than the row's conditions name: the missing ones are
 printed), OPEN (fails, or is incomplete, and is listed in `spec/open.yaml` with why
-and plan), STALE (listed yet passes: fails the check), `signoff only` (a check only
+and plan), MOVED (listed, but what make test measures moved off the list's `ci_worst`: a
+regression, or a list no longer true; fails the check), STALE (listed yet passes: fails the check), `signoff only` (a check only
 `make signoff` runs, such as R03 under real ripple on the extracted view).  Rows whose block is not built
 print `not built`.  Limits are inclusive: figures are judged in whole least counts
 of their unit (spec.yaml `least_count`), so float rounding cannot fail a value on
