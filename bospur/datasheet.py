@@ -545,12 +545,27 @@ def compare_figures(sec: Section, want: list[str], figs: list[Figure], where: st
         for i in range(max(len(got_lay), len(want_lay))):
             a = got_lay[i] if i < len(got_lay) else "(nothing)"
             b = want_lay[i] if i < len(want_lay) else "(nothing)"
-            if a != b:
+            if not _same_fact(a, b):
                 probs.append(f"{where}: Layout: page '{a}', build '{b}'")
     intro = want[0]
     if intro not in sec.body:
         probs.append(f"{where}: its first line is not the generated statement of its form ('{intro[:70]}...')")
     return probs
+
+
+# kpex's element counts spread from run to run on one layout (its anonymous net numbering, and
+# with it which tiny coupling caps fall under the lumping threshold, is not reproducible:
+# measured 13394 and 13395 C in two CI runs of the DCO, R equal): the counts agree within this
+# share of the build's (at least one element); every other layout fact exactly
+EXTRACTION_SPREAD = 0.001
+_EXTRACTION = re.compile(r"^extraction kpex 2\.5D RC: (\d+) R and (\d+) C$")
+
+
+def _same_fact(page: str, build: str) -> bool:
+    a, b = _EXTRACTION.match(page), _EXTRACTION.match(build)
+    if a and b:
+        return all(abs(int(x) - int(y)) <= max(1, EXTRACTION_SPREAD * int(y)) for x, y in zip(a.groups(), b.groups()))
+    return page == build
 
 
 _AREA = re.compile(r"(?<![/\w.,])\d[\d,]*(?:\.\d+)?\s*(?:um\^2|um²|µm²|mm\^2|mm²)")

@@ -44,10 +44,22 @@
   what: "the outline 0.01 um off"
   sub: ['outline 90\.12 x 100\.29 um', 'outline 90.12 x 100.30 um']
   fails: "Layout: page 'outline 90.12 x 100.30 um'"
-- name: resistors_one_off
-  what: "the extraction's R count one off"
+- name: resistors_past_the_spread
+  what: "the extraction's R count one past kpex's run-to-run spread (0.1 %: 1.757 of 1757)"
+  sub: ['1757 R and 4708 C', '1759 R and 4708 C']
+  fails: "Layout: page 'extraction kpex 2.5D RC: 1759 R and 4708 C'"
+- name: resistors_within_the_spread
+  what: "the R count one off, within kpex's run-to-run spread (13394 and 13395 C seen on one layout)"
   sub: ['1757 R and 4708 C', '1758 R and 4708 C']
-  fails: "Layout: page 'extraction kpex 2.5D RC: 1758 R and 4708 C'"
+  fails: null
+- name: capacitors_past_the_spread
+  what: "the C count one past the spread (4.708 of 4708)"
+  sub: ['1757 R and 4708 C', '1757 R and 4703 C']
+  fails: "Layout: page 'extraction kpex 2.5D RC: 1757 R and 4703 C'"
+- name: capacitors_within_the_spread
+  what: "the C count at the spread's edge"
+  sub: ['1757 R and 4708 C', '1757 R and 4712 C']
+  fails: null
 - name: drc_count
   what: "a DRC count the build does not give"
   sub: ['DRC 0 violations', 'DRC 1 violations']
