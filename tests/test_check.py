@@ -251,10 +251,14 @@ def test_the_ripple_check_has_its_own_five_samples_at_1v08() -> None:
     assert {p for p in full if p[0] == "mc"} == {("mc", 1.08, 12345 + k) for k in range(1, 6)}
     assert {p for p in full if p[0] != "mc"} == {(c, v, None) for c in ("tt", "ss", "ff") for v in (1.08, 1.2, 1.32)}
     # CI's short form (block.yaml short.coverage.schematic."R03/spur_ripple"): every corner at the
-    # supplies the block's short scripts run, one script a supply
+    # supplies the block's short scripts run (a script without --vdd runs every DC point of the
+    # pushing bench); since issue 26 that is every supply, not only the failing 1.32 V
     short = check.required_points(spec, chk, "short", "schematic", RIPPLE_CFG)
-    vdds = {float(s.split("--vdd ")[1].split()[0]) for s in RIPPLE_CFG["short"]["scripts"] if "tb_dco_ripple" in s}
-    assert len(vdds) == len([s for s in RIPPLE_CFG["short"]["scripts"] if "tb_dco_ripple" in s])
+    scripts = [s for s in RIPPLE_CFG["short"]["scripts"] if "tb_dco_ripple" in s]
+    assert scripts
+    vdds = {v for s in scripts for v in ([float(s.split("--vdd ")[1].split()[0])] if "--vdd " in s
+                                         else [1.08, 1.2, 1.32])}
+    assert vdds == {1.08, 1.2, 1.32}
     assert short == {(c, v, None) for c in ("tt", "ss", "ff") for v in vdds}
     # ... and only that check of the row is narrowed: spur_5mhz keeps its supplies
     s5 = check.required_points(spec, spec.check("R03", "spur_5mhz"), "short", "schematic", RIPPLE_CFG)
