@@ -105,6 +105,18 @@ def feeds(block: str, source: str, ideal: bool = False) -> dict[str, str]:
     return out
 
 
+def bench_conditions(block: str, source: str, ideal: bool = False) -> dict[str, str]:
+    """The CACE default conditions the flow sets for a run on `source`: the feeds (above) and
+    block.yaml `source_conditions`: {source: {condition: value}}, a bench setting that differs
+    between the netlists, each with its reason there (the DCO's pushing window: the extracted
+    view settles sooner than the schematic, issue 27).  A condition named there must be
+    declared in the datasheet (bospur.cace.resolve refuses one that is not)."""
+    out = feeds(block, source, ideal=ideal)
+    for cond, value in ((config(block).get("source_conditions") or {}).get(source) or {}).items():
+        out[cond] = str(value)
+    return out
+
+
 # --------------------------------------------------------------- simulation
 def sim(block: str, source: str, short: bool, sch_dir: Path | None = None, variant: str = "",
         sections: list[str] | None = None, only: dict[str, list] | None = None,
@@ -118,7 +130,7 @@ def sim(block: str, source: str, short: bool, sch_dir: Path | None = None, varia
     if source == "pex" and not p["pex_spice"].is_file():
         raise FlowError(f"{block}: no extracted netlist; run the pex stage first")
     mc = (mc_samples or cfg["short"]["mc_samples"]) if short else None
-    fed = feeds(block, source, ideal=ideal_feeds) if conditions is None else conditions
+    fed = bench_conditions(block, source, ideal=ideal_feeds) if conditions is None else conditions
     log(f"{block}: CACE on the {source} netlist{' (short form)' if short else ''}"
         + "".join(f", {k} = {Path(v).relative_to(ROOT) if Path(v).is_relative_to(ROOT) else v}" for k, v in fed.items()))
     run_dir = cace.run(block, source=source, mc_samples=mc, netlist_dir=p["build"] / "netlist",

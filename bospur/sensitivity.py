@@ -379,7 +379,10 @@ def run(block: str, only: list[str] | None = None, ideal_feeds: bool = False, jo
         try:
             res = flow.sim(block, v.source, short=False, variant=name, sections=[bench],
                            only={bench: spec.get("conditions") or {}},
-                           conditions={**fed, **{k: str(x) for k, x in (spec.get("defaults") or {}).items()}})
+                           # the feeds as above; the bench settings of the row's own netlist
+                           # (block.yaml source_conditions, e.g. the pushing window)
+                           conditions={**flow.bench_conditions(block, v.source, ideal=ideal_feeds), **fed,
+                                       **{k: str(x) for k, x in (spec.get("defaults") or {}).items()}})
             got = {m.quantity: m.value for m in results.load(res) if m.parameter == bench}
             for q in spec["figures"]:
                 if got.get(q) is None:

@@ -44,7 +44,14 @@ def test_ripple_deck_without_a_sample_has_no_seed(tmp_path: Path) -> None:
 
 def test_static_deck_stops_after_one_measurement_at_the_code(tmp_path: Path) -> None:
     text = rip.deck(_rundir(tmp_path, "12350"), tmp_path / "out", 90, None, 0, 5e-12)
-    assert "let rc = 90" in text and "let rc = 64 - 20" not in text
+    assert "let cpin = 90" in text and "let cpin = -1" not in text
+
+
+def test_a_bench_without_the_code_hook_is_refused(tmp_path: Path) -> None:
+    rd = _rundir(tmp_path, "12350")
+    (rd / "tb_dco_push.spice").write_text((rd / "tb_dco_push.spice").read_text().replace("let cpin = -1\n", ""))
+    with pytest.raises(FlowError, match="no code hook"):
+        rip.deck(rd, tmp_path / "out", 90, None, 0, 5e-12)
 
 
 def test_an_unknown_ripple_shape_is_refused_in_one_line(monkeypatch) -> None:
@@ -58,7 +65,7 @@ import noise_floor  # noqa: E402
 
 
 def _rows(*pairs):
-    return [{"where": f"tt {1.08 + 0.01 * i:g}V", "code": 64, "k_rerun": kb, "k_fine": kf,
+    return [{"where": f"tt {1.08 + 0.01 * i:g}V", "code": 64, "k_bench": kb, "k_ref": kf,
              "diff": None if kb is None or kf is None else abs(kb - kf)} for i, (kb, kf) in enumerate(pairs)]
 
 
@@ -70,7 +77,7 @@ def test_noise_floor_passes_a_figure_whose_floor_keeps_it_inside_the_limit() -> 
 @pytest.mark.parametrize("pairs,why", [(((0.1e6, -0.03e6), (-0.86e6, -1.01e6)), "> 1"),
                                        (((0.1e6, None),), "K not measured"),
                                        ((), "no calibrated point")],
-                         ids=["floor-takes-it-one-count-past", "fine-run-missing", "nothing-measured"])
+                         ids=["floor-takes-it-one-count-past", "reference-missing", "nothing-measured"])
 def test_noise_floor_fails_just_past_the_limit_or_without_a_measurement(pairs, why) -> None:
     ok, _, text = noise_floor.judge(_rows(*pairs), 1e6)
     assert not ok and why in text

@@ -274,9 +274,20 @@ def run_one(job: tuple) -> dict:
 
 # ------------------------------------------------------------------ the bench's own calibration
 CAL_LINE = re.compile(r"calib: code (\S+) K (\S+) Hz/V")
-# the CACE conditions of dco_push (cace/dco.yaml typical values): the calibration as the bench runs it
-CAL_CONDITIONS = {"reltol": "1e-3", "vdd": f"{V0}", "dvdd": f"{DV}", "cnom": "64", "cstep": "20",
-                  "tstep": "5e-12", "tstep_k": "3e-12", "tstop": "14e-9", "tmeas": "8e-9", "simpath": ".", "filename": "cal", "N": "0"}
+
+
+def cal_conditions() -> dict[str, str]:
+    """The CACE conditions of dco_push as the bench runs them on the schematic: cace/dco.yaml's
+    typical values in SI (CACE's own unit conversion), at this script's V0 and DV."""
+    import yaml
+    from cace.common.spiceunits import spice_unit_convert
+    ds = yaml.safe_load((HERE / "cace" / "dco.yaml").read_text())
+    out = {}
+    for name, c in ds["default_conditions"].items():
+        v = str(c.get("typical"))
+        out[name] = str(spice_unit_convert([c["unit"], v])) if c.get("unit") else v
+    out.update({"vdd": f"{V0}", "dvdd": f"{DV}", "simpath": ".", "filename": "cal", "N": "0"})
+    return out
 
 
 def calibration_deck(corner: str, loss: float | None) -> str:
@@ -285,7 +296,8 @@ def calibration_deck(corner: str, loss: float | None) -> str:
     foreground loop would find at that swing."""
     head = deck(corner, loss, "sweep").split(".control", 1)[0]
     ctl = re.sub(r"CACE\[CACE\{seed=12345\} \+ CACE\{iterations=0\}\]", "12345", benches.push_control())
-    ctl = re.sub(r"CACE\{(\w+)\}", lambda m: CAL_CONDITIONS[m.group(1)], ctl)
+    cond = cal_conditions()
+    ctl = re.sub(r"CACE\{(\w+)\}", lambda m: cond.get(m.group(1), m.group(0)), ctl)
     if "CACE" in ctl:
         raise FlowError("benches.push_control has a CACE condition calibration_deck does not fill")
     return head + ctl + ".end\n"

@@ -108,14 +108,7 @@ def deck(rd: Path, out: Path, code: int, supply: str | None, tstop: float, tstep
     text = (rd / "tb_dco_push.spice").read_text().replace(str(rd), str(out))
     body, control = text.split(".control", 1)
     if supply is None:
-        lines = []
-        for ln in (".control" + control).splitlines():
-            if re.match(r"^let rc = \S+ - \S+$", ln.strip()):
-                ln = f"let rc = {code}"
-            lines.append(ln)
-            if ln.strip() == "let nm = nm + 1":
-                lines.append("  let done = 1")
-        return body + "\n".join(lines) + "\n"
+        return body + pin_code(".control" + control, code)
     body = re.sub(r"^(\.param vddp=\S+ rc=)\S+", rf"\g<1>{code}", body, flags=re.M)
     body = re.sub(r"^Vvdd vdd 0 .*$", f"Vvdd vdd 0 {supply}", body, flags=re.M)
     # the bench's own mismatch sample: its seed, then a reset so the first analysis draws it
@@ -129,6 +122,15 @@ wrdata {out}/vd.txt v(outp) v(outn)
 .endc
 .end
 """
+
+
+def pin_code(control: str, code: int) -> str:
+    """The pushing bench's control script measuring `code` once, no search: its hook line
+    `let cpin = -1` (benches.push_control) set to the code."""
+    text, n = re.subn(r"^let cpin = -1$", f"let cpin = {code}", control, flags=re.M)
+    if n != 1:
+        raise FlowError("the pushing bench has no code hook 'let cpin = -1' (blocks/dco/draft/benches.py)")
+    return text
 
 
 def supply(kind: str, vdd: float, a: float, frip: float) -> str:
@@ -315,7 +317,7 @@ def monte_carlo(a) -> int:
     print(f"tb_dco_ripple --mc {a.mc}: pushing calibration per sample at {vdd:g} V (CACE dco_push_mc)", flush=True)
     run = cace.run("dco", source="schematic", sections=["dco_push_mc"], mc_samples=a.mc, tag="ripple_mc",
                    netlist_dir=p["build"] / "netlist", layout_dir=p["gds"].parent, only={"vdd": [vdd]},
-                   conditions=flow.feeds("dco", "schematic"))
+                   conditions=flow.bench_conditions("dco", "schematic"))
     points = []
     for rd in sorted((run / "parameters" / "dco_push_mc").glob("run_*")):
         where = results._where(yaml.safe_load((rd / "conditions.yaml").read_text()))

@@ -77,25 +77,29 @@ default_conditions:
     unit: °C
     typical: 27
   tstep:
-    description: Transient step (also its maximum) of the benches and of the pushing calibration's search
+    description: Transient step (also its maximum) of the benches and of the pushing calibration (settled, with cubic zero crossings, 5 ps is within 0.05 MHz/V of 1 ps, issue 27; noise_floor.py checks it)
     display: Tstep
     unit: ps
     typical: 5
-  tstep_k:
-    description: Step of the pushing bench's final, reported K measurement at the calibrated code (5 ps biased K by up to 0.13 MHz/V against 1 ps; 3 ps by 0.04; noise_floor.py checks it)
-    display: Tstep K
-    unit: ps
-    typical: 3
   tstop:
-    description: Length of each static pushing transient
+    description: Length of each static pushing transient (end of its measurement window); the schematic's, the extracted view's is set by block.yaml source_conditions
     display: Tstop
     unit: ns
-    typical: 14
+    typical: 30
   tmeas:
-    description: Start of the frequency measurement window (start-up settled)
+    description: Start of the frequency measurement window, once the start-up has settled (the tail gate and the replication's bias back from the oscillation's onset, issue 27); the schematic's, the extracted view's is set by block.yaml source_conditions
     display: Tmeas
     unit: ns
-    typical: 8
+    typical: 24
+  ksettle:
+    description: Settling gate of every pushing measurement - K in the window's three equal thirds must agree within ksettle + krel |K| (max - min), else the bench reports an error; ksettle is the 5 ps step's own floor (settled, against 1 ps)
+    display: K settle
+    unit: MHz/V
+    typical: 0.05
+  krel:
+    description: The settling gate's part proportional to |K| - the two supplies' runs drift apart on the time grid by K dv, so the thirds' scatter grows with |K| (2 % of K moves a search step by 2 % of its length)
+    display: K settle, relative
+    typical: 0.02
   reltol:
     description: ngspice reltol
     display: Reltol
@@ -185,12 +189,18 @@ parameters:
         unit: uA
         typical:
           value: any
+      k_spread:
+        display: K over the window's thirds
+        description: Max - min of K measured in the three thirds of the window at the calibrated code (the settling gate holds it within ksettle)
+        unit: MHz/V
+        typical:
+          value: any
     tool:
       ngspice:
         template: tb_dco_push.sch
         format: ascii
         suffix: .data
-        variables: [kpush, spur_5mhz, code_cal, i_core, swing_diff, f_cal, k_first, n_meas, iref]
+        variables: [kpush, spur_5mhz, code_cal, i_core, swing_diff, f_cal, k_first, n_meas, iref, k_spread]
     conditions:
       corner:
         enumerate: spec          # spec/spec.yaml conditions.corners
@@ -241,12 +251,18 @@ parameters:
         unit: uA
         typical:
           value: any
+      k_spread:
+        display: K over the window's thirds
+        description: Max - min of K measured in the three thirds of the window at the calibrated code (the settling gate holds it within ksettle)
+        unit: MHz/V
+        typical:
+          value: any
     tool:
       ngspice:
         template: tb_dco_push.sch
         format: ascii
         suffix: .data
-        variables: [kpush, spur_5mhz, code_cal, i_core, swing_diff, f_cal, k_first, n_meas, iref]
+        variables: [kpush, spur_5mhz, code_cal, i_core, swing_diff, f_cal, k_first, n_meas, iref, k_spread]
     conditions:
       corner:
         enumerate: [mc]

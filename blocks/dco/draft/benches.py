@@ -46,65 +46,118 @@ def drivers() -> str:
     return "\n".join(out)
 
 
-def freq(tmeas: str, tend: str = "", n: int = 24) -> str:
-    """Oscillation frequency of vd = v(outp) - v(outn) between tmeas and tend: every rising and
-    every falling zero crossing in the window, each interpolated linearly between the
-    simulator's own time points, each set fitted with a straight line against its crossing
-    index (least squares period), the two frequencies averaged; at least n crossings of each
-    are required.  A fit over all crossings, not first-and-last: the endpoint estimate carries
-    the few-fs interpolation jitter of two crossings straight into the period and measured
-    supply pushing 0.3 MHz/V off (5 ps against 2.5 ps steps).  The crossings come from the time
-    and vd vectors themselves (vector arithmetic, no loop), not from `meas ... when`: meas hands
-    its result back through 7 significant digits (10 fs at 10 ns), a quantisation that alone
-    scattered the calibrated K by +-0.05-0.1 MHz/V from one time step to the next (issue 11,
-    the pushing measurement's noise floor).  meas gives only the rough period that numbers the
-    crossings.  Too few crossings (no oscillation) is a script error (an undefined vector), so
-    the bench reports nothing rather than a frequency."""
+def crossings() -> str:
+    """Zero crossings of vd, once per run (freq's windows read them): tca, the crossing time of
+    every interval [tq1, tq2] of the simulator's own time points (meaningful only where vd
+    changes sign in it): the root of the cubic through the four time points around it, from
+    the linear estimate between the two that straddle it and one Newton step on the cubic (the
+    step converges to ~1e-18 s)."""
+    return """let tq = time
+let npt = length(tq)
+* four consecutive time points around every interval [tq1, tq2]
+let tq0 = tq[0,npt-4]
+let tq1 = tq[1,npt-3]
+let tq2 = tq[2,npt-2]
+let tq3 = tq[3,npt-1]
+let vq0 = vd[0,npt-4]
+let vq1 = vd[1,npt-3]
+let vq2 = vd[2,npt-2]
+let vq3 = vd[3,npt-1]
+* the cubic through them in Newton form about tq1, u = t - tq1:
+* p(u) = vq1 + ca u + cb u (u - h2) + cc u (u - h2) (u - h0)
+let h0 = tq0 - tq1
+let h2 = tq2 - tq1
+let h3 = tq3 - tq1
+let ca = (vq2 - vq1) / h2
+let d20 = (vq0 - vq2) / (h0 - h2)
+let d03 = (vq3 - vq0) / (h3 - h0)
+let cb = (d20 - ca) / h0
+let cc = ((d03 - d20) / (h3 - h2) - cb) / h3
+* linear estimate, then one Newton step on the cubic
+let uq = -vq1 * h2 / (vq2 - vq1 + 1e-30)
+let pq = vq1 + ca * uq + cb * uq * (uq - h2) + cc * uq * (uq - h2) * (uq - h0)
+let dpq = ca + cb * (2 * uq - h2) + cc * ((uq - h2) * (uq - h0) + uq * (uq - h0) + uq * (uq - h2))
+let tca = tq1 + uq - pq / (dpq + 1e-30)"""
+
+
+def freq(tmeas: str, tend: str = "", n: int = 24, parts: bool = False, cross: bool = True) -> str:
+    """Oscillation frequency fq of vd = v(outp) - v(outn) between tmeas and tend (and, with
+    parts, fpart[0..2] in its three equal thirds): every rising and every falling zero crossing
+    in the window, each set fitted with a straight line against its crossing index (least-squares
+    period), the two frequencies averaged; at least n crossings of each are required in the whole
+    window (n/3 in each third).  A fit over all crossings, not first-and-last: the endpoint
+    estimate carries the interpolation error of two crossings straight into the period.
+
+    Each crossing is the root of the cubic through the simulator's own four time points around
+    it (crossings(), computed once per run; cross=False reuses them).  Linear interpolation alone errs by up to ~17 fs at a
+    5 ps step (the waveform's curvature at the crossing: its harmonics), an error that follows
+    the crossing's phase against the time grid, which sweeps through a cycle every few ns: the
+    least-squares frequency of a 2 ns part then wandered by +-5 kHz, and K from two runs by
+    +-0.13 MHz/V (issue 27, schematic ss 1.08 V at 5 ps; 0.012 with the cubic, whole 6 ns
+    windows agreed to 0.001 either way).  The parts, and the settling gate that reads them
+    (push_control), need the cubic.
+
+    The crossings come from the time and vd vectors themselves (vector arithmetic, no loop),
+    not from `meas ... when`: meas hands its result back through 7 significant digits (10 fs at
+    10 ns), a quantisation that alone scattered the calibrated K by +-0.05-0.1 MHz/V (issue 11).
+    meas gives only the rough period that numbers the crossings.  Too few crossings (no
+    oscillation) is a script error (an undefined vector), so the bench reports nothing rather
+    than a frequency."""
     to = f" to={tend}" if tend else ""
     stop = tend or "1"
-    return f"""meas tran tx1 when vd=0 rise=1 from={tmeas}{to}
+    lines = [crossings()] if cross else []
+    lines.append(f"""meas tran tx1 when vd=0 rise=1 from={tmeas}{to}
 meas tran tx2 when vd=0 rise=2 from={tmeas}{to}
-let tq = time
-let npt = length(tq)
-let ta = tq[0,npt-2]
-let tb = tq[1,npt-1]
-let va = vd[0,npt-2]
-let vb = vd[1,npt-1]
-let win = (ta ge {tmeas}) * (tb le {stop})
-let tc = ta - tx1 - va * (tb - ta) / (vb - va + 1e-30)
+let tc = tca - tx1""")
+    if parts:
+        # the window's end: tend, or the run's last time point
+        lines.append(f"let fpart = vector(3)\nlet tw0 = {tmeas}\nlet tw3 = {tend or 'tq[npt-1]'}")
+    wins = [("fq", tmeas, stop, n)]
+    if parts:
+        for k in range(3):
+            wins.append((f"fpart[{k}]", f"(tw0 + {k} * (tw3 - tw0) / 3)", f"(tw0 + {k + 1} * (tw3 - tw0) / 3)",
+                         max(3, n // 3)))
+    for target, ta, tb, nmin in wins:
+        lines.append(f"""let win = (tq1 ge {ta}) * (tq2 le {tb})
 let fsum = 0
 foreach edge 1 -1
   * crossing index from the rough period: rising crossings sit near whole periods after tx1,
   * falling ones near half periods (hence the edge's own rounding offset)
   let kc = floor(tc / (tx2 - tx1) + 0.25 + 0.25 * ($edge))
-  let wc = win * ((($edge) * va) lt 0) * ((($edge) * vb) ge 0)
+  let wc = win * ((($edge) * vq1) lt 0) * ((($edge) * vq2) ge 0)
   let m1 = mean(wc)
   let mk = mean(wc * kc)
   let mt = mean(wc * tc)
   let fsum = fsum + (m1 * mean(wc * kc * kc) - mk * mk) / (m1 * mean(wc * kc * tc) - mk * mt)
-  let nc = m1 * npt
-  if nc < {n - 0.5}
-    let fq = too_few_zero_crossings_no_oscillation
+  let nc = m1 * length(wc)
+  if nc < {nmin - 0.5}
+    let {target.split('[')[0]} = too_few_zero_crossings_no_oscillation
   end
 end
-let fq = 0.5 * fsum
-meas tran vmx max vd from={tmeas}{to}
+let {target} = 0.5 * fsum""")
+    lines.append(f"""meas tran vmx max vd from={tmeas}{to}
 meas tran vmn min vd from={tmeas}{to}
 meas tran iav avg i(Vidd) from={tmeas}{to}
-let sw = vmx - vmn"""
+let sw = vmx - vmn""")
+    return "\n".join(lines)
 
 
 def run_at(vvar: str, step: str = "CACE{tstep}") -> str:
-    """One static run at supply <vvar> with replication code rc, at time step `step`.  setseed +
-    reset before every run: it keeps the Monte Carlo sample, and without a reset a second `tran`
-    in one session starts from another operating point (a 0.7 MHz offset, found the hard way)."""
+    """One static run at supply <vvar> with replication code rc, at time step `step`, from the
+    circuit's own DC operating point at that supply (the kick starts the oscillation): each
+    supply point is its own DC solution, so every slow node's DC response to the supply step is
+    in it, and the window [tmeas, tstop] is read only once the start-up has settled (the gate in
+    push_control).  setseed + reset before every run: it keeps the Monte Carlo sample, and
+    without a reset a second `tran` in one session starts from another operating point (a
+    0.7 MHz offset, found the hard way).  Leaves fq (the window), fpart (its thirds), iav, sw
+    and irf (IREF's mean) in the run's plot."""
     return f"""alterparam vddp = $&{vvar}
 alterparam rc = $&rc
 setseed CACE[CACE{{seed=12345}} + CACE{{iterations=0}}]
 reset
 tran {step} CACE{{tstop}} 0 {step}
 let vd = v(outp) - v(outn)
-{freq("CACE{tmeas}")}
+{freq("CACE{tmeas}", parts=True)}
 meas tran irf avg i(Viref) from=CACE{{tmeas}}"""
 
 
@@ -112,18 +165,42 @@ def push_control(nmax: int = 10, ktol: float = 0.1e6) -> str:
     """Static pushing and the replication-code calibration, as a chip's foreground loop.
 
     K(c) = [f(V0 + dv) - f(V0 - dv)] / (2 dv), measured at replication code c by two static
-    transients (dv = 25 mV: the ripple's own window).  Sweep: K at cnom -/+ cstep.  Refinement:
-    Illinois regula falsi inside the bracketing pair (an end kept twice in a row has its K
-    halved: K(code) is strongly convex at the ripple trough and plain regula falsi crept up
-    one side, 7 measurements ending 0.66 MHz/V short), secant extrapolation (LMS step with the measured
+    transients (dv = 25 mV: the ripple's own window), each from its own DC operating point.
+
+    Settling (issue 27).  Each run starts from the non-oscillating operating point.  When the
+    oscillation starts, the tail gate (IREF: the 50x tail MT's gate capacitance on the 1x diode
+    MD) is kicked by ~10 mV and relaxes with tau ~2.3 ns; the swing, the replication's bias
+    (vpr, voff: tau ~4 ns on the schematic) and the frequency follow.  On the extracted view K
+    (ss 1.08 V, code 127) was +0.06, -0.32, -0.46 MHz/V in the thirds of the old 8-14 ns window
+    and settles to -0.57 (tau ~2.2 ns): within 0.02 by 16 ns; the schematic's K only by ~24 ns.
+    Every measurement is gated: K in the window's three equal thirds must agree within
+    ksettle + krel |K| (max - min), or the bench stops, reports nothing and says why (an error
+    line: the spec check shows FAIL).  ksettle is the step's own floor (5 ps against 1 ps,
+    settled: <= 0.05 MHz/V); krel (2 %) because the two supplies' runs drift apart on the time
+    grid by K dv, so the thirds scatter more where |K| is large (the search's first codes).
+    For a node settling as exp(-t/tau), the whole window's K is off from the settled value by
+    less than the thirds' spread while tau is under twice a third's length (4 ns at the
+    extracted view's 16-22 ns); the slower nodes were measured apart: the HBTs' self-heating
+    (tau ~11 ns) started at its settled temperature moved K by 0.01 MHz/V at most (tt,
+    extracted), and the vt divider (tau ~60 ns) is at its DC value in every run, since every
+    run starts from its own operating point (a code changed inside a running transient
+    disturbed it by 0.4 mV, which moved K by 0.08 MHz/V for ~100 ns: hence one code per run).
+    noise_floor.py reruns every calibrated point at 40-60 ns and 1 ps (make signoff).
+
+    Search: K at cnom -/+ cstep.  Refinement: Illinois regula falsi inside the bracketing pair
+    (an end kept twice in a row has its K halved: K(code) is convex at the ripple trough and
+    plain regula falsi crept up one side), secant extrapolation (LMS step with the measured
     dK/dcode as gain) while no sign change has been seen; stop when |K| < ktol, the bracket has
-    closed, or after nmax measurements.  Result: the measured code with the smallest |K|, measured
-    once more at the finer step tstep_k, and that |K|; nothing is interpolated into the result.
-    Why the second step: at the search's 5 ps the trapezoidal integration biases K by up to
-    +0.13 MHz/V against a 1 ps reference (measured at tt/ss/ff, issue 11), more than the tenth
-    of R02 the noise floor may take; at 3 ps the bias is within 0.04 MHz/V, and one measurement
-    at 3 ps costs what 1.4 at 5 ps do.  The current, swing and frequency reported are that final
-    measurement's.
+    closed, or after nmax measurements.  Result: the measured code with the smallest |K| and
+    its measured K, current, swing and frequency; nothing is interpolated into the result.
+    (Until issue 27 that code was measured once more at a 3 ps step: against a 1 ps reference
+    the 5 ps step had biased K by up to 0.21 MHz/V, but that was read in unsettled windows,
+    whose transient itself depends on the step.  Settled (40-60 ns), 5 ps is within 0.05 MHz/V
+    of 1 ps at reltol/100 at tt/ss/ff 1.08 V (schematic), and within 0.007 of 2 ps at ss
+    (extracted); the second measurement cost 1.5-1.7 of the search's.)
+
+    `let cpin = -1` is the hook for scripts that rerun one code (noise_floor.py,
+    tb_dco_ripple.py): cpin >= 0 measures that code once, no search.
     """
     return f"""
 .control
@@ -133,17 +210,26 @@ let v0 = CACE{{vdd}}
 let dv = CACE{{dvdd}}
 let vlo = v0 - dv
 let vhi = v0 + dv
+let ktl = CACE{{ksettle}}
+let ktr = CACE{{krel}}
 let cv = vector({nmax})
 let kv = vector({nmax})
+let ksv = vector({nmax})
 let icv = vector({nmax})
 let swv = vector({nmax})
 let fv = vector({nmax})
 let irv = vector({nmax})
 let st = vector(4)
-let fin = vector(6)
+let fpl = vector(3)
+let kp = vector(3)
 let nm = 0
 let rc = CACE{{cnom}} - CACE{{cstep}}
+let cpin = -1
+if cpin > -0.5
+  let rc = cpin
+end
 let done = 0
+let unsettled = 0
 let flo = 1
 let fhi = 1
 let lastside = 0
@@ -153,9 +239,15 @@ while done < 0.5
   let st[1] = iav
   let st[2] = sw
   let irv[nm] = irf
+  let fpl[0] = fpart[0]
+  let fpl[1] = fpart[1]
+  let fpl[2] = fpart[2]
   setplot const
 {run_at("vhi")}
   let st[3] = (fq - st[0]) / (vhi - vlo)
+  let kp[0] = (fpart[0] - fpl[0]) / (vhi - vlo)
+  let kp[1] = (fpart[1] - fpl[1]) / (vhi - vlo)
+  let kp[2] = (fpart[2] - fpl[2]) / (vhi - vlo)
   let cv[nm] = rc
   let kv[nm] = st[3]
   let fv[nm] = 0.5 * (fq + st[0])
@@ -165,9 +257,34 @@ while done < 0.5
     let swv[nm] = st[2]
   end
   setplot const
+  * --- settling gate: K in the window's three thirds, max - min
+  let kmx = kp[0]
+  let kmn = kp[0]
+  let j = 1
+  while j < 3
+    if kp[j] > kmx
+      let kmx = kp[j]
+    end
+    if kp[j] < kmn
+      let kmn = kp[j]
+    end
+    let j = j + 1
+  end
+  let ksv[nm] = kmx - kmn
   let kk = st[3]
-  echo calib: code $&rc K $&kk Hz/V
+  let ks = ksv[nm]
+  echo calib: code $&rc K $&kk Hz/V thirds $&kp spread $&ks
   let nm = nm + 1
+  let kst = ktl + ktr * abs(kk)
+  if ks > kst
+    echo calib: code $&rc NOT SETTLED: K in the window thirds spreads by $&ks Hz/V, over ksettle + krel |K| = $&kst
+    let unsettled = 1
+    let done = 1
+  end
+  if cpin > -0.5
+    let done = 1
+  end
+  if done < 0.5
   * --- bracket: highest code with K < 0, lowest code with K > 0 (K rises with the code)
   let clo = -1
   let klo = 0
@@ -247,49 +364,42 @@ while done < 0.5
     end
     let j = j + 1
   end
-end
-* --- result: the measured code with the smallest |K|
-let best = 0
-let j = 1
-while j < nm
-  if abs(kv[j]) < abs(kv[best])
-    let best = j
   end
-  let j = j + 1
 end
-* --- the reported figure: that code measured again at the finer step tstep_k
-let rc = cv[best]
-{run_at("vlo", "CACE{tstep_k}")}
-  let fin[0] = fq
-  let fin[1] = iav
-  let fin[2] = sw
-  let fin[3] = irf
-  setplot const
-{run_at("vhi", "CACE{tstep_k}")}
-  let fin[4] = (fq - fin[0]) / (vhi - vlo)
-  let fin[5] = 0.5 * (fq + fin[0])
-  let fin[1] = 0.5 * (iav + fin[1])
-  if sw < fin[2]
-    let fin[2] = sw
-  end
-  setplot const
-let kfin = fin[4]
-echo calib: code $&rc K $&kfin Hz/V (final, at tstep_k)
-let code_cal = rc
-let kpush = abs(kfin)
-let spur_5mhz = 20 * log10(kpush * 0.025 / (2 * 5e6) + 1e-30)
-let i_core = fin[1]
-let swing_diff = fin[2]
-let f_cal = fin[5]
-let k_first = kv[0]
-let n_meas = nm + 1
-let iref = fin[3]
-echo $&kpush $&spur_5mhz $&code_cal $&i_core $&swing_diff $&f_cal $&k_first $&n_meas $&iref > CACE{{simpath}}/CACE{{filename}}_CACE{{N}}.data
-* the calibration trace (code, K, f per measurement): model fit and the pushing-vs-code plot
+* the calibration trace (code, K, f, spread of K over the thirds per measurement): model fit
+* and the pushing-vs-code plot
 echo $&nm > CACE{{simpath}}/CACE{{filename}}_CACE{{N}}.cal
 echo $&cv >> CACE{{simpath}}/CACE{{filename}}_CACE{{N}}.cal
 echo $&kv >> CACE{{simpath}}/CACE{{filename}}_CACE{{N}}.cal
 echo $&fv >> CACE{{simpath}}/CACE{{filename}}_CACE{{N}}.cal
+echo $&ksv >> CACE{{simpath}}/CACE{{filename}}_CACE{{N}}.cal
+if unsettled > 0.5
+  * no figure from a window that has not settled: an error the spec check shows as FAIL
+  let kpush = pushing_window_not_settled
+else
+  * --- result: the measured code with the smallest |K|, as measured
+  let best = 0
+  let j = 1
+  while j < nm
+    if abs(kv[j]) < abs(kv[best])
+      let best = j
+    end
+    let j = j + 1
+  end
+  let code_cal = cv[best]
+  let kfin = kv[best]
+  let kpush = abs(kfin)
+  let spur_5mhz = 20 * log10(kpush * 0.025 / (2 * 5e6) + 1e-30)
+  let i_core = icv[best]
+  let swing_diff = swv[best]
+  let f_cal = fv[best]
+  let k_first = kv[0]
+  let n_meas = nm
+  let iref = irv[best]
+  let k_spread = ksv[best]
+  echo calib: result code $&code_cal K $&kfin Hz/V (spread $&k_spread)
+  echo $&kpush $&spur_5mhz $&code_cal $&i_core $&swing_diff $&f_cal $&k_first $&n_meas $&iref $&k_spread > CACE{{simpath}}/CACE{{filename}}_CACE{{N}}.data
+end
 .endc
 """
 
@@ -347,9 +457,10 @@ let fs = vector({ns})
 let sws = vector({ns})
 let ics = vector({ns})
 tran CACE{{tstep}} {tstop:.4g} 0 CACE{{tstep}}
-let vd = v(outp) - v(outn)"""]
+let vd = v(outp) - v(outn)
+{crossings()}"""]
     for i, (_, ta, tb) in enumerate(times):
-        body.append(freq(f"{ta:.4g}", f"{tb - 2e-11:.4g}", n=7))
+        body.append(freq(f"{ta:.4g}", f"{tb - 2e-11:.4g}", n=7, cross=False))
         body.append(f"let fs[{i}] = fq\nlet sws[{i}] = sw\nlet ics[{i}] = iav")
     body.append("setplot const")
     if edges_only:

@@ -6,6 +6,10 @@ Xdut vdd 0 outp outn dco
 .control
 option reltol=1e-3
 let rc = 64 - 20
+let cpin = -1
+if cpin > -0.5
+  let rc = cpin
+end
 alterparam vddp = 1.055
 alterparam rc = $&rc
 setseed 12350

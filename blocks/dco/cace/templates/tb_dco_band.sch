@@ -83,27 +83,47 @@ let sws = vector(2)
 let ics = vector(2)
 tran CACE\{tstep\} 1.6e-08 0 CACE\{tstep\}
 let vd = v(outp) - v(outn)
-meas tran tx1 when vd=0 rise=1 from=1e-08 to=1.198e-08
-meas tran tx2 when vd=0 rise=2 from=1e-08 to=1.198e-08
 let tq = time
 let npt = length(tq)
-let ta = tq[0,npt-2]
-let tb = tq[1,npt-1]
-let va = vd[0,npt-2]
-let vb = vd[1,npt-1]
-let win = (ta ge 1e-08) * (tb le 1.198e-08)
-let tc = ta - tx1 - va * (tb - ta) / (vb - va + 1e-30)
+* four consecutive time points around every interval [tq1, tq2]
+let tq0 = tq[0,npt-4]
+let tq1 = tq[1,npt-3]
+let tq2 = tq[2,npt-2]
+let tq3 = tq[3,npt-1]
+let vq0 = vd[0,npt-4]
+let vq1 = vd[1,npt-3]
+let vq2 = vd[2,npt-2]
+let vq3 = vd[3,npt-1]
+* the cubic through them in Newton form about tq1, u = t - tq1:
+* p(u) = vq1 + ca u + cb u (u - h2) + cc u (u - h2) (u - h0)
+let h0 = tq0 - tq1
+let h2 = tq2 - tq1
+let h3 = tq3 - tq1
+let ca = (vq2 - vq1) / h2
+let d20 = (vq0 - vq2) / (h0 - h2)
+let d03 = (vq3 - vq0) / (h3 - h0)
+let cb = (d20 - ca) / h0
+let cc = ((d03 - d20) / (h3 - h2) - cb) / h3
+* linear estimate, then one Newton step on the cubic
+let uq = -vq1 * h2 / (vq2 - vq1 + 1e-30)
+let pq = vq1 + ca * uq + cb * uq * (uq - h2) + cc * uq * (uq - h2) * (uq - h0)
+let dpq = ca + cb * (2 * uq - h2) + cc * ((uq - h2) * (uq - h0) + uq * (uq - h0) + uq * (uq - h2))
+let tca = tq1 + uq - pq / (dpq + 1e-30)
+meas tran tx1 when vd=0 rise=1 from=1e-08 to=1.198e-08
+meas tran tx2 when vd=0 rise=2 from=1e-08 to=1.198e-08
+let tc = tca - tx1
+let win = (tq1 ge 1e-08) * (tq2 le 1.198e-08)
 let fsum = 0
 foreach edge 1 -1
   * crossing index from the rough period: rising crossings sit near whole periods after tx1,
   * falling ones near half periods (hence the edge's own rounding offset)
   let kc = floor(tc / (tx2 - tx1) + 0.25 + 0.25 * ($edge))
-  let wc = win * ((($edge) * va) lt 0) * ((($edge) * vb) ge 0)
+  let wc = win * ((($edge) * vq1) lt 0) * ((($edge) * vq2) ge 0)
   let m1 = mean(wc)
   let mk = mean(wc * kc)
   let mt = mean(wc * tc)
   let fsum = fsum + (m1 * mean(wc * kc * kc) - mk * mk) / (m1 * mean(wc * kc * tc) - mk * mt)
-  let nc = m1 * npt
+  let nc = m1 * length(wc)
   if nc < 6.5
     let fq = too_few_zero_crossings_no_oscillation
   end
@@ -118,25 +138,19 @@ let sws[0] = sw
 let ics[0] = iav
 meas tran tx1 when vd=0 rise=1 from=1.4e-08 to=1.598e-08
 meas tran tx2 when vd=0 rise=2 from=1.4e-08 to=1.598e-08
-let tq = time
-let npt = length(tq)
-let ta = tq[0,npt-2]
-let tb = tq[1,npt-1]
-let va = vd[0,npt-2]
-let vb = vd[1,npt-1]
-let win = (ta ge 1.4e-08) * (tb le 1.598e-08)
-let tc = ta - tx1 - va * (tb - ta) / (vb - va + 1e-30)
+let tc = tca - tx1
+let win = (tq1 ge 1.4e-08) * (tq2 le 1.598e-08)
 let fsum = 0
 foreach edge 1 -1
   * crossing index from the rough period: rising crossings sit near whole periods after tx1,
   * falling ones near half periods (hence the edge's own rounding offset)
   let kc = floor(tc / (tx2 - tx1) + 0.25 + 0.25 * ($edge))
-  let wc = win * ((($edge) * va) lt 0) * ((($edge) * vb) ge 0)
+  let wc = win * ((($edge) * vq1) lt 0) * ((($edge) * vq2) ge 0)
   let m1 = mean(wc)
   let mk = mean(wc * kc)
   let mt = mean(wc * tc)
   let fsum = fsum + (m1 * mean(wc * kc * kc) - mk * mk) / (m1 * mean(wc * kc * tc) - mk * mt)
-  let nc = m1 * npt
+  let nc = m1 * length(wc)
   if nc < 6.5
     let fq = too_few_zero_crossings_no_oscillation
   end

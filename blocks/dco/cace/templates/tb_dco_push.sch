@@ -81,17 +81,26 @@ let v0 = CACE\{vdd\}
 let dv = CACE\{dvdd\}
 let vlo = v0 - dv
 let vhi = v0 + dv
+let ktl = CACE\{ksettle\}
+let ktr = CACE\{krel\}
 let cv = vector(10)
 let kv = vector(10)
+let ksv = vector(10)
 let icv = vector(10)
 let swv = vector(10)
 let fv = vector(10)
 let irv = vector(10)
 let st = vector(4)
-let fin = vector(6)
+let fpl = vector(3)
+let kp = vector(3)
 let nm = 0
 let rc = CACE\{cnom\} - CACE\{cstep\}
+let cpin = -1
+if cpin > -0.5
+  let rc = cpin
+end
 let done = 0
+let unsettled = 0
 let flo = 1
 let fhi = 1
 let lastside = 0
@@ -102,32 +111,106 @@ setseed CACE[CACE\{seed=12345\} + CACE\{iterations=0\}]
 reset
 tran CACE\{tstep\} CACE\{tstop\} 0 CACE\{tstep\}
 let vd = v(outp) - v(outn)
-meas tran tx1 when vd=0 rise=1 from=CACE\{tmeas\}
-meas tran tx2 when vd=0 rise=2 from=CACE\{tmeas\}
 let tq = time
 let npt = length(tq)
-let ta = tq[0,npt-2]
-let tb = tq[1,npt-1]
-let va = vd[0,npt-2]
-let vb = vd[1,npt-1]
-let win = (ta ge CACE\{tmeas\}) * (tb le 1)
-let tc = ta - tx1 - va * (tb - ta) / (vb - va + 1e-30)
+* four consecutive time points around every interval [tq1, tq2]
+let tq0 = tq[0,npt-4]
+let tq1 = tq[1,npt-3]
+let tq2 = tq[2,npt-2]
+let tq3 = tq[3,npt-1]
+let vq0 = vd[0,npt-4]
+let vq1 = vd[1,npt-3]
+let vq2 = vd[2,npt-2]
+let vq3 = vd[3,npt-1]
+* the cubic through them in Newton form about tq1, u = t - tq1:
+* p(u) = vq1 + ca u + cb u (u - h2) + cc u (u - h2) (u - h0)
+let h0 = tq0 - tq1
+let h2 = tq2 - tq1
+let h3 = tq3 - tq1
+let ca = (vq2 - vq1) / h2
+let d20 = (vq0 - vq2) / (h0 - h2)
+let d03 = (vq3 - vq0) / (h3 - h0)
+let cb = (d20 - ca) / h0
+let cc = ((d03 - d20) / (h3 - h2) - cb) / h3
+* linear estimate, then one Newton step on the cubic
+let uq = -vq1 * h2 / (vq2 - vq1 + 1e-30)
+let pq = vq1 + ca * uq + cb * uq * (uq - h2) + cc * uq * (uq - h2) * (uq - h0)
+let dpq = ca + cb * (2 * uq - h2) + cc * ((uq - h2) * (uq - h0) + uq * (uq - h0) + uq * (uq - h2))
+let tca = tq1 + uq - pq / (dpq + 1e-30)
+meas tran tx1 when vd=0 rise=1 from=CACE\{tmeas\}
+meas tran tx2 when vd=0 rise=2 from=CACE\{tmeas\}
+let tc = tca - tx1
+let fpart = vector(3)
+let tw0 = CACE\{tmeas\}
+let tw3 = tq[npt-1]
+let win = (tq1 ge CACE\{tmeas\}) * (tq2 le 1)
 let fsum = 0
 foreach edge 1 -1
   * crossing index from the rough period: rising crossings sit near whole periods after tx1,
   * falling ones near half periods (hence the edge's own rounding offset)
   let kc = floor(tc / (tx2 - tx1) + 0.25 + 0.25 * ($edge))
-  let wc = win * ((($edge) * va) lt 0) * ((($edge) * vb) ge 0)
+  let wc = win * ((($edge) * vq1) lt 0) * ((($edge) * vq2) ge 0)
   let m1 = mean(wc)
   let mk = mean(wc * kc)
   let mt = mean(wc * tc)
   let fsum = fsum + (m1 * mean(wc * kc * kc) - mk * mk) / (m1 * mean(wc * kc * tc) - mk * mt)
-  let nc = m1 * npt
+  let nc = m1 * length(wc)
   if nc < 23.5
     let fq = too_few_zero_crossings_no_oscillation
   end
 end
 let fq = 0.5 * fsum
+let win = (tq1 ge (tw0 + 0 * (tw3 - tw0) / 3)) * (tq2 le (tw0 + 1 * (tw3 - tw0) / 3))
+let fsum = 0
+foreach edge 1 -1
+  * crossing index from the rough period: rising crossings sit near whole periods after tx1,
+  * falling ones near half periods (hence the edge's own rounding offset)
+  let kc = floor(tc / (tx2 - tx1) + 0.25 + 0.25 * ($edge))
+  let wc = win * ((($edge) * vq1) lt 0) * ((($edge) * vq2) ge 0)
+  let m1 = mean(wc)
+  let mk = mean(wc * kc)
+  let mt = mean(wc * tc)
+  let fsum = fsum + (m1 * mean(wc * kc * kc) - mk * mk) / (m1 * mean(wc * kc * tc) - mk * mt)
+  let nc = m1 * length(wc)
+  if nc < 7.5
+    let fpart = too_few_zero_crossings_no_oscillation
+  end
+end
+let fpart[0] = 0.5 * fsum
+let win = (tq1 ge (tw0 + 1 * (tw3 - tw0) / 3)) * (tq2 le (tw0 + 2 * (tw3 - tw0) / 3))
+let fsum = 0
+foreach edge 1 -1
+  * crossing index from the rough period: rising crossings sit near whole periods after tx1,
+  * falling ones near half periods (hence the edge's own rounding offset)
+  let kc = floor(tc / (tx2 - tx1) + 0.25 + 0.25 * ($edge))
+  let wc = win * ((($edge) * vq1) lt 0) * ((($edge) * vq2) ge 0)
+  let m1 = mean(wc)
+  let mk = mean(wc * kc)
+  let mt = mean(wc * tc)
+  let fsum = fsum + (m1 * mean(wc * kc * kc) - mk * mk) / (m1 * mean(wc * kc * tc) - mk * mt)
+  let nc = m1 * length(wc)
+  if nc < 7.5
+    let fpart = too_few_zero_crossings_no_oscillation
+  end
+end
+let fpart[1] = 0.5 * fsum
+let win = (tq1 ge (tw0 + 2 * (tw3 - tw0) / 3)) * (tq2 le (tw0 + 3 * (tw3 - tw0) / 3))
+let fsum = 0
+foreach edge 1 -1
+  * crossing index from the rough period: rising crossings sit near whole periods after tx1,
+  * falling ones near half periods (hence the edge's own rounding offset)
+  let kc = floor(tc / (tx2 - tx1) + 0.25 + 0.25 * ($edge))
+  let wc = win * ((($edge) * vq1) lt 0) * ((($edge) * vq2) ge 0)
+  let m1 = mean(wc)
+  let mk = mean(wc * kc)
+  let mt = mean(wc * tc)
+  let fsum = fsum + (m1 * mean(wc * kc * kc) - mk * mk) / (m1 * mean(wc * kc * tc) - mk * mt)
+  let nc = m1 * length(wc)
+  if nc < 7.5
+    let fpart = too_few_zero_crossings_no_oscillation
+  end
+end
+let fpart[2] = 0.5 * fsum
 meas tran vmx max vd from=CACE\{tmeas\}
 meas tran vmn min vd from=CACE\{tmeas\}
 meas tran iav avg i(Vidd) from=CACE\{tmeas\}
@@ -137,6 +220,9 @@ meas tran irf avg i(Viref) from=CACE\{tmeas\}
   let st[1] = iav
   let st[2] = sw
   let irv[nm] = irf
+  let fpl[0] = fpart[0]
+  let fpl[1] = fpart[1]
+  let fpl[2] = fpart[2]
   setplot const
 alterparam vddp = $&vhi
 alterparam rc = $&rc
@@ -144,38 +230,115 @@ setseed CACE[CACE\{seed=12345\} + CACE\{iterations=0\}]
 reset
 tran CACE\{tstep\} CACE\{tstop\} 0 CACE\{tstep\}
 let vd = v(outp) - v(outn)
-meas tran tx1 when vd=0 rise=1 from=CACE\{tmeas\}
-meas tran tx2 when vd=0 rise=2 from=CACE\{tmeas\}
 let tq = time
 let npt = length(tq)
-let ta = tq[0,npt-2]
-let tb = tq[1,npt-1]
-let va = vd[0,npt-2]
-let vb = vd[1,npt-1]
-let win = (ta ge CACE\{tmeas\}) * (tb le 1)
-let tc = ta - tx1 - va * (tb - ta) / (vb - va + 1e-30)
+* four consecutive time points around every interval [tq1, tq2]
+let tq0 = tq[0,npt-4]
+let tq1 = tq[1,npt-3]
+let tq2 = tq[2,npt-2]
+let tq3 = tq[3,npt-1]
+let vq0 = vd[0,npt-4]
+let vq1 = vd[1,npt-3]
+let vq2 = vd[2,npt-2]
+let vq3 = vd[3,npt-1]
+* the cubic through them in Newton form about tq1, u = t - tq1:
+* p(u) = vq1 + ca u + cb u (u - h2) + cc u (u - h2) (u - h0)
+let h0 = tq0 - tq1
+let h2 = tq2 - tq1
+let h3 = tq3 - tq1
+let ca = (vq2 - vq1) / h2
+let d20 = (vq0 - vq2) / (h0 - h2)
+let d03 = (vq3 - vq0) / (h3 - h0)
+let cb = (d20 - ca) / h0
+let cc = ((d03 - d20) / (h3 - h2) - cb) / h3
+* linear estimate, then one Newton step on the cubic
+let uq = -vq1 * h2 / (vq2 - vq1 + 1e-30)
+let pq = vq1 + ca * uq + cb * uq * (uq - h2) + cc * uq * (uq - h2) * (uq - h0)
+let dpq = ca + cb * (2 * uq - h2) + cc * ((uq - h2) * (uq - h0) + uq * (uq - h0) + uq * (uq - h2))
+let tca = tq1 + uq - pq / (dpq + 1e-30)
+meas tran tx1 when vd=0 rise=1 from=CACE\{tmeas\}
+meas tran tx2 when vd=0 rise=2 from=CACE\{tmeas\}
+let tc = tca - tx1
+let fpart = vector(3)
+let tw0 = CACE\{tmeas\}
+let tw3 = tq[npt-1]
+let win = (tq1 ge CACE\{tmeas\}) * (tq2 le 1)
 let fsum = 0
 foreach edge 1 -1
   * crossing index from the rough period: rising crossings sit near whole periods after tx1,
   * falling ones near half periods (hence the edge's own rounding offset)
   let kc = floor(tc / (tx2 - tx1) + 0.25 + 0.25 * ($edge))
-  let wc = win * ((($edge) * va) lt 0) * ((($edge) * vb) ge 0)
+  let wc = win * ((($edge) * vq1) lt 0) * ((($edge) * vq2) ge 0)
   let m1 = mean(wc)
   let mk = mean(wc * kc)
   let mt = mean(wc * tc)
   let fsum = fsum + (m1 * mean(wc * kc * kc) - mk * mk) / (m1 * mean(wc * kc * tc) - mk * mt)
-  let nc = m1 * npt
+  let nc = m1 * length(wc)
   if nc < 23.5
     let fq = too_few_zero_crossings_no_oscillation
   end
 end
 let fq = 0.5 * fsum
+let win = (tq1 ge (tw0 + 0 * (tw3 - tw0) / 3)) * (tq2 le (tw0 + 1 * (tw3 - tw0) / 3))
+let fsum = 0
+foreach edge 1 -1
+  * crossing index from the rough period: rising crossings sit near whole periods after tx1,
+  * falling ones near half periods (hence the edge's own rounding offset)
+  let kc = floor(tc / (tx2 - tx1) + 0.25 + 0.25 * ($edge))
+  let wc = win * ((($edge) * vq1) lt 0) * ((($edge) * vq2) ge 0)
+  let m1 = mean(wc)
+  let mk = mean(wc * kc)
+  let mt = mean(wc * tc)
+  let fsum = fsum + (m1 * mean(wc * kc * kc) - mk * mk) / (m1 * mean(wc * kc * tc) - mk * mt)
+  let nc = m1 * length(wc)
+  if nc < 7.5
+    let fpart = too_few_zero_crossings_no_oscillation
+  end
+end
+let fpart[0] = 0.5 * fsum
+let win = (tq1 ge (tw0 + 1 * (tw3 - tw0) / 3)) * (tq2 le (tw0 + 2 * (tw3 - tw0) / 3))
+let fsum = 0
+foreach edge 1 -1
+  * crossing index from the rough period: rising crossings sit near whole periods after tx1,
+  * falling ones near half periods (hence the edge's own rounding offset)
+  let kc = floor(tc / (tx2 - tx1) + 0.25 + 0.25 * ($edge))
+  let wc = win * ((($edge) * vq1) lt 0) * ((($edge) * vq2) ge 0)
+  let m1 = mean(wc)
+  let mk = mean(wc * kc)
+  let mt = mean(wc * tc)
+  let fsum = fsum + (m1 * mean(wc * kc * kc) - mk * mk) / (m1 * mean(wc * kc * tc) - mk * mt)
+  let nc = m1 * length(wc)
+  if nc < 7.5
+    let fpart = too_few_zero_crossings_no_oscillation
+  end
+end
+let fpart[1] = 0.5 * fsum
+let win = (tq1 ge (tw0 + 2 * (tw3 - tw0) / 3)) * (tq2 le (tw0 + 3 * (tw3 - tw0) / 3))
+let fsum = 0
+foreach edge 1 -1
+  * crossing index from the rough period: rising crossings sit near whole periods after tx1,
+  * falling ones near half periods (hence the edge's own rounding offset)
+  let kc = floor(tc / (tx2 - tx1) + 0.25 + 0.25 * ($edge))
+  let wc = win * ((($edge) * vq1) lt 0) * ((($edge) * vq2) ge 0)
+  let m1 = mean(wc)
+  let mk = mean(wc * kc)
+  let mt = mean(wc * tc)
+  let fsum = fsum + (m1 * mean(wc * kc * kc) - mk * mk) / (m1 * mean(wc * kc * tc) - mk * mt)
+  let nc = m1 * length(wc)
+  if nc < 7.5
+    let fpart = too_few_zero_crossings_no_oscillation
+  end
+end
+let fpart[2] = 0.5 * fsum
 meas tran vmx max vd from=CACE\{tmeas\}
 meas tran vmn min vd from=CACE\{tmeas\}
 meas tran iav avg i(Vidd) from=CACE\{tmeas\}
 let sw = vmx - vmn
 meas tran irf avg i(Viref) from=CACE\{tmeas\}
   let st[3] = (fq - st[0]) / (vhi - vlo)
+  let kp[0] = (fpart[0] - fpl[0]) / (vhi - vlo)
+  let kp[1] = (fpart[1] - fpl[1]) / (vhi - vlo)
+  let kp[2] = (fpart[2] - fpl[2]) / (vhi - vlo)
   let cv[nm] = rc
   let kv[nm] = st[3]
   let fv[nm] = 0.5 * (fq + st[0])
@@ -185,9 +348,34 @@ meas tran irf avg i(Viref) from=CACE\{tmeas\}
     let swv[nm] = st[2]
   end
   setplot const
+  * --- settling gate: K in the window's three thirds, max - min
+  let kmx = kp[0]
+  let kmn = kp[0]
+  let j = 1
+  while j < 3
+    if kp[j] > kmx
+      let kmx = kp[j]
+    end
+    if kp[j] < kmn
+      let kmn = kp[j]
+    end
+    let j = j + 1
+  end
+  let ksv[nm] = kmx - kmn
   let kk = st[3]
-  echo calib: code $&rc K $&kk Hz/V
+  let ks = ksv[nm]
+  echo calib: code $&rc K $&kk Hz/V thirds $&kp spread $&ks
   let nm = nm + 1
+  let kst = ktl + ktr * abs(kk)
+  if ks > kst
+    echo calib: code $&rc NOT SETTLED: K in the window thirds spreads by $&ks Hz/V, over ksettle + krel |K| = $&kst
+    let unsettled = 1
+    let done = 1
+  end
+  if cpin > -0.5
+    let done = 1
+  end
+  if done < 0.5
   * --- bracket: highest code with K < 0, lowest code with K > 0 (K rises with the code)
   let clo = -1
   let klo = 0
@@ -267,120 +455,41 @@ meas tran irf avg i(Viref) from=CACE\{tmeas\}
     end
     let j = j + 1
   end
-end
-* --- result: the measured code with the smallest |K|
-let best = 0
-let j = 1
-while j < nm
-  if abs(kv[j]) < abs(kv[best])
-    let best = j
-  end
-  let j = j + 1
-end
-* --- the reported figure: that code measured again at the finer step tstep_k
-let rc = cv[best]
-alterparam vddp = $&vlo
-alterparam rc = $&rc
-setseed CACE[CACE\{seed=12345\} + CACE\{iterations=0\}]
-reset
-tran CACE\{tstep_k\} CACE\{tstop\} 0 CACE\{tstep_k\}
-let vd = v(outp) - v(outn)
-meas tran tx1 when vd=0 rise=1 from=CACE\{tmeas\}
-meas tran tx2 when vd=0 rise=2 from=CACE\{tmeas\}
-let tq = time
-let npt = length(tq)
-let ta = tq[0,npt-2]
-let tb = tq[1,npt-1]
-let va = vd[0,npt-2]
-let vb = vd[1,npt-1]
-let win = (ta ge CACE\{tmeas\}) * (tb le 1)
-let tc = ta - tx1 - va * (tb - ta) / (vb - va + 1e-30)
-let fsum = 0
-foreach edge 1 -1
-  * crossing index from the rough period: rising crossings sit near whole periods after tx1,
-  * falling ones near half periods (hence the edge's own rounding offset)
-  let kc = floor(tc / (tx2 - tx1) + 0.25 + 0.25 * ($edge))
-  let wc = win * ((($edge) * va) lt 0) * ((($edge) * vb) ge 0)
-  let m1 = mean(wc)
-  let mk = mean(wc * kc)
-  let mt = mean(wc * tc)
-  let fsum = fsum + (m1 * mean(wc * kc * kc) - mk * mk) / (m1 * mean(wc * kc * tc) - mk * mt)
-  let nc = m1 * npt
-  if nc < 23.5
-    let fq = too_few_zero_crossings_no_oscillation
   end
 end
-let fq = 0.5 * fsum
-meas tran vmx max vd from=CACE\{tmeas\}
-meas tran vmn min vd from=CACE\{tmeas\}
-meas tran iav avg i(Vidd) from=CACE\{tmeas\}
-let sw = vmx - vmn
-meas tran irf avg i(Viref) from=CACE\{tmeas\}
-  let fin[0] = fq
-  let fin[1] = iav
-  let fin[2] = sw
-  let fin[3] = irf
-  setplot const
-alterparam vddp = $&vhi
-alterparam rc = $&rc
-setseed CACE[CACE\{seed=12345\} + CACE\{iterations=0\}]
-reset
-tran CACE\{tstep_k\} CACE\{tstop\} 0 CACE\{tstep_k\}
-let vd = v(outp) - v(outn)
-meas tran tx1 when vd=0 rise=1 from=CACE\{tmeas\}
-meas tran tx2 when vd=0 rise=2 from=CACE\{tmeas\}
-let tq = time
-let npt = length(tq)
-let ta = tq[0,npt-2]
-let tb = tq[1,npt-1]
-let va = vd[0,npt-2]
-let vb = vd[1,npt-1]
-let win = (ta ge CACE\{tmeas\}) * (tb le 1)
-let tc = ta - tx1 - va * (tb - ta) / (vb - va + 1e-30)
-let fsum = 0
-foreach edge 1 -1
-  * crossing index from the rough period: rising crossings sit near whole periods after tx1,
-  * falling ones near half periods (hence the edge's own rounding offset)
-  let kc = floor(tc / (tx2 - tx1) + 0.25 + 0.25 * ($edge))
-  let wc = win * ((($edge) * va) lt 0) * ((($edge) * vb) ge 0)
-  let m1 = mean(wc)
-  let mk = mean(wc * kc)
-  let mt = mean(wc * tc)
-  let fsum = fsum + (m1 * mean(wc * kc * kc) - mk * mk) / (m1 * mean(wc * kc * tc) - mk * mt)
-  let nc = m1 * npt
-  if nc < 23.5
-    let fq = too_few_zero_crossings_no_oscillation
-  end
-end
-let fq = 0.5 * fsum
-meas tran vmx max vd from=CACE\{tmeas\}
-meas tran vmn min vd from=CACE\{tmeas\}
-meas tran iav avg i(Vidd) from=CACE\{tmeas\}
-let sw = vmx - vmn
-meas tran irf avg i(Viref) from=CACE\{tmeas\}
-  let fin[4] = (fq - fin[0]) / (vhi - vlo)
-  let fin[5] = 0.5 * (fq + fin[0])
-  let fin[1] = 0.5 * (iav + fin[1])
-  if sw < fin[2]
-    let fin[2] = sw
-  end
-  setplot const
-let kfin = fin[4]
-echo calib: code $&rc K $&kfin Hz/V (final, at tstep_k)
-let code_cal = rc
-let kpush = abs(kfin)
-let spur_5mhz = 20 * log10(kpush * 0.025 / (2 * 5e6) + 1e-30)
-let i_core = fin[1]
-let swing_diff = fin[2]
-let f_cal = fin[5]
-let k_first = kv[0]
-let n_meas = nm + 1
-let iref = fin[3]
-echo $&kpush $&spur_5mhz $&code_cal $&i_core $&swing_diff $&f_cal $&k_first $&n_meas $&iref > CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
-* the calibration trace (code, K, f per measurement): model fit and the pushing-vs-code plot
+* the calibration trace (code, K, f, spread of K over the thirds per measurement): model fit
+* and the pushing-vs-code plot
 echo $&nm > CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.cal
 echo $&cv >> CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.cal
 echo $&kv >> CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.cal
 echo $&fv >> CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.cal
+echo $&ksv >> CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.cal
+if unsettled > 0.5
+  * no figure from a window that has not settled: an error the spec check shows as FAIL
+  let kpush = pushing_window_not_settled
+else
+  * --- result: the measured code with the smallest |K|, as measured
+  let best = 0
+  let j = 1
+  while j < nm
+    if abs(kv[j]) < abs(kv[best])
+      let best = j
+    end
+    let j = j + 1
+  end
+  let code_cal = cv[best]
+  let kfin = kv[best]
+  let kpush = abs(kfin)
+  let spur_5mhz = 20 * log10(kpush * 0.025 / (2 * 5e6) + 1e-30)
+  let i_core = icv[best]
+  let swing_diff = swv[best]
+  let f_cal = fv[best]
+  let k_first = kv[0]
+  let n_meas = nm
+  let iref = irv[best]
+  let k_spread = ksv[best]
+  echo calib: result code $&code_cal K $&kfin Hz/V (spread $&k_spread)
+  echo $&kpush $&spur_5mhz $&code_cal $&i_core $&swing_diff $&f_cal $&k_first $&n_meas $&iref $&k_spread > CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
+end
 .endc
 "}

@@ -83,27 +83,47 @@ let sws = vector(32)
 let ics = vector(32)
 tran CACE\{tstep\} 1.36e-07 0 CACE\{tstep\}
 let vd = v(outp) - v(outn)
-meas tran tx1 when vd=0 rise=1 from=1e-08 to=1.198e-08
-meas tran tx2 when vd=0 rise=2 from=1e-08 to=1.198e-08
 let tq = time
 let npt = length(tq)
-let ta = tq[0,npt-2]
-let tb = tq[1,npt-1]
-let va = vd[0,npt-2]
-let vb = vd[1,npt-1]
-let win = (ta ge 1e-08) * (tb le 1.198e-08)
-let tc = ta - tx1 - va * (tb - ta) / (vb - va + 1e-30)
+* four consecutive time points around every interval [tq1, tq2]
+let tq0 = tq[0,npt-4]
+let tq1 = tq[1,npt-3]
+let tq2 = tq[2,npt-2]
+let tq3 = tq[3,npt-1]
+let vq0 = vd[0,npt-4]
+let vq1 = vd[1,npt-3]
+let vq2 = vd[2,npt-2]
+let vq3 = vd[3,npt-1]
+* the cubic through them in Newton form about tq1, u = t - tq1:
+* p(u) = vq1 + ca u + cb u (u - h2) + cc u (u - h2) (u - h0)
+let h0 = tq0 - tq1
+let h2 = tq2 - tq1
+let h3 = tq3 - tq1
+let ca = (vq2 - vq1) / h2
+let d20 = (vq0 - vq2) / (h0 - h2)
+let d03 = (vq3 - vq0) / (h3 - h0)
+let cb = (d20 - ca) / h0
+let cc = ((d03 - d20) / (h3 - h2) - cb) / h3
+* linear estimate, then one Newton step on the cubic
+let uq = -vq1 * h2 / (vq2 - vq1 + 1e-30)
+let pq = vq1 + ca * uq + cb * uq * (uq - h2) + cc * uq * (uq - h2) * (uq - h0)
+let dpq = ca + cb * (2 * uq - h2) + cc * ((uq - h2) * (uq - h0) + uq * (uq - h0) + uq * (uq - h2))
+let tca = tq1 + uq - pq / (dpq + 1e-30)
+meas tran tx1 when vd=0 rise=1 from=1e-08 to=1.198e-08
+meas tran tx2 when vd=0 rise=2 from=1e-08 to=1.198e-08
+let tc = tca - tx1
+let win = (tq1 ge 1e-08) * (tq2 le 1.198e-08)
 let fsum = 0
 foreach edge 1 -1
   * crossing index from the rough period: rising crossings sit near whole periods after tx1,
   * falling ones near half periods (hence the edge's own rounding offset)
   let kc = floor(tc / (tx2 - tx1) + 0.25 + 0.25 * ($edge))
-  let wc = win * ((($edge) * va) lt 0) * ((($edge) * vb) ge 0)
+  let wc = win * ((($edge) * vq1) lt 0) * ((($edge) * vq2) ge 0)
   let m1 = mean(wc)
   let mk = mean(wc * kc)
   let mt = mean(wc * tc)
   let fsum = fsum + (m1 * mean(wc * kc * kc) - mk * mk) / (m1 * mean(wc * kc * tc) - mk * mt)
-  let nc = m1 * npt
+  let nc = m1 * length(wc)
   if nc < 6.5
     let fq = too_few_zero_crossings_no_oscillation
   end
@@ -118,25 +138,19 @@ let sws[0] = sw
 let ics[0] = iav
 meas tran tx1 when vd=0 rise=1 from=1.4e-08 to=1.598e-08
 meas tran tx2 when vd=0 rise=2 from=1.4e-08 to=1.598e-08
-let tq = time
-let npt = length(tq)
-let ta = tq[0,npt-2]
-let tb = tq[1,npt-1]
-let va = vd[0,npt-2]
-let vb = vd[1,npt-1]
-let win = (ta ge 1.4e-08) * (tb le 1.598e-08)
-let tc = ta - tx1 - va * (tb - ta) / (vb - va + 1e-30)
+let tc = tca - tx1
+let win = (tq1 ge 1.4e-08) * (tq2 le 1.598e-08)
 let fsum = 0
 foreach edge 1 -1
   * crossing index from the rough period: rising crossings sit near whole periods after tx1,
   * falling ones near half periods (hence the edge's own rounding offset)
   let kc = floor(tc / (tx2 - tx1) + 0.25 + 0.25 * ($edge))
-  let wc = win * ((($edge) * va) lt 0) * ((($edge) * vb) ge 0)
+  let wc = win * ((($edge) * vq1) lt 0) * ((($edge) * vq2) ge 0)
   let m1 = mean(wc)
   let mk = mean(wc * kc)
   let mt = mean(wc * tc)
   let fsum = fsum + (m1 * mean(wc * kc * kc) - mk * mk) / (m1 * mean(wc * kc * tc) - mk * mt)
-  let nc = m1 * npt
+  let nc = m1 * length(wc)
   if nc < 6.5
     let fq = too_few_zero_crossings_no_oscillation
   end
@@ -151,25 +165,19 @@ let sws[1] = sw
 let ics[1] = iav
 meas tran tx1 when vd=0 rise=1 from=1.8e-08 to=1.998e-08
 meas tran tx2 when vd=0 rise=2 from=1.8e-08 to=1.998e-08
-let tq = time
-let npt = length(tq)
-let ta = tq[0,npt-2]
-let tb = tq[1,npt-1]
-let va = vd[0,npt-2]
-let vb = vd[1,npt-1]
-let win = (ta ge 1.8e-08) * (tb le 1.998e-08)
-let tc = ta - tx1 - va * (tb - ta) / (vb - va + 1e-30)
+let tc = tca - tx1
+let win = (tq1 ge 1.8e-08) * (tq2 le 1.998e-08)
 let fsum = 0
 foreach edge 1 -1
   * crossing index from the rough period: rising crossings sit near whole periods after tx1,
   * falling ones near half periods (hence the edge's own rounding offset)
   let kc = floor(tc / (tx2 - tx1) + 0.25 + 0.25 * ($edge))
-  let wc = win * ((($edge) * va) lt 0) * ((($edge) * vb) ge 0)
+  let wc = win * ((($edge) * vq1) lt 0) * ((($edge) * vq2) ge 0)
   let m1 = mean(wc)
   let mk = mean(wc * kc)
   let mt = mean(wc * tc)
   let fsum = fsum + (m1 * mean(wc * kc * kc) - mk * mk) / (m1 * mean(wc * kc * tc) - mk * mt)
-  let nc = m1 * npt
+  let nc = m1 * length(wc)
   if nc < 6.5
     let fq = too_few_zero_crossings_no_oscillation
   end
@@ -184,25 +192,19 @@ let sws[2] = sw
 let ics[2] = iav
 meas tran tx1 when vd=0 rise=1 from=2.2e-08 to=2.398e-08
 meas tran tx2 when vd=0 rise=2 from=2.2e-08 to=2.398e-08
-let tq = time
-let npt = length(tq)
-let ta = tq[0,npt-2]
-let tb = tq[1,npt-1]
-let va = vd[0,npt-2]
-let vb = vd[1,npt-1]
-let win = (ta ge 2.2e-08) * (tb le 2.398e-08)
-let tc = ta - tx1 - va * (tb - ta) / (vb - va + 1e-30)
+let tc = tca - tx1
+let win = (tq1 ge 2.2e-08) * (tq2 le 2.398e-08)
 let fsum = 0
 foreach edge 1 -1
   * crossing index from the rough period: rising crossings sit near whole periods after tx1,
   * falling ones near half periods (hence the edge's own rounding offset)
   let kc = floor(tc / (tx2 - tx1) + 0.25 + 0.25 * ($edge))
-  let wc = win * ((($edge) * va) lt 0) * ((($edge) * vb) ge 0)
+  let wc = win * ((($edge) * vq1) lt 0) * ((($edge) * vq2) ge 0)
   let m1 = mean(wc)
   let mk = mean(wc * kc)
   let mt = mean(wc * tc)
   let fsum = fsum + (m1 * mean(wc * kc * kc) - mk * mk) / (m1 * mean(wc * kc * tc) - mk * mt)
-  let nc = m1 * npt
+  let nc = m1 * length(wc)
   if nc < 6.5
     let fq = too_few_zero_crossings_no_oscillation
   end
@@ -217,25 +219,19 @@ let sws[3] = sw
 let ics[3] = iav
 meas tran tx1 when vd=0 rise=1 from=2.6e-08 to=2.798e-08
 meas tran tx2 when vd=0 rise=2 from=2.6e-08 to=2.798e-08
-let tq = time
-let npt = length(tq)
-let ta = tq[0,npt-2]
-let tb = tq[1,npt-1]
-let va = vd[0,npt-2]
-let vb = vd[1,npt-1]
-let win = (ta ge 2.6e-08) * (tb le 2.798e-08)
-let tc = ta - tx1 - va * (tb - ta) / (vb - va + 1e-30)
+let tc = tca - tx1
+let win = (tq1 ge 2.6e-08) * (tq2 le 2.798e-08)
 let fsum = 0
 foreach edge 1 -1
   * crossing index from the rough period: rising crossings sit near whole periods after tx1,
   * falling ones near half periods (hence the edge's own rounding offset)
   let kc = floor(tc / (tx2 - tx1) + 0.25 + 0.25 * ($edge))
-  let wc = win * ((($edge) * va) lt 0) * ((($edge) * vb) ge 0)
+  let wc = win * ((($edge) * vq1) lt 0) * ((($edge) * vq2) ge 0)
   let m1 = mean(wc)
   let mk = mean(wc * kc)
   let mt = mean(wc * tc)
   let fsum = fsum + (m1 * mean(wc * kc * kc) - mk * mk) / (m1 * mean(wc * kc * tc) - mk * mt)
-  let nc = m1 * npt
+  let nc = m1 * length(wc)
   if nc < 6.5
     let fq = too_few_zero_crossings_no_oscillation
   end
@@ -250,25 +246,19 @@ let sws[4] = sw
 let ics[4] = iav
 meas tran tx1 when vd=0 rise=1 from=3e-08 to=3.198e-08
 meas tran tx2 when vd=0 rise=2 from=3e-08 to=3.198e-08
-let tq = time
-let npt = length(tq)
-let ta = tq[0,npt-2]
-let tb = tq[1,npt-1]
-let va = vd[0,npt-2]
-let vb = vd[1,npt-1]
-let win = (ta ge 3e-08) * (tb le 3.198e-08)
-let tc = ta - tx1 - va * (tb - ta) / (vb - va + 1e-30)
+let tc = tca - tx1
+let win = (tq1 ge 3e-08) * (tq2 le 3.198e-08)
 let fsum = 0
 foreach edge 1 -1
   * crossing index from the rough period: rising crossings sit near whole periods after tx1,
   * falling ones near half periods (hence the edge's own rounding offset)
   let kc = floor(tc / (tx2 - tx1) + 0.25 + 0.25 * ($edge))
-  let wc = win * ((($edge) * va) lt 0) * ((($edge) * vb) ge 0)
+  let wc = win * ((($edge) * vq1) lt 0) * ((($edge) * vq2) ge 0)
   let m1 = mean(wc)
   let mk = mean(wc * kc)
   let mt = mean(wc * tc)
   let fsum = fsum + (m1 * mean(wc * kc * kc) - mk * mk) / (m1 * mean(wc * kc * tc) - mk * mt)
-  let nc = m1 * npt
+  let nc = m1 * length(wc)
   if nc < 6.5
     let fq = too_few_zero_crossings_no_oscillation
   end
@@ -283,25 +273,19 @@ let sws[5] = sw
 let ics[5] = iav
 meas tran tx1 when vd=0 rise=1 from=3.4e-08 to=3.598e-08
 meas tran tx2 when vd=0 rise=2 from=3.4e-08 to=3.598e-08
-let tq = time
-let npt = length(tq)
-let ta = tq[0,npt-2]
-let tb = tq[1,npt-1]
-let va = vd[0,npt-2]
-let vb = vd[1,npt-1]
-let win = (ta ge 3.4e-08) * (tb le 3.598e-08)
-let tc = ta - tx1 - va * (tb - ta) / (vb - va + 1e-30)
+let tc = tca - tx1
+let win = (tq1 ge 3.4e-08) * (tq2 le 3.598e-08)
 let fsum = 0
 foreach edge 1 -1
   * crossing index from the rough period: rising crossings sit near whole periods after tx1,
   * falling ones near half periods (hence the edge's own rounding offset)
   let kc = floor(tc / (tx2 - tx1) + 0.25 + 0.25 * ($edge))
-  let wc = win * ((($edge) * va) lt 0) * ((($edge) * vb) ge 0)
+  let wc = win * ((($edge) * vq1) lt 0) * ((($edge) * vq2) ge 0)
   let m1 = mean(wc)
   let mk = mean(wc * kc)
   let mt = mean(wc * tc)
   let fsum = fsum + (m1 * mean(wc * kc * kc) - mk * mk) / (m1 * mean(wc * kc * tc) - mk * mt)
-  let nc = m1 * npt
+  let nc = m1 * length(wc)
   if nc < 6.5
     let fq = too_few_zero_crossings_no_oscillation
   end
@@ -316,25 +300,19 @@ let sws[6] = sw
 let ics[6] = iav
 meas tran tx1 when vd=0 rise=1 from=3.8e-08 to=3.998e-08
 meas tran tx2 when vd=0 rise=2 from=3.8e-08 to=3.998e-08
-let tq = time
-let npt = length(tq)
-let ta = tq[0,npt-2]
-let tb = tq[1,npt-1]
-let va = vd[0,npt-2]
-let vb = vd[1,npt-1]
-let win = (ta ge 3.8e-08) * (tb le 3.998e-08)
-let tc = ta - tx1 - va * (tb - ta) / (vb - va + 1e-30)
+let tc = tca - tx1
+let win = (tq1 ge 3.8e-08) * (tq2 le 3.998e-08)
 let fsum = 0
 foreach edge 1 -1
   * crossing index from the rough period: rising crossings sit near whole periods after tx1,
   * falling ones near half periods (hence the edge's own rounding offset)
   let kc = floor(tc / (tx2 - tx1) + 0.25 + 0.25 * ($edge))
-  let wc = win * ((($edge) * va) lt 0) * ((($edge) * vb) ge 0)
+  let wc = win * ((($edge) * vq1) lt 0) * ((($edge) * vq2) ge 0)
   let m1 = mean(wc)
   let mk = mean(wc * kc)
   let mt = mean(wc * tc)
   let fsum = fsum + (m1 * mean(wc * kc * kc) - mk * mk) / (m1 * mean(wc * kc * tc) - mk * mt)
-  let nc = m1 * npt
+  let nc = m1 * length(wc)
   if nc < 6.5
     let fq = too_few_zero_crossings_no_oscillation
   end
@@ -349,25 +327,19 @@ let sws[7] = sw
 let ics[7] = iav
 meas tran tx1 when vd=0 rise=1 from=4.2e-08 to=4.398e-08
 meas tran tx2 when vd=0 rise=2 from=4.2e-08 to=4.398e-08
-let tq = time
-let npt = length(tq)
-let ta = tq[0,npt-2]
-let tb = tq[1,npt-1]
-let va = vd[0,npt-2]
-let vb = vd[1,npt-1]
-let win = (ta ge 4.2e-08) * (tb le 4.398e-08)
-let tc = ta - tx1 - va * (tb - ta) / (vb - va + 1e-30)
+let tc = tca - tx1
+let win = (tq1 ge 4.2e-08) * (tq2 le 4.398e-08)
 let fsum = 0
 foreach edge 1 -1
   * crossing index from the rough period: rising crossings sit near whole periods after tx1,
   * falling ones near half periods (hence the edge's own rounding offset)
   let kc = floor(tc / (tx2 - tx1) + 0.25 + 0.25 * ($edge))
-  let wc = win * ((($edge) * va) lt 0) * ((($edge) * vb) ge 0)
+  let wc = win * ((($edge) * vq1) lt 0) * ((($edge) * vq2) ge 0)
   let m1 = mean(wc)
   let mk = mean(wc * kc)
   let mt = mean(wc * tc)
   let fsum = fsum + (m1 * mean(wc * kc * kc) - mk * mk) / (m1 * mean(wc * kc * tc) - mk * mt)
-  let nc = m1 * npt
+  let nc = m1 * length(wc)
   if nc < 6.5
     let fq = too_few_zero_crossings_no_oscillation
   end
@@ -382,25 +354,19 @@ let sws[8] = sw
 let ics[8] = iav
 meas tran tx1 when vd=0 rise=1 from=4.6e-08 to=4.798e-08
 meas tran tx2 when vd=0 rise=2 from=4.6e-08 to=4.798e-08
-let tq = time
-let npt = length(tq)
-let ta = tq[0,npt-2]
-let tb = tq[1,npt-1]
-let va = vd[0,npt-2]
-let vb = vd[1,npt-1]
-let win = (ta ge 4.6e-08) * (tb le 4.798e-08)
-let tc = ta - tx1 - va * (tb - ta) / (vb - va + 1e-30)
+let tc = tca - tx1
+let win = (tq1 ge 4.6e-08) * (tq2 le 4.798e-08)
 let fsum = 0
 foreach edge 1 -1
   * crossing index from the rough period: rising crossings sit near whole periods after tx1,
   * falling ones near half periods (hence the edge's own rounding offset)
   let kc = floor(tc / (tx2 - tx1) + 0.25 + 0.25 * ($edge))
-  let wc = win * ((($edge) * va) lt 0) * ((($edge) * vb) ge 0)
+  let wc = win * ((($edge) * vq1) lt 0) * ((($edge) * vq2) ge 0)
   let m1 = mean(wc)
   let mk = mean(wc * kc)
   let mt = mean(wc * tc)
   let fsum = fsum + (m1 * mean(wc * kc * kc) - mk * mk) / (m1 * mean(wc * kc * tc) - mk * mt)
-  let nc = m1 * npt
+  let nc = m1 * length(wc)
   if nc < 6.5
     let fq = too_few_zero_crossings_no_oscillation
   end
@@ -415,25 +381,19 @@ let sws[9] = sw
 let ics[9] = iav
 meas tran tx1 when vd=0 rise=1 from=5e-08 to=5.198e-08
 meas tran tx2 when vd=0 rise=2 from=5e-08 to=5.198e-08
-let tq = time
-let npt = length(tq)
-let ta = tq[0,npt-2]
-let tb = tq[1,npt-1]
-let va = vd[0,npt-2]
-let vb = vd[1,npt-1]
-let win = (ta ge 5e-08) * (tb le 5.198e-08)
-let tc = ta - tx1 - va * (tb - ta) / (vb - va + 1e-30)
+let tc = tca - tx1
+let win = (tq1 ge 5e-08) * (tq2 le 5.198e-08)
 let fsum = 0
 foreach edge 1 -1
   * crossing index from the rough period: rising crossings sit near whole periods after tx1,
   * falling ones near half periods (hence the edge's own rounding offset)
   let kc = floor(tc / (tx2 - tx1) + 0.25 + 0.25 * ($edge))
-  let wc = win * ((($edge) * va) lt 0) * ((($edge) * vb) ge 0)
+  let wc = win * ((($edge) * vq1) lt 0) * ((($edge) * vq2) ge 0)
   let m1 = mean(wc)
   let mk = mean(wc * kc)
   let mt = mean(wc * tc)
   let fsum = fsum + (m1 * mean(wc * kc * kc) - mk * mk) / (m1 * mean(wc * kc * tc) - mk * mt)
-  let nc = m1 * npt
+  let nc = m1 * length(wc)
   if nc < 6.5
     let fq = too_few_zero_crossings_no_oscillation
   end
@@ -448,25 +408,19 @@ let sws[10] = sw
 let ics[10] = iav
 meas tran tx1 when vd=0 rise=1 from=5.4e-08 to=5.598e-08
 meas tran tx2 when vd=0 rise=2 from=5.4e-08 to=5.598e-08
-let tq = time
-let npt = length(tq)
-let ta = tq[0,npt-2]
-let tb = tq[1,npt-1]
-let va = vd[0,npt-2]
-let vb = vd[1,npt-1]
-let win = (ta ge 5.4e-08) * (tb le 5.598e-08)
-let tc = ta - tx1 - va * (tb - ta) / (vb - va + 1e-30)
+let tc = tca - tx1
+let win = (tq1 ge 5.4e-08) * (tq2 le 5.598e-08)
 let fsum = 0
 foreach edge 1 -1
   * crossing index from the rough period: rising crossings sit near whole periods after tx1,
   * falling ones near half periods (hence the edge's own rounding offset)
   let kc = floor(tc / (tx2 - tx1) + 0.25 + 0.25 * ($edge))
-  let wc = win * ((($edge) * va) lt 0) * ((($edge) * vb) ge 0)
+  let wc = win * ((($edge) * vq1) lt 0) * ((($edge) * vq2) ge 0)
   let m1 = mean(wc)
   let mk = mean(wc * kc)
   let mt = mean(wc * tc)
   let fsum = fsum + (m1 * mean(wc * kc * kc) - mk * mk) / (m1 * mean(wc * kc * tc) - mk * mt)
-  let nc = m1 * npt
+  let nc = m1 * length(wc)
   if nc < 6.5
     let fq = too_few_zero_crossings_no_oscillation
   end
@@ -481,25 +435,19 @@ let sws[11] = sw
 let ics[11] = iav
 meas tran tx1 when vd=0 rise=1 from=5.8e-08 to=5.998e-08
 meas tran tx2 when vd=0 rise=2 from=5.8e-08 to=5.998e-08
-let tq = time
-let npt = length(tq)
-let ta = tq[0,npt-2]
-let tb = tq[1,npt-1]
-let va = vd[0,npt-2]
-let vb = vd[1,npt-1]
-let win = (ta ge 5.8e-08) * (tb le 5.998e-08)
-let tc = ta - tx1 - va * (tb - ta) / (vb - va + 1e-30)
+let tc = tca - tx1
+let win = (tq1 ge 5.8e-08) * (tq2 le 5.998e-08)
 let fsum = 0
 foreach edge 1 -1
   * crossing index from the rough period: rising crossings sit near whole periods after tx1,
   * falling ones near half periods (hence the edge's own rounding offset)
   let kc = floor(tc / (tx2 - tx1) + 0.25 + 0.25 * ($edge))
-  let wc = win * ((($edge) * va) lt 0) * ((($edge) * vb) ge 0)
+  let wc = win * ((($edge) * vq1) lt 0) * ((($edge) * vq2) ge 0)
   let m1 = mean(wc)
   let mk = mean(wc * kc)
   let mt = mean(wc * tc)
   let fsum = fsum + (m1 * mean(wc * kc * kc) - mk * mk) / (m1 * mean(wc * kc * tc) - mk * mt)
-  let nc = m1 * npt
+  let nc = m1 * length(wc)
   if nc < 6.5
     let fq = too_few_zero_crossings_no_oscillation
   end
@@ -514,25 +462,19 @@ let sws[12] = sw
 let ics[12] = iav
 meas tran tx1 when vd=0 rise=1 from=6.2e-08 to=6.398e-08
 meas tran tx2 when vd=0 rise=2 from=6.2e-08 to=6.398e-08
-let tq = time
-let npt = length(tq)
-let ta = tq[0,npt-2]
-let tb = tq[1,npt-1]
-let va = vd[0,npt-2]
-let vb = vd[1,npt-1]
-let win = (ta ge 6.2e-08) * (tb le 6.398e-08)
-let tc = ta - tx1 - va * (tb - ta) / (vb - va + 1e-30)
+let tc = tca - tx1
+let win = (tq1 ge 6.2e-08) * (tq2 le 6.398e-08)
 let fsum = 0
 foreach edge 1 -1
   * crossing index from the rough period: rising crossings sit near whole periods after tx1,
   * falling ones near half periods (hence the edge's own rounding offset)
   let kc = floor(tc / (tx2 - tx1) + 0.25 + 0.25 * ($edge))
-  let wc = win * ((($edge) * va) lt 0) * ((($edge) * vb) ge 0)
+  let wc = win * ((($edge) * vq1) lt 0) * ((($edge) * vq2) ge 0)
   let m1 = mean(wc)
   let mk = mean(wc * kc)
   let mt = mean(wc * tc)
   let fsum = fsum + (m1 * mean(wc * kc * kc) - mk * mk) / (m1 * mean(wc * kc * tc) - mk * mt)
-  let nc = m1 * npt
+  let nc = m1 * length(wc)
   if nc < 6.5
     let fq = too_few_zero_crossings_no_oscillation
   end
@@ -547,25 +489,19 @@ let sws[13] = sw
 let ics[13] = iav
 meas tran tx1 when vd=0 rise=1 from=6.6e-08 to=6.798e-08
 meas tran tx2 when vd=0 rise=2 from=6.6e-08 to=6.798e-08
-let tq = time
-let npt = length(tq)
-let ta = tq[0,npt-2]
-let tb = tq[1,npt-1]
-let va = vd[0,npt-2]
-let vb = vd[1,npt-1]
-let win = (ta ge 6.6e-08) * (tb le 6.798e-08)
-let tc = ta - tx1 - va * (tb - ta) / (vb - va + 1e-30)
+let tc = tca - tx1
+let win = (tq1 ge 6.6e-08) * (tq2 le 6.798e-08)
 let fsum = 0
 foreach edge 1 -1
   * crossing index from the rough period: rising crossings sit near whole periods after tx1,
   * falling ones near half periods (hence the edge's own rounding offset)
   let kc = floor(tc / (tx2 - tx1) + 0.25 + 0.25 * ($edge))
-  let wc = win * ((($edge) * va) lt 0) * ((($edge) * vb) ge 0)
+  let wc = win * ((($edge) * vq1) lt 0) * ((($edge) * vq2) ge 0)
   let m1 = mean(wc)
   let mk = mean(wc * kc)
   let mt = mean(wc * tc)
   let fsum = fsum + (m1 * mean(wc * kc * kc) - mk * mk) / (m1 * mean(wc * kc * tc) - mk * mt)
-  let nc = m1 * npt
+  let nc = m1 * length(wc)
   if nc < 6.5
     let fq = too_few_zero_crossings_no_oscillation
   end
@@ -580,25 +516,19 @@ let sws[14] = sw
 let ics[14] = iav
 meas tran tx1 when vd=0 rise=1 from=7e-08 to=7.198e-08
 meas tran tx2 when vd=0 rise=2 from=7e-08 to=7.198e-08
-let tq = time
-let npt = length(tq)
-let ta = tq[0,npt-2]
-let tb = tq[1,npt-1]
-let va = vd[0,npt-2]
-let vb = vd[1,npt-1]
-let win = (ta ge 7e-08) * (tb le 7.198e-08)
-let tc = ta - tx1 - va * (tb - ta) / (vb - va + 1e-30)
+let tc = tca - tx1
+let win = (tq1 ge 7e-08) * (tq2 le 7.198e-08)
 let fsum = 0
 foreach edge 1 -1
   * crossing index from the rough period: rising crossings sit near whole periods after tx1,
   * falling ones near half periods (hence the edge's own rounding offset)
   let kc = floor(tc / (tx2 - tx1) + 0.25 + 0.25 * ($edge))
-  let wc = win * ((($edge) * va) lt 0) * ((($edge) * vb) ge 0)
+  let wc = win * ((($edge) * vq1) lt 0) * ((($edge) * vq2) ge 0)
   let m1 = mean(wc)
   let mk = mean(wc * kc)
   let mt = mean(wc * tc)
   let fsum = fsum + (m1 * mean(wc * kc * kc) - mk * mk) / (m1 * mean(wc * kc * tc) - mk * mt)
-  let nc = m1 * npt
+  let nc = m1 * length(wc)
   if nc < 6.5
     let fq = too_few_zero_crossings_no_oscillation
   end
@@ -613,25 +543,19 @@ let sws[15] = sw
 let ics[15] = iav
 meas tran tx1 when vd=0 rise=1 from=7.4e-08 to=7.598e-08
 meas tran tx2 when vd=0 rise=2 from=7.4e-08 to=7.598e-08
-let tq = time
-let npt = length(tq)
-let ta = tq[0,npt-2]
-let tb = tq[1,npt-1]
-let va = vd[0,npt-2]
-let vb = vd[1,npt-1]
-let win = (ta ge 7.4e-08) * (tb le 7.598e-08)
-let tc = ta - tx1 - va * (tb - ta) / (vb - va + 1e-30)
+let tc = tca - tx1
+let win = (tq1 ge 7.4e-08) * (tq2 le 7.598e-08)
 let fsum = 0
 foreach edge 1 -1
   * crossing index from the rough period: rising crossings sit near whole periods after tx1,
   * falling ones near half periods (hence the edge's own rounding offset)
   let kc = floor(tc / (tx2 - tx1) + 0.25 + 0.25 * ($edge))
-  let wc = win * ((($edge) * va) lt 0) * ((($edge) * vb) ge 0)
+  let wc = win * ((($edge) * vq1) lt 0) * ((($edge) * vq2) ge 0)
   let m1 = mean(wc)
   let mk = mean(wc * kc)
   let mt = mean(wc * tc)
   let fsum = fsum + (m1 * mean(wc * kc * kc) - mk * mk) / (m1 * mean(wc * kc * tc) - mk * mt)
-  let nc = m1 * npt
+  let nc = m1 * length(wc)
   if nc < 6.5
     let fq = too_few_zero_crossings_no_oscillation
   end
@@ -646,25 +570,19 @@ let sws[16] = sw
 let ics[16] = iav
 meas tran tx1 when vd=0 rise=1 from=7.8e-08 to=7.998e-08
 meas tran tx2 when vd=0 rise=2 from=7.8e-08 to=7.998e-08
-let tq = time
-let npt = length(tq)
-let ta = tq[0,npt-2]
-let tb = tq[1,npt-1]
-let va = vd[0,npt-2]
-let vb = vd[1,npt-1]
-let win = (ta ge 7.8e-08) * (tb le 7.998e-08)
-let tc = ta - tx1 - va * (tb - ta) / (vb - va + 1e-30)
+let tc = tca - tx1
+let win = (tq1 ge 7.8e-08) * (tq2 le 7.998e-08)
 let fsum = 0
 foreach edge 1 -1
   * crossing index from the rough period: rising crossings sit near whole periods after tx1,
   * falling ones near half periods (hence the edge's own rounding offset)
   let kc = floor(tc / (tx2 - tx1) + 0.25 + 0.25 * ($edge))
-  let wc = win * ((($edge) * va) lt 0) * ((($edge) * vb) ge 0)
+  let wc = win * ((($edge) * vq1) lt 0) * ((($edge) * vq2) ge 0)
   let m1 = mean(wc)
   let mk = mean(wc * kc)
   let mt = mean(wc * tc)
   let fsum = fsum + (m1 * mean(wc * kc * kc) - mk * mk) / (m1 * mean(wc * kc * tc) - mk * mt)
-  let nc = m1 * npt
+  let nc = m1 * length(wc)
   if nc < 6.5
     let fq = too_few_zero_crossings_no_oscillation
   end
@@ -679,25 +597,19 @@ let sws[17] = sw
 let ics[17] = iav
 meas tran tx1 when vd=0 rise=1 from=8.2e-08 to=8.398e-08
 meas tran tx2 when vd=0 rise=2 from=8.2e-08 to=8.398e-08
-let tq = time
-let npt = length(tq)
-let ta = tq[0,npt-2]
-let tb = tq[1,npt-1]
-let va = vd[0,npt-2]
-let vb = vd[1,npt-1]
-let win = (ta ge 8.2e-08) * (tb le 8.398e-08)
-let tc = ta - tx1 - va * (tb - ta) / (vb - va + 1e-30)
+let tc = tca - tx1
+let win = (tq1 ge 8.2e-08) * (tq2 le 8.398e-08)
 let fsum = 0
 foreach edge 1 -1
   * crossing index from the rough period: rising crossings sit near whole periods after tx1,
   * falling ones near half periods (hence the edge's own rounding offset)
   let kc = floor(tc / (tx2 - tx1) + 0.25 + 0.25 * ($edge))
-  let wc = win * ((($edge) * va) lt 0) * ((($edge) * vb) ge 0)
+  let wc = win * ((($edge) * vq1) lt 0) * ((($edge) * vq2) ge 0)
   let m1 = mean(wc)
   let mk = mean(wc * kc)
   let mt = mean(wc * tc)
   let fsum = fsum + (m1 * mean(wc * kc * kc) - mk * mk) / (m1 * mean(wc * kc * tc) - mk * mt)
-  let nc = m1 * npt
+  let nc = m1 * length(wc)
   if nc < 6.5
     let fq = too_few_zero_crossings_no_oscillation
   end
@@ -712,25 +624,19 @@ let sws[18] = sw
 let ics[18] = iav
 meas tran tx1 when vd=0 rise=1 from=8.6e-08 to=8.798e-08
 meas tran tx2 when vd=0 rise=2 from=8.6e-08 to=8.798e-08
-let tq = time
-let npt = length(tq)
-let ta = tq[0,npt-2]
-let tb = tq[1,npt-1]
-let va = vd[0,npt-2]
-let vb = vd[1,npt-1]
-let win = (ta ge 8.6e-08) * (tb le 8.798e-08)
-let tc = ta - tx1 - va * (tb - ta) / (vb - va + 1e-30)
+let tc = tca - tx1
+let win = (tq1 ge 8.6e-08) * (tq2 le 8.798e-08)
 let fsum = 0
 foreach edge 1 -1
   * crossing index from the rough period: rising crossings sit near whole periods after tx1,
   * falling ones near half periods (hence the edge's own rounding offset)
   let kc = floor(tc / (tx2 - tx1) + 0.25 + 0.25 * ($edge))
-  let wc = win * ((($edge) * va) lt 0) * ((($edge) * vb) ge 0)
+  let wc = win * ((($edge) * vq1) lt 0) * ((($edge) * vq2) ge 0)
   let m1 = mean(wc)
   let mk = mean(wc * kc)
   let mt = mean(wc * tc)
   let fsum = fsum + (m1 * mean(wc * kc * kc) - mk * mk) / (m1 * mean(wc * kc * tc) - mk * mt)
-  let nc = m1 * npt
+  let nc = m1 * length(wc)
   if nc < 6.5
     let fq = too_few_zero_crossings_no_oscillation
   end
@@ -745,25 +651,19 @@ let sws[19] = sw
 let ics[19] = iav
 meas tran tx1 when vd=0 rise=1 from=9e-08 to=9.198e-08
 meas tran tx2 when vd=0 rise=2 from=9e-08 to=9.198e-08
-let tq = time
-let npt = length(tq)
-let ta = tq[0,npt-2]
-let tb = tq[1,npt-1]
-let va = vd[0,npt-2]
-let vb = vd[1,npt-1]
-let win = (ta ge 9e-08) * (tb le 9.198e-08)
-let tc = ta - tx1 - va * (tb - ta) / (vb - va + 1e-30)
+let tc = tca - tx1
+let win = (tq1 ge 9e-08) * (tq2 le 9.198e-08)
 let fsum = 0
 foreach edge 1 -1
   * crossing index from the rough period: rising crossings sit near whole periods after tx1,
   * falling ones near half periods (hence the edge's own rounding offset)
   let kc = floor(tc / (tx2 - tx1) + 0.25 + 0.25 * ($edge))
-  let wc = win * ((($edge) * va) lt 0) * ((($edge) * vb) ge 0)
+  let wc = win * ((($edge) * vq1) lt 0) * ((($edge) * vq2) ge 0)
   let m1 = mean(wc)
   let mk = mean(wc * kc)
   let mt = mean(wc * tc)
   let fsum = fsum + (m1 * mean(wc * kc * kc) - mk * mk) / (m1 * mean(wc * kc * tc) - mk * mt)
-  let nc = m1 * npt
+  let nc = m1 * length(wc)
   if nc < 6.5
     let fq = too_few_zero_crossings_no_oscillation
   end
@@ -778,25 +678,19 @@ let sws[20] = sw
 let ics[20] = iav
 meas tran tx1 when vd=0 rise=1 from=9.4e-08 to=9.598e-08
 meas tran tx2 when vd=0 rise=2 from=9.4e-08 to=9.598e-08
-let tq = time
-let npt = length(tq)
-let ta = tq[0,npt-2]
-let tb = tq[1,npt-1]
-let va = vd[0,npt-2]
-let vb = vd[1,npt-1]
-let win = (ta ge 9.4e-08) * (tb le 9.598e-08)
-let tc = ta - tx1 - va * (tb - ta) / (vb - va + 1e-30)
+let tc = tca - tx1
+let win = (tq1 ge 9.4e-08) * (tq2 le 9.598e-08)
 let fsum = 0
 foreach edge 1 -1
   * crossing index from the rough period: rising crossings sit near whole periods after tx1,
   * falling ones near half periods (hence the edge's own rounding offset)
   let kc = floor(tc / (tx2 - tx1) + 0.25 + 0.25 * ($edge))
-  let wc = win * ((($edge) * va) lt 0) * ((($edge) * vb) ge 0)
+  let wc = win * ((($edge) * vq1) lt 0) * ((($edge) * vq2) ge 0)
   let m1 = mean(wc)
   let mk = mean(wc * kc)
   let mt = mean(wc * tc)
   let fsum = fsum + (m1 * mean(wc * kc * kc) - mk * mk) / (m1 * mean(wc * kc * tc) - mk * mt)
-  let nc = m1 * npt
+  let nc = m1 * length(wc)
   if nc < 6.5
     let fq = too_few_zero_crossings_no_oscillation
   end
@@ -811,25 +705,19 @@ let sws[21] = sw
 let ics[21] = iav
 meas tran tx1 when vd=0 rise=1 from=9.8e-08 to=9.998e-08
 meas tran tx2 when vd=0 rise=2 from=9.8e-08 to=9.998e-08
-let tq = time
-let npt = length(tq)
-let ta = tq[0,npt-2]
-let tb = tq[1,npt-1]
-let va = vd[0,npt-2]
-let vb = vd[1,npt-1]
-let win = (ta ge 9.8e-08) * (tb le 9.998e-08)
-let tc = ta - tx1 - va * (tb - ta) / (vb - va + 1e-30)
+let tc = tca - tx1
+let win = (tq1 ge 9.8e-08) * (tq2 le 9.998e-08)
 let fsum = 0
 foreach edge 1 -1
   * crossing index from the rough period: rising crossings sit near whole periods after tx1,
   * falling ones near half periods (hence the edge's own rounding offset)
   let kc = floor(tc / (tx2 - tx1) + 0.25 + 0.25 * ($edge))
-  let wc = win * ((($edge) * va) lt 0) * ((($edge) * vb) ge 0)
+  let wc = win * ((($edge) * vq1) lt 0) * ((($edge) * vq2) ge 0)
   let m1 = mean(wc)
   let mk = mean(wc * kc)
   let mt = mean(wc * tc)
   let fsum = fsum + (m1 * mean(wc * kc * kc) - mk * mk) / (m1 * mean(wc * kc * tc) - mk * mt)
-  let nc = m1 * npt
+  let nc = m1 * length(wc)
   if nc < 6.5
     let fq = too_few_zero_crossings_no_oscillation
   end
@@ -844,25 +732,19 @@ let sws[22] = sw
 let ics[22] = iav
 meas tran tx1 when vd=0 rise=1 from=1.02e-07 to=1.04e-07
 meas tran tx2 when vd=0 rise=2 from=1.02e-07 to=1.04e-07
-let tq = time
-let npt = length(tq)
-let ta = tq[0,npt-2]
-let tb = tq[1,npt-1]
-let va = vd[0,npt-2]
-let vb = vd[1,npt-1]
-let win = (ta ge 1.02e-07) * (tb le 1.04e-07)
-let tc = ta - tx1 - va * (tb - ta) / (vb - va + 1e-30)
+let tc = tca - tx1
+let win = (tq1 ge 1.02e-07) * (tq2 le 1.04e-07)
 let fsum = 0
 foreach edge 1 -1
   * crossing index from the rough period: rising crossings sit near whole periods after tx1,
   * falling ones near half periods (hence the edge's own rounding offset)
   let kc = floor(tc / (tx2 - tx1) + 0.25 + 0.25 * ($edge))
-  let wc = win * ((($edge) * va) lt 0) * ((($edge) * vb) ge 0)
+  let wc = win * ((($edge) * vq1) lt 0) * ((($edge) * vq2) ge 0)
   let m1 = mean(wc)
   let mk = mean(wc * kc)
   let mt = mean(wc * tc)
   let fsum = fsum + (m1 * mean(wc * kc * kc) - mk * mk) / (m1 * mean(wc * kc * tc) - mk * mt)
-  let nc = m1 * npt
+  let nc = m1 * length(wc)
   if nc < 6.5
     let fq = too_few_zero_crossings_no_oscillation
   end
@@ -877,25 +759,19 @@ let sws[23] = sw
 let ics[23] = iav
 meas tran tx1 when vd=0 rise=1 from=1.06e-07 to=1.08e-07
 meas tran tx2 when vd=0 rise=2 from=1.06e-07 to=1.08e-07
-let tq = time
-let npt = length(tq)
-let ta = tq[0,npt-2]
-let tb = tq[1,npt-1]
-let va = vd[0,npt-2]
-let vb = vd[1,npt-1]
-let win = (ta ge 1.06e-07) * (tb le 1.08e-07)
-let tc = ta - tx1 - va * (tb - ta) / (vb - va + 1e-30)
+let tc = tca - tx1
+let win = (tq1 ge 1.06e-07) * (tq2 le 1.08e-07)
 let fsum = 0
 foreach edge 1 -1
   * crossing index from the rough period: rising crossings sit near whole periods after tx1,
   * falling ones near half periods (hence the edge's own rounding offset)
   let kc = floor(tc / (tx2 - tx1) + 0.25 + 0.25 * ($edge))
-  let wc = win * ((($edge) * va) lt 0) * ((($edge) * vb) ge 0)
+  let wc = win * ((($edge) * vq1) lt 0) * ((($edge) * vq2) ge 0)
   let m1 = mean(wc)
   let mk = mean(wc * kc)
   let mt = mean(wc * tc)
   let fsum = fsum + (m1 * mean(wc * kc * kc) - mk * mk) / (m1 * mean(wc * kc * tc) - mk * mt)
-  let nc = m1 * npt
+  let nc = m1 * length(wc)
   if nc < 6.5
     let fq = too_few_zero_crossings_no_oscillation
   end
@@ -910,25 +786,19 @@ let sws[24] = sw
 let ics[24] = iav
 meas tran tx1 when vd=0 rise=1 from=1.1e-07 to=1.12e-07
 meas tran tx2 when vd=0 rise=2 from=1.1e-07 to=1.12e-07
-let tq = time
-let npt = length(tq)
-let ta = tq[0,npt-2]
-let tb = tq[1,npt-1]
-let va = vd[0,npt-2]
-let vb = vd[1,npt-1]
-let win = (ta ge 1.1e-07) * (tb le 1.12e-07)
-let tc = ta - tx1 - va * (tb - ta) / (vb - va + 1e-30)
+let tc = tca - tx1
+let win = (tq1 ge 1.1e-07) * (tq2 le 1.12e-07)
 let fsum = 0
 foreach edge 1 -1
   * crossing index from the rough period: rising crossings sit near whole periods after tx1,
   * falling ones near half periods (hence the edge's own rounding offset)
   let kc = floor(tc / (tx2 - tx1) + 0.25 + 0.25 * ($edge))
-  let wc = win * ((($edge) * va) lt 0) * ((($edge) * vb) ge 0)
+  let wc = win * ((($edge) * vq1) lt 0) * ((($edge) * vq2) ge 0)
   let m1 = mean(wc)
   let mk = mean(wc * kc)
   let mt = mean(wc * tc)
   let fsum = fsum + (m1 * mean(wc * kc * kc) - mk * mk) / (m1 * mean(wc * kc * tc) - mk * mt)
-  let nc = m1 * npt
+  let nc = m1 * length(wc)
   if nc < 6.5
     let fq = too_few_zero_crossings_no_oscillation
   end
@@ -943,25 +813,19 @@ let sws[25] = sw
 let ics[25] = iav
 meas tran tx1 when vd=0 rise=1 from=1.14e-07 to=1.16e-07
 meas tran tx2 when vd=0 rise=2 from=1.14e-07 to=1.16e-07
-let tq = time
-let npt = length(tq)
-let ta = tq[0,npt-2]
-let tb = tq[1,npt-1]
-let va = vd[0,npt-2]
-let vb = vd[1,npt-1]
-let win = (ta ge 1.14e-07) * (tb le 1.16e-07)
-let tc = ta - tx1 - va * (tb - ta) / (vb - va + 1e-30)
+let tc = tca - tx1
+let win = (tq1 ge 1.14e-07) * (tq2 le 1.16e-07)
 let fsum = 0
 foreach edge 1 -1
   * crossing index from the rough period: rising crossings sit near whole periods after tx1,
   * falling ones near half periods (hence the edge's own rounding offset)
   let kc = floor(tc / (tx2 - tx1) + 0.25 + 0.25 * ($edge))
-  let wc = win * ((($edge) * va) lt 0) * ((($edge) * vb) ge 0)
+  let wc = win * ((($edge) * vq1) lt 0) * ((($edge) * vq2) ge 0)
   let m1 = mean(wc)
   let mk = mean(wc * kc)
   let mt = mean(wc * tc)
   let fsum = fsum + (m1 * mean(wc * kc * kc) - mk * mk) / (m1 * mean(wc * kc * tc) - mk * mt)
-  let nc = m1 * npt
+  let nc = m1 * length(wc)
   if nc < 6.5
     let fq = too_few_zero_crossings_no_oscillation
   end
@@ -976,25 +840,19 @@ let sws[26] = sw
 let ics[26] = iav
 meas tran tx1 when vd=0 rise=1 from=1.18e-07 to=1.2e-07
 meas tran tx2 when vd=0 rise=2 from=1.18e-07 to=1.2e-07
-let tq = time
-let npt = length(tq)
-let ta = tq[0,npt-2]
-let tb = tq[1,npt-1]
-let va = vd[0,npt-2]
-let vb = vd[1,npt-1]
-let win = (ta ge 1.18e-07) * (tb le 1.2e-07)
-let tc = ta - tx1 - va * (tb - ta) / (vb - va + 1e-30)
+let tc = tca - tx1
+let win = (tq1 ge 1.18e-07) * (tq2 le 1.2e-07)
 let fsum = 0
 foreach edge 1 -1
   * crossing index from the rough period: rising crossings sit near whole periods after tx1,
   * falling ones near half periods (hence the edge's own rounding offset)
   let kc = floor(tc / (tx2 - tx1) + 0.25 + 0.25 * ($edge))
-  let wc = win * ((($edge) * va) lt 0) * ((($edge) * vb) ge 0)
+  let wc = win * ((($edge) * vq1) lt 0) * ((($edge) * vq2) ge 0)
   let m1 = mean(wc)
   let mk = mean(wc * kc)
   let mt = mean(wc * tc)
   let fsum = fsum + (m1 * mean(wc * kc * kc) - mk * mk) / (m1 * mean(wc * kc * tc) - mk * mt)
-  let nc = m1 * npt
+  let nc = m1 * length(wc)
   if nc < 6.5
     let fq = too_few_zero_crossings_no_oscillation
   end
@@ -1009,25 +867,19 @@ let sws[27] = sw
 let ics[27] = iav
 meas tran tx1 when vd=0 rise=1 from=1.22e-07 to=1.24e-07
 meas tran tx2 when vd=0 rise=2 from=1.22e-07 to=1.24e-07
-let tq = time
-let npt = length(tq)
-let ta = tq[0,npt-2]
-let tb = tq[1,npt-1]
-let va = vd[0,npt-2]
-let vb = vd[1,npt-1]
-let win = (ta ge 1.22e-07) * (tb le 1.24e-07)
-let tc = ta - tx1 - va * (tb - ta) / (vb - va + 1e-30)
+let tc = tca - tx1
+let win = (tq1 ge 1.22e-07) * (tq2 le 1.24e-07)
 let fsum = 0
 foreach edge 1 -1
   * crossing index from the rough period: rising crossings sit near whole periods after tx1,
   * falling ones near half periods (hence the edge's own rounding offset)
   let kc = floor(tc / (tx2 - tx1) + 0.25 + 0.25 * ($edge))
-  let wc = win * ((($edge) * va) lt 0) * ((($edge) * vb) ge 0)
+  let wc = win * ((($edge) * vq1) lt 0) * ((($edge) * vq2) ge 0)
   let m1 = mean(wc)
   let mk = mean(wc * kc)
   let mt = mean(wc * tc)
   let fsum = fsum + (m1 * mean(wc * kc * kc) - mk * mk) / (m1 * mean(wc * kc * tc) - mk * mt)
-  let nc = m1 * npt
+  let nc = m1 * length(wc)
   if nc < 6.5
     let fq = too_few_zero_crossings_no_oscillation
   end
@@ -1042,25 +894,19 @@ let sws[28] = sw
 let ics[28] = iav
 meas tran tx1 when vd=0 rise=1 from=1.26e-07 to=1.28e-07
 meas tran tx2 when vd=0 rise=2 from=1.26e-07 to=1.28e-07
-let tq = time
-let npt = length(tq)
-let ta = tq[0,npt-2]
-let tb = tq[1,npt-1]
-let va = vd[0,npt-2]
-let vb = vd[1,npt-1]
-let win = (ta ge 1.26e-07) * (tb le 1.28e-07)
-let tc = ta - tx1 - va * (tb - ta) / (vb - va + 1e-30)
+let tc = tca - tx1
+let win = (tq1 ge 1.26e-07) * (tq2 le 1.28e-07)
 let fsum = 0
 foreach edge 1 -1
   * crossing index from the rough period: rising crossings sit near whole periods after tx1,
   * falling ones near half periods (hence the edge's own rounding offset)
   let kc = floor(tc / (tx2 - tx1) + 0.25 + 0.25 * ($edge))
-  let wc = win * ((($edge) * va) lt 0) * ((($edge) * vb) ge 0)
+  let wc = win * ((($edge) * vq1) lt 0) * ((($edge) * vq2) ge 0)
   let m1 = mean(wc)
   let mk = mean(wc * kc)
   let mt = mean(wc * tc)
   let fsum = fsum + (m1 * mean(wc * kc * kc) - mk * mk) / (m1 * mean(wc * kc * tc) - mk * mt)
-  let nc = m1 * npt
+  let nc = m1 * length(wc)
   if nc < 6.5
     let fq = too_few_zero_crossings_no_oscillation
   end
@@ -1075,25 +921,19 @@ let sws[29] = sw
 let ics[29] = iav
 meas tran tx1 when vd=0 rise=1 from=1.3e-07 to=1.32e-07
 meas tran tx2 when vd=0 rise=2 from=1.3e-07 to=1.32e-07
-let tq = time
-let npt = length(tq)
-let ta = tq[0,npt-2]
-let tb = tq[1,npt-1]
-let va = vd[0,npt-2]
-let vb = vd[1,npt-1]
-let win = (ta ge 1.3e-07) * (tb le 1.32e-07)
-let tc = ta - tx1 - va * (tb - ta) / (vb - va + 1e-30)
+let tc = tca - tx1
+let win = (tq1 ge 1.3e-07) * (tq2 le 1.32e-07)
 let fsum = 0
 foreach edge 1 -1
   * crossing index from the rough period: rising crossings sit near whole periods after tx1,
   * falling ones near half periods (hence the edge's own rounding offset)
   let kc = floor(tc / (tx2 - tx1) + 0.25 + 0.25 * ($edge))
-  let wc = win * ((($edge) * va) lt 0) * ((($edge) * vb) ge 0)
+  let wc = win * ((($edge) * vq1) lt 0) * ((($edge) * vq2) ge 0)
   let m1 = mean(wc)
   let mk = mean(wc * kc)
   let mt = mean(wc * tc)
   let fsum = fsum + (m1 * mean(wc * kc * kc) - mk * mk) / (m1 * mean(wc * kc * tc) - mk * mt)
-  let nc = m1 * npt
+  let nc = m1 * length(wc)
   if nc < 6.5
     let fq = too_few_zero_crossings_no_oscillation
   end
@@ -1108,25 +948,19 @@ let sws[30] = sw
 let ics[30] = iav
 meas tran tx1 when vd=0 rise=1 from=1.34e-07 to=1.36e-07
 meas tran tx2 when vd=0 rise=2 from=1.34e-07 to=1.36e-07
-let tq = time
-let npt = length(tq)
-let ta = tq[0,npt-2]
-let tb = tq[1,npt-1]
-let va = vd[0,npt-2]
-let vb = vd[1,npt-1]
-let win = (ta ge 1.34e-07) * (tb le 1.36e-07)
-let tc = ta - tx1 - va * (tb - ta) / (vb - va + 1e-30)
+let tc = tca - tx1
+let win = (tq1 ge 1.34e-07) * (tq2 le 1.36e-07)
 let fsum = 0
 foreach edge 1 -1
   * crossing index from the rough period: rising crossings sit near whole periods after tx1,
   * falling ones near half periods (hence the edge's own rounding offset)
   let kc = floor(tc / (tx2 - tx1) + 0.25 + 0.25 * ($edge))
-  let wc = win * ((($edge) * va) lt 0) * ((($edge) * vb) ge 0)
+  let wc = win * ((($edge) * vq1) lt 0) * ((($edge) * vq2) ge 0)
   let m1 = mean(wc)
   let mk = mean(wc * kc)
   let mt = mean(wc * tc)
   let fsum = fsum + (m1 * mean(wc * kc * kc) - mk * mk) / (m1 * mean(wc * kc * tc) - mk * mt)
-  let nc = m1 * npt
+  let nc = m1 * length(wc)
   if nc < 6.5
     let fq = too_few_zero_crossings_no_oscillation
   end
