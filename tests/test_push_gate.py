@@ -46,7 +46,7 @@ def conditions(tmp: Path) -> dict[str, str]:
     return out
 
 
-def deck(tmp: Path, slope: float, c0: float, amp: float, cpin: int | None) -> str:
+def deck(tmp: Path, slope: float, c0: float, amp: float, cpin: int | None, curv: float = 0.0) -> str:
     """The stand-in circuit with push_control(), CACE's substitutions done by hand."""
     cond = conditions(tmp)
     ctl = re.sub(r"CACE\[CACE\{seed=12345\} \+ CACE\{iterations=0\}\]", "12345", benches.push_control())
@@ -56,7 +56,7 @@ def deck(tmp: Path, slope: float, c0: float, amp: float, cpin: int | None) -> st
         ctl = ctl.replace("let cpin = -1\n", f"let cpin = {cpin}\n", 1)
     ph = (f"({F0:g} * time + (vddp - {V0}) * (kc * time + {amp:g} * {TAU:g} * (1 - exp(-time / {TAU:g}))))")
     return f"""* stand-in oscillator for the pushing bench
-.param vddp={V0} rc=0 kc={{{slope:g} * (rc - {c0:g})}}
+.param vddp={V0} rc=0 kc={{{slope:g} * (rc - {c0:g}) + {curv:g} * (rc - {c0:g}) * (rc - {c0:g})}}
 Vvdd vdd 0 {{vddp}}
 Vidd vdd vddc 0
 Rload vddc 0 1k
@@ -68,14 +68,20 @@ Bn outn 0 V = -0.5 * sin(2 * {math.pi!r} * {ph})
 """
 
 
-def run(tmp: Path, slope: float, c0: float, amp: float, cpin: int | None = None):
+def run(tmp: Path, slope: float, c0: float, amp: float, cpin: int | None = None, curv: float = 0.0):
     tmp.mkdir(parents=True, exist_ok=True)
-    (tmp / "tb.spice").write_text(deck(tmp, slope, c0, amp, cpin))
+    (tmp / "tb.spice").write_text(deck(tmp, slope, c0, amp, cpin, curv))
     r = subprocess.run(["ngspice", "--batch", "tb.spice"], cwd=tmp, capture_output=True, text=True,
                        env=dict(os.environ, OMP_THREAD_LIMIT="1"))
     data = tmp / "tb_0.data"
     vals = data.read_text().split() if data.is_file() else []
     return r, [float(x) for x in vals]
+
+
+def clean(stderr: str) -> bool:
+    """No error or warning from the control script (a '<' in a `let` is a file redirection to
+    ngspice: it once turned the parabola step into 'chi: No such file or directory' silently)."""
+    return not re.search(r"Error|Warning|No such file", stderr)
 
 
 def expected(k: float, amp: float, tmp: Path) -> tuple[float, list[float]]:
@@ -132,7 +138,7 @@ def test_the_gate_passes_a_window_just_inside_and_fails_one_just_past(tmp_path: 
     spread = float(m.group(1))
     assert spread == pytest.approx(max(parts) - min(parts), abs=1500)   # the bench's thirds: the exact ones within 0.0015 MHz/V
     if settled:
-        assert "NOT SETTLED" not in r.stdout and not re.search(r"^Error", r.stderr, re.M)
+        assert "NOT SETTLED" not in r.stdout and clean(r.stderr)
         assert len(vals) == 10
         assert vals[0] == pytest.approx(abs(kwin), abs=1000)                     # kpush: the window's |K| (0.001 MHz/V)
         assert vals[2] == code and vals[9] == pytest.approx(spread, rel=1e-6)   # code_cal, k_spread
@@ -144,10 +150,19 @@ def test_the_gate_passes_a_window_just_inside_and_fails_one_just_past(tmp_path: 
 
 def test_the_search_finds_the_null_of_a_settled_linear_pushing(tmp_path: Path) -> None:
     r, vals = run(tmp_path, 0.12e6, 70.4, 0.0)
-    assert "NOT SETTLED" not in r.stdout
+    assert "NOT SETTLED" not in r.stdout and clean(r.stderr)
     codes = [int(float(c)) for c in re.findall(r"calib: code (\S+) K", r.stdout)]
     assert codes[:2] == [44, 84] and vals[2] == 70                             # cnom -/+ cstep, then the null
     assert vals[0] == pytest.approx(0.12e6 * 0.4, rel=1e-3) and vals[7] == len(codes)
+
+
+def test_the_search_lands_on_the_null_of_a_convex_pushing_in_four_measurements(tmp_path: Path) -> None:
+    """K(c) = S (c - 58.2) + Q (c - 58.2)^2, convex as the DCO's at the trough: the chord from
+    44 and 84 falls short; the parabola through three points finds the null."""
+    r, vals = run(tmp_path, 0.24e6, 58.2, 0.0, curv=0.004e6)
+    codes = [int(float(c)) for c in re.findall(r"calib: code (\S+) K", r.stdout)]
+    assert clean(r.stderr) and vals[2] == 58 and len(codes) == 4 and vals[7] == 4
+    assert codes[:3] == [44, 84, 53] and vals[0] == pytest.approx(abs(0.24e6 * -0.2 + 0.004e6 * 0.04), rel=1e-3)
 
 
 def test_a_search_measurement_that_has_not_settled_stops_the_calibration(tmp_path: Path) -> None:

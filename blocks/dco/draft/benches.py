@@ -161,6 +161,78 @@ let vd = v(outp) - v(outn)
 meas tran irf avg i(Viref) from=CACE{{tmeas}}"""
 
 
+def quad_step() -> str:
+    """Inside a bracket [clo, chi], the root of the parabola through the three measured points
+    of smallest |K| replaces the regula falsi step when it falls strictly inside the bracket.
+    K(code) is convex at the trough: over the issue-27 calibrations (schematic, every corner,
+    supply and 6 samples; extracted tt/ss/ff 1.08 V) the parabola through the first three
+    points fell within one code of the null the search ended on in 12 of 16, where the chord
+    (Illinois) needed one or two measurements more."""
+    return """        * the three measured points of smallest |K|
+        let a0 = 1e30
+        let a1 = 1e30
+        let a2 = 1e30
+        let i0 = 0
+        let i1 = 0
+        let i2 = 0
+        let j = 0
+        while j < nm
+          let aj = abs(kv[j])
+          if aj < a0
+            let a2 = a1
+            let i2 = i1
+            let a1 = a0
+            let i1 = i0
+            let a0 = aj
+            let i0 = j
+          else
+            if aj < a1
+              let a2 = a1
+              let i2 = i1
+              let a1 = aj
+              let i1 = j
+            else
+              if aj < a2
+                let a2 = aj
+                let i2 = j
+              end
+            end
+          end
+          let j = j + 1
+        end
+        * the parabola K = qa c^2 + qb c + qc through them (divided differences)
+        let f01 = (kv[i1] - kv[i0]) / (cv[i1] - cv[i0])
+        let f12 = (kv[i2] - kv[i1]) / (cv[i2] - cv[i1])
+        let qa = (f12 - f01) / (cv[i2] - cv[i0])
+        let qb = f01 - qa * (cv[i0] + cv[i1])
+        let qc = kv[i0] - f01 * cv[i0] + qa * cv[i0] * cv[i1]
+        let qr = -1
+        if abs(qa) * 1e4 < abs(qb) * 1e-6
+          if abs(qb) > 0
+            let qr = -qc / qb
+          end
+        else
+          let disc = qb * qb - 4 * qa * qc
+          if disc ge 0
+            let r1 = (-qb + sqrt(disc)) / (2 * qa)
+            let r2 = (-qb - sqrt(disc)) / (2 * qa)
+            let in1 = (r1 gt clo + 0.5) * (r1 lt chi - 0.5)
+            let in2 = (r2 gt clo + 0.5) * (r2 lt chi - 0.5)
+            if in1 > 0.5
+              let qr = r1
+            end
+            if in2 > 0.5
+              if (in1 < 0.5) | (abs(r2 - cv[i0]) < abs(r1 - cv[i0]))
+                let qr = r2
+              end
+            end
+          end
+        end
+        if (qr > clo + 0.5) & (qr < chi - 0.5)
+          let rc = floor(qr + 0.5)
+        end"""
+
+
 def push_control(nmax: int = 10, ktol: float = 0.1e6) -> str:
     """Static pushing and the replication-code calibration, as a chip's foreground loop.
 
@@ -187,9 +259,10 @@ def push_control(nmax: int = 10, ktol: float = 0.1e6) -> str:
     disturbed it by 0.4 mV, which moved K by 0.08 MHz/V for ~100 ns: hence one code per run).
     noise_floor.py reruns every calibrated point at 40-60 ns and 1 ps (make signoff).
 
-    Search: K at cnom -/+ cstep.  Refinement: Illinois regula falsi inside the bracketing pair
-    (an end kept twice in a row has its K halved: K(code) is convex at the ripple trough and
-    plain regula falsi crept up one side), secant extrapolation (LMS step with the measured
+    Search: K at cnom -/+ cstep.  Refinement inside the bracketing pair: the root of the
+    parabola through the three points of smallest |K| when it falls inside the bracket
+    (quad_step: K(code) is convex at the ripple trough), else Illinois regula falsi (an end kept
+    twice in a row has its K halved: plain regula falsi crept up one side); secant extrapolation (LMS step with the measured
     dK/dcode as gain) while no sign change has been seen; stop when |K| < ktol, the bracket has
     closed, or after nmax measurements.  Result: the measured code with the smallest |K| and
     its measured K, current, swing and frequency; nothing is interpolated into the result.
@@ -328,6 +401,9 @@ while done < 0.5
       end
       let lastside = side
       let rc = floor(clo - klo * flo * (chi - clo) / (khi * fhi - klo * flo) + 0.5)
+      if nm > 2.5
+{quad_step()}
+      end
       if rc < clo + 0.5
         let rc = clo + 1
       end

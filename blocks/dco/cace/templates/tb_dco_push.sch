@@ -419,6 +419,71 @@ meas tran irf avg i(Viref) from=CACE\{tmeas\}
       end
       let lastside = side
       let rc = floor(clo - klo * flo * (chi - clo) / (khi * fhi - klo * flo) + 0.5)
+      if nm > 2.5
+        * the three measured points of smallest |K|
+        let a0 = 1e30
+        let a1 = 1e30
+        let a2 = 1e30
+        let i0 = 0
+        let i1 = 0
+        let i2 = 0
+        let j = 0
+        while j < nm
+          let aj = abs(kv[j])
+          if aj < a0
+            let a2 = a1
+            let i2 = i1
+            let a1 = a0
+            let i1 = i0
+            let a0 = aj
+            let i0 = j
+          else
+            if aj < a1
+              let a2 = a1
+              let i2 = i1
+              let a1 = aj
+              let i1 = j
+            else
+              if aj < a2
+                let a2 = aj
+                let i2 = j
+              end
+            end
+          end
+          let j = j + 1
+        end
+        * the parabola K = qa c^2 + qb c + qc through them (divided differences)
+        let f01 = (kv[i1] - kv[i0]) / (cv[i1] - cv[i0])
+        let f12 = (kv[i2] - kv[i1]) / (cv[i2] - cv[i1])
+        let qa = (f12 - f01) / (cv[i2] - cv[i0])
+        let qb = f01 - qa * (cv[i0] + cv[i1])
+        let qc = kv[i0] - f01 * cv[i0] + qa * cv[i0] * cv[i1]
+        let qr = -1
+        if abs(qa) * 1e4 < abs(qb) * 1e-6
+          if abs(qb) > 0
+            let qr = -qc / qb
+          end
+        else
+          let disc = qb * qb - 4 * qa * qc
+          if disc ge 0
+            let r1 = (-qb + sqrt(disc)) / (2 * qa)
+            let r2 = (-qb - sqrt(disc)) / (2 * qa)
+            let in1 = (r1 gt clo + 0.5) * (r1 lt chi - 0.5)
+            let in2 = (r2 gt clo + 0.5) * (r2 lt chi - 0.5)
+            if in1 > 0.5
+              let qr = r1
+            end
+            if in2 > 0.5
+              if (in1 < 0.5) | (abs(r2 - cv[i0]) < abs(r1 - cv[i0]))
+                let qr = r2
+              end
+            end
+          end
+        end
+        if (qr > clo + 0.5) & (qr < chi - 0.5)
+          let rc = floor(qr + 0.5)
+        end
+      end
       if rc < clo + 0.5
         let rc = clo + 1
       end

@@ -77,21 +77,49 @@ on those ports (block.yaml `pex`, see "Post-layout view" below).
 - **Calibration**: K at codes 44 and 84 (the middle of the codes found over corners and MC), then Illinois regula falsi inside the
   bracket (K(code) is strongly convex at the trough), secant extrapolation
   outside it, up to 10 measurements at a 5 ps step; the result is the measured code with
-  the smallest |K|, nothing interpolated, measured once more at 3 ps: that last K (and its
-  current, swing and frequency) is the reported figure.
-- **The pushing figure's own floor (issue 11).**  Each frequency is a least-squares period
-  over every zero crossing of the window, the crossings interpolated between the
-  simulator's own time points at full precision.  Until issue 11 the crossings came from
-  ngspice's `meas ... when`, which hands its result back through 7 significant digits (10 fs
-  at 10 ns): that rounding alone scattered K by +-0.05-0.1 MHz/V from one step to the next.
-  With it gone, what is left is the integration's own bias: K at the calibrated code
-  against a 1 ps, reltol/100 reference, measured at tt/ff 1.08 V, ss 1.2 V and tt/ff
-  1.055 V: 5 ps +0.03 to +0.21 MHz/V (the old single-step bench), 3 ps +0.02 to +0.13,
-  2 ps +0.01 to +0.13; and the reference itself moves by up to 0.06 MHz/V between 1, 0.7
-  and 0.5 ps (tt 1.055 V code 74: -0.184, -0.138, -0.119 MHz/V).  So a calibrated |K|
-  below ~0.15 MHz/V is at the measurement's floor; what R02 can claim is |K| plus that
-  floor.  `noise_floor.py` (make signoff) reruns every calibrated point at 1 ps and fails
-  unless each |K| plus its own floor stays within R02's 1 MHz/V.
+  the smallest |K|, nothing interpolated: its K (and its current, swing and frequency) is
+  the reported figure.  (Until issue 27 that code was measured once more at 3 ps; see the
+  floor below.)
+- **Settled windows (issue 27).**  Each static run starts from its own DC operating point
+  (each supply point is its own DC solution, so every slow node's DC response to the supply
+  step is in it) with the oscillator still: when it starts, the tail gate IREF (the 50x
+  tail's gate on the 1x diode MD) is kicked by ~10 mV and relaxes with tau ~2.3 ns, and the
+  swing, the replication's bias (vpr, voff; tau ~4 ns on the schematic) and the frequency
+  follow.  K read in the old 8-14 ns window was half its settled value on the extracted view
+  (ss 1.08 V, code 127: -0.27 MHz/V, its thirds +0.06, -0.32, -0.46; settled -0.57).  Now
+  the window is 24-30 ns on the schematic and 16-22 ns on the extracted view (block.yaml
+  `source_conditions`: measured at 5 ps, the extracted view's K over 16-22 ns is within
+  0.015 MHz/V of its value at 30-40 ns (tt, ss 1.08 V), the schematic's only from ~24 ns), and every measurement, the search's included, is gated:
+  K in the window's three thirds must agree within ksettle + krel |K| (0.05 MHz/V + 2 %),
+  or the bench stops, reports no figure, and the spec check shows FAIL.  For a node
+  settling as exp(-t/tau) the window's K is off by less than that spread while tau is under
+  twice a third's length; the slower nodes were measured apart: the HBTs' self-heating
+  (tau ~11 ns; the kit's rth cth is 4.9 ns a device) started at its settled temperature
+  changed K by 0.01 MHz/V at most (tt, extracted); the compensated vt divider (tau ~60 ns)
+  sits at its DC value in every run, because every run, at every code and supply, starts
+  from its own operating point (a code switched inside a running transient charged vt by
+  0.4 mV and moved K by 0.08 MHz/V for ~100 ns).  The bias block's IREF feed (its 220 kHz
+  gate filter included) starts at its DC point and stays there (vpo constant to 1 uV over
+  70 ns, extracted bias): it is not what settles.
+- **The pushing figure's own floor (issues 11, 27).**  Each frequency is a least-squares
+  period over every zero crossing of the window, each crossing the root of the cubic through
+  the simulator's four time points around it (issue 27: linear interpolation between two
+  points errs by up to ~17 fs at 5 ps, an error that follows the crossing's phase on the
+  time grid and made K in 2 ns parts wander by +-0.13 MHz/V; with the cubic, 0.012).  Until
+  issue 11 the crossings came from ngspice's `meas ... when`, which rounds to 7 significant
+  digits (10 fs at 10 ns): +-0.05-0.1 MHz/V of scatter.  What is left is the integration's
+  own bias.  Issue 11 measured it at 5 ps as +0.03 to +0.21 MHz/V against 1 ps, 3 ps +0.02
+  to +0.13, but in the unsettled 8-14 ns window, whose start-up transient itself depends on
+  the step.  Settled (40-60 ns, schematic, 1.08 V at the calibrated codes), K at 5 / 3 / 2 /
+  1 ps and at 1 ps with reltol/100: tt -0.231 / -0.254 / -0.251 / -0.283 / -0.259, ss
+  -0.078 / -0.048 / -0.054 / -0.068 / -0.033, ff -0.080 / -0.058 / -0.051 / -0.047 /
+  -0.047 MHz/V: 5 ps is within 0.05 MHz/V of the reference, and the references themselves
+  differ by up to 0.035 between reltols; on the extracted view (ss, code 127, settled) 5, 3
+  and 2 ps give -0.564, -0.569, -0.571.  So the calibration reports its 5 ps K (the 3 ps
+  re-measure is gone) and a calibrated |K| below ~0.05 MHz/V is at the floor; what R02 can
+  claim is |K| plus that floor.  `noise_floor.py` (make signoff) reruns every calibrated
+  point at 1 ps, reltol/100 and a 40-60 ns window, and fails unless each |K| plus its own
+  floor (the difference, step and window together) stays within R02's 1 MHz/V.
 
 ## Band plan (issue 11): prescaler load, wiring budget, bank sizes
 
@@ -303,7 +331,7 @@ runs the pushing calibration both ways:
   DIRECTION from the symbol, USE from the datasheet's pin types) and held against the
   GDS on every sign-off.
   Outside CI (`make signoff BLOCK=dco`): `noise_floor.py` (each calibrated K
-rerun at 1 ps and reltol/100; each |K| plus its floor must stay within R02) and
+rerun at 1 ps, reltol/100, in a 40-60 ns window; each |K| plus its floor must stay within R02) and
 `tb_dco_ripple.py` (the full ripple transient at every point and over 5 samples, see below;
 CI runs its short form on the schematic: every corner at 1.08 V, sine).
 
