@@ -89,7 +89,8 @@ on those ports (block.yaml `pex`, see "Post-layout view" below).
   (ss 1.08 V, code 127: -0.27 MHz/V, its thirds +0.06, -0.32, -0.46; settled -0.57).  Now
   the window is 24-30 ns on the schematic and 16-22 ns on the extracted view (block.yaml
   `source_conditions`: measured at 5 ps, the extracted view's K over 16-22 ns is within
-  0.015 MHz/V of its value at 30-40 ns (tt, ss 1.08 V), the schematic's only from ~24 ns), and every measurement, the search's included, is gated:
+  0.015 MHz/V of its value at 30-40 ns at tt and ss 1.08 V and within 0.036 at ff, where the
+  swing creeps back up over ~7 ns after undershooting; the schematic's only from ~24 ns), and every measurement, the search's included, is gated:
   K in the window's three thirds must agree within ksettle + krel |K| (0.05 MHz/V + 2 %),
   or the bench stops, reports no figure, and the spec check shows FAIL.  For a node
   settling as exp(-t/tau) the window's K is off by less than that spread while tau is under
@@ -114,10 +115,13 @@ on those ports (block.yaml `pex`, see "Post-layout view" below).
   1 ps and at 1 ps with reltol/100: tt -0.231 / -0.254 / -0.251 / -0.283 / -0.259, ss
   -0.078 / -0.048 / -0.054 / -0.068 / -0.033, ff -0.080 / -0.058 / -0.051 / -0.047 /
   -0.047 MHz/V: 5 ps is within 0.05 MHz/V of the reference, and the references themselves
-  differ by up to 0.035 between reltols; on the extracted view (ss, code 127, settled) 5, 3
-  and 2 ps give -0.564, -0.569, -0.571.  So the calibration reports its 5 ps K (the 3 ps
-  re-measure is gone) and a calibrated |K| below ~0.05 MHz/V is at the floor; what R02 can
-  claim is |K| plus that floor.  `noise_floor.py` (make signoff) reruns every calibrated
+  differ by up to 0.035 between reltols.  The extracted view is more step-sensitive: settled
+  (24-30 ns), 5 / 3 / 2 ps give -0.565 / -0.569 / -0.572 at ss (code 127) but -0.016 /
+  -0.042 / -0.079 at ff (code 76), and -0.327 / - / -0.357 at tt (code 78, 28-30 ns): the
+  5 ps figure is within ~0.07 MHz/V of 2 ps there, and 2 ps is not yet converged.  So the calibration reports its 5 ps K (the 3 ps
+  re-measure is gone: it cost 1.5-1.7 search measurements and took the extracted view only
+  about half way to 2 ps), and a calibrated |K| below ~0.05 MHz/V (schematic), ~0.1
+  (extracted) is at the floor; what R02 can claim is |K| plus that floor.  `noise_floor.py` (make signoff) reruns every calibrated
   point at 1 ps, reltol/100 and a 40-60 ns window, and fails unless each |K| plus its own
   floor (the difference, step and window together) stays within R02's 1 MHz/V.
 
