@@ -848,7 +848,9 @@ Worst measured spur at the calibrated code: **-50.8 dBc** (R03 limit -50 dBc).
 
 Over the corners, calibrated code only (schematic, then extracted):
 
-<!-- RIPPLE-CORNERS schematic BEGIN sources=bdfb5eaf4186 of=schematic by=blocks/dco/tb_dco_ripple.py -->
+<!-- RIPPLE-CORNERS schematic BEGIN history -->
+**Record, not the block's current figures (tb_dco_ripple.py --corners of 2026-12-17 (commit 38ba2c5), on the issue-11 schematic with the pushing bench's unsettled 8-14 ns window: issue 27's settled window moved the calibrated codes this table was measured at; CI's short form measures the sine at f_ref/3 at all nine points, FIGURES).**
+
 `tb_dco_ripple.py --corners`, schematic netlist, 50 mVpp ripple (sine and sawtooth at f_ref/3, /6, /12) on each static point of the pushing bench, at the code its calibration found.
 
 | point | code | K static (MHz/V) | worst spur (dBc) | at | K dynamic (MHz/V) | margin (dB) |
@@ -889,7 +891,9 @@ Worst: **-43.8 dBc** at ss 1.08 V (R03 limit -50 dBc).
 Over fixed-seed mismatch samples at 1.08 V, each at the code its own calibration found
 (`tb_dco_ripple.py --mc 5`, make signoff):
 
-<!-- RIPPLE-MC schematic BEGIN sources=bdfb5eaf4186 of=schematic by=blocks/dco/tb_dco_ripple.py -->
+<!-- RIPPLE-MC schematic BEGIN history -->
+**Record, not the block's current figures (tb_dco_ripple.py --mc 5 --vdd 1.08 of 2026-12-17 (commit 38ba2c5), on the issue-11 schematic with the pushing bench's unsettled 8-14 ns window: issue 27's settled window moved the calibrated codes this table was measured at; CI's short form measures the sine at f_ref/3 at all nine points, FIGURES).**
+
 `tb_dco_ripple.py --mc 5`, schematic netlist, 50 mVpp ripple (sine and sawtooth at f_ref/3, /6, /12) on each of 5 fixed-seed mismatch samples at 1.08 V (its own calibration), at the code its calibration found.
 
 | point | code | K static (MHz/V) | worst spur (dBc) | at | K dynamic (MHz/V) | margin (dB) |
