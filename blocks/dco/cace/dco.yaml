@@ -77,7 +77,7 @@ default_conditions:
     unit: °C
     typical: 27
   tstep:
-    description: Transient step (also its maximum) of the benches and of the pushing calibration (settled, with cubic zero crossings, 5 ps is within 0.05 MHz/V of 1 ps, issue 27; noise_floor.py checks it)
+    description: Transient step (also its maximum) of the benches and of the pushing calibration (settled, with cubic zero crossings, 5 ps is within 0.056 MHz/V of 1 ps on the schematic and ~0.07 of 2 ps on the extracted view, issue 27; noise_floor.py checks it)
     display: Tstep
     unit: ps
     typical: 5

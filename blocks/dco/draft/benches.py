@@ -247,8 +247,8 @@ def push_control(nmax: int = 10, ktol: float = 0.1e6) -> str:
     and settles to -0.57 (tau ~2.2 ns): within 0.02 by 16 ns; the schematic's K only by ~24 ns.
     Every measurement is gated: K in the window's three equal thirds must agree within
     ksettle + krel |K| (max - min), or the bench stops, reports nothing and says why (an error
-    line: the spec check shows FAIL).  ksettle is the step's own floor (5 ps against 1 ps,
-    settled: <= 0.05 MHz/V); krel (2 %) because the two supplies' runs drift apart on the time
+    line: the spec check shows FAIL).  ksettle is about the step's own floor (5 ps against 1 ps
+    and reltol/100, settled: up to 0.056 MHz/V on the schematic, noise_floor.py); krel (2 %) because the two supplies' runs drift apart on the time
     grid by K dv, so the thirds scatter more where |K| is large (the search's first codes).
     For a node settling as exp(-t/tau), the whole window's K is off from the settled value by
     less than the thirds' spread while tau is under twice a third's length (4 ns at the
@@ -268,9 +268,10 @@ def push_control(nmax: int = 10, ktol: float = 0.1e6) -> str:
     its measured K, current, swing and frequency; nothing is interpolated into the result.
     (Until issue 27 that code was measured once more at a 3 ps step: against a 1 ps reference
     the 5 ps step had biased K by up to 0.21 MHz/V, but that was read in unsettled windows,
-    whose transient itself depends on the step.  Settled (40-60 ns), 5 ps is within 0.05 MHz/V
-    of 1 ps at reltol/100 at tt/ss/ff 1.08 V (schematic), and within 0.007 of 2 ps at ss
-    (extracted); the second measurement cost 1.5-1.7 of the search's.)
+    whose transient itself depends on the step.  Settled, the 5 ps figure is within 0.056
+    MHz/V of 1 ps at reltol/100 at every corner and supply of the schematic (noise_floor.py),
+    within 0.004-0.063 of 2 ps on the extracted view (ss, tt, ff), and 3 ps only halves that;
+    the second measurement cost 1.5-1.7 of the search's.)
 
     `let cpin = -1` is the hook for scripts that rerun one code (noise_floor.py,
     tb_dco_ripple.py): cpin >= 0 measures that code once, no search.

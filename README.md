@@ -45,7 +45,8 @@ The DCO's shortfall (spec/open.yaml): since issue 11 (re-sized banks with a pres
 load and a wiring budget, a current-mirror Cgd neutralizer and a compensated vt divider in
 the tail, and a bias reference whose line response is flat to the ripple frequencies) both
 netlists meet every static row at every corner, the extracted view included (band top at ss
-5.18 GHz, calibrated pushing 0.27 MHz/V at ss 1.08 V); under real ripple the schematic holds
+5.18 GHz, calibrated pushing 0.55 MHz/V at ss 1.08 V, read in a settled window since issue 27:
+the old 8-14 ns window read half of it); under real ripple the schematic holds
 -50 dBc at 1.08 V but not at 1.2-1.32 V (worst -47.2 dBc at ss 1.32 V, f_ref/12), and the
 extracted view's ripple transient is not yet rerun.  Issue 11 continues with these, then the
 layout (issue 12).

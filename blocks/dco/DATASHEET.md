@@ -115,12 +115,17 @@ on those ports (block.yaml `pex`, see "Post-layout view" below).
   1 ps and at 1 ps with reltol/100: tt -0.231 / -0.254 / -0.251 / -0.283 / -0.259, ss
   -0.078 / -0.048 / -0.054 / -0.068 / -0.033, ff -0.080 / -0.058 / -0.051 / -0.047 /
   -0.047 MHz/V: 5 ps is within 0.05 MHz/V of the reference, and the references themselves
-  differ by up to 0.035 between reltols.  The extracted view is more step-sensitive: settled
+  differ by up to 0.035 between reltols.  `noise_floor.py` over the nine calibrated points
+  (the bench's own K at 24-30 ns against 1 ps, reltol/100, 40-60 ns): worst 0.056 MHz/V
+  (tt 1.08 V 0.055, ff 1.2 V 0.056, ff 1.32 V 0.055; the rest 0.003-0.025).  The extracted view is more step-sensitive: settled
   (24-30 ns), 5 / 3 / 2 ps give -0.565 / -0.569 / -0.572 at ss (code 127) but -0.016 /
   -0.042 / -0.079 at ff (code 76), and -0.327 / - / -0.357 at tt (code 78, 28-30 ns): the
-  5 ps figure is within ~0.07 MHz/V of 2 ps there, and 2 ps is not yet converged.  So the calibration reports its 5 ps K (the 3 ps
+  5 ps figure is within ~0.07 MHz/V of 2 ps there, and 2 ps is not yet converged.
+  `noise_floor.py --source pex` (the calibration's own K at 16-22 ns against 2 ps,
+  reltol/100, 30-40 ns, at the codes found: tt 81, ss 127, ff 77): 0.015 / 0.020 / 0.022
+  MHz/V (K -0.034 / -0.553 / +0.008 against -0.049 / -0.573 / -0.014).  So the calibration reports its 5 ps K (the 3 ps
   re-measure is gone: it cost 1.5-1.7 search measurements and took the extracted view only
-  about half way to 2 ps), and a calibrated |K| below ~0.05 MHz/V (schematic), ~0.1
+  about half way to 2 ps), and a calibrated |K| below ~0.06 MHz/V (schematic), ~0.1
   (extracted) is at the floor; what R02 can claim is |K| plus that floor.  `noise_floor.py` (make signoff) reruns every calibrated
   point at 1 ps, reltol/100 and a 40-60 ns window, and fails unless each |K| plus its own
   floor (the difference, step and window together) stays within R02's 1 MHz/V.
