@@ -51,8 +51,10 @@ layout (issue 12).  The figures themselves are not restated here: each block's D
 holds them, its FIGURES section as `make test` gives them (CI regenerates and compares it on
 every landing, with the layout facts: DRC, LVS, outline, area, extraction counts) and every
 other table stamped with the sources it was measured on or marked as a record
-(bospur/datasheet.py; the DCO's ripple transient over the corners: its section
-`RIPPLE-CORNERS schematic`).
+(bospur/datasheet.py).  Since issue 27 the pushing figure is read in a settled window on both
+netlists (the old 8-14 ns window read about half of the extracted view's K); the DCO's full
+ripple table over the corners (`RIPPLE-CORNERS schematic`) is a record of the circuit under the
+old window until `make signoff` reruns it, and CI's short form of it is in FIGURES.
 
 ## Set-up: two commands on a fresh machine
 
