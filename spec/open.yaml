@@ -67,7 +67,7 @@ open:
     where: ss 1.08 V, 16.7 MHz sine (tb_dco_ripple.py --corners; make signoff only)
     measured: >-
       -43.8 dBc on the capacitance-only extraction of the circuit before issue 11; not rerun on
-      the issue-11 layout (its static figures pass: R02 0.27 MHz/V at ss 1.08 V)
+      the issue-11 layout (its static figures pass: R02 0.55 MHz/V at ss 1.08 V in the settled window of issue 27)
     limit: "<= -50 dBc"
     why: >-
       Not measured on the redrawn block; the schematic itself still fails at 1.2-1.32 V (entry
