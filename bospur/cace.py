@@ -93,8 +93,10 @@ def run(block: str, source: str = "schematic", sections: list[str] | None = None
     cmd = [sys.executable, "-m", "cace", str(ds), "--source", source, "--run-path", str(runs),
            "--no-progress-bar", "--nofail", "--no-plot"]
     # as many simulations at once as this process may use cores (taskset, a 2-core CI), not
-    # as many as the machine has: CACE's default would start 8 on 2 cores
-    cmd += ["-j", str(jobs or len(os.sched_getaffinity(0)))]
+    # as many as the machine has (CACE's default would start 8 on 2 cores), but never fewer
+    # than a corner section's 3 runs: on 2 cores the third extracted calibration ran alone for
+    # ~9 minutes with the other core idle (issue 29: the stage used 84 % of its 2 cores)
+    cmd += ["-j", str(jobs or max(3, len(os.sched_getaffinity(0))))]
     before = set(runs.iterdir())
     res = subprocess.run(cmd, capture_output=True, text=True, env=dict(os.environ))
     new = sorted(set(runs.iterdir()) - before)
