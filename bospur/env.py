@@ -10,6 +10,7 @@ import fcntl
 import os
 import shutil
 import sys
+import threading
 from contextlib import contextmanager
 from pathlib import Path
 
@@ -90,30 +91,38 @@ def build_dir(*parts: str) -> Path:
 
 
 _HELD: dict[Path, int] = {}
+_GUARD = threading.Lock()
+_THREAD_LOCKS: dict[Path, threading.RLock] = {}
 
 
 @contextmanager
 def locked(path: Path):
     """Hold an exclusive lock on `path` (a file, created) for the block of code; reentrant in
-    one process, so a locked stage may call another that takes the same lock.  Used where two
-    processes may build the same product at once (the blocks run side by side in make test)."""
+    one thread, so a locked stage may call another that takes the same lock.  Used where two
+    processes may build the same product at once (the blocks run side by side in make test),
+    and two threads of one (a block's schematic benches run beside its layout, bospur.flow):
+    the file lock (flock) is the process's, so a thread takes the path's own lock first, and
+    only its holder counts the nesting."""
     path = Path(path).resolve()
-    if _HELD.get(path):
-        _HELD[path] += 1
-        try:
-            yield
-        finally:
-            _HELD[path] -= 1
-        return
-    path.parent.mkdir(parents=True, exist_ok=True)
-    with open(path, "w") as fh:
-        fcntl.flock(fh, fcntl.LOCK_EX)
-        _HELD[path] = 1
-        try:
-            yield
-        finally:
-            _HELD[path] = 0
-            fcntl.flock(fh, fcntl.LOCK_UN)
+    with _GUARD:
+        mine = _THREAD_LOCKS.setdefault(path, threading.RLock())
+    with mine:
+        if _HELD.get(path):
+            _HELD[path] += 1
+            try:
+                yield
+            finally:
+                _HELD[path] -= 1
+            return
+        path.parent.mkdir(parents=True, exist_ok=True)
+        with open(path, "w") as fh:
+            fcntl.flock(fh, fcntl.LOCK_EX)
+            _HELD[path] = 1
+            try:
+                yield
+            finally:
+                _HELD[path] = 0
+                fcntl.flock(fh, fcntl.LOCK_UN)
 
 
 def fresh_run_dir(layout: Path, run_dir: Path, what: str) -> None:

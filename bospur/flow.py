@@ -26,6 +26,7 @@ import shutil
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from contextlib import nullcontext
 from pathlib import Path
 
@@ -121,12 +122,15 @@ def bench_conditions(block: str, source: str, ideal: bool = False) -> dict[str, 
 def sim(block: str, source: str, short: bool, sch_dir: Path | None = None, variant: str = "",
         sections: list[str] | None = None, only: dict[str, list] | None = None,
         mc_samples: int | None = None, ideal_feeds: bool = False,
-        conditions: dict[str, str] | None = None) -> Path:
+        conditions: dict[str, str] | None = None, views: dict[str, Path] | None = None) -> Path:
     """CACE on the block's `source` netlist (or a variant's).  `conditions`, when given, are
     the CACE default conditions of this run in place of the feeds this function would look
-    up (a caller running many variants resolves the feeds once and adds its own, e.g. tstep)."""
+    up (a caller running many variants resolves the feeds once and adds its own, e.g. tstep).
+    `views`: the block's netlists as the caller has just written them (the sign-off: its
+    schematic benches run beside the layout's LVS, which reads the CDL that netlisting
+    rewrites); without it they are written here."""
     cfg = config(block)
-    p = netlists(block, sch_dir, variant)
+    p = views or netlists(block, sch_dir, variant)
     if source == "pex" and not p["pex_spice"].is_file():
         raise FlowError(f"{block}: no extracted netlist; run the pex stage first")
     mc = (mc_samples or cfg["short"]["mc_samples"]) if short else None
@@ -430,12 +434,18 @@ class Stages:
     def __init__(self, block: str) -> None:
         self.block, self.times, self.t0, self.c0 = block, [], time.time(), cpu_seconds()
 
-    def __call__(self, name: str, fn, *args, **kw):
+    def __call__(self, name: str, fn, *args, beside: bool = False, **kw):
+        """`beside`: the stage runs beside others in this process (threads), whose children's
+        CPU the process's count mixes with its own: its wall time only, the CPU of the stages
+        run side by side together (together())."""
         t, c = time.time(), cpu_seconds()
         try:
             return fn(*args, **kw)
         finally:
-            self.times.append((name, time.time() - t, cpu_seconds() - c))
+            self.times.append((name, time.time() - t, None if beside else cpu_seconds() - c))
+
+    def together(self, name: str, t: float, c: float) -> None:
+        self.times.append((name, time.time() - t, cpu_seconds() - c))
 
     def summary(self) -> str:
         parts = " | ".join(f"{n} {t:.0f} s" + (f" ({c:.0f} CPU-s)" if c is not None else "")
@@ -460,20 +470,42 @@ def signoff(block: str, short: bool) -> int:
 
 def _signoff(block: str, short: bool, p: dict, st: Stages, stamp: str) -> int:
     cfg = config(block)
-    st("schematic benches", sim, block, "schematic", short)
-    # the short form of a block's long schematic checks (block.yaml short.scripts: scripts run
-    # with this Python from the repository root, after the benches they read), started in the
-    # background: the layout, DRC, LVS and extraction that follow are single-threaded, and CI
-    # has 2 cores.  Joined before the sign-off is written; their figures are judged by the spec
-    # check with the rest, and a script that breaks fails the block.
-    bg = [] if not short else [start_script(block, s) for s in (cfg.get("short") or {}).get("scripts") or []]
-    try:
-        return _signoff_views(block, short, p, st, cfg, stamp)
-    finally:
-        broke = [join_script(block, job, st) for job in bg]
-        broke = [b for b in broke if b]
-        if broke:
-            raise FlowError(f"{block}: short-form script broke: {'; '.join(broke)}")
+    if cfg.get("stage", "signoff") != "signoff":
+        st("schematic benches", sim, block, "schematic", short, views=p)
+        log(f"{block}: stage '{cfg['stage']}': no layout yet, schematic benches only")
+        return 0
+    # The schematic benches and the layout side (layout, DRC, LVS, rules, extraction, then the
+    # extracted benches) read nothing of each other: they run side by side (issue 29).  The
+    # layout side's first stages are single-threaded (one klayout, one kpex): run after the
+    # benches, they left one of CI's 2 cores idle for minutes; beside them, the benches fill it.
+    # The short form of a block's long schematic checks (block.yaml short.scripts: scripts run
+    # with this Python from the repository root, after the benches they read) starts when the
+    # schematic benches end, in the background.  Both sides are joined before the views that
+    # read the two (LEF check, model, ports) and the sign-off record; their figures are judged
+    # by the spec check with the rest, and a script that breaks fails the block.
+    bg: list[tuple] = []
+
+    def schematic_side() -> None:
+        st("schematic benches", sim, block, "schematic", short, views=p, beside=True)
+        if short:
+            bg.extend(start_script(block, s) for s in (cfg.get("short") or {}).get("scripts") or [])
+
+    t, c = time.time(), cpu_seconds()
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        sch = pool.submit(schematic_side)
+        try:
+            so = _layout_side(block, short, p, st, cfg, stamp)
+        finally:
+            failed = sch.exception()      # waits for the schematic side
+            if failed is not None:
+                log(f"{block}: schematic benches broke: {failed}")
+            st.together("schematic benches and the layout side together", t, c)
+            broke = [b for b in (join_script(block, job, st) for job in bg) if b]
+    if failed is not None:
+        raise failed
+    if broke:
+        raise FlowError(f"{block}: short-form script broke: {'; '.join(broke)}")
+    return _signoff_views(block, short, p, st, cfg, so)
 
 
 def start_script(block: str, script: str) -> tuple:
@@ -503,30 +535,33 @@ def join_script(block: str, job: tuple, st: "Stages") -> str:
     return "" if rc == 0 else f"{script} (exit {rc}, {logf.relative_to(ROOT)})"
 
 
-def _signoff_views(block: str, short: bool, p: dict, st: "Stages", cfg: dict, stamp: str) -> int:
-    if cfg.get("stage", "signoff") != "signoff":
-        log(f"{block}: stage '{cfg['stage']}': no layout yet, schematic benches only")
-        return 0
+def _layout_side(block: str, short: bool, p: dict, st: "Stages", cfg: dict, stamp: str) -> dict:
+    """The layout, its checks and extraction, then the benches on the extracted view; the
+    sign-off record so far."""
     # the layout and its extraction under the block's views lock: a block this one feeds
     # (block.yaml `feeds`) waits for them instead of reading a half-written view
     with locked(views_lock(block)):
-        so = st("layout+DRC+LVS+rules", signoff_layout, block)
+        so = st("layout+DRC+LVS+rules", signoff_layout, block, beside=True)
         so["sources"] = stamp
         if so["lvs"] == "match":
-            so["pex_audit"] = st("extraction", extract, block)
+            so["pex_audit"] = st("extraction", extract, block, beside=True)
     if so["lvs"] == "match":
         so["pex_netlist"] = str(p["pex_spice"])
         # the short form may narrow the post-layout reruns (block.yaml short.pex_sections) and
         # their Monte Carlo (short.pex_mc_samples): an extracted netlist with wiring R is several
-        # times slower, and CI has 45 minutes on 2 cores
+        # times slower, and CI has 60 minutes on 2 cores
         short_cfg = cfg["short"]
-        st("extracted benches", sim, block, "pex", short,
+        st("extracted benches", sim, block, "pex", short, views=p, beside=True,
            sections=short_cfg.get("pex_sections") if short else None,
            mc_samples=short_cfg.get("pex_mc_samples") if short else None,
            only=short_cfg.get("pex_only") if short else None)
     else:
         so["pex_netlist"] = ""
         log(f"{block}: extraction skipped: LVS does not match")
+    return so
+
+
+def _signoff_views(block: str, short: bool, p: dict, st: "Stages", cfg: dict, so: dict) -> int:
     # the abstract and the behavioural views, held against the layout and the measurements
     # (seconds each, so the short form runs them too; make signoff rewrites the LEF first)
     if not short:
