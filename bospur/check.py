@@ -197,7 +197,8 @@ def judge(spec: specmod.Spec, blocks: list[str], results_dir: Path,
                     used.add(entry.key)
                     if line.verdict in ("FAIL", "incomplete"):
                         line.verdict = "OPEN"        # on the list: known, with its plan
-                        moved = _open_moved(chk, entry, line, source)
+                        moved = _open_moved(chk, entry, line, source,
+                                            [m for m in meas or [] if m.quantity == chk.quantity])
                         if moved:
                             line.verdict, line.where = "MOVED", f"{line.where}; {moved}"
                     elif line.verdict == "PASS":
@@ -215,22 +216,38 @@ def judge(spec: specmod.Spec, blocks: list[str], results_dir: Path,
     return lines, ok
 
 
-def _open_moved(chk: specmod.Check, entry: openlist.Entry, line: Line, source: str) -> str:
-    """'' when an OPEN figure's make test worst is what the list says (entry.ci_worst, within
-    OPEN_DRIFT_COUNTS least counts), else why not: a listed figure that got worse is a
-    regression, one that got better a stale entry; either way the list must say what CI
-    measures.  A check make test does not run on this netlist is not held (make signoff's)."""
+def _open_moved(chk: specmod.Check, entry: openlist.Entry, line: Line, source: str,
+                meas: list[Measurement] | None = None) -> str:
+    """'' when an OPEN figure is what the list says make test measures, else why not: its worst
+    (entry.ci_worst, within OPEN_DRIFT_COUNTS least counts) and the points where it misses the
+    limit (entry.ci_failing).  A listed figure that got worse is a regression, one that got
+    better a stale entry; a point that misses the limit where the list has it met is a
+    regression even while the worst stays where it was (issue 26: the row's worst alone hid a
+    7.6 dB loss at a point that passed).  Either way the list must say what CI measures.  A
+    check make test does not run on this netlist is not held (make signoff's)."""
     if chk.run_for(source) != "test" or line.value is None or line.form != "short":
         return ""
     if entry.ci_worst is None:
         return (f"spec/open.yaml gives no ci_worst for {entry.row}/{entry.check} ({source}): make test "
                 f"measures {line.value:.4g} {chk.unit}")
+    why = []
     d = chk.counts(line.value) - chk.counts(entry.ci_worst)
-    if abs(d) <= OPEN_DRIFT_COUNTS:
-        return ""
-    worse = chk.margin(line.value) < chk.margin(entry.ci_worst)
-    return (f"{'regressed' if worse else 'improved'} from the listed ci_worst {entry.ci_worst:g} to "
-            f"{line.value:.4g} {chk.unit}: update spec/open.yaml (measured, where, ci_worst)")
+    if abs(d) > OPEN_DRIFT_COUNTS:
+        worse = chk.margin(line.value) < chk.margin(entry.ci_worst)
+        why.append(f"{'regressed' if worse else 'improved'} from the listed ci_worst {entry.ci_worst:g} to "
+                   f"{line.value:.4g} {chk.unit}")
+    failing = {point(m) for m in meas or [] if m.value is not None and not chk.passes(to_unit(m.value, chk.unit))}
+    if not entry.ci_failing:
+        why.append(f"spec/open.yaml gives no ci_failing for {entry.row}/{entry.check} ({source}): make test "
+                   f"misses the limit at {_points_text(failing) or 'no point'}")
+    else:
+        listed = set(entry.ci_failing)
+        if failing - listed:
+            why.append(f"missed at {_points_text(failing - listed)}, where spec/open.yaml has it met "
+                       f"(ci_failing: {_points_text(listed)})")
+        if listed - failing:
+            why.append(f"met at {_points_text(listed - failing)}, listed as failing (ci_failing)")
+    return "; ".join(why) + ": update spec/open.yaml (measured, where, ci_worst, ci_failing)" if why else ""
 
 
 def _worst(spec: specmod.Spec, row_id: str, source: str, chk: specmod.Check, meas: list[Measurement],

@@ -47,6 +47,11 @@ class Entry:
     # the worst value make test's short form measures for it, in the check's unit: the spec
     # check fails the entry when CI's figure moves off it (bospur.check.OPEN_DRIFT_COUNTS)
     ci_worst: float | None = None
+    # the points (corner, VDD, MC seed or None) where make test's short form misses the limit:
+    # the spec check fails the entry when CI misses it at any other point (a regression where it
+    # was met, which the worst alone does not show while it stays above the listed worst) or
+    # meets it at one of these (the list no longer says what CI measures)
+    ci_failing: tuple[tuple[str, float, int | None], ...] = ()
 
     @property
     def key(self) -> tuple[str, str, str]:
@@ -89,6 +94,27 @@ def _ci_worst(it: dict) -> float | None:
     return float(v)
 
 
+def _ci_failing(it: dict) -> tuple[tuple[str, float, int | None], ...]:
+    """The entry's `ci_failing`: a list of points written as the spec check prints them,
+    'corner vddV' or 'mc vddV seed N'."""
+    pts = it.get("ci_failing") or []
+    name = f"open list entry {it.get('row')}/{it.get('check')}"
+    if not isinstance(pts, list):
+        raise FlowError(f"{name}: ci_failing must be a list of points ('ss 1.32V', 'mc 1.055V seed 12349')")
+    out = []
+    for p in pts:
+        parts = str(p).split()
+        try:
+            if len(parts) not in (2, 4) or not parts[1].endswith("V") or (len(parts) == 4 and parts[2] != "seed"):
+                raise ValueError
+            out.append((parts[0], float(parts[1][:-1]), int(parts[3]) if len(parts) == 4 else None))
+        except ValueError:
+            raise FlowError(f"{name}: ci_failing point '{p}' is not 'corner vddV' or 'mc vddV seed N'") from None
+    if len(set(out)) != len(out):
+        raise FlowError(f"{name}: ci_failing names a point twice")
+    return tuple(out)
+
+
 def load(path: Path = OPEN_FILE, spec: specmod.Spec | None = None,
          inventory: invmod.Inventory | None = None) -> OpenList:
     """The list, validated: every field given, each figure's row and check exist, each item is
@@ -116,7 +142,8 @@ def load(path: Path = OPEN_FILE, spec: specmod.Spec | None = None,
             raise FlowError(f"open list entry {it['row']}/{it['check']}: each attempt needs 'what' and 'figure'")
         e = Entry(**{f: _text(it[f]) for f in FIELDS}, analysis=_text(it.get("analysis", "")),
                   attempts=tuple((_text(a["what"]), _text(a["figure"])) for a in attempts),
-                  best=_text(it.get("best", "")), ci_worst=_ci_worst(it))
+                  best=_text(it.get("best", "")), ci_worst=_ci_worst(it),
+                  ci_failing=_ci_failing(it))
         row = spec.row(e.row)  # FlowError names an unknown row
         if e.check not in {c.quantity for c in row.checks}:
             raise FlowError(f"open list entry {e.row}/{e.check}: row {e.row} has no check '{e.check}'")

@@ -22,19 +22,24 @@
 # ci_worst: the worst value make test measures for it, in the check's unit, wherever make test
 # measures the check on that netlist.  The spec check holds CI's figure to it: one that moves
 # off it by more than 10 least counts (worse: a regression; better: a stale entry) fails as
-# MOVED until the entry says what CI measures (issue 26).
+# MOVED until the entry says what CI measures (issue 26); and ci_failing: the points where make
+# test misses the limit ('corner vddV', 'mc vddV seed N'), so that a miss at any other point (a
+# regression where the figure was met, while the worst stays where it was) or a listed point
+# that now passes fails as MOVED too.
 open:
   - row: R03
     check: spur_ripple
     netlist: schematic
-    where: ss 1.32 V, 4.17 MHz sine (tb_dco_ripple.py --corners, IREF from the bias schematic; CI measures every corner at 1.32 V, make signoff all nine points and 5 samples)
+    where: ss 1.32 V, 4.17 MHz sine (tb_dco_ripple.py --corners, IREF from the bias schematic; make signoff measures all nine points at f_ref/3, /6, /12 and 5 samples, CI the sine at f_ref/3 at the nine points)
     measured: >-
       -47.2 dBc at the calibrated code 52 (K dynamic 1.45 MHz/V at 4.17 MHz); tt 1.32 V -47.7,
       ff 1.32 V -49.7, ss 1.2 V -48.8 dBc also fail; tt/ff 1.2 V -52.7/-51.0 and every 1.08 V point
       pass (tt -54.5, ss -55.4, ff -52.8).  Before issue 11: -38.4 dBc at tt 1.08 V.
     # make test measures the sine at f_ref/3 at all nine points (block.yaml short.coverage):
-    # ss 1.32 V -48.9, tt 1.32 V -49.3, ss 1.2 V -50.3, ff 1.32 V -50.7 dBc at its worst
+    # ss 1.32 V -48.87, tt 1.32 V -49.31 (both missed), ss 1.2 V -50.38, ff 1.32 V -50.73,
+    # ff 1.2 V -51.35, tt 1.08 V -53.50, ff 1.08 V -53.55, tt 1.2 V -53.99, ss 1.08 V -56.85 dBc
     ci_worst: -48.9
+    ci_failing: [ss 1.32V, tt 1.32V]
     limit: "<= -50 dBc"
     why: >-
       Not the bias (the ideal, frequency-flat IREF fails the same way at 1.32 V since the banks

@@ -1,6 +1,7 @@
 """The spec check must be able to fail: bad input, missing data, values outside limits."""
 from __future__ import annotations
 
+import dataclasses
 import json
 import os
 import subprocess
@@ -190,6 +191,66 @@ def test_an_open_figure_is_held_to_what_ci_measures(tmp_path: Path, pex_ua: floa
     if verdict == "MOVED":
         assert not ok and ("regressed" if pex_ua < 70 else "improved") in line.where
         assert "update spec/open.yaml" in line.where
+
+
+def _d01_short_at(tmp_path: Path, pex_ua: dict, entries) -> tuple:
+    """D01 on the extracted view in the short form, 100 uA everywhere but the points given."""
+    spec = specmod.load()
+    for src in ("schematic", "pex"):
+        meas = [results.Measurement("bias", src, "bias_dc", "iout_dco",
+                                    (pex_ua.get(w, 100.0) if src == "pex" else 100.0) * 1e-6, w)
+                for w in full_points(spec, spec.check("D01", "iout_dco"))]
+        results.save(meas, tmp_path / "bias" / "results" / f"{src}.json", form="short")
+    lines, ok = check.judge(spec, ["bias"], tmp_path, entries)
+    return [ln for ln in lines if ln.row == "D01" and ln.source == "pex"][0], ok
+
+
+@pytest.mark.parametrize("pex_ua,verdict,why", [
+    ({"ss 1.055V": 70.0}, "OPEN", ""),
+    # a second point missed, above the listed worst: the worst alone does not move
+    ({"ss 1.055V": 70.0, "tt 1.2V": 74.99}, "MOVED", "missed at tt 1.2V, where spec/open.yaml has it met"),
+    ({"ss 1.055V": 70.0, "tt 1.2V": 75.0}, "OPEN", ""),                  # at the limit: met
+    # the listed point met, another missed at the same value: the worst is the same number
+    ({"tt 1.2V": 70.0}, "MOVED", "met at ss 1.055V, listed as failing"),
+], ids=["as-listed", "one-count-past-elsewhere", "at-limit-elsewhere", "moved-point"])
+def test_an_open_figure_is_held_to_the_points_it_misses(tmp_path: Path, pex_ua: dict, verdict: str,
+                                                       why: str) -> None:
+    """Issue 26: a regression at a point that met the limit fails, even while the row's worst
+    (held by ci_worst) stays where the list has it."""
+    entries = openlist.load(OPEN_CASES / "d01_pex_listed_ci_worst.yaml").figures
+    line, ok = _d01_short_at(tmp_path, pex_ua, entries)
+    assert line.verdict == verdict, line
+    if why:      # a MOVED line fails the check (the other rows of this case have no results)
+        assert not ok
+        assert why in line.where and "update spec/open.yaml" in line.where, line.where
+
+
+def test_an_open_figure_ci_measures_must_give_its_ci_failing(tmp_path: Path) -> None:
+    entries = openlist.load(OPEN_CASES / "d01_pex_listed_ci_worst.yaml").figures
+    bare = [dataclasses.replace(e, ci_failing=()) for e in entries]
+    line, ok = _d01_short_at(tmp_path, {"ss 1.055V": 70.0}, bare)
+    assert line.verdict == "MOVED" and "gives no ci_failing" in line.where and "ss 1.055V" in line.where and not ok
+
+
+@pytest.mark.parametrize("pts,msg", [
+    ("[ss 1.055]", "is not 'corner vddV'"),
+    ("[ss]", "is not 'corner vddV'"),
+    ("[mc 1.055V 12349]", "is not 'corner vddV'"),
+    ("[mc 1.055V seed x]", "is not 'corner vddV'"),
+    ("ss 1.055V", "must be a list"),
+    ("[ss 1.055V, ss 1.055V]", "names a point twice"),
+])
+def test_ci_failing_points_are_refused_when_garbled(tmp_path: Path, pts: str, msg: str) -> None:
+    text = (OPEN_CASES / "d01_pex_listed_ci_worst.yaml").read_text().replace("ci_failing: [ss 1.055V]",
+                                                                          f"ci_failing: {pts}")
+    (tmp_path / "open.yaml").write_text(text)
+    with pytest.raises(FlowError, match=msg):
+        openlist.load(tmp_path / "open.yaml")
+
+
+def test_ci_failing_reads_mc_points() -> None:
+    assert openlist._ci_failing({"ci_failing": ["mc 1.055V seed 12349", "ss 1.32V"]}) == (
+        ("mc", 1.055, 12349), ("ss", 1.32, None))
 
 
 def test_an_open_figure_ci_measures_must_give_its_ci_worst(tmp_path: Path) -> None:

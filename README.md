@@ -193,7 +193,8 @@ the worst measured value, where (netlist, corner, VDD, MC seed), margin and
 verdict, for the schematic and the extracted netlist: PASS, FAIL, `incomplete`
 (measured at fewer points than the row's conditions name: the missing ones are
 printed), OPEN (fails, or is incomplete, and is listed in `spec/open.yaml` with why
-and plan), MOVED (listed, but what make test measures moved off the list's `ci_worst`: a
+and plan), MOVED (listed, but what make test measures moved off the list's `ci_worst`, or
+misses the limit at a point other than the list's `ci_failing`, or meets it at one of them: a
 regression, or a list no longer true; fails the check), STALE (listed yet passes: fails the check), `signoff only` (a check only
 `make signoff` runs, such as R03 under real ripple on the extracted view).  Rows whose block is not built
 print `not built`.  Limits are inclusive: figures are judged in whole least counts
