@@ -54,15 +54,22 @@ def paths(block: str, variant: str = "") -> dict[str, Path]:
 
 # ------------------------------------------------------------------ netlists
 def views_lock(block: str) -> Path:
-    """The lock a block's netlists and extracted view are written under: another block's
-    benches read them (block.yaml `feeds`) while this block may be rebuilding them."""
+    """The lock a block's layout and extracted view are written under: another block's
+    benches read the extracted view (block.yaml `feeds`) while this block may be rebuilding it."""
     return BUILD / block / ".views.lock"
+
+
+def netlists_lock(block: str) -> Path:
+    """The lock a block's schematic netlists (its SPICE netlist and CDL) are written under.
+    Apart from the views lock: a block's layout side holds that one for minutes (layout, DRC,
+    LVS, extraction), while the schematic benches of a block it feeds need only its netlist."""
+    return BUILD / block / ".netlists.lock"
 
 
 def netlists(block: str, sch_dir: Path | None = None, variant: str = "") -> dict[str, Path]:
     p = paths(block, variant)
     sch = (sch_dir or block_dir(block) / "xschem") / f"{block}.sch"
-    with locked(views_lock(block)) if not variant else nullcontext():
+    with locked(netlists_lock(block)) if not variant else nullcontext():
         xschem.netlist(sch, p["cdl"], lvs=True)
         xschem.netlist(sch, p["sch_spice"])
     return p
@@ -82,7 +89,7 @@ def feed_netlist(block: str, source: str) -> Path:
     writing it.  Another block's benches instance it beside their DUT, as on chip."""
     p = paths(block)
     want = p["sch_spice"] if source == "schematic" else p["pex_spice"]
-    with locked(views_lock(block)):
+    with locked(netlists_lock(block) if source == "schematic" else views_lock(block)):
         if not want.is_file() or want.stat().st_mtime < _newest_source(block):
             log(f"{block}: building its {source} netlist for the blocks it feeds")
             netlists(block)
