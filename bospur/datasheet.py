@@ -31,7 +31,8 @@ history sections       `<!-- NAME BEGIN history -->`: a record of an earlier cir
 
 Outside the sections, hand-written text must not state a layout fact of the block (an area, a
 block outline of OUTLINE_MIN_UM or more a side, an extraction's R or C count): those are the
-Layout line's, or history.  The check names each one by line.
+Layout line's, or history; nor hold a table of measured figures (numbers in a figure's unit):
+such a table is generated, stamped or a record.  The check names each one by line.
 
     python -m bospur.datasheet --block dco          rewrite the figures section of the build's
                                                     form (short: FIGURES, full: FIGURES-SIGNOFF)
@@ -589,6 +590,32 @@ def prose_facts(text: str, sections: list[Section]) -> list[tuple[int, str]]:
     return sorted(set(out))
 
 
+# a unit of a measured figure (spec.yaml's units, MHz and the time units of the benches): a table
+# whose cells give numbers in one of them is a table of measurements
+_FIGURE_UNIT = re.compile(r"(?<![\w/])(?:GHz|MHz/V|MHz|kHz|dBc|mA|uA|%/V|us|ns|ps|Vpp|LSB|mm\^2)(?![\w^])")
+
+
+def prose_tables(text: str, sections: list[Section]) -> list[int]:
+    """The first line of every table of measured figures outside the marked sections (a table
+    whose cells name a figure's unit and give numbers): nothing holds such a table to the build
+    or to the sources it was measured on, so it must be generated, stamped or a record."""
+    out, start, pos, rows = [], None, 0, []
+    lines = text.splitlines(keepends=True)
+    for i, ln in enumerate(lines + [""]):
+        if ln.startswith("|"):
+            if start is None:
+                start, first_pos, rows = i, pos, []
+            rows.append(ln)
+        elif start is not None:
+            inside = any(s.start <= first_pos < s.end for s in sections)
+            body = rows[2:] if len(rows) > 2 and set(rows[1].strip()) <= set("|-: ") else rows[1:]
+            if not inside and _FIGURE_UNIT.search("".join(rows)) and any(re.search(r"\d", r) for r in body):
+                out.append(start + 1)
+            start = None
+        pos += len(ln)
+    return out
+
+
 def problems(block: str, build: Path = BUILD, page: Path | None = None, root: Path = ROOT,
              spec: specmod.Spec | None = None, write_to: Path | None = None) -> list[str]:
     """Everything on blocks/<b>/DATASHEET.md that the build and the sources do not bear out,
@@ -674,6 +701,10 @@ def problems(block: str, build: Path = BUILD, page: Path | None = None, root: Pa
         if st != stamps[key]:
             probs.append(f"{where}: measured on other sources (stamp {st}, the current sources {stamps[key]}): "
                          "regenerate it or mark it history")
+    for line in prose_tables(text, secs):
+        probs.append(f"{rel}:{line}: a table of measured figures outside the marked sections (nothing "
+                     "holds it to the build or its sources): generate or stamp it, or move it under a "
+                     "history heading")
     for line, fact in prose_facts(text, secs):
         probs.append(f"{rel}:{line}: hand-written layout fact '{fact}' outside the generated sections: "
                      "take it from the Layout line, or move it under a history heading")

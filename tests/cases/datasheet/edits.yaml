@@ -156,3 +156,23 @@
   what: "the extraction audit's verdict changed"
   sub: ['audit clean \(every kit device live\)', 'audit FAILS']
   fails: "Layout: page 'audit FAILS'"
+- name: figures_table_by_hand
+  what: "a table of measured figures written by hand outside the sections (the DCO page's model-check table, |K| 0.156 MHz/V where the build gave 0.014)"
+  sub: ['Hand-written prose\.', "Hand-written prose.\n\n| quantity | model | block |\n|---|---|---|\n| K at 1.08 V (MHz/V) | 0.143 | 0.156 |\n"]
+  fails: "a table of measured figures outside the marked sections"
+- name: figures_table_unit_in_a_cell
+  what: "the same with the unit beside the number instead of in the header"
+  sub: ['Hand-written prose\.', "Hand-written prose.\n\n| point | swing |\n|---|---|\n| ss 1.055 V | 0.626 Vpp |\n"]
+  fails: "a table of measured figures outside the marked sections"
+- name: figures_table_as_a_record
+  what: "the same table under a history heading: a record, passes"
+  sub: ['(\*\*Record, not the block.s current figures[^\n]*\n\n)', "\\1| quantity | model | block |\n|---|---|---|\n| K at 1.08 V (MHz/V) | 0.143 | 0.156 |\n\n"]
+  fails: null
+- name: design_table_by_hand
+  what: "a table of device sizes (um, fF) and of benches by hand: no measured figure, passes"
+  sub: ['Hand-written prose\.', "Hand-written prose.\n\n| device | before | after |\n|---|---|---|\n| CF1 (cmim) | 15.5 x 15.5 um (363 fF) | 13.0 x 13.0 um (256 fF) |\n| dco_startup | time to 90 % swing | tt/ss/ff at 1.055 and 1.32 V |\n"]
+  fails: null
+- name: figures_table_header_only
+  what: "a table whose header names a unit but holds no number: passes"
+  sub: ['Hand-written prose\.', "Hand-written prose.\n\n| quantity (MHz/V) | where |\n|---|---|\n| K | at the calibrated code |\n"]
+  fails: null

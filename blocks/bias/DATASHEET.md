@@ -89,6 +89,9 @@ I(VDD) into 0.65 V), and the three targets at tt 1.08 V with the DCO load.
    Metal1 pins; a well-tie stripe across the PMOS block (the taller block broke LU.a).  The
    area (the Layout line of FIGURES) grew with MCF, the wider MN2 and the longer RS.
 
+<!-- LINE-RESPONSE-RECORD BEGIN history -->
+**Record, not the block's current figures (the issue-11 bias's line response and DC rows against the old circuit, measured 2026-12-17 (commit e65cba2) by line_response.py and make signoff; the DC rows of the present build are in FIGURES below).**
+
 **Measured** (|H(f) - H(0)| in uA/V / phase in deg of the pin current, IOUT_DCO into the DCO's
 load; before = the old schematic, after = the new schematic, pex = the new RC-extracted view
 as signed off; `line_response.py [--netlist N]`):
@@ -128,6 +131,7 @@ extracted; before = the last full sign-off of the old circuit):
 
 Start-up is slower (the RF*C filter: 4.25 us at ss 1.055 V with RF 100 kohm, 2.24 us with 50
 kohm), which is why RF is 50 kohm and not larger.
+<!-- LINE-RESPONSE-RECORD END -->
 
 <!-- DCO-LEVEL BEGIN history -->
 **Record, not the block's current figures (the DCO's pushing bench and ripple transient with this bias feeding IREF, measured 2026-12-17 (last written at commit 1f617f9) on the DCO schematic of that date, which has changed since).**
@@ -211,6 +215,9 @@ were measured on the bias before issue 11 (K = 4, the 240u self-cascoded output)
 signoff BLOCK=bias` reruns the last two on the present circuit.  The issue-11 extracted view's
 DC figures are in the section above and in the figures block at the end.*
 
+<!-- EXTRACTION-HISTORY-RECORD BEGIN history -->
+**Record, not the block's current figures (the bias's extracted view before issue 11, C only and the first RC view, measured 2026-12-16).**
+
 Extracted view before this session (kpex 2.5D capacitance only, every MIM a fixed C) and now (wiring R and C, every kit device live), worst case over the same corners and samples (measured 2026-12-16; the figures section below is the live one):
 
 | row | quantity | limit | C only (before, 40 MC) | RC, devices live (now) | verdict now |
@@ -219,6 +226,7 @@ Extracted view before this session (kpex 2.5D capacitance only, every MIM a fixe
 | D02 | line_sens | -15..15 %/V | 9.03 (ss 1.055V) | 9.046 (ss 1.055V) | PASS |
 | D03 | t_start | <= 5 us | 0.9698 (ss 1.055V) | 1.092 (ss 1.055V) | PASS |
 | D04 | idd_ua | <= 300 uA | 206.3 (ff 1.32V) | 202.2 (ff 1.32V) | PASS |
+<!-- EXTRACTION-HISTORY-RECORD END -->
 
 <!-- REDUCTION BEGIN history -->
 **Record, not the block's current figures (make signoff's reduction check of 2026-12-16 (commit dca3285), on the bias before issue 11).**
