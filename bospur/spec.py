@@ -232,6 +232,70 @@ def _hold_to_brief(rows: list[Row], path: Path = BRIEF_FILE) -> None:
                 raise FlowError(f"spec row {r.id}: no check carries the brief's {s} {v:g} {u} (\"{line}\")")
 
 
+def brief_conditions(path: Path = BRIEF_FILE) -> dict:
+    """The operating conditions the brief states, read from its own sentences: the supply
+    ("VDD 1.2 V, swept 1.08 to 1.32 V"), the ripple ("Ripple is 50 mVpp", "The 50 MHz reference
+    sets the ripple at f_ref/3, /6 or /12") and where the invariants hold ("at TT, SS and FF and
+    over 40 fixed-seed Monte Carlo samples at 1.08 V minus the ripple trough")."""
+    try:
+        text = _ascii(Path(path).read_text())
+    except FileNotFoundError:
+        raise FlowError(f"the brief {path} is missing (a verbatim copy of ../shared/BRIEF.md)") from None
+    pats = {
+        "supply": r"VDD (\d+(?:\.\d+)?) V, swept (\d+(?:\.\d+)?) to (\d+(?:\.\d+)?) V",
+        "ripple": r"Ripple is (\d+(?:\.\d+)?) mVpp",
+        "reference": r"The (\d+(?:\.\d+)?) MHz reference sets the ripple at f_ref/(\d+)((?:, /\d+)*) or /(\d+)",
+        "where": r"hold at ([A-Z]+(?:, [A-Z]+)*) and ([A-Z]+) and over (\d+) fixed-seed Monte Carlo samples at "
+                 r"(\d+(?:\.\d+)?) V minus the ripple trough",
+    }
+    m = {k: re.search(p, text) for k, p in pats.items()}
+    missing = [k for k, v in m.items() if v is None]
+    if missing:
+        raise FlowError(f"the brief {path} no longer states its {', '.join(missing)} as the spec reads it")
+    nom, lo, hi = (float(x) for x in m["supply"].groups())
+    ripple = float(m["ripple"][1]) * 1e-3
+    divs = [int(m["reference"][2])] + [int(x) for x in re.findall(r"\d+", m["reference"][3])] + [int(m["reference"][4])]
+    corners = [c.lower() for c in m["where"][1].split(", ")] + [m["where"][2].lower()]
+    mc_at = float(m["where"][4]) - ripple / 2
+    return {"vdd_nominal": nom, "vdd": sorted({round(mc_at, 6), lo, nom, hi}), "ripple_vpp": ripple,
+            "f_ref": float(m["reference"][1]) * 1e6, "ripple_divisors": divs, "corners": corners,
+            "mc_samples": int(m["where"][3]), "mc_vdd": round(mc_at, 6)}
+
+
+def condition_problems(conds: dict, path: Path = BRIEF_FILE) -> list[str]:
+    """spec.yaml's conditions against the brief's: the supply points (the sweep's ends, the
+    nominal and the ripple trough below the low end), the ripple, the reference and its ripple
+    divisors, the corners and the sign-off Monte Carlo (count and supply).  A table that drops a
+    corner, a supply point or samples, or moves the ripple, no longer checks the brief."""
+    b = brief_conditions(path)
+    mc = conds.get("monte_carlo") or {}
+    have = {"vdd": conds.get("vdd"), "vdd_nominal": conds.get("vdd_nominal"),
+            "ripple_vpp": conds.get("ripple_vpp"), "f_ref": conds.get("f_ref"),
+            "ripple_divisors": conds.get("ripple_divisors"), "corners": conds.get("corners"),
+            "mc_samples": mc.get("samples_signoff"), "mc_vdd": mc.get("vdd")}
+    names = {"mc_samples": "monte_carlo.samples_signoff", "mc_vdd": "monte_carlo.vdd"}
+    out = []
+    for k, want in b.items():
+        got = have[k]
+        if isinstance(got, str) and not isinstance(want, list):
+            try:
+                got = float(got)         # YAML reads 50.0e6 (no exponent sign) as a string
+            except ValueError:
+                pass
+        if isinstance(want, list):
+            same = isinstance(got, list) and len(got) == len(want) and all(
+                (isinstance(g, str) and g == w) or (not isinstance(g, (str, bool)) and isinstance(g, (int, float))
+                                                    and math.isclose(float(g), float(w), rel_tol=1e-9))
+                for g, w in zip(sorted(got, key=str) if k == "corners" else got,
+                                sorted(want, key=str) if k == "corners" else want))
+        else:
+            same = isinstance(got, (int, float)) and not isinstance(got, bool) and math.isclose(
+                float(got), float(want), rel_tol=1e-9)
+        if not same:
+            out.append(f"{names.get(k, k)} is {got!r}; the brief's is {want!r}")
+    return out
+
+
 # ---------------------------------------------------------------------------- the corners
 def _kit_sections(path: Path) -> dict[str, dict[str, str]]:
     """{section: {param: expression}} of a kit (or project) corner file: `.LIB name` ...
@@ -382,6 +446,9 @@ def load(path: Path = SPEC_FILE) -> Spec:
     if len(brief_rows) != 12:
         raise FlowError(f"spec has {len(brief_rows)} brief rows; the brief has 12 and every row stays")
     _hold_to_brief(rows)
+    probs = condition_problems(conds)
+    if probs:
+        raise FlowError("spec conditions against the brief: " + "; ".join(probs))
     probs = corner_problems(conds)
     if probs:
         raise FlowError("corner definitions: " + "; ".join(probs))

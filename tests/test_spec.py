@@ -338,3 +338,56 @@ def test_every_bench_takes_its_corners_from_corners_lib() -> None:
                 if pat.search(ln):
                     bad.append(f"{p.relative_to(ROOT)}:{k}")
     assert not bad, f"kit corner files loaded outside spice/corners.lib: {bad}"
+
+
+# ------------------------------------------------------------------ the conditions against the brief
+def test_the_conditions_are_the_briefs() -> None:
+    b = specmod.brief_conditions()
+    assert b == {"vdd_nominal": 1.2, "vdd": [1.055, 1.08, 1.2, 1.32], "ripple_vpp": 0.05, "f_ref": 50e6,
+                 "ripple_divisors": [3, 6, 12], "corners": ["tt", "ss", "ff"], "mc_samples": 40,
+                 "mc_vdd": 1.055}
+    assert specmod.condition_problems(SPEC.conditions) == []
+
+
+COND_EDITS = [
+    ("samples_signoff", lambda c: c["monte_carlo"].update(samples_signoff=39), "monte_carlo.samples_signoff is 39"),
+    ("samples_signoff_more", lambda c: c["monte_carlo"].update(samples_signoff=41), "monte_carlo.samples_signoff is 41"),
+    ("mc_vdd", lambda c: c["monte_carlo"].update(vdd=1.08), "monte_carlo.vdd is 1.08"),
+    ("vdd_without_1.32", lambda c: c.update(vdd=[1.055, 1.08, 1.2]), "vdd is [1.055, 1.08, 1.2]"),
+    ("vdd_without_trough", lambda c: c.update(vdd=[1.08, 1.2, 1.32]), "vdd is [1.08, 1.2, 1.32]"),
+    ("vdd_high_one_step_in", lambda c: c.update(vdd=[1.055, 1.08, 1.2, 1.31]), "vdd is [1.055, 1.08, 1.2, 1.31]"),
+    ("corners_without_ff", lambda c: c.update(corners=["tt", "ss"]), "corners is ['tt', 'ss']"),
+    ("ripple", lambda c: c.update(ripple_vpp=0.049), "ripple_vpp is 0.049"),
+    ("divisors", lambda c: c.update(ripple_divisors=[3, 6]), "ripple_divisors is [3, 6]"),
+    ("f_ref", lambda c: c.update(f_ref=49e6), "f_ref is 49000000.0"),
+    ("nominal", lambda c: c.update(vdd_nominal=1.08), "vdd_nominal is 1.08"),
+]
+
+
+@pytest.mark.parametrize("name,edit,msg", COND_EDITS, ids=[e[0] for e in COND_EDITS])
+def test_a_condition_off_the_brief_is_named(name: str, edit, msg: str) -> None:
+    conds = yaml.safe_load(yaml.safe_dump(SPEC.conditions))
+    edit(conds)
+    probs = specmod.condition_problems(conds)
+    assert any(p.startswith(msg) for p in probs), probs
+
+
+def test_the_corners_may_be_listed_in_any_order() -> None:
+    conds = yaml.safe_load(yaml.safe_dump(SPEC.conditions))
+    conds["corners"] = ["ss", "ff", "tt"]
+    assert specmod.condition_problems(conds) == []
+
+
+def test_a_table_off_the_brief_does_not_load(tmp_path: Path) -> None:
+    text = (ROOT / "spec" / "spec.yaml").read_text().replace("samples_signoff: 40", "samples_signoff: 10")
+    p = tmp_path / "spec.yaml"
+    p.write_text(text)
+    with pytest.raises(FlowError, match="monte_carlo.samples_signoff is 10; the brief's is 40"):
+        specmod.load(p)
+
+
+def test_a_brief_that_no_longer_states_a_condition_is_named(tmp_path: Path) -> None:
+    p = tmp_path / "brief.md"
+    p.write_text((ROOT / "spec" / "brief.md").read_text().replace("Ripple is 50 mVpp", "Ripple is small"))
+    with pytest.raises(FlowError, match="no longer states its ripple"):
+        specmod.brief_conditions(p)
