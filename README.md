@@ -77,8 +77,14 @@ Every package the brief names is served; none was substituted.
 CI's budget is the brief's: 60 minutes on 2 cores, 7200 CPU-seconds for everything.  `.ci/run`
 stops `make test` at the limit and fails a run that ends past it (issue 29), and prints its CPU
 beside its wall time; each block's stage line gives both per stage.  `make test` runs the tests
-that do not read its build (planted faults among them) beside the two blocks, so that the
-blocks' single-threaded stages do not leave a core idle.
+that do not read its build (planted faults among them) beside the two blocks, and each block
+runs its schematic benches beside its layout side (layout, DRC, LVS, extraction, then the
+extracted benches), so that the single-threaded stages (klayout, kpex) do not leave a core
+idle.  Measured on 2 cores of an 8-core AMD EPYC host (`taskset -c 0,1`, the rest idle, clean
+clone, empty HOME): 3521 s, 6711 CPU-seconds (95 % of the two cores), of which the DCO 5411
+(its three extracted pushing calibrations ~2300 alone), the bias 421, the tests beside ~880.
+The margin is thin on a host this slow: CI is CPU-bound, so a slower host fails it, and
+`.ci/run` then says so.
 
 Other targets (`make help`):
 
