@@ -614,9 +614,9 @@ VDD.  What it shows:
   Along the codes the swing changes through the tail current (the code moves it at 1.08 V),
   across the losses through the tank's loss: the knee above holds for a swing lost to tank
   loss at the 2.6-3.5 mA the codes set, the extracted view's case, not for a swing lost to
-  a smaller tail current.  The extracted view (0.24-0.35 Vpp at 1.055 V) lies far below
-  every knee, and its K falls with the code (ss 1.08 V: -6.1, -7.2, -8.2 MHz/V at codes 44,
-  84, 127), as this curve says.
+  a smaller tail current.  The extracted view before the issue-19 layout fix (0.24-0.35 Vpp
+  at 1.055 V) lay far below every knee, and its K fell with the code (ss 1.08 V: -6.1, -7.2,
+  -8.2 MHz/V at codes 44, 84, 127), as this curve says.
 - **Precision.**  Rerun at 1 ps at two points (ff 520 ohm code 127; ss 850 ohm codes 44 and
   127) K moved by at most 0.07 MHz/V, well inside the knees' brackets.  The benches' 5 ps
   step moved K at ff 520 ohm code 127 by 0.43 MHz/V against 1 ps (-0.14 against -0.57),
@@ -916,6 +916,9 @@ Over fixed-seed mismatch samples at 1.08 V, each at the code its own calibration
 Worst: **-51.0 dBc** at mc 1.08V seed 12347 (R03 limit -50 dBc).
 <!-- RIPPLE-MC schematic END -->
 
+<!-- RIPPLE-DISCUSSION-RECORD BEGIN history -->
+**Record, not the block's current figures (the ripple transient's reading on the circuits before issue 11: issue 9's bias feed, the ideal-IREF tables, the extracted ss corner and the tail-finger lead of ripple_variant.py --tail-m, measured 2026-12-16 and 17; the present short form's figures are in FIGURES, R03 spur_ripple, and spec/open.yaml).**
+
 **With IREF from the bias block's own netlist (issue 9), the calibrated code no longer
 holds the spur under real ripple.**  The schematic table above is measured with the bias
 feeding IREF: the static calibration still nulls the static pushing (0.075 MHz/V at code
@@ -987,9 +990,6 @@ track the corner (a neutralizer whose gain does not hang on a MOS gm, or a
 second, dynamic calibration code fed by the loop's phase error correlated
 with the ripple).  Not done in this block's sign-off; recorded as open.
 
-<!-- TAIL-LEAD-RECORD BEGIN history -->
-**Record, not the block's current figures (ripple_variant.py --tail-m on the extracted netlist before issue 11, measured 2026-12-16 (commit 3bafd54)).**
-
 A lead for that step, also measured (`ripple_variant.py --tail-m`, the
 extracted netlist with fewer tail fingers, the bench's own calibration rerun):
 
@@ -1008,7 +1008,7 @@ the native pushing, so the 7-bit code runs out at 1.08 V and the calibration
 ends with 0.45 MHz/V at ff 1.32 V.  The next DCO step is therefore: tail at about 76
 fingers, replication units about 2x stronger (RU or the vt ratio), then the
 neutralizer and the vt divider re-sized against the corner table above.
-<!-- TAIL-LEAD-RECORD END -->
+<!-- RIPPLE-DISCUSSION-RECORD END -->
 
 <!-- ISSUE11-TAIL BEGIN history -->
 **Record, not the block's current figures (the issue-11 tail work on its branch's schematic, 2026-12-17 (commit 4124d2a), before it was merged with the re-sized banks and the issue-11 bias).**
