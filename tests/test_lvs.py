@@ -1,13 +1,16 @@
 """The LVS verdict is read whole (bospur.lvs.verdict), and a layout fault counts as caught
 only when the mismatch names its nets (bospur.faults.lvs_caught).
 
-Inputs: tests/cases/lvs/, two kit cmim PCells on nets A/B and C/D compared by the kit's LVS
-deck (tests/cases/lvs/make_cases.py writes them), and hand-edited copies of the clean one.
+Inputs: two kit cmim PCells on nets A/B and C/D compared by the kit's LVS deck, and copies of
+the clean comparison with a log entry added or the circuit pair removed: built here, once per
+run, by tests/cases/lvs/make_cases.py (a database is a build product, never committed).
 """
 from __future__ import annotations
 
+import functools
 import importlib.util
 import os
+import tempfile
 from pathlib import Path
 
 import klayout.db as kdb
@@ -20,8 +23,19 @@ from bospur.env import BLOCKS, ROOT, FlowError
 CASES = ROOT / "tests" / "cases" / "lvs"
 
 
+@functools.lru_cache(maxsize=None)
+def _dbs() -> dict[str, Path]:
+    """Every case's .lvsdb, built once per run (seconds: three flat kit LVS runs)."""
+    os.environ["PDK"] = "ihp-sg13g2"
+    return _make_cases().build(Path(tempfile.mkdtemp(prefix="lvs_cases_")))
+
+
+def _db(name: str) -> Path:
+    return _dbs()[name]
+
+
 def _verdict(name: str) -> lvs.Verdict:
-    return lvs.verdict(CASES / f"caps_{name}.lvsdb")
+    return lvs.verdict(_db(name))
 
 
 def _pairs_all_match(path: Path) -> bool:
@@ -45,7 +59,7 @@ def test_clean_comparison_is_a_match() -> None:
 def test_port_mismatch_in_the_log_is_not_a_match() -> None:
     """The issue's case: every pair says Match, the log holds the kit's port-mismatch error
     (a second label X on net A: the layout net is 'A,X', the schematic port 'A')."""
-    path = CASES / "caps_port.lvsdb"
+    path = _db("port")
     assert _pairs_all_match(path)          # the pairs alone would call it a match
     v = lvs.verdict(path)
     assert not v.match
@@ -54,7 +68,7 @@ def test_port_mismatch_in_the_log_is_not_a_match() -> None:
 
 
 def test_warning_in_the_log_is_not_a_match_info_is() -> None:
-    assert _pairs_all_match(CASES / "caps_log_warning.lvsdb")
+    assert _pairs_all_match(_db("log_warning"))
     v = _verdict("log_warning")
     assert not v.match and "warning in caps vs. CAPS: Matching nets A vs. A" in v.reason
     assert _verdict("log_info").match
@@ -68,7 +82,7 @@ def test_no_circuit_pair_compared_is_not_a_match() -> None:
 def test_log_is_read_in_the_long_key_form_too(tmp_path: Path) -> None:
     """KLayout writes the same database with long keys (xref/circuit/log/entry/description)."""
     db = kdb.LayoutVsSchematic()
-    db.read(str(CASES / "caps_port.lvsdb"))
+    db.read(str(_db("port")))
     long_form = tmp_path / "caps_port_long.lvsdb"
     db.write(str(long_form), False)
     assert "entry(error description(" in long_form.read_text()
@@ -126,7 +140,7 @@ def test_every_lvs_fault_names_pins_of_its_block() -> None:
 @pytest.mark.parametrize("case,match,nets", [("match", True, set()), ("port", False, {"A", "X"})])
 def test_kit_flat_mode_on_the_tiny_cases(tmp_path: Path, case: str, match: bool, nets: set) -> None:
     """The kit's deck in its default (flat) mode on the cases' layouts gives these verdicts
-    today (seconds): the saved databases stand for what the kit writes."""
+    today (seconds), as the databases the other tests read."""
     os.environ["PDK"] = "ihp-sg13g2"
     spec = importlib.util.spec_from_file_location("make_cases", CASES / "make_cases.py")
     make_cases = importlib.util.module_from_spec(spec)

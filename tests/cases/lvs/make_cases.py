@@ -1,7 +1,12 @@
 """Tiny LVS cases: two kit cmim PCells (C1 5x5 um on nets A/B, C2 6x6 um on C/D) and the
-kit's LVS deck on them, in its default flat mode.  Writes the GDS and CDL to a scratch
-folder and, with --save, the kit's .lvsdb of each case beside this script (the saved
-copies are tests/test_lvs.py's inputs; the GDS is never committed).
+kit's LVS deck on them, in its default flat mode.  Writes the GDS, the CDL and the kit's .lvsdb
+of each case to a scratch folder (tests/test_lvs.py builds them in its own, nothing is
+committed), and three databases derived from match's by editing it as the comparer would have
+written them (DERIVED):
+
+    log_info     match plus an info entry in the cross-reference's log        match
+    log_warning  match plus a warning entry in it                              not a match
+    no_pair      match without the circuit pair (no cross-reference at all)    not a match
 
     case         layout                                            kit LVS
     match        labels A, B on C1's plates, C, D on C2's          match
@@ -15,11 +20,10 @@ tests/test_lvs.py, nothing saved):
     c1_w_wide    CDL C1 w=5.005u                                   mismatch naming device C1
     c1_l_short   CDL C1 l=4.995u                                   mismatch naming device C1
 
-    PDK=ihp-sg13g2 .venv/bin/python tests/cases/lvs/make_cases.py build/lvs_cases [--save]
+    PDK=ihp-sg13g2 .venv/bin/python tests/cases/lvs/make_cases.py build/lvs_cases
 """
 from __future__ import annotations
 
-import shutil
 import sys
 from pathlib import Path
 
@@ -40,6 +44,11 @@ CDL = (f".subckt {TOP} A B C D\n"
 # the CDL line of C1 in each sized case (the layout is match's)
 SIZED = {"c1_w_wide": "CC1 A B cap_cmim w=5.005u l=5u m=1", "c1_l_short": "CC1 A B cap_cmim w=5u l=4.995u m=1"}
 X2 = 20.0       # C2's origin; the MIM corners are at (0, 0) and (X2, 0)
+# the log entry each derived case adds to the circuit pair's cross-reference (none: the pair
+# itself removed)
+DERIVED = {"log_info": "M(I B('Circuits caps and CAPS compared'))",
+           "log_warning": "M(W B('Matching nets A vs. A from an ambiguous group of nets'))",
+           "no_pair": None}
 
 
 def layout(case: str, out: Path) -> Path:
@@ -72,13 +81,37 @@ def run(case: str, work: Path, mode: str = "flat") -> Path:
     return next(run_dir.glob("*.lvsdb"))
 
 
+def derive(match_db: Path, case: str, out: Path) -> Path:
+    """`case` of DERIVED from match's database: the circuit pair's log entry added after its
+    `X(caps CAPS 1` line, or the pair's whole block removed."""
+    lines = match_db.read_text().splitlines(keepends=True)
+    k = next(i for i, ln in enumerate(lines) if ln.strip() == f"X({TOP} {TOP.upper()} 1")
+    if DERIVED[case] is None:
+        depth, j = 0, k
+        while True:                    # the block ends where its parentheses close
+            depth += lines[j].count("(") - lines[j].count(")")
+            j += 1
+            if depth == 0:
+                break
+        del lines[k:j]
+    else:
+        lines[k + 1:k + 1] = ["  L(\n", f"   {DERIVED[case]}\n", "  )\n"]
+    out.write_text("".join(lines))
+    return out
+
+
+def build(work: Path) -> dict[str, Path]:
+    """Every case's .lvsdb in `work`, by name: the kit's (CASES) and the derived ones."""
+    dbs = {case: run(case, work) for case in CASES}
+    for case in DERIVED:
+        dbs[case] = derive(dbs["match"], case, work / f"{TOP}_{case}.lvsdb")
+    return dbs
+
+
 def main(argv: list[str]) -> int:
     work = Path(argv[0]) if argv and not argv[0].startswith("-") else ROOT / "build" / "lvs_cases"
-    for case in CASES:
-        db = run(case, work)
+    for case, db in build(work).items():
         print(f"{case}: {lvs.verdict(db)}")
-        if "--save" in argv:
-            shutil.copy(db, HERE / f"caps_{case}.lvsdb")
     return 0
 
 

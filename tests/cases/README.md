@@ -39,12 +39,12 @@
   TopMetal2 crossing or the TopMetal1 underpass, and the slot one step further).  The layout
   rule `spiral_continuity` must fail each break for its named reason and pass the rest
   (tests/test_layout_rules.py).
-- `lvs/`: kit LVS databases of a tiny two-MIM cell (C1 on nets A/B, C2 on C/D), written by
-  `lvs/make_cases.py` (the kit deck, flat mode): `caps_match.lvsdb` clean, `caps_port.lvsdb`
-  a second label X on net A (every pair Match, the log a port mismatch 'A,X' vs. 'A'),
-  `caps_short_b_d.lvsdb` a Metal5 bridge shorting B and D; hand-edited copies of the clean
-  one: `caps_log_warning.lvsdb` a warning in the log, `caps_log_info.lvsdb` an info entry,
-  `caps_no_pair.lvsdb` the cross-reference without its circuit pair.  bospur.lvs.verdict must
+- `lvs/`: `lvs/make_cases.py` builds kit LVS databases of a tiny two-MIM cell (C1 on nets
+  A/B, C2 on C/D) in a scratch folder, once per test run (databases are build products, never
+  committed): the kit deck in flat mode on `match` (clean), `port` (a second label X on net A:
+  every pair Match, the log a port mismatch 'A,X' vs. 'A') and `short_b_d` (a Metal5 bridge
+  shorting B and D), and copies of the clean one edited as code: `log_warning` a warning in
+  the log, `log_info` an info entry, `no_pair` the cross-reference without its circuit pair.  bospur.lvs.verdict must
   call only the clean one and the info one a match; bospur.faults.lvs_caught must count the
   short as caught only for a fault naming B and D (tests/test_lvs.py).  `make_cases.py` also
   runs the clean layout against CDLs whose C1 is one 5 nm grid step wider (w) or shorter (l):
