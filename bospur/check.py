@@ -183,13 +183,13 @@ def judge(spec: specmod.Spec, blocks: list[str], results_dir: Path,
                                       "layout not built", "-", "not built"))
                     continue
                 meas = load_block_results(results_dir, row.owner, source)
+                mine = [m for m in meas or [] if m.quantity == chk.quantity]
                 if meas is None:
                     line = Line(row.id, source, chk.quantity, brief, chk.limit_text(), "-",
                                 "no results (run make test)", "-", "FAIL")
                 else:
                     try:
-                        line = _worst(spec, row.id, source, chk, [m for m in meas if m.quantity == chk.quantity],
-                                      brief, block_cfg(row.owner))
+                        line = _worst(spec, row.id, source, chk, mine, brief, block_cfg(row.owner))
                     except FlowError as exc:     # the block's short form is refused: named, never passed
                         line = Line(row.id, source, chk.quantity, brief, chk.limit_text(), "-", str(exc), "-", "FAIL")
                 entry = listed.get((row.id, chk.quantity, source))
@@ -197,8 +197,7 @@ def judge(spec: specmod.Spec, blocks: list[str], results_dir: Path,
                     used.add(entry.key)
                     if line.verdict in ("FAIL", "incomplete"):
                         line.verdict = "OPEN"        # on the list: known, with its plan
-                        moved = _open_moved(chk, entry, line, source,
-                                            [m for m in meas or [] if m.quantity == chk.quantity])
+                        moved = _open_moved(chk, entry, line, source, mine)
                         if moved:
                             line.verdict, line.where = "MOVED", f"{line.where}; {moved}"
                     elif line.verdict == "PASS":

@@ -138,14 +138,10 @@ def test_every_lvs_fault_names_pins_of_its_block() -> None:
 
 # ------------------------------------------------------------ the kit, live
 @pytest.mark.parametrize("case,match,nets", [("match", True, set()), ("port", False, {"A", "X"})])
-def test_kit_flat_mode_on_the_tiny_cases(tmp_path: Path, case: str, match: bool, nets: set) -> None:
+def test_kit_flat_mode_on_the_tiny_cases(case: str, match: bool, nets: set) -> None:
     """The kit's deck in its default (flat) mode on the cases' layouts gives these verdicts
-    today (seconds), as the databases the other tests read."""
-    os.environ["PDK"] = "ihp-sg13g2"
-    spec = importlib.util.spec_from_file_location("make_cases", CASES / "make_cases.py")
-    make_cases = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(make_cases)
-    v = lvs.verdict(make_cases.run(case, tmp_path, mode="flat"))
+    (the databases the other tests read, written by the kit in this run)."""
+    v = _verdict(case)
     assert v.match is match and nets <= set(v.nets), v.reason
 
 
