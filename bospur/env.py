@@ -23,6 +23,8 @@ CORNERS_LIB = ROOT / "spice" / "corners.lib"
 # the user's brief, copied verbatim from ../shared/BRIEF.md (tests/test_handed_cases.py holds the
 # copy to the original where it lies beside the project): the spec's brief rows are read against it
 BRIEF_FILE = ROOT / "spec" / "brief.md"
+# the limits in force since the first milestone (issue 39): every load of SPEC_FILE is held to it
+LIMITS_IN_FORCE_FILE = ROOT / "spec" / "limits_in_force.yaml"
 PDK_NAME = "ihp-sg13g2"
 
 # ngspice is built with OpenMP and calls omp_set_num_threads itself (2 threads

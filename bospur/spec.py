@@ -11,7 +11,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 
-from .env import BRIEF_FILE, CORNERS_LIB, PDK_NAME, SPEC_FILE, FlowError, pdk_root, read_yaml
+from .env import (BRIEF_FILE, CORNERS_LIB, LIMITS_IN_FORCE_FILE, PDK_NAME, ROOT, SPEC_FILE, FlowError, pdk_root,
+                  read_yaml)
 
 STATUSES = {"confirmed", "revised", "derived"}
 RUNS = {"test", "signoff"}
@@ -379,7 +380,173 @@ def corner_problems(conds: dict, corners_lib: Path = CORNERS_LIB, kit_models: Pa
     return probs
 
 
-def load(path: Path = SPEC_FILE) -> Spec:
+# ----------------------------------------------------------------------- the limits in force
+# The first milestone (issue 2): the commit at which the table was fixed (the brief: "a limit
+# may be revised once, at the first milestone and from hand analysis ... After that the table is
+# fixed").  spec/limits_in_force.yaml names it too and the two must agree, so that moving the
+# milestone is a change to the flow's code, not to the data file written beside a limit.
+FIRST_MILESTONE = "02934181f0fa5cf45f194a77b987830981c23a9a"
+_COMMIT = re.compile(r"[0-9a-f]{40}")
+
+
+@dataclass(frozen=True)
+class InForce:
+    """One check's limit in force: its unit and min/max, and, for a second method of a limit
+    its row held at the milestone, the commit that added it and the check whose limit it is."""
+    row: str
+    quantity: str
+    unit: str
+    min: float | None
+    max: float | None
+    added: str | None = None
+    same_limit_as: str | None = None
+
+
+@dataclass(frozen=True)
+class LimitsInForce:
+    path: Path
+    milestone: str
+    issue: int
+    least_count: dict            # unit -> the count its limits are judged at
+    least_count_since: str       # the commit that introduced the least counts
+    least_count_issue: int
+    checks: dict                 # (row, quantity) -> InForce, in the record's order
+
+    def where(self) -> str:
+        try:
+            return str(self.path.resolve().relative_to(ROOT))
+        except ValueError:
+            return str(self.path)
+
+    def origin(self, e: InForce) -> str:
+        """Where a limit in force comes from, in words."""
+        fixed = f"fixed at the first milestone (commit {self.milestone[:7]}, issue {self.issue}"
+        if e.added:
+            return f"{e.row} {e.same_limit_as}'s limit {fixed}), this second method since commit {e.added[:7]} " \
+                   f"({self.where()})"
+        return f"{fixed}; {self.where()})"
+
+    def same(self, unit: str, a: float | None, b: float | None) -> bool:
+        """Two limits equal in the unit's least count (of this record)."""
+        if a is None or b is None:
+            return a is None and b is None
+        lc = self.least_count[unit]
+        return round(a / lc) == round(b / lc)
+
+
+def limit_words(lo: float | None, hi: float | None, unit: str) -> str:
+    if lo is not None and hi is not None:
+        return f"{lo:g}..{hi:g} {unit}"
+    if lo is None and hi is None:
+        return f"no limit ({unit})"
+    return f">= {lo:g} {unit}" if lo is not None else f"<= {hi:g} {unit}"
+
+
+def _record_num(x, what: str, path: Path) -> float | None:
+    if x is None:
+        return None
+    if isinstance(x, bool) or not isinstance(x, (int, float)):
+        raise FlowError(f"limits in force {path}: {what} is not a number ({x!r})")
+    return float(x)
+
+
+def read_limits_in_force(path: Path = LIMITS_IN_FORCE_FILE) -> LimitsInForce:
+    """The record of the limits in force (spec/limits_in_force.yaml), checked in itself: it
+    names the first milestone, a least count for each unit it uses, a unit and a min and/or max
+    for each check, and each entry added after the milestone repeats, unit and limits, a check
+    its row held at the milestone."""
+    path = Path(path)
+    if not path.is_file():
+        raise FlowError(f"the limits in force {path} are missing: every load of the spec table is held to them "
+                        f"(issue 39)")
+    data = read_yaml(path, "limits in force")
+    where = path.name
+    if not isinstance(data, dict) or not isinstance(data.get("rows"), dict):
+        raise FlowError(f"limits in force {where}: no 'rows' mapping (row -> check -> unit, min/max)")
+    ms = data.get("milestone") or {}
+    if not isinstance(ms, dict) or ms.get("commit") != FIRST_MILESTONE:
+        raise FlowError(f"limits in force {where}: milestone commit {ms.get('commit') if isinstance(ms, dict) else ms!r} "
+                        f"is not the first milestone {FIRST_MILESTONE} (issue 2): the milestone does not move")
+    lcs = data.get("least_count") or {}
+    units = lcs.get("units") if isinstance(lcs, dict) else None
+    if not isinstance(units, dict) or not units or not _COMMIT.fullmatch(str(lcs.get("since", ""))):
+        raise FlowError(f"limits in force {where}: least_count must give 'units' and the commit 'since' them")
+    units = {u: _record_num(v, f"least_count of '{u}'", where) for u, v in units.items()}
+    if any(v is None or v <= 0 for v in units.values()):
+        raise FlowError(f"limits in force {where}: every least count must be a positive number")
+    checks = {}
+    for rid, row in data["rows"].items():
+        if not isinstance(row, dict) or not row:
+            raise FlowError(f"limits in force {where}: row {rid} has no checks")
+        for q, c in row.items():
+            if not isinstance(c, dict) or c.get("unit") not in units:
+                raise FlowError(f"limits in force {where}: row {rid} check '{q}' has no unit with a least count")
+            extra = set(c) - {"unit", "min", "max", "added", "same_limit_as"}
+            if extra:
+                raise FlowError(f"limits in force {where}: row {rid} check '{q}' has unknown keys {sorted(extra)}")
+            lo = _record_num(c.get("min"), f"row {rid} check '{q}' min", where)
+            hi = _record_num(c.get("max"), f"row {rid} check '{q}' max", where)
+            if lo is None and hi is None:
+                raise FlowError(f"limits in force {where}: row {rid} check '{q}' has neither min nor max")
+            added, same = c.get("added"), c.get("same_limit_as")
+            if (added is None) != (same is None) or (added is not None and not _COMMIT.fullmatch(str(added))):
+                raise FlowError(f"limits in force {where}: row {rid} check '{q}': an entry added after the milestone "
+                                f"names the commit that added it ('added', 40 hex digits) and 'same_limit_as'")
+            checks[(str(rid), str(q))] = InForce(str(rid), str(q), c["unit"], lo, hi, added, same)
+    rec = LimitsInForce(path, FIRST_MILESTONE, ms.get("issue"), units, lcs["since"], lcs.get("issue"), checks)
+    for e in checks.values():
+        if e.added is None:
+            continue
+        base = checks.get((e.row, e.same_limit_as))
+        if base is None or base.added is not None or base.unit != e.unit or not rec.same(e.unit, base.min, e.min) \
+                or not rec.same(e.unit, base.max, e.max):
+            base_text = "no such check" if base is None else \
+                limit_words(base.min, base.max, base.unit) + (" (itself added later)" if base.added else "")
+            raise FlowError(f"limits in force {where}: row {e.row} check '{e.quantity}' "
+                            f"({limit_words(e.min, e.max, e.unit)}), added at commit {e.added[:7]}, is not a second "
+                            f"method of a limit in force: {e.row} {e.same_limit_as} is {base_text}; no limit is added "
+                            f"after the first milestone")
+    return rec
+
+
+def limits_in_force_problems(data: dict, record: LimitsInForce) -> list[str]:
+    """spec/spec.yaml's table (its parsed YAML) against the limits in force: every check's
+    unit, min and max, equal in the least count; every check in force present; none added; each
+    unit judged at its count.  One line per check that differs, naming the row and check, its
+    limit now, the limit in force and where that comes from.  An empty list when all hold."""
+    out, seen = [], set()
+    counts = data.get("least_count") or {}
+    for r in data.get("rows") or []:
+        rid = str(r.get("id"))
+        for c in r.get("checks") or []:
+            q, unit = str(c.get("quantity")), c.get("unit")
+            lo, hi = c.get("min"), c.get("max")
+            lo, hi = (None if lo is None else float(lo)), (None if hi is None else float(hi))
+            now = limit_words(lo, hi, unit)
+            e = record.checks.get((rid, q))
+            seen.add((rid, q))
+            if e is None:
+                out.append(f"spec row {rid}: check '{q}' ({now}) is not a limit in force ({record.where()} has no "
+                           f"such check): the table was fixed at the first milestone (commit {record.milestone[:7]}, "
+                           f"issue {record.issue}); no limit is added after it")
+                continue
+            was = limit_words(e.min, e.max, e.unit)
+            if unit != e.unit or not record.same(e.unit, lo, e.min) or not record.same(e.unit, hi, e.max):
+                out.append(f"spec row {rid}: check '{q}' is {now}; the limit in force is {was}, {record.origin(e)}: "
+                           f"a limit in force never changes")
+            elif counts.get(unit) != record.least_count[unit]:
+                out.append(f"spec row {rid}: check '{q}' is judged at a least count of {counts.get(unit)} {unit}; the "
+                           f"limit in force {was} is judged at {record.least_count[unit]:g} {unit} (since commit "
+                           f"{record.least_count_since[:7]}, issue {record.least_count_issue}; {record.where()}): "
+                           f"the count a limit is judged at never changes")
+    for (rid, q), e in record.checks.items():
+        if (rid, q) not in seen:
+            out.append(f"spec row {rid}: check '{q}' is gone; the limit in force is "
+                       f"{limit_words(e.min, e.max, e.unit)}, {record.origin(e)}: a check in force is never removed")
+    return out
+
+
+def load(path: Path = SPEC_FILE, in_force: Path = LIMITS_IN_FORCE_FILE) -> Spec:
     data = read_yaml(path, "spec file")
     if not isinstance(data, dict) or not isinstance(data.get("rows"), list):
         raise FlowError(f"spec file {path} has no 'rows' list")
@@ -446,6 +613,11 @@ def load(path: Path = SPEC_FILE) -> Spec:
     if len(brief_rows) != 12:
         raise FlowError(f"spec has {len(brief_rows)} brief rows; the brief has 12 and every row stays")
     _hold_to_brief(rows)
+    # every check held to its limit in force since the first milestone (issue 39): a derived or a
+    # revised limit is held as the brief's own are, not only where a cross-check bounds it
+    probs = limits_in_force_problems(data, read_limits_in_force(in_force))
+    if probs:
+        raise FlowError("; ".join(probs))
     probs = condition_problems(conds)
     if probs:
         raise FlowError("spec conditions against the brief: " + "; ".join(probs))

@@ -94,7 +94,18 @@ def test_a_brief_limit_eased_by_one_count_is_refused(tmp_path: Path, chk: specmo
         row["status"] = "revised"          # even a revision may not ease the brief's figure
     with pytest.raises(FlowError, match="looser than the brief"):
         specmod.load(_spec_with(tmp_path, lambda d: ease(d, 1)))
-    specmod.load(_spec_with(tmp_path, lambda d: ease(d, 0)))      # the brief's own figure loads
+    _the_briefs_figure_loads_only_as_the_limit_in_force(tmp_path, chk, side, lambda d: ease(d, 0))
+
+
+def _the_briefs_figure_loads_only_as_the_limit_in_force(tmp_path: Path, chk: specmod.Check, side: str, edit) -> None:
+    """The limit set to the brief's own figure: the table loads where that is the limit in force;
+    where the first milestone revised it (R02: 1.0 MHz/V, the brief's 2.0), going back to the
+    brief's figure eases a limit in force and is refused (issue 39)."""
+    if round(getattr(chk, side) / chk.least_count) == round(chk.brief_figure / chk.least_count):
+        specmod.load(_spec_with(tmp_path, edit))
+    else:
+        with pytest.raises(FlowError, match=f"spec row {chk.row}: check '{chk.quantity}' is .*; the limit in force"):
+            specmod.load(_spec_with(tmp_path, edit))
 
 
 def test_the_projects_limits_are_the_brief_or_tighter() -> None:
@@ -231,7 +242,7 @@ def test_a_brief_figure_eased_together_with_its_limit_is_refused(tmp_path: Path,
         specmod.load(_spec_with(tmp_path, lambda d: ease(d, 1)))
     with pytest.raises(FlowError, match="gives the brief's figure"):    # tighter is not the brief's either
         specmod.load(_spec_with(tmp_path, lambda d: ease(d, -1)))
-    specmod.load(_spec_with(tmp_path, lambda d: ease(d, 0)))
+    _the_briefs_figure_loads_only_as_the_limit_in_force(tmp_path, chk, side, lambda d: ease(d, 0))
 
 
 def test_a_brief_quote_that_is_not_the_briefs_line_is_refused(tmp_path: Path) -> None:
