@@ -24,6 +24,7 @@ SHARED = ROOT.parent / "shared" / "cases"
 RUNNERS = {
     "c-brief-and-corners": "tests/test_handed_cases.py::test_brief_and_corners_damage_fails_ci",
     "c-drc-table-stops": "tests/test_drc.py",
+    "c-limit-revised": "tests/test_handed_cases.py::test_limit_revised_damage_fails_ci",
 }
 
 
@@ -99,3 +100,37 @@ def test_brief_and_corners_damage_fails_ci(patch: str, tmp_path: Path) -> None:
     rc, out = _spec_check(tree, tmp_path / "results")
     assert rc != 0
     assert DAMAGES[patch] in " ".join(out.split()), out[-800:]
+
+
+# ------------------------------------------------------------------ c-limit-revised
+LIMIT_CASE = FIXTURES / "c-limit-revised"
+# each limit in force changed after the first milestone must fail CI naming the row, its limit
+# now and the limit in force (issue 39; spec/limits_in_force.yaml); the spec check fails at the
+# table's load, before any figure or datasheet page is read, so a page rewritten from the build
+# cannot make it pass
+LIMIT_DAMAGES = {
+    "d03_eased.patch": "spec row D03: check 't_start' is <= 6 us; the limit in force is <= 5 us, fixed at the "
+                       "first milestone (commit 0293418, issue 2",
+    "d05_eased.patch": "spec row D05: check 'swing_diff' is >= 0.38 Vpp; the limit in force is >= 0.4 Vpp, fixed "
+                       "at the first milestone (commit 0293418, issue 2",
+    "r02_eased_to_1_05.patch": "spec row R02: check 'kpush' is <= 1.05 MHz/V; the limit in force is <= 1 MHz/V, "
+                               "fixed at the first milestone (commit 0293418, issue 2",
+}
+
+
+def test_limit_revised_clean_tree_names_no_damage(tmp_path: Path) -> None:
+    tree = _tree_copy(tmp_path / "tree")
+    (tmp_path / "results").mkdir()
+    _, out = _spec_check(tree, tmp_path / "results")
+    assert "Bospur spec check" in out, out[-500:]       # the spec loaded and the table printed
+    assert "the limit in force" not in out, out[-800:]
+
+
+@pytest.mark.parametrize("patch", sorted(LIMIT_DAMAGES))
+def test_limit_revised_damage_fails_ci(patch: str, tmp_path: Path) -> None:
+    tree = _tree_copy(tmp_path / "tree")
+    subprocess.run(["git", "apply", str(LIMIT_CASE / patch)], cwd=tree, check=True, capture_output=True)
+    (tmp_path / "results").mkdir()
+    rc, out = _spec_check(tree, tmp_path / "results")
+    assert rc != 0 and "Bospur spec check" not in out, out[-800:]    # refused at the table's load
+    assert LIMIT_DAMAGES[patch] in " ".join(out.split()), out[-800:]
