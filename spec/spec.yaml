@@ -21,7 +21,9 @@
 # its own `conditions` (a second method of the same row).
 #
 # The table was fixed at the first milestone (issue 2); change it only for a
-# written engineering reason, never to pass.
+# written engineering reason, never to pass.  Its limits do not change at all:
+# every load holds each check's unit, min and max to spec/limits_in_force.yaml,
+# the limits in force since that milestone (issue 39).
 
 version: 1
 

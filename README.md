@@ -111,7 +111,11 @@ make release              # package views and datasheets (refused while spec/ope
   the row: `spec: D01`); the table refuses a limit looser than the brief's figure, and holds
   each brief row to the brief itself (`spec/brief.md`, a verbatim copy of the user's brief):
   its quote is the brief's line and its `brief_figure` the figure that line states, so a limit
-  eased together with its figure is refused (issue 28).  It also states once what each named
+  eased together with its figure is refused (issue 28).  Every check, revised, confirmed or
+  derived, is held on each load to its limit in force since the first milestone
+  (`spec/limits_in_force.yaml`, issue 2's commit; a test holds that record to git history):
+  any change to a limit, a check removed or one added with a new limit fails naming the row
+  (issue 39).  It also states once what each named
   corner loads (`corner_sections`: the kit's MOS, HBT, resistor and MIM section of tt, ss, ff,
   mc); `spice/corners.lib` must load exactly those and the kit's own parameters must order them
   (ss the slow, high-R, high-C side), and make test's short form must keep at least
