@@ -274,7 +274,8 @@ def _history_missing() -> str | None:
     """Why the record cannot be held to history here, or None when it can.  A shallow clone (or
     no clone) lacks the milestone: said so, the test skipped by name; a full clone without the
     milestone has lost the history the record cites, and fails."""
-    if _git("rev-parse", "--is-inside-work-tree").stdout.strip() != "true":
+    top = _git("rev-parse", "--show-toplevel").stdout.strip()
+    if not top or Path(top).resolve() != ROOT.resolve():
         return f"{ROOT} is not a git clone: spec/limits_in_force.yaml is held to spec/spec.yaml on every load, " \
                f"but not to the history of the first milestone here"
     if _git("cat-file", "-e", f"{specmod.FIRST_MILESTONE}^{{commit}}").returncode == 0:
