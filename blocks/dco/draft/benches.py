@@ -25,6 +25,19 @@ CPRE = 25e-15
 KICK = "Ik 0 outp PULSE(0 200u 0 10p 10p 50p 1)"
 
 
+def reduction(body: str, *declared: str) -> str:
+    """A least or greatest value computed inside ngspice (issue 38), between comment lines that
+    declare it: `* reduce: OUT = ...` (what the code computes, in the grammar of
+    tests/test_bench_reductions.py), the code, `* reduce end`, indented as the code's first line.
+    The comments change nothing ngspice runs.  tests/test_bench_reductions.py runs every marked
+    block of the committed templates in ngspice on unequal inputs in both orders and holds it to
+    its declaration (min and max changing places fails, naming the reduction), holds a judged
+    quantity's sense to its spec limit (a `min` limit is judged on the least, a `max` on the
+    greatest), and fails on a running-extreme idiom outside a marked block."""
+    ind = body[:len(body) - len(body.lstrip(" "))]
+    return "\n".join([f"{ind}* reduce: {d}" for d in declared] + [body, f"{ind}* reduce end"])
+
+
 def iref_feed() -> str:
     """IREF from the bias block's netlist (a CACE condition the flow sets: bospur.flow.feeds),
     supplied from the bench supply vdd (not through the DCO's ammeter: i_core stays the core's)."""
@@ -135,9 +148,10 @@ foreach edge 1 -1
   end
 end
 let {target} = 0.5 * fsum""")
-    lines.append(f"""meas tran vmx max vd from={tmeas}{to}
-meas tran vmn min vd from={tmeas}{to}
-meas tran iav avg i(Vidd) from={tmeas}{to}
+    window = f"from {tmeas}" + (f" to {tend}" if tend else "")
+    lines.append(reduction(f"""meas tran vmx max vd from={tmeas}{to}
+meas tran vmn min vd from={tmeas}{to}""", f"vmx = greatest vd over time {window}", f"vmn = least vd over time {window}"))
+    lines.append(f"""meas tran iav avg i(Vidd) from={tmeas}{to}
 let sw = vmx - vmn""")
     return "\n".join(lines)
 
@@ -169,7 +183,7 @@ def quad_step() -> str:
     points fell within one code of the null the search ended on in 12 of 16, where the chord
     (Illinois) needed one or two measurements more."""
     return """        * the three measured points of smallest |K|
-        let a0 = 1e30
+""" + reduction("""        let a0 = 1e30
         let a1 = 1e30
         let a2 = 1e30
         let i0 = 0
@@ -199,7 +213,8 @@ def quad_step() -> str:
             end
           end
           let j = j + 1
-        end
+        end""", "i0 = j at least abs(kv[j]) over j in 0..nm - 1", "i1 = j at 2nd least abs(kv[j]) over j in 0..nm - 1",
+                   "i2 = j at 3rd least abs(kv[j]) over j in 0..nm - 1") + """
         * the parabola K = qa c^2 + qb c + qc through them (divided differences)
         let f01 = (kv[i1] - kv[i0]) / (cv[i1] - cv[i0])
         let f12 = (kv[i2] - kv[i1]) / (cv[i2] - cv[i1])
@@ -216,7 +231,7 @@ def quad_step() -> str:
           if disc ge 0
             let r1 = (-qb + sqrt(disc)) / (2 * qa)
             let r2 = (-qb - sqrt(disc)) / (2 * qa)
-            let in1 = (r1 gt clo + 0.5) * (r1 lt chi - 0.5)
+""" + reduction("""            let in1 = (r1 gt clo + 0.5) * (r1 lt chi - 0.5)
             let in2 = (r2 gt clo + 0.5) * (r2 lt chi - 0.5)
             if in1 > 0.5
               let qr = r1
@@ -225,7 +240,7 @@ def quad_step() -> str:
               if (in1 < 0.5) | (abs(r2 - cv[i0]) < abs(r1 - cv[i0]))
                 let qr = r2
               end
-            end
+            end""", "qr = r at least abs(r - cv[i0]) over r in (r1, r2) where clo + 0.5 < r < chi - 0.5 else qr") + """
           end
         end
         if (qr > clo + 0.5) & (qr < chi - 0.5)
@@ -276,6 +291,68 @@ def push_control(nmax: int = 10, ktol: float = 0.1e6) -> str:
     `let cpin = -1` is the hook for scripts that rerun one code (noise_floor.py,
     tb_dco_ripple.py): cpin >= 0 measures that code once, no search.
     """
+    swing_lower = reduction("""  let swv[nm] = sw
+  if st[2] < sw
+    let swv[nm] = st[2]
+  end""", "swv[nm] = least of (st[2], sw)")
+    spread = reduction("""  let kmx = kp[0]
+  let kmn = kp[0]
+  let j = 1
+  while j < 3
+    if kp[j] > kmx
+      let kmx = kp[j]
+    end
+    if kp[j] < kmn
+      let kmn = kp[j]
+    end
+    let j = j + 1
+  end""", "kmx = greatest kp[j] over j in 0..2", "kmn = least kp[j] over j in 0..2")
+    bracket = reduction(f"""  let clo = -1
+  let klo = 0
+  let chi = {CMAX + 1}
+  let khi = 0
+  let j = 0
+  while j < nm
+    if kv[j] < 0
+      if cv[j] > clo
+        let clo = cv[j]
+        let klo = kv[j]
+      end
+    else
+      if cv[j] < chi
+        let chi = cv[j]
+        let khi = kv[j]
+      end
+    end
+    let j = j + 1
+  end""", "clo = greatest cv[j] over j in 0..nm - 1 where kv[j] < 0 else -1",
+                        "klo = kv[j] at greatest cv[j] over j in 0..nm - 1 where kv[j] < 0 else 0",
+                        f"chi = least cv[j] over j in 0..nm - 1 where kv[j] >= 0 else {CMAX + 1}",
+                        "khi = kv[j] at least cv[j] over j in 0..nm - 1 where kv[j] >= 0 else 0")
+    # a code is a whole number: `rc < clo + 0.5` is rc < clo + 1
+    inside = reduction("""      if rc < clo + 0.5
+        let rc = clo + 1
+      end
+      if rc > chi - 0.5
+        let rc = chi - 1
+      end""", "rc = greatest of (rc, clo + 1)", "rc = least of (rc, chi - 1)")
+    slope_floor = reduction(f"""      if sl < {ktol / 4}
+        let sl = {ktol / 4}
+      end""", f"sl = greatest of (sl, {ktol / 4})")
+    code_range = reduction(f"""      if rc < 0
+        let rc = 0
+      end
+      if rc > {CMAX}
+        let rc = {CMAX}
+      end""", "rc = greatest of (rc, 0)", f"rc = least of (rc, {CMAX})")
+    best = reduction("""  let best = 0
+  let j = 1
+  while j < nm
+    if abs(kv[j]) < abs(kv[best])
+      let best = j
+    end
+    let j = j + 1
+  end""", "best = j at least abs(kv[j]) over j in 0..nm - 1")
     return f"""
 .control
 option reltol=CACE{{reltol}}
@@ -326,24 +403,10 @@ while done < 0.5
   let kv[nm] = st[3]
   let fv[nm] = 0.5 * (fq + st[0])
   let icv[nm] = 0.5 * (iav + st[1])
-  let swv[nm] = sw
-  if st[2] < sw
-    let swv[nm] = st[2]
-  end
+{swing_lower}
   setplot const
   * --- settling gate: K in the window's three thirds, max - min
-  let kmx = kp[0]
-  let kmn = kp[0]
-  let j = 1
-  while j < 3
-    if kp[j] > kmx
-      let kmx = kp[j]
-    end
-    if kp[j] < kmn
-      let kmn = kp[j]
-    end
-    let j = j + 1
-  end
+{spread}
   let ksv[nm] = kmx - kmn
   let kk = st[3]
   let ks = ksv[nm]
@@ -360,25 +423,7 @@ while done < 0.5
   end
   if done < 0.5
   * --- bracket: highest code with K < 0, lowest code with K > 0 (K rises with the code)
-  let clo = -1
-  let klo = 0
-  let chi = {CMAX + 1}
-  let khi = 0
-  let j = 0
-  while j < nm
-    if kv[j] < 0
-      if cv[j] > clo
-        let clo = cv[j]
-        let klo = kv[j]
-      end
-    else
-      if cv[j] < chi
-        let chi = cv[j]
-        let khi = kv[j]
-      end
-    end
-    let j = j + 1
-  end
+{bracket}
   if nm < 1.5
     let rc = CACE{{cnom}} + CACE{{cstep}}
   else
@@ -405,27 +450,15 @@ while done < 0.5
       if nm > 2.5
 {quad_step()}
       end
-      if rc < clo + 0.5
-        let rc = clo + 1
-      end
-      if rc > chi - 0.5
-        let rc = chi - 1
-      end
+{inside}
       if chi - clo < 1.5
         let done = 1
       end
     else
       let sl = (kv[nm - 1] - kv[nm - 2]) / (cv[nm - 1] - cv[nm - 2])
-      if sl < {ktol / 4}
-        let sl = {ktol / 4}
-      end
+{slope_floor}
       let rc = floor(cv[nm - 1] - 1.5 * kv[nm - 1] / sl + 0.5)
-      if rc < 0
-        let rc = 0
-      end
-      if rc > {CMAX}
-        let rc = {CMAX}
-      end
+{code_range}
     end
   end
   if abs(kk) < {ktol}
@@ -455,14 +488,7 @@ if unsettled > 0.5
   let kpush = pushing_window_not_settled
 else
   * --- result: the measured code with the smallest |K|, as measured
-  let best = 0
-  let j = 1
-  while j < nm
-    if abs(kv[j]) < abs(kv[best])
-      let best = j
-    end
-    let j = j + 1
-  end
+{best}
   let code_cal = cv[best]
   let kfin = kv[best]
   let kpush = abs(kfin)
@@ -545,8 +571,9 @@ let vd = v(outp) - v(outn)
 let f_high = fs[1]
 let overlap_min = 0""")
     else:
-        body.append(f"""let f_low = fs[0]
-let f_high = fs[1]
+        # the band's top is fs at the first gap (the least n whose step's top lies below the next
+        # step's bottom), not the greatest frequency: a gap leaves what lies above it unreachable
+        body.append("let f_low = fs[0]\n" + reduction(f"""let f_high = fs[1]
 let overlap_min = 1e12
 let gap = 0
 let n = 0
@@ -562,8 +589,9 @@ while n < {2 ** NC - 1}
     let f_high = fs[2 * n + 3]
   end
   let n = n + 1
-end""")
-    body.append(f"""let swing_diff = sws[0]
+end""", f"overlap_min = least fs[2 * n + 1] - fs[2 * n + 2] over n in 0..{2 ** NC - 2}",
+                  f"f_high = fs[2 * n + 1] at least n over n in 0..{2 ** NC - 1} where n == {2 ** NC - 1} or fs[2 * n + 1] < fs[2 * n + 2]"))
+    body.append(reduction(f"""let swing_diff = sws[0]
 let i_core = ics[0]
 let j = 1
 while j < {ns}
@@ -574,8 +602,8 @@ while j < {ns}
     let i_core = ics[j]
   end
   let j = j + 1
-end
-echo $&f_low $&f_high $&overlap_min $&swing_diff $&i_core > CACE{{simpath}}/CACE{{filename}}_CACE{{N}}.data
+end""", f"swing_diff = least sws[j] over j in 0..{ns - 1}", f"i_core = greatest ics[j] over j in 0..{ns - 1}"))
+    body.append(f"""echo $&f_low $&f_high $&overlap_min $&swing_diff $&i_core > CACE{{simpath}}/CACE{{filename}}_CACE{{N}}.data
 * the staircase itself (one frequency per segment, tuning_schedule order): model fit and plots
 echo $&fs > CACE{{simpath}}/CACE{{filename}}_CACE{{N}}.steps
 .endc""")
@@ -608,11 +636,13 @@ setseed CACE[CACE{seed=12345} + CACE{iterations=0}]
 reset
 tran CACE{tstep} CACE[CACE{tramp} + CACE{tsettle}] 0 CACE{tstep}
 let vd = v(outp) - v(outn)
-meas tran vmx max vd from=CACE[CACE{tramp} + CACE{tsettle} - 2e-9]
-meas tran vmn min vd from=CACE[CACE{tramp} + CACE{tsettle} - 2e-9]
+""" + reduction("""meas tran vmx max vd from=CACE[CACE{tramp} + CACE{tsettle} - 2e-9]
+meas tran vmn min vd from=CACE[CACE{tramp} + CACE{tsettle} - 2e-9]""",
+                "vmx = greatest vd over time from CACE[CACE{tramp} + CACE{tsettle} - 2e-9]",
+                "vmn = least vd over time from CACE[CACE{tramp} + CACE{tsettle} - 2e-9]") + """
 let swing_diff = vmx - vmn
 let thr = 0.45 * swing_diff
-meas tran t90 when vd=thr rise=1
+""" + reduction("meas tran t90 when vd=thr rise=1", "t90 = least time where vd rises through thr") + """
 let t_start = t90 - CACE{tramp}
 echo $&t_start $&swing_diff > CACE{simpath}/CACE{filename}_CACE{N}.data
 .endc

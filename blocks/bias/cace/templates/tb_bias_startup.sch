@@ -33,7 +33,10 @@ tran 5n CACE[CACE\{tramp\} + 20e-6]
 let idco = i(Vodco)
 let ifinal = idco[length(idco) - 1]
 let nrm = idco / ifinal
+* the last rise through 90 %: a start-up that rings is timed to when it stays
+* reduce: t90 = greatest time where nrm rises through 0.9
 meas tran t90 WHEN nrm=0.9 RISE=LAST
+* reduce end
 * start-up time counted from the end of the ramp (SI units: CACE scales to the datasheet's)
 let t_start = t90 - CACE\{tramp\}
 echo $&t_start $&ifinal > CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data

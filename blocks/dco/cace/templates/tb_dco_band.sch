@@ -131,8 +131,11 @@ foreach edge 1 -1
   end
 end
 let fq = 0.5 * fsum
+* reduce: vmx = greatest vd over time from 1e-08 to 1.198e-08
+* reduce: vmn = least vd over time from 1e-08 to 1.198e-08
 meas tran vmx max vd from=1e-08 to=1.198e-08
 meas tran vmn min vd from=1e-08 to=1.198e-08
+* reduce end
 meas tran iav avg i(Vidd) from=1e-08 to=1.198e-08
 let sw = vmx - vmn
 let fs[0] = fq
@@ -158,8 +161,11 @@ foreach edge 1 -1
   end
 end
 let fq = 0.5 * fsum
+* reduce: vmx = greatest vd over time from 1.4e-08 to 1.598e-08
+* reduce: vmn = least vd over time from 1.4e-08 to 1.598e-08
 meas tran vmx max vd from=1.4e-08 to=1.598e-08
 meas tran vmn min vd from=1.4e-08 to=1.598e-08
+* reduce end
 meas tran iav avg i(Vidd) from=1.4e-08 to=1.598e-08
 let sw = vmx - vmn
 let fs[1] = fq
@@ -169,6 +175,8 @@ setplot const
 let f_low = fs[0]
 let f_high = fs[1]
 let overlap_min = 0
+* reduce: swing_diff = least sws[j] over j in 0..1
+* reduce: i_core = greatest ics[j] over j in 0..1
 let swing_diff = sws[0]
 let i_core = ics[0]
 let j = 1
@@ -181,6 +189,7 @@ while j < 2
   end
   let j = j + 1
 end
+* reduce end
 echo $&f_low $&f_high $&overlap_min $&swing_diff $&i_core > CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
 * the staircase itself (one frequency per segment, tuning_schedule order): model fit and plots
 echo $&fs > CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.steps

@@ -213,8 +213,11 @@ foreach edge 1 -1
   end
 end
 let fpart[2] = 0.5 * fsum
+* reduce: vmx = greatest vd over time from CACE\{tmeas\}
+* reduce: vmn = least vd over time from CACE\{tmeas\}
 meas tran vmx max vd from=CACE\{tmeas\}
 meas tran vmn min vd from=CACE\{tmeas\}
+* reduce end
 meas tran iav avg i(Vidd) from=CACE\{tmeas\}
 let sw = vmx - vmn
 meas tran irf avg i(Viref) from=CACE\{tmeas\}
@@ -332,8 +335,11 @@ foreach edge 1 -1
   end
 end
 let fpart[2] = 0.5 * fsum
+* reduce: vmx = greatest vd over time from CACE\{tmeas\}
+* reduce: vmn = least vd over time from CACE\{tmeas\}
 meas tran vmx max vd from=CACE\{tmeas\}
 meas tran vmn min vd from=CACE\{tmeas\}
+* reduce end
 meas tran iav avg i(Vidd) from=CACE\{tmeas\}
 let sw = vmx - vmn
 meas tran irf avg i(Viref) from=CACE\{tmeas\}
@@ -345,12 +351,16 @@ meas tran irf avg i(Viref) from=CACE\{tmeas\}
   let kv[nm] = st[3]
   let fv[nm] = 0.5 * (fq + st[0])
   let icv[nm] = 0.5 * (iav + st[1])
+  * reduce: swv[nm] = least of (st[2], sw)
   let swv[nm] = sw
   if st[2] < sw
     let swv[nm] = st[2]
   end
+  * reduce end
   setplot const
   * --- settling gate: K in the window's three thirds, max - min
+  * reduce: kmx = greatest kp[j] over j in 0..2
+  * reduce: kmn = least kp[j] over j in 0..2
   let kmx = kp[0]
   let kmn = kp[0]
   let j = 1
@@ -363,6 +373,7 @@ meas tran irf avg i(Viref) from=CACE\{tmeas\}
     end
     let j = j + 1
   end
+  * reduce end
   let ksv[nm] = kmx - kmn
   let kk = st[3]
   let ks = ksv[nm]
@@ -379,6 +390,10 @@ meas tran irf avg i(Viref) from=CACE\{tmeas\}
   end
   if done < 0.5
   * --- bracket: highest code with K < 0, lowest code with K > 0 (K rises with the code)
+  * reduce: clo = greatest cv[j] over j in 0..nm - 1 where kv[j] < 0 else -1
+  * reduce: klo = kv[j] at greatest cv[j] over j in 0..nm - 1 where kv[j] < 0 else 0
+  * reduce: chi = least cv[j] over j in 0..nm - 1 where kv[j] >= 0 else 128
+  * reduce: khi = kv[j] at least cv[j] over j in 0..nm - 1 where kv[j] >= 0 else 0
   let clo = -1
   let klo = 0
   let chi = 128
@@ -398,6 +413,7 @@ meas tran irf avg i(Viref) from=CACE\{tmeas\}
     end
     let j = j + 1
   end
+  * reduce end
   if nm < 1.5
     let rc = CACE\{cnom\} + CACE\{cstep\}
   else
@@ -423,6 +439,9 @@ meas tran irf avg i(Viref) from=CACE\{tmeas\}
       let rc = floor(clo - klo * flo * (chi - clo) / (khi * fhi - klo * flo) + 0.5)
       if nm > 2.5
         * the three measured points of smallest |K|
+        * reduce: i0 = j at least abs(kv[j]) over j in 0..nm - 1
+        * reduce: i1 = j at 2nd least abs(kv[j]) over j in 0..nm - 1
+        * reduce: i2 = j at 3rd least abs(kv[j]) over j in 0..nm - 1
         let a0 = 1e30
         let a1 = 1e30
         let a2 = 1e30
@@ -454,6 +473,7 @@ meas tran irf avg i(Viref) from=CACE\{tmeas\}
           end
           let j = j + 1
         end
+        * reduce end
         * the parabola K = qa c^2 + qb c + qc through them (divided differences)
         let f01 = (kv[i1] - kv[i0]) / (cv[i1] - cv[i0])
         let f12 = (kv[i2] - kv[i1]) / (cv[i2] - cv[i1])
@@ -470,6 +490,7 @@ meas tran irf avg i(Viref) from=CACE\{tmeas\}
           if disc ge 0
             let r1 = (-qb + sqrt(disc)) / (2 * qa)
             let r2 = (-qb - sqrt(disc)) / (2 * qa)
+            * reduce: qr = r at least abs(r - cv[i0]) over r in (r1, r2) where clo + 0.5 < r < chi - 0.5 else qr
             let in1 = (r1 gt clo + 0.5) * (r1 lt chi - 0.5)
             let in2 = (r2 gt clo + 0.5) * (r2 lt chi - 0.5)
             if in1 > 0.5
@@ -480,33 +501,42 @@ meas tran irf avg i(Viref) from=CACE\{tmeas\}
                 let qr = r2
               end
             end
+            * reduce end
           end
         end
         if (qr > clo + 0.5) & (qr < chi - 0.5)
           let rc = floor(qr + 0.5)
         end
       end
+      * reduce: rc = greatest of (rc, clo + 1)
+      * reduce: rc = least of (rc, chi - 1)
       if rc < clo + 0.5
         let rc = clo + 1
       end
       if rc > chi - 0.5
         let rc = chi - 1
       end
+      * reduce end
       if chi - clo < 1.5
         let done = 1
       end
     else
       let sl = (kv[nm - 1] - kv[nm - 2]) / (cv[nm - 1] - cv[nm - 2])
+      * reduce: sl = greatest of (sl, 25000.0)
       if sl < 25000.0
         let sl = 25000.0
       end
+      * reduce end
       let rc = floor(cv[nm - 1] - 1.5 * kv[nm - 1] / sl + 0.5)
+      * reduce: rc = greatest of (rc, 0)
+      * reduce: rc = least of (rc, 127)
       if rc < 0
         let rc = 0
       end
       if rc > 127
         let rc = 127
       end
+      * reduce end
     end
   end
   if abs(kk) < 100000.0
@@ -536,6 +566,7 @@ if unsettled > 0.5
   let kpush = pushing_window_not_settled
 else
   * --- result: the measured code with the smallest |K|, as measured
+  * reduce: best = j at least abs(kv[j]) over j in 0..nm - 1
   let best = 0
   let j = 1
   while j < nm
@@ -544,6 +575,7 @@ else
     end
     let j = j + 1
   end
+  * reduce end
   let code_cal = cv[best]
   let kfin = kv[best]
   let kpush = abs(kfin)

@@ -75,11 +75,16 @@ setseed CACE[CACE\{seed=12345\} + CACE\{iterations=0\}]
 reset
 tran CACE\{tstep\} CACE[CACE\{tramp\} + CACE\{tsettle\}] 0 CACE\{tstep\}
 let vd = v(outp) - v(outn)
+* reduce: vmx = greatest vd over time from CACE[CACE\{tramp\} + CACE\{tsettle\} - 2e-9]
+* reduce: vmn = least vd over time from CACE[CACE\{tramp\} + CACE\{tsettle\} - 2e-9]
 meas tran vmx max vd from=CACE[CACE\{tramp\} + CACE\{tsettle\} - 2e-9]
 meas tran vmn min vd from=CACE[CACE\{tramp\} + CACE\{tsettle\} - 2e-9]
+* reduce end
 let swing_diff = vmx - vmn
 let thr = 0.45 * swing_diff
+* reduce: t90 = least time where vd rises through thr
 meas tran t90 when vd=thr rise=1
+* reduce end
 let t_start = t90 - CACE\{tramp\}
 echo $&t_start $&swing_diff > CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
 .endc
