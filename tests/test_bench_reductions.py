@@ -58,27 +58,30 @@ FEEDS = {
     "swv": "swing_diff",    # the pushing bench's swing at a code: the smaller of its two supplies' runs
     "t90": "t_start",       # the start-up time: the 90 % crossing less the ramp
 }
-# Declared outputs no spec limit decides the sense of: what each is (still tested against its
-# declaration by gate 1).
+# Declared outputs whose sense no spec limit decides (judged by none, or selected by another key):
+# the test's own declaration of each, (block, output): the senses of its declarations in their
+# order, and what it is.  A block and its marker turned round together fail here.
 INTERNAL = {
-    "vmx": "the top of a window's swing (sw = vmx - vmn): the peak-to-peak takes both ends",
-    "vmn": "the bottom of a window's swing (sw = vmx - vmn)",
-    "kmx": "the settling gate's spread of K over the window thirds (kmx - kmn): both ends",
-    "kmn": "the settling gate's spread of K over the window thirds (kmx - kmn): both ends",
-    "clo": "the search bracket: the highest code with K < 0",
-    "klo": "K at the bracket's lower code",
-    "chi": "the search bracket: the lowest code with K >= 0",
-    "khi": "K at the bracket's upper code",
-    "best": "the calibrated code: the measured one of smallest |K|",
-    "i0": "the parabola step's point of smallest |K|",
-    "i1": "the parabola step's point of second smallest |K|",
-    "i2": "the parabola step's point of third smallest |K|",
-    "qr": "the parabola's root inside the bracket nearest the point of smallest |K|",
-    "rc": "the next code, held inside the bracket and the code range",
-    "sl": "the secant's slope, held above its floor",
-    "overlap_min": "the smallest overlap of adjacent coarse steps (reported, judged by no limit)",
-    "f_high": "the band's top: fs at the first gap (the least n), not a greatest frequency",
-    "t90": "the DCO's start-up time (the first rise through 90 % of the swing), judged by no limit",
+    ("dco", "vmx"): (("greatest",), "the top of a window's swing (sw = vmx - vmn)"),
+    ("dco", "vmn"): (("least",), "the bottom of a window's swing (sw = vmx - vmn)"),
+    ("dco", "kmx"): (("greatest",), "the settling gate's spread of K over the window thirds: its top"),
+    ("dco", "kmn"): (("least",), "the settling gate's spread of K over the window thirds: its bottom"),
+    ("dco", "clo"): (("greatest",), "the search bracket's lower end: the highest code with K < 0"),
+    ("dco", "klo"): (("greatest",), "K at the highest code with K < 0"),
+    ("dco", "chi"): (("least",), "the search bracket's upper end: the lowest code with K >= 0"),
+    ("dco", "khi"): (("least",), "K at the lowest code with K >= 0"),
+    ("dco", "best"): (("least",), "the calibrated code: the measured one of smallest |K|"),
+    ("dco", "i0"): (("least",), "the parabola step's point of smallest |K|"),
+    ("dco", "i1"): (("least",), "the parabola step's point of second smallest |K|"),
+    ("dco", "i2"): (("least",), "the parabola step's point of third smallest |K|"),
+    ("dco", "qr"): (("least",), "the parabola's root inside the bracket nearest the point of smallest |K|"),
+    ("dco", "rc"): (("greatest", "least"), "the next code, held inside the bracket, and inside 0..127"),
+    ("dco", "sl"): (("greatest",), "the secant's slope, held above its floor"),
+    ("dco", "overlap_min"): (("least",), "the smallest overlap of adjacent coarse steps (judged by no limit)"),
+    ("dco", "f_high"): (("least",), "the band's top: fs at the first gap (the least n), not a greatest "
+                                    "frequency: a gap leaves what lies above it unreachable"),
+    ("dco", "t90"): (("least",), "the DCO's start-up time: the first rise through 90 % of the swing "
+                                 "(judged by no limit)"),
 }
 # Inputs a block reads that hold structure, preset within what the bench can hold: the count of
 # measurements (nmax = 10), an index of a measured point, the replication codes (whole, 0..127).
@@ -503,17 +506,15 @@ def judge(block: Block, cases, names, got, err) -> list[str]:
     gives another value)."""
     outs = _outs(block)
     fails = []
-    for k, env in enumerate(cases):
-        finals, _ = expected(block.decls, env)
-        for i, o in enumerate(outs):
-            want, have = finals[o], got.get((k, str(i)))
+    finals = [expected(block.decls, env)[0] for env in cases]
+    for i, o in enumerate(outs):              # each output named once, at its first wrong case
+        for k in range(len(cases)):
+            want, have = finals[k][o], got.get((k, str(i)))
             if have is None or not _close(have, want):
                 decl = "; ".join(d.text for d in block.decls if d.out == o)
                 fails.append(f"{block.where}: reduction {o} ('{decl}') gives {have} on inputs {names[k]}, "
                              f"declared {want:g}{' (ngspice: ' + err.splitlines()[0] + ')' if err else ''}")
                 break
-        if fails:
-            break
     wins = [expected(block.decls, env)[1] for env in cases]
     for d in block.decls:
         places = {w[d.text][1] for w in wins} - {None}
@@ -597,14 +598,14 @@ def check_wave_block(block: Block) -> list[str]:
     lines += [".endc", ".end"]
     got, err = ngspice("\n".join(lines) + "\n")
     fails = []
-    for k, e in enumerate(expect):
-        for i, o in enumerate(outs):
+    for i, o in enumerate(outs):              # each output named once, at its first wrong waveform
+        for k, e in enumerate(expect):
             have = got.get((k, str(i)))
             if have is None or not _close(have, e[o]):
                 decl = "; ".join(d.text for d in block.decls if d.out == o)
                 fails.append(f"{block.where}: reduction {o} ('{decl}') gives {have} on waveform {names[k]}, "
                              f"declared {e[o]:g}{' (ngspice: ' + err.splitlines()[0] + ')' if err else ''}")
-                return fails
+                break
     return fails
 
 
@@ -619,30 +620,38 @@ def check_block(block: Block) -> list[str]:
 
 # ------------------------------------------------------------------ gate 2: the sense of a judged figure
 def sense_problems(blocks: list[Block], spec) -> list[str]:
+    """A quantity the spec judges with a `min` must be reduced to the least, with a `max` to the
+    greatest; every other declared output must match the test's INTERNAL table."""
     fails = []
     for b in blocks:
         owner = b.template.parents[2].name
+        by_out: dict[str, list[Decl]] = {}
         for d in b.decls:
-            q = FEEDS.get(d.base, d.base)
+            by_out.setdefault(d.base, []).append(d)
+        for base, ds in by_out.items():
+            q = FEEDS.get(base, base)
             checks = [c for r in spec.rows_of(owner) for c in r.checks if c.quantity == q]
-            if not checks:
-                if d.base not in INTERNAL:
-                    fails.append(f"{b.where}: reduction {d.out} ('{d.text}'): no spec limit judges {q} and "
-                                 f"the test's INTERNAL table does not say what it is")
+            texts = "; ".join(d.text for d in ds)
+            if checks and len(ds) == 1 and ds[0].value is None and ds[0].rank == 1:
+                d = ds[0]
+                for c in checks:
+                    if c.min is not None and c.max is not None:
+                        fails.append(f"{b.where}: reduction {d.out}: {q} ({c.row}) has a window "
+                                     f"{c.limit_text()}: one least or greatest is not its worst")
+                        continue
+                    want = "least" if c.min is not None else "greatest"
+                    if d.sense != want:
+                        fails.append(f"{b.where}: reduction {d.out} ('{d.text}') takes the {d.sense}; {q} is "
+                                     f"judged by {c.row} {c.limit_text()}: its worst is the {want}")
                 continue
-            for c in checks:
-                if c.min is not None and c.max is not None:
-                    fails.append(f"{b.where}: reduction {d.out}: {q} ({c.row}) has a window {c.limit_text()}: "
-                                 f"one least or greatest is not its worst")
-                    continue
-                want = "least" if c.min is not None else "greatest"
-                if d.value is not None or d.rank != 1:
-                    if d.base not in INTERNAL:
-                        fails.append(f"{b.where}: reduction {d.out} ('{d.text}') selects by another key; "
-                                     f"{q} is judged by {c.row} {c.limit_text()}: say in INTERNAL why")
-                elif d.sense != want:
-                    fails.append(f"{b.where}: reduction {d.out} ('{d.text}') takes the {d.sense}; {q} is judged "
-                                 f"by {c.row} {c.limit_text()}: its worst is the {want}")
+            entry = INTERNAL.get((owner, base))
+            if entry is None:
+                why = "selects by another key" if checks else f"no spec limit judges {q}"
+                fails.append(f"{b.where}: reduction {base} ('{texts}'): {why}, and the test's INTERNAL "
+                             f"table does not declare ({owner!r}, {base!r})")
+            elif tuple(d.sense for d in ds) != entry[0]:
+                fails.append(f"{b.where}: reduction {base} ('{texts}') takes the {'/'.join(d.sense for d in ds)}; "
+                             f"the test's table declares the {'/'.join(entry[0])}: {entry[1]}")
     return fails
 
 
@@ -652,11 +661,15 @@ _OPEN = re.compile(r"^\s*(if|while|repeat|dowhile|foreach)\b")
 _NUM = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)(e[-+]?\d+)?$", re.I)
 
 
-def _norm(e: str) -> str:
+def _unwrap(e: str) -> str:
     e = e.strip()
     while e.startswith("(") and e.endswith(")") and _balanced(e[1:-1]):
         e = e[1:-1].strip()
-    return re.sub(r"\s+", "", e)
+    return e
+
+
+def _norm(e: str) -> str:
+    return re.sub(r"\s+", "", _unwrap(e))
 
 
 def _balanced(e: str) -> bool:
@@ -680,9 +693,7 @@ def _comparisons(cond: str) -> list[tuple[str, str]]:
     parts.append(cur)
     out = []
     for p in parts:
-        p = _norm(p) if _balanced(p.strip()) else p.strip()
-        p = p.strip()
-        inner = p
+        inner = _unwrap(p) if _balanced(p.strip()) else p.strip()
         if "&" in inner or "|" in inner:
             out += _comparisons(inner)
             continue
@@ -714,6 +725,21 @@ def _extreme_update(sides: tuple[str, str], x: str, e: str) -> bool:
     return False
 
 
+_IND = re.compile(rf"\(\s*([^()]+?)\s*{_REL}\s*([^()]+?)\s*\)")
+_FACTOR = r"(\([^()]*\)|[A-Za-z_][\w]*(?:\[[^\]]*\])?|[-+]?[\d.]+(?:e[-+]?\d+)?)"
+
+
+def _selects_by_indicator(line: str) -> bool:
+    """`(a lt b) * a + ...`: a lesser or greater taken without an if."""
+    for m in _IND.finditer(line):
+        sides = {_norm(m.group(1)), _norm(m.group(3))}
+        after = re.match(rf"\s*\*\s*{_FACTOR}", line[m.end():])
+        before = re.search(rf"{_FACTOR}\s*\*\s*$", line[:m.start()])
+        if (after and _norm(after.group(1)) in sides) or (before and _norm(before.group(1)) in sides):
+            return True
+    return False
+
+
 def idiom_problems(root: Path) -> list[str]:
     fails = []
     for sch in templates(root):
@@ -738,6 +764,8 @@ def idiom_problems(root: Path) -> list[str]:
                         fails.append(f"{at}: an unmarked reduction (meas): {s}")
                 if re.search(r"\b(vecmax|vecmin)\s*\(", low):
                     fails.append(f"{at}: an unmarked reduction (vecmax/vecmin): {s}")
+                if s.startswith("let ") and _selects_by_indicator(s):
+                    fails.append(f"{at}: an unmarked reduction (a comparison times its operand): {s}")
                 m = re.match(r"^if\s+(.+)$", s)
                 if not m:
                     continue
@@ -804,3 +832,152 @@ def test_each_judged_reduction_takes_the_worst_side_of_its_spec_limit() -> None:
 def test_no_reduction_lies_outside_a_marked_block() -> None:
     fails = idiom_problems(ROOT)
     assert not fails, "\n".join(fails)
+
+
+# ------------------------------------------------------------------ each gate fails just past its limit
+_FLIPS = [(r"(?<![<>=])<(?!=)", ">"), (r"(?<![<>=])>(?!=)", "<"), (r"\blt\b", "gt"), (r"\bgt\b", "lt"),
+          (r"\ble\b", "ge"), (r"\bge\b", "le"), (r"(?<=\s)max(?=\s)", "min"), (r"(?<=\s)min(?=\s)", "max"),
+          (r"(?i)\b(rise|fall|cross)=1\b", r"\1=last"), (r"(?i)\b(rise|fall|cross)=last\b", r"\1=1")]
+
+
+def mutants(block: Block):
+    """The block with one comparison turned round (or one meas max / min, or one crossing's
+    first / last swapped), for every one in it; loop conditions (while) are not reductions."""
+    lines = block.body.split("\n")
+    for i, line in enumerate(lines):
+        if re.match(r"^\s*(while|\*)", line):
+            continue
+        for pat, rep in _FLIPS:
+            for m in re.finditer(pat, line):
+                mut = line[:m.start()] + m.expand(rep) + line[m.end():]
+                yield mut.strip(), Block(block.template, block.line, block.decls,
+                                         "\n".join(lines[:i] + [mut] + lines[i + 1:]), block.conds)
+
+
+def _shapes(blocks: list[Block]) -> list[Block]:
+    """One block of each shape (the tuning bench's 32 windows differ only in their times)."""
+    seen, out = set(), []
+    for b in blocks:
+        key = (b.template.name, re.sub(r"\d+(\.\d+)?(e[-+]?\d+)?", "#", b.body))
+        if key not in seen:
+            seen.add(key)
+            out.append(b)
+    return out
+
+
+def test_every_comparison_in_a_marked_block_turned_round_fails_naming_the_reduction() -> None:
+    """Min and max changing places anywhere in a marked block (a comparison, a meas max / min, a
+    crossing's first / last) must fail gate 1, naming an output the block declares."""
+    survived, n = [], 0
+    for b in _shapes(BLOCKS):
+        outs = {d.out for d in b.decls}
+        for mut, mb in mutants(b):
+            n += 1
+            fails = check_block(mb)
+            if not any(re.search(rf": reduction {re.escape(o)} ", f) for f in fails for o in outs):
+                survived.append(f"{b.where}: '{mut}' passes ({fails[:1]})")
+    assert n >= 30 and not survived, "\n".join(survived)
+
+
+def test_inputs_that_never_move_the_winner_fail_the_gate_itself(tmp_path: Path) -> None:
+    one = Block(tmp_path / "t.sch", 1, [parse_decl("m = least x[j] over j in 0..0")], "let m = x[0]")
+    fails = check_vector_block(one)
+    assert any("never move the winner of 'm = least x[j] over j in 0..0'" in f for f in fails), fails
+    two = Block(tmp_path / "t.sch", 1, [parse_decl("m = least x[j] over j in 0..1")],
+                "let m = x[0]\nif x[1] < m\n  let m = x[1]\nend")
+    assert check_vector_block(two) == []
+
+
+def _judged(block_sch: str, out: str, flip_to: str) -> list[str]:
+    from bospur import spec as spec_mod
+    b = next(b for b in BLOCKS if b.template.name == block_sch and any(d.out == out for d in b.decls))
+    decls = [parse_decl(d.text.replace(f"{d.sense} ", f"{flip_to} ", 1)) if d.out == out else d for d in b.decls]
+    return sense_problems([Block(b.template, b.line, decls, b.body, b.conds)], spec_mod.load())
+
+
+@pytest.mark.parametrize("tpl,out,row,flip_to", [
+    ("tb_dco_tuning.sch", "swing_diff", "D05", "greatest"), ("tb_dco_tuning.sch", "i_core", "R04", "least"),
+    ("tb_dco_push.sch", "swv[nm]", "D05", "greatest"), ("tb_bias_startup.sch", "t90", "D03", "least")])
+def test_a_judged_reduction_on_the_wrong_side_of_its_limit_fails(tpl, out, row, flip_to) -> None:
+    fails = _judged(tpl, out, flip_to)
+    assert any(f"reduction {out} " in f and f" by {row} " in f and f"takes the {flip_to}" in f for f in fails), fails
+    assert _judged(tpl, out, "least" if flip_to == "greatest" else "greatest") == []
+
+
+@pytest.mark.parametrize("tpl,out,flip_to", [("tb_dco_push.sch", "best", "greatest"), ("tb_dco_push.sch", "kmx", "least"),
+                                             ("tb_dco_push.sch", "clo", "least"), ("tb_dco_tuning.sch", "f_high", "greatest"),
+                                             ("tb_dco_push.sch", "vmn", "greatest")])
+def test_an_internal_reduction_and_its_marker_turned_round_together_fail(tpl, out, flip_to) -> None:
+    fails = _judged(tpl, out, flip_to)
+    assert any(f"reduction {out} " in f and f"takes the {flip_to}" in f and "test's table declares" in f
+               for f in fails), fails
+
+
+def test_a_reduction_neither_judged_nor_named_internal_fails() -> None:
+    from bospur import spec as spec_mod
+    b = BLOCKS[0]
+    odd = Block(b.template, b.line, [parse_decl("worst_thing = least x[j] over j in 0..3")], b.body, b.conds)
+    fails = sense_problems([odd], spec_mod.load())
+    assert len(fails) == 1 and "reduction worst_thing" in fails[0] and "INTERNAL" in fails[0]
+
+
+def _template(root: Path, control: str) -> Path:
+    sch = root / "blocks" / "x" / "cace" / "templates" / "tb_x.sch"
+    sch.parent.mkdir(parents=True, exist_ok=True)
+    esc = control.replace("\\", "\\\\").replace("{", "\\{").replace("}", "\\}").replace('"', '\\"')
+    sch.write_text('v {xschem version=3.4.7 file_version=1.2}\nG {}\n'
+                   f'C {{code_shown.sym}} 0 0 0 0 {{name=CONTROL only_toplevel=false value=".control\n{esc}\n.endc"}}\n')
+    return sch
+
+
+IDIOMS = {
+    "running least": "let m = x[0]\nlet j = 1\nwhile j < 4\n  if x[j] < m\n    let m = x[j]\n  end\n  let j = j + 1\nend",
+    "lesser of two": "let c = b\nif a < b\n  let c = a\nend",
+    "greater in the else": "if a lt b\n  let c = 1\nelse\n  let b = a\nend",
+    "arg least": "let k = 0\nif abs(v[j]) < abs(v[k])\n  let k = j\nend",
+    "clamp": "if r > 127\n  let r = 127\nend",
+    "meas max": "meas tran vmx max vd from=1e-9",
+    "meas pp": "meas tran vpp pp vd",
+    "last crossing": "meas tran t9 WHEN nrm=0.9 RISE=LAST",
+    "vecmax": "let top = vecmax(v)",
+    "lesser by indicator": "let top = (a lt b) * a + (a ge b) * b",
+    "greater by indicator": "let top = b * (b > a) + a * (b <= a)",
+}
+NOT_IDIOMS = {
+    "a pinned code": "if cpin > -0.5\n  let rc = cpin\nend",
+    "a flag": "if ov < 0\n  let gap = 1\nend",
+    "a first crossing": "meas tran tx1 when vd=0 rise=1 from=1e-9",
+    "a mean": "meas tran iav avg i(Vidd) from=1e-9",
+    "a window of crossings": "let wc = win * ((edge * vq1) lt 0) * ((edge * vq2) ge 0)",
+    "an in-bracket flag": "let in1 = (r1 gt clo + 0.5) * (r1 lt chi - 0.5)",
+}
+
+
+@pytest.mark.parametrize("name", sorted(IDIOMS))
+def test_an_unmarked_reduction_fails_naming_template_and_line(name: str, tmp_path: Path) -> None:
+    _template(tmp_path, "echo start\n" + IDIOMS[name])
+    fails = idiom_problems(tmp_path)
+    assert len(fails) == 1 and re.match(r"tb_x\.sch:\d+: an unmarked", fails[0]), fails
+    line = int(fails[0].split(":")[1])
+    text = (tmp_path / "blocks/x/cace/templates/tb_x.sch").read_text().split("\n")[line - 1]
+    assert re.match(r"^\s*(if|meas|let top)", text, re.I), (line, text)
+    marked = IDIOMS[name].split("\n")
+    _template(tmp_path, "echo start\n* reduce: z = least of (1, 2)\n" + "\n".join(marked) + "\n* reduce end")
+    assert idiom_problems(tmp_path) == []
+
+
+@pytest.mark.parametrize("name", sorted(NOT_IDIOMS))
+def test_code_that_reduces_nothing_passes_unmarked(name: str, tmp_path: Path) -> None:
+    _template(tmp_path, NOT_IDIOMS[name])
+    assert idiom_problems(tmp_path) == []
+
+
+def test_malformed_markers_fail(tmp_path: Path) -> None:
+    _template(tmp_path, "* reduce: m = least x[j] over j in 0..3\nlet m = 1\n* reduce: n = least of (a, b)\n"
+                        "let n = a\n* reduce end\n* reduce end\n* reduce: q = the smallest one\n* reduce end\n"
+                        "* reduce: r = least of (a, b)\nlet r = a")
+    (tmp_path / "blocks/x/cace/x.yaml").write_text("default_conditions: {}\n")
+    _, problems = marked_blocks(tmp_path)
+    want = ["a declaration inside the marked block", "'reduce end' without a declaration",
+            "no declaration form matches", "without 'reduce end'"]
+    assert all(any(w in p for p in problems) for w in want), problems

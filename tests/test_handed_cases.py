@@ -9,6 +9,7 @@ from __future__ import annotations
 
 import filecmp
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -24,6 +25,7 @@ SHARED = ROOT.parent / "shared" / "cases"
 RUNNERS = {
     "c-brief-and-corners": "tests/test_handed_cases.py::test_brief_and_corners_damage_fails_ci",
     "c-drc-table-stops": "tests/test_drc.py",
+    "c-bench-minmax": "tests/test_handed_cases.py::test_bench_minmax_damage_fails_by_the_reduction_test",
 }
 
 
@@ -99,3 +101,40 @@ def test_brief_and_corners_damage_fails_ci(patch: str, tmp_path: Path) -> None:
     rc, out = _spec_check(tree, tmp_path / "results")
     assert rc != 0
     assert DAMAGES[patch] in " ".join(out.split()), out[-800:]
+
+
+# ------------------------------------------------------------------ c-bench-minmax
+MINMAX_CASE = FIXTURES / "c-bench-minmax"
+
+
+def test_bench_minmax_clean_tree_passes_the_reduction_test(tmp_path: Path) -> None:
+    import test_bench_reductions as reductions
+    if shutil.which("ngspice") is None:
+        pytest.skip("ngspice not installed")
+    tree = _tree_copy(tmp_path / "tree")
+    assert reductions.failures(tree) == []
+
+
+def test_bench_minmax_damage_fails_by_the_reduction_test(tmp_path: Path) -> None:
+    """The case's damage (tuning_control keeps the largest swing and the smallest current; the
+    templates regenerated) on a tree copy: the templates are still the draft script's output
+    (tests/test_push_gate.py passes), and the reduction test fails, naming swing_diff and i_core
+    in both benches the damage wrote, and nothing else."""
+    import test_bench_reductions as reductions
+    if shutil.which("ngspice") is None:
+        pytest.skip("ngspice not installed")
+    tree = _tree_copy(tmp_path / "tree")
+    subprocess.run(["git", "apply", str(MINMAX_CASE / "swing_max_current_min.patch")], cwd=tree, check=True,
+                   capture_output=True)
+    drafted = tmp_path / "drafted"
+    r = subprocess.run([sys.executable, str(tree / "blocks" / "dco" / "draft" / "draft_tb_dco.py"), "--out", str(drafted)],
+                       capture_output=True, text=True, env=dict(os.environ, PDK="ihp-sg13g2"))
+    assert r.returncode == 0, r.stderr
+    for name in ("tb_dco_tuning.sch", "tb_dco_band.sch"):
+        assert (drafted / name).read_bytes() == (tree / "blocks" / "dco" / "cace" / "templates" / name).read_bytes()
+    fails = reductions.failures(tree)
+    text = "\n".join(fails)
+    for tpl in ("tb_dco_tuning.sch", "tb_dco_band.sch"):
+        for name in ("swing_diff", "i_core"):
+            assert re.search(rf"^{tpl}:\d+: reduction {name} \('{name} = ", text, re.M), text
+    assert all(re.match(r"^tb_dco_(tuning|band)\.sch:\d+: reduction (swing_diff|i_core) ", f) for f in fails), text

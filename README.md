@@ -152,6 +152,16 @@ make release              # package views and datasheets (refused while spec/ope
 - `spice/corners.lib` - named corner sets (tt, ss, ff, mc) over all device families.
 - `tests/` - unit and bad-input tests; `tests/cases/` inputs we wrote,
   `tests/fixtures/` inputs taken from elsewhere.
+- **A bench's own least and greatest values are tested (issue 38).**  Every reduction a bench
+  computes inside ngspice (the tuning staircase's smallest swing and largest current, the
+  pushing calibration's smaller swing, settling spread, bracket and result code, every window's
+  `meas max / min`, the start-up crossings) sits between comment lines that declare it
+  (`* reduce: swing_diff = least sws[j] over j in 0..31` ... `* reduce end`;
+  `blocks/dco/draft/benches.py` `reduction`).  tests/test_bench_reductions.py runs each marked
+  block of the committed templates in ngspice on unequal inputs in both orders against its
+  declaration, holds a judged quantity to the worst side of its spec limit (`min`: the least,
+  `max`: the greatest), and fails on a running extreme, `meas max / min` or `RISE=LAST` outside a
+  marked block, naming template and line.
 - `spec/open.yaml` - **the one list of what is not yet met or not yet built**: every
   failing figure (row, check, netlist, where, measured, limit, why, plan) and every
   inventory item without its evidence (with its plan).  `make test` prints it at its
