@@ -461,9 +461,9 @@ def ngspice(deck: str) -> tuple[dict[tuple[int, str], float], str]:
         r = subprocess.run(["ngspice", "--batch", "deck.sp"], cwd=tmp, capture_output=True, text=True,
                            env=dict(os.environ, OMP_THREAD_LIMIT="1"), timeout=120)
     got = {}
-    for m in re.finditer(r"^REDUCE (\d+) (\S+) (\S+)\s*$", r.stdout, re.M):
+    for m in re.finditer(r"^REDUCE (\S+) (\S+) (\S+)\s*$", r.stdout, re.M):
         try:
-            got[(int(m.group(1)), m.group(2))] = float(m.group(3))
+            got[(m.group(1), m.group(2))] = float(m.group(3))
         except ValueError:
             pass
     # (a deck with no analysis of its own is told so: not the block's error)
@@ -481,41 +481,54 @@ def _outs(block: Block) -> list[str]:
     return list(dict.fromkeys(d.out for d in block.decls))
 
 
+_PLANS: dict[tuple[str, ...], tuple] = {}
+
+
+def _vector_plan(block: Block) -> tuple:
+    """The block's input sets, their names, and per set the declared outputs and winners (the
+    same for every block with these declarations: computed once)."""
+    key = tuple(d.text for d in block.decls)
+    if key not in _PLANS:
+        cases, names = vector_cases(block)
+        ref = [expected(block.decls, env) for env in cases]
+        presets = ["\n".join(preset(env)) for env in cases]
+        _PLANS[key] = (cases, names, [r[0] for r in ref], [r[1] for r in ref], presets)
+    return _PLANS[key]
+
+
 def check_vector_block(block: Block) -> list[str]:
-    cases, names = vector_cases(block)
+    cases, names, finals, wins, presets = _vector_plan(block)
     outs = _outs(block)
     inputs = set()
     for d in block.decls:
         s, v = decl_inputs(d)
         inputs |= s | v
     lines = ["* a marked reduction alone (tests/test_bench_reductions.py)", "R1 a 0 1", "V1 a 0 1", ".control"]
-    for k, env in enumerate(cases):
-        lines += preset(env)
+    for k in range(len(cases)):
+        lines.append(presets[k])
         lines += [f"let {o} = {SENTINEL}" for o in dict.fromkeys(d.base for d in block.decls) if o not in inputs]
         lines.append(block.body)
         for i, o in enumerate(outs):
             lines += [f"let reduce_out = {o}", f"echo REDUCE {k} {i} $&reduce_out"]
     lines += [".endc", ".end"]
     got, err = ngspice("\n".join(lines) + "\n")
-    return judge(block, cases, names, got, err)
+    return judge(block, names, finals, wins, got, err)
 
 
-def judge(block: Block, cases, names, got, err) -> list[str]:
-    """Each output against its declaration in every case; and the cases must show each
+def judge(block: Block, names, finals, wins, got, err) -> list[str]:
+    """Each output against its declaration in every input set; and the sets must show each
     declaration both ways (its winner at two places at least) and unequal (the other sense
     gives another value)."""
     outs = _outs(block)
     fails = []
-    finals = [expected(block.decls, env)[0] for env in cases]
-    for i, o in enumerate(outs):              # each output named once, at its first wrong case
-        for k in range(len(cases)):
-            want, have = finals[k][o], got.get((k, str(i)))
+    for i, o in enumerate(outs):              # each output named once, at its first wrong set
+        for k in range(len(names)):
+            want, have = finals[k][o], got.get((str(k), str(i)))
             if have is None or not _close(have, want):
                 decl = "; ".join(d.text for d in block.decls if d.out == o)
                 fails.append(f"{block.where}: reduction {o} ('{decl}') gives {have} on inputs {names[k]}, "
                              f"declared {want:g}{' (ngspice: ' + err.splitlines()[0] + ')' if err else ''}")
                 break
-    wins = [expected(block.decls, env)[1] for env in cases]
     for d in block.decls:
         places = {w[d.text][1] for w in wins} - {None}
         if len(places) < 2:
@@ -544,18 +557,19 @@ def _crossings(offs: list[float], rising: bool) -> list[float]:
     return out
 
 
-def check_wave_block(block: Block) -> list[str]:
+def _wave_plan(block: Block, tag: str):
+    """The block's share of a waveform deck: its sources, its control lines (each waveform in
+    turn as the block's vector, then the block, then its outputs echoed as `REDUCE tag.k i`),
+    what each output must read and the run's length; or what keeps it from being run."""
     waves = {d.wave for d in block.decls}
     kinds = {d.kind for d in block.decls}
     windows = {(d.t_from, d.t_to) for d in block.decls if d.kind == "wave"}
-    if len(waves) != 1 or len(kinds) != 1 or len(windows) > 1:
-        return [f"{block.where}: a marked block mixes waveforms or windows: {[d.text for d in block.decls]}"]
+    levels = {d.key for d in block.decls if d.kind == "cross"}
+    if len(waves) != 1 or len(kinds) != 1 or len(windows) > 1 or len(levels) > 1:
+        return [f"{block.where}: a marked block mixes waveforms, windows or levels: {[d.text for d in block.decls]}"]
     wave, kind = waves.pop(), kinds.pop()
     fill = lambda e: float(_ev(cace_fill(e, block.conds), {}))
-    scal = set()
-    for d in block.decls:
-        if d.kind == "cross":
-            scal |= _names(d.key)[0]
+    scal = set().union(*(_names(lv)[0] for lv in levels))
     env = {s: 0.37 + i for i, s in enumerate(sorted(scal))}
     body = cace_fill(block.body, block.conds)
     outs = _outs(block)
@@ -573,49 +587,71 @@ def check_wave_block(block: Block) -> list[str]:
             pwl.append(pts)
             expect.append({d.out: (max if d.sense == "greatest" else min)(inner + [0]) for d in block.decls})
             names.append(how)
-        stop = pwl[0][-1][0]
     else:
+        lvl = _ev(next(iter(levels)), env)
         for how, offs in CROSSINGS.items():
-            pts, e = [], {}
-            for d in block.decls:
-                lvl = _ev(d.key, env)
-                pts = [(i * T_STEP, lvl + o) for i, o in enumerate(offs)]
-                ts = _crossings(offs, d.edge == "rises")
-                e[d.out] = ts[0] if d.sense == "least" else ts[-1]
-            pwl.append(pts)
-            expect.append(e)
+            ts = {d.out: _crossings(offs, d.edge == "rises") for d in block.decls}
+            pwl.append([(i * T_STEP, lvl + o) for i, o in enumerate(offs)])
+            expect.append({d.out: ts[d.out][0] if d.sense == "least" else ts[d.out][-1] for d in block.decls})
             names.append(how)
-        stop = (len(next(iter(CROSSINGS.values()))) - 1) * T_STEP
-    lines = ["* a marked reduction alone (tests/test_bench_reductions.py)"]
+    sources, control = [], [f"let {s} = {v!r}" for s, v in env.items()]
     for k, pts in enumerate(pwl):
-        lines += [f"V{k} w{k} 0 PWL({' '.join(f'{t:.12g} {v:.12g}' for t, v in pts)})", f"R{k} w{k} 0 1"]
+        sources += [f"V{tag}w{k} {tag}w{k} 0 PWL({' '.join(f'{t:.12g} {v:.12g}' for t, v in pts)})",
+                    f"R{tag}w{k} {tag}w{k} 0 1"]
+        control += [f"let {wave} = v({tag}w{k})"] + [f"let {o} = {SENTINEL}" for o in outs] + [body]
+        control += [f"echo REDUCE {tag}.{k} {i} $&{o}" for i, o in enumerate(outs)]
+    return sources, control, expect, names, max(pts[-1][0] for pts in pwl)
+
+
+def check_wave_blocks(blocks: list[Block]) -> list[str]:
+    """The waveform blocks (meas) in one ngspice run: one transient carries every block's
+    waveforms (PWL, ascending, descending and extremes in the middle inside the window, larger
+    and smaller values just outside it; or several rises and falls through the level)."""
+    fails, plans = [], []
+    for n, b in enumerate(blocks):
+        plan = _wave_plan(b, f"b{n}")
+        if isinstance(plan, list):
+            fails += plan
+        else:
+            plans.append((b, f"b{n}", plan))
+    if not plans:
+        return fails
+    stop = max(p[4] for _, _, p in plans)
+    lines = ["* marked reductions alone (tests/test_bench_reductions.py)"]
+    for _, _, p in plans:
+        lines += p[0]
     lines += [".control", f"tran {stop / 2000:.6g} {stop:.12g} 0 {stop / 2000:.6g}"]
-    lines += [f"let {s} = {v!r}" for s, v in env.items()]
-    for k in range(len(pwl)):
-        lines += [f"let {wave} = v(w{k})"] + [f"let {o} = {SENTINEL}" for o in outs] + [body]
-        for i, o in enumerate(outs):
-            lines.append(f"echo REDUCE {k} {i} $&{o}")
+    for _, _, p in plans:
+        lines += p[1]
     lines += [".endc", ".end"]
     got, err = ngspice("\n".join(lines) + "\n")
-    fails = []
-    for i, o in enumerate(outs):              # each output named once, at its first wrong waveform
-        for k, e in enumerate(expect):
-            have = got.get((k, str(i)))
-            if have is None or not _close(have, e[o]):
-                decl = "; ".join(d.text for d in block.decls if d.out == o)
-                fails.append(f"{block.where}: reduction {o} ('{decl}') gives {have} on waveform {names[k]}, "
-                             f"declared {e[o]:g}{' (ngspice: ' + err.splitlines()[0] + ')' if err else ''}")
-                break
+    for b, tag, (_, _, expect, names, _) in plans:
+        for i, o in enumerate(_outs(b)):      # each output named once, at its first wrong waveform
+            for k, e in enumerate(expect):
+                have = got.get((f"{tag}.{k}", str(i)))
+                if have is None or not _close(have, e[o]):
+                    decl = "; ".join(d.text for d in b.decls if d.out == o)
+                    fails.append(f"{b.where}: reduction {o} ('{decl}') gives {have} on waveform {names[k]}, "
+                                 f"declared {e[o]:g}{' (ngspice: ' + err.splitlines()[0] + ')' if err else ''}")
+                    break
     return fails
 
 
-def check_block(block: Block) -> list[str]:
-    kinds = {d.kind for d in block.decls}
-    if kinds <= {"over", "of"}:
-        return check_vector_block(block)
-    if kinds <= {"wave", "cross"}:
-        return check_wave_block(block)
-    return [f"{block.where}: a marked block mixes vector and waveform declarations"]
+def check_blocks(blocks: list[Block]) -> list[str]:
+    """Gate 1 on the blocks: each vector block in its own run, the waveform blocks of each
+    template in one."""
+    fails, waves = [], {}
+    for b in blocks:
+        kinds = {d.kind for d in b.decls}
+        if kinds <= {"over", "of"}:
+            fails += check_vector_block(b)
+        elif kinds <= {"wave", "cross"}:
+            waves.setdefault(b.template, []).append(b)
+        else:
+            fails.append(f"{b.where}: a marked block mixes vector and waveform declarations")
+    for group in waves.values():
+        fails += check_wave_blocks(group)
+    return fails
 
 
 # ------------------------------------------------------------------ gate 2: the sense of a judged figure
@@ -793,8 +829,7 @@ def failures(root: Path = ROOT) -> list[str]:
     """Every gate on the templates of the tree at root."""
     from bospur import spec as spec_mod
     blocks, fails = marked_blocks(root)
-    for b in blocks:
-        fails += check_block(b)
+    fails += check_blocks(blocks)
     fails += sense_problems(blocks, spec_mod.load(root / "spec" / "spec.yaml"))
     fails += idiom_problems(root)
     return fails
@@ -816,10 +851,9 @@ def test_the_markers_are_well_formed_and_the_known_reductions_are_marked() -> No
         assert (tpl, out) in declared, f"{tpl}: the reduction {out} is not marked"
 
 
-@pytest.mark.parametrize("block", BLOCKS, ids=[f"{b.where}:{'+'.join(dict.fromkeys(d.base for d in b.decls))}"
-                                                for b in BLOCKS])
-def test_every_marked_reduction_computes_what_it_declares(block: Block) -> None:
-    fails = check_block(block)
+@pytest.mark.parametrize("template", sorted({b.template.name for b in BLOCKS}))
+def test_every_marked_reduction_computes_what_it_declares(template: str) -> None:
+    fails = check_blocks([b for b in BLOCKS if b.template.name == template])
     assert not fails, "\n".join(fails)
 
 
@@ -873,7 +907,7 @@ def test_every_comparison_in_a_marked_block_turned_round_fails_naming_the_reduct
         outs = {d.out for d in b.decls}
         for mut, mb in mutants(b):
             n += 1
-            fails = check_block(mb)
+            fails = check_blocks([mb])
             if not any(re.search(rf": reduction {re.escape(o)} ", f) for f in fails for o in outs):
                 survived.append(f"{b.where}: '{mut}' passes ({fails[:1]})")
     assert n >= 30 and not survived, "\n".join(survived)
