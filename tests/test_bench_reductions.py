@@ -398,7 +398,7 @@ def vector_cases(block: Block, n: int = N_CASES) -> tuple[list[dict], list[str]]
         for s in sorted(scal):
             kind = STRUCTURE.get(s)
             if kind and kind[0] == "index":
-                env[s] = rng.randrange(int(env.get(kind[1], 10)))
+                env[s] = rng.randrange(int(env.get(kind[1], 10)))   # 10: the bench's nmax
             elif s not in env:
                 env[s] = _draw(rng, used)
         reads = {v: set() for v in vecs}
@@ -454,12 +454,12 @@ def preset(env: dict) -> list[str]:
     return lines
 
 
-def ngspice(deck: str) -> tuple[dict[tuple[int, str], float], str]:
+def ngspice(deck: str) -> tuple[dict[tuple[str, str], float], str]:
     """Run a deck in batch ngspice; the `REDUCE case out value` lines it echoed, and its stderr."""
     with tempfile.TemporaryDirectory(prefix="reduce_") as tmp:
         (Path(tmp) / "deck.sp").write_text(deck)
         r = subprocess.run(["ngspice", "--batch", "deck.sp"], cwd=tmp, capture_output=True, text=True,
-                           env=dict(os.environ, OMP_THREAD_LIMIT="1"), timeout=120)
+                           env=dict(os.environ, OMP_THREAD_LIMIT="1"))
     got = {}
     for m in re.finditer(r"^REDUCE (\S+) (\S+) (\S+)\s*$", r.stdout, re.M):
         try:
@@ -945,6 +945,15 @@ def test_an_internal_reduction_and_its_marker_turned_round_together_fail(tpl, ou
     fails = _judged(tpl, out, flip_to)
     assert any(f"reduction {out} " in f and f"takes the {flip_to}" in f and "test's table declares" in f
                for f in fails), fails
+
+
+def test_a_reduction_of_a_quantity_judged_by_a_window_fails() -> None:
+    """D01 holds iout_dco inside 75..125 uA: neither a least nor a greatest alone is its worst."""
+    from bospur import spec as spec_mod
+    tpl = ROOT / "blocks" / "bias" / "cace" / "templates" / "tb_bias_dc.sch"
+    odd = Block(tpl, 1, [parse_decl("iout_dco = least idco[j] over j in 0..2")], "let iout_dco = idco[0]")
+    fails = sense_problems([odd], spec_mod.load())
+    assert len(fails) == 1 and "reduction iout_dco" in fails[0] and "(D01) has a window" in fails[0], fails
 
 
 def test_a_reduction_neither_judged_nor_named_internal_fails() -> None:
