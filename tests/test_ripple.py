@@ -6,6 +6,7 @@ from __future__ import annotations
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from bospur.env import ROOT, FlowError
@@ -93,3 +94,60 @@ def test_the_divisors_pick_the_spec_frequencies() -> None:
     from bospur import spec as specmod
     amp, freqs = rip.ripple_conditions(specmod.load(), [12])
     assert amp == pytest.approx(0.025) and freqs == [pytest.approx(50e6 / 12)]
+
+
+# ------------------------------------------------------------------ demodulation (issue 36)
+F0, FRIP, DF = 5.0e9, 50e6 / 3, 100e3
+
+
+def _fm_wave(path: Path, df: float, tstop: float, tstep: float = 5e-12) -> Path:
+    """A differential FM waveform in the bench's wrdata form (t, V(OUTP), t, V(OUTN)): carrier
+    F0, deviation df cos(2 pi FRIP t), sampled every tstep as the bench's 5 ps cap does."""
+    t = np.arange(0.0, tstop + tstep / 2, tstep)
+    f = F0 + df * np.cos(2 * np.pi * FRIP * t)
+    ph = 2 * np.pi * np.concatenate([[0.0], np.cumsum(0.5 * (f[1:] + f[:-1]) * np.diff(t))])
+    v = 0.3 * np.sin(ph + 0.3)
+    path.mkdir(parents=True, exist_ok=True)
+    np.savetxt(path / "vd.txt", np.column_stack([t, v, t, -v]))
+    return path / "vd.txt"
+
+
+@pytest.mark.parametrize("df", [DF, 2 * DF, DF / 2])
+def test_both_demodulations_read_a_known_deviation(tmp_path: Path, df: float) -> None:
+    """Over the bench's window (T_SETTLE + 2 periods), the frequency and the phase demodulation
+    each give the deviation within 0.05 dB: a factor of 2 (6 dB) or a swapped sense could not pass."""
+    p = _fm_wave(tmp_path / "w", df, rip.T_SETTLE + 2 / FRIP)
+    got, *_ = rip.demodulate(p, FRIP, 2)
+    assert abs(rip.spur_dbc(got, FRIP) - rip.spur_dbc(df, FRIP)) < 0.05
+    a = np.loadtxt(p)
+    ph = rip.demod_phase(a[:, 0], a[:, 1] - a[:, 3], FRIP, rip.T_SETTLE, rip.T_SETTLE + 2 / FRIP)
+    assert abs(rip.spur_dbc(ph, FRIP) - rip.spur_dbc(df, FRIP)) < 0.05
+
+
+@pytest.mark.parametrize("gap_db, ok", [(rip.DEMOD_AGREE_DB * 0.95, True), (rip.DEMOD_AGREE_DB * 1.05, False),
+                                        (-rip.DEMOD_AGREE_DB * 1.05, False)])
+def test_the_demodulations_must_agree_or_no_figure(tmp_path: Path, monkeypatch, gap_db: float, ok: bool) -> None:
+    """The gate of the two demodulations, just inside and just past DEMOD_AGREE_DB on each side."""
+    p = _fm_wave(tmp_path / "w", DF, rip.T_SETTLE + 2 / FRIP)
+    freq = rip.demod_frequency
+    monkeypatch.setattr(rip, "demod_phase", lambda *a: freq(*a)[0] * 10 ** (gap_db / 20))
+    if ok:
+        assert rip.demodulate(p, FRIP, 2)[0] > 0
+    else:
+        with pytest.raises(FlowError, match="demodulations differ .* has not settled"):
+            rip.demodulate(p, FRIP, 2)
+
+
+def test_a_run_that_ends_before_its_window_gives_no_figure(tmp_path: Path) -> None:
+    p = _fm_wave(tmp_path / "w", DF, rip.T_SETTLE + 1.5 / FRIP)
+    with pytest.raises(FlowError, match="before its window"):
+        rip.demodulate(p, FRIP, 2)
+
+
+def test_the_ripple_runs_from_the_start_and_the_window_opens_after_the_onset() -> None:
+    """Issue 36: the ripple starts at t = 0 (not at the end of the start-up wait), so the fit
+    window from T_SETTLE holds the settled response, not the onset."""
+    assert rip.supply("sine", 1.2, 0.025, FRIP).startswith("SIN(1.2 0.025 ") and rip.supply("sine", 1.2, 0.025, FRIP).endswith(" 0)")
+    saw = rip.supply("saw", 1.2, 0.025, FRIP)[len("PULSE("):-1].split()
+    assert float(saw[2]) == 0.0
+    assert rip.T_SETTLE >= 30e-9   # the measured onset (30 ns) of the schematic's slow nodes

@@ -104,7 +104,7 @@ def main() -> int:
     rip.ngspice(rd, out, "tb.spice", on_variant(deck, dut))
     if not (out / "vd.txt").is_file():
         raise FlowError(f"the transient wrote no waveform ({out})")
-    df, ph, *_ = rip.demodulate(out / "vd.txt", a.frip)
+    df, ph, *_ = rip.demodulate(out / "vd.txt", a.frip, 2)
     print(f"{a.corner} {a.vdd:g} V code {code} cn {a.cn} comp {a.comp} tail m {a.tail_m}: K dynamic {df / amp / 1e6:.2f} MHz/V "
           f"phase {ph:.0f} deg, spur {rip.spur_dbc(df, a.frip):.1f} dBc at {a.frip / 1e6:.2f} MHz")
     return 0

@@ -8,9 +8,16 @@ For the corner and DC point given, it takes the dco_push bench the CACE run netl
 and the replication code the calibration found, and replaces the static supply by VDD plus
 50 mVpp of ripple, sinusoid and sawtooth, at f_ref/3, /6 and /12 (spec conditions), at the
 calibrated code and at code 0 (no replication: large pushing, a check of the demodulation
-itself).  The DCO output's zero crossings give the instantaneous frequency; its component at
-the ripple frequency (least-squares fit, with offset and drift) is the FM deviation dF, and
-the spur is 20 log10(dF / (2 f_rip)) (narrow-band FM).  The prediction from static pushing
+itself).  The ripple runs from the start of the transient and the spur is read over whole
+ripple periods from T_SETTLE on (issue 36: started at the end of the start-up wait and read in
+its first two periods, the response of the slow nodes to the ripple's onset was still in the
+window: ss 1.2 V read -50.38 where the steady state is -49.8 dBc).  The DCO output's zero
+crossings give the instantaneous frequency; its component at the ripple frequency
+(least-squares fit, with offset and drift) is the FM deviation dF, and the spur is
+20 log10(dF / (2 f_rip)) (narrow-band FM).  A second demodulation from the phase itself (every
+zero crossing numbered, a sinusoid at f_rip plus a quadratic fitted) must agree within
+DEMOD_AGREE_DB, or the run gives no figure: two fits of one window disagree while the window
+holds a transient.  The prediction from static pushing
 is 20 log10(K_static A1 / (2 f_rip)), A1 the ripple's fundamental (25 mV sinusoid,
 2/pi x 25 mV sawtooth), K_static measured at the same code by the bench's own two static
 runs.  Agreement is within 2 dB; a larger difference is printed with the dynamic pushing
@@ -38,7 +45,16 @@ from bospur import datasheet, results, spec as specmod  # noqa: E402
 from bospur.env import FlowError, run_main  # noqa: E402
 
 OUT = ROOT / "build" / "dco"
-T_SETTLE = 40e-9       # start-up settled before the fit window
+# The ripple runs from t = 0; the fit window opens at T_SETTLE, once the start-up (the kick at
+# t = 0, ~16-24 ns: the pushing bench's window) and the response to the ripple's onset have
+# settled.  Measured (issue 36, schematic, 2 ps, 16.67 MHz sine, two demodulations): windows of
+# 2 periods opening at 30, 40, 60, 90, 120 and 150 ns read ss 1.2 V code 69 -49.76..-49.82,
+# tt 1.32 V code 36 -48.82..-48.88, ss 1.32 V code 52 -48.32..-48.37 dBc, the two demodulations
+# within 0.05 dB from 30 ns on.
+T_SETTLE = 40e-9
+# the phase demodulation against the frequency one (a transient in the window shows as a
+# difference: the ripple started at T_SETTLE gave 0.39 dB at ss 1.2 V; settled 0.00-0.05 dB)
+DEMOD_AGREE_DB = 0.2
 AGREE_DB = 2.0
 CAL = re.compile(r"calib: code (\S+) K (\S+) Hz/V")
 
@@ -134,26 +150,67 @@ def pin_code(control: str, code: int) -> str:
 
 
 def supply(kind: str, vdd: float, a: float, frip: float) -> str:
+    """The rippled supply, running from t = 0 (its onset long settled by T_SETTLE)."""
     if kind == "sine":
-        return f"SIN({vdd} {a} {frip:.6g} {T_SETTLE:.4g})"
+        return f"SIN({vdd} {a} {frip:.6g} 0)"
     per = 1 / frip  # sawtooth: ramp up over the period, instant fall (50 mVpp)
-    return f"PULSE({vdd - a:.6g} {vdd + a:.6g} {T_SETTLE:.4g} {per - 10e-12:.6g} 10p 0 {per:.6g})"
+    return f"PULSE({vdd - a:.6g} {vdd + a:.6g} 0 {per - 10e-12:.6g} 10p 0 {per:.6g})"
 
 
-def demodulate(path: Path, frip: float) -> tuple[float, float, np.ndarray, np.ndarray]:
-    """(dF at frip, phase deg, crossing-time midpoints, instantaneous frequency)."""
-    a = np.loadtxt(path)
-    t, v = a[:, 0], a[:, 1] - a[:, 3]
-    i = np.where((v[:-1] < 0) & (v[1:] >= 0))[0]
-    tc = t[i] - v[i] * (t[i + 1] - t[i]) / (v[i + 1] - v[i])
-    tc = tc[tc > T_SETTLE]
+def crossings(t: np.ndarray, v: np.ndarray, edge: int) -> np.ndarray:
+    """Times where v crosses zero (edge +1 rising, -1 falling, 0 both), linearly interpolated."""
+    up = (v[:-1] < 0) & (v[1:] >= 0)
+    dn = (v[:-1] > 0) & (v[1:] <= 0)
+    i = np.where(up if edge > 0 else dn if edge < 0 else up | dn)[0]
+    return t[i] - v[i] * (t[i + 1] - t[i]) / (v[i + 1] - v[i])
+
+
+def demod_frequency(t: np.ndarray, v: np.ndarray, frip: float, t0: float, t1: float):
+    """dF from the instantaneous frequency (1 / the rising crossings' spacing) in [t0, t1]:
+    offset, sine, cosine and drift fitted; (dF, phase deg, midpoints, frequencies)."""
+    tc = crossings(t, v, +1)
+    tc = tc[(tc > t0) & (tc <= t1)]
     fi = 1 / np.diff(tc)
     tm = 0.5 * (tc[1:] + tc[:-1])
     w = 2 * np.pi * frip
-    m = np.column_stack([np.ones_like(tm), np.sin(w * (tm - T_SETTLE)), np.cos(w * (tm - T_SETTLE)),
-                         tm - tm.mean()])
+    m = np.column_stack([np.ones_like(tm), np.sin(w * (tm - t0)), np.cos(w * (tm - t0)),
+                         (tm - tm.mean()) / (t1 - t0)])
     coef, *_ = np.linalg.lstsq(m, fi, rcond=None)
     return float(np.hypot(coef[1], coef[2])), float(np.degrees(np.arctan2(coef[2], coef[1]))), tm, fi
+
+
+def demod_phase(t: np.ndarray, v: np.ndarray, frip: float, t0: float, t1: float) -> float:
+    """dF from the phase itself: every zero crossing in [t0, t1] numbered (half a cycle each),
+    the cycle count fitted as a quadratic in time (carrier and drift) plus a sinusoid at frip of
+    amplitude A cycles, whose derivative is a frequency deviation dF = 2 pi frip A."""
+    tc = crossings(t, v, 0)
+    tc = tc[(tc > t0) & (tc <= t1)]
+    n = 0.5 * np.arange(len(tc))
+    w = 2 * np.pi * frip
+    x = (tc - tc.mean()) / (t1 - t0)     # scaled: unscaled, x * x sits under lstsq's cut-off
+    m = np.column_stack([np.ones_like(x), x, x * x, np.sin(w * tc), np.cos(w * tc)])
+    coef, *_ = np.linalg.lstsq(m, n, rcond=None)
+    return float(np.hypot(coef[3], coef[4]) * w)
+
+
+def demodulate(path: Path, frip: float, periods: float) -> tuple[float, float, np.ndarray, np.ndarray]:
+    """(dF at frip, phase deg, crossing-time midpoints, instantaneous frequency) over `periods`
+    whole ripple periods from T_SETTLE; FlowError when the phase demodulation disagrees by more
+    than DEMOD_AGREE_DB (the window holds a transient) or the run ends before the window does."""
+    a = np.loadtxt(path)
+    t, v = a[:, 0], a[:, 1] - a[:, 3]
+    t1 = T_SETTLE + periods / frip
+    if t[-1] < t1 * (1 - 1e-6):
+        raise FlowError(f"ripple transient {path.parent.name} ends at {t[-1] * 1e9:.1f} ns, before its window "
+                        f"({T_SETTLE * 1e9:g} ns + {periods:g} periods = {t1 * 1e9:.1f} ns)")
+    df, ph, tm, fi = demod_frequency(t, v, frip, T_SETTLE, t1)
+    dfp = demod_phase(t, v, frip, T_SETTLE, t1)
+    gap = abs(spur_dbc(df, frip) - spur_dbc(dfp, frip))
+    if gap > DEMOD_AGREE_DB:
+        raise FlowError(f"ripple transient {path.parent.name}: the frequency and phase demodulations differ by "
+                        f"{gap:.2f} dB (over {DEMOD_AGREE_DB:g} dB): the window {T_SETTLE * 1e9:g}-{t1 * 1e9:.0f} ns "
+                        f"has not settled; no figure")
+    return df, ph, tm, fi
 
 
 def run(job: tuple) -> dict:
@@ -170,7 +227,7 @@ def run(job: tuple) -> dict:
     ngspice(rd, out, "tb.spice", deck(rd, out, code, supply(kind, vdd, a, frip), tstop, tstep))
     if not (out / "vd.txt").is_file():
         raise FlowError(f"ripple transient {tag} wrote no waveform ({out})")
-    df, ph, tm, fi = demodulate(out / "vd.txt", frip)
+    df, ph, tm, fi = demodulate(out / "vd.txt", frip, periods)
     np.save(out / "fi.npy", np.vstack([tm, fi]))
     return {"kind": kind, "code": code, "frip": frip, "df": df, "phase": ph, "fi": str(out / "fi.npy")}
 
