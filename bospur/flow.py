@@ -274,12 +274,15 @@ def _extract(block: str) -> dict:
     red = px.get("reduce", {})
     log(f"{block}: extraction (kpex 2.5D --mode {mode}, devices kept, {len(stub)} stubbed)")
     raw = pex.extract(gds, cdl, cfg["top"], p["build"] / "pex", mode=mode,
-                      reduce=red.get("method", "ticer"), tau=str(red.get("tau", "0.1p")))
+                      reduce=red.get("method", "ticer"), tau=str(red.get("tau", "0.1p")),
+                      max_degree=red.get("max_degree"))
     lump_c = pex._si(str(red["lump_c"])) if red.get("lump_c") else None
     out = pex.wrap(raw, cfg["top"], p["sch_spice"], p["pex_spice"], stub=stub, fingers=bool(red.get("fingers")),
                    lump_c=lump_c,
                    note=f"--mode {mode}, devices black-boxed, reduced: {red.get('method', 'ticer')} "
-                        f"tau {red.get('tau', '0.1p')}{', fingers merged' if red.get('fingers') else ''}"
+                        f"tau {red.get('tau', '0.1p')}"
+                        f"{', degree <= ' + str(red['max_degree']) if red.get('max_degree') else ''}"
+                        f"{', fingers merged' if red.get('fingers') else ''}"
                         f"{', small C lumped' if lump_c else ''}")
     problems = pex.audit(out, p["sch_spice"], list(px.get("critical", [])))
     kinds = [ln[:1].upper() for ln in out.read_text().splitlines()]

@@ -33,7 +33,7 @@ KPEX_RUN = Path(__file__).with_name("kpex_run.py")   # kpex with its summary com
 
 
 def extract(gds: Path, cdl: Path, cell: str, run_dir: Path, *, mode: str = "RC",
-            reduce: str = "ticer", tau: str = "0.1p") -> Path:
+            reduce: str = "ticer", tau: str = "0.1p", max_degree: int | None = None) -> Path:
     """Run kpex; returns the netlist it wrote (the reduced one when `reduce` is not none)."""
     if not KPEX.is_file():
         raise FlowError(f"kpex not installed at {KPEX} (run make venv-kpex)")
@@ -45,6 +45,10 @@ def extract(gds: Path, cdl: Path, cell: str, run_dir: Path, *, mode: str = "RC",
            "--tool-version-checks", "warn", "--threads", "1", "--log-level", "info"]
     if mode != "CC":
         cmd += ["--reduce", reduce, "--reduce-tau", tau]
+        if max_degree is not None:
+            if isinstance(max_degree, bool) or not isinstance(max_degree, int) or max_degree < 1:
+                raise FlowError(f"pex reduce max_degree must be a count >= 1 (got {max_degree!r})")
+            cmd += ["--reduce-max-degree", str(max_degree)]
     res = subprocess.run(cmd, capture_output=True, text=True, env=dict(os.environ, OMP_THREAD_LIMIT="1"))
     (run_dir / "kpex.stdout").write_text(res.stdout + res.stderr)
     want = "*_k25d_pex_netlist_reduced.spice" if mode != "CC" and reduce != "none" else "*_k25d_pex_netlist.spice"

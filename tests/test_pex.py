@@ -7,13 +7,14 @@ it fails each way it should; the built blocks' own extracted netlists must pass 
 """
 from __future__ import annotations
 
+import subprocess
 from pathlib import Path
 
 import pytest
 import yaml
 
 from bospur import pex
-from bospur.env import BLOCKS, BUILD, ROOT
+from bospur.env import BLOCKS, BUILD, ROOT, FlowError
 
 CASES = ROOT / "tests" / "cases" / "pex_audit"
 SCH = CASES / "schematic.spice"
@@ -132,3 +133,43 @@ def test_a_size_one_grid_step_off_fails(tmp_path: Path, old: str, new: str, expe
     case = tmp_path / "extracted.spice"
     case.write_text(text.replace(old, new))
     assert expect in pex.audit(case, SCH, CRITICAL)
+
+
+# ------------------------------------------------ TICER's degree cap (bospur/kpex_run.py, issue 40)
+def _kpex_python(code: str) -> subprocess.CompletedProcess:
+    return subprocess.run([str(pex.KPEX_PYTHON), "-c", code], capture_output=True, text=True,
+                          cwd=ROOT / "bospur")
+
+
+@pytest.mark.skipif(not pex.KPEX_PYTHON.is_file(), reason="kpex venv not installed (make venv-kpex)")
+def test_kpex_run_sets_ticers_degree_cap_and_nothing_else() -> None:
+    res = _kpex_python("import kpex_run as k\n"
+                       "rest = k._take_max_degree(['extract', '--reduce-max-degree', '20', '--cell', 'x'])\n"
+                       "from klayout_pex.netlist.netlist_reduction import ReductionMode as M\n"
+                       "o = M.TICER.options(1e-13)\n"
+                       "print(rest, o.ticer_max_degree, o.ticer_tau, M.TICER.options().ticer_max_degree,"
+                       " M.NONE.options())")
+    assert res.returncode == 0, res.stderr
+    assert res.stdout.split("]")[0] + "]" == "['extract', '--cell', 'x']"
+    assert res.stdout.split("]")[1].split() == ["20", "1e-13", "20", "None"]
+    # without the option kpex's own default stays
+    res = _kpex_python("import kpex_run as k\nk._take_max_degree(['extract'])\n"
+                       "from klayout_pex.netlist.netlist_reduction import ReductionMode as M\n"
+                       "print(M.TICER.options(1e-13).ticer_max_degree)")
+    assert res.stdout.strip() == "5", res.stdout + res.stderr
+
+
+@pytest.mark.skipif(not pex.KPEX_PYTHON.is_file(), reason="kpex venv not installed (make venv-kpex)")
+@pytest.mark.parametrize("bad", ["0", "-3", "x", None])
+def test_kpex_run_refuses_a_degree_cap_that_is_not_a_count(bad) -> None:
+    args = ["extract", "--reduce-max-degree"] + ([bad] if bad is not None else [])
+    res = _kpex_python(f"import kpex_run as k\nk._take_max_degree({args!r})")
+    assert res.returncode != 0 and "--reduce-max-degree takes a count >= 1" in res.stderr
+
+
+@pytest.mark.parametrize("bad", [0, -1, 2.5, True, "20"])
+def test_extract_refuses_a_degree_cap_that_is_not_a_count(tmp_path: Path, bad) -> None:
+    if not pex.KPEX.is_file():
+        pytest.skip("kpex venv not installed (make venv-kpex)")
+    with pytest.raises(FlowError, match="max_degree must be a count >= 1"):
+        pex.extract(tmp_path / "x.gds", tmp_path / "x.cdl", "x", tmp_path / "run", max_degree=bad)
