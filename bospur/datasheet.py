@@ -362,7 +362,9 @@ def layout_facts(block: str, build: Path = BUILD) -> list[str]:
     au = s.get("pex_audit") or {}
     drc = (f"DRC did not run whole ({s['drc_error']})" if s.get("drc_error")
            else f"DRC {s.get('drc_violations')} violations")
-    facts = [f"{drc} (kit deck, full, no density)", f"LVS {s.get('lvs')}"]
+    # which decks ran, as the sign-off recorded it (bospur.drc.scope); a sign-off from before
+    # issue 37 recorded none (its deck left out the antenna rules)
+    facts = [f"{drc} ({s.get('drc_scope') or 'decks not recorded: rerun the sign-off'})", f"LVS {s.get('lvs')}"]
     if box:
         w, h = box
         facts += [f"outline {w:.2f} x {h:.2f} um", f"area {round(w * h)} um^2"]

@@ -1,7 +1,14 @@
 """The kit's full KLayout DRC deck on one GDS, results read back from the .lyrdb.
 
-Full deck = run_drc.py's defaults (extra and recommended rules, off-grid and
-angle checks on).  Density only on a finished tile: blocks run --no_density.
+Full deck = run_drc.py's defaults (every rule table of its main deck, the extra rules
+sg13g2_maximal, recommended rules, off-grid and angle checks on) and its antenna deck
+(--antenna: rule 7.1, Ant.a-Ant.i; run_drc.py leaves it out unless asked, issue 37).  Left
+out: density only (--no_density), a finished tile's (the brief: density and fill only on a
+finished tile; no fill is drawn, and the *filler tables, which check fill shapes, run).  No
+other switch of run_drc.py drops a rule the defaults run: --precheck_drc and the --no_* switches
+only leave rules out, --density_sanity and --density_thr belong to the density deck.  One run:
+the kit's parallel runner takes the antenna deck as one more table.  Its rules count as
+violations under their own names (Ant.b_Metal4, ...) like every other rule.
 
 The kit script runs one `klayout` process per table of its deck (--mp=2); when
 one of them fails it logs "<table> generated an exception", merges the reports
@@ -12,7 +19,9 @@ report alone.  It asks the kit which tables its deck runs with these arguments
 runner adds: the extra rules sg13g2_maximal, density when asked, antenna), and
 it requires every one of them to have completed: the table's own log
 `<gds stem>_<top>_<table>.log` in the run folder must end with the deck's
-"KLayout DRC run for ... completed in N seconds" line, and the kit's output must
+"KLayout DRC run for ... completed in N seconds" line (the antenna deck writes no such
+line: its log must end with its last step's line, read from the kit's deck file: end_step),
+and the kit's output must
 name no failed table (nor a report it could not merge, nor any other error).  The script
 must also reach its verdict and agree with the
 report (exit 0 and no violation, or exit 1 and violations).  Anything else -- a
@@ -21,6 +30,7 @@ naming the tables that did not run, with the violations the other tables found.
 """
 from __future__ import annotations
 
+import functools
 import importlib.util
 import re
 import subprocess
@@ -43,6 +53,9 @@ _VERDICT_LINES = re.compile(r"^(=+|❌ --- KLayout DRC Check Failed.*|Violated r
 # run_drc.py's two verdicts
 _PASSED = "KLayout DRC Check Passed"
 _FAILED = "KLayout DRC Check Failed"
+# a deck's log line, "<time>: Memory Usage (<n>K) : <message>", and a deck's logger.info calls
+_LOG_CALL = re.compile(r"""logger\.info\(\s*(['"])(.*?)\1\s*\)""")
+_DECK_COMPLETES = re.compile(r"KLayout DRC run for .* completed in")
 # run_drc.py's parser reads sys.argv: held while it is swapped (DRC runs may start in threads)
 _ARGV = threading.Lock()
 
@@ -66,15 +79,34 @@ class Incomplete(FlowError):
 
 def deck_args(gds: Path, top: str, run_dir: Path, density: bool = False,
               only: tuple[str, ...] = ()) -> list[str]:
-    """run_drc.py's arguments for the project's DRC: the full deck, in parallel (one klayout
-    process per table: each table then writes its own log, which is what `not_run` reads).
-    `only` names tables of the main deck to run alone (the kit's --table; its runner then adds
-    no extra deck): a test of one rule's limits, never a sign-off."""
+    """run_drc.py's arguments for the project's DRC: the full deck with the antenna deck, in
+    parallel (one klayout process per table: each table then writes its own log, which is what
+    `not_run` reads).  `only` names tables of the main deck to run alone (the kit's --table; its
+    runner then adds no extra deck), or is ("antenna",): the antenna deck alone (the kit's
+    --antenna_only): a test of one rule's limits, never a sign-off."""
     args = [f"--path={gds}", f"--topcell={top}", f"--run_dir={run_dir}", "--mp=2"]
     if not density:
         args.append("--no_density")
-    args += [f"--table={t}" for t in only]
+    if tuple(only) == ("antenna",):
+        args.append("--antenna_only")
+    elif only:
+        if "antenna" in only:
+            raise FlowError("bospur.drc: the antenna deck runs alone (only=('antenna',)) or in the full deck, "
+                            "not beside --table (the kit's runner drops it there)")
+        args += [f"--table={t}" for t in only]
+    else:
+        args.append("--antenna")
     return args
+
+
+def scope(density: bool = False) -> str:
+    """What the full deck runs, for the sign-off's record and the datasheet's Layout line
+    (no ';': the line's separator), from the kit's own list (tables)."""
+    got = tables(deck_args(Path("scope.gds"), "scope", Path("."), density))
+    main = [t for t in got if t not in ("antenna", "density", "sg13g2_maximal")]
+    parts = [f"{len(main)} tables"] + [name for t, name in (("sg13g2_maximal", "extra rules"), ("antenna", "antenna"),
+                                                            ("density", "density")) if t in got]
+    return "kit deck, full: " + ", ".join(parts) + ("" if "density" in got else ", no density")
 
 
 def _kit_runner():
@@ -98,7 +130,9 @@ def kit_switches(args: list[str]):
             ns = mod.parse_args()
         finally:
             sys.argv = saved
-    if ns.mp <= 1 or ns.antenna_only or ns.density_only:
+    # (--antenna_only goes to the kit's single runner, which writes the antenna table's own log
+    # through the same run_check)
+    if ns.mp <= 1 or ns.density_only:
         raise FlowError("bospur.drc runs the kit deck's parallel runner only (--mp=2): each table's own log")
     return mod, ns, mod.generate_klayout_switches(ns, str(Path(ns.path).resolve()))
 
@@ -107,10 +141,12 @@ def tables(args: list[str]) -> list[str]:
     """Every table (and extra deck) run_drc.py runs with `args`, as the kit computes it: its own
     argument parser and switches, get_list_of_tables on its rule decks, and the decks its
     parallel runner adds (run_parallel_run: antenna when asked, density unless --no_density,
-    sg13g2_maximal unless --disable_extra_rules; none with --table).  Never a typed list: a kit
-    that adds a table adds it here."""
+    sg13g2_maximal unless --disable_extra_rules; none with --table; the antenna deck alone with
+    --antenna_only).  Never a typed list: a kit that adds a table adds it here."""
     mod, ns, switches = kit_switches(args)
     deck = Path(mod.__file__)
+    if ns.antenna_only:
+        return ["antenna"]
     out = []
     if not ns.table:
         out += ["antenna"] if ns.antenna else []
@@ -137,6 +173,37 @@ def table_log(gds: Path, top: str, run_dir: Path, table: str) -> Path:
     return run_dir / f"{Path(gds).stem}_{top}_{table}.log"
 
 
+def deck_file(table: str) -> Path:
+    """The kit deck file run_drc.py runs for `table`: rule_decks/<table>.drc for the decks its
+    runner adds (antenna, density, sg13g2_maximal), the main deck ihp-sg13g2.drc for a table."""
+    drc_dir = kit_path("libs.tech", "klayout", "tech", "drc")
+    extra = drc_dir / "rule_decks" / f"{table}.drc"
+    return extra if extra.is_file() else drc_dir / "ihp-sg13g2.drc"
+
+
+@functools.lru_cache(maxsize=None)
+def end_step(deck: Path) -> str | None:
+    """None for a deck that logs its own "KLayout DRC run for ... completed" line (the main deck,
+    the extra rules, density); else the message of its last logger.info call (the antenna
+    deck: "Executing rule Ant.i"), the line its log must end with: read from the kit's deck
+    file, never typed here, so a kit that adds a rule moves it."""
+    src = Path(deck).read_text(errors="replace")
+    if _DECK_COMPLETES.search(src):
+        return None
+    calls = [m.group(2) for m in _LOG_CALL.finditer(src)]
+    if not calls:
+        raise FlowError(f"the kit deck {deck} logs neither a 'completed' line nor any step: "
+                        "bospur.drc cannot tell that it ran to its end")
+    return calls[-1]
+
+
+def ends_with_step(line: str, step: str) -> bool:
+    """Whether a log line ("<time>: Memory Usage (<n>K) : <message>") is the step's (Ruby's
+    #{...} interpolation in the deck's message matches any text)."""
+    parts = re.split(r"#\{[^}]*\}", step)
+    return re.search(r":\s" + ".*".join(re.escape(p) for p in parts) + r"\s*$", line) is not None
+
+
 def not_run(gds: Path, top: str, run_dir: Path, want: list[str], output: str) -> dict[str, str]:
     """table -> why it did not run to its end ({} when every table completed)."""
     out: dict[str, str] = {}
@@ -155,6 +222,11 @@ def not_run(gds: Path, top: str, run_dir: Path, want: list[str], output: str) ->
             out[t] = "no log"
             continue
         lines = [ln for ln in log.read_text(errors="replace").splitlines() if ln.strip()]
+        step = end_step(deck_file(t))
+        if step is not None:
+            if not (lines and ends_with_step(lines[-1], step)):
+                out[t] = f"its log stops before the deck's last step '{step}'"
+            continue
         m = _COMPLETED.search(lines[-1]) if lines else None
         if not m:
             out[t] = "its log stops before the deck's 'completed' line"

@@ -196,16 +196,18 @@ def area_um2(gds: Path, top: str) -> float:
 def drc_verdict(gds: Path, top: str, run_dir: Path) -> dict:
     """The DRC's fields of signoff.json: drc_violations (the count, or None when the DRC did not
     run whole: no count stands then), drc_rules (violations per rule, of the tables that ran),
+    drc_scope (which decks the run asked for, drc.scope: the datasheet's Layout line says it),
     and drc_error (one line: the tables that did not run, or why the deck gave no verdict) when
     the gate cannot pass.  A DRC that breaks is a failing verdict, not a stop: the layout's other
     checks still run and are recorded."""
     try:
+        decks = {"drc_scope": drc.scope()}
         viol = drc.run(gds, top, run_dir)
     except drc.Incomplete as exc:
-        return {"drc_violations": None, "drc_rules": dict(exc.found), "drc_error": str(exc)}
+        return {"drc_violations": None, "drc_rules": dict(exc.found), "drc_error": str(exc), **decks}
     except FlowError as exc:
         return {"drc_violations": None, "drc_rules": {}, "drc_error": f"DRC did not run: {exc}"}
-    return {"drc_violations": sum(viol.values()), "drc_rules": dict(viol)}
+    return {"drc_violations": sum(viol.values()), "drc_rules": dict(viol), **decks}
 
 
 def signoff_layout(block: str, variant: str = "", fault: str | None = None,
@@ -222,7 +224,7 @@ def signoff_layout(block: str, variant: str = "", fault: str | None = None,
     w, h = bbox_um(gds, top)
     out: dict = {"area_um2": w * h, "bbox_um": [w, h]}
     if "drc" in checks:
-        log(f"{block}: DRC (kit deck, full, no density)")
+        log(f"{block}: DRC ({drc.scope()})")
         out.update(drc_verdict(gds, top, p["build"] / "drc"))
         log(f"{block}: DRC " + (f"FAILS: {out['drc_error']}" if out.get("drc_error") else
                                 f"{out['drc_violations']} violations {out['drc_rules'] or ''}"))
