@@ -14,6 +14,12 @@
    with klayout.db from tests/cases/drc_limits/cases.yaml, the kit deck's tables of those rules
    run once on it through the gate.
 5. A garbled or partly written input (issue 31): the gate fails, naming the table.
+6. The antenna deck (issue 37): the sign-off's DRC runs every deck of run_drc.py but density,
+   the antenna deck among them (its log's end is its last step, read from the kit's deck), and
+   Ant.b on both sides of its limit: a tiny GDS drawn here from tests/cases/drc_antenna/cases.yaml
+   (gates whose cumulative metal-to-gate area ratio lies one grid step over or under the kit's
+   limit, over but protected by a diode, over but bridged on the next metal), the kit's antenna
+   deck run once on it through the gate.
 """
 from __future__ import annotations
 
@@ -33,7 +39,7 @@ os.environ["PDK"] = "ihp-sg13g2"
 
 GDS = Path("/layouts/blk.gds")
 TOP = "blk"
-WANT = ["sg13g2_maximal", "metal1", "metaln", "topmetal1"]
+WANT = ["sg13g2_maximal", "antenna", "metal1", "metaln", "topmetal1"]
 PASSED = "17-Dec-2026 20:54:14 | INFO    | ✅ --- KLayout DRC Check Passed: No DRC violations detected in the layout. --- ✅\n"
 FAILED = ("17-Dec-2026 20:54:14 | ERROR   | ❌ --- KLayout DRC Check Failed: Violations were detected in the layout. --- ❌\n"
           "17-Dec-2026 20:54:14 | ERROR   | Violated rules are : {'M2.b'}\n")
@@ -47,11 +53,17 @@ def _exception(table: str) -> str:
 
 
 def _log(run_dir: Path, table: str, complete: bool = True, names: str | None = None) -> None:
+    """A table's own log as its deck writes it; the antenna deck logs no 'completed' line: its
+    log ends with its last step's (as the kit writes it: "... : Executing rule Ant.i")."""
     what = {"sg13g2_maximal": "maximum ruleSet", "density": "density table"}.get(table, f"tables '{names or table}'")
     lines = ["# Logfile created on 2026-12-17 20:53:00 +0000 by logger.rb/v1.5.3",
              "2026-12-17 20:53:00 +0000: Memory Usage (382232K) : Starting running IHP-SG13G2 KLayout DRC runset",
              "2026-12-17 20:53:01 +0000: Memory Usage (402916K) : Executing rule M5.g"]
-    if complete:
+    if table == "antenna":
+        lines[-1] = "2026-12-17 20:53:01 +0000: Memory Usage (402916K) : Executing Ant.b_Metal4"
+        if complete:
+            lines.append("2026-12-17 20:53:02 +0000: Memory Usage (403044K) : Executing rule Ant.i")
+    elif complete:
         lines.append(f"2026-12-17 20:53:02 +0000: Memory Usage (403044K) : KLayout DRC run for {what} completed in 1.28 seconds")
     drc.table_log(GDS, TOP, run_dir, table).write_text("\n".join(lines))
 
@@ -116,6 +128,33 @@ def test_a_table_that_did_not_run_fails_naming_it(tmp_path: Path, how: str, else
     assert f"violations in the rest: {elsewhere or 'none'}" in text
 
 
+@pytest.mark.parametrize("how", ["no log", "stops", "exception"])
+def test_an_antenna_deck_that_did_not_run_fails_naming_it(tmp_path: Path, how: str) -> None:
+    """The antenna deck writes no 'completed' line (issue 37): its log must end with its last
+    step, the kit deck's last logger.info line; a log that stops before it fails the gate."""
+    assert drc.end_step(drc.deck_file("antenna")) == "Executing rule Ant.i"   # the kit's deck as read
+    with pytest.raises(drc.Incomplete) as exc:
+        _run(tmp_path, skip={"antenna": how})
+    assert list(exc.value.not_run) == ["antenna"], exc.value.not_run
+    why = {"stops": "stops before the deck's last step 'Executing rule Ant.i'"}.get(how, WAYS[how])
+    assert why in exc.value.not_run["antenna"], exc.value.not_run
+
+
+def test_an_antenna_violation_counts_by_its_rule(tmp_path: Path) -> None:
+    run_dir = tmp_path / "drc"
+    run_dir.mkdir()
+    for t in WANT:
+        _log(run_dir, t)
+    import klayout.rdb as rdb
+    db = rdb.ReportDatabase("drc")
+    cell = db.create_cell(TOP)
+    for rule in ("Ant.b_Metal4", "Ant.b_Metal5"):
+        db.create_item(cell.rdb_id(), db.create_category(rule).rdb_id())
+    db.save(str(run_dir / f"{GDS.stem}_{TOP}_full.lyrdb"))
+    got = drc.judge(GDS, TOP, run_dir, WANT, FAILED, 1)
+    assert got == Counter({"Ant.b_Metal4": 1, "Ant.b_Metal5": 1})
+
+
 def test_every_table_that_did_not_run_is_named(tmp_path: Path) -> None:
     with pytest.raises(drc.Incomplete) as exc:
         _run(tmp_path, skip={"metaln": "no log", "sg13g2_maximal": "stops", "topmetal1": "exception"})
@@ -161,14 +200,30 @@ def test_a_run_without_a_consistent_verdict_fails(tmp_path: Path, kw: dict, why:
 
 def test_tables_are_the_kits() -> None:
     """The gate's list is what run_drc.py computes for its arguments: every table deck under the
-    kit's rule_decks (feol, beol, forbidden, geometry, pin), the extra rules, density only when asked."""
+    kit's rule_decks (feol, beol, forbidden, geometry, pin), the extra rules, the antenna deck
+    (issue 37), density only when asked."""
     deck = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks"
     files = {"_".join(f.stem.split("_")[2:]) for sub in ("feol", "beol", "forbidden", "geometry", "pin")
              for f in (deck / sub).glob("*.drc")}
     got = drc.tables(drc.deck_args(GDS, TOP, Path("/tmp/x")))
-    assert set(got) == files | {"sg13g2_maximal"} and len(got) == len(set(got))
+    assert set(got) == files | {"sg13g2_maximal", "antenna"} and len(got) == len(set(got))
     assert {"metaln", "topmetal1", "offgrid"} <= set(got)
     assert set(drc.tables(drc.deck_args(GDS, TOP, Path("/tmp/x"), density=True))) == set(got) | {"density"}
+    assert drc.tables(drc.deck_args(GDS, TOP, Path("/tmp/x"), only=("antenna",))) == ["antenna"]
+    assert drc.tables(drc.deck_args(GDS, TOP, Path("/tmp/x"), only=("metaln",))) == ["metaln"]
+    with pytest.raises(FlowError, match="antenna deck runs alone"):
+        drc.deck_args(GDS, TOP, Path("/tmp/x"), only=("antenna", "metaln"))
+
+
+def test_the_signoff_runs_every_deck_of_the_kit_but_density() -> None:
+    """Issue 37: the brief leaves only density and fill to a finished tile.  Every deck run_drc.py
+    can run -- each switch that adds a deck on (--antenna), none that drops one -- is in the
+    sign-off's run, but density; and the record says so."""
+    everything = drc.tables([f"--path={GDS}", f"--topcell={TOP}", "--run_dir=/tmp/x", "--mp=2", "--antenna"])
+    got = drc.tables(drc.deck_args(GDS, TOP, Path("/tmp/x")))
+    assert set(everything) - set(got) == {"density"} and set(got) <= set(everything)
+    scope = drc.scope()
+    assert "antenna" in scope and "extra rules" in scope and scope.endswith("no density") and ";" not in scope
 
 
 # ------------------------------------------------------------- the flow's side
@@ -277,9 +332,9 @@ def _violations_at(run_dir: Path) -> list[tuple[str, object]]:
         for item in db.each_item():
             rule = db.category_by_id(item.category_id()).name()
             for v in item.each_value():
-                shape = next(getattr(v, k)() for k in ("edge_pair", "polygon", "edge", "box")
-                             if getattr(v, f"is_{k}")())
-                out.append((rule, shape.bbox().center()))
+                kinds = [k for k in ("edge_pair", "polygon", "edge", "box") if getattr(v, f"is_{k}")()]
+                if kinds:        # (the antenna deck's markers carry numbers besides their polygon)
+                    out.append((rule, getattr(v, kinds[0])().bbox().center()))
     return out
 
 
@@ -323,3 +378,99 @@ def test_garbled_input_fails_the_gate(tmp_path: Path, damage: str) -> None:
     with pytest.raises(drc.Incomplete) as exc:
         drc.run(gds, "nosuch" if damage == "wrong-top-cell" else "limits", tmp_path / "drc", only=("metaln",))
     assert list(exc.value.not_run) == ["metaln"] and "\n" not in str(exc.value), str(exc.value)
+
+
+# ------------------------------------------- the antenna rule on both sides of its limit, the kit live
+ANTENNA = yaml.safe_load((ROOT / "tests" / "cases" / "drc_antenna" / "cases.yaml").read_text())
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
+CUT_BELOW = {"Metal2": "Via1", "Metal3": "Via2", "Metal4": "Via3", "Metal5": "Via4"}
+APITCH = 20.0         # um between the cases' origins along x
+
+
+def _draw_antenna(path: Path, limit: float, grid: float) -> dict[str, tuple]:
+    """The cases of drc_antenna/cases.yaml in one GDS; returns name -> (the case's box, the
+    cumulative metal-to-gate area ratio drawn)."""
+    import math
+    import klayout.db as kdb
+    from bospur.layout import layer
+    ly = kdb.Layout()
+    ly.dbu = 0.001
+    top = ly.create_cell("antenna")
+    gw, gl, h = ANTENNA["gate"]["w"], ANTENNA["gate"]["l"], ANTENNA["plate_h"]
+    where = {}
+    for i, c in enumerate(ANTENNA["cases"]):
+        x0 = i * APITCH
+        net: dict[str, list] = {}            # the metal joined to the gate, but the plate: layer -> boxes
+
+        def put(name: str, b: tuple, purpose: str = "drawing", on_net: bool = False) -> None:
+            top.shapes(ly.layer(*layer(name, purpose))).insert(kdb.DBox(*b))
+            if on_net:
+                net.setdefault(name, []).append(kdb.DBox(*b))
+
+        xc, yc = x0 + 0.5, gw + 0.55         # the gate's contact on the field, its stack above it
+
+        def sq(s: float, dx: float = 0.0) -> tuple:
+            return (xc + dx - s / 2, yc - s / 2, xc + dx + s / 2, yc + s / 2)
+
+        put("Activ", (x0, 0.0, x0 + 1.0, gw))                                  # n+ (no pSD): an NMOS
+        put("GatPoly", (xc - gl / 2, -0.3, xc + gl / 2, gw + 0.8))             # gate gw x gl, onto the field
+        put("GatPoly", (xc - 0.25, gw + 0.3, xc + 0.25, gw + 0.8))             # its contact pad
+        put("Cont", sq(0.16))
+        put("Metal1", sq(0.4), on_net=True)
+        k = METALS.index(c["plate"])
+        for m in METALS[1:k + 1]:
+            put(CUT_BELOW[m], sq(0.19))
+            if m != c["plate"] or c.get("bridge"):
+                put(m, sq(0.4), on_net=True)
+        x_plate = xc - 0.2                   # the plate over the stack, or 0.5 um clear of it, bridged
+        if c.get("bridge"):
+            x_plate = xc + 0.2 + 0.5
+            put(CUT_BELOW[c["bridge"]], sq(0.19))
+            put(CUT_BELOW[c["bridge"]], sq(0.19, dx=0.9))
+            put(c["bridge"], (xc - 0.2, yc - 0.2, x_plate + 0.4, yc + 0.2), on_net=True)
+        if c.get("diode"):                   # the kit's dantenna shape: contacted n+ under Recog.diode
+            d = (x0 - 1.5, gw + 0.16, x0 - 0.72, gw + 0.94)
+            put("Activ", d)
+            put("Recog", (d[0] - 0.1, d[1] - 0.1, d[2] + 0.1, d[3] + 0.1), "diode")
+            dc = ((d[0] + d[2]) / 2, (d[1] + d[3]) / 2)
+            put("Cont", (dc[0] - 0.08, dc[1] - 0.08, dc[0] + 0.08, dc[1] + 0.08))
+            put("Metal1", (dc[0] - 0.2, yc - 0.2, xc, yc + 0.2), on_net=True)
+        # the plate's length: the metal joined to the gate (merged per layer, in um^2) and the plate
+        # over the gate's area `steps` grid steps of length from the limit (never on it: >= fires)
+        fixed = sum(kdb.Region([b.to_itype(ly.dbu) for b in boxes]).merged().area() * ly.dbu ** 2
+                    for boxes in net.values())
+        exact = (limit * gw * gl - fixed) / h
+        n = math.ceil(exact / grid - 1e-9) if c["steps"] > 0 else math.floor(exact / grid + 1e-9)
+        n += c["steps"] - 1 if c["steps"] > 0 else c["steps"] + 1
+        if abs(n * grid - exact) < 1e-9:
+            raise ValueError(f"{c['name']}: the plate lies on the limit; move a case's geometry")
+        length = round(n * grid, 6)
+        put(c["plate"], (x_plate, yc - 0.2, x_plate + length, yc - 0.2 + h))
+        where[c["name"]] = (kdb.DBox(x0 - 2.0, -1.0, x0 + APITCH - 2.0, yc + h + 1.0),
+                            (fixed + length * h) / (gw * gl))
+    ly.write(str(path))
+    return where
+
+
+def test_antenna_rule_fails_just_over_its_limit_and_passes_under_or_protected(tmp_path: Path) -> None:
+    """Each case of tests/cases/drc_antenna/cases.yaml through the gate, the kit's antenna deck
+    alone: one 5 nm step of plate over Ant.b's ratio it fires there (Ant.b_<plate layer> and the
+    layers above, which carry the cumulative ratio), one step under nothing fires, and over but
+    with a protection diode, or joined only on the metal above (the DCO's bank bits), nothing
+    fires either."""
+    gds = tmp_path / "antenna.gds"
+    _, _, switches = drc.kit_switches(drc.deck_args(gds, "antenna", tmp_path / "drc", only=("antenna",)))
+    kit = json.loads(Path(switches["drc_json"]).read_text())["drc_rules"]
+    where = _draw_antenna(gds, float(kit["Ant_b"]), float(kit["grid"]))
+    found = drc.run(gds, "antenna", tmp_path / "drc", only=("antenna",))
+    marks = _violations_at(tmp_path / "drc")
+    assert sum(found.values()) == len(marks)
+    for c in ANTENNA["cases"]:
+        box, ratio = where[c["name"]]
+        here = sorted({rule for rule, at in marks if box.contains(at)})
+        print(f"{c['name']}: ratio {ratio:.3f} (Ant_b = {kit['Ant_b']:g}): {here or 'pass'}")
+        assert (ratio > kit["Ant_b"]) == (c["steps"] > 0)
+        want = [] if c["expect"] == "pass" else \
+            sorted(f"Ant.b_{m}" for m in METALS[METALS.index(c["expect"].split("_", 1)[1]):])
+        assert here == want, (c["name"], here)
+    assert all(any(box.contains(at) for box, _ in where.values()) for _, at in marks), marks

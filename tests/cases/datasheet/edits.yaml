@@ -64,6 +64,11 @@
   what: "a DRC count the build does not give"
   sub: ['DRC 0 violations', 'DRC 1 violations']
   fails: "Layout: page 'DRC 1 violations"
+- name: drc_scope_without_antenna
+  what: "the decks the DRC ran stated otherwise than the sign-off recorded them (issue 37: the
+    antenna deck left out)"
+  sub: ['extra rules, antenna, no density', 'extra rules, no density']
+  fails: "Layout: page 'DRC 0 violations (kit deck, full: 37 tables, extra rules, no density)'"
 - name: layout_line_missing
   what: "no Layout line"
   sub: ['\nLayout: [^\n]*\n', '\n']

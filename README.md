@@ -126,7 +126,9 @@ make release              # package views and datasheets (refused while spec/ope
 - `analysis/` - hand analysis (sympy/numpy) confirming or revising each row;
   `analysis/REPORT.md` is the ten-minute read.
 - `bospur/` - the flow, once: xschem netlisting, CACE runs, results in spec
-  units, the spec check, kit DRC and LVS (verdicts read from the databases; the DRC passes
+  units, the spec check, kit DRC and LVS (verdicts read from the databases; the DRC is every
+  deck of the kit's run_drc.py but density, a finished tile's: its main deck's tables, the
+  extra rules and the antenna deck, which run_drc.py leaves out unless asked (issue 37); it passes
   only when every table of the kit deck ran to its end: `bospur/drc.py` asks the kit's
   run_drc.py which tables it runs and reads each table's own log, so a table that crashed,
   was killed or never started fails the gate by name),

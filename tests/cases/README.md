@@ -94,3 +94,10 @@
   value (from the JSON file run_drc.py hands the deck) plus 0 or -1 grid steps; the kit deck's
   tables of those rules run once through bospur.drc.run: exactly at the limit nothing fires,
   one 5 nm step past the rule fires there and nowhere else.
+- `drc_antenna/cases.yaml`: the kit's antenna rule Ant.b on both sides of its limit (issue 37):
+  gates drawn by tests/test_drc.py in a tiny GDS, each joined to a plate on Metal2 or Metal4
+  whose length puts the cumulative metal-to-gate area ratio one 5 nm grid step of plate over or
+  under the kit's limit (its JSON value); over, protected by a diode (the kit's dantenna
+  shape); over, joined only on the metal above (the DCO's bank bits).  The kit's antenna deck
+  runs alone through bospur.drc.run: over fires Ant.b_<plate layer> (and the layers above),
+  the rest pass.
