@@ -36,7 +36,8 @@ spiral's IND octagon, whose three leads end at y = 0):
     the switch centred on x = 0 with its a/b buses stacked to Metal5 bands into the
     Metal5 sheets under the grids, B caps (right), the rhigh bias resistors beside the
     grids (two-column bits: beyond them); bit gates leave by a via row along the gate
-    strip on 1 um Metal4 lines to Metal2+Metal3 lanes at the block's sides and run down
+    strip on 1 um Metal4 lines (each joined to its gate's riser on a Metal5 bridge: the
+    kit's antenna rule, issue 37) to Metal2+Metal3 lanes at the block's sides and run down
     to the bit pins on the bottom edge;
     core (ptap ring): Q1A Q1B | Q2B Q2A (npn13G2), crossed bases, emitters joined by a
     Metal2/Metal3 bar and a full stack to a TopMetal1 strip as wide as the spines allow,
