@@ -217,6 +217,8 @@ LANE_PITCH = 1.6       # Metal3 bit lanes at the block sides
 BIT_LANE_W = 1.2       # their width (the switch gates' series R: see bank_row)
 BIT_LINE_W = 1.0       # the Metal4 gate lines in the row gaps
 BRIDGE_GAP = 0.5       # Metal4 break between a gate's riser and its line, bridged on Metal5 (bank_row)
+BRIDGE_FIELD = 2.5     # the bridge's Via4 fields along the line: 10 cuts each (1 um fields of 4 cuts
+                       # added 4.4 ohm to each bit's pin-to-gate wiring, extracted)
 LANE_X0 = 97.0         # |x| of the innermost bit lane (Metal3, block sides)
 IREF_LANE_X = -95.6    # IREF runs down the left side inside the C lanes
 
@@ -456,20 +458,21 @@ def bank_row(ctx: Ctx, bit: BankBit, ytop: float) -> float:
     # (200 without a protection diode), each metal counted with what it joins when it is etched.
     # Drawn as one Metal4 line, the ~95 um line (and the lane behind it) joined the gate at
     # Metal4: 395 x the area of F0's gate (2.1 x 0.13 um), 195 x F1's, 96 x F2's.  Bridged on
-    # Metal5, the gate sees at Metal4 only its strip and riser, at Metal5 the bridge: F0 34,
-    # F1 17, F2 8.9, F3 5.0, F4 3.0, C0-C3 <= 1.5 (the block's worst unprotected gate is then
+    # Metal5, the gate sees at Metal4 only its strip and riser, at Metal5 the bridge: F0 50,
+    # F1 25, F2 13, F3 7.0, F4 4.0, C0-C3 <= 2.1 (the block's worst unprotected gate is then
     # a replication inverter's MINk on the code pin R_k, 120).  A bridge rather than a
     # protection diode (the kit's dantenna): no device in the schematic, CDL, LVS or extraction,
-    # no junction on the bit word; its Via4 fields add ~1 ohm to the bit's 36-120 ohm wiring
+    # no junction on the bit word; the bridge adds its Via4 fields to the bit's 40-170 ohm
+    # pin-to-gate wiring (BRIDGE_FIELD)
     lane = ctx.lanes[bit.pin]
     near = gx + gsx * (0.5 + BRIDGE_GAP)     # the line's end at the riser
     cv.rect("Metal4", box(min(near, lane - 0.5), yline - BIT_LINE_W / 2, max(near, lane + 0.5), yline + BIT_LINE_W / 2))
-    ends = (box(gx - 0.5, yline - BIT_LINE_W / 2, gx + 0.5, yline + BIT_LINE_W / 2),          # riser top
-            box(min(near, near + gsx * 1.0), yline - BIT_LINE_W / 2, max(near, near + gsx * 1.0),
-                yline + BIT_LINE_W / 2))                                                        # line end
-    for end in ends:
-        via_fill(cv, "Metal4", "Metal5", end)
-    cv.rect("Metal5", ends[0] + ends[1])
+    # the Via4 fields BRIDGE_FIELD long (the riser's top grown back along the gap for its own)
+    outer = gx + gsx * 0.5                   # the riser's edge towards the lane
+    for a, b in ((outer - gsx * BRIDGE_FIELD, outer), (near, near + gsx * BRIDGE_FIELD)):
+        via_fill(cv, "Metal4", "Metal5", box(min(a, b), yline - BIT_LINE_W / 2, max(a, b), yline + BIT_LINE_W / 2))
+    a, b = outer - gsx * BRIDGE_FIELD, near + gsx * BRIDGE_FIELD
+    cv.rect("Metal5", box(min(a, b), yline - BIT_LINE_W / 2, max(a, b), yline + BIT_LINE_W / 2))
     via_fill(cv, "Metal3", "Metal4", box(lane - BIT_LANE_W / 2 + 0.05, yline - BIT_LINE_W / 2,
                                          lane + BIT_LANE_W / 2 - 0.05, yline + BIT_LINE_W / 2))
     ctx.lane_top[bit.pin] = yline + BIT_LINE_W / 2
