@@ -217,8 +217,8 @@ LANE_PITCH = 1.6       # Metal3 bit lanes at the block sides
 BIT_LANE_W = 1.2       # their width (the switch gates' series R: see bank_row)
 BIT_LINE_W = 1.0       # the Metal4 gate lines in the row gaps
 BRIDGE_GAP = 0.5       # Metal4 break between a gate's riser and its line, bridged on Metal5 (bank_row)
-BRIDGE_FIELD = 2.5     # the bridge's Via4 fields along the line: 10 cuts each (1 um fields of 4 cuts
-                       # added 4.4 ohm to each bit's pin-to-gate wiring, extracted)
+BRIDGE_FIELD = 2.5     # the bridge's Via4 fields along the line, 10 cuts each: the bridge adds 1.8 ohm
+                       # to each bit's pin-to-gate wiring (extracted; 1 um fields of 4 cuts added 4.4)
 LANE_X0 = 97.0         # |x| of the innermost bit lane (Metal3, block sides)
 IREF_LANE_X = -95.6    # IREF runs down the left side inside the C lanes
 
@@ -462,8 +462,8 @@ def bank_row(ctx: Ctx, bit: BankBit, ytop: float) -> float:
     # F1 25, F2 13, F3 7.0, F4 4.0, C0-C3 <= 2.1 (the block's worst unprotected gate is then
     # a replication inverter's MINk on the code pin R_k, 120).  A bridge rather than a
     # protection diode (the kit's dantenna): no device in the schematic, CDL, LVS or extraction,
-    # no junction on the bit word; the bridge adds its Via4 fields to the bit's 40-170 ohm
-    # pin-to-gate wiring (BRIDGE_FIELD)
+    # no junction on the bit word; the bridge adds 1.8 ohm to the bit's 42-166 ohm pin-to-gate
+    # wiring and 0.4-0.6 fF to its 69-113 fF (extracted, against the layout before it)
     lane = ctx.lanes[bit.pin]
     near = gx + gsx * (0.5 + BRIDGE_GAP)     # the line's end at the riser
     cv.rect("Metal4", box(min(near, lane - 0.5), yline - BIT_LINE_W / 2, max(near, lane + 0.5), yline + BIT_LINE_W / 2))
