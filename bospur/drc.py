@@ -53,7 +53,8 @@ _VERDICT_LINES = re.compile(r"^(=+|❌ --- KLayout DRC Check Failed.*|Violated r
 # run_drc.py's two verdicts
 _PASSED = "KLayout DRC Check Passed"
 _FAILED = "KLayout DRC Check Failed"
-# a deck's log line, "<time>: Memory Usage (<n>K) : <message>", and a deck's logger.info calls
+# in a kit deck's source: its logger.info calls (each writes a log line "<time>: Memory Usage
+# (<n>K) : <message>"), and the "completed" line the main deck, the extra rules and density log
 _LOG_CALL = re.compile(r"""logger\.info\(\s*(['"])(.*?)\1\s*\)""")
 _DECK_COMPLETES = re.compile(r"KLayout DRC run for .* completed in")
 # run_drc.py's parser reads sys.argv: held while it is swapped (DRC runs may start in threads)
