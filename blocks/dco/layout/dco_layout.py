@@ -36,7 +36,8 @@ spiral's IND octagon, whose three leads end at y = 0):
     the switch centred on x = 0 with its a/b buses stacked to Metal5 bands into the
     Metal5 sheets under the grids, B caps (right), the rhigh bias resistors beside the
     grids (two-column bits: beyond them); bit gates leave by a via row along the gate
-    strip on 1 um Metal4 lines to Metal2+Metal3 lanes at the block's sides and run down
+    strip on 1 um Metal4 lines (each joined to its gate's riser on a Metal5 bridge: the
+    kit's antenna rule, issue 37) to Metal2+Metal3 lanes at the block's sides and run down
     to the bit pins on the bottom edge;
     core (ptap ring): Q1A Q1B | Q2B Q2A (npn13G2), crossed bases, emitters joined by a
     Metal2/Metal3 bar and a full stack to a TopMetal1 strip as wide as the spines allow,
@@ -215,6 +216,9 @@ RING_W = 0.6
 LANE_PITCH = 1.6       # Metal3 bit lanes at the block sides
 BIT_LANE_W = 1.2       # their width (the switch gates' series R: see bank_row)
 BIT_LINE_W = 1.0       # the Metal4 gate lines in the row gaps
+BRIDGE_GAP = 0.5       # Metal4 break between a gate's riser and its line, bridged on Metal5 (bank_row)
+BRIDGE_FIELD = 2.5     # the bridge's Via4 fields along the line, 10 cuts each: the bridge adds 1.8 ohm
+                       # to each bit's pin-to-gate wiring (extracted; 1 um fields of 4 cuts added 4.4)
 LANE_X0 = 97.0         # |x| of the innermost bit lane (Metal3, block sides)
 IREF_LANE_X = -95.6    # IREF runs down the left side inside the C lanes
 
@@ -449,8 +453,26 @@ def bank_row(ctx: Ctx, bit: BankBit, ytop: float) -> float:
     gate_via_row(cv, strip.left + 0.1, strip.right - 0.1, gy)
     yline = ytop + ROW_GAP / 2
     cv.rect("Metal4", box(gx - 0.5, gy - 0.145, gx + 0.5, yline + BIT_LINE_W / 2))
+    # The line to the lane starts BRIDGE_GAP beyond the riser and joins it on Metal5 (issue 37).
+    # The kit's antenna rule Ant.b bounds the metal area joined to a gate over that gate's area
+    # (200 without a protection diode), each metal counted with what it joins when it is etched.
+    # Drawn as one Metal4 line, the ~95 um line (and the lane behind it) joined the gate at
+    # Metal4: 395 x the area of F0's gate (2.1 x 0.13 um), 195 x F1's, 96 x F2's.  Bridged on
+    # Metal5, the gate sees at Metal4 only its strip and riser, at Metal5 the bridge: F0 50,
+    # F1 25, F2 13, F3 7.0, F4 4.0, C0-C3 <= 2.1 (the block's worst unprotected gate is then
+    # a replication inverter's MINk on the code pin R_k, 120).  A bridge rather than a
+    # protection diode (the kit's dantenna): no device in the schematic, CDL, LVS or extraction,
+    # no junction on the bit word; the bridge adds 1.8 ohm to the bit's 42-166 ohm pin-to-gate
+    # wiring and 0.4-0.6 fF to its 69-113 fF (extracted, against the layout before it)
     lane = ctx.lanes[bit.pin]
-    cv.rect("Metal4", box(min(gx, lane) - 0.5, yline - BIT_LINE_W / 2, max(gx, lane) + 0.5, yline + BIT_LINE_W / 2))
+    near = gx + gsx * (0.5 + BRIDGE_GAP)     # the line's end at the riser
+    cv.rect("Metal4", box(min(near, lane - 0.5), yline - BIT_LINE_W / 2, max(near, lane + 0.5), yline + BIT_LINE_W / 2))
+    # the Via4 fields BRIDGE_FIELD long (the riser's top grown back along the gap for its own)
+    outer = gx + gsx * 0.5                   # the riser's edge towards the lane
+    for a, b in ((outer - gsx * BRIDGE_FIELD, outer), (near, near + gsx * BRIDGE_FIELD)):
+        via_fill(cv, "Metal4", "Metal5", box(min(a, b), yline - BIT_LINE_W / 2, max(a, b), yline + BIT_LINE_W / 2))
+    a, b = outer - gsx * BRIDGE_FIELD, near + gsx * BRIDGE_FIELD
+    cv.rect("Metal5", box(min(a, b), yline - BIT_LINE_W / 2, max(a, b), yline + BIT_LINE_W / 2))
     via_fill(cv, "Metal3", "Metal4", box(lane - BIT_LANE_W / 2 + 0.05, yline - BIT_LINE_W / 2,
                                          lane + BIT_LANE_W / 2 - 0.05, yline + BIT_LINE_W / 2))
     ctx.lane_top[bit.pin] = yline + BIT_LINE_W / 2
