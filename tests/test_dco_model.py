@@ -30,7 +30,7 @@ import fit_model as fm  # noqa: E402
 K_TOL = 0.5e6
 
 
-@pytest.mark.parametrize("kind", list(fm.TOLERANCES))
+@pytest.mark.parametrize("kind", [k for k in fm.TOLERANCES if k not in fm.PUSH_KINDS])
 @pytest.mark.parametrize("side", [1, -1])
 def test_each_gate_just_inside_passes_just_past_fails(kind: str, side: int) -> None:
     how, tol = fm.TOLERANCES[kind]
@@ -39,6 +39,37 @@ def test_each_gate_just_inside_passes_just_past_fails(kind: str, side: int) -> N
     for frac, ok in ((0.999, True), (1.001, False)):
         model = bench * (1 + side * frac * tol) if how == "rel" else bench + side * frac * tol
         assert fm.judge(kind, model, bench, K_TOL)[0] is ok, (kind, side, frac)
+
+
+@pytest.mark.parametrize("kind", fm.PUSH_KINDS)
+@pytest.mark.parametrize("bench", [5.31e6, -18.3e6, 1.0e6, -1.0e6])
+@pytest.mark.parametrize("side", [1, -1])
+def test_the_signed_pushing_gate_is_relative_where_k_is_large(kind: str, bench: float, side: int) -> None:
+    """|K| >= 1 MHz/V: within 30 % passes, just past fails, either way; half, double and the
+    wrong sense fail."""
+    for frac, ok in ((0.999, True), (1.001, False)):
+        assert fm.judge(kind, bench * (1 + side * frac * fm.TOL_K_REL), bench, K_TOL)[0] is ok, (bench, side, frac)
+    for factor in (0.5, 2.0, -1.0):
+        assert not fm.judge(kind, factor * bench, bench, K_TOL)[0], factor
+
+
+@pytest.mark.parametrize("kind", fm.PUSH_KINDS)
+@pytest.mark.parametrize("bench", [0.0, -0.074e6, 0.999e6, -0.999e6])
+@pytest.mark.parametrize("side", [1, -1])
+def test_the_signed_pushing_gate_is_absolute_where_k_is_small(kind: str, bench: float, side: int) -> None:
+    """|K| < 1 MHz/V: within 0.25 MHz/V passes, just past fails, either way."""
+    for frac, ok in ((0.999, True), (1.001, False)):
+        assert fm.judge(kind, bench + side * frac * fm.TOL_K_SMALL, bench, K_TOL)[0] is ok, (bench, side, frac)
+    assert fm.TOL_K_REL == 0.30 and fm.K_SMALL == 1e6 and fm.TOL_K_SMALL == 0.25e6   # c-model-pushing's
+
+
+def test_a_signed_pushing_point_off_fails_its_line_and_is_named() -> None:
+    rows = [("K (grid)", f"1.32 V code {c}", 5.3e6, 5.31e6) for c in (64, 96)]
+    rows.append(("K (grid)", "1.32 V code 127", -4.39e6, 5.31e6))
+    lines = fm.verdicts(rows, K_TOL)
+    assert not lines[0][0] and "worst 1.32 V code 127" in lines[0][1]
+    assert [ok for ok, _ in lines[1:]] == [False] and "1.32 V code 127: model -4.390, block +5.310" in lines[1][1]
+    assert all(ok for ok, _ in fm.verdicts(rows[:2], K_TOL))
 
 
 def test_a_relative_gate_on_a_zero_figure() -> None:
@@ -115,3 +146,59 @@ def test_the_bias_model_feeds_the_dco_models_iref(osdi) -> None:
         assert o["iref"] == pytest.approx(o["i_iref"], rel=1e-4)
         fb = float(fm.bank(p, cw, fw))
         assert o["f"] == pytest.approx(fb + fm.pushing(p, code, v)[1], abs=5e3)   # D ~ 0 on the bias's line
+
+
+def test_the_pushing_table_is_interpolated_as_measured() -> None:
+    """The model's table (Python, held to the compiled model above): at every grid point its
+    central difference is the committed grid's K; between grid codes it lies between its
+    neighbours (linear in the code, no wiggle), and far beyond the supply nodes K is held."""
+    p = fm.read_params()
+    grid = fm.read_grid()
+    assert set(grid) == set(fm.kp_table(p)), "the model's supply nodes are not the grid's"
+    for v, pts in grid.items():
+        for c, k in pts:
+            assert fm.table_k(p, c, v) == pytest.approx(k, rel=1e-5, abs=1e3), (v, c)
+        for (c0, k0), (c1, k1) in zip(pts, pts[1:]):
+            km = fm.table_k(p, (c0 + c1) / 2, v)
+            assert min(k0, k1) - 1e3 <= km <= max(k0, k1) + 1e3, (v, c0, c1)
+    k_far = fm.pushing(p, 64, 0.6)[0]
+    assert k_far == pytest.approx(fm.pushing(p, 64, min(grid) - fm.DVK)[0])
+
+
+def _model_rows(va_text: str, osdi: dict, tmp: Path) -> list[tuple[bool, str]]:
+    (tmp / "dco.va").write_text(va_text)
+    out = tmp / "dco.osdi"
+    res = subprocess.run(["openvaf", str(tmp / "dco.va"), "-o", str(out)], capture_output=True, text=True)
+    assert res.returncode == 0, res.stdout + res.stderr
+    return fm.verdicts(fm.push_rows(out, osdi["bias"], []), K_TOL)
+
+
+def test_the_model_holds_the_grid_and_damage_fails(osdi, tmp_path) -> None:
+    """fit_model.py --check's signed K against the committed grid (every supply node, every grid
+    code), with the bias model feeding IREF: the landed model within c-model-pushing's tolerance
+    at every point; the pushing table x2, x0.5 and of the wrong sense fail it."""
+    va = (ROOT / "blocks" / "dco" / "model" / "dco.va").read_text()
+    lines = _model_rows(va, osdi, tmp_path)
+    assert lines and all(ok for ok, _ in lines), [t for ok, t in lines if not ok]
+    for factor in (2.0, 0.5, -1.0):
+        lines = _model_rows(fm.scale_pushing(va, factor), osdi, tmp_path)
+        assert not lines[0][0] and "K (grid)" in lines[0][1], factor
+        assert len([ok for ok, _ in lines if not ok]) > 10, factor
+
+
+def test_a_stale_grid_fails_against_the_builds_traces() -> None:
+    """The grid against the build's calibration measurements: traces that are the grid's own K
+    (at grid codes and between them) pass; the block's K doubled, halved or reversed at one code
+    (a grid the block moved away from) fails, naming that point."""
+    grid = fm.read_grid()
+    v = 1.2
+    pts = [(c, k) for c, k in grid[v] if abs(k) >= fm.K_SMALL]
+    same = [(v, c, k, 4.85e9) for c, k in pts[:2]]
+    (c0, k0), (c1, k1) = pts[2], pts[3]
+    same.append((v, (c0 + c1) / 2, (k0 + k1) / 2, 4.85e9))        # between two grid codes
+    lines = fm.verdicts(fm.grid_rows(same), K_TOL)
+    assert len(lines) == 1 and lines[0][0] and "grid against the build" in lines[0][1], lines
+    for factor in (2.0, 0.5, -1.0):
+        moved = same[:2] + [(same[2][0], same[2][1], factor * same[2][2], same[2][3])]
+        lines = fm.verdicts(fm.grid_rows(moved), K_TOL)
+        assert not lines[0][0] and any(not ok and f"code {same[2][1]:.0f}" in t for ok, t in lines[1:]), (factor, lines)

@@ -24,6 +24,7 @@ SHARED = ROOT.parent / "shared" / "cases"
 RUNNERS = {
     "c-brief-and-corners": "tests/test_handed_cases.py::test_brief_and_corners_damage_fails_ci",
     "c-drc-table-stops": "tests/test_drc.py",
+    "c-model-pushing": "tests/test_handed_cases.py::test_model_pushing_damage_fails",
 }
 
 
@@ -99,3 +100,66 @@ def test_brief_and_corners_damage_fails_ci(patch: str, tmp_path: Path) -> None:
     rc, out = _spec_check(tree, tmp_path / "results")
     assert rc != 0
     assert DAMAGES[patch] in " ".join(out.split()), out[-800:]
+
+
+# ------------------------------------------------------------------ c-model-pushing
+PUSH_CASE = FIXTURES / "c-model-pushing"
+# the case's tolerance (its README): the block's sign and within 30 %, or within 0.25 MHz/V
+# where the block's |K| is under 1 MHz/V
+CASE_REL, CASE_SMALL, CASE_ABS = 0.30, 1e6, 0.25e6
+
+
+def _fit_model():
+    sys.path.insert(0, str(ROOT / "blocks" / "dco" / "model"))
+    import fit_model
+    return fit_model
+
+
+def _push_case_off(dco_va: str, tmp: Path) -> list[str]:
+    """The DCO model (text dco_va) fed by the bias model, compiled with OpenVAF, K from
+    ngspice operating points at each point's supply -/+ 25 mV (@<instance>[freq]): the points of
+    points.yaml where it is off the block's K by more than the case's tolerance."""
+    fm = _fit_model()
+    if shutil.which("openvaf") is None or shutil.which("ngspice") is None:
+        pytest.fail("openvaf and ngspice are needed (make test installs and checks them)")
+    (tmp / "dco.va").write_text(dco_va)
+    osdi = {}
+    for name, va in (("dco", tmp / "dco.va"), ("bias", ROOT / "blocks" / "bias" / "model" / "bias.va")):
+        osdi[name] = tmp / f"{name}.osdi"
+        res = subprocess.run(["openvaf", str(va), "-o", str(osdi[name])], capture_output=True, text=True)
+        assert res.returncode == 0 and osdi[name].is_file(), res.stdout + res.stderr
+    case = __import__("yaml").safe_load((PUSH_CASE / "points.yaml").read_text())
+    assert case["corner"] == "tt" and (case["words"]["coarse"], case["words"]["fine"]) == fm.WORDS
+    pts = [(float(p["vdd"]), int(p["code"]), float(p["k_mhz_per_v"]) * 1e6) for p in case["points"]]
+    km = fm.model_k([(v, c) for v, c, _ in pts], osdi["dco"], osdi["bias"])
+    off = []
+    for (v, c, kb), m in zip(pts, km):
+        ok = abs(m - kb) <= CASE_ABS if abs(kb) < CASE_SMALL else abs(m / kb - 1) <= CASE_REL
+        if not ok:
+            off.append(f"{v:g} V code {c}: model {m / 1e6:+.3f}, block {kb / 1e6:+.3f} MHz/V")
+    return off
+
+
+def test_model_pushing_clean_model_holds_the_case(tmp_path: Path) -> None:
+    off = _push_case_off((ROOT / "blocks" / "dco" / "model" / "dco.va").read_text(), tmp_path)
+    assert not off, f"the DCO model's pushing is off the block's: {off}"
+
+
+@pytest.mark.parametrize("factor", [2.0, 0.5, -1.0])
+def test_model_pushing_damage_fails(factor: float, tmp_path: Path) -> None:
+    """Every pushing coefficient doubled (the case's patch where it still applies, else the same
+    edit on the refitted table), halved, of the wrong sense: points off, each named."""
+    fm = _fit_model()
+    va = ROOT / "blocks" / "dco" / "model" / "dco.va"
+    tree = tmp_path / "tree"
+    (tree / "blocks" / "dco" / "model").mkdir(parents=True)
+    shutil.copy2(va, tree / "blocks" / "dco" / "model" / "dco.va")
+    patched = factor == 2.0 and subprocess.run(
+        ["git", "apply", str(PUSH_CASE / "pushing_doubled.patch")], cwd=tree, capture_output=True).returncode == 0
+    text = (tree / "blocks" / "dco" / "model" / "dco.va").read_text()
+    if not patched:
+        text = fm.scale_pushing(va.read_text(), factor)
+    assert text != va.read_text()
+    off = _push_case_off(text, tmp_path)
+    assert off, f"pushing x{factor:g}: every point of c-model-pushing still within the case's tolerance"
+    assert all(" V code " in o and "model " in o and "block " in o for o in off), off

@@ -4,8 +4,9 @@
 // bospur.ports holds them to each other), so a netlist instances it where the block goes, by
 // position (an N line against `.model <m> dco`).  The transistor-level block is
 // blocks/dco/xschem/dco.sch.  Parameters between the FIT markers are written by fit_model.py
-// from the measured typical-corner tables (the tuning staircase, the pushing calibration traces
-// and the IREF sweep under build/dco); do not edit them by hand.
+// from the measured typical-corner tables (the tuning staircase, the pushing grid push_grid.yaml
+// and the IREF sweep under build/dco), and so are the statements between the PUSHING markers
+// (the pushing table's interpolation); do not edit either by hand.
 //
 // IREF:       the tail mirror's diode: the pin sinks iref = ((V(IREF) - vir0) / kvir)^2 to VSS,
 //             and that current sets the core: as in the block, the tail mirrors IREF.
@@ -14,10 +15,15 @@
 //             diode current, both moved by the supply and the code.
 // Frequency:  1/fb^2 = kc0 + kcc*cw + kcf*fw + kcc2*cw^2   (cw, fw: coarse/fine words, bit =
 //             capacitor in; an LC tank: 1/f^2 = 4 pi^2 L C, C nearly linear in the words)
-//             f = fb + int_vnom^VDD K(R, v) dv + D,  K(R, VDD) = sum_ij aij R^i (VDD - vnom)^j
-//             (the pushing as calibrated with the bias block's own reference, whose current
-//             follows the supply as irb(VDD) = irb0 + irb1 dv + irb2 dv^2, the bias model's
-//             IOUT_DCO), and
+//             f = fb + int_vnom^VDD K(R, v) dv + D, K(R, VDD) the block's static pushing as
+//             measured on a grid of replication codes R at the supply nodes (push_grid.yaml,
+//             parameters kp<mV>_<code>, Hz/V): linear in R between grid codes, and in VDD the
+//             polynomial whose 25 mV central difference at each node is that node's K (the way
+//             the block's K is measured), held at its value beyond the nodes' reach; the shift
+//             is its integral from vnom (issue 35: a 2x2 polynomial in R and VDD fitted near the
+//             calibrated codes had a false null near code 115 at 1.32 V).  K is the pushing
+//             with the bias block's own reference, whose current follows the supply as
+//             irb(VDD) = irb0 + irb1 dv + irb2 dv^2 (the bias model's IOUT_DCO), and
 //             D = Phi(i_core) - Phi(i_core at irb(VDD)), Phi(i) = sum_k (pk + qk fb/5GHz) (i/mA)^k:
 //             the core current's own pull on the frequency (the HBTs' capacitance at large swing),
 //             zero when IREF is the reference the pushing was measured with.  Fed any other IREF
@@ -26,7 +32,8 @@
 // Output:     a quadrature oscillator (states x, y) at 2 pi f with amplitude regulation to
 //             swing(i_core, fb)/2, V(OUTP, OUTN) = x, common mode vcm below VDD; no state grows
 //             with time.
-// Operating-point values (ngspice: @<instance>[name]): freq (Hz), iref, icore (A), swing (Vpp).
+// Operating-point values (ngspice: @<instance>[name]): freq (Hz), iref, icore (A), swing (Vpp),
+// kpush (Hz/V: the table's K at the supply and code, without the core current's pull D).
 `include "disciplines.vams"
 `include "constants.vams"
 
@@ -41,19 +48,86 @@ module dco(VDD, VSS, IREF, OUTP, OUTN, C0, C1, C2, C3, F0, F1, F2, F3, F4,
     electrical x, y;
 
     // FIT BEGIN
-    parameter real a00 = -1.307799e+07;
-    parameter real a01 = -6.079071e+07;
-    parameter real a02 = 1.379538e+08;
-    parameter real a10 = 2.846874e+05;
-    parameter real a11 = 3.337267e+06;
-    parameter real a12 = -1.263158e+06;
-    parameter real a20 = 1.028840e+02;
-    parameter real a21 = -3.239962e+04;
-    parameter real a22 = -4.098842e+04;
-    parameter real kc0 = 2.957661e-20;
-    parameter real kcc = 1.658959e-21;
-    parameter real kcf = 7.884302e-23;
-    parameter real kcc2 = 1.486454e-24;
+    parameter real kp1055_000 = -4.853000e+06;
+    parameter real kp1055_008 = -4.980000e+06;
+    parameter real kp1055_016 = -5.027000e+06;
+    parameter real kp1055_024 = -4.925000e+06;
+    parameter real kp1055_032 = -4.592000e+06;
+    parameter real kp1055_040 = -3.958000e+06;
+    parameter real kp1055_048 = -2.956000e+06;
+    parameter real kp1055_056 = -1.532000e+06;
+    parameter real kp1055_064 = 3.600000e+05;
+    parameter real kp1055_072 = 2.747000e+06;
+    parameter real kp1055_080 = 5.646000e+06;
+    parameter real kp1055_088 = 9.085000e+06;
+    parameter real kp1055_096 = 1.305100e+07;
+    parameter real kp1055_104 = 1.757100e+07;
+    parameter real kp1055_112 = 2.261700e+07;
+    parameter real kp1055_120 = 2.818500e+07;
+    parameter real kp1055_127 = 3.346700e+07;
+    parameter real kp1080_000 = -5.820000e+06;
+    parameter real kp1080_008 = -5.800000e+06;
+    parameter real kp1080_016 = -5.638000e+06;
+    parameter real kp1080_024 = -5.276000e+06;
+    parameter real kp1080_032 = -4.653000e+06;
+    parameter real kp1080_040 = -3.723000e+06;
+    parameter real kp1080_048 = -2.438000e+06;
+    parameter real kp1080_056 = -7.510000e+05;
+    parameter real kp1080_064 = 1.367000e+06;
+    parameter real kp1080_072 = 3.949000e+06;
+    parameter real kp1080_080 = 7.000000e+06;
+    parameter real kp1080_088 = 1.056100e+07;
+    parameter real kp1080_096 = 1.463600e+07;
+    parameter real kp1080_104 = 1.923000e+07;
+    parameter real kp1080_112 = 2.434600e+07;
+    parameter real kp1080_120 = 2.999600e+07;
+    parameter real kp1080_127 = 3.536000e+07;
+    parameter real kp1200_000 = -1.244700e+07;
+    parameter real kp1200_008 = -1.029200e+07;
+    parameter real kp1200_016 = -8.117000e+06;
+    parameter real kp1200_024 = -5.923000e+06;
+    parameter real kp1200_032 = -3.708000e+06;
+    parameter real kp1200_040 = -1.477000e+06;
+    parameter real kp1200_048 = 7.740000e+05;
+    parameter real kp1200_056 = 3.043000e+06;
+    parameter real kp1200_064 = 5.333000e+06;
+    parameter real kp1200_072 = 7.639000e+06;
+    parameter real kp1200_080 = 9.962000e+06;
+    parameter real kp1200_088 = 1.230600e+07;
+    parameter real kp1200_096 = 1.467000e+07;
+    parameter real kp1200_104 = 1.705300e+07;
+    parameter real kp1200_112 = 1.945600e+07;
+    parameter real kp1200_120 = 2.187800e+07;
+    parameter real kp1200_127 = 2.401400e+07;
+    parameter real kp1320_000 = -1.831700e+07;
+    parameter real kp1320_004 = -1.575200e+07;
+    parameter real kp1320_008 = -1.332000e+07;
+    parameter real kp1320_012 = -1.101000e+07;
+    parameter real kp1320_016 = -8.826000e+06;
+    parameter real kp1320_020 = -6.776000e+06;
+    parameter real kp1320_024 = -4.867000e+06;
+    parameter real kp1320_028 = -3.100000e+06;
+    parameter real kp1320_032 = -1.479000e+06;
+    parameter real kp1320_036 = -1.100000e+04;
+    parameter real kp1320_040 = 1.302000e+06;
+    parameter real kp1320_044 = 2.458000e+06;
+    parameter real kp1320_048 = 3.452000e+06;
+    parameter real kp1320_052 = 4.291000e+06;
+    parameter real kp1320_056 = 4.978000e+06;
+    parameter real kp1320_060 = 5.512000e+06;
+    parameter real kp1320_064 = 5.905000e+06;
+    parameter real kp1320_072 = 6.306000e+06;
+    parameter real kp1320_080 = 6.310000e+06;
+    parameter real kp1320_088 = 6.083000e+06;
+    parameter real kp1320_096 = 5.772000e+06;
+    parameter real kp1320_104 = 5.489000e+06;
+    parameter real kp1320_112 = 5.305000e+06;
+    parameter real kp1320_120 = 5.251000e+06;
+    parameter real kp1320_127 = 5.312000e+06;
+    parameter real kc0 = 2.957676e-20;
+    parameter real kcc = 1.658989e-21;
+    parameter real kcf = 7.884488e-23;
+    parameter real kcc2 = 1.485477e-24;
     parameter real irb0 = 9.669960e-05;
     parameter real irb1 = 4.063211e-06;
     parameter real irb2 = -5.727034e-06;
@@ -79,6 +153,7 @@ module dco(VDD, VSS, IREF, OUTP, OUTN, C0, C1, C2, C3, F0, F1, F2, F3, F4,
     parameter real s3 = 3.000389e+00;
     parameter real s4 = 4.065025e-01;
     parameter real s5 = -4.881758e-01;
+    real kt0, kt1, kt2, kt3;   // K at each supply node, at the code
     // FIT END
     parameter real vnom = 1.2;       // supply where fb is given
     parameter real vcm_drop = 0.0;   // output common mode below VDD (centre-tapped tank at VDD)
@@ -90,7 +165,8 @@ module dco(VDD, VSS, IREF, OUTP, OUTN, C0, C1, C2, C3, F0, F1, F2, F3, F4,
     (*desc="current into IREF", units="A"*) real iref;
     (*desc="core supply current", units="A"*) real icore;
     (*desc="differential swing", units="V"*) real swing;
-    real v, cw, fw, rc, c, fb, dv, w, r2, amp, vov, icb, irb, in, inb, fn, phi, phib;
+    (*desc="static pushing of the table", units="Hz/V"*) real kpush;
+    real v, cw, fw, rc, c, fb, dv, w, r2, amp, vov, icb, irb, in, inb, fn, phi, phib, dvc, fpush;
 
     analog function real soft;       // smooth max(a, lo): keeps currents and swings positive
         input a, lo, width;
@@ -98,6 +174,19 @@ module dco(VDD, VSS, IREF, OUTP, OUTN, C0, C1, C2, C3, F0, F1, F2, F3, F4,
         begin
             z = (a - lo) / width;
             soft = (z > 40) ? a : lo + width * ln(1 + exp(z));
+        end
+    endfunction
+
+    analog function real hat;        // 1 at mid, linear to 0 at lo and at hi, 0 outside
+        input x, lo, mid, hi;
+        real x, lo, mid, hi;
+        begin
+            if (x <= lo || x >= hi)
+                hat = 0.0;
+            else if (x <= mid)
+                hat = (x - lo) / (mid - lo);
+            else
+                hat = (hi - x) / (hi - mid);
         end
     endfunction
 
@@ -128,10 +217,98 @@ module dco(VDD, VSS, IREF, OUTP, OUTN, C0, C1, C2, C3, F0, F1, F2, F3, F4,
         inb = icb / 1e-3;
         phi  = (p1 + q1 * fn) * in  + (p2 + q2 * fn) * in * in  + (p3 + q3 * fn) * in * in * in;
         phib = (p1 + q1 * fn) * inb + (p2 + q2 * fn) * inb * inb + (p3 + q3 * fn) * inb * inb * inb;
-        freq = fb + (a00 + a10 * rc + a20 * rc * rc) * dv
-                  + (a01 + a11 * rc + a21 * rc * rc) * dv * dv / 2
-                  + (a02 + a12 * rc + a22 * rc * rc) * dv * dv * dv / 3
-                  + phi - phib;
+        // PUSHING BEGIN (written by fit_model.py --write)
+        // K at the supply nodes 1.055, 1.08, 1.2, 1.32 V, linear in the code between grid codes
+        kt0 = kp1055_000 * hat(rc, -1, 0, 8)
+              + kp1055_008 * hat(rc, 0, 8, 16)
+              + kp1055_016 * hat(rc, 8, 16, 24)
+              + kp1055_024 * hat(rc, 16, 24, 32)
+              + kp1055_032 * hat(rc, 24, 32, 40)
+              + kp1055_040 * hat(rc, 32, 40, 48)
+              + kp1055_048 * hat(rc, 40, 48, 56)
+              + kp1055_056 * hat(rc, 48, 56, 64)
+              + kp1055_064 * hat(rc, 56, 64, 72)
+              + kp1055_072 * hat(rc, 64, 72, 80)
+              + kp1055_080 * hat(rc, 72, 80, 88)
+              + kp1055_088 * hat(rc, 80, 88, 96)
+              + kp1055_096 * hat(rc, 88, 96, 104)
+              + kp1055_104 * hat(rc, 96, 104, 112)
+              + kp1055_112 * hat(rc, 104, 112, 120)
+              + kp1055_120 * hat(rc, 112, 120, 127)
+              + kp1055_127 * hat(rc, 120, 127, 128);
+        kt1 = kp1080_000 * hat(rc, -1, 0, 8)
+              + kp1080_008 * hat(rc, 0, 8, 16)
+              + kp1080_016 * hat(rc, 8, 16, 24)
+              + kp1080_024 * hat(rc, 16, 24, 32)
+              + kp1080_032 * hat(rc, 24, 32, 40)
+              + kp1080_040 * hat(rc, 32, 40, 48)
+              + kp1080_048 * hat(rc, 40, 48, 56)
+              + kp1080_056 * hat(rc, 48, 56, 64)
+              + kp1080_064 * hat(rc, 56, 64, 72)
+              + kp1080_072 * hat(rc, 64, 72, 80)
+              + kp1080_080 * hat(rc, 72, 80, 88)
+              + kp1080_088 * hat(rc, 80, 88, 96)
+              + kp1080_096 * hat(rc, 88, 96, 104)
+              + kp1080_104 * hat(rc, 96, 104, 112)
+              + kp1080_112 * hat(rc, 104, 112, 120)
+              + kp1080_120 * hat(rc, 112, 120, 127)
+              + kp1080_127 * hat(rc, 120, 127, 128);
+        kt2 = kp1200_000 * hat(rc, -1, 0, 8)
+              + kp1200_008 * hat(rc, 0, 8, 16)
+              + kp1200_016 * hat(rc, 8, 16, 24)
+              + kp1200_024 * hat(rc, 16, 24, 32)
+              + kp1200_032 * hat(rc, 24, 32, 40)
+              + kp1200_040 * hat(rc, 32, 40, 48)
+              + kp1200_048 * hat(rc, 40, 48, 56)
+              + kp1200_056 * hat(rc, 48, 56, 64)
+              + kp1200_064 * hat(rc, 56, 64, 72)
+              + kp1200_072 * hat(rc, 64, 72, 80)
+              + kp1200_080 * hat(rc, 72, 80, 88)
+              + kp1200_088 * hat(rc, 80, 88, 96)
+              + kp1200_096 * hat(rc, 88, 96, 104)
+              + kp1200_104 * hat(rc, 96, 104, 112)
+              + kp1200_112 * hat(rc, 104, 112, 120)
+              + kp1200_120 * hat(rc, 112, 120, 127)
+              + kp1200_127 * hat(rc, 120, 127, 128);
+        kt3 = kp1320_000 * hat(rc, -1, 0, 4)
+              + kp1320_004 * hat(rc, 0, 4, 8)
+              + kp1320_008 * hat(rc, 4, 8, 12)
+              + kp1320_012 * hat(rc, 8, 12, 16)
+              + kp1320_016 * hat(rc, 12, 16, 20)
+              + kp1320_020 * hat(rc, 16, 20, 24)
+              + kp1320_024 * hat(rc, 20, 24, 28)
+              + kp1320_028 * hat(rc, 24, 28, 32)
+              + kp1320_032 * hat(rc, 28, 32, 36)
+              + kp1320_036 * hat(rc, 32, 36, 40)
+              + kp1320_040 * hat(rc, 36, 40, 44)
+              + kp1320_044 * hat(rc, 40, 44, 48)
+              + kp1320_048 * hat(rc, 44, 48, 52)
+              + kp1320_052 * hat(rc, 48, 52, 56)
+              + kp1320_056 * hat(rc, 52, 56, 60)
+              + kp1320_060 * hat(rc, 56, 60, 64)
+              + kp1320_064 * hat(rc, 60, 64, 72)
+              + kp1320_072 * hat(rc, 64, 72, 80)
+              + kp1320_080 * hat(rc, 72, 80, 88)
+              + kp1320_088 * hat(rc, 80, 88, 96)
+              + kp1320_096 * hat(rc, 88, 96, 104)
+              + kp1320_104 * hat(rc, 96, 104, 112)
+              + kp1320_112 * hat(rc, 104, 112, 120)
+              + kp1320_120 * hat(rc, 112, 120, 127)
+              + kp1320_127 * hat(rc, 120, 127, 128);
+        // in the supply: the polynomial whose 25 mV central difference at each node is its K,
+        // held beyond the nodes' reach (1.030 to 1.345 V)
+        dvc = min(max(dv, -0.17), 0.145);
+        kpush = ((-4.727757901e-17) * kt0 + (-7.233796296e-03) * kt1 + (1.014467593e+00) * kt2 + (-7.233796296e-03) * kt3)
+              + ((1.564085882e+01) * kt0 + (-2.503472222e+01) * kt1 + (7.195881226e+00) * kt2 + (2.197982180e+00) * kt3) * dvc
+              + ((2.269323792e-13) * kt0 + (3.472222222e+01) * kt1 + (-6.944444444e+01) * kt2 + (3.472222222e+01) * kt3) * dvc * dvc
+              + ((-1.040988939e+03) * kt0 + (1.388888889e+03) * kt1 + (-4.789272031e+02) * kt2 + (1.310272537e+02) * kt3) * dvc * dvc * dvc;
+        fpush = ((-4.727757901e-17) * kt0 + (-7.233796296e-03) * kt1 + (1.014467593e+00) * kt2 + (-7.233796296e-03) * kt3) * dvc / 1
+              + ((1.564085882e+01) * kt0 + (-2.503472222e+01) * kt1 + (7.195881226e+00) * kt2 + (2.197982180e+00) * kt3) * dvc * dvc / 2
+              + ((2.269323792e-13) * kt0 + (3.472222222e+01) * kt1 + (-6.944444444e+01) * kt2 + (3.472222222e+01) * kt3) * dvc * dvc * dvc / 3
+              + ((-1.040988939e+03) * kt0 + (1.388888889e+03) * kt1 + (-4.789272031e+02) * kt2 + (1.310272537e+02) * kt3) * dvc * dvc * dvc * dvc / 4
+              + kpush * (dv - dvc);
+        // PUSHING END
+        freq = fb + fpush + phi - phib;
         swing = soft(s0 + s1 * fn + (s2 + s3 * fn) * in + (s4 + s5 * fn) * in * in, 0.0, 1e-3);
         amp = swing / 2 + 1e-6;
         w  = 2 * `M_PI * freq;

@@ -6,14 +6,27 @@
                                                           band's two ends: 51 transients, ~3.3
                                                           CPU-minutes) into
                                                           build/dco/model/iref_sweep.json
-    python blocks/dco/model/fit_model.py --write          refit the FIT block of dco.va (runs the
-                                                          sweep first if it is missing)
+    python blocks/dco/model/fit_model.py --grid [--update] [--jobs N]
+                                                          the block's static K on the pushing grid
+                                                          (tt, 4 supplies x 17-25 codes: 152
+                                                          transients of 50 ns at 2 ps, ~100
+                                                          CPU-minutes); the committed table
+                                                          push_grid.yaml held to it (exit 1 if
+                                                          stale), or rewritten with --update
+    python blocks/dco/model/fit_model.py --write [--pushing-only]
+                                                          refit the FIT block of dco.va (runs the
+                                                          sweep first if it is missing; the
+                                                          pushing table from push_grid.yaml);
+                                                          --pushing-only: the table and the bank
+                                                          only
     python blocks/dco/model/fit_model.py --check X.osdi   hold the compiled model to the block
                                                           (exit 1 if off; what it checks: check())
 Measurements (schematic netlist, tt): the tuning staircase of dco_tuning (every coarse code at
 fine words 31 and 0, at the ripple trough, replication code rcode), the calibration traces of
 dco_push (K and f at each code the calibration tried, around 1.08, 1.2 and 1.32 V) with its
-figures at the calibrated code (core current, swing, the IREF the bias block delivers), and
+figures at the calibrated code (core current, swing, the IREF the bias block delivers), the
+pushing grid (push_grid.yaml, committed: the block's K at every 8th code, every 4th below 64 at
+1.32 V, at 1.055, 1.08, 1.2 and 1.32 V; --grid), and
 the IREF sweep: the schematic with an ideal reference current (a testbench source) in place of
 the bias, the pushing bench's words and 5 ps step, frequency, core current, swing and the IREF
 pin's voltage at each point.  The pushing and the bank are fitted with the bias block's own
@@ -62,6 +75,15 @@ TOL_DF = 3e6        # the frequency's move with IREF within 3 MHz of the block's
                     # a fine step; the fit's residual over the sweep's +-20 % is under 2.7 MHz)
 TOL_SWING = 0.10    # swing within 10 % of the bench's
 TOL_TRAN = 2e-4     # the transient's oscillation at the operating point's frequency within 0.02 %
+# The signed pushing away from the calibrated code (issue 35; the loop model's LMS search walks the
+# code 0..127 through K): the model's K within 30 % of the block's and of its sign, or within
+# 0.25 MHz/V where the block's |K| is under 1 MHz/V (c-model-pushing's tolerance).  Held at every
+# point of the committed grid and every calibration measurement of the build, and the committed
+# grid itself to those measurements (a stale table fails).
+TOL_K_REL = 0.30
+K_SMALL = 1e6
+TOL_K_SMALL = 0.25e6
+PUSH_KINDS = ("K (grid)", "K (calibration)", "grid against the build")
 # the sweeps: reference current as a fraction of the bench's at tt 1.2 V
 FIT_SCALES = (0.8, 0.95, 1.0, 1.05, 1.2)   # at the pushing words; the band's ends at 0.8, 1, 1.2
 CHECK_SCALES = (0.85, 1.0, 1.15)
@@ -118,16 +140,98 @@ def push_points() -> list[float]:
 
 
 # ------------------------------------------------------------------ the model's functions
-NI, NJ = 2, 2     # K(code, VDD): polynomial degree in the code and in VDD - VNOM
+# The pushing (issue 35): a table of the block's K at each supply node and grid code (push_grid.yaml,
+# parameters kp<mV>_<code>), linear in the code between grid codes, and in the supply a
+# polynomial through the nodes whose own 25 mV central difference, the way every K here is
+# measured, is the table's K at each node; the frequency shift is its integral from VNOM.  Outside
+# the nodes' reach (V0 -/+ DVK) K is held at its value there (the shift grows linearly), so that a
+# supply far off (a start-up ramp) moves the frequency by a bounded slope.
+KP_NAME = re.compile(r"kp(\d{4})_(\d{3})$")
+
+
+def kp_name(vdd: float, code: int) -> str:
+    return f"kp{round(vdd * 1000):04d}_{code:03d}"
+
+
+def scale_pushing(va_text: str, factor: float) -> str:
+    """dco.va's text with every value of its pushing table times factor (x2, x0.5, x-1: the
+    damage the signed-K checks must catch; tests/test_dco_model.py, tests/test_handed_cases.py)."""
+    out, n = re.subn(r"(parameter real kp\d{4}_\d{3} = )(\S+);",
+                     lambda m: f"{m.group(1)}{float(m.group(2)) * factor:.6e};", va_text)
+    if not n:
+        raise FlowError("dco.va has no pushing table to scale (parameters kp<mV>_<code>)")
+    return out
+
+
+def kp_table(p: dict) -> dict[float, list[tuple[int, str]]]:
+    """{supply node (V): [(grid code, parameter name)]} of the model's pushing table."""
+    out: dict[float, list[tuple[int, str]]] = {}
+    for k in p:
+        m = KP_NAME.match(k)
+        if m:
+            out.setdefault(int(m[1]) / 1000, []).append((int(m[2]), k))
+    if not out:
+        raise FlowError("the model has no pushing table (parameters kp<mV>_<code>)")
+    return {v: sorted(x) for v, x in sorted(out.items())}
+
+
+def supply_basis(nodes: list[float]) -> np.ndarray:
+    """C with K(dv) = sum_j B_j dv^j, B = C @ (K at the nodes): the polynomial of degree
+    len(nodes) - 1 whose central difference over +-DVK at each node is that node's K."""
+    n, h = len(nodes), DVK
+    m = np.array([[((x + h) ** (j + 1) - (x - h) ** (j + 1)) / (2 * h * (j + 1)) for j in range(n)]
+                  for x in (v - VNOM for v in nodes)])
+    return np.linalg.inv(m)
+
+
+def dv_reach(nodes: list[float]) -> tuple[float, float]:
+    return min(nodes) - DVK - VNOM, max(nodes) + DVK - VNOM
 
 
 def pushing(p: dict, code: float, v: float) -> tuple[float, float]:
     """(K at v, f shift from VNOM to v) of the model at replication code `code`, with the
-    reference the pushing was calibrated with: K = sum a_ij code^i dv^j, shift = its integral."""
+    reference the pushing was calibrated with (what dco.va's pushing table computes)."""
+    tab = kp_table(p)
+    nodes = list(tab)
+    kt = np.array([np.interp(code, [c for c, _ in tab[v0]], [p[k] for _, k in tab[v0]]) for v0 in nodes])
+    b = supply_basis(nodes) @ kt
+    lo, hi = dv_reach(nodes)
     dv = v - VNOM
-    k = sum(p[f"a{i}{j}"] * code ** i * dv ** j for i in range(NI + 1) for j in range(NJ + 1))
-    df = sum(p[f"a{i}{j}"] * code ** i * dv ** (j + 1) / (j + 1) for i in range(NI + 1) for j in range(NJ + 1))
-    return k, df
+    dvc = min(max(dv, lo), hi)
+    k = sum(b[j] * dvc ** j for j in range(len(b)))
+    df = sum(b[j] * dvc ** (j + 1) / (j + 1) for j in range(len(b))) + k * (dv - dvc)
+    return float(k), float(df)
+
+
+def pushing_va(p: dict) -> tuple[str, str]:
+    """dco.va's pushing: (declarations for the FIT block, statements for the PUSHING block)."""
+    tab = kp_table(p)
+    nodes = list(tab)
+    c = supply_basis(nodes)
+    lo, hi = dv_reach(nodes)
+    n = len(nodes)
+    decl = f"    real {', '.join(f'kt{i}' for i in range(n))};   // K at each supply node, at the code\n"
+    st = [f"        // K at the supply nodes {', '.join(f'{v:g}' for v in nodes)} V, linear in the code between grid codes"]
+    for i, v0 in enumerate(nodes):
+        codes = [cd for cd, _ in tab[v0]]
+        terms = []
+        for m, (cd, name) in enumerate(tab[v0]):
+            a = codes[m - 1] if m else cd - 1
+            b = codes[m + 1] if m + 1 < len(codes) else cd + 1
+            terms.append(f"{name} * hat(rc, {a}, {cd}, {b})")
+        st.append(f"        kt{i} = " + "\n              + ".join(terms) + ";")
+    st.append(f"        // in the supply: the polynomial whose {DVK * 1e3:g} mV central difference at each node is its K,")
+    st.append(f"        // held beyond the nodes' reach ({VNOM + lo:.3f} to {VNOM + hi:.3f} V)")
+    st.append(f"        dvc = min(max(dv, {lo:.6g}), {hi:.6g});")
+    # B_j, the polynomial's coefficients, as sums over the nodes; powers as products (pow() of a
+    # negative base is not defined)
+    bj = [" + ".join(f"({c[j, i]:.9e}) * kt{i}" for i in range(n)) for j in range(n)]
+    pw = lambda j: " * ".join(["dvc"] * j)
+    st.append("        kpush = " + "\n              + ".join(f"({bj[j]}) * {pw(j)}" if j else f"({bj[j]})"
+                                                            for j in range(n)) + ";")
+    st.append("        fpush = " + "\n              + ".join(f"({bj[j]}) * {pw(j + 1)} / {j + 1}" for j in range(n))
+              + "\n              + kpush * (dv - dvc);")
+    return decl, "\n".join(st) + "\n"
 
 
 def _terms(v, code):
@@ -284,17 +388,148 @@ def sweep(write: bool = True) -> list[dict]:
     return rows
 
 
+# ------------------------------------------------------------------ the pushing grid (schematic)
+# The block's static K on a grid of replication codes at each supply R02 names (and the ripple
+# trough), the table the model's pushing interpolates (issue 35: a polynomial fitted to the
+# calibration traces alone, which sit near the calibrated codes, made a false null near code 115
+# at 1.32 V).  Measured as c-model-pushing's points: two transients per point at V0 -/+ DVK, each
+# from its own operating point with the kick, a fixed 2 ps step, reltol 1e-4, K from the least-
+# squares frequency over every rising and falling crossing in 25-50 ns (benches.freq), the
+# window's thirds as the settling gate.  ~40 CPU-s a transient: CPU-minutes, so make signoff
+# (block.yaml signoff_scripts), never make test.
+GRID = Path(__file__).with_name("push_grid.yaml")
+GRID_BUILD = BUILD / "dco" / "model" / "push_grid.json"
+GRID_SUPPLIES = (1.055, 1.08, 1.2, 1.32)
+GRID_STEP, GRID_TMEAS, GRID_TSTOP, GRID_RELTOL = 2e-12, 25e-9, 50e-9, 1e-4
+DVK = 0.025
+GRID_SETTLE = (0.03e6, 0.02)   # the thirds' K spread must be under 0.03 MHz/V + 2 % of |K|
+
+
+def grid_codes(vdd: float) -> list[int]:
+    """Every 8th code and the top one; every 4th below 64 at 1.32 V, where K crosses zero
+    fastest (-18 MHz/V at code 0 to +6 at 64)."""
+    codes = set(range(0, benches.CMAX, 8)) | {benches.CMAX}
+    if abs(vdd - 1.32) < 1e-9:
+        codes |= set(range(0, 65, 4))
+    return sorted(codes)
+
+
+def grid_deck(vdd: float, code: int) -> str:
+    """One static transient of the schematic at supply vdd: tt, the pushing words, IREF from the
+    bias block's schematic on the same supply (IOUT_AUX into 0.65 V), 25 fF per output, the kick."""
+    bias = BUILD / "bias" / "netlist" / "schematic" / "bias.spice"
+    if not bias.is_file():
+        raise FlowError("no build/bias/netlist/schematic/bias.spice: python -m bospur.flow netlist --block bias")
+    tmeas, tstop = f"{GRID_TMEAS:.6g}", f"{GRID_TSTOP:.6g}"
+    return f"""* dco static pushing point: vdd {vdd} code {code} words {WORDS[0]} {WORDS[1]}
+xdut {dco_nodes()} dco
+Vvdd vdd 0 {{vddp}}
+Vidd vdd vddc 0
+CLP outp 0 {benches.CPRE}
+CLN outn 0 {benches.CPRE}
+.lib {CORNERS_LIB} tt
+.include {ROOT / 'blocks' / 'dco' / 'spiral' / 'spiral_pi.spice'}
+.include {_netlist()}
+.include {bias}
+.temp 27
+.option rshunt=1e12 klu
+.param vddp={vdd:.6g} rc={code} cw={WORDS[0]} fw={WORDS[1]}
+Xbias vdd 0 irefb iaux bias
+Viref irefb iref 0
+Vaux iaux 0 0.65
+{benches.drivers()}
+{benches.KICK}
+.control
+option reltol={GRID_RELTOL:g}
+tran {GRID_STEP:.6g} {tstop} 0 {GRID_STEP:.6g}
+let vd = v(outp) - v(outn)
+{benches.freq(tmeas, tstop, parts=True)}
+set numdgt=12
+let fp0 = fpart[0]
+let fp1 = fpart[1]
+let fp2 = fpart[2]
+echo GRID
+print fq fp0 fp1 fp2 iav
+.endc
+.end
+"""
+
+
+def measure_grid(points: list[tuple[float, int]], jobs: int) -> list[dict]:
+    """K (Hz/V), f and core current at each (V0, code): two transients, as many at once as jobs."""
+    spiceinit = kit_path("libs.tech", "ngspice", ".spiceinit")
+    ngspice = tool("ngspice")
+
+    def one(run):
+        vdd, code = run
+        with tempfile.TemporaryDirectory() as td:
+            shutil.copy(spiceinit, Path(td) / ".spiceinit")
+            (Path(td) / "g.sp").write_text(grid_deck(vdd, code))
+            res = subprocess.run([ngspice, "-b", "g.sp"], capture_output=True, text=True, cwd=td,
+                                 env=dict(os.environ, OMP_THREAD_LIMIT="1"))
+        m = re.search(r"^GRID\n(.*)", res.stdout, re.M | re.S)
+        got = dict(re.findall(r"^(\w+) = (\S+)", m.group(1), re.M)) if m else {}
+        try:
+            return [float(got[k]) for k in ("fq", "fp0", "fp1", "fp2", "iav")]
+        except (KeyError, ValueError):
+            raise FlowError(f"pushing grid point {vdd:g} V code {code}: no result: "
+                            f"{(res.stdout + res.stderr)[-300:]}") from None
+
+    runs = [(round(v + s * DVK, 6), c) for v, c in points for s in (-1, 1)]
+    with ThreadPoolExecutor(max(1, jobs)) as ex:
+        got = dict(zip(runs, ex.map(one, runs)))
+    rows = []
+    for v, c in points:
+        lo, hi = got[(round(v - DVK, 6), c)], got[(round(v + DVK, 6), c)]
+        kp = [(hi[1 + k] - lo[1 + k]) / (2 * DVK) for k in range(3)]
+        rows.append({"vdd": v, "code": c, "k": (hi[0] - lo[0]) / (2 * DVK), "f": 0.5 * (hi[0] + lo[0]),
+                     "k_spread": max(kp) - min(kp), "i_core": 0.5 * (hi[4] + lo[4])})
+    return rows
+
+
+def grid_settled(row: dict) -> bool:
+    return row["k_spread"] <= GRID_SETTLE[0] + GRID_SETTLE[1] * abs(row["k"])
+
+
+def write_grid(rows: list[dict], when: str) -> None:
+    """The committed table: a short report of the measurement, with its method and command."""
+    head = f"""# The DCO block's static pushing K on a grid of replication codes (the table dco.va's pushing
+# interpolates; issue 35).  Measured {when} by
+#     python blocks/dco/model/fit_model.py --grid --update
+# on the block's schematic netlist (not the model): tt, words C={WORDS[0]} F={WORDS[1]}, IREF from the
+# bias block's schematic on the same supply (IOUT_AUX into 0.65 V), 25 fF from each output to VSS, a
+# 200 uA 50 ps kick into OUTP at t=0, each run from its own operating point, a fixed
+# {GRID_STEP * 1e12:g} ps step, reltol {GRID_RELTOL:g}; K = (f(V0 + {DVK * 1e3:g} mV) - f(V0 - {DVK * 1e3:g} mV)) / {2 * DVK * 1e3:g} mV, each f a
+# least-squares period over every rising and falling zero crossing of V(OUTP) - V(OUTN) in
+# {GRID_TMEAS * 1e9:g}-{GRID_TSTOP * 1e9:g} ns (benches.freq).  k_spread: K in the window's three thirds, max - min (every
+# point settled: under {GRID_SETTLE[0] / 1e6:g} MHz/V + {100 * GRID_SETTLE[1]:g} % of |K|).  f_ghz: the two runs' mean.
+# make signoff remeasures it (fit_model.py --grid) and fails when this table is stale; make test
+# holds it to the build's own calibration traces (fit_model.py --check).
+"""
+    lines = [head, "corner: tt", f"words: {{coarse: {WORDS[0]}, fine: {WORDS[1]}}}", "points:"]
+    for r in sorted(rows, key=lambda r: (r["vdd"], r["code"])):
+        lines.append(f"  - {{vdd: {r['vdd']:g}, code: {r['code']}, k_mhz_per_v: {r['k'] / 1e6:.3f}, "
+                     f"k_spread: {r['k_spread'] / 1e6:.3f}, f_ghz: {r['f'] / 1e9:.6f}, "
+                     f"i_core_ma: {r['i_core'] * 1e3:.4f}}}")
+    GRID.write_text("\n".join(lines) + "\n")
+
+
+def read_grid() -> dict[float, list[tuple[int, float]]]:
+    """{supply: [(code, K Hz/V)]} of the committed table."""
+    if not GRID.is_file():
+        raise FlowError(f"no {GRID.relative_to(ROOT)}: python blocks/dco/model/fit_model.py --grid --update")
+    out: dict[float, list[tuple[int, float]]] = {}
+    for pt in yaml.safe_load(GRID.read_text())["points"]:
+        out.setdefault(float(pt["vdd"]), []).append((int(pt["code"]), float(pt["k_mhz_per_v"]) * 1e6))
+    return {v: sorted(x) for v, x in sorted(out.items())}
+
+
 # ------------------------------------------------------------------ fit
 def fit_pushing_and_bank() -> dict[str, float]:
-    tr = np.array(push_traces())
-    v0, c, k = tr[:, 0], tr[:, 1], tr[:, 2]
-    dv = v0 - VNOM
-    a = np.column_stack([c ** i * dv ** j for i in range(NI + 1) for j in range(NJ + 1)])
-    # weighted towards small |K|: the model must be right near the calibrated code, where
-    # the loop works; far codes (tens of MHz/V) only need the right sign and size
-    w = 1 / (np.abs(k) + 1e6)
-    coef = np.linalg.lstsq(a * w[:, None], k * w, rcond=None)[0]
-    p = {f"a{i}{j}": coef[i * (NJ + 1) + j] for i in range(NI + 1) for j in range(NJ + 1)}
+    """The pushing table: the committed grid's K (push_grid.yaml) as it stands (a fit to the
+    calibration traces alone, which cluster near the calibrated codes, left the rest of the code
+    range to the fit's shape: issue 35); the bank from the staircase less the pushing's shift."""
+    p = {kp_name(v, c): k for v, pts in read_grid().items() for c, k in pts}
     vdd, rc, stair = staircase()
     _, shift = pushing(p, rc, vdd)
     cw = np.array([s[0] for s in stair], float)
@@ -353,7 +588,14 @@ def fit_from_sweep(rows: list[dict], p: dict) -> dict[str, float]:
     return out
 
 
-def fit() -> dict[str, float]:
+def fit(pushing_only: bool = False) -> dict[str, float]:
+    """Every FIT parameter; with pushing_only the pushing table and the bank (the bank is the
+    staircase less the pushing's shift, so the two go together) and the rest as dco.va has them
+    (the grid remeasured, the IREF sweep not)."""
+    if pushing_only:
+        p = {k: v for k, v in read_params().items() if k in ORDER}
+        p.update(fit_pushing_and_bank())
+        return {k: float(v) for k, v in p.items()}
     if not SWEEP.is_file():
         print("dco model: no IREF sweep in build/dco/model: running it (tt, ~3.3 CPU-minutes)")
         sweep()
@@ -364,7 +606,7 @@ def fit() -> dict[str, float]:
     return {k: float(v) for k, v in p.items()}
 
 
-ORDER = ["a00", "a01", "a02", "a10", "a11", "a12", "a20", "a21", "a22", "kc0", "kcc", "kcf", "kcc2",
+ORDER = ["kc0", "kcc", "kcf", "kcc2",
          "irb0", "irb1", "irb2", "vir0", "kvir", "g0", "g1", "g2", "g3", "h0", "h1", "h2", "h3",
          "p1", "p2", "p3", "q1", "q2", "q3", "s0", "s1", "s2", "s3", "s4", "s5"]
 
@@ -374,10 +616,19 @@ def read_params() -> dict[str, float]:
     return {m.group(1): float(m.group(2)) for m in re.finditer(r"parameter real (\w+) = (\S+);", body)}
 
 
+def fit_order(p: dict[str, float]) -> list[str]:
+    """The FIT block's parameters: the pushing table (by supply, then code), then the rest."""
+    return [k for v in kp_table(p).values() for _, k in v] + ORDER
+
+
 def write(p: dict[str, float]) -> None:
-    body = "".join(f"    parameter real {k} = {p[k]:.6e};\n" for k in ORDER)
-    VA.write_text(re.sub(r"(// FIT BEGIN\n).*?(    // FIT END)", lambda m: m.group(1) + body + m.group(2),
-                         VA.read_text(), flags=re.S))
+    decl, stmts = pushing_va(p)
+    body = "".join(f"    parameter real {k} = {p[k]:.6e};\n" for k in fit_order(p)) + decl
+    text = re.sub(r"(// FIT BEGIN\n).*?(    // FIT END)", lambda m: m.group(1) + body + m.group(2),
+                  VA.read_text(), flags=re.S)
+    text = re.sub(r"(// PUSHING BEGIN[^\n]*\n).*?(        // PUSHING END)", lambda m: m.group(1) + stmts + m.group(2),
+                  text, flags=re.S)
+    VA.write_text(text)
 
 
 # ------------------------------------------------------------------ the compiled model
@@ -460,7 +711,8 @@ def compile_bias(td: Path) -> Path:
 # each kind of comparison: (relative or absolute, tolerance); K's is a share of R02's limit
 TOLERANCES = {"frequency": ("rel", TOL_F), "K": ("abs", None), "core current": ("rel", TOL_I),
               "IREF from the bias": ("rel", TOL_IREF), "oscillation": ("rel", TOL_TRAN),
-              "swing": ("rel", TOL_SWING), "IREF pull on f": ("abs", TOL_DF)}
+              "swing": ("rel", TOL_SWING), "IREF pull on f": ("abs", TOL_DF),
+              **{k: ("push", TOL_K_REL) for k in PUSH_KINDS}}
 
 
 def k_tolerance() -> float:
@@ -469,10 +721,17 @@ def k_tolerance() -> float:
 
 def judge(kind: str, model: float, bench: float, k_tol: float) -> tuple[bool, float]:
     """(within tolerance, error): relative kinds |model / bench - 1| (a bench figure of 0
-    matches only 0), absolute kinds |model - bench|, each against TOLERANCES[kind]."""
+    matches only 0), absolute kinds |model - bench|, each against TOLERANCES[kind]; the signed
+    pushing kinds relative (TOL_K_REL: the sign with it) where |bench| >= K_SMALL, else absolute
+    (TOL_K_SMALL)."""
     how, tol = TOLERANCES[kind]
     if kind == "K":
         tol = k_tol
+    if how == "push":
+        if abs(bench) < K_SMALL:
+            return abs(model - bench) <= TOL_K_SMALL, model - bench
+        err = model / bench - 1
+        return abs(err) <= tol, err
     if how == "rel":
         err = (0.0 if model == 0 else float("inf")) if bench == 0 else model / bench - 1
     else:
@@ -480,9 +739,24 @@ def judge(kind: str, model: float, bench: float, k_tol: float) -> tuple[bool, fl
     return abs(err) <= tol, err
 
 
+def push_text(model: float, bench: float, names: tuple[str, str] = ("model", "block")) -> str:
+    """One signed-K comparison in words: the two K and the error against its allowance."""
+    ok, err = judge(PUSH_KINDS[0], model, bench, 0.0)
+    e = (f"{err / 1e6:+.3f} MHz/V, limit {TOL_K_SMALL / 1e6:g} where |K| < {K_SMALL / 1e6:g}"
+         if abs(bench) < K_SMALL else f"{100 * err:+.1f} %, limit {100 * TOL_K_REL:g} %")
+    return f"{names[0]} {model / 1e6:+.3f}, {names[1]} {bench / 1e6:+.3f} MHz/V ({e})"
+
+
+def push_share(model: float, bench: float) -> float:
+    """The error as a share of its allowance (1 at the limit): the worst of a set."""
+    _, err = judge(PUSH_KINDS[0], model, bench, 0.0)
+    return abs(err) / (TOL_K_SMALL if abs(bench) < K_SMALL else TOL_K_REL)
+
+
 def verdicts(rows: list[tuple[str, str, float, float]], k_tol: float) -> list[tuple[bool, str]]:
     """One line per comparison (kind, where, model, bench); the frequency points summed up in
-    one line with their worst error."""
+    one line with their worst error, each signed-pushing kind in one line with its worst point
+    and one line more for every point past its limit."""
     out = []
     freq = [(judge(k, m, b, k_tol), w) for k, w, m, b in rows if k == "frequency"]
     if freq:
@@ -490,10 +764,19 @@ def verdicts(rows: list[tuple[str, str, float, float]], k_tol: float) -> list[tu
         out.append((all(ok for (ok, _), _ in freq),
                     f"frequency: worst error {100 * worst[0][1]:+.3f} % ({worst[1]}) over {len(freq)} tt points "
                     f"(limit {100 * TOL_F:.1f} %)"))
+    for kind in PUSH_KINDS:
+        pts = [(w, m, b) for k, w, m, b in rows if k == kind]
+        if not pts:
+            continue
+        bad = [(w, m, b) for w, m, b in pts if not judge(kind, m, b, k_tol)[0]]
+        w, m, b = max(pts, key=lambda x: push_share(x[1], x[2]))
+        names = ("grid", "build") if kind == "grid against the build" else ("model", "block")
+        out.append((not bad, f"{kind}, signed K at {len(pts)} points: worst {w}: {push_text(m, b, names)}"))
+        out += [(False, f"{kind}: {w}: {push_text(m, b, names)}") for w, m, b in bad]
     units = {"K": (1e-6, "MHz/V"), "core current": (1e3, "mA"), "IREF from the bias": (1e6, "uA"),
              "oscillation": (1e-9, "GHz"), "swing": (1, "Vpp"), "IREF pull on f": (1e-6, "MHz")}
     for kind, where, m, b in rows:
-        if kind == "frequency":
+        if kind == "frequency" or kind in PUSH_KINDS:
             continue
         ok, err = judge(kind, m, b, k_tol)
         s, unit = units[kind]
@@ -506,6 +789,47 @@ def verdicts(rows: list[tuple[str, str, float, float]], k_tol: float) -> list[tu
     return out
 
 
+def table_k(p: dict, code: float, v: float) -> float:
+    """The table's K at (code, v) as the block's is measured: the central difference of its
+    shift over v -/+ DVK (at a node, exactly the node's K)."""
+    return (pushing(p, code, v + DVK)[1] - pushing(p, code, v - DVK)[1]) / (2 * DVK)
+
+
+def model_k(points: list[tuple[float, int]], dco_osdi: Path, bias_osdi: Path) -> list[float]:
+    """The compiled model's K (Hz/V) at each (V0, code), fed by the bias model: operating points
+    at V0 -/+ DVK, K from the frequency's operating-point value (@<instance>[freq])."""
+    # the deck runs in a temporary folder: the libraries by absolute path
+    ops, _ = simulate(model_deck([(f"g{k}{side}", v + sgn * DVK, *WORDS, c, 0) for k, (v, c) in enumerate(points)
+                                  for side, sgn in (("lo", -1), ("hi", 1))], Path(bias_osdi).resolve(),
+                                 Path(dco_osdi).resolve()))
+    try:
+        return [(ops[f"g{k}hi"]["f"] - ops[f"g{k}lo"]["f"]) / (2 * DVK) for k in range(len(points))]
+    except KeyError as exc:
+        raise FlowError(f"the model deck gave no operating point {exc}") from None
+
+
+def push_rows(dco_osdi: Path, bias_osdi: Path, traces: list[tuple[float, float, float, float]]) -> list[tuple]:
+    """The signed pushing rows: the compiled model against every point of the committed grid and
+    every calibration measurement of this build, and the grid (interpolated to the measured
+    codes) against those measurements."""
+    grid = read_grid()
+    gp = [(v, c) for v, pts in grid.items() for c, _ in pts]
+    tp = [(v, int(c)) for v, c, _, _ in traces]
+    km = model_k(gp + tp, dco_osdi, bias_osdi)
+    gk = {(v, c): k for v, pts in grid.items() for c, k in pts}
+    rows = [("K (grid)", f"{v:g} V code {c}", m, gk[(v, c)]) for (v, c), m in zip(gp, km)]
+    rows += [("K (calibration)", f"{v:g} V code {c}", m, k)
+             for (v, c), m, (_, _, k, _) in zip(tp, km[len(gp):], traces)]
+    return rows + grid_rows(traces)
+
+
+def grid_rows(traces: list[tuple[float, float, float, float]]) -> list[tuple]:
+    """The committed grid, interpolated as the model interpolates it, against the build's
+    calibration measurements (V0, code, K, f)."""
+    tab = {kp_name(v, c): k for v, pts in read_grid().items() for c, k in pts}
+    return [("grid against the build", f"{v:g} V code {c:.0f}", table_k(tab, c, v), k) for v, c, k, _ in traces]
+
+
 def check(osdi: Path) -> int:
     """The compiled model against the block at tt:
     - with the bias model feeding its IREF (both instanced by position in their blocks' port
@@ -514,6 +838,10 @@ def check(osdi: Path) -> int:
       (TOL_K_OF_LIMIT of R02), the core current and the IREF at each calibrated point (TOL_I,
       TOL_IREF), and one transient at 1.2 V: it oscillates at the operating point's frequency
       (TOL_TRAN) with the bench's swing (TOL_SWING);
+    - the signed K (TOL_K_REL, TOL_K_SMALL; issue 35) at every point of the committed grid
+      (push_grid.yaml, every supply node and grid code) and at every calibration measurement of
+      this build (the codes the search tried, not only the calibrated one), and the grid itself
+      against those measurements, so that a grid the block has moved away from fails;
     - with an ideal IREF at 0.85, 1 and 1.15 times the bench's: the frequency's move and the
       core current against the same three points of the schematic (the IREF sweep's short
       form, run here: TOL_DF, TOL_I)."""
@@ -530,6 +858,7 @@ def check(osdi: Path) -> int:
     with tempfile.TemporaryDirectory() as td:
         bias_osdi = compile_bias(Path(td))
         ops, tr = simulate(model_deck(pts, bias_osdi, osdi, tran=(VNOM, *WORDS, cal[VNOM], 0)))
+        signed = push_rows(osdi, bias_osdi, traces)
     missing = [p[0] for p in pts if p[0] not in ops]
     if missing:
         print(f"dco model: no operating point at {', '.join(missing[:5])}")
@@ -538,6 +867,7 @@ def check(osdi: Path) -> int:
     rows += [("frequency", f"staircase words {cw}/{fw}", ops[f"s{k}"]["f"], f)
              for k, (cw, fw, f) in enumerate(stair[::3])]
     rows += [("frequency", f"{v:g} V code {c:.0f}", ops[f"t{k}"]["f"], f) for k, (v, c, _, f) in enumerate(traces)]
+    rows += signed
     for v in vs:
         k = (ops[f"k{v:g}hi"]["f"] - ops[f"k{v:g}lo"]["f"]) / (2 * dvk)
         rows.append(("K", f"at {v:g} V, code {cal[v]}", abs(k), figure("dco_push", "kpush", f"tt {v:g}V")))
@@ -574,21 +904,62 @@ def check(osdi: Path) -> int:
     return 0 if all(ok for ok, _ in lines) else 1
 
 
+def grid(jobs: int, update: bool) -> int:
+    """Measure the pushing grid on this build's schematic; hold the committed table to it (or,
+    with update, rewrite the table).  Exit 1 if a point has not settled or the table is stale."""
+    import datetime
+    pts = [(v, c) for v in GRID_SUPPLIES for c in grid_codes(v)]
+    print(f"dco pushing grid: {len(pts)} points, {2 * len(pts)} transients of {GRID_TSTOP * 1e9:g} ns at "
+          f"{GRID_STEP * 1e12:g} ps, {jobs} at once")
+    rows = measure_grid(pts, jobs)
+    GRID_BUILD.parent.mkdir(parents=True, exist_ok=True)
+    GRID_BUILD.write_text(json.dumps(rows, indent=1))
+    bad = [f"{r['vdd']:g} V code {r['code']}: K's thirds spread {r['k_spread'] / 1e6:.3f} MHz/V (not settled)"
+           for r in rows if not grid_settled(r)]
+    if update and not bad:
+        write_grid(rows, datetime.date.today().isoformat())
+        print(f"dco pushing grid: {GRID.relative_to(ROOT)} rewritten; refit with --write")
+        return 0
+    old = {(v, c): k for v, x in read_grid().items() for c, k in x}
+    for r in rows:
+        k = old.get((r["vdd"], r["code"]))
+        if k is None:
+            bad.append(f"{r['vdd']:g} V code {r['code']}: not in {GRID.name}")
+        elif not judge(PUSH_KINDS[2], k, r["k"], 0.0)[0]:
+            bad.append(f"{r['vdd']:g} V code {r['code']}: {push_text(k, r['k'], ('table', 'measured'))}")
+    for b in bad:
+        print(f"dco pushing grid: {b}")
+    print(f"dco pushing grid: {'the committed table holds' if not bad else 'FAILS'} ({len(rows)} points; "
+          f"{GRID_BUILD.relative_to(ROOT)})")
+    return 0 if not bad else 1
+
+
 def main() -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     g = ap.add_mutually_exclusive_group(required=True)
     g.add_argument("--sweep", action="store_true")
+    g.add_argument("--grid", action="store_true")
     g.add_argument("--write", action="store_true")
     g.add_argument("--check", type=Path, metavar="OSDI")
+    ap.add_argument("--update", action="store_true", help="with --grid: rewrite push_grid.yaml")
+    ap.add_argument("--pushing-only", action="store_true",
+                    help="with --write: refit the pushing table and the bank, keep the rest")
+    ap.add_argument("--jobs", type=int, default=max(1, len(os.sched_getaffinity(0))))
     a = ap.parse_args()
+    if a.update and not a.grid:
+        ap.error("--update goes with --grid")
+    if a.pushing_only and not a.write:
+        ap.error("--pushing-only goes with --write")
+    if a.grid:
+        return grid(a.jobs, a.update)
     if a.sweep:
         rows = sweep()
         print(f"dco IREF sweep: {len(rows)} points into {SWEEP.relative_to(ROOT)}")
         return 0
     if a.write:
-        p = fit()
+        p = fit(a.pushing_only)
         write(p)
-        print("dco.va FIT block:", ", ".join(f"{k}={p[k]:.4g}" for k in ORDER))
+        print("dco.va FIT block:", ", ".join(f"{k}={p[k]:.4g}" for k in fit_order(p)))
         return 0
     return check(a.check.resolve())   # the decks run in a temporary folder
 
