@@ -17,9 +17,9 @@
 //             capacitor in; an LC tank: 1/f^2 = 4 pi^2 L C, C nearly linear in the words)
 //             f = fb + int_vnom^VDD K(R, v) dv + D, K(R, VDD) the block's static pushing as
 //             measured on a grid of replication codes R at the supply nodes (push_grid.yaml,
-//             parameters kp<mV>_<code>, Hz/V): linear in R between grid codes, and in VDD the
-//             polynomial whose 25 mV central difference at each node is that node's K (the way
-//             the block's K is measured), held at its value beyond the nodes' reach; the shift
+//             parameters kp<mV>_<code>, Hz/V): linear in R between grid codes and in VDD between
+//             nodes (flat beyond the end nodes), its node values solved so that its mean over
+//             each node's +-25 mV, the block's central difference, is that node's K; the shift
 //             is its integral from vnom (issue 35: a 2x2 polynomial in R and VDD fitted near the
 //             calibrated codes had a false null near code 115 at 1.32 V).  K is the pushing
 //             with the bias block's own reference, whose current follows the supply as
@@ -82,6 +82,15 @@ module dco(VDD, VSS, IREF, OUTP, OUTN, C0, C1, C2, C3, F0, F1, F2, F3, F4,
     parameter real kp1080_112 = 2.434600e+07;
     parameter real kp1080_120 = 2.999600e+07;
     parameter real kp1080_127 = 3.536000e+07;
+    parameter real kp1140_000 = -8.948000e+06;
+    parameter real kp1140_016 = -7.058000e+06;
+    parameter real kp1140_032 = -4.426000e+06;
+    parameter real kp1140_048 = -9.100000e+05;
+    parameter real kp1140_064 = 3.636000e+06;
+    parameter real kp1140_080 = 9.326000e+06;
+    parameter real kp1140_096 = 1.629000e+07;
+    parameter real kp1140_112 = 2.462400e+07;
+    parameter real kp1140_127 = 3.380500e+07;
     parameter real kp1200_000 = -1.244700e+07;
     parameter real kp1200_008 = -1.029200e+07;
     parameter real kp1200_016 = -8.117000e+06;
@@ -99,6 +108,15 @@ module dco(VDD, VSS, IREF, OUTP, OUTN, C0, C1, C2, C3, F0, F1, F2, F3, F4,
     parameter real kp1200_112 = 1.945600e+07;
     parameter real kp1200_120 = 2.187800e+07;
     parameter real kp1200_127 = 2.401400e+07;
+    parameter real kp1260_000 = -1.563900e+07;
+    parameter real kp1260_016 = -8.686000e+06;
+    parameter real kp1260_032 = -2.668000e+06;
+    parameter real kp1260_048 = 2.298000e+06;
+    parameter real kp1260_064 = 6.116000e+06;
+    parameter real kp1260_080 = 8.748000e+06;
+    parameter real kp1260_096 = 1.024100e+07;
+    parameter real kp1260_112 = 1.079800e+07;
+    parameter real kp1260_127 = 1.076300e+07;
     parameter real kp1320_000 = -1.831700e+07;
     parameter real kp1320_004 = -1.575200e+07;
     parameter real kp1320_008 = -1.332000e+07;
@@ -124,10 +142,10 @@ module dco(VDD, VSS, IREF, OUTP, OUTN, C0, C1, C2, C3, F0, F1, F2, F3, F4,
     parameter real kp1320_112 = 5.305000e+06;
     parameter real kp1320_120 = 5.251000e+06;
     parameter real kp1320_127 = 5.312000e+06;
-    parameter real kc0 = 2.957676e-20;
+    parameter real kc0 = 2.957675e-20;
     parameter real kcc = 1.658989e-21;
-    parameter real kcf = 7.884488e-23;
-    parameter real kcc2 = 1.485477e-24;
+    parameter real kcf = 7.884484e-23;
+    parameter real kcc2 = 1.485467e-24;
     parameter real irb0 = 9.669960e-05;
     parameter real irb1 = 4.063211e-06;
     parameter real irb2 = -5.727034e-06;
@@ -153,7 +171,8 @@ module dco(VDD, VSS, IREF, OUTP, OUTN, C0, C1, C2, C3, F0, F1, F2, F3, F4,
     parameter real s3 = 3.000389e+00;
     parameter real s4 = 4.065025e-01;
     parameter real s5 = -4.881758e-01;
-    real kt0, kt1, kt2, kt3;   // K at each supply node, at the code
+    real kt0, kt1, kt2, kt3, kt4, kt5;   // K at each supply node, at the code
+    real ku0, ku1, ku2, ku3, ku4, ku5;   // the piecewise-linear K's node values
     // FIT END
     parameter real vnom = 1.2;       // supply where fb is given
     parameter real vcm_drop = 0.0;   // output common mode below VDD (centre-tapped tank at VDD)
@@ -166,7 +185,7 @@ module dco(VDD, VSS, IREF, OUTP, OUTN, C0, C1, C2, C3, F0, F1, F2, F3, F4,
     (*desc="core supply current", units="A"*) real icore;
     (*desc="differential swing", units="V"*) real swing;
     (*desc="static pushing of the table", units="Hz/V"*) real kpush;
-    real v, cw, fw, rc, c, fb, dv, w, r2, amp, vov, icb, irb, in, inb, fn, phi, phib, dvc, fpush;
+    real v, cw, fw, rc, c, fb, dv, w, r2, amp, vov, icb, irb, in, inb, fn, phi, phib, fpush;
 
     analog function real soft;       // smooth max(a, lo): keeps currents and swings positive
         input a, lo, width;
@@ -177,16 +196,32 @@ module dco(VDD, VSS, IREF, OUTP, OUTN, C0, C1, C2, C3, F0, F1, F2, F3, F4,
         end
     endfunction
 
-    analog function real hat;        // 1 at mid, linear to 0 at lo and at hi, 0 outside
-        input x, lo, mid, hi;
+    analog function real hat;        // 1 at mid, linear to 0 at lo and at hi, 0 beyond;
+        input x, lo, mid, hi;        // lo == mid: 1 all the way left, hi == mid: right
         real x, lo, mid, hi;
         begin
-            if (x <= lo || x >= hi)
-                hat = 0.0;
-            else if (x <= mid)
-                hat = (x - lo) / (mid - lo);
+            if (x <= mid)
+                hat = (lo == mid) ? 1.0 : max(0.0, (x - lo) / (mid - lo));
             else
-                hat = (hi - x) / (hi - mid);
+                hat = (hi == mid) ? 1.0 : max(0.0, (hi - x) / (hi - mid));
+        end
+    endfunction
+
+    analog function real hat_int;    // an antiderivative of hat in x, 0 at mid
+        input x, lo, mid, hi;
+        real x, lo, mid, hi, y, left, right;
+        begin
+            y = min(x, mid);
+            if (lo == mid)
+                left = y - mid;
+            else
+                left = ((y <= lo) ? 0.0 : (y - lo) * (y - lo) / (2 * (mid - lo))) - (mid - lo) / 2;
+            y = max(x, mid);
+            if (hi == mid)
+                right = y - mid;
+            else
+                right = (y >= hi) ? (hi - mid) / 2 : (y - mid) - (y - mid) * (y - mid) / (2 * (hi - mid));
+            hat_int = left + right;
         end
     endfunction
 
@@ -218,7 +253,7 @@ module dco(VDD, VSS, IREF, OUTP, OUTN, C0, C1, C2, C3, F0, F1, F2, F3, F4,
         phi  = (p1 + q1 * fn) * in  + (p2 + q2 * fn) * in * in  + (p3 + q3 * fn) * in * in * in;
         phib = (p1 + q1 * fn) * inb + (p2 + q2 * fn) * inb * inb + (p3 + q3 * fn) * inb * inb * inb;
         // PUSHING BEGIN (written by fit_model.py --write)
-        // K at the supply nodes 1.055, 1.08, 1.2, 1.32 V, linear in the code between grid codes
+        // K at the supply nodes 1.055, 1.08, 1.14, 1.2, 1.26, 1.32 V, linear in the code between grid codes
         kt0 = kp1055_000 * hat(rc, -1, 0, 8)
               + kp1055_008 * hat(rc, 0, 8, 16)
               + kp1055_016 * hat(rc, 8, 16, 24)
@@ -253,7 +288,16 @@ module dco(VDD, VSS, IREF, OUTP, OUTN, C0, C1, C2, C3, F0, F1, F2, F3, F4,
               + kp1080_112 * hat(rc, 104, 112, 120)
               + kp1080_120 * hat(rc, 112, 120, 127)
               + kp1080_127 * hat(rc, 120, 127, 128);
-        kt2 = kp1200_000 * hat(rc, -1, 0, 8)
+        kt2 = kp1140_000 * hat(rc, -1, 0, 16)
+              + kp1140_016 * hat(rc, 0, 16, 32)
+              + kp1140_032 * hat(rc, 16, 32, 48)
+              + kp1140_048 * hat(rc, 32, 48, 64)
+              + kp1140_064 * hat(rc, 48, 64, 80)
+              + kp1140_080 * hat(rc, 64, 80, 96)
+              + kp1140_096 * hat(rc, 80, 96, 112)
+              + kp1140_112 * hat(rc, 96, 112, 127)
+              + kp1140_127 * hat(rc, 112, 127, 128);
+        kt3 = kp1200_000 * hat(rc, -1, 0, 8)
               + kp1200_008 * hat(rc, 0, 8, 16)
               + kp1200_016 * hat(rc, 8, 16, 24)
               + kp1200_024 * hat(rc, 16, 24, 32)
@@ -270,7 +314,16 @@ module dco(VDD, VSS, IREF, OUTP, OUTN, C0, C1, C2, C3, F0, F1, F2, F3, F4,
               + kp1200_112 * hat(rc, 104, 112, 120)
               + kp1200_120 * hat(rc, 112, 120, 127)
               + kp1200_127 * hat(rc, 120, 127, 128);
-        kt3 = kp1320_000 * hat(rc, -1, 0, 4)
+        kt4 = kp1260_000 * hat(rc, -1, 0, 16)
+              + kp1260_016 * hat(rc, 0, 16, 32)
+              + kp1260_032 * hat(rc, 16, 32, 48)
+              + kp1260_048 * hat(rc, 32, 48, 64)
+              + kp1260_064 * hat(rc, 48, 64, 80)
+              + kp1260_080 * hat(rc, 64, 80, 96)
+              + kp1260_096 * hat(rc, 80, 96, 112)
+              + kp1260_112 * hat(rc, 96, 112, 127)
+              + kp1260_127 * hat(rc, 112, 127, 128);
+        kt5 = kp1320_000 * hat(rc, -1, 0, 4)
               + kp1320_004 * hat(rc, 0, 4, 8)
               + kp1320_008 * hat(rc, 4, 8, 12)
               + kp1320_012 * hat(rc, 8, 12, 16)
@@ -295,18 +348,26 @@ module dco(VDD, VSS, IREF, OUTP, OUTN, C0, C1, C2, C3, F0, F1, F2, F3, F4,
               + kp1320_112 * hat(rc, 104, 112, 120)
               + kp1320_120 * hat(rc, 112, 120, 127)
               + kp1320_127 * hat(rc, 120, 127, 128);
-        // in the supply: the polynomial whose 25 mV central difference at each node is its K,
-        // held beyond the nodes' reach (1.030 to 1.345 V)
-        dvc = min(max(dv, -0.17), 0.145);
-        kpush = ((-4.727757901e-17) * kt0 + (-7.233796296e-03) * kt1 + (1.014467593e+00) * kt2 + (-7.233796296e-03) * kt3)
-              + ((1.564085882e+01) * kt0 + (-2.503472222e+01) * kt1 + (7.195881226e+00) * kt2 + (2.197982180e+00) * kt3) * dvc
-              + ((2.269323792e-13) * kt0 + (3.472222222e+01) * kt1 + (-6.944444444e+01) * kt2 + (3.472222222e+01) * kt3) * dvc * dvc
-              + ((-1.040988939e+03) * kt0 + (1.388888889e+03) * kt1 + (-4.789272031e+02) * kt2 + (1.310272537e+02) * kt3) * dvc * dvc * dvc;
-        fpush = ((-4.727757901e-17) * kt0 + (-7.233796296e-03) * kt1 + (1.014467593e+00) * kt2 + (-7.233796296e-03) * kt3) * dvc / 1
-              + ((1.564085882e+01) * kt0 + (-2.503472222e+01) * kt1 + (7.195881226e+00) * kt2 + (2.197982180e+00) * kt3) * dvc * dvc / 2
-              + ((2.269323792e-13) * kt0 + (3.472222222e+01) * kt1 + (-6.944444444e+01) * kt2 + (3.472222222e+01) * kt3) * dvc * dvc * dvc / 3
-              + ((-1.040988939e+03) * kt0 + (1.388888889e+03) * kt1 + (-4.789272031e+02) * kt2 + (1.310272537e+02) * kt3) * dvc * dvc * dvc * dvc / 4
-              + kpush * (dv - dvc);
+        // in the supply: linear between the nodes, flat beyond the end ones; the node values solved so
+        // that K's mean over each node's -/+25 mV (the block's central difference) is its K
+        ku0 = (1.535888286e+00) * kt0 + (-6.076648577e-01) * kt1 + (8.139023138e-02) * kt2 + (-1.090090085e-02) * kt3 + (1.456615092e-03) * kt4 + (-1.693738479e-04) * kt5;
+        ku1 = (-6.076648577e-01) * kt0 + (1.822994573e+00) * kt1 + (-2.441706942e-01) * kt2 + (3.270270256e-02) * kt3 + (-4.369845276e-03) * kt4 + (5.081215438e-04) * kt5;
+        ku2 = (8.139023138e-02) * kt0 + (-2.441706942e-01) * kt1 + (1.318521748e+00) * kt2 + (-1.765945938e-01) * kt3 + (2.359716449e-02) * kt4 + (-2.743856336e-03) * kt5;
+        ku3 = (-1.090090085e-02) * kt0 + (3.270270256e-02) * kt1 + (-1.765945938e-01) * kt2 + (1.309416210e+00) * kt3 + (-1.749686049e-01) * kt4 + (2.034518661e-02) * kt5;
+        ku4 = (1.456615092e-03) * kt0 + (-4.369845276e-03) * kt1 + (2.359716449e-02) * kt2 + (-1.749686049e-01) * kt3 + (1.306164232e+00) * kt4 + (-1.518795619e-01) * kt5;
+        ku5 = (-1.693738479e-04) * kt0 + (5.081215438e-04) * kt1 + (-2.743856336e-03) * kt2 + (2.034518661e-02) * kt3 + (-1.518795619e-01) * kt4 + (1.133939484e+00) * kt5;
+        kpush = ku0 * hat(v, 1.055, 1.055, 1.08)
+              + ku1 * hat(v, 1.055, 1.08, 1.14)
+              + ku2 * hat(v, 1.08, 1.14, 1.2)
+              + ku3 * hat(v, 1.14, 1.2, 1.26)
+              + ku4 * hat(v, 1.2, 1.26, 1.32)
+              + ku5 * hat(v, 1.26, 1.32, 1.32);
+        fpush = ku0 * (hat_int(v, 1.055, 1.055, 1.08) - hat_int(vnom, 1.055, 1.055, 1.08))
+              + ku1 * (hat_int(v, 1.055, 1.08, 1.14) - hat_int(vnom, 1.055, 1.08, 1.14))
+              + ku2 * (hat_int(v, 1.08, 1.14, 1.2) - hat_int(vnom, 1.08, 1.14, 1.2))
+              + ku3 * (hat_int(v, 1.14, 1.2, 1.26) - hat_int(vnom, 1.14, 1.2, 1.26))
+              + ku4 * (hat_int(v, 1.2, 1.26, 1.32) - hat_int(vnom, 1.2, 1.26, 1.32))
+              + ku5 * (hat_int(v, 1.26, 1.32, 1.32) - hat_int(vnom, 1.26, 1.32, 1.32));
         // PUSHING END
         freq = fb + fpush + phi - phib;
         swing = soft(s0 + s1 * fn + (s2 + s3 * fn) * in + (s4 + s5 * fn) * in * in, 0.0, 1e-3);

@@ -8,8 +8,8 @@
                                                           build/dco/model/iref_sweep.json
     python blocks/dco/model/fit_model.py --grid [--update] [--jobs N]
                                                           the block's static K on the pushing grid
-                                                          (tt, 4 supplies x 17-25 codes: 152
-                                                          transients of 50 ns at 2 ps, ~100
+                                                          (tt, 6 supplies x 9-25 codes: 188
+                                                          transients of 50 ns at 2 ps, ~125
                                                           CPU-minutes); the committed table
                                                           push_grid.yaml held to it (exit 1 if
                                                           stale), or rewritten with --update
@@ -25,8 +25,8 @@ Measurements (schematic netlist, tt): the tuning staircase of dco_tuning (every 
 fine words 31 and 0, at the ripple trough, replication code rcode), the calibration traces of
 dco_push (K and f at each code the calibration tried, around 1.08, 1.2 and 1.32 V) with its
 figures at the calibrated code (core current, swing, the IREF the bias block delivers), the
-pushing grid (push_grid.yaml, committed: the block's K at every 8th code, every 4th below 64 at
-1.32 V, at 1.055, 1.08, 1.2 and 1.32 V; --grid), and
+pushing grid (push_grid.yaml, committed: the block's K at every 8th code at 1.055, 1.08, 1.2 and
+1.32 V, every 4th below 64 at 1.32 V, every 16th at 1.14 and 1.26 V; --grid), and
 the IREF sweep: the schematic with an ideal reference current (a testbench source) in place of
 the bias, the pushing bench's words and 5 ps step, frequency, core current, swing and the IREF
 pin's voltage at each point.  The pushing and the bank are fitted with the bias block's own
@@ -83,7 +83,7 @@ TOL_TRAN = 2e-4     # the transient's oscillation at the operating point's frequ
 TOL_K_REL = 0.30
 K_SMALL = 1e6
 TOL_K_SMALL = 0.25e6
-PUSH_KINDS = ("K (grid)", "K (calibration)", "grid against the build")
+PUSH_KINDS = ("K (grid)", "K (off the grid)", "K (calibration)", "grid against the build")
 # the sweeps: reference current as a fraction of the bench's at tt 1.2 V
 FIT_SCALES = (0.8, 0.95, 1.0, 1.05, 1.2)   # at the pushing words; the band's ends at 0.8, 1, 1.2
 CHECK_SCALES = (0.85, 1.0, 1.15)
@@ -141,11 +141,13 @@ def push_points() -> list[float]:
 
 # ------------------------------------------------------------------ the model's functions
 # The pushing (issue 35): a table of the block's K at each supply node and grid code (push_grid.yaml,
-# parameters kp<mV>_<code>), linear in the code between grid codes, and in the supply a
-# polynomial through the nodes whose own 25 mV central difference, the way every K here is
-# measured, is the table's K at each node; the frequency shift is its integral from VNOM.  Outside
-# the nodes' reach (V0 -/+ DVK) K is held at its value there (the shift grows linearly), so that a
-# supply far off (a start-up ramp) moves the frequency by a bounded slope.
+# parameters kp<mV>_<code>), linear in the code between grid codes and linear in the supply
+# between nodes (flat beyond the end nodes, so a supply far off, a start-up ramp, moves the
+# frequency by a bounded slope); the frequency shift is its integral from VNOM.  K is measured as
+# a 25 mV central difference, the mean of K over V0 -/+ DVK: the node values of the piecewise-
+# linear K are solved so that that mean is the table's K at each node (a polynomial in the supply
+# through the nodes, tried first, swung between them: 13.3 against the block's 10.8 MHz/V at
+# 1.26 V code 127, and +6.1 at 1.33 V after 5.3 at 1.32 V).
 KP_NAME = re.compile(r"kp(\d{4})_(\d{3})$")
 
 
@@ -175,17 +177,33 @@ def kp_table(p: dict) -> dict[float, list[tuple[int, str]]]:
     return {v: sorted(x) for v, x in sorted(out.items())}
 
 
-def supply_basis(nodes: list[float]) -> np.ndarray:
-    """C with K(dv) = sum_j B_j dv^j, B = C @ (K at the nodes): the polynomial of degree
-    len(nodes) - 1 whose central difference over +-DVK at each node is that node's K."""
-    n, h = len(nodes), DVK
-    m = np.array([[((x + h) ** (j + 1) - (x - h) ** (j + 1)) / (2 * h * (j + 1)) for j in range(n)]
-                  for x in (v - VNOM for v in nodes)])
+def hat(x: float, lo: float, mid: float, hi: float) -> float:
+    """1 at mid, linear to 0 at lo and at hi; lo == mid: 1 all the way left, hi == mid: right."""
+    if x <= mid:
+        return 1.0 if lo == mid else max(0.0, (x - lo) / (mid - lo))
+    return 1.0 if hi == mid else max(0.0, (hi - x) / (hi - mid))
+
+
+def hat_int(x: float, lo: float, mid: float, hi: float) -> float:
+    """An antiderivative of hat() in x (0 at mid)."""
+    y = min(x, mid)
+    left = y - mid if lo == mid else (0.0 if y <= lo else (y - lo) ** 2 / (2 * (mid - lo))) - (mid - lo) / 2
+    y = max(x, mid)
+    right = y - mid if hi == mid else ((hi - mid) / 2 if y >= hi else (y - mid) - (y - mid) ** 2 / (2 * (hi - mid)))
+    return left + right
+
+
+def supply_hats(nodes: list[float]) -> list[tuple[float, float, float]]:
+    """(lo, mid, hi) of each node's hat in the supply; the end ones flat outwards."""
+    return [(nodes[k - 1] if k else v, v, nodes[k + 1] if k + 1 < len(nodes) else v) for k, v in enumerate(nodes)]
+
+
+def supply_solve(nodes: list[float]) -> np.ndarray:
+    """S with u = S @ (K at the nodes): the piecewise-linear K's node values u whose mean over
+    each node's V0 -/+ DVK is that node's K."""
+    hats, h = supply_hats(nodes), DVK
+    m = np.array([[(hat_int(v + h, *hk) - hat_int(v - h, *hk)) / (2 * h) for hk in hats] for v in nodes])
     return np.linalg.inv(m)
-
-
-def dv_reach(nodes: list[float]) -> tuple[float, float]:
-    return min(nodes) - DVK - VNOM, max(nodes) + DVK - VNOM
 
 
 def pushing(p: dict, code: float, v: float) -> tuple[float, float]:
@@ -194,12 +212,10 @@ def pushing(p: dict, code: float, v: float) -> tuple[float, float]:
     tab = kp_table(p)
     nodes = list(tab)
     kt = np.array([np.interp(code, [c for c, _ in tab[v0]], [p[k] for _, k in tab[v0]]) for v0 in nodes])
-    b = supply_basis(nodes) @ kt
-    lo, hi = dv_reach(nodes)
-    dv = v - VNOM
-    dvc = min(max(dv, lo), hi)
-    k = sum(b[j] * dvc ** j for j in range(len(b)))
-    df = sum(b[j] * dvc ** (j + 1) / (j + 1) for j in range(len(b))) + k * (dv - dvc)
+    u = supply_solve(nodes) @ kt
+    hats = supply_hats(nodes)
+    k = sum(uk * hat(v, *hk) for uk, hk in zip(u, hats))
+    df = sum(uk * (hat_int(v, *hk) - hat_int(VNOM, *hk)) for uk, hk in zip(u, hats))
     return float(k), float(df)
 
 
@@ -207,10 +223,11 @@ def pushing_va(p: dict) -> tuple[str, str]:
     """dco.va's pushing: (declarations for the FIT block, statements for the PUSHING block)."""
     tab = kp_table(p)
     nodes = list(tab)
-    c = supply_basis(nodes)
-    lo, hi = dv_reach(nodes)
+    sv = supply_solve(nodes)
+    hats = supply_hats(nodes)
     n = len(nodes)
-    decl = f"    real {', '.join(f'kt{i}' for i in range(n))};   // K at each supply node, at the code\n"
+    decl = (f"    real {', '.join(f'kt{i}' for i in range(n))};   // K at each supply node, at the code\n"
+            f"    real {', '.join(f'ku{i}' for i in range(n))};   // the piecewise-linear K's node values\n")
     st = [f"        // K at the supply nodes {', '.join(f'{v:g}' for v in nodes)} V, linear in the code between grid codes"]
     for i, v0 in enumerate(nodes):
         codes = [cd for cd, _ in tab[v0]]
@@ -220,17 +237,14 @@ def pushing_va(p: dict) -> tuple[str, str]:
             b = codes[m + 1] if m + 1 < len(codes) else cd + 1
             terms.append(f"{name} * hat(rc, {a}, {cd}, {b})")
         st.append(f"        kt{i} = " + "\n              + ".join(terms) + ";")
-    st.append(f"        // in the supply: the polynomial whose {DVK * 1e3:g} mV central difference at each node is its K,")
-    st.append(f"        // held beyond the nodes' reach ({VNOM + lo:.3f} to {VNOM + hi:.3f} V)")
-    st.append(f"        dvc = min(max(dv, {lo:.6g}), {hi:.6g});")
-    # B_j, the polynomial's coefficients, as sums over the nodes; powers as products (pow() of a
-    # negative base is not defined)
-    bj = [" + ".join(f"({c[j, i]:.9e}) * kt{i}" for i in range(n)) for j in range(n)]
-    pw = lambda j: " * ".join(["dvc"] * j)
-    st.append("        kpush = " + "\n              + ".join(f"({bj[j]}) * {pw(j)}" if j else f"({bj[j]})"
-                                                            for j in range(n)) + ";")
-    st.append("        fpush = " + "\n              + ".join(f"({bj[j]}) * {pw(j + 1)} / {j + 1}" for j in range(n))
-              + "\n              + kpush * (dv - dvc);")
+    st.append(f"        // in the supply: linear between the nodes, flat beyond the end ones; the node values solved so")
+    st.append(f"        // that K's mean over each node's -/+{DVK * 1e3:g} mV (the block's central difference) is its K")
+    for i in range(n):
+        st.append(f"        ku{i} = " + " + ".join(f"({sv[i, j]:.9e}) * kt{j}" for j in range(n)) + ";")
+    fmt = lambda hk: ", ".join(f"{x:g}" for x in hk)
+    st.append("        kpush = " + "\n              + ".join(f"ku{i} * hat(v, {fmt(hk)})" for i, hk in enumerate(hats)) + ";")
+    st.append("        fpush = " + "\n              + ".join(f"ku{i} * (hat_int(v, {fmt(hk)}) - hat_int(vnom, {fmt(hk)}))"
+                                                        for i, hk in enumerate(hats)) + ";")
     return decl, "\n".join(st) + "\n"
 
 
@@ -399,16 +413,25 @@ def sweep(write: bool = True) -> list[dict]:
 # (block.yaml signoff_scripts), never make test.
 GRID = Path(__file__).with_name("push_grid.yaml")
 GRID_BUILD = BUILD / "dco" / "model" / "push_grid.json"
-GRID_SUPPLIES = (1.055, 1.08, 1.2, 1.32)
+# R02's supplies and the ripple trough, and two between (K at the top codes falls from 24 to
+# 5.3 MHz/V between 1.2 and 1.32 V: linear between those two alone it was 33 % off at 1.26 V)
+GRID_SUPPLIES = (1.055, 1.08, 1.14, 1.2, 1.26, 1.32)
 GRID_STEP, GRID_TMEAS, GRID_TSTOP, GRID_RELTOL = 2e-12, 25e-9, 50e-9, 1e-4
 DVK = 0.025
 GRID_SETTLE = (0.03e6, 0.02)   # the thirds' K spread must be under 0.03 MHz/V + 2 % of |K|
 
 
+# The block's K between the grid's codes and supplies, measured with the grid and not in the
+# model's table: what the model's interpolation is held to (the check's "K (off the grid)")
+OFF_GRID = [(1.055, 60), (1.08, 100), (1.08, 116), (1.08, 124), (1.2, 20), (1.2, 45), (1.23, 48),
+            (1.23, 96), (1.23, 127), (1.29, 48), (1.29, 96), (1.29, 127), (1.32, 2), (1.32, 38), (1.32, 100)]
+
+
 def grid_codes(vdd: float) -> list[int]:
-    """Every 8th code and the top one; every 4th below 64 at 1.32 V, where K crosses zero
-    fastest (-18 MHz/V at code 0 to +6 at 64)."""
-    codes = set(range(0, benches.CMAX, 8)) | {benches.CMAX}
+    """Every 8th code and the top one at R02's supplies and the trough, every 16th between them;
+    every 4th below 64 at 1.32 V, where K crosses zero fastest (-18 MHz/V at code 0 to +6 at 64)."""
+    step = 8 if any(abs(vdd - v) < 1e-9 for v in (1.055, 1.08, 1.2, 1.32)) else 16
+    codes = set(range(0, benches.CMAX, step)) | {benches.CMAX}
     if abs(vdd - 1.32) < 1e-9:
         codes |= set(range(0, 65, 4))
     return sorted(codes)
@@ -491,7 +514,7 @@ def grid_settled(row: dict) -> bool:
     return row["k_spread"] <= GRID_SETTLE[0] + GRID_SETTLE[1] * abs(row["k"])
 
 
-def write_grid(rows: list[dict], when: str) -> None:
+def write_grid(rows: list[dict], off: list[dict], when: str) -> None:
     """The committed table: a short report of the measurement, with its method and command."""
     head = f"""# The DCO block's static pushing K on a grid of replication codes (the table dco.va's pushing
 # interpolates; issue 35).  Measured {when} by
@@ -503,23 +526,28 @@ def write_grid(rows: list[dict], when: str) -> None:
 # least-squares period over every rising and falling zero crossing of V(OUTP) - V(OUTN) in
 # {GRID_TMEAS * 1e9:g}-{GRID_TSTOP * 1e9:g} ns (benches.freq).  k_spread: K in the window's three thirds, max - min (every
 # point settled: under {GRID_SETTLE[0] / 1e6:g} MHz/V + {100 * GRID_SETTLE[1]:g} % of |K|).  f_ghz: the two runs' mean.
-# make signoff remeasures it (fit_model.py --grid) and fails when this table is stale; make test
-# holds it to the build's own calibration traces (fit_model.py --check).
+# points: the grid (the model's table); off_grid: codes and supplies between the grid's, measured
+# alike and not in the table (the check holds the model's interpolation to them).
+# make signoff remeasures both (fit_model.py --grid) and fails when this table is stale; make test
+# holds the model to both and the grid to the build's own calibration traces (fit_model.py --check).
 """
-    lines = [head, "corner: tt", f"words: {{coarse: {WORDS[0]}, fine: {WORDS[1]}}}", "points:"]
-    for r in sorted(rows, key=lambda r: (r["vdd"], r["code"])):
-        lines.append(f"  - {{vdd: {r['vdd']:g}, code: {r['code']}, k_mhz_per_v: {r['k'] / 1e6:.3f}, "
-                     f"k_spread: {r['k_spread'] / 1e6:.3f}, f_ghz: {r['f'] / 1e9:.6f}, "
-                     f"i_core_ma: {r['i_core'] * 1e3:.4f}}}")
+    lines = [head, "corner: tt", f"words: {{coarse: {WORDS[0]}, fine: {WORDS[1]}}}"]
+    for key, rs in (("points", rows), ("off_grid", off)):
+        lines.append(f"{key}:")
+        for r in sorted(rs, key=lambda r: (r["vdd"], r["code"])):
+            lines.append(f"  - {{vdd: {r['vdd']:g}, code: {r['code']}, k_mhz_per_v: {r['k'] / 1e6:.3f}, "
+                         f"k_spread: {r['k_spread'] / 1e6:.3f}, f_ghz: {r['f'] / 1e9:.6f}, "
+                         f"i_core_ma: {r['i_core'] * 1e3:.4f}}}")
     GRID.write_text("\n".join(lines) + "\n")
 
 
-def read_grid() -> dict[float, list[tuple[int, float]]]:
-    """{supply: [(code, K Hz/V)]} of the committed table."""
+def read_grid(key: str = "points") -> dict[float, list[tuple[int, float]]]:
+    """{supply: [(code, K Hz/V)]} of the committed table (key points), or of its points off the
+    grid (key off_grid)."""
     if not GRID.is_file():
         raise FlowError(f"no {GRID.relative_to(ROOT)}: python blocks/dco/model/fit_model.py --grid --update")
     out: dict[float, list[tuple[int, float]]] = {}
-    for pt in yaml.safe_load(GRID.read_text())["points"]:
+    for pt in yaml.safe_load(GRID.read_text())[key]:
         out.setdefault(float(pt["vdd"]), []).append((int(pt["code"]), float(pt["k_mhz_per_v"]) * 1e6))
     return {v: sorted(x) for v, x in sorted(out.items())}
 
@@ -809,17 +837,16 @@ def model_k(points: list[tuple[float, int]], dco_osdi: Path, bias_osdi: Path) ->
 
 
 def push_rows(dco_osdi: Path, bias_osdi: Path, traces: list[tuple[float, float, float, float]]) -> list[tuple]:
-    """The signed pushing rows: the compiled model against every point of the committed grid and
-    every calibration measurement of this build, and the grid (interpolated to the measured
-    codes) against those measurements."""
-    grid = read_grid()
-    gp = [(v, c) for v, pts in grid.items() for c, _ in pts]
+    """The signed pushing rows: the compiled model against every point of the committed grid, its
+    points off the grid and every calibration measurement of this build, and the grid
+    (interpolated to the measured codes) against those measurements."""
+    gk = {(kind, v, c): k for kind, key in (("K (grid)", "points"), ("K (off the grid)", "off_grid"))
+          for v, pts in read_grid(key).items() for c, k in pts}
     tp = [(v, int(c)) for v, c, _, _ in traces]
-    km = model_k(gp + tp, dco_osdi, bias_osdi)
-    gk = {(v, c): k for v, pts in grid.items() for c, k in pts}
-    rows = [("K (grid)", f"{v:g} V code {c}", m, gk[(v, c)]) for (v, c), m in zip(gp, km)]
+    km = model_k([(v, c) for _, v, c in gk] + tp, dco_osdi, bias_osdi)
+    rows = [(kind, f"{v:g} V code {c}", m, k) for ((kind, v, c), k), m in zip(gk.items(), km)]
     rows += [("K (calibration)", f"{v:g} V code {c}", m, k)
-             for (v, c), m, (_, _, k, _) in zip(tp, km[len(gp):], traces)]
+             for (v, c), m, (_, _, k, _) in zip(tp, km[len(gk):], traces)]
     return rows + grid_rows(traces)
 
 
@@ -909,27 +936,31 @@ def grid(jobs: int, update: bool) -> int:
     with update, rewrite the table).  Exit 1 if a point has not settled or the table is stale."""
     import datetime
     pts = [(v, c) for v in GRID_SUPPLIES for c in grid_codes(v)]
-    print(f"dco pushing grid: {len(pts)} points, {2 * len(pts)} transients of {GRID_TSTOP * 1e9:g} ns at "
-          f"{GRID_STEP * 1e12:g} ps, {jobs} at once")
-    rows = measure_grid(pts, jobs)
+    n = len(pts) + len(OFF_GRID)
+    print(f"dco pushing grid: {len(pts)} points and {len(OFF_GRID)} off the grid, {2 * n} transients of "
+          f"{GRID_TSTOP * 1e9:g} ns at {GRID_STEP * 1e12:g} ps, {jobs} at once")
+    rows = measure_grid(pts + OFF_GRID, jobs)
+    rows, off = rows[:len(pts)], rows[len(pts):]
     GRID_BUILD.parent.mkdir(parents=True, exist_ok=True)
-    GRID_BUILD.write_text(json.dumps(rows, indent=1))
+    GRID_BUILD.write_text(json.dumps({"points": rows, "off_grid": off}, indent=1))
     bad = [f"{r['vdd']:g} V code {r['code']}: K's thirds spread {r['k_spread'] / 1e6:.3f} MHz/V (not settled)"
-           for r in rows if not grid_settled(r)]
+           for r in rows + off if not grid_settled(r)]
     if update and not bad:
-        write_grid(rows, datetime.date.today().isoformat())
+        sha = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+                             text=True).stdout.strip()
+        write_grid(rows, off, datetime.date.today().isoformat() + (f" on the sources of commit {sha}" if sha else ""))
         print(f"dco pushing grid: {GRID.relative_to(ROOT)} rewritten; refit with --write")
         return 0
-    old = {(v, c): k for v, x in read_grid().items() for c, k in x}
-    for r in rows:
+    old = {(v, c): k for key in ("points", "off_grid") for v, x in read_grid(key).items() for c, k in x}
+    for r in rows + off:
         k = old.get((r["vdd"], r["code"]))
         if k is None:
             bad.append(f"{r['vdd']:g} V code {r['code']}: not in {GRID.name}")
-        elif not judge(PUSH_KINDS[2], k, r["k"], 0.0)[0]:
+        elif not judge("grid against the build", k, r["k"], 0.0)[0]:
             bad.append(f"{r['vdd']:g} V code {r['code']}: {push_text(k, r['k'], ('table', 'measured'))}")
     for b in bad:
         print(f"dco pushing grid: {b}")
-    print(f"dco pushing grid: {'the committed table holds' if not bad else 'FAILS'} ({len(rows)} points; "
+    print(f"dco pushing grid: {'the committed table holds' if not bad else 'FAILS'} ({n} points; "
           f"{GRID_BUILD.relative_to(ROOT)})")
     return 0 if not bad else 1
 

@@ -149,8 +149,9 @@ make release              # package views and datasheets (refused while spec/ope
   like the blocks: the bias model's IOUT_DCO drives the DCO model's IREF, and the DCO model's
   frequency and core current follow IREF as the block's do (`blocks/dco/DATASHEET.md`, "Verilog-A
   model").  The DCO model's static pushing K is a table of the block's own K at every 8th
-  replication code (every 4th below 64 at 1.32 V) and at 1.055, 1.08, 1.2 and 1.32 V
-  (`blocks/dco/model/push_grid.yaml`, measured on the schematic; issue 35), so the loop model's
+  replication code at 1.055, 1.08, 1.2 and 1.32 V (every 4th below 64 at 1.32 V) and every 16th
+  at 1.14 and 1.26 V (`blocks/dco/model/push_grid.yaml`, measured on the schematic; issue 35),
+  linear between them, so the loop model's
   code search sees the block's K(code) over the whole code range: `make test` holds the model's
   signed K to every grid point and to the build's own calibration measurements (30 %, or
   0.25 MHz/V where |K| < 1 MHz/V), and the grid to those measurements; `make signoff` remeasures
