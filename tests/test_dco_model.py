@@ -202,3 +202,32 @@ def test_a_stale_grid_fails_against_the_builds_traces() -> None:
         moved = same[:2] + [(same[2][0], same[2][1], factor * same[2][2], same[2][3])]
         lines = fm.verdicts(fm.grid_rows(moved), K_TOL)
         assert not lines[0][0] and any(not ok and f"code {same[2][1]:.0f}" in t for ok, t in lines[1:]), (factor, lines)
+
+
+def _measured_as_committed(factor_at: tuple | None = None, spread: float = 0.0):
+    """A stand-in for the schematic's grid measurement: the committed table's own K (one point
+    times a factor), so that the sign-off's staleness check runs without its CPU-hours."""
+    k = {(v, c): kk for key in ("points", "off_grid") for v, x in fm.read_grid(key).items() for c, kk in x}
+
+    def measure(points, jobs):
+        out = []
+        for v, c in points:
+            kk = k[(v, c)] * (factor_at[1] if factor_at and (v, c) == factor_at[0] else 1.0)
+            out.append({"vdd": v, "code": c, "k": kk, "f": 4.86e9, "k_spread": spread, "i_core": 3.1e-3})
+        return out
+    return measure
+
+
+def test_the_signoff_grid_check_fails_on_a_stale_table(monkeypatch, tmp_path) -> None:
+    """fit_model.py --grid (make signoff): a fresh measurement equal to the committed table
+    passes; one point of the block doubled, halved or reversed (on the grid or off it), or a
+    point not settled, fails naming it."""
+    monkeypatch.setattr(fm, "GRID_BUILD", tmp_path / "push_grid.json")
+    monkeypatch.setattr(fm, "measure_grid", _measured_as_committed())
+    assert fm.grid(1, update=False) == 0
+    for where in ((1.32, 112), fm.OFF_GRID[0]):
+        for factor in (2.0, 0.5, -1.0):
+            monkeypatch.setattr(fm, "measure_grid", _measured_as_committed((where, factor)))
+            assert fm.grid(1, update=False) == 1, (where, factor)
+    monkeypatch.setattr(fm, "measure_grid", _measured_as_committed(spread=1e6))
+    assert fm.grid(1, update=False) == 1

@@ -8,9 +8,10 @@
                                                           build/dco/model/iref_sweep.json
     python blocks/dco/model/fit_model.py --grid [--update] [--jobs N]
                                                           the block's static K on the pushing grid
-                                                          (tt, 6 supplies x 9-25 codes: 188
-                                                          transients of 50 ns at 2 ps, ~125
-                                                          CPU-minutes); the committed table
+                                                          (tt, 6 supplies x 9-25 codes and 15
+                                                          points off the grid: 218 transients of
+                                                          50 ns at 2 ps, ~145 CPU-minutes, ~40
+                                                          CPU-s each); the committed table
                                                           push_grid.yaml held to it (exit 1 if
                                                           stale), or rewritten with --update
     python blocks/dco/model/fit_model.py --write [--pushing-only]
@@ -961,7 +962,7 @@ def grid(jobs: int, update: bool) -> int:
     for b in bad:
         print(f"dco pushing grid: {b}")
     print(f"dco pushing grid: {'the committed table holds' if not bad else 'FAILS'} ({n} points; "
-          f"{GRID_BUILD.relative_to(ROOT)})")
+          f"{GRID_BUILD})")
     return 0 if not bad else 1
 
 
