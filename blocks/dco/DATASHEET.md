@@ -1166,13 +1166,67 @@ and ignored the reference.  The model (behavioural, outside the signed-off block
   schematic's IREF node (fit over the sweep: 0.34-0.44 V).  The core current is
   g(VDD, code) IREF + h(VDD, code): the mirror (nominally 50:1) less the replication network's
   share of the diode current, both moved by the supply and the code.
-- The frequency is the bank (1/f^2 linear in the words), the calibrated pushing K(code, VDD)
+- The frequency is the bank (1/f^2 linear in the words), the static pushing K(code, VDD)
   integrated from 1.2 V, and the core current's own pull Phi(i_core, band) - Phi(i_core at the
-  bias's reference line): zero with the reference the pushing was calibrated with, the bias
+  bias's reference line): zero with the reference the pushing was measured with, the bias
   block's (whose line, i0 (1 + sens dv + sens2 dv^2), the bias model states), so the pair of
   models reproduces the benches; fed another IREF, f and the current move as the block's do.
+- The pushing K(code, VDD) is a table of the block's own K (`model/push_grid.yaml`, measured on
+  the schematic at tt with the bias schematic feeding IREF, words 7/15, two 50 ns transients at
+  V0 -/+ 25 mV per point at a fixed 2 ps step, K over 25-50 ns): every 8th replication code
+  and 127 at 1.055, 1.08, 1.2 and 1.32 V, every 4th below 64 at 1.32 V (K crosses zero there
+  fastest), every 16th at 1.14 and 1.26 V; 94 points.  The model is linear in the code between
+  grid codes and in the supply between nodes (flat beyond 1.055 and 1.32 V), its node values
+  solved so that its mean over each node's +-25 mV, the block's central difference, is the
+  node's K.  `fit_model.py --grid` measures it (218 transients with 15 points off the grid,
+  ~145 CPU-minutes: `make signoff` remeasures it and fails on a stale table), `--write` puts it
+  between the FIT markers and writes the interpolation between the PUSHING markers.  Until
+  issue 35 the pushing was a 2x2 polynomial in code and VDD fitted to the calibration traces,
+  which cluster near the calibrated codes: away from them it made a second, false null near
+  code 115 at 1.32 V (K of the wrong sense at code 127) and 0.65 of the block's K at 1.08 V
+  code 0, and the check, |K| at the calibrated codes only, passed it, and passed every
+  coefficient doubled.
 - Swing from the core current and the band; operating-point values `@<inst>[freq]`, `[iref]`,
-  `[icore]`, `[swing]` (ngspice).
+  `[icore]`, `[swing]`, `[kpush]` (the table's K at the supply and code) (ngspice).
+
+`fit_model.py --check` (the model stage of every sign-off, `make test` included) holds the
+model's signed K (30 % with the block's sign, or 0.25 MHz/V where the block's |K| is under
+1 MHz/V: c-model-pushing's tolerance; the model fed by the bias model, K from the operating
+point's frequency at V0 -/+ 25 mV) to every point of the grid, to the 15 points off it, and to
+every calibration measurement of the build (the codes the search tried at 1.08, 1.2, 1.32 V),
+and the grid, interpolated as the model interpolates it, to those measurements, so a table the
+block has moved away from fails in CI; the pushing table doubled, halved or reversed fails
+(tests/test_dco_model.py), as does the handed case c-model-pushing's doubling
+(tests/test_handed_cases.py).  The grid is not the calibration bench: at the 11 codes the
+build's calibration (5 ps, 24-30 ns, reltol 1e-3) measured on 2026-12-18 the grid's K differs
+from it by 0.003 to 0.40 MHz/V (1.32 V code 0: -18.32 against -17.92; in share, worst 3.8 % at
+1.32 V code 84, 6.20 against 6.44), the bench's own step and window.
+
+<!-- MODEL-PUSHING-RECORD BEGIN history -->
+**Record, not the block's current figures (the DCO model's pushing before and after issue 35's table, model/fit_model.py on the schematic of 2026-12-18 (commit f7b12c8)).**
+
+K in MHz/V at tt, the models' from ngspice operating points at V0 -/+ 25 mV (the bias model
+feeding the DCO model); block: the schematic with the bias schematic (c-model-pushing's points,
+and the grid's points off the grid).  Landed: the 2x2 polynomial; table: issue 35's.
+
+| point | block | landed | table |
+|---|---|---|---|
+| 1.2 V code 0 / 45 / 127 | -12.447 / -0.074 / +24.013 | -13.049 / -0.059 / +24.593 | -12.446 / -0.070 / +24.013 |
+| 1.08 V code 0 / 64 / 127 | -5.820 / +1.367 / +35.360 | -3.767 / +1.535 / +33.893 | -5.820 / +1.367 / +35.359 |
+| 1.32 V code 0 / 64 / 96 | -18.316 / +5.904 / +5.771 | -18.357 / +6.355 / +5.244 | -18.316 / +5.905 / +5.771 |
+| 1.32 V code 112 / 127 | +5.305 / +5.312 | +1.322 / -4.394 | +5.304 / +5.311 |
+| off the grid: 1.055 V code 60, 1.32 V code 38 | -0.649 / +0.665 | -0.747 / +0.647 | -0.586 / +0.646 |
+| off the grid: 1.23 V code 96 / 127 | +12.692 / +17.018 | +13.629 / +19.192 | +12.633 / +17.115 |
+| off the grid: 1.29 V code 96 / 127 | +7.765 / +6.911 | +8.689 / +4.699 | +7.760 / +7.269 |
+
+The grid reproduces the handed case's points within 0.001 MHz/V (the same method on the same
+netlist).  Over the 15 points off the grid the table is within 5.2 % (1.29 V code 127) or
+0.063 MHz/V (1.055 V code 60); a polynomial in the supply through the four R02 nodes alone,
+tried first, was 33 % off at 1.26 V code 127 (13.3 against 10.8), hence the nodes at 1.14 and
+1.26 V.  The check on the landed model: 8 grid points off (1.32 V codes 104-127, 1.08 V code 0,
+1.055 V codes 0 and 8) and 1.29 V code 127 off the grid, while its 11 calibration measurements
+all passed; the table with every value doubled: 115 points off.
+<!-- MODEL-PUSHING-RECORD END -->
 
 <!-- MODEL-SWEEP-RECORD BEGIN history -->
 **Record, not the block's current figures (the IREF sweep the DCO model was fitted to, model/fit_model.py --sweep on the schematic of 2026-12-17 (commit 14b0510)).**
