@@ -11,6 +11,12 @@ against the fit's own functions, instanced where the block goes.
   and IREF (so the model follows IREF as fitted), and the IREF the DCO model sinks is the bias
   model's IOUT_DCO.  The fit itself is held to the block's measurements by fit_model.py --check
   in the sign-off (signoff.json 'model').
+- The signed pushing (issue 35): its gate (30 % with the sign, 0.25 MHz/V where |K| < 1 MHz/V)
+  just inside and just past on each side; the model's table reproduces the committed grid at its
+  points and does not swing between them; the compiled model, fed by the bias model, holds the
+  grid and the points off it, and its table doubled, halved or reversed fails; the grid against
+  a build's calibration measurements, and the sign-off's remeasurement of the grid, fail a stale
+  table (a stand-in measurement: the real one is CPU-hours).
 """
 from __future__ import annotations
 

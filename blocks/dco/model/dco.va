@@ -4,8 +4,8 @@
 // bospur.ports holds them to each other), so a netlist instances it where the block goes, by
 // position (an N line against `.model <m> dco`).  The transistor-level block is
 // blocks/dco/xschem/dco.sch.  Parameters between the FIT markers are written by fit_model.py
-// from the measured typical-corner tables (the tuning staircase, the pushing grid push_grid.yaml
-// and the IREF sweep under build/dco), and so are the statements between the PUSHING markers
+// from the measured typical-corner tables (the tuning staircase and the IREF sweep under
+// build/dco, the pushing grid model/push_grid.yaml), and so are the statements between the PUSHING markers
 // (the pushing table's interpolation); do not edit either by hand.
 //
 // IREF:       the tail mirror's diode: the pin sinks iref = ((V(IREF) - vir0) / kvir)^2 to VSS,
