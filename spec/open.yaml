@@ -32,14 +32,20 @@ open:
     netlist: schematic
     where: ss 1.32 V, 4.17 MHz sine (tb_dco_ripple.py --corners, IREF from the bias schematic; make signoff measures all nine points at f_ref/3, /6, /12 and 5 samples, CI the sine at f_ref/3 at the nine points)
     measured: >-
-      -47.2 dBc at the calibrated code 52 (K dynamic 1.45 MHz/V at 4.17 MHz); tt 1.32 V -47.7,
-      ff 1.32 V -49.7, ss 1.2 V -48.8 dBc also fail; tt/ff 1.2 V -52.7/-51.0 and every 1.08 V point
-      pass (tt -54.5, ss -55.4, ff -52.8).  Before issue 11: -38.4 dBc at tt 1.08 V.
-    # make test measures the sine at f_ref/3 at all nine points (block.yaml short.coverage):
-    # ss 1.32 V -48.87, tt 1.32 V -49.31 (both missed), ss 1.2 V -50.38, ff 1.32 V -50.73,
-    # ff 1.2 V -51.35, tt 1.08 V -53.50, ff 1.08 V -53.55, tt 1.2 V -53.99, ss 1.08 V -56.85 dBc
-    ci_worst: -48.9
-    ci_failing: [ss 1.32V, tt 1.32V]
+      CI (make test, sine at f_ref/3, the spur read over two whole ripple periods from 40 ns
+      with the ripple running from t = 0, issue 36): ss 1.32 V -48.36, tt 1.32 V -48.87 and
+      ss 1.2 V -49.79 dBc miss the limit.  make signoff's full table (f_ref/3, /6, /12, sine and
+      sawtooth), last run before issue 36 with the ripple started at 40 ns and read at once, which
+      read 0.4-0.6 dB optimistic at f_ref/3: -47.2 dBc at ss 1.32 V f_ref/12 (code 52); tt 1.32 V
+      -47.7, ff 1.32 V -49.7, ss 1.2 V -48.8 dBc also failed; every 1.08 V point passed.
+      Before issue 11: -38.4 dBc at tt 1.08 V.
+    # make test measures the sine at f_ref/3 at all nine points (block.yaml short.coverage),
+    # read in the settled window (issue 36; the old onset window's figure in brackets):
+    # ss 1.32 V -48.36 (-48.87), tt 1.32 V -48.87 (-49.31), ss 1.2 V -49.79 (-50.38) missed;
+    # ff 1.32 V -50.11 (-50.73), ff 1.2 V -50.92 (-51.35), ff 1.08 V -53.19 (-53.55),
+    # tt 1.2 V -53.74 (-53.99), tt 1.08 V -54.04 (-53.50), ss 1.08 V -56.29 (-56.85) dBc
+    ci_worst: -48.36
+    ci_failing: [ss 1.2V, ss 1.32V, tt 1.32V]
     limit: "<= -50 dBc"
     why: >-
       Not the bias (the ideal, frequency-flat IREF fails the same way at 1.32 V since the banks
