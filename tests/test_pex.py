@@ -173,3 +173,38 @@ def test_extract_refuses_a_degree_cap_that_is_not_a_count(tmp_path: Path, bad) -
         pytest.skip("kpex venv not installed (make venv-kpex)")
     with pytest.raises(FlowError, match="max_degree must be a count >= 1"):
         pex.extract(tmp_path / "x.gds", tmp_path / "x.cdl", "x", tmp_path / "run", max_degree=bad)
+
+
+@pytest.mark.skipif(not pex.KPEX_PYTHON.is_file(), reason="kpex venv not installed (make venv-kpex)")
+def test_voronoi_cells_nearest_first_cover_the_area_as_kpexs_own() -> None:
+    """bospur/kpex_run.py's clipped_to_cell against kpex's own: for random sites over random
+    rectangles (fixed seed, a count of cases), every site's part has the same area, and the parts
+    add up to the whole."""
+    code = """
+import random
+from klayout_pex.rcx25 import capacitance_distributor as cd
+own = cd.Area.clipped_to_cell
+import kpex_run
+fast = cd.Area.clipped_to_cell
+assert fast is not own
+class S:
+    def __init__(s, x, y): s.x, s.y, s.node_name = x, y, f"n{x}_{y}"
+class O:
+    x = y = 0
+rng = random.Random(12345)
+worst = 0.0
+for case in range(200):
+    w, h = rng.randint(50, 5000), rng.randint(50, 800)
+    area = cd.Area([([(0, 0), (w, 0), (w, h), (0, h)], 1.0)])
+    sites = [S(rng.randint(-500, w + 500), rng.randint(-300, h + 300)) for _ in range(rng.randint(2, 40))]
+    total = 0.0
+    for i in range(len(sites)):
+        a, b = own(area, sites, i, O).area(), fast(area, sites, i, O).area()
+        worst = max(worst, abs(a - b) / (w * h))
+        total += b
+    assert abs(total - w * h) <= 1e-9 * w * h, (case, total, w * h)
+print(worst)
+"""
+    res = _kpex_python(code)
+    assert res.returncode == 0, res.stderr[-2000:]
+    assert float(res.stdout.strip()) < 1e-9
