@@ -98,6 +98,7 @@ def test_the_divisors_pick_the_spec_frequencies() -> None:
 
 # ------------------------------------------------------------------ demodulation (issue 36)
 F0, FRIP, DF = 5.0e9, 50e6 / 3, 100e3
+LIMIT = -50.0     # R03's limit, dBc (the gate's floor sits under it)
 
 
 def _fm_wave(path: Path, df: float, tstop: float, tstep: float = 5e-12) -> Path:
@@ -117,7 +118,7 @@ def test_both_demodulations_read_a_known_deviation(tmp_path: Path, df: float) ->
     """Over the bench's window (T_SETTLE + 2 periods), the frequency and the phase demodulation
     each give the deviation within 0.05 dB: a factor of 2 (6 dB) or a swapped sense could not pass."""
     p = _fm_wave(tmp_path / "w", df, rip.T_SETTLE + 2 / FRIP)
-    got, *_ = rip.demodulate(p, FRIP, 2)
+    got, *_ = rip.demodulate(p, FRIP, 2, "sine", LIMIT)
     assert abs(rip.spur_dbc(got, FRIP) - rip.spur_dbc(df, FRIP)) < 0.05
     a = np.loadtxt(p)
     ph = rip.demod_phase(a[:, 0], a[:, 1] - a[:, 3], FRIP, rip.T_SETTLE, rip.T_SETTLE + 2 / FRIP)
@@ -125,23 +126,39 @@ def test_both_demodulations_read_a_known_deviation(tmp_path: Path, df: float) ->
 
 
 @pytest.mark.parametrize("gap_db, ok", [(rip.DEMOD_AGREE_DB * 0.95, True), (rip.DEMOD_AGREE_DB * 1.05, False),
-                                        (-rip.DEMOD_AGREE_DB * 1.05, False)])
-def test_the_demodulations_must_agree_or_no_figure(tmp_path: Path, monkeypatch, gap_db: float, ok: bool) -> None:
-    """The gate of the two demodulations, just inside and just past DEMOD_AGREE_DB on each side."""
+                                        (-rip.DEMOD_AGREE_DB * 0.95, True), (-rip.DEMOD_AGREE_DB * 1.05, False)])
+def test_the_demodulations_must_agree_on_a_sine_or_no_figure(tmp_path: Path, monkeypatch, gap_db: float,
+                                                               ok: bool) -> None:
+    """The gate of the two demodulations, just inside and just past DEMOD_AGREE_DB on each side
+    (the phase reading placed at that gap, floor included); a sawtooth is not gated."""
     p = _fm_wave(tmp_path / "w", DF, rip.T_SETTLE + 2 / FRIP)
     freq = rip.demod_frequency
-    monkeypatch.setattr(rip, "demod_phase", lambda *a: freq(*a)[0] * 10 ** (gap_db / 20))
+    floor = 2 * FRIP * 10 ** ((LIMIT - rip.DEMOD_FLOOR_DB) / 20)
+    monkeypatch.setattr(rip, "demod_phase",
+                        lambda *a: (freq(*a)[0] + floor) * 10 ** (gap_db / 20) - floor)
     if ok:
-        assert rip.demodulate(p, FRIP, 2)[0] > 0
+        assert rip.demodulate(p, FRIP, 2, "sine", LIMIT)[0] > 0
     else:
-        with pytest.raises(FlowError, match="demodulations differ .* has not settled"):
-            rip.demodulate(p, FRIP, 2)
+        with pytest.raises(FlowError, match=r"demodulations read .* dB apart \(over"):
+            rip.demodulate(p, FRIP, 2, "sine", LIMIT)
+    assert rip.demodulate(p, FRIP, 2, "saw", LIMIT)[0] > 0
+
+
+def test_the_demodulation_gap_catches_a_factor_of_two_above_its_floor() -> None:
+    """Twice the deviation is 4.9 dB apart at the limit (the floor added), 3.5 dB at 10 dB under it; the fits'
+    own noise at -63 dBc (measured: -63.0 against -61.9 dBc at f_ref/12) is not."""
+    f = 50e6 / 12
+    dev = lambda dbc: 2 * f * 10 ** (dbc / 20)
+    assert rip.demod_gap(dev(-50), 2 * dev(-50), f, LIMIT) > 4.5
+    assert rip.demod_gap(dev(-60), 2 * dev(-60), f, LIMIT) > rip.DEMOD_AGREE_DB
+    assert rip.demod_gap(2 * dev(-60), dev(-60), f, LIMIT) == pytest.approx(rip.demod_gap(dev(-60), 2 * dev(-60), f, LIMIT))
+    assert rip.demod_gap(dev(-63.0), dev(-61.9), f, LIMIT) < rip.DEMOD_AGREE_DB
 
 
 def test_a_run_that_ends_before_its_window_gives_no_figure(tmp_path: Path) -> None:
     p = _fm_wave(tmp_path / "w", DF, rip.T_SETTLE + 1.5 / FRIP)
     with pytest.raises(FlowError, match="before its window"):
-        rip.demodulate(p, FRIP, 2)
+        rip.demodulate(p, FRIP, 2, "sine", LIMIT)
 
 
 def test_the_ripple_runs_from_the_start_and_the_window_opens_after_the_onset() -> None:

@@ -15,9 +15,8 @@ window: ss 1.2 V read -50.38 where the steady state is -49.8 dBc).  The DCO outp
 crossings give the instantaneous frequency; its component at the ripple frequency
 (least-squares fit, with offset and drift) is the FM deviation dF, and the spur is
 20 log10(dF / (2 f_rip)) (narrow-band FM).  A second demodulation from the phase itself (every
-zero crossing numbered, a sinusoid at f_rip plus a quadratic fitted) must agree within
-DEMOD_AGREE_DB, or the run gives no figure: two fits of one window disagree while the window
-holds a transient.  The prediction from static pushing
+zero crossing numbered, a sinusoid at f_rip plus a quadratic fitted) must agree with it on the
+sine within DEMOD_AGREE_DB, or the run gives no figure.  The prediction from static pushing
 is 20 log10(K_static A1 / (2 f_rip)), A1 the ripple's fundamental (25 mV sinusoid,
 2/pi x 25 mV sawtooth), K_static measured at the same code by the bench's own two static
 runs.  Agreement is within 2 dB; a larger difference is printed with the dynamic pushing
@@ -52,9 +51,14 @@ OUT = ROOT / "build" / "dco"
 # tt 1.32 V code 36 -48.82..-48.88, ss 1.32 V code 52 -48.32..-48.37 dBc, the two demodulations
 # within 0.05 dB from 30 ns on.
 T_SETTLE = 40e-9
-# the phase demodulation against the frequency one (a transient in the window shows as a
-# difference: the ripple started at T_SETTLE gave 0.39 dB at ss 1.2 V; settled 0.00-0.05 dB)
-DEMOD_AGREE_DB = 0.2
+# The phase demodulation against the frequency one, on the sine (an independent reading of the
+# same waveform: a factor of 2 is 6 dB): within DEMOD_AGREE_DB, each deviation taken with a floor
+# DEMOD_FLOOR_DB under the limit (the two fits' own noise: at tt 1.08 V, f_ref/12, a -63 dBc spur
+# read -63.0 and -61.9 dBc, 0.48 dB apart with the floor; a factor of 2 at -60 dBc is still
+# 2.5 dB).  Measured on the schematic (5 ps): at f_ref/3 the nine points agree within 0.12 dB.  The sawtooth is not cross-checked this way: its harmonics leak differently
+# into the two fits (0.3 dB at f_ref/3, 5 dB at f_ref/12 at tt 1.08 V).
+DEMOD_AGREE_DB = 1.0
+DEMOD_FLOOR_DB = 10.0
 AGREE_DB = 2.0
 CAL = re.compile(r"calib: code (\S+) K (\S+) Hz/V")
 
@@ -193,10 +197,18 @@ def demod_phase(t: np.ndarray, v: np.ndarray, frip: float, t0: float, t1: float)
     return float(np.hypot(coef[3], coef[4]) * w)
 
 
-def demodulate(path: Path, frip: float, periods: float) -> tuple[float, float, np.ndarray, np.ndarray]:
+def demod_gap(df: float, dfp: float, frip: float, limit_dbc: float) -> float:
+    """dB between two readings of one deviation, each with the floor DEMOD_FLOOR_DB under the
+    limit added (so that two readings of a spur far under the limit differ by their noise only)."""
+    floor = 2 * frip * 10 ** ((limit_dbc - DEMOD_FLOOR_DB) / 20)
+    return abs(20 * math.log10((df + floor) / (dfp + floor)))
+
+
+def demodulate(path: Path, frip: float, periods: float, kind: str = "sine",
+               limit_dbc: float | None = None) -> tuple[float, float, np.ndarray, np.ndarray]:
     """(dF at frip, phase deg, crossing-time midpoints, instantaneous frequency) over `periods`
-    whole ripple periods from T_SETTLE; FlowError when the phase demodulation disagrees by more
-    than DEMOD_AGREE_DB (the window holds a transient) or the run ends before the window does."""
+    whole ripple periods from T_SETTLE; FlowError when the run ends before the window does, or,
+    on a sine, when the phase demodulation disagrees by more than DEMOD_AGREE_DB."""
     a = np.loadtxt(path)
     t, v = a[:, 0], a[:, 1] - a[:, 3]
     t1 = T_SETTLE + periods / frip
@@ -204,12 +216,15 @@ def demodulate(path: Path, frip: float, periods: float) -> tuple[float, float, n
         raise FlowError(f"ripple transient {path.parent.name} ends at {t[-1] * 1e9:.1f} ns, before its window "
                         f"({T_SETTLE * 1e9:g} ns + {periods:g} periods = {t1 * 1e9:.1f} ns)")
     df, ph, tm, fi = demod_frequency(t, v, frip, T_SETTLE, t1)
-    dfp = demod_phase(t, v, frip, T_SETTLE, t1)
-    gap = abs(spur_dbc(df, frip) - spur_dbc(dfp, frip))
-    if gap > DEMOD_AGREE_DB:
-        raise FlowError(f"ripple transient {path.parent.name}: the frequency and phase demodulations differ by "
-                        f"{gap:.2f} dB (over {DEMOD_AGREE_DB:g} dB): the window {T_SETTLE * 1e9:g}-{t1 * 1e9:.0f} ns "
-                        f"has not settled; no figure")
+    if kind == "sine":
+        lim = specmod.load().check("R03", "spur_ripple").max if limit_dbc is None else limit_dbc
+        dfp = demod_phase(t, v, frip, T_SETTLE, t1)
+        gap = demod_gap(df, dfp, frip, lim)
+        if gap > DEMOD_AGREE_DB:
+            raise FlowError(f"ripple transient {path.parent.name}: the frequency and phase demodulations read "
+                            f"{spur_dbc(df, frip):.2f} and {spur_dbc(dfp, frip):.2f} dBc, {gap:.2f} dB apart "
+                            f"(over {DEMOD_AGREE_DB:g} dB): no figure from the window {T_SETTLE * 1e9:g}-"
+                            f"{t1 * 1e9:.0f} ns")
     return df, ph, tm, fi
 
 
@@ -227,7 +242,7 @@ def run(job: tuple) -> dict:
     ngspice(rd, out, "tb.spice", deck(rd, out, code, supply(kind, vdd, a, frip), tstop, tstep))
     if not (out / "vd.txt").is_file():
         raise FlowError(f"ripple transient {tag} wrote no waveform ({out})")
-    df, ph, tm, fi = demodulate(out / "vd.txt", frip, periods)
+    df, ph, tm, fi = demodulate(out / "vd.txt", frip, periods, kind)
     np.save(out / "fi.npy", np.vstack([tm, fi]))
     return {"kind": kind, "code": code, "frip": frip, "df": df, "phase": ph, "fi": str(out / "fi.npy")}
 
