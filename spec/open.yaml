@@ -30,14 +30,17 @@ open:
   - row: R03
     check: spur_ripple
     netlist: schematic
-    where: ss 1.32 V, 4.17 MHz sine (tb_dco_ripple.py --corners, IREF from the bias schematic; make signoff measures all nine points at f_ref/3, /6, /12 and 5 samples, CI the sine at f_ref/3 at the nine points)
+    where: tt 1.32 V, 8.33 MHz sawtooth (tb_dco_ripple.py --corners, IREF from the bias schematic; make signoff measures all nine points at f_ref/3, /6, /12 and 5 samples, CI the sine at f_ref/3 at the nine points)
     measured: >-
       CI (make test, sine at f_ref/3, the spur read over two whole ripple periods from 40 ns
       with the ripple running from t = 0, issue 36): ss 1.32 V -48.36, tt 1.32 V -48.87 and
       ss 1.2 V -49.79 dBc miss the limit.  make signoff's full table (f_ref/3, /6, /12, sine and
-      sawtooth), last run before issue 36 with the ripple started at 40 ns and read at once, which
-      read 0.4-0.6 dB optimistic at f_ref/3: -47.2 dBc at ss 1.32 V f_ref/12 (code 52); tt 1.32 V
-      -47.7, ff 1.32 V -49.7, ss 1.2 V -48.8 dBc also failed; every 1.08 V point passed.
+      sawtooth), run by hand in the same settled window on the schematic of 3597c71 (DATASHEET
+      RIPPLE-CORNERS record): worst -45.2 dBc at tt 1.32 V, sawtooth f_ref/6 (K dynamic
+      5.7 MHz/V); tt 1.2 V -47.4 (sawtooth f_ref/3), ss 1.32 V -46.9, ss 1.2 V -48.3, ff 1.32 V
+      -49.4 (sine f_ref/12) also fail; ff 1.2 V -50.3, tt 1.08 V -50.1 (sawtooth f_ref/3), ss 1.08 V
+      -51.3, ff 1.08 V -52.3 pass.  The sawtooth (10 ps fall) read up to 5.3 dB lower in the old window
+      (the ripple started at 40 ns and read at once; tt 1.2 V f_ref/3 -52.7 then; worst -47.2 dBc, ss 1.32 V f_ref/12).
       Before issue 11: -38.4 dBc at tt 1.08 V.
     # make test measures the sine at f_ref/3 at all nine points (block.yaml short.coverage),
     # read in the settled window (issue 36; the old onset window's figure in brackets):

@@ -80,11 +80,34 @@ beside its wall time; each block's stage line gives both per stage.  `make test`
 that do not read its build (planted faults among them) beside the two blocks, and each block
 runs its schematic benches beside its layout side (layout, DRC, LVS, extraction, then the
 extracted benches), so that the single-threaded stages (klayout, kpex) do not leave a core
-idle.  Measured on 2 cores of an 8-core AMD EPYC host (`taskset -c 0,1`, the rest idle, clean
-clone, empty HOME): 3521 s, 6711 CPU-seconds (95 % of the two cores), of which the DCO 5411
-(its three extracted pushing calibrations ~2300 alone), the bias 421, the tests beside ~880.
-The margin is thin on a host this slow: CI is CPU-bound, so a slower host fails it, and
-`.ci/run` then says so.
+idle.
+
+What CI takes (issue 40).  The tree of issue 29's landing (f7b12c8) measured 6183-6711
+CPU-seconds on 2 idle cores of this project's 8-core AMD EPYC host, and 15,605 CPU-seconds on
+issue 40's 8-core Intel Xeon 2.0 GHz (3556 s on its 8 cores): the Xeon does the same work in
+2.3-2.5 times the CPU.  On the AMD host with its other six cores loaded, f7b12c8 failed at the
+60-minute limit.  Two thirds of that work was the DCO's extraction and the benches on it, and
+both are now cheaper without a figure moving:
+- the extracted network is reduced further (`blocks/dco/block.yaml` pex.reduce): TICER's degree
+  cap 20 instead of kpex's 5, so the supply, ground and emitter meshes go too (4362 -> 1550
+  nodes, the same time-constant criterion), and coupling capacitors under 0.1 fF lumped per pair
+  of nets (was 0.01 fF; totals kept).  One extracted pushing measurement 251 -> 94 CPU-s, the
+  band bench 88 -> 38; K, f_low, f_high, the swing and the current the same to 0.01-0.9 %
+  (0.003 MHz/V of K); CI's extracted figures (with issue 37's layout change as well): f_high
+  5.177 -> 5.176 GHz, spur_5mhz -57.19 -> -57.16 dBc, the others the same to the printed digit;
+- kpex's capacitance distribution clips each Voronoi cell by the nearest sites first
+  (`bospur/kpex_run.py`): the DCO's extraction 367 CPU-s, was ~700, the same network.
+Measured: 3597c71 (the reduction, not yet the kpex change), clean clone, empty HOME, 2 cores of
+the AMD host with the other six loaded: 2791 s, 5305 CPU-seconds (DCO 4080, bias 413).  What it
+does not reach: a 2-core Xeon of issue 40's kind.  At its 2.3-2.5 times the CPU, CI needs
+about 11,000-12,000 CPU-seconds there (with the kpex change), 90-100 minutes on 2 of its cores,
+so it would need 4 of them (~50 minutes of CPU-bound work each); a host of this AMD's speed
+needs 2.  These Xeon figures are estimates scaled by issue 40's ratio, not measured: this
+machine has no such host.
+Cutting further means measuring less: estimated from single runs on this host, the three
+extracted pushing calibrations take ~1300 CPU-s, the schematic's 15 calibrations ~1100, the
+planted faults' and DRC cases' full DRC and LVS runs ~600, and the brief's short form keeps
+every corner and a fixed-seed Monte Carlo.
 
 Other targets (`make help`):
 
