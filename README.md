@@ -97,12 +97,12 @@ both are now cheaper without a figure moving:
   5.177 -> 5.176 GHz, spur_5mhz -57.19 -> -57.16 dBc, the others the same to the printed digit;
 - kpex's capacitance distribution clips each Voronoi cell by the nearest sites first
   (`bospur/kpex_run.py`): the DCO's extraction 367 CPU-s, was ~700, the same network.
-Measured: 3597c71 (the reduction, not yet the kpex change), clean clone, empty HOME, 2 cores of
-the AMD host with the other six loaded: 2791 s, 5305 CPU-seconds (DCO 4080, bias 413).  What it
-does not reach: a 2-core Xeon of issue 40's kind.  At its 2.3-2.5 times the CPU, CI needs
-about 11,000-12,000 CPU-seconds there (with the kpex change), 90-100 minutes on 2 of its cores,
-so it would need 4 of them (~50 minutes of CPU-bound work each); a host of this AMD's speed
-needs 2.  These Xeon figures are estimates scaled by issue 40's ratio, not measured: this
+Measured on 2 cores of the AMD host (`taskset -c 0,1`), clean clone, empty HOME: 0a88e11, the
+other six cores idle: 2599 s, 5055 CPU-seconds (DCO 3873, bias 381); 3597c71 (the reduction
+without the kpex change), the other six loaded: 2791 s, 5305.  What it does not reach: a 2-core
+Xeon of issue 40's kind.  At its 2.3-2.5 times the CPU, CI needs about 11,600-12,600
+CPU-seconds there, 100-110 minutes on 2 of its cores, so it would need 4 of them (~50 minutes
+of CPU-bound work each); a host of this AMD's speed needs 2.  These Xeon figures are estimates scaled by issue 40's ratio, not measured: this
 machine has no such host.
 Cutting further means measuring less: estimated from single runs on this host, the three
 extracted pushing calibrations take ~1300 CPU-s, the schematic's 15 calibrations ~1100, the
