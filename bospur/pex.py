@@ -37,6 +37,9 @@ def extract(gds: Path, cdl: Path, cell: str, run_dir: Path, *, mode: str = "RC",
     """Run kpex; returns the netlist it wrote (the reduced one when `reduce` is not none)."""
     if not KPEX.is_file():
         raise FlowError(f"kpex not installed at {KPEX} (run make venv-kpex)")
+    if max_degree is not None and (isinstance(max_degree, bool) or not isinstance(max_degree, int)
+                                   or max_degree < 1):
+        raise FlowError(f"pex reduce max_degree must be a count >= 1 (got {max_degree!r})")
     if run_dir.exists():
         shutil.rmtree(run_dir)
     run_dir.mkdir(parents=True)
@@ -46,8 +49,6 @@ def extract(gds: Path, cdl: Path, cell: str, run_dir: Path, *, mode: str = "RC",
     if mode != "CC":
         cmd += ["--reduce", reduce, "--reduce-tau", tau]
         if max_degree is not None:
-            if isinstance(max_degree, bool) or not isinstance(max_degree, int) or max_degree < 1:
-                raise FlowError(f"pex reduce max_degree must be a count >= 1 (got {max_degree!r})")
             cmd += ["--reduce-max-degree", str(max_degree)]
     res = subprocess.run(cmd, capture_output=True, text=True, env=dict(os.environ, OMP_THREAD_LIMIT="1"))
     (run_dir / "kpex.stdout").write_text(res.stdout + res.stderr)

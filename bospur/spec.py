@@ -127,12 +127,17 @@ class Spec:
         return [r for r in self.rows if r.owner == owner]
 
 
-def _num(x, row_id: str, what: str) -> float | None:
+def _a_number(x, where: str, what: str) -> float | None:
+    """x as a float (None stays None); a bool or a non-number is refused naming where it stands."""
     if x is None:
         return None
     if isinstance(x, bool) or not isinstance(x, (int, float)):
-        raise FlowError(f"spec row {row_id}: {what} is not a number ({x!r})")
+        raise FlowError(f"{where}: {what} is not a number ({x!r})")
     return float(x)
+
+
+def _num(x, row_id: str, what: str) -> float | None:
+    return _a_number(x, f"spec row {row_id}", what)
 
 
 def _coverage(c, rid: str, conds: dict) -> Coverage:
@@ -443,11 +448,7 @@ def limit_words(lo: float | None, hi: float | None, unit: str) -> str:
 
 
 def _record_num(x, what: str, path: Path) -> float | None:
-    if x is None:
-        return None
-    if isinstance(x, bool) or not isinstance(x, (int, float)):
-        raise FlowError(f"limits in force {path}: {what} is not a number ({x!r})")
-    return float(x)
+    return _a_number(x, f"limits in force {path}", what)
 
 
 def read_limits_in_force(path: Path = LIMITS_IN_FORCE_FILE) -> LimitsInForce:

@@ -85,6 +85,14 @@ def _spec_check(tree: Path, results: Path) -> tuple[int, str]:
     return res.returncode, res.stdout + res.stderr
 
 
+def _spec_check_of_damage(case: Path, patch: str, tmp_path: Path) -> tuple[int, str]:
+    """The spec check on a copy of the tree with one of a case's damages applied."""
+    tree = _tree_copy(tmp_path / "tree")
+    subprocess.run(["git", "apply", str(case / patch)], cwd=tree, check=True, capture_output=True)
+    (tmp_path / "results").mkdir()
+    return _spec_check(tree, tmp_path / "results")
+
+
 def test_brief_and_corners_clean_tree_names_no_damage(tmp_path: Path) -> None:
     tree = _tree_copy(tmp_path / "tree")
     (tmp_path / "results").mkdir()
@@ -97,10 +105,7 @@ def test_brief_and_corners_clean_tree_names_no_damage(tmp_path: Path) -> None:
 
 @pytest.mark.parametrize("patch", sorted(DAMAGES))
 def test_brief_and_corners_damage_fails_ci(patch: str, tmp_path: Path) -> None:
-    tree = _tree_copy(tmp_path / "tree")
-    subprocess.run(["git", "apply", str(BRIEF_CASE / patch)], cwd=tree, check=True, capture_output=True)
-    (tmp_path / "results").mkdir()
-    rc, out = _spec_check(tree, tmp_path / "results")
+    rc, out = _spec_check_of_damage(BRIEF_CASE, patch, tmp_path)
     assert rc != 0
     assert DAMAGES[patch] in " ".join(out.split()), out[-800:]
 
@@ -131,10 +136,7 @@ def test_limit_revised_clean_tree_names_no_damage(tmp_path: Path) -> None:
 
 @pytest.mark.parametrize("patch", sorted(LIMIT_DAMAGES))
 def test_limit_revised_damage_fails_ci(patch: str, tmp_path: Path) -> None:
-    tree = _tree_copy(tmp_path / "tree")
-    subprocess.run(["git", "apply", str(LIMIT_CASE / patch)], cwd=tree, check=True, capture_output=True)
-    (tmp_path / "results").mkdir()
-    rc, out = _spec_check(tree, tmp_path / "results")
+    rc, out = _spec_check_of_damage(LIMIT_CASE, patch, tmp_path)
     assert rc != 0 and "Bospur spec check" not in out, out[-800:]    # refused at the table's load
     assert LIMIT_DAMAGES[patch] in " ".join(out.split()), out[-800:]
 

@@ -322,18 +322,24 @@ def dco_nodes(vdd: str = "vddc") -> str:
     return " ".join(out)
 
 
-def sweep_deck(vdd: float, code: int, cw: int, fw: int, iref: float) -> str:
-    """The schematic at tt with an ideal reference current into IREF (from the bench supply, so
-    the DCO's ammeter reads the core alone), the benches' word drivers, load and kick."""
-    return f"""* dco IREF sweep point: vdd {vdd} code {code} words {cw} {fw} iref {iref:.6g}
-xdut {dco_nodes()} dco
+def _dut_at_tt() -> str:
+    """The schematic DCO on the bench supply (its ammeter Vidd), the benches' 25 fF loads, the tt
+    corner, the spiral and the netlist: the part the model's own decks share."""
+    return f"""xdut {dco_nodes()} dco
 Vvdd vdd 0 {{vddp}}
 Vidd vdd vddc 0
 CLP outp 0 {benches.CPRE}
 CLN outn 0 {benches.CPRE}
 .lib {CORNERS_LIB} tt
 .include {ROOT / 'blocks' / 'dco' / 'spiral' / 'spiral_pi.spice'}
-.include {_netlist()}
+.include {_netlist()}"""
+
+
+def sweep_deck(vdd: float, code: int, cw: int, fw: int, iref: float) -> str:
+    """The schematic at tt with an ideal reference current into IREF (from the bench supply, so
+    the DCO's ammeter reads the core alone), the benches' word drivers, load and kick."""
+    return f"""* dco IREF sweep point: vdd {vdd} code {code} words {cw} {fw} iref {iref:.6g}
+{_dut_at_tt()}
 .temp 27
 .option rshunt=1e12
 .param vddp={vdd} rc={code} cw={cw} fw={fw}
@@ -446,14 +452,7 @@ def grid_deck(vdd: float, code: int) -> str:
         raise FlowError("no build/bias/netlist/schematic/bias.spice: python -m bospur.flow netlist --block bias")
     tmeas, tstop = f"{GRID_TMEAS:.6g}", f"{GRID_TSTOP:.6g}"
     return f"""* dco static pushing point: vdd {vdd} code {code} words {WORDS[0]} {WORDS[1]}
-xdut {dco_nodes()} dco
-Vvdd vdd 0 {{vddp}}
-Vidd vdd vddc 0
-CLP outp 0 {benches.CPRE}
-CLN outn 0 {benches.CPRE}
-.lib {CORNERS_LIB} tt
-.include {ROOT / 'blocks' / 'dco' / 'spiral' / 'spiral_pi.spice'}
-.include {_netlist()}
+{_dut_at_tt()}
 .include {bias}
 .temp 27
 .option rshunt=1e12 klu
